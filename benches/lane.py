@@ -1,0 +1,377 @@
+#!/usr/bin/env python3
+
+import os
+import pathlib
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import channel, dram, measure, mta, rawfile, rtl  # noqa: E402
+
+# STAND-IN CODES
+# Fixed at tt until the training logic sets them on the model. Each value comes
+# from a block testbench at tt, as noted; doc/datasheet.rst lists the runs.
+ZQ_PU = 16              # tx_driver_dc at tt: pull-up leg code nearest 120 ohm
+ZQ_PD = 16              # tx_driver_dc at tt: pull-down leg code nearest 120 ohm
+VREF_CODES = [40, 32, 32, 40, 32, 32]   # nominal-threshold codes of the six DACs
+STROBE_DLY = 20         # rx_strobe_tb at tt: pad to ckr delay nearest one UI
+WRITE_VREF_CODES = {"h": 8, "m": 8, "l": 8}   # dram_model nominal write Vrefs
+
+# BURST SHAPE
+UI = 625e-12
+WORD = 8 * UI                   # one ck200 cycle carries eight symbols
+LEAD_IN = 32
+COUNTED = 256
+BURST = LEAD_IN + COUNTED
+IDLE_WORDS_BEFORE = 2           # 100 MHz words of L0 ahead of the burst
+IDLE_WORDS_AFTER = 2
+T0 = 2e-9                       # first ck200 rising edge
+
+# BENCH SOURCES
+R_CLOCK = 50.0
+R_DATA = 500.0
+R_STATIC = 1000.0
+EDGE = 100e-12                  # 0-100 % ramp, 60 ps 20-80 %
+DATA_DELAY = 150e-12            # logic clock to data
+TX_LATENCY = 5e-9 + 1.5e-9      # from a line's ck200 edge to its first symbol at the pad
+LOAD_RDATA = "5f"               # rx_fifo flop input plus wire
+
+# READ TIMING
+READ_PARK_START = 60e-9         # Vref DACs settle from en at t=0 first
+MAX_STEP = 20e-12
+
+
+def log(message):
+    print(f"# {message}", flush=True)
+
+
+def env(name, default=None):
+    value = os.environ.get(name, default)
+    if value is None:
+        raise SystemExit(f"lane: {name} is not set; run through signoff")
+    return value
+
+
+# NETLIST PIECES
+
+def source_line(name, node, points, resistance=None):
+    """A PWL source, behind a series resistor when one is given."""
+    pwl = " ".join(f"{t:.6e} {v:.5g}" for t, v in points)
+    if resistance is None:
+        return f"V{name} {node} 0 PWL({pwl})\n"
+    return f"V{name} {node}_src 0 PWL({pwl})\nR{name} {node}_src {node} {resistance}\n"
+
+
+def static_line(name, node, level, vdd):
+    return f"V{name} {node}_src 0 {level * vdd:.4f}\nR{name} {node}_src {node} {R_STATIC}\n"
+
+
+def clock_line(name, node, period, delay, vdd, invert=False):
+    low, high = (vdd, 0.0) if invert else (0.0, vdd)
+    width = period / 2 - EDGE
+    return (f"V{name} {node}_src 0 PULSE({low} {high} {delay:.6e} {EDGE:.3e} {EDGE:.3e} "
+            f"{width:.6e} {period:.6e})\nR{name} {node}_src {node} {R_CLOCK}\n")
+
+
+def bits_to_pwl(levels, t_start, period, vdd):
+    """Piecewise-linear waveform of a 0/1 sequence, one value per period."""
+    points = [(0.0, levels[0] * vdd)]
+    for k in range(1, len(levels)):
+        if levels[k] != levels[k - 1]:
+            t = t_start + k * period
+            points.append((t, levels[k - 1] * vdd))
+            points.append((t + EDGE, levels[k] * vdd))
+    return points
+
+
+SLICE_PORTS = (
+    [f"t{line}_d{k}" for line in range(3) for k in range(8)]
+    + ["ck200", "ck400", "ck800", "ck800_b", "ck800q", "ck800q_b",
+       "dq_en0", "dq_en1", "dq_en2", "dqs_en", "odt_en"]
+    + [f"zq_pu{b}" for b in range(5)] + [f"zq_pd{b}" for b in range(5)]
+    + ["dq", "dqs_t", "dqs_c", "vref_en"]
+    + [f"vcode{k}_{b}" for k in range(6) for b in range(6)]
+    + ["ren"] + [f"dly{b}" for b in range(6)]
+    + [f"rdata{i}" for i in range(24)] + ["rclk"]
+    + ["vdd_mux", "vdd_mux_dqs", "vdd_drv", "vddq_drv", "vdd_drv_dqs", "vddq_drv_dqs",
+       "vdd_rx", "vddq_rx", "0"]
+)
+
+SUPPLIES = {
+    "vdd_mux": "vdd", "vdd_mux_dqs": "vdd", "vdd_drv": "vdd", "vddq_drv": "vddq",
+    "vdd_drv_dqs": "vdd", "vddq_drv_dqs": "vddq", "vdd_rx": "vdd", "vddq_rx": "vddq",
+}
+
+
+def header(title, workdir):
+    channel_sp = workdir / "channel" / "channel.sp"
+    return (f"{title}\n"
+            f".include {env('SIGNOFF_HEADER')}\n"
+            f".include {env('SIGNOFF_NETLIST')}\n"
+            f".include {ROOT / 'circuits' / 'lovpod_slice.sp'}\n"
+            f".include {channel_sp}\n"
+            f".include {ROOT / 'benches' / 'dram_model.sp'}\n\n")
+
+
+def common_sources(vdd, vddq, mode):
+    text = "* SUPPLIES\n"
+    for node, rail in SUPPLIES.items():
+        level = vdd if rail == "vdd" else vddq
+        text += f"Vs_{node} {node} 0 {level}\n"
+    text += f"Vs_vddq_dram vddq_dram 0 {vddq}\n\n* STATIC CODES\n"
+    writing = mode == "write"
+    for k in range(3):
+        text += static_line(f"dq_en{k}", f"dq_en{k}", int(writing), vdd)
+    text += static_line("dqs_en", "dqs_en", int(writing), vdd)
+    text += static_line("odt_en", "odt_en", int(not writing), vdd)
+    text += static_line("vref_en", "vref_en", int(not writing), vdd)
+    for b in range(5):
+        text += static_line(f"zq_pu{b}", f"zq_pu{b}", (ZQ_PU >> b) & 1, vdd)
+        text += static_line(f"zq_pd{b}", f"zq_pd{b}", (ZQ_PD >> b) & 1, vdd)
+    for k, code in enumerate(VREF_CODES):
+        for b in range(6):
+            text += static_line(f"vcode{k}_{b}", f"vcode{k}_{b}", (code >> b) & 1, vdd)
+    for b in range(6):
+        text += static_line(f"dly{b}", f"dly{b}", (STROBE_DLY >> b) & 1, vdd)
+    text += "\n* RX_FIFO INPUT LOADS\n"
+    for i in range(24):
+        text += f"Cl_rdata{i} rdata{i} 0 {LOAD_RDATA}\n"
+    text += f"Cl_rclk rclk 0 {LOAD_RDATA}\n\n"
+    text += "Xslice " + " ".join(SLICE_PORTS) + " lovpod_slice\n"
+    text += "Xch_dq dq dq_far 0 channel\nXch_dqs_t dqs_t dqs_t_far 0 channel\nXch_dqs_c dqs_c dqs_c_far 0 channel\n\n"
+    return text
+
+
+def run_ngspice(deck_text, name, workdir, saves, t_stop):
+    deck = workdir / f"{name}.sp"
+    raw = workdir / f"{name}.raw"
+    deck_text += ".save " + " ".join(saves) + "\n"
+    deck_text += (".control\nset num_threads=1\noption noinit\n"
+                  f"tran 10p {t_stop:.6e} 0 {MAX_STEP:.3e}\n"
+                  f"write {raw}\nrusage totaltime\n.endc\n.end\n")
+    deck.write_text(deck_text)
+    started = time.time()
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir,
+                            capture_output=True, text=True)
+    (workdir / f"{name}.log").write_text(result.stdout + result.stderr)
+    failed = result.returncode != 0 or not raw.exists()
+    for marker in ("simulation(s) aborted", "Error:", "error:", "doAnalyses: TRAN"):
+        if marker in result.stdout or marker in result.stderr:
+            failed = True
+    if failed:
+        tail = "\n".join((result.stdout + result.stderr).splitlines()[-30:])
+        raise SystemExit(f"lane: ngspice {name} run failed\n{tail}")
+    log(f"{name} transient took {time.time() - started:.0f} s")
+    return rawfile.read(raw)
+
+
+# WRITE
+
+def write_run(workdir, vdd, vddq, tx):
+    lines = tx["lines"]
+    cycles = len(lines)
+    t_stop = T0 + (cycles + 2) * WORD
+    deck = header("lovpod lane write", workdir) + common_sources(vdd, vddq, "write")
+
+    deck += "* CLOCKS\n"
+    deck += clock_line("ck200", "ck200", WORD, T0, vdd)
+    deck += clock_line("ck400", "ck400", WORD / 2, T0, vdd)
+    deck += clock_line("ck800", "ck800", WORD / 4, T0, vdd)
+    deck += clock_line("ck800_b", "ck800_b", WORD / 4, T0, vdd, invert=True)
+    deck += clock_line("ck800q", "ck800q", WORD / 4, T0 + UI / 2, vdd)
+    deck += clock_line("ck800q_b", "ck800q_b", WORD / 4, T0 + UI / 2, vdd, invert=True)
+
+    deck += "\n* SERIALISER DATA FROM TX_GEAR\n"
+    for line in range(3):
+        for k in range(8):
+            levels = [(word[line] >> k) & 1 for word in lines]
+            points = bits_to_pwl(levels, T0 + DATA_DELAY, WORD, vdd)
+            deck += source_line(f"t{line}_d{k}", f"t{line}_d{k}", points, R_DATA)
+
+    deck += "\n* RECEIVE SIDE IDLE\n"
+    deck += f"Vren ren_src 0 0\nRren ren_src ren {R_STATIC}\n"
+    deck += (f"\nXdram dq_far dqs_t_far dqs_c_far wcmp_h wcmp_m wcmp_l wdqs vddq_dram 0 dram_write "
+             f"wcode_h={WRITE_VREF_CODES['h']} wcode_m={WRITE_VREF_CODES['m']} "
+             f"wcode_l={WRITE_VREF_CODES['l']}\n\n")
+
+    saves = ["v(wcmp_h)", "v(wcmp_m)", "v(wcmp_l)", "v(wdqs)", "v(dq_far)", "v(dq)"]
+    saves += [f"i(vs_{node})" for node in SUPPLIES] + ["i(vs_vddq_dram)"]
+    saves += ["v(vddq_dram)", "v(vdd_mux)"]
+    for node in ("ck200", "ck400", "ck800", "ck800_b", "ck800q", "ck800q_b"):
+        saves += [f"v({node})", f"i(v{node})"]
+    for line in range(3):
+        for k in range(8):
+            saves += [f"v(t{line}_d{k})", f"i(vt{line}_d{k})"]
+    return run_ngspice(deck, "write", workdir, saves, t_stop)
+
+
+def write_energy(wave, vdd, vddq, t0, t1, data_bits):
+    """Energy of the write path per data bit, with its split by block."""
+    t = wave["time"]
+    split = {}
+
+    def supply(node, level):
+        current = wave[f"i(vs_{node})"]
+        return measure.energy(t, np.full_like(t, level), current, t0, t1)
+
+    split["dq_driver"] = supply("vdd_drv", vdd) + supply("vddq_drv", vddq)
+    split["strobe_pair"] = (supply("vdd_drv_dqs", vdd) + supply("vddq_drv_dqs", vddq)
+                            + supply("vdd_mux_dqs", vdd))
+    split["dq_serialisers"] = supply("vdd_mux", vdd)
+    split["far_end_termination"] = supply("vddq_dram", vddq)
+
+    # clock and data pins take what the sources push into them
+    pins = 0.0
+    for node in ("ck200", "ck400", "ck800", "ck800_b", "ck800q", "ck800q_b"):
+        pins += measure.energy(t, wave[f"v({node})"], wave[f"i(v{node})"], t0, t1)
+    for line in range(3):
+        for k in range(8):
+            name = f"t{line}_d{k}"
+            pins += measure.energy(t, wave[f"v({name})"], wave[f"i(v{name})"], t0, t1)
+    split["clock_and_data_inputs"] = pins
+    split["receiver_idle"] = supply("vdd_rx", vdd) + supply("vddq_rx", vddq)
+
+    write_path = sum(value for key, value in split.items() if key != "receiver_idle")
+    return write_path / data_bits, split
+
+
+# READ
+
+def read_run(workdir, vdd, vddq, symbols):
+    stimulus = dram.read_sources(symbols, READ_PARK_START, vddq, ui=UI)
+    sources, timing = stimulus[:3], stimulus[3]
+    t_stop = timing["ren_fall"] + 4e-9
+    deck = header("lovpod lane read", workdir) + common_sources(vdd, vddq, "read")
+
+    deck += "* TRANSMIT SIDE IDLE\n"
+    for node in ("ck200", "ck400", "ck800", "ck800_b", "ck800q", "ck800q_b"):
+        deck += f"V{node} {node}_src 0 0\nR{node} {node}_src {node} {R_CLOCK}\n"
+    for line in range(3):
+        for k in range(8):
+            deck += f"Vt{line}_d{k} t{line}_d{k}_src 0 0\nRt{line}_d{k} t{line}_d{k}_src t{line}_d{k} {R_DATA}\n"
+
+    ren = [(0.0, 0.0), (timing["ren_rise"], 0.0), (timing["ren_rise"] + EDGE, vdd),
+           (timing["ren_fall"], vdd), (timing["ren_fall"] + EDGE, 0.0)]
+    deck += "\n* READ ENABLE FROM THE CORE CLOCK DOMAIN\n"
+    deck += source_line("ren", "ren", ren, R_DATA)
+
+    deck += "\n* DRAM DRIVERS\n"
+    for node, points in zip(("src_dq", "src_dqs_t", "src_dqs_c"), sources):
+        deck += source_line(node, node, points)
+    deck += "Xdram dq_far dqs_t_far dqs_c_far src_dq src_dqs_t src_dqs_c vddq_dram 0 dram_read\n\n"
+
+    saves = ["v(xslice.rx_dq)", "v(xslice.ckr)", "v(xslice.ckf)", "v(rclk)", "v(ren)"]
+    saves += [f"v(rdata{i})" for i in range(24)]
+    saves += [f"v(xslice.vref{k})" for k in range(6)]
+    wave = run_ngspice(deck, "read", workdir, saves, t_stop)
+    return wave, timing
+
+
+def read_decisions(wave, vdd, timing):
+    """Slicer decisions in time order, with the instant of each decision."""
+    t = wave["time"]
+    half = vdd / 2
+    after = timing["ren_rise"]
+    rclk_fall = measure.crossings(t, wave["v(rclk)"], half, "fall")
+    rclk_fall = rclk_fall[rclk_fall > after]
+    names = [f"rdata{i}" for i in range(24)]
+    bits = measure.digitize_bus(t, {n: wave[f"v({n})"] for n in names}, rclk_fall, half)
+
+    even = []
+    odd = []
+    for word in range(len(rclk_fall)):
+        for k in range(4):
+            sample = [bits[f"rdata{4 * s + k}"][word] for s in range(6)]
+            even.append(sample[0:3])
+            odd.append(sample[3:6])
+    decisions = []
+    for pair in zip(even, odd):
+        decisions.extend(pair)
+    decisions = np.array(decisions, dtype=int)
+    symbols, bubbles = measure.symbols_from_slicers(decisions[:, 0], decisions[:, 1], decisions[:, 2])
+
+    ckr = measure.crossings(t, wave["v(xslice.ckr)"], half, "rise")
+    ckf = measure.crossings(t, wave["v(xslice.ckf)"], half, "rise")
+    instants = np.sort(np.concatenate([ckr[ckr > after], ckf[ckf > after]]))
+    return symbols, bubbles, instants
+
+
+# FLOW
+
+def main():
+    workdir = pathlib.Path(env("SIGNOFF_DIR")).resolve()
+    vdd = float(env("SIGNOFF_VDD"))
+    vddq = float(env("SIGNOFF_VDDQ"))
+    log(f"corner {env('SIGNOFF_CORNER')}: vdd {vdd} V, vddq {vddq} V, {env('SIGNOFF_TEMP')} C")
+    started = time.time()
+
+    channel.build(workdir / "channel")
+
+    words = BURST // 16
+    tx = rtl.run_tx(words, IDLE_WORDS_BEFORE, IDLE_WORDS_AFTER, mta.PRBS15_SEED, workdir / "rtl_tx")
+    sent_symbols = np.array(tx["symbols"], dtype=int)
+    sent_bits = np.array(tx["bits"], dtype=int)
+    lead_bits = LEAD_IN // 4 * 7
+    if len(sent_symbols) != BURST or len(sent_bits) != BURST // 4 * 7:
+        raise SystemExit("lane: tx_gear harness returned a burst of the wrong length")
+
+    # write burst
+    wave = write_run(workdir, vdd, vddq, tx)
+    crossings, dram_symbols, bubbles = dram.write_samples(
+        wave["time"], wave["v(wcmp_h)"], wave["v(wcmp_m)"], wave["v(wcmp_l)"], wave["v(wdqs)"])
+    offset, matched = measure.find_offset(sent_symbols, dram_symbols, len(dram_symbols) - BURST, LEAD_IN)
+    log(f"write framing offset {offset}, lead-in {matched}/{LEAD_IN} symbols, {bubbles} bubbles")
+    stored = np.array(dram_symbols[offset:offset + BURST], dtype=int)
+    write_symbol_errors = int(np.sum(stored[LEAD_IN:] != sent_symbols[LEAD_IN:]))
+    dram_bits, dram_flags = rtl.run_rx(stored, workdir / "rtl_write")
+    write_errors, write_count = measure.bit_compare(sent_bits[lead_bits:], dram_bits[lead_bits:])
+
+    t_window = T0 + (IDLE_WORDS_BEFORE * 2 + LEAD_IN // 8) * WORD + TX_LATENCY
+    energy_per_bit, split = write_energy(wave, vdd, vddq, t_window, t_window + COUNTED * UI, write_count)
+
+    # read burst of what the DRAM stored
+    wave, timing = read_run(workdir, vdd, vddq, stored)
+    received, read_bubbles, instants = read_decisions(wave, vdd, timing)
+    search = len(received) - BURST
+    if search < 0:
+        raise SystemExit(f"lane: read gave {len(received)} decisions, fewer than the burst of {BURST}")
+    offset, matched = measure.find_offset(stored, received, search, LEAD_IN)
+    log(f"read framing offset {offset}, lead-in {matched}/{LEAD_IN} symbols, {read_bubbles} bubbles")
+    got = np.array(received[offset:offset + BURST], dtype=int)
+    read_symbol_errors = int(np.sum(got[LEAD_IN:] != stored[LEAD_IN:]))
+    read_bits, read_flags = rtl.run_rx(got, workdir / "rtl_read")
+    read_errors, read_count = measure.bit_compare(dram_bits[lead_bits:], read_bits[lead_bits:])
+
+    # eye at the slicer input, counted symbols only
+    t = wave["time"]
+    when = instants[offset + LEAD_IN:offset + BURST]
+    if len(when) != COUNTED:
+        raise SystemExit(f"lane: {len(when)} sampling instants for {COUNTED} counted symbols")
+    v_at = measure.sample(t, wave["v(xslice.rx_dq)"], when)
+    openings, height = measure.inner_eye(v_at, stored[LEAD_IN:])
+    widths, width = measure.eye_width(t, wave["v(xslice.rx_dq)"], when, stored[LEAD_IN:], UI, 64)
+
+    # FIGURES
+    print(f"write_bit_errors = {write_errors}")
+    print(f"read_bit_errors = {read_errors}")
+    print(f"write_symbol_errors = {write_symbol_errors}")
+    print(f"read_symbol_errors = {read_symbol_errors}")
+    print(f"bit_errors = {write_errors + read_errors}")
+    print(f"data_bits = {write_count + read_count}")
+    for name, opening in zip(("high", "middle", "low"), openings):
+        print(f"read_eye_{name}_mv = {opening * 1e3:.1f}")
+    print(f"read_eye_height_mv = {height * 1e3:.1f}")
+    print(f"read_eye_width_ui = {width:.3f}")
+    for name, value in split.items():
+        print(f"write_energy_{name}_pj_per_bit = {value / write_count * 1e12:.2f}")
+    print(f"write_energy_pj_per_bit = {energy_per_bit * 1e12:.2f}")
+    print(f"lane_cpu_minutes = {(time.time() - started) / 60:.1f}")
+
+
+if __name__ == "__main__":
+    main()
