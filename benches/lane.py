@@ -16,10 +16,10 @@ from model import channel, dram, measure, mta, rawfile, rtl  # noqa: E402
 # STAND-IN CODES
 # Fixed at tt until the training logic sets them on the model. Each value comes
 # from a block testbench at tt, as noted; doc/datasheet.rst lists the runs.
-ZQ_PU = 16              # tx_driver_dc at tt: pull-up leg code nearest 120 ohm
-ZQ_PD = 16              # tx_driver_dc at tt: pull-down leg code nearest 120 ohm
+ZQ_PU = 13              # tx_driver_dc at tt: pull-up leg code nearest 120 ohm
+ZQ_PD = 13              # tx_driver_dc at tt: pull-down leg code nearest 120 ohm
 VREF_CODES = [40, 32, 32, 40, 32, 32]   # nominal-threshold codes of the six DACs
-STROBE_DLY = 20         # rx_strobe_tb at tt: pad to ckr delay nearest one UI
+STROBE_DLY = 32         # rx_strobe sweep at tt: 628 ps from pad to ckr, nearest one UI
 WRITE_VREF_CODES = {"h": 8, "m": 8, "l": 8}   # dram_model nominal write Vrefs
 
 # BURST SHAPE
@@ -38,7 +38,7 @@ R_DATA = 500.0
 R_STATIC = 1000.0
 EDGE = 100e-12                  # 0-100 % ramp, 60 ps 20-80 %
 DATA_DELAY = 150e-12            # logic clock to data
-TX_LATENCY = 5e-9 + 1.5e-9      # from a line's ck200 edge to its first symbol at the pad
+TX_LATENCY = 7.5 * UI + 0.4e-9     # from a line's ck200 edge to its first symbol at the pad
 LOAD_RDATA = "5f"               # rx_fifo flop input plus wire
 
 # READ TIMING
@@ -151,7 +151,7 @@ def run_ngspice(deck_text, name, workdir, saves, t_stop):
     deck = workdir / f"{name}.sp"
     raw = workdir / f"{name}.raw"
     deck_text += ".save " + " ".join(saves) + "\n"
-    deck_text += (".control\nset num_threads=1\noption noinit\n"
+    deck_text += (".control\nset num_threads=1\noption method=gear\n"
                   f"tran 10p {t_stop:.6e} 0 {MAX_STEP:.3e}\n"
                   f"write {raw}\nrusage totaltime\n.endc\n.end\n")
     deck.write_text(deck_text)

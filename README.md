@@ -1,0 +1,46 @@
+# lovpod
+
+lovpod is one PAM4 pseudo-open-drain DQ slice of a memory controller's DRAM port on SKY130. It carries one single-ended DQ terminated to VDDQ at 1.6 GBd, with a forwarded 800 MHz differential strobe: 3.2 Gb/s raw, or 2.8 Gb/s of data after Maximum Transition Avoidance (MTA) coding. The transmit path is three 8:1 CMOS serialisers into a three-segment driver with 5-bit ZQ trims, whose pull-up segments also form the 60 ohm ODT. The receive path is six StrongARM slicers (three thresholds on each strobe phase) with their own 6-bit Vref DACs, a strobe receiver with a 6-bit delay trim, and a 1:4 demultiplexer. Core and VDDQ are 1.8 V +-5 %, junction -40 to 105 C.
+
+Circuits are hand-written SPICE on the kit's devices, the logic is synthesisable SystemVerilog, and the channel, DRAM end and measurements are Python.
+
+## Block diagram
+
+```
+                 rtl/ (100 MHz core, 200 MHz gear)                    circuits/                               benches/
+ PRBS ─► mta_enc ─► tx_gear ─► 3 x 8 bits ─► 3 x tx_mux8 ─► tx_driver ─► pad_esd ═ dq ═══ channel ═══╗
+                                  ck800q ─► 2 x tx_mux8 ─► 2 x tx_driver ─► pad_esd ═ dqs_t/c ═ channels ═╣ dram_model
+                                                                                                     ║ (write sampling,
+ PRBS check ◄─ mta_dec ◄─ rdata[23:0] @ rclk ◄─ rx_demux ◄─ rx_slicer_bank ◄─ pad_esd ◄═ dq (ODT on) ═╣  read strobe with
+                                                   ▲            ▲ vref[5:0] ◄─ 6 x rx_vref_dac            ║  park, preamble,
+                                                   └─ ckr, ckf ◄─ rx_strobe ◄─ pad_esd ◄═ dqs_t/c ═══════╝  postamble)
+```
+
+| Block | File | Function |
+|---|---|---|
+| tx_mux8 | `circuits/tx_mux8.sp` | 8:1 C2MOS serialiser, d retimed on ck200, last stage on ck800/ck800_b |
+| tx_driver | `circuits/tx_driver.sp` | three 120 ohm push-pull segments, poly legs with 1-2-4-8-16 trims, ODT on segments 0 and 1 |
+| pad_esd | `circuits/pad_esd.sp` | kit ESD diodes, pad metal, 50 ohm CDM resistor, 250 fF at the pad |
+| rx_slicer | `circuits/rx_slicer.sp` | StrongARM latch with NAND output latch, lvt input pair |
+| rx_slicer_bank | `circuits/rx_slicer_bank.sp` | six slicers, high/middle/low on ckr and on ckf |
+| rx_vref_dac | `circuits/rx_vref_dac.sp` | 6-bit res_high_po R-2R between taps of its own divider, 2 pF MIM, enable |
+| rx_strobe | `circuits/rx_strobe.sp` | differential receivers, 6-bit delay trim, ren gating |
+| rx_demux | `circuits/rx_demux.sp` | 1:4 per slicer, rclk = ckr / 4 restarted by ren |
+| lovpod_slice | `circuits/lovpod_slice.sp` | wires the blocks; included by the benches |
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The project needs the sign-off command `signoff` (installed on the machine, see `signoff help`), ngspice, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. Python packages are installed into `.venv` by the Makefile from `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest).
+
+```
+make lane     # the lane at tt: MTA-coded PRBS written to the DRAM bench and read back
+make test     # the tests of every measurement, the channel, the DRAM bench and the logic
+```
+
+Other targets: `make rtl` (MTA table check and logic build), `make channel` (channel fit and its checks), `make blocks` (every block testbench at tt), `make lane-corners`, `make signoff` (the whole sign-off, as CI runs it). CI runs `.ci/run`, which builds everything, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+
+Only a run whose last line is SIGNOFF PASS is signed off. Everything not met yet, with its reason, is listed in `signoff/pending`.
