@@ -28,8 +28,8 @@ WORD = 8 * UI                   # one ck200 cycle carries eight symbols
 LEAD_IN = 32
 COUNTED = 256
 BURST = LEAD_IN + COUNTED
-IDLE_WORDS_BEFORE = 2           # 100 MHz words of L0 ahead of the burst
-IDLE_WORDS_AFTER = 2
+IDLE_WORDS_BEFORE = 1           # 100 MHz words of L0 ahead of the burst
+IDLE_WORDS_AFTER = 1
 T0 = 2e-9                       # first ck200 rising edge
 
 # BENCH SOURCES
@@ -151,7 +151,10 @@ def run_ngspice(deck_text, name, workdir, saves, t_stop):
     deck = workdir / f"{name}.sp"
     raw = workdir / f"{name}.raw"
     deck_text += ".save " + " ".join(saves) + "\n"
-    deck_text += (".control\nset num_threads=1\noption method=gear\n"
+    # rshunt keeps the dynamic nodes of the C2MOS and TSPC latches from going
+    # singular, which otherwise stops the run with a time step too small.
+    deck_text += (".control\nset num_threads=1\n"
+                  "option method=gear rshunt=1e9 vntol=1e-4 abstol=1e-10 bypass=1\n"
                   f"tran 10p {t_stop:.6e} 0 {MAX_STEP:.3e}\n"
                   f"write {raw}\nrusage totaltime\n.endc\n.end\n")
     deck.write_text(deck_text)
@@ -273,25 +276,28 @@ def read_run(workdir, vdd, vddq, symbols):
 
 
 def read_decisions(wave, vdd, timing):
-    """Slicer decisions in time order, with the instant of each decision."""
+    """Slicer decisions in time order, with the instant of each decision.
+
+    rclk rises on the first ckr edge after ren and captures nothing useful
+    there, so the word read after that first edge is dropped. Word m then
+    holds ckr edges 4m-4 to 4m-1 and the ckf edges that follow each of them.
+    """
     t = wave["time"]
     half = vdd / 2
     after = timing["ren_rise"]
     rclk_fall = measure.crossings(t, wave["v(rclk)"], half, "fall")
-    rclk_fall = rclk_fall[rclk_fall > after]
+    rclk_fall = rclk_fall[rclk_fall > after][1:]
+    if len(rclk_fall) == 0:
+        raise SystemExit("lane: rclk never ran after ren")
     names = [f"rdata{i}" for i in range(24)]
     bits = measure.digitize_bus(t, {n: wave[f"v({n})"] for n in names}, rclk_fall, half)
 
-    even = []
-    odd = []
+    decisions = []
     for word in range(len(rclk_fall)):
         for k in range(4):
             sample = [bits[f"rdata{4 * s + k}"][word] for s in range(6)]
-            even.append(sample[0:3])
-            odd.append(sample[3:6])
-    decisions = []
-    for pair in zip(even, odd):
-        decisions.extend(pair)
+            decisions.append(sample[0:3])
+            decisions.append(sample[3:6])
     decisions = np.array(decisions, dtype=int)
     symbols, bubbles = measure.symbols_from_slicers(decisions[:, 0], decisions[:, 1], decisions[:, 2])
 

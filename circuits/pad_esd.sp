@@ -4,8 +4,9 @@
 
 * PRIMARY DIODES
 * Each diode is four 10 um by 1 um fingers (40 um2 of junction and 88 um of edge), so an HBM discharge is carried along the edge.
-xdiode_low vss pad sky130_fd_pr__diode_pw2nd_05v5 area=40 perim=88 $ N+ in P-well, clamps the pad below vss
-xdiode_high pad vddq sky130_fd_pr__diode_pd2nw_05v5 area=40 perim=88 $ P+ in N-well, clamps the pad above vddq, the pair is about 70 fF at VDDQ/2
+* The kit's ESD variants scale area by 1.54 and add their 1.1 ohm contact resistance, so area=26 draws 40 um2.
+xdiode_low vss pad sky130_fd_pr__diode_pw2nd_05v5_esd area=26 perim=88 $ N+ in P-well, clamps the pad below vss
+xdiode_high pad vddq sky130_fd_pr__diode_pd2nw_05v5_esd area=26 perim=88 $ P+ in N-well, clamps the pad above vddq, the pair is about 70 fF at VDDQ/2
 
 * PAD METAL
 * Trimmed so that the pad, the diodes and the core side add up to 250 fF at VDDQ/2.

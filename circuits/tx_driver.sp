@@ -48,29 +48,32 @@ Cup_enable_wire4 up_enable_b4 vss 10f $ wire estimate
 Cdown_enable_wire4 down_enable4 vss 10f $ wire estimate
 
 * SEGMENT 0 PRE-DRIVER
-Xt_b0_n t0_b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, keeps the t load small
-Xt_b0_p t0_b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, keeps the t load small
+Xt_b0_n t0_b t0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the wider AOI input
+Xt_b0_p t0_b t0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ drives the wider AOI input
 Xdown_nand0_na down_b0 t0 down_s1_0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three-high stack, drives only a minimum inverter
 Xdown_nand0_nb down_s1_0 seg_en0 down_s2_0 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three-high stack, drives only a minimum inverter
 Xdown_nand0_nc down_s2_0 odt_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three-high stack, drives only a minimum inverter
 Xdown_nand0_pa down_b0 t0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum
 Xdown_nand0_pb down_b0 seg_en0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum
 Xdown_nand0_pc down_b0 odt_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum
-Xup_aoi0_na up_b0 seg_en0 up_s1_0 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sized to pull up_b down quickly
-Xup_aoi0_nb up_s1_0 t0_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sized to pull up_b down quickly
-Xup_aoi0_nc up_b0 odt_en vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sized to pull up_b down quickly
+Xup_aoi0_na up_b0 seg_en0 up_s1_0 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pulls up_b down quickly, up_b also gates the clamp
+Xup_aoi0_nb up_s1_0 t0_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pulls up_b down quickly, up_b also gates the clamp
+Xup_aoi0_nc up_b0 odt_en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pulls up_b down quickly, up_b also gates the clamp
 Xup_aoi0_pa up_b0 seg_en0 up_p0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, fast turn-off of the pull-up
 Xup_aoi0_pb up_b0 t0_b up_p0 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, fast turn-off of the pull-up
 Xup_aoi0_pc up_p0 odt_en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, fast turn-off of the pull-up
-Xdown_a0_n down_a0 down_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, first taper stage
+Xdown_a0_n down_a0 down_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ early fall starts the turn-off
 Xdown_a0_p down_a0 down_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, first taper stage
 Xdown_c0_n down_c0 down_a0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ taper of about four to the VDDQ stage
-Xdown_c0_p down_c0 down_a0 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ taper of about four to the VDDQ stage
-Xdown_gate0_n down_gate0 down_c0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ weak, slow turn-off sets the rising pad edge
+Xdown_c0_p down_c0 down_a0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ short overlap of the clamp and the turn-on PMOS
+Xdown_gate0_n down_gate0 down_c0 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ weak tail below the clamp sets the rising pad edge
 Xdown_gate0_p down_gate0 down_c0 vddq vddq sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.6 ps=36.6 $ turn-on sets the falling pad edge
+* The clamp pulls down_gate from VDDQ to about one PMOS threshold as soon as up_b falls, so the
+* turn-off does not spend time where the oversized switch is still fully on.
+Xdown_clamp0 down_gate0 up_b0 vss vddq sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fast turn-off down to the switch threshold, matches the rise and fall delays
 Xup_a0_n up_a0 up_b0 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ drives the wide VDDQ stage
 Xup_a0_p up_a0 up_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ drives the wide VDDQ stage
-Xup_gate0_n up_gate0 up_a0 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak, turn-on sets the rising pad edge
+Xup_gate0_n up_gate0 up_a0 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ turns the pull-up on soon after the pull-down lets go, sets the full-step rising edge
 Xup_gate0_p up_gate0 up_a0 vddq vddq sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ strong, turns the pull-up off ahead of the pull-down
 Cdown_gate_wire0 down_gate0 vss 15f $ wire estimate
 Cup_gate_wire0 up_gate0 vss 15f $ wire estimate
@@ -104,29 +107,30 @@ Cdown_rail_wire0 down_rail0 vss 20f $ wire estimate
 Cup_rail_wire0 up_rail0 vss 20f $ wire estimate
 
 * SEGMENT 1 PRE-DRIVER
-Xt_b1_n t1_b t1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, keeps the t load small
-Xt_b1_p t1_b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, keeps the t load small
+Xt_b1_n t1_b t1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the wider AOI input
+Xt_b1_p t1_b t1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ drives the wider AOI input
 Xdown_nand1_na down_b1 t1 down_s1_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three-high stack, drives only a minimum inverter
 Xdown_nand1_nb down_s1_1 seg_en1 down_s2_1 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three-high stack, drives only a minimum inverter
 Xdown_nand1_nc down_s2_1 odt_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three-high stack, drives only a minimum inverter
 Xdown_nand1_pa down_b1 t1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum
 Xdown_nand1_pb down_b1 seg_en1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum
 Xdown_nand1_pc down_b1 odt_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum
-Xup_aoi1_na up_b1 seg_en1 up_s1_1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sized to pull up_b down quickly
-Xup_aoi1_nb up_s1_1 t1_b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sized to pull up_b down quickly
-Xup_aoi1_nc up_b1 odt_en vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sized to pull up_b down quickly
+Xup_aoi1_na up_b1 seg_en1 up_s1_1 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pulls up_b down quickly, up_b also gates the clamp
+Xup_aoi1_nb up_s1_1 t1_b vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pulls up_b down quickly, up_b also gates the clamp
+Xup_aoi1_nc up_b1 odt_en vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pulls up_b down quickly, up_b also gates the clamp
 Xup_aoi1_pa up_b1 seg_en1 up_p1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, fast turn-off of the pull-up
 Xup_aoi1_pb up_b1 t1_b up_p1 vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, fast turn-off of the pull-up
 Xup_aoi1_pc up_p1 odt_en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ series pair, fast turn-off of the pull-up
-Xdown_a1_n down_a1 down_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, first taper stage
+Xdown_a1_n down_a1 down_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ early fall starts the turn-off
 Xdown_a1_p down_a1 down_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, first taper stage
 Xdown_c1_n down_c1 down_a1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ taper of about four to the VDDQ stage
-Xdown_c1_p down_c1 down_a1 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ taper of about four to the VDDQ stage
-Xdown_gate1_n down_gate1 down_c1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ weak, slow turn-off sets the rising pad edge
+Xdown_c1_p down_c1 down_a1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ short overlap of the clamp and the turn-on PMOS
+Xdown_gate1_n down_gate1 down_c1 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ weak tail below the clamp sets the rising pad edge
 Xdown_gate1_p down_gate1 down_c1 vddq vddq sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.6 ps=36.6 $ turn-on sets the falling pad edge
+Xdown_clamp1 down_gate1 up_b1 vss vddq sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fast turn-off down to the switch threshold, matches the rise and fall delays
 Xup_a1_n up_a1 up_b1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ drives the wide VDDQ stage
 Xup_a1_p up_a1 up_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ drives the wide VDDQ stage
-Xup_gate1_n up_gate1 up_a1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak, turn-on sets the rising pad edge
+Xup_gate1_n up_gate1 up_a1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ turns the pull-up on soon after the pull-down lets go, sets the full-step rising edge
 Xup_gate1_p up_gate1 up_a1 vddq vddq sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ strong, turns the pull-up off ahead of the pull-down
 Cdown_gate_wire1 down_gate1 vss 15f $ wire estimate
 Cup_gate_wire1 up_gate1 vss 15f $ wire estimate
@@ -160,29 +164,30 @@ Cdown_rail_wire1 down_rail1 vss 20f $ wire estimate
 Cup_rail_wire1 up_rail1 vss 20f $ wire estimate
 
 * SEGMENT 2 PRE-DRIVER
-Xt_b2_n t2_b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, keeps the t load small
-Xt_b2_p t2_b t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, keeps the t load small
+Xt_b2_n t2_b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the wider AOI input
+Xt_b2_p t2_b t2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ drives the wider AOI input
 Xdown_nand2_na down_b2 t2 down_s1_2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three-high stack, drives only a minimum inverter
 Xdown_nand2_nb down_s1_2 seg_en2 down_s2_2 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three-high stack, drives only a minimum inverter
 Xdown_nand2_nc down_s2_2 odt_off vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three-high stack, drives only a minimum inverter
 Xdown_nand2_pa down_b2 t2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum
 Xdown_nand2_pb down_b2 seg_en2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum
 Xdown_nand2_pc down_b2 odt_off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum
-Xup_nand2_na up_b2 t2_b up_s1_2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three-high stack matched to the AOI delay
-Xup_nand2_nb up_s1_2 seg_en2 up_s2_2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three-high stack matched to the AOI delay
-Xup_nand2_nc up_s2_2 odt_off vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three-high stack matched to the AOI delay
+Xup_nand2_na up_b2 t2_b up_s1_2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three-high stack matched to the AOI delay
+Xup_nand2_nb up_s1_2 seg_en2 up_s2_2 vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three-high stack matched to the AOI delay
+Xup_nand2_nc up_s2_2 odt_off vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ three-high stack matched to the AOI delay
 Xup_nand2_pa up_b2 t2_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to the AOI series pair
 Xup_nand2_pb up_b2 seg_en2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to the AOI series pair
 Xup_nand2_pc up_b2 odt_off vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to the AOI series pair
-Xdown_a2_n down_a2 down_b2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, first taper stage
+Xdown_a2_n down_a2 down_b2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ early fall starts the turn-off
 Xdown_a2_p down_a2 down_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, first taper stage
 Xdown_c2_n down_c2 down_a2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ taper of about four to the VDDQ stage
-Xdown_c2_p down_c2 down_a2 vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ taper of about four to the VDDQ stage
-Xdown_gate2_n down_gate2 down_c2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ weak, slow turn-off sets the rising pad edge
+Xdown_c2_p down_c2 down_a2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ short overlap of the clamp and the turn-on PMOS
+Xdown_gate2_n down_gate2 down_c2 vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ weak tail below the clamp sets the rising pad edge
 Xdown_gate2_p down_gate2 down_c2 vddq vddq sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.6 ps=36.6 $ turn-on sets the falling pad edge
+Xdown_clamp2 down_gate2 up_b2 vss vddq sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ fast turn-off down to the switch threshold, matches the rise and fall delays
 Xup_a2_n up_a2 up_b2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ drives the wide VDDQ stage
 Xup_a2_p up_a2 up_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ drives the wide VDDQ stage
-Xup_gate2_n up_gate2 up_a2 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ weak, turn-on sets the rising pad edge
+Xup_gate2_n up_gate2 up_a2 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ turns the pull-up on soon after the pull-down lets go, sets the full-step rising edge
 Xup_gate2_p up_gate2 up_a2 vddq vddq sky130_fd_pr__pfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.6 ps=80.6 $ strong, turns the pull-up off ahead of the pull-down
 Cdown_gate_wire2 down_gate2 vss 15f $ wire estimate
 Cup_gate_wire2 up_gate2 vss 15f $ wire estimate

@@ -34,6 +34,20 @@ tx_driver pad edges of 370 ps with a staircase on L0 to L3
    turned off late. The taper was resized so that the pull-up turns off ahead
    of the pull-down.
 
+tx_driver rising edge 180 ps later than falling
+   Turning a pull-down switch off meant pulling its gate from VDDQ to about
+   1 V through the weak NMOS that sets the edge rate, while turning it on
+   took only 0.6 V of gate rise. A 16 um PMOS on each segment now pulls the
+   gate down to one threshold as soon as ``up_b`` falls, and the weak NMOS
+   finishes the edge. Skew is 2 ps at tt for a one-segment step and 16 ps
+   for L0 to L3. It still depends on the ZQ code: 29 ps at ss_hot, where the
+   code is 30. Open.
+
+tx_driver clamp on the wrong phase
+   The first clamp was gated from ``down_c`` and was on while the pull-down
+   was on, fighting the turn-on PMOS and moving the levels. It is gated from
+   ``up_b``, which is low exactly when the pull-down must be off.
+
 Receive
 -------
 

@@ -205,15 +205,25 @@ echo "pad_fall_step_ps = $&fall_step_ps"
 echo "pad_rise_step_ps = $&rise_step_ps"
 
 * DELAY FROM T0 TO PAD
-* The driver delay is about 300 ps, so the strobe levels are read just before the next pad edge.
 let t_half = vdd_level/2
-let pad_mid = (level0_v + level1_v)/2
-meas tran delay_fall trig v(t0_source) val=$&t_half rise=1 from=20.9n targ v(pad_dq) val=$&pad_mid fall=1 from=20.9n
-meas tran delay_rise trig v(t0_source) val=$&t_half fall=1 from=23.4n targ v(pad_dq) val=$&pad_mid rise=1 from=23.4n
-let delay_fall_ps = delay_fall*1e12
-let delay_rise_ps = delay_rise*1e12
-echo "t_to_pad_fall_ps = $&delay_fall_ps"
-echo "t_to_pad_rise_ps = $&delay_rise_ps"
+let step_mid = (level0_v + level1_v)/2
+let full_mid = (level0_v + level3_v)/2
+meas tran step_delay_fall trig v(t0) val=$&t_half rise=1 from=20.9n targ v(pad_dq) val=$&step_mid fall=1 from=20.9n
+meas tran step_delay_rise trig v(t0) val=$&t_half fall=1 from=23.4n targ v(pad_dq) val=$&step_mid rise=1 from=23.4n
+meas tran full_delay_fall trig v(t0) val=$&t_half rise=1 from=15.9n targ v(pad_dq) val=$&full_mid fall=1 from=15.9n
+meas tran full_delay_rise trig v(t0) val=$&t_half fall=1 from=18.4n targ v(pad_dq) val=$&full_mid rise=1 from=18.4n
+let delay_fall_ps = step_delay_fall*1e12
+let delay_rise_ps = step_delay_rise*1e12
+let delay_skew_ps = abs(delay_rise_ps - delay_fall_ps)
+let full_fall_ps = full_delay_fall*1e12
+let full_rise_ps = full_delay_rise*1e12
+let full_skew_ps = abs(full_rise_ps - full_fall_ps)
+echo "tx_driver_delay_fall_ps = $&delay_fall_ps"
+echo "tx_driver_delay_rise_ps = $&delay_rise_ps"
+echo "tx_driver_delay_skew_ps = $&delay_skew_ps"
+echo "tx_driver_delay_full_fall_ps = $&full_fall_ps"
+echo "tx_driver_delay_full_rise_ps = $&full_rise_ps"
+echo "tx_driver_delay_full_skew_ps = $&full_skew_ps"
 
 * INPUT CAPACITANCE OF T0
 meas tran charge_t0 integ i(vt0) from=20.95n to=22.5n
@@ -232,6 +242,7 @@ echo "dq_term_ma = $&dq_term_ma"
 echo "dq_vdd_ma = $&dq_vdd_ma"
 
 * STROBE
+* The strobe levels are read just before the next pad edge, which comes about 300 ps after t at ff_cold.
 meas tran strobe_low_v find v(pad_strobe) at=27.45n
 meas tran strobe_high_v find v(pad_strobe) at=28.075n
 let strobe_top80 = strobe_high_v - 0.2*(strobe_high_v - strobe_low_v)
