@@ -43,7 +43,10 @@ LOAD_RDATA = "5f"               # rx_fifo flop input plus wire
 
 # READ TIMING
 READ_PARK_START = 60e-9         # Vref DACs settle from en at t=0 first
-MAX_STEP = 20e-12
+MAX_STEP = 50e-12
+
+# set by --reuse: figures again from the raw files of an earlier run, never under signoff
+REUSE = False
 
 
 def log(message):
@@ -89,18 +92,19 @@ def bits_to_pwl(levels, t_start, period, vdd):
     return points
 
 
-SLICE_PORTS = (
-    [f"t{line}_d{k}" for line in range(3) for k in range(8)]
-    + ["ck200", "ck400", "ck800", "ck800_b", "ck800q", "ck800q_b",
-       "dq_en0", "dq_en1", "dq_en2", "dqs_en", "odt_en"]
-    + [f"zq_pu{b}" for b in range(5)] + [f"zq_pd{b}" for b in range(5)]
-    + ["dq", "dqs_t", "dqs_c", "vref_en"]
-    + [f"vcode{k}_{b}" for k in range(6) for b in range(6)]
-    + ["ren"] + [f"dly{b}" for b in range(6)]
-    + [f"rdata{i}" for i in range(24)] + ["rclk"]
-    + ["vdd_mux", "vdd_mux_dqs", "vdd_drv", "vddq_drv", "vdd_drv_dqs", "vddq_drv_dqs",
-       "vdd_rx", "vddq_rx", "0"]
-)
+DATA_LINES = [f"t{line}_d{k}" for line in range(3) for k in range(8)]
+ZQ = [f"zq_pu{b}" for b in range(5)] + [f"zq_pd{b}" for b in range(5)]
+VCODES = [f"vcode{k}_{b}" for k in range(6) for b in range(6)]
+SERIALISER_TO_DRIVER = ["tx_t0", "tx_t1", "tx_t2", "tx_dqs_t", "tx_dqs_c"]
+
+SERIALISERS = (DATA_LINES + ["ck200", "ck400", "ck800", "ck800_b", "ck800q", "ck800q_b"]
+               + SERIALISER_TO_DRIVER + ["vdd_mux", "vdd_mux_dqs", "0"])
+FRONTEND = (SERIALISER_TO_DRIVER + ["dq_en0", "dq_en1", "dq_en2", "dqs_en", "odt_en"] + ZQ
+            + ["dq", "dqs_t", "dqs_c", "vref_en"] + VCODES
+            + ["ren"] + [f"dly{b}" for b in range(6)] + [f"q{k}" for k in range(6)] + ["ckr", "ckf"]
+            + ["vdd_drv", "vddq_drv", "vdd_drv_dqs", "vddq_drv_dqs", "vdd_rx", "vddq_rx", "0"])
+DEMUX = ([f"q{k}" for k in range(6)] + ["ckr", "ckf", "ren"] + [f"rdata{i}" for i in range(24)]
+         + ["rclk", "vdd_rx", "0"])
 
 SUPPLIES = {
     "vdd_mux": "vdd", "vdd_mux_dqs": "vdd", "vdd_drv": "vdd", "vddq_drv": "vddq",
@@ -138,11 +142,22 @@ def common_sources(vdd, vddq, mode):
             text += static_line(f"vcode{k}_{b}", f"vcode{k}_{b}", (code >> b) & 1, vdd)
     for b in range(6):
         text += static_line(f"dly{b}", f"dly{b}", (STROBE_DLY >> b) & 1, vdd)
-    text += "\n* RX_FIFO INPUT LOADS\n"
-    for i in range(24):
-        text += f"Cl_rdata{i} rdata{i} 0 {LOAD_RDATA}\n"
-    text += f"Cl_rclk rclk 0 {LOAD_RDATA}\n\n"
-    text += "Xslice " + " ".join(SLICE_PORTS) + " lovpod_slice\n"
+
+    # A write runs the serialisers and the front end, a read the front end and the
+    # demultiplexer. The block left out of each run is idle there: rx_demux is held
+    # in reset by ren, and the driver ignores its t inputs while ODT is on.
+    text += "\n* SLICE\n"
+    text += "Xfrontend " + " ".join(FRONTEND) + " lovpod_frontend\n"
+    if writing:
+        text += "Xserialisers " + " ".join(SERIALISERS) + " lovpod_serialisers\n"
+    else:
+        text += "Xdemux " + " ".join(DEMUX) + " rx_demux\n"
+        for node in SERIALISER_TO_DRIVER:
+            text += f"Rhold_{node} {node} 0 10k\n"
+        text += "\n* RX_FIFO INPUT LOADS\n"
+        for i in range(24):
+            text += f"Cl_rdata{i} rdata{i} 0 {LOAD_RDATA}\n"
+        text += f"Cl_rclk rclk 0 {LOAD_RDATA}\n"
     text += "Xch_dq dq dq_far 0 channel\nXch_dqs_t dqs_t dqs_t_far 0 channel\nXch_dqs_c dqs_c dqs_c_far 0 channel\n\n"
     return text
 
@@ -150,11 +165,16 @@ def common_sources(vdd, vddq, mode):
 def run_ngspice(deck_text, name, workdir, saves, t_stop):
     deck = workdir / f"{name}.sp"
     raw = workdir / f"{name}.raw"
+    if REUSE:
+        log(f"{name}: reading the raw file of an earlier run")
+        return rawfile.read(raw)
     deck_text += ".save " + " ".join(saves) + "\n"
     # rshunt keeps the dynamic nodes of the C2MOS and TSPC latches from going
-    # singular, which otherwise stops the run with a time step too small.
+    # singular, which otherwise stops the run with a time step too small. The
+    # looser reltol and trtol cut the run time by about two; against the
+    # defaults they move the far-end DQ by a few mV rms at the edges.
     deck_text += (".control\nset num_threads=1\n"
-                  "option method=gear rshunt=1e9 vntol=1e-4 abstol=1e-10 bypass=1\n"
+                  "option method=gear rshunt=1e9 vntol=1e-4 abstol=1e-10 bypass=1 reltol=2e-3 trtol=10\n"
                   f"tran 10p {t_stop:.6e} 0 {MAX_STEP:.3e}\n"
                   f"write {raw}\nrusage totaltime\n.endc\n.end\n")
     deck.write_text(deck_text)
@@ -251,13 +271,6 @@ def read_run(workdir, vdd, vddq, symbols):
     t_stop = timing["ren_fall"] + 4e-9
     deck = header("lovpod lane read", workdir) + common_sources(vdd, vddq, "read")
 
-    deck += "* TRANSMIT SIDE IDLE\n"
-    for node in ("ck200", "ck400", "ck800", "ck800_b", "ck800q", "ck800q_b"):
-        deck += f"V{node} {node}_src 0 0\nR{node} {node}_src {node} {R_CLOCK}\n"
-    for line in range(3):
-        for k in range(8):
-            deck += f"Vt{line}_d{k} t{line}_d{k}_src 0 0\nRt{line}_d{k} t{line}_d{k}_src t{line}_d{k} {R_DATA}\n"
-
     ren = [(0.0, 0.0), (timing["ren_rise"], 0.0), (timing["ren_rise"] + EDGE, vdd),
            (timing["ren_fall"], vdd), (timing["ren_fall"] + EDGE, 0.0)]
     deck += "\n* READ ENABLE FROM THE CORE CLOCK DOMAIN\n"
@@ -268,9 +281,9 @@ def read_run(workdir, vdd, vddq, symbols):
         deck += source_line(node, node, points)
     deck += "Xdram dq_far dqs_t_far dqs_c_far src_dq src_dqs_t src_dqs_c vddq_dram 0 dram_read\n\n"
 
-    saves = ["v(xslice.rx_dq)", "v(xslice.ckr)", "v(xslice.ckf)", "v(rclk)", "v(ren)"]
+    saves = ["v(xfrontend.rx_dq)", "v(ckr)", "v(ckf)", "v(rclk)", "v(ren)"]
     saves += [f"v(rdata{i})" for i in range(24)]
-    saves += [f"v(xslice.vref{k})" for k in range(6)]
+    saves += [f"v(xfrontend.vref{k})" for k in range(6)]
     wave = run_ngspice(deck, "read", workdir, saves, t_stop)
     return wave, timing
 
@@ -301,8 +314,8 @@ def read_decisions(wave, vdd, timing):
     decisions = np.array(decisions, dtype=int)
     symbols, bubbles = measure.symbols_from_slicers(decisions[:, 0], decisions[:, 1], decisions[:, 2])
 
-    ckr = measure.crossings(t, wave["v(xslice.ckr)"], half, "rise")
-    ckf = measure.crossings(t, wave["v(xslice.ckf)"], half, "rise")
+    ckr = measure.crossings(t, wave["v(ckr)"], half, "rise")
+    ckf = measure.crossings(t, wave["v(ckf)"], half, "rise")
     instants = np.sort(np.concatenate([ckr[ckr > after], ckf[ckf > after]]))
     return symbols, bubbles, instants
 
@@ -358,9 +371,14 @@ def main():
     when = instants[offset + LEAD_IN:offset + BURST]
     if len(when) != COUNTED:
         raise SystemExit(f"lane: {len(when)} sampling instants for {COUNTED} counted symbols")
-    v_at = measure.sample(t, wave["v(xslice.rx_dq)"], when)
+    v_at = measure.sample(t, wave["v(xfrontend.rx_dq)"], when)
     openings, height = measure.inner_eye(v_at, stored[LEAD_IN:])
-    widths, width = measure.eye_width(t, wave["v(xslice.rx_dq)"], when, stored[LEAD_IN:], UI, 64)
+    widths, width = measure.eye_width(t, wave["v(xfrontend.rx_dq)"], when, stored[LEAD_IN:], UI, 64)
+    span = np.linspace(-UI, UI, 129)
+    inside = (when - UI > t[0]) & (when + UI < t[-1])
+    traces = np.array([np.interp(instant + span, t, wave["v(xfrontend.rx_dq)"]) for instant in when[inside]])
+    np.savez(workdir / "read_eye.npz", offset=span, traces=traces, symbols=stored[LEAD_IN:][inside],
+             openings=np.array(openings), levels=v_at)
 
     # FIGURES
     print(f"write_bit_errors = {write_errors}")
@@ -380,4 +398,8 @@ def main():
 
 
 if __name__ == "__main__":
+    if sys.argv[1:] == ["--reuse"]:
+        REUSE = True
+    elif sys.argv[1:]:
+        raise SystemExit("usage: lane.py [--reuse]")
     main()

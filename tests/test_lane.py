@@ -27,8 +27,8 @@ def read_wave(symbols, words):
     """Demultiplexer outputs for a planted decision stream, word 0 garbage."""
     t = np.arange(0, CKR_FIRST + (words + 1) * 4 * PERIOD, STEP)
     wave = {"time": t}
-    wave["v(xslice.ckr)"] = square(t, CKR_FIRST, PERIOD)
-    wave["v(xslice.ckf)"] = square(t, CKR_FIRST + PERIOD / 2, PERIOD)
+    wave["v(ckr)"] = square(t, CKR_FIRST, PERIOD)
+    wave["v(ckf)"] = square(t, CKR_FIRST + PERIOD / 2, PERIOD)
     wave["v(rclk)"] = square(t, CKR_FIRST, 4 * PERIOD)
     garbage = np.random.default_rng(5).integers(0, 2, 24)
     for line in range(24):

@@ -80,6 +80,7 @@ let rise_delay = vector(64)*0
 let small_delay = vector(64)*0
 let duty_error = vector(64)*0
 let spurious = vector(64)*0
+let small_lost = vector(64)*0
 let count = 0
 
 foreach code 0 1 7 8 15 16 31 32 47 48 62 63
@@ -94,8 +95,18 @@ foreach code 0 1 7 8 15 16 31 32 47 48 62 63
   meas tran ckf_rise when v(ckf)=v(half) rise=4 td=4.5n
   meas tran small_cross_rise when v(small_t)=v(small_c) rise=4 td=4.5n
   meas tran small_cross_fall when v(small_t)=v(small_c) fall=4 td=4.5n
-  meas tran small_ckr_rise when v(small_ckr)=v(half) rise=4 td=4.5n
-  meas tran small_ckf_rise when v(small_ckf)=v(half) rise=4 td=4.5n
+
+  * the small swing can lose its clock altogether, so look before measuring
+  meas tran small_area_r integ v(small_ckr) from=5.5n to=12n
+  meas tran small_area_f integ v(small_ckf) from=5.5n to=12n
+  let small_ok = (small_area_r gt 3.5e-9) * (small_area_r lt 8e-9) * (small_area_f gt 3.5e-9) * (small_area_f lt 8e-9)
+  if small_ok
+    meas tran small_ckr_rise when v(small_ckr)=v(half) rise=4 td=4.5n
+    meas tran small_ckf_rise when v(small_ckf)=v(half) rise=4 td=4.5n
+  else
+    let small_ckr_rise = small_cross_rise
+    let small_ckf_rise = small_cross_fall
+  end
 
   * first edges after ren
   meas tran first_cross when v(full_t)=v(full_c) rise=1 td=4.5n
@@ -123,6 +134,7 @@ foreach code 0 1 7 8 15 16 31 32 47 48 62 63
   let const.small_delay[i] = small_r*1e12
   let const.duty_error[i] = max(error_full, error_small)*1e12
   let const.spurious[i] = early + missed + late_f
+  let const.small_lost[i] = 1 - small_ok
   let const.count = const.count + 1
   echo "code $code delay_r $&delay_r delay_f $&delay_f small_r $&small_r small_f $&small_f"
   destroy
@@ -143,6 +155,7 @@ let step_min = vecmin(steps)
 let duty_max = vecmax(duty_error)
 let spurious_total = mean(spurious)*length(spurious)
 let small0 = small_delay[0]
+let lost_total = mean(small_lost)*length(small_lost)
 echo "rx_strobe_delay_code0_ps = $&delay0"
 echo "rx_strobe_delay_code63_ps = $&delay63"
 echo "rx_strobe_step_max_ps = $&step_max"
@@ -150,5 +163,6 @@ echo "rx_strobe_step_min_ps = $&step_min"
 echo "rx_strobe_duty_error_ps = $&duty_max"
 echo "rx_strobe_spurious_edges = $&spurious_total"
 echo "rx_strobe_small_swing_delay_code0_ps = $&small0"
+echo "rx_strobe_small_swing_lost_codes = $&lost_total"
 .endc
 .end
