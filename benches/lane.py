@@ -93,11 +93,12 @@ def bits_to_pwl(levels, t_start, period, vdd):
 
 
 DATA_LINES = [f"t{line}_d{k}" for line in range(3) for k in range(8)]
+CLOCKS = ["ck200", "ck400", "ck800", "ck800_b", "ck800q", "ck800q_b"]
 ZQ = [f"zq_pu{b}" for b in range(5)] + [f"zq_pd{b}" for b in range(5)]
 VCODES = [f"vcode{k}_{b}" for k in range(6) for b in range(6)]
 SERIALISER_TO_DRIVER = ["tx_t0", "tx_t1", "tx_t2", "tx_dqs_t", "tx_dqs_c"]
 
-SERIALISERS = (DATA_LINES + ["ck200", "ck400", "ck800", "ck800_b", "ck800q", "ck800q_b"]
+SERIALISERS = (DATA_LINES + CLOCKS
                + SERIALISER_TO_DRIVER + ["vdd_mux", "vdd_mux_dqs", "0"])
 FRONTEND = (SERIALISER_TO_DRIVER + ["dq_en0", "dq_en1", "dq_en2", "dqs_en", "odt_en"] + ZQ
             + ["dq", "dqs_t", "dqs_c", "vref_en"] + VCODES
@@ -225,11 +226,8 @@ def write_run(workdir, vdd, vddq, tx):
     saves = ["v(wcmp_h)", "v(wcmp_m)", "v(wcmp_l)", "v(wdqs)", "v(dq_far)", "v(dq)"]
     saves += [f"i(vs_{node})" for node in SUPPLIES] + ["i(vs_vddq_dram)"]
     saves += ["v(vddq_dram)", "v(vdd_mux)"]
-    for node in ("ck200", "ck400", "ck800", "ck800_b", "ck800q", "ck800q_b"):
-        saves += [f"v({node})", f"i(v{node})"]
-    for line in range(3):
-        for k in range(8):
-            saves += [f"v(t{line}_d{k})", f"i(vt{line}_d{k})"]
+    for node in CLOCKS + DATA_LINES:
+        saves += [f"v({node}_src)", f"i(v{node})"]
     return run_ngspice(deck, "write", workdir, saves, t_stop)
 
 
@@ -248,14 +246,12 @@ def write_energy(wave, vdd, vddq, t0, t1, data_bits):
     split["dq_serialisers"] = supply("vdd_mux", vdd)
     split["far_end_termination"] = supply("vddq_dram", vddq)
 
-    # clock and data pins take what the sources push into them
+    # A pin's own charge comes back each cycle, so the clock and data inputs are
+    # charged with what their sources deliver, which stands for the clock buffers
+    # and the logic's output drivers.
     pins = 0.0
-    for node in ("ck200", "ck400", "ck800", "ck800_b", "ck800q", "ck800q_b"):
-        pins += measure.energy(t, wave[f"v({node})"], wave[f"i(v{node})"], t0, t1)
-    for line in range(3):
-        for k in range(8):
-            name = f"t{line}_d{k}"
-            pins += measure.energy(t, wave[f"v({name})"], wave[f"i(v{name})"], t0, t1)
+    for node in CLOCKS + DATA_LINES:
+        pins += measure.energy(t, wave[f"v({node}_src)"], wave[f"i(v{node})"], t0, t1)
     split["clock_and_data_inputs"] = pins
     split["receiver_idle"] = supply("vdd_rx", vdd) + supply("vddq_rx", vddq)
 

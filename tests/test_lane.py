@@ -85,13 +85,13 @@ def energy_wave(currents, pins=0.0):
     for node in lane.SUPPLIES:
         wave[f"i(vs_{node})"] = np.full(t.shape, -currents.get(node, 0.0))
     wave["i(vs_vddq_dram)"] = np.full(t.shape, -currents.get("vddq_dram", 0.0))
-    for name in ("ck200", "ck400", "ck800", "ck800_b", "ck800q", "ck800q_b"):
-        wave[f"v({name})"] = np.full(t.shape, VDD)
+    for name in lane.CLOCKS:
+        wave[f"v({name}_src)"] = np.full(t.shape, VDD)
+        wave[f"v({name})"] = np.zeros(t.shape)      # pin side must not be used
         wave[f"i(v{name})"] = np.full(t.shape, -pins)
-    for line in range(3):
-        for k in range(8):
-            wave[f"v(t{line}_d{k})"] = np.zeros(t.shape)
-            wave[f"i(vt{line}_d{k})"] = np.zeros(t.shape)
+    for name in lane.DATA_LINES:
+        wave[f"v({name}_src)"] = np.zeros(t.shape)
+        wave[f"i(v{name})"] = np.full(t.shape, -pins)
     return wave
 
 
