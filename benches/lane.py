@@ -15,7 +15,7 @@ from model import channel, dram, measure, mta, rawfile, rtl  # noqa: E402
 
 # STAND-IN CODES
 # Fixed at tt until the training logic sets them on the model. Each value comes
-# from a block testbench at tt, as noted; doc/datasheet.rst lists the runs.
+# from a block testbench at tt, as noted; the datasheet lists the runs.
 ZQ_PU = 13              # tx_driver_dc at tt: pull-up leg code nearest 120 ohm
 ZQ_PD = 13              # tx_driver_dc at tt: pull-down leg code nearest 120 ohm
 VREF_CODES = [40, 32, 32, 40, 32, 32]   # nominal-threshold codes of the six DACs
@@ -246,13 +246,14 @@ def write_energy(wave, vdd, vddq, t0, t1, data_bits):
     split["dq_serialisers"] = supply("vdd_mux", vdd)
     split["far_end_termination"] = supply("vddq_dram", vddq)
 
-    # A pin's own charge comes back each cycle, so the clock and data inputs are
-    # charged with what their sources deliver, which stands for the clock buffers
-    # and the logic's output drivers.
-    pins = 0.0
+    # A ramp source takes back on the falling edge what it gave on the rising
+    # one, so the inputs are charged as a CMOS buffer would be: VDD times the
+    # charge pushed into the pin, for the clock buffers and the logic's drivers.
+    charge = 0.0
     for node in CLOCKS + DATA_LINES:
-        pins += measure.energy(t, wave[f"v({node}_src)"], wave[f"i(v{node})"], t0, t1)
-    split["clock_and_data_inputs"] = pins
+        pushed = np.clip(-wave[f"i(v{node})"], 0.0, None)
+        charge += measure.energy(t, np.ones_like(t), -pushed, t0, t1)
+    split["clock_and_data_inputs"] = vdd * charge
     split["receiver_idle"] = supply("vdd_rx", vdd) + supply("vddq_rx", vddq)
 
     write_path = sum(value for key, value in split.items() if key != "receiver_idle")

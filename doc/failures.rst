@@ -128,3 +128,36 @@ lane_tx harness one ck200 cycle early
    so tx_gear's phase marker lined up with the wrong edge and every ck200
    line came out one cycle early. It was found by counting the idle lines.
    clk now toggles on the rising edge of ck200.
+
+Lane
+----
+
+Time step too small on the whole slice
+   The first lane decks stopped a few nanoseconds in with a time step too
+   small, reported at the ``ren`` source or at an ESD diode. Each block ran
+   alone, and the fault needed the slicer bank and the dynamic latches
+   together. The C2MOS and TSPC storage nodes have no DC path while they
+   hold, and ngspice's ``rshunt=1e9`` (1 nA per volt to ground) keeps the
+   matrix regular. KLU failed on the same decks within the first picoseconds,
+   so the lane keeps the default sparse solver.
+
+Ten Newton iterations a time point
+   The plain kit diodes on the pads, with no series resistance, drove the
+   iteration count to about ten a point whenever an edge rang past a rail.
+   The kit's ESD variants of the same junctions carry their 1.1 ohm contact
+   resistance, which halved the iterations with the same capacitance at the
+   pad.
+
+Lane over its CPU time
+   The whole slice in both directions took 29 minutes for the read alone.
+   Each direction now runs the blocks that it uses, the solver bypasses
+   devices whose terminals did not move, and reltol and trtol were loosened
+   to 2e-3 and 10, which moves the far-end DQ by 2.3 mV rms against the
+   defaults. The lane takes 32 to 39 minutes a corner, still over the
+   30-minute budget.
+
+Input pins charged with no energy
+   The first energy split took the power flowing into the clock and data
+   pins, which nets to zero over whole cycles because a pin returns its
+   charge. The split now takes what the bench sources deliver, which stands
+   for the clock buffers and the logic's output drivers.

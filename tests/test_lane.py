@@ -104,10 +104,19 @@ def test_energy_split_known_currents():
     assert split["strobe_pair"] == pytest.approx(5e-3 * VDD * window, rel=1e-6)
     assert split["dq_serialisers"] == pytest.approx(2e-3 * VDD * window, rel=1e-6)
     assert split["far_end_termination"] == pytest.approx(8e-3 * VDD * window, rel=1e-6)
-    assert split["clock_and_data_inputs"] == pytest.approx(6 * 1e-3 * VDD * window, rel=1e-6)
+    assert split["clock_and_data_inputs"] == pytest.approx(30 * 1e-3 * VDD * window, rel=1e-6)
     assert split["receiver_idle"] == pytest.approx(4e-3 * VDD * window, rel=1e-6)
-    write_path = (11 + 5 + 2 + 8 + 6) * 1e-3 * VDD * window
+    write_path = (11 + 5 + 2 + 8 + 30) * 1e-3 * VDD * window
     assert per_bit == pytest.approx(write_path / 448, rel=1e-6)
+
+
+def test_energy_inputs_count_only_charge_pushed_in():
+    wave = energy_wave({})
+    t = wave["time"]
+    pulse = np.where(np.mod(t, 10e-9) < 5e-9, -2e-3, 1e-3)      # out 2 mA, back 1 mA
+    wave["i(vck800)"] = pulse
+    _, split = lane.write_energy(wave, VDD, VDD, 0, 100e-9, 100)
+    assert split["clock_and_data_inputs"] == pytest.approx(VDD * 2e-3 * 50e-9, rel=2e-2)
 
 
 def test_energy_counts_sinking_supply_as_negative():

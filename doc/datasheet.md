@@ -12,7 +12,18 @@ lovpod is a PAM4 pseudo-open-drain DQ slice at 1.6 GBd with a forwarded 800 MHz 
 
 ## Lane
 
-LANE_TABLE
+From `signoff sim signoff/lovpod.toml lane --corner CORNER`, schematic. Each run writes 32 lead-in and 256 counted symbols of MTA-coded PRBS15 and reads back what the DRAM bench sampled: 896 data bits compared, 448 each way.
+
+| Figure | tt | ss_hot | ff_cold | Specification |
+|---|---|---|---|---|
+| Write bit errors (448 bits) | 0 | 101 | 0 | 0 |
+| Read bit errors (448 bits) | 0 | 0 | 77 | 0 |
+| Read eye, high / middle / low opening (mV) | 205.1 / 159.5 / 192.6 | 245.1 / 205.2 / 271.9 | 139.3 / 85.4 / 127.3 | inner >= 120 at ss_hot |
+| Read eye width, smallest (UI) | 0.672 | 0.669 | 0.620 | >= 0.45 at ss_hot (stretch) |
+| Write energy (pJ per data bit) | 18.90 | | | <= 22 at tt |
+| CPU time (minutes, one thread) | 35.0 | 31.7 | 39.4 | |
+
+The ss_hot and ff_cold runs use the tt stand-in codes below. The write energy is judged at tt only.
 
 ## Lane stand-in codes
 
