@@ -45,6 +45,8 @@ signoff: venv
 
 plots: venv
 	$(PYTHON) -m model.channel --out build/channel --plot doc/plots/channel_loss.png
+	$(PYTHON) benches/plot_eye.py build/signoff/lovpod.sim.lane/spec/lane/tt --out doc/plots/read_eye_tt.png \
+	    --title "read eye at the slicer input, tt, schematic, 256 symbols"
 
 clean:
 	rm -rf build

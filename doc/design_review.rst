@@ -90,7 +90,7 @@ First review
      - CI time
      - Lane at most 30 CPU-minutes a corner, faults on cheap rows only.
      - The lane prints ``lane_cpu_minutes`` at every corner and the README gives
-       them. *Pending*: 37 minutes at tt is over the 30-minute budget.
+       them. *Pending*: 32 to 39 minutes a corner is over the 30-minute budget.
    * - R11
      - The forwarded strobe samples 127 to 156 ps before the pulse peak, so
        fixed write thresholds sit 32 to 55 mV off.

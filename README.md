@@ -57,6 +57,6 @@ make lane     # the lane at tt: MTA-coded PRBS written to the DRAM bench and rea
 make test     # the tests of every measurement, the channel, the DRAM bench and the logic
 ```
 
-Other targets: `make rtl` (MTA table check and logic build), `make channel` (channel fit and its checks), `make blocks` (every block testbench at tt), `make lane-corners`, `make signoff` (the whole sign-off, as CI runs it). CI runs `.ci/run`, which builds everything, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+Other targets: `make plots` (the channel-loss plot, and the read-eye plot of the last `make lane`), `make rtl` (MTA table check and logic build), `make channel` (channel fit and its checks), `make blocks` (every block testbench at tt), `make lane-corners`, `make signoff` (the whole sign-off, as CI runs it). CI runs `.ci/run`, which builds everything, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
 Only a run whose last line is SIGNOFF PASS is signed off. Everything not met yet, with its reason, is listed in `signoff/pending`.
