@@ -54,8 +54,8 @@ First review
      - blocks vref_residual
      - 24 cycles a code, fractional edges, MTA-coded PRBS in training; DAC
        monotonic with DNL at most 0.5 LSB.
-     - ``rx_vref_dac_dc`` prints DNL and monotonicity at every corner;
-       *pending*: vref bench (20 samples).
+     - ``rx_vref_dac_dc`` prints DNL and monotonicity (run at all three corners
+       for the datasheet, not in CI); *pending*: vref bench (20 samples).
    * - R6
      - Write energy understated: MTA-coded PRBS averages 12.8 mA, idle strobe
        segments pulling up draw 21.6 mW, Vref strings draw current while writing.
@@ -68,22 +68,25 @@ First review
        1.88 V, outside the planned input range.
      - vref residual and ss eye
      - rx_slicer is specified from 0.74 to 1.89 V of common mode.
-     - ``rx_slicer_tb`` prints clock-to-q at 0.74, 1.26 and 1.89 V at every corner.
+     - ``rx_slicer_tb`` prints clock-to-q at 0.74, 1.26 and 1.89 V (run at all
+       three corners for the datasheet, not in CI).
    * - R8
      - A trim over 35 % gives 3.5 % steps; with the inherited pull-up error the
        pull-down reaches 10.8 to 12 % at ff_cold.
      - blocks driver rows
      - Legs mostly poly, spread to trim at most 25 %, step at most 2.2 %,
        rounding comparator, shared comparator input.
-     - ``tx_driver_dc`` prints the step and the code range;
-       *pending*: zq bench and the driver and ODT rows.
+     - ``tx_driver_dc`` prints the step and the code range (run at all three
+       corners for the datasheet, not in CI); *pending*: zq bench and the
+       driver and ODT rows.
    * - R9
      - Thirty-one steps of 25 ps cannot keep code 0 short at ss_hot and reach
        1.3 UI at ff_cold.
      - blocks ramp eye at ff_cold
      - 6-bit trim, code 0 at most 0.7 UI at ss_hot, code 63 at least 1.35 UI
        at ff_cold, step at most 20 ps.
-     - ``rx_strobe_tb`` prints codes 0 and 63 at every corner.
+     - ``rx_strobe_tb`` prints codes 0 and 63 (run at all three corners for the
+       datasheet, not in CI).
    * - R10
      - The lane with its model step takes 26 to 29 minutes and faults rerun
        rows at every corner.
@@ -124,7 +127,7 @@ Second review
      - The DRAM parks the strobe for 16 cycles (20 ns) with DQS_t driven low
        and DQS_c high, and ren rises inside the park. rx_strobe gives no clock
        edge when ren rises on a parked strobe.
-     - Lane at every corner; ``rx_strobe_tb`` counts spurious edges.
+     - Lane at every corner; ``rx_strobe_tb`` counts spurious edges (not in CI).
    * - S3
      - With no postamble the last three data symbols never leave the
        demultiplexer, and a short burst never reaches the FIFO's half-full mark.

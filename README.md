@@ -30,7 +30,7 @@ Circuits are hand-written SPICE on the kit's devices, the logic is synthesisable
 
 ## Results
 
-All figures are from transistor-level schematic simulation in ngspice (no layout is extracted yet), from `signoff sim signoff/lovpod.toml lane --corner CORNER` on the committed design. Each lane run writes 32 lead-in and 256 counted symbols of MTA-coded PRBS15 to the DRAM bench and reads back what the DRAM sampled, so one run compares 896 data bits (448 each way). A run this short proves no low error rate.
+All figures are from transistor-level schematic simulation in ngspice (no layout is extracted yet), from `signoff sim signoff/lovpod.toml lane --corner CORNER` on the committed design. Each lane run writes 32 lead-in and 256 counted symbols of MTA-coded PRBS15 to the DRAM bench and reads back what the DRAM sampled, so one run compares 896 data bits (448 each way). A run this short proves no low error rate. The write transient holds the serialisers, drivers, pads and receivers, and the read transient the drivers (as ODT), pads, receivers and demultiplexer. Each leaves out the block that is idle in its direction, because the whole slice in both runs would not fit the bench's 45 minutes.
 
 | Figure | tt | ss_hot | ff_cold | Specification |
 |---|---|---|---|---|
@@ -38,7 +38,7 @@ All figures are from transistor-level schematic simulation in ngspice (no layout
 | Inner read-eye height at the slicer input (mV) | 159.5 | 205.2 | 85.4 | >= 120 at ss_hot |
 | Inner read-eye width (UI) | 0.672 | 0.669 | 0.620 | >= 0.45 at ss_hot (stretch) |
 | Write energy, far-end termination and strobe pair included (pJ/bit) | 18.90 | | | <= 22 at tt |
-| CPU time of the lane run (minutes) | 35.0 | 31.7 | 39.4 | |
+| Run time of the lane, one ngspice thread, wall clock (minutes) | 35.0 | 31.7 | 39.4 | |
 
 The ss_hot and ff_cold runs use the tt stand-in codes (ZQ 13/13, Vref 40/32/32, strobe delay 32, write Vref 8), because the training logic is not built yet. With them the DRAM samples 32 of 256 write symbols wrong at ss_hot, and the read misses 25 symbols at ff_cold, where the slicer thresholds sit off the shifted read levels. That row stays on `signoff/pending` until the logic trains the codes at each corner.
 

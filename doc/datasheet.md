@@ -21,7 +21,7 @@ From `signoff sim signoff/lovpod.toml lane --corner CORNER`, schematic. Each run
 | Read eye, high / middle / low opening (mV) | 205.1 / 159.5 / 192.6 | 245.1 / 205.2 / 271.9 | 139.3 / 85.4 / 127.3 | inner >= 120 at ss_hot |
 | Read eye width, smallest (UI) | 0.672 | 0.669 | 0.620 | >= 0.45 at ss_hot (stretch) |
 | Write energy (pJ per data bit) | 18.90 | | | <= 22 at tt |
-| CPU time (minutes, one thread) | 35.0 | 31.7 | 39.4 | |
+| Run time, one ngspice thread, wall clock (minutes) | 35.0 | 31.7 | 39.4 | |
 
 The ss_hot and ff_cold runs use the tt stand-in codes below. The write energy is judged at tt only.
 
@@ -38,7 +38,7 @@ The lane runs on fixed codes until the training logic sets them on the model. Th
 
 ## Blocks
 
-Figures from the block testbenches in `benches/blocks` (`make blocks` runs them at tt; CI runs them at every corner). Limits are the plan's block budgets.
+Figures from the block testbenches in `benches/blocks`, each run with `signoff sim signoff/lovpod.toml BENCH --corner CORNER` at the three corners (`make blocks` runs them all at tt). No row or goal judges these figures yet, so `signoff run` and CI do not run them. Limits are the plan's block budgets.
 
 ### tx_mux8 (`tx_mux8_tb`, 184 bits)
 
