@@ -42,7 +42,7 @@ TX_LATENCY = 7.5 * UI + 0.4e-9     # from a line's ck200 edge to its first symbo
 LOAD_RDATA = "5f"               # rx_fifo flop input plus wire
 
 # READ TIMING
-READ_PARK_START = 40e-9         # data starts 22.5 ns later, after the DACs settle from en (54 ns at ss_hot)
+READ_PARK_START = 60e-9         # Vref DACs settle from en at t=0 first
 MAX_STEP = 50e-12
 
 # set by --reuse: figures again from the raw files of an earlier run, never under signoff
@@ -172,10 +172,10 @@ def run_ngspice(deck_text, name, workdir, saves, t_stop):
     deck_text += ".save " + " ".join(saves) + "\n"
     # rshunt keeps the dynamic nodes of the C2MOS and TSPC latches from going
     # singular, which otherwise stops the run with a time step too small. The
-    # looser reltol and trtol cut the run time by more than two; against the
+    # looser reltol and trtol cut the run time by about two; against the
     # defaults they move the far-end DQ by a few mV rms at the edges.
     deck_text += (".control\nset num_threads=1\n"
-                  "option method=gear rshunt=1e9 vntol=1e-4 abstol=1e-10 bypass=1 reltol=2e-3 trtol=15\n"
+                  "option method=gear rshunt=1e9 vntol=1e-4 abstol=1e-10 bypass=1 reltol=2e-3 trtol=10\n"
                   f"tran 10p {t_stop:.6e} 0 {MAX_STEP:.3e}\n"
                   f"write {raw}\nrusage totaltime\n.endc\n.end\n")
     deck.write_text(deck_text)
@@ -199,7 +199,7 @@ def run_ngspice(deck_text, name, workdir, saves, t_stop):
 def write_run(workdir, vdd, vddq, tx):
     lines = tx["lines"]
     cycles = len(lines)
-    t_stop = T0 + (cycles + 1) * WORD
+    t_stop = T0 + (cycles + 2) * WORD
     deck = header("lovpod lane write", workdir) + common_sources(vdd, vddq, "write")
 
     deck += "* CLOCKS\n"
