@@ -153,8 +153,11 @@ Lane over its CPU time
    Each direction now runs the blocks that it uses, the solver bypasses
    devices whose terminals did not move, and reltol and trtol were loosened
    to 2e-3 and 10, which moves the far-end DQ by 2.3 mV rms against the
-   defaults. The lane takes 32 to 39 minutes a corner, still over the
-   30-minute budget.
+   defaults. The lane takes 32 to 39 minutes a corner alone, still over the
+   30-minute budget. In a whole signoff run with three corners at once, ff_cold
+   went past the bench's 45-minute time-out (tt took 40.3 minutes), so the
+   configuration sets patience = 2. A rerun with trtol 15 and a shorter read
+   lead saved little and was dropped. Open.
 
 Input pins charged with no energy
    The first energy split took the power flowing into the clock and data

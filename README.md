@@ -30,7 +30,7 @@ Circuits are hand-written SPICE on the kit's devices, the logic is synthesisable
 
 ## Results
 
-All figures are from transistor-level schematic simulation in ngspice (no layout is extracted yet), from `signoff sim signoff/lovpod.toml lane --corner CORNER` on the committed design. Each lane run writes 32 lead-in and 256 counted symbols of MTA-coded PRBS15 to the DRAM bench and reads back what the DRAM sampled, so one run compares 896 data bits (448 each way). A run this short proves no low error rate. The write transient holds the serialisers, drivers, pads and receivers, and the read transient the drivers (as ODT), pads, receivers and demultiplexer. Each leaves out the block that is idle in its direction, because the whole slice in both runs would not fit the bench's 45 minutes.
+All figures are from transistor-level schematic simulation in ngspice (no layout is extracted yet), from `signoff sim signoff/lovpod.toml lane --corner CORNER` on the committed design. Each lane run writes 32 lead-in and 256 counted symbols of MTA-coded PRBS15 to the DRAM bench and reads back what the DRAM sampled, so one run compares 896 data bits (448 each way). A run this short proves no low error rate. The write transient holds the serialisers, drivers, pads and receivers, and the read transient the drivers (as ODT), pads, receivers and demultiplexer. Each leaves out the block that is idle in its direction, because the whole slice in both runs would not fit the bench's 45 minutes. Even so, a corner takes 40 to 45 minutes when three run at once, so `signoff/lovpod.toml` sets `patience = 2`, which doubles the time-outs.
 
 | Figure | tt | ss_hot | ff_cold | Specification |
 |---|---|---|---|---|
