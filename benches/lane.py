@@ -338,13 +338,13 @@ def main():
 
     # write burst
     wave = write_run(workdir, vdd, vddq, tx)
-    crossings, dram_symbols, bubbles = dram.write_samples(
+    _, dram_symbols, bubbles = dram.write_samples(
         wave["time"], wave["v(wcmp_h)"], wave["v(wcmp_m)"], wave["v(wcmp_l)"], wave["v(wdqs)"])
     offset, matched = measure.find_offset(sent_symbols, dram_symbols, len(dram_symbols) - BURST, LEAD_IN)
     log(f"write framing offset {offset}, lead-in {matched}/{LEAD_IN} symbols, {bubbles} bubbles")
     stored = np.array(dram_symbols[offset:offset + BURST], dtype=int)
     write_symbol_errors = int(np.sum(stored[LEAD_IN:] != sent_symbols[LEAD_IN:]))
-    dram_bits, dram_flags = rtl.run_rx(stored, workdir / "rtl_write")
+    dram_bits, _ = rtl.run_rx(stored, workdir / "rtl_write")
     write_errors, write_count = measure.bit_compare(sent_bits[lead_bits:], dram_bits[lead_bits:])
 
     t_window = T0 + (IDLE_WORDS_BEFORE * 2 + LEAD_IN // 8) * WORD + TX_LATENCY
@@ -360,7 +360,7 @@ def main():
     log(f"read framing offset {offset}, lead-in {matched}/{LEAD_IN} symbols, {read_bubbles} bubbles")
     got = np.array(received[offset:offset + BURST], dtype=int)
     read_symbol_errors = int(np.sum(got[LEAD_IN:] != stored[LEAD_IN:]))
-    read_bits, read_flags = rtl.run_rx(got, workdir / "rtl_read")
+    read_bits, _ = rtl.run_rx(got, workdir / "rtl_read")
     read_errors, read_count = measure.bit_compare(dram_bits[lead_bits:], read_bits[lead_bits:])
 
     # eye at the slicer input, counted symbols only
@@ -370,7 +370,7 @@ def main():
         raise SystemExit(f"lane: {len(when)} sampling instants for {COUNTED} counted symbols")
     v_at = measure.sample(t, wave["v(xfrontend.rx_dq)"], when)
     openings, height = measure.inner_eye(v_at, stored[LEAD_IN:])
-    widths, width = measure.eye_width(t, wave["v(xfrontend.rx_dq)"], when, stored[LEAD_IN:], UI, 64)
+    _, width = measure.eye_width(t, wave["v(xfrontend.rx_dq)"], when, stored[LEAD_IN:], UI, 64)
     span = np.linspace(-UI, UI, 129)
     inside = (when - UI > t[0]) & (when + UI < t[-1])
     traces = np.array([np.interp(instant + span, t, wave["v(xfrontend.rx_dq)"]) for instant in when[inside]])
