@@ -1,0 +1,845 @@
+// Read and write training on the MTA-coded PRBS7 training pattern.
+
+module rx_train #(
+  parameter int COUNT_DELAY    = 14,       // cycles from a code change to its first decisions at the counters
+  parameter int LATENCY_SPREAD = 3,        // uncertainty of that delay over rclk phase
+  parameter int WRITE_WORDS    = 8         // words a write-Vref burst sends and reads back
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        start,
+  input  logic        abort,
+  input  logic [4:0]  steps,               // strobe, Vref, framing, re-centring, write Vref
+  input  logic [7:0]  settle_cycles,       // DAC settling ahead of each count window
+
+  // CODES FOR SKIPPED STEPS
+  input  logic [35:0] initial_vref,
+  input  logic [5:0]  initial_dly,
+  input  logic [3:0]  initial_offset,
+  input  logic [11:0] initial_write_vref,
+
+  // RECEIVED WORDS
+  input  logic        rx_valid,
+  input  logic        rx_first,
+  input  logic [95:0] rx_pair,
+  input  logic        burst_over,
+
+  // BURSTS
+  output logic        ren,
+  output logic        read_pattern,        // the DRAM sends its training pattern, not stored data
+  output logic        tx_start,            // write WRITE_WORDS words of the training pattern
+  input  logic        tx_busy,
+
+  // CODES
+  output logic [35:0] vref,                // slicer s in bits 6s+5:6s
+  output logic [5:0]  dly,
+  output logic [3:0]  offset,
+  output logic [11:0] write_vref,          // high, middle, low threshold in bits 3:0, 7:4, 11:8
+
+  output logic        busy,
+  output logic        done,
+  output logic        no_window,
+  output logic        framing_error,
+  output logic [2:0]  step,
+  output logic        trace_valid,
+  output logic [5:0]  trace_code,
+  output logic [15:0] trace_count
+);
+
+  localparam int CODE_CYCLES = 24;
+  localparam logic [35:0] NOMINAL_VREF = {6'd32, 6'd32, 6'd40, 6'd32, 6'd32, 6'd40};
+  localparam logic [30:0] PATTERN_SEED = 31'h7f;
+
+  localparam logic [2:0] STEP_STROBE   = 3'd1;
+  localparam logic [2:0] STEP_VREF     = 3'd2;
+  localparam logic [2:0] STEP_FRAMING  = 3'd3;
+  localparam logic [2:0] STEP_RECENTRE = 3'd4;
+  localparam logic [2:0] STEP_WRITE    = 3'd5;
+
+  typedef enum logic [3:0] {
+    IDLE, NEXT_STEP, OPEN_BURST, WAIT_FIRST, RESWEEP, SWEEP, FINISH, DRAIN,
+    WRITE_SEND, WRITE_WAIT, WRITE_GAP, WRITE_READ, WRITE_DRAIN, WRITE_END
+  } state_t;
+
+  state_t state;
+
+  // EXPECTED PATTERN
+  logic             burst_restart;
+  logic [27:0]      pattern_bits;
+  logic [15:0][1:0] expected;
+  logic             expected_valid;
+
+  prbs #(.WIDTH(28)) expected_pattern (
+    .clk, .rst_n, .pattern(2'd0),
+    .seed(PATTERN_SEED), .gen_restart(burst_restart), .gen_advance(rx_valid), .gen_data(pattern_bits),
+    .check_restart(1'b1), .check_valid(1'b0), .check_data('0), .check_locked(), .error_count()
+  );
+
+  mta_enc expected_encoder (
+    .clk, .rst_n, .valid(rx_valid), .burst_start(rx_first), .data(pattern_bits),
+    .symbols(expected), .symbols_valid(expected_valid)
+  );
+
+  logic [95:0] pair;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      pair <= '0;
+    else if (rx_valid)
+      pair <= rx_pair;
+  end
+
+  // COMPARE
+  // Slicer j of a symbol should decide 1 when the symbol lies above its
+  // threshold, that is when the symbol is at most j.
+  function automatic logic [2:0] decisions_of(input logic [1:0] symbol);
+    decisions_of = {symbol <= 2'd2, symbol <= 2'd1, symbol == 2'd0};
+  endfunction
+
+  logic [15:0][4:0] offset_misses;         // symbols wrong at each framing offset
+  logic [5:0][3:0]  slicer_misses;         // decisions wrong at the trained offset
+  logic [15:0][4:0] offset_misses_reg;
+  logic [5:0][3:0]  slicer_misses_reg;
+  logic             compared;
+
+  always_comb begin
+    logic [2:0] wanted;
+    logic [2:0] got;
+
+    for (int o = 0; o < 16; o++) begin
+      offset_misses[o] = '0;
+      for (int i = 0; i < 16; i++) begin
+        wanted = decisions_of(expected[i]);
+        got    = pair[3*(o + i) +: 3];
+        offset_misses[o] = offset_misses[o] + 5'(|(wanted ^ got));
+      end
+    end
+
+    slicer_misses = '0;
+    for (int i = 0; i < 16; i++) begin
+      wanted = decisions_of(expected[i]);
+      got    = pair[3*(i + 32'(offset)) +: 3];
+      for (int j = 0; j < 3; j++) begin
+        if (((i + 32'(offset)) & 1) == 0)
+          slicer_misses[j] = slicer_misses[j] + 4'(wanted[j] ^ got[j]);
+        else
+          slicer_misses[j + 3] = slicer_misses[j + 3] + 4'(wanted[j] ^ got[j]);
+      end
+    end
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      offset_misses_reg <= '0;
+      slicer_misses_reg <= '0;
+      compared          <= 1'b0;
+    end else begin
+      offset_misses_reg <= offset_misses;
+      slicer_misses_reg <= slicer_misses;
+      compared          <= expected_valid;
+    end
+  end
+
+  // SWEEP SCHEDULE
+  // Codes change every CODE_CYCLES on the apply side. The count side runs the
+  // same schedule COUNT_DELAY cycles later, so each count window sees only
+  // decisions taken after its code had settled.
+  logic [5:0] apply_index;
+  logic [4:0] apply_phase;
+  logic [5:0] count_index;
+  logic [4:0] count_phase;
+  logic [4:0] lead;
+  logic       count_running;
+  logic [5:0] last_index;
+  logic       vref_pass_b;                 // second Vref sweep, on the codes beside each edge
+  logic       count_enable;
+  logic       close;                       // last cycle of a count window
+  logic       sweep_start;
+
+  assign count_enable = count_running && compared && 8'(count_phase) >= settle_cycles
+                        && count_phase < 5'(CODE_CYCLES - LATENCY_SPREAD);
+  assign close = count_running && count_phase == 5'(CODE_CYCLES - 1);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      apply_index   <= '0;
+      apply_phase   <= '0;
+      count_index   <= '0;
+      count_phase   <= '0;
+      lead          <= '0;
+      count_running <= 1'b0;
+    end else if (sweep_start || state == NEXT_STEP) begin
+      apply_index   <= '0;
+      apply_phase   <= '0;
+      count_index   <= '0;
+      count_phase   <= '0;
+      lead          <= 5'(COUNT_DELAY);
+      count_running <= 1'b0;
+    end else if (state == SWEEP) begin
+      if (apply_phase == 5'(CODE_CYCLES - 1)) begin
+        apply_phase <= '0;
+        if (apply_index != last_index) apply_index <= apply_index + 6'd1;
+      end else begin
+        apply_phase <= apply_phase + 5'd1;
+      end
+
+      if (!count_running) begin
+        if (lead == '0) count_running <= 1'b1;
+        else            lead <= lead - 5'd1;
+      end else if (close) begin
+        count_phase <= '0;
+        count_index <= count_index + 6'd1;
+      end else begin
+        count_phase <= count_phase + 5'd1;
+      end
+    end
+  end
+
+  // WINDOW COUNTERS
+  logic [15:0][7:0] offset_count;
+  logic [5:0][7:0]  slicer_count;
+  logic [7:0]       words_counted;
+  logic             counting;
+
+  assign counting = (state == SWEEP && count_enable)
+                    || (state == WRITE_READ && compared && words_counted < 8'(WRITE_WORDS));
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      offset_count  <= '0;
+      slicer_count  <= '0;
+      words_counted <= '0;
+    end else if (sweep_start || close || state == WRITE_SEND) begin
+      offset_count  <= '0;
+      slicer_count  <= '0;
+      words_counted <= '0;
+    end else if (counting) begin
+      for (int o = 0; o < 16; o++)
+        offset_count[o] <= (offset_count[o] > 8'd223) ? 8'd255 : offset_count[o] + 8'(offset_misses_reg[o]);
+      for (int s = 0; s < 6; s++)
+        slicer_count[s] <= (slicer_count[s] > 8'd239) ? 8'd255 : slicer_count[s] + 8'(slicer_misses_reg[s]);
+      words_counted <= words_counted + 8'd1;
+    end
+  end
+
+  // PASSING RUNS
+  // Each framing offset, slicer and write threshold keeps its longest run of
+  // passing codes, and each slicer keeps the counts at the two codes on
+  // either side of that run for the edge estimate.
+  logic [15:0][5:0] offset_run_start;
+  logic [15:0][5:0] offset_run_length;
+  logic [15:0][5:0] offset_best_start;
+  logic [15:0][5:0] offset_best_length;
+
+  logic [5:0][5:0] vref_run_start;
+  logic [5:0][5:0] vref_run_length;
+  logic [5:0][7:0] vref_run_below1;
+  logic [5:0][7:0] vref_run_below2;
+  logic [5:0][5:0] vref_best_start;
+  logic [5:0][5:0] vref_best_length;
+  logic [5:0][7:0] vref_below1;            // count one even code below the best run
+  logic [5:0][7:0] vref_below2;            // and two
+  logic [5:0][7:0] vref_above1;
+  logic [5:0][7:0] vref_above2;
+  logic [5:0][1:0] vref_above_fill;
+  logic [5:0][7:0] vref_history1;
+  logic [5:0][7:0] vref_history2;
+  logic [5:0][7:0] vref_odd_low;           // counts from the second sweep
+  logic [5:0][7:0] vref_odd_high;
+
+  logic [2:0][3:0] write_run_start;
+  logic [2:0][4:0] write_run_length;
+  logic [2:0][3:0] write_best_start;
+  logic [2:0][4:0] write_best_length;
+  logic [3:0]      write_code;
+
+  logic [5:0][3:0] recentre_up;            // passing steps above the trained code at this dly
+  logic [5:0][3:0] recentre_down;
+  logic [5:0]      recentre_up_open;
+  logic [5:0]      recentre_down_open;
+  logic [5:0]      recentre_base;          // dly at the start of re-centring
+  logic [5:0]      trained_dly;
+
+  // CODES ON THE APPLY SIDE
+  logic [5:0]  sweep_dly;
+  logic [35:0] sweep_vref;
+  logic [35:0] trained_vref;
+  logic [1:0]  recentre_choice;
+  logic [2:0]  recentre_test;
+
+  function automatic logic [5:0] clamp_code(input int value);
+    clamp_code = (value < 0) ? 6'd0 : (value > 63) ? 6'd63 : 6'(value);
+  endfunction
+
+  always_comb begin
+    recentre_choice = (apply_index >= 6'd12) ? 2'd2 : (apply_index >= 6'd6) ? 2'd1 : 2'd0;
+    recentre_test   = 3'(apply_index - 6'd6 * 6'(recentre_choice));
+    sweep_dly  = trained_dly;
+    sweep_vref = trained_vref;
+
+    case (step)
+      STEP_STROBE: begin
+        sweep_dly  = {apply_index[4:0], 1'b0};
+        sweep_vref = NOMINAL_VREF;
+      end
+
+      STEP_VREF: begin
+        for (int s = 0; s < 6; s++) begin
+          if (!vref_pass_b)
+            sweep_vref[6*s +: 6] = {apply_index[4:0], 1'b0};
+          else if (apply_index == '0)
+            sweep_vref[6*s +: 6] = clamp_code(2 * int'(vref_best_start[s]) - 1);
+          else
+            sweep_vref[6*s +: 6] = clamp_code(2 * (int'(vref_best_start[s]) + int'(vref_best_length[s])) - 1);
+        end
+      end
+
+      STEP_RECENTRE: begin
+        // Candidates in the order base, base - 4, base + 4; tests +2, -2, +4, -4, +6, -6.
+        case (recentre_choice)
+          2'd1:    sweep_dly = clamp_code(int'(recentre_base) - 4);
+          2'd2:    sweep_dly = clamp_code(int'(recentre_base) + 4);
+          default: sweep_dly = recentre_base;
+        endcase
+        for (int s = 0; s < 6; s++) begin
+          if (recentre_test[0])
+            sweep_vref[6*s +: 6] = clamp_code(int'(trained_vref[6*s +: 6]) - 2 * (int'(recentre_test[2:1]) + 1));
+          else
+            sweep_vref[6*s +: 6] = clamp_code(int'(trained_vref[6*s +: 6]) + 2 * (int'(recentre_test[2:1]) + 1));
+        end
+      end
+
+      default: ;
+    endcase
+  end
+
+  // EDGE ESTIMATE
+  // Counts grow about linearly past an edge, so the edge lies ma * distance /
+  // (mb - ma) codes inside the first failing code, where ma and mb are the
+  // counts at that code and at the next point out. It is kept in quarter codes.
+  function automatic logic [2:0] quarters_inside(input logic [7:0] ma, input logic [7:0] mb,
+                                                 input logic [1:0] distance);
+    int near_count;
+    int rise;
+    near_count = 4 * int'(ma) * int'(distance);
+    rise = int'(mb) - int'(ma);
+    if (rise <= 0)
+      quarters_inside = 3'd2;
+    else begin
+      quarters_inside = 3'd0;
+      for (int t = 1; t <= 4; t++)
+        if (near_count >= t * rise) quarters_inside = 3'(t);
+    end
+  endfunction
+
+  logic [5:0][5:0] vref_centre;
+
+  always_comb begin
+    int first_fail;
+    int low_edge;
+    int high_edge;
+    for (int s = 0; s < 6; s++) begin
+      first_fail = 0;
+
+      // lower edge
+      if (vref_best_start[s] == '0) begin
+        low_edge = -2;
+      end else if (vref_odd_low[s] == '0) begin
+        first_fail = 2 * int'(vref_best_start[s]) - 2;
+        low_edge = 4 * first_fail + int'(quarters_inside(vref_below1[s], vref_below2[s], 2'd2));
+      end else begin
+        first_fail = 2 * int'(vref_best_start[s]) - 1;
+        low_edge = 4 * first_fail + int'(quarters_inside(vref_odd_low[s], vref_below1[s], 2'd1));
+      end
+
+      // upper edge
+      if (int'(vref_best_start[s]) + int'(vref_best_length[s]) >= 32) begin
+        high_edge = 4 * 63 + 2;
+      end else if (vref_odd_high[s] == '0) begin
+        first_fail = 2 * (int'(vref_best_start[s]) + int'(vref_best_length[s]));
+        high_edge = 4 * first_fail - int'(quarters_inside(vref_above1[s], vref_above2[s], 2'd2));
+      end else begin
+        first_fail = 2 * (int'(vref_best_start[s]) + int'(vref_best_length[s])) - 1;
+        high_edge = 4 * first_fail - int'(quarters_inside(vref_odd_high[s], vref_above1[s], 2'd1));
+      end
+
+      vref_centre[s] = clamp_code((low_edge + high_edge + 4) / 8);
+    end
+  end
+
+  // CHOICES
+  logic [3:0] widest_offset;
+  logic [5:0] widest_length;
+  logic [3:0] clean_offset;
+  logic [4:0] choice_margin;
+  logic       judge_candidate;             // the margins of a dly candidate are complete
+  logic [4:0] best_margin;
+  logic [5:0] recentre_pick;
+  logic [5:0] recentre_final;
+  logic [2:0] count_test;
+  logic [5:0] count_dly_last;
+  logic [3:0] framing_pick;
+  logic       framing_ok;
+  logic [11:0] write_choice;
+
+  always_comb begin
+    widest_offset = '0;
+    widest_length = '0;
+    for (int o = 0; o < 16; o++) begin
+      if (offset_best_length[o] > widest_length) begin
+        widest_offset = 4'(o);
+        widest_length = offset_best_length[o];
+      end
+    end
+
+    // keep the offset from the strobe sweep while it is clean
+    clean_offset = offset;
+    for (int o = 15; o >= 0; o--)
+      if (offset_count[offset] != '0 && offset_count[o] == '0) clean_offset = 4'(o);
+
+    choice_margin = 5'd31;
+    for (int s = 0; s < 6; s++)
+      if (5'(recentre_up[s]) + 5'(recentre_down[s]) < choice_margin)
+        choice_margin = 5'(recentre_up[s]) + 5'(recentre_down[s]);
+
+    for (int j = 0; j < 3; j++) begin
+      if (write_run_length[j] > write_best_length[j])
+        write_choice[4*j +: 4] = 4'((2 * int'(write_run_start[j]) + int'(write_run_length[j]) - 1) / 2);
+      else
+        write_choice[4*j +: 4] = 4'((2 * int'(write_best_start[j]) + int'(write_best_length[j]) - 1) / 2);
+    end
+  end
+
+  always_comb begin
+    logic [1:0] choice;
+    choice     = (count_index >= 6'd12) ? 2'd2 : (count_index >= 6'd6) ? 2'd1 : 2'd0;
+    count_test = 3'(count_index - 6'd6 * 6'(choice));
+    judge_candidate = (state == SWEEP && step == STEP_RECENTRE && count_running && count_phase == '0
+                       && count_test == '0 && count_index != '0)
+                      || (state == FINISH && step == STEP_RECENTRE);
+    // the candidate whose tests have just closed
+    case ((state == FINISH) ? 2'd2 : choice - 2'd1)
+      2'd1:    count_dly_last = clamp_code(int'(recentre_base) - 4);
+      2'd2:    count_dly_last = clamp_code(int'(recentre_base) + 4);
+      default: count_dly_last = recentre_base;
+    endcase
+    recentre_final = (choice_margin > best_margin) ? count_dly_last : recentre_pick;
+  end
+
+  // CONTROL
+  logic [2:0] wait_count;
+  logic       fail;
+
+  assign sweep_start = (state == WAIT_FIRST && rx_first) || state == RESWEEP;
+  assign busy = state != IDLE;
+
+  function automatic logic [2:0] next_step_after(input logic [2:0] current, input logic [4:0] enabled);
+    next_step_after = 3'd0;
+    for (int k = 5; k >= 1; k--)
+      if (k > int'(current) && enabled[k - 1]) next_step_after = 3'(k);
+  endfunction
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state         <= IDLE;
+      step          <= '0;
+      ren           <= 1'b0;
+      read_pattern  <= 1'b0;
+      tx_start      <= 1'b0;
+      burst_restart <= 1'b0;
+      vref          <= NOMINAL_VREF;
+      dly           <= 6'd32;
+      offset        <= '0;
+      write_vref    <= {4'd8, 4'd8, 4'd8};
+      trained_vref  <= NOMINAL_VREF;
+      trained_dly   <= 6'd32;
+      recentre_base <= 6'd32;
+      last_index    <= '0;
+      vref_pass_b   <= 1'b0;
+      done          <= 1'b0;
+      no_window     <= 1'b0;
+      framing_error <= 1'b0;
+      fail          <= 1'b0;
+      wait_count    <= '0;
+      write_code    <= '0;
+    end else begin
+      done          <= 1'b0;
+      tx_start      <= 1'b0;
+      burst_restart <= 1'b0;
+
+      if (abort) begin
+        state <= IDLE;
+        ren   <= 1'b0;
+        step  <= '0;
+      end else begin
+        case (state)
+          IDLE: begin
+            if (start) begin
+              vref          <= initial_vref;
+              dly           <= initial_dly;
+              offset        <= initial_offset;
+              write_vref    <= initial_write_vref;
+              trained_vref  <= initial_vref;
+              trained_dly   <= initial_dly;
+              no_window     <= 1'b0;
+              framing_error <= 1'b0;
+              fail          <= 1'b0;
+              step          <= '0;
+              state         <= NEXT_STEP;
+            end
+          end
+
+          NEXT_STEP: begin
+            vref_pass_b   <= 1'b0;
+            write_code    <= '0;
+            recentre_base <= trained_dly;
+            if (fail || next_step_after(step, steps) == '0) begin
+              step  <= '0;
+              done  <= 1'b1;
+              state <= IDLE;
+            end else begin
+              step <= next_step_after(step, steps);
+              case (next_step_after(step, steps))
+                STEP_STROBE:   last_index <= 6'd31;
+                STEP_VREF:     last_index <= 6'd31;
+                STEP_FRAMING:  last_index <= 6'd1;
+                STEP_RECENTRE: last_index <= 6'd17;
+                default:       last_index <= '0;
+              endcase
+              if (next_step_after(step, steps) == STEP_WRITE) state <= WRITE_SEND;
+              else                                             state <= OPEN_BURST;
+            end
+          end
+
+          // READ SWEEPS
+          OPEN_BURST: begin
+            dly           <= sweep_dly;
+            vref          <= sweep_vref;
+            ren           <= 1'b1;
+            read_pattern  <= 1'b1;
+            burst_restart <= 1'b1;
+            state         <= WAIT_FIRST;
+          end
+
+          WAIT_FIRST: begin
+            if (rx_first) state <= SWEEP;
+          end
+
+          RESWEEP: state <= SWEEP;
+
+          SWEEP: begin
+            dly  <= sweep_dly;
+            vref <= sweep_vref;
+            if (close && count_index == last_index) state <= FINISH;
+          end
+
+          FINISH: begin
+            ren   <= 1'b0;
+            state <= DRAIN;
+            case (step)
+              STEP_STROBE: begin
+                offset      <= widest_offset;
+                dly         <= clamp_code(2 * int'(offset_best_start[widest_offset]) + int'(widest_length) - 1);
+                trained_dly <= clamp_code(2 * int'(offset_best_start[widest_offset]) + int'(widest_length) - 1);
+                vref        <= trained_vref;
+                if (widest_length == '0) begin
+                  no_window <= 1'b1;
+                  fail      <= 1'b1;
+                end
+              end
+
+              // The second Vref sweep goes on in the same burst.
+              STEP_VREF: begin
+                if (!vref_pass_b) begin
+                  for (int s = 0; s < 6; s++)
+                    if (vref_best_length[s] == '0) begin
+                      no_window <= 1'b1;
+                      fail      <= 1'b1;
+                    end
+                  vref_pass_b <= 1'b1;
+                  last_index  <= 6'd1;
+                  ren         <= 1'b1;
+                  state       <= RESWEEP;
+                end else begin
+                  vref         <= vref_centre;
+                  trained_vref <= vref_centre;
+                end
+              end
+
+              STEP_FRAMING: begin
+                offset <= framing_pick;
+                if (!framing_ok) begin
+                  framing_error <= 1'b1;
+                  fail          <= 1'b1;
+                end
+              end
+
+              STEP_RECENTRE: begin
+                dly         <= recentre_final;
+                trained_dly <= recentre_final;
+                vref        <= trained_vref;
+              end
+
+              default: ;
+            endcase
+          end
+
+          DRAIN: begin
+            if (burst_over) state <= NEXT_STEP;
+          end
+
+          // WRITE VREF
+          WRITE_SEND: begin
+            write_vref <= {write_code, write_code, write_code};
+            tx_start   <= 1'b1;
+            state      <= WRITE_WAIT;
+          end
+
+          WRITE_WAIT: begin
+            if (!tx_start && !tx_busy) begin
+              wait_count <= '1;
+              state      <= WRITE_GAP;
+            end
+          end
+
+          // The DACs were off for the write and need 60 ns back on.
+          WRITE_GAP: begin
+            if (wait_count == '0) begin
+              ren           <= 1'b1;
+              read_pattern  <= 1'b0;
+              burst_restart <= 1'b1;
+              state         <= WRITE_READ;
+            end else begin
+              wait_count <= wait_count - 3'd1;
+            end
+          end
+
+          WRITE_READ: begin
+            if (words_counted == 8'(WRITE_WORDS)) begin
+              ren   <= 1'b0;
+              state <= WRITE_DRAIN;
+            end
+          end
+
+          WRITE_DRAIN: begin
+            if (burst_over) begin
+              if (write_code == 4'd15) begin
+                state <= WRITE_END;
+              end else begin
+                write_code <= write_code + 4'd1;
+                state      <= WRITE_SEND;
+              end
+            end
+          end
+
+          WRITE_END: begin
+            for (int j = 0; j < 3; j++)
+              if (write_best_length[j] == '0 && write_run_length[j] == '0) begin
+                no_window <= 1'b1;
+                fail      <= 1'b1;
+              end
+            write_vref <= write_choice;
+            state      <= NEXT_STEP;
+          end
+
+          default: state <= IDLE;
+        endcase
+      end
+    end
+  end
+
+  // RUN TRACKING
+  logic write_close;
+
+  assign write_close = state == WRITE_DRAIN && burst_over;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      offset_run_start   <= '0;
+      offset_run_length  <= '0;
+      offset_best_start  <= '0;
+      offset_best_length <= '0;
+      vref_run_start     <= '0;
+      vref_run_length    <= '0;
+      vref_run_below1    <= '0;
+      vref_run_below2    <= '0;
+      vref_best_start    <= '0;
+      vref_best_length   <= '0;
+      vref_below1        <= '0;
+      vref_below2        <= '0;
+      vref_above1        <= '0;
+      vref_above2        <= '0;
+      vref_above_fill    <= '0;
+      vref_history1      <= '1;
+      vref_history2      <= '1;
+      vref_odd_low       <= '0;
+      vref_odd_high      <= '0;
+      write_run_start    <= '0;
+      write_run_length   <= '0;
+      write_best_start   <= '0;
+      write_best_length  <= '0;
+      recentre_up        <= '0;
+      recentre_down      <= '0;
+      recentre_up_open   <= '1;
+      recentre_down_open <= '1;
+      recentre_pick      <= 6'd32;
+      best_margin        <= '0;
+      framing_pick       <= '0;
+      framing_ok         <= 1'b0;
+    end else if (state == NEXT_STEP) begin
+      offset_run_length  <= '0;
+      offset_best_length <= '0;
+      if (!vref_pass_b) begin
+        vref_run_length  <= '0;
+        vref_best_length <= '0;
+        vref_above_fill  <= '0;
+        vref_history1    <= '1;
+        vref_history2    <= '1;
+        vref_above1      <= '1;
+        vref_above2      <= '1;
+      end
+      write_run_length   <= '0;
+      write_best_length  <= '0;
+      recentre_up        <= '0;
+      recentre_down      <= '0;
+      recentre_up_open   <= '1;
+      recentre_down_open <= '1;
+      recentre_pick      <= trained_dly;
+      best_margin        <= '0;
+    end else if (state == SWEEP && close) begin
+      case (step)
+        STEP_STROBE: begin
+          for (int o = 0; o < 16; o++) begin
+            if (offset_count[o] == '0 && words_counted != '0) begin
+              if (offset_run_length[o] == '0) offset_run_start[o] <= count_index;
+              offset_run_length[o] <= offset_run_length[o] + 6'd1;
+              if (count_index == last_index && offset_run_length[o] + 6'd1 > offset_best_length[o]) begin
+                offset_best_start[o]  <= (offset_run_length[o] == '0) ? count_index : offset_run_start[o];
+                offset_best_length[o] <= offset_run_length[o] + 6'd1;
+              end
+            end else begin
+              offset_run_length[o] <= '0;
+              if (offset_run_length[o] > offset_best_length[o]) begin
+                offset_best_start[o]  <= offset_run_start[o];
+                offset_best_length[o] <= offset_run_length[o];
+              end
+            end
+          end
+        end
+
+        STEP_VREF: begin
+          for (int s = 0; s < 6; s++) begin
+            if (vref_pass_b) begin
+              if (count_index == '0) vref_odd_low[s]  <= slicer_count[s];
+              else                   vref_odd_high[s] <= slicer_count[s];
+            end else begin
+              if (vref_above_fill[s] == 2'd1) begin
+                vref_above2[s]     <= slicer_count[s];
+                vref_above_fill[s] <= 2'd2;
+              end
+
+              if (slicer_count[s] == '0 && words_counted != '0) begin
+                if (vref_run_length[s] == '0) begin
+                  vref_run_start[s]  <= count_index;
+                  vref_run_below1[s] <= vref_history1[s];
+                  vref_run_below2[s] <= vref_history2[s];
+                end
+                vref_run_length[s] <= vref_run_length[s] + 6'd1;
+                if (count_index == last_index && vref_run_length[s] + 6'd1 > vref_best_length[s]) begin
+                  vref_best_start[s]  <= (vref_run_length[s] == '0) ? count_index : vref_run_start[s];
+                  vref_best_length[s] <= vref_run_length[s] + 6'd1;
+                  vref_below1[s]      <= (vref_run_length[s] == '0) ? vref_history1[s] : vref_run_below1[s];
+                  vref_below2[s]      <= (vref_run_length[s] == '0) ? vref_history2[s] : vref_run_below2[s];
+                  vref_above1[s]      <= '1;
+                  vref_above2[s]      <= '1;
+                  vref_above_fill[s]  <= 2'd2;
+                end
+              end else begin
+                vref_run_length[s] <= '0;
+                if (vref_run_length[s] > vref_best_length[s]) begin
+                  vref_best_start[s]  <= vref_run_start[s];
+                  vref_best_length[s] <= vref_run_length[s];
+                  vref_below1[s]      <= vref_run_below1[s];
+                  vref_below2[s]      <= vref_run_below2[s];
+                  vref_above1[s]      <= slicer_count[s];
+                  vref_above2[s]      <= '1;
+                  vref_above_fill[s]  <= 2'd1;
+                end
+              end
+              vref_history1[s] <= (words_counted == '0) ? 8'd255 : slicer_count[s];
+              vref_history2[s] <= vref_history1[s];
+            end
+          end
+        end
+
+        STEP_FRAMING: begin
+          if (count_index == last_index) begin
+            framing_pick <= clean_offset;
+            framing_ok   <= offset_count[clean_offset] == '0 && words_counted != '0;
+          end
+        end
+
+        STEP_RECENTRE: begin
+          for (int s = 0; s < 6; s++) begin
+            if (count_test[0]) begin
+              if (recentre_down_open[s] && slicer_count[s] == '0 && words_counted != '0)
+                recentre_down[s] <= recentre_down[s] + 4'd1;
+              else
+                recentre_down_open[s] <= 1'b0;
+            end else begin
+              if (recentre_up_open[s] && slicer_count[s] == '0 && words_counted != '0)
+                recentre_up[s] <= recentre_up[s] + 4'd1;
+              else
+                recentre_up_open[s] <= 1'b0;
+            end
+          end
+        end
+
+        default: ;
+      endcase
+    end else if (judge_candidate) begin
+      // Judge the candidate whose tests have closed, then clear its margins.
+      recentre_pick      <= recentre_final;
+      if (choice_margin > best_margin) best_margin <= choice_margin;
+      recentre_up        <= '0;
+      recentre_down      <= '0;
+      recentre_up_open   <= '1;
+      recentre_down_open <= '1;
+    end else if (write_close) begin
+      for (int j = 0; j < 3; j++) begin
+        if (slicer_count[j] == '0 && slicer_count[j + 3] == '0 && words_counted == 8'(WRITE_WORDS)) begin
+          if (write_run_length[j] == '0) write_run_start[j] <= write_code;
+          write_run_length[j] <= write_run_length[j] + 5'd1;
+        end else begin
+          write_run_length[j] <= '0;
+          if (write_run_length[j] > write_best_length[j]) begin
+            write_best_start[j]  <= write_run_start[j];
+            write_best_length[j] <= write_run_length[j];
+          end
+        end
+      end
+    end
+  end
+
+  // TRACE
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      trace_valid <= 1'b0;
+      trace_code  <= '0;
+      trace_count <= '0;
+    end else begin
+      trace_valid <= (state == SWEEP && close) || write_close;
+      if (state == SWEEP && close) begin
+        trace_code <= (step == STEP_STROBE) ? {count_index[4:0], 1'b0} : count_index;
+        trace_count <= 16'(slicer_count[0]) + 16'(slicer_count[1]) + 16'(slicer_count[2])
+                     + 16'(slicer_count[3]) + 16'(slicer_count[4]) + 16'(slicer_count[5]);
+        if (step == STEP_STROBE || step == STEP_FRAMING) trace_count <= 16'(offset_count[offset]);
+      end else if (write_close) begin
+        trace_code  <= 6'(write_code);
+        trace_count <= 16'(slicer_count[0]) + 16'(slicer_count[1]) + 16'(slicer_count[2])
+                     + 16'(slicer_count[3]) + 16'(slicer_count[4]) + 16'(slicer_count[5]);
+      end
+    end
+  end
+
+endmodule
