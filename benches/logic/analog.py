@@ -22,8 +22,11 @@ class ZqComparator:
     a sample taken too early decides on that code and is counted.
     """
 
-    def __init__(self, dut, decide, settle_s):
+    def __init__(self, dut, decide, settle_s, prefix="comp_", step="pd_step"):
         self.dut = dut
+        self.q = getattr(dut, prefix + "q")
+        self.clock = getattr(dut, prefix + "clk")
+        self.step = getattr(dut, step)
         self.decide = decide
         self.settle_s = settle_s
         self.codes = (None, None)
@@ -42,19 +45,19 @@ class ZqComparator:
                 self.changed_s = now_s()
 
     async def run(self):
-        self.dut.comp_q.value = 0
+        self.q.value = 0
         while True:
-            await RisingEdge(self.dut.comp_clk)
-            pd_step = value(self.dut.pd_step)
+            await RisingEdge(self.clock)
+            pd_step = value(self.step)
             pu, pd = value(self.dut.replica_pu), value(self.dut.replica_pd)
             seen = (pu, pd)
             if now_s() - self.changed_s < self.settle_s and None not in self.previous:
                 self.early_samples += 1
                 seen = self.previous
             decision = int(self.decide(pd_step, *seen))
-            self.visits.append((pd_step, pu, pd, decision))
+            self.visits.append((now_s(), pd_step, pu, pd, decision))
             await Timer(1, unit="ns")
-            self.dut.comp_q.value = decision
+            self.q.value = decision
 
 
 def model_decider(model, reference_scale=1.0):

@@ -32,14 +32,14 @@ def main():
         dac.append([round(low + code * 0.48 / 64, 6) for code in range(64)])
 
     # Trim legs add conductance, so a higher code is a lower resistance.
-    replica_pu = [round(240.0 / (0.78 + 0.0147 * code), 3) for code in range(32)]
-    replica_pd = [round(240.0 / (0.80 + 0.0140 * code), 3) for code in range(32)]
+    replica_pu = [round(240.0 / (0.74 + 0.0168 * code), 3) for code in range(32)]
+    replica_pd = [round(240.0 / (0.75 + 0.0165 * code), 3) for code in range(32)]
     swing = 0.2 * VDDQ
 
     params = ModelParams(
         corner="tt", vdd=1.8, vddq=VDDQ, temp_c=27.0,
         replica_pu_ohm=replica_pu, replica_pd_ohm=replica_pd,
-        comp_offset_v=round(VDDQ / 4 * 0.0147 / 2, 6),
+        comp_offset_v=round(VDDQ / 4 * 0.0168 / 2, 6),
         strobe_delay_s=[400e-12 + code * 7e-12 for code in range(64)],
         dac_v=dac, dac_tau_s=20e-9,
         slicer_offset_v=[5e-3, -4e-3, 3e-3, -6e-3, 2e-3, 7e-3],

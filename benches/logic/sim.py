@@ -1,5 +1,4 @@
 import json
-import os
 import shutil
 import sys
 from pathlib import Path
@@ -51,9 +50,11 @@ def run(top, sources, module, workdir, request, testcase=None, seed=1):
     request_path.write_text(json.dumps(request))
     if result_path.exists():
         result_path.unlink()
-    path = os.pathsep.join([str(ROOT), str(BENCH)] + sys.path)
-    environment = {"PYTHONPATH": path, "LOGIC_REQUEST": str(request_path),
-                   "LOGIC_RESULT": str(result_path)}
+    # The runner hands its own sys.path to the simulator's Python.
+    for folder in (str(BENCH), str(ROOT)):
+        if folder not in sys.path:
+            sys.path.insert(0, folder)
+    environment = {"LOGIC_REQUEST": str(request_path), "LOGIC_RESULT": str(result_path)}
     try:
         runner.test(test_module=module, hdl_toplevel=top, build_dir=build_dir, test_dir=workdir,
                     testcase=testcase, seed=seed, extra_env=environment,

@@ -65,5 +65,5 @@ async def search(dut, request):
         "error": value(dut.error), "cycles": cycle + 1,
         "early_samples": comparator.early_samples,
         "visits": [{"step": "pd" if step else "pu", "pu": pu, "pd": pd, "high": high}
-                   for step, pu, pd, high in comparator.visits],
+                   for _, step, pu, pd, high in comparator.visits],
     }

@@ -1,0 +1,41 @@
+import sys
+import tempfile
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import sim  # noqa: E402
+
+
+def train(params, workdir, seed=1, overrides=None, framing=0):
+    """Train the controller on LaneModel(params) and return what it found.
+
+    params is a ModelParams or the path of one. overrides names register
+    settings: steps (enable mask, bit 0 the strobe step), zq (pu, pd), vref (6
+    codes), dly, framing, write_vref (3 codes) and enable (override mask: zq,
+    vref, dly, framing, write_vref). Raises SimulationError when the simulation
+    cannot run or training does not end.
+    """
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    if isinstance(params, (str, Path)):
+        params_path = Path(params).resolve()
+    else:
+        params_path = workdir / f"params_{params.corner}.json"
+        params.save(params_path, "benches/logic/harness.py, a copy of the parameters it was given")
+    request = {"params": str(params_path), "seed": seed, "overrides": overrides or {}, "framing": framing}
+    result = sim.run("lovpod_ctrl", sim.TOP_SOURCES, "train_cocotb", workdir, request)
+    if "timeout" in result:
+        raise sim.SimulationError(f"training did not end: {result['timeout']}")
+    return result
+
+
+if __name__ == "__main__":
+    import json
+    sys.path.insert(0, str(sim.ROOT))
+    from model.interface import ModelParams
+    path = sys.argv[1] if len(sys.argv) > 1 else sim.ROOT / "tests" / "cases" / "logic_params_dev.json"
+    with tempfile.TemporaryDirectory() as folder:
+        found = train(ModelParams.load(path), folder)
+    found.pop("trace")
+    print(json.dumps(found, indent=1))

@@ -1,0 +1,320 @@
+import math
+
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+
+from analog import ZqComparator, model_decider, now_s, value
+from model import mta
+from model.interface import LaneModel
+
+CLOCK_NS = 10
+UI_S = 625e-12
+TRAINING_SEED = 0x7F
+TRAINING_SYMBOLS = 16384
+NOMINAL_VREF = [40, 32, 32, 40, 32, 32]
+
+# REGISTER MAP
+CONTROL, STATUS, STEPS, ZQ_CODES, VREF_LOW, VREF_HIGH, TIMING, OVERRIDE = range(8)
+OVERRIDE_ZQ, OVERRIDE_VREF_LOW, OVERRIDE_VREF_HIGH, OVERRIDE_TIMING = range(8, 12)
+RECAL_INTERVAL, SETTLE, BURST, PRBS_ERRORS, PRBS_WORDS, TRAIN_CYCLES = range(12, 18)
+
+ERROR_NAMES = ["zq_range", "no_window", "framing", "fifo_overflow", "fifo_underflow", "timeout"]
+STEP_NAMES = {1: "strobe", 2: "vref", 3: "framing", 4: "recentre", 5: "write_vref"}
+
+
+class CheckTimeout(Exception):
+    """The design did not reach a state the bench waited for."""
+
+
+def training_pattern():
+    return mta.encode(mta.prbs(7, TRAINING_SEED, 7 * TRAINING_SYMBOLS // 4))
+
+
+def step_shift(params, dly):
+    """DRAM symbols between a strobe edge's own symbol and the one it samples at a dly code."""
+    step = np.asarray(params.read_step)
+    half = int(np.argmax(step >= 0.5)) * params.edge_dt_s
+    return int(round((params.read_strobe_s + params.strobe_delay_s[dly] - half) / params.ui_s))
+
+
+class Dacs:
+    """Six Vref DACs, each a first-order step toward the model's settled output."""
+
+    def __init__(self, model, tau_s):
+        self.model = model
+        self.tau_s = tau_s
+        self.codes = list(NOMINAL_VREF)
+        self.start_v = [model.dac(s, c) for s, c in enumerate(self.codes)]
+        self.changed_s = [0.0] * 6
+
+    def voltage(self, slicer, t):
+        target = self.model.dac(slicer, self.codes[slicer])
+        age = max(t - self.changed_s[slicer], 0.0)
+        return target + (self.start_v[slicer] - target) * math.exp(-age / self.tau_s)
+
+    def update(self, codes, t):
+        for s, code in enumerate(codes):
+            if code != self.codes[s]:
+                self.start_v[s] = self.voltage(s, t)
+                self.codes[s] = code
+                self.changed_s[s] = t
+
+
+class Bench:
+    """The analog side, the DRAM and the register bus around lovpod_ctrl."""
+
+    def __init__(self, dut, params, seed=1, framing=0, rclk_latency_ns=3.0, rclk_phase_ns=0.0,
+                 stuck=None, zq_reference_scale=1.0, dac_tau_s=None, ideal_read=False):
+        self.dut = dut
+        self.p = params
+        self.model = LaneModel(params, seed=seed)
+        self.rng = np.random.default_rng(seed + 1000)
+        self.framing = framing
+        self.rclk_latency_ns = rclk_latency_ns
+        self.rclk_phase_ns = rclk_phase_ns
+        self.stuck = stuck
+        self.ideal_read = ideal_read
+        self.dacs = Dacs(self.model, dac_tau_s or params.dac_tau_s)
+        self.comparator = ZqComparator(dut, model_decider(self.model, zq_reference_scale),
+                                       params.zq_settle_s, prefix="zq_", step="zq_pd_step")
+        self.pattern = training_pattern()
+        self.stored = []
+        self.inject = {}                   # stored symbol index to a wrong symbol, for PRBS checks
+        self.write_bursts = []
+        self.read_bursts = 0
+        self.cycle = 0
+        self.reset_cycle = 0
+        self.dly = 32
+        self.ren = 0
+        self.rclk_running = False
+        self.trace = []
+        self.events = []                   # (cycle, name, value) for the cases to inspect
+        self.read_pattern = 0
+
+    # START
+    async def start(self):
+        dut = self.dut
+        for name in ("rst_n", "reg_we", "zq_q", "rclk"):
+            getattr(dut, name).value = 0
+        dut.reg_addr.value = 0
+        dut.reg_wdata.value = 0
+        dut.rdata.value = 0
+        Clock(dut.clk, CLOCK_NS, unit="ns").start()
+        Clock(dut.ck200, CLOCK_NS // 2, unit="ns").start()
+        import cocotb
+        cocotb.start_soon(self.comparator.watch_codes())
+        cocotb.start_soon(self.comparator.run())
+        cocotb.start_soon(self.watch())
+        await self.reset()
+
+    async def reset(self, cycles=4):
+        self.dut.rst_n.value = 0
+        for _ in range(cycles):
+            await RisingEdge(self.dut.clk)
+        await FallingEdge(self.dut.clk)
+        self.dut.rst_n.value = 1
+        self.reset_cycle = self.cycle
+        self.reset_s = now_s()
+
+    # REGISTER BUS
+    async def write(self, address, data):
+        await FallingEdge(self.dut.clk)
+        self.dut.reg_addr.value = address
+        self.dut.reg_wdata.value = data
+        self.dut.reg_we.value = 1
+        await FallingEdge(self.dut.clk)
+        self.dut.reg_we.value = 0
+
+    async def read(self, address):
+        await FallingEdge(self.dut.clk)
+        self.dut.reg_addr.value = address
+        await RisingEdge(self.dut.clk)
+        await RisingEdge(self.dut.clk)
+        await ReadOnly()
+        return value(self.dut.reg_rdata)
+
+    async def cycles(self, count):
+        for _ in range(count):
+            await RisingEdge(self.dut.clk)
+
+    async def wait_for(self, condition, limit, what):
+        for _ in range(limit):
+            await RisingEdge(self.dut.clk)
+            await ReadOnly()
+            if condition():
+                return
+        raise CheckTimeout(f"{what} not seen in {limit} cycles")
+
+    # CLOCK-EDGE WATCHER
+    async def watch(self):
+        dut = self.dut
+        await RisingEdge(dut.clk)
+        await ReadOnly()
+        first_half = None
+        while True:
+            t = now_s()
+            self.cycle += 1
+            if int(dut.rst_n.value) == 1:
+                vref = value(dut.vref)
+                self.dacs.update([(vref >> (6 * s)) & 63 for s in range(6)], t)
+                self.dly = value(dut.dly)
+                self.read_pattern = value(dut.read_pattern)
+                if value(dut.training.trace_valid):
+                    self.trace.append({"cycle": self.cycle - self.reset_cycle,
+                                       "step": STEP_NAMES.get(value(dut.training.step), "none"),
+                                       "code": value(dut.training.trace_code),
+                                       "count": value(dut.training.trace_count)})
+                ren = value(dut.ren)
+                if ren and not self.ren and not self.rclk_running:
+                    import cocotb
+                    self.rclk_running = True
+                    cocotb.start_soon(self.receive(t))
+                self.ren = ren
+                wen = value(dut.wen)
+            else:
+                wen = 0
+                self.ren = 0
+
+            if wen:
+                await FallingEdge(dut.clk)
+                await ReadOnly()
+                first_half = self.lines()
+            await RisingEdge(dut.clk)
+            await ReadOnly()
+            if wen:
+                self.collect_write(first_half + self.lines())
+            elif self.writing:
+                self.finish_write()
+
+    def lines(self):
+        t = [value(self.dut.t0), value(self.dut.t1), value(self.dut.t2)]
+        symbols = []
+        for k in range(8):
+            bits = [(line >> k) & 1 for line in t]
+            if bits not in ([0, 0, 0], [1, 0, 0], [1, 1, 0], [1, 1, 1]):
+                raise AssertionError(f"serialiser lines {t} are not a thermometer code")
+            symbols.append(sum(bits))
+        return symbols
+
+    # DRAM WRITE
+    writing = False
+
+    def collect_write(self, symbols):
+        if not self.writing:
+            self.writing = True
+            self.write_symbols = []
+            self.write_codes = [(value(self.dut.write_vref) >> (4 * j)) & 15 for j in range(3)]
+            self.write_vref_en = value(self.dut.vref_en)
+        self.write_symbols.extend(symbols)
+
+    def finish_write(self):
+        self.writing = False
+        symbols = np.array(self.write_symbols, dtype=int)
+        sampled = self.model.write_samples(symbols)
+        self.stored = list(self.model.dram_symbols(sampled, self.write_codes))
+        self.write_bursts.append({"symbols": len(symbols), "codes": self.write_codes,
+                                  "errors": int(np.sum(np.array(self.stored) != symbols)),
+                                  "vref_en": self.write_vref_en, "sent": list(symbols)})
+
+    # READ BURST
+    def burst_stream(self):
+        """DRAM symbols of a read burst. Strobe edge k samples about symbol k + 1, so the
+        burst's first symbol reaches the logic's stream at the case's framing offset."""
+        lead = self.framing + 1
+        if self.read_pattern:
+            body = self.pattern
+        else:
+            body = list(self.stored)
+            for index, symbol in self.inject.items():
+                if index < len(body):
+                    body[index] = symbol
+        return np.array([0] * lead + list(body) + [0] * 64, dtype=int), lead
+
+    async def receive(self, ren_rise_s):
+        dut = self.dut
+        self.read_bursts += 1
+        stream, lead = self.burst_stream()
+        span = int(math.ceil(len(self.p.read_step) * self.p.edge_dt_s / UI_S)) + 2
+        await Timer(self.rclk_latency_ns + self.rclk_phase_ns, unit="ns")
+        first_edge_s = now_s()
+        word = 0
+        stopping = 0
+        while True:
+            if word > 0:
+                edges = np.arange(8 * (word - 1), 8 * word)
+                dut.rdata.value = self.decisions(stream, edges, first_edge_s)
+            dut.rclk.value = 1
+            await Timer(2.5, unit="ns")
+            dut.rclk.value = 0
+            await Timer(2.5, unit="ns")
+            word += 1
+            if not self.ren:
+                stopping += 1
+                if stopping >= 2:
+                    break
+            if 8 * word + span >= len(stream):
+                stream = np.concatenate([stream, np.zeros(256, dtype=int)])
+        self.rclk_running = False
+
+    def decisions(self, stream, edges, first_edge_s):
+        if self.stuck is not None:
+            q = np.full((len(edges), 3), self.stuck, dtype=int)
+        elif self.ideal_read:
+            symbols = stream[edges + step_shift(self.p, self.dly)]
+            q = np.array([[int(s <= j) for j in range(3)] for s in symbols], dtype=int)
+        else:
+            span = int(math.ceil(len(self.p.read_step) * self.p.edge_dt_s / UI_S)) + 2
+            low = max(int(edges[0]) - span, 0)
+            window = stream[low:int(edges[-1]) + span]
+            instants = self.model.read_instants(len(edges), self.dly) + edges[0] * UI_S - low * UI_S
+            instants = instants + self.rng.normal(0.0, self.p.jitter_s_rms, len(instants))
+            v = self.model.read_wave(window, instants) + self.rng.normal(0.0, self.p.noise_v_rms, len(edges))
+            q = np.zeros((len(edges), 3), dtype=int)
+            for n, k in enumerate(edges):
+                base = 0 if k % 2 == 0 else 3
+                t = first_edge_s + k * UI_S
+                for j in range(3):
+                    q[n, j] = int(v[n] > self.model.threshold(base + j, self.dacs.voltage(base + j, t)))
+        data = 0
+        for n in range(len(edges)):
+            k = n // 2
+            base = 0 if n % 2 == 0 else 3
+            for j in range(3):
+                data |= int(q[n, j]) << (4 * (base + j) + k)
+        return data
+
+    # RESULTS
+    async def codes(self):
+        zq = await self.read(ZQ_CODES)
+        low = await self.read(VREF_LOW)
+        high = await self.read(VREF_HIGH)
+        timing = await self.read(TIMING)
+        status = await self.read(STATUS)
+        vref = [(low >> (8 * s)) & 63 for s in range(4)] + [(high >> (8 * s)) & 63 for s in range(2)]
+        return {
+            "zq_pu": zq & 31, "zq_pd": (zq >> 8) & 31,
+            "vref": vref, "dly": timing & 63, "framing": (timing >> 8) & 15,
+            "write_vref": [(timing >> (16 + 4 * j)) & 15 for j in range(3)],
+            "status": status,
+            "errors": {name: bool((status >> (2 + n)) & 1) for n, name in enumerate(ERROR_NAMES)},
+            "trained": bool((status >> 1) & 1),
+            "timeout_step": (status >> 8) & 7,
+        }
+
+    async def train(self, limit=6000):
+        """Start the sequencer, wait for it to finish and read back what it found."""
+        self.trace = []
+        await self.write(CONTROL, 1)
+        await self.wait_for(lambda: value(self.dut.busy) == 1, 20, "sequencer start")
+        await self.wait_for(lambda: value(self.dut.busy) == 0, limit, "end of training")
+        self.done_cycle = self.cycle
+        result = await self.codes()
+        result["cycles"] = self.done_cycle - self.reset_cycle
+        result["sequencer_cycles"] = await self.read(TRAIN_CYCLES)
+        zq_trace = [{"cycle": int(round((t - self.reset_s) / (CLOCK_NS * 1e-9))),
+                     "step": "zq_pd" if step else "zq_pu", "code": pd if step else pu, "count": high}
+                    for t, step, pu, pd, high in self.comparator.visits]
+        self.comparator.visits = []
+        result["trace"] = zq_trace + self.trace
+        return result
