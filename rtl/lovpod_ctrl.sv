@@ -63,6 +63,8 @@ module lovpod_ctrl (
 
   logic        sequencer_busy;
   logic [5:0]  errors;
+  logic [5:0]  status_errors;
+  logic [3:0]  framing;
   logic [2:0]  timeout_step;
   logic [31:0] train_cycles;
   logic [2:0]  train_step;
@@ -81,9 +83,9 @@ module lovpod_ctrl (
     .start, .zq_now, .clear, .write_burst, .read_burst,
     .steps, .override_enable, .override_zq, .override_vref, .override_dly, .override_offset,
     .override_write_vref, .recal_interval, .zq_settle, .vref_settle, .burst_words, .prbs_pattern,
-    .busy(sequencer_busy), .trained, .errors, .timeout_step, .train_step,
+    .busy(sequencer_busy), .trained, .errors(status_errors), .timeout_step, .train_step,
     .zq_busy, .zq_error, .zq_updates, .zq_pu, .zq_pd, .replica_pu, .replica_pd,
-    .vref, .dly, .offset(train_offset), .write_vref, .prbs_errors, .prbs_words, .train_cycles
+    .vref, .dly, .offset(framing), .write_vref, .prbs_errors, .prbs_words, .train_cycles
   );
 
   // CODES TO THE ANALOG SIDE
@@ -93,9 +95,8 @@ module lovpod_ctrl (
   assign dly        = override_enable[2] ? override_dly : train_dly;
   assign write_vref = override_enable[4] ? override_write_vref : train_write_vref;
 
-  logic [3:0] framing;
-
   assign framing = override_enable[3] ? override_offset : train_offset;
+
   assign busy    = sequencer_busy;
   assign error   = |errors;
 
@@ -127,6 +128,9 @@ module lovpod_ctrl (
   logic [95:0] rx_pair;
   logic [47:0] rx_word;
   logic        fifo_overflow, fifo_underflow, fifo_clear;
+
+  // The FIFO flags also show for traffic, where the sequencer does not watch them.
+  assign status_errors = errors | {1'b0, fifo_underflow, fifo_overflow, 3'b0};
 
   rx_fifo fifo (
     .rst_n, .rclk, .rdata, .ren, .clk, .offset(framing), .clear_flags(fifo_clear | clear),
@@ -215,9 +219,9 @@ module lovpod_ctrl (
   tx_gear gear (.clk, .ck200, .rst_n, .symbols(tx_symbols), .t0, .t1, .t2);
 
   // TRAFFIC READS
-  // A read burst holds ren until its words are in, or gives up after 255 cycles.
+  // A read burst holds ren until its words are in, or gives up 64 cycles later.
   logic [7:0]  read_left;
-  logic [7:0]  read_timer;
+  logic [8:0]  read_timer;
   logic        read_first;
   logic [15:0][1:0] rx_symbols;
   logic [27:0] rx_data;
@@ -234,10 +238,10 @@ module lovpod_ctrl (
       if (!traffic_ren && read_burst && !train_busy && !tx_busy) begin
         traffic_ren <= 1'b1;
         read_left   <= burst_words;
-        read_timer  <= '1;
+        read_timer  <= {1'b0, burst_words} + 9'd64;
         read_first  <= 1'b1;
       end else if (traffic_ren) begin
-        read_timer <= read_timer - 8'd1;
+        read_timer <= read_timer - 9'd1;
         if (rx_valid && read_left != '0) read_left <= read_left - 8'd1;
         if (read_timer == '0 || (rx_valid && read_left == 8'd1) || read_left == '0)
           traffic_ren <= 1'b0;

@@ -1,7 +1,7 @@
 // Read and write training on the MTA-coded PRBS7 training pattern.
 
 module rx_train #(
-  parameter int COUNT_DELAY    = 14,       // cycles from a code change to its first decisions at the counters
+  parameter int COUNT_DELAY    = 11,       // cycles from a code change to its first decisions at the counters
   parameter int LATENCY_SPREAD = 3,        // uncertainty of that delay over rclk phase
   parameter int WRITE_WORDS    = 8         // words a write-Vref burst sends and reads back
 ) (
@@ -92,47 +92,45 @@ module rx_train #(
   // COMPARE
   // Slicer j of a symbol should decide 1 when the symbol lies above its
   // threshold, that is when the symbol is at most j.
-  function automatic logic [2:0] decisions_of(input logic [1:0] symbol);
-    decisions_of = {symbol <= 2'd2, symbol <= 2'd1, symbol == 2'd0};
-  endfunction
+  localparam logic [47:0] FIRST_BITS = 48'h249249249249;   // bit 0 of every symbol
+  localparam logic [47:0] EVEN_BITS  = 48'h041041041041;   // bit 0 of even symbols
+  localparam logic [47:0] ODD_BITS   = 48'h208208208208;
 
+  logic [47:0]      wanted;                // expected decisions, 3 bits a symbol
   logic [15:0][4:0] offset_misses;         // symbols wrong at each framing offset
   logic [5:0][3:0]  slicer_misses;         // decisions wrong at the trained offset
   logic [15:0][4:0] offset_misses_reg;
   logic [5:0][3:0]  slicer_misses_reg;
   logic             compared;
+  logic [47:0]      trained_miss;
 
   always_comb begin
-    logic [2:0] wanted;
-    logic [2:0] got;
+    for (int i = 0; i < 16; i++)
+      wanted[3*i +: 3] = {expected[i] <= 2'd2, expected[i] <= 2'd1, expected[i] == 2'd0};
+  end
 
-    for (int o = 0; o < 16; o++) begin
-      offset_misses[o] = '0;
-      for (int i = 0; i < 16; i++) begin
-        wanted = decisions_of(expected[i]);
-        got    = pair[3*(o + i) +: 3];
-        offset_misses[o] = offset_misses[o] + 5'(|(wanted ^ got));
-      end
-    end
+  for (genvar o = 0; o < 16; o++) begin : framing_compare
+    logic [47:0] miss;
+    assign miss = wanted ^ pair[3*o +: 48];
+    assign offset_misses[o] = 5'($countones((miss | (miss >> 1) | (miss >> 2)) & FIRST_BITS));
+  end
 
-    slicer_misses = '0;
-    for (int i = 0; i < 16; i++) begin
-      wanted = decisions_of(expected[i]);
-      got    = pair[3*(i + 32'(offset)) +: 3];
-      for (int j = 0; j < 3; j++) begin
-        if (((i + 32'(offset)) & 1) == 0)
-          slicer_misses[j] = slicer_misses[j] + 4'(wanted[j] ^ got[j]);
-        else
-          slicer_misses[j + 3] = slicer_misses[j + 3] + 4'(wanted[j] ^ got[j]);
-      end
-    end
+  assign trained_miss = wanted ^ pair[3*offset +: 48];
+
+  for (genvar j = 0; j < 3; j++) begin : slicer_compare
+    logic [47:0] even;
+    logic [47:0] odd;
+    assign even = trained_miss & (EVEN_BITS << j);
+    assign odd  = trained_miss & (ODD_BITS << j);
+    assign slicer_misses[j]     = 4'($countones(offset[0] ? odd : even));
+    assign slicer_misses[j + 3] = 4'($countones(offset[0] ? even : odd));
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       offset_misses_reg <= '0;
       slicer_misses_reg <= '0;
-      compared          <= 1'b0;
+      compared          <= 1'b0 <= 1'b0;
     end else begin
       offset_misses_reg <= offset_misses;
       slicer_misses_reg <= slicer_misses;
@@ -295,7 +293,7 @@ module rx_train #(
       end
 
       STEP_RECENTRE: begin
-        // Candidates in the order base, base - 4, base + 4; tests +2, -2, +4, -4, +6, -6.
+        // Candidates in the order base, base - 4, base + 4; tests +4, -4, +8, -8, +12, -12.
         case (recentre_choice)
           2'd1:    sweep_dly = clamp_code(int'(recentre_base) - 4);
           2'd2:    sweep_dly = clamp_code(int'(recentre_base) + 4);
@@ -303,9 +301,9 @@ module rx_train #(
         endcase
         for (int s = 0; s < 6; s++) begin
           if (recentre_test[0])
-            sweep_vref[6*s +: 6] = clamp_code(int'(trained_vref[6*s +: 6]) - 2 * (int'(recentre_test[2:1]) + 1));
+            sweep_vref[6*s +: 6] = clamp_code(int'(trained_vref[6*s +: 6]) - 4 * (int'(recentre_test[2:1]) + 1));
           else
-            sweep_vref[6*s +: 6] = clamp_code(int'(trained_vref[6*s +: 6]) + 2 * (int'(recentre_test[2:1]) + 1));
+            sweep_vref[6*s +: 6] = clamp_code(int'(trained_vref[6*s +: 6]) + 4 * (int'(recentre_test[2:1]) + 1));
         end
       end
 
@@ -468,9 +466,10 @@ module rx_train #(
       burst_restart <= 1'b0;
 
       if (abort) begin
-        state <= IDLE;
-        ren   <= 1'b0;
-        step  <= '0;
+        state        <= IDLE;
+        ren          <= 1'b0;
+        read_pattern <= 1'b0;
+        step         <= '0;
       end else begin
         case (state)
           IDLE: begin
@@ -494,9 +493,10 @@ module rx_train #(
             write_code    <= '0;
             recentre_base <= trained_dly;
             if (fail || next_step_after(step, steps) == '0) begin
-              step  <= '0;
-              done  <= 1'b1;
-              state <= IDLE;
+              step         <= '0;
+              read_pattern <= 1'b0;
+              done         <= 1'b1;
+              state        <= IDLE;
             end else begin
               step <= next_step_after(step, steps);
               case (next_step_after(step, steps))

@@ -40,7 +40,7 @@ def main():
         corner="tt", vdd=1.8, vddq=VDDQ, temp_c=27.0,
         replica_pu_ohm=replica_pu, replica_pd_ohm=replica_pd,
         comp_offset_v=round(VDDQ / 4 * 0.0168 / 2, 6),
-        strobe_delay_s=[400e-12 + code * 7e-12 for code in range(64)],
+        strobe_delay_s=[380e-12 + code * 10e-12 for code in range(64)],
         dac_v=dac, dac_tau_s=20e-9,
         slicer_offset_v=[5e-3, -4e-3, 3e-3, -6e-3, 2e-3, 7e-3],
         edge_dt_s=EDGE_DT, read_levels_v=levels, read_step=step,

@@ -12,6 +12,7 @@ CLOCK_NS = 10
 UI_S = 625e-12
 TRAINING_SEED = 0x7F
 TRAINING_SYMBOLS = 16384
+CHUNK_EDGES = 64
 NOMINAL_VREF = [40, 32, 32, 40, 32, 32]
 
 # REGISTER MAP
@@ -53,6 +54,11 @@ class Dacs:
         age = max(t - self.changed_s[slicer], 0.0)
         return target + (self.start_v[slicer] - target) * math.exp(-age / self.tau_s)
 
+    def voltages(self, slicer, times):
+        target = self.model.dac(slicer, self.codes[slicer])
+        age = np.maximum(times - self.changed_s[slicer], 0.0)
+        return target + (self.start_v[slicer] - target) * np.exp(-age / self.tau_s)
+
     def update(self, codes, t):
         for s, code in enumerate(codes):
             if code != self.codes[s]:
@@ -91,17 +97,41 @@ class Bench:
         self.trace = []
         self.events = []                   # (cycle, name, value) for the cases to inspect
         self.read_pattern = 0
+        self.slicer_counts = [0] * 6
+        self.wave_cache = None
+        self.seed = seed
 
     # START
-    async def start(self):
+    def reseed(self):
+        """Restart the noise and jitter draws, so that two trainings see the same ones."""
+        self.model.rng = np.random.default_rng(self.seed)
+        self.rng = np.random.default_rng(self.seed + 1000)
+        self.wave_cache = None
+
+    def zq_decider(self, reference_scale):
+        return model_decider(self.model, reference_scale)
+
+    def use(self, params):
+        """Go on with another parameter set, as if the slice had moved to another corner."""
+        self.p = params
+        self.model = LaneModel(params, seed=int(self.rng.integers(1 << 16)))
+        self.dacs.model = self.model
+        self.dacs.tau_s = params.dac_tau_s
+        self.comparator.decide = self.zq_decider(1.0)
+        self.comparator.settle_s = params.zq_settle_s
+
+    async def start(self, start_clocks=True):
         dut = self.dut
+        if not start_clocks:
+            await FallingEdge(dut.clk)
         for name in ("rst_n", "reg_we", "zq_q", "rclk"):
             getattr(dut, name).value = 0
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
         dut.rdata.value = 0
-        Clock(dut.clk, CLOCK_NS, unit="ns").start()
-        Clock(dut.ck200, CLOCK_NS // 2, unit="ns").start()
+        if start_clocks:
+            Clock(dut.clk, CLOCK_NS, unit="ns").start()
+            Clock(dut.ck200, CLOCK_NS // 2, unit="ns").start()
         import cocotb
         cocotb.start_soon(self.comparator.watch_codes())
         cocotb.start_soon(self.comparator.run())
@@ -109,6 +139,7 @@ class Bench:
         await self.reset()
 
     async def reset(self, cycles=4):
+        await FallingEdge(self.dut.clk)
         self.dut.rst_n.value = 0
         for _ in range(cycles):
             await RisingEdge(self.dut.clk)
@@ -164,7 +195,10 @@ class Bench:
                     self.trace.append({"cycle": self.cycle - self.reset_cycle,
                                        "step": STEP_NAMES.get(value(dut.training.step), "none"),
                                        "code": value(dut.training.trace_code),
-                                       "count": value(dut.training.trace_count)})
+                                       "count": value(dut.training.trace_count),
+                                       "slicers": self.slicer_counts})
+                counts = value(dut.training.slicer_count)
+                self.slicer_counts = [(counts >> (8 * s)) & 255 for s in range(6)]
                 ren = value(dut.ren)
                 if ren and not self.ren and not self.rclk_running:
                     import cocotb
@@ -253,35 +287,50 @@ class Bench:
                 stopping += 1
                 if stopping >= 2:
                     break
-            if 8 * word + span >= len(stream):
+            if 8 * word + CHUNK_EDGES + span >= len(stream):
                 stream = np.concatenate([stream, np.zeros(256, dtype=int)])
         self.rclk_running = False
+
+    def pad_voltages(self, stream, edges):
+        """Slicer-input voltage at each strobe edge, with the model's jitter and noise.
+
+        The wave is worked out for CHUNK_EDGES edges at a time and kept while the
+        dly code holds, because the model's cost is per symbol in its window.
+        """
+        cache = self.wave_cache
+        if cache is None or cache["dly"] != self.dly or cache["stream"] is not stream \
+                or edges[0] < cache["first"] or edges[-1] >= cache["first"] + len(cache["v"]):
+            first = int(edges[0])
+            span = int(math.ceil(len(self.p.read_step) * self.p.edge_dt_s / UI_S)) + 2
+            low = max(first - span, 0)
+            window = stream[low:first + CHUNK_EDGES + span]
+            instants = self.model.read_instants(CHUNK_EDGES, self.dly) + (first - low) * UI_S
+            instants = instants + self.rng.normal(0.0, self.p.jitter_s_rms, CHUNK_EDGES)
+            v = self.model.read_wave(window, instants) + self.rng.normal(0.0, self.p.noise_v_rms, CHUNK_EDGES)
+            cache = self.wave_cache = {"dly": self.dly, "stream": stream, "first": first, "v": v}
+        return cache["v"][np.asarray(edges) - cache["first"]]
 
     def decisions(self, stream, edges, first_edge_s):
         if self.stuck is not None:
             q = np.full((len(edges), 3), self.stuck, dtype=int)
         elif self.ideal_read:
             symbols = stream[edges + step_shift(self.p, self.dly)]
-            q = np.array([[int(s <= j) for j in range(3)] for s in symbols], dtype=int)
+            q = (symbols[:, None] <= np.arange(3)[None, :]).astype(int)
         else:
-            span = int(math.ceil(len(self.p.read_step) * self.p.edge_dt_s / UI_S)) + 2
-            low = max(int(edges[0]) - span, 0)
-            window = stream[low:int(edges[-1]) + span]
-            instants = self.model.read_instants(len(edges), self.dly) + edges[0] * UI_S - low * UI_S
-            instants = instants + self.rng.normal(0.0, self.p.jitter_s_rms, len(instants))
-            v = self.model.read_wave(window, instants) + self.rng.normal(0.0, self.p.noise_v_rms, len(edges))
+            v = self.pad_voltages(stream, edges)
+            times = first_edge_s + np.asarray(edges) * UI_S
+            thresholds = np.array([[self.model.threshold(s, vref) for vref in self.dacs.voltages(s, times)]
+                                   for s in range(6)])
+            parity = np.asarray(edges) % 2
             q = np.zeros((len(edges), 3), dtype=int)
-            for n, k in enumerate(edges):
-                base = 0 if k % 2 == 0 else 3
-                t = first_edge_s + k * UI_S
-                for j in range(3):
-                    q[n, j] = int(v[n] > self.model.threshold(base + j, self.dacs.voltage(base + j, t)))
+            for j in range(3):
+                threshold = np.where(parity == 0, thresholds[j], thresholds[j + 3])
+                q[:, j] = v > threshold
         data = 0
         for n in range(len(edges)):
-            k = n // 2
             base = 0 if n % 2 == 0 else 3
             for j in range(3):
-                data |= int(q[n, j]) << (4 * (base + j) + k)
+                data |= int(q[n, j]) << (4 * (base + j) + n // 2)
         return data
 
     # RESULTS

@@ -1,0 +1,477 @@
+import dataclasses
+import json
+import os
+import time
+import traceback
+from pathlib import Path
+
+import cocotb
+import numpy as np
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+
+import expect
+from analog import now_s, value
+from lane_model import (BURST, CLOCK_NS, CONTROL, OVERRIDE, OVERRIDE_TIMING, OVERRIDE_VREF_HIGH, OVERRIDE_VREF_LOW,
+                        OVERRIDE_ZQ, PRBS_ERRORS, PRBS_WORDS, RECAL_INTERVAL, SETTLE, STATUS, STEPS,
+                        TIMING, ZQ_CODES, Bench, CheckTimeout)
+from model import mta
+from model.interface import ModelParams
+
+# TOLERANCES
+ZQ_CODE_TOLERANCE = 1          # the comparator's half step is not exactly half a code
+VREF_CODE_TOLERANCE = 2        # a window edge seen through 4 mV of noise in about 100 decisions
+DLY_HEIGHT_TOLERANCE = 0.15    # eye height at the trained dly against the best dly, as a fraction
+WRITE_MARGIN_V = 0.03          # write threshold inside the noise-free write eye, each side
+
+TRAINING_LIMIT = 4000          # cycles, the specification's 40 us at 100 MHz
+FRAMING_ONLY = 0b00100
+NOMINAL_VREF_BUS = sum(code << (6 * s) for s, code in enumerate([40, 32, 32, 40, 32, 32]))
+NEEDS_REFERENCE = ("framing", "rclk_sweep", "reset", "recal", "slow_dac", "registers")
+CLEAN_WORDS = 16
+
+
+class Checks:
+    def __init__(self):
+        self.failed = []
+        self.count = 0
+
+    def __call__(self, condition, message):
+        self.count += 1
+        if not condition:
+            self.failed.append(message)
+
+
+def pack_vref(codes):
+    return sum(c << (8 * s) for s, c in enumerate(codes[:4])), codes[4] | codes[5] << 8
+
+
+async def set_codes(bench, found):
+    low, high = pack_vref(found["vref"])
+    await bench.write(OVERRIDE_VREF_LOW, low)
+    await bench.write(OVERRIDE_VREF_HIGH, high)
+    await bench.write(OVERRIDE_ZQ, found["zq_pu"] | found["zq_pd"] << 8)
+    await bench.write(OVERRIDE_TIMING, found["dly"] | found["framing"] << 8
+                      | sum(c << (16 + 4 * j) for j, c in enumerate(found["write_vref"])))
+
+
+async def traffic(bench, words, write=True, reads=1):
+    """One PRBS write burst and the reads that return it; (errors, words) of each read."""
+    await bench.write(BURST, words | 1 << 8)
+    if write:
+        await bench.write(CONTROL, 1 << 3)
+        await bench.wait_for(lambda: value(bench.dut.wen) == 1, 20, "write burst")
+        await bench.wait_for(lambda: value(bench.dut.wen) == 0 and not bench.writing, words + 40,
+                             "end of write burst")
+    results = []
+    for _ in range(reads):
+        await bench.cycles(10)
+        await bench.write(CONTROL, 1 << 4)
+        await bench.wait_for(lambda: value(bench.dut.ren) == 1, 20, "read burst")
+        await bench.wait_for(lambda: value(bench.dut.ren) == 0, words + 300, "end of read burst")
+        await bench.cycles(12)
+        results.append((await bench.read(PRBS_ERRORS), await bench.read(PRBS_WORDS)))
+    return results
+
+
+def code_checks(check, params, found, name):
+    pu, pd = expect.zq_best(params)
+    check(abs(found["zq_pu"] - pu) <= ZQ_CODE_TOLERANCE, f"{name}: zq_pu {found['zq_pu']}, model {pu}")
+    check(abs(found["zq_pd"] - pd) <= ZQ_CODE_TOLERANCE, f"{name}: zq_pd {found['zq_pd']}, model {pd}")
+
+    best, tallest = expect.best_dly(params)
+    height = expect.eye_height(params, found["dly"])
+    check(height >= (1 - DLY_HEIGHT_TOLERANCE) * tallest,
+          f"{name}: eye {height * 1e3:.0f} mV at dly {found['dly']}, {tallest * 1e3:.0f} mV at {best}")
+
+    vref = expect.best_vref(params, found["dly"])
+    for slicer in range(6):
+        check(abs(found["vref"][slicer] - vref[slicer]) <= VREF_CODE_TOLERANCE,
+              f"{name}: vref {slicer} {found['vref'][slicer]}, model {vref[slicer]}")
+
+    quiet = dataclasses.replace(params, noise_v_rms=0.0, jitter_s_rms=0.0)
+    symbols = expect.training_symbols()
+    from model.interface import LaneModel
+    samples = LaneModel(quiet).write_samples(symbols)[8:]
+    for j in range(3):
+        threshold = params.write_vref_v[j][found["write_vref"][j]]
+        top = samples[symbols[8:] <= j].min()
+        bottom = samples[symbols[8:] > j].max()
+        margin = min(top - threshold, threshold - bottom)
+        check(margin >= WRITE_MARGIN_V, f"{name}: write vref {j} code {found['write_vref'][j]} "
+                                        f"leaves {margin * 1e3:.0f} mV in the write eye")
+
+
+# CASES
+
+async def case_bringup(bench, check, params, name):
+    bench.reseed()
+    found = await bench.train(limit=TRAINING_LIMIT)
+    check(found["trained"], f"{name}: not trained, errors {found['errors']}")
+    check(found["cycles"] <= TRAINING_LIMIT, f"{name}: training took {found['cycles']} cycles")
+    code_checks(check, params, found, name)
+
+    await set_codes(bench, found)
+    for errors, words in await traffic(bench, CLEAN_WORDS):
+        check(errors == 0 and words == CLEAN_WORDS, f"{name}: PRBS15 read-back {errors} errors in {words} words")
+    bench.result[name] = {key: found[key] for key in ("zq_pu", "zq_pd", "vref", "dly", "framing",
+                                                     "write_vref", "cycles")}
+    return found
+
+
+async def case_zq_range(bench, check, scale, name):
+    bench.comparator.decide = bench.zq_decider(scale)
+    reads_before = bench.read_bursts
+    zq_before = (value(bench.dut.zq_pu), value(bench.dut.zq_pd))
+    await bench.write(CONTROL, 1)
+    await bench.wait_for(lambda: value(bench.dut.busy) == 1, 20, "sequencer start")
+    await bench.wait_for(lambda: value(bench.dut.busy) == 0, 1000, "end of ZQ")
+    status = await bench.read(STATUS)
+    check(status >> 2 & 1, f"{name}: no ZQ error (status {status:#x})")
+    check((value(bench.dut.zq_pu), value(bench.dut.zq_pd)) == zq_before,
+          f"{name}: driver codes moved from {zq_before}")
+    await bench.cycles(50)
+    check(bench.read_bursts == reads_before and value(bench.dut.training.step) == 0,
+          f"{name}: training started after the ZQ error")
+    bench.comparator.decide = bench.zq_decider(1.0)
+
+
+async def case_no_eye(bench, check):
+    bench.stuck = 1
+    await bench.write(CONTROL, 1)
+    await bench.wait_for(lambda: value(bench.dut.busy) == 1, 20, "sequencer start")
+    started = bench.cycle
+    await bench.wait_for(lambda: value(bench.dut.busy) == 0, 2500, "no-window flag")
+    status = await bench.read(STATUS)
+    check(status >> 3 & 1, f"no_eye: no-window flag not raised (status {status:#x})")
+    check(not status >> 1 & 1, "no_eye: reported as trained")
+    check(bench.cycle - started <= 1700 + 700, f"no_eye: flag after {bench.cycle - started} cycles")
+    bench.stuck = None
+
+
+async def case_framing(bench, check, found):
+    """Every framing offset found by the framing step, then a short burst read back at it."""
+    for offset in list(range(16)) + [20]:
+        bench.framing = offset
+        await set_codes(bench, dict(found, framing=0))
+        await bench.write(OVERRIDE, 0b10111)
+        await bench.write(STEPS, FRAMING_ONLY)
+        await bench.write(CONTROL, 1)
+        await bench.wait_for(lambda: value(bench.dut.busy) == 1, 20, "sequencer start")
+        await bench.wait_for(lambda: value(bench.dut.busy) == 0, 1000, "end of framing")
+        codes = await bench.codes()
+        if offset > 15:
+            check(codes["errors"]["framing"], f"framing: offset {offset} out of reach but no framing error")
+            continue
+        check(codes["framing"] == offset and not codes["errors"]["framing"],
+              f"framing: found {codes['framing']} for {offset}")
+
+        # Two words never reach half full, so they arrive only by the drain.
+        for errors, words in await traffic(bench, 2):
+            check(errors == 0 and words == 2, f"framing: short burst at {offset} gave {words} words, "
+                                              f"{errors} errors")
+    bench.framing = 0
+    await bench.write(STEPS, 0x1F)
+    await bench.write(OVERRIDE, 0)
+
+
+async def case_rclk_sweep(bench, check, found):
+    """16 rclk phases over one clk period and three latencies, 10,080 words in all."""
+    await set_codes(bench, found)
+    await bench.write(OVERRIDE, 0b11111)
+    bench.ideal_read = True
+    words = 210
+    checked = 0
+    for step in range(16):
+        bench.rclk_phase_ns = step * 10.0 / 16
+        bench.rclk_latency_ns = (2.0, 9.0, 21.0)[step % 3]
+        for errors, got in await traffic(bench, words, write=step == 0, reads=3):
+            checked += got
+            check(errors == 0 and got == words, f"rclk_sweep: phase step {step}, {got} words, {errors} errors")
+        status = await bench.read(STATUS)
+        check(not status >> 5 & 3, f"rclk_sweep: FIFO flags at phase step {step} (status {status:#x})")
+    check(checked >= 10000, f"rclk_sweep: only {checked} words")
+    bench.rclk_phase_ns = 0.0
+    bench.rclk_latency_ns = 3.0
+    bench.ideal_read = False
+    await bench.write(OVERRIDE, 0)
+
+
+async def case_reset_mid_training(bench, check, reference):
+    await bench.write(CONTROL, 1)
+    await bench.cycles(1300)
+    await bench.reset()
+    await ReadOnly()
+    check(value(bench.dut.ren) == 0 and value(bench.dut.busy) == 0 and value(bench.dut.wen) == 0,
+          "reset: bursts still running after reset")
+    check(value(bench.dut.vref) == NOMINAL_VREF_BUS and value(bench.dut.dly) == 32,
+          "reset: codes not back at their reset values")
+    await bench.cycles(20)
+    bench.reseed()
+    found = await bench.train(limit=TRAINING_LIMIT)
+    check(found["trained"], f"reset: retraining failed, errors {found['errors']}")
+    for key in ("zq_pu", "zq_pd", "dly", "framing", "vref", "write_vref"):
+        check(found[key] == reference[key], f"reset: {key} {found[key]}, first training {reference[key]}")
+
+
+async def case_recalibration(bench, check, params, reference):
+    """Replica drifts during traffic: the driver follows only at idle, after a good search."""
+    changes = []
+    await set_codes(bench, reference)
+    await bench.write(OVERRIDE, 0b11110)
+    await bench.write(CONTROL, 1 << 1)
+    await bench.wait_for(lambda: value(bench.dut.zq.done) == 1, 1000, "first ZQ search")
+
+    async def watch_driver():
+        before = None
+        while True:
+            await RisingEdge(bench.dut.clk)
+            await ReadOnly()
+            codes = (value(bench.dut.zq_pu), value(bench.dut.zq_pd))
+            if before is not None and codes != before:
+                changes.append({"codes": codes, "ren": value(bench.dut.ren), "wen": value(bench.dut.wen),
+                                "tx": value(bench.dut.tx_busy), "replica": (value(bench.dut.replica_pu),
+                                                                          value(bench.dut.replica_pd)),
+                                "error": value(bench.dut.zq.error)})
+            before = codes
+
+    watcher = cocotb.start_soon(watch_driver())
+    drift = 1.06
+    bench.model.p.replica_pu_ohm = [r * drift for r in params.replica_pu_ohm]
+    bench.model.p.replica_pd_ohm = [r * drift for r in params.replica_pd_ohm]
+    await bench.write(RECAL_INTERVAL, 400)
+    for _ in range(6):
+        await traffic(bench, 48, reads=1)
+    check(len(changes) >= 1, "recal: the driver never took the drifted codes")
+    for change in changes:
+        check(not (change["ren"] or change["wen"] or change["tx"]),
+              f"recal: driver codes changed during a burst {change}")
+        check(change["codes"] == change["replica"] and not change["error"],
+              f"recal: driver took {change['codes']} but the search found {change['replica']}")
+
+    # Failing searches leave the driver alone.
+    settled = (value(bench.dut.zq_pu), value(bench.dut.zq_pd))
+    count = len(changes)
+    bench.comparator.decide = bench.zq_decider(3.0)
+    for _ in range(4):
+        await traffic(bench, 48, reads=1)
+    status = await bench.read(STATUS)
+    check(status >> 15 & 1, f"recal: failed search raised no error (status {status:#x})")
+    check(len(changes) == count and (value(bench.dut.zq_pu), value(bench.dut.zq_pd)) == settled,
+          "recal: driver codes moved after a failed search")
+    await bench.write(RECAL_INTERVAL, 0)
+    await bench.write(OVERRIDE, 0)
+    bench.comparator.decide = bench.zq_decider(1.0)
+    bench.model.p.replica_pu_ohm = list(params.replica_pu_ohm)
+    bench.model.p.replica_pd_ohm = list(params.replica_pd_ohm)
+    watcher.cancel()
+
+
+async def case_slow_dac(bench, check, params, reference):
+    """Trained codes with the DAC at the slow set's time constant, same noise as bring-up."""
+    bench.dacs.tau_s = params.scaled("slow").dac_tau_s
+    bench.reseed()
+    found = await bench.train(limit=TRAINING_LIMIT)
+    bench.dacs.tau_s = params.dac_tau_s
+    check(found["trained"], "slow_dac: did not train")
+    for slicer in range(6):
+        check(abs(found["vref"][slicer] - reference["vref"][slicer]) <= 1,
+              f"slow_dac: vref {slicer} {found['vref'][slicer]} against {reference['vref'][slicer]}")
+
+
+async def case_registers(bench, check, found):
+    # reset values
+    await bench.reset()
+    expected = {STEPS: 0x1F, OVERRIDE: 0, RECAL_INTERVAL: 0, SETTLE: 0x0810, BURST: 0x110,
+                OVERRIDE_TIMING: 0x08880020, OVERRIDE_VREF_LOW: 0x28202028, OVERRIDE_VREF_HIGH: 0x2020,
+                OVERRIDE_ZQ: 0x1010}
+    for address, wanted in expected.items():
+        got = await bench.read(address)
+        check(got == wanted, f"registers: {address:#x} resets to {got:#x}, not {wanted:#x}")
+
+    # write and read back, two patterns each way
+    writable = {STEPS: 0x1F, OVERRIDE: 0x1F, RECAL_INTERVAL: 0xFFFFFFFF, SETTLE: 0xFFFF, BURST: 0x3FF,
+                OVERRIDE_TIMING: 0x0FFF0F3F, OVERRIDE_VREF_LOW: 0x3F3F3F3F, OVERRIDE_VREF_HIGH: 0x3F3F,
+                OVERRIDE_ZQ: 0x1F1F}
+    for pattern in (0x5A5A5A5A, 0xA5A5A5A5):
+        for address, mask in writable.items():
+            await bench.write(address, pattern)
+        for address, mask in writable.items():
+            got = await bench.read(address)
+            check(got == pattern & mask, f"registers: {address:#x} reads {got:#x} after {pattern:#x}")
+    await bench.reset()
+
+    # overrides reach the analog side
+    overrides = {"zq_pu": 3, "zq_pd": 28, "vref": [1, 2, 3, 60, 61, 62], "dly": 45, "framing": 7,
+                 "write_vref": [1, 14, 5]}
+    await set_codes(bench, overrides)
+    await bench.write(OVERRIDE, 0x1F)
+    await bench.cycles(2)
+    await ReadOnly()
+    vref = value(bench.dut.vref)
+    check([(vref >> (6 * s)) & 63 for s in range(6)] == overrides["vref"], "registers: vref override")
+    check((value(bench.dut.zq_pu), value(bench.dut.zq_pd)) == (3, 28), "registers: zq override")
+    check(value(bench.dut.dly) == 45, "registers: dly override")
+    write_vref = value(bench.dut.write_vref)
+    check([(write_vref >> (4 * j)) & 15 for j in range(3)] == [1, 14, 5], "registers: write vref override")
+    timing = await bench.read(TIMING)
+    check(timing == 45 | 7 << 8 | (1 | 14 << 4 | 5 << 8) << 16, f"registers: TIMING reads {timing:#x}")
+    zq = await bench.read(ZQ_CODES)
+    check(zq & 0x1F1F == 3 | 28 << 8, f"registers: ZQ_CODES reads {zq:#x}")
+    await bench.write(OVERRIDE, 0)
+
+    # PRBS errors against injected symbol errors
+    await set_codes(bench, found)
+    await bench.write(OVERRIDE, 0x1F)
+    words = 24
+    for injected in ({}, {100: None}, {40: None, 200: None, 300: None}):
+        await traffic(bench, words, reads=0)
+        stored = list(bench.stored)
+        bench.inject = {index: (stored[index] + 1) % 4 if stored[index] != 1 else 0 for index in injected}
+        received = list(stored)
+        for index, symbol in bench.inject.items():
+            received[index] = symbol
+        (errors, got), = await traffic(bench, words, write=False)
+        expected_errors = prbs_errors(received[:16 * words], 15)
+        check(got == words and errors == expected_errors,
+              f"registers: PRBS count {errors} in {got} words, {expected_errors} expected for "
+              f"{len(injected)} injected errors")
+        if injected:
+            check(errors > 0, "registers: injected errors not counted")
+        bench.inject = {}
+    await bench.write(OVERRIDE, 0)
+
+
+def prbs_errors(symbols, order):
+    bits, _ = mta.decode(symbols)
+    tap = mta.PRBS_TAPS[order]
+    return sum(bits[n] != bits[n - order] ^ bits[n - tap] for n in range(order, len(bits)))
+
+
+async def case_lost_strobe(bench, check):
+    """The strobe stops in the strobe sweep (FIFO underflow), or never starts (time-out)."""
+    original = bench.receive
+
+    async def stops(ren_rise_s):
+        words = {"left": 40}
+        decisions = bench.decisions
+
+        def counted(stream, edges, first):
+            words["left"] -= 1
+            return decisions(stream, edges, first)
+        bench.decisions = counted
+        task = cocotb.start_soon(original(ren_rise_s))
+        while words["left"] > 0:
+            await Timer(5, unit="ns")
+        task.cancel()
+        bench.decisions = decisions
+        bench.rclk_running = False
+
+    async def never(ren_rise_s):
+        bench.rclk_running = False
+
+    for name, receive, flag, step in (("underflow", stops, 6, None), ("timeout", never, 7, 1)):
+        bench.receive = receive
+        await bench.write(CONTROL, 1)
+        await bench.wait_for(lambda: value(bench.dut.busy) == 1, 20, "sequencer start")
+        await bench.wait_for(lambda: value(bench.dut.busy) == 0, 3000, f"{name} flag")
+        status = await bench.read(STATUS)
+        check(status >> flag & 1, f"lost_strobe: no {name} flag (status {status:#x})")
+        if step is not None:
+            check((status >> 8) & 7 == step, f"lost_strobe: time-out in step {(status >> 8) & 7}")
+        bench.receive = original
+        await bench.reset()
+
+
+# RESET TEST
+async def reset_unknown(dut, cycles=200, seed=5):
+    """Random inputs, reset, then count outputs that are ever X or Z."""
+    rng = np.random.default_rng(seed)
+    inputs = {"reg_addr": 6, "reg_wdata": 32, "reg_we": 1, "zq_q": 1, "rdata": 24, "rclk": 1}
+    outputs = ["reg_rdata", "zq_pu", "zq_pd", "replica_pu", "replica_pd", "zq_en", "zq_clk", "zq_pd_step",
+               "vref", "vref_en", "dly", "ren", "odt_en", "wen", "t0", "t1", "t2", "write_vref",
+               "read_pattern", "busy", "trained", "error"]
+    unknown = set()
+    dut.rst_n.value = 0
+    for cycle in range(cycles):
+        await FallingEdge(dut.clk)
+        for name, width in inputs.items():
+            getattr(dut, name).value = int(rng.integers(0, 1 << width))
+        if cycle == 4:
+            dut.rst_n.value = 1
+        if cycle >= 3:
+            await ReadOnly()
+            for name in outputs:
+                if not getattr(dut, name).value.is_resolvable:
+                    unknown.add(name)
+    return sorted(unknown)
+
+
+# RUN
+@cocotb.test()
+async def logic_bench(dut):
+    request = json.loads(Path(os.environ["LOGIC_REQUEST"]).read_text())
+    result_path = Path(os.environ["LOGIC_RESULT"])
+    result = {"cases": {}, "messages": [], "codes": {}, "seconds": {}}
+    try:
+        Clock(dut.clk, CLOCK_NS, unit="ns").start()
+        Clock(dut.ck200, CLOCK_NS // 2, unit="ns").start()
+        unknown = await reset_unknown(dut)
+        result["reset_unknown_outputs"] = len(unknown)
+        result["unknown_outputs"] = unknown
+
+        params = ModelParams.load(request["params"])
+        bench = Bench(dut, params, seed=request["seed"])
+        bench.result = result["codes"]
+        await bench.start(start_clocks=False)
+        reference = None
+
+        async def run(name, case, *args):
+            check = Checks()
+            started = time.time()
+            try:
+                found = await case(bench, check, *args)
+            except CheckTimeout as error:
+                check(False, f"{name}: {error}")
+                found = None
+            await bench.reset()
+            result["cases"][name] = len(check.failed)
+            result["messages"] += check.failed
+            result["seconds"][name] = round(time.time() - started, 1)
+            return found
+
+        selected = request.get("cases")
+
+        def wanted(name):
+            return not selected or name in selected
+
+        if wanted("bringup_tt") or any(wanted(n) for n in NEEDS_REFERENCE):
+            reference = await run("bringup_tt", case_bringup, params, "bringup_tt")
+        for corner in ("slow", "fast"):
+            if wanted(f"bringup_{corner}"):
+                bench.use(params.scaled(corner))
+                await run(f"bringup_{corner}", case_bringup, params.scaled(corner), f"bringup_{corner}")
+                bench.use(params)
+                await bench.reset()
+        for name, case, *args in (("zq_high", case_zq_range, 3.0, "zq_high"),
+                                  ("zq_low", case_zq_range, 0.3, "zq_low"),
+                                  ("no_eye", case_no_eye),
+                                  ("lost_strobe", case_lost_strobe)):
+            if wanted(name):
+                await run(name, case, *args)
+        for name, case, *args in (("framing", case_framing),
+                                  ("rclk_sweep", case_rclk_sweep),
+                                  ("reset", case_reset_mid_training),
+                                  ("recal", case_recalibration, params),
+                                  ("slow_dac", case_slow_dac, params),
+                                  ("registers", case_registers)):
+            if not wanted(name):
+                continue
+            if reference is None:
+                result["cases"][name] = 1
+                result["messages"].append(f"{name}: no codes from bring-up to run on")
+                continue
+            await run(name, case, *args, reference)
+    except Exception:
+        result["crashed"] = traceback.format_exc()
+    result_path.write_text(json.dumps(result))
