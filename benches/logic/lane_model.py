@@ -141,6 +141,7 @@ class Bench:
     async def reset(self, cycles=4):
         await FallingEdge(self.dut.clk)
         self.dut.rst_n.value = 0
+        self.writing = False
         for _ in range(cycles):
             await RisingEdge(self.dut.clk)
         await FallingEdge(self.dut.clk)
