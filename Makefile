@@ -50,3 +50,16 @@ plots: venv
 
 clean:
 	rm -rf build
+
+# LOGIC
+.PHONY: logic logic-params logic-lint
+logic: venv
+	signoff sim signoff/lovpod.toml logic --corner tt
+
+logic-params: venv
+	$(PYTHON) benches/logic/dev_params.py
+
+logic-lint:
+	verilator --lint-only -Wall -Wno-PINCONNECTEMPTY -Wno-UNUSEDSIGNAL -Irtl --top-module lovpod_ctrl \
+	    rtl/lovpod_ctrl.sv rtl/lovpod_regs.sv rtl/sequencer.sv rtl/rx_train.sv rtl/rx_fifo.sv rtl/zq_loop.sv \
+	    rtl/tx_gear.sv rtl/mta_dec.sv rtl/mta_enc.sv rtl/prbs.sv
