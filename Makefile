@@ -50,3 +50,10 @@ plots: venv
 
 clean:
 	rm -rf build
+
+# MODEL
+model: venv
+	signoff sim signoff/lovpod.toml model --corner tt
+
+model-corners: venv
+	for corner in $(CORNERS); do signoff sim signoff/lovpod.toml model --corner $$corner || exit 1; done

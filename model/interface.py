@@ -69,7 +69,7 @@ class ModelParams:
         return cls(**data)
 
     def save(self, path, generator):
-        data = {"generator": generator, **dataclasses.asdict(self)}
+        data = {"generator": generator, **_rounded(dataclasses.asdict(self))}
         Path(path).write_text(json.dumps(data, indent=1) + "\n")
 
     def scaled(self, name):
@@ -185,6 +185,17 @@ class LaneModel:
         """Symbols the DRAM stores from its sampled voltages and its three write-Vref codes."""
         thresholds = [self.p.write_vref_v[j][write_codes[j]] for j in range(3)]
         return np.array([sum(int(x < t) for t in thresholds) for x in v], dtype=int)
+
+
+def _rounded(value):
+    """Floats to seven significant digits, which keeps a saved set small."""
+    if isinstance(value, float):
+        return float(f"{value:.7g}")
+    if isinstance(value, list):
+        return [_rounded(item) for item in value]
+    if isinstance(value, dict):
+        return {key: _rounded(item) for key, item in value.items()}
+    return value
 
 
 def _response(wave, dt, t, scale):

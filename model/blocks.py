@@ -1,0 +1,591 @@
+import pathlib
+import subprocess
+import time
+
+import numpy as np
+
+from model import measure, rawfile
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+UI = 625e-12
+EDGE = 100e-12                  # 0-100 % ramp, 60 ps 20-80 %
+R_STATIC = 1000.0
+R_LOGIC = 500.0                 # serialiser output and logic drivers
+R_CLOCK = 50.0
+SETTLE_SYMBOLS = 16             # length of a tabulated edge response
+EDGE_DT = 5e-12
+
+# ngspice rejects a net named eq, and the kit load dominates short decks, so
+# every deck is one ngspice run with its own control loop.
+SOLVER = "option method=gear rshunt=1e9 reltol=1e-3"
+
+
+class BlockSimulationError(RuntimeError):
+    """An ngspice run that failed or gave figures outside what the model can use."""
+
+
+# DECK PLUMBING
+
+def header(title, header_path, netlist_path, extra=()):
+    text = f"{title}\n.include {header_path}\n.include {netlist_path}\n"
+    for path in extra:
+        text += f".include {path}\n"
+    return text + "\n"
+
+
+def static_bits(prefix, code, bits, vdd, node=None):
+    """Static logic lines of a code, each behind the logic's own source resistance."""
+    text = ""
+    for b in range(bits):
+        name = f"{prefix}{b}"
+        text += (f"V{name} {name}_src 0 {vdd * ((code >> b) & 1):.4f}\n"
+                 f"R{name} {name}_src {node or ''}{name} {R_STATIC}\n")
+    return text
+
+
+def swept_bits(prefix, bits, vdd, sweep="count"):
+    """Code lines that follow a DC-swept count, one code per sweep point."""
+    text = ""
+    for b in range(bits):
+        low, high = 2 ** b, 2 ** (b + 1)
+        text += (f"B{prefix}{b} {prefix}{b}_src 0 V = {vdd} * (floor(V({sweep}) / {low} + 0.5 / {low})"
+                 f" - 2 * floor(V({sweep}) / {high} + 0.5 / {high}))\n"
+                 f"R{prefix}{b} {prefix}{b}_src {prefix}{b} {R_LOGIC}\n")
+    return text
+
+
+def pwl(points):
+    return "PWL(" + " ".join(f"{t:.6e} {v:.6g}" for t, v in points) + ")"
+
+
+def ramp_points(initial, events, ramp=EDGE):
+    """Ramps of `ramp` starting at each (time, level) event."""
+    points = [(0.0, initial)]
+    level = initial
+    for start, new in events:
+        if new == level:
+            continue
+        points += [(start, level), (start + ramp, new)]
+        level = new
+    return points
+
+
+def run(deck, name, workdir, raw_names, log=print):
+    """One batch ngspice run that writes the named raw files; returns their first plots."""
+    workdir = pathlib.Path(workdir)
+    for raw in raw_names:
+        (workdir / raw).unlink(missing_ok=True)
+    path = workdir / f"{name}.sp"
+    path.write_text(deck)
+    started = time.time()
+    result = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (workdir / f"{name}.log").write_text(output)
+    missing = [raw for raw in raw_names if not (workdir / raw).exists()]
+    failed = result.returncode != 0 or bool(missing)
+    for marker in ("simulation(s) aborted", "Error:", "error:", "doAnalyses:", "Timestep too small"):
+        if marker in output:
+            failed = True
+    if failed:
+        tail = "\n".join(output.splitlines()[-25:])
+        raise BlockSimulationError(f"ngspice {name} failed\n{tail}")
+    log(f"{name}: {time.time() - started:.0f} s")
+    return [rawfile.read(workdir / raw) for raw in raw_names]
+
+
+def control(lines):
+    return "\n".join([".control", "set num_threads=1", SOLVER, *lines, ".endc", ".end", ""])
+
+
+# ZQ LEGS
+
+def zq_legs_deck(title, header_path, netlist_path, vdd, vddq):
+    """One segment pulling up and one pulling down at VDDQ/2, swept over the 32 trim codes."""
+    text = header(title, header_path, netlist_path)
+    text += f"Vvdd vdd 0 {vdd}\nVvddq vddq 0 {vddq}\nVcount count 0 0\n"
+    text += swept_bits("pu", 5, vdd) + swept_bits("pd", 5, vdd)
+    text += f"Rhi vdd hi {R_STATIC}\nRlo lo 0 {R_STATIC}\n"
+    text += ("Xleg_up lo lo lo hi lo lo lo pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 pad_up vdd vddq 0 tx_driver\n"
+             "Xleg_down hi lo lo hi lo lo lo pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 pad_down vdd vddq 0 tx_driver\n")
+    text += f"Vup pad_up 0 {vddq / 2}\nVdown pad_down 0 {vddq / 2}\n"
+    return text
+
+
+def zq_legs(workdir, header_path, netlist_path, vdd, vddq, log=print):
+    """Leg resistance of one segment at VDDQ/2 for every trim code: (pull-up, pull-down) in ohms."""
+    deck = zq_legs_deck("zq legs at VDDQ/2", header_path, netlist_path, vdd, vddq)
+    deck += control(["dc vcount 0 31 1", "write zq_legs.raw"])
+    plot = run(deck, "zq_legs", workdir, ["zq_legs.raw"], log)[0]
+    up = (vddq / 2) / plot["i(vup)"]
+    down = -(vddq / 2) / plot["i(vdown)"]
+    return _checked_table("pull-up leg", up, 32), _checked_table("pull-down leg", down, 32)
+
+
+def _checked_table(name, values, count, low=1.0, high=1e5):
+    values = np.asarray(values, dtype=float)
+    if values.size != count or not np.all(np.isfinite(values)):
+        raise BlockSimulationError(f"{name}: expected {count} finite values, got {values.size}")
+    if np.any(values < low) or np.any(values > high):
+        raise BlockSimulationError(f"{name}: values outside {low:g} to {high:g}")
+    return values
+
+
+# VREF DACS
+
+DAC_THRESHOLDS = (0.9, 0.7, 0.5)
+
+
+def dac_transfer(workdir, header_path, netlist_path, vdd, vddq, log=print):
+    """Settled output of a DAC of each threshold for the 64 codes: 3 x 64 volts."""
+    text = header("rx_vref_dac transfer", header_path, netlist_path)
+    text += f"Vvdd vdd 0 {vdd}\nVvddq vddq 0 {vddq}\nVcount count 0 0\n"
+    text += swept_bits("code", 6, vdd)
+    text += f"Ven en_src 0 {vdd}\nRen en_src en {R_LOGIC}\n"
+    for k, threshold in enumerate(DAC_THRESHOLDS):
+        text += f"Xdac{k} code0 code1 code2 code3 code4 code5 en vref{k} vddq 0 rx_vref_dac thr={threshold}\n"
+    text += control(["dc vcount 0 63 1", "write dac_transfer.raw"])
+    plot = run(text, "dac_transfer", workdir, ["dac_transfer.raw"], log)[0]
+    curves = np.array([plot[f"v(vref{k})"] for k in range(3)])
+    if curves.shape != (3, 64) or not np.all(np.isfinite(curves)):
+        raise BlockSimulationError("dac transfer: expected 3 curves of 64 codes")
+    if np.any(np.diff(curves, axis=1) <= 0):
+        log("dac transfer: a DAC is not monotonic")
+    return curves
+
+
+def dac_settling(workdir, header_path, netlist_path, vdd, vddq, log=print, code=32):
+    """One-LSB step time constant of each DAC (code to code + 1), slicer input as load."""
+    text = header("rx_vref_dac one-LSB step", header_path, netlist_path)
+    text += f"Vvdd vdd 0 {vdd}\nVvddq vddq 0 {vddq}\n"
+    step_at = 20e-9
+    for b in range(6):
+        before, after = (code >> b) & 1, ((code + 1) >> b) & 1
+        points = ramp_points(before * vdd, [(step_at, after * vdd)])
+        text += f"Vcode{b} code{b}_src 0 {pwl(points)}\nRcode{b} code{b}_src code{b} {R_LOGIC}\n"
+    text += f"Ven en_src 0 {vdd}\nRen en_src en {R_LOGIC}\n"
+    for k, threshold in enumerate(DAC_THRESHOLDS):
+        text += f"Xdac{k} code0 code1 code2 code3 code4 code5 en vref{k} vddq 0 rx_vref_dac thr={threshold}\n"
+        text += f"Cslicer{k} vref{k} 0 5f\n"
+    stop = step_at + 400e-9
+    text += control([f"tran 0.1n {stop:.4e} 0 1n", "linearize", "write dac_settling.raw"])
+    plot = run(text, "dac_settling", workdir, ["dac_settling.raw"], log)[0]
+    t = plot["time"]
+    taus = []
+    for k in range(3):
+        taus.append(first_order_tau(t, plot[f"v(vref{k})"], step_at))
+    return np.array(taus)
+
+
+def first_order_tau(t, v, step_at):
+    """Time from step_at until v has moved 63.2 % of the way to its final value."""
+    t, v = np.asarray(t), np.asarray(v)
+    start = np.interp(step_at, t, v)
+    final = np.mean(v[t > t[-1] - 0.05 * (t[-1] - step_at)])
+    swing = final - start
+    if abs(swing) < 1e-4:
+        raise BlockSimulationError("dac step: the output did not move")
+    progress = (v - start) / swing
+    after = t >= step_at
+    reached = np.nonzero(after & (progress >= 1 - np.exp(-1)))[0]
+    if reached.size == 0:
+        raise BlockSimulationError("dac step: never reached 63 %")
+    k = reached[0]
+    k0 = max(k - 1, 0)
+    if progress[k] == progress[k0]:
+        return float(t[k] - step_at)
+    crossing = t[k0] + (t[k] - t[k0]) * ((1 - np.exp(-1)) - progress[k0]) / (progress[k] - progress[k0])
+    return float(crossing - step_at)
+
+
+# READ PATH
+
+def _code_lines(zq_pu, zq_pd, vdd):
+    return static_bits("zq_pu", zq_pu, 5, vdd) + static_bits("zq_pd", zq_pd, 5, vdd)
+
+
+def _strobe_receive_side(vdd, dly_code, ren_points, odt=True):
+    """Strobe pads with ODT, rx_strobe at one delay code and its clock loads.
+
+    Without odt the pads are terminated by 60 ohm resistors, which runs about
+    four times faster because the two drivers' wide switches are left out.
+    """
+    if odt:
+        text = ("Xdrvt lo lo lo lo lo lo odt_en zq_pu0 zq_pu1 zq_pu2 zq_pu3 zq_pu4 zq_pd0 zq_pd1 zq_pd2 zq_pd3"
+                " zq_pd4 dqs_t vdd vddq 0 tx_driver\n"
+                "Xdrvc lo lo lo lo lo lo odt_en zq_pu0 zq_pu1 zq_pu2 zq_pu3 zq_pu4 zq_pd0 zq_pd1 zq_pd2 zq_pd3"
+                " zq_pd4 dqs_c vdd vddq 0 tx_driver\n")
+    else:
+        text = "Rodt_t dqs_t vddq 60\nRodt_c dqs_c vddq 60\n"
+    text += ("Xpad_dqs_t dqs_t rx_dqs_t vddq 0 pad_esd\nXpad_dqs_c dqs_c rx_dqs_c vddq 0 pad_esd\n"
+             "Cw_rx_dqs_t rx_dqs_t 0 15f\nCw_rx_dqs_c rx_dqs_c 0 15f\n"
+             "Xch_dqs_t dqs_t dqs_t_far 0 channel\nXch_dqs_c dqs_c dqs_c_far 0 channel\n")
+    text += static_bits("dly", dly_code, 6, vdd)
+    text += f"Vren ren_src 0 {pwl(ren_points)}\nRren ren_src ren {R_LOGIC}\n"
+    text += "Xstrobe rx_dqs_t rx_dqs_c ren dly0 dly1 dly2 dly3 dly4 dly5 ckr ckf vdd 0 rx_strobe\n"
+    # three slicers of the bank, the demultiplexer's flops and wire on each phase
+    text += "Cckr ckr 0 85f\nCckf ckf 0 85f\n"
+    return text
+
+
+def strobe_sources(vddq, t_park, t_toggle, cycles):
+    """DQS_t and DQS_c behind the DRAM's drivers: idle high, parked, then toggling."""
+    cycle = 2 * UI
+    true_events = [(t_park, 0.0)]
+    complement_events = []
+    for k in range(cycles):
+        rise = t_toggle + k * cycle
+        true_events += [(rise, vddq), (rise + UI, 0.0)]
+        complement_events += [(rise, 0.0), (rise + UI, vddq)]
+    rises = [t_toggle + k * cycle for k in range(cycles)]
+    return ramp_points(vddq, true_events), ramp_points(vddq, complement_events), rises
+
+
+READ_PLATEAU = 16e-9            # long enough for the line's skin-effect tail
+READ_START = 2e-9
+
+
+def read_edges_deck(title, header_path, netlist_path, channel_path, vdd, vddq, zq_pu, zq_pd):
+    """DRAM driver, channel, our pad with ODT and the slicer bank's input, for a DQ step sequence."""
+    text = header(title, header_path, netlist_path,
+                  [channel_path, ROOT / "benches" / "dram_model.sp"])
+    text += f"Vvdd vdd 0 {vdd}\nVvddq vddq 0 {vddq}\n"
+    text += f"Rhi vdd hi {R_STATIC}\nRlo lo 0 {R_STATIC}\nVodt odt_src 0 {vdd}\nRodt odt_src odt_en {R_STATIC}\n"
+    text += _code_lines(zq_pu, zq_pd, vdd)
+
+    # one DQ step from L0 to L3, and a DC offset that sets the four levels
+    text += f"Vsrc_dq src_step 0 {pwl(ramp_points(vddq, [(READ_START, 0.0)]))}\nVlevel src_dq src_step 0\n"
+    text += ("Xdrv lo lo lo lo lo lo odt_en zq_pu0 zq_pu1 zq_pu2 zq_pu3 zq_pu4 zq_pd0 zq_pd1 zq_pd2 zq_pd3 zq_pd4"
+             " dq vdd vddq 0 tx_driver\n"
+             "Xpad_dq dq rx_dq vddq 0 pad_esd\nCw_rx_dq rx_dq 0 15f\nXch_dq dq dq_far 0 channel\n")
+
+    # slicer bank in reset, Vref inputs on their filters
+    for k, threshold in enumerate((0.9, 0.7, 0.5, 0.9, 0.7, 0.5)):
+        text += f"Vvref{k} vref{k}_src 0 {threshold * vddq:.4f}\nRvref{k} vref{k}_src vref{k} 5k\nCvref{k} vref{k} 0 2p\n"
+    text += ("Xbank rx_dq vref0 vref1 vref2 vref3 vref4 vref5 lo lo q0 q1 q2 q3 q4 q5 vdd 0 rx_slicer_bank\n")
+
+    # the strobe drivers idle at VDDQ
+    text += f"Vsrc_dqs src_dqs 0 {vddq}\n"
+    text += "Xdram dq_far dqs_t_far dqs_c_far src_dq src_dqs src_dqs vddq 0 dram_read\n"
+    return text
+
+
+def read_edges(workdir, header_path, netlist_path, channel_path, vdd, vddq, zq_pu, zq_pd, log=print):
+    """Settled read levels at the slicer input and its step response, 0 to 1 from the source edge."""
+    deck = read_edges_deck("read path edges", header_path, netlist_path, channel_path, vdd, vddq, zq_pu, zq_pd)
+    stop = READ_START + READ_PLATEAU
+    deck += control([f"dc vlevel {-vddq:.6f} 0 {vddq / 3:.6f}", "write read_levels.raw v(rx_dq)",
+                     f"tran 2p {stop:.4e} 0 {EDGE_DT:.3e}", "linearize v(rx_dq)", "write read_edges.raw v(rx_dq)"])
+    plots = run(deck, "read_edges", workdir, ["read_levels.raw", "read_edges.raw"], log)
+    if len(plots[0]["v(rx_dq)"]) != 4:
+        raise BlockSimulationError("read edges: expected a 4-point DC sweep and a transient")
+    levels = [float(x) for x in plots[0]["v(rx_dq)"][::-1]]
+    if not levels[0] > levels[1] > levels[2] > levels[3]:
+        raise BlockSimulationError(f"read levels out of order: {np.round(levels, 4)}")
+
+    t = plots[1]["time"]
+    v = plots[1]["v(rx_dq)"]
+    grid = np.arange(0, READ_PLATEAU - 1e-9, EDGE_DT)
+    step = (np.interp(READ_START + grid, t, v) - levels[0]) / (levels[3] - levels[0])
+
+    return {
+        "levels": levels,
+        "step": step,
+    }
+
+
+# STROBE RECEIVER
+
+STROBE_CYCLES = 3
+
+
+def strobe_codes_deck(title, header_path, netlist_path, channel_path, vdd, vddq, zq_pu, zq_pd, odt):
+    """The read strobe from the DRAM's drivers through the channels and our pads to rx_strobe."""
+    text = header(title, header_path, netlist_path,
+                  [channel_path, ROOT / "benches" / "dram_model.sp"])
+    text += f"Vvdd vdd 0 {vdd}\nVvddq vddq 0 {vddq}\n"
+    text += f"Rlo lo 0 {R_STATIC}\nVodt odt_src 0 {vdd}\nRodt odt_src odt_en {R_STATIC}\n"
+    text += _code_lines(zq_pu, zq_pd, vdd)
+    true_points, complement_points, rises = strobe_sources(vddq, 1e-9, 2.5e-9, STROBE_CYCLES)
+    text += f"Vsrc_dqs_t src_dqs_t 0 {pwl(true_points)}\nVsrc_dqs_c src_dqs_c 0 {pwl(complement_points)}\n"
+    text += f"Vsrc_dq src_dq 0 {vddq}\n"
+    text += _strobe_receive_side(vdd, 0, [(0, 0), (0.5e-9, 0), (0.5e-9 + EDGE, vdd)], odt)
+    text += "Xdram dq_far dqs_t_far dqs_c_far src_dq src_dqs_t src_dqs_c vddq 0 dram_read\n"
+    text += "Rdq_far dq_far vddq 60\n"
+    return text, rises
+
+
+def strobe_codes(workdir, header_path, netlist_path, channel_path, vdd, vddq, zq_pu, zq_pd,
+                 codes=range(64), odt=True, log=print):
+    """Read strobe arrival at our pads and rx_strobe's delay for each code.
+
+    Returns (arrival, delays): the source edge start to the pad crossing, and
+    for each code the pad crossing to the ckr and ckf rises, averaged over the
+    last two cycles.
+    """
+    codes = list(codes)
+    name = "strobe_codes" if odt else "strobe_codes_terminated"
+    deck, rises = strobe_codes_deck("rx_strobe delay per code", header_path, netlist_path, channel_path,
+                                    vdd, vddq, zq_pu, zq_pd, odt)
+    stop = rises[-1] + UI + 4e-9
+    lines = []
+    for code in codes:
+        for b in range(6):
+            lines.append(f"alter vdly{b} dc = {vdd * ((code >> b) & 1):.4f}")
+        lines += [f"tran 2p {stop:.4e} 0 {2 * EDGE_DT:.3e}",
+                  "linearize v(dqs_t) v(dqs_c) v(ckr) v(ckf)",
+                  f"write {name}_{code}.raw v(dqs_t) v(dqs_c) v(ckr) v(ckf)"]
+    deck += ".save v(dqs_t) v(dqs_c) v(ckr) v(ckf)\n"
+    deck += control(lines)
+    plots = run(deck, name, workdir, [f"{name}_{code}.raw" for code in codes], log)
+
+    arrivals, delays = [], []
+    for code, plot in zip(codes, plots):
+        t = plot["time"]
+        rising, falling = settled_crossings(t, plot["v(dqs_t)"] - plot["v(dqs_c)"], 0.1 * vddq)
+        if len(rising) != len(rises) or len(falling) != len(rises):
+            raise BlockSimulationError(f"strobe at code {code}: {len(rising)} rising and {len(falling)} "
+                                       f"falling pad crossings for {len(rises)} cycles")
+        ckr = measure.crossings(t, plot["v(ckr)"], vdd / 2, "rise")
+        ckf = measure.crossings(t, plot["v(ckf)"], vdd / 2, "rise")
+        measured = []
+        for k in (STROBE_CYCLES - 2, STROBE_CYCLES - 1):
+            pad_rise, pad_fall = rising[k], falling[k]
+            arrivals.append(pad_rise - rises[k])
+            measured.append(_first_after(ckr, pad_rise, f"ckr at code {code}") - pad_rise)
+            measured.append(_first_after(ckf, pad_fall, f"ckf at code {code}") - pad_fall)
+        delays.append(float(np.mean(measured)))
+    return float(np.mean(arrivals)), np.array(delays)
+
+
+def settled_crossings(t, v, hysteresis):
+    """Zero crossings of v that swing past +-hysteresis on both sides: (rising, falling) times."""
+    t, v = np.asarray(t), np.asarray(v)
+    state = np.where(v > hysteresis, 1, np.where(v < -hysteresis, -1, 0))
+    settled = np.nonzero(state)[0]
+    flips = np.nonzero(np.diff(state[settled]) != 0)[0]
+    rising, falling = [], []
+    for k in flips:
+        first, last = settled[k], settled[k + 1]
+        segment = slice(first, last + 1)
+        times = measure.crossings(t[segment], v[segment], 0.0, "both")
+        (rising if state[last] > 0 else falling).append(float(times[-1]))
+    return np.array(rising), np.array(falling)
+
+
+def _first_after(times, start, name):
+    later = times[times > start]
+    if later.size == 0:
+        raise BlockSimulationError(f"strobe: no {name} after {start * 1e9:.3f} ns")
+    return float(later[0])
+
+
+# WRITE PATH
+
+WRITE_PLATEAU = 16e-9
+WRITE_START = 2e-9
+WRITE_SEQUENCE = (1, 2, 3, 2, 1, 0)     # from L0: each line falls, then each rises
+
+
+def _driver_codes_and_rails(vdd, vddq, zq_pu, zq_pd):
+    text = f"Vvdd vdd 0 {vdd}\nVvddq vddq 0 {vddq}\nVvddq_dram vddq_dram 0 {vddq}\n"
+    text += f"Rhi vdd hi {R_STATIC}\nRlo lo 0 {R_STATIC}\n"
+    return text + _code_lines(zq_pu, zq_pd, vdd)
+
+
+def write_edges_deck(title, header_path, netlist_path, channel_path, vdd, vddq, zq_pu, zq_pd):
+    """tx_driver from serialiser-like edges, our pad, the channel and the DRAM's termination."""
+    text = header(title, header_path, netlist_path, [channel_path, ROOT / "benches" / "dram_model.sp"])
+    text += _driver_codes_and_rails(vdd, vddq, zq_pu, zq_pd)
+
+    # thermometer lines: a PWL for the steps plus a DC count for the levels
+    text += "Vsymbol symbol 0 0\n"
+    for line in range(3):
+        events = []
+        for k, symbol in enumerate(WRITE_SEQUENCE):
+            events.append((WRITE_START + k * WRITE_PLATEAU, vdd * (symbol > line)))
+        text += f"Vstep{line} step{line} 0 {pwl(ramp_points(0.0, events))}\n"
+        text += (f"Bt{line} t{line}_src 0 V = V(step{line}) + {vdd} * (V(symbol) > {line + 0.5})\n"
+                 f"Rt{line} t{line}_src t{line} {R_LOGIC}\n")
+    text += ("Xdrv t0 t1 t2 hi hi hi lo zq_pu0 zq_pu1 zq_pu2 zq_pu3 zq_pu4 zq_pd0 zq_pd1 zq_pd2 zq_pd3 zq_pd4"
+             " dq vdd vddq 0 tx_driver\n"
+             "Xpad_dq dq rx_dq vddq 0 pad_esd\nCw_rx_dq rx_dq 0 15f\nXch_dq dq dq_far 0 channel\n")
+    text += ("Xdram dq_far dqs_t_far dqs_c_far wcmp_h wcmp_m wcmp_l wdqs vddq_dram 0 dram_write\n")
+    return text
+
+
+def write_edges(workdir, header_path, netlist_path, channel_path, vdd, vddq, zq_pu, zq_pd, log=print):
+    """DRAM-pad levels and, for each line, its fall (starts pulling down) and rise responses."""
+    deck = write_edges_deck("write path edges", header_path, netlist_path, channel_path, vdd, vddq, zq_pu, zq_pd)
+    stop = WRITE_START + len(WRITE_SEQUENCE) * WRITE_PLATEAU
+    deck += ".save v(dq_far)\n"
+    deck += control(["dc vsymbol 0 3 1", "write write_levels.raw v(dq_far)",
+                     f"tran 2p {stop:.4e} 0 {EDGE_DT:.3e}", "linearize v(dq_far)",
+                     "write write_edges.raw v(dq_far)"])
+    plots = run(deck, "write_edges", workdir, ["write_levels.raw", "write_edges.raw"], log)
+    levels = [float(x) for x in plots[0]["v(dq_far)"]]
+    if len(levels) != 4 or not levels[0] > levels[1] > levels[2] > levels[3]:
+        raise BlockSimulationError(f"write levels out of order: {np.round(levels, 4)}")
+
+    t = plots[1]["time"]
+    v = plots[1]["v(dq_far)"]
+    grid = np.arange(0, WRITE_PLATEAU - 1e-9, EDGE_DT)
+    fall, rise = [None] * 3, [None] * 3
+    before = 0
+    for k, symbol in enumerate(WRITE_SEQUENCE):
+        start = WRITE_START + k * WRITE_PLATEAU
+        response = np.interp(start + grid, t, v) - np.interp(start, t, v)
+        target = levels[symbol] - levels[before]
+        response *= target / response[-1]
+        if symbol > before:
+            fall[before] = response
+        else:
+            rise[symbol] = response
+        before = symbol
+    return {"levels": levels, "fall": fall, "rise": rise}
+
+
+def write_strobe_deck(title, header_path, netlist_path, channel_path, vdd, vddq, zq_pu, zq_pd, starts):
+    """The forwarded strobe: two single-segment drivers, pads, channels and the DRAM's strobe input."""
+    text = header(title, header_path, netlist_path, [channel_path, ROOT / "benches" / "dram_model.sp"])
+    text += _driver_codes_and_rails(vdd, vddq, zq_pu, zq_pd)
+    true_events, complement_events = [], []
+    for k, start in enumerate(starts):
+        true_events.append((start, vdd * (k % 2 == 0)))
+        complement_events.append((start, vdd * (k % 2 == 1)))
+    text += f"Vtt tt_src 0 {pwl(ramp_points(0.0, true_events))}\nRtt tt_src tt {R_LOGIC}\n"
+    text += f"Vtc tc_src 0 {pwl(ramp_points(vdd, complement_events))}\nRtc tc_src tc {R_LOGIC}\n"
+    for side, t_line in (("t", "tt"), ("c", "tc")):
+        text += (f"Xdrv{side} {t_line} lo lo hi lo lo lo zq_pu0 zq_pu1 zq_pu2 zq_pu3 zq_pu4"
+                 f" zq_pd0 zq_pd1 zq_pd2 zq_pd3 zq_pd4 dqs_{side} vdd vddq 0 tx_driver\n"
+                 f"Xpad_dqs_{side} dqs_{side} rx_dqs_{side} vddq 0 pad_esd\nCw_rx_dqs_{side} rx_dqs_{side} 0 15f\n"
+                 f"Xch_dqs_{side} dqs_{side} dqs_{side}_far 0 channel\n")
+    text += "Xdram dq_far dqs_t_far dqs_c_far wcmp_h wcmp_m wcmp_l wdqs vddq_dram 0 dram_write\n"
+    return text
+
+
+def write_strobe(workdir, header_path, netlist_path, channel_path, vdd, vddq, zq_pu, zq_pd, log=print):
+    """Strobe t-line edge start to the DRAM's sampling crossing: mean and spread over the last edges."""
+    starts = [2e-9 + k * UI for k in range(8)]
+    deck = write_strobe_deck("write strobe timing", header_path, netlist_path, channel_path,
+                             vdd, vddq, zq_pu, zq_pd, starts)
+    stop = starts[-1] + 3e-9
+    deck += ".save v(wdqs)\n"
+    deck += control([f"tran 2p {stop:.4e} 0 {EDGE_DT:.3e}", "write write_strobe.raw v(wdqs)"])
+    plot = run(deck, "write_strobe", workdir, ["write_strobe.raw"], log)[0]
+    crossings = measure.crossings(plot["time"], plot["v(wdqs)"], 0.0, "both")
+    if len(crossings) != len(starts):
+        raise BlockSimulationError(f"write strobe: {len(crossings)} crossings for {len(starts)} edges")
+    delays = (crossings - np.array(starts))[3:]
+    return float(np.mean(delays)), float(np.ptp(delays))
+
+
+# SLICERS
+
+SLICER_CYCLES = 16              # strobe cycles of each offset ramp
+SLICER_RAMP = 24e-3             # ramp span, a decision every 1.5 mV on each phase
+SLICER_DECISIONS = 8            # strobe cycles at each common mode for clock to q
+SLICER_OVERDRIVE = 10e-3
+SLICER_START = 2.5e-9           # first ckr rise
+CYCLE = 2 * UI
+
+
+def _pad_source(level, vddq):
+    """Source voltage behind 40 ohm that puts the pad at `level` against 60 ohm to VDDQ."""
+    return (level - 0.4 * vddq) / 0.6
+
+
+def _slicer_bank(name, dq_points, vrefs, vddq):
+    """A bank whose DQ comes through the pad from a 40 ohm source beside a 60 ohm termination.
+
+    The Vrefs are stiff (100 ohm into the 2 pF filter), so the average kickback
+    settles within a cycle instead of over several 10 ns filter time constants.
+    """
+    text = (f"Vsrc_{name} src_{name} 0 {pwl(dq_points)}\nRsrc_{name} src_{name} pad_{name} 40\n"
+            f"Rterm_{name} pad_{name} vddq 60\n"
+            f"Xpad_{name} pad_{name} dq_{name} vddq 0 pad_esd\nCw_{name} dq_{name} 0 15f\n")
+    for k, vref in enumerate(vrefs):
+        text += (f"Vref{k}_{name} ref{k}_{name}_src 0 {vref:.5f}\nRref{k}_{name} ref{k}_{name}_src ref{k}_{name} 100\n"
+                 f"Cref{k}_{name} ref{k}_{name} 0 2p\n")
+    return text + (f"Xbank_{name} dq_{name}" + "".join(f" ref{k}_{name}" for k in range(6)) + " ckr ckf"
+                   + "".join(f" q{k}_{name}" for k in range(6)) + " vdd 0 rx_slicer_bank\n")
+
+
+def slicer_sweep(workdir, header_path, netlist_path, vdd, vddq, low_cm=0.74, log=print):
+    """Offsets at the three nominal thresholds and clock to q at +-10 mV over the common-mode range.
+
+    One bank sees DQ ramp slowly through each nominal threshold in turn. A
+    second has its low slicers at low_cm, its middle ones at 0.7 x VDDQ and its
+    high ones 10 mV under VDDQ, and DQ toggles +-10 mV about each in turn.
+    Returns the six offsets (volts, adding to the threshold) and the worst clock
+    to q (seconds) at each common mode.
+    """
+    text = header("slicer offset and clock to q", header_path, netlist_path)
+    text += f"Vvdd vdd 0 {vdd}\nVvddq vddq 0 {vddq}\n"
+    width = UI - EDGE
+    text += (f"Vckr ckr_src 0 PULSE(0 {vdd} {SLICER_START - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} {width:.4e} {CYCLE:.4e})\n"
+             f"Rckr ckr_src ckr {R_CLOCK}\n"
+             f"Vckf ckf_src 0 PULSE(0 {vdd} {SLICER_START + UI - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} {width:.4e} {CYCLE:.4e})\n"
+             f"Rckf ckf_src ckf {R_CLOCK}\n")
+    fractions = (0.9, 0.7, 0.5)
+
+    # offset ramps through each threshold in turn
+    ramp_length = SLICER_CYCLES * CYCLE
+    points = [(0, _pad_source(fractions[0] * vddq - SLICER_RAMP / 2, vddq))]
+    for k, fraction in enumerate(fractions):
+        start = SLICER_START - UI / 2 + k * ramp_length
+        points += [(start + 1e-12, _pad_source(fraction * vddq - SLICER_RAMP / 2, vddq)),
+                   (start + ramp_length, _pad_source(fraction * vddq + SLICER_RAMP / 2, vddq))]
+    text += _slicer_bank("ramp", points, [f * vddq for f in fractions * 2], vddq)
+    ramp_stop = SLICER_START + 3 * ramp_length
+
+    # +-10 mV decisions, every slicer flipping on each of its own edges
+    common_modes = (low_cm, 0.7 * vddq, vddq - 0.01)
+    events = []
+    for segment, centre in enumerate(common_modes):
+        for k in range(2 * SLICER_DECISIONS):
+            sign = 1 if (k // 2) % 2 == 0 else -1
+            start = SLICER_START - UI / 2 + (segment * 2 * SLICER_DECISIONS + k) * UI - EDGE / 2
+            events.append((start, _pad_source(centre + sign * SLICER_OVERDRIVE, vddq)))
+    points = ramp_points(_pad_source(common_modes[0] - SLICER_OVERDRIVE, vddq), events)
+    text += _slicer_bank("toggle", points, [common_modes[2], common_modes[1], common_modes[0]] * 2, vddq)
+
+    stop = ramp_stop + UI
+    saves = ["v(ckr)", "v(ckf)", "v(dq_ramp)"] + [f"v(q{k}_{n})" for n in ("ramp", "toggle") for k in range(6)]
+    text += ".save " + " ".join(saves) + "\n"
+    text += control([f"tran 2p {stop:.4e} 0 {2 * EDGE_DT:.3e}", "write slicers.raw " + " ".join(saves)])
+    plot = run(text, "slicers", workdir, ["slicers.raw"], log)[0]
+    t = plot["time"]
+    half = vdd / 2
+    edges = [measure.crossings(t, plot["v(ckr)"], half, "rise"),
+             measure.crossings(t, plot["v(ckf)"], half, "rise")]
+
+    offsets = [0.0] * 6
+    for k in range(6):
+        segment = k % 3
+        begin = SLICER_START + segment * ramp_length - 0.1e-9
+        clock = edges[k // 3]
+        clock = clock[(clock > begin) & (clock < begin + ramp_length)]
+        decided = np.interp(clock + CYCLE - 0.05e-9, t, plot[f"v(q{k}_ramp)"]) > half
+        flips = np.nonzero(decided)[0]
+        if flips.size == 0 or flips[0] == 0 or not np.all(decided[flips[0]:]):
+            raise BlockSimulationError(f"slicer {k}: no clean flip on the offset ramp ({decided.astype(int)})")
+        at = np.interp(clock[flips[0] - 1:flips[0] + 1], t, plot["v(dq_ramp)"])
+        offsets[k] = float(np.mean(at) - fractions[segment] * vddq)
+
+    clock_to_q = {}
+    for segment, centre in enumerate(common_modes):
+        begin = SLICER_START + segment * SLICER_DECISIONS * CYCLE - 0.1e-9
+        worst = 0.0
+        for k in (2 - segment, 5 - segment):
+            clock = edges[k // 3]
+            clock = clock[(clock > begin) & (clock < begin + SLICER_DECISIONS * CYCLE)]
+            flips = measure.crossings(t, plot[f"v(q{k}_toggle)"], half, "both")
+            for edge in clock[1:]:
+                after = flips[(flips > edge) & (flips < edge + CYCLE)]
+                if after.size == 0:
+                    raise BlockSimulationError(f"slicer {k} at {centre:.3f} V: no decision after "
+                                               f"{edge * 1e9:.3f} ns")
+                worst = max(worst, after[0] - edge)
+        clock_to_q[round(centre, 4)] = worst
+    return offsets, clock_to_q

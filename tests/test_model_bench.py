@@ -1,0 +1,142 @@
+import importlib.util
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import blocks, eye  # noqa: E402
+from model.interface import ModelParams  # noqa: E402
+
+TT = ROOT / "tests" / "cases" / "model_params_tt.json"
+
+
+def bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def good_codes():
+    codes = {"zq_pu_code": 13, "zq_pd_code": 13, "dly_code": 40}
+    codes.update({f"vref{k}_code": 32 for k in range(6)})
+    codes.update({f"write_vref_{name}_code": 8 for name in "hml"})
+    return codes
+
+
+# CODES FROM THE HARNESS
+
+def test_codes_pass_through():
+    assert bench().normalise_codes(good_codes()) == good_codes()
+
+
+@pytest.mark.parametrize("name, value", [("dly_code", 64), ("vref3_code", -1), ("zq_pd_code", 32),
+                                         ("write_vref_m_code", 16), ("vref0_code", 12.5)])
+def test_codes_out_of_range_fail(name, value):
+    codes = good_codes()
+    codes[name] = value
+    with pytest.raises(SystemExit):
+        bench().normalise_codes(codes)
+
+
+def test_missing_code_fails():
+    codes = good_codes()
+    del codes["write_vref_l_code"]
+    with pytest.raises(SystemExit):
+        bench().normalise_codes(codes)
+
+
+def test_nearest_code_in_both_orders():
+    module = bench()
+    assert module.nearest_code([300, 250, 238, 230], 240) == 2
+    assert module.nearest_code([230, 238, 250, 300], 240) == 1
+
+
+# MEASUREMENTS OF THE BLOCK SIMULATIONS
+
+def test_first_order_tau_known_answer():
+    t = np.linspace(0, 400e-9, 40001)
+    tau, step_at = 10e-9, 20e-9
+    v = 1.0 + 7.5e-3 * (1 - np.exp(-np.clip(t - step_at, 0, None) / tau))
+    assert blocks.first_order_tau(t, v, step_at) == pytest.approx(tau, rel=0.01)
+    falling = 1.0 - 7.5e-3 * (1 - np.exp(-np.clip(t - step_at, 0, None) / (2 * tau)))
+    assert blocks.first_order_tau(t, falling, step_at) == pytest.approx(2 * tau, rel=0.01)
+
+
+def test_first_order_tau_needs_a_step():
+    t = np.linspace(0, 100e-9, 1001)
+    with pytest.raises(blocks.BlockSimulationError):
+        blocks.first_order_tau(t, np.full_like(t, 1.2), 20e-9)
+
+
+def test_settled_crossings_ignore_noise_about_zero():
+    t = np.linspace(0, 10e-9, 10001)
+    wave = np.where((t > 2e-9) & (t < 5e-9), 0.5, -0.5)
+    wave[t < 1e-9] = 0.01 * np.sin(2 * np.pi * t[t < 1e-9] / 50e-12)
+    rising, falling = blocks.settled_crossings(t, wave, 0.1)
+    assert rising == pytest.approx([2e-9], abs=2e-12)
+    assert falling == pytest.approx([5e-9], abs=2e-12)
+    rising, falling = blocks.settled_crossings(t, -wave, 0.1)
+    assert rising == pytest.approx([5e-9], abs=2e-12)
+    assert falling == pytest.approx([2e-9], abs=2e-12)
+
+
+# MODEL EYE FOR THE LANE
+
+def flat_params():
+    params = ModelParams(corner="test", vdd=1.8, vddq=1.8, temp_c=27)
+    params.read_levels_v = [1.8, 1.44, 1.08, 0.72]
+    params.read_step = [1.0] * 200
+    return params
+
+
+def test_model_eye_height_known_answer():
+    symbols = [0, 1, 2, 3, 2, 0, 1, 3]
+    instants = (np.arange(8) + 0.5) * 625e-12
+    height = bench().model_eye_height(flat_params(), symbols, instants)
+    assert height == pytest.approx(0.36)
+    off = bench().model_eye_height(flat_params(), symbols, instants, [1.62, 1.30, 0.90])
+    assert off == pytest.approx(0.36 - 0.08)
+
+
+def test_model_eye_height_garbled_fails():
+    with pytest.raises(eye.EyeError):
+        bench().model_eye_height(flat_params(), [0, 1, 2, 7], np.arange(4) * 625e-12)
+
+
+# STAND-IN TRAINING
+# A plain search on the committed tt set, used only here while the logic's
+# harness is missing: the strobe code with the tallest noiseless eye, then
+# each Vref at the code nearest the middle of its eye.
+
+def standin_training(params):
+    path = eye.read_path(params)
+    best = None
+    for code in range(0, 64, 4):
+        sample, behind = eye.cursor_time(path, eye.read_instant(params, code))
+        result = eye.statistical_eye(path, [0, 1, 2, 3], sample, 1e-7, 0)
+        height = np.min(result.openings())
+        if best is None or height > best[0]:
+            best = (height, code, result)
+    _, code, result = best
+    upper, lower = result.boundaries()
+    middles = (upper + lower) / 2
+    vref = []
+    for k in range(6):
+        target = middles[k % 3] - params.slicer_offset_v[k]
+        vref.append(int(np.argmin(np.abs(np.asarray(params.dac_v[k]) - target))))
+    return code, vref
+
+
+def test_standin_training_opens_the_tt_read_eye():
+    params = ModelParams.load(TT)
+    code, vref = standin_training(params)
+    openings = eye.read_eye(params, code, vref)
+    assert np.min(openings) > 0.05
+    shifted = list(vref)
+    shifted[1] += 4
+    assert eye.read_eye(params, code, shifted)[0, 1] < openings[0, 1] - 0.04
