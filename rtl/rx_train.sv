@@ -3,7 +3,8 @@
 module rx_train #(
   parameter int COUNT_DELAY    = 11,       // cycles from a code change to its first decisions at the counters
   parameter int LATENCY_SPREAD = 3,        // uncertainty of that delay over rclk phase
-  parameter int WRITE_WORDS    = 8         // words a write-Vref burst sends and reads back
+  parameter int WRITE_WORDS    = 8,        // words a write-Vref burst sends and reads back
+  parameter int CLIMB_ROUNDS   = 4         // further dly steps the re-centring may take one way
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -256,6 +257,10 @@ module rx_train #(
   logic [5:0]      recentre_up_open;
   logic [5:0]      recentre_down_open;
   logic [5:0]      recentre_base;          // dly at the start of re-centring
+  logic [2:0]      recentre_round;         // 0 tries both neighbours, later rounds one more step
+  logic            recentre_rising;
+  logic [5:0]      recentre_next;
+  logic [5:0][4:0] vref_half;              // half the Vref window of each slicer, in codes
   logic [5:0]      trained_dly;
 
   // CODES ON THE APPLY SIDE
@@ -269,8 +274,14 @@ module rx_train #(
     clamp_code = (value < 0) ? 6'd0 : (value > 63) ? 6'd63 : 6'(value);
   endfunction
 
+  function automatic int test_offset(input logic [4:0] half, input logic [2:0] test);
+    test_offset = int'(half) + 2 * int'(test[2:1]) - 2;
+    if (test_offset < 1) test_offset = 1;
+  endfunction
+
   always_comb begin
-    recentre_choice = (apply_index >= 6'd12) ? 2'd2 : (apply_index >= 6'd6) ? 2'd1 : 2'd0;
+    recentre_choice = (recentre_round != '0) ? 2'd0 : (apply_index >= 6'd12) ? 2'd2
+                      : (apply_index >= 6'd6) ? 2'd1 : 2'd0;
     recentre_test   = 3'(apply_index - 6'd6 * 6'(recentre_choice));
     sweep_dly  = trained_dly;
     sweep_vref = trained_vref;
@@ -292,18 +303,20 @@ module rx_train #(
         end
       end
 
+      // The first round tries base, base - 4 and base + 4, later rounds one
+      // candidate each. Each candidate sets every Vref 2 codes inside, at and
+      // 2 codes outside the edges of its trained window, above then below.
       STEP_RECENTRE: begin
-        // Candidates in the order base, base - 4, base + 4; tests +4, -4, +8, -8, +12, -12.
         case (recentre_choice)
           2'd1:    sweep_dly = clamp_code(int'(recentre_base) - 4);
           2'd2:    sweep_dly = clamp_code(int'(recentre_base) + 4);
-          default: sweep_dly = recentre_base;
+          default: sweep_dly = (recentre_round != '0) ? recentre_next : recentre_base;
         endcase
         for (int s = 0; s < 6; s++) begin
           if (recentre_test[0])
-            sweep_vref[6*s +: 6] = clamp_code(int'(trained_vref[6*s +: 6]) - 4 * (int'(recentre_test[2:1]) + 1));
+            sweep_vref[6*s +: 6] = clamp_code(int'(trained_vref[6*s +: 6]) - test_offset(vref_half[s], recentre_test));
           else
-            sweep_vref[6*s +: 6] = clamp_code(int'(trained_vref[6*s +: 6]) + 4 * (int'(recentre_test[2:1]) + 1));
+            sweep_vref[6*s +: 6] = clamp_code(int'(trained_vref[6*s +: 6]) + test_offset(vref_half[s], recentre_test));
         end
       end
 
@@ -379,6 +392,7 @@ module rx_train #(
   logic [3:0] framing_pick;
   logic       framing_ok;
   logic [11:0] write_choice;
+  logic [5:0]  climb_next;
 
   always_comb begin
     widest_offset = '0;
@@ -410,7 +424,8 @@ module rx_train #(
 
   always_comb begin
     logic [1:0] choice;
-    choice     = (count_index >= 6'd12) ? 2'd2 : (count_index >= 6'd6) ? 2'd1 : 2'd0;
+    choice     = (recentre_round != '0) ? 2'd0 : (count_index >= 6'd12) ? 2'd2
+                 : (count_index >= 6'd6) ? 2'd1 : 2'd0;
     count_test = 3'(count_index - 6'd6 * 6'(choice));
     judge_candidate = (state == SWEEP && step == STEP_RECENTRE && count_running && count_phase == '0
                        && count_test == '0 && count_index != '0)
@@ -421,7 +436,12 @@ module rx_train #(
       2'd2:    count_dly_last = clamp_code(int'(recentre_base) + 4);
       default: count_dly_last = recentre_base;
     endcase
+    if (recentre_round != '0) count_dly_last = recentre_next;
     recentre_final = (choice_margin > best_margin) ? count_dly_last : recentre_pick;
+    if (recentre_round == '0 ? recentre_final > recentre_base : recentre_rising)
+      climb_next = clamp_code(int'(recentre_final) + 4);
+    else
+      climb_next = clamp_code(int'(recentre_final) - 4);
   end
 
   // CONTROL
@@ -452,6 +472,10 @@ module rx_train #(
       trained_vref  <= NOMINAL_VREF;
       trained_dly   <= 6'd32;
       recentre_base <= 6'd32;
+      recentre_round  <= '0;
+      recentre_rising <= 1'b0;
+      recentre_next   <= 6'd32;
+      vref_half       <= {6{5'd8}};
       last_index    <= '0;
       vref_pass_b   <= 1'b0;
       done          <= 1'b0;
@@ -492,6 +516,7 @@ module rx_train #(
             vref_pass_b   <= 1'b0;
             write_code    <= '0;
             recentre_base <= trained_dly;
+            recentre_round <= '0;
             if (fail || next_step_after(step, steps) == '0) begin
               step         <= '0;
               read_pattern <= 1'b0;
@@ -563,6 +588,8 @@ module rx_train #(
                 end else begin
                   vref         <= vref_centre;
                   trained_vref <= vref_centre;
+                  for (int s = 0; s < 6; s++)
+                    vref_half[s] <= (vref_best_length[s] > 6'd1) ? 5'(vref_best_length[s] - 6'd1) : 5'd1;
                 end
               end
 
@@ -574,10 +601,21 @@ module rx_train #(
                 end
               end
 
+              // Keep stepping the same way while the new candidate wins.
               STEP_RECENTRE: begin
-                dly         <= recentre_final;
-                trained_dly <= recentre_final;
-                vref        <= trained_vref;
+                if (recentre_final != (recentre_round == '0 ? recentre_base : recentre_pick)
+                    && recentre_round != 3'(CLIMB_ROUNDS) && climb_next != recentre_final) begin
+                  if (recentre_round == '0) recentre_rising <= recentre_final > recentre_base;
+                  recentre_next  <= climb_next;
+                  recentre_round <= recentre_round + 3'd1;
+                  last_index     <= 6'd5;
+                  ren            <= 1'b1;
+                  state          <= RESWEEP;
+                end else begin
+                  dly         <= recentre_final;
+                  trained_dly <= recentre_final;
+                  vref        <= trained_vref;
+                end
               end
 
               default: ;

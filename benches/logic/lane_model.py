@@ -56,7 +56,7 @@ class Dacs:
 
     def voltages(self, slicer, times):
         target = self.model.dac(slicer, self.codes[slicer])
-        age = np.maximum(times - self.changed_s[slicer], 0.0)
+        age = np.maximum(np.asarray(times) - self.changed_s[slicer], 0.0)
         return target + (self.start_v[slicer] - target) * np.exp(-age / self.tau_s)
 
     def update(self, codes, t):

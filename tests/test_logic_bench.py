@@ -1,0 +1,49 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches" / "logic"))
+
+import lane_model  # noqa: E402
+from model.interface import LaneModel, ModelParams  # noqa: E402
+from test_logic_expect import ideal_params  # noqa: E402
+
+
+def test_step_shift_counts_whole_symbols():
+    params = ideal_params()
+    params.read_step = [0.0] * 60 + [1.0] * 40                 # 50 % at 300 ps
+    params.read_strobe_s = 300e-12
+    params.strobe_delay_s = [625e-12] * 32 + [1250e-12] * 32
+    assert lane_model.step_shift(params, 0) == 1
+    assert lane_model.step_shift(params, 40) == 2
+
+
+@pytest.mark.parametrize("first, second", [(10, 50), (50, 10)])
+def test_dac_moves_as_a_first_order_step(first, second):
+    params = ideal_params()
+    dacs = lane_model.Dacs(LaneModel(params), 20e-9)
+    codes = list(lane_model.NOMINAL_VREF)
+    codes[1] = first
+    dacs.update(codes, 0.0)
+    assert dacs.voltage(1, 1.0) == pytest.approx(params.dac_v[1][first])
+    codes[1] = second
+    dacs.update(codes, 1.0)
+    start, end = params.dac_v[1][first], params.dac_v[1][second]
+    assert dacs.voltage(1, 1.0) == pytest.approx(start)
+    assert dacs.voltage(1, 1.0 + 20e-9) == pytest.approx(end + (start - end) * math.exp(-1))
+    assert dacs.voltages(1, [1.0 + 20e-9])[0] == pytest.approx(dacs.voltage(1, 1.0 + 20e-9))
+    assert dacs.voltage(0, 1.0 + 20e-9) == pytest.approx(params.dac_v[0][40])
+
+
+def test_bench_fails_without_its_parameters(tmp_path):
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "logic" / "run.py"), "--cases", "zq_high",
+                             "--params", str(tmp_path / "absent.json")],
+                            capture_output=True, text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    assert result.returncode != 0
+    assert "absent.json" in result.stderr
+    assert "failures =" not in result.stdout

@@ -1,0 +1,76 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "logic"))
+
+import expect  # noqa: E402
+from model.interface import ModelParams  # noqa: E402
+
+LEVELS = [1.8, 1.44, 1.08, 0.72]
+CENTRES = [1.62, 1.26, 0.90]
+
+
+def ideal_params(offsets=(0.0,) * 6):
+    """Instant edges, so every sample sits on its level and each eye is one level step tall."""
+    step = [1.0] * 20
+    dac = [[0.0 + code * 0.03 for code in range(64)] for _ in range(6)]
+    return ModelParams(
+        corner="tt", vdd=1.8, vddq=1.8, temp_c=27.0,
+        replica_pu_ohm=[300.0 - 4 * code for code in range(32)],
+        replica_pd_ohm=[301.0 - 4 * code for code in range(32)],
+        strobe_delay_s=[300e-12 + 5e-12 * code for code in range(64)],
+        dac_v=dac, slicer_offset_v=list(offsets),
+        read_levels_v=LEVELS, read_step=step, read_strobe_s=0.0,
+        write_levels_v=LEVELS, write_rise_v=[[0.36] * 20] * 3, write_fall_v=[[-0.36] * 20] * 3,
+        write_sample_s=300e-12,
+        write_vref_v=[[c - 0.08 + 0.01 * code for code in range(16)] for c in CENTRES])
+
+
+def test_zq_best_is_the_nearest_code():
+    params = ideal_params()
+    assert expect.zq_best(params) == (15, 15)
+    params.zq_ref_ohm = 227.0        # between 16 (236) and 18 (228), nearer 18
+    assert expect.zq_best(params) == (18, 18)
+
+
+def test_ideal_eye_is_one_level_step():
+    tops, bottoms = expect.read_gaps(ideal_params(), 10)
+    assert tops == pytest.approx(LEVELS[:3])
+    assert bottoms == pytest.approx(LEVELS[1:])
+    assert expect.eye_height(ideal_params(), 40) == pytest.approx(0.36)
+
+
+def test_best_vref_follows_the_slicer_offset_both_ways():
+    # DAC codes are 30 mV apart, so a 45 mV offset moves the best code by one and a half steps.
+    plain = expect.best_vref(ideal_params(), 20)
+    assert plain == [54, 42, 30, 54, 42, 30]
+    up = expect.best_vref(ideal_params((0.045, 0, 0, 0, 0, -0.045)), 20)
+    assert up[0] in (52, 53) and up[5] in (31, 32)
+    assert up[1:5] == plain[1:5]
+
+
+def test_best_write_vref_centres_each_threshold():
+    assert expect.best_write_vref(ideal_params()) == [8, 8, 8]
+    params = ideal_params()
+    params.write_vref_v = [[c - 0.05 + 0.01 * code for code in range(16)] for c in CENTRES]
+    assert expect.best_write_vref(params) == [5, 5, 5]
+
+
+def test_best_dly_picks_the_tallest_eye():
+    params = ideal_params()
+    params.read_step = list(np.clip(np.arange(100) / 60.0, 0, 1))    # a 300 ps ramp
+    params.read_strobe_s = -params.ui_s / 2 - 300e-12                    # code c samples 5c ps into a symbol
+    best, height = expect.best_dly(params)
+    heights = {dly: expect.eye_height(params, dly) for dly in range(0, 64, 2)}
+    assert height == pytest.approx(max(heights.values()))
+    assert heights[best] == pytest.approx(height)
+    assert height == pytest.approx(0.36)
+    assert heights[30] < 0.2
+
+
+def test_pattern_without_both_sides_raises():
+    with pytest.raises(ValueError, match="no symbols on one side"):
+        expect.read_gaps(ideal_params(), 10, symbols=[0] * 64)
