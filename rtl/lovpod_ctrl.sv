@@ -47,6 +47,7 @@ module lovpod_ctrl (
 
   localparam logic [30:0] TRAINING_SEED = 31'h7f;
   localparam int          WRITE_WORDS   = 8;
+  localparam int          READ_EXTRA    = 8;       // read latency, preamble and postamble, in cycles
 
   // REGISTERS
   logic        start, zq_now, clear, write_burst, read_burst;
@@ -105,10 +106,12 @@ module lovpod_ctrl (
   logic train_ren, traffic_ren;
   logic train_busy;
   logic bus_idle;
+  logic reading;
+  logic [7:0] read_left;
 
   assign ren      = train_ren | traffic_ren;
   assign odt_en   = ren;
-  assign bus_idle = !ren && !tx_busy && !train_busy && !write_burst && !read_burst;
+  assign bus_idle = !ren && !reading && !tx_busy && !train_busy && !write_burst && !read_burst;
 
   // ZQ
   logic zq_start_sequence;
@@ -134,6 +137,7 @@ module lovpod_ctrl (
 
   rx_fifo fifo (
     .rst_n, .rclk, .rdata, .ren, .clk, .offset(framing), .clear_flags(fifo_clear | clear),
+    .expect_more((train_ren && read_pattern) || (traffic_ren && read_left > (rx_valid ? 8'd1 : 8'd0))),
     .rx_valid, .rx_first, .rx_pair, .rx_word, .overflow(fifo_overflow), .underflow(fifo_underflow),
     .burst_over
   );
@@ -141,7 +145,7 @@ module lovpod_ctrl (
   // TRAINING
   logic train_start, train_abort, train_done, no_window, framing_error, train_tx_start;
 
-  rx_train #(.WRITE_WORDS(WRITE_WORDS)) training (
+  rx_train #(.WRITE_WORDS(WRITE_WORDS), .READ_EXTRA(READ_EXTRA)) training (
     .clk, .rst_n, .start(train_start), .abort(train_abort), .steps, .settle_cycles(vref_settle),
     .initial_vref(override_vref), .initial_dly(override_dly), .initial_offset(override_offset),
     .initial_write_vref(override_write_vref),
@@ -219,9 +223,11 @@ module lovpod_ctrl (
   tx_gear gear (.clk, .ck200, .rst_n, .symbols(tx_symbols), .t0, .t1, .t2);
 
   // TRAFFIC READS
-  // A read burst holds ren until its words are in, or gives up 64 cycles later.
-  logic [7:0]  read_left;
-  logic [8:0]  read_timer;
+  // ren covers the burst with its preamble and postamble, READ_EXTRA cycles
+  // in all. The words go on arriving after ren falls, because a short burst
+  // only leaves the FIFO when it drains.
+  logic [8:0]  ren_left;
+  logic [3:0]  drain_wait;
   logic        read_first;
   logic [15:0][1:0] rx_symbols;
   logic [27:0] rx_data;
@@ -230,21 +236,29 @@ module lovpod_ctrl (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       traffic_ren <= 1'b0;
+      ren_left    <= '0;
       read_left   <= '0;
-      read_timer  <= '0;
+      reading     <= 1'b0;
+      drain_wait  <= '0;
       read_first  <= 1'b0;
     end else begin
       read_first <= 1'b0;
-      if (!traffic_ren && read_burst && !train_busy && !tx_busy) begin
+      if (!reading && read_burst && !train_busy && !tx_busy && burst_words != '0) begin
         traffic_ren <= 1'b1;
+        ren_left    <= {1'b0, burst_words} + 9'(READ_EXTRA);
         read_left   <= burst_words;
-        read_timer  <= {1'b0, burst_words} + 9'd64;
+        reading     <= 1'b1;
+        drain_wait  <= '0;
         read_first  <= 1'b1;
-      end else if (traffic_ren) begin
-        read_timer <= read_timer - 9'd1;
+      end else if (reading) begin
+        if (ren_left != '0) ren_left <= ren_left - 9'd1;
+        else                traffic_ren <= 1'b0;
         if (rx_valid && read_left != '0) read_left <= read_left - 8'd1;
-        if (read_timer == '0 || (rx_valid && read_left == 8'd1) || read_left == '0)
+        if (burst_over) drain_wait <= drain_wait + 4'd1;
+        if (read_left == '0 || drain_wait == 4'd15) begin
           traffic_ren <= 1'b0;
+          reading     <= 1'b0;
+        end
       end
     end
   end
@@ -255,7 +269,7 @@ module lovpod_ctrl (
   end
 
   mta_dec decoder (
-    .clk, .rst_n, .valid(rx_valid && traffic_ren && read_left != '0), .burst_start(rx_first),
+    .clk, .rst_n, .valid(rx_valid && reading && read_left != '0), .burst_start(rx_first),
     .symbols(rx_symbols), .data(rx_data), .data_valid(rx_data_valid), .step_error()
   );
 

@@ -12,6 +12,7 @@ module rx_fifo (
   input  logic        clk,
   input  logic [3:0]  offset,              // framing, in symbols
   input  logic        clear_flags,
+  input  logic        expect_more,         // the reader still waits for words of this burst
   output logic        rx_valid,
   output logic        rx_first,            // first word of a burst
   output logic [95:0] rx_pair,             // symbols 0 to 31 of the stream from this word, 3 bits each
@@ -162,7 +163,7 @@ module rx_fifo (
         underflow <= 1'b0;
       end else begin
         if (overflow_sync[2] != overflow_sync[1]) overflow <= 1'b1;
-        if (reading && ren && count == '0) underflow <= 1'b1;
+        if (reading && expect_more && count == '0) underflow <= 1'b1;
       end
     end
   end

@@ -4,6 +4,7 @@ module rx_train #(
   parameter int COUNT_DELAY    = 11,       // cycles from a code change to its first decisions at the counters
   parameter int LATENCY_SPREAD = 3,        // uncertainty of that delay over rclk phase
   parameter int WRITE_WORDS    = 8,        // words a write-Vref burst sends and reads back
+  parameter int READ_EXTRA     = 8,        // cycles of ren beyond the words of a read-back
   parameter int CLIMB_ROUNDS   = 4         // further dly steps the re-centring may take one way
 ) (
   input  logic        clk,
@@ -446,6 +447,8 @@ module rx_train #(
 
   // CONTROL
   logic [2:0] wait_count;
+  logic [4:0] read_cycles;
+  logic [3:0] drain_cycles;
   logic       fail;
 
   assign sweep_start = (state == WAIT_FIRST && rx_first) || state == RESWEEP;
@@ -483,6 +486,8 @@ module rx_train #(
       framing_error <= 1'b0;
       fail          <= 1'b0;
       wait_count    <= '0;
+      read_cycles   <= '0;
+      drain_cycles  <= '0;
       write_code    <= '0;
     end else begin
       done          <= 1'b0;
@@ -646,14 +651,20 @@ module rx_train #(
               ren           <= 1'b1;
               read_pattern  <= 1'b0;
               burst_restart <= 1'b1;
+              read_cycles   <= 5'(WRITE_WORDS + READ_EXTRA);
               state         <= WRITE_READ;
             end else begin
               wait_count <= wait_count - 3'd1;
             end
           end
 
+          // The read-back is counted until all its words are in or the FIFO has drained.
           WRITE_READ: begin
-            if (words_counted == 8'(WRITE_WORDS)) begin
+            if (read_cycles != '0) read_cycles <= read_cycles - 5'd1;
+            else                   ren <= 1'b0;
+            if (burst_over) drain_cycles <= drain_cycles + 4'd1;
+            else            drain_cycles <= '0;
+            if (words_counted == 8'(WRITE_WORDS) || drain_cycles == 4'd15) begin
               ren   <= 1'b0;
               state <= WRITE_DRAIN;
             end

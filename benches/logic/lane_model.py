@@ -13,6 +13,7 @@ UI_S = 625e-12
 TRAINING_SEED = 0x7F
 TRAINING_SYMBOLS = 16384
 CHUNK_EDGES = 64
+POSTAMBLE_SYMBOLS = 16         # 8 strobe cycles after the last symbol of a burst
 NOMINAL_VREF = [40, 32, 32, 40, 32, 32]
 
 # REGISTER MAP
@@ -89,6 +90,7 @@ class Bench:
         self.inject = {}                   # stored symbol index to a wrong symbol, for PRBS checks
         self.write_bursts = []
         self.read_bursts = 0
+        self.drained_words = 0             # words the FIFO gave out after ren fell
         self.cycle = 0
         self.reset_cycle = 0
         self.dly = 32
@@ -201,6 +203,8 @@ class Bench:
                 counts = value(dut.training.slicer_count)
                 self.slicer_counts = [(counts >> (8 * s)) & 255 for s in range(6)]
                 ren = value(dut.ren)
+                if not ren and value(dut.rx_valid):
+                    self.drained_words += 1
                 if ren and not self.ren and not self.rclk_running:
                     import cocotb
                     self.rclk_running = True
@@ -267,15 +271,22 @@ class Bench:
         return np.array([0] * lead + list(body) + [0] * 64, dtype=int), lead
 
     async def receive(self, ren_rise_s):
+        """rclk and rdata of one burst. The training pattern runs while ren is high; stored
+        data stops after POSTAMBLE_SYMBOLS, as the DRAM's strobe does, even if ren stays high."""
         dut = self.dut
         self.read_bursts += 1
         stream, lead = self.burst_stream()
+        if self.read_pattern:
+            last_word = None
+        else:
+            sampled = lead + len(self.stored) + POSTAMBLE_SYMBOLS - step_shift(self.p, self.dly)
+            last_word = 1 + sampled // 8
         span = int(math.ceil(len(self.p.read_step) * self.p.edge_dt_s / UI_S)) + 2
         await Timer(self.rclk_latency_ns + self.rclk_phase_ns, unit="ns")
         first_edge_s = now_s()
         word = 0
         stopping = 0
-        while True:
+        while last_word is None or word <= last_word:
             if word > 0:
                 edges = np.arange(8 * (word - 1), 8 * word)
                 dut.rdata.value = self.decisions(stream, edges, first_edge_s)

@@ -167,9 +167,14 @@ async def case_framing(bench, check, found):
               f"framing: found {codes['framing']} for {offset}")
 
         # Two words never reach half full, so they arrive only by the drain.
+        drained = bench.drained_words
         for errors, words in await traffic(bench, 2):
             check(errors == 0 and words == 2, f"framing: short burst at {offset} gave {words} words, "
                                               f"{errors} errors")
+        # Below offset 8 the burst and its postamble fill only three entries.
+        if offset < 8:
+            check(bench.drained_words - drained == 2, f"framing: {bench.drained_words - drained} of the short "
+                                                      f"burst's 2 words came by the drain at {offset}")
     bench.framing = 0
     await bench.write(STEPS, 0x1F)
     await bench.write(OVERRIDE, 0)
