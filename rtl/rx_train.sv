@@ -1,7 +1,7 @@
 // Read and write training on the MTA-coded PRBS7 training pattern.
 
 module rx_train #(
-  parameter int COUNT_DELAY    = 11,       // cycles from a code change to its first decisions at the counters
+  parameter int COUNT_DELAY    = 11,       // cycles from a code change to its decisions at the counters, 10 to 11 in simulation
   parameter int LATENCY_SPREAD = 3,        // uncertainty of that delay over rclk phase
   parameter int WRITE_WORDS    = 8,        // words a write-Vref burst sends and reads back
   parameter int READ_EXTRA     = 8,        // cycles of ren beyond the words of a read-back
@@ -132,7 +132,7 @@ module rx_train #(
     if (!rst_n) begin
       offset_misses_reg <= '0;
       slicer_misses_reg <= '0;
-      compared          <= 1'b0 <= 1'b0;
+      compared          <= 1'b0;
     end else begin
       offset_misses_reg <= offset_misses;
       slicer_misses_reg <= slicer_misses;
@@ -474,7 +474,7 @@ module rx_train #(
       write_vref    <= {4'd8, 4'd8, 4'd8};
       trained_vref  <= NOMINAL_VREF;
       trained_dly   <= 6'd32;
-      recentre_base <= 6'd32;
+      recentre_base   <= 6'd32;
       recentre_round  <= '0;
       recentre_rising <= 1'b0;
       recentre_next   <= 6'd32;
@@ -518,9 +518,9 @@ module rx_train #(
           end
 
           NEXT_STEP: begin
-            vref_pass_b   <= 1'b0;
-            write_code    <= '0;
-            recentre_base <= trained_dly;
+            vref_pass_b    <= 1'b0;
+            write_code     <= '0;
+            recentre_base  <= trained_dly;
             recentre_round <= '0;
             if (fail || next_step_after(step, steps) == '0) begin
               step         <= '0;
@@ -871,6 +871,15 @@ module rx_train #(
   end
 
   // TRACE
+  // The strobe and framing steps report the cleanest framing offset.
+  logic [7:0] fewest_misses;
+
+  always_comb begin
+    fewest_misses = 8'd255;
+    for (int o = 0; o < 16; o++)
+      if (offset_count[o] < fewest_misses) fewest_misses = offset_count[o];
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       trace_valid <= 1'b0;
@@ -882,7 +891,7 @@ module rx_train #(
         trace_code <= (step == STEP_STROBE) ? {count_index[4:0], 1'b0} : count_index;
         trace_count <= 16'(slicer_count[0]) + 16'(slicer_count[1]) + 16'(slicer_count[2])
                      + 16'(slicer_count[3]) + 16'(slicer_count[4]) + 16'(slicer_count[5]);
-        if (step == STEP_STROBE || step == STEP_FRAMING) trace_count <= 16'(offset_count[offset]);
+        if (step == STEP_STROBE || step == STEP_FRAMING) trace_count <= 16'(fewest_misses);
       end else if (write_close) begin
         trace_code  <= 6'(write_code);
         trace_count <= 16'(slicer_count[0]) + 16'(slicer_count[1]) + 16'(slicer_count[2])

@@ -29,14 +29,14 @@ module sequencer (
   output logic [31:0] cycles               // from start to the end of training
 );
 
-  // Limits are about twice each step's planned length.
+  // Limits are two to three times each step's planned length.
   function automatic logic [11:0] limit_of(input logic [2:0] step);
     case (step)
       3'd0:    limit_of = 12'd600;
       3'd1:    limit_of = 12'd1700;
       3'd2:    limit_of = 12'd1900;
       3'd3:    limit_of = 12'd300;
-      3'd4:    limit_of = 12'd1000;
+      3'd4:    limit_of = 12'd1400;
       default: limit_of = 12'd1800;
     endcase
   endfunction
