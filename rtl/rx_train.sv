@@ -119,6 +119,17 @@ module rx_train #(
 
   assign trained_miss = wanted ^ pair[3*offset +: 48];
 
+  // Symbols of each level on each strobe phase, for the edge fractions.
+  logic [7:0][3:0] level_counts;           // phase p, level l at 4p + l
+  logic [7:0][3:0] level_counts_reg;
+
+  always_comb begin
+    level_counts = '0;
+    for (int i = 0; i < 16; i++)
+      level_counts[4 * ((i + int'(offset)) % 2) + int'(expected[i])]
+        = level_counts[4 * ((i + int'(offset)) % 2) + int'(expected[i])] + 4'd1;
+  end
+
   for (genvar j = 0; j < 3; j++) begin : slicer_compare
     logic [47:0] even;
     logic [47:0] odd;
@@ -132,10 +143,12 @@ module rx_train #(
     if (!rst_n) begin
       offset_misses_reg <= '0;
       slicer_misses_reg <= '0;
+      level_counts_reg  <= '0;
       compared          <= 1'b0;
     end else begin
       offset_misses_reg <= offset_misses;
       slicer_misses_reg <= slicer_misses;
+      level_counts_reg  <= level_counts;
       compared          <= expected_valid;
     end
   end
@@ -196,8 +209,14 @@ module rx_train #(
   end
 
   // WINDOW COUNTERS
+  function automatic logic [7:0] saturated(input logic [7:0] total, input logic [3:0] more);
+    saturated = (total > 8'd239) ? 8'd255 : total + 8'(more);
+  endfunction
+
   logic [15:0][7:0] offset_count;
   logic [5:0][7:0]  slicer_count;
+  logic [5:0][7:0]  above_count;            // symbols of the level just above each threshold
+  logic [5:0][7:0]  below_count;
   logic [7:0]       words_counted;
   logic             counting;
 
@@ -208,12 +227,20 @@ module rx_train #(
     if (!rst_n) begin
       offset_count  <= '0;
       slicer_count  <= '0;
+      above_count   <= '0;
+      below_count   <= '0;
       words_counted <= '0;
     end else if (sweep_start || close || state == WRITE_SEND) begin
       offset_count  <= '0;
       slicer_count  <= '0;
+      above_count   <= '0;
+      below_count   <= '0;
       words_counted <= '0;
     end else if (counting) begin
+      for (int s = 0; s < 6; s++) begin
+        above_count[s] <= saturated(above_count[s], level_counts_reg[4 * (s / 3) + s % 3]);
+        below_count[s] <= saturated(below_count[s], level_counts_reg[4 * (s / 3) + s % 3 + 1]);
+      end
       for (int o = 0; o < 16; o++)
         offset_count[o] <= (offset_count[o] > 8'd223) ? 8'd255 : offset_count[o] + 8'(offset_misses_reg[o]);
       for (int s = 0; s < 6; s++)
@@ -233,19 +260,16 @@ module rx_train #(
 
   logic [5:0][5:0] vref_run_start;
   logic [5:0][5:0] vref_run_length;
-  logic [5:0][7:0] vref_run_below1;
-  logic [5:0][7:0] vref_run_below2;
+  logic [5:0][2:0] vref_run_below;
   logic [5:0][5:0] vref_best_start;
   logic [5:0][5:0] vref_best_length;
-  logic [5:0][7:0] vref_below1;            // count one even code below the best run
-  logic [5:0][7:0] vref_below2;            // and two
-  logic [5:0][7:0] vref_above1;
-  logic [5:0][7:0] vref_above2;
-  logic [5:0][1:0] vref_above_fill;
-  logic [5:0][7:0] vref_history1;
-  logic [5:0][7:0] vref_history2;
-  logic [5:0][7:0] vref_odd_low;           // counts from the second sweep
-  logic [5:0][7:0] vref_odd_high;
+  logic [5:0][2:0] vref_below;             // failing fraction one even code below the best run
+  logic [5:0][2:0] vref_above;             // and one above it
+  logic [5:0][2:0] vref_history;           // failing fraction at the last code, toward lower codes
+  logic [5:0][2:0] vref_odd_low;           // failing fractions from the second sweep
+  logic [5:0][2:0] vref_odd_high;
+  logic [5:0]      vref_odd_low_pass;
+  logic [5:0]      vref_odd_high_pass;
 
   logic [2:0][3:0] write_run_start;
   logic [2:0][4:0] write_run_length;
@@ -326,54 +350,37 @@ module rx_train #(
   end
 
   // EDGE ESTIMATE
-  // Counts grow about linearly past an edge, so the edge lies ma * distance /
-  // (mb - ma) codes inside the first failing code, where ma and mb are the
-  // counts at that code and at the next point out. It is kept in quarter codes.
-  function automatic logic [2:0] quarters_inside(input logic [7:0] ma, input logic [7:0] mb,
-                                                 input logic [1:0] distance);
-    int near_count;
-    int rise;
-    near_count = 4 * int'(ma) * int'(distance);
-    rise = int'(mb) - int'(ma);
-    if (rise <= 0)
-      quarters_inside = 3'd2;
-    else begin
-      quarters_inside = 3'd0;
-      for (int t = 1; t <= 4; t++)
-        if (near_count >= t * rise) quarters_inside = 3'(t);
-    end
+  // A window edge lies inside its first failing code by twice the fraction
+  // of the neighbouring level's symbols that failed there, up to one code,
+  // in quarter codes. Twice, because 4 mV of noise spreads a level over about
+  // two codes. The fraction is taken against that level's own count, since
+  // the levels on either side of a threshold are not equally common in MTA code.
+  function automatic logic [2:0] quarters_of(input logic [7:0] misses, input logic [7:0] population);
+    quarters_of = 3'd0;
+    for (int t = 1; t <= 4; t++)
+      if (16 * int'(misses) >= (2 * t - 1) * int'(population)) quarters_of = 3'(t);
+    if (population == '0) quarters_of = 3'd2;
   endfunction
 
   logic [5:0][5:0] vref_centre;
 
   always_comb begin
-    int first_fail;
     int low_edge;
     int high_edge;
     for (int s = 0; s < 6; s++) begin
-      first_fail = 0;
-
-      // lower edge
-      if (vref_best_start[s] == '0) begin
+      if (vref_best_start[s] == '0)
         low_edge = -2;
-      end else if (vref_odd_low[s] == '0) begin
-        first_fail = 2 * int'(vref_best_start[s]) - 2;
-        low_edge = 4 * first_fail + int'(quarters_inside(vref_below1[s], vref_below2[s], 2'd2));
-      end else begin
-        first_fail = 2 * int'(vref_best_start[s]) - 1;
-        low_edge = 4 * first_fail + int'(quarters_inside(vref_odd_low[s], vref_below1[s], 2'd1));
-      end
+      else if (vref_odd_low_pass[s])
+        low_edge = 4 * (2 * int'(vref_best_start[s]) - 2) + int'(vref_below[s]);
+      else
+        low_edge = 4 * (2 * int'(vref_best_start[s]) - 1) + int'(vref_odd_low[s]);
 
-      // upper edge
-      if (int'(vref_best_start[s]) + int'(vref_best_length[s]) >= 32) begin
+      if (int'(vref_best_start[s]) + int'(vref_best_length[s]) >= 32)
         high_edge = 4 * 63 + 2;
-      end else if (vref_odd_high[s] == '0) begin
-        first_fail = 2 * (int'(vref_best_start[s]) + int'(vref_best_length[s]));
-        high_edge = 4 * first_fail - int'(quarters_inside(vref_above1[s], vref_above2[s], 2'd2));
-      end else begin
-        first_fail = 2 * (int'(vref_best_start[s]) + int'(vref_best_length[s])) - 1;
-        high_edge = 4 * first_fail - int'(quarters_inside(vref_odd_high[s], vref_above1[s], 2'd1));
-      end
+      else if (vref_odd_high_pass[s])
+        high_edge = 4 * 2 * (int'(vref_best_start[s]) + int'(vref_best_length[s])) - int'(vref_above[s]);
+      else
+        high_edge = 4 * (2 * (int'(vref_best_start[s]) + int'(vref_best_length[s])) - 1) - int'(vref_odd_high[s]);
 
       vref_centre[s] = clamp_code((low_edge + high_edge + 4) / 8);
     end
@@ -710,19 +717,16 @@ module rx_train #(
       offset_best_length <= '0;
       vref_run_start     <= '0;
       vref_run_length    <= '0;
-      vref_run_below1    <= '0;
-      vref_run_below2    <= '0;
+      vref_run_below     <= '0;
       vref_best_start    <= '0;
       vref_best_length   <= '0;
-      vref_below1        <= '0;
-      vref_below2        <= '0;
-      vref_above1        <= '0;
-      vref_above2        <= '0;
-      vref_above_fill    <= '0;
-      vref_history1      <= '1;
-      vref_history2      <= '1;
+      vref_below         <= {6{3'd4}};
+      vref_above         <= {6{3'd4}};
+      vref_history       <= {6{3'd4}};
       vref_odd_low       <= '0;
       vref_odd_high      <= '0;
+      vref_odd_low_pass  <= '0;
+      vref_odd_high_pass <= '0;
       write_run_start    <= '0;
       write_run_length   <= '0;
       write_best_start   <= '0;
@@ -741,11 +745,8 @@ module rx_train #(
       if (!vref_pass_b) begin
         vref_run_length  <= '0;
         vref_best_length <= '0;
-        vref_above_fill  <= '0;
-        vref_history1    <= '1;
-        vref_history2    <= '1;
-        vref_above1      <= '1;
-        vref_above2      <= '1;
+        vref_history     <= {6{3'd4}};
+        vref_above       <= {6{3'd4}};
       end
       write_run_length   <= '0;
       write_best_length  <= '0;
@@ -779,44 +780,36 @@ module rx_train #(
         STEP_VREF: begin
           for (int s = 0; s < 6; s++) begin
             if (vref_pass_b) begin
-              if (count_index == '0) vref_odd_low[s]  <= slicer_count[s];
-              else                   vref_odd_high[s] <= slicer_count[s];
-            end else begin
-              if (vref_above_fill[s] == 2'd1) begin
-                vref_above2[s]     <= slicer_count[s];
-                vref_above_fill[s] <= 2'd2;
+              if (count_index == '0) begin
+                vref_odd_low[s]      <= quarters_of(slicer_count[s], below_count[s]);
+                vref_odd_low_pass[s] <= slicer_count[s] == '0 && words_counted != '0;
+              end else begin
+                vref_odd_high[s]      <= quarters_of(slicer_count[s], above_count[s]);
+                vref_odd_high_pass[s] <= slicer_count[s] == '0 && words_counted != '0;
               end
-
+            end else begin
               if (slicer_count[s] == '0 && words_counted != '0) begin
                 if (vref_run_length[s] == '0) begin
-                  vref_run_start[s]  <= count_index;
-                  vref_run_below1[s] <= vref_history1[s];
-                  vref_run_below2[s] <= vref_history2[s];
+                  vref_run_start[s] <= count_index;
+                  vref_run_below[s] <= vref_history[s];
                 end
                 vref_run_length[s] <= vref_run_length[s] + 6'd1;
                 if (count_index == last_index && vref_run_length[s] + 6'd1 > vref_best_length[s]) begin
                   vref_best_start[s]  <= (vref_run_length[s] == '0) ? count_index : vref_run_start[s];
                   vref_best_length[s] <= vref_run_length[s] + 6'd1;
-                  vref_below1[s]      <= (vref_run_length[s] == '0) ? vref_history1[s] : vref_run_below1[s];
-                  vref_below2[s]      <= (vref_run_length[s] == '0) ? vref_history2[s] : vref_run_below2[s];
-                  vref_above1[s]      <= '1;
-                  vref_above2[s]      <= '1;
-                  vref_above_fill[s]  <= 2'd2;
+                  vref_below[s]       <= (vref_run_length[s] == '0) ? vref_history[s] : vref_run_below[s];
+                  vref_above[s]       <= 3'd4;
                 end
               end else begin
                 vref_run_length[s] <= '0;
                 if (vref_run_length[s] > vref_best_length[s]) begin
                   vref_best_start[s]  <= vref_run_start[s];
                   vref_best_length[s] <= vref_run_length[s];
-                  vref_below1[s]      <= vref_run_below1[s];
-                  vref_below2[s]      <= vref_run_below2[s];
-                  vref_above1[s]      <= slicer_count[s];
-                  vref_above2[s]      <= '1;
-                  vref_above_fill[s]  <= 2'd1;
+                  vref_below[s]       <= vref_run_below[s];
+                  vref_above[s]       <= quarters_of(slicer_count[s], above_count[s]);
                 end
               end
-              vref_history1[s] <= (words_counted == '0) ? 8'd255 : slicer_count[s];
-              vref_history2[s] <= vref_history1[s];
+              vref_history[s] <= (words_counted == '0) ? 3'd4 : quarters_of(slicer_count[s], below_count[s]);
             end
           end
         end

@@ -11,7 +11,7 @@ from model.interface import LaneModel
 CLOCK_NS = 10
 UI_S = 625e-12
 TRAINING_SEED = 0x7F
-TRAINING_SYMBOLS = 16384
+TRAINING_SYMBOLS = 32768
 CHUNK_EDGES = 64
 POSTAMBLE_SYMBOLS = 16         # 8 strobe cycles after the last symbol of a burst
 NOMINAL_VREF = [40, 32, 32, 40, 32, 32]
@@ -99,6 +99,8 @@ class Bench:
         self.trace = []
         self.events = []                   # (cycle, name, value) for the cases to inspect
         self.read_pattern = 0
+        self.writing = False
+        self.write_symbols = []
         self.slicer_counts = [0] * 6
         self.wave_cache = None
         self.seed = seed
@@ -237,8 +239,6 @@ class Bench:
         return symbols
 
     # DRAM WRITE
-    writing = False
-
     def collect_write(self, symbols):
         if not self.writing:
             self.writing = True

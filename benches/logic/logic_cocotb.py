@@ -11,12 +11,12 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 import expect
-from analog import now_s, value
+from analog import value
 from lane_model import (BURST, CLOCK_NS, CONTROL, OVERRIDE, OVERRIDE_TIMING, OVERRIDE_VREF_HIGH, OVERRIDE_VREF_LOW,
                         OVERRIDE_ZQ, PRBS_ERRORS, PRBS_WORDS, RECAL_INTERVAL, SETTLE, STATUS, STEPS,
                         TIMING, ZQ_CODES, Bench, CheckTimeout)
 from model import mta
-from model.interface import ModelParams
+from model.interface import LaneModel, ModelParams
 
 # TOLERANCES
 ZQ_CODE_TOLERANCE = 1          # the comparator's half step is not exactly half a code
@@ -27,7 +27,7 @@ WRITE_MARGIN_V = 0.03          # write threshold inside the noise-free write eye
 TRAINING_LIMIT = 4000          # cycles, the specification's 40 us at 100 MHz
 FRAMING_ONLY = 0b00100
 NOMINAL_VREF_BUS = sum(code << (6 * s) for s, code in enumerate([40, 32, 32, 40, 32, 32]))
-NEEDS_REFERENCE = ("framing", "rclk_sweep", "reset", "recal", "slow_dac", "registers")
+NEEDS_REFERENCE = ("framing", "rclk_sweep", "reset", "recal", "slow_dac", "fractional", "registers")
 CLEAN_WORDS = 16
 
 
@@ -91,7 +91,6 @@ def code_checks(check, params, found, name):
 
     quiet = dataclasses.replace(params, noise_v_rms=0.0, jitter_s_rms=0.0)
     symbols = expect.training_symbols()
-    from model.interface import LaneModel
     samples = LaneModel(quiet).write_samples(symbols)[8:]
     for j in range(3):
         threshold = params.write_vref_v[j][found["write_vref"][j]]
@@ -388,6 +387,36 @@ async def case_lost_strobe(bench, check):
         await bench.reset()
 
 
+async def case_fractional_edges(bench, check, params, reference):
+    """An eye without ISI and each slicer's ideal threshold 0.15 or 0.85 of a code past a DAC code."""
+    half = int(np.argmax(np.asarray(params.read_step) >= 0.5))
+    step = [0.0] * half + [1.0] * (len(params.read_step) - half)
+    flat = dataclasses.replace(params, read_step=step, slicer_offset_v=[0.0] * 6)
+    levels = params.read_levels_v
+    wanted = []
+    offsets = []
+    for slicer in range(6):
+        j = slicer % 3
+        centre = (levels[j] + levels[j + 1]) / 2
+        start = 40 if j == 0 else 32
+        fraction = (0.15, 0.85)[slicer % 2]
+        dac = np.interp(start + fraction, np.arange(64), params.dac_v[slicer])
+        offsets.append(centre - dac)
+        wanted.append(start + (slicer % 2))
+    flat.slicer_offset_v = offsets
+    bench.use(flat)
+    await bench.write(STEPS, 0b00011)
+    bench.reseed()
+    found = await bench.train(limit=TRAINING_LIMIT)
+    bench.use(params)
+    await bench.write(STEPS, 0x1F)
+    check(found["trained"], f"fractional: not trained, errors {found['errors']}")
+    # The high slicers' windows run past the top of their DAC span, so only the others are judged.
+    for slicer in (1, 2, 4, 5):
+        check(found["vref"][slicer] == wanted[slicer],
+              f"fractional: vref {slicer} {found['vref'][slicer]}, nearest code {wanted[slicer]}")
+
+
 # RESET TEST
 async def reset_unknown(dut, cycles=200, seed=5):
     """Random inputs, reset, then count outputs that are ever X or Z."""
@@ -417,7 +446,7 @@ async def reset_unknown(dut, cycles=200, seed=5):
 async def logic_bench(dut):
     request = json.loads(Path(os.environ["LOGIC_REQUEST"]).read_text())
     result_path = Path(os.environ["LOGIC_RESULT"])
-    result = {"cases": {}, "messages": [], "codes": {}, "seconds": {}}
+    result = {"cases": {}, "messages": [], "codes": {}, "seconds": {}, "checks": 0}
     try:
         Clock(dut.clk, CLOCK_NS, unit="ns").start()
         Clock(dut.ck200, CLOCK_NS // 2, unit="ns").start()
@@ -441,6 +470,7 @@ async def logic_bench(dut):
                 found = None
             await bench.reset()
             result["cases"][name] = len(check.failed)
+            result["checks"] += check.count
             result["messages"] += check.failed
             result["seconds"][name] = round(time.time() - started, 1)
             return found
@@ -469,6 +499,7 @@ async def logic_bench(dut):
                                   ("reset", case_reset_mid_training),
                                   ("recal", case_recalibration, params),
                                   ("slow_dac", case_slow_dac, params),
+                                  ("fractional", case_fractional_edges, params),
                                   ("registers", case_registers)):
             if not wanted(name):
                 continue

@@ -10,7 +10,7 @@ import sim  # noqa: E402
 
 PARAMS = sim.ROOT / "tests" / "cases" / "model_params_tt.json"
 CASES = ["bringup_tt", "bringup_slow", "bringup_fast", "zq_high", "zq_low", "no_eye", "lost_strobe",
-         "framing", "rclk_sweep", "reset", "recal", "slow_dac", "registers"]
+         "framing", "rclk_sweep", "reset", "recal", "slow_dac", "fractional", "registers"]
 
 
 def main():
@@ -44,6 +44,7 @@ def main():
     for name in ran:
         print(f"case_{name} = {result['cases'][name]}")
     print("case seconds: " + ", ".join(f"{name} {seconds}" for name, seconds in result["seconds"].items()))
+    print(f"{result['checks']} checks in {len(result['cases'])} cases")
     print(f"failures = {sum(result['cases'].values())}")
     print(f"reset_unknown_outputs = {result['reset_unknown_outputs']}")
     print(f"bench wall time {time.time() - started:.0f} s")
