@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import numpy as np
@@ -75,7 +76,7 @@ class Bench:
                  stuck=None, zq_reference_scale=1.0, dac_tau_s=None, ideal_read=False):
         self.dut = dut
         self.p = params
-        self.model = LaneModel(params, seed=seed)
+        self.model = LaneModel(dataclasses.replace(params), seed=seed)
         self.rng = np.random.default_rng(seed + 1000)
         self.framing = framing
         self.rclk_latency_ns = rclk_latency_ns
@@ -112,13 +113,23 @@ class Bench:
         self.rng = np.random.default_rng(self.seed + 1000)
         self.wave_cache = None
 
+    def restore(self, params):
+        """Undo what a case changed, also when it stopped part way."""
+        self.use(params)
+        self.stuck = None
+        self.ideal_read = False
+        self.framing = 0
+        self.rclk_latency_ns = 3.0
+        self.rclk_phase_ns = 0.0
+        self.inject = {}
+
     def zq_decider(self, reference_scale):
         return model_decider(self.model, reference_scale)
 
     def use(self, params):
         """Go on with another parameter set, as if the slice had moved to another corner."""
         self.p = params
-        self.model = LaneModel(params, seed=int(self.rng.integers(1 << 16)))
+        self.model = LaneModel(dataclasses.replace(params), seed=int(self.rng.integers(1 << 16)))
         self.dacs.model = self.model
         self.dacs.tau_s = params.dac_tau_s
         self.comparator.decide = self.zq_decider(1.0)

@@ -468,6 +468,7 @@ async def logic_bench(dut):
             except CheckTimeout as error:
                 check(False, f"{name}: {error}")
                 found = None
+            bench.restore(params)
             await bench.reset()
             result["cases"][name] = len(check.failed)
             result["checks"] += check.count
