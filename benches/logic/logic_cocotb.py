@@ -124,12 +124,13 @@ async def case_zq_range(bench, check, scale, name):
     zq_before = (value(bench.dut.zq_pu), value(bench.dut.zq_pd))
     await bench.write(CONTROL, 1)
     await bench.wait_for(lambda: value(bench.dut.busy) == 1, 20, "sequencer start")
-    await bench.wait_for(lambda: value(bench.dut.busy) == 0, 1000, "end of ZQ")
+    await bench.wait_for(lambda: value(bench.dut.zq.done) == 1, 1000, "end of the ZQ search")
+    await bench.cycles(50)
     status = await bench.read(STATUS)
     check(status >> 2 & 1, f"{name}: no ZQ error (status {status:#x})")
+    check(not status & 1, f"{name}: sequencer still busy after the ZQ error")
     check((value(bench.dut.zq_pu), value(bench.dut.zq_pd)) == zq_before,
           f"{name}: driver codes moved from {zq_before}")
-    await bench.cycles(50)
     check(bench.read_bursts == reads_before and value(bench.dut.training.step) == 0,
           f"{name}: training started after the ZQ error")
     bench.comparator.decide = bench.zq_decider(1.0)
