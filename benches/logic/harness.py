@@ -13,7 +13,15 @@ def train(params, workdir, seed=1, overrides=None, framing=0):
     params is a ModelParams or the path of one. overrides names register
     settings: steps (enable mask, bit 0 the strobe step), zq (pu, pd), vref (6
     codes), dly, framing, write_vref (3 codes) and enable (override mask: zq,
-    vref, dly, framing, write_vref). Raises SimulationError when the simulation
+    vref, dly, framing, write_vref). framing places the DRAM's first symbol
+    that many symbols into the received stream.
+
+    The result holds zq_pu, zq_pd, vref (6 codes, slicers high, middle, low on
+    ckr then ckf), dly, framing, write_vref (high, middle, low), cycles (100 MHz
+    cycles from reset release to the end of training), trained, errors (a flag
+    each) and trace, a list of {cycle, step, code, count} with one entry per
+    comparator decision and per count window; the read sweeps also give each
+    slicer's count under slicers. Raises SimulationError when the simulation
     cannot run or training does not end.
     """
     workdir = Path(workdir).resolve()
@@ -34,7 +42,7 @@ if __name__ == "__main__":
     import json
     sys.path.insert(0, str(sim.ROOT))
     from model.interface import ModelParams
-    path = sys.argv[1] if len(sys.argv) > 1 else sim.ROOT / "tests" / "cases" / "logic_params_dev.json"
+    path = sys.argv[1] if len(sys.argv) > 1 else sim.ROOT / "tests" / "cases" / "model_params_tt.json"
     with tempfile.TemporaryDirectory() as folder:
         found = train(ModelParams.load(path), folder)
     found.pop("trace")

@@ -25,6 +25,7 @@ DLY_HEIGHT_TOLERANCE = 0.15    # eye height at the trained dly against the best 
 WRITE_MARGIN_V = 0.03          # write threshold inside the noise-free write eye, each side
 
 TRAINING_LIMIT = 4000          # cycles, the specification's 40 us at 100 MHz
+NO_EYE_LIMIT = 600 + 1700      # the sequencer's ZQ and strobe-step time-outs
 FRAMING_ONLY = 0b00100
 NOMINAL_VREF_BUS = sum(code << (6 * s) for s, code in enumerate([40, 32, 32, 40, 32, 32]))
 NEEDS_REFERENCE = ("framing", "rclk_sweep", "reset", "recal", "slow_dac", "fractional", "registers")
@@ -141,11 +142,11 @@ async def case_no_eye(bench, check):
     await bench.write(CONTROL, 1)
     await bench.wait_for(lambda: value(bench.dut.busy) == 1, 20, "sequencer start")
     started = bench.cycle
-    await bench.wait_for(lambda: value(bench.dut.busy) == 0, 2500, "no-window flag")
+    await bench.wait_for(lambda: value(bench.dut.busy) == 0, NO_EYE_LIMIT + 200, "no-window flag")
     status = await bench.read(STATUS)
     check(status >> 3 & 1, f"no_eye: no-window flag not raised (status {status:#x})")
     check(not status >> 1 & 1, "no_eye: reported as trained")
-    check(bench.cycle - started <= 1700 + 700, f"no_eye: flag after {bench.cycle - started} cycles")
+    check(bench.cycle - started <= NO_EYE_LIMIT, f"no_eye: flag after {bench.cycle - started} cycles")
     bench.stuck = None
 
 
