@@ -68,5 +68,5 @@ logic-params: venv
 
 logic-lint:
 	verilator --lint-only -Wall -Wno-PINCONNECTEMPTY -Wno-UNUSEDSIGNAL -Irtl --top-module lovpod_ctrl \
-	    rtl/lovpod_ctrl.sv rtl/lovpod_regs.sv rtl/sequencer.sv rtl/rx_train.sv rtl/rx_fifo.sv rtl/zq_loop.sv \
+	    rtl/lovpod_ctrl.sv rtl/lovpod_regs.sv rtl/sequencer.sv rtl/rx_train.sv rtl/rx_compare.sv rtl/rx_fifo.sv rtl/zq_loop.sv \
 	    rtl/tx_gear.sv rtl/mta_dec.sv rtl/mta_enc.sv rtl/prbs.sv

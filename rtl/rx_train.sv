@@ -50,7 +50,6 @@ module rx_train #(
 
   localparam int CODE_CYCLES = 24;
   localparam logic [35:0] NOMINAL_VREF = {6'd32, 6'd32, 6'd40, 6'd32, 6'd32, 6'd40};
-  localparam logic [30:0] PATTERN_SEED = 31'h7f;
 
   localparam logic [2:0] STEP_STROBE   = 3'd1;
   localparam logic [2:0] STEP_VREF     = 3'd2;
@@ -64,94 +63,6 @@ module rx_train #(
   } state_t;
 
   state_t state;
-
-  // EXPECTED PATTERN
-  logic             burst_restart;
-  logic [27:0]      pattern_bits;
-  logic [15:0][1:0] expected;
-  logic             expected_valid;
-
-  prbs #(.WIDTH(28)) expected_pattern (
-    .clk, .rst_n, .pattern(2'd0),
-    .seed(PATTERN_SEED), .gen_restart(burst_restart), .gen_advance(rx_valid), .gen_data(pattern_bits),
-    .check_restart(1'b1), .check_valid(1'b0), .check_data('0), .check_locked(), .error_count()
-  );
-
-  mta_enc expected_encoder (
-    .clk, .rst_n, .valid(rx_valid), .burst_start(rx_first), .data(pattern_bits),
-    .symbols(expected), .symbols_valid(expected_valid)
-  );
-
-  logic [95:0] pair;
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
-      pair <= '0;
-    else if (rx_valid)
-      pair <= rx_pair;
-  end
-
-  // COMPARE
-  // Slicer j of a symbol should decide 1 when the symbol lies above its
-  // threshold, that is when the symbol is at most j.
-  localparam logic [47:0] FIRST_BITS = 48'h249249249249;   // bit 0 of every symbol
-  localparam logic [47:0] EVEN_BITS  = 48'h041041041041;   // bit 0 of even symbols
-  localparam logic [47:0] ODD_BITS   = 48'h208208208208;
-
-  logic [47:0]      wanted;                // expected decisions, 3 bits a symbol
-  logic [15:0][4:0] offset_misses;         // symbols wrong at each framing offset
-  logic [5:0][3:0]  slicer_misses;         // decisions wrong at the trained offset
-  logic [15:0][4:0] offset_misses_reg;
-  logic [5:0][3:0]  slicer_misses_reg;
-  logic             compared;
-  logic [47:0]      trained_miss;
-
-  always_comb begin
-    for (int i = 0; i < 16; i++)
-      wanted[3*i +: 3] = {expected[i] <= 2'd2, expected[i] <= 2'd1, expected[i] == 2'd0};
-  end
-
-  for (genvar o = 0; o < 16; o++) begin : framing_compare
-    logic [47:0] miss;
-    assign miss = wanted ^ pair[3*o +: 48];
-    assign offset_misses[o] = 5'($countones((miss | (miss >> 1) | (miss >> 2)) & FIRST_BITS));
-  end
-
-  assign trained_miss = wanted ^ pair[3*offset +: 48];
-
-  // Symbols of each level on each strobe phase, for the edge fractions.
-  logic [7:0][3:0] level_counts;           // phase p, level l at 4p + l
-  logic [7:0][3:0] level_counts_reg;
-
-  always_comb begin
-    level_counts = '0;
-    for (int i = 0; i < 16; i++)
-      level_counts[4 * ((i + int'(offset)) % 2) + int'(expected[i])]
-        = level_counts[4 * ((i + int'(offset)) % 2) + int'(expected[i])] + 4'd1;
-  end
-
-  for (genvar j = 0; j < 3; j++) begin : slicer_compare
-    logic [47:0] even;
-    logic [47:0] odd;
-    assign even = trained_miss & (EVEN_BITS << j);
-    assign odd  = trained_miss & (ODD_BITS << j);
-    assign slicer_misses[j]     = 4'($countones(offset[0] ? odd : even));
-    assign slicer_misses[j + 3] = 4'($countones(offset[0] ? even : odd));
-  end
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      offset_misses_reg <= '0;
-      slicer_misses_reg <= '0;
-      level_counts_reg  <= '0;
-      compared          <= 1'b0;
-    end else begin
-      offset_misses_reg <= offset_misses;
-      slicer_misses_reg <= slicer_misses;
-      level_counts_reg  <= level_counts;
-      compared          <= expected_valid;
-    end
-  end
 
   // SWEEP SCHEDULE
   // Codes change every CODE_CYCLES on the apply side. The count side runs the
@@ -169,7 +80,7 @@ module rx_train #(
   logic       close;                       // last cycle of a count window
   logic       sweep_start;
 
-  assign count_enable = count_running && compared && 8'(count_phase) >= settle_cycles
+  assign count_enable = count_running && 8'(count_phase) >= settle_cycles
                         && count_phase < 5'(CODE_CYCLES - LATENCY_SPREAD);
   assign close = count_running && count_phase == 5'(CODE_CYCLES - 1);
 
@@ -208,51 +119,29 @@ module rx_train #(
     end
   end
 
-  // WINDOW COUNTERS
-  function automatic logic [7:0] saturated(input logic [7:0] total, input logic [3:0] more);
-    saturated = (total > 8'd239) ? 8'd255 : total + 8'(more);
-  endfunction
-
+  // COMPARE AND COUNT
+  logic             burst_restart;
+  logic             compared;
+  logic             window;
   logic [15:0][7:0] offset_count;
   logic [5:0][7:0]  slicer_count;
-  logic [5:0][7:0]  above_count;            // symbols of the level just above each threshold
+  logic [5:0][7:0]  above_count;
   logic [5:0][7:0]  below_count;
   logic [7:0]       words_counted;
-  logic             counting;
 
-  assign counting = (state == SWEEP && count_enable)
-                    || (state == WRITE_READ && compared && words_counted < 8'(WRITE_WORDS));
+  rx_compare compare (
+    .clk, .rst_n, .restart(burst_restart), .rx_valid, .rx_first, .rx_pair, .offset,
+    .clear(sweep_start || close || state == WRITE_SEND), .window, .compared,
+    .offset_count, .slicer_count, .above_count, .below_count, .words_counted
+  );
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      offset_count  <= '0;
-      slicer_count  <= '0;
-      above_count   <= '0;
-      below_count   <= '0;
-      words_counted <= '0;
-    end else if (sweep_start || close || state == WRITE_SEND) begin
-      offset_count  <= '0;
-      slicer_count  <= '0;
-      above_count   <= '0;
-      below_count   <= '0;
-      words_counted <= '0;
-    end else if (counting) begin
-      for (int s = 0; s < 6; s++) begin
-        above_count[s] <= saturated(above_count[s], level_counts_reg[4 * (s / 3) + s % 3]);
-        below_count[s] <= saturated(below_count[s], level_counts_reg[4 * (s / 3) + s % 3 + 1]);
-      end
-      for (int o = 0; o < 16; o++)
-        offset_count[o] <= (offset_count[o] > 8'd223) ? 8'd255 : offset_count[o] + 8'(offset_misses_reg[o]);
-      for (int s = 0; s < 6; s++)
-        slicer_count[s] <= (slicer_count[s] > 8'd239) ? 8'd255 : slicer_count[s] + 8'(slicer_misses_reg[s]);
-      words_counted <= words_counted + 8'd1;
-    end
-  end
+  assign window = (state == SWEEP && count_enable)
+                  || (state == WRITE_READ && words_counted < 8'(WRITE_WORDS));
 
   // PASSING RUNS
   // Each framing offset, slicer and write threshold keeps its longest run of
-  // passing codes, and each slicer keeps the counts at the two codes on
-  // either side of that run for the edge estimate.
+  // passing codes, and each slicer keeps the failing fractions at the codes
+  // just outside that run for the edge estimate.
   logic [15:0][5:0] offset_run_start;
   logic [15:0][5:0] offset_run_length;
   logic [15:0][5:0] offset_best_start;

@@ -7,7 +7,7 @@ ROOT = Path(__file__).resolve().parents[2]
 RTL = ROOT / "rtl"
 BENCH = Path(__file__).resolve().parent
 
-TOP_SOURCES = ["prbs.sv", "mta_enc.sv", "mta_dec.sv", "tx_gear.sv", "zq_loop.sv", "rx_fifo.sv",
+TOP_SOURCES = ["prbs.sv", "mta_enc.sv", "mta_dec.sv", "tx_gear.sv", "zq_loop.sv", "rx_fifo.sv", "rx_compare.sv",
                "rx_train.sv", "sequencer.sv", "lovpod_regs.sv", "lovpod_ctrl.sv"]
 
 
