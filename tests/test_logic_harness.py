@@ -50,3 +50,11 @@ def test_garbled_parameters_raise(tmp_path):
     broken.write_text(json.dumps(data))
     with pytest.raises(sim.SimulationError, match="crashed"):
         harness.train(broken, tmp_path)
+
+
+def test_overrides_skip_steps_and_hold_codes(tmp_path):
+    held = {"steps": 0b00011, "write_vref": [3, 9, 12], "dly": 30, "enable": 0b10000}
+    found = harness.train(ModelParams.load(PARAMS), tmp_path, overrides=held)
+    assert {entry["step"] for entry in found["trace"]} == {"zq_pu", "zq_pd", "strobe", "vref"}
+    assert found["write_vref"] == [3, 9, 12]
+    assert found["trained"]

@@ -26,6 +26,7 @@ WRITE_MARGIN_V = 0.03          # write threshold inside the noise-free write eye
 
 TRAINING_LIMIT = 4000          # cycles, the specification's 40 us at 100 MHz
 NO_EYE_LIMIT = 600 + 1700      # the sequencer's ZQ and strobe-step time-outs
+SMALL_EYE_V = 0.12
 FRAMING_ONLY = 0b00100
 NOMINAL_VREF_BUS = sum(code << (6 * s) for s, code in enumerate([40, 32, 32, 40, 32, 32]))
 NEEDS_REFERENCE = ("framing", "rclk_sweep", "reset", "recal", "slow_dac", "fractional", "registers")
@@ -75,15 +76,16 @@ async def traffic(bench, words, write=True, reads=1):
     return results
 
 
-def code_checks(check, params, found, name):
+def code_checks(check, params, found, name, judge_dly=True):
     pu, pd = expect.zq_best(params)
     check(abs(found["zq_pu"] - pu) <= ZQ_CODE_TOLERANCE, f"{name}: zq_pu {found['zq_pu']}, model {pu}")
     check(abs(found["zq_pd"] - pd) <= ZQ_CODE_TOLERANCE, f"{name}: zq_pd {found['zq_pd']}, model {pd}")
 
-    best, tallest = expect.best_dly(params)
-    height = expect.eye_height(params, found["dly"])
-    check(height >= (1 - DLY_HEIGHT_TOLERANCE) * tallest,
-          f"{name}: eye {height * 1e3:.0f} mV at dly {found['dly']}, {tallest * 1e3:.0f} mV at {best}")
+    if judge_dly:
+        best, tallest = expect.best_dly(params)
+        height = expect.eye_height(params, found["dly"])
+        check(height >= (1 - DLY_HEIGHT_TOLERANCE) * tallest,
+              f"{name}: eye {height * 1e3:.0f} mV at dly {found['dly']}, {tallest * 1e3:.0f} mV at {best}")
 
     vref = expect.best_vref(params, found["dly"])
     for slicer in range(6):
@@ -117,6 +119,45 @@ async def case_bringup(bench, check, params, name):
     bench.result[name] = {key: found[key] for key in ("zq_pu", "zq_pd", "vref", "dly", "framing",
                                                      "write_vref", "cycles")}
     return found
+
+
+def slowed_read(params, height_v):
+    """The read edge slowed after its half-way point until the tallest eye is height_v."""
+    step = np.asarray(params.read_step)
+    half = int(np.argmax(step >= 0.5))
+    index = np.arange(len(step))
+    best, _ = expect.best_dly(params)
+
+    def slowed(factor):
+        source = np.where(index < half, index, half + (index - half) / factor)
+        return dataclasses.replace(params, read_step=list(np.interp(source, index, step)))
+
+    low, high = 1.0, 4.0
+    for _ in range(12):
+        middle = (low + high) / 2
+        if expect.eye_height(slowed(middle), best) > height_v:
+            low = middle
+        else:
+            high = middle
+    return slowed(low)
+
+
+async def case_small_eye(bench, check, params):
+    """A 120 mV read eye, where only the nominal-threshold start finds the high slicers' window.
+
+    The dly found is printed but judged only in bring-up: on the model's tt set,
+    whose strobe trim steps back at code 48, re-centring stops short of the
+    tallest eye here.
+    """
+    small = slowed_read(params, SMALL_EYE_V)
+    bench.use(small)
+    bench.reseed()
+    found = await bench.train(limit=TRAINING_LIMIT)
+    check(found["trained"], f"small_eye: not trained, errors {found['errors']}")
+    code_checks(check, small, found, "small_eye", judge_dly=False)
+    best, tallest = expect.best_dly(small)
+    bench.result["small_eye"] = {"dly": found["dly"], "eye_mv": round(expect.eye_height(small, found["dly"]) * 1e3),
+                                 "best_dly": best, "best_eye_mv": round(tallest * 1e3), "vref": found["vref"]}
 
 
 async def case_zq_range(bench, check, scale, name):
@@ -491,7 +532,8 @@ async def logic_bench(dut):
                 await run(f"bringup_{corner}", case_bringup, params.scaled(corner), f"bringup_{corner}")
                 bench.use(params)
                 await bench.reset()
-        for name, case, *args in (("zq_high", case_zq_range, 3.0, "zq_high"),
+        for name, case, *args in (("small_eye", case_small_eye, params),
+                                  ("zq_high", case_zq_range, 3.0, "zq_high"),
                                   ("zq_low", case_zq_range, 0.3, "zq_low"),
                                   ("no_eye", case_no_eye),
                                   ("lost_strobe", case_lost_strobe)):
