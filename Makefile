@@ -59,7 +59,7 @@ model-corners: venv
 	for corner in $(CORNERS); do signoff sim signoff/lovpod.toml model --corner $$corner || exit 1; done
 
 # LOGIC
-.PHONY: logic logic-params logic-lint
+.PHONY: logic logic-params logic-lint logic-trace
 logic: venv
 	signoff sim signoff/lovpod.toml logic --corner tt
 
@@ -70,3 +70,6 @@ logic-lint:
 	verilator --lint-only -Wall -Wno-PINCONNECTEMPTY -Wno-UNUSEDSIGNAL -Irtl --top-module lovpod_ctrl \
 	    rtl/lovpod_ctrl.sv rtl/lovpod_regs.sv rtl/sequencer.sv rtl/rx_train.sv rtl/rx_compare.sv rtl/rx_fifo.sv rtl/zq_loop.sv \
 	    rtl/tx_gear.sv rtl/mta_dec.sv rtl/mta_enc.sv rtl/prbs.sv
+
+logic-trace: venv
+	$(PYTHON) benches/logic/plot_trace.py --out doc/plots/training_trace_tt.png

@@ -770,7 +770,8 @@ module rx_train #(
     end else begin
       trace_valid <= (state == SWEEP && close) || write_close;
       if (state == SWEEP && close) begin
-        trace_code <= (step == STEP_STROBE) ? {count_index[4:0], 1'b0} : count_index;
+        trace_code <= (step == STEP_STROBE || (step == STEP_VREF && !vref_pass_b))
+                      ? {count_index[4:0], 1'b0} : count_index;
         trace_count <= 16'(slicer_count[0]) + 16'(slicer_count[1]) + 16'(slicer_count[2])
                      + 16'(slicer_count[3]) + 16'(slicer_count[4]) + 16'(slicer_count[5]);
         if (step == STEP_STROBE || step == STEP_FRAMING) trace_count <= 16'(fewest_misses);
