@@ -61,6 +61,8 @@ module rx_fifo (
   logic        full;
   logic        overflow_toggle;
 
+  // ren clears the packing asynchronously. Its release is safe because rclk
+  // only starts after ren has risen and the strobe preamble has passed.
   assign pack_rst_n = rst_n & ren;
   assign full = (write_pointer - binary_of(read_gray_sync)) == 4'(DEPTH);
 
