@@ -1,0 +1,70 @@
+zq_comp offset, memory and clock to q at VDDQ/2
+
+.param vcm={vddq/2} span=0.016 cycles=160 period=100n high=5n od=0.001
+
+* SUPPLY
+vsupply vdd 0 {vdd}
+
+* INPUT FEEDS
+* inp sees the select switch and the replica node, inn the divider, each with its 2 pF filter.
+* The clock is high for 5 ns once every 100 ns, as the loop fires it once per settled code,
+* because the tap needs about 80 ns to recover from each decision's kick.
+.subckt comp_fixture clk level q vdd
+vclock clock_src 0 pulse(0 {vdd} 1n 100p 100p {high-100p} {period})
+rclock clock_src clk 50
+rsense level inp 500
+csense inp 0 2p
+vreference reference 0 {vcm}
+rreference reference inn 8k
+creference inn 0 2p
+xcomp inp inn clk q vdd 0 zq_comp
+cq q 0 5f $ flop input and wire to the logic
+.ends comp_fixture
+
+* OFFSET RAMPS, RISING AND FALLING
+* The input moves by span/cycles each clock cycle, so one decision resolves 0.1 mV.
+vup level_up 0 pwl(0 {vcm-span/2} 1n {vcm-span/2} {1n+cycles*period} {vcm+span/2})
+xup clk_up level_up q_up vdd comp_fixture
+vdown level_down 0 pwl(0 {vcm+span/2} 1n {vcm+span/2} {1n+cycles*period} {vcm-span/2})
+xdown clk_down level_down q_down vdd comp_fixture
+
+* CLOCK TO Q AT 1 MV
+* The input flips after each decision, so every decision is the opposite of the last.
+vflip level_flip 0 pulse({vcm+od} {vcm-od} 50n 100p 100p {period-100p} {2*period})
+xflip clk_flip level_flip q_flip vdd comp_fixture
+
+.control
+set num_threads=1
+tran 1n 16.2u
+let half = v(vdd)[0] / 2
+let vcm_level = v(xup.reference)[0]
+
+* OFFSET
+meas tran t_up when v(q_up)=half rise=1
+meas tran t_down when v(q_down)=half fall=1
+let edge_up = 1n + floor((t_up - 1n) / 100n) * 100n + 50p
+let edge_down = 1n + floor((t_down - 1n) / 100n) * 100n + 50p
+meas tran vin_up find v(xup.inp) at=$&edge_up
+meas tran vin_down find v(xdown.inp) at=$&edge_down
+let offset_mv = 1000 * ((vin_up + vin_down) / 2 - vcm_level)
+let memory_mv = 1000 * (vin_up - vin_down)
+echo "offset_mv = $&offset_mv"
+echo "hysteresis_mv = $&memory_mv"
+
+* CLOCK TO Q
+* q is unknown before the first decision, so counting starts at 200 ns.
+meas tran cq_rise1 trig v(clk_flip) val=half rise=1 td=200n targ v(q_flip) val=half rise=1 td=200n
+meas tran cq_fall1 trig v(clk_flip) val=half rise=2 td=200n targ v(q_flip) val=half fall=1 td=200n
+meas tran cq_rise2 trig v(clk_flip) val=half rise=3 td=200n targ v(q_flip) val=half rise=2 td=200n
+meas tran cq_fall2 trig v(clk_flip) val=half rise=4 td=200n targ v(q_flip) val=half fall=2 td=200n
+meas tran cq_rise3 trig v(clk_flip) val=half rise=5 td=200n targ v(q_flip) val=half rise=3 td=200n
+meas tran cq_fall3 trig v(clk_flip) val=half rise=6 td=200n targ v(q_flip) val=half fall=3 td=200n
+let cq_worst_ps = 1e12 * max(max(max(cq_rise1, cq_fall1), max(cq_rise2, cq_fall2)), max(cq_rise3, cq_fall3))
+echo "clock_to_q_1mv_ps = $&cq_worst_ps"
+
+* SUPPLY CHARGE PER DECISION
+meas tran charge integ i(vsupply) from=1n to=1.601u
+let energy_pj = -1e12 * charge * v(vdd)[0] / 16
+echo "energy_per_decision_pj = $&energy_pj"
+.endc
+.end
