@@ -11,13 +11,14 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import blocks, channel, eye  # noqa: E402
+from model import blocks, channel, eye, zq  # noqa: E402
 from model.interface import (DLY_CODES, NOMINAL_WRITE_VREF_CODE, WRITE_VREF_CODES,  # noqa: E402
-                             WRITE_VREF_STEP, ModelParams)
+                             WRITE_VREF_STEP, LaneModel, ModelParams)
 
 GENERATOR = "benches/model.py at tt (signoff sim signoff/lovpod.toml model --corner tt)"
-HARNESS = ROOT / "benches" / "logic" / "harness.py"
+LOGIC = ROOT / "benches" / "logic"
 LOGIC_CLOCK = 100e6
+TRAINING_LIMIT_CYCLES = 6000    # the harness stops waiting for the sequencer here
 WRITE_FRACTIONS = (0.9, 0.7, 0.5)
 MARGIN_STEP = 2                 # delay codes between margin-scan points
 STROBE_CHECK_CODE = 32
@@ -36,16 +37,36 @@ def env(name):
 
 # BLOCK SIMULATIONS
 
-def nearest_code(ohms, target):
-    return int(np.argmin(np.abs(np.asarray(ohms) - target)))
+def load_logic(name):
+    """A module of the logic's own benches, by file name."""
+    path = LOGIC / f"{name}.py"
+    if not path.exists():
+        raise SystemExit(f"model: {path.relative_to(ROOT)} is missing, so the logic cannot run on the model")
+    if str(LOGIC) not in sys.path:
+        sys.path.insert(0, str(LOGIC))
+    spec = importlib.util.spec_from_file_location(f"logic_{name}", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def zq_search(params, workdir):
+    """The codes zq_loop finds on the model's comparator decisions."""
+    lane = LaneModel(params)
+    pullup = [lane.zq_pullup_high(code) for code in range(32)]
+    pulldown = [[lane.zq_pulldown_high(pu, pd) for pd in range(32)] for pu in range(32)]
+    result = load_logic("zq_search").search(pullup, pulldown, pathlib.Path(workdir) / "zq_search",
+                                            settle_s=params.zq_settle_s)
+    if result.get("error"):
+        raise SystemExit(f"model: zq_loop flags an error on the model's replica ({result})")
+    return int(result["zq_pu"]), int(result["zq_pd"])
 
 
 def characterise(workdir, vdd, vddq, corner, temp, zq_codes=None, figures=None):
     """Every block simulation of the model at one corner, gathered into ModelParams.
 
     zq_codes sets the driver and ODT codes of the edge simulations; without
-    it they are the codes whose replica lies nearest the 240 ohm reference,
-    which is where the ZQ search should end.
+    it they are the codes that zq_loop finds on the replica.
     """
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
@@ -53,20 +74,19 @@ def characterise(workdir, vdd, vddq, corner, temp, zq_codes=None, figures=None):
     header, netlist = env("SIGNOFF_HEADER"), env("SIGNOFF_NETLIST")
     _, _, channel_path = channel.build(workdir / "channel")
     sims = (workdir, header, netlist)
-
-    # ZQ replica: two legs of a segment in series stand in until zq_replica exists
-    leg_up, leg_down = blocks.zq_legs(*sims, vdd, vddq, log=log)
     params = ModelParams(corner=corner, vdd=vdd, vddq=vddq, temp_c=temp)
-    params.replica_pu_ohm = [float(2 * r) for r in leg_up]
-    params.replica_pd_ohm = [float(2 * r) for r in leg_down]
-    if zq_codes is None:
-        zq_codes = (nearest_code(params.replica_pu_ohm, params.zq_ref_ohm),
-                    nearest_code(params.replica_pd_ohm, params.zq_ref_ohm))
-    zq_pu, zq_pd = zq_codes
-    figures["replica_pu_code0_ohm"] = params.replica_pu_ohm[0]
-    figures["replica_pu_code31_ohm"] = params.replica_pu_ohm[-1]
-    figures["replica_pd_code0_ohm"] = params.replica_pd_ohm[0]
-    figures["replica_pd_code31_ohm"] = params.replica_pd_ohm[-1]
+
+    # ZQ replica and comparator, and a driver segment against its replica
+    for name, value in zq.measure_replica(workdir / "zq", vdd, vddq, header, netlist).items():
+        setattr(params, name, value)
+    leg_up, leg_down = blocks.zq_legs(*sims, vdd, vddq, log=log)
+    params.segment_pu_scale = float(np.mean(leg_up / (np.asarray(params.replica_pu_ohm) / 2)))
+    params.segment_pd_scale = float(np.mean(leg_down / (np.asarray(params.replica_pd_ohm) / 2)))
+    zq_pu, zq_pd = zq_codes if zq_codes is not None else zq_search(params, workdir)
+    figures["comp_offset_mv"] = params.comp_offset_v * 1e3
+    figures["zq_settle_ns"] = params.zq_settle_s * 1e9
+    figures["segment_pu_scale"] = params.segment_pu_scale
+    figures["segment_pd_scale"] = params.segment_pd_scale
 
     # Vref DACs
     curves = blocks.dac_transfer(*sims, vdd, vddq, log=log)
@@ -79,12 +99,14 @@ def characterise(workdir, vdd, vddq, corner, temp, zq_codes=None, figures=None):
     figures["dac_tau_ns"] = params.dac_tau_s * 1e9
 
     # slicers
-    offsets, clock_to_q = blocks.slicer_sweep(*sims, vdd, vddq, log=log)
+    offsets, clock_to_q, missed = blocks.slicer_sweep(*sims, vdd, vddq, log=log)
     params.slicer_offset_v = [float(o) for o in offsets]
     for k, offset in enumerate(offsets):
         figures[f"slicer{k}_offset_mv"] = offset * 1e3
     for cm, delay in clock_to_q.items():
         figures[f"slicer_clock_to_q_ps_cm{int(round(cm * 1000))}"] = delay * 1e12
+    for cm, count in missed.items():
+        figures[f"slicer_missed_decisions_cm{int(round(cm * 1000))}"] = count
     figures["slicer_clock_to_q_ps"] = max(clock_to_q.values()) * 1e12
 
     # strobe receiver, read and write paths at the ZQ codes
@@ -128,60 +150,79 @@ def characterise(workdir, vdd, vddq, corner, temp, zq_codes=None, figures=None):
 
 # TRAINING ON THE MODEL
 
-def load_harness():
-    if not HARNESS.exists():
-        raise SystemExit(f"model: the training harness {HARNESS.relative_to(ROOT)} is missing, "
-                         "so the logic cannot train on the model")
-    spec = importlib.util.spec_from_file_location("harness", HARNESS)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
-
 def train(params, workdir, seed=1):
-    """Initial training by the logic on the model. Returns (codes, cycles)."""
-    harness = load_harness()
-    codes, cycles, _ = harness.train(params, pathlib.Path(workdir), seed=seed)
-    return normalise_codes(codes), int(cycles)
+    """Initial training by the logic on the model. Returns (codes, cycles, finished).
+
+    A training that ends with an error flag, or never ends, is not finished,
+    and its cycles are then the harness's limit.
+    """
+    harness = load_logic("harness")
+    try:
+        result = harness.train(params, pathlib.Path(workdir) / "training", seed=seed)
+    except Exception as error:
+        if "did not end" not in str(error):
+            raise
+        log(f"training did not end within {TRAINING_LIMIT_CYCLES} cycles: {error}")
+        return None, TRAINING_LIMIT_CYCLES, False
+    codes = normalise_codes(result)
+    finished = bool(result.get("trained")) and not any(result.get("errors", {}).values())
+    if not finished:
+        flagged = [name for name, raised in result.get("errors", {}).items() if raised]
+        log(f"training ended without success: errors {flagged or 'none'}, status {result.get('status')}")
+        return codes, TRAINING_LIMIT_CYCLES, False
+    return codes, int(result["sequencer_cycles"]), True
 
 
-def normalise_codes(codes):
+def normalise_codes(result):
     """The harness's codes under the bench's figure names, all present and in range."""
-    wanted = {"zq_pu_code": 32, "zq_pd_code": 32, "dly_code": DLY_CODES}
-    wanted.update({f"vref{k}_code": 64 for k in range(6)})
-    wanted.update({f"write_vref_{name}_code": WRITE_VREF_CODES for name in "hml"})
-    result = {}
-    for name, count in wanted.items():
-        if name not in codes:
-            raise SystemExit(f"model: the harness returned no {name}")
+    try:
+        codes = {"zq_pu_code": result["zq_pu"], "zq_pd_code": result["zq_pd"], "dly_code": result["dly"]}
+        codes.update({f"vref{k}_code": result["vref"][k] for k in range(6)})
+        codes.update({f"write_vref_{name}_code": result["write_vref"][j] for j, name in enumerate("hml")})
+    except (KeyError, IndexError, TypeError) as error:
+        raise SystemExit(f"model: the harness returned no code for {error}") from None
+    ranges = {"zq_pu_code": 32, "zq_pd_code": 32, "dly_code": DLY_CODES}
+    ranges.update({f"vref{k}_code": 64 for k in range(6)})
+    ranges.update({f"write_vref_{name}_code": WRITE_VREF_CODES for name in "hml"})
+    for name, count in ranges.items():
         value = codes[name]
-        if int(value) != value or not 0 <= value < count:
+        if isinstance(value, bool) or int(value) != value or not 0 <= value < count:
             raise SystemExit(f"model: {name} = {value} is outside 0 to {count - 1}")
-        result[name] = int(value)
-    return result
+        codes[name] = int(value)
+    return codes
 
 
 def model_step(workdir, vdd, vddq, corner, temp=None, figures=None):
     """Block simulations, then initial training by the logic on the model. Returns (params, codes).
 
-    The edge simulations run at the ZQ codes that the search should find. If
-    the logic ends elsewhere they run again at its codes and training repeats,
-    so the codes returned always belong to the parameters returned.
+    The edge simulations run at the codes that zq_loop finds on the replica.
+    Should the whole training end elsewhere they run again at its codes and
+    training repeats, so the codes returned belong to the parameters returned.
+    A training that does not finish raises SystemExit.
     """
+    figures = {} if figures is None else figures
+    params, codes, _ = characterise_and_train(workdir, vdd, vddq, corner, temp, figures)
+    if codes is None or not figures["training_finished"]:
+        raise SystemExit("model: the logic did not finish training on the model")
+    return params, codes
+
+
+def characterise_and_train(workdir, vdd, vddq, corner, temp=None, figures=None):
     workdir = pathlib.Path(workdir)
     temp = float(os.environ.get("SIGNOFF_TEMP", 27)) if temp is None else temp
     figures = {} if figures is None else figures
     params, used = characterise(workdir, vdd, vddq, corner, temp, figures=figures)
     params.save(workdir / "model_params.json", GENERATOR)
-    codes, cycles = train(params, workdir, seed=1)
-    found = (codes["zq_pu_code"], codes["zq_pd_code"])
-    if found != used:
-        log(f"ZQ ended at {found}, not {used}; edges again at the trained codes")
+    codes, cycles, finished = train(params, workdir, seed=1)
+    if codes is not None and (codes["zq_pu_code"], codes["zq_pd_code"]) != used:
+        found = (codes["zq_pu_code"], codes["zq_pd_code"])
+        log(f"training ended on ZQ codes {found}, not {used}; edges again at its codes")
         params, used = characterise(workdir, vdd, vddq, corner, temp, zq_codes=found, figures=figures)
         params.save(workdir / "model_params.json", GENERATOR)
-        codes, cycles = train(params, workdir, seed=1)
+        codes, cycles, finished = train(params, workdir, seed=1)
+    figures["training_finished"] = int(finished)
     figures["training_cycles"] = cycles
-    return params, codes
+    return params, codes, cycles
 
 
 def model_eye_height(params, symbols, instants, thresholds=None):
@@ -211,10 +252,13 @@ def main():
     figures = {}
 
     try:
-        params, codes = model_step(workdir, vdd, vddq, corner, temp, figures)
+        params, codes, cycles = characterise_and_train(workdir, vdd, vddq, corner, temp, figures)
     finally:
         print_figures(figures)
-    cycles = figures["training_cycles"]
+    if codes is None:
+        print(f"training_time_us = {cycles / LOGIC_CLOCK * 1e6:.2f}")
+        log("training never ended, so there are no codes for the eyes")
+        return
 
     vref_codes = [codes[f"vref{k}_code"] for k in range(6)]
     write_codes = [codes[f"write_vref_{name}_code"] for name in "hml"]
@@ -238,6 +282,8 @@ def main():
         height = np.min(eye.read_eye(params, code, vref_codes))
         print(f"margin_dly{code:02d}_mv = {height * 1e3:.1f}")
 
+    if not figures["training_finished"]:
+        log(f"training did not finish, so training_time_us is the harness's limit of {TRAINING_LIMIT_CYCLES} cycles")
     print(f"training_time_us = {cycles / LOGIC_CLOCK * 1e6:.2f}")
     print(f"model_cpu_minutes = {(time.time() - started) / 60:.1f}")
 

@@ -517,8 +517,9 @@ def slicer_sweep(workdir, header_path, netlist_path, vdd, vddq, low_cm=0.74, log
     One bank sees DQ ramp slowly through each nominal threshold in turn. A
     second has its low slicers at low_cm, its middle ones at 0.7 x VDDQ and its
     high ones 10 mV under VDDQ, and DQ toggles +-10 mV about each in turn.
-    Returns the six offsets (volts, adding to the threshold) and the worst clock
-    to q (seconds) at each common mode.
+    Returns the six offsets (volts, adding to the threshold), and at each common
+    mode the worst clock to q (seconds) and the count of decisions that never
+    came within a strobe cycle.
     """
     text = header("slicer offset and clock to q", header_path, netlist_path)
     text += f"Vvdd vdd 0 {vdd}\nVvddq vddq 0 {vddq}\n"
@@ -573,10 +574,10 @@ def slicer_sweep(workdir, header_path, netlist_path, vdd, vddq, low_cm=0.74, log
         at = np.interp(clock[flips[0] - 1:flips[0] + 1], t, plot["v(dq_ramp)"])
         offsets[k] = float(np.mean(at) - fractions[segment] * vddq)
 
-    clock_to_q = {}
+    clock_to_q, missed = {}, {}
     for segment, centre in enumerate(common_modes):
         begin = SLICER_START + segment * SLICER_DECISIONS * CYCLE - 0.1e-9
-        worst = 0.0
+        worst, misses = 0.0, 0
         for k in (2 - segment, 5 - segment):
             clock = edges[k // 3]
             clock = clock[(clock > begin) & (clock < begin + SLICER_DECISIONS * CYCLE)]
@@ -584,8 +585,9 @@ def slicer_sweep(workdir, header_path, netlist_path, vdd, vddq, low_cm=0.74, log
             for edge in clock[1:]:
                 after = flips[(flips > edge) & (flips < edge + CYCLE)]
                 if after.size == 0:
-                    raise BlockSimulationError(f"slicer {k} at {centre:.3f} V: no decision after "
-                                               f"{edge * 1e9:.3f} ns")
-                worst = max(worst, after[0] - edge)
+                    misses += 1
+                else:
+                    worst = max(worst, after[0] - edge)
         clock_to_q[round(centre, 4)] = worst
-    return offsets, clock_to_q
+        missed[round(centre, 4)] = misses
+    return offsets, clock_to_q, missed

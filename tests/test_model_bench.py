@@ -21,39 +21,42 @@ def bench():
     return module
 
 
-def good_codes():
-    codes = {"zq_pu_code": 13, "zq_pd_code": 13, "dly_code": 40}
-    codes.update({f"vref{k}_code": 32 for k in range(6)})
-    codes.update({f"write_vref_{name}_code": 8 for name in "hml"})
-    return codes
+def harness_result():
+    return {"zq_pu": 13, "zq_pd": 12, "vref": [36, 31, 38, 37, 33, 38], "dly": 40, "framing": 0,
+            "write_vref": [7, 7, 8], "trained": True, "errors": {"zq_range": False}, "sequencer_cycles": 3214}
 
 
-# CODES FROM THE HARNESS
+def test_codes_take_the_bench_names():
+    codes = bench().normalise_codes(harness_result())
+    assert codes["zq_pu_code"] == 13 and codes["zq_pd_code"] == 12
+    assert [codes[f"vref{k}_code"] for k in range(6)] == [36, 31, 38, 37, 33, 38]
+    assert [codes[f"write_vref_{name}_code"] for name in "hml"] == [7, 7, 8]
+    assert codes["dly_code"] == 40
 
-def test_codes_pass_through():
-    assert bench().normalise_codes(good_codes()) == good_codes()
 
-
-@pytest.mark.parametrize("name, value", [("dly_code", 64), ("vref3_code", -1), ("zq_pd_code", 32),
-                                         ("write_vref_m_code", 16), ("vref0_code", 12.5)])
+@pytest.mark.parametrize("name, value", [("dly", 64), ("zq_pd", 32), ("zq_pu", -1), ("dly", 12.5),
+                                         ("zq_pu", True)])
 def test_codes_out_of_range_fail(name, value):
-    codes = good_codes()
-    codes[name] = value
+    result = harness_result()
+    result[name] = value
     with pytest.raises(SystemExit):
-        bench().normalise_codes(codes)
+        bench().normalise_codes(result)
+
+
+@pytest.mark.parametrize("name, value", [("vref", [36, 31, 38, 37, 33, 64]), ("write_vref", [7, 16, 8]),
+                                         ("vref", [36, 31, 38]), ("write_vref", None)])
+def test_garbled_code_lists_fail(name, value):
+    result = harness_result()
+    result[name] = value
+    with pytest.raises(SystemExit):
+        bench().normalise_codes(result)
 
 
 def test_missing_code_fails():
-    codes = good_codes()
-    del codes["write_vref_l_code"]
+    result = harness_result()
+    del result["dly"]
     with pytest.raises(SystemExit):
-        bench().normalise_codes(codes)
-
-
-def test_nearest_code_in_both_orders():
-    module = bench()
-    assert module.nearest_code([300, 250, 238, 230], 240) == 2
-    assert module.nearest_code([230, 238, 250, 300], 240) == 1
+        bench().normalise_codes(result)
 
 
 # MEASUREMENTS OF THE BLOCK SIMULATIONS
