@@ -58,7 +58,8 @@ def zq_search(params, workdir):
     result = load_logic("zq_search").search(pullup, pulldown, pathlib.Path(workdir) / "zq_search",
                                             settle_s=params.zq_settle_s)
     if result.get("error"):
-        raise SystemExit(f"model: zq_loop flags an error on the model's replica ({result})")
+        log(f"zq_loop ends out of range on the replica at {result['zq_pu']}, {result['zq_pd']}; "
+            "the training will flag it")
     return int(result["zq_pu"]), int(result["zq_pd"])
 
 
