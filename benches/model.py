@@ -177,12 +177,13 @@ def train(params, workdir, seed=1):
 def normalise_codes(result):
     """The harness's codes under the bench's figure names, all present and in range."""
     try:
-        codes = {"zq_pu_code": result["zq_pu"], "zq_pd_code": result["zq_pd"], "dly_code": result["dly"]}
+        codes = {"zq_pu_code": result["zq_pu"], "zq_pd_code": result["zq_pd"], "dly_code": result["dly"],
+                 "framing_code": result["framing"]}
         codes.update({f"vref{k}_code": result["vref"][k] for k in range(6)})
         codes.update({f"write_vref_{name}_code": result["write_vref"][j] for j, name in enumerate("hml")})
     except (KeyError, IndexError, TypeError) as error:
         raise SystemExit(f"model: the harness returned no code for {error}") from None
-    ranges = {"zq_pu_code": 32, "zq_pd_code": 32, "dly_code": DLY_CODES}
+    ranges = {"zq_pu_code": 32, "zq_pd_code": 32, "dly_code": DLY_CODES, "framing_code": 16}
     ranges.update({f"vref{k}_code": 64 for k in range(6)})
     ranges.update({f"write_vref_{name}_code": WRITE_VREF_CODES for name in "hml"})
     for name, count in ranges.items():

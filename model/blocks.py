@@ -13,11 +13,11 @@ EDGE = 100e-12                  # 0-100 % ramp, 60 ps 20-80 %
 R_STATIC = 1000.0
 R_LOGIC = 500.0                 # serialiser output and logic drivers
 R_CLOCK = 50.0
-SETTLE_SYMBOLS = 16             # length of a tabulated edge response
 EDGE_DT = 5e-12
 
-# ngspice rejects a net named eq, and the kit load dominates short decks, so
-# every deck is one ngspice run with its own control loop.
+# The kit takes longer to load than most of these decks take to run, so each
+# sweep stays inside one ngspice run with its own control loop. rshunt keeps
+# the latches' floating nodes from stopping a run with a singular matrix.
 SOLVER = "option method=gear rshunt=1e9 reltol=1e-3"
 
 
@@ -34,13 +34,13 @@ def header(title, header_path, netlist_path, extra=()):
     return text + "\n"
 
 
-def static_bits(prefix, code, bits, vdd, node=None):
+def static_bits(prefix, code, bits, vdd):
     """Static logic lines of a code, each behind the logic's own source resistance."""
     text = ""
     for b in range(bits):
         name = f"{prefix}{b}"
         text += (f"V{name} {name}_src 0 {vdd * ((code >> b) & 1):.4f}\n"
-                 f"R{name} {name}_src {node or ''}{name} {R_STATIC}\n")
+                 f"R{name} {name}_src {name} {R_STATIC}\n")
     return text
 
 

@@ -76,3 +76,20 @@ def test_zq_pull_up_flips_where_the_replica_passes_the_reference(tt):
     first = decisions.index(1)
     assert all(decisions[first:]) and not any(decisions[:first])
     assert tt.replica_pu_ohm[first] < tt.zq_ref_ohm <= tt.replica_pu_ohm[first - 1]
+
+
+def test_lane_model_write_samples_match_the_eye_path(tt):
+    quiet = ModelParams.load(TT)
+    quiet.noise_v_rms, quiet.jitter_s_rms = 0.0, 0.0
+    symbols = np.array([0, 1, 2, 3, 2, 0, 1, 3, 1, 1, 0, 2, 3, 3, 1, 0])
+    sampled = LaneModel(quiet).write_samples(symbols)
+    times = np.arange(len(symbols)) * quiet.ui_s + quiet.write_sample_s
+    assert sampled == pytest.approx(eye.write_path(quiet).wave(symbols, times), abs=1e-9)
+
+
+def test_write_lines_add_up_to_the_levels(tt):
+    for line in range(3):
+        assert tt.write_fall_v[line][-1] == pytest.approx(tt.write_levels_v[line + 1] - tt.write_levels_v[line],
+                                                          abs=1e-5)
+        assert tt.write_rise_v[line][-1] == pytest.approx(tt.write_levels_v[line] - tt.write_levels_v[line + 1],
+                                                          abs=1e-5)

@@ -31,11 +31,11 @@ def test_codes_take_the_bench_names():
     assert codes["zq_pu_code"] == 13 and codes["zq_pd_code"] == 12
     assert [codes[f"vref{k}_code"] for k in range(6)] == [36, 31, 38, 37, 33, 38]
     assert [codes[f"write_vref_{name}_code"] for name in "hml"] == [7, 7, 8]
-    assert codes["dly_code"] == 40
+    assert codes["dly_code"] == 40 and codes["framing_code"] == 0
 
 
 @pytest.mark.parametrize("name, value", [("dly", 64), ("zq_pd", 32), ("zq_pu", -1), ("dly", 12.5),
-                                         ("zq_pu", True)])
+                                         ("zq_pu", True), ("framing", 16)])
 def test_codes_out_of_range_fail(name, value):
     result = harness_result()
     result[name] = value
