@@ -52,8 +52,15 @@ clean:
 	rm -rf build
 
 # MODEL
+.PHONY: model model-corners model-plot
+
 model: venv
 	signoff sim signoff/lovpod.toml model --corner tt
 
 model-corners: venv
-	for corner in $(CORNERS); do signoff sim signoff/lovpod.toml model --corner $$corner || exit 1; done
+	for corner in $(CORNERS); do \
+	  signoff sim signoff/lovpod.toml model --corner $$corner --out build/signoff/model_$$corner || exit 1; done
+
+model-plot: venv
+	$(PYTHON) benches/plot_margin.py $(foreach corner,$(CORNERS),build/signoff/model_$(corner)/spec/model/$(corner)/command.log) \
+	    --out doc/plots/margin_scan.png

@@ -143,3 +143,26 @@ def test_standin_training_opens_the_tt_read_eye():
     shifted = list(vref)
     shifted[1] += 4
     assert eye.read_eye(params, code, shifted)[0, 1] < openings[0, 1] - 0.04
+
+
+# MARGIN SCAN PLOT
+
+def plot_module():
+    spec = importlib.util.spec_from_file_location("plot_margin", ROOT / "benches" / "plot_margin.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_margin_scan_is_read_back(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("# corner tt\ndly_code = 40\nmargin_dly00_mv = -817.9\nmargin_dly40_mv = 89.7\n")
+    scan, trained = plot_module().read_scan(log)
+    assert scan == {0: -817.9, 40: 89.7} and trained == 40
+
+
+def test_margin_scan_without_its_lines_fails(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("dly_code = 40\n")
+    with pytest.raises(SystemExit):
+        plot_module().read_scan(log)
