@@ -112,9 +112,9 @@ def test_model_eye_height_garbled_fails():
 
 
 # STAND-IN TRAINING
-# A plain search on the committed tt set, used only here while the logic's
-# harness is missing: the strobe code with the tallest noiseless eye, then
-# each Vref at the code nearest the middle of its eye.
+# A plain search on the committed tt set that needs no logic: the strobe code
+# with the tallest noiseless eye, then each Vref at the code nearest the
+# middle of its eye.
 
 def standin_training(params):
     path = eye.read_path(params)
