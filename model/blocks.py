@@ -285,8 +285,11 @@ def read_edges(workdir, header_path, netlist_path, channel_path, vdd, vddq, zq_p
 
     t = plots[1]["time"]
     v = plots[1]["v(rx_dq)"]
+    # The line's tail still moves after the table ends, and the model holds the
+    # last value, so the step is scaled to end at exactly 1.
     grid = np.arange(0, READ_PLATEAU - 1e-9, EDGE_DT)
-    step = (np.interp(READ_START + grid, t, v) - levels[0]) / (levels[3] - levels[0])
+    moved = np.interp(READ_START + grid, t, v) - levels[0]
+    step = moved / moved[-1]
 
     return {
         "levels": levels,
@@ -435,6 +438,7 @@ def write_edges(workdir, header_path, netlist_path, channel_path, vdd, vddq, zq_
     for k, symbol in enumerate(WRITE_SEQUENCE):
         start = WRITE_START + k * WRITE_PLATEAU
         response = np.interp(start + grid, t, v) - np.interp(start, t, v)
+        # scaled to end on the settled step, as the read step is
         target = levels[symbol] - levels[before]
         response *= target / response[-1]
         if symbol > before:
