@@ -167,3 +167,29 @@ def test_garbled_symbols_and_instants_fail():
         eye.inner_height(path, [0, 1, 1, 0], np.arange(4) * UI)
     with pytest.raises(eye.EyeError):
         eye.inner_height(path, [0, 1, 2, 3], [0, np.nan, 1e-9, 2e-9])
+
+
+# SAMPLING INSTANTS
+
+def delayed_path(delay):
+    """A 100 ps ramp that starts `delay` after its source edge."""
+    wait = int(round(delay / DT))
+    step = np.concatenate([np.zeros(wait), np.clip(np.arange(400) * DT / 100e-12, 0, 1)])
+    return eye.step_path(LEVELS, step, DT, UI)
+
+
+def test_cursor_time_counts_the_symbols_behind_in_both_directions():
+    path = delayed_path(2e-9)
+    assert path.onset == pytest.approx(2e-9, abs=DT)
+    for behind in (0, 1, 3):
+        sample, found = eye.cursor_time(path, 2e-9 + 400e-12 + behind * UI)
+        assert found == behind
+        assert sample == pytest.approx(2e-9 + 400e-12)
+    sample, found = eye.cursor_time(path, 2e-9 + 400e-12 - UI)
+    assert found == -1
+
+
+def test_a_delayed_line_gives_the_same_eye():
+    direct = eye.statistical_eye(flat_path(), [0, 1, 2, 3], UI / 2, 4e-3, 0).openings()
+    later = eye.statistical_eye(delayed_path(2e-9), [0, 1, 2, 3], 2e-9 + UI / 2, 4e-3, 0).openings()
+    assert later == pytest.approx(direct, abs=0.5e-3)
