@@ -13,11 +13,11 @@ EDGE = 100e-12                  # 0-100 % ramp, 60 ps 20-80 %
 R_STATIC = 1000.0
 R_LOGIC = 500.0                 # serialiser output and logic drivers
 R_CLOCK = 50.0
-SETTLE_SYMBOLS = 16             # length of a tabulated edge response
 EDGE_DT = 5e-12
 
-# ngspice rejects a net named eq, and the kit load dominates short decks, so
-# every deck is one ngspice run with its own control loop.
+# The kit takes longer to load than most of these decks take to run, so each
+# sweep stays inside one ngspice run with its own control loop. rshunt keeps
+# the latches' floating nodes from stopping a run with a singular matrix.
 SOLVER = "option method=gear rshunt=1e9 reltol=1e-3"
 
 
@@ -34,13 +34,13 @@ def header(title, header_path, netlist_path, extra=()):
     return text + "\n"
 
 
-def static_bits(prefix, code, bits, vdd, node=None):
+def static_bits(prefix, code, bits, vdd):
     """Static logic lines of a code, each behind the logic's own source resistance."""
     text = ""
     for b in range(bits):
         name = f"{prefix}{b}"
         text += (f"V{name} {name}_src 0 {vdd * ((code >> b) & 1):.4f}\n"
-                 f"R{name} {name}_src {node or ''}{name} {R_STATIC}\n")
+                 f"R{name} {name}_src {name} {R_STATIC}\n")
     return text
 
 
@@ -285,8 +285,11 @@ def read_edges(workdir, header_path, netlist_path, channel_path, vdd, vddq, zq_p
 
     t = plots[1]["time"]
     v = plots[1]["v(rx_dq)"]
+    # The line's tail still moves after the table ends, and the model holds the
+    # last value, so the step is scaled to end at exactly 1.
     grid = np.arange(0, READ_PLATEAU - 1e-9, EDGE_DT)
-    step = (np.interp(READ_START + grid, t, v) - levels[0]) / (levels[3] - levels[0])
+    moved = np.interp(READ_START + grid, t, v) - levels[0]
+    step = moved / moved[-1]
 
     return {
         "levels": levels,
@@ -435,6 +438,7 @@ def write_edges(workdir, header_path, netlist_path, channel_path, vdd, vddq, zq_
     for k, symbol in enumerate(WRITE_SEQUENCE):
         start = WRITE_START + k * WRITE_PLATEAU
         response = np.interp(start + grid, t, v) - np.interp(start, t, v)
+        # scaled to end on the settled step, as the read step is
         target = levels[symbol] - levels[before]
         response *= target / response[-1]
         if symbol > before:
@@ -517,8 +521,9 @@ def slicer_sweep(workdir, header_path, netlist_path, vdd, vddq, low_cm=0.74, log
     One bank sees DQ ramp slowly through each nominal threshold in turn. A
     second has its low slicers at low_cm, its middle ones at 0.7 x VDDQ and its
     high ones 10 mV under VDDQ, and DQ toggles +-10 mV about each in turn.
-    Returns the six offsets (volts, adding to the threshold) and the worst clock
-    to q (seconds) at each common mode.
+    Returns the six offsets (volts, adding to the threshold), and at each common
+    mode the worst clock to q (seconds) and the count of decisions that never
+    came within a strobe cycle.
     """
     text = header("slicer offset and clock to q", header_path, netlist_path)
     text += f"Vvdd vdd 0 {vdd}\nVvddq vddq 0 {vddq}\n"
@@ -573,10 +578,10 @@ def slicer_sweep(workdir, header_path, netlist_path, vdd, vddq, low_cm=0.74, log
         at = np.interp(clock[flips[0] - 1:flips[0] + 1], t, plot["v(dq_ramp)"])
         offsets[k] = float(np.mean(at) - fractions[segment] * vddq)
 
-    clock_to_q = {}
+    clock_to_q, missed = {}, {}
     for segment, centre in enumerate(common_modes):
         begin = SLICER_START + segment * SLICER_DECISIONS * CYCLE - 0.1e-9
-        worst = 0.0
+        worst, misses = 0.0, 0
         for k in (2 - segment, 5 - segment):
             clock = edges[k // 3]
             clock = clock[(clock > begin) & (clock < begin + SLICER_DECISIONS * CYCLE)]
@@ -584,8 +589,9 @@ def slicer_sweep(workdir, header_path, netlist_path, vdd, vddq, low_cm=0.74, log
             for edge in clock[1:]:
                 after = flips[(flips > edge) & (flips < edge + CYCLE)]
                 if after.size == 0:
-                    raise BlockSimulationError(f"slicer {k} at {centre:.3f} V: no decision after "
-                                               f"{edge * 1e9:.3f} ns")
-                worst = max(worst, after[0] - edge)
+                    misses += 1
+                else:
+                    worst = max(worst, after[0] - edge)
         clock_to_q[round(centre, 4)] = worst
-    return offsets, clock_to_q
+        missed[round(centre, 4)] = misses
+    return offsets, clock_to_q, missed
