@@ -175,6 +175,7 @@ module rx_train #(
   logic            recentre_rising;
   logic [5:0]      recentre_next;
   logic [5:0][4:0] vref_half;              // half the Vref window of each slicer, in codes
+  logic [5:0][2:0] recentre_shift;         // centre of the winning candidate's eye against the trained code
   logic [5:0]      trained_dly;
 
   // CODES ON THE APPLY SIDE
@@ -290,8 +291,17 @@ module rx_train #(
   logic       framing_ok;
   logic [11:0] write_choice;
   logic [5:0]  climb_next;
+  logic [5:0][2:0] final_shift;
+
+  // A window cut by an end of the trim range is centred halfway between its
+  // visible centre and that end, because the eye goes on past the end.
+  logic [5:0] strobe_centre;
 
   always_comb begin
+    int first;
+    int last;
+    int centre;
+
     widest_offset = '0;
     widest_length = '0;
     for (int o = 0; o < 16; o++) begin
@@ -300,6 +310,15 @@ module rx_train #(
         widest_length = offset_best_length[o];
       end
     end
+
+    first  = 2 * int'(offset_best_start[widest_offset]);
+    last   = first + 2 * int'(widest_length) - 2;
+    centre = (first + last) / 2;
+    if (last >= 62 && first > 0)
+      centre = (centre + 63) / 2;
+    else if (first == 0 && last < 62)
+      centre = centre / 2;
+    strobe_centre = clamp_code(centre);
 
     // keep the offset from the strobe sweep while it is clean
     clean_offset = offset;
@@ -335,6 +354,8 @@ module rx_train #(
     endcase
     if (recentre_round != '0) count_dly_last = recentre_next;
     recentre_final = (choice_margin > best_margin) ? count_dly_last : recentre_pick;
+    for (int s = 0; s < 6; s++)
+      final_shift[s] = (choice_margin > best_margin) ? 3'(recentre_up[s] - recentre_down[s]) : recentre_shift[s];
     if (recentre_round == '0 ? recentre_final > recentre_base : recentre_rising)
       climb_next = clamp_code(int'(recentre_final) + 4);
     else
@@ -465,8 +486,8 @@ module rx_train #(
             case (step)
               STEP_STROBE: begin
                 offset      <= widest_offset;
-                dly         <= clamp_code(2 * int'(offset_best_start[widest_offset]) + int'(widest_length) - 1);
-                trained_dly <= clamp_code(2 * int'(offset_best_start[widest_offset]) + int'(widest_length) - 1);
+                dly         <= strobe_centre;
+                trained_dly <= strobe_centre;
                 vref        <= trained_vref;
                 if (widest_length == '0) begin
                   no_window <= 1'b1;
@@ -513,9 +534,18 @@ module rx_train #(
                   ren            <= 1'b1;
                   state          <= RESWEEP;
                 end else begin
+                  // A new dly sees its eye a little higher or lower, by half
+                  // the difference of the passing steps above and below.
                   dly         <= recentre_final;
                   trained_dly <= recentre_final;
-                  vref        <= trained_vref;
+                  for (int s = 0; s < 6; s++) begin
+                    if (recentre_final != recentre_base) begin
+                      vref[6*s +: 6]         <= clamp_code(int'(trained_vref[6*s +: 6]) + int'($signed(final_shift[s])));
+                      trained_vref[6*s +: 6] <= clamp_code(int'(trained_vref[6*s +: 6]) + int'($signed(final_shift[s])));
+                    end else begin
+                      vref[6*s +: 6] <= trained_vref[6*s +: 6];
+                    end
+                  end
                 end
               end
 
@@ -625,6 +655,7 @@ module rx_train #(
       recentre_up_open   <= '1;
       recentre_down_open <= '1;
       recentre_pick      <= 6'd32;
+      recentre_shift     <= '0;
       best_margin        <= '0;
       framing_pick       <= '0;
       framing_ok         <= 1'b0;
@@ -644,6 +675,7 @@ module rx_train #(
       recentre_up_open   <= '1;
       recentre_down_open <= '1;
       recentre_pick      <= trained_dly;
+      recentre_shift     <= '0;
       best_margin        <= '0;
     end else if (state == SWEEP && close) begin
       case (step)
@@ -731,6 +763,7 @@ module rx_train #(
     end else if (judge_candidate) begin
       // Judge the candidate whose tests have closed, then clear its margins.
       recentre_pick      <= recentre_final;
+      recentre_shift     <= final_shift;
       if (choice_margin > best_margin) best_margin <= choice_margin;
       recentre_up        <= '0;
       recentre_down      <= '0;
