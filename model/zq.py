@@ -125,7 +125,7 @@ def replica_deck(header, netlist, vdd, vddq, ramp_low_mv=-6.0, ramp_high_mv=14.0
         "end",
         f"tran 1n {ramp_stop + 10e-9:.4e}",
         f"let half_level = {vdd / 2}",
-        "meas tran t_flip when v(q_ramp)=half_level rise=1",
+        "meas tran t_flip when v(q_ramp)=half_level rise=1 td=150n",
         f"let edge_flip = {ramp_start:.3e} + floor((t_flip - {ramp_start:.3e}) / {DECISION_PERIOD:.3e}) "
         f"* {DECISION_PERIOD:.3e} + {EDGE / 2:.3e}",
         "meas tran zq_flip find v(zq_ramp) at=$&edge_flip",

@@ -1,6 +1,6 @@
 zq_comp offset, memory and clock to q at VDDQ/2
 
-.param vcm={vddq/2} span=0.016 cycles=160 period=100n high=5n od=0.001
+.param vcm={vddq/2} span=0.016 cycles=160 period=100n high=5n
 
 * SUPPLY
 vsupply vdd 0 {vdd}
@@ -30,7 +30,8 @@ xdown clk_down level_down q_down vdd comp_fixture
 
 * CLOCK TO Q AT 1 MV
 * The input flips after each decision, so every decision is the opposite of the last.
-vflip level_flip 0 pulse({vcm+od} {vcm-od} 50n 100p 100p {period-100p} {2*period})
+* Its levels are moved 1 mV either side of the measured threshold before the second run.
+vflip level_flip 0 pulse({vcm+0.001} {vcm-0.001} 50n 100p 100p {period-100p} {2*period})
 xflip clk_flip level_flip q_flip vdd comp_fixture
 
 .control
@@ -40,18 +41,35 @@ let half = v(vdd)[0] / 2
 let vcm_level = v(xup.reference)[0]
 
 * OFFSET
-meas tran t_up when v(q_up)=half rise=1
-meas tran t_down when v(q_down)=half fall=1
-let edge_up = 1n + floor((t_up - 1n) / 100n) * 100n + 50p
-let edge_down = 1n + floor((t_down - 1n) / 100n) * 100n + 50p
-meas tran vin_up find v(xup.inp) at=$&edge_up
-meas tran vin_down find v(xdown.inp) at=$&edge_down
-let offset_mv = 1000 * ((vin_up + vin_down) / 2 - vcm_level)
+* q leaves its power-up state at the first decision, so the search for the flip starts after it.
+* Each input is read 1 ns ahead of the clock edge that decided, before that edge's kick.
+meas tran t_up when v(q_up)=half rise=1 td=150n
+meas tran t_down when v(q_down)=half fall=1 td=150n
+let edge_up = 1n + floor((t_up - 1n) / 100n) * 100n - 1n
+let edge_down = 1n + floor((t_down - 1n) / 100n) * 100n - 1n
+meas tran inp_up find v(xup.inp) at=$&edge_up
+meas tran inn_up find v(xup.inn) at=$&edge_up
+meas tran inp_down find v(xdown.inp) at=$&edge_down
+meas tran inn_down find v(xdown.inn) at=$&edge_down
+let vin_up = inp_up - inn_up
+let vin_down = inp_down - inn_down
+let offset_mv = 1000 * (vin_up + vin_down) / 2
 let memory_mv = 1000 * (vin_up - vin_down)
 echo "offset_mv = $&offset_mv"
 echo "hysteresis_mv = $&memory_mv"
 
+* SUPPLY CHARGE PER DECISION
+meas tran charge integ i(vsupply) from=1n to=1.601u
+let energy_pj = -1e12 * charge * v(vdd)[0] / 16
+echo "energy_per_decision_pj = $&energy_pj"
+
 * CLOCK TO Q
+let flip_high = vcm_level + (vin_up + vin_down) / 2 + 1m
+let flip_low = vcm_level + (vin_up + vin_down) / 2 - 1m
+alter @vflip[pulse] = [ $&flip_high $&flip_low 50n 100p 100p 99.9n 200n ]
+tran 100p 900n
+let half = v(vdd)[0] / 2
+
 * q is unknown before the first decision, so counting starts at 200 ns.
 meas tran cq_rise1 trig v(clk_flip) val=half rise=1 td=200n targ v(q_flip) val=half rise=1 td=200n
 meas tran cq_fall1 trig v(clk_flip) val=half rise=2 td=200n targ v(q_flip) val=half fall=1 td=200n
@@ -61,10 +79,5 @@ meas tran cq_rise3 trig v(clk_flip) val=half rise=5 td=200n targ v(q_flip) val=h
 meas tran cq_fall3 trig v(clk_flip) val=half rise=6 td=200n targ v(q_flip) val=half fall=3 td=200n
 let cq_worst_ps = 1e12 * max(max(max(cq_rise1, cq_fall1), max(cq_rise2, cq_fall2)), max(cq_rise3, cq_fall3))
 echo "clock_to_q_1mv_ps = $&cq_worst_ps"
-
-* SUPPLY CHARGE PER DECISION
-meas tran charge integ i(vsupply) from=1n to=1.601u
-let energy_pj = -1e12 * charge * v(vdd)[0] / 16
-echo "energy_per_decision_pj = $&energy_pj"
 .endc
 .end
