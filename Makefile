@@ -50,3 +50,18 @@ plots: venv
 
 clean:
 	rm -rf build
+
+# ZQ
+.PHONY: zq zq-points zq-blocks
+ZQ_TEMPS = -40 105
+
+zq: venv
+	signoff sim signoff/lovpod.toml zq --corner tt --at temp=-40
+
+zq-points: venv
+	for corner in $(CORNERS); do for temp in $(ZQ_TEMPS); do \
+	  signoff sim signoff/lovpod.toml zq --corner $$corner --at temp=$$temp || exit 1; done; done
+
+zq-blocks:
+	for corner in $(CORNERS); do for bench in zq_replica_dc zq_comp_tb; do \
+	  signoff sim signoff/lovpod.toml $$bench --corner $$corner || exit 1; done; done
