@@ -2,6 +2,8 @@
 
 * Each replica leg is half a tx_driver segment leg: the same resistor widths at twice the length,
 * and switches of half the width, so every node sits at the segment's voltage at VDDQ/2.
+* A base is sixteen units, four in series of four in parallel, because one unit's 2.5 % mismatch
+* sigma in the kit would take most of the replica's 2 % budget. The array's is 0.6 %.
 
 * ENABLES
 xen_b_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
@@ -48,7 +50,22 @@ xdown_enable4_p down_enable4 down_enable_b4 vddq vddq sky130_fd_pr__pfet_01v8 w=
 
 * PULL-UP TO ZQ
 xzq_switch zq_rail en_b vddq vddq sky130_fd_pr__pfet_01v8 w=175 l=0.15 ad=50.75 as=50.75 pd=350.6 ps=350.6 $ half of the segment's pull-up switch
-xzq_base zq zq_rail sky130_fd_pr__res_generic_po w=2 l=11.6 $ 288 ohm, twice the segment's base
+xzq_base0_0 zq zq_base1 sky130_fd_pr__res_generic_po w=2 l=11.6 $ each unit 288 ohm, twice the segment's base, so the array is 288 ohm
+xzq_base0_1 zq zq_base1 sky130_fd_pr__res_generic_po w=2 l=11.6
+xzq_base0_2 zq zq_base1 sky130_fd_pr__res_generic_po w=2 l=11.6
+xzq_base0_3 zq zq_base1 sky130_fd_pr__res_generic_po w=2 l=11.6
+xzq_base1_0 zq_base1 zq_base2 sky130_fd_pr__res_generic_po w=2 l=11.6
+xzq_base1_1 zq_base1 zq_base2 sky130_fd_pr__res_generic_po w=2 l=11.6
+xzq_base1_2 zq_base1 zq_base2 sky130_fd_pr__res_generic_po w=2 l=11.6
+xzq_base1_3 zq_base1 zq_base2 sky130_fd_pr__res_generic_po w=2 l=11.6
+xzq_base2_0 zq_base2 zq_base3 sky130_fd_pr__res_generic_po w=2 l=11.6
+xzq_base2_1 zq_base2 zq_base3 sky130_fd_pr__res_generic_po w=2 l=11.6
+xzq_base2_2 zq_base2 zq_base3 sky130_fd_pr__res_generic_po w=2 l=11.6
+xzq_base2_3 zq_base2 zq_base3 sky130_fd_pr__res_generic_po w=2 l=11.6
+xzq_base3_0 zq_base3 zq_rail sky130_fd_pr__res_generic_po w=2 l=11.6
+xzq_base3_1 zq_base3 zq_rail sky130_fd_pr__res_generic_po w=2 l=11.6
+xzq_base3_2 zq_base3 zq_rail sky130_fd_pr__res_generic_po w=2 l=11.6
+xzq_base3_3 zq_base3 zq_rail sky130_fd_pr__res_generic_po w=2 l=11.6
 xzq_trim0 zq zq_trim0 sky130_fd_pr__res_generic_po w=1 l=208.16 $ weight 1
 xzq_trim_switch0 zq_trim0 up_enable_b0 zq_rail vddq sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ half of the segment's
 xzq_trim1 zq zq_trim1 sky130_fd_pr__res_generic_po w=1 l=104.08 $ weight 2
@@ -64,7 +81,22 @@ czq_rail zq_rail vss 10f $ wire estimate
 * PULL-UP TO MID
 * A copy of the pull-up to zq, so the pull-down is matched against the pull-up the first step found.
 xmid_switch mid_rail en_b vddq vddq sky130_fd_pr__pfet_01v8 w=175 l=0.15 ad=50.75 as=50.75 pd=350.6 ps=350.6 $ same as xzq_switch
-xmid_base mid mid_rail sky130_fd_pr__res_generic_po w=2 l=11.6 $ same as xzq_base
+xmid_base0_0 mid mid_base1 sky130_fd_pr__res_generic_po w=2 l=11.6 $ same as the zq base array
+xmid_base0_1 mid mid_base1 sky130_fd_pr__res_generic_po w=2 l=11.6
+xmid_base0_2 mid mid_base1 sky130_fd_pr__res_generic_po w=2 l=11.6
+xmid_base0_3 mid mid_base1 sky130_fd_pr__res_generic_po w=2 l=11.6
+xmid_base1_0 mid_base1 mid_base2 sky130_fd_pr__res_generic_po w=2 l=11.6
+xmid_base1_1 mid_base1 mid_base2 sky130_fd_pr__res_generic_po w=2 l=11.6
+xmid_base1_2 mid_base1 mid_base2 sky130_fd_pr__res_generic_po w=2 l=11.6
+xmid_base1_3 mid_base1 mid_base2 sky130_fd_pr__res_generic_po w=2 l=11.6
+xmid_base2_0 mid_base2 mid_base3 sky130_fd_pr__res_generic_po w=2 l=11.6
+xmid_base2_1 mid_base2 mid_base3 sky130_fd_pr__res_generic_po w=2 l=11.6
+xmid_base2_2 mid_base2 mid_base3 sky130_fd_pr__res_generic_po w=2 l=11.6
+xmid_base2_3 mid_base2 mid_base3 sky130_fd_pr__res_generic_po w=2 l=11.6
+xmid_base3_0 mid_base3 mid_rail sky130_fd_pr__res_generic_po w=2 l=11.6
+xmid_base3_1 mid_base3 mid_rail sky130_fd_pr__res_generic_po w=2 l=11.6
+xmid_base3_2 mid_base3 mid_rail sky130_fd_pr__res_generic_po w=2 l=11.6
+xmid_base3_3 mid_base3 mid_rail sky130_fd_pr__res_generic_po w=2 l=11.6
 xmid_trim0 mid mid_trim0 sky130_fd_pr__res_generic_po w=1 l=208.16 $ weight 1
 xmid_trim_switch0 mid_trim0 up_enable_b0 mid_rail vddq sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ same as xzq_trim_switch0
 xmid_trim1 mid mid_trim1 sky130_fd_pr__res_generic_po w=1 l=104.08 $ weight 2
@@ -79,7 +111,22 @@ cmid_rail mid_rail vss 10f $ wire estimate
 
 * PULL-DOWN FROM MID
 xdown_switch down_rail en_on vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ half of the segment's pull-down switch
-xdown_base mid down_rail sky130_fd_pr__res_generic_po w=2 l=11.94 $ 296 ohm, twice the segment's base
+xdown_base0_0 mid down_base1 sky130_fd_pr__res_generic_po w=2 l=11.94 $ each unit 296 ohm, twice the segment's base, so the array is 296 ohm
+xdown_base0_1 mid down_base1 sky130_fd_pr__res_generic_po w=2 l=11.94
+xdown_base0_2 mid down_base1 sky130_fd_pr__res_generic_po w=2 l=11.94
+xdown_base0_3 mid down_base1 sky130_fd_pr__res_generic_po w=2 l=11.94
+xdown_base1_0 down_base1 down_base2 sky130_fd_pr__res_generic_po w=2 l=11.94
+xdown_base1_1 down_base1 down_base2 sky130_fd_pr__res_generic_po w=2 l=11.94
+xdown_base1_2 down_base1 down_base2 sky130_fd_pr__res_generic_po w=2 l=11.94
+xdown_base1_3 down_base1 down_base2 sky130_fd_pr__res_generic_po w=2 l=11.94
+xdown_base2_0 down_base2 down_base3 sky130_fd_pr__res_generic_po w=2 l=11.94
+xdown_base2_1 down_base2 down_base3 sky130_fd_pr__res_generic_po w=2 l=11.94
+xdown_base2_2 down_base2 down_base3 sky130_fd_pr__res_generic_po w=2 l=11.94
+xdown_base2_3 down_base2 down_base3 sky130_fd_pr__res_generic_po w=2 l=11.94
+xdown_base3_0 down_base3 down_rail sky130_fd_pr__res_generic_po w=2 l=11.94
+xdown_base3_1 down_base3 down_rail sky130_fd_pr__res_generic_po w=2 l=11.94
+xdown_base3_2 down_base3 down_rail sky130_fd_pr__res_generic_po w=2 l=11.94
+xdown_base3_3 down_base3 down_rail sky130_fd_pr__res_generic_po w=2 l=11.94
 xdown_trim0 mid down_trim0 sky130_fd_pr__res_generic_po w=1 l=254.16 $ weight 1
 xdown_trim_switch0 down_trim0 down_enable0 down_rail vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.15 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ half of the segment's
 xdown_trim1 mid down_trim1 sky130_fd_pr__res_generic_po w=1 l=127.08 $ weight 2
