@@ -151,11 +151,11 @@ xsense_filter sense vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ same 2 pF as the 
 
 * REFERENCE DIVIDER
 * The lower resistor is slightly longer, so the tap sits half a trim step above VDDQ/2 and the
-* search rounds to the nearest code. Head and foot switches are wide so their difference stays
-* under 0.2 mV at the tap.
+* search rounds to the nearest code. Head and foot switches are wide so that their unequal drops
+* move the tap by less than 0.4 mV.
 xhalf_head half_top en_b vddq vddq sky130_fd_pr__pfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.6 ps=200.6 $ about 30 ohm against 32 kohm
 xhalf_top half_top half vss sky130_fd_pr__res_high_po w=2 l=100 $ about 16 kohm, 200 um2 for a 0.15 % sigma
-xhalf_bottom half half_foot vss sky130_fd_pr__res_high_po w=2 l=100.9 $ half-step offset
+xhalf_bottom half half_foot vss sky130_fd_pr__res_high_po w=2 l=100.9 $ 0.9 % longer, the tap 3.6 mV above VDDQ/2 at tt, half of a step near code 13
 xhalf_foot half_foot en_on vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ about 20 ohm
 xhalf_filter half vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF holds the tap against the comparator's kick
 .ends zq_replica
