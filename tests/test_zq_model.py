@@ -1,3 +1,4 @@
+import os
 import sys
 from pathlib import Path
 
@@ -81,3 +82,33 @@ def test_replica_deck_sweeps_every_code_and_reads_the_threshold():
     assert ".include header.spice" in deck and ".include cells.spice" in deck
     assert "dc Vcode 0 31 1" in deck
     assert "comp_offset_v" in deck and "zq_settle_s" in deck
+
+
+def fake_ngspice(tmp_path, monkeypatch, script):
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    wrapper = folder / "ngspice"
+    wrapper.write_text(f"#!/bin/sh\n{script}\n")
+    wrapper.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}{os.pathsep}{os.environ['PATH']}")
+
+
+def test_measure_replica_reads_the_run(tmp_path, monkeypatch):
+    log = tmp_path / "replica.log"
+    log.write_text(replica_log())
+    fake_ngspice(tmp_path, monkeypatch, f"cat {log}")
+    result = zq.measure_replica(tmp_path / "run", 1.8, 1.8, "h.spice", "c.spice")
+    assert result["replica_pd_ohm"][31] == pytest.approx(298.0 - 3.4 * 31)
+    assert (tmp_path / "run" / "zq_replica_model.sp").read_text().startswith("zq_replica")
+
+
+def test_measure_replica_failed_run_fails(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'Error: no such model'; exit 1")
+    with pytest.raises(RuntimeError, match="failed"):
+        zq.measure_replica(tmp_path / "run", 1.8, 1.8, "h.spice", "c.spice")
+
+
+def test_measure_replica_missing_figures_fail(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, monkeypatch, "echo 'comp_offset_v = 0.0037'")
+    with pytest.raises(ValueError, match="replica_pu_ohm_0"):
+        zq.measure_replica(tmp_path / "run", 1.8, 1.8, "h.spice", "c.spice")
