@@ -45,7 +45,15 @@ async def watch_changes(dut, changes):
             last = state
 
 
-async def answer(dut, runs, changes, clock_delay):
+async def answer(dut, runs, changes, clock_delay, problems):
+    # A failure is handed to the search loop, because cocotb would end the test without a result.
+    try:
+        await answer_each(dut, runs, changes, clock_delay)
+    except Exception:
+        problems.append(traceback.format_exc())
+
+
+async def answer_each(dut, runs, changes, clock_delay):
     dut.comp_q.value = 0
     while True:
         await RisingEdge(dut.comp_clk)
@@ -69,8 +77,9 @@ async def search(dut, runs, request):
     dut.recal_interval.value = 0
 
     changes = []
+    problems = []
     cocotb.start_soon(watch_changes(dut, changes))
-    answering = cocotb.start_soon(answer(dut, runs, changes, request["clock_delay_s"]))
+    cocotb.start_soon(answer(dut, runs, changes, request["clock_delay_s"], problems))
 
     await ClockCycles(dut.clk, 3)
     dut.rst_n.value = 1
@@ -82,8 +91,8 @@ async def search(dut, runs, request):
 
     for cycle in range(TIMEOUT_CYCLES):
         await RisingEdge(dut.clk)
-        if answering.done():
-            answering.result()
+        if problems:
+            raise RuntimeError(problems[0])
         if value(dut.done):
             break
     else:

@@ -147,3 +147,11 @@ def test_bench_fails_on_the_zq_error(fake_ngspice):
     assert "zq_pu_code = " in result.stdout
     assert "ZQ error" in result.stderr
     assert "odt_ohm" not in result.stdout
+
+
+def test_bench_fails_when_a_comparison_fails(fake_ngspice):
+    result = run_bench(fake_ngspice, FAKE_FAIL="1")
+    assert result.returncode != 0
+    assert "ngspice run failed" in result.stderr
+    assert "zq_pu_code" not in result.stdout
+    assert "odt_ohm" not in result.stdout
