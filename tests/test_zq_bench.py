@@ -155,3 +155,14 @@ def test_bench_fails_when_a_comparison_fails(fake_ngspice):
     assert "ngspice run failed" in result.stderr
     assert "zq_pu_code" not in result.stdout
     assert "odt_ohm" not in result.stdout
+
+
+def test_loop_timing_unlike_the_deck_fails(fake_ngspice, monkeypatch):
+    sys.path.insert(0, str(ROOT / "benches" / "logic"))
+    import sim
+    monkeypatch.setenv("SIGNOFF_HEADER", "h.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "c.spice")
+    request = {"workdir": str(fake_ngspice / "runs"), "vdd": 1.8, "vddq": 1.8, "header": "h.spice",
+               "netlist": "c.spice", "settle_cycles": 8, "clock_delay_s": zq.CLOCK_DELAY}
+    with pytest.raises(sim.SimulationError, match="comp_clk rose 90.0 ns after"):
+        sim.run("zq_loop", ["zq_loop.sv"], "zq_cosim", fake_ngspice / "logic", request)
