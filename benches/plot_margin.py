@@ -8,23 +8,23 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-FIGURE = re.compile(r"^(margin_dly(\d+)_mv|dly_code) = (\S+)$")
+FIGURE = re.compile(r"^(margin_dly(\d+)_mv|dly_code|eye_1e12_read_mv) = (\S+)$")
 
 
 def read_scan(log):
-    """Margin scan and trained delay code from a model bench's command log."""
-    scan, trained = {}, None
+    """Margin scan, trained delay code and the eye there, from a model bench's command log."""
+    scan, found = {}, {}
     for line in pathlib.Path(log).read_text().splitlines():
         match = FIGURE.match(line.strip())
         if not match:
             continue
-        if match.group(1) == "dly_code":
-            trained = int(match.group(3))
+        if match.group(2) is None:
+            found[match.group(1)] = float(match.group(3))
         else:
             scan[int(match.group(2))] = float(match.group(3))
-    if not scan or trained is None:
-        raise SystemExit(f"{log}: no margin scan or trained delay code")
-    return scan, trained
+    if not scan or len(found) != 2:
+        raise SystemExit(f"{log}: no margin scan, trained delay code or read eye")
+    return scan, int(found["dly_code"]), found["eye_1e12_read_mv"]
 
 
 def main():
@@ -35,11 +35,10 @@ def main():
 
     figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
     for log in args.logs:
-        scan, trained = read_scan(log)
+        scan, trained, height = read_scan(log)
         codes = sorted(scan)
         line, = axis.plot(codes, [scan[c] for c in codes], marker=".", label=log.parent.name)
-        if trained in scan:
-            axis.plot([trained], [scan[trained]], "o", color=line.get_color(), markersize=8, fillstyle="none")
+        axis.plot([trained], [height], "o", color=line.get_color(), markersize=8, fillstyle="none")
     axis.axhline(0, color="black", linewidth=0.8)
     axis.set_ylim(bottom=-150)
     axis.set_xlabel("strobe delay code")

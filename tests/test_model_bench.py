@@ -156,9 +156,10 @@ def plot_module():
 
 def test_margin_scan_is_read_back(tmp_path):
     log = tmp_path / "command.log"
-    log.write_text("# corner tt\ndly_code = 40\nmargin_dly00_mv = -817.9\nmargin_dly40_mv = 89.7\n")
-    scan, trained = plot_module().read_scan(log)
-    assert scan == {0: -817.9, 40: 89.7} and trained == 40
+    log.write_text("# corner tt\ndly_code = 41\neye_1e12_read_mv = 92.5\n"
+                   "margin_dly00_mv = -817.9\nmargin_dly40_mv = 89.7\n")
+    scan, trained, height = plot_module().read_scan(log)
+    assert scan == {0: -817.9, 40: 89.7} and trained == 41 and height == 92.5
 
 
 def test_margin_scan_without_its_lines_fails(tmp_path):
