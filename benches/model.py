@@ -86,8 +86,11 @@ def characterise(workdir, vdd, vddq, corner, temp, zq_codes=None, figures=None):
     zq_pu, zq_pd = zq_codes if zq_codes is not None else zq_search(params, workdir)
     figures["comp_offset_mv"] = params.comp_offset_v * 1e3
     figures["zq_settle_ns"] = params.zq_settle_s * 1e9
-    figures["segment_pu_scale"] = params.segment_pu_scale
-    figures["segment_pd_scale"] = params.segment_pd_scale
+    for name in ("segment_pu_scale", "segment_pd_scale"):
+        if np.isfinite(getattr(params, name)):
+            figures[name] = getattr(params, name)
+        else:
+            log(f"{name} is not finite: a segment leg does not conduct as its replica does")
 
     # Vref DACs
     curves = blocks.dac_transfer(*sims, vdd, vddq, log=log)

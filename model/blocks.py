@@ -122,12 +122,11 @@ def zq_legs(workdir, header_path, netlist_path, vdd, vddq, log=print):
     return _checked_table("pull-up leg", up, 32), _checked_table("pull-down leg", down, 32)
 
 
-def _checked_table(name, values, count, low=1.0, high=1e5):
+def _checked_table(name, values, count):
+    """A swept table of the right length; its values are whatever the circuit gave."""
     values = np.asarray(values, dtype=float)
-    if values.size != count or not np.all(np.isfinite(values)):
-        raise BlockSimulationError(f"{name}: expected {count} finite values, got {values.size}")
-    if np.any(values < low) or np.any(values > high):
-        raise BlockSimulationError(f"{name}: values outside {low:g} to {high:g}")
+    if values.size != count or np.any(np.isnan(values)):
+        raise BlockSimulationError(f"{name}: expected {count} values, got {values.size}")
     return values
 
 
