@@ -64,3 +64,19 @@ model-corners: venv
 model-plot: venv
 	$(PYTHON) benches/plot_margin.py $(foreach corner,$(CORNERS),build/signoff/model_$(corner)/spec/model/$(corner)/command.log) \
 	    --out doc/plots/margin_scan.png
+
+# LOGIC
+.PHONY: logic logic-params logic-lint logic-trace
+logic: venv
+	signoff sim signoff/lovpod.toml logic --corner tt
+
+logic-params: venv
+	$(PYTHON) benches/logic/dev_params.py
+
+logic-lint:
+	verilator --lint-only -Wall -Wno-PINCONNECTEMPTY -Wno-UNUSEDSIGNAL -Irtl --top-module lovpod_ctrl \
+	    rtl/lovpod_ctrl.sv rtl/lovpod_regs.sv rtl/sequencer.sv rtl/rx_train.sv rtl/rx_compare.sv rtl/rx_fifo.sv rtl/zq_loop.sv \
+	    rtl/tx_gear.sv rtl/mta_dec.sv rtl/mta_enc.sv rtl/prbs.sv
+
+logic-trace: venv
+	$(PYTHON) benches/logic/plot_trace.py --out doc/plots/training_trace_tt.png

@@ -1,9 +1,11 @@
 // Read and write training on the MTA-coded PRBS7 training pattern.
 
 module rx_train #(
-  parameter int COUNT_DELAY    = 11,       // cycles from a code change to its first decisions at the counters
+  parameter int COUNT_DELAY    = 11,       // cycles from a code change to its decisions at the counters, 10 to 11 in simulation
   parameter int LATENCY_SPREAD = 3,        // uncertainty of that delay over rclk phase
-  parameter int WRITE_WORDS    = 8         // words a write-Vref burst sends and reads back
+  parameter int WRITE_WORDS    = 8,        // words a write-Vref burst sends and reads back
+  parameter int READ_EXTRA     = 8,        // cycles of ren beyond the words of a read-back
+  parameter int CLIMB_ROUNDS   = 4         // further dly steps the re-centring may take one way
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -48,7 +50,6 @@ module rx_train #(
 
   localparam int CODE_CYCLES = 24;
   localparam logic [35:0] NOMINAL_VREF = {6'd32, 6'd32, 6'd40, 6'd32, 6'd32, 6'd40};
-  localparam logic [30:0] PATTERN_SEED = 31'h7f;
 
   localparam logic [2:0] STEP_STROBE   = 3'd1;
   localparam logic [2:0] STEP_VREF     = 3'd2;
@@ -62,81 +63,6 @@ module rx_train #(
   } state_t;
 
   state_t state;
-
-  // EXPECTED PATTERN
-  logic             burst_restart;
-  logic [27:0]      pattern_bits;
-  logic [15:0][1:0] expected;
-  logic             expected_valid;
-
-  prbs #(.WIDTH(28)) expected_pattern (
-    .clk, .rst_n, .pattern(2'd0),
-    .seed(PATTERN_SEED), .gen_restart(burst_restart), .gen_advance(rx_valid), .gen_data(pattern_bits),
-    .check_restart(1'b1), .check_valid(1'b0), .check_data('0), .check_locked(), .error_count()
-  );
-
-  mta_enc expected_encoder (
-    .clk, .rst_n, .valid(rx_valid), .burst_start(rx_first), .data(pattern_bits),
-    .symbols(expected), .symbols_valid(expected_valid)
-  );
-
-  logic [95:0] pair;
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
-      pair <= '0;
-    else if (rx_valid)
-      pair <= rx_pair;
-  end
-
-  // COMPARE
-  // Slicer j of a symbol should decide 1 when the symbol lies above its
-  // threshold, that is when the symbol is at most j.
-  localparam logic [47:0] FIRST_BITS = 48'h249249249249;   // bit 0 of every symbol
-  localparam logic [47:0] EVEN_BITS  = 48'h041041041041;   // bit 0 of even symbols
-  localparam logic [47:0] ODD_BITS   = 48'h208208208208;
-
-  logic [47:0]      wanted;                // expected decisions, 3 bits a symbol
-  logic [15:0][4:0] offset_misses;         // symbols wrong at each framing offset
-  logic [5:0][3:0]  slicer_misses;         // decisions wrong at the trained offset
-  logic [15:0][4:0] offset_misses_reg;
-  logic [5:0][3:0]  slicer_misses_reg;
-  logic             compared;
-  logic [47:0]      trained_miss;
-
-  always_comb begin
-    for (int i = 0; i < 16; i++)
-      wanted[3*i +: 3] = {expected[i] <= 2'd2, expected[i] <= 2'd1, expected[i] == 2'd0};
-  end
-
-  for (genvar o = 0; o < 16; o++) begin : framing_compare
-    logic [47:0] miss;
-    assign miss = wanted ^ pair[3*o +: 48];
-    assign offset_misses[o] = 5'($countones((miss | (miss >> 1) | (miss >> 2)) & FIRST_BITS));
-  end
-
-  assign trained_miss = wanted ^ pair[3*offset +: 48];
-
-  for (genvar j = 0; j < 3; j++) begin : slicer_compare
-    logic [47:0] even;
-    logic [47:0] odd;
-    assign even = trained_miss & (EVEN_BITS << j);
-    assign odd  = trained_miss & (ODD_BITS << j);
-    assign slicer_misses[j]     = 4'($countones(offset[0] ? odd : even));
-    assign slicer_misses[j + 3] = 4'($countones(offset[0] ? even : odd));
-  end
-
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      offset_misses_reg <= '0;
-      slicer_misses_reg <= '0;
-      compared          <= 1'b0 <= 1'b0;
-    end else begin
-      offset_misses_reg <= offset_misses;
-      slicer_misses_reg <= slicer_misses;
-      compared          <= expected_valid;
-    end
-  end
 
   // SWEEP SCHEDULE
   // Codes change every CODE_CYCLES on the apply side. The count side runs the
@@ -154,7 +80,7 @@ module rx_train #(
   logic       close;                       // last cycle of a count window
   logic       sweep_start;
 
-  assign count_enable = count_running && compared && 8'(count_phase) >= settle_cycles
+  assign count_enable = count_running && 8'(count_phase) >= settle_cycles
                         && count_phase < 5'(CODE_CYCLES - LATENCY_SPREAD);
   assign close = count_running && count_phase == 5'(CODE_CYCLES - 1);
 
@@ -193,37 +119,29 @@ module rx_train #(
     end
   end
 
-  // WINDOW COUNTERS
+  // COMPARE AND COUNT
+  logic             burst_restart;
+  logic             compared;
+  logic             window;
   logic [15:0][7:0] offset_count;
   logic [5:0][7:0]  slicer_count;
+  logic [5:0][7:0]  above_count;
+  logic [5:0][7:0]  below_count;
   logic [7:0]       words_counted;
-  logic             counting;
 
-  assign counting = (state == SWEEP && count_enable)
-                    || (state == WRITE_READ && compared && words_counted < 8'(WRITE_WORDS));
+  rx_compare compare (
+    .clk, .rst_n, .restart(burst_restart), .rx_valid, .rx_first, .rx_pair, .offset,
+    .clear(sweep_start || close || state == WRITE_SEND), .window, .compared,
+    .offset_count, .slicer_count, .above_count, .below_count, .words_counted
+  );
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      offset_count  <= '0;
-      slicer_count  <= '0;
-      words_counted <= '0;
-    end else if (sweep_start || close || state == WRITE_SEND) begin
-      offset_count  <= '0;
-      slicer_count  <= '0;
-      words_counted <= '0;
-    end else if (counting) begin
-      for (int o = 0; o < 16; o++)
-        offset_count[o] <= (offset_count[o] > 8'd223) ? 8'd255 : offset_count[o] + 8'(offset_misses_reg[o]);
-      for (int s = 0; s < 6; s++)
-        slicer_count[s] <= (slicer_count[s] > 8'd239) ? 8'd255 : slicer_count[s] + 8'(slicer_misses_reg[s]);
-      words_counted <= words_counted + 8'd1;
-    end
-  end
+  assign window = (state == SWEEP && count_enable)
+                  || (state == WRITE_READ && words_counted < 8'(WRITE_WORDS));
 
   // PASSING RUNS
   // Each framing offset, slicer and write threshold keeps its longest run of
-  // passing codes, and each slicer keeps the counts at the two codes on
-  // either side of that run for the edge estimate.
+  // passing codes, and each slicer keeps the failing fractions at the codes
+  // just outside that run for the edge estimate.
   logic [15:0][5:0] offset_run_start;
   logic [15:0][5:0] offset_run_length;
   logic [15:0][5:0] offset_best_start;
@@ -231,19 +149,16 @@ module rx_train #(
 
   logic [5:0][5:0] vref_run_start;
   logic [5:0][5:0] vref_run_length;
-  logic [5:0][7:0] vref_run_below1;
-  logic [5:0][7:0] vref_run_below2;
+  logic [5:0][2:0] vref_run_below;
   logic [5:0][5:0] vref_best_start;
   logic [5:0][5:0] vref_best_length;
-  logic [5:0][7:0] vref_below1;            // count one even code below the best run
-  logic [5:0][7:0] vref_below2;            // and two
-  logic [5:0][7:0] vref_above1;
-  logic [5:0][7:0] vref_above2;
-  logic [5:0][1:0] vref_above_fill;
-  logic [5:0][7:0] vref_history1;
-  logic [5:0][7:0] vref_history2;
-  logic [5:0][7:0] vref_odd_low;           // counts from the second sweep
-  logic [5:0][7:0] vref_odd_high;
+  logic [5:0][2:0] vref_below;             // failing fraction one even code below the best run
+  logic [5:0][2:0] vref_above;             // and one above it
+  logic [5:0][2:0] vref_history;           // failing fraction at the last code, toward lower codes
+  logic [5:0][2:0] vref_odd_low;           // failing fractions from the second sweep
+  logic [5:0][2:0] vref_odd_high;
+  logic [5:0]      vref_odd_low_pass;
+  logic [5:0]      vref_odd_high_pass;
 
   logic [2:0][3:0] write_run_start;
   logic [2:0][4:0] write_run_length;
@@ -256,6 +171,11 @@ module rx_train #(
   logic [5:0]      recentre_up_open;
   logic [5:0]      recentre_down_open;
   logic [5:0]      recentre_base;          // dly at the start of re-centring
+  logic [2:0]      recentre_round;         // 0 tries both neighbours, later rounds one more step
+  logic            recentre_rising;
+  logic [5:0]      recentre_next;
+  logic [5:0][4:0] vref_half;              // half the Vref window of each slicer, in codes
+  logic [5:0][2:0] recentre_shift;         // centre of the winning candidate's eye against the trained code
   logic [5:0]      trained_dly;
 
   // CODES ON THE APPLY SIDE
@@ -269,8 +189,14 @@ module rx_train #(
     clamp_code = (value < 0) ? 6'd0 : (value > 63) ? 6'd63 : 6'(value);
   endfunction
 
+  function automatic int test_offset(input logic [4:0] half, input logic [2:0] test);
+    test_offset = int'(half) + 2 * int'(test[2:1]) - 2;
+    if (test_offset < 1) test_offset = 1;
+  endfunction
+
   always_comb begin
-    recentre_choice = (apply_index >= 6'd12) ? 2'd2 : (apply_index >= 6'd6) ? 2'd1 : 2'd0;
+    recentre_choice = (recentre_round != '0) ? 2'd0 : (apply_index >= 6'd12) ? 2'd2
+                      : (apply_index >= 6'd6) ? 2'd1 : 2'd0;
     recentre_test   = 3'(apply_index - 6'd6 * 6'(recentre_choice));
     sweep_dly  = trained_dly;
     sweep_vref = trained_vref;
@@ -292,18 +218,20 @@ module rx_train #(
         end
       end
 
+      // The first round tries base, base - 4 and base + 4, later rounds one
+      // candidate each. Each candidate sets every Vref 2 codes inside, at and
+      // 2 codes outside the edges of its trained window, above then below.
       STEP_RECENTRE: begin
-        // Candidates in the order base, base - 4, base + 4; tests +4, -4, +8, -8, +12, -12.
         case (recentre_choice)
           2'd1:    sweep_dly = clamp_code(int'(recentre_base) - 4);
           2'd2:    sweep_dly = clamp_code(int'(recentre_base) + 4);
-          default: sweep_dly = recentre_base;
+          default: sweep_dly = (recentre_round != '0) ? recentre_next : recentre_base;
         endcase
         for (int s = 0; s < 6; s++) begin
           if (recentre_test[0])
-            sweep_vref[6*s +: 6] = clamp_code(int'(trained_vref[6*s +: 6]) - 4 * (int'(recentre_test[2:1]) + 1));
+            sweep_vref[6*s +: 6] = clamp_code(int'(trained_vref[6*s +: 6]) - test_offset(vref_half[s], recentre_test));
           else
-            sweep_vref[6*s +: 6] = clamp_code(int'(trained_vref[6*s +: 6]) + 4 * (int'(recentre_test[2:1]) + 1));
+            sweep_vref[6*s +: 6] = clamp_code(int'(trained_vref[6*s +: 6]) + test_offset(vref_half[s], recentre_test));
         end
       end
 
@@ -312,54 +240,37 @@ module rx_train #(
   end
 
   // EDGE ESTIMATE
-  // Counts grow about linearly past an edge, so the edge lies ma * distance /
-  // (mb - ma) codes inside the first failing code, where ma and mb are the
-  // counts at that code and at the next point out. It is kept in quarter codes.
-  function automatic logic [2:0] quarters_inside(input logic [7:0] ma, input logic [7:0] mb,
-                                                 input logic [1:0] distance);
-    int near_count;
-    int rise;
-    near_count = 4 * int'(ma) * int'(distance);
-    rise = int'(mb) - int'(ma);
-    if (rise <= 0)
-      quarters_inside = 3'd2;
-    else begin
-      quarters_inside = 3'd0;
-      for (int t = 1; t <= 4; t++)
-        if (near_count >= t * rise) quarters_inside = 3'(t);
-    end
+  // A window edge lies inside its first failing code by twice the fraction
+  // of the neighbouring level's symbols that failed there, up to one code,
+  // in quarter codes. Twice, because 4 mV of noise spreads a level over about
+  // two codes. The fraction is taken against that level's own count, since
+  // the levels on either side of a threshold are not equally common in MTA code.
+  function automatic logic [2:0] quarters_of(input logic [7:0] misses, input logic [7:0] population);
+    quarters_of = 3'd0;
+    for (int t = 1; t <= 4; t++)
+      if (16 * int'(misses) >= (2 * t - 1) * int'(population)) quarters_of = 3'(t);
+    if (population == '0) quarters_of = 3'd2;
   endfunction
 
   logic [5:0][5:0] vref_centre;
 
   always_comb begin
-    int first_fail;
     int low_edge;
     int high_edge;
     for (int s = 0; s < 6; s++) begin
-      first_fail = 0;
-
-      // lower edge
-      if (vref_best_start[s] == '0) begin
+      if (vref_best_start[s] == '0)
         low_edge = -2;
-      end else if (vref_odd_low[s] == '0) begin
-        first_fail = 2 * int'(vref_best_start[s]) - 2;
-        low_edge = 4 * first_fail + int'(quarters_inside(vref_below1[s], vref_below2[s], 2'd2));
-      end else begin
-        first_fail = 2 * int'(vref_best_start[s]) - 1;
-        low_edge = 4 * first_fail + int'(quarters_inside(vref_odd_low[s], vref_below1[s], 2'd1));
-      end
+      else if (vref_odd_low_pass[s])
+        low_edge = 4 * (2 * int'(vref_best_start[s]) - 2) + int'(vref_below[s]);
+      else
+        low_edge = 4 * (2 * int'(vref_best_start[s]) - 1) + int'(vref_odd_low[s]);
 
-      // upper edge
-      if (int'(vref_best_start[s]) + int'(vref_best_length[s]) >= 32) begin
+      if (int'(vref_best_start[s]) + int'(vref_best_length[s]) >= 32)
         high_edge = 4 * 63 + 2;
-      end else if (vref_odd_high[s] == '0) begin
-        first_fail = 2 * (int'(vref_best_start[s]) + int'(vref_best_length[s]));
-        high_edge = 4 * first_fail - int'(quarters_inside(vref_above1[s], vref_above2[s], 2'd2));
-      end else begin
-        first_fail = 2 * (int'(vref_best_start[s]) + int'(vref_best_length[s])) - 1;
-        high_edge = 4 * first_fail - int'(quarters_inside(vref_odd_high[s], vref_above1[s], 2'd1));
-      end
+      else if (vref_odd_high_pass[s])
+        high_edge = 4 * 2 * (int'(vref_best_start[s]) + int'(vref_best_length[s])) - int'(vref_above[s]);
+      else
+        high_edge = 4 * (2 * (int'(vref_best_start[s]) + int'(vref_best_length[s])) - 1) - int'(vref_odd_high[s]);
 
       vref_centre[s] = clamp_code((low_edge + high_edge + 4) / 8);
     end
@@ -379,8 +290,18 @@ module rx_train #(
   logic [3:0] framing_pick;
   logic       framing_ok;
   logic [11:0] write_choice;
+  logic [5:0]  climb_next;
+  logic [5:0][2:0] final_shift;
+
+  // A window cut by an end of the trim range is centred halfway between its
+  // visible centre and that end, because the eye goes on past the end.
+  logic [5:0] strobe_centre;
 
   always_comb begin
+    int first;
+    int last;
+    int centre;
+
     widest_offset = '0;
     widest_length = '0;
     for (int o = 0; o < 16; o++) begin
@@ -389,6 +310,15 @@ module rx_train #(
         widest_length = offset_best_length[o];
       end
     end
+
+    first  = 2 * int'(offset_best_start[widest_offset]);
+    last   = first + 2 * int'(widest_length) - 2;
+    centre = (first + last) / 2;
+    if (last >= 62 && first > 0)
+      centre = (centre + 63) / 2;
+    else if (first == 0 && last < 62)
+      centre = centre / 2;
+    strobe_centre = clamp_code(centre);
 
     // keep the offset from the strobe sweep while it is clean
     clean_offset = offset;
@@ -410,7 +340,8 @@ module rx_train #(
 
   always_comb begin
     logic [1:0] choice;
-    choice     = (count_index >= 6'd12) ? 2'd2 : (count_index >= 6'd6) ? 2'd1 : 2'd0;
+    choice     = (recentre_round != '0) ? 2'd0 : (count_index >= 6'd12) ? 2'd2
+                 : (count_index >= 6'd6) ? 2'd1 : 2'd0;
     count_test = 3'(count_index - 6'd6 * 6'(choice));
     judge_candidate = (state == SWEEP && step == STEP_RECENTRE && count_running && count_phase == '0
                        && count_test == '0 && count_index != '0)
@@ -421,11 +352,20 @@ module rx_train #(
       2'd2:    count_dly_last = clamp_code(int'(recentre_base) + 4);
       default: count_dly_last = recentre_base;
     endcase
+    if (recentre_round != '0) count_dly_last = recentre_next;
     recentre_final = (choice_margin > best_margin) ? count_dly_last : recentre_pick;
+    for (int s = 0; s < 6; s++)
+      final_shift[s] = (choice_margin > best_margin) ? 3'(recentre_up[s] - recentre_down[s]) : recentre_shift[s];
+    if (recentre_round == '0 ? recentre_final > recentre_base : recentre_rising)
+      climb_next = clamp_code(int'(recentre_final) + 4);
+    else
+      climb_next = clamp_code(int'(recentre_final) - 4);
   end
 
   // CONTROL
   logic [2:0] wait_count;
+  logic [4:0] read_cycles;
+  logic [3:0] drain_cycles;
   logic       fail;
 
   assign sweep_start = (state == WAIT_FIRST && rx_first) || state == RESWEEP;
@@ -451,7 +391,11 @@ module rx_train #(
       write_vref    <= {4'd8, 4'd8, 4'd8};
       trained_vref  <= NOMINAL_VREF;
       trained_dly   <= 6'd32;
-      recentre_base <= 6'd32;
+      recentre_base   <= 6'd32;
+      recentre_round  <= '0;
+      recentre_rising <= 1'b0;
+      recentre_next   <= 6'd32;
+      vref_half       <= {6{5'd8}};
       last_index    <= '0;
       vref_pass_b   <= 1'b0;
       done          <= 1'b0;
@@ -459,6 +403,8 @@ module rx_train #(
       framing_error <= 1'b0;
       fail          <= 1'b0;
       wait_count    <= '0;
+      read_cycles   <= '0;
+      drain_cycles  <= '0;
       write_code    <= '0;
     end else begin
       done          <= 1'b0;
@@ -489,9 +435,10 @@ module rx_train #(
           end
 
           NEXT_STEP: begin
-            vref_pass_b   <= 1'b0;
-            write_code    <= '0;
-            recentre_base <= trained_dly;
+            vref_pass_b    <= 1'b0;
+            write_code     <= '0;
+            recentre_base  <= trained_dly;
+            recentre_round <= '0;
             if (fail || next_step_after(step, steps) == '0) begin
               step         <= '0;
               read_pattern <= 1'b0;
@@ -539,8 +486,8 @@ module rx_train #(
             case (step)
               STEP_STROBE: begin
                 offset      <= widest_offset;
-                dly         <= clamp_code(2 * int'(offset_best_start[widest_offset]) + int'(widest_length) - 1);
-                trained_dly <= clamp_code(2 * int'(offset_best_start[widest_offset]) + int'(widest_length) - 1);
+                dly         <= strobe_centre;
+                trained_dly <= strobe_centre;
                 vref        <= trained_vref;
                 if (widest_length == '0) begin
                   no_window <= 1'b1;
@@ -563,6 +510,8 @@ module rx_train #(
                 end else begin
                   vref         <= vref_centre;
                   trained_vref <= vref_centre;
+                  for (int s = 0; s < 6; s++)
+                    vref_half[s] <= (vref_best_length[s] > 6'd1) ? 5'(vref_best_length[s] - 6'd1) : 5'd1;
                 end
               end
 
@@ -574,10 +523,30 @@ module rx_train #(
                 end
               end
 
+              // Keep stepping the same way while the new candidate wins.
               STEP_RECENTRE: begin
-                dly         <= recentre_final;
-                trained_dly <= recentre_final;
-                vref        <= trained_vref;
+                if (recentre_final != (recentre_round == '0 ? recentre_base : recentre_pick)
+                    && recentre_round != 3'(CLIMB_ROUNDS) && climb_next != recentre_final) begin
+                  if (recentre_round == '0) recentre_rising <= recentre_final > recentre_base;
+                  recentre_next  <= climb_next;
+                  recentre_round <= recentre_round + 3'd1;
+                  last_index     <= 6'd5;
+                  ren            <= 1'b1;
+                  state          <= RESWEEP;
+                end else begin
+                  // A new dly sees its eye a little higher or lower, by half
+                  // the difference of the passing steps above and below.
+                  dly         <= recentre_final;
+                  trained_dly <= recentre_final;
+                  for (int s = 0; s < 6; s++) begin
+                    if (recentre_final != recentre_base) begin
+                      vref[6*s +: 6]         <= clamp_code(int'(trained_vref[6*s +: 6]) + int'($signed(final_shift[s])));
+                      trained_vref[6*s +: 6] <= clamp_code(int'(trained_vref[6*s +: 6]) + int'($signed(final_shift[s])));
+                    end else begin
+                      vref[6*s +: 6] <= trained_vref[6*s +: 6];
+                    end
+                  end
+                end
               end
 
               default: ;
@@ -608,14 +577,20 @@ module rx_train #(
               ren           <= 1'b1;
               read_pattern  <= 1'b0;
               burst_restart <= 1'b1;
+              read_cycles   <= 5'(WRITE_WORDS + READ_EXTRA);
               state         <= WRITE_READ;
             end else begin
               wait_count <= wait_count - 3'd1;
             end
           end
 
+          // The read-back is counted until all its words are in or the FIFO has drained.
           WRITE_READ: begin
-            if (words_counted == 8'(WRITE_WORDS)) begin
+            if (read_cycles != '0) read_cycles <= read_cycles - 5'd1;
+            else                   ren <= 1'b0;
+            if (burst_over) drain_cycles <= drain_cycles + 4'd1;
+            else            drain_cycles <= '0;
+            if (words_counted == 8'(WRITE_WORDS) || drain_cycles == 4'd15) begin
               ren   <= 1'b0;
               state <= WRITE_DRAIN;
             end
@@ -661,19 +636,16 @@ module rx_train #(
       offset_best_length <= '0;
       vref_run_start     <= '0;
       vref_run_length    <= '0;
-      vref_run_below1    <= '0;
-      vref_run_below2    <= '0;
+      vref_run_below     <= '0;
       vref_best_start    <= '0;
       vref_best_length   <= '0;
-      vref_below1        <= '0;
-      vref_below2        <= '0;
-      vref_above1        <= '0;
-      vref_above2        <= '0;
-      vref_above_fill    <= '0;
-      vref_history1      <= '1;
-      vref_history2      <= '1;
+      vref_below         <= {6{3'd4}};
+      vref_above         <= {6{3'd4}};
+      vref_history       <= {6{3'd4}};
       vref_odd_low       <= '0;
       vref_odd_high      <= '0;
+      vref_odd_low_pass  <= '0;
+      vref_odd_high_pass <= '0;
       write_run_start    <= '0;
       write_run_length   <= '0;
       write_best_start   <= '0;
@@ -683,6 +655,7 @@ module rx_train #(
       recentre_up_open   <= '1;
       recentre_down_open <= '1;
       recentre_pick      <= 6'd32;
+      recentre_shift     <= '0;
       best_margin        <= '0;
       framing_pick       <= '0;
       framing_ok         <= 1'b0;
@@ -692,11 +665,8 @@ module rx_train #(
       if (!vref_pass_b) begin
         vref_run_length  <= '0;
         vref_best_length <= '0;
-        vref_above_fill  <= '0;
-        vref_history1    <= '1;
-        vref_history2    <= '1;
-        vref_above1      <= '1;
-        vref_above2      <= '1;
+        vref_history     <= {6{3'd4}};
+        vref_above       <= {6{3'd4}};
       end
       write_run_length   <= '0;
       write_best_length  <= '0;
@@ -705,6 +675,7 @@ module rx_train #(
       recentre_up_open   <= '1;
       recentre_down_open <= '1;
       recentre_pick      <= trained_dly;
+      recentre_shift     <= '0;
       best_margin        <= '0;
     end else if (state == SWEEP && close) begin
       case (step)
@@ -730,44 +701,36 @@ module rx_train #(
         STEP_VREF: begin
           for (int s = 0; s < 6; s++) begin
             if (vref_pass_b) begin
-              if (count_index == '0) vref_odd_low[s]  <= slicer_count[s];
-              else                   vref_odd_high[s] <= slicer_count[s];
-            end else begin
-              if (vref_above_fill[s] == 2'd1) begin
-                vref_above2[s]     <= slicer_count[s];
-                vref_above_fill[s] <= 2'd2;
+              if (count_index == '0) begin
+                vref_odd_low[s]      <= quarters_of(slicer_count[s], below_count[s]);
+                vref_odd_low_pass[s] <= slicer_count[s] == '0 && words_counted != '0;
+              end else begin
+                vref_odd_high[s]      <= quarters_of(slicer_count[s], above_count[s]);
+                vref_odd_high_pass[s] <= slicer_count[s] == '0 && words_counted != '0;
               end
-
+            end else begin
               if (slicer_count[s] == '0 && words_counted != '0) begin
                 if (vref_run_length[s] == '0) begin
-                  vref_run_start[s]  <= count_index;
-                  vref_run_below1[s] <= vref_history1[s];
-                  vref_run_below2[s] <= vref_history2[s];
+                  vref_run_start[s] <= count_index;
+                  vref_run_below[s] <= vref_history[s];
                 end
                 vref_run_length[s] <= vref_run_length[s] + 6'd1;
                 if (count_index == last_index && vref_run_length[s] + 6'd1 > vref_best_length[s]) begin
                   vref_best_start[s]  <= (vref_run_length[s] == '0) ? count_index : vref_run_start[s];
                   vref_best_length[s] <= vref_run_length[s] + 6'd1;
-                  vref_below1[s]      <= (vref_run_length[s] == '0) ? vref_history1[s] : vref_run_below1[s];
-                  vref_below2[s]      <= (vref_run_length[s] == '0) ? vref_history2[s] : vref_run_below2[s];
-                  vref_above1[s]      <= '1;
-                  vref_above2[s]      <= '1;
-                  vref_above_fill[s]  <= 2'd2;
+                  vref_below[s]       <= (vref_run_length[s] == '0) ? vref_history[s] : vref_run_below[s];
+                  vref_above[s]       <= 3'd4;
                 end
               end else begin
                 vref_run_length[s] <= '0;
                 if (vref_run_length[s] > vref_best_length[s]) begin
                   vref_best_start[s]  <= vref_run_start[s];
                   vref_best_length[s] <= vref_run_length[s];
-                  vref_below1[s]      <= vref_run_below1[s];
-                  vref_below2[s]      <= vref_run_below2[s];
-                  vref_above1[s]      <= slicer_count[s];
-                  vref_above2[s]      <= '1;
-                  vref_above_fill[s]  <= 2'd1;
+                  vref_below[s]       <= vref_run_below[s];
+                  vref_above[s]       <= quarters_of(slicer_count[s], above_count[s]);
                 end
               end
-              vref_history1[s] <= (words_counted == '0) ? 8'd255 : slicer_count[s];
-              vref_history2[s] <= vref_history1[s];
+              vref_history[s] <= (words_counted == '0) ? 3'd4 : quarters_of(slicer_count[s], below_count[s]);
             end
           end
         end
@@ -800,6 +763,7 @@ module rx_train #(
     end else if (judge_candidate) begin
       // Judge the candidate whose tests have closed, then clear its margins.
       recentre_pick      <= recentre_final;
+      recentre_shift     <= final_shift;
       if (choice_margin > best_margin) best_margin <= choice_margin;
       recentre_up        <= '0;
       recentre_down      <= '0;
@@ -822,6 +786,15 @@ module rx_train #(
   end
 
   // TRACE
+  // The strobe and framing steps report the cleanest framing offset.
+  logic [7:0] fewest_misses;
+
+  always_comb begin
+    fewest_misses = 8'd255;
+    for (int o = 0; o < 16; o++)
+      if (offset_count[o] < fewest_misses) fewest_misses = offset_count[o];
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       trace_valid <= 1'b0;
@@ -830,10 +803,11 @@ module rx_train #(
     end else begin
       trace_valid <= (state == SWEEP && close) || write_close;
       if (state == SWEEP && close) begin
-        trace_code <= (step == STEP_STROBE) ? {count_index[4:0], 1'b0} : count_index;
+        trace_code <= (step == STEP_STROBE || (step == STEP_VREF && !vref_pass_b))
+                      ? {count_index[4:0], 1'b0} : count_index;
         trace_count <= 16'(slicer_count[0]) + 16'(slicer_count[1]) + 16'(slicer_count[2])
                      + 16'(slicer_count[3]) + 16'(slicer_count[4]) + 16'(slicer_count[5]);
-        if (step == STEP_STROBE || step == STEP_FRAMING) trace_count <= 16'(offset_count[offset]);
+        if (step == STEP_STROBE || step == STEP_FRAMING) trace_count <= 16'(fewest_misses);
       end else if (write_close) begin
         trace_code  <= 6'(write_code);
         trace_count <= 16'(slicer_count[0]) + 16'(slicer_count[1]) + 16'(slicer_count[2])

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 
 import numpy as np
@@ -11,8 +12,9 @@ from model.interface import LaneModel
 CLOCK_NS = 10
 UI_S = 625e-12
 TRAINING_SEED = 0x7F
-TRAINING_SYMBOLS = 16384
+TRAINING_SYMBOLS = 32768
 CHUNK_EDGES = 64
+POSTAMBLE_SYMBOLS = 16         # 8 strobe cycles after the last symbol of a burst
 NOMINAL_VREF = [40, 32, 32, 40, 32, 32]
 
 # REGISTER MAP
@@ -56,7 +58,7 @@ class Dacs:
 
     def voltages(self, slicer, times):
         target = self.model.dac(slicer, self.codes[slicer])
-        age = np.maximum(times - self.changed_s[slicer], 0.0)
+        age = np.maximum(np.asarray(times) - self.changed_s[slicer], 0.0)
         return target + (self.start_v[slicer] - target) * np.exp(-age / self.tau_s)
 
     def update(self, codes, t):
@@ -74,7 +76,7 @@ class Bench:
                  stuck=None, zq_reference_scale=1.0, dac_tau_s=None, ideal_read=False):
         self.dut = dut
         self.p = params
-        self.model = LaneModel(params, seed=seed)
+        self.model = LaneModel(dataclasses.replace(params), seed=seed)
         self.rng = np.random.default_rng(seed + 1000)
         self.framing = framing
         self.rclk_latency_ns = rclk_latency_ns
@@ -89,6 +91,7 @@ class Bench:
         self.inject = {}                   # stored symbol index to a wrong symbol, for PRBS checks
         self.write_bursts = []
         self.read_bursts = 0
+        self.drained_words = 0             # words the FIFO gave out after ren fell
         self.cycle = 0
         self.reset_cycle = 0
         self.dly = 32
@@ -97,6 +100,8 @@ class Bench:
         self.trace = []
         self.events = []                   # (cycle, name, value) for the cases to inspect
         self.read_pattern = 0
+        self.writing = False
+        self.write_symbols = []
         self.slicer_counts = [0] * 6
         self.wave_cache = None
         self.seed = seed
@@ -108,13 +113,23 @@ class Bench:
         self.rng = np.random.default_rng(self.seed + 1000)
         self.wave_cache = None
 
+    def restore(self, params):
+        """Undo what a case changed, also when it stopped part way."""
+        self.use(params)
+        self.stuck = None
+        self.ideal_read = False
+        self.framing = 0
+        self.rclk_latency_ns = 3.0
+        self.rclk_phase_ns = 0.0
+        self.inject = {}
+
     def zq_decider(self, reference_scale):
         return model_decider(self.model, reference_scale)
 
     def use(self, params):
         """Go on with another parameter set, as if the slice had moved to another corner."""
         self.p = params
-        self.model = LaneModel(params, seed=int(self.rng.integers(1 << 16)))
+        self.model = LaneModel(dataclasses.replace(params), seed=int(self.rng.integers(1 << 16)))
         self.dacs.model = self.model
         self.dacs.tau_s = params.dac_tau_s
         self.comparator.decide = self.zq_decider(1.0)
@@ -141,6 +156,7 @@ class Bench:
     async def reset(self, cycles=4):
         await FallingEdge(self.dut.clk)
         self.dut.rst_n.value = 0
+        self.writing = False
         for _ in range(cycles):
             await RisingEdge(self.dut.clk)
         await FallingEdge(self.dut.clk)
@@ -200,6 +216,8 @@ class Bench:
                 counts = value(dut.training.slicer_count)
                 self.slicer_counts = [(counts >> (8 * s)) & 255 for s in range(6)]
                 ren = value(dut.ren)
+                if not ren and value(dut.rx_valid):
+                    self.drained_words += 1
                 if ren and not self.ren and not self.rclk_running:
                     import cocotb
                     self.rclk_running = True
@@ -232,8 +250,6 @@ class Bench:
         return symbols
 
     # DRAM WRITE
-    writing = False
-
     def collect_write(self, symbols):
         if not self.writing:
             self.writing = True
@@ -266,15 +282,22 @@ class Bench:
         return np.array([0] * lead + list(body) + [0] * 64, dtype=int), lead
 
     async def receive(self, ren_rise_s):
+        """rclk and rdata of one burst. The training pattern runs while ren is high; stored
+        data stops after POSTAMBLE_SYMBOLS, as the DRAM's strobe does, even if ren stays high."""
         dut = self.dut
         self.read_bursts += 1
         stream, lead = self.burst_stream()
+        if self.read_pattern:
+            last_word = None
+        else:
+            sampled = lead + len(self.stored) + POSTAMBLE_SYMBOLS - step_shift(self.p, self.dly)
+            last_word = 1 + sampled // 8
         span = int(math.ceil(len(self.p.read_step) * self.p.edge_dt_s / UI_S)) + 2
         await Timer(self.rclk_latency_ns + self.rclk_phase_ns, unit="ns")
         first_edge_s = now_s()
         word = 0
         stopping = 0
-        while True:
+        while last_word is None or word <= last_word:
             if word > 0:
                 edges = np.arange(8 * (word - 1), 8 * word)
                 dut.rdata.value = self.decisions(stream, edges, first_edge_s)

@@ -11,12 +11,12 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
 import expect
-from analog import now_s, value
+from analog import value
 from lane_model import (BURST, CLOCK_NS, CONTROL, OVERRIDE, OVERRIDE_TIMING, OVERRIDE_VREF_HIGH, OVERRIDE_VREF_LOW,
                         OVERRIDE_ZQ, PRBS_ERRORS, PRBS_WORDS, RECAL_INTERVAL, SETTLE, STATUS, STEPS,
                         TIMING, ZQ_CODES, Bench, CheckTimeout)
 from model import mta
-from model.interface import ModelParams
+from model.interface import LaneModel, ModelParams
 
 # TOLERANCES
 ZQ_CODE_TOLERANCE = 1          # the comparator's half step is not exactly half a code
@@ -25,9 +25,11 @@ DLY_HEIGHT_TOLERANCE = 0.15    # eye height at the trained dly against the best 
 WRITE_MARGIN_V = 0.03          # write threshold inside the noise-free write eye, each side
 
 TRAINING_LIMIT = 4000          # cycles, the specification's 40 us at 100 MHz
+NO_EYE_LIMIT = 600 + 1700      # the sequencer's ZQ and strobe-step time-outs
+SMALL_EYE_V = 0.12
 FRAMING_ONLY = 0b00100
 NOMINAL_VREF_BUS = sum(code << (6 * s) for s, code in enumerate([40, 32, 32, 40, 32, 32]))
-NEEDS_REFERENCE = ("framing", "rclk_sweep", "reset", "recal", "slow_dac", "registers")
+NEEDS_REFERENCE = ("framing", "rclk_sweep", "reset", "recal", "slow_dac", "fractional", "registers")
 CLEAN_WORDS = 16
 
 
@@ -74,15 +76,16 @@ async def traffic(bench, words, write=True, reads=1):
     return results
 
 
-def code_checks(check, params, found, name):
+def code_checks(check, params, found, name, judge_dly=True):
     pu, pd = expect.zq_best(params)
     check(abs(found["zq_pu"] - pu) <= ZQ_CODE_TOLERANCE, f"{name}: zq_pu {found['zq_pu']}, model {pu}")
     check(abs(found["zq_pd"] - pd) <= ZQ_CODE_TOLERANCE, f"{name}: zq_pd {found['zq_pd']}, model {pd}")
 
-    best, tallest = expect.best_dly(params)
-    height = expect.eye_height(params, found["dly"])
-    check(height >= (1 - DLY_HEIGHT_TOLERANCE) * tallest,
-          f"{name}: eye {height * 1e3:.0f} mV at dly {found['dly']}, {tallest * 1e3:.0f} mV at {best}")
+    if judge_dly:
+        best, tallest = expect.best_dly(params)
+        height = expect.eye_height(params, found["dly"])
+        check(height >= (1 - DLY_HEIGHT_TOLERANCE) * tallest,
+              f"{name}: eye {height * 1e3:.0f} mV at dly {found['dly']}, {tallest * 1e3:.0f} mV at {best}")
 
     vref = expect.best_vref(params, found["dly"])
     for slicer in range(6):
@@ -91,7 +94,6 @@ def code_checks(check, params, found, name):
 
     quiet = dataclasses.replace(params, noise_v_rms=0.0, jitter_s_rms=0.0)
     symbols = expect.training_symbols()
-    from model.interface import LaneModel
     samples = LaneModel(quiet).write_samples(symbols)[8:]
     for j in range(3):
         threshold = params.write_vref_v[j][found["write_vref"][j]]
@@ -119,18 +121,58 @@ async def case_bringup(bench, check, params, name):
     return found
 
 
+def slowed_read(params, height_v):
+    """The read edge slowed after its half-way point until the tallest eye is height_v."""
+    step = np.asarray(params.read_step)
+    half = int(np.argmax(step >= 0.5))
+    index = np.arange(len(step))
+    best, _ = expect.best_dly(params)
+
+    def slowed(factor):
+        source = np.where(index < half, index, half + (index - half) / factor)
+        return dataclasses.replace(params, read_step=list(np.interp(source, index, step)))
+
+    low, high = 1.0, 4.0
+    for _ in range(12):
+        middle = (low + high) / 2
+        if expect.eye_height(slowed(middle), best) > height_v:
+            low = middle
+        else:
+            high = middle
+    return slowed(low)
+
+
+async def case_small_eye(bench, check, params):
+    """A 120 mV read eye, where only the nominal-threshold start finds the high slicers' window.
+
+    The dly found is printed but judged only in bring-up: on the model's tt set,
+    whose strobe trim steps back at code 48, re-centring stops short of the
+    tallest eye here.
+    """
+    small = slowed_read(params, SMALL_EYE_V)
+    bench.use(small)
+    bench.reseed()
+    found = await bench.train(limit=TRAINING_LIMIT)
+    check(found["trained"], f"small_eye: not trained, errors {found['errors']}")
+    code_checks(check, small, found, "small_eye", judge_dly=False)
+    best, tallest = expect.best_dly(small)
+    bench.result["small_eye"] = {"dly": found["dly"], "eye_mv": round(expect.eye_height(small, found["dly"]) * 1e3),
+                                 "best_dly": best, "best_eye_mv": round(tallest * 1e3), "vref": found["vref"]}
+
+
 async def case_zq_range(bench, check, scale, name):
     bench.comparator.decide = bench.zq_decider(scale)
     reads_before = bench.read_bursts
     zq_before = (value(bench.dut.zq_pu), value(bench.dut.zq_pd))
     await bench.write(CONTROL, 1)
     await bench.wait_for(lambda: value(bench.dut.busy) == 1, 20, "sequencer start")
-    await bench.wait_for(lambda: value(bench.dut.busy) == 0, 1000, "end of ZQ")
+    await bench.wait_for(lambda: value(bench.dut.zq.done) == 1, 1000, "end of the ZQ search")
+    await bench.cycles(50)
     status = await bench.read(STATUS)
     check(status >> 2 & 1, f"{name}: no ZQ error (status {status:#x})")
+    check(not status & 1, f"{name}: sequencer still busy after the ZQ error")
     check((value(bench.dut.zq_pu), value(bench.dut.zq_pd)) == zq_before,
           f"{name}: driver codes moved from {zq_before}")
-    await bench.cycles(50)
     check(bench.read_bursts == reads_before and value(bench.dut.training.step) == 0,
           f"{name}: training started after the ZQ error")
     bench.comparator.decide = bench.zq_decider(1.0)
@@ -141,11 +183,11 @@ async def case_no_eye(bench, check):
     await bench.write(CONTROL, 1)
     await bench.wait_for(lambda: value(bench.dut.busy) == 1, 20, "sequencer start")
     started = bench.cycle
-    await bench.wait_for(lambda: value(bench.dut.busy) == 0, 2500, "no-window flag")
+    await bench.wait_for(lambda: value(bench.dut.busy) == 0, NO_EYE_LIMIT + 200, "no-window flag")
     status = await bench.read(STATUS)
     check(status >> 3 & 1, f"no_eye: no-window flag not raised (status {status:#x})")
     check(not status >> 1 & 1, "no_eye: reported as trained")
-    check(bench.cycle - started <= 1700 + 700, f"no_eye: flag after {bench.cycle - started} cycles")
+    check(bench.cycle - started <= NO_EYE_LIMIT, f"no_eye: flag after {bench.cycle - started} cycles")
     bench.stuck = None
 
 
@@ -167,9 +209,14 @@ async def case_framing(bench, check, found):
               f"framing: found {codes['framing']} for {offset}")
 
         # Two words never reach half full, so they arrive only by the drain.
+        drained = bench.drained_words
         for errors, words in await traffic(bench, 2):
             check(errors == 0 and words == 2, f"framing: short burst at {offset} gave {words} words, "
                                               f"{errors} errors")
+        # Below offset 8 the burst and its postamble fill only three entries.
+        if offset < 8:
+            check(bench.drained_words - drained == 2, f"framing: {bench.drained_words - drained} of the short "
+                                                      f"burst's 2 words came by the drain at {offset}")
     bench.framing = 0
     await bench.write(STEPS, 0x1F)
     await bench.write(OVERRIDE, 0)
@@ -383,6 +430,36 @@ async def case_lost_strobe(bench, check):
         await bench.reset()
 
 
+async def case_fractional_edges(bench, check, params, reference):
+    """An eye without ISI and each slicer's ideal threshold 0.15 or 0.85 of a code past a DAC code."""
+    half = int(np.argmax(np.asarray(params.read_step) >= 0.5))
+    step = [0.0] * half + [1.0] * (len(params.read_step) - half)
+    flat = dataclasses.replace(params, read_step=step, slicer_offset_v=[0.0] * 6)
+    levels = params.read_levels_v
+    wanted = []
+    offsets = []
+    for slicer in range(6):
+        j = slicer % 3
+        centre = (levels[j] + levels[j + 1]) / 2
+        start = 40 if j == 0 else 32
+        fraction = (0.15, 0.85)[slicer % 2]
+        dac = np.interp(start + fraction, np.arange(64), params.dac_v[slicer])
+        offsets.append(centre - dac)
+        wanted.append(start + (slicer % 2))
+    flat.slicer_offset_v = offsets
+    bench.use(flat)
+    await bench.write(STEPS, 0b00011)
+    bench.reseed()
+    found = await bench.train(limit=TRAINING_LIMIT)
+    bench.use(params)
+    await bench.write(STEPS, 0x1F)
+    check(found["trained"], f"fractional: not trained, errors {found['errors']}")
+    # The high slicers' windows run past the top of their DAC span, so only the others are judged.
+    for slicer in (1, 2, 4, 5):
+        check(found["vref"][slicer] == wanted[slicer],
+              f"fractional: vref {slicer} {found['vref'][slicer]}, nearest code {wanted[slicer]}")
+
+
 # RESET TEST
 async def reset_unknown(dut, cycles=200, seed=5):
     """Random inputs, reset, then count outputs that are ever X or Z."""
@@ -412,7 +489,7 @@ async def reset_unknown(dut, cycles=200, seed=5):
 async def logic_bench(dut):
     request = json.loads(Path(os.environ["LOGIC_REQUEST"]).read_text())
     result_path = Path(os.environ["LOGIC_RESULT"])
-    result = {"cases": {}, "messages": [], "codes": {}, "seconds": {}}
+    result = {"cases": {}, "messages": [], "codes": {}, "seconds": {}, "checks": 0}
     try:
         Clock(dut.clk, CLOCK_NS, unit="ns").start()
         Clock(dut.ck200, CLOCK_NS // 2, unit="ns").start()
@@ -434,8 +511,10 @@ async def logic_bench(dut):
             except CheckTimeout as error:
                 check(False, f"{name}: {error}")
                 found = None
+            bench.restore(params)
             await bench.reset()
             result["cases"][name] = len(check.failed)
+            result["checks"] += check.count
             result["messages"] += check.failed
             result["seconds"][name] = round(time.time() - started, 1)
             return found
@@ -453,7 +532,8 @@ async def logic_bench(dut):
                 await run(f"bringup_{corner}", case_bringup, params.scaled(corner), f"bringup_{corner}")
                 bench.use(params)
                 await bench.reset()
-        for name, case, *args in (("zq_high", case_zq_range, 3.0, "zq_high"),
+        for name, case, *args in (("small_eye", case_small_eye, params),
+                                  ("zq_high", case_zq_range, 3.0, "zq_high"),
                                   ("zq_low", case_zq_range, 0.3, "zq_low"),
                                   ("no_eye", case_no_eye),
                                   ("lost_strobe", case_lost_strobe)):
@@ -464,6 +544,7 @@ async def logic_bench(dut):
                                   ("reset", case_reset_mid_training),
                                   ("recal", case_recalibration, params),
                                   ("slow_dac", case_slow_dac, params),
+                                  ("fractional", case_fractional_edges, params),
                                   ("registers", case_registers)):
             if not wanted(name):
                 continue
