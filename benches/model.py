@@ -11,6 +11,10 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+# A script that puts benches/ ahead of the project root on sys.path imports
+# this file as "model". Its __path__ then still leads to the model package.
+__path__ = [str(ROOT / "model")]
+
 from model import blocks, channel, eye, zq  # noqa: E402
 from model.interface import (DLY_CODES, NOMINAL_WRITE_VREF_CODE, WRITE_VREF_CODES,  # noqa: E402
                              WRITE_VREF_STEP, LaneModel, ModelParams)
