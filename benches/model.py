@@ -11,6 +11,10 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+# A script that puts benches/ ahead of the project root on sys.path imports
+# this file as "model". Its __path__ then still leads to the model package.
+__path__ = [str(ROOT / "model")]
+
 from model import blocks, channel, eye, zq  # noqa: E402
 from model.interface import (DLY_CODES, NOMINAL_WRITE_VREF_CODE, WRITE_VREF_CODES,  # noqa: E402
                              WRITE_VREF_STEP, LaneModel, ModelParams)
@@ -86,8 +90,11 @@ def characterise(workdir, vdd, vddq, corner, temp, zq_codes=None, figures=None):
     zq_pu, zq_pd = zq_codes if zq_codes is not None else zq_search(params, workdir)
     figures["comp_offset_mv"] = params.comp_offset_v * 1e3
     figures["zq_settle_ns"] = params.zq_settle_s * 1e9
-    figures["segment_pu_scale"] = params.segment_pu_scale
-    figures["segment_pd_scale"] = params.segment_pd_scale
+    for name in ("segment_pu_scale", "segment_pd_scale"):
+        if np.isfinite(getattr(params, name)):
+            figures[name] = getattr(params, name)
+        else:
+            log(f"{name} is not finite: a segment leg does not conduct as its replica does")
 
     # Vref DACs
     curves = blocks.dac_transfer(*sims, vdd, vddq, log=log)
