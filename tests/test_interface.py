@@ -21,7 +21,7 @@ def tt():
 
 def test_committed_set_names_its_generator():
     data = json.loads(TT.read_text())
-    assert data["generator"].startswith("benches/model.py")
+    assert data["generator"].startswith("benches/model_bench.py")
 
 
 def test_committed_set_is_complete(tt):

@@ -15,7 +15,7 @@ TT = ROOT / "tests" / "cases" / "model_params_tt.json"
 
 
 def bench():
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model_bench.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module

@@ -11,15 +11,11 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-# A script that puts benches/ ahead of the project root on sys.path imports
-# this file as "model". Its __path__ then still leads to the model package.
-__path__ = [str(ROOT / "model")]
-
 from model import blocks, channel, eye, zq  # noqa: E402
 from model.interface import (DLY_CODES, NOMINAL_WRITE_VREF_CODE, WRITE_VREF_CODES,  # noqa: E402
                              WRITE_VREF_STEP, LaneModel, ModelParams)
 
-GENERATOR = "benches/model.py at tt (signoff sim signoff/lovpod.toml model --corner tt)"
+GENERATOR = "benches/model_bench.py at tt (signoff sim signoff/lovpod.toml model --corner tt)"
 LOGIC = ROOT / "benches" / "logic"
 LOGIC_CLOCK = 100e6
 TRAINING_LIMIT_CYCLES = 6000    # the harness stops waiting for the sequencer here
@@ -299,5 +295,5 @@ def main():
 
 if __name__ == "__main__":
     if sys.argv[1:]:
-        raise SystemExit("usage: model.py (run through signoff)")
+        raise SystemExit("usage: model_bench.py (run through signoff)")
     main()
