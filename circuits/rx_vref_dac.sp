@@ -1,98 +1,139 @@
 .subckt rx_vref_dac code0 code1 code2 code3 code4 code5 en vref vddq vss thr=0.7
 
-* LADDER AND DIVIDER SIZES
-* The ladder draws a code-dependent current from both taps, so the taps must be stiff against
-* the unit R. The divider ratio to R is about 0.07 to 0.13, which holds the DNL near 0.29 LSB.
-* The unit R is smaller where the enable step is larger (thr=0.5 parks furthest from its level).
+* SIZES
+* The ladder legs swing between the rails, so its code-dependent current comes from VDDQ and VSS
+* and never moves a reference tap. Rs onto a divider tap scales its full swing down to the span:
+* span = VDDQ * (Rs + tap) / (R + Rs + tap) = 0.2667 VDDQ, so Rs + tap = 0.3636 R.
+* The tap sits where the nominal code lands on thr (VDDQ for the high threshold, nominal code 40).
 .param span=0.26667
-.param fraction_low={min(thr - span/2, 1 - span)}
-.param fraction_top={1 - fraction_low - span}
-.param divider={thr > 0.8 ? 264 : (thr > 0.6 ? 291 : 403)}
-.param unit={thr > 0.8 ? 4000 : (thr > 0.6 ? 3400 : 3050)}
+.param nominal={thr > 0.8 ? 40 : 32}
+.param fraction={(thr - span*nominal/64)/(1 - span)}
+.param unit=24000
+.param attenuator={unit*span/(1 - span)}
+.param string={thr > 0.8 ? 60000 : 30000}
+.param tap_top={fraction > 0.999 ? 3 : string*(1 - fraction)}
+.param tap_bottom={string*fraction}
+.param tap={tap_top*tap_bottom/(tap_top + tap_bottom)}
+.param series={attenuator - tap}
 .param length_unit={(unit - 299)/325 - 0.247}
-.param length_trim={length_unit - 0.154}
-.param length_mid={(divider*span - 17.2)*20/325 - 0.247}
-.param length_low={(divider*fraction_low - 17.2 - 4)*20/325 - 0.247}
-.param length_top={max((divider*fraction_top - 17.2)*20/325 - 0.247, 0.5)}
-.param width_top={fraction_top > 0.01 ? 20 : 200}
+.param length_leg={length_unit - 0.77}
+.param length_series={(series - 299)/325 - 0.247}
+.param length_top={fraction > 0.999 ? 0.5 : (tap_top - 299)/325 - 0.247}
+.param width_top={fraction > 0.999 ? 200 : 1}
+.param length_bottom={(tap_bottom - 299 - 130)/325 - 0.247}
 
-* DIVIDER
-* The high threshold needs its top tap at VDDQ, so its top resistor is a short 200 um block of about 3 ohm.
-xdivider_top vddq tap_high vss sky130_fd_pr__res_high_po w={width_top} l={length_top} $ sets the top tap
-xdivider_mid tap_high tap_low vss sky130_fd_pr__res_high_po w=20 l={length_mid} $ 0.48 V at 1.8 V across the ladder
-xdivider_low tap_low divider_foot vss sky130_fd_pr__res_high_po w=20 l={length_low} $ sets the bottom tap
-xenable divider_foot en vss vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 ad=29 as=29 pd=200.58 ps=200.58 $ about 4 ohm at 7 mA, opens the string while writing
-ctap_high tap_high vss 40f
-ctap_low tap_low vss 40f
+* ENABLE SEQUENCE
+* On the way down the output is cut off first and the ladder and divider follow a delay later, so
+* the MIM keeps the settled level. On the way up the ladder settles for that delay before it reconnects.
+xdelay_r en delay_rc vss sky130_fd_pr__res_high_po w=0.35 l=59 $ 60 kohm into 200 fF, about 8 ns each way
+xdelay_c delay_rc vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xsquare_n en_d_b delay_rc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long channel, the slow RC edge draws little crowbar current
+xsquare_p en_d_b delay_rc vddq vddq sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xdelay_n en_d en_d_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xdelay_p en_d en_d_b vddq vddq sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* connect = en and en_d
+xconnect_na connect_b en connect_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xconnect_nb connect_stack en_d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xconnect_pa connect_b en vddq vddq sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xconnect_pb connect_b en_d vddq vddq sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xconnect_n connect connect_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xconnect_p connect connect_b vddq vddq sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* on = en or en_d
+xon_na on_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xon_nb on_b en_d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xon_pa on_stack en vddq vddq sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xon_pb on_b en_d on_stack vddq sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+xon_n on on_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives seven NAND inputs and the foot
+xon_p on on_b vddq vddq sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * CODE INVERTERS
-xinvert_n0 code0_b code0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 0.5 pF of switch gate in about 1 ns
-xinvert_p0 code0_b code0 vddq vddq sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS
-xinvert_n1 code1_b code1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 0.5 pF of switch gate in about 1 ns
-xinvert_p1 code1_b code1 vddq vddq sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS
-xinvert_n2 code2_b code2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 0.5 pF of switch gate in about 1 ns
-xinvert_p2 code2_b code2 vddq vddq sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS
-xinvert_n3 code3_b code3 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 0.5 pF of switch gate in about 1 ns
-xinvert_p3 code3_b code3 vddq vddq sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS
-xinvert_n4 code4_b code4 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 0.5 pF of switch gate in about 1 ns
-xinvert_p4 code4_b code4 vddq vddq sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS
-xinvert_n5 code5_b code5 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 0.5 pF of switch gate in about 1 ns
-xinvert_p5 code5_b code5 vddq vddq sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the NMOS
+xinvert_n0 code0_b code0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinvert_p0 code0_b code0 vddq vddq sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xinvert_n1 code1_b code1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinvert_p1 code1_b code1 vddq vddq sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xinvert_n2 code2_b code2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinvert_p2 code2_b code2 vddq vddq sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xinvert_n3 code3_b code3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinvert_p3 code3_b code3 vddq vddq sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xinvert_n4 code4_b code4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinvert_p4 code4_b code4 vddq vddq sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xinvert_n5 code5_b code5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinvert_p5 code5_b code5 vddq vddq sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* LEG SWITCHES
-* Low-threshold transmission gates, because the taps run from 0.63 V to VDDQ and the mid-rail
-* resistance of a standard-threshold gate reaches 500 ohm at ss_hot. These stay within 30 to 90 ohm.
-xhigh_n0 leg0 code0 tap_high vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ leg to the top tap
-xhigh_p0 leg0 code0_b tap_high vddq sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ carries the high taps
-xlow_n0 leg0 code0_b tap_low vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ leg to the bottom tap
-xlow_p0 leg0 code0 tap_low vddq sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ carries the bottom tap of thr=0.9
-xhigh_n1 leg1 code1 tap_high vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ leg to the top tap
-xhigh_p1 leg1 code1_b tap_high vddq sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ carries the high taps
-xlow_n1 leg1 code1_b tap_low vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ leg to the bottom tap
-xlow_p1 leg1 code1 tap_low vddq sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ carries the bottom tap of thr=0.9
-xhigh_n2 leg2 code2 tap_high vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ leg to the top tap
-xhigh_p2 leg2 code2_b tap_high vddq sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ carries the high taps
-xlow_n2 leg2 code2_b tap_low vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ leg to the bottom tap
-xlow_p2 leg2 code2 tap_low vddq sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ carries the bottom tap of thr=0.9
-xhigh_n3 leg3 code3 tap_high vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ leg to the top tap
-xhigh_p3 leg3 code3_b tap_high vddq sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ carries the high taps
-xlow_n3 leg3 code3_b tap_low vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ leg to the bottom tap
-xlow_p3 leg3 code3 tap_low vddq sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ carries the bottom tap of thr=0.9
-xhigh_n4 leg4 code4 tap_high vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ leg to the top tap
-xhigh_p4 leg4 code4_b tap_high vddq sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ carries the high taps
-xlow_n4 leg4 code4_b tap_low vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ leg to the bottom tap
-xlow_p4 leg4 code4 tap_low vddq sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ carries the bottom tap of thr=0.9
-xhigh_n5 leg5 code5 tap_high vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ leg to the top tap
-xhigh_p5 leg5 code5_b tap_high vddq sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ carries the high taps
-xlow_n5 leg5 code5_b tap_low vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ leg to the bottom tap
-xlow_p5 leg5 code5 tap_low vddq sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ carries the bottom tap of thr=0.9
-xterminate_n leg_end vddq tap_low vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ always on, matches the leg switches
-xterminate_p leg_end vss tap_low vddq sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 ad=34.8 as=34.8 pd=240.58 ps=240.58 $ always on, matches the leg switches
+* LEG DRIVERS
+* Each leg is a NAND of code_b and on, so every leg rises to VDDQ while the DAC is off and no
+* current flows anywhere. The pull-down stack and the single pull-up are each about 250 ohm,
+* so a leg sees the same source resistance at either rail.
+xleg_pa0 leg0 code0_b vddq vddq sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ about 250 ohm, as the stack below
+xleg_pb0 leg0 on vddq vddq sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ pulls the leg up while off
+xleg_na0 leg0 code0_b leg0_stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ two in series, about 250 ohm
+xleg_nb0 leg0_stack on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xleg_pa1 leg1 code1_b vddq vddq sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xleg_pb1 leg1 on vddq vddq sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xleg_na1 leg1 code1_b leg1_stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xleg_nb1 leg1_stack on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xleg_pa2 leg2 code2_b vddq vddq sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xleg_pb2 leg2 on vddq vddq sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xleg_na2 leg2 code2_b leg2_stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xleg_nb2 leg2_stack on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xleg_pa3 leg3 code3_b vddq vddq sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xleg_pb3 leg3 on vddq vddq sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xleg_na3 leg3 code3_b leg3_stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xleg_nb3 leg3_stack on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xleg_pa4 leg4 code4_b vddq vddq sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xleg_pb4 leg4 on vddq vddq sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xleg_na4 leg4 code4_b leg4_stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xleg_nb4 leg4_stack on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xleg_pa5 leg5 code5_b vddq vddq sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xleg_pb5 leg5 on vddq vddq sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xleg_na5 leg5 code5_b leg5_stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xleg_nb5 leg5_stack on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* termination driver, the same NAND with one input held high
+xend_pa leg_end vddq vddq vddq sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ never on, matches the leg pull-ups
+xend_pb leg_end on vddq vddq sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xend_na leg_end vddq end_stack vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xend_nb end_stack on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * R-2R LADDER
-* Every R is one unit of 1 um res_high_po and every 2R two units, so the ratio holds across corners.
-* The second unit of each 2R is 0.154 um shorter to absorb about 50 ohm of switch.
-xterminate_a leg_end terminate_mid vss sky130_fd_pr__res_high_po w=1 l={length_trim} $ 2R termination
-xterminate_b terminate_mid ladder0 vss sky130_fd_pr__res_high_po w=1 l={length_unit}
-xleg0_a leg0 leg0_mid vss sky130_fd_pr__res_high_po w=1 l={length_trim} $ 2R leg of bit 0
+* Every R is one 1 um wide unit and every 2R two units, so the ratio holds across corners.
+* The second unit of each 2R is 0.77 um shorter to take up the 250 ohm of its driver.
+xend_a leg_end end_mid vss sky130_fd_pr__res_high_po w=1 l={length_leg}
+xend_b end_mid ladder0 vss sky130_fd_pr__res_high_po w=1 l={length_unit}
+xleg0_a leg0 leg0_mid vss sky130_fd_pr__res_high_po w=1 l={length_leg}
 xleg0_b leg0_mid ladder0 vss sky130_fd_pr__res_high_po w=1 l={length_unit}
-xseries0 ladder0 ladder1 vss sky130_fd_pr__res_high_po w=1 l={length_unit} $ R between bits 0 and 1
-xleg1_a leg1 leg1_mid vss sky130_fd_pr__res_high_po w=1 l={length_trim} $ 2R leg of bit 1
+xseries0 ladder0 ladder1 vss sky130_fd_pr__res_high_po w=1 l={length_unit}
+xleg1_a leg1 leg1_mid vss sky130_fd_pr__res_high_po w=1 l={length_leg}
 xleg1_b leg1_mid ladder1 vss sky130_fd_pr__res_high_po w=1 l={length_unit}
-xseries1 ladder1 ladder2 vss sky130_fd_pr__res_high_po w=1 l={length_unit} $ R between bits 1 and 2
-xleg2_a leg2 leg2_mid vss sky130_fd_pr__res_high_po w=1 l={length_trim} $ 2R leg of bit 2
+xseries1 ladder1 ladder2 vss sky130_fd_pr__res_high_po w=1 l={length_unit}
+xleg2_a leg2 leg2_mid vss sky130_fd_pr__res_high_po w=1 l={length_leg}
 xleg2_b leg2_mid ladder2 vss sky130_fd_pr__res_high_po w=1 l={length_unit}
-xseries2 ladder2 ladder3 vss sky130_fd_pr__res_high_po w=1 l={length_unit} $ R between bits 2 and 3
-xleg3_a leg3 leg3_mid vss sky130_fd_pr__res_high_po w=1 l={length_trim} $ 2R leg of bit 3
+xseries2 ladder2 ladder3 vss sky130_fd_pr__res_high_po w=1 l={length_unit}
+xleg3_a leg3 leg3_mid vss sky130_fd_pr__res_high_po w=1 l={length_leg}
 xleg3_b leg3_mid ladder3 vss sky130_fd_pr__res_high_po w=1 l={length_unit}
-xseries3 ladder3 ladder4 vss sky130_fd_pr__res_high_po w=1 l={length_unit} $ R between bits 3 and 4
-xleg4_a leg4 leg4_mid vss sky130_fd_pr__res_high_po w=1 l={length_trim} $ 2R leg of bit 4
+xseries3 ladder3 ladder4 vss sky130_fd_pr__res_high_po w=1 l={length_unit}
+xleg4_a leg4 leg4_mid vss sky130_fd_pr__res_high_po w=1 l={length_leg}
 xleg4_b leg4_mid ladder4 vss sky130_fd_pr__res_high_po w=1 l={length_unit}
-xseries4 ladder4 vref vss sky130_fd_pr__res_high_po w=1 l={length_unit} $ R between bits 4 and 5
-xleg5_a leg5 leg5_mid vss sky130_fd_pr__res_high_po w=1 l={length_trim} $ 2R leg of bit 5
-xleg5_b leg5_mid vref vss sky130_fd_pr__res_high_po w=1 l={length_unit}
+xseries4 ladder4 ladder5 vss sky130_fd_pr__res_high_po w=1 l={length_unit}
+xleg5_a leg5 leg5_mid vss sky130_fd_pr__res_high_po w=1 l={length_leg}
+xleg5_b leg5_mid ladder5 vss sky130_fd_pr__res_high_po w=1 l={length_unit}
 
-* OUTPUT FILTER
+* ATTENUATOR AND DIVIDER
+* The high threshold needs its tap at VDDQ, so its top resistor is a short 200 um block of about 3 ohm.
+xseries ladder5 tap vss sky130_fd_pr__res_high_po w=1 l={length_series} $ with the tap, 0.3636 of the unit R
+xtap_top vddq tap vss sky130_fd_pr__res_high_po w={width_top} l={length_top}
+xtap_bottom tap foot vss sky130_fd_pr__res_high_po w=1 l={length_bottom} $ 130 ohm shorter for the foot switch
+xfoot foot on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 130 ohm, opens the string while off
+ctap tap vss 5f
+
+* OUTPUT SWITCH AND FILTER
+* Small devices, because while off this gate holds the MIM against a ladder parked at VDDQ,
+* and its leakage and charge injection both land on the held level.
+xconnect_tn ladder5 connect vref vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xconnect_tp ladder5 connect_b vref vddq sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
 xfilter vref vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34 $ about 2.06 pF at the low cap corner, holds kickback
+cladder ladder5 vss 10f
 cvref vref vss 30f
 .ends rx_vref_dac

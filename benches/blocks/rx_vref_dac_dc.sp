@@ -1,7 +1,7 @@
-rx_vref_dac DC transfer
+rx_vref_dac DC transfer and supply current
 
 * SUPPLIES
-* Each DAC has its own VDDQ source so that its divider current can be read alone.
+* Each DAC has its own VDDQ source so that its current can be read alone.
 vsupply vdd 0 {vdd}
 vsupply_high vddq_high 0 {vddq}
 vsupply_middle vddq_middle 0 {vddq}
@@ -26,48 +26,55 @@ venable en_source 0 {vdd}
 renable en_source en 500
 
 * ONE DAC PER THRESHOLD
-xhigh code0 code1 code2 code3 code4 code5 en vref_hi vddq_high 0 rx_vref_dac thr=0.9
-xmiddle code0 code1 code2 code3 code4 code5 en vref_mid vddq_middle 0 rx_vref_dac thr=0.7
-xlow code0 code1 code2 code3 code4 code5 en vref_lo vddq_low 0 rx_vref_dac thr=0.5
+xhigh code0 code1 code2 code3 code4 code5 en vref_high vddq_high 0 rx_vref_dac thr=0.9
+xmiddle code0 code1 code2 code3 code4 code5 en vref_middle vddq_middle 0 rx_vref_dac thr=0.7
+xlow code0 code1 code2 code3 code4 code5 en vref_low vddq_low 0 rx_vref_dac thr=0.5
 
 .control
 set num_threads=1
 dc vcount 0 63 1
-let hi = v(vref_hi)
-let mid = v(vref_mid)
-let lo = v(vref_lo)
-let supply_hi = -i(vsupply_high)
-let supply_mid = -i(vsupply_middle)
-let supply_lo = -i(vsupply_low)
+let high = v(vref_high)
+let middle = v(vref_middle)
+let low = v(vref_low)
+let supply_high = -i(vsupply_high)
+let supply_middle = -i(vsupply_middle)
+let supply_low = -i(vsupply_low)
+let supply_level = v(vddq_high)[0]
+let ideal_lsb = 0.0075 * supply_level / 1.8
 
 * STEP STATISTICS
-foreach name hi mid lo
+foreach name high middle low
   let curve = $name
   let steps = curve[1,63] - curve[0,62]
   let lsb_$name = (curve[63] - curve[0]) / 63
   let dnl_$name = vecmax(abs(steps / lsb_$name - 1))
   let rising_$name = vecmin(steps) gt 0
   let span = 1000 * 64 * lsb_$name
+  let lsb_error = 100 * (lsb_$name / ideal_lsb - 1)
   let dnl = dnl_$name
   let current = 1e6 * vecmax(supply_$name)
-  echo "dac_span_mv_$name = $&span"
-  echo "dac_dnl_lsb_$name = $&dnl"
-  echo "dac_supply_ua_$name = $&current"
+  echo "span_mv_$name = $&span"
+  echo "lsb_error_pct_$name = $&lsb_error"
+  echo "dnl_lsb_$name = $&dnl"
+  echo "supply_ua_$name = $&current"
 end
-let dnl_worst = max(max(dnl_hi, dnl_mid), dnl_lo)
-let monotonic = rising_hi * rising_mid * rising_lo
-let divider = 1e6 * max(max(vecmax(supply_hi), vecmax(supply_mid)), vecmax(supply_lo))
-echo "dac_dnl_max_lsb = $&dnl_worst"
-echo "dac_monotonic = $&monotonic"
-echo "dac_divider_ua = $&divider"
+let dnl_worst = max(max(dnl_high, dnl_middle), dnl_low)
+let monotonic = rising_high * rising_middle * rising_low
+let six = 2e3 * (vecmax(supply_high) + vecmax(supply_middle) + vecmax(supply_low))
+echo "dnl_lsb = $&dnl_worst"
+echo "monotonic = $&monotonic"
+echo "supply_ma_six = $&six"
 
 * NOMINAL CODES
-let nominal_hi = hi[40]
-let nominal_mid = mid[32]
-let nominal_lo = lo[32]
-echo "dac_vref_nominal_hi = $&nominal_hi"
-echo "dac_vref_nominal_mid = $&nominal_mid"
-echo "dac_vref_nominal_lo = $&nominal_lo"
+* Offsets from the nominal thresholds, 0.9, 0.7 and 0.5 of VDDQ, in LSB.
+let centre_high = (high[40] - 0.9 * supply_level) / ideal_lsb
+let centre_middle = (middle[32] - 0.7 * supply_level) / ideal_lsb
+let centre_low = (low[32] - 0.5 * supply_level) / ideal_lsb
+let top_high = (supply_level - high[63]) / ideal_lsb
+echo "nominal_error_lsb_high = $&centre_high"
+echo "nominal_error_lsb_middle = $&centre_middle"
+echo "nominal_error_lsb_low = $&centre_low"
+echo "top_gap_lsb_high = $&top_high"
 .endc
 
 .end
