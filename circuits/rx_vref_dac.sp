@@ -8,9 +8,9 @@
 .param span=0.26667
 .param nominal={thr > 0.8 ? 40 : 32}
 .param fraction={(thr - span*nominal/64)/(1 - span)}
-.param unit=24000
+.param unit=18000
 .param attenuator={unit*span/(1 - span)}
-.param string={thr > 0.8 ? 60000 : 30000}
+.param string={thr > 0.8 ? 60000 : 20000}
 .param tap_top={fraction > 0.999 ? 3 : string*(1 - fraction)}
 .param tap_bottom={string*fraction}
 .param tap={tap_top*tap_bottom/(tap_top + tap_bottom)}
@@ -37,8 +37,8 @@ xconnect_na connect_b en connect_stack vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15
 xconnect_nb connect_stack en_d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xconnect_pa connect_b en vddq vddq sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xconnect_pb connect_b en_d vddq vddq sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xconnect_n connect connect_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xconnect_p connect connect_b vddq vddq sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xconnect_n connect connect_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xconnect_p connect connect_b vddq vddq sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * on = en or en_d
 xon_na on_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -129,10 +129,11 @@ xfoot foot on vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 ctap tap vss 5f
 
 * OUTPUT SWITCH AND FILTER
-* Small devices, because while off this gate holds the MIM against a ladder parked at VDDQ,
-* and its leakage and charge injection both land on the held level.
-xconnect_tn ladder5 connect vref vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xconnect_tp ladder5 connect_b vref vddq sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
+* Near 0.86 V (low threshold, ss_hot) both devices of this gate have little overdrive, and at
+* the first cut's size it added 11 kohm to the output. While off it holds the MIM against a ladder
+* parked at VDDQ, so its leakage and charge injection land on the held level.
+xconnect_tn ladder5 connect vref vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ under 2 kohm at 0.86 V, ss_hot
+xconnect_tp ladder5 connect_b vref vddq sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ carries the middle and high outputs
 xfilter vref vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34 $ about 2.06 pF at the low cap corner, holds kickback
 cladder ladder5 vss 10f
 cvref vref vss 30f

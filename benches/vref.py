@@ -1,0 +1,404 @@
+#!/usr/bin/env python3
+
+import os
+import pathlib
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import mta, rawfile  # noqa: E402
+from model.interface import NOMINAL_VREF_CODE, SLICER_THRESHOLD, LaneModel, ModelParams  # noqa: E402
+
+PARAMS_TT = ROOT / "tests" / "cases" / "model_params_tt.json"
+
+# BENCH TIMING
+PERIOD = 1.25e-9                # ckr and ckf, 800 MHz
+EDGE = 100e-12                  # 0-100 % ramp of clocks and pad level, 60 ps 20-80 %
+FIRST_EDGE = 5e-9               # first ckr rise; the clocks are held low before it
+SETTLE_CYCLES = 3               # at the foot of each staircase, past the pad and kickback transients
+R_CLOCK = 50.0
+R_STATIC = 1000.0
+LOAD_Q = "10f"                  # rx_demux flop input and wire
+WIRE_DQ = "15f"                 # pad to receiver run
+
+# RAMPS
+# A coarse staircase finds each slicer within +-128 mV of its nominal threshold, and a finer
+# one about that finds its offset. At the trained codes the model predicts each threshold
+# to within a millivolt, so a short fine staircase about the prediction is enough.
+COARSE_HALF, COARSE_STEP = 128e-3, 16e-3
+FINE_HALF, FINE_STEP = 12e-3, 1e-3
+TRAINED_HALF, TRAINED_STEP = 4e-3, 0.5e-3
+SOLVER = "method=gear reltol=2e-3 trtol=10 bypass=1"
+
+# Slicers 0-2 are high, middle and low on ckr, 3-5 the same on ckf; ramp j serves slicers j and j + 3.
+PHASES = ("ckr", "ckf")
+PATTERN_BITS = 7 * 600          # MTA-coded PRBS7 for the model's eye centres
+CONSISTENT_V = 50e-6            # DC table against the operating point of each transient
+
+
+def log(message):
+    print(f"# {message}", flush=True)
+
+
+def env(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise SystemExit(f"vref: {name} is not set; run through signoff")
+    return value
+
+
+# MEASUREMENTS
+
+def _vector(values, name):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} is not numeric") from None
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name} must be a non-empty list")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name} holds NaN or infinite values")
+    return array
+
+
+def crossings(t, v, level, after=0.0):
+    """Rising crossings of level, by linear interpolation."""
+    t = _vector(t, "t")
+    v = _vector(v, "v")
+    if t.size != v.size:
+        raise ValueError(f"t has {t.size} points but v has {v.size}")
+    above = v > level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    times = t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+    return times[times > after]
+
+
+def sample(t, v, times):
+    t = _vector(t, "t")
+    v = _vector(v, "v")
+    times = _vector(times, "times")
+    if np.any(times < t[0]) or np.any(times > t[-1]):
+        raise ValueError("a sampling time lies outside the waveform")
+    return np.interp(times, t, v)
+
+
+def ramp_threshold(levels, decisions):
+    """Input level where decisions turn from 0 to 1 on a rising ramp.
+
+    The zeros are counted, so a slicer that dithers near its threshold gives the
+    centre of its dither. The ramp must start with a 0 and end with a 1.
+    """
+    levels = _vector(levels, "levels")
+    decisions = _vector(decisions, "decisions")
+    if levels.size != decisions.size:
+        raise ValueError(f"{levels.size} levels but {decisions.size} decisions")
+    if levels.size < 3:
+        raise ValueError("a ramp needs at least three samples")
+    if not np.all(np.isin(decisions, (0, 1))):
+        raise ValueError("decisions must be 0 or 1")
+    steps = np.diff(levels)
+    if np.any(steps <= 0):
+        raise ValueError("levels do not rise")
+    if decisions[0] != 0 or decisions[-1] != 1:
+        raise ValueError(f"threshold outside the ramp from {levels[0]:.4f} to {levels[-1]:.4f} V")
+    step = (levels[-1] - levels[0]) / (levels.size - 1)
+    return levels[0] + (np.sum(decisions == 0) - 0.5) * step
+
+
+def eye_centres(wave, symbols):
+    """Centre of each eye: halfway between the lowest sample of the symbols above and the
+    highest of those below. Eye j lies between symbols j and j + 1 (L0 is the highest level)."""
+    wave = _vector(wave, "wave")
+    symbols = np.asarray(symbols)
+    if symbols.shape != wave.shape:
+        raise ValueError(f"{wave.size} samples but {symbols.size} symbols")
+    centres = []
+    for j in range(3):
+        upper = wave[symbols <= j]
+        lower = wave[symbols > j]
+        if upper.size == 0 or lower.size == 0:
+            raise ValueError(f"eye {j} has no symbols on one side")
+        if upper.min() <= lower.max():
+            raise ValueError(f"eye {j} is closed")
+        centres.append((upper.min() + lower.max()) / 2)
+    return np.array(centres)
+
+
+def nearest_code(table, level):
+    table = _vector(table, "table")
+    return int(np.argmin(np.abs(table - level)))
+
+
+def worst_residual(thresholds, ideals):
+    """Largest distance of the six thresholds from their ideals, and which slicer it is."""
+    thresholds = _vector(thresholds, "thresholds")
+    ideals = _vector(ideals, "ideals")
+    if thresholds.size != 6 or ideals.size != 6:
+        raise ValueError("six thresholds and six ideals are needed")
+    error = np.abs(thresholds - ideals)
+    worst = int(np.argmax(error))
+    return float(error[worst]), worst
+
+
+# DECKS
+# Every deck holds the same instances in the same order, so that the sample's mismatch
+# draws land on the same devices in the DC sweep and in both transients.
+
+def bit_expression(bit, count):
+    """Bit of a swept count as an expression that ngspice and Python both read; the half
+    code keeps floor away from its steps."""
+    return f"floor(({count} + 0.5) / {2 ** bit}) - 2 * floor(({count} + 0.5) / {2 ** (bit + 1)})"
+
+
+def deck_text(title, vdd, vddq, codes, level_points, control):
+    """codes: six static codes, or None to drive every DAC from the swept source vcount."""
+    lines = [title,
+             f".include {env('SIGNOFF_HEADER')}",
+             f".include {env('SIGNOFF_NETLIST')}",
+             "",
+             "* SUPPLIES",
+             f"vsupply vdd 0 {vdd}",
+             f"vsupply_q vddq 0 {vddq}",
+             "",
+             "* CODES AND ENABLE"]
+    if codes is None:
+        lines.append("vcount count 0 0")
+    for k in range(6):
+        for b in range(6):
+            if codes is None:
+                lines.append(f"bcode{k}_{b} code{k}_{b}_source 0 v = {vdd} * ({bit_expression(b, 'v(count)')})")
+            else:
+                level = vdd * ((codes[k] >> b) & 1)
+                lines.append(f"vcode{k}_{b} code{k}_{b}_source 0 {level:.4f}")
+            lines.append(f"rcode{k}_{b} code{k}_{b}_source code{k}_{b} {R_STATIC}")
+    lines += [f"venable enable_source 0 {vdd}", f"renable enable_source en {R_STATIC}", "",
+              "* CLOCKS"]
+    width = PERIOD / 2 - EDGE
+    for name, delay in (("ckr", FIRST_EDGE), ("ckf", FIRST_EDGE + PERIOD / 2)):
+        lines.append(f"v{name} {name}_source 0 pulse(0 {vdd} {delay:.4e} {EDGE:.3e} {EDGE:.3e} "
+                     f"{width:.4e} {PERIOD:.4e})")
+        lines.append(f"r{name} {name}_source {name} {R_CLOCK}")
+    pwl = " ".join(f"{t:.5e} {v:.6f}" for t, v in level_points)
+    lines += ["",
+              "* PAD",
+              "* The DRAM end drives 40 ohm against the 60 ohm ODT; its source is set so the pad sits at level.",
+              f"vlevel level 0 pwl({pwl})",
+              "bchannel channel 0 v = (v(level) - 0.4 * v(vddq)) / 0.6",
+              "rchannel channel pad 40",
+              "rtermination pad vddq 60",
+              "cpad pad 0 250f",
+              "rcdm pad dq 50",
+              f"cwire dq 0 {WIRE_DQ}",
+              "",
+              "* DACS AND SLICERS"]
+    for k in range(6):
+        bits = " ".join(f"code{k}_{b}" for b in range(6))
+        lines.append(f"xdac{k} {bits} en vref{k} vddq 0 rx_vref_dac thr={SLICER_THRESHOLD[k]}")
+    lines.append("xbank dq " + " ".join(f"vref{k}" for k in range(6)) + " ckr ckf "
+                 + " ".join(f"q{k}" for k in range(6)) + " vdd 0 rx_slicer_bank")
+    lines += [f"cq{k} q{k} 0 {LOAD_Q}" for k in range(6)]
+    lines += ["", ".control", "set num_threads=1"] + control + [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run_ngspice(text, name, workdir):
+    deck = workdir / f"{name}.sp"
+    deck.write_text(text)
+    started = time.time()
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, capture_output=True, text=True)
+    output = result.stdout + result.stderr
+    (workdir / f"{name}.log").write_text(output)
+    failed = result.returncode != 0
+    for marker in ("Error", "error:", "aborted", "doAnalyses"):
+        if marker in output:
+            failed = True
+    if failed:
+        tail = "\n".join(output.splitlines()[-30:])
+        raise SystemExit(f"vref: ngspice {name} failed\n{tail}")
+    log(f"{name} took {time.time() - started:.0f} s")
+    return output
+
+
+def dac_tables(workdir, vdd, vddq):
+    """Settled output of each DAC at every code, from a DC sweep of the whole deck."""
+    control = ["dc vcount 0 63 1",
+               f"wrdata {workdir / 'dac.txt'} " + " ".join(f"v(vref{k})" for k in range(6))]
+    text = deck_text("vref DAC tables", vdd, vddq, None, [(0, 0.5 * vddq)], control)
+    run_ngspice(text, "dac", workdir)
+    return parse_dac_table(workdir / "dac.txt")
+
+
+def parse_dac_table(path):
+    """wrdata columns: code and v(vref0), code and v(vref1), and so on."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ValueError(f"unreadable DAC table {path}: {error}") from None
+    if data.shape != (64, 12):
+        raise ValueError(f"DAC table {path} has shape {data.shape}, not 64 codes of six DACs")
+    codes = data[:, 0::2]
+    if not np.allclose(codes, np.arange(64)[:, None]):
+        raise ValueError(f"DAC table {path} does not list codes 0 to 63 in order")
+    table = data[:, 1::2].T
+    if not np.all(np.isfinite(table)):
+        raise ValueError(f"DAC table {path} holds NaN or infinite values")
+    return table
+
+
+def ramp_plan(centres, half, step):
+    """Pad level for three rising staircases, one for each threshold, on both phases at once.
+
+    The pad holds one level about each ckr sampling instant and another about each ckf
+    instant, so slicer k (k // 3 picks the phase, k % 3 the ramp) climbs its own staircase
+    about centres[k]. Returns the PWL points, each slicer's sampling instants and levels,
+    and the stop time.
+    """
+    count = int(round(2 * half / step)) + 1
+    cycles = SETTLE_CYCLES + count
+    first = FIRST_EDGE + EDGE / 2
+    instants = [[] for _ in range(6)]
+    levels = [[] for _ in range(6)]
+    points = []
+    for j in range(3):
+        for m in range(cycles):
+            cycle = j * cycles + m
+            for phase in range(2):
+                k = 3 * phase + j
+                t = first + cycle * PERIOD + phase * PERIOD / 2
+                v = centres[k] - half + max(m - SETTLE_CYCLES, 0) * step
+                if not points:
+                    points.append((0.0, v))
+                points += [(t - PERIOD / 4 + EDGE / 2, v), (t + PERIOD / 4 - EDGE / 2, v)]
+                if m >= SETTLE_CYCLES:
+                    instants[k].append(t)
+                    levels[k].append(v)
+    t_stop = first + 3 * cycles * PERIOD + PERIOD
+    return points, [np.array(x) for x in instants], [np.array(x) for x in levels], t_stop
+
+
+def thresholds_on_ramps(workdir, name, vdd, vddq, codes, centres, half, step, tables):
+    """Effective threshold of each slicer at the given codes, each on its own staircase."""
+    points, instants, levels, t_stop = ramp_plan(centres, half, step)
+    saves = ["v(ckr)", "v(ckf)"] + [f"v(q{k})" for k in range(6)] + [f"v(vref{k})" for k in range(6)]
+    raw = workdir / f"{name}.raw"
+    control = [f"option {SOLVER}",
+               f"save {' '.join(saves)}",
+               f"tran 10p {t_stop:.5e} 0 50p",
+               f"write {raw}"]
+    text = deck_text(f"vref thresholds {name}", vdd, vddq, codes, points, control)
+    run_ngspice(text, name, workdir)
+    wave = rawfile.read(raw)
+    t = wave["time"]
+
+    start = np.array([wave[f"v(vref{k})"][0] for k in range(6)])
+    expected = np.array([tables[k][codes[k]] for k in range(6)])
+    drift = np.max(np.abs(start - expected))
+    if drift > CONSISTENT_V:
+        raise SystemExit(f"vref: {name} starts {drift * 1e3:.3f} mV away from the DC table, "
+                         "so the mismatch sample was not kept")
+
+    found = np.zeros(6)
+    for k in range(6):
+        decisions = decisions_at(t, wave[f"v({PHASES[k // 3]})"], wave[f"v(q{k})"], instants[k], vdd)
+        found[k] = ramp_threshold(levels[k], decisions)
+    return found
+
+
+def decisions_at(t, clock, q, instants, vdd):
+    """q just before the clock edge after each planned sampling instant."""
+    edges = crossings(t, clock, vdd / 2)
+    if edges.size < 2:
+        raise ValueError("the clock does not run")
+    nearest = np.searchsorted(edges, instants)
+    nearest = np.clip(nearest, 0, edges.size - 1)
+    if np.any(np.abs(edges[nearest] - instants) > PERIOD / 4):
+        raise ValueError("a clock edge is missing near a planned sampling instant")
+    if np.any(nearest + 1 >= edges.size):
+        raise ValueError("the run stops before the last decision is read")
+    return (sample(t, q, edges[nearest + 1] - 50e-12) > vdd / 2).astype(int)
+
+
+# TRAINING AND IDEALS
+
+def train_on_model(params, workdir):
+    try:
+        sys.path.insert(0, str(ROOT / "benches" / "logic"))
+        from harness import train
+    except ImportError as error:
+        raise SystemExit(f"vref: the training harness benches/logic/harness.py is missing ({error})")
+    result = train(params, workdir / "training", seed=1)
+    return [int(c) for c in result["vref"]], int(result["dly"])
+
+
+def ideal_thresholds(params, dly):
+    model = LaneModel(params, seed=1)
+    bits = mta.prbs(7, 0x7F, PATTERN_BITS)
+    symbols = np.array(mta.encode(bits), dtype=int)
+    times = model.read_instants(len(symbols), dly)
+    wave = model.read_wave(symbols, times)
+    skip = 16
+    ideals = np.zeros(6)
+    for phase in range(2):
+        keep = np.arange(skip + phase, len(symbols), 2)
+        centres = eye_centres(wave[keep], symbols[keep])
+        ideals[3 * phase:3 * phase + 3] = centres
+    return ideals
+
+
+# MAIN
+
+def main():
+    workdir = pathlib.Path(env("SIGNOFF_DIR")).resolve()
+    vdd = float(env("SIGNOFF_VDD"))
+    vddq = float(env("SIGNOFF_VDDQ"))
+    log(f"corner {env('SIGNOFF_CORNER')}, seed {os.environ.get('SIGNOFF_SEED', 'none')}: "
+        f"vdd {vdd} V, vddq {vddq} V, {env('SIGNOFF_TEMP')} C")
+    if not PARAMS_TT.exists():
+        raise SystemExit(f"vref: {PARAMS_TT.relative_to(ROOT)} is missing")
+    started = time.time()
+
+    # step 1: DAC tables, then each offset near the nominal threshold
+    # The coarse pass at the nominal codes shows where each slicer fires; the fine pass moves
+    # each DAC by that much, so the offset is found at the input level where training will end.
+    tables = dac_tables(workdir, vdd, vddq)
+    nominal = list(NOMINAL_VREF_CODE)
+    target = np.array([tables[k][nominal[k]] for k in range(6)])
+    coarse = thresholds_on_ramps(workdir, "coarse", vdd, vddq, nominal, target,
+                                 COARSE_HALF, COARSE_STEP, tables)
+    near = [nearest_code(tables[k], target[k] - (coarse[k] - target[k])) for k in range(6)]
+    guess = np.array([tables[k][near[k]] for k in range(6)]) + coarse - target
+    fine = thresholds_on_ramps(workdir, "fine", vdd, vddq, near, guess, FINE_HALF, FINE_STEP, tables)
+    offsets = fine - np.array([tables[k][near[k]] for k in range(6)])
+    for k in range(6):
+        print(f"offset{k}_mv = {offsets[k] * 1e3:.3f}")
+
+    # step 2: training on the model with the logic
+    params = ModelParams.load(PARAMS_TT)
+    params.dac_v = tables.tolist()
+    params.slicer_offset_v = offsets.tolist()
+    codes, dly = train_on_model(params, workdir)
+    for k in range(6):
+        print(f"vref{k}_code = {codes[k]}")
+    print(f"dly_code = {dly}")
+
+    # step 3: thresholds on the transistors at the trained codes
+    predicted = np.array([tables[k][codes[k]] + offsets[k] for k in range(6)])
+    trained = thresholds_on_ramps(workdir, "trained", vdd, vddq, codes, predicted,
+                                  TRAINED_HALF, TRAINED_STEP, tables)
+
+    ideals = ideal_thresholds(params, dly)
+    residual, worst = worst_residual(trained, ideals)
+    for k in range(6):
+        print(f"residual{k}_mv = {(trained[k] - ideals[k]) * 1e3:.3f}")
+    print(f"worst_slicer = {worst}")
+    print(f"residual_mv = {residual * 1e3:.3f}")
+    log(f"sample took {time.time() - started:.0f} s")
+
+
+if __name__ == "__main__":
+    main()
