@@ -27,17 +27,18 @@ LOAD_Q = "10f"                  # rx_demux flop input and wire
 WIRE_DQ = "15f"                 # pad to receiver run
 
 # RAMPS
-# A coarse staircase finds each slicer within +-128 mV of its nominal threshold, and a finer
-# one about that finds its offset. At the trained codes the model predicts each threshold
-# to within a millivolt, so a short fine staircase about the prediction is enough.
-COARSE_HALF, COARSE_STEP = 128e-3, 16e-3
-FINE_HALF, FINE_STEP = 12e-3, 1e-3
-TRAINED_HALF, TRAINED_STEP = 4e-3, 0.5e-3
+# A coarse staircase finds each slicer within +-96 mV of its nominal threshold, and a fine
+# one finds its offset near where training will end. At the trained codes the model predicts
+# each threshold to within a millivolt or two, so a fine staircase alone is usually enough.
+COARSE_HALF, COARSE_STEP = 96e-3, 8e-3
+FINE_HALF, FINE_STEP = 6e-3, 0.5e-3
 SOLVER = "method=gear reltol=2e-3 trtol=10 bypass=1"
 
 # Slicers 0-2 are high, middle and low on ckr, 3-5 the same on ckf; ramp j serves slicers j and j + 3.
 PHASES = ("ckr", "ckf")
 PATTERN_BITS = 7 * 600          # MTA-coded PRBS7 for the model's eye centres
+SKIP_EDGES = 16                 # the pattern's start, before the channel holds any history
+MAX_SHIFT = 12
 CONSISTENT_V = 50e-6            # DC table against the operating point of each transient
 
 
@@ -53,6 +54,10 @@ def env(name):
 
 
 # MEASUREMENTS
+
+class OutsideRamp(ValueError):
+    """The slicer fired at no step of its staircase."""
+
 
 def _vector(values, name):
     try:
@@ -105,7 +110,7 @@ def ramp_threshold(levels, decisions):
     if np.any(steps <= 0):
         raise ValueError("levels do not rise")
     if decisions[0] != 0 or decisions[-1] != 1:
-        raise ValueError(f"threshold outside the ramp from {levels[0]:.4f} to {levels[-1]:.4f} V")
+        raise OutsideRamp(f"threshold outside the ramp from {levels[0]:.4f} to {levels[-1]:.4f} V")
     step = (levels[-1] - levels[0]) / (levels.size - 1)
     return levels[0] + (np.sum(decisions == 0) - 0.5) * step
 
@@ -147,7 +152,7 @@ def worst_residual(thresholds, ideals):
 
 # DECKS
 # Every deck holds the same instances in the same order, so that the sample's mismatch
-# draws land on the same devices in the DC sweep and in both transients.
+# draws land on the same devices in the DC sweep and in every transient.
 
 def bit_expression(bit, count):
     """Bit of a swept count as an expression that ngspice and Python both read; the half
@@ -314,8 +319,8 @@ def decisions_at(t, clock, q, instants, vdd):
     edges = crossings(t, clock, vdd / 2)
     if edges.size < 2:
         raise ValueError("the clock does not run")
-    nearest = np.searchsorted(edges, instants)
-    nearest = np.clip(nearest, 0, edges.size - 1)
+    after = np.clip(np.searchsorted(edges, instants), 1, edges.size - 1)
+    nearest = np.where(np.abs(edges[after - 1] - instants) < np.abs(edges[after] - instants), after - 1, after)
     if np.any(np.abs(edges[nearest] - instants) > PERIOD / 4):
         raise ValueError("a clock edge is missing near a planned sampling instant")
     if np.any(nearest + 1 >= edges.size):
@@ -323,31 +328,78 @@ def decisions_at(t, clock, q, instants, vdd):
     return (sample(t, q, edges[nearest + 1] - 50e-12) > vdd / 2).astype(int)
 
 
+def locate(workdir, name, vdd, vddq, codes, centres, tables):
+    """Thresholds from a short fine staircase about centres. Where a slicer fires outside it,
+    a coarse pass and a fine one about the coarse result follow, which costs two more runs."""
+    try:
+        return thresholds_on_ramps(workdir, name, vdd, vddq, codes, centres, FINE_HALF, FINE_STEP, tables)
+    except OutsideRamp as missed:
+        log(f"{name}: {missed}; searching again")
+    wide = thresholds_on_ramps(workdir, f"{name}_coarse", vdd, vddq, codes, centres,
+                               COARSE_HALF, COARSE_STEP, tables)
+    return thresholds_on_ramps(workdir, f"{name}_fine", vdd, vddq, codes, wide,
+                               FINE_HALF, FINE_STEP, tables)
+
+
 # TRAINING AND IDEALS
 
 def train_on_model(params, workdir):
-    try:
-        sys.path.insert(0, str(ROOT / "benches" / "logic"))
-        from harness import train
-    except ImportError as error:
-        raise SystemExit(f"vref: the training harness benches/logic/harness.py is missing ({error})")
+    sys.path.insert(0, str(ROOT / "benches" / "logic"))
+    from harness import train
     result = train(params, workdir / "training", seed=1)
+    raised = [name for name, flag in result["errors"].items() if flag]
+    if not result["trained"] or raised:
+        raise SystemExit(f"vref: training on the model did not finish (error flags: {raised or 'none'})")
+    log(f"training took {result['cycles']} cycles")
     return [int(c) for c in result["vref"]], int(result["dly"])
 
 
 def ideal_thresholds(params, dly):
+    """Eye centres of the model's read wave at the sampling instants of a dly code.
+
+    Strobe edge n samples DRAM symbol n + shift, where the shift counts the channel and
+    strobe delays in whole symbols; the shift that opens the eyes widest is taken. Even
+    edges are the ckr slicers' (0 to 2), odd edges the ckf slicers' (3 to 5).
+    """
     model = LaneModel(params, seed=1)
-    bits = mta.prbs(7, 0x7F, PATTERN_BITS)
-    symbols = np.array(mta.encode(bits), dtype=int)
-    times = model.read_instants(len(symbols), dly)
-    wave = model.read_wave(symbols, times)
-    skip = 16
-    ideals = np.zeros(6)
-    for phase in range(2):
-        keep = np.arange(skip + phase, len(symbols), 2)
-        centres = eye_centres(wave[keep], symbols[keep])
-        ideals[3 * phase:3 * phase + 3] = centres
-    return ideals
+    symbols = np.array(mta.encode(mta.prbs(7, 0x7F, PATTERN_BITS)), dtype=int)
+    wave = model.read_wave(symbols, model.read_instants(len(symbols), dly))
+    best = None
+    for shift in range(MAX_SHIFT + 1):
+        edges = np.arange(SKIP_EDGES, len(symbols) - shift)
+        sampled = symbols[edges + shift]
+        try:
+            centres = [eye_centres(wave[edges[edges % 2 == phase]], sampled[edges % 2 == phase])
+                       for phase in range(2)]
+        except ValueError:
+            continue
+        opening = min(eye_openings(wave[edges], sampled))
+        if best is None or opening > best[0]:
+            best = (opening, np.concatenate(centres))
+    if best is None:
+        raise ValueError(f"the model's read eye is closed at dly code {dly} for every symbol shift")
+    return best[1]
+
+
+def widest_dly(params):
+    """Even dly code where the model's read eye is widest open, as the strobe step picks it."""
+    model = LaneModel(params, seed=1)
+    symbols = np.array(mta.encode(mta.prbs(7, 0x7F, PATTERN_BITS)), dtype=int)
+    best = None
+    for dly in range(0, len(params.strobe_delay_s), 2):
+        wave = model.read_wave(symbols, model.read_instants(len(symbols), dly))
+        for shift in range(MAX_SHIFT + 1):
+            edges = np.arange(SKIP_EDGES, len(symbols) - shift)
+            opening = min(eye_openings(wave[edges], symbols[edges + shift]))
+            if best is None or opening > best[0]:
+                best = (opening, dly)
+    if best[0] <= 0:
+        raise ValueError("the model's read eye is closed at every dly code")
+    return best[1]
+
+
+def eye_openings(wave, symbols):
+    return [wave[symbols <= j].min() - wave[symbols > j].max() for j in range(3)]
 
 
 # MAIN
@@ -362,23 +414,25 @@ def main():
         raise SystemExit(f"vref: {PARAMS_TT.relative_to(ROOT)} is missing")
     started = time.time()
 
-    # step 1: DAC tables, then each offset near the nominal threshold
-    # The coarse pass at the nominal codes shows where each slicer fires; the fine pass moves
-    # each DAC by that much, so the offset is found at the input level where training will end.
+    # step 1: DAC tables, then each offset where training will end
+    # The coarse pass at the nominal codes shows where each slicer fires. The fine pass moves
+    # each DAC so that the slicer fires near the model's eye centre at its widest dly code,
+    # because the offset moves with the input common mode.
+    params = ModelParams.load(PARAMS_TT)
+    target = ideal_thresholds(params, widest_dly(params))
     tables = dac_tables(workdir, vdd, vddq)
     nominal = list(NOMINAL_VREF_CODE)
-    target = np.array([tables[k][nominal[k]] for k in range(6)])
-    coarse = thresholds_on_ramps(workdir, "coarse", vdd, vddq, nominal, target,
+    at_nominal = np.array([tables[k][nominal[k]] for k in range(6)])
+    coarse = thresholds_on_ramps(workdir, "coarse", vdd, vddq, nominal, at_nominal,
                                  COARSE_HALF, COARSE_STEP, tables)
-    near = [nearest_code(tables[k], target[k] - (coarse[k] - target[k])) for k in range(6)]
-    guess = np.array([tables[k][near[k]] for k in range(6)]) + coarse - target
-    fine = thresholds_on_ramps(workdir, "fine", vdd, vddq, near, guess, FINE_HALF, FINE_STEP, tables)
+    near = [nearest_code(tables[k], target[k] - (coarse[k] - at_nominal[k])) for k in range(6)]
+    guess = np.array([tables[k][near[k]] for k in range(6)]) + coarse - at_nominal
+    fine = locate(workdir, "fine", vdd, vddq, near, guess, tables)
     offsets = fine - np.array([tables[k][near[k]] for k in range(6)])
     for k in range(6):
         print(f"offset{k}_mv = {offsets[k] * 1e3:.3f}")
 
     # step 2: training on the model with the logic
-    params = ModelParams.load(PARAMS_TT)
     params.dac_v = tables.tolist()
     params.slicer_offset_v = offsets.tolist()
     codes, dly = train_on_model(params, workdir)
@@ -388,13 +442,13 @@ def main():
 
     # step 3: thresholds on the transistors at the trained codes
     predicted = np.array([tables[k][codes[k]] + offsets[k] for k in range(6)])
-    trained = thresholds_on_ramps(workdir, "trained", vdd, vddq, codes, predicted,
-                                  TRAINED_HALF, TRAINED_STEP, tables)
+    trained = locate(workdir, "trained", vdd, vddq, codes, predicted, tables)
 
     ideals = ideal_thresholds(params, dly)
     residual, worst = worst_residual(trained, ideals)
     for k in range(6):
         print(f"residual{k}_mv = {(trained[k] - ideals[k]) * 1e3:.3f}")
+        print(f"model_residual{k}_mv = {(predicted[k] - ideals[k]) * 1e3:.3f}")
     print(f"worst_slicer = {worst}")
     print(f"residual_mv = {residual * 1e3:.3f}")
     log(f"sample took {time.time() - started:.0f} s")
