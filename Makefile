@@ -57,3 +57,12 @@ model: venv
 
 model-corners: venv
 	for corner in $(CORNERS); do signoff sim signoff/lovpod.toml model --corner $$corner || exit 1; done
+
+# VREF DAC AND VREF BENCH
+.PHONY: vref-dac vref
+vref-dac:
+	for bench in rx_vref_dac_dc rx_vref_dac_tb rx_vref_dac_kick rx_vref_dac_aggressor; do \
+	  for corner in $(CORNERS); do signoff sim signoff/lovpod.toml $$bench --corner $$corner -j 1 || exit 1; done; done
+
+vref: venv
+	signoff sim signoff/lovpod.toml vref --corner tt --samples 3 -j 1
