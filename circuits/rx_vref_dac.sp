@@ -130,9 +130,9 @@ ctap tap vss 5f
 
 * OUTPUT SWITCH AND FILTER
 * Near 0.86 V (low threshold, ss_hot) both devices of this gate have little overdrive, and at
-* the first cut's size it added 11 kohm to the output. While off it holds the MIM against a ladder
+* W = 0.84/1.68 um it added 11 kohm to the output. While off it holds the MIM against a ladder
 * parked at VDDQ, so its leakage and charge injection land on the held level.
-xconnect_tn ladder5 connect vref vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ under 2 kohm at 0.86 V, ss_hot
+xconnect_tn ladder5 connect vref vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 2 kohm at 0.86 V, ss_hot
 xconnect_tp ladder5 connect_b vref vddq sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ carries the middle and high outputs
 xfilter vref vss sky130_fd_pr__cap_mim_m3_1 w=34 l=34 $ about 2.06 pF at the low cap corner, holds kickback
 cladder ladder5 vss 10f
