@@ -27,11 +27,11 @@ LOAD_Q = "10f"                  # rx_demux flop input and wire
 WIRE_DQ = "15f"                 # pad to receiver run
 
 # RAMPS
-# A coarse staircase finds each slicer within +-96 mV of its nominal threshold, and a fine
+# A coarse staircase finds each slicer within +-192 mV of its nominal threshold, and a fine
 # one finds its offset near where training will end. At the trained codes the model predicts
 # each threshold to within a millivolt or two, so a fine staircase alone is usually enough.
-COARSE_HALF, COARSE_STEP = 96e-3, 8e-3
-FINE_HALF, FINE_STEP = 6e-3, 0.5e-3
+COARSE_HALF, COARSE_STEP = 192e-3, 16e-3
+FINE_HALF, FINE_STEP = 10e-3, 0.5e-3
 SOLVER = "method=gear reltol=2e-3 trtol=10 bypass=1"
 
 # Slicers 0-2 are high, middle and low on ckr, 3-5 the same on ckf; ramp j serves slicers j and j + 3.
