@@ -1,115 +1,207 @@
 .subckt rx_strobe dqs_t dqs_c ren dly0 dly1 dly2 dly3 dly4 dly5 ckr ckf vdd vss
 
 * BIAS
-xbias_res vdd bias vss sky130_fd_pr__res_high_po w=0.35 l=11 $ about 100 uA into the diode at tt
-xbias_diode bias bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=0.5 so the tails copy it closely
-xpbias_leg pbias bias vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpbias_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbias_diode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L=1 so the tails copy it with little channel-length modulation
+xbias_gain pbias nbias bias_source vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four times the diode, beta multiplier ratio
+xbias_res bias_source vss vss sky130_fd_pr__res_high_po w=0.35 l=6.5 $ about 7 kohm, sets roughly 15 uA in each branch at tt
+xbias_mirror_a pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long, so the branch currents follow VDD little
+xbias_mirror_b nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xstart_pull start vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up, a few uA
+xstart_sense start nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls start low once nbias is up
+xstart_kick pbias start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pulls pbias down only while the bias is dead
 
-* CKR PATH
-xtail_r tail_r bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the diode, about 200 uA
-xpair_a_r mirror_r dqs_t tail_r vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switches fully at 250 mV differential
-xpair_b_r amp_r dqs_c tail_r vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_a_r mirror_r mirror_r vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ mirror load for a single-ended output
-xload_b_r amp_r mirror_r vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* INPUT STAGE
+xtail0 tail0 nbias vss vss sky130_fd_pr__nfet_01v8 w=14.0 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ seven times the diode, about 100 uA
+xpair0_a line0_n dqs_t tail0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switches fully at 250 mV differential
+xpair0_b line0_p dqs_c tail0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload0_a vdd line0_n vss sky130_fd_pr__res_high_po w=0.35 l=2.8 $ about 3.5 kohm, 0.35 V swing at tt
+xload0_b vdd line0_p vss sky130_fd_pr__res_high_po w=0.35 l=2.8
 
-xstage1_source_p_r up1_r pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ current from the poly bias sets the ramp, so the corner spread stays low
-xstage1_p_r delay1_r amp_r up1_r vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ switch only, the source below limits the current
-xstage1_n_r delay1_r amp_r down1_r vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ small gate keeps the fixed load of each stage low
-xstage1_source_n_r down1_r bias vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three times the diode
-xstage2_source_p_r up2_r pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xstage2_p_r delay2_r delay1_r up2_r vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xstage2_n_r delay2_r delay1_r down2_r vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xstage2_source_n_r down2_r bias vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xstage3_source_p_r up3_r pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xstage3_p_r delay3_r delay2_r up3_r vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xstage3_n_r delay3_r delay2_r down3_r vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xstage3_source_n_r down3_r bias vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xstage4_source_p_r up4_r pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xstage4_p_r delay4_r delay3_r up4_r vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xstage4_n_r delay4_r delay3_r down4_r vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xstage4_source_n_r down4_r bias vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* DELAY LINE
+* Resistor-loaded stages, so a stage delay is set by R and C alone and not by VDD. The trim loads the
+* outputs of the input stage and of the five line stages. The unit cells of every bit are dealt out over
+* the six stages, from bit 5 down, so each stage carries 10 or 11 cells at code 63 and no stage runs
+* out of half a strobe cycle before the others.
+xtail1 tail1 nbias vss vss sky130_fd_pr__nfet_01v8 w=14.0 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xpair1_a line1_n line0_p tail1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpair1_b line1_p line0_n tail1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload1_a vdd line1_n vss sky130_fd_pr__res_high_po w=0.35 l=2.8
+xload1_b vdd line1_p vss sky130_fd_pr__res_high_po w=0.35 l=2.8
+xtail2 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=14.0 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xpair2_a line2_n line1_p tail2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpair2_b line2_p line1_n tail2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload2_a vdd line2_n vss sky130_fd_pr__res_high_po w=0.35 l=2.8
+xload2_b vdd line2_p vss sky130_fd_pr__res_high_po w=0.35 l=2.8
+xtail3 tail3 nbias vss vss sky130_fd_pr__nfet_01v8 w=14.0 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xpair3_a line3_n line2_p tail3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpair3_b line3_p line2_n tail3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload3_a vdd line3_n vss sky130_fd_pr__res_high_po w=0.35 l=2.8
+xload3_b vdd line3_p vss sky130_fd_pr__res_high_po w=0.35 l=2.8
+xtail4 tail4 nbias vss vss sky130_fd_pr__nfet_01v8 w=14.0 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xpair4_a line4_n line3_p tail4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpair4_b line4_p line3_n tail4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload4_a vdd line4_n vss sky130_fd_pr__res_high_po w=0.35 l=2.8
+xload4_b vdd line4_p vss sky130_fd_pr__res_high_po w=0.35 l=2.8
+xtail5 tail5 nbias vss vss sky130_fd_pr__nfet_01v8 w=14.0 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xpair5_a line5_n line4_p tail5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpair5_b line5_p line4_n tail5 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload5_a vdd line5_n vss sky130_fd_pr__res_high_po w=0.35 l=2.8
+xload5_b vdd line5_p vss sky130_fd_pr__res_high_po w=0.35 l=2.8
 
-* delay trim
-xtrim5_1_switch_r delay1_r dly5 load5_1_r vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ width follows its capacitor, so every bit settles alike
-xtrim5_1_cap_r vdd load5_1_r vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.5 ad=1.949 as=1.949 pd=14.02 ps=14.02 $ PMOS gate capacitor stays inverted over the 0 to VDD-Vt swing of the switch
-xtrim5_2_switch_r delay2_r dly5 load5_2_r vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim5_2_cap_r vdd load5_2_r vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.5 ad=1.949 as=1.949 pd=14.02 ps=14.02
-xtrim4_3_switch_r delay3_r dly4 load4_3_r vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim4_3_cap_r vdd load4_3_r vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.5 ad=1.949 as=1.949 pd=14.02 ps=14.02
-xtrim3_4_switch_r delay4_r dly3 load3_4_r vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrim3_4_cap_r vdd load3_4_r vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.5 ad=0.974 as=0.974 pd=7.3 ps=7.3
-xtrim2_4_switch_r delay4_r dly2 load2_4_r vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtrim2_4_cap_r vdd load2_4_r vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xtrim1_4_switch_r delay4_r dly1 load1_4_r vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtrim1_4_cap_r vdd load1_4_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xtrim0_4_switch_r delay4_r dly0 load0_4_r vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtrim0_4_cap_r vdd load0_4_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* TRIM CONTROLS
+xdly0_inv_n dly0_b dly0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, static
+xdly0_inv_p dly0_b dly0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdly1_inv_n dly1_b dly1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdly1_inv_p dly1_b dly1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdly2_inv_n dly2_b dly2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdly2_inv_p dly2_b dly2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdly3_inv_n dly3_b dly3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdly3_inv_p dly3_b dly3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdly4_inv_n dly4_b dly4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdly4_inv_p dly4_b dly4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xdly5_inv_n dly5_b dly5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdly5_inv_p dly5_b dly5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
-* output gate
-xgate_na_r gated_r delay4_r stack_r vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ stacked pair sized to drive the output inverter in about 40 ps
-xgate_nb_r stack_r enable_r vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xgate_pa_r gated_r delay4_r vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xgate_pb_r gated_r enable_r vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xout_n_r ckr gated_r vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ about 100 fF of slicers, demux and wire
-xout_p_r ckr gated_r vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* TRIM CELLS
+* Both outputs of a stage get the same cells. Each output rises at the sampling edge of one clock
+* (p for ckr, n for ckf) and falls at the other's.
+xswitch5_0p line0_p dly5_b trim5_0p vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ PMOS conducts over the whole 1.1 to 1.9 V swing, so both edges see the capacitor
+xcap5_0p vss trim5_0p vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ gate capacitor stays inverted above 1.1 V
+xswitch5_0n line0_n dly5_b trim5_0n vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xcap5_0n vss trim5_0n vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xswitch5_1p line1_p dly5_b trim5_1p vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xcap5_1p vss trim5_1p vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xswitch5_1n line1_n dly5_b trim5_1n vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
+xcap5_1n vss trim5_1n vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xswitch5_2p line2_p dly5_b trim5_2p vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xcap5_2p vss trim5_2p vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswitch5_2n line2_n dly5_b trim5_2n vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xcap5_2n vss trim5_2n vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswitch5_3p line3_p dly5_b trim5_3p vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xcap5_3p vss trim5_3p vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswitch5_3n line3_n dly5_b trim5_3n vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xcap5_3n vss trim5_3n vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswitch5_4p line4_p dly5_b trim5_4p vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xcap5_4p vss trim5_4p vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswitch5_4n line4_n dly5_b trim5_4n vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xcap5_4n vss trim5_4n vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswitch5_5p line5_p dly5_b trim5_5p vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xcap5_5p vss trim5_5p vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswitch5_5n line5_n dly5_b trim5_5n vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xcap5_5n vss trim5_5n vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswitch4_0p line0_p dly4_b trim4_0p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcap4_0p vss trim4_0p vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xswitch4_0n line0_n dly4_b trim4_0n vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcap4_0n vss trim4_0n vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xswitch4_1p line1_p dly4_b trim4_1p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcap4_1p vss trim4_1p vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xswitch4_1n line1_n dly4_b trim4_1n vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcap4_1n vss trim4_1n vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xswitch4_2p line2_p dly4_b trim4_2p vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xcap4_2p vss trim4_2p vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xswitch4_2n line2_n dly4_b trim4_2n vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xcap4_2n vss trim4_2n vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xswitch4_3p line3_p dly4_b trim4_3p vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xcap4_3p vss trim4_3p vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xswitch4_3n line3_n dly4_b trim4_3n vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xcap4_3n vss trim4_3n vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xswitch4_4p line4_p dly4_b trim4_4p vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xcap4_4p vss trim4_4p vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xswitch4_4n line4_n dly4_b trim4_4n vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xcap4_4n vss trim4_4n vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xswitch4_5p line5_p dly4_b trim4_5p vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xcap4_5p vss trim4_5p vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xswitch4_5n line5_n dly4_b trim4_5n vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+xcap4_5n vss trim4_5n vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xswitch3_0p line0_p dly3_b trim3_0p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcap3_0p vss trim3_0p vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xswitch3_0n line0_n dly3_b trim3_0n vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcap3_0n vss trim3_0n vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xswitch3_1p line1_p dly3_b trim3_1p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcap3_1p vss trim3_1p vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xswitch3_1n line1_n dly3_b trim3_1n vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xcap3_1n vss trim3_1n vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xswitch3_2p line2_p dly3_b trim3_2p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap3_2p vss trim3_2p vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xswitch3_2n line2_n dly3_b trim3_2n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap3_2n vss trim3_2n vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xswitch3_3p line3_p dly3_b trim3_3p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap3_3p vss trim3_3p vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xswitch3_3n line3_n dly3_b trim3_3n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap3_3n vss trim3_3n vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xswitch3_4p line4_p dly3_b trim3_4p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap3_4p vss trim3_4p vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xswitch3_4n line4_n dly3_b trim3_4n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap3_4n vss trim3_4n vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xswitch3_5p line5_p dly3_b trim3_5p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap3_5p vss trim3_5p vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xswitch3_5n line5_n dly3_b trim3_5n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap3_5n vss trim3_5n vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xswitch2_2p line2_p dly2_b trim2_2p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap2_2p vss trim2_2p vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xswitch2_2n line2_n dly2_b trim2_2n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap2_2n vss trim2_2n vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xswitch2_3p line3_p dly2_b trim2_3p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap2_3p vss trim2_3p vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xswitch2_3n line3_n dly2_b trim2_3n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap2_3n vss trim2_3n vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xswitch2_4p line4_p dly2_b trim2_4p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap2_4p vss trim2_4p vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xswitch2_4n line4_n dly2_b trim2_4n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap2_4n vss trim2_4n vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xswitch2_5p line5_p dly2_b trim2_5p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap2_5p vss trim2_5p vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xswitch2_5n line5_n dly2_b trim2_5n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap2_5n vss trim2_5n vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xswitch1_0p line0_p dly1_b trim1_0p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap1_0p vss trim1_0p vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xswitch1_0n line0_n dly1_b trim1_0n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap1_0n vss trim1_0n vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xswitch1_1p line1_p dly1_b trim1_1p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap1_1p vss trim1_1p vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xswitch1_1n line1_n dly1_b trim1_1n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap1_1n vss trim1_1n vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xswitch0_2p line2_p dly0_b trim0_2p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap0_2p vss trim0_2p vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xswitch0_2n line2_n dly0_b trim0_2n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcap0_2n vss trim0_2n vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
-* latch clock, high while the gate input is low
-xlate_n_r late_r delay4_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, it only clocks the enable latch
-xlate_p_r late_r delay4_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* PREAMP
+xtail6 tail6 nbias vss vss sky130_fd_pr__nfet_01v8 w=28.0 l=1 ad=8.12 as=8.12 pd=56.58 ps=56.58 $ twice the line current
+xpair6_a pre_n line5_p tail6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpair6_b pre_p line5_n tail6 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xload6_a vdd pre_n vss sky130_fd_pr__res_high_po w=0.35 l=3.0 $ about 3.7 kohm, twice the line swing so the converters switch fully
+xload6_b vdd pre_p vss sky130_fd_pr__res_high_po w=0.35 l=3.0
 
-* CKF PATH
-* same as the ckr path with the pads swapped
-xtail_f tail_f bias vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ twice the diode, about 200 uA
-xpair_a_f mirror_f dqs_c tail_f vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switches fully at 250 mV differential
-xpair_b_f amp_f dqs_t tail_f vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload_a_f mirror_f mirror_f vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ mirror load for a single-ended output
-xload_b_f amp_f mirror_f vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+* CKR OUTPUT
+xconv_tail_r conv_tail_r nbias vss vss sky130_fd_pr__nfet_01v8 w=24.0 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ twelve times the diode, about 180 uA
+xconv_a_r mirror_r pre_p conv_tail_r vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror load gives the single-ended output
+xconv_b_r conv_r pre_n conv_tail_r vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmirror_a_r mirror_r mirror_r vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmirror_b_r conv_r mirror_r vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlate_n_r late_r conv_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it only clocks the enable latch
+xlate_p_r late_r conv_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgate_na_r gated_r conv_r stack_r vss sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ only the clock input loads conv_r
+xgate_nb_r stack_r enable_r vss vss sky130_fd_pr__nfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ static input, wide so the stack is as fast as one device
+xgate_pa_r gated_r conv_r vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xgate_pb_r gated_r enable_r vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xout_n_r ckr gated_r vss vss sky130_fd_pr__nfet_01v8 w=14.0 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ about 85 fF of slicers, demux and wire
+xout_p_r ckr gated_r vdd vdd sky130_fd_pr__pfet_01v8 w=28.0 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
-xstage1_source_p_f up1_f pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xstage1_p_f delay1_f amp_f up1_f vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xstage1_n_f delay1_f amp_f down1_f vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xstage1_source_n_f down1_f bias vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xstage2_source_p_f up2_f pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xstage2_p_f delay2_f delay1_f up2_f vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xstage2_n_f delay2_f delay1_f down2_f vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xstage2_source_n_f down2_f bias vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xstage3_source_p_f up3_f pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xstage3_p_f delay3_f delay2_f up3_f vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xstage3_n_f delay3_f delay2_f down3_f vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xstage3_source_n_f down3_f bias vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xstage4_source_p_f up4_f pbias vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xstage4_p_f delay4_f delay3_f up4_f vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xstage4_n_f delay4_f delay3_f down4_f vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xstage4_source_n_f down4_f bias vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-
-* delay trim
-xtrim5_1_switch_f delay1_f dly5 load5_1_f vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim5_1_cap_f vdd load5_1_f vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.5 ad=1.949 as=1.949 pd=14.02 ps=14.02
-xtrim5_2_switch_f delay2_f dly5 load5_2_f vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim5_2_cap_f vdd load5_2_f vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.5 ad=1.949 as=1.949 pd=14.02 ps=14.02
-xtrim4_3_switch_f delay3_f dly4 load4_3_f vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xtrim4_3_cap_f vdd load4_3_f vdd vdd sky130_fd_pr__pfet_01v8 w=6.72 l=0.5 ad=1.949 as=1.949 pd=14.02 ps=14.02
-xtrim3_4_switch_f delay4_f dly3 load3_4_f vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtrim3_4_cap_f vdd load3_4_f vdd vdd sky130_fd_pr__pfet_01v8 w=3.36 l=0.5 ad=0.974 as=0.974 pd=7.3 ps=7.3
-xtrim2_4_switch_f delay4_f dly2 load2_4_f vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtrim2_4_cap_f vdd load2_4_f vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.487 as=0.487 pd=3.94 ps=3.94
-xtrim1_4_switch_f delay4_f dly1 load1_4_f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtrim1_4_cap_f vdd load1_4_f vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xtrim0_4_switch_f delay4_f dly0 load0_4_f vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtrim0_4_cap_f vdd load0_4_f vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* output gate
-xgate_na_f gated_f delay4_f stack_f vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xgate_nb_f stack_f enable_f vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xgate_pa_f gated_f delay4_f vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xgate_pb_f gated_f enable_f vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xout_n_f ckf gated_f vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xout_p_f ckf gated_f vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* latch clock, high while the gate input is low
-xlate_n_f late_f delay4_f vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlate_p_f late_f delay4_f vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* CKF OUTPUT
+xconv_tail_f conv_tail_f nbias vss vss sky130_fd_pr__nfet_01v8 w=24.0 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xconv_a_f mirror_f pre_n conv_tail_f vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xconv_b_f conv_f pre_p conv_tail_f vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmirror_a_f mirror_f mirror_f vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmirror_b_f conv_f mirror_f vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xlate_n_f late_f conv_f vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlate_p_f late_f conv_f vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgate_na_f gated_f conv_f stack_f vss sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xgate_nb_f stack_f enable_f vss vss sky130_fd_pr__nfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xgate_pa_f gated_f conv_f vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xgate_pb_f gated_f enable_f vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xout_n_f ckf gated_f vss vss sky130_fd_pr__nfet_01v8 w=14.0 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xout_p_f ckf gated_f vdd vdd sky130_fd_pr__pfet_01v8 w=28.0 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
 * ENABLE LATCHES
 * enable_r sets while ckr's phase is low and enable_f sets only after it, while ckf's phase is low.
@@ -126,7 +218,7 @@ xset_a_f hold_f enable_r set_f vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24
 xset_b_f set_f late_f vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xenable_n_f enable_f hold_f vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xenable_p_f enable_f hold_f vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xkeep_n_f hold_f enable_f vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long keeper so set and clear win
+xkeep_n_f hold_f enable_f vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkeep_p_f hold_f enable_f vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * WIRE LOADS
@@ -134,4 +226,16 @@ cwire_enable_r enable_r vss 3f
 cwire_enable_f enable_f vss 3f
 cwire_late_r late_r vss 2f
 cwire_late_f late_f vss 2f
+cwire_line0_p line0_p vss 2f
+cwire_line0_n line0_n vss 2f
+cwire_line1_p line1_p vss 2f
+cwire_line1_n line1_n vss 2f
+cwire_line2_p line2_p vss 2f
+cwire_line2_n line2_n vss 2f
+cwire_line3_p line3_p vss 2f
+cwire_line3_n line3_n vss 2f
+cwire_line4_p line4_p vss 2f
+cwire_line4_n line4_n vss 2f
+cwire_line5_p line5_p vss 2f
+cwire_line5_n line5_n vss 2f
 .ends rx_strobe

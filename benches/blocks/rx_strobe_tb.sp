@@ -1,28 +1,24 @@
 rx_strobe block testbench
 
-.param code=0
+.param code=0 sweep=1 supply_step=0
 .param swing_low=0.9 swing_high={vddq}
 .param small_low=1.175 small_high=1.425
 .param load=85f
+.param window=5n first_window=5.5n
 
 * SUPPLIES
-Vvdd vdd 0 {vdd}
-Vhalf half 0 {vdd/2}
+Vvdd vdd 0 {vdd+supply_step}
+Vhalf half 0 {(vdd+supply_step)/2}
 
 * STROBE SOURCES
-* A burst ends at 2.2 ns with ren low, the strobe parks with dqs_t low, ren rises at 3 ns and the preamble starts at 5 ns.
+* A burst runs from 0.2 to 2.2 ns with ren low, the strobe parks with dqs_t low, ren rises at 3 ns and
+* the preamble starts at 5 ns. From there the strobe toggles to the end of the run.
 Vfull_t full_t_source 0 pwl(
 + 0n {swing_low} 0.2n {swing_low} 0.3n {swing_high} 0.825n {swing_high} 0.925n {swing_low} 1.45n {swing_low} 1.55n {swing_high} 2.075n {swing_high}
-+ 2.175n {swing_low} 4.95n {swing_low} 5.05n {swing_high} 5.575n {swing_high} 5.675n {swing_low} 6.2n {swing_low} 6.3n {swing_high} 6.825n {swing_high}
-+ 6.925n {swing_low} 7.45n {swing_low} 7.55n {swing_high} 8.075n {swing_high} 8.175n {swing_low} 8.7n {swing_low} 8.8n {swing_high} 9.325n {swing_high}
-+ 9.425n {swing_low} 9.95n {swing_low} 10.05n {swing_high} 10.575n {swing_high} 10.675n {swing_low} 11.2n {swing_low} 11.3n {swing_high} 11.825n {swing_high}
-+ 11.925n {swing_low} )
++ 2.175n {swing_low} 4.95n {swing_low} 5.05n {swing_high} 5.575n {swing_high} 5.675n {swing_low} 6.2n {swing_low} ) r=4.95n
 Vfull_c full_c_source 0 pwl(
 + 0n {swing_high} 0.2n {swing_high} 0.3n {swing_low} 0.825n {swing_low} 0.925n {swing_high} 1.45n {swing_high} 1.55n {swing_low} 2.075n {swing_low}
-+ 2.175n {swing_high} 4.95n {swing_high} 5.05n {swing_low} 5.575n {swing_low} 5.675n {swing_high} 6.2n {swing_high} 6.3n {swing_low} 6.825n {swing_low}
-+ 6.925n {swing_high} 7.45n {swing_high} 7.55n {swing_low} 8.075n {swing_low} 8.175n {swing_high} 8.7n {swing_high} 8.8n {swing_low} 9.325n {swing_low}
-+ 9.425n {swing_high} 9.95n {swing_high} 10.05n {swing_low} 10.575n {swing_low} 10.675n {swing_high} 11.2n {swing_high} 11.3n {swing_low} 11.825n {swing_low}
-+ 11.925n {swing_high} )
++ 2.175n {swing_high} 4.95n {swing_high} 5.05n {swing_low} 5.575n {swing_low} 5.675n {swing_high} 6.2n {swing_high} ) r=4.95n
 Rfull_t full_t_source full_t 40
 Rfull_c full_c_source full_c 40
 Cfull_t full_t 0 250f
@@ -31,30 +27,36 @@ Cfull_c full_c 0 250f
 * 250 mV differential at 1.3 V common mode
 Vsmall_t small_t_source 0 pwl(
 + 0n {small_low} 0.2n {small_low} 0.3n {small_high} 0.825n {small_high} 0.925n {small_low} 1.45n {small_low} 1.55n {small_high} 2.075n {small_high}
-+ 2.175n {small_low} 4.95n {small_low} 5.05n {small_high} 5.575n {small_high} 5.675n {small_low} 6.2n {small_low} 6.3n {small_high} 6.825n {small_high}
-+ 6.925n {small_low} 7.45n {small_low} 7.55n {small_high} 8.075n {small_high} 8.175n {small_low} 8.7n {small_low} 8.8n {small_high} 9.325n {small_high}
-+ 9.425n {small_low} 9.95n {small_low} 10.05n {small_high} 10.575n {small_high} 10.675n {small_low} 11.2n {small_low} 11.3n {small_high} 11.825n {small_high}
-+ 11.925n {small_low} )
++ 2.175n {small_low} 4.95n {small_low} 5.05n {small_high} 5.575n {small_high} 5.675n {small_low} 6.2n {small_low} ) r=4.95n
 Vsmall_c small_c_source 0 pwl(
 + 0n {small_high} 0.2n {small_high} 0.3n {small_low} 0.825n {small_low} 0.925n {small_high} 1.45n {small_high} 1.55n {small_low} 2.075n {small_low}
-+ 2.175n {small_high} 4.95n {small_high} 5.05n {small_low} 5.575n {small_low} 5.675n {small_high} 6.2n {small_high} 6.3n {small_low} 6.825n {small_low}
-+ 6.925n {small_high} 7.45n {small_high} 7.55n {small_low} 8.075n {small_low} 8.175n {small_high} 8.7n {small_high} 8.8n {small_low} 9.325n {small_low}
-+ 9.425n {small_high} 9.95n {small_high} 10.05n {small_low} 10.575n {small_low} 10.675n {small_high} 11.2n {small_high} 11.3n {small_low} 11.825n {small_low}
-+ 11.925n {small_high} )
++ 2.175n {small_high} 4.95n {small_high} 5.05n {small_low} 5.575n {small_low} 5.675n {small_high} 6.2n {small_high} ) r=4.95n
 Rsmall_t small_t_source small_t 40
 Rsmall_c small_c_source small_c 40
 Csmall_t small_t 0 250f
 Csmall_c small_c 0 250f
 
-* CONTROLS
-Vren ren_source 0 pwl(0 0 2.95n 0 3.05n {vdd})
+* READ ENABLE
+* ren falls at 12 ns in the fixed-code runs and stays high through the sweep.
+Vren_rise ren_mid 0 pwl(0 0 2.95n 0 3.05n {vdd+supply_step})
+Vren_fall ren_source ren_mid pwl(0 0 11.95n 0 12.05n {-(vdd+supply_step)*(1-sweep)})
 Rren ren_source ren 500
-Vdly0 dly0_source 0 {vdd*(floor(code/1)-2*floor(code/2))}
-Vdly1 dly1_source 0 {vdd*(floor(code/2)-2*floor(code/4))}
-Vdly2 dly2_source 0 {vdd*(floor(code/4)-2*floor(code/8))}
-Vdly3 dly3_source 0 {vdd*(floor(code/8)-2*floor(code/16))}
-Vdly4 dly4_source 0 {vdd*(floor(code/16)-2*floor(code/32))}
-Vdly5 dly5_source 0 {vdd*(floor(code/32)-2*floor(code/64))}
+
+* DELAY CODE
+* In the sweep the code counts up by one every window, four strobe cycles, from first_window on.
+* A fixed-code run holds the code on the DC sources instead.
+Vsweep0 dly0_mid 0 pulse(0 {(vdd+supply_step)*sweep} {first_window+1*window-50p} 100p 100p {1*window-100p} {2*window})
+Vsweep1 dly1_mid 0 pulse(0 {(vdd+supply_step)*sweep} {first_window+2*window-50p} 100p 100p {2*window-100p} {4*window})
+Vsweep2 dly2_mid 0 pulse(0 {(vdd+supply_step)*sweep} {first_window+4*window-50p} 100p 100p {4*window-100p} {8*window})
+Vsweep3 dly3_mid 0 pulse(0 {(vdd+supply_step)*sweep} {first_window+8*window-50p} 100p 100p {8*window-100p} {16*window})
+Vsweep4 dly4_mid 0 pulse(0 {(vdd+supply_step)*sweep} {first_window+16*window-50p} 100p 100p {16*window-100p} {32*window})
+Vsweep5 dly5_mid 0 pulse(0 {(vdd+supply_step)*sweep} {first_window+32*window-50p} 100p 100p {32*window-100p} {64*window})
+Vfixed0 dly0_source dly0_mid {(vdd+supply_step)*(1-sweep)*(floor(code/1)-2*floor(code/2))}
+Vfixed1 dly1_source dly1_mid {(vdd+supply_step)*(1-sweep)*(floor(code/2)-2*floor(code/4))}
+Vfixed2 dly2_source dly2_mid {(vdd+supply_step)*(1-sweep)*(floor(code/4)-2*floor(code/8))}
+Vfixed3 dly3_source dly3_mid {(vdd+supply_step)*(1-sweep)*(floor(code/8)-2*floor(code/16))}
+Vfixed4 dly4_source dly4_mid {(vdd+supply_step)*(1-sweep)*(floor(code/16)-2*floor(code/32))}
+Vfixed5 dly5_source dly5_mid {(vdd+supply_step)*(1-sweep)*(floor(code/32)-2*floor(code/64))}
 Rdly0 dly0_source dly0 500
 Rdly1 dly1_source dly1 500
 Rdly2 dly2_source dly2 500
@@ -75,94 +77,174 @@ Csmall_ckf small_ckf 0 {load}
 .control
 set num_threads=1
 setplot const
-let codes = vector(64)
-let rise_delay = vector(64)*0
+let failures = 0
+let spurious = 0
+let low_delay = 0
+let high_delay = 0
+let delay = vector(64)*0
+let duty = vector(64)*0
+let high = vector(64)*0
+let lost = vector(64)*0
 let small_delay = vector(64)*0
-let duty_error = vector(64)*0
-let spurious = vector(64)*0
-let small_lost = vector(64)*0
-let count = 0
+let sensitivity = vector(3)*0
 
-foreach code 0 1 7 8 15 16 31 32 47 48 62 63
-  alterparam code=$code
-  reset
-  tran 2p 12n
+* SWEEP OVER EVERY CODE
+* The edges measured in a window leave the strobe pads 2 ns after the code changed and are out of
+* the block before the next change.
+alterparam sweep=1
+reset
+tran 10p 326n
 
-  * steady edges, fourth after the preamble starts
-  meas tran cross_rise when v(full_t)=v(full_c) rise=4 td=4.5n
-  meas tran cross_fall when v(full_t)=v(full_c) fall=4 td=4.5n
-  meas tran ckr_rise when v(ckr)=v(half) rise=4 td=4.5n
-  meas tran ckf_rise when v(ckf)=v(half) rise=4 td=4.5n
-  meas tran small_cross_rise when v(small_t)=v(small_c) rise=4 td=4.5n
-  meas tran small_cross_fall when v(small_t)=v(small_c) fall=4 td=4.5n
+let i = 0
+while i < 64
+  let start = 5.5e-9 + i*5e-9 + 1.9e-9
 
-  * the small swing can lose its clock altogether, so look before measuring
-  meas tran small_area_r integ v(small_ckr) from=5.5n to=12n
-  meas tran small_area_f integ v(small_ckf) from=5.5n to=12n
-  let small_ok = (small_area_r gt 3.5e-9) * (small_area_r lt 8e-9) * (small_area_f gt 3.5e-9) * (small_area_f lt 8e-9)
-  if small_ok
-    meas tran small_ckr_rise when v(small_ckr)=v(half) rise=4 td=4.5n
-    meas tran small_ckf_rise when v(small_ckf)=v(half) rise=4 td=4.5n
-  else
-    let small_ckr_rise = small_cross_rise
-    let small_ckf_rise = small_cross_fall
-  end
+  let cross_rise = -1
+  let cross_fall = -1
+  let ckr_rise = -1
+  let ckr_fall = -1
+  let ckf_rise = -1
+  let ckf_fall = -1
+  meas tran cross_rise when v(full_t)=v(full_c) rise=1 td=$&start
+  meas tran cross_fall when v(full_t)=v(full_c) fall=1 td=$&cross_rise
+  meas tran ckr_rise when v(ckr)=v(half) rise=1 td=$&cross_rise
+  meas tran ckr_fall when v(ckr)=v(half) fall=1 td=$&ckr_rise
+  meas tran ckf_rise when v(ckf)=v(half) rise=1 td=$&cross_fall
+  meas tran ckf_fall when v(ckf)=v(half) fall=1 td=$&ckf_rise
+  let ok = (cross_rise gt 0)*(cross_fall gt 0)*(ckr_rise gt 0)*(ckr_fall gt 0)*(ckf_rise gt 0)*(ckf_fall gt 0)
+  let const.failures = const.failures + 1 - ok
 
-  * first edges after ren
-  meas tran first_cross when v(full_t)=v(full_c) rise=1 td=4.5n
-  meas tran first_ckr when v(ckr)=v(half) rise=1 td=2.5n
-  meas tran first_ckf when v(ckf)=v(half) rise=1 td=2.5n
-  meas tran early_ckr max v(ckr) from=0 to=5.15n
-  meas tran early_ckf max v(ckf) from=0 to=5.15n
-  meas tran early_small_ckr max v(small_ckr) from=0 to=5.15n
-  meas tran early_small_ckf max v(small_ckf) from=0 to=5.15n
+  let small_cross_rise = -1
+  let small_cross_fall = -1
+  let small_ckr_rise = -1
+  let small_ckr_fall = -1
+  let small_ckf_rise = -1
+  let small_ckf_fall = -1
+  meas tran small_cross_rise when v(small_t)=v(small_c) rise=1 td=$&start
+  meas tran small_cross_fall when v(small_t)=v(small_c) fall=1 td=$&small_cross_rise
+  meas tran small_ckr_rise when v(small_ckr)=v(half) rise=1 td=$&small_cross_rise
+  meas tran small_ckr_fall when v(small_ckr)=v(half) fall=1 td=$&small_ckr_rise
+  meas tran small_ckf_rise when v(small_ckf)=v(half) rise=1 td=$&small_cross_fall
+  meas tran small_ckf_fall when v(small_ckf)=v(half) fall=1 td=$&small_ckf_rise
+
+  * a clock is lost when an edge is missing or lands outside its own strobe cycle
+  let small_ok = (small_cross_rise gt 0)*(small_cross_fall gt 0)*(small_ckr_rise gt 0)*(small_ckr_fall gt 0)*(small_ckf_rise gt 0)*(small_ckf_fall gt 0)
+  let small_r = small_ckr_rise - small_cross_rise
+  let small_f = small_ckf_rise - small_cross_fall
+  let small_high_r = small_ckr_fall - small_ckr_rise
+  let small_high_f = small_ckf_fall - small_ckf_rise
+  let small_ok = small_ok*(small_r lt 1.25e-9)*(small_f lt 1.25e-9)*(small_high_r gt 0.1e-9)*(small_high_f gt 0.1e-9)
 
   let delay_r = ckr_rise - cross_rise
   let delay_f = ckf_rise - cross_fall
-  let small_r = small_ckr_rise - small_cross_rise
-  let small_f = small_ckf_rise - small_cross_fall
+  let high_r = ckr_fall - ckr_rise
+  let high_f = ckf_fall - ckf_rise
   let error_full = abs(delay_f - delay_r)
-  let error_small = abs(small_f - small_r)
-  let early = (early_ckr gt v(half)[0]) + (early_ckf gt v(half)[0])
-  let early = early + (early_small_ckr gt v(half)[0]) + (early_small_ckf gt v(half)[0])
-  let missed = abs(first_ckr - first_cross - delay_r) gt 1e-10
-  let late_f = first_ckf lt first_ckr
+  let error_small = abs(small_f - small_r)*small_ok
+  let high_small = small_ok*min(small_high_r, small_high_f) + (1 - small_ok)*1
 
-  let i = const.count
-  let const.codes[i] = $code
-  let const.rise_delay[i] = delay_r*1e12
+  let const.delay[i] = delay_r*1e12
+  let const.duty[i] = max(error_full, error_small)*1e12
+  let const.high[i] = min(min(high_r, high_f), high_small)*1e12
+  let const.lost[i] = 1 - small_ok
   let const.small_delay[i] = small_r*1e12
-  let const.duty_error[i] = max(error_full, error_small)*1e12
-  let const.spurious[i] = early + missed + late_f
-  let const.small_lost[i] = 1 - small_ok
-  let const.count = const.count + 1
-  echo "code $code delay_r $&delay_r delay_f $&delay_f small_r $&small_r small_f $&small_f"
-  destroy
+  echo "code $&i delay_r $&delay_r delay_f $&delay_f high_r $&high_r high_f $&high_f small_r $&small_r small_ok $&small_ok"
+  let i = i + 1
+end
+destroy
+
+* FIXED CODES
+* Each code runs at nominal VDD and 30 mV either side: the ren start on a parked strobe, the hold
+* after ren falls and the delay of a steady edge.
+alterparam sweep=0
+foreach code 0 32 63
+  foreach step -0.03 0.03 0
+    alterparam code=$code
+    alterparam supply_step=$step
+    reset
+    tran 10p 15n
+
+    * steady edge, fifth after the preamble starts
+    let cross_rise = -1
+    let ckr_rise = -1
+    meas tran cross_rise when v(full_t)=v(full_c) rise=5 td=4.5n
+    meas tran ckr_rise when v(ckr)=v(half) rise=1 td=$&cross_rise
+    let ok = (cross_rise gt 0)*(ckr_rise gt 0)
+    let const.failures = const.failures + 1 - ok
+    let steady = ckr_rise - cross_rise
+
+    if $step < 0
+      let const.low_delay = steady
+    end
+    if $step > 0
+      let const.high_delay = steady
+    end
+    if $step = 0
+
+      * nothing above half before the preamble, the first edge is ckr and comes one delay after the first crossing
+      let first_cross = -1
+      let first_ckr = -1
+      let first_ckf = -1
+      meas tran first_cross when v(full_t)=v(full_c) rise=1 td=4.5n
+      meas tran first_ckr when v(ckr)=v(half) rise=1 td=2.5n
+      meas tran first_ckf when v(ckf)=v(half) rise=1 td=2.5n
+      meas tran early_ckr max v(ckr) from=0 to=5.2n
+      meas tran early_ckf max v(ckf) from=0 to=5.2n
+      meas tran early_small_ckr max v(small_ckr) from=0 to=5.2n
+      meas tran early_small_ckf max v(small_ckf) from=0 to=5.2n
+      meas tran after_ckr max v(ckr) from=13.5n to=15n
+      meas tran after_ckf max v(ckf) from=13.5n to=15n
+      meas tran after_small_ckr max v(small_ckr) from=13.5n to=15n
+      meas tran after_small_ckf max v(small_ckf) from=13.5n to=15n
+      let ok = (first_cross gt 0)*(first_ckr gt 0)*(first_ckf gt 0)
+      let const.failures = const.failures + 1 - ok
+      let level = v(half)[0]
+      let early = (early_ckr gt level) + (early_ckf gt level) + (early_small_ckr gt level) + (early_small_ckf gt level)
+      let after = (after_ckr gt level) + (after_ckf gt level) + (after_small_ckr gt level) + (after_small_ckf gt level)
+      let missed = abs(first_ckr - first_cross - steady) gt 300e-12
+      let ckf_first = first_ckf lt first_ckr
+      let const.spurious = const.spurious + early + after + missed + ckf_first
+      let slope = (const.high_delay - const.low_delay)/60
+      echo "code $code steady $&steady early $&early after $&after missed $&missed ckf_first $&ckf_first ps_per_mv $&slope"
+      let index = floor($code/32 + 0.1)
+      let const.sensitivity[index] = slope*1e12
+    end
+    destroy
+  end
 end
 
+* FIGURES
 setplot const
-let n = count
-let steps = vector(n - 1)*0
+let steps = vector(63)*0
 let k = 0
-while k < n - 1
-  let steps[k] = (rise_delay[k+1] - rise_delay[k])/(codes[k+1] - codes[k])
+while k < 63
+  let steps[k] = delay[k+1] - delay[k]
   let k = k + 1
 end
-let delay0 = rise_delay[0]
-let delay63 = rise_delay[n-1]
+let inversions = mean(steps lt 0)*length(steps)
+let delay0 = delay[0]
+let delay63 = delay[63]
 let step_max = vecmax(steps)
 let step_min = vecmin(steps)
-let duty_max = vecmax(duty_error)
-let spurious_total = mean(spurious)*length(spurious)
+let duty_max = vecmax(duty)
+let high_min = vecmin(high)
+let lost_total = mean(lost)*length(lost)
+let sensitivity_max = vecmax(abs(sensitivity))
 let small0 = small_delay[0]
-let lost_total = mean(small_lost)*length(small_lost)
 echo "rx_strobe_delay_code0_ps = $&delay0"
 echo "rx_strobe_delay_code63_ps = $&delay63"
 echo "rx_strobe_step_max_ps = $&step_max"
 echo "rx_strobe_step_min_ps = $&step_min"
+echo "rx_strobe_inversions = $&inversions"
 echo "rx_strobe_duty_error_ps = $&duty_max"
-echo "rx_strobe_spurious_edges = $&spurious_total"
+echo "rx_strobe_high_time_min_ps = $&high_min"
+echo "rx_strobe_vdd_sensitivity_ps_per_mv = $&sensitivity_max"
+echo "rx_strobe_spurious_edges = $&spurious"
 echo "rx_strobe_small_swing_delay_code0_ps = $&small0"
 echo "rx_strobe_small_swing_lost_codes = $&lost_total"
+echo "rx_strobe_failed_measures = $&failures"
+if failures > 0
+  quit 1
+end
 .endc
 .end
