@@ -14,7 +14,7 @@ xstart_kick pbias start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 a
 xtail0 tail0 nbias vss vss sky130_fd_pr__nfet_01v8 w=14.0 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ seven times the diode, about 100 uA
 xpair0_a line0_n dqs_t tail0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switches fully at 250 mV differential
 xpair0_b line0_p dqs_c tail0 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xload0_a vdd line0_n vss sky130_fd_pr__res_high_po w=0.35 l=2.8 $ about 3.5 kohm, 0.35 V swing at tt
+xload0_a vdd line0_n vss sky130_fd_pr__res_high_po w=0.35 l=2.8 $ about 3.5 kohm, 0.4 V swing at tt
 xload0_b vdd line0_p vss sky130_fd_pr__res_high_po w=0.35 l=2.8
 
 * DELAY LINE
@@ -64,103 +64,105 @@ xdly5_inv_p dly5_b dly5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 
 
 * TRIM CELLS
 * Both outputs of a stage get the same cells. Each output rises at the sampling edge of one clock
-* (p for ckr, n for ckf) and falls at the other's.
+* (p for ckr, n for ckf) and falls at the other's. A cell's capacitor is 0.8 um wide for bit 0 and
+* 1.4, 0.85, 1.05, 0.95 and 0.97 times that for bits 1 to 5. The factors come from the carry steps
+* measured at ss_hot, because a cell weighs more on a late stage and among many others.
 xswitch5_0p line0_p dly5_b trim5_0p vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ PMOS conducts over the whole 1.1 to 1.9 V swing, so both edges see the capacitor
-xcap5_0p vss trim5_0p vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ gate capacitor stays inverted above 1.1 V
+xcap5_0p vss trim5_0p vss vss sky130_fd_pr__nfet_01v8 w=4.656 l=0.5 ad=1.3502 as=1.3502 pd=9.892 ps=9.892 $ gate capacitor stays inverted above 1.1 V
 xswitch5_0n line0_n dly5_b trim5_0n vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xcap5_0n vss trim5_0n vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xcap5_0n vss trim5_0n vss vss sky130_fd_pr__nfet_01v8 w=4.656 l=0.5 ad=1.3502 as=1.3502 pd=9.892 ps=9.892
 xswitch5_1p line1_p dly5_b trim5_1p vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xcap5_1p vss trim5_1p vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xcap5_1p vss trim5_1p vss vss sky130_fd_pr__nfet_01v8 w=4.656 l=0.5 ad=1.3502 as=1.3502 pd=9.892 ps=9.892
 xswitch5_1n line1_n dly5_b trim5_1n vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62
-xcap5_1n vss trim5_1n vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.5 ad=1.392 as=1.392 pd=10.18 ps=10.18
+xcap5_1n vss trim5_1n vss vss sky130_fd_pr__nfet_01v8 w=4.656 l=0.5 ad=1.3502 as=1.3502 pd=9.892 ps=9.892
 xswitch5_2p line2_p dly5_b trim5_2p vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xcap5_2p vss trim5_2p vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcap5_2p vss trim5_2p vss vss sky130_fd_pr__nfet_01v8 w=3.88 l=0.5 ad=1.1252 as=1.1252 pd=8.34 ps=8.34
 xswitch5_2n line2_n dly5_b trim5_2n vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xcap5_2n vss trim5_2n vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcap5_2n vss trim5_2n vss vss sky130_fd_pr__nfet_01v8 w=3.88 l=0.5 ad=1.1252 as=1.1252 pd=8.34 ps=8.34
 xswitch5_3p line3_p dly5_b trim5_3p vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xcap5_3p vss trim5_3p vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcap5_3p vss trim5_3p vss vss sky130_fd_pr__nfet_01v8 w=3.88 l=0.5 ad=1.1252 as=1.1252 pd=8.34 ps=8.34
 xswitch5_3n line3_n dly5_b trim5_3n vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xcap5_3n vss trim5_3n vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcap5_3n vss trim5_3n vss vss sky130_fd_pr__nfet_01v8 w=3.88 l=0.5 ad=1.1252 as=1.1252 pd=8.34 ps=8.34
 xswitch5_4p line4_p dly5_b trim5_4p vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xcap5_4p vss trim5_4p vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcap5_4p vss trim5_4p vss vss sky130_fd_pr__nfet_01v8 w=3.88 l=0.5 ad=1.1252 as=1.1252 pd=8.34 ps=8.34
 xswitch5_4n line4_n dly5_b trim5_4n vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xcap5_4n vss trim5_4n vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcap5_4n vss trim5_4n vss vss sky130_fd_pr__nfet_01v8 w=3.88 l=0.5 ad=1.1252 as=1.1252 pd=8.34 ps=8.34
 xswitch5_5p line5_p dly5_b trim5_5p vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xcap5_5p vss trim5_5p vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcap5_5p vss trim5_5p vss vss sky130_fd_pr__nfet_01v8 w=3.88 l=0.5 ad=1.1252 as=1.1252 pd=8.34 ps=8.34
 xswitch5_5n line5_n dly5_b trim5_5n vdd sky130_fd_pr__pfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78
-xcap5_5n vss trim5_5n vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcap5_5n vss trim5_5n vss vss sky130_fd_pr__nfet_01v8 w=3.88 l=0.5 ad=1.1252 as=1.1252 pd=8.34 ps=8.34
 xswitch4_0p line0_p dly4_b trim4_0p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcap4_0p vss trim4_0p vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xcap4_0p vss trim4_0p vss vss sky130_fd_pr__nfet_01v8 w=1.52 l=0.5 ad=0.4408 as=0.4408 pd=3.62 ps=3.62
 xswitch4_0n line0_n dly4_b trim4_0n vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcap4_0n vss trim4_0n vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xcap4_0n vss trim4_0n vss vss sky130_fd_pr__nfet_01v8 w=1.52 l=0.5 ad=0.4408 as=0.4408 pd=3.62 ps=3.62
 xswitch4_1p line1_p dly4_b trim4_1p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcap4_1p vss trim4_1p vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xcap4_1p vss trim4_1p vss vss sky130_fd_pr__nfet_01v8 w=1.52 l=0.5 ad=0.4408 as=0.4408 pd=3.62 ps=3.62
 xswitch4_1n line1_n dly4_b trim4_1n vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcap4_1n vss trim4_1n vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xcap4_1n vss trim4_1n vss vss sky130_fd_pr__nfet_01v8 w=1.52 l=0.5 ad=0.4408 as=0.4408 pd=3.62 ps=3.62
 xswitch4_2p line2_p dly4_b trim4_2p vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xcap4_2p vss trim4_2p vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xcap4_2p vss trim4_2p vss vss sky130_fd_pr__nfet_01v8 w=2.28 l=0.5 ad=0.6612 as=0.6612 pd=5.14 ps=5.14
 xswitch4_2n line2_n dly4_b trim4_2n vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xcap4_2n vss trim4_2n vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xcap4_2n vss trim4_2n vss vss sky130_fd_pr__nfet_01v8 w=2.28 l=0.5 ad=0.6612 as=0.6612 pd=5.14 ps=5.14
 xswitch4_3p line3_p dly4_b trim4_3p vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xcap4_3p vss trim4_3p vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xcap4_3p vss trim4_3p vss vss sky130_fd_pr__nfet_01v8 w=2.28 l=0.5 ad=0.6612 as=0.6612 pd=5.14 ps=5.14
 xswitch4_3n line3_n dly4_b trim4_3n vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xcap4_3n vss trim4_3n vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xcap4_3n vss trim4_3n vss vss sky130_fd_pr__nfet_01v8 w=2.28 l=0.5 ad=0.6612 as=0.6612 pd=5.14 ps=5.14
 xswitch4_4p line4_p dly4_b trim4_4p vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xcap4_4p vss trim4_4p vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xcap4_4p vss trim4_4p vss vss sky130_fd_pr__nfet_01v8 w=2.28 l=0.5 ad=0.6612 as=0.6612 pd=5.14 ps=5.14
 xswitch4_4n line4_n dly4_b trim4_4n vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xcap4_4n vss trim4_4n vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xcap4_4n vss trim4_4n vss vss sky130_fd_pr__nfet_01v8 w=2.28 l=0.5 ad=0.6612 as=0.6612 pd=5.14 ps=5.14
 xswitch4_5p line5_p dly4_b trim4_5p vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xcap4_5p vss trim4_5p vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xcap4_5p vss trim4_5p vss vss sky130_fd_pr__nfet_01v8 w=2.28 l=0.5 ad=0.6612 as=0.6612 pd=5.14 ps=5.14
 xswitch4_5n line5_n dly4_b trim4_5n vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-xcap4_5n vss trim4_5n vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.5 ad=0.696 as=0.696 pd=5.38 ps=5.38
+xcap4_5n vss trim4_5n vss vss sky130_fd_pr__nfet_01v8 w=2.28 l=0.5 ad=0.6612 as=0.6612 pd=5.14 ps=5.14
 xswitch3_0p line0_p dly3_b trim3_0p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcap3_0p vss trim3_0p vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xcap3_0p vss trim3_0p vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xswitch3_0n line0_n dly3_b trim3_0n vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcap3_0n vss trim3_0n vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xcap3_0n vss trim3_0n vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xswitch3_1p line1_p dly3_b trim3_1p vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcap3_1p vss trim3_1p vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xcap3_1p vss trim3_1p vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xswitch3_1n line1_n dly3_b trim3_1n vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcap3_1n vss trim3_1n vss vss sky130_fd_pr__nfet_01v8 w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
+xcap3_1n vss trim3_1n vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xswitch3_2p line2_p dly3_b trim3_2p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap3_2p vss trim3_2p vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xcap3_2p vss trim3_2p vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xswitch3_2n line2_n dly3_b trim3_2n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap3_2n vss trim3_2n vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xcap3_2n vss trim3_2n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xswitch3_3p line3_p dly3_b trim3_3p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap3_3p vss trim3_3p vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xcap3_3p vss trim3_3p vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xswitch3_3n line3_n dly3_b trim3_3n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap3_3n vss trim3_3n vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xcap3_3n vss trim3_3n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xswitch3_4p line4_p dly3_b trim3_4p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap3_4p vss trim3_4p vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xcap3_4p vss trim3_4p vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xswitch3_4n line4_n dly3_b trim3_4n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap3_4n vss trim3_4n vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xcap3_4n vss trim3_4n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xswitch3_5p line5_p dly3_b trim3_5p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap3_5p vss trim3_5p vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xcap3_5p vss trim3_5p vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xswitch3_5n line5_n dly3_b trim3_5n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap3_5n vss trim3_5n vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xcap3_5n vss trim3_5n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xswitch2_2p line2_p dly2_b trim2_2p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap2_2p vss trim2_2p vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xcap2_2p vss trim2_2p vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.5 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
 xswitch2_2n line2_n dly2_b trim2_2n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap2_2n vss trim2_2n vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xcap2_2n vss trim2_2n vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.5 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
 xswitch2_3p line3_p dly2_b trim2_3p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap2_3p vss trim2_3p vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xcap2_3p vss trim2_3p vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.5 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
 xswitch2_3n line3_n dly2_b trim2_3n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap2_3n vss trim2_3n vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xcap2_3n vss trim2_3n vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.5 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
 xswitch2_4p line4_p dly2_b trim2_4p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap2_4p vss trim2_4p vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xcap2_4p vss trim2_4p vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.5 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
 xswitch2_4n line4_n dly2_b trim2_4n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap2_4n vss trim2_4n vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xcap2_4n vss trim2_4n vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.5 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
 xswitch2_5p line5_p dly2_b trim2_5p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap2_5p vss trim2_5p vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xcap2_5p vss trim2_5p vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.5 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
 xswitch2_5n line5_n dly2_b trim2_5n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap2_5n vss trim2_5n vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xcap2_5n vss trim2_5n vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.5 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
 xswitch1_0p line0_p dly1_b trim1_0p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap1_0p vss trim1_0p vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xcap1_0p vss trim1_0p vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.5 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
 xswitch1_0n line0_n dly1_b trim1_0n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap1_0n vss trim1_0n vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xcap1_0n vss trim1_0n vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.5 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
 xswitch1_1p line1_p dly1_b trim1_1p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap1_1p vss trim1_1p vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xcap1_1p vss trim1_1p vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.5 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
 xswitch1_1n line1_n dly1_b trim1_1n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap1_1n vss trim1_1n vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xcap1_1n vss trim1_1n vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.5 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
 xswitch0_2p line2_p dly0_b trim0_2p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcap0_2p vss trim0_2p vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xswitch0_2n line2_n dly0_b trim0_2n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

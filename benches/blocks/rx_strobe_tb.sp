@@ -87,6 +87,7 @@ let high = vector(64)*0
 let lost = vector(64)*0
 let small_delay = vector(64)*0
 let sensitivity = vector(3)*0
+let supply_ma = 0
 
 * SWEEP OVER EVERY CODE
 * The edges measured in a window leave the strobe pads 2 ns after the code changed and are out of
@@ -204,6 +205,8 @@ foreach code 0 32 63
       let missed = abs(first_ckr - first_cross - steady) gt 300e-12
       let ckf_first = first_ckf lt first_ckr
       let const.spurious = const.spurious + early + after + missed + ckf_first
+      meas tran supply avg i(Vvdd) from=6n to=11n
+      let const.supply_ma = max(const.supply_ma, -supply*1e3/2)
       let slope = (const.high_delay - const.low_delay)/60
       echo "code $code steady $&steady early $&early after $&after missed $&missed ckf_first $&ckf_first ps_per_mv $&slope"
       let index = floor($code/32 + 0.1)
@@ -242,6 +245,7 @@ echo "rx_strobe_vdd_sensitivity_ps_per_mv = $&sensitivity_max"
 echo "rx_strobe_spurious_edges = $&spurious"
 echo "rx_strobe_small_swing_delay_code0_ps = $&small0"
 echo "rx_strobe_small_swing_lost_codes = $&lost_total"
+echo "rx_strobe_supply_ma = $&supply_ma"
 echo "rx_strobe_failed_measures = $&failures"
 if failures > 0
   quit 1
