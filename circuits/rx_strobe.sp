@@ -65,7 +65,7 @@ xdly5_inv_p dly5_b dly5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 
 * TRIM CELLS
 * Both outputs of a stage get the same cells. Each output rises at the sampling edge of one clock
 * (p for ckr, n for ckf) and falls at the other's. A cell's capacitor is 0.8 um wide for bit 0 and
-* 1.4, 0.85, 1.05, 0.95 and 0.97 times that for bits 1 to 5. The factors come from the carry steps
+* 1.2, 0.92, 1.05, 0.95 and 0.97 times that for bits 1 to 5. The factors come from the carry steps
 * measured at ss_hot, because a cell weighs more on a late stage and among many others.
 xswitch5_0p line0_p dly5_b trim5_0p vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ PMOS conducts over the whole 1.1 to 1.9 V swing, so both edges see the capacitor
 xcap5_0p vss trim5_0p vss vss sky130_fd_pr__nfet_01v8 w=4.656 l=0.5 ad=1.3502 as=1.3502 pd=9.892 ps=9.892 $ gate capacitor stays inverted above 1.1 V
@@ -140,29 +140,29 @@ xcap3_5p vss trim3_5p vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=
 xswitch3_5n line5_n dly3_b trim3_5n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcap3_5n vss trim3_5n vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xswitch2_2p line2_p dly2_b trim2_2p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap2_2p vss trim2_2p vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.5 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
+xcap2_2p vss trim2_2p vss vss sky130_fd_pr__nfet_01v8 w=0.736 l=0.5 ad=0.2134 as=0.2134 pd=2.052 ps=2.052
 xswitch2_2n line2_n dly2_b trim2_2n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap2_2n vss trim2_2n vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.5 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
+xcap2_2n vss trim2_2n vss vss sky130_fd_pr__nfet_01v8 w=0.736 l=0.5 ad=0.2134 as=0.2134 pd=2.052 ps=2.052
 xswitch2_3p line3_p dly2_b trim2_3p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap2_3p vss trim2_3p vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.5 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
+xcap2_3p vss trim2_3p vss vss sky130_fd_pr__nfet_01v8 w=0.736 l=0.5 ad=0.2134 as=0.2134 pd=2.052 ps=2.052
 xswitch2_3n line3_n dly2_b trim2_3n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap2_3n vss trim2_3n vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.5 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
+xcap2_3n vss trim2_3n vss vss sky130_fd_pr__nfet_01v8 w=0.736 l=0.5 ad=0.2134 as=0.2134 pd=2.052 ps=2.052
 xswitch2_4p line4_p dly2_b trim2_4p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap2_4p vss trim2_4p vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.5 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
+xcap2_4p vss trim2_4p vss vss sky130_fd_pr__nfet_01v8 w=0.736 l=0.5 ad=0.2134 as=0.2134 pd=2.052 ps=2.052
 xswitch2_4n line4_n dly2_b trim2_4n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap2_4n vss trim2_4n vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.5 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
+xcap2_4n vss trim2_4n vss vss sky130_fd_pr__nfet_01v8 w=0.736 l=0.5 ad=0.2134 as=0.2134 pd=2.052 ps=2.052
 xswitch2_5p line5_p dly2_b trim2_5p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap2_5p vss trim2_5p vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.5 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
+xcap2_5p vss trim2_5p vss vss sky130_fd_pr__nfet_01v8 w=0.736 l=0.5 ad=0.2134 as=0.2134 pd=2.052 ps=2.052
 xswitch2_5n line5_n dly2_b trim2_5n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap2_5n vss trim2_5n vss vss sky130_fd_pr__nfet_01v8 w=0.68 l=0.5 ad=0.1972 as=0.1972 pd=1.94 ps=1.94
+xcap2_5n vss trim2_5n vss vss sky130_fd_pr__nfet_01v8 w=0.736 l=0.5 ad=0.2134 as=0.2134 pd=2.052 ps=2.052
 xswitch1_0p line0_p dly1_b trim1_0p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap1_0p vss trim1_0p vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.5 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
+xcap1_0p vss trim1_0p vss vss sky130_fd_pr__nfet_01v8 w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
 xswitch1_0n line0_n dly1_b trim1_0n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap1_0n vss trim1_0n vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.5 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
+xcap1_0n vss trim1_0n vss vss sky130_fd_pr__nfet_01v8 w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
 xswitch1_1p line1_p dly1_b trim1_1p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap1_1p vss trim1_1p vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.5 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
+xcap1_1p vss trim1_1p vss vss sky130_fd_pr__nfet_01v8 w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
 xswitch1_1n line1_n dly1_b trim1_1n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcap1_1n vss trim1_1n vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.5 ad=0.3248 as=0.3248 pd=2.82 ps=2.82
+xcap1_1n vss trim1_1n vss vss sky130_fd_pr__nfet_01v8 w=0.96 l=0.5 ad=0.2784 as=0.2784 pd=2.5 ps=2.5
 xswitch0_2p line2_p dly0_b trim0_2p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcap0_2p vss trim0_2p vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.5 ad=0.232 as=0.232 pd=2.18 ps=2.18
 xswitch0_2n line2_n dly0_b trim0_2n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
