@@ -65,8 +65,8 @@ xdly5_inv_p dly5_b dly5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 
 * TRIM CELLS
 * Both outputs of a stage get the same cells. Each output rises at the sampling edge of one clock
 * (p for ckr, n for ckf) and falls at the other's. A cell's capacitor is 0.8 um wide for bit 0 and
-* 1.2, 0.92, 1.05, 0.95 and 0.97 times that for bits 1 to 5. The factors come from the carry steps
-* measured at ss_hot, because a cell weighs more on a late stage and among many others.
+* 1.2, 0.92, 1.05, 0.95 and 0.97 times that for bits 1 to 5. The factors were set from full sweeps at
+* ss_hot and ff_cold, because a cell weighs more on a late stage and among many others.
 xswitch5_0p line0_p dly5_b trim5_0p vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ PMOS conducts over the whole 1.1 to 1.9 V swing, so both edges see the capacitor
 xcap5_0p vss trim5_0p vss vss sky130_fd_pr__nfet_01v8 w=4.656 l=0.5 ad=1.3502 as=1.3502 pd=9.892 ps=9.892 $ gate capacitor stays inverted above 1.1 V
 xswitch5_0n line0_n dly5_b trim5_0n vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62

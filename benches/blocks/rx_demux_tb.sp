@@ -9,7 +9,7 @@ Vhalf half 0 {vdd/2}
 * CLOCKS AND ENABLE
 * ren rises at 2.6 ns while both clocks are low, ckr first crosses half at 3.0 ns and every 1.25 ns after,
 * ckf half a cycle later. Sixteen strobe cycles carry the checked decisions and the eight after them are
-* the postamble, with ren high until 32.7 ns.
+* the postamble, with ren high until 32.7 ns. The last two MTA groups of the burst land in the fourth word.
 Vckr ckr_source 0 pulse(0 {vdd} 2.95n 100p 100p 600p 1.25n)
 Vckf ckf_source 0 pulse(0 {vdd} 3.575n 100p 100p 600p 1.25n)
 Rckr ckr_source ckr 50
