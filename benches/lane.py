@@ -5,6 +5,7 @@ import pathlib
 import subprocess
 import sys
 import time
+from typing import NamedTuple
 
 import numpy as np
 
@@ -18,19 +19,22 @@ from model import channel, dram, measure, mta, rawfile, rtl  # noqa: E402
 # from a block testbench at tt, as noted; the datasheet lists the runs.
 ZQ_PU = 13              # tx_driver_dc at tt: pull-up leg code nearest 120 ohm
 ZQ_PD = 13              # tx_driver_dc at tt: pull-down leg code nearest 120 ohm
-VREF_CODES = [40, 32, 32, 40, 32, 32]   # nominal-threshold codes of the six DACs
+VREF_CODES = (40, 32, 32, 40, 32, 32)   # nominal-threshold codes of the six DACs
 STROBE_DLY = 32         # rx_strobe sweep at tt: 628 ps from pad to ckr, nearest one UI
-WRITE_VREF_CODES = {"h": 8, "m": 8, "l": 8}   # dram_model nominal write Vrefs
+WRITE_VREF_CODES = (8, 8, 8)            # dram_model nominal write Vrefs, high, middle, low
 
 # BURST SHAPE
+# Each direction runs as PIECES transients at once. Piece p carries burst
+# symbols p * PIECE_COUNTED onwards, LEAD_IN of them as its own lead-in.
 UI = 625e-12
 WORD = 8 * UI                   # one ck200 cycle carries eight symbols
 LEAD_IN = 32
 COUNTED = 256
-BURST = LEAD_IN + COUNTED
-IDLE_WORDS_BEFORE = 1           # 100 MHz words of L0 ahead of the burst
+PIECES = 2
+IDLE_WORDS_BEFORE = 1           # 100 MHz words of L0 around the burst in the logic
 IDLE_WORDS_AFTER = 1
 T0 = 2e-9                       # first ck200 rising edge
+WRITE_TAIL = 5e-9               # last symbol at the pad to the end, channel delay included
 
 # BENCH SOURCES
 R_CLOCK = 50.0
@@ -42,11 +46,43 @@ TX_LATENCY = 7.5 * UI + 0.4e-9     # from a line's ck200 edge to its first symbo
 LOAD_RDATA = "5f"               # rx_fifo flop input plus wire
 
 # READ TIMING
-READ_PARK_START = 60e-9         # Vref DACs settle from en at t=0 first
+# The Vref DACs are enabled from the operating point on, so the strobe parks
+# at once and ren rises two strobe cycles later.
+READ_PARK_START = 2e-9
+READ_PARK_CYCLES = dram.STROBE_LEAD_CYCLES + 2
+
+# SOLVER
 MAX_STEP = 50e-12
+# rshunt keeps the dynamic nodes of the C2MOS and TSPC latches from going
+# singular, which otherwise stops the run with a time step too small. Against
+# reltol=1e-3 and trtol=7 these settings move DQ crossings by 3 to 4 ps rms and
+# the far-end DQ and slicer input at their sampling instants by under 1 mV rms,
+# for about two thirds of the iterations.
+OPTIONS = "method=gear rshunt=1e9 vntol=1e-4 abstol=1e-10 bypass=1 reltol=2e-3 trtol=10"
+
+# skywaterpdk cuts the expansion of the kit's model subcircuits from about 70 s
+# to 25 s a deck, and the waves come out identical to a run without it.
+NGSPICE = ["ngspice", "-D", "skywaterpdk", "-b"]
 
 # set by --reuse: figures again from the raw files of an earlier run, never under signoff
 REUSE = False
+
+
+class LaneCodes(NamedTuple):
+    zq_pu: int
+    zq_pd: int
+    vref: tuple             # six DAC codes, slicers 0 to 5
+    strobe_dly: int
+    write_vref: tuple       # DRAM write-Vref codes, high, middle, low
+
+
+class ReadEye(NamedTuple):
+    symbols: np.ndarray     # every symbol the DRAM sent on the read, lead-in first
+    counted: np.ndarray     # indices of the counted symbols in symbols
+    instants: np.ndarray    # s, sampling instant of each counted symbol after its DRAM edge starts
+    openings: np.ndarray    # V, high, middle and low eyes at those instants
+    height: float           # V
+    width: float            # UI
 
 
 def log(message):
@@ -58,6 +94,62 @@ def env(name, default=None):
     if value is None:
         raise SystemExit(f"lane: {name} is not set; run through signoff")
     return value
+
+
+def lane_codes(workdir, vdd, vddq):
+    """Codes the lane runs on at this corner."""
+    return LaneCodes(ZQ_PU, ZQ_PD, VREF_CODES, STROBE_DLY, WRITE_VREF_CODES)
+
+
+# BURST PIECES
+
+def piece_starts(counted=None, pieces=None):
+    """First burst symbol of each piece; every piece starts on a 100 MHz word."""
+    counted = COUNTED if counted is None else counted
+    pieces = PIECES if pieces is None else pieces
+    share = counted // pieces
+    if counted % pieces or share % rtl.SYMBOLS_PER_WORD or LEAD_IN % rtl.SYMBOLS_PER_WORD:
+        raise ValueError(f"{counted} counted symbols do not split into {pieces} whole-word pieces")
+    return [p * share for p in range(pieces)]
+
+
+def split_burst(values, counted=None, pieces=None):
+    """Each piece's share of a burst: its lead-in and its counted values."""
+    counted = COUNTED if counted is None else counted
+    values = np.asarray(values)
+    if values.shape[0] != LEAD_IN + counted:
+        raise ValueError(f"burst holds {values.shape[0]} values, {LEAD_IN + counted} expected")
+    share = counted // (PIECES if pieces is None else pieces)
+    return [values[start:start + LEAD_IN + share] for start in piece_starts(counted, pieces)]
+
+
+def join_pieces(pieces):
+    """The whole burst again: the first piece whole, then each later piece without its lead-in."""
+    if not pieces:
+        raise ValueError("no pieces to join")
+    parts = [np.asarray(pieces[0])]
+    for piece in pieces[1:]:
+        piece = np.asarray(piece)
+        if piece.shape[0] <= LEAD_IN:
+            raise ValueError(f"a piece of {piece.shape[0]} values holds nothing past its lead-in")
+        parts.append(piece[LEAD_IN:])
+    return np.concatenate(parts)
+
+
+def piece_lines(lines, start):
+    """ck200 lines of one write piece, followed by the idle words that end the burst.
+
+    The idle words ahead of the burst are left out, because the piece's own
+    lead-in gives the serialisers their start-up time.
+    """
+    before = 2 * IDLE_WORDS_BEFORE
+    after = 2 * IDLE_WORDS_AFTER
+    share = COUNTED // PIECES
+    first = before + start // 8
+    count = (LEAD_IN + share) // 8
+    if first + count > len(lines) - after:
+        raise ValueError("piece runs past the end of the burst")
+    return list(lines[first:first + count]) + list(lines[len(lines) - after:])
 
 
 # NETLIST PIECES
@@ -105,11 +197,12 @@ FRONTEND = (SERIALISER_TO_DRIVER + ["dq_en0", "dq_en1", "dq_en2", "dqs_en", "odt
             + ["ren"] + [f"dly{b}" for b in range(6)] + [f"q{k}" for k in range(6)] + ["ckr", "ckf"]
             + ["vdd_drv", "vddq_drv", "vdd_drv_dqs", "vddq_drv_dqs", "vdd_rx", "vddq_rx", "0"])
 DEMUX = ([f"q{k}" for k in range(6)] + ["ckr", "ckf", "ren"] + [f"rdata{i}" for i in range(24)]
-         + ["rclk", "vdd_rx", "0"])
+         + ["rclk", "vdd_demux", "0"])
 
 SUPPLIES = {
     "vdd_mux": "vdd", "vdd_mux_dqs": "vdd", "vdd_drv": "vdd", "vddq_drv": "vddq",
     "vdd_drv_dqs": "vdd", "vddq_drv_dqs": "vddq", "vdd_rx": "vdd", "vddq_rx": "vddq",
+    "vdd_demux": "vdd",
 }
 
 
@@ -123,7 +216,7 @@ def header(title, workdir):
             f".include {ROOT / 'benches' / 'dram_model.sp'}\n\n")
 
 
-def common_sources(vdd, vddq, mode):
+def common_sources(vdd, vddq, mode, codes):
     text = "* SUPPLIES\n"
     for node, rail in SUPPLIES.items():
         level = vdd if rail == "vdd" else vddq
@@ -136,13 +229,13 @@ def common_sources(vdd, vddq, mode):
     text += static_line("odt_en", "odt_en", int(not writing), vdd)
     text += static_line("vref_en", "vref_en", int(not writing), vdd)
     for b in range(5):
-        text += static_line(f"zq_pu{b}", f"zq_pu{b}", (ZQ_PU >> b) & 1, vdd)
-        text += static_line(f"zq_pd{b}", f"zq_pd{b}", (ZQ_PD >> b) & 1, vdd)
-    for k, code in enumerate(VREF_CODES):
+        text += static_line(f"zq_pu{b}", f"zq_pu{b}", (codes.zq_pu >> b) & 1, vdd)
+        text += static_line(f"zq_pd{b}", f"zq_pd{b}", (codes.zq_pd >> b) & 1, vdd)
+    for k, code in enumerate(codes.vref):
         for b in range(6):
             text += static_line(f"vcode{k}_{b}", f"vcode{k}_{b}", (code >> b) & 1, vdd)
     for b in range(6):
-        text += static_line(f"dly{b}", f"dly{b}", (STROBE_DLY >> b) & 1, vdd)
+        text += static_line(f"dly{b}", f"dly{b}", (codes.strobe_dly >> b) & 1, vdd)
 
     # A write runs the serialisers and the front end, a read the front end and the
     # demultiplexer. The block left out of each run is idle there: rx_demux is held
@@ -163,44 +256,75 @@ def common_sources(vdd, vddq, mode):
     return text
 
 
-def run_ngspice(deck_text, name, workdir, saves, t_stop):
+# NGSPICE
+
+class Job(NamedTuple):
+    name: str
+    process: object
+    raw: pathlib.Path
+    log: pathlib.Path
+    started: float
+
+
+def start_ngspice(deck_text, name, workdir, saves, t_stop):
     deck = workdir / f"{name}.sp"
     raw = workdir / f"{name}.raw"
+    log_path = workdir / f"{name}.log"
     if REUSE:
-        log(f"{name}: reading the raw file of an earlier run")
-        return rawfile.read(raw)
+        return Job(name, None, raw, log_path, time.time())
+    raw.unlink(missing_ok=True)
     deck_text += ".save " + " ".join(saves) + "\n"
-    # rshunt keeps the dynamic nodes of the C2MOS and TSPC latches from going
-    # singular, which otherwise stops the run with a time step too small. The
-    # looser reltol and trtol cut the run time by about two; against the
-    # defaults they move the far-end DQ by a few mV rms at the edges.
     deck_text += (".control\nset num_threads=1\n"
-                  "option method=gear rshunt=1e9 vntol=1e-4 abstol=1e-10 bypass=1 reltol=2e-3 trtol=10\n"
+                  f"option {OPTIONS}\n"
                   f"tran 10p {t_stop:.6e} 0 {MAX_STEP:.3e}\n"
-                  f"write {raw}\nrusage totaltime\n.endc\n.end\n")
+                  f"write {raw}\nrusage everything\n.endc\n.end\n")
     deck.write_text(deck_text)
-    started = time.time()
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir,
-                            capture_output=True, text=True)
-    (workdir / f"{name}.log").write_text(result.stdout + result.stderr)
-    failed = result.returncode != 0 or not raw.exists()
+    with open(log_path, "w") as output:
+        process = subprocess.Popen(NGSPICE + [str(deck)], cwd=workdir,
+                                   stdout=output, stderr=subprocess.STDOUT)
+    return Job(name, process, raw, log_path, time.time())
+
+
+def finish_ngspice(job):
+    """Wait for one transient; returns its waves and wall time in minutes."""
+    if job.process is None:
+        log(f"{job.name}: reading the raw file of an earlier run")
+        return rawfile.read(job.raw), 0.0
+    code = job.process.wait()
+    minutes = (time.time() - job.started) / 60
+    text = job.log.read_text(errors="replace") if job.log.exists() else ""
+    failed = code != 0 or not job.raw.exists()
     for marker in ("simulation(s) aborted", "Error:", "error:", "doAnalyses: TRAN"):
-        if marker in result.stdout or marker in result.stderr:
+        if marker in text:
             failed = True
     if failed:
-        tail = "\n".join((result.stdout + result.stderr).splitlines()[-30:])
-        raise SystemExit(f"lane: ngspice {name} run failed\n{tail}")
-    log(f"{name} transient took {time.time() - started:.0f} s")
-    return rawfile.read(raw)
+        tail = "\n".join(text.splitlines()[-30:])
+        raise SystemExit(f"lane: ngspice {job.name} run failed\n{tail}")
+    log(f"{job.name} transient took {minutes * 60:.0f} s")
+    return rawfile.read(job.raw), minutes
+
+
+def run_together(jobs):
+    """Finish every job; on a failure the others are stopped so that the bench ends early."""
+    results = []
+    try:
+        for job in jobs:
+            results.append(finish_ngspice(job))
+    except SystemExit:
+        for job in jobs:
+            if job.process is not None and job.process.poll() is None:
+                job.process.kill()
+                job.process.wait()
+        raise
+    return results
 
 
 # WRITE
 
-def write_run(workdir, vdd, vddq, tx):
-    lines = tx["lines"]
-    cycles = len(lines)
-    t_stop = T0 + (cycles + 2) * WORD
-    deck = header("lovpod lane write", workdir) + common_sources(vdd, vddq, "write")
+def write_deck(workdir, vdd, vddq, codes, lines, name):
+    data_cycles = len(lines) - 2 * IDLE_WORDS_AFTER
+    t_stop = T0 + data_cycles * WORD + TX_LATENCY + WRITE_TAIL
+    deck = header(f"lovpod lane {name}", workdir) + common_sources(vdd, vddq, "write", codes)
 
     deck += "* CLOCKS\n"
     deck += clock_line("ck200", "ck200", WORD, T0, vdd)
@@ -219,16 +343,15 @@ def write_run(workdir, vdd, vddq, tx):
 
     deck += "\n* RECEIVE SIDE IDLE\n"
     deck += f"Vren ren_src 0 0\nRren ren_src ren {R_STATIC}\n"
+    high, middle, low = codes.write_vref
     deck += (f"\nXdram dq_far dqs_t_far dqs_c_far wcmp_h wcmp_m wcmp_l wdqs vddq_dram 0 dram_write "
-             f"wcode_h={WRITE_VREF_CODES['h']} wcode_m={WRITE_VREF_CODES['m']} "
-             f"wcode_l={WRITE_VREF_CODES['l']}\n\n")
+             f"wcode_h={high} wcode_m={middle} wcode_l={low}\n\n")
 
     saves = ["v(wcmp_h)", "v(wcmp_m)", "v(wcmp_l)", "v(wdqs)", "v(dq_far)", "v(dq)"]
     saves += [f"i(vs_{node})" for node in SUPPLIES] + ["i(vs_vddq_dram)"]
-    saves += ["v(vddq_dram)", "v(vdd_mux)"]
     for node in CLOCKS + DATA_LINES:
-        saves += [f"v({node}_src)", f"i(v{node})"]
-    return run_ngspice(deck, "write", workdir, saves, t_stop)
+        saves.append(f"i(v{node})")
+    return deck, saves, t_stop
 
 
 def write_energy(wave, vdd, vddq, t0, t1, data_bits):
@@ -260,13 +383,30 @@ def write_energy(wave, vdd, vddq, t0, t1, data_bits):
     return write_path / data_bits, split
 
 
+def write_window(share):
+    """Counted write symbols at the driver pad, from the first to the last."""
+    start = T0 + LEAD_IN // 8 * WORD + TX_LATENCY
+    return start, start + share * UI
+
+
+def write_piece(wave, sent):
+    """Symbols the DRAM stored for one write piece, aligned on its lead-in."""
+    _, dram_symbols, bubbles = dram.write_samples(
+        wave["time"], wave["v(wcmp_h)"], wave["v(wcmp_m)"], wave["v(wcmp_l)"], wave["v(wdqs)"])
+    search = len(dram_symbols) - len(sent)
+    if search < 0:
+        raise SystemExit(f"lane: the DRAM sampled {len(dram_symbols)} symbols, fewer than the {len(sent)} sent")
+    offset, matched = measure.find_offset(sent, dram_symbols, search, LEAD_IN)
+    return np.array(dram_symbols[offset:offset + len(sent)], dtype=int), offset, matched, bubbles
+
+
 # READ
 
-def read_run(workdir, vdd, vddq, symbols):
-    stimulus = dram.read_sources(symbols, READ_PARK_START, vddq, ui=UI)
+def read_deck(workdir, vdd, vddq, codes, symbols, name):
+    stimulus = dram.read_sources(symbols, READ_PARK_START, vddq, ui=UI, park_cycles=READ_PARK_CYCLES)
     sources, timing = stimulus[:3], stimulus[3]
     t_stop = timing["ren_fall"] + 4e-9
-    deck = header("lovpod lane read", workdir) + common_sources(vdd, vddq, "read")
+    deck = header(f"lovpod lane {name}", workdir) + common_sources(vdd, vddq, "read", codes)
 
     ren = [(0.0, 0.0), (timing["ren_rise"], 0.0), (timing["ren_rise"] + EDGE, vdd),
            (timing["ren_fall"], vdd), (timing["ren_fall"] + EDGE, 0.0)]
@@ -280,9 +420,8 @@ def read_run(workdir, vdd, vddq, symbols):
 
     saves = ["v(xfrontend.rx_dq)", "v(ckr)", "v(ckf)", "v(rclk)", "v(ren)"]
     saves += [f"v(rdata{i})" for i in range(24)]
-    saves += [f"v(xfrontend.vref{k})" for k in range(6)]
-    wave = run_ngspice(deck, "read", workdir, saves, t_stop)
-    return wave, timing
+    saves += [f"i(vs_{node})" for node in READ_SUPPLIES]
+    return deck, saves, t_stop, timing
 
 
 def read_decisions(wave, vdd, timing):
@@ -317,7 +456,100 @@ def read_decisions(wave, vdd, timing):
     return symbols, bubbles, instants
 
 
+READ_SUPPLIES = ["vddq_drv", "vddq_drv_dqs", "vddq_rx", "vdd_rx", "vdd_demux"]
+
+
+def read_energy(wave, vdd, vddq, t0, t1):
+    """Energy of the ODT and the receive blocks over one window, split by block."""
+    t = wave["time"]
+
+    def supply(node, level):
+        return measure.energy(t, np.full_like(t, level), wave[f"i(vs_{node})"], t0, t1)
+
+    return {
+        "dq_odt": supply("vddq_drv", vddq),
+        "strobe_odt": supply("vddq_drv_dqs", vddq),
+        "vref_dacs": supply("vddq_rx", vddq),
+        "slicers_and_strobe_receiver": supply("vdd_rx", vdd),
+        "demux": supply("vdd_demux", vdd),
+    }
+
+
+def read_piece(wave, vdd, sent, timing):
+    """Decisions of one read piece aligned on its lead-in, with their sampling instants."""
+    received, bubbles, instants = read_decisions(wave, vdd, timing)
+    search = len(received) - len(sent)
+    if search < 0:
+        raise SystemExit(f"lane: read gave {len(received)} decisions, fewer than the {len(sent)} sent")
+    offset, matched = measure.find_offset(sent, received, search, LEAD_IN)
+    got = np.array(received[offset:offset + len(sent)], dtype=int)
+    when = instants[offset:offset + len(sent)]
+    if len(when) != len(sent):
+        raise SystemExit(f"lane: {len(when)} sampling instants for {len(sent)} symbols")
+    return got, when, offset, matched, bubbles
+
+
 # FLOW
+
+def write_direction(workdir, vdd, vddq, codes, tx):
+    """Write pieces at once; returns the symbols the DRAM stored, the split and the minutes."""
+    names = [chr(ord("a") + p) for p in range(PIECES)]
+    jobs = []
+    for name, start in zip(names, piece_starts()):
+        lines = piece_lines(tx["lines"], start)
+        deck, saves, t_stop = write_deck(workdir, vdd, vddq, codes, lines, f"write_{name}")
+        jobs.append(start_ngspice(deck, f"write_{name}", workdir, saves, t_stop))
+
+    pieces, split, minutes = [], {}, {}
+    sent = split_burst(np.array(tx["symbols"], dtype=int))
+    for name, symbols, (wave, spent) in zip(names, sent, run_together(jobs)):
+        minutes[f"write_{name}"] = spent
+        stored, offset, matched, bubbles = write_piece(wave, symbols)
+        log(f"write {name}: framing offset {offset}, lead-in {matched}/{LEAD_IN} symbols, {bubbles} bubbles")
+        pieces.append(stored)
+        _, energy = write_energy(wave, vdd, vddq, *write_window(COUNTED // PIECES), 1)
+        for key, value in energy.items():
+            split[key] = split.get(key, 0.0) + value
+    return join_pieces(pieces), split, minutes
+
+
+def read_direction(workdir, vdd, vddq, codes, stored):
+    """Read pieces of what the DRAM stored at once; returns the decisions, the eye, the split and the minutes."""
+    names = [chr(ord("a") + p) for p in range(PIECES)]
+    sent = split_burst(stored)
+    jobs, timings = [], []
+    for name, symbols in zip(names, sent):
+        deck, saves, t_stop, timing = read_deck(workdir, vdd, vddq, codes, symbols, f"read_{name}")
+        jobs.append(start_ngspice(deck, f"read_{name}", workdir, saves, t_stop))
+        timings.append(timing)
+
+    pieces, runs, instants, split, minutes = [], [], [], {}, {}
+    for name, symbols, timing, (wave, spent) in zip(names, sent, timings, run_together(jobs)):
+        minutes[f"read_{name}"] = spent
+        got, when, offset, matched, bubbles = read_piece(wave, vdd, symbols, timing)
+        log(f"read {name}: framing offset {offset}, lead-in {matched}/{LEAD_IN} symbols, {bubbles} bubbles")
+        pieces.append(got)
+        when = when[LEAD_IN:]
+        runs.append((wave["time"], wave["v(xfrontend.rx_dq)"], when))
+        instants.append(when - (timing["first_edge"] + (LEAD_IN + np.arange(len(when))) * UI))
+        for key, value in read_energy(wave, vdd, vddq, when[0] - UI / 2, when[-1] + UI / 2).items():
+            split[key] = split.get(key, 0.0) + value
+
+    # eye at the slicer input over the counted symbols of every piece
+    t, rx_dq, shifts = measure.join_waveforms([run[:2] for run in runs], UI)
+    when = np.concatenate([run[2] + shift for run, shift in zip(runs, shifts)])
+    counted = stored[LEAD_IN:]
+    openings, height = measure.inner_eye(measure.sample(t, rx_dq, when), counted)
+    _, width = measure.eye_width(t, rx_dq, when, counted, UI, 64)
+    eye = ReadEye(stored, np.arange(LEAD_IN, len(stored)), np.concatenate(instants), openings, height, width)
+
+    span = np.linspace(-UI, UI, 129)
+    inside = (when - UI > t[0]) & (when + UI < t[-1])
+    traces = np.array([np.interp(instant + span, t, rx_dq) for instant in when[inside]])
+    np.savez(workdir / "read_eye.npz", offset=span, traces=traces, symbols=counted[inside],
+             openings=np.array(openings))
+    return join_pieces(pieces), eye, split, minutes
+
 
 def main():
     workdir = pathlib.Path(env("SIGNOFF_DIR")).resolve()
@@ -327,55 +559,28 @@ def main():
     started = time.time()
 
     channel.build(workdir / "channel")
+    codes = lane_codes(workdir, vdd, vddq)
 
-    words = BURST // 16
-    tx = rtl.run_tx(words, IDLE_WORDS_BEFORE, IDLE_WORDS_AFTER, mta.PRBS15_SEED, workdir / "rtl_tx")
+    burst = LEAD_IN + COUNTED
+    tx = rtl.run_tx(burst // rtl.SYMBOLS_PER_WORD, IDLE_WORDS_BEFORE, IDLE_WORDS_AFTER,
+                    mta.PRBS15_SEED, workdir / "rtl_tx")
     sent_symbols = np.array(tx["symbols"], dtype=int)
     sent_bits = np.array(tx["bits"], dtype=int)
     lead_bits = LEAD_IN // 4 * 7
-    if len(sent_symbols) != BURST or len(sent_bits) != BURST // 4 * 7:
+    if len(sent_symbols) != burst or len(sent_bits) != burst // 4 * 7:
         raise SystemExit("lane: tx_gear harness returned a burst of the wrong length")
 
-    # write burst
-    wave = write_run(workdir, vdd, vddq, tx)
-    _, dram_symbols, bubbles = dram.write_samples(
-        wave["time"], wave["v(wcmp_h)"], wave["v(wcmp_m)"], wave["v(wcmp_l)"], wave["v(wdqs)"])
-    offset, matched = measure.find_offset(sent_symbols, dram_symbols, len(dram_symbols) - BURST, LEAD_IN)
-    log(f"write framing offset {offset}, lead-in {matched}/{LEAD_IN} symbols, {bubbles} bubbles")
-    stored = np.array(dram_symbols[offset:offset + BURST], dtype=int)
+    # write, then read back what the DRAM stored
+    stored, write_split, minutes = write_direction(workdir, vdd, vddq, codes, tx)
     write_symbol_errors = int(np.sum(stored[LEAD_IN:] != sent_symbols[LEAD_IN:]))
     dram_bits, _ = rtl.run_rx(stored, workdir / "rtl_write")
     write_errors, write_count = measure.bit_compare(sent_bits[lead_bits:], dram_bits[lead_bits:])
 
-    t_window = T0 + (IDLE_WORDS_BEFORE * 2 + LEAD_IN // 8) * WORD + TX_LATENCY
-    energy_per_bit, split = write_energy(wave, vdd, vddq, t_window, t_window + COUNTED * UI, write_count)
-
-    # read burst of what the DRAM stored
-    wave, timing = read_run(workdir, vdd, vddq, stored)
-    received, read_bubbles, instants = read_decisions(wave, vdd, timing)
-    search = len(received) - BURST
-    if search < 0:
-        raise SystemExit(f"lane: read gave {len(received)} decisions, fewer than the burst of {BURST}")
-    offset, matched = measure.find_offset(stored, received, search, LEAD_IN)
-    log(f"read framing offset {offset}, lead-in {matched}/{LEAD_IN} symbols, {read_bubbles} bubbles")
-    got = np.array(received[offset:offset + BURST], dtype=int)
+    got, eye, read_split, read_minutes = read_direction(workdir, vdd, vddq, codes, stored)
+    minutes.update(read_minutes)
     read_symbol_errors = int(np.sum(got[LEAD_IN:] != stored[LEAD_IN:]))
     read_bits, _ = rtl.run_rx(got, workdir / "rtl_read")
     read_errors, read_count = measure.bit_compare(dram_bits[lead_bits:], read_bits[lead_bits:])
-
-    # eye at the slicer input, counted symbols only
-    t = wave["time"]
-    when = instants[offset + LEAD_IN:offset + BURST]
-    if len(when) != COUNTED:
-        raise SystemExit(f"lane: {len(when)} sampling instants for {COUNTED} counted symbols")
-    v_at = measure.sample(t, wave["v(xfrontend.rx_dq)"], when)
-    openings, height = measure.inner_eye(v_at, stored[LEAD_IN:])
-    _, width = measure.eye_width(t, wave["v(xfrontend.rx_dq)"], when, stored[LEAD_IN:], UI, 64)
-    span = np.linspace(-UI, UI, 129)
-    inside = (when - UI > t[0]) & (when + UI < t[-1])
-    traces = np.array([np.interp(instant + span, t, wave["v(xfrontend.rx_dq)"]) for instant in when[inside]])
-    np.savez(workdir / "read_eye.npz", offset=span, traces=traces, symbols=stored[LEAD_IN:][inside],
-             openings=np.array(openings), levels=v_at)
 
     # FIGURES
     print(f"write_bit_errors = {write_errors}")
@@ -384,14 +589,20 @@ def main():
     print(f"read_symbol_errors = {read_symbol_errors}")
     print(f"bit_errors = {write_errors + read_errors}")
     print(f"data_bits = {write_count + read_count}")
-    for name, opening in zip(("high", "middle", "low"), openings):
+    for name, opening in zip(("high", "middle", "low"), eye.openings):
         print(f"read_eye_{name}_mv = {opening * 1e3:.1f}")
-    print(f"read_eye_height_mv = {height * 1e3:.1f}")
-    print(f"read_eye_width_ui = {width:.3f}")
-    for name, value in split.items():
+    print(f"read_eye_height_mv = {eye.height * 1e3:.1f}")
+    print(f"read_eye_width_ui = {eye.width:.3f}")
+    for name, value in write_split.items():
         print(f"write_energy_{name}_pj_per_bit = {value / write_count * 1e12:.2f}")
-    print(f"write_energy_pj_per_bit = {energy_per_bit * 1e12:.2f}")
-    print(f"lane_cpu_minutes = {(time.time() - started) / 60:.1f}")
+    write_path = sum(value for key, value in write_split.items() if key != "receiver_idle")
+    print(f"write_energy_pj_per_bit = {write_path / write_count * 1e12:.2f}")
+    for name, value in read_split.items():
+        print(f"read_energy_{name}_pj_per_bit = {value / read_count * 1e12:.2f}")
+    print(f"read_energy_pj_per_bit = {sum(read_split.values()) / read_count * 1e12:.2f}")
+    for name, value in minutes.items():
+        print(f"{name}_minutes = {value:.1f}")
+    print(f"lane_minutes = {(time.time() - started) / 60:.1f}")
 
 
 if __name__ == "__main__":

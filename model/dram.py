@@ -56,7 +56,8 @@ def read_sources(symbols, t_first, vddq, ui=625e-12, park_cycles=16,
 
     Returns (src_dq, src_dqs_t, src_dqs_c, timing). Each source is a list
     of (time, volts). timing holds first_centre (centre of data symbol 0),
-    ren_rise, ren_fall and strobe_idle (DQS_t back at VDDQ).
+    first_edge (start of the ramp that opens data symbol 0), ren_rise,
+    ren_fall and strobe_idle (DQS_t back at VDDQ).
     """
     values = _check_symbols(symbols)
     for name, count in (("park_cycles", park_cycles), ("preamble_cycles", preamble_cycles),
@@ -97,6 +98,7 @@ def read_sources(symbols, t_first, vddq, ui=625e-12, park_cycles=16,
 
     timing = {
         "first_centre": first_centre,
+        "first_edge": first_centre - ui / 2 - ramp / 2,
         "ren_rise": toggle_start - STROBE_LEAD_CYCLES * cycle,
         # One strobe cycle after idle lets the last postamble edge clear
         # the channel and the strobe receiver before ren falls.

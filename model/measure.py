@@ -314,3 +314,32 @@ def find_offset(expected, received, search, window, unique=True):
         raise ValueError(f"offsets {offsets.tolist()} all match {best} of {window}; "
                          "the alignment is ambiguous")
     return int(offsets[0]), best
+
+
+def join_waveforms(pieces, gap):
+    """Waveforms of separate runs laid end to end on one time base.
+
+    pieces is a list of (t, v). Each piece after the first is shifted to start
+    gap after the end of the one before it, so a measurement that never looks
+    within gap of a seam sees each run as it was. Returns (t, v, shifts),
+    where shifts[k] was added to the times of piece k.
+    """
+    if not pieces:
+        raise ValueError("no waveforms to join")
+    gap = _scalar(gap, "gap")
+    if gap <= 0:
+        raise ValueError("gap must be positive")
+    times, values, shifts = [], [], []
+    end = None
+    for k, piece in enumerate(pieces):
+        try:
+            t, v = piece
+        except (TypeError, ValueError):
+            raise ValueError(f"piece {k} is not a (t, v) pair") from None
+        t, v = _waveform(t, v, f"v of piece {k}")
+        shift = 0.0 if end is None else end + gap - t[0]
+        times.append(t + shift)
+        values.append(v)
+        shifts.append(shift)
+        end = t[-1] + shift
+    return np.concatenate(times), np.concatenate(values), np.array(shifts)

@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import lane  # noqa: E402
+from model import measure  # noqa: E402
 
 VDD = 1.8
 STEP = 5e-12
@@ -130,3 +131,130 @@ def test_energy_missing_supply_fails():
     del wave["i(vs_vddq_drv)"]
     with pytest.raises(KeyError):
         lane.write_energy(wave, VDD, VDD, 0, 100e-9, 100)
+
+
+# BURST PIECES
+
+def test_pieces_split_and_rejoin_a_burst():
+    burst = np.arange(lane.LEAD_IN + lane.COUNTED)
+    pieces = lane.split_burst(burst)
+    share = lane.COUNTED // lane.PIECES
+    assert [len(piece) for piece in pieces] == [lane.LEAD_IN + share] * lane.PIECES
+    # each piece's lead-in is the tail of the counted symbols before it
+    assert list(pieces[1][:lane.LEAD_IN]) == list(burst[share:share + lane.LEAD_IN])
+    assert list(lane.join_pieces(pieces)) == list(burst)
+
+
+def test_pieces_rejoin_in_their_own_order():
+    first, second = lane.split_burst(np.arange(lane.LEAD_IN + lane.COUNTED))
+    swapped = lane.join_pieces([second, first])
+    assert swapped[0] == lane.COUNTED // 2
+    assert list(swapped) != list(lane.join_pieces([first, second]))
+
+
+def test_pieces_start_on_whole_words():
+    assert lane.piece_starts(256, 2) == [0, 128]
+    assert lane.piece_starts(256, 4) == [0, 64, 128, 192]
+    with pytest.raises(ValueError, match="whole-word"):
+        lane.piece_starts(256, 3)
+    with pytest.raises(ValueError, match="whole-word"):
+        lane.piece_starts(200, 2)
+
+
+def test_pieces_reject_a_wrong_burst():
+    with pytest.raises(ValueError, match="expected"):
+        lane.split_burst(np.arange(lane.LEAD_IN + lane.COUNTED - 1))
+    with pytest.raises(ValueError, match="past its lead-in"):
+        lane.join_pieces([np.arange(40), np.arange(lane.LEAD_IN)])
+    with pytest.raises(ValueError, match="no pieces"):
+        lane.join_pieces([])
+
+
+def test_piece_lines_end_with_the_idle_words_of_the_burst():
+    idle = [(0, 0, 0)] * (2 * lane.IDLE_WORDS_BEFORE)
+    tail = [(9, 9, 9)] * (2 * lane.IDLE_WORDS_AFTER)
+    body = [(k, k, k) for k in range((lane.LEAD_IN + lane.COUNTED) // 8)]
+    lines = idle + body + tail
+    share = (lane.LEAD_IN + lane.COUNTED // lane.PIECES) // 8
+    second = lane.piece_lines(lines, lane.piece_starts()[1])
+    assert second[:share] == body[16:16 + share]
+    assert second[share:] == tail
+    assert lane.piece_lines(lines, 0)[:share] == body[:share]
+    with pytest.raises(ValueError, match="past the end"):
+        lane.piece_lines(lines[:-4], lane.piece_starts()[1])
+
+
+# READ ENERGY
+
+def read_energy_wave(currents):
+    t = np.linspace(0, 200e-9, 2001)
+    wave = {"time": t}
+    for node in lane.READ_SUPPLIES:
+        wave[f"i(vs_{node})"] = np.full(t.shape, -currents.get(node, 0.0))
+    return wave
+
+
+def test_read_energy_split_known_currents():
+    currents = {"vddq_drv": 12e-3, "vddq_drv_dqs": 6e-3, "vddq_rx": 5e-3, "vdd_rx": 2e-3, "vdd_demux": 1e-3}
+    split = lane.read_energy(read_energy_wave(currents), 1.8, 1.5, 40e-9, 120e-9)
+    window = 80e-9
+    assert split["dq_odt"] == pytest.approx(12e-3 * 1.5 * window, rel=1e-6)
+    assert split["strobe_odt"] == pytest.approx(6e-3 * 1.5 * window, rel=1e-6)
+    assert split["vref_dacs"] == pytest.approx(5e-3 * 1.5 * window, rel=1e-6)
+    assert split["slicers_and_strobe_receiver"] == pytest.approx(2e-3 * 1.8 * window, rel=1e-6)
+    assert split["demux"] == pytest.approx(1e-3 * 1.8 * window, rel=1e-6)
+
+
+def test_read_energy_uses_each_rail_at_its_own_voltage():
+    # VDD and VDDQ differ, so a swap of the rails shows as a factor of 1.2
+    split = lane.read_energy(read_energy_wave({"vddq_drv": 10e-3, "vdd_rx": 10e-3}), 1.8, 1.5, 0, 100e-9)
+    assert split["dq_odt"] == pytest.approx(1.5e-9, rel=1e-6)
+    assert split["slicers_and_strobe_receiver"] == pytest.approx(1.8e-9, rel=1e-6)
+
+
+def test_read_energy_only_inside_the_window():
+    wave = read_energy_wave({})
+    t = wave["time"]
+    wave["i(vs_vdd_demux)"] = np.where((t > 50e-9) & (t < 150e-9), -2e-3, 0.0)
+    split = lane.read_energy(wave, 1.8, 1.8, 100e-9, 200e-9)
+    assert split["demux"] == pytest.approx(2e-3 * 1.8 * 50e-9, rel=2e-2)
+
+
+def test_read_energy_missing_supply_fails():
+    wave = read_energy_wave({})
+    del wave["i(vs_vddq_rx)"]
+    with pytest.raises(KeyError):
+        lane.read_energy(wave, 1.8, 1.8, 0, 100e-9)
+
+
+# JOINED WAVEFORMS
+
+def test_join_waveforms_keeps_each_run_as_it_was():
+    first = (np.array([0.0, 1.0, 2.0]), np.array([0.0, 1.0, 0.0]))
+    second = (np.array([5.0, 6.0, 7.0]), np.array([3.0, 4.0, 5.0]))
+    t, v, shifts = measure.join_waveforms([first, second], 0.5)
+    assert list(shifts) == [0.0, -2.5]
+    assert list(t) == [0.0, 1.0, 2.0, 2.5, 3.5, 4.5]
+    assert measure.sample(t, v, 6.5 + shifts[1]) == pytest.approx(4.5)
+    assert measure.sample(t, v, 0.5) == pytest.approx(0.5)
+
+
+def test_join_waveforms_rejects_bad_input():
+    good = (np.array([0.0, 1.0]), np.array([0.0, 1.0]))
+    with pytest.raises(ValueError, match="no waveforms"):
+        measure.join_waveforms([], 1.0)
+    with pytest.raises(ValueError, match="gap"):
+        measure.join_waveforms([good], 0.0)
+    with pytest.raises(ValueError, match="piece 1"):
+        measure.join_waveforms([good, (np.array([0.0, 1.0]),)], 1.0)
+    with pytest.raises(ValueError, match="points"):
+        measure.join_waveforms([good, (np.array([0.0, 1.0]), np.array([1.0]))], 1.0)
+
+
+# CODES
+
+def test_lane_codes_are_the_stand_ins():
+    codes = lane.lane_codes(Path("."), 1.8, 1.8)
+    assert codes.zq_pu == lane.ZQ_PU and codes.zq_pd == lane.ZQ_PD
+    assert len(codes.vref) == 6 and len(codes.write_vref) == 3
+    assert codes.vref[0] == 40 and codes.vref[1] == 32
