@@ -24,8 +24,8 @@ STROBE_DLY = 32         # rx_strobe sweep at tt: 628 ps from pad to ckr, nearest
 WRITE_VREF_CODES = (8, 8, 8)            # dram_model nominal write Vrefs, high, middle, low
 
 # BURST SHAPE
-# Each direction runs as PIECES transients at once. Piece p carries burst
-# symbols p * PIECE_COUNTED onwards, LEAD_IN of them as its own lead-in.
+# Each direction runs as PIECES transients at once. Piece p starts at burst
+# symbol p * COUNTED / PIECES, and its first LEAD_IN symbols are its own lead-in.
 UI = 625e-12
 WORD = 8 * UI                   # one ck200 cycle carries eight symbols
 LEAD_IN = 32
@@ -35,6 +35,7 @@ IDLE_WORDS_BEFORE = 1           # 100 MHz words of L0 around the burst in the lo
 IDLE_WORDS_AFTER = 1
 T0 = 2e-9                       # first ck200 rising edge
 WRITE_TAIL = 5e-9               # last symbol at the pad to the end, channel delay included
+IDLE_LINES = 1                  # ck200 cycles of L0 ahead of each write piece
 
 # BENCH SOURCES
 R_CLOCK = 50.0
@@ -137,10 +138,10 @@ def join_pieces(pieces):
 
 
 def piece_lines(lines, start):
-    """ck200 lines of one write piece, followed by the idle words that end the burst.
+    """ck200 lines of one write piece, between idle lines of the burst.
 
-    The idle words ahead of the burst are left out, because the piece's own
-    lead-in gives the serialisers their start-up time.
+    One idle line leads each piece, so the DRAM's strobe has toggled before
+    the first symbol arrives and no lead-in symbol goes unsampled.
     """
     before = 2 * IDLE_WORDS_BEFORE
     after = 2 * IDLE_WORDS_AFTER
@@ -149,7 +150,8 @@ def piece_lines(lines, start):
     count = (LEAD_IN + share) // 8
     if first + count > len(lines) - after:
         raise ValueError("piece runs past the end of the burst")
-    return list(lines[first:first + count]) + list(lines[len(lines) - after:])
+    lead = list(lines[before - IDLE_LINES:before])
+    return lead + list(lines[first:first + count]) + list(lines[len(lines) - after:])
 
 
 # NETLIST PIECES
@@ -385,7 +387,7 @@ def write_energy(wave, vdd, vddq, t0, t1, data_bits):
 
 def write_window(share):
     """Counted write symbols at the driver pad, from the first to the last."""
-    start = T0 + LEAD_IN // 8 * WORD + TX_LATENCY
+    start = T0 + (IDLE_LINES + LEAD_IN // 8) * WORD + TX_LATENCY
     return start, start + share * UI
 
 
@@ -395,7 +397,8 @@ def write_piece(wave, sent):
         wave["time"], wave["v(wcmp_h)"], wave["v(wcmp_m)"], wave["v(wcmp_l)"], wave["v(wdqs)"])
     search = len(dram_symbols) - len(sent)
     if search < 0:
-        raise SystemExit(f"lane: the DRAM sampled {len(dram_symbols)} symbols, fewer than the {len(sent)} sent")
+        raise SystemExit(f"lane: the DRAM sampled {len(dram_symbols)} symbols, "
+                         f"fewer than the {len(sent)} sent")
     offset, matched = measure.find_offset(sent, dram_symbols, search, LEAD_IN)
     return np.array(dram_symbols[offset:offset + len(sent)], dtype=int), offset, matched, bubbles
 
@@ -475,6 +478,16 @@ def read_energy(wave, vdd, vddq, t0, t1):
     }
 
 
+def after_edge(instants, first_edge, first_symbol):
+    """Each sampling instant less the start of the DRAM edge that opens its symbol.
+
+    instants[k] samples symbol first_symbol + k of the DRAM source, whose
+    symbol 0 starts its edge at first_edge.
+    """
+    instants = np.asarray(instants, dtype=float)
+    return instants - (first_edge + (first_symbol + np.arange(instants.size)) * UI)
+
+
 def read_piece(wave, vdd, sent, timing):
     """Decisions of one read piece aligned on its lead-in, with their sampling instants."""
     received, bubbles, instants = read_decisions(wave, vdd, timing)
@@ -514,7 +527,7 @@ def write_direction(workdir, vdd, vddq, codes, tx):
 
 
 def read_direction(workdir, vdd, vddq, codes, stored):
-    """Read pieces of what the DRAM stored at once; returns the decisions, the eye, the split and the minutes."""
+    """Read pieces of the stored burst at once; returns the decisions, eye, split and minutes."""
     names = [chr(ord("a") + p) for p in range(PIECES)]
     sent = split_burst(stored)
     jobs, timings = [], []
@@ -531,7 +544,7 @@ def read_direction(workdir, vdd, vddq, codes, stored):
         pieces.append(got)
         when = when[LEAD_IN:]
         runs.append((wave["time"], wave["v(xfrontend.rx_dq)"], when))
-        instants.append(when - (timing["first_edge"] + (LEAD_IN + np.arange(len(when))) * UI))
+        instants.append(after_edge(when, timing["first_edge"], LEAD_IN))
         for key, value in read_energy(wave, vdd, vddq, when[0] - UI / 2, when[-1] + UI / 2).items():
             split[key] = split.get(key, 0.0) + value
 

@@ -263,6 +263,16 @@ def test_read_sources_park_and_idle():
         assert pwl_value(complement, time) == pytest.approx(VDDQ)
 
 
+def test_read_sources_first_edge_opens_symbol_zero():
+    # symbol 0 is L3, so the DQ source leaves VDDQ exactly at first_edge
+    dq, *_, timing = dram.read_sources(READ, T_FIRST, VDDQ)
+    ramp = 60e-12 / 0.6
+    assert timing["first_edge"] == pytest.approx(FIRST_CENTRE - UI / 2 - ramp / 2, abs=1e-15)
+    assert pwl_value(dq, timing["first_edge"]) == pytest.approx(VDDQ)
+    assert pwl_value(dq, timing["first_edge"] + ramp) == pytest.approx(0.0, abs=1e-9)
+    assert pwl_value(dq, timing["first_edge"] + ramp / 2) == pytest.approx(VDDQ / 2)
+
+
 def test_read_sources_edge_is_60ps_20_to_80():
     dq, *_ = dram.read_sources([3], T_FIRST, VDDQ)
     high = crossings(dq, 0.8 * VDDQ, rising=False)[0]

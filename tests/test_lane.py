@@ -170,16 +170,18 @@ def test_pieces_reject_a_wrong_burst():
         lane.join_pieces([])
 
 
-def test_piece_lines_end_with_the_idle_words_of_the_burst():
+def test_piece_lines_sit_between_idle_lines():
     idle = [(0, 0, 0)] * (2 * lane.IDLE_WORDS_BEFORE)
     tail = [(9, 9, 9)] * (2 * lane.IDLE_WORDS_AFTER)
     body = [(k, k, k) for k in range((lane.LEAD_IN + lane.COUNTED) // 8)]
     lines = idle + body + tail
     share = (lane.LEAD_IN + lane.COUNTED // lane.PIECES) // 8
     second = lane.piece_lines(lines, lane.piece_starts()[1])
-    assert second[:share] == body[16:16 + share]
-    assert second[share:] == tail
-    assert lane.piece_lines(lines, 0)[:share] == body[:share]
+    lead = lane.IDLE_LINES
+    assert second[:lead] == idle[:lead]
+    assert second[lead:lead + share] == body[16:16 + share]
+    assert second[lead + share:] == tail
+    assert lane.piece_lines(lines, 0)[lead:lead + share] == body[:share]
     with pytest.raises(ValueError, match="past the end"):
         lane.piece_lines(lines[:-4], lane.piece_starts()[1])
 
@@ -249,6 +251,21 @@ def test_join_waveforms_rejects_bad_input():
         measure.join_waveforms([good, (np.array([0.0, 1.0]),)], 1.0)
     with pytest.raises(ValueError, match="points"):
         measure.join_waveforms([good, (np.array([0.0, 1.0]), np.array([1.0]))], 1.0)
+
+
+# SAMPLING INSTANTS FOR THE MODEL
+
+def test_after_edge_known_delays():
+    delays = np.array([700e-12, 650e-12, 720e-12])
+    first_edge = 10e-9
+    instants = first_edge + (32 + np.arange(3)) * lane.UI + delays
+    assert np.allclose(lane.after_edge(instants, first_edge, 32), delays, rtol=0, atol=1e-18)
+
+
+def test_after_edge_counts_from_the_right_symbol():
+    instants = 10e-9 + (32 + np.arange(3)) * lane.UI + 700e-12
+    assert np.allclose(lane.after_edge(instants, 10e-9, 31), 700e-12 + lane.UI, rtol=0, atol=1e-18)
+    assert np.all(lane.after_edge(instants, 10e-9 + 1e-9, 32) < 0)
 
 
 # CODES
