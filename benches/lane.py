@@ -56,14 +56,13 @@ READ_PARK_CYCLES = dram.STROBE_LEAD_CYCLES + 2
 MAX_STEP = 50e-12
 # rshunt keeps the dynamic nodes of the C2MOS and TSPC latches from going
 # singular, which otherwise stops the run with a time step too small. Against
-# reltol=1e-3 and trtol=7 these settings move DQ crossings by 3 to 4 ps rms and
-# the far-end DQ and slicer input at their sampling instants by under 1 mV rms,
-# for about two thirds of the iterations.
-OPTIONS = "method=gear rshunt=1e9 vntol=1e-4 abstol=1e-10 bypass=1 reltol=2e-3 trtol=10"
+# reltol=1e-3 and trtol=7 these settings move DQ crossings by 2 to 5 ps rms and
+# the far-end DQ and slicer input at their sampling instants by about 1 mV rms,
+# for 70 % of the iterations. KLU takes the factor and solve time from about 40
+# to 15 % of each run and matches Sparse within 1 ps and 0.5 mV.
+OPTIONS = "method=gear rshunt=1e9 vntol=1e-4 abstol=1e-10 bypass=1 reltol=2e-3 trtol=10 klu"
 
-# skywaterpdk cuts the expansion of the kit's model subcircuits from about 70 s
-# to 25 s a deck, and the waves come out identical to a run without it.
-NGSPICE = ["ngspice", "-D", "skywaterpdk", "-b"]
+NGSPICE = ["ngspice", "-b"]
 
 # set by --reuse: figures again from the raw files of an earlier run, never under signoff
 REUSE = False
