@@ -286,15 +286,14 @@ def start_ngspice(deck_text, name, workdir, saves, t_stop):
     return Job(name, process, raw, log_path, time.time())
 
 
-def finish_ngspice(job):
-    """Wait for one transient; returns its waves and wall time in minutes."""
+def finish_ngspice(job, ended):
+    """Check one finished transient; returns its waves and wall time in minutes."""
     if job.process is None:
         log(f"{job.name}: reading the raw file of an earlier run")
         return rawfile.read(job.raw), 0.0
-    code = job.process.wait()
-    minutes = (time.time() - job.started) / 60
+    minutes = (ended - job.started) / 60
     text = job.log.read_text(errors="replace") if job.log.exists() else ""
-    failed = code != 0 or not job.raw.exists()
+    failed = job.process.returncode != 0 or not job.raw.exists()
     for marker in ("simulation(s) aborted", "Error:", "error:", "doAnalyses: TRAN"):
         if marker in text:
             failed = True
@@ -306,18 +305,26 @@ def finish_ngspice(job):
 
 
 def run_together(jobs):
-    """Finish every job; on a failure the others are stopped so that the bench ends early."""
-    results = []
+    """Wait for every job, timing each to within a second.
+
+    When one fails, the others are stopped so that the bench ends early.
+    """
+    ended = {}
     try:
-        for job in jobs:
-            results.append(finish_ngspice(job))
-    except SystemExit:
+        while len(ended) < len(jobs):
+            for job in jobs:
+                if job.name not in ended and (job.process is None or job.process.poll() is not None):
+                    ended[job.name] = time.time()
+                    if job.process is not None and job.process.returncode != 0:
+                        finish_ngspice(job, ended[job.name])
+            time.sleep(1)
+        return [finish_ngspice(job, ended[job.name]) for job in jobs]
+    except BaseException:
         for job in jobs:
             if job.process is not None and job.process.poll() is None:
                 job.process.kill()
                 job.process.wait()
         raise
-    return results
 
 
 # WRITE

@@ -1,4 +1,6 @@
+import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -266,6 +268,31 @@ def test_after_edge_counts_from_the_right_symbol():
     instants = 10e-9 + (32 + np.arange(3)) * lane.UI + 700e-12
     assert np.allclose(lane.after_edge(instants, 10e-9, 31), 700e-12 + lane.UI, rtol=0, atol=1e-18)
     assert np.all(lane.after_edge(instants, 10e-9 + 1e-9, 32) < 0)
+
+
+# TRANSIENTS AT ONCE
+
+def shell_job(name, command, folder):
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        process = subprocess.Popen(["sh", "-c", command], stdout=output, stderr=subprocess.STDOUT)
+    return lane.Job(name, process, folder / f"{name}.raw", log, time.time())
+
+
+def test_run_together_stops_the_others_when_one_fails(tmp_path):
+    slow = shell_job("slow", "sleep 30", tmp_path)
+    broken = shell_job("broken", "echo doAnalyses: TRAN failed; exit 1", tmp_path)
+    started = time.time()
+    with pytest.raises(SystemExit, match="broken run failed"):
+        lane.run_together([slow, broken])
+    assert time.time() - started < 10
+    assert slow.process.poll() is not None
+
+
+def test_run_together_fails_without_a_raw_file(tmp_path):
+    quiet = shell_job("quiet", "true", tmp_path)
+    with pytest.raises(SystemExit, match="quiet run failed"):
+        lane.run_together([quiet])
 
 
 # CODES
