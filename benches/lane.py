@@ -205,6 +205,7 @@ SUPPLIES = {
     "vdd_drv_dqs": "vdd", "vddq_drv_dqs": "vddq", "vdd_rx": "vdd", "vddq_rx": "vddq",
     "vdd_demux": "vdd",
 }
+READ_SUPPLIES = ["vddq_drv", "vddq_drv_dqs", "vddq_rx", "vdd_rx", "vdd_demux"]
 
 
 def header(title, workdir):
@@ -463,9 +464,6 @@ def read_decisions(wave, vdd, timing):
     ckf = measure.crossings(t, wave["v(ckf)"], half, "rise")
     instants = np.sort(np.concatenate([ckr[ckr > after], ckf[ckf > after]]))
     return symbols, bubbles, instants
-
-
-READ_SUPPLIES = ["vddq_drv", "vddq_drv_dqs", "vddq_rx", "vdd_rx", "vdd_demux"]
 
 
 def read_energy(wave, vdd, vddq, t0, t1):
