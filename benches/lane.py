@@ -11,17 +11,11 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+sys.path.insert(1, str(ROOT / "benches"))
 
+import model_bench  # noqa: E402
 from model import channel, dram, measure, mta, rawfile, rtl  # noqa: E402
-
-# STAND-IN CODES
-# Fixed at tt until the training logic sets them on the model. Each value comes
-# from a block testbench at tt, as noted; the datasheet lists the runs.
-ZQ_PU = 13              # tx_driver_dc at tt: pull-up leg code nearest 120 ohm
-ZQ_PD = 13              # tx_driver_dc at tt: pull-down leg code nearest 120 ohm
-VREF_CODES = (40, 32, 32, 40, 32, 32)   # nominal-threshold codes of the six DACs
-STROBE_DLY = 32         # rx_strobe sweep at tt: 628 ps from pad to ckr, nearest one UI
-WRITE_VREF_CODES = (8, 8, 8)            # dram_model nominal write Vrefs, high, middle, low
+from model.eye import read_path  # noqa: E402
 
 # BURST SHAPE
 # Each direction runs as PIECES transients at once. Piece p starts at burst
@@ -97,8 +91,20 @@ def env(name, default=None):
 
 
 def lane_codes(workdir, vdd, vddq):
-    """Codes the lane runs on at this corner."""
-    return LaneCodes(ZQ_PU, ZQ_PD, VREF_CODES, STROBE_DLY, WRITE_VREF_CODES)
+    """The model at this corner, and the codes the logic trains on it."""
+    params, found = model_bench.model_step(workdir / "model", vdd, vddq, env("SIGNOFF_CORNER"))
+    codes = LaneCodes(found["zq_pu_code"], found["zq_pd_code"],
+                      tuple(found[f"vref{k}_code"] for k in range(6)), found["dly_code"],
+                      tuple(found[f"write_vref_{name}_code"] for name in "hml"))
+    return params, codes
+
+
+def model_error(params, eye):
+    """The model's inner read eye on the lane's own symbols and instants, against the transistors'."""
+    when = eye.counted * UI + eye.instants
+    v = read_path(params).wave(eye.symbols, when)
+    _, height = measure.inner_eye(v, eye.symbols[eye.counted])
+    return height, abs(height - eye.height) / eye.height * 100
 
 
 # BURST PIECES
@@ -576,7 +582,9 @@ def main():
     started = time.time()
 
     channel.build(workdir / "channel")
-    codes = lane_codes(workdir, vdd, vddq)
+    (workdir / "model").mkdir(exist_ok=True)
+    params, codes = lane_codes(workdir, vdd, vddq)
+    log(f"codes from the logic on the model: {codes}")
 
     burst = LEAD_IN + COUNTED
     tx = rtl.run_tx(burst // rtl.SYMBOLS_PER_WORD, IDLE_WORDS_BEFORE, IDLE_WORDS_AFTER,
@@ -599,7 +607,12 @@ def main():
     read_bits, _ = rtl.run_rx(got, workdir / "rtl_read")
     read_errors, read_count = measure.bit_compare(dram_bits[lead_bits:], read_bits[lead_bits:])
 
+    model_height, model_error_pct = model_error(params, eye)
+
     # FIGURES
+    for name, value in codes._asdict().items():
+        for index, code in enumerate(np.atleast_1d(value)):
+            print(f"{name}{index if np.ndim(value) else ''}_code = {code}")
     print(f"write_bit_errors = {write_errors}")
     print(f"read_bit_errors = {read_errors}")
     print(f"write_symbol_errors = {write_symbol_errors}")
@@ -610,6 +623,8 @@ def main():
         print(f"read_eye_{name}_mv = {opening * 1e3:.1f}")
     print(f"read_eye_height_mv = {eye.height * 1e3:.1f}")
     print(f"read_eye_width_ui = {eye.width:.3f}")
+    print(f"model_read_eye_height_mv = {model_height * 1e3:.1f}")
+    print(f"model_error_pct = {model_error_pct:.1f}")
     for name, value in write_split.items():
         print(f"write_energy_{name}_pj_per_bit = {value / write_count * 1e12:.2f}")
     write_path = sum(value for key, value in write_split.items() if key != "receiver_idle")

@@ -295,10 +295,34 @@ def test_run_together_fails_without_a_raw_file(tmp_path):
         lane.run_together([quiet])
 
 
-# CODES
+# MODEL AGREEMENT
 
-def test_lane_codes_are_the_stand_ins():
-    codes = lane.lane_codes(Path("."), 1.8, 1.8)
-    assert codes.zq_pu == lane.ZQ_PU and codes.zq_pd == lane.ZQ_PD
-    assert len(codes.vref) == 6 and len(codes.write_vref) == 3
-    assert codes.vref[0] == 40 and codes.vref[1] == 32
+def ideal_params(spacing=0.36):
+    from model.interface import ModelParams
+    levels = [1.8 - spacing * k for k in range(4)]
+    return ModelParams("tt", 1.8, 1.8, 27, read_levels_v=levels, read_step=[0.0, 1.0], edge_dt_s=5e-12)
+
+
+def planted_eye(height, symbols=None):
+    symbols = np.array([0, 1, 2, 3] * 8 if symbols is None else symbols)
+    counted = np.arange(8, len(symbols))
+    instants = np.full(len(counted), 0.5 * lane.UI)
+    return lane.ReadEye(symbols, counted, instants, np.array([height] * 3), height, 0.6)
+
+
+def test_model_error_is_zero_when_the_transistors_agree():
+    height, error = lane.model_error(ideal_params(0.36), planted_eye(0.36))
+    assert height == pytest.approx(0.36, abs=1e-9)
+    assert error == pytest.approx(0.0, abs=1e-6)
+
+
+def test_model_error_catches_a_factor_of_two_both_ways():
+    _, low = lane.model_error(ideal_params(0.36), planted_eye(0.72))
+    _, high = lane.model_error(ideal_params(0.36), planted_eye(0.18))
+    assert low == pytest.approx(50.0, abs=1e-6)
+    assert high == pytest.approx(100.0, abs=1e-6)
+
+
+def test_model_error_fails_without_every_level():
+    with pytest.raises(ValueError):
+        lane.model_error(ideal_params(), planted_eye(0.3, symbols=[0, 1] * 16))
