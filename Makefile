@@ -50,3 +50,10 @@ plots: venv
 
 clean:
 	rm -rf build
+
+# CROSSED CORNERS
+# Each block's shortest testbench at ss cold, ff hot at low supply and the passives against the
+# transistors, from a scratch configuration in build/crossed. Not run by CI.
+.PHONY: crossed
+crossed: venv
+	$(PYTHON) benches/crossed.py $(CROSSED)

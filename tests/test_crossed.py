@@ -1,0 +1,57 @@
+import sys
+import tomllib
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import crossed  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_figures_read_from_log():
+    figures = crossed.parse_figures((CASES / "crossed_run.log").read_text())
+    assert figures == {"rx_slicer_clk_to_q_ps": 253.0, "rx_slicer_memory_ps": 10.0,
+                       "offset_mv_ramp_high": -6.4801}
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(crossed.CrossedError):
+        crossed.parse_figures((CASES / "crossed_garbled.log").read_text())
+
+
+def test_empty_log_has_no_figures():
+    assert crossed.parse_figures("") == {}
+
+
+def test_dc_bench_is_shortest_in_either_order():
+    configuration = crossed.load_configuration(CASES / "crossed.toml")
+    chosen = {bench["cell"]: bench["name"] for bench in crossed.shortest_benches(configuration)}
+    assert chosen == {"tx_driver": "tx_driver_dc", "rx_slicer": "rx_slicer_tb"}
+    configuration["bench"] = configuration["bench"][::-1]
+    chosen = {bench["cell"]: bench["name"] for bench in crossed.shortest_benches(configuration)}
+    assert chosen == {"tx_driver": "tx_driver_dc", "rx_slicer": "rx_slicer_tb"}
+
+
+def test_missing_cell_fails():
+    configuration = crossed.load_configuration(CASES / "crossed.toml")
+    with pytest.raises(crossed.CrossedError):
+        crossed.shortest_benches(configuration, ["rx_slicer_bank"])
+
+
+def test_scratch_configuration_has_crossed_corners_and_no_rows():
+    configuration = crossed.load_configuration(CASES / "crossed.toml")
+    benches = crossed.shortest_benches(configuration)
+    text = crossed.scratch_configuration(configuration, benches)
+    scratch = tomllib.loads(text)
+    assert "include" not in scratch and "spec" not in scratch
+    assert scratch["patience"] == 2
+    corners = {corner["name"]: corner for corner in scratch["corner"]}
+    assert corners["ss_cold"]["process"] == "ss" and corners["ss_cold"]["temp"] == -40
+    assert corners["ff_hot_low"]["temp"] == 105 and corners["ff_hot_low"]["vdd"] == 1.71
+    assert corners["ff_hot_low"]["params"]["vddq"] == 1.71
+    assert corners["ss_low_rc"]["res"] == "low" and corners["ff_high_rc"]["cap"] == "high"
+    assert [bench["name"] for bench in scratch["bench"]] == [bench["name"] for bench in benches]
+    assert scratch["library"]["cells"] == ["tx_driver", "rx_slicer", "rx_slicer_bank"]
