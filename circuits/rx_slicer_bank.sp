@@ -1,14 +1,15 @@
 .subckt rx_slicer_bank dq vref0 vref1 vref2 vref3 vref4 vref5 ckr ckf q0 q1 q2 q3 q4 q5 vdd vss
 
 * RISING STROBE SLICERS
+* The low threshold reaches 0.74 V, where only rx_slicer_low with its PMOS pair is fast enough.
 xslicer0 dq vref0 ckr q0 q0_b vdd vss rx_slicer
 xslicer1 dq vref1 ckr q1 q1_b vdd vss rx_slicer
-xslicer2 dq vref2 ckr q2 q2_b vdd vss rx_slicer
+xslicer2 dq vref2 ckr q2 q2_b vdd vss rx_slicer_low
 
 * FALLING STROBE SLICERS
 xslicer3 dq vref3 ckf q3 q3_b vdd vss rx_slicer
 xslicer4 dq vref4 ckf q4 q4_b vdd vss rx_slicer
-xslicer5 dq vref5 ckf q5 q5_b vdd vss rx_slicer
+xslicer5 dq vref5 ckf q5 q5_b vdd vss rx_slicer_low
 
 * WIRE LOADS
 * Six slicers in a row of about 60 um, with dq and both strobe phases running its length.

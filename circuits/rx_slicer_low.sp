@@ -69,6 +69,15 @@ xinput_low_n fold_n inn_gate tail_low vdd sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad
 xtail_low tail_low clk_b vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.4 as=10.4 pd=72.6 ps=72.6 $ small drop, 0.74 V common mode leaves under 1 V for the pair at ss
 xdiode_p fold_p fold_p vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small, so the fold node rises quickly
 xdiode_n fold_n fold_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xdiode_p
-xmirror_p integrate_n fold_p vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ gain of four onto the integrating node
-xmirror_n integrate_p fold_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matched to xmirror_p
+xmirror_p mirror_drain_n fold_p vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ gain of four onto the integrating node
+xmirror_n mirror_drain_p fold_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matched to xmirror_p
+
+
+* MIRROR GATES
+* The PMOS tail node stays charged after clk falls and keeps feeding a fold node, so its mirror held one
+* integrating node low through reset. With out_n precharging, the latch then pulled out_p down and
+* flipped q after a correct decision (a pad step from L3 to L0 in the bank testbench). The mirror
+* drains reach the integrating nodes only while clk is high. Clamping the fold nodes instead cost 70 ps at ss.
+xgate_p integrate_p clk mirror_drain_p vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ as wide as the mirror, little drop in series
+xgate_n integrate_n clk mirror_drain_n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 $ matched to xgate_p
 .ends rx_slicer_low
