@@ -79,32 +79,49 @@ Cdown_gate_wire0 down_gate0 vss 15f $ wire estimate
 Cup_gate_wire0 up_gate0 vss 15f $ wire estimate
 
 * SEGMENT 0 LEGS
-Xdown_switch0 down_rail0 down_gate0 vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=321 ps=321 $ about 5 ohm, 4 % of the leg, keeps the NMOS temperature spread small
-Xup_switch0 up_rail0 up_gate0 vddq vddq sky130_fd_pr__pfet_01v8 w=350 l=0.15 ad=102 as=102 pd=701 ps=701 $ about 9.5 ohm, 8 % of the leg, wider only costs gate load
+* The switches are fingered with the drains shared, which halves their junction area and drops most
+* of the sidewall on the pad side. The kit's poly resistor model has no capacitance to the substrate,
+* so each leg carries an estimate from the kit's extraction rules for poly over field (106 aF/um2 of
+* area and 55 aF/um of edge), half at each end. The pad-side halves of a segment are lumped.
+Xdown_switch0 down_rail0 down_gate0 vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.6 pd=169 ps=180 $ about 5 ohm, 4 % of the leg, keeps the NMOS temperature spread small, 32 fingers of 5 um with the drains shared
+Xup_switch0 up_rail0 up_gate0 vddq vddq sky130_fd_pr__pfet_01v8 w=350 l=0.15 nf=50 ad=50.8 as=52.8 pd=364 ps=379 $ about 9.5 ohm, 8 % of the leg, wider only costs gate load, 50 fingers of 7 um with the drains shared
 Xdown_base0 pad down_rail0 sky130_fd_pr__res_generic_po w=2 l=5.97 $ 148 ohm, wide so poly width error stays near 1 %
+Cpoly_down_base0 down_rail0 vss 1.07f
 Xup_base0 pad up_rail0 sky130_fd_pr__res_generic_po w=2 l=5.8 $ 144 ohm, wide so poly width error stays near 1 %
+Cpoly_up_base0 up_rail0 vss 1.05f
 Xdown_trim0_0 pad down_trim0_0 sky130_fd_pr__res_generic_po w=1 l=127.08 $ weight 1, with its switch about 6830 ohm
+Cpoly_down_trim0_0 down_trim0_0 vss 13.8f
 Xdown_trim_switch0_0 down_trim0_0 down_enable0 down_rail0 vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ 5 % of its trim leg
 Xdown_trim0_1 pad down_trim0_1 sky130_fd_pr__res_generic_po w=1 l=63.54 $ weight 2, with its switch about 3415 ohm
+Cpoly_down_trim0_1 down_trim0_1 vss 6.94f
 Xdown_trim_switch0_1 down_trim0_1 down_enable1 down_rail0 vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 ad=1.33 as=1.33 pd=9.78 ps=9.78 $ 5 % of its trim leg
 Xdown_trim0_2 pad down_trim0_2 sky130_fd_pr__res_generic_po w=1 l=31.77 $ weight 4, with its switch about 1708 ohm
-Xdown_trim_switch0_2 down_trim0_2 down_enable2 down_rail0 vss sky130_fd_pr__nfet_01v8 w=9.2 l=0.15 ad=2.67 as=2.67 pd=19 ps=19 $ 5 % of its trim leg
+Cpoly_down_trim0_2 down_trim0_2 vss 3.5f
+Xdown_trim_switch0_2 down_trim0_2 down_enable2 down_rail0 vss sky130_fd_pr__nfet_01v8 w=9.2 l=0.15 nf=2 ad=2.67 as=1.33 pd=19.6 ps=9.78 $ 5 % of its trim leg, 2 fingers of 4.6 um sharing the strips on the rail side
 Xdown_trim0_3 pad down_trim0_3 sky130_fd_pr__res_generic_po w=2 l=32.71 $ weight 8, with its switch about 854 ohm
-Xdown_trim_switch0_3 down_trim0_3 down_enable3 down_rail0 vss sky130_fd_pr__nfet_01v8 w=18.4 l=0.15 ad=5.34 as=5.34 pd=37.4 ps=37.4 $ 5 % of its trim leg
+Cpoly_down_trim0_3 down_trim0_3 vss 5.39f
+Xdown_trim_switch0_3 down_trim0_3 down_enable3 down_rail0 vss sky130_fd_pr__nfet_01v8 w=18.4 l=0.15 nf=4 ad=4 as=2.67 pd=29.3 ps=19.6 $ 5 % of its trim leg, 4 fingers of 4.6 um sharing the strips on the rail side
 Xdown_trim0_4 pad down_trim0_4 sky130_fd_pr__res_generic_po w=2 l=16.36 $ weight 16, with its switch about 427 ohm
-Xdown_trim_switch0_4 down_trim0_4 down_enable4 down_rail0 vss sky130_fd_pr__nfet_01v8 w=36.8 l=0.15 ad=10.7 as=10.7 pd=74.2 ps=74.2 $ 5 % of its trim leg
+Cpoly_down_trim0_4 down_trim0_4 vss 2.75f
+Xdown_trim_switch0_4 down_trim0_4 down_enable4 down_rail0 vss sky130_fd_pr__nfet_01v8 w=36.8 l=0.15 nf=8 ad=6.67 as=5.34 pd=48.9 ps=39.1 $ 5 % of its trim leg, 8 fingers of 4.6 um sharing the strips on the rail side
 Xup_trim0_0 pad up_trim0_0 sky130_fd_pr__res_generic_po w=1 l=104.08 $ weight 1, with its switch about 6252 ohm
+Cpoly_up_trim0_0 up_trim0_0 vss 11.3f
 Xup_trim_switch0_0 up_trim0_0 up_enable_b0 up_rail0 vddq sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ 15 % of its trim leg, PMOS drifts less than the poly
 Xup_trim0_1 pad up_trim0_1 sky130_fd_pr__res_generic_po w=1 l=52.04 $ weight 2, with its switch about 3126 ohm
-Xup_trim_switch0_1 up_trim0_1 up_enable_b1 up_rail0 vddq sky130_fd_pr__pfet_01v8 w=7.1 l=0.15 ad=2.06 as=2.06 pd=14.8 ps=14.8 $ 15 % of its trim leg, PMOS drifts less than the poly
+Cpoly_up_trim0_1 up_trim0_1 vss 5.69f
+Xup_trim_switch0_1 up_trim0_1 up_enable_b1 up_rail0 vddq sky130_fd_pr__pfet_01v8 w=7.1 l=0.15 nf=2 ad=2.06 as=1.03 pd=15.4 ps=7.68 $ 15 % of its trim leg, PMOS drifts less than the poly, 2 fingers of 3.55 um sharing the strips on the rail side
 Xup_trim0_2 pad up_trim0_2 sky130_fd_pr__res_generic_po w=1 l=26.02 $ weight 4, with its switch about 1563 ohm
-Xup_trim_switch0_2 up_trim0_2 up_enable_b2 up_rail0 vddq sky130_fd_pr__pfet_01v8 w=14.2 l=0.15 ad=4.12 as=4.12 pd=29 ps=29 $ 15 % of its trim leg, PMOS drifts less than the poly
+Cpoly_up_trim0_2 up_trim0_2 vss 2.87f
+Xup_trim_switch0_2 up_trim0_2 up_enable_b2 up_rail0 vddq sky130_fd_pr__pfet_01v8 w=14.2 l=0.15 nf=4 ad=3.09 as=2.06 pd=23 ps=15.4 $ 15 % of its trim leg, PMOS drifts less than the poly, 4 fingers of 3.55 um sharing the strips on the rail side
 Xup_trim0_3 pad up_trim0_3 sky130_fd_pr__res_generic_po w=2 l=26.79 $ weight 8, with its switch about 782 ohm
-Xup_trim_switch0_3 up_trim0_3 up_enable_b3 up_rail0 vddq sky130_fd_pr__pfet_01v8 w=28.4 l=0.15 ad=8.24 as=8.24 pd=57.4 ps=57.4 $ 15 % of its trim leg, PMOS drifts less than the poly
+Cpoly_up_trim0_3 up_trim0_3 vss 4.43f
+Xup_trim_switch0_3 up_trim0_3 up_enable_b3 up_rail0 vddq sky130_fd_pr__pfet_01v8 w=28.4 l=0.15 nf=8 ad=5.15 as=4.12 pd=38.4 ps=30.7 $ 15 % of its trim leg, PMOS drifts less than the poly, 8 fingers of 3.55 um sharing the strips on the rail side
 Xup_trim0_4 pad up_trim0_4 sky130_fd_pr__res_generic_po w=2 l=13.4 $ weight 16, with its switch about 391 ohm
-Xup_trim_switch0_4 up_trim0_4 up_enable_b4 up_rail0 vddq sky130_fd_pr__pfet_01v8 w=56.9 l=0.15 ad=16.5 as=16.5 pd=114 ps=114 $ 15 % of its trim leg, PMOS drifts less than the poly
+Cpoly_up_trim0_4 up_trim0_4 vss 2.27f
+Xup_trim_switch0_4 up_trim0_4 up_enable_b4 up_rail0 vddq sky130_fd_pr__pfet_01v8 w=56.9 l=0.15 nf=16 ad=9.28 as=8.25 pd=69.2 ps=61.5 $ 15 % of its trim leg, PMOS drifts less than the poly, 16 fingers of 3.56 um sharing the strips on the rail side
 Cdown_rail_wire0 down_rail0 vss 20f $ wire estimate
 Cup_rail_wire0 up_rail0 vss 20f $ wire estimate
+Cpoly_pad0 pad vss 61.1f
 
 * SEGMENT 1 PRE-DRIVER
 Xt_b1_n t1_b t1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the wider AOI input
@@ -136,32 +153,45 @@ Cdown_gate_wire1 down_gate1 vss 15f $ wire estimate
 Cup_gate_wire1 up_gate1 vss 15f $ wire estimate
 
 * SEGMENT 1 LEGS
-Xdown_switch1 down_rail1 down_gate1 vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=321 ps=321 $ about 5 ohm, 4 % of the leg, keeps the NMOS temperature spread small
-Xup_switch1 up_rail1 up_gate1 vddq vddq sky130_fd_pr__pfet_01v8 w=350 l=0.15 ad=102 as=102 pd=701 ps=701 $ about 9.5 ohm, 8 % of the leg, wider only costs gate load
+Xdown_switch1 down_rail1 down_gate1 vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.6 pd=169 ps=180 $ about 5 ohm, 4 % of the leg, keeps the NMOS temperature spread small, 32 fingers of 5 um with the drains shared
+Xup_switch1 up_rail1 up_gate1 vddq vddq sky130_fd_pr__pfet_01v8 w=350 l=0.15 nf=50 ad=50.8 as=52.8 pd=364 ps=379 $ about 9.5 ohm, 8 % of the leg, wider only costs gate load, 50 fingers of 7 um with the drains shared
 Xdown_base1 pad down_rail1 sky130_fd_pr__res_generic_po w=2 l=5.97 $ 148 ohm, wide so poly width error stays near 1 %
+Cpoly_down_base1 down_rail1 vss 1.07f
 Xup_base1 pad up_rail1 sky130_fd_pr__res_generic_po w=2 l=5.8 $ 144 ohm, wide so poly width error stays near 1 %
+Cpoly_up_base1 up_rail1 vss 1.05f
 Xdown_trim1_0 pad down_trim1_0 sky130_fd_pr__res_generic_po w=1 l=127.08 $ weight 1, with its switch about 6830 ohm
+Cpoly_down_trim1_0 down_trim1_0 vss 13.8f
 Xdown_trim_switch1_0 down_trim1_0 down_enable0 down_rail1 vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ 5 % of its trim leg
 Xdown_trim1_1 pad down_trim1_1 sky130_fd_pr__res_generic_po w=1 l=63.54 $ weight 2, with its switch about 3415 ohm
+Cpoly_down_trim1_1 down_trim1_1 vss 6.94f
 Xdown_trim_switch1_1 down_trim1_1 down_enable1 down_rail1 vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 ad=1.33 as=1.33 pd=9.78 ps=9.78 $ 5 % of its trim leg
 Xdown_trim1_2 pad down_trim1_2 sky130_fd_pr__res_generic_po w=1 l=31.77 $ weight 4, with its switch about 1708 ohm
-Xdown_trim_switch1_2 down_trim1_2 down_enable2 down_rail1 vss sky130_fd_pr__nfet_01v8 w=9.2 l=0.15 ad=2.67 as=2.67 pd=19 ps=19 $ 5 % of its trim leg
+Cpoly_down_trim1_2 down_trim1_2 vss 3.5f
+Xdown_trim_switch1_2 down_trim1_2 down_enable2 down_rail1 vss sky130_fd_pr__nfet_01v8 w=9.2 l=0.15 nf=2 ad=2.67 as=1.33 pd=19.6 ps=9.78 $ 5 % of its trim leg, 2 fingers of 4.6 um sharing the strips on the rail side
 Xdown_trim1_3 pad down_trim1_3 sky130_fd_pr__res_generic_po w=2 l=32.71 $ weight 8, with its switch about 854 ohm
-Xdown_trim_switch1_3 down_trim1_3 down_enable3 down_rail1 vss sky130_fd_pr__nfet_01v8 w=18.4 l=0.15 ad=5.34 as=5.34 pd=37.4 ps=37.4 $ 5 % of its trim leg
+Cpoly_down_trim1_3 down_trim1_3 vss 5.39f
+Xdown_trim_switch1_3 down_trim1_3 down_enable3 down_rail1 vss sky130_fd_pr__nfet_01v8 w=18.4 l=0.15 nf=4 ad=4 as=2.67 pd=29.3 ps=19.6 $ 5 % of its trim leg, 4 fingers of 4.6 um sharing the strips on the rail side
 Xdown_trim1_4 pad down_trim1_4 sky130_fd_pr__res_generic_po w=2 l=16.36 $ weight 16, with its switch about 427 ohm
-Xdown_trim_switch1_4 down_trim1_4 down_enable4 down_rail1 vss sky130_fd_pr__nfet_01v8 w=36.8 l=0.15 ad=10.7 as=10.7 pd=74.2 ps=74.2 $ 5 % of its trim leg
+Cpoly_down_trim1_4 down_trim1_4 vss 2.75f
+Xdown_trim_switch1_4 down_trim1_4 down_enable4 down_rail1 vss sky130_fd_pr__nfet_01v8 w=36.8 l=0.15 nf=8 ad=6.67 as=5.34 pd=48.9 ps=39.1 $ 5 % of its trim leg, 8 fingers of 4.6 um sharing the strips on the rail side
 Xup_trim1_0 pad up_trim1_0 sky130_fd_pr__res_generic_po w=1 l=104.08 $ weight 1, with its switch about 6252 ohm
+Cpoly_up_trim1_0 up_trim1_0 vss 11.3f
 Xup_trim_switch1_0 up_trim1_0 up_enable_b0 up_rail1 vddq sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ 15 % of its trim leg, PMOS drifts less than the poly
 Xup_trim1_1 pad up_trim1_1 sky130_fd_pr__res_generic_po w=1 l=52.04 $ weight 2, with its switch about 3126 ohm
-Xup_trim_switch1_1 up_trim1_1 up_enable_b1 up_rail1 vddq sky130_fd_pr__pfet_01v8 w=7.1 l=0.15 ad=2.06 as=2.06 pd=14.8 ps=14.8 $ 15 % of its trim leg, PMOS drifts less than the poly
+Cpoly_up_trim1_1 up_trim1_1 vss 5.69f
+Xup_trim_switch1_1 up_trim1_1 up_enable_b1 up_rail1 vddq sky130_fd_pr__pfet_01v8 w=7.1 l=0.15 nf=2 ad=2.06 as=1.03 pd=15.4 ps=7.68 $ 15 % of its trim leg, PMOS drifts less than the poly, 2 fingers of 3.55 um sharing the strips on the rail side
 Xup_trim1_2 pad up_trim1_2 sky130_fd_pr__res_generic_po w=1 l=26.02 $ weight 4, with its switch about 1563 ohm
-Xup_trim_switch1_2 up_trim1_2 up_enable_b2 up_rail1 vddq sky130_fd_pr__pfet_01v8 w=14.2 l=0.15 ad=4.12 as=4.12 pd=29 ps=29 $ 15 % of its trim leg, PMOS drifts less than the poly
+Cpoly_up_trim1_2 up_trim1_2 vss 2.87f
+Xup_trim_switch1_2 up_trim1_2 up_enable_b2 up_rail1 vddq sky130_fd_pr__pfet_01v8 w=14.2 l=0.15 nf=4 ad=3.09 as=2.06 pd=23 ps=15.4 $ 15 % of its trim leg, PMOS drifts less than the poly, 4 fingers of 3.55 um sharing the strips on the rail side
 Xup_trim1_3 pad up_trim1_3 sky130_fd_pr__res_generic_po w=2 l=26.79 $ weight 8, with its switch about 782 ohm
-Xup_trim_switch1_3 up_trim1_3 up_enable_b3 up_rail1 vddq sky130_fd_pr__pfet_01v8 w=28.4 l=0.15 ad=8.24 as=8.24 pd=57.4 ps=57.4 $ 15 % of its trim leg, PMOS drifts less than the poly
+Cpoly_up_trim1_3 up_trim1_3 vss 4.43f
+Xup_trim_switch1_3 up_trim1_3 up_enable_b3 up_rail1 vddq sky130_fd_pr__pfet_01v8 w=28.4 l=0.15 nf=8 ad=5.15 as=4.12 pd=38.4 ps=30.7 $ 15 % of its trim leg, PMOS drifts less than the poly, 8 fingers of 3.55 um sharing the strips on the rail side
 Xup_trim1_4 pad up_trim1_4 sky130_fd_pr__res_generic_po w=2 l=13.4 $ weight 16, with its switch about 391 ohm
-Xup_trim_switch1_4 up_trim1_4 up_enable_b4 up_rail1 vddq sky130_fd_pr__pfet_01v8 w=56.9 l=0.15 ad=16.5 as=16.5 pd=114 ps=114 $ 15 % of its trim leg, PMOS drifts less than the poly
+Cpoly_up_trim1_4 up_trim1_4 vss 2.27f
+Xup_trim_switch1_4 up_trim1_4 up_enable_b4 up_rail1 vddq sky130_fd_pr__pfet_01v8 w=56.9 l=0.15 nf=16 ad=9.28 as=8.25 pd=69.2 ps=61.5 $ 15 % of its trim leg, PMOS drifts less than the poly, 16 fingers of 3.56 um sharing the strips on the rail side
 Cdown_rail_wire1 down_rail1 vss 20f $ wire estimate
 Cup_rail_wire1 up_rail1 vss 20f $ wire estimate
+Cpoly_pad1 pad vss 61.1f
 
 * SEGMENT 2 PRE-DRIVER
 Xt_b2_n t2_b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the wider AOI input
@@ -193,32 +223,45 @@ Cdown_gate_wire2 down_gate2 vss 15f $ wire estimate
 Cup_gate_wire2 up_gate2 vss 15f $ wire estimate
 
 * SEGMENT 2 LEGS
-Xdown_switch2 down_rail2 down_gate2 vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 ad=46.4 as=46.4 pd=321 ps=321 $ about 5 ohm, 4 % of the leg, keeps the NMOS temperature spread small
-Xup_switch2 up_rail2 up_gate2 vddq vddq sky130_fd_pr__pfet_01v8 w=350 l=0.15 ad=102 as=102 pd=701 ps=701 $ about 9.5 ohm, 8 % of the leg, wider only costs gate load
+Xdown_switch2 down_rail2 down_gate2 vss vss sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=24.6 pd=169 ps=180 $ about 5 ohm, 4 % of the leg, keeps the NMOS temperature spread small, 32 fingers of 5 um with the drains shared
+Xup_switch2 up_rail2 up_gate2 vddq vddq sky130_fd_pr__pfet_01v8 w=350 l=0.15 nf=50 ad=50.8 as=52.8 pd=364 ps=379 $ about 9.5 ohm, 8 % of the leg, wider only costs gate load, 50 fingers of 7 um with the drains shared
 Xdown_base2 pad down_rail2 sky130_fd_pr__res_generic_po w=2 l=5.97 $ 148 ohm, wide so poly width error stays near 1 %
+Cpoly_down_base2 down_rail2 vss 1.07f
 Xup_base2 pad up_rail2 sky130_fd_pr__res_generic_po w=2 l=5.8 $ 144 ohm, wide so poly width error stays near 1 %
+Cpoly_up_base2 up_rail2 vss 1.05f
 Xdown_trim2_0 pad down_trim2_0 sky130_fd_pr__res_generic_po w=1 l=127.08 $ weight 1, with its switch about 6830 ohm
+Cpoly_down_trim2_0 down_trim2_0 vss 13.8f
 Xdown_trim_switch2_0 down_trim2_0 down_enable0 down_rail2 vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ 5 % of its trim leg
 Xdown_trim2_1 pad down_trim2_1 sky130_fd_pr__res_generic_po w=1 l=63.54 $ weight 2, with its switch about 3415 ohm
+Cpoly_down_trim2_1 down_trim2_1 vss 6.94f
 Xdown_trim_switch2_1 down_trim2_1 down_enable1 down_rail2 vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 ad=1.33 as=1.33 pd=9.78 ps=9.78 $ 5 % of its trim leg
 Xdown_trim2_2 pad down_trim2_2 sky130_fd_pr__res_generic_po w=1 l=31.77 $ weight 4, with its switch about 1708 ohm
-Xdown_trim_switch2_2 down_trim2_2 down_enable2 down_rail2 vss sky130_fd_pr__nfet_01v8 w=9.2 l=0.15 ad=2.67 as=2.67 pd=19 ps=19 $ 5 % of its trim leg
+Cpoly_down_trim2_2 down_trim2_2 vss 3.5f
+Xdown_trim_switch2_2 down_trim2_2 down_enable2 down_rail2 vss sky130_fd_pr__nfet_01v8 w=9.2 l=0.15 nf=2 ad=2.67 as=1.33 pd=19.6 ps=9.78 $ 5 % of its trim leg, 2 fingers of 4.6 um sharing the strips on the rail side
 Xdown_trim2_3 pad down_trim2_3 sky130_fd_pr__res_generic_po w=2 l=32.71 $ weight 8, with its switch about 854 ohm
-Xdown_trim_switch2_3 down_trim2_3 down_enable3 down_rail2 vss sky130_fd_pr__nfet_01v8 w=18.4 l=0.15 ad=5.34 as=5.34 pd=37.4 ps=37.4 $ 5 % of its trim leg
+Cpoly_down_trim2_3 down_trim2_3 vss 5.39f
+Xdown_trim_switch2_3 down_trim2_3 down_enable3 down_rail2 vss sky130_fd_pr__nfet_01v8 w=18.4 l=0.15 nf=4 ad=4 as=2.67 pd=29.3 ps=19.6 $ 5 % of its trim leg, 4 fingers of 4.6 um sharing the strips on the rail side
 Xdown_trim2_4 pad down_trim2_4 sky130_fd_pr__res_generic_po w=2 l=16.36 $ weight 16, with its switch about 427 ohm
-Xdown_trim_switch2_4 down_trim2_4 down_enable4 down_rail2 vss sky130_fd_pr__nfet_01v8 w=36.8 l=0.15 ad=10.7 as=10.7 pd=74.2 ps=74.2 $ 5 % of its trim leg
+Cpoly_down_trim2_4 down_trim2_4 vss 2.75f
+Xdown_trim_switch2_4 down_trim2_4 down_enable4 down_rail2 vss sky130_fd_pr__nfet_01v8 w=36.8 l=0.15 nf=8 ad=6.67 as=5.34 pd=48.9 ps=39.1 $ 5 % of its trim leg, 8 fingers of 4.6 um sharing the strips on the rail side
 Xup_trim2_0 pad up_trim2_0 sky130_fd_pr__res_generic_po w=1 l=104.08 $ weight 1, with its switch about 6252 ohm
+Cpoly_up_trim2_0 up_trim2_0 vss 11.3f
 Xup_trim_switch2_0 up_trim2_0 up_enable_b0 up_rail2 vddq sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.04 as=1.04 pd=7.78 ps=7.78 $ 15 % of its trim leg, PMOS drifts less than the poly
 Xup_trim2_1 pad up_trim2_1 sky130_fd_pr__res_generic_po w=1 l=52.04 $ weight 2, with its switch about 3126 ohm
-Xup_trim_switch2_1 up_trim2_1 up_enable_b1 up_rail2 vddq sky130_fd_pr__pfet_01v8 w=7.1 l=0.15 ad=2.06 as=2.06 pd=14.8 ps=14.8 $ 15 % of its trim leg, PMOS drifts less than the poly
+Cpoly_up_trim2_1 up_trim2_1 vss 5.69f
+Xup_trim_switch2_1 up_trim2_1 up_enable_b1 up_rail2 vddq sky130_fd_pr__pfet_01v8 w=7.1 l=0.15 nf=2 ad=2.06 as=1.03 pd=15.4 ps=7.68 $ 15 % of its trim leg, PMOS drifts less than the poly, 2 fingers of 3.55 um sharing the strips on the rail side
 Xup_trim2_2 pad up_trim2_2 sky130_fd_pr__res_generic_po w=1 l=26.02 $ weight 4, with its switch about 1563 ohm
-Xup_trim_switch2_2 up_trim2_2 up_enable_b2 up_rail2 vddq sky130_fd_pr__pfet_01v8 w=14.2 l=0.15 ad=4.12 as=4.12 pd=29 ps=29 $ 15 % of its trim leg, PMOS drifts less than the poly
+Cpoly_up_trim2_2 up_trim2_2 vss 2.87f
+Xup_trim_switch2_2 up_trim2_2 up_enable_b2 up_rail2 vddq sky130_fd_pr__pfet_01v8 w=14.2 l=0.15 nf=4 ad=3.09 as=2.06 pd=23 ps=15.4 $ 15 % of its trim leg, PMOS drifts less than the poly, 4 fingers of 3.55 um sharing the strips on the rail side
 Xup_trim2_3 pad up_trim2_3 sky130_fd_pr__res_generic_po w=2 l=26.79 $ weight 8, with its switch about 782 ohm
-Xup_trim_switch2_3 up_trim2_3 up_enable_b3 up_rail2 vddq sky130_fd_pr__pfet_01v8 w=28.4 l=0.15 ad=8.24 as=8.24 pd=57.4 ps=57.4 $ 15 % of its trim leg, PMOS drifts less than the poly
+Cpoly_up_trim2_3 up_trim2_3 vss 4.43f
+Xup_trim_switch2_3 up_trim2_3 up_enable_b3 up_rail2 vddq sky130_fd_pr__pfet_01v8 w=28.4 l=0.15 nf=8 ad=5.15 as=4.12 pd=38.4 ps=30.7 $ 15 % of its trim leg, PMOS drifts less than the poly, 8 fingers of 3.55 um sharing the strips on the rail side
 Xup_trim2_4 pad up_trim2_4 sky130_fd_pr__res_generic_po w=2 l=13.4 $ weight 16, with its switch about 391 ohm
-Xup_trim_switch2_4 up_trim2_4 up_enable_b4 up_rail2 vddq sky130_fd_pr__pfet_01v8 w=56.9 l=0.15 ad=16.5 as=16.5 pd=114 ps=114 $ 15 % of its trim leg, PMOS drifts less than the poly
+Cpoly_up_trim2_4 up_trim2_4 vss 2.27f
+Xup_trim_switch2_4 up_trim2_4 up_enable_b4 up_rail2 vddq sky130_fd_pr__pfet_01v8 w=56.9 l=0.15 nf=16 ad=9.28 as=8.25 pd=69.2 ps=61.5 $ 15 % of its trim leg, PMOS drifts less than the poly, 16 fingers of 3.56 um sharing the strips on the rail side
 Cdown_rail_wire2 down_rail2 vss 20f $ wire estimate
 Cup_rail_wire2 up_rail2 vss 20f $ wire estimate
+Cpoly_pad2 pad vss 61.1f
 
 Cpad_wire pad vss 40f $ wire estimate
 .ends tx_driver

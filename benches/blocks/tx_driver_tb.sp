@@ -99,6 +99,16 @@ Xstrobe strobe_t0 0 0 strobe_high 0 0 0 pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 
 Rterm_strobe pad_strobe term_strobe 60
 Cload_strobe pad_strobe 0 250f
 
+* ODT PAD CAPACITANCE
+* A third driver holds ODT on at the trimmed codes while its pad sits at VDDQ/2, and the AC current at
+* 800 MHz gives the capacitance it adds to the pad. Pad, ESD and the far end are left out.
+Vvdd_odt vdd_odt 0 {vdd}
+Vvddq_odt vddq_odt 0 {vddq}
+Vpad_odt pad_odt 0 dc {vddq/2} ac 1
+Rodt_high odt_high vdd_odt 500
+Rodt_low odt_low 0 500
+Xodt odt_low odt_low odt_low odt_high odt_high odt_high odt_high pu0 pu1 pu2 pu3 pu4 pd0 pd1 pd2 pd3 pd4 pad_odt vdd_odt vddq_odt 0 tx_driver
+
 .control
 set num_threads=1
 op
@@ -263,5 +273,12 @@ echo "strobe_vddq_ma = $&strobe_vddq_ma"
 echo "strobe_term_ma = $&strobe_term_ma"
 echo "strobe_vdd_ma = $&strobe_vdd_ma"
 wrdata tx_driver_tb_pads.txt v(pad_dq) v(pad_strobe)
+* PAD CAPACITANCE WITH ODT ON
+ac lin 1 800meg 800meg
+let odt_admittance = -i(vpad_odt)
+let pad_cap_ff = 1e15 * imag(odt_admittance) / (2 * pi * 800e6)
+let odt_ac_ohm = 1 / real(odt_admittance)
+echo "tx_driver_pad_cap_ff = $&pad_cap_ff"
+echo "tx_driver_odt_800mhz_ohm = $&odt_ac_ohm"
 .endc
 .end
