@@ -21,7 +21,7 @@ xdummy_p cancel inp cancel vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16
 xdummy_n cancel inn_gate cancel vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xdummy_p
 
 * REGENERATIVE LATCH
-xlatch_n_p out_p out_n integrate_p vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ lvt, so the integrating nodes need fall less before the latch fires at ss
+xlatch_n_p out_p out_n integrate_p vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ lvt, so the integrating nodes need to fall less before the latch fires at ss
 xlatch_n_n out_n out_p integrate_n vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to xlatch_n_p
 xlatch_p_p out_p out_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ restores the losing side
 xlatch_p_n out_n out_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to xlatch_p_p
