@@ -104,3 +104,10 @@ vref-dac:
 
 vref: venv
 	signoff sim signoff/lovpod.toml vref --corner tt --samples 3 -j 1
+
+# CROSSED CORNERS
+# Each block's shortest testbench at ss cold, ff hot at low supply and the passives against the
+# transistors, from a scratch configuration in build/crossed. Not run by CI.
+.PHONY: crossed
+crossed: venv
+	$(PYTHON) benches/crossed.py $(CROSSED)
