@@ -50,6 +50,7 @@ module rx_train #(
 
   localparam int CODE_CYCLES = 24;
   localparam logic [35:0] NOMINAL_VREF = {6'd32, 6'd32, 6'd40, 6'd32, 6'd32, 6'd40};
+  localparam int          NOMINAL_WRITE_VREF = 8;
 
   localparam logic [2:0] STEP_STROBE   = 3'd1;
   localparam logic [2:0] STEP_VREF     = 3'd2;
@@ -301,6 +302,8 @@ module rx_train #(
     int first;
     int last;
     int centre;
+    int write_first;
+    int write_last;
 
     widest_offset = '0;
     widest_length = '0;
@@ -330,11 +333,25 @@ module rx_train #(
       if (5'(recentre_up[s]) + 5'(recentre_down[s]) < choice_margin)
         choice_margin = 5'(recentre_up[s]) + 5'(recentre_down[s]);
 
+    // A write window cut by one end of the code range is placed halfway
+    // between its visible centre and that end, because the eye goes on past
+    // the end. Write eyes can be wider than all 16 codes.
     for (int j = 0; j < 3; j++) begin
-      if (write_run_length[j] > write_best_length[j])
-        write_choice[4*j +: 4] = 4'((2 * int'(write_run_start[j]) + int'(write_run_length[j]) - 1) / 2);
+      if (write_run_length[j] > write_best_length[j]) begin
+        write_first = int'(write_run_start[j]);
+        write_last  = write_first + int'(write_run_length[j]) - 1;
+      end else begin
+        write_first = int'(write_best_start[j]);
+        write_last  = write_first + int'(write_best_length[j]) - 1;
+      end
+      if (write_last < write_first)
+        write_choice[4*j +: 4] = 4'(NOMINAL_WRITE_VREF);
+      else if (write_first == 0 && write_last < 15)
+        write_choice[4*j +: 4] = 4'((write_first + write_last + 2) / 4);
+      else if (write_first > 0 && write_last == 15)
+        write_choice[4*j +: 4] = 4'((write_first + write_last + 32) / 4);
       else
-        write_choice[4*j +: 4] = 4'((2 * int'(write_best_start[j]) + int'(write_best_length[j]) - 1) / 2);
+        write_choice[4*j +: 4] = 4'((write_first + write_last) / 2);
     end
   end
 
@@ -388,7 +405,7 @@ module rx_train #(
       vref          <= NOMINAL_VREF;
       dly           <= 6'd32;
       offset        <= '0;
-      write_vref    <= {4'd8, 4'd8, 4'd8};
+      write_vref    <= {3{4'(NOMINAL_WRITE_VREF)}};
       trained_vref  <= NOMINAL_VREF;
       trained_dly   <= 6'd32;
       recentre_base   <= 6'd32;

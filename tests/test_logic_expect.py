@@ -59,6 +59,32 @@ def test_best_write_vref_centres_each_threshold():
     assert expect.best_write_vref(params) == [5, 5, 5]
 
 
+@pytest.mark.parametrize("base, window", [(-0.235, (2, 13)), (-0.205, (1, 12))])
+def test_write_window_is_the_codes_inside_the_eye(base, window):
+    # Codes 30 mV apart against an ideal eye from the level below to the level above.
+    params = ideal_params()
+    params.write_vref_v = [[c + base + 0.03 * code for code in range(16)] for c in CENTRES]
+    assert expect.write_window_codes(params) == [window] * 3
+
+
+def test_write_window_is_none_outside_the_eye():
+    params = ideal_params()
+    params.write_vref_v[1] = [2.0 + 0.01 * code for code in range(16)]
+    windows = expect.write_window_codes(params)
+    assert windows[1] is None and windows[0] == (0, 15)
+
+
+@pytest.mark.parametrize("centres", [[3, 12, 7], [12, 3, 7]])
+def test_squeezed_write_eye_sits_on_its_codes(centres):
+    params = expect.write_eye_at(ideal_params(), centres, 0.08)
+    assert expect.best_write_vref(params) == centres
+    tops, bottoms = expect.write_gaps(params)
+    assert tops - bottoms == pytest.approx([0.0288] * 3)
+    assert [ladder[1] - ladder[0] for ladder in params.write_vref_v] == pytest.approx([0.01] * 3)
+    windows = expect.write_window_codes(params)
+    assert [(first + last) / 2 for first, last in windows] == pytest.approx(centres)
+
+
 def test_best_dly_picks_the_tallest_eye():
     params = ideal_params()
     params.read_step = list(np.clip(np.arange(100) / 60.0, 0, 1))    # a 300 ps ramp
@@ -74,3 +100,8 @@ def test_best_dly_picks_the_tallest_eye():
 def test_pattern_without_both_sides_raises():
     with pytest.raises(ValueError, match="no symbols on one side"):
         expect.read_gaps(ideal_params(), 10, symbols=[0] * 64)
+
+
+def test_write_pattern_without_both_sides_raises():
+    with pytest.raises(ValueError, match="no symbols on one side"):
+        expect.write_window_codes(ideal_params(), symbols=[3] * 64)

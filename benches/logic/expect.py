@@ -1,3 +1,5 @@
+import dataclasses
+
 import numpy as np
 
 from model import mta
@@ -68,16 +70,49 @@ def best_vref(params, dly):
     return codes
 
 
+def write_gaps(params, symbols=None):
+    """Noise-free write samples at the DRAM: lowest above and highest below each write threshold."""
+    symbols = training_symbols() if symbols is None else np.asarray(symbols, dtype=int)
+    quiet = LaneModel(_without_noise(params))
+    return _gaps(quiet.write_samples(symbols)[8:], symbols[8:])
+
+
 def best_write_vref(params, symbols=None):
     """Write-Vref code of each DRAM threshold nearest the centre of its write eye, noise-free."""
-    symbols = training_symbols() if symbols is None else np.asarray(symbols, dtype=int)
-    quiet = LaneModel(params)
-    quiet.p = _without_noise(params)
-    tops, bottoms = _gaps(quiet.write_samples(symbols)[8:], symbols[8:])
+    tops, bottoms = write_gaps(params, symbols)
     centres = (tops + bottoms) / 2
     return [int(np.argmin(np.abs(np.asarray(params.write_vref_v[j]) - centres[j]))) for j in range(3)]
 
 
+def write_window_codes(params, symbols=None):
+    """First and last write-Vref code inside each noise-free write eye, or None where no code is."""
+    tops, bottoms = write_gaps(params, symbols)
+    windows = []
+    for j in range(3):
+        inside = [code for code, v in enumerate(params.write_vref_v[j]) if bottoms[j] < v < tops[j]]
+        windows.append((inside[0], inside[-1]) if inside else None)
+    return windows
+
+
+def write_eye_at(params, centres, scale):
+    """The write wave squeezed toward its middle by scale, and each write-Vref ladder moved
+    so that the noise-free centre of write eye j falls exactly on code centres[j]."""
+    levels = params.write_levels_v
+    middle = (max(levels) + min(levels)) / 2
+    squeezed = dataclasses.replace(
+        params,
+        write_levels_v=[middle + scale * (v - middle) for v in levels],
+        write_rise_v=[[scale * x for x in wave] for wave in params.write_rise_v],
+        write_fall_v=[[scale * x for x in wave] for wave in params.write_fall_v])
+    tops, bottoms = write_gaps(squeezed)
+    ladders = []
+    for j in range(3):
+        step = (params.write_vref_v[j][-1] - params.write_vref_v[j][0]) / (len(params.write_vref_v[j]) - 1)
+        centre = (tops[j] + bottoms[j]) / 2
+        ladders.append([centre + (code - centres[j]) * step for code in range(len(params.write_vref_v[j]))])
+    squeezed.write_vref_v = ladders
+    return squeezed
+
+
 def _without_noise(params):
-    import dataclasses
     return dataclasses.replace(params, noise_v_rms=0.0, jitter_s_rms=0.0)

@@ -29,8 +29,14 @@ NO_EYE_LIMIT = 600 + 1700      # the sequencer's ZQ and strobe-step time-outs
 SMALL_EYE_V = 0.12
 FRAMING_ONLY = 0b00100
 NOMINAL_VREF_BUS = sum(code << (6 * s) for s, code in enumerate([40, 32, 32, 40, 32, 32]))
-NEEDS_REFERENCE = ("framing", "rclk_sweep", "reset", "recal", "slow_dac", "fractional", "registers")
+NEEDS_REFERENCE = ("framing", "rclk_sweep", "reset", "recal", "slow_dac", "fractional", "write_vref",
+                   "registers")
 CLEAN_WORDS = 16
+# Write eyes squeezed to 6 to 9 codes fit inside the 16 codes, and at 11 to 15
+# codes the high and low eyes are cut by one end, then by the other.
+WRITE_SETS = ((0.35, [6, 9, 7]), (0.35, [9, 6, 8]), (0.6, [4, 7, 12]), (0.6, [11, 8, 3]))
+WRITE_ONLY = 0b10000
+READ_CODES_HELD = 0b01111
 
 
 class Checks:
@@ -460,6 +466,45 @@ async def case_fractional_edges(bench, check, params, reference):
               f"fractional: vref {slicer} {found['vref'][slicer]}, nearest code {wanted[slicer]}")
 
 
+async def case_write_vref(bench, check, params, reference):
+    """Write-Vref training alone, on squeezed write eyes whose centres sit on known codes.
+
+    An eye inside the code range must be trained to within one code of its
+    centre. An eye cut by one end must be trained inside its noise-free window
+    and at least one code past the centre of its visible part, toward the open end.
+    """
+    for scale, centres in WRITE_SETS:
+        shifted = expect.write_eye_at(params, centres, scale)
+        bench.use(shifted)
+        await set_codes(bench, reference)
+        await bench.write(OVERRIDE, READ_CODES_HELD)
+        await bench.write(STEPS, WRITE_ONLY)
+        bench.reseed()
+        found = await bench.train(limit=TRAINING_LIMIT)
+        name = f"write_vref {scale} " + "-".join(str(c) for c in centres)
+        check(found["trained"], f"{name}: not trained, errors {found['errors']}")
+        for j, window in enumerate(expect.write_window_codes(shifted)):
+            code = found["write_vref"][j]
+            if window is None:
+                check(False, f"{name}: threshold {j} has no code inside its write eye")
+                continue
+            first, last = window
+            check(first <= code <= last,
+                  f"{name}: threshold {j} code {code} outside its eye, codes {first} to {last}")
+            if first == 0 and last < 15:
+                check(2 * code <= first + last - 2,
+                      f"{name}: threshold {j} code {code} not below the centre of codes {first} to {last}")
+            elif first > 0 and last == 15:
+                check(2 * code >= first + last + 2,
+                      f"{name}: threshold {j} code {code} not above the centre of codes {first} to {last}")
+            else:
+                check(abs(code - centres[j]) <= 1, f"{name}: threshold {j} code {code}, eye centre {centres[j]}")
+        bench.result[name.replace(" ", "_")] = {"write_vref": found["write_vref"], "centres": centres}
+    bench.use(params)
+    await bench.write(STEPS, 0x1F)
+    await bench.write(OVERRIDE, 0)
+
+
 # RESET TEST
 async def reset_unknown(dut, cycles=200, seed=5):
     """Random inputs, reset, then count outputs that are ever X or Z."""
@@ -545,6 +590,7 @@ async def logic_bench(dut):
                                   ("recal", case_recalibration, params),
                                   ("slow_dac", case_slow_dac, params),
                                   ("fractional", case_fractional_edges, params),
+                                  ("write_vref", case_write_vref, params),
                                   ("registers", case_registers)):
             if not wanted(name):
                 continue
