@@ -7,11 +7,13 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches" / "logic"))
 
+import expect  # noqa: E402
 import harness  # noqa: E402
 import sim  # noqa: E402
 from model.interface import ModelParams  # noqa: E402
 
 PARAMS = ROOT / "tests" / "cases" / "logic_params_dev.json"
+TT_PARAMS = ROOT / "tests" / "cases" / "model_params_tt.json"
 
 
 @pytest.fixture(scope="module")
@@ -58,3 +60,22 @@ def test_overrides_skip_steps_and_hold_codes(tmp_path):
     assert {entry["step"] for entry in found["trace"]} == {"zq_pu", "zq_pd", "strobe", "vref"}
     assert found["write_vref"] == [3, 9, 12]
     assert found["trained"]
+
+
+@pytest.mark.parametrize("centres", [[4, 7, 12], [11, 8, 3]])
+def test_write_vref_goes_toward_the_open_end_of_a_cut_eye(tmp_path_factory, centres):
+    # On the tt set squeezed to 11 to 15 codes, the high and low eyes are cut by opposite ends.
+    params = expect.write_eye_at(ModelParams.load(TT_PARAMS), centres, 0.6)
+    # read codes as trained on the tt set
+    held = {"steps": 0b10000, "zq": [13, 13], "vref": [38, 32, 37, 38, 33, 38], "dly": 47, "framing": 0,
+            "enable": 0b01111}
+    found = harness.train(params, tmp_path_factory.getbasetemp() / "write_vref", overrides=held)
+    assert found["trained"]
+    for j, (first, last) in enumerate(expect.write_window_codes(params)):
+        code = found["write_vref"][j]
+        if first == 0:
+            assert 2 * code <= first + last - 2
+        elif last == 15:
+            assert 2 * code >= first + last + 2
+        else:
+            assert abs(code - centres[j]) <= 1
