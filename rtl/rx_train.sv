@@ -302,8 +302,11 @@ module rx_train #(
     int first;
     int last;
     int centre;
-    int write_first;
-    int write_last;
+    int write_first [3];
+    int write_last [3];
+    int write_twice [3];                   // twice the visible centre
+    logic write_every [3];                 // every code passes
+    int write_mirror;
 
     widest_offset = '0;
     widest_length = '0;
@@ -333,25 +336,41 @@ module rx_train #(
       if (5'(recentre_up[s]) + 5'(recentre_down[s]) < choice_margin)
         choice_margin = 5'(recentre_up[s]) + 5'(recentre_down[s]);
 
-    // A write window cut by one end of the code range is placed halfway
-    // between its visible centre and that end, because the eye goes on past
-    // the end. Write eyes can be wider than all 16 codes.
+    // WRITE CENTRES
+    // Early write sampling squeezes the swing about its middle, so the middle
+    // eye stays near its nominal code and the outer eyes move toward it by
+    // about the same amount. A window cut by one end goes on past that end:
+    // an outer one is placed halfway from its visible centre to the end, the
+    // middle one only a quarter of the way. A half code goes toward nominal.
     for (int j = 0; j < 3; j++) begin
       if (write_run_length[j] > write_best_length[j]) begin
-        write_first = int'(write_run_start[j]);
-        write_last  = write_first + int'(write_run_length[j]) - 1;
+        write_first[j] = int'(write_run_start[j]);
+        write_last[j]  = write_first[j] + int'(write_run_length[j]) - 1;
       end else begin
-        write_first = int'(write_best_start[j]);
-        write_last  = write_first + int'(write_best_length[j]) - 1;
+        write_first[j] = int'(write_best_start[j]);
+        write_last[j]  = write_first[j] + int'(write_best_length[j]) - 1;
       end
-      if (write_last < write_first)
+      write_twice[j] = write_first[j] + write_last[j];
+      write_every[j] = write_first[j] == 0 && write_last[j] == 15;
+
+      if (write_last[j] < write_first[j])
         write_choice[4*j +: 4] = 4'(NOMINAL_WRITE_VREF);
-      else if (write_first == 0 && write_last < 15)
-        write_choice[4*j +: 4] = 4'((write_first + write_last + 2) / 4);
-      else if (write_first > 0 && write_last == 15)
-        write_choice[4*j +: 4] = 4'((write_first + write_last + 32) / 4);
+      else if (write_first[j] == 0 && write_last[j] < 15)
+        write_choice[4*j +: 4] = (j == 1) ? 4'((3 * write_twice[j] + 4) / 8) : 4'((write_twice[j] + 2) / 4);
+      else if (write_first[j] > 0 && write_last[j] == 15)
+        write_choice[4*j +: 4] = (j == 1) ? 4'((3 * write_twice[j] + 34) / 8) : 4'((write_twice[j] + 32) / 4);
       else
-        write_choice[4*j +: 4] = 4'((write_first + write_last) / 2);
+        write_choice[4*j +: 4] = 4'((write_twice[j] + ((write_twice[j] < 2 * NOMINAL_WRITE_VREF) ? 1 : 0)) / 2);
+    end
+
+    // An outer window open at every code mirrors the other outer eye about the middle one.
+    write_mirror = 0;
+    for (int j = 0; j < 3; j += 2) begin
+      if (write_every[j] && !write_every[2 - j] && write_last[1] >= write_first[1]
+          && write_last[2 - j] >= write_first[2 - j]) begin
+        write_mirror = write_twice[1] - int'(write_choice[4*(2 - j) +: 4]);
+        write_choice[4*j +: 4] = (write_mirror < 0) ? 4'd0 : (write_mirror > 15) ? 4'd15 : 4'(write_mirror);
+      end
     end
   end
 

@@ -95,7 +95,7 @@ def write_window_codes(params, symbols=None):
 
 
 def write_eye_at(params, centres, scale):
-    """The write wave squeezed toward its middle by scale, and each write-Vref ladder moved
+    """The write wave scaled about its middle, and each write-Vref ladder moved
     so that the noise-free centre of write eye j falls exactly on code centres[j]."""
     levels = params.write_levels_v
     middle = (max(levels) + min(levels)) / 2

@@ -33,8 +33,10 @@ NEEDS_REFERENCE = ("framing", "rclk_sweep", "reset", "recal", "slow_dac", "fract
                    "registers")
 CLEAN_WORDS = 16
 # Write eyes squeezed to 6 to 9 codes fit inside the 16 codes, and at 11 to 15
-# codes the high and low eyes are cut by one end, then by the other.
-WRITE_SETS = ((0.35, [6, 9, 7]), (0.35, [9, 6, 8]), (0.6, [4, 7, 12]), (0.6, [11, 8, 3]))
+# codes the high and low eyes are cut by one end, then by the other. Widened
+# to 20 to 27 codes, the high and middle eyes pass at every code, as at tt.
+WRITE_SETS = ((0.35, [6, 9, 7]), (0.35, [9, 6, 8]), (0.6, [4, 7, 12]), (0.6, [11, 8, 3]), (1.1, [3, 9, 15]))
+WRITE_MIRROR_TOLERANCE = 2     # a mirrored code carries the other outer eye's error
 WRITE_ONLY = 0b10000
 READ_CODES_HELD = 0b01111
 
@@ -467,11 +469,12 @@ async def case_fractional_edges(bench, check, params, reference):
 
 
 async def case_write_vref(bench, check, params, reference):
-    """Write-Vref training alone, on squeezed write eyes whose centres sit on known codes.
+    """Write-Vref training alone, on scaled write eyes whose centres sit on known codes.
 
     An eye inside the code range must be trained to within one code of its
     centre. An eye cut by one end must be trained inside its noise-free window
-    and at least one code past the centre of its visible part, toward the open end.
+    and at least one code past the centre of its visible part, toward the open
+    end. An eye open at every code must be trained within two codes of its centre.
     """
     for scale, centres in WRITE_SETS:
         shifted = expect.write_eye_at(params, centres, scale)
@@ -491,10 +494,13 @@ async def case_write_vref(bench, check, params, reference):
             first, last = window
             check(first <= code <= last,
                   f"{name}: threshold {j} code {code} outside its eye, codes {first} to {last}")
-            if first == 0 and last < 15:
+            if first == 0 and last == 15:
+                check(abs(code - centres[j]) <= WRITE_MIRROR_TOLERANCE,
+                      f"{name}: threshold {j} code {code}, eye centre {centres[j]}, every code open")
+            elif first == 0:
                 check(2 * code <= first + last - 2,
                       f"{name}: threshold {j} code {code} not below the centre of codes {first} to {last}")
-            elif first > 0 and last == 15:
+            elif last == 15:
                 check(2 * code >= first + last + 2,
                       f"{name}: threshold {j} code {code} not above the centre of codes {first} to {last}")
             else:
