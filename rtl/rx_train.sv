@@ -337,11 +337,11 @@ module rx_train #(
         choice_margin = 5'(recentre_up[s]) + 5'(recentre_down[s]);
 
     // WRITE CENTRES
-    // Early write sampling squeezes the swing about its middle, so the middle
-    // eye stays near its nominal code and the outer eyes move toward it by
-    // about the same amount. A window cut by one end goes on past that end:
-    // an outer one is placed halfway from its visible centre to the end, the
-    // middle one only a quarter of the way. A half code goes toward nominal.
+    // Early write sampling squeezes the swing about its middle. The middle eye
+    // stays near its nominal code and the outer eyes move toward it by about
+    // the same amount. A window cut by one end goes on past it, and an outer
+    // one is placed halfway from its visible centre to that end, the middle
+    // one a quarter of the way. A half code is rounded toward nominal.
     for (int j = 0; j < 3; j++) begin
       if (write_run_length[j] > write_best_length[j]) begin
         write_first[j] = int'(write_run_start[j]);

@@ -99,19 +99,19 @@ def write_eye_at(params, centres, scale):
     so that the noise-free centre of write eye j falls exactly on code centres[j]."""
     levels = params.write_levels_v
     middle = (max(levels) + min(levels)) / 2
-    squeezed = dataclasses.replace(
+    scaled = dataclasses.replace(
         params,
         write_levels_v=[middle + scale * (v - middle) for v in levels],
         write_rise_v=[[scale * x for x in wave] for wave in params.write_rise_v],
         write_fall_v=[[scale * x for x in wave] for wave in params.write_fall_v])
-    tops, bottoms = write_gaps(squeezed)
+    tops, bottoms = write_gaps(scaled)
     ladders = []
     for j in range(3):
         step = (params.write_vref_v[j][-1] - params.write_vref_v[j][0]) / (len(params.write_vref_v[j]) - 1)
         centre = (tops[j] + bottoms[j]) / 2
         ladders.append([centre + (code - centres[j]) * step for code in range(len(params.write_vref_v[j]))])
-    squeezed.write_vref_v = ladders
-    return squeezed
+    scaled.write_vref_v = ladders
+    return scaled
 
 
 def _without_noise(params):
