@@ -339,9 +339,10 @@ module rx_train #(
     // WRITE CENTRES
     // Early write sampling squeezes the swing about its middle. The middle eye
     // stays near its nominal code and the outer eyes move toward it by about
-    // the same amount. A window cut by one end goes on past it, and an outer
-    // one is placed halfway from its visible centre to that end, the middle
-    // one a quarter of the way. A half code is rounded toward nominal.
+    // the same amount. An outer window cut by one end goes on past it and is
+    // placed halfway from its visible centre to that end. A cut middle window
+    // keeps its visible centre, with a half code rounded toward the cut end,
+    // and other half codes are rounded toward nominal.
     for (int j = 0; j < 3; j++) begin
       if (write_run_length[j] > write_best_length[j]) begin
         write_first[j] = int'(write_run_start[j]);
@@ -356,9 +357,9 @@ module rx_train #(
       if (write_last[j] < write_first[j])
         write_choice[4*j +: 4] = 4'(NOMINAL_WRITE_VREF);
       else if (write_first[j] == 0 && write_last[j] < 15)
-        write_choice[4*j +: 4] = (j == 1) ? 4'((3 * write_twice[j] + 4) / 8) : 4'((write_twice[j] + 2) / 4);
+        write_choice[4*j +: 4] = (j == 1) ? 4'(write_twice[j] / 2) : 4'((write_twice[j] + 2) / 4);
       else if (write_first[j] > 0 && write_last[j] == 15)
-        write_choice[4*j +: 4] = (j == 1) ? 4'((3 * write_twice[j] + 34) / 8) : 4'((write_twice[j] + 32) / 4);
+        write_choice[4*j +: 4] = (j == 1) ? 4'((write_twice[j] + 1) / 2) : 4'((write_twice[j] + 32) / 4);
       else
         write_choice[4*j +: 4] = 4'((write_twice[j] + ((write_twice[j] < 2 * NOMINAL_WRITE_VREF) ? 1 : 0)) / 2);
     end

@@ -79,3 +79,15 @@ def test_write_vref_goes_toward_the_open_end_of_a_cut_eye(tmp_path_factory, cent
             assert 2 * code >= first + last + 2
         else:
             assert abs(code - centres[j]) <= 1
+
+
+def test_write_vref_mirrors_an_eye_open_at_every_code(tmp_path_factory):
+    # Widened tt set: the high eye passes at every code, the low one is cut by the top end.
+    params = expect.write_eye_at(ModelParams.load(TT_PARAMS), [3, 9, 15], 1.1)
+    assert expect.write_window_codes(params)[0] == (0, 15)
+    held = {"steps": 0b10000, "zq": [13, 13], "vref": [38, 32, 37, 38, 33, 38], "dly": 47, "framing": 0,
+            "enable": 0b01111}
+    found = harness.train(params, tmp_path_factory.getbasetemp() / "write_vref", overrides=held)
+    assert found["trained"]
+    high, middle, low = found["write_vref"]
+    assert abs(high - 3) <= 2 and abs(middle - 9) <= 1 and low >= 10
