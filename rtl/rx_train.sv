@@ -50,6 +50,7 @@ module rx_train #(
 
   localparam int CODE_CYCLES = 24;
   localparam logic [35:0] NOMINAL_VREF = {6'd32, 6'd32, 6'd40, 6'd32, 6'd32, 6'd40};
+  localparam int          NOMINAL_WRITE_VREF = 8;
 
   localparam logic [2:0] STEP_STROBE   = 3'd1;
   localparam logic [2:0] STEP_VREF     = 3'd2;
@@ -301,6 +302,11 @@ module rx_train #(
     int first;
     int last;
     int centre;
+    int write_first [3];
+    int write_last [3];
+    int write_twice [3];                   // twice the visible centre
+    logic write_every [3];                 // every code passes
+    int write_mirror;
 
     widest_offset = '0;
     widest_length = '0;
@@ -330,11 +336,42 @@ module rx_train #(
       if (5'(recentre_up[s]) + 5'(recentre_down[s]) < choice_margin)
         choice_margin = 5'(recentre_up[s]) + 5'(recentre_down[s]);
 
+    // WRITE CENTRES
+    // Early write sampling squeezes the swing about its middle. The middle eye
+    // stays near its nominal code and the outer eyes move toward it by about
+    // the same amount. An outer window cut by one end goes on past it and is
+    // placed halfway from its visible centre to that end. A cut middle window
+    // keeps its visible centre, with a half code rounded toward the cut end,
+    // and other half codes are rounded toward nominal.
     for (int j = 0; j < 3; j++) begin
-      if (write_run_length[j] > write_best_length[j])
-        write_choice[4*j +: 4] = 4'((2 * int'(write_run_start[j]) + int'(write_run_length[j]) - 1) / 2);
+      if (write_run_length[j] > write_best_length[j]) begin
+        write_first[j] = int'(write_run_start[j]);
+        write_last[j]  = write_first[j] + int'(write_run_length[j]) - 1;
+      end else begin
+        write_first[j] = int'(write_best_start[j]);
+        write_last[j]  = write_first[j] + int'(write_best_length[j]) - 1;
+      end
+      write_twice[j] = write_first[j] + write_last[j];
+      write_every[j] = write_first[j] == 0 && write_last[j] == 15;
+
+      if (write_last[j] < write_first[j])
+        write_choice[4*j +: 4] = 4'(NOMINAL_WRITE_VREF);
+      else if (write_first[j] == 0 && write_last[j] < 15)
+        write_choice[4*j +: 4] = (j == 1) ? 4'(write_twice[j] / 2) : 4'((write_twice[j] + 2) / 4);
+      else if (write_first[j] > 0 && write_last[j] == 15)
+        write_choice[4*j +: 4] = (j == 1) ? 4'((write_twice[j] + 1) / 2) : 4'((write_twice[j] + 32) / 4);
       else
-        write_choice[4*j +: 4] = 4'((2 * int'(write_best_start[j]) + int'(write_best_length[j]) - 1) / 2);
+        write_choice[4*j +: 4] = 4'((write_twice[j] + ((write_twice[j] < 2 * NOMINAL_WRITE_VREF) ? 1 : 0)) / 2);
+    end
+
+    // An outer window open at every code mirrors the other outer eye about the middle one.
+    write_mirror = 0;
+    for (int j = 0; j < 3; j += 2) begin
+      if (write_every[j] && !write_every[2 - j] && write_last[1] >= write_first[1]
+          && write_last[2 - j] >= write_first[2 - j]) begin
+        write_mirror = write_twice[1] - int'(write_choice[4*(2 - j) +: 4]);
+        write_choice[4*j +: 4] = (write_mirror < 0) ? 4'd0 : (write_mirror > 15) ? 4'd15 : 4'(write_mirror);
+      end
     end
   end
 
@@ -388,7 +425,7 @@ module rx_train #(
       vref          <= NOMINAL_VREF;
       dly           <= 6'd32;
       offset        <= '0;
-      write_vref    <= {4'd8, 4'd8, 4'd8};
+      write_vref    <= {3{4'(NOMINAL_WRITE_VREF)}};
       trained_vref  <= NOMINAL_VREF;
       trained_dly   <= 6'd32;
       recentre_base   <= 6'd32;
