@@ -490,6 +490,7 @@ SLICER_RAMP = 24e-3             # ramp span, a decision every 1.5 mV on each pha
 SLICER_DECISIONS = 8            # strobe cycles at each common mode for clock to q
 SLICER_OVERDRIVE = 10e-3
 SLICER_START = 2.5e-9           # first ckr rise
+SLICER_SETTLE = 2               # decisions after a ramp's start step left out of the offset
 CYCLE = 2 * UI
 
 
@@ -571,10 +572,14 @@ def slicer_sweep(workdir, header_path, netlist_path, vdd, vddq, low_cm=0.74, log
         clock = edges[k // 3]
         clock = clock[(clock > begin) & (clock < begin + ramp_length)]
         decided = np.interp(clock + CYCLE - 0.05e-9, t, plot[f"v(q{k}_ramp)"]) > half
-        flips = np.nonzero(decided)[0]
-        if flips.size == 0 or flips[0] == 0 or not np.all(decided[flips[0]:]):
+
+        # The first decisions of a ramp follow a step of about 0.36 V at the
+        # pad, so they carry the slicer's memory and are left out of the offset.
+        zeros = np.nonzero(~decided)[0]
+        flip = zeros[-1] + 1 if zeros.size else 0
+        if flip == 0 or flip == len(decided) or np.any(decided[SLICER_SETTLE:flip]):
             raise BlockSimulationError(f"slicer {k}: no clean flip on the offset ramp ({decided.astype(int)})")
-        at = np.interp(clock[flips[0] - 1:flips[0] + 1], t, plot["v(dq_ramp)"])
+        at = np.interp(clock[flip - 1:flip + 1], t, plot["v(dq_ramp)"])
         offsets[k] = float(np.mean(at) - fractions[segment] * vddq)
 
     clock_to_q, missed = {}, {}
