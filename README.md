@@ -19,44 +19,54 @@ Circuits are hand-written SPICE on the kit's devices, the logic is synthesisable
 | Block | File | Function |
 |---|---|---|
 | tx_mux8 | `circuits/tx_mux8.sp` | 8:1 C2MOS serialiser, d retimed on ck200, last stage on ck800/ck800_b |
-| tx_driver | `circuits/tx_driver.sp` | three 120 ohm push-pull segments, poly legs with 1-2-4-8-16 trims, ODT on segments 0 and 1 |
+| tx_driver | `circuits/tx_driver.sp` | three 120 ohm push-pull segments, poly legs with 1-2-4-8-16 trims and fingered switches, ODT on segments 0 and 1 |
+| zq_replica | `circuits/zq_replica.sp` | half-segment replicas of the pull-up and pull-down legs, divider a half step above VDDQ/2 |
+| zq_comp | `circuits/zq_comp.sp` | clocked comparator for the ZQ search |
 | pad_esd | `circuits/pad_esd.sp` | kit ESD diodes, pad metal, 50 ohm CDM resistor, 250 fF at the pad |
-| rx_slicer | `circuits/rx_slicer.sp` | StrongARM latch with NAND output latch, lvt input pair |
+| rx_slicer | `circuits/rx_slicer.sp` | StrongARM latch with push-pull outputs, high and middle thresholds |
+| rx_slicer_low | `circuits/rx_slicer_low.sp` | the same latch with a folded PMOS pair added, low threshold |
 | rx_slicer_bank | `circuits/rx_slicer_bank.sp` | six slicers, high/middle/low on ckr and on ckf |
-| rx_vref_dac | `circuits/rx_vref_dac.sp` | 6-bit res_high_po R-2R between taps of its own divider, 2 pF MIM, enable |
-| rx_strobe | `circuits/rx_strobe.sp` | differential receivers, 6-bit delay trim, ren gating |
-| rx_demux | `circuits/rx_demux.sp` | 1:4 per slicer, rclk = ckr / 4 restarted by ren |
+| rx_vref_dac | `circuits/rx_vref_dac.sp` | 6-bit rail-driven R-2R scaled onto a divider tap, 2 pF MIM, output held while writing |
+| rx_strobe | `circuits/rx_strobe.sp` | differential delay line on a beta-multiplier bias, 6-bit trim on both outputs of six stages, ren gating |
+| rx_demux | `circuits/rx_demux.sp` | 1:4 per slicer, each slicer on its own clock, rclk = ckr / 4 restarted by ren |
 | lovpod_slice | `circuits/lovpod_slice.sp` | wires the blocks; included by the benches |
+
+The controller (`rtl/lovpod_ctrl.sv`) holds the register block, zq_loop, rx_train with rx_compare, rx_fifo, the sequencer, the PRBS generator and checker, the MTA encoder and decoder and tx_gear.
 
 ## Results
 
-All figures are from transistor-level schematic simulation in ngspice (no layout is extracted yet), from `signoff sim signoff/lovpod.toml lane --corner CORNER` on the committed design. Each lane run writes 32 lead-in and 256 counted symbols of MTA-coded PRBS15 to the DRAM bench and reads back what the DRAM sampled, so one run compares 896 data bits (448 each way). A run this short proves no low error rate. The write transient holds the serialisers, drivers, pads and receivers, and the read transient the drivers (as ODT), pads, receivers and demultiplexer. Each leaves out the block that is idle in its direction, because the whole slice in both runs would not fit the bench's 45 minutes. Even so, a corner takes 40 to 45 minutes when three run at once, so `signoff/lovpod.toml` sets `patience = 2`, which doubles the time-outs.
+Lane figures are from transistor-level schematic simulation in ngspice (no layout is extracted yet), from `signoff sim signoff/lovpod.toml lane --corner CORNER` on the committed design, with the three corners run at once. The lane first trains the controller RTL on the statistical model at the corner, then writes 32 lead-in and 256 counted symbols of MTA-coded PRBS15 to the DRAM bench on the codes that the logic found and reads back what the DRAM sampled, so one run compares 896 data bits (448 each way). A run this short proves no low error rate.
 
 | Figure | tt | ss_hot | ff_cold | Specification |
 |---|---|---|---|---|
-| Bit errors, write + read (896 bits) | 0 + 0 | 101 + 0 | 0 + 77 | 0 |
-| Inner read-eye height at the slicer input (mV) | 159.5 | 205.2 | 85.4 | >= 120 at ss_hot |
-| Inner read-eye width (UI) | 0.672 | 0.669 | 0.620 | >= 0.45 at ss_hot (stretch) |
-| Write energy, far-end termination and strobe pair included (pJ/bit) | 18.90 | | | <= 22 at tt |
-| Run time of the lane, one ngspice thread, wall clock (minutes) | 35.0 | 31.7 | 39.4 | |
+| Bit errors, write + read (896 bits, schematic) | 0 + 0 | 0 + 0 | 0 + 0 | 0 |
+| Inner read-eye height at the slicer input (mV, schematic) | 181.7 | 185.1 | 210.6 | >= 120 at ss_hot |
+| Inner read-eye width (UI, schematic) | 0.658 | 0.630 | 0.662 | >= 0.45 at ss_hot (stretch) |
+| Model against transistor inner read eye (%) | 1.3 | 0.0 | 1.1 | <= 20 |
+| Write energy, far-end termination and strobe pair included (pJ/bit, schematic) | 18.82 | 16.59 | 21.00 | <= 22 at tt |
+| Read energy, ODT and receiver (pJ/bit, schematic) | 20.38 | 18.59 | 22.48 | |
+| Initial ZQ and training time (us, RTL on the model) | 31.8 | MODEL_SS_T | MODEL_FF_T | <= 40 |
+| Read / write eye at 1e-12 (mV, model estimate) | 101.5 / 72.6 | MODEL_SS_E | MODEL_FF_E | |
+| Lane wall time, model step included (minutes) | 13.0 | 12.0 | 14.5 | |
 
-The ss_hot and ff_cold runs use the tt stand-in codes (ZQ 13/13, Vref 40/32/32, strobe delay 32, write Vref 8), because the training logic is not built yet. With them the DRAM samples 32 of 256 write symbols wrong at ss_hot, and the read misses 25 symbols at ff_cold, where the slicer thresholds sit off the shifted read levels. That row stays on `signoff/pending` until the logic trains the codes at each corner.
+The model estimates assume 4 mV rms noise and 6 ps rms random jitter. Driver pull-up and pull-down after ZQ calibration are 39.7 to 40.4 ohm and the ODT 59.7 to 60.3 ohm at every corner and at -40 and 105 C (zq bench, schematic). Vref training with mismatch (the vref bench, 20 fixed-seed samples at tt) VREF_RESULT
 
-Write energy at tt, split by block (pJ per data bit): far-end termination 12.40, DQ driver 3.61, strobe pair (drivers and serialisers) 2.56, clock and data inputs (charged as CMOS buffers would drive them) 0.19, DQ serialisers 0.14. The receiver, idle while writing, adds 0.37 outside the figure. Block figures are in `doc/datasheet.md`, design failures met on the way in `doc/failures.rst`, and the review findings with the run that covers each in `doc/design_review.rst`.
+Write energy at tt, split by block (pJ per data bit): far-end termination 12.38, DQ driver 3.59, strobe pair 2.52, clock and data inputs 0.19, DQ serialisers 0.14. Block figures, codes and splits at every corner are in `doc/datasheet.md`, design failures met on the way in `doc/failures.rst`, and the review findings with the run that covers each in `doc/design_review.rst`.
 
 ![read eye at tt](doc/plots/read_eye_tt.png)
 ![channel loss](doc/plots/channel_loss.png)
-
+![training trace at tt](doc/plots/training_trace_tt.png)
+![read eye against strobe delay code](doc/plots/margin_scan.png)
 
 ## Running it
 
-The project needs the sign-off command `signoff` (installed on the machine, see `signoff help`), ngspice, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. Python packages are installed into `.venv` by the Makefile from `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest).
+The project needs the sign-off command `signoff` (installed on the machine, see `signoff help`), ngspice, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. Python packages are installed into `.venv` by the Makefile from `requirements.txt` (numpy, scipy, scikit-rf, matplotlib, pytest, cocotb).
 
 ```
-make lane     # the lane at tt: MTA-coded PRBS written to the DRAM bench and read back
+make lane     # the lane at tt: training on the model, then MTA-coded PRBS written to the DRAM bench and read back
 make test     # the tests of every measurement, the channel, the DRAM bench and the logic
 ```
 
-Other targets: `make plots` (the channel-loss plot, and the read-eye plot of the last `make lane`), `make rtl` (MTA table check and logic build), `make channel` (channel fit and its checks), `make blocks` (every block testbench at tt), `make lane-corners`, `make signoff` (the whole sign-off, as CI runs it). CI runs `.ci/run`, which builds everything, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+Other targets: `make plots` (the channel-loss plot, and the read-eye plot of the last `make lane`), `make rtl` (MTA table check and logic build), `make channel` (channel fit and its checks), `make model` and `make model-corners` (the model bench), `make logic` (the logic bench), `make zq` and `make zq-points` (ZQ calibration on the transistors), `make vref` (three mismatch samples of the vref bench), `make blocks`, `make vref-dac` and `make zq-blocks` (block testbenches), `make crossed` (block testbenches at crossed corners, outside CI), `make lane-corners`, `make signoff` (the whole sign-off, as CI runs it). CI runs `.ci/run`, which builds everything, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
 Only a run whose last line is SIGNOFF PASS is signed off. Everything not met yet, with its reason, is listed in `signoff/pending`.
