@@ -45,8 +45,8 @@ Lane figures are from transistor-level schematic simulation in ngspice (no layou
 | Model against transistor inner read eye (%) | 1.3 | 0.0 | 1.1 | <= 20 |
 | Write energy, far-end termination and strobe pair included (pJ/bit, schematic) | 18.82 | 16.59 | 21.00 | <= 22 at tt |
 | Read energy, ODT and receiver (pJ/bit, schematic) | 20.38 | 18.59 | 22.48 | |
-| Initial ZQ and training time (us, RTL on the model) | 31.8 | MODEL_SS_T | MODEL_FF_T | <= 40 |
-| Read / write eye at 1e-12 (mV, model estimate) | 101.5 / 72.6 | MODEL_SS_E | MODEL_FF_E | |
+| Initial ZQ and training time (us, RTL on the model) | 31.8 | 33.4 | 33.6 | <= 40 |
+| Read / write eye at 1e-12 (mV, model estimate) | 101.5 / 72.6 | 115.1 / 50.9 | 123.2 / 82.4 | |
 | Lane wall time, model step included (minutes) | 13.0 | 12.0 | 14.5 | |
 
 The model estimates assume 4 mV rms noise and 6 ps rms random jitter. Driver pull-up and pull-down after ZQ calibration are 39.7 to 40.4 ohm and the ODT 59.7 to 60.3 ohm at every corner and at -40 and 105 C (zq bench, schematic). Vref training with mismatch (the vref bench, 20 fixed-seed samples at tt) VREF_RESULT

@@ -57,7 +57,20 @@ The clock and data inputs are charged as CMOS buffers would drive them (VDD time
 
 From `signoff sim signoff/lovpod.toml model --corner CORNER`. The bench simulates the blocks on transistors (read and write edge responses, driver legs, ZQ replica and comparator, DAC transfer and settling, slicer offset and clock to q, strobe delay per code), builds the statistical eye of each direction over the whole MTA code set, and trains the controller RTL (Icarus under cocotb) on it.
 
-MODEL_TABLE
+| Figure | tt | ss_hot | ff_cold | Specification |
+|---|---|---|---|---|
+| Initial ZQ and training time, RTL cycles at 100 MHz (us) | 31.8 | 33.4 | 33.6 | <= 40 |
+| Read eye at 1e-12, smallest of six (mV, model estimate) | 101.5 | 115.1 | 123.2 | |
+| Write eye at 1e-12, smallest of three (mV, model estimate) | 72.6 | 50.9 | 82.4 | |
+| zq_pu / zq_pd | 13 / 13 | 29 / 30 | 2 / 1 | |
+| Strobe delay code | 32 | 30 | 46 | |
+| Vref codes, slicers 0 to 5 | 32 32 36 34 32 37 | 34 32 37 34 32 37 | 36 32 37 36 33 38 | |
+| DRAM write-Vref codes, high / middle / low | 3 / 8 / 12 | 4 / 8 / 13 | 3 / 8 / 12 | |
+| Strobe delay, code 0 / 63 (ps, schematic) | 364 / 991 | 428 / 1088 | 302 / 873 | |
+| DAC one-LSB time constant (ns, schematic) | 16.1 | 22.4 | 11.0 | |
+| Slicer offsets 0 to 5, nominal devices (mV, schematic) | 15.3 4.6 4.9 14.6 3.8 4.2 | 17.1 3.6 4.5 17.9 2.8 5.3 | 8.3 3.2 4.8 7.6 2.4 4.0 | |
+
+The 1e-12 eyes are read about each slicer's trained effective threshold at the trained strobe delay, over the whole MTA code set with its inversion rule. The ss_hot write eye of 50.9 mV is below the 60 mV that the temperature-ramp row will ask of the worse direction.
 
 The training trace at tt is in `doc/plots/training_trace_tt.png` (made by `make logic-trace` on the committed tt parameter set), and the read eye against strobe delay code at each corner in `doc/plots/margin_scan.png` (`make model-corners model-plot`).
 
