@@ -3,10 +3,10 @@ Design review
 
 The plan was reviewed twice before and during the first lane by reading it
 against the specification, working concrete cases by hand and with short
-scripts. Each finding below held for the plan. The table gives the failing
-case, its severity, the fix taken and the test or run that now covers it.
-Rows marked *pending* have their part on ``signoff/pending`` and are not yet
-covered by any run.
+scripts, and the first lane was then reviewed as built. Each finding below
+held. The tables give the failing case, its severity, the fix taken and the
+test or run that now covers it. Rows marked *pending* have their part on
+``signoff/pending``.
 
 First review
 ------------
@@ -25,37 +25,41 @@ First review
        two-flop synchroniser drops words at every rclk phase.
      - blocks the lane
      - 2:1 packing to 48-bit entries, 8-entry FIFO read from half full.
-     - *pending*: rx_fifo and its logic-bench case (16 rclk phases, 10,000 words).
+     - Logic bench case ``rclk_sweep``: 16 rclk phases and 3 latencies, 10,080
+       words, no overflow or underflow.
    * - R2
      - Without framing, the divide-by-4 starts on an arbitrary edge, idle looks
        like data value 0 and the decoder keeps its write state.
      - blocks the lane
      - Read preamble, ren gating rx_strobe and restarting the divider, decoder
        plain at burst start, 32-symbol lead-in not counted.
-     - Lane at every corner (framing found by the bench script);
-       *pending*: logic-bench case for all 16 framing offsets.
+     - Logic bench case ``framing``: offsets 0 to 15 found, an offset out of
+       reach raises the framing error. Lane at every corner, each piece with
+       its own lead-in (the lane's own framing search stays listed).
    * - R3
      - Centring the strobe on eye width samples about 117 ps early, where the
        eye falls from 166 to 132 mV.
      - blocks read eye and ramp eye
      - Channel loss split stated (60 % skin, 40 % dielectric at 800 MHz), pulse
        checked against S21; height re-centring step in training.
-     - Channel fit and pulse check in ``make channel`` and ``tests/test_channel.py``;
-       *pending*: re-centring (rx_train) and the margin scan of the model bench.
+     - Channel fit and pulse check in ``make channel``; re-centring step 4 of
+       rx_train; the model bench prints the eye against delay code at every
+       corner (``margin_dlyNN_mv``); ``read_eye_height`` at ss_hot.
    * - R4
      - The high slicer's mid code lies 51 to 69 mV below its threshold, so the
        strobe sweep finds no window on a small eye.
      - blocks training at ss
      - Every Vref starts at its nominal-threshold code (40 high, 32 others).
-     - Lane stand-in codes are the nominal ones; *pending*: logic-bench case.
+     - Logic bench cases ``bringup_*`` and ``small_eye`` (a 120 mV read eye);
+       model training at every corner.
    * - R5
      - Window edges on a 7.5 mV grid, settling bias and uncoded training put the
        residual at 15.5 to 19 mV.
      - blocks vref_residual
      - 24 cycles a code, fractional edges, MTA-coded PRBS in training; DAC
        monotonic with DNL at most 0.5 LSB.
-     - ``rx_vref_dac_dc`` prints DNL and monotonicity (run at all three corners
-       for the datasheet, not in CI); *pending*: vref bench (20 samples).
+     - Logic bench case ``fractional``; vref bench (20 samples), which
+       still misses the row (see ``signoff/pending``).
    * - R6
      - Write energy understated: MTA-coded PRBS averages 12.8 mA, idle strobe
        segments pulling up draw 21.6 mW, Vref strings draw current while writing.
@@ -68,38 +72,38 @@ First review
        1.88 V, outside the planned input range.
      - vref residual and ss eye
      - rx_slicer is specified from 0.74 to 1.89 V of common mode.
-     - ``rx_slicer_tb`` prints clock-to-q at 0.74, 1.26 and 1.89 V (run at all
-       three corners for the datasheet, not in CI).
+     - ``rx_slicer_tb`` prints clock-to-q over 0.74 to 1.89 V; the model bench
+       prints ``slicer_clock_to_q_ps_cm*`` at every corner.
    * - R8
      - A trim over 35 % gives 3.5 % steps; with the inherited pull-up error the
        pull-down reaches 10.8 to 12 % at ff_cold.
      - blocks driver rows
      - Legs mostly poly, spread to trim at most 25 %, step at most 2.2 %,
        rounding comparator, shared comparator input.
-     - ``tx_driver_dc`` prints the step and the code range (run at all three
-       corners for the datasheet, not in CI); *pending*: zq bench and the
-       driver and ODT rows.
+     - zq bench: ``driver_pullup``, ``driver_pulldown`` and ``odt`` at every
+       corner and both temperature ends, codes printed.
    * - R9
      - Thirty-one steps of 25 ps cannot keep code 0 short at ss_hot and reach
        1.3 UI at ff_cold.
      - blocks ramp eye at ff_cold
      - 6-bit trim, code 0 at most 0.7 UI at ss_hot, code 63 at least 1.35 UI
        at ff_cold, step at most 20 ps.
-     - ``rx_strobe_tb`` prints codes 0 and 63 (run at all three corners for the
-       datasheet, not in CI).
+     - ``rx_strobe_tb`` prints codes 0 and 63 at each corner; the model bench
+       prints ``strobe_delay_code0_ps`` and ``strobe_delay_code63_ps``.
    * - R10
      - The lane with its model step takes 26 to 29 minutes and faults rerun
        rows at every corner.
      - CI time
      - Lane at most 30 CPU-minutes a corner, faults on cheap rows only.
-     - The lane prints ``lane_cpu_minutes`` at every corner and the README gives
-       them. *Pending*: 32 to 39 minutes a corner is over the 30-minute budget.
+     - The lane prints each transient's minutes and ``lane_minutes`` at every
+       corner; faults sit on the zq, model and logic rows.
    * - R11
      - The forwarded strobe samples 127 to 156 ps before the pulse peak, so
        fixed write thresholds sit 32 to 55 mV off.
      - write margin
      - One write Vref per threshold in the DRAM bench (16 codes of 8 mV).
-     - Lane write errors at every corner; *pending*: write-Vref training.
+     - rx_train step 5 and the logic bench's write-Vref cases; lane write
+       errors at every corner on the trained codes.
 
 Second review
 -------------
@@ -119,7 +123,8 @@ Second review
      - write errors in operation
      - The replica gets its own search codes. They are copied to the driver
        only after a successful search and only while the bus is idle.
-     - *pending*: zq_loop and its logic-bench case.
+     - Logic bench case ``recal``: driver codes change only at idle and only
+       after a successful search.
    * - S2
      - A read enable from the 100 MHz domain cannot land inside a one-cycle
        (1.25 ns) strobe park, so the divider counts a varying number of edges.
@@ -128,18 +133,131 @@ Second review
        and DQS_c high, and ren rises inside the park. rx_strobe gives no clock
        edge when ren rises on a parked strobe.
      - Lane at every corner; ``rx_strobe_tb`` counts spurious edges (not in CI).
+       Code 63 at ss_hot still loses the first preamble edge (listed).
    * - S3
      - With no postamble the last three data symbols never leave the
        demultiplexer, and a short burst never reaches the FIFO's half-full mark.
      - last group of every read lost
      - Read postamble of 8 strobe cycles. The FIFO drains at the end of a burst
        even below half full.
-     - Lane (every symbol of the burst is compared);
-       *pending*: rx_fifo drain rule and its logic-bench case.
+     - Lane (every symbol of the burst is compared); logic bench case
+       ``framing`` with 2-word bursts at every offset.
    * - S4
      - Strobe and Vref training compare against the expected symbol at framing
        offset 0, before framing is known, so no delay code passes on a good link.
      - training fails
      - Step 1 counts mismatches for all 16 offsets in parallel at each delay
        code, and keeps one offset with its window for step 2.
-     - *pending*: rx_train and its logic-bench case.
+     - rx_compare counts all 16 offsets at once; logic bench case ``framing``.
+
+Review of the first lane
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The lane took 35 to 45 minutes a corner with write and read in series;
+       ff_cold hit the 45-minute time-out in a whole run.
+     - CI time
+     - Each direction in two transients at once with their own lead-in,
+       trimmed idle time, KLU.
+     - The lane prints each transient's minutes and ``lane_minutes``.
+   * - L2
+     - The six Vref DACs drew 35 mA from VDDQ while reading.
+     - read energy
+     - Rail-driven R-2R scaled onto one divider tap, one divider a DAC.
+     - ``rx_vref_dac_dc`` (``supply_ma_six``) and ``rx_vref_dac_tb`` at every
+       corner; the lane prints ``read_energy_pj_per_bit``.
+   * - L3
+     - The strobe trim was not monotonic at code 16 and missed its range at
+       ss_hot and ff_cold.
+     - blocks training
+     - Differential resistor-loaded line, PMOS-switched cells on both outputs
+       of six stages, weights from measured steps.
+     - ``rx_strobe_tb`` sweeps all 64 codes at every corner.
+   * - L4
+     - Slicer clock to q of 723 ps at 0.74 V at ss_hot, and memory of the last
+       decision.
+     - read margin at ss
+     - Standard-Vt pair and balanced push-pull outputs; rx_slicer_low adds a
+       folded PMOS pair for the low threshold.
+     - ``rx_slicer_tb`` at every corner with -40 and 105 C passes: 313 ps
+       worst at ss_hot, memory 16 ps. *Pending*: 457 ps at ss, -40 C.
+   * - L5
+     - rx_demux captured each slicer on the other phase, 625 ps after it fired.
+     - blocks Vref training at ss
+     - Each slicer shifts on the next edge of its own clock.
+     - ``rx_demux_tb``: arrivals up to 1.2 ns after the clock at every corner.
+   * - L6
+     - tx_driver added about 1.2 pF at the pad.
+     - both eyes, write energy
+     - Fingered switches with shared drains, poly-to-substrate estimate added.
+     - ``tx_driver_tb`` prints the pad capacitance at 800 MHz with ODT on.
+       *Pending*: 1147 to 1249 fF, mostly the off switches' gate overlap.
+   * - L7
+     - Three slicers on one phase kick DQ together, leaving a data-dependent
+       offset.
+     - vref residual
+     - The bank is judged through the real pad network with all six firing.
+     - ``rx_slicer_bank_tb`` prints each slicer's shift against its
+       neighbours' decisions (3.31 mV worst, *pending*); the vref bench fires
+       all six.
+   * - L8
+     - The strobe delay followed VDD at 0.57 ps/mV.
+     - read timing margin
+     - Beta-multiplier bias, delay set by R and C.
+     - ``rx_strobe_tb`` prints the VDD sensitivity at codes 0, 32 and 63.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - With capture on the next edge of its own clock, the last symbol of a
+       burst needs one more strobe edge.
+     - blocks lane_bits
+     - 8-cycle postamble with ``ren`` high through it.
+     - ``rx_demux_tb`` checks the last two MTA groups; logic bench case
+       ``framing`` with short bursts at every offset; the lane compares 896 bits.
+   * - C2
+     - A DAC cut off while writing cannot recover within 60 ns at 6 mA.
+     - blocks reads after writes
+     - The output is held on the MIM while off; the lane writes first and
+       reads back what was stored.
+     - ``rx_vref_dac_tb`` (``hold_error_lsb`` after 400 ns off) at every corner.
+   * - C3
+     - Counted decisions 0 to 170 ns after a code change measure settling.
+     - vref residual
+     - Count windows start after settling plus the logic's own latency; the
+       model's DAC has a first-order step response.
+     - Logic bench case ``slow_dac``; vref bench.
+   * - C4
+     - Five DACs sharing a divider move a sixth by 1.25 LSB.
+     - vref residual
+     - No divider is shared.
+     - ``rx_vref_dac_aggressor``: the other five swept at every corner.
+   * - C5
+     - A trim that loads only one transition moves the other edge with the
+       code.
+     - read margin at ss_hot
+     - Trim cells on both outputs of every stage; both clocks from one line.
+     - ``rx_strobe_tb`` prints duty error and shortest high time at every code.
+
+The Vref DAC of the second cut departs from the plan's two-tap ladder (its
+ladder runs between the rails and is scaled onto one tap). That change has
+not been through a review of its own and is listed on ``signoff/pending``.

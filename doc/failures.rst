@@ -138,8 +138,10 @@ Time step too small on the whole slice
    alone, and the fault needed the slicer bank and the dynamic latches
    together. The C2MOS and TSPC storage nodes have no DC path while they
    hold, and ngspice's ``rshunt=1e9`` (1 nA per volt to ground) keeps the
-   matrix regular. KLU failed on the same decks within the first picoseconds,
-   so the lane keeps the default sparse solver.
+   matrix regular. KLU failed on the first decks within the first
+   picoseconds. On the later decks, with the kit's ESD diode variants and
+   ``rshunt``, KLU runs and matches the sparse solver within 1 ps and 0.5 mV,
+   so the lane now selects it.
 
 Ten Newton iterations a time point
    The plain kit diodes on the pads, with no series resistance, drove the
@@ -155,12 +157,151 @@ Lane over its CPU time
    to 2e-3 and 10, which moves the far-end DQ by 2.3 mV rms against the
    defaults. The lane takes 32 to 39 minutes a corner alone, still over the
    30-minute budget. In a whole signoff run with three corners at once, ff_cold
-   went past the bench's 45-minute time-out (tt took 40.3 minutes), so the
-   configuration sets patience = 2. A rerun with trtol 15 and a shorter read
-   lead saved little and was dropped. Open.
+   went past the bench's 45-minute time-out (tt took 40.3 minutes). A rerun
+   with trtol 15 and a shorter read lead saved little and was dropped.
+   Profiling on 64-symbol bursts then showed that the drivers and pads set
+   the time step, and that looser tolerances, trapezoidal integration and
+   smooth clocks cut no iterations. The gains came from three changes: each
+   direction runs as two transients at once with their own lead-in, the idle
+   time ahead of each piece and the read park were trimmed, and KLU took the
+   solve time from about 40 to 15 % of each run. A corner now takes 11.6 to
+   13.8 minutes with the model step included.
 
 Input pins charged with no energy
    The first energy split took the power flowing into the clock and data
    pins, which nets to zero over whole cycles because a pin returns its
    charge. The split now takes what the bench sources deliver, which stands
    for the clock buffers and the logic's output drivers.
+
+Split lane lost its write framing
+   The first split write had no idle line ahead of a piece, so symbol 0
+   reached the DRAM before its strobe's first counted crossing and went
+   unsampled. The framing search, which only looks at non-negative offsets,
+   then matched 13 of 32 lead-in symbols. Each write piece now starts with
+   one idle ck200 line.
+
+Receive, second cut
+-------------------
+
+rx_vref_dac current of 35 mA for six
+   The two-tap ladder draws a code-dependent current from its taps, so the
+   taps must be stiff and the dividers expensive. A scan of that topology
+   needed 9.7 to 13.6 mA for six DACs at the DNL limit, and it could not also
+   recover from a write within 60 ns. The ladder now swings between the rails
+   from NAND-driven legs and is scaled onto one divider tap through a series
+   resistor, so its current never moves a reference. The output is held on
+   the MIM while writing. Six DACs draw 0.8 to 1.3 mA.
+
+rx_vref_dac output switch of 11 kohm
+   A 0.84/1.68 um output gate added 11 kohm near 0.9 V and a 43 ns settling
+   tail on the low DAC. It is 5/10 um now.
+
+rx_strobe trim not monotonic
+   Bit 4 loaded a node that falls at the sampling edge, where its NMOS
+   switch left the capacitor idle over the top of the swing, so code 16 was
+   90 ps shorter than code 15. The line is now differential with resistor
+   loads, and each trim cell is a PMOS switch with an NMOS gate capacitor
+   that conducts over the whole 1.1 to 1.9 V swing, on both outputs of six
+   stages. Both clocks come from one line, so their duty error is under 2 ps.
+
+rx_strobe delay following VDD at 0.57 ps/mV
+   The stage currents came from a poly resistor on VDD. A beta multiplier
+   with a start-up now biases the line, and a stage's delay is set by its
+   load resistor and capacitance. The sensitivity is 0.14 to 0.19 ps/mV at
+   the three corners.
+
+rx_strobe first edge lost at high codes
+   With trim on four stages the swing at high codes fell to about 0.14 V,
+   the stages stopped limiting, and the first edge after a park was lost from
+   code 48 up at ss_hot. Spreading the trim over six stages fixed it up to
+   code 62. Code 63 at ss_hot still loses the first preamble edge. Open.
+
+rx_strobe converter on the bare line
+   A mirror converter on the 0.36 V line swing reached only 0.44 to 1.67 V
+   and took about 190 ps. A preamp with twice the line swing now feeds it.
+
+rx_strobe trim weights
+   Narrower switches on the big bits left the small-bit cells heavier and
+   inverted the 7 to 8 step. Every cell now has the same switch, and the
+   per-bit capacitor factors come from full sweeps at ss_hot and ff_cold,
+   since weights fitted to low-code carries overcorrected bit 1.
+
+rx_demux capture on the other phase
+   Each slicer was captured on the other phase, 625 ps after it fired, so a
+   decision near threshold arrived late and the previous one was taken. The
+   ckf flop that made ``rclk_late`` also raced ``rclk_b`` at ss_hot. Each
+   slicer now shifts on the next edge of its own clock, and the words are
+   captured half a cycle later from a ckf counter and the second ckr phase.
+   Data arriving up to 1.1 ns after its clock is captured at every corner.
+
+ZQ comparator kickback
+   With the divider tap on 2 pF and the sense node on about 10 fF behind
+   500 ohm, a decision kicked the inputs by 8 and 20 mV and decisions on 1 mV
+   went wrong. The sense node has its own 2 pF MIM. The tap recovers with a
+   16 ns time constant, so decisions are at least 100 ns apart (16 cycles of
+   settling in zq_loop).
+
+ZQ divider and select switches
+   Unequal head and foot switch drops moved the tap by 1.9 mV, and a small
+   select switch took 140 ns to settle. Both were widened.
+
+ZQ replica base mismatch
+   A single res_generic_po unit as each replica base gave a pull-down of
+   35.8 ohm in a by-hand mismatch run at tt, -40 C. Each base is now an array
+   of sixteen units, which brings the kit's mismatch from 2.5 to 0.6 % sigma.
+   The driver's own bases are still single units (listed).
+
+Model
+-----
+
+Wrong strobe edge in the model
+   The channel delay of 2.11 ns is longer than a strobe cycle, so taking the
+   first crossing after each source edge picked the previous edge. Crossings
+   are now paired with edges by order, with hysteresis.
+
+Strobe sweep too slow with the ODT drivers
+   The 64-code strobe sweep took 298 s a corner with the two ODT drivers on
+   the strobe pads. The sweep terminates the pads with 60 ohm resistors, and
+   one code with the real ODT checks it (3.0 to 4.1 ps apart).
+
+Read step short of its level
+   The read step ended at 0.991 after 15 ns, and the held tail broke the sum
+   of the levels. It is scaled to end at 1, as the write edges are.
+
+Model bench crashed under the ODT fault
+   The leg sweep's range check stopped the bench before training under the
+   planted ODT fault at ss_hot, and a crash is no catch. The sweep now keeps
+   what the circuit gives, and training reports the failure.
+
+Logic
+-----
+
+Training pattern left selected
+   After a training without the write-Vref step ``read_pattern`` stayed
+   high, so a traffic read returned the DRAM's training pattern. rx_train
+   clears it when training ends or aborts.
+
+Short reads deadlocked
+   A 2-word read never reached the FIFO's half-full mark, and words drained
+   after ``ren`` fell were dropped. ``ren`` now covers the burst for eight
+   more cycles and the reader collects words as the FIFO drains.
+
+False underflow at the end of long reads
+   The FIFO empties while the last word is still in the pipeline. Underflow
+   is judged only while words are still due.
+
+Re-centring could not tell candidates apart
+   Fixed Vref tests at 4, 8 and 12 codes saw equal margins, and the
+   fast-scaled set stayed at 79 mV against 126 mV. The tests now sit two
+   codes inside, at and outside each slicer's own window edge, the climb
+   continues while the new candidate wins, and the Vref codes move by the
+   winning candidate's measured margins.
+
+Window edges off by up to 0.85 code
+   Extrapolating from two counts was biased by saturation and by the unequal
+   level populations of MTA code. The fraction is now taken against the
+   neighbouring level's own count.
+
+Compare register reset to 1
+   A doubled non-blocking assignment reset the compare register to 1. It was
+   found by reading the code.
