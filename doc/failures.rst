@@ -234,6 +234,45 @@ rx_demux capture on the other phase
    captured half a cycle later from a ckf counter and the second ckr phase.
    Data arriving up to 1.1 ns after its clock is captured at every corner.
 
+rx_slicer clock to q following the last decision
+   The NAND SR latch made q fall one gate later than it rose, so clock to q
+   followed the previous decision by 90 to 100 ps. Balanced push-pull output
+   stages with a weak keeper bring the spread to 6 to 16 ps.
+
+rx_slicer too slow at 0.74 V of common mode
+   An lvt NMOS pair took 484 ps at ss_hot and 736 ps at ss, -40 C, and a
+   PMOS-input StrongARM took 460 to 680 ps at ss_hot. The low threshold now
+   uses rx_slicer_low, whose PMOS pair is folded through NMOS mirrors onto the
+   same integrating nodes (309 ps at ss_hot). The high and middle slicers
+   keep an NMOS pair, now standard-Vt at 6/0.3 um, because the lvt pair at
+   4/0.2 um matched to about 11 mV sigma.
+
+rx_slicer kickback growing with the pair
+   The larger pair kicked inn by up to 7 mV at 1.89 V. A dummy channel on
+   each gate, driven from clk through about 2 kohm so its edges line up with
+   the pair's, returns the charge in antiphase (2.1 mV at ss_hot).
+
+rx_slicer_low flipping q during reset
+   After a correct L3 decision, a step to L0 during reset flipped q, because
+   the charge left on the PMOS tail kept a fold mirror conducting and held an
+   integrating node low while the latch precharged. The bank testbench found
+   it (2 errors in 111). The mirror drains now reach the integrating nodes
+   only while clk is high. Clamping the fold nodes instead cost 70 ps.
+
+rx_slicer_low first decision after a long run
+   In the model bench's offset ramp, after 32 cycles with the pad 0.36 V
+   above its threshold, the ckr low slicer decided high at 2.8 mV below its
+   Vref, then low until about 5 mV above it. The model's offset now leaves
+   out the first two decisions after such a step. The slicer's own fix is
+   listed on ``signoff/pending``.
+
+tx_driver fingering
+   Fingered switches with shared drains cut the pad capacitance from about
+   1.1 pF to 0.88 pF before the poly estimate, which adds about 0.32 pF. The
+   off switches' gate overlap (about 0.55 pF) remains, so the driver is still
+   over its 600 fF budget. Fingering also moved the tt pull-up code from 13
+   to 14 in the DC sweep.
+
 ZQ comparator kickback
    With the divider tap on 2 pF and the sense node on about 10 fF behind
    500 ohm, a decision kicked the inputs by 8 and 20 mV and decisions on 1 mV
@@ -301,6 +340,17 @@ Window edges off by up to 0.85 code
    Extrapolating from two counts was biased by saturation and by the unequal
    level populations of MTA code. The fraction is now taken against the
    neighbouring level's own count.
+
+Write-Vref training left at the nominal codes
+   The write eyes that an 8-word read-back sees are wider than the 16-code
+   range of the DRAM bench, so the passing runs were cut by an end of the
+   range or covered every code, and taking the middle of the visible run left
+   the low write threshold at 0.900 V while its eye is centred at 0.952 V
+   (16.2 mV at 1e-12 in the model at tt). A cut outer window is now moved
+   halfway to its open end, an outer window open at every code mirrors the
+   other about the middle one, and a cut middle window keeps its visible
+   centre. A quarter-way move of the middle window trained worse and was
+   dropped.
 
 Compare register reset to 1
    A doubled non-blocking assignment reset the compare register to 1. It was
