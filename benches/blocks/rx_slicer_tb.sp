@@ -58,6 +58,43 @@ creference inn 0 {vref_c}
 xclock clk vdd clock_feed
 .ends ramp_feed
 
+* THRESHOLD MEMORY
+* Each probe slicer decides four times at its own offset from the reference: after alternating decisions
+* ending low, after sixteen highs, after alternating decisions ending high and after sixteen lows.
+* Every other decision is 0.3 V away from the threshold.
+.subckt memory_feed clk inp inn reference vdd vddq vcm=1 probe=0
+.param swing=0.3
+vlevel level 0 pwl(
++ 0p {vcm-swing} 1800p {vcm-swing} 1860p {vcm+swing} 3050p {vcm+swing} 3110p {vcm-swing} 4300p
++ {vcm-swing} 4360p {vcm+swing} 5550p {vcm+swing} 5610p {vcm-swing} 6800p {vcm-swing} 6860p
++ {vcm+swing} 8050p {vcm+swing} 8110p {vcm-swing} 9300p {vcm-swing} 9360p {vcm+swing} 10550p
++ {vcm+swing} 10610p {vcm-swing} 11800p {vcm-swing} 11860p {vcm+probe} 13050p {vcm+probe} 13110p
++ {vcm+swing} 33050p {vcm+swing} 33110p {vcm+probe} 34300p {vcm+probe} 34360p {vcm-swing} 35550p
++ {vcm-swing} 35610p {vcm+swing} 36800p {vcm+swing} 36860p {vcm-swing} 38050p {vcm-swing} 38110p
++ {vcm+swing} 39300p {vcm+swing} 39360p {vcm-swing} 40550p {vcm-swing} 40610p {vcm+swing} 41800p
++ {vcm+swing} 41860p {vcm-swing} 43050p {vcm-swing} 43110p {vcm+swing} 44300p {vcm+swing} 44360p
++ {vcm+probe} 45550p {vcm+probe} 45610p {vcm-swing} 65550p {vcm-swing} 65610p {vcm+probe})
+xpad level inp vddq pad_feed
+vreference reference 0 {vcm}
+rreference reference inn {vref_r}
+creference inn 0 {vref_c}
+xclock clk vdd clock_feed
+.ends memory_feed
+
+.subckt memory_probe_high q inp reference vdd vddq probe=0
+xfeed clk inp inn reference vdd vddq memory_feed vcm=1.26 probe={probe}
+xslicer inp inn clk q q_b vdd 0 rx_slicer
+cq q 0 10f
+cq_b q_b 0 10f
+.ends memory_probe_high
+
+.subckt memory_probe_low q inp reference vdd vddq probe=0
+xfeed clk inp inn reference vdd vddq memory_feed vcm=0.90 probe={probe}
+xslicer inp inn clk q q_b vdd 0 rx_slicer_low
+cq q 0 10f
+cq_b q_b 0 10f
+.ends memory_probe_low
+
 * HIGH AND MIDDLE THRESHOLDS
 * rx_slicer serves thresholds from 0.7 x 1.71 V - 0.24 V (the middle DAC's lowest code) up to 1.89 V.
 xfeed_high950 clk_high950 inp_high950 inn_high950 reference_high950 vdd vddq decision_feed vcm=0.95
@@ -85,6 +122,34 @@ xfeed_ramp_high clk_ramp_high inp_ramp_high inn_ramp_high reference_ramp_high vd
 xfeed_ramp_low clk_ramp_low inp_ramp_low inn_ramp_low reference_ramp_low vdd vddq ramp_feed vcm=0.90
 xslicer_ramp_high inp_ramp_high inn_ramp_high clk_ramp_high q_ramp_high q_b_ramp_high vdd 0 rx_slicer
 xslicer_ramp_low inp_ramp_low inn_ramp_low clk_ramp_low q_ramp_low q_b_ramp_low vdd 0 rx_slicer_low
+
+* PROBES AT 1 MV STEPS
+xprobe_high_m5 q_high_m5 inp_high_m5 reference_high_m5 vdd vddq memory_probe_high probe=-0.005
+xprobe_high_m4 q_high_m4 inp_high_m4 reference_high_m4 vdd vddq memory_probe_high probe=-0.004
+xprobe_high_m3 q_high_m3 inp_high_m3 reference_high_m3 vdd vddq memory_probe_high probe=-0.003
+xprobe_high_m2 q_high_m2 inp_high_m2 reference_high_m2 vdd vddq memory_probe_high probe=-0.002
+xprobe_high_m1 q_high_m1 inp_high_m1 reference_high_m1 vdd vddq memory_probe_high probe=-0.001
+xprobe_high_p0 q_high_p0 inp_high_p0 reference_high_p0 vdd vddq memory_probe_high probe=0
+xprobe_high_p1 q_high_p1 inp_high_p1 reference_high_p1 vdd vddq memory_probe_high probe=0.001
+xprobe_high_p2 q_high_p2 inp_high_p2 reference_high_p2 vdd vddq memory_probe_high probe=0.002
+xprobe_high_p3 q_high_p3 inp_high_p3 reference_high_p3 vdd vddq memory_probe_high probe=0.003
+xprobe_high_p4 q_high_p4 inp_high_p4 reference_high_p4 vdd vddq memory_probe_high probe=0.004
+xprobe_high_p5 q_high_p5 inp_high_p5 reference_high_p5 vdd vddq memory_probe_high probe=0.005
+xprobe_high_p6 q_high_p6 inp_high_p6 reference_high_p6 vdd vddq memory_probe_high probe=0.006
+xprobe_high_p7 q_high_p7 inp_high_p7 reference_high_p7 vdd vddq memory_probe_high probe=0.007
+xprobe_low_m5 q_low_m5 inp_low_m5 reference_low_m5 vdd vddq memory_probe_low probe=-0.005
+xprobe_low_m4 q_low_m4 inp_low_m4 reference_low_m4 vdd vddq memory_probe_low probe=-0.004
+xprobe_low_m3 q_low_m3 inp_low_m3 reference_low_m3 vdd vddq memory_probe_low probe=-0.003
+xprobe_low_m2 q_low_m2 inp_low_m2 reference_low_m2 vdd vddq memory_probe_low probe=-0.002
+xprobe_low_m1 q_low_m1 inp_low_m1 reference_low_m1 vdd vddq memory_probe_low probe=-0.001
+xprobe_low_p0 q_low_p0 inp_low_p0 reference_low_p0 vdd vddq memory_probe_low probe=0
+xprobe_low_p1 q_low_p1 inp_low_p1 reference_low_p1 vdd vddq memory_probe_low probe=0.001
+xprobe_low_p2 q_low_p2 inp_low_p2 reference_low_p2 vdd vddq memory_probe_low probe=0.002
+xprobe_low_p3 q_low_p3 inp_low_p3 reference_low_p3 vdd vddq memory_probe_low probe=0.003
+xprobe_low_p4 q_low_p4 inp_low_p4 reference_low_p4 vdd vddq memory_probe_low probe=0.004
+xprobe_low_p5 q_low_p5 inp_low_p5 reference_low_p5 vdd vddq memory_probe_low probe=0.005
+xprobe_low_p6 q_low_p6 inp_low_p6 reference_low_p6 vdd vddq memory_probe_low probe=0.006
+xprobe_low_p7 q_low_p7 inp_low_p7 reference_low_p7 vdd vddq memory_probe_low probe=0.007
 
 * DEMUX LOADS
 cq_high950 q_high950 0 10f
@@ -200,6 +265,54 @@ foreach pass 1 2 3
       let k = k + 1
     end
     echo "offset_mv_$tag$suffix = $&offset"
+  end
+
+  * THRESHOLD MEMORY
+  * Each decision slot takes its threshold halfway between the highest pad offset that decided 0 and
+  * the lowest that decided 1, both read at the clock edge. An offset outside the probed span reads as 1000 mV.
+  * A probe that can't be read would leave the previous probe's vectors in place, so it is counted and the
+  * figure is not printed as a number.
+  foreach cell high low
+    let below = vector(4) * 0 - 1000
+    let unread = 0
+    let above = vector(4) * 0 + 1000
+    foreach step _m5 _m4 _m3 _m2 _m1 _p0 _p1 _p2 _p3 _p4 _p5 _p6 _p7
+      let probe_q = 0
+      let probe_offset = 0
+      let probe_q = v(q_$cell$step)
+      let probe_offset = 1000 * (v(inp_$cell$step) - v(reference_$cell$step))
+      if length(probe_q) < 60000 | length(probe_offset) < 60000
+        let unread = unread + 1
+        let probe_q = vector(68000) * 0
+        let probe_offset = probe_q
+      end
+      let slot = 0
+      foreach edge 9 26 35 52
+        let offset = probe_offset[1050 + $edge * 1250]
+        if probe_q[2200 + $edge * 1250] lt half
+          let below[slot] = max(below[slot], offset)
+        else
+          let above[slot] = min(above[slot], offset)
+        end
+        let slot = slot + 1
+      end
+    end
+    let threshold = (below + above) / 2
+    let alternate = (threshold[0] + threshold[2]) / 2
+    let after_highs = threshold[1]
+    let after_lows = threshold[3]
+    let shift = max(abs(after_highs - alternate), abs(after_lows - alternate))
+    if vecmin(below) < -999 | vecmax(above) > 999
+      let shift = 1000
+    end
+    echo "threshold_mv_alternate_$cell$suffix = $&alternate"
+    echo "threshold_mv_after_highs_$cell$suffix = $&after_highs"
+    echo "threshold_mv_after_lows_$cell$suffix = $&after_lows"
+    if unread > 0
+      echo "memory_threshold_mv_$cell$suffix = unread, $&unread probes missing"
+    else
+      echo "memory_threshold_mv_$cell$suffix = $&shift"
+    end
   end
 
   * CLOCK LOAD
