@@ -61,7 +61,7 @@ xclock clk vdd clock_feed
 * THRESHOLD MEMORY
 * Each probe slicer decides four times at its own offset from the reference: after alternating decisions
 * ending low, after sixteen highs, after alternating decisions ending high and after sixteen lows.
-* Every other decision is 0.3 V away from the threshold.
+* Every decision but these four is 0.3 V away from the threshold.
 .subckt memory_feed clk inp inn reference vdd vddq vcm=1 probe=0
 .param swing=0.3
 vlevel level 0 pwl(
