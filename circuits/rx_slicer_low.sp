@@ -74,8 +74,8 @@ xmirror_n mirror_drain_p fold_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.2 ad=2.3
 
 * FOLD EQUALISER
 * The diodes drain the fold nodes only slowly near Vt, and the PMOS tail empties into the side with the
-* lower gate after clk falls, so a run of one decision left the fold nodes unequal and the next threshold
-* moved by up to 5 mV. Shorting them through reset clears that history without pulling them to ground.
+* lower gate after clk falls, so a run of one decision left the fold nodes unequal and moved the next
+* threshold by 3 to 5.5 mV. Shorting them through reset clears that history without pulling them to ground.
 xequalise_fold fold_p clk_b fold_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on only while clk_b is high, settles well inside the low phase
 
 
