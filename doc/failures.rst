@@ -262,9 +262,13 @@ rx_slicer_low flipping q during reset
 rx_slicer_low first decision after a long run
    In the model bench's offset ramp, after 32 cycles with the pad 0.36 V
    above its threshold, the ckr low slicer decided high at 2.8 mV below its
-   Vref, then low until about 5 mV above it. The model's offset now leaves
-   out the first two decisions after such a step. The slicer's own fix is
-   listed on ``signoff/pending``.
+   Vref, then low until about 5 mV above it. The fold nodes left reset
+   unequal, because their diodes drain them only slowly near Vt and the PMOS
+   tail empties into the side whose gate is lower. An NMOS gated by clk_b now
+   shorts the fold nodes through reset, which takes the threshold memory
+   after 16 equal decisions from 3 to 5.5 mV to 0.5 to 1.5 mV at the three
+   corners. At ss, -40 C it is still about 20 mV (listed). The model's offset
+   also leaves out the first two decisions after such a step.
 
 tx_driver fingering
    Fingered switches with shared drains cut the pad capacitance from about
