@@ -40,14 +40,14 @@ Lane figures are from transistor-level schematic simulation in ngspice (no layou
 | Figure | tt | ss_hot | ff_cold | Specification |
 |---|---|---|---|---|
 | Bit errors, write + read (896 bits, schematic) | 0 + 0 | 0 + 0 | 0 + 0 | 0 |
-| Inner read-eye height at the slicer input (mV, schematic) | 181.7 | 185.1 | 210.6 | >= 120 at ss_hot |
-| Inner read-eye width (UI, schematic) | 0.658 | 0.630 | 0.662 | >= 0.45 at ss_hot (stretch) |
-| Model against transistor inner read eye (%) | 1.3 | 0.0 | 1.1 | <= 20 |
+| Inner read-eye height at the slicer input (mV, schematic) | 181.6 | 183.4 | 208.8 | >= 120 at ss_hot |
+| Inner read-eye width (UI, schematic) | 0.658 | 0.632 | 0.627 | >= 0.45 at ss_hot (stretch) |
+| Model against transistor inner read eye (%) | 1.3 | 0.7 | 4.8 | <= 20 |
 | Write energy, far-end termination and strobe pair included (pJ/bit, schematic) | 18.82 | 16.59 | 21.00 | <= 22 at tt |
-| Read energy, ODT and receiver (pJ/bit, schematic) | 20.38 | 18.59 | 22.48 | |
+| Read energy, ODT and receiver (pJ/bit, schematic) | 20.38 | 18.59 | 22.47 | |
 | Initial ZQ and training time (us, RTL on the model) | 31.8 | 33.4 | 33.6 | <= 40 |
-| Read / write eye at 1e-12 (mV, model estimate) | 101.5 / 72.6 | 115.1 / 50.9 | 123.2 / 82.4 | |
-| Lane wall time, model step included (minutes) | 13.0 | 12.0 | 14.5 | |
+| Read / write eye at 1e-12 (mV, model estimate) | 101.3 / 72.6 | 115.1 / 50.9 | 123.2 / 82.4 | |
+| Lane wall time, model step included (minutes) | 15.2 | 14.2 | 16.9 | |
 
 The model estimates assume 4 mV rms noise and 6 ps rms random jitter. Driver pull-up and pull-down after ZQ calibration are 39.7 to 40.4 ohm and the ODT 59.7 to 60.3 ohm at every corner and at -40 and 105 C (zq bench, schematic). Vref training with mismatch (the vref bench, 20 fixed-seed samples at tt) VREF_RESULT
 

@@ -17,24 +17,24 @@ From `signoff sim signoff/lovpod.toml lane --corner CORNER`, schematic. The lane
 | Figure | tt | ss_hot | ff_cold | Specification |
 |---|---|---|---|---|
 | Bit errors, write + read (896 bits) | 0 + 0 | 0 + 0 | 0 + 0 | 0 |
-| Read eye, high / middle / low opening (mV) | 215.9 / 181.7 / 207.6 | 216.8 / 185.1 / 208.1 | 242.3 / 210.6 / 234.1 | inner >= 120 at ss_hot |
-| Read eye width, smallest (UI) | 0.658 | 0.630 | 0.662 | >= 0.45 at ss_hot (stretch) |
-| Model inner read eye on the same symbols and instants (mV) | 179.4 | 185.1 | 212.9 | |
-| Model against transistor inner eye (%) | 1.3 | 0.0 | 1.1 | <= 20 |
-| Transient wall time, write a / b, read a / b (minutes) | 4.5 / 4.6 / 4.4 / 4.3 | 4.0 / 4.0 / 4.0 / 3.8 | 4.9 / 4.9 / 4.8 / 4.8 | |
-| Lane wall time, model step included (minutes) | 13.0 | 12.0 | 14.5 | |
+| Read eye, high / middle / low opening (mV) | 217.5 / 181.6 / 206.4 | 216.6 / 183.4 / 207.2 | 244.9 / 208.8 / 243.8 | inner >= 120 at ss_hot |
+| Read eye width, smallest (UI) | 0.658 | 0.632 | 0.627 | >= 0.45 at ss_hot (stretch) |
+| Model inner read eye on the same symbols and instants (mV) | 179.3 | 184.7 | 219.0 | |
+| Model against transistor inner eye (%) | 1.3 | 0.7 | 4.8 | <= 20 |
+| Transient wall time, write a / b, read a / b (minutes) | 5.4 / 5.7 / 4.5 / 5.1 | 4.8 / 4.7 / 4.6 / 4.8 | 6.6 / 6.3 / 4.8 / 4.7 | |
+| Lane wall time, model step included (minutes) | 15.2 | 14.2 | 16.9 | |
 | zq_pu / zq_pd | 13 / 13 | 29 / 30 | 2 / 1 | |
-| Vref codes, slicers 0 to 5 | 32 32 36 34 32 37 | 34 32 37 34 32 37 | 36 32 37 36 33 38 | |
-| Strobe delay code | 32 | 30 | 46 | |
+| Vref codes, slicers 0 to 5 | 32 32 36 34 32 38 | 34 32 37 34 32 37 | 36 32 38 35 33 38 | |
+| Strobe delay code | 32 | 30 | 51 | |
 | DRAM write-Vref codes, high / middle / low | 3 / 8 / 12 | 4 / 8 / 13 | 3 / 8 / 12 | |
 
-The three corners ran at once, each with its two transients at once, on the committed design. A run of 896 bits proves no low error rate.
+The three corners ran at once, each with its two transients at once, on the committed design, beside a 20-sample vref run and the logic bench. A run of 896 bits proves no low error rate.
 
 Energy per data bit (pJ), schematic, same runs:
 
 | Write | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Far-end termination | 12.38 | 10.76 | 13.92 |
+| Far-end termination | 12.38 | 10.76 | 13.91 |
 | DQ driver | 3.59 | 3.25 | 3.97 |
 | Strobe pair (drivers and serialisers) | 2.52 | 2.27 | 2.76 |
 | Clock and data inputs | 0.19 | 0.18 | 0.21 |
@@ -44,31 +44,31 @@ Energy per data bit (pJ), schematic, same runs:
 
 | Read | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Strobe ODT | 11.41 | 10.35 | 12.62 |
+| Strobe ODT | 11.42 | 10.35 | 12.62 |
 | DQ ODT | 6.16 | 5.58 | 6.81 |
-| Slicers and strobe receiver | 2.16 | 2.12 | 2.20 |
-| Vref DACs | 0.46 | 0.38 | 0.66 |
-| Demultiplexer | 0.18 | 0.17 | 0.19 |
-| Read energy (not judged) | 20.38 | 18.59 | 22.48 |
+| Slicers and strobe receiver | 2.17 | 2.12 | 2.18 |
+| Vref DACs | 0.46 | 0.38 | 0.67 |
+| Demultiplexer | 0.18 | 0.17 | 0.18 |
+| Read energy (not judged) | 20.38 | 18.59 | 22.47 |
 
 The clock and data inputs are charged as CMOS buffers would drive them (VDD times the charge pushed into each pin). The strobe pair and its ODT are a large share of a single DQ's energy. In an eight-DQ byte that shares one strobe, the strobe's share would fall to an eighth, about 16.6 pJ per bit for writes and 10.4 pJ per bit for reads at tt. This is an estimate from the split above, not a simulated byte.
 
 ## Training on the model
 
-From `signoff sim signoff/lovpod.toml model --corner CORNER`. The bench simulates the blocks on transistors (read and write edge responses, driver legs, ZQ replica and comparator, DAC transfer and settling, slicer offset and clock to q, strobe delay per code), builds the statistical eye of each direction over the whole MTA code set, and trains the controller RTL (Icarus under cocotb) on it.
+From `signoff sim signoff/lovpod.toml model --corner CORNER`; the tt column is from the final design, and the ss_hot and ff_cold columns from the run before the rx_slicer_low fold equaliser. The bench simulates the blocks on transistors (read and write edge responses, driver legs, ZQ replica and comparator, DAC transfer and settling, slicer offset and clock to q, strobe delay per code), builds the statistical eye of each direction over the whole MTA code set, and trains the controller RTL (Icarus under cocotb) on it.
 
 | Figure | tt | ss_hot | ff_cold | Specification |
 |---|---|---|---|---|
 | Initial ZQ and training time, RTL cycles at 100 MHz (us) | 31.8 | 33.4 | 33.6 | <= 40 |
-| Read eye at 1e-12, smallest of six (mV, model estimate) | 101.5 | 115.1 | 123.2 | |
+| Read eye at 1e-12, smallest of six (mV, model estimate) | 101.3 | 115.1 | 123.2 | |
 | Write eye at 1e-12, smallest of three (mV, model estimate) | 72.6 | 50.9 | 82.4 | |
 | zq_pu / zq_pd | 13 / 13 | 29 / 30 | 2 / 1 | |
 | Strobe delay code | 32 | 30 | 46 | |
-| Vref codes, slicers 0 to 5 | 32 32 36 34 32 37 | 34 32 37 34 32 37 | 36 32 37 36 33 38 | |
+| Vref codes, slicers 0 to 5 | 32 32 36 34 32 38 | 34 32 37 34 32 37 | 36 32 37 36 33 38 | |
 | DRAM write-Vref codes, high / middle / low | 3 / 8 / 12 | 4 / 8 / 13 | 3 / 8 / 12 | |
 | Strobe delay, code 0 / 63 (ps, schematic) | 364 / 991 | 428 / 1088 | 302 / 873 | |
 | DAC one-LSB time constant (ns, schematic) | 16.1 | 22.4 | 11.0 | |
-| Slicer offsets 0 to 5, nominal devices (mV, schematic) | 15.3 4.6 4.9 14.6 3.8 4.2 | 17.1 3.6 4.5 17.9 2.8 5.3 | 8.3 3.2 4.8 7.6 2.4 4.0 | |
+| Slicer offsets 0 to 5, nominal devices (mV, schematic) | 15.4 4.7 3.4 14.6 3.9 2.7 | 17.1 3.6 4.5 17.9 2.8 5.3 | 8.3 3.2 4.8 7.6 2.4 4.0 | |
 
 The 1e-12 eyes are read about each slicer's trained effective threshold at the trained strobe delay, over the whole MTA code set with its inversion rule. The ss_hot write eye of 50.9 mV is below the 60 mV that the temperature-ramp row will ask of the worse direction.
 
@@ -141,12 +141,13 @@ Half-segment replicas (240 ohm) of the driver's legs with 16-unit base arrays, a
 
 ### rx_slicer, rx_slicer_low and rx_slicer_bank (`rx_slicer_tb`, `rx_slicer_bank_tb`)
 
-rx_slicer serves the high and middle thresholds over 0.95 to 1.89 V of input common mode with a standard-Vt NMOS pair. rx_slicer_low adds a PMOS pair folded onto the same integrating nodes and serves the low threshold over 0.74 to 1.2 V. Both drive q through balanced push-pull stages with a weak keeper, and cancel the pair's channel-charge kickback with a dummy channel on each gate. `rx_slicer_tb` makes 10 mV decisions in runs of 1 to 7 at each common mode, with passes at -40 and 105 C.
+rx_slicer serves the high and middle thresholds over 0.95 to 1.89 V of input common mode with a standard-Vt NMOS pair. rx_slicer_low adds a PMOS pair folded onto the same integrating nodes and serves the low threshold over 0.74 to 1.2 V. Both drive q through balanced push-pull stages with a weak keeper, and cancel the pair's channel-charge kickback with a dummy channel on each gate. `rx_slicer_tb` makes 10 mV decisions in runs of 1 to 7 at each common mode, with passes at -40 and 105 C, and finds each cell's threshold after alternating decisions and after 16 equal ones. The threshold-memory row is from the corner-temperature pass with the fold equaliser; the other rows are from the run before it.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | Clock to q, rx_slicer / rx_slicer_low (ps) | 253 / 249 | 313 / 309 | 200 / 193 | <= 350 at ss |
 | Clock-to-q memory (ps) | 10 | 16 | 6 | <= 20 |
+| Threshold memory after 16 equal decisions, rx_slicer / rx_slicer_low (mV) | 0.10 / 1.52 | 0.97 / 1.01 | 0.23 / 0.48 | |
 | Kickback on inn after 2 pF (mV) | 2.06 | 2.11 | 2.49 | <= 3 |
 | Decision errors | 0 | 0 | 0 | 0 |
 | Clock load, rx_slicer / rx_slicer_low (fF) | 39 / 69 | 41 / 70 | 37 / 68 | |
