@@ -58,8 +58,8 @@ First review
      - blocks vref_residual
      - 24 cycles a code, fractional edges, MTA-coded PRBS in training; DAC
        monotonic with DNL at most 0.5 LSB.
-     - Logic bench case ``fractional``; vref bench (20 samples), which
-       still misses the row (see ``signoff/pending``).
+     - Logic bench case ``fractional``; vref bench, 20 samples at tt, worst
+       residual 12.5 mV.
    * - R6
      - Write energy understated: MTA-coded PRBS averages 12.8 mA, idle strobe
        segments pulling up draw 21.6 mW, Vref strings draw current while writing.

@@ -49,7 +49,7 @@ Lane figures are from transistor-level schematic simulation in ngspice (no layou
 | Read / write eye at 1e-12 (mV, model estimate) | 101.3 / 72.6 | 115.1 / 50.9 | 123.2 / 82.4 | |
 | Lane wall time, model step included (minutes) | 15.2 | 14.2 | 16.9 | |
 
-The model estimates assume 4 mV rms noise and 6 ps rms random jitter. Driver pull-up and pull-down after ZQ calibration are 39.7 to 40.4 ohm and the ODT 59.7 to 60.3 ohm at every corner and at -40 and 105 C (zq bench, schematic). Vref training with mismatch (the vref bench, 20 fixed-seed samples at tt) VREF_RESULT
+The model estimates assume 4 mV rms noise and 6 ps rms random jitter. Driver pull-up and pull-down after ZQ calibration are 39.7 to 40.4 ohm and the ODT 59.7 to 60.3 ohm at every corner and at -40 and 105 C (zq bench, schematic). Vref training with mismatch (the vref bench, 20 fixed-seed samples at tt) leaves the six slicers' thresholds within 6.0 to 12.5 mV of their eye centres, slicer offset included (schematic, limit 15 mV).
 
 Write energy at tt, split by block (pJ per data bit): far-end termination 12.38, DQ driver 3.59, strobe pair 2.52, clock and data inputs 0.19, DQ serialisers 0.14. Block figures, codes and splits at every corner are in `doc/datasheet.md`, design failures met on the way in `doc/failures.rst`, and the review findings with the run that covers each in `doc/design_review.rst`.
 

@@ -74,6 +74,15 @@ The 1e-12 eyes are read about each slicer's trained effective threshold at the t
 
 The training trace at tt is in `doc/plots/training_trace_tt.png` (made by `make logic-trace` on the committed tt parameter set), and the read eye against strobe delay code at each corner in `doc/plots/margin_scan.png` (`make model-corners model-plot`).
 
+## Vref training with mismatch
+
+From `signoff sim signoff/lovpod.toml vref --corner tt --samples 20`, schematic with the kit's fixed-seed mismatch. For each sample the bench measures the six slicers' offsets and the six DACs on the transistors, trains the RTL on the tt model with them, and finds each slicer's threshold on the transistors at the trained code. The residual is the distance of that threshold from the centre of its eye at the trained strobe delay, slicer offset included, with no separate offset trim.
+
+| Figure | Value | Specification |
+|---|---|---|
+| Worst residual of the six slicers, over 20 samples (mV) | 12.5 (sample 13) | <= 15 |
+| Residual range over the samples (mV) | 6.0 to 12.5 | |
+
 ## Driver and ODT after ZQ calibration
 
 From `signoff sim signoff/lovpod.toml zq --corner CORNER --at temp=T`, schematic. zq_loop (RTL in Icarus) searches on the comparator's transistor decisions, one ngspice transient a comparison, and the DQ driver is then measured at VDDQ/2 at the codes found.
