@@ -111,3 +111,14 @@ vref: venv
 .PHONY: crossed
 crossed: venv
 	$(PYTHON) benches/crossed.py $(CROSSED)
+
+# BLOCK RECORD
+# Every block testbench at the locked corners, then at both temperature ends, into runs/blocks.csv
+# (a committed record, failures kept). Not run by CI.
+.PHONY: blocks-record
+BLOCK_JOBS ?= 4
+blocks-record: venv
+	$(PYTHON) benches/blocks_record.py --jobs $(BLOCK_JOBS) --record runs/blocks.csv; \
+	status=$$?; \
+	$(PYTHON) benches/blocks_record.py --jobs $(BLOCK_JOBS) --temps -40 105 --record runs/blocks_temps.csv || status=1; \
+	exit $$status
