@@ -1,0 +1,562 @@
+import math
+import pathlib
+import re
+import subprocess
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+BLOCKS = ROOT / "benches" / "blocks"
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
+
+
+class MeasureFailed(Exception):
+    pass
+
+
+# DECK PIECES
+# Every case takes its measure lines from the testbench as it is, and replaces the block with
+# PWL sources on the nets that the lines read.
+
+def control_section(name):
+    text = (BLOCKS / name).read_text()
+    found = re.search(r"^\.control\n(.*?)^\.endc", text, re.S | re.M)
+    if found is None:
+        raise ValueError(f"{name} has no control section")
+    return found.group(1).splitlines()
+
+
+def between(lines, first, last=None):
+    """Lines from the one that starts with first up to, not including, the next that starts with last."""
+    stripped = [line.strip() for line in lines]
+    starts = [i for i, line in enumerate(stripped) if line.startswith(first)]
+    if not starts:
+        raise ValueError(f"no line starts with {first!r}")
+    start = starts[0]
+    if last is None:
+        return lines[start:]
+    for stop in range(start + 1, len(lines)):
+        if stripped[stop].startswith(last):
+            return lines[start:stop]
+    raise ValueError(f"no line starts with {last!r} after {first!r}")
+
+
+def pwl(points):
+    fields = [f"{t:.6e} {v:.9f}" for t, v in points]
+    rows = [" ".join(fields[i:i + 6]) for i in range(0, len(fields), 6)]
+    return "pwl(" + "\n+ ".join(rows) + ")"
+
+
+def source(name, node, points, reference="0"):
+    return f"v{name} {node} {reference} {pwl(points)}"
+
+
+def run(folder, circuit, control, echoes=()):
+    """Runs a synthetic deck and returns its printed figures. Any ngspice error fails the case."""
+    lines = ["synthetic waveforms for a block testbench measure", *circuit, "", ".control",
+             "set num_threads=1", *control, *(f'echo "{name} = $&{name}"' for name in echoes),
+             ".endc", ".end", ""]
+    deck = folder / "measure.sp"
+    deck.write_text("\n".join(lines))
+    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True,
+                            timeout=120)
+    output = result.stdout + result.stderr
+    if result.returncode != 0 or re.search(r"^\s*Error", output, re.M):
+        raise MeasureFailed(output[-2000:])
+    figures = {}
+    for line in output.splitlines():
+        found = FIGURE.match(line.strip())
+        if found:
+            try:
+                figures[found.group(1)] = float(found.group(2))
+            except ValueError:
+                figures[found.group(1)] = found.group(2)
+    return figures
+
+
+def square(start, stop, high, low, level, edge=20e-12):
+    """Pulses whose 50 % crossings rise at start and every high + low after it, each high for high."""
+    points = [(0.0, 0.0)]
+    t = start
+    while t < stop:
+        points += [(t - edge / 2, 0.0), (t + edge / 2, level), (t + high - edge / 2, level),
+                   (t + high + edge / 2, 0.0)]
+        t += high + low
+    return points
+
+
+# TX_DRIVER_TB PAD CAPACITANCE
+
+def pad_cap(folder, farads, ohms, probe="vpad_odt"):
+    circuit = [f"{probe} pad_odt 0 dc 0.9 ac 1", f"rload pad_odt 0 {ohms}", f"cload pad_odt 0 {farads}"]
+    control = between(control_section("tx_driver_tb.sp"), "* PAD CAPACITANCE WITH ODT ON")
+    return run(folder, circuit, control)
+
+
+@pytest.mark.parametrize("farads, ohms", [(600e-15, 60.0), (1200e-15, 75.0)])
+def test_tx_driver_pad_capacitance_of_a_known_load(tmp_path, farads, ohms):
+    figures = pad_cap(tmp_path, farads, ohms)
+    assert figures["tx_driver_pad_cap_ff"] == pytest.approx(farads * 1e15, rel=1e-3)
+    assert figures["tx_driver_odt_800mhz_ohm"] == pytest.approx(ohms, rel=1e-3)
+
+
+def test_tx_driver_pad_capacitance_needs_its_probe(tmp_path):
+    with pytest.raises(MeasureFailed):
+        pad_cap(tmp_path, 600e-15, 60.0, probe="vother")
+
+
+# RX_VREF_DAC_KICK KICKBACK
+
+def kicked(level, peaks):
+    """A Vref at level with a 200 ps kick of each peak in turn, 1.25 ns apart, from 50 ns."""
+    points = [(0.0, level), (50e-9, level)]
+    for n, peak in enumerate(peaks):
+        t = 50e-9 + n * 1.25e-9
+        points += [(t + 20e-12, level + peak), (t + 200e-12, level)]
+    return points + [(118e-9, level)]
+
+
+def kickback(folder, peaks, names=("high", "middle", "low")):
+    levels = {"high": 1.62, "middle": 1.26, "low": 0.9}
+    circuit = [source(f"vref_{name}", f"vref_{name}", kicked(levels[name], peaks[name])) for name in names]
+    lines = control_section("rx_vref_dac_kick.sp")
+    return run(folder, circuit, between(lines, "tran"))
+
+
+@pytest.mark.parametrize("peaks, worst", [
+    ({"high": [1e-3, -2.5e-3], "middle": [0.5e-3], "low": [1.5e-3, 1e-3]}, 2.5),
+    ({"high": [1.5e-3, 1e-3], "middle": [0.5e-3], "low": [1e-3, -2.5e-3]}, 2.5),
+    ({"high": [0.7e-3], "middle": [3.1e-3, -0.2e-3], "low": [0.4e-3]}, 3.1),
+])
+def test_rx_vref_dac_kickback_takes_the_largest_kick_of_either_sign(tmp_path, peaks, worst):
+    figures = kickback(tmp_path, peaks)
+    for name, kicks in peaks.items():
+        assert figures[f"kickback_mv_{name}"] == pytest.approx(1e3 * max(map(abs, kicks)), abs=0.01)
+        assert figures[f"kickback_ripple_mv_{name}"] == pytest.approx(
+            1e3 * (max(max(kicks), 0) - min(min(kicks), 0)), abs=0.01)
+    assert figures["kickback_mv"] == pytest.approx(worst, abs=0.01)
+
+
+def test_rx_vref_dac_kickback_counts_from_before_the_clock_starts(tmp_path):
+    peaks = {"high": [1e-3], "middle": [1e-3], "low": [1e-3]}
+    circuit = [source("vref_high", "vref_high", [(0, 1.5), (20e-9, 1.5), (30e-9, 1.62), (118e-9, 1.62)])]
+    circuit += [source(f"vref_{name}", f"vref_{name}", kicked(1.0, peaks[name])) for name in ("middle", "low")]
+    figures = run(tmp_path, circuit, between(control_section("rx_vref_dac_kick.sp"), "tran"))
+    # the high Vref moved 120 mV before the window and the reference is read at 4 ns
+    assert figures["kickback_mv_high"] == pytest.approx(120, abs=0.01)
+    assert figures["kickback_mv_middle"] == pytest.approx(1, abs=0.01)
+
+
+def test_rx_vref_dac_kickback_needs_every_vref(tmp_path):
+    with pytest.raises(MeasureFailed):
+        kickback(tmp_path, {"high": [1e-3], "middle": [1e-3]}, names=("high", "middle"))
+
+
+# RX_VREF_DAC_TB HOLD AND SETTLING
+
+LSB = 7.5e-3
+
+
+def held(level, droop, tau):
+    """Droops linearly by droop LSB while en is low (20 to 420 ns), then recovers with tau."""
+    points = [(0.0, level), (20.1e-9, level), (420.1e-9, level - droop * LSB)]
+    for t in np.arange(0.5e-9, 380e-9, 0.5e-9):
+        points.append((420.1e-9 + t, level - droop * LSB * math.exp(-t / tau)))
+    return points
+
+
+def stepped(level, lsbs, tau):
+    """Steps by lsbs LSB at 620.05 ns with time constant tau."""
+    points = [(0.0, level), (620.05e-9, level)]
+    for t in np.arange(0.5e-9, 179.95e-9, 0.5e-9):
+        points.append((620.05e-9 + t, level + lsbs * LSB * (1 - math.exp(-t / tau))))
+    return points
+
+
+def dac_run(folder, hold, steps, off_ohms=1.8e6, skip=()):
+    levels = {"high": 1.62, "middle": 1.26, "low": 0.9}
+    circuit = ["vsupply_q vddq 0 1.8", "vsupply_off vddq_off 0 1.8", f"roff vddq_off 0 {off_ohms}"]
+    for name, (droop, tau) in hold.items():
+        circuit.append(source(f"hold_{name}", f"vref_hold_{name}", held(levels[name], droop, tau)))
+    for name, (lsbs, tau) in steps.items():
+        if name not in skip:
+            circuit.append(source(name, f"vref_{name}", stepped(levels[name.split("_")[1]], lsbs, tau)))
+    return run(folder, circuit, between(control_section("rx_vref_dac_tb.sp"), "tran"))
+
+
+STEPS = {"step_high": (1, 12e-9), "step_middle": (1, 25e-9), "step_low": (1, 8e-9),
+         "lsb_high": (1, 10e-9), "lsb_middle": (1, 20e-9), "lsb_low": (-1, 15e-9)}
+
+
+@pytest.mark.parametrize("hold, worst_droop, worst_recover", [
+    ({"high": (2, 10e-9), "middle": (1, 30e-9), "low": (0.2, 5e-9)}, 2.0, 30 * math.log(2)),
+    ({"high": (0.2, 5e-9), "middle": (1, 30e-9), "low": (2, 10e-9)}, 2.0, 30 * math.log(2)),
+    ({"high": (1, 40e-9), "middle": (3, 10e-9), "low": (0.2, 5e-9)}, 3.0, 40 * math.log(2)),
+])
+def test_rx_vref_dac_hold_droop_and_recovery(tmp_path, hold, worst_droop, worst_recover):
+    figures = dac_run(tmp_path, hold, STEPS)
+    for name, (droop, tau) in hold.items():
+        # droop is read at 419 ns, 1 ns before en rises
+        assert figures[f"hold_droop_lsb_{name}"] == pytest.approx(droop * 399 / 400, abs=0.01)
+        expected = tau * 1e9 * math.log(2 * droop) if droop > 0.5 else 0.0
+        assert figures[f"hold_recover_ns_{name}"] == pytest.approx(expected, abs=0.2)
+        assert figures[f"hold_error_lsb_{name}"] == pytest.approx(droop * math.exp(-60e-9 / tau), abs=0.01)
+    assert figures["hold_droop_lsb"] == pytest.approx(worst_droop * 399 / 400, abs=0.01)
+    assert figures["hold_recover_ns"] == pytest.approx(worst_recover, abs=0.2)
+    assert figures["off_ua"] == pytest.approx(1.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rx_vref_dac_settling_and_time_constant(tmp_path, order):
+    names = list(STEPS)
+    taus = [STEPS[name][1] for name in names][::order]
+    steps = {name: (STEPS[name][0], tau) for name, tau in zip(names, taus)}
+    figures = dac_run(tmp_path, {"high": (0, 1e-9), "middle": (0, 1e-9), "low": (0, 1e-9)}, steps)
+    for name, (lsbs, tau) in steps.items():
+        assert figures[f"step_lsb_{name}"] == pytest.approx(lsbs, abs=0.01)
+        assert figures[f"settle_ns_{name}"] == pytest.approx(tau * 1e9 * math.log(8), abs=0.2)
+    for name in ("high", "middle", "low"):
+        # the final value is read 180 ns after the step, which shortens a 25 ns time constant by 1 %
+        assert figures[f"tau_ns_{name}"] == pytest.approx(steps[f"lsb_{name}"][1] * 1e9, rel=0.02)
+    # the time constant comes from the LSB steps alone, settling from all six
+    assert figures["tau_ns"] == pytest.approx(max(steps[f"lsb_{n}"][1] for n in ("high", "middle", "low")) * 1e9,
+                                              rel=0.02)
+    assert figures["lsb_settle_ns"] == pytest.approx(25 * math.log(8), abs=0.2)
+
+
+def test_rx_vref_dac_settling_needs_every_trace(tmp_path):
+    with pytest.raises(MeasureFailed):
+        dac_run(tmp_path, {"high": (0, 1e-9), "middle": (0, 1e-9), "low": (0, 1e-9)}, STEPS, skip=("lsb_low",))
+
+
+# RX_SLICER_BANK_TB THRESHOLD SHIFT
+
+def bank_case(direction, target, index, fires_at, level=1.2):
+    """dq climbs 0.5 mV a ckr cycle past its Vref, 0 at cycle 17, and q rises after cycle fires_at."""
+    ckr = [1312.5e-12 + m * 1250e-12 for m in range(36)]
+    dq = [(0.0, level - 8.5e-3)]
+    for m in range(1, 35):
+        t = ckr[m] - 625e-12
+        dq += [(t - 10e-12, level + (m - 18) * 0.5e-3), (t + 10e-12, level + (m - 17) * 0.5e-3)]
+    rise = ckr[fires_at] + 300e-12 if fires_at is not None else 50e-9
+    q = [(0.0, 0.0), (rise, 0.0), (rise + 20e-12, 1.8)]
+    tag = f"{direction}_{target}"
+    return [source(f"dq_{tag}", f"dq_{tag}", dq),
+            f"vvref_{tag} vref_{tag}{index} 0 {level}",
+            source(f"q_{tag}", f"q_{tag}{index}", q)]
+
+
+def bank_shift(folder, fires):
+    circuit = ["vsupply vdd 0 1.8"]
+    for index, target in enumerate(("high", "middle", "low")):
+        for direction in ("up", "down"):
+            circuit += bank_case(direction, target, index, fires[target][direction])
+    lines = control_section("rx_slicer_bank_tb.sp")
+    control = between(lines, "tran", "compose symbols") + between(lines, "* THRESHOLD SHIFT")
+    return run(folder, circuit, control)
+
+
+@pytest.mark.parametrize("fires, worst", [
+    ({"high": {"up": 21, "down": 17}, "middle": {"up": 10, "down": 17}, "low": {"up": 18, "down": 17}}, 3.5),
+    ({"high": {"up": 10, "down": 17}, "middle": {"up": 18, "down": 17}, "low": {"up": 21, "down": 17}}, 3.5),
+    ({"high": {"up": 17, "down": 20}, "middle": {"up": 17, "down": 17}, "low": {"up": 15, "down": 17}}, 1.5),
+])
+def test_rx_slicer_bank_threshold_shift(tmp_path, fires, worst):
+    figures = bank_shift(tmp_path, fires)
+    for target, cycles in fires.items():
+        up = (cycles["up"] - 17) * 0.5
+        down = (cycles["down"] - 17) * 0.5
+        assert figures[f"threshold_high_neighbours_mv_{target}"] == pytest.approx(up, abs=0.01)
+        assert figures[f"threshold_low_neighbours_mv_{target}"] == pytest.approx(down, abs=0.01)
+        assert figures[f"threshold_shift_mv_{target}"] == pytest.approx(up - down, abs=0.01)
+    assert figures["rx_slicer_bank_threshold_shift_mv"] == pytest.approx(worst, abs=0.01)
+
+
+def test_rx_slicer_bank_shift_of_a_slicer_that_never_fires_is_not_small(tmp_path):
+    fires = {"high": {"up": 17, "down": 17}, "middle": {"up": None, "down": 17}, "low": {"up": 17, "down": 17}}
+    figures = bank_shift(tmp_path, fires)
+    assert figures["rx_slicer_bank_threshold_shift_mv"] > 900
+
+
+def test_rx_slicer_bank_shift_without_its_probes_is_not_small(tmp_path):
+    circuit = ["vsupply vdd 0 1.8"] + bank_case("up", "high", 0, 17)
+    lines = control_section("rx_slicer_bank_tb.sp")
+    control = between(lines, "tran", "compose symbols") + between(lines, "* THRESHOLD SHIFT")
+    # ngspice only warns about a vector missing inside an if, so the missing cases read as never firing
+    figures = run(tmp_path, circuit, control)
+    assert figures["rx_slicer_bank_threshold_shift_mv"] >= 1000
+
+
+# TX_MUX8_TB DUTY DISTORTION
+
+def mux_duty(folder, strobe, complement, second=26.8e-9, stop=40e-9):
+    """q toggles with high and low widths strobe from 10 ns, then complement from second."""
+    points = square(10e-9, second - 1.5e-9, *strobe, 1.8)
+    later = square(second, stop, *complement, 1.8)
+    circuit = ["vvdd vdd 0 1.8", source("q", "q", points + later[1:])]
+    lines = control_section("tx_mux8_tb.sp")
+    control = [f"tran 2p {stop + 2e-9:.3e} 0 10p"] + between(lines, "let half", "* LATENCY")
+    control += between(lines, "* DUTY CYCLE", "compose sent")
+    return run(folder, circuit, control, echoes=("dcd", "dcd_strobe", "dcd_complement", "failed"))
+
+
+@pytest.mark.parametrize("strobe, complement, worst", [
+    ((640e-12, 610e-12), (620e-12, 630e-12), 30e-12),
+    ((620e-12, 630e-12), (640e-12, 610e-12), 30e-12),
+    ((600e-12, 650e-12), (630e-12, 620e-12), 50e-12),
+])
+def test_tx_mux8_duty_distortion(tmp_path, strobe, complement, worst):
+    figures = mux_duty(tmp_path, strobe, complement)
+    assert figures["failed"] == 0
+    assert figures["dcd_strobe"] == pytest.approx(abs(strobe[0] - strobe[1]), abs=0.5e-12)
+    assert figures["dcd_complement"] == pytest.approx(abs(complement[0] - complement[1]), abs=0.5e-12)
+    assert figures["dcd"] == pytest.approx(worst, abs=0.5e-12)
+
+
+def test_tx_mux8_duty_read_from_the_wrong_phase_is_not_small(tmp_path):
+    # q is high at the second window's start, so its first fall pairs with a later rise
+    figures = mux_duty(tmp_path, (630e-12, 620e-12), (630e-12, 620e-12), second=26.2e-9)
+    assert figures["dcd"] > 1e-9
+
+
+def test_tx_mux8_duty_of_a_stuck_output_fails(tmp_path):
+    circuit = ["vvdd vdd 0 1.8", "vq q 0 0"]
+    lines = control_section("tx_mux8_tb.sp")
+    control = ["tran 2p 42n 0 10p"] + between(lines, "let half", "* LATENCY")
+    control += between(lines, "* DUTY CYCLE", "compose sent")
+    with pytest.raises(MeasureFailed, match="out of interval"):
+        run(tmp_path, circuit, control)
+
+
+# RX_SLICER_TB CLOCK TO Q, MEMORY AND KICKBACK
+
+SLICER_TAGS = ("high950", "high1260", "high1620", "high1890", "low740", "low900", "low1050", "low1200")
+
+
+def slicer_expected():
+    lines = control_section("rx_slicer_tb.sp")
+    found = [line for line in lines if line.strip().startswith("compose expected values")]
+    if not found:
+        raise ValueError("expected decisions missing")
+    return [int(v) for v in found[0].split()[3:]]
+
+
+def slicer_waves(tag, delays, kick=0.0, level=1.2):
+    """Clock edges cross mid-supply at 1050 ps + k x 1250 ps and q follows the expected decisions.
+    delays maps a decision index to its clock to q, in ps; kick is added to inn from 70 ns."""
+    expected = slicer_expected()
+    clock = []
+    for k in range(67):
+        edge = (1050 + k * 1250) * 1e-12
+        clock += [(edge - 10e-12, 0.0), (edge + 10e-12, 1.8), (edge + 615e-12, 1.8), (edge + 635e-12, 0.0)]
+    q = [(0.0, 1.8 * expected[0])]
+    for k in range(1, len(expected)):
+        if expected[k] != expected[k - 1]:
+            moved = (1050 + k * 1250 + delays[k]) * 1e-12
+            q += [(moved - 10e-12, 1.8 * expected[k - 1]), (moved + 10e-12, 1.8 * expected[k])]
+    inn = [(0.0, level), (70e-9, level), (70.1e-9, level + kick), (70.3e-9, level)]
+    return [source(f"clk_{tag}", f"clk_{tag}", [(0.0, 0.0)] + clock), source(f"q_{tag}", f"q_{tag}", q),
+            source(f"inn_{tag}", f"inn_{tag}", inn), f"vreference_{tag} reference_{tag} 0 {level}"]
+
+
+def slicer_run(folder, delays, kicks, tags=SLICER_TAGS):
+    circuit = ["vsupply vdd 0 1.8"]
+    for tag in tags:
+        circuit += slicer_waves(tag, delays[tag], kicks.get(tag, 0.0))
+    lines = control_section("rx_slicer_tb.sp")
+    control = [line for line in lines if line.strip().startswith("compose")] + ['set suffix = ""']
+    control += between(lines, "tran", "* OFFSET AT NOMINAL SIZES")
+    return run(folder, circuit, control, echoes=("cq_high", "cq_low", "memory", "kick_worst", "errors"))
+
+
+def uniform(high, low, changes=None):
+    delays = {tag: [high if tag.startswith("high") else low] * 66 for tag in SLICER_TAGS}
+    for tag, index, delay in changes or []:
+        delays[tag][index] = delay
+    return delays
+
+
+def transitions(direction):
+    expected = slicer_expected()
+    return [k for k in range(1, len(expected)) if expected[k] != expected[k - 1] and expected[k] == direction]
+
+
+@pytest.mark.parametrize("slow_high, slow_low, memory", [
+    (380, 450, 80),
+    (330, 500, 80),
+    (420, 425, 120),
+])
+def test_rx_slicer_clock_to_q_and_memory(tmp_path, slow_high, slow_low, memory):
+    rising, falling = transitions(1), transitions(0)
+    delays = uniform(300, 420, [("high1260", rising[3], slow_high), ("low900", falling[2], slow_low)])
+    figures = slicer_run(tmp_path, delays, {"high1620": 2.5e-3, "low740": -3.2e-3})
+    assert figures["errors"] == 0
+    assert figures["clk_to_q_ps_high1260"] == pytest.approx(slow_high, abs=1.5)
+    assert figures["clk_to_q_ps_low900"] == pytest.approx(slow_low, abs=1.5)
+    assert figures["clk_to_q_ps_high950"] == pytest.approx(300, abs=1.5)
+    assert figures["cq_high"] == pytest.approx(slow_high, abs=1.5)
+    assert figures["cq_low"] == pytest.approx(slow_low, abs=1.5)
+    assert figures["memory"] == pytest.approx(memory, abs=1.5)
+    assert figures["kickback_mv_high1620"] == pytest.approx(2.5, abs=0.01)
+    assert figures["kickback_mv_low740"] == pytest.approx(3.2, abs=0.01)
+    assert figures["kick_worst"] == pytest.approx(3.2, abs=0.01)
+
+
+def test_rx_slicer_wrong_decisions_are_counted(tmp_path):
+    delays = uniform(300, 420)
+    # a clock to q longer than the cycle lands every transition of one slicer a decision late
+    delays["low1050"] = [1300] * 66
+    figures = slicer_run(tmp_path, delays, {})
+    changes = len(transitions(0)) + len(transitions(1))
+    assert figures["errors"] == changes
+
+
+def test_rx_slicer_measure_needs_every_slicer(tmp_path):
+    with pytest.raises(MeasureFailed):
+        slicer_run(tmp_path, uniform(300, 420), {}, tags=SLICER_TAGS[:-1])
+
+
+# RX_STROBE_TB DELAY, DUTY AND HIGH TIME
+
+def strobe_pulses(crossings, delays, highs, skip=()):
+    """A clock pulse after each strobe crossing, by the code of the window the crossing falls in."""
+    points = [(0.0, 0.0)]
+    for c in crossings:
+        code = int((c - 5.5e-9) // 5e-9)
+        if code < 0 or code > 63 or code in skip:
+            continue
+        rise = c + delays[code] * 1e-12
+        fall = rise + highs[code] * 1e-12
+        points += [(rise - 10e-12, 0.0), (rise + 10e-12, 1.8), (fall - 10e-12, 1.8), (fall + 10e-12, 0.0)]
+    return points
+
+
+def strobe_run(folder, delay, duty=None, small_duty=None, high=None, lost=()):
+    rising = [6.0e-9 + n * 1.25e-9 for n in range(258)]
+    falling = [c + 0.625e-9 for c in rising]
+    line_t, line_c = [(0.0, 0.0)], [(0.0, 1.8)]
+    for r, f in zip(rising, falling):
+        line_t += [(r - 20e-12, 0.0), (r + 20e-12, 1.8), (f - 20e-12, 1.8), (f + 20e-12, 0.0)]
+        line_c += [(r - 20e-12, 1.8), (r + 20e-12, 0.0), (f - 20e-12, 0.0), (f + 20e-12, 1.8)]
+    duty = duty or [0] * 64
+    small_duty = small_duty or [0] * 64
+    high = high or [600] * 64
+    delay_f = [d + e for d, e in zip(delay, duty)]
+    small_r = [d + 50 for d in delay]
+    small_f = [d + e for d, e in zip(small_r, small_duty)]
+    circuit = ["vhalf half 0 0.9",
+               source("full_t", "full_t", line_t), source("full_c", "full_c", line_c),
+               source("small_t", "small_t", line_t), source("small_c", "small_c", line_c),
+               source("ckr", "ckr", strobe_pulses(rising, delay, high)),
+               source("ckf", "ckf", strobe_pulses(falling, delay_f, [600] * 64)),
+               source("small_ckr", "small_ckr", strobe_pulses(rising, small_r, [620] * 64, skip=lost)),
+               source("small_ckf", "small_ckf", strobe_pulses(falling, small_f, [620] * 64))]
+    lines = control_section("rx_strobe_tb.sp")
+    control = between(lines, "setplot const", "* SWEEP OVER EVERY CODE") + between(lines, "tran", "destroy")
+    control += ["destroy"] + between(lines, "* FIGURES", "if failures")
+    return run(folder, circuit, control)
+
+
+def linear_delays(changes=None):
+    delay = [400 + 8 * code for code in range(64)]
+    for code, extra in (changes or {}).items():
+        delay[code] += extra
+    return delay
+
+
+def test_rx_strobe_delay_steps_and_duty(tmp_path):
+    duty = [0] * 64
+    duty[10], duty[50] = 15, -22
+    small_duty = [0] * 64
+    small_duty[37] = 18
+    high = [600] * 64
+    high[5] = 580
+    figures = strobe_run(tmp_path, linear_delays({40: 5}), duty, small_duty, high)
+    assert figures["rx_strobe_failed_measures"] == 0
+    assert figures["rx_strobe_delay_code0_ps"] == pytest.approx(400, abs=0.5)
+    assert figures["rx_strobe_delay_code63_ps"] == pytest.approx(904, abs=0.5)
+    assert figures["rx_strobe_step_max_ps"] == pytest.approx(13, abs=0.5)
+    assert figures["rx_strobe_step_min_ps"] == pytest.approx(3, abs=0.5)
+    assert figures["rx_strobe_inversions"] == 0
+    assert figures["rx_strobe_duty_error_ps"] == pytest.approx(22, abs=0.5)
+    assert figures["rx_strobe_high_time_min_ps"] == pytest.approx(580, abs=0.5)
+    assert figures["rx_strobe_small_swing_delay_code0_ps"] == pytest.approx(450, abs=0.5)
+    assert figures["rx_strobe_small_swing_lost_codes"] == 0
+
+
+def test_rx_strobe_duty_of_the_small_swing_clocks_and_an_inversion(tmp_path):
+    duty = [0] * 64
+    duty[10] = -9
+    small_duty = [0] * 64
+    small_duty[37] = -26
+    figures = strobe_run(tmp_path, linear_delays({20: -12}), duty, small_duty)
+    assert figures["rx_strobe_duty_error_ps"] == pytest.approx(26, abs=0.5)
+    assert figures["rx_strobe_step_min_ps"] == pytest.approx(-4, abs=0.5)
+    assert figures["rx_strobe_step_max_ps"] == pytest.approx(20, abs=0.5)
+    assert figures["rx_strobe_inversions"] == 1
+
+
+def test_rx_strobe_lost_small_swing_clock(tmp_path):
+    figures = strobe_run(tmp_path, linear_delays(), lost=(12, 44))
+    assert figures["rx_strobe_small_swing_lost_codes"] == 2
+    assert figures["rx_strobe_failed_measures"] == 0
+
+
+# ZQ_COMP_TB DECISION
+
+VCM = 0.9
+
+
+def zq_ramp(t):
+    """The deck's offset ramp, 16 mV up over 160 cycles of 100 ns and down again, about VCM."""
+    if t <= 1e-9:
+        return VCM - 8e-3
+    if t <= 1e-9 + 16e-6:
+        return VCM - 8e-3 + 16e-3 * (t - 1e-9) / 16e-6
+    return VCM + 8e-3 - 16e-3 * (t - 1e-9 - 16e-6) / 16e-6
+
+
+def zq_decisions(rise_above, fall_below):
+    """Edge indices at which a comparator with these input thresholds flips, reading the input 1 ns
+    ahead of each clock edge."""
+    up = next(n for n in range(2, 161) if zq_ramp(n * 100e-9) - VCM > rise_above)
+    down = next(n for n in range(161, 321) if zq_ramp(n * 100e-9) - VCM < fall_below)
+    return up, down
+
+
+def zq_offset(folder, rise_above, fall_below, flips=True):
+    up, down = zq_decisions(rise_above, fall_below)
+    inp = [(0.0, VCM - 8e-3), (1e-9, VCM - 8e-3), (16.001e-6, VCM + 8e-3), (32.001e-6, VCM - 8e-3)]
+    q = [(0.0, 0.0)]
+    if flips:
+        q += [(up * 100e-9 + 1.2e-9, 0.0), (up * 100e-9 + 1.25e-9, 1.8),
+              (down * 100e-9 + 1.2e-9, 1.8), (down * 100e-9 + 1.25e-9, 0.0)]
+    circuit = ["vsupply vdd 0 1.8",
+               source("clock", "clk", [(0.0, 0.0)] + [p for n in range(322) for p in (
+                   (n * 100e-9 + 1e-9, 0.0), (n * 100e-9 + 1.1e-9, 1.8), (n * 100e-9 + 6e-9, 1.8),
+                   (n * 100e-9 + 6.1e-9, 0.0))]),
+               source("q", "q", q),
+               ".subckt fixture vdd", source("inp", "inp", inp), f"vinn inn 0 {VCM}",
+               f"vreference reference 0 {VCM}", ".ends fixture", "xtest vdd fixture"]
+    lines = control_section("zq_comp_tb.sp")
+    control = between(lines, "tran", "* SUPPLY CHARGE PER DECISION")
+    return run(folder, circuit, control), up, down
+
+
+@pytest.mark.parametrize("rise_above, fall_below", [(1.23e-3, -0.61e-3), (-2.47e-3, -3.12e-3),
+                                                    (0.55e-3, 0.52e-3)])
+def test_zq_comp_offset_and_hysteresis(tmp_path, rise_above, fall_below):
+    figures, up, down = zq_offset(tmp_path, rise_above, fall_below)
+    vin_up = zq_ramp(up * 100e-9) - VCM
+    vin_down = zq_ramp(down * 100e-9) - VCM
+    # each figure sits within one 0.1 mV ramp step of the comparator's own threshold
+    assert vin_up == pytest.approx(rise_above, abs=0.1e-3)
+    assert vin_down == pytest.approx(fall_below, abs=0.1e-3)
+    assert figures["offset_mv"] == pytest.approx(1e3 * (vin_up + vin_down) / 2, abs=0.002)
+    assert figures["hysteresis_mv"] == pytest.approx(1e3 * (vin_up - vin_down), abs=0.002)
+
+
+def test_zq_comp_offset_needs_a_decision(tmp_path):
+    with pytest.raises(MeasureFailed):
+        zq_offset(tmp_path, 1e-3, -1e-3, flips=False)
