@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import resource
 import subprocess
 import sys
 import time
@@ -28,8 +29,9 @@ WIRE_DQ = "15f"                 # pad to receiver run
 
 # RAMPS
 # A coarse staircase finds each slicer within +-192 mV of its nominal threshold, and a fine
-# one finds its offset near where training will end. At the trained codes the model predicts
-# each threshold to within a millivolt or two, so a fine staircase alone is usually enough.
+# one finds its offset near where training will end. Each fine staircase starts 10 mV below
+# its centre, even at the trained codes where the model predicts the threshold within a
+# millivolt, because a +-4 mV one read one to three slicers a sample 0.5 to 1 mV low.
 COARSE_HALF, COARSE_STEP = 192e-3, 16e-3
 FINE_HALF, FINE_STEP = 10e-3, 0.5e-3
 SOLVER = "method=gear reltol=2e-3 trtol=10 bypass=1"
@@ -40,6 +42,8 @@ PATTERN_BITS = 7 * 600          # MTA-coded PRBS7 for the model's eye centres
 SKIP_EDGES = 16                 # the pattern's start, before the channel holds any history
 MAX_SHIFT = 12
 CONSISTENT_V = 50e-6            # DC table against the operating point of each transient
+
+PROFILE = []                    # name, wall and CPU seconds of each step
 
 
 def log(message):
@@ -215,6 +219,7 @@ def run_ngspice(text, name, workdir):
     deck = workdir / f"{name}.sp"
     deck.write_text(text)
     started = time.time()
+    cpu_before = own_cpu()
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=workdir, capture_output=True, text=True)
     output = result.stdout + result.stderr
     (workdir / f"{name}.log").write_text(output)
@@ -225,8 +230,27 @@ def run_ngspice(text, name, workdir):
     if failed:
         tail = "\n".join(output.splitlines()[-30:])
         raise SystemExit(f"vref: ngspice {name} failed\n{tail}")
-    log(f"{name} took {time.time() - started:.0f} s")
+    PROFILE.append((name, time.time() - started, own_cpu() - cpu_before))
+    log(f"{name} took {PROFILE[-1][1]:.0f} s, {PROFILE[-1][2]:.0f} s of CPU")
     return output
+
+
+def own_cpu():
+    """CPU seconds of this process and of the children it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
+
+
+def timed(name, action, *args):
+    started = time.time()
+    cpu_before = own_cpu()
+    result = action(*args)
+    PROFILE.append((name, time.time() - started, own_cpu() - cpu_before))
+    log(f"{name} took {PROFILE[-1][1]:.0f} s, {PROFILE[-1][2]:.0f} s of CPU")
+    return result
 
 
 def dac_tables(workdir, vdd, vddq):
@@ -329,8 +353,8 @@ def decisions_at(t, clock, q, instants, vdd):
 
 
 def locate(workdir, name, vdd, vddq, codes, centres, tables):
-    """Thresholds from a short fine staircase about centres. Where a slicer fires outside it,
-    a coarse pass and a fine one about the coarse result follow, which costs two more runs."""
+    """Thresholds from a fine staircase about centres. Where a slicer fires outside it, a
+    coarse pass and a fine one about the coarse result follow, which costs two more runs."""
     try:
         return thresholds_on_ramps(workdir, name, vdd, vddq, codes, centres, FINE_HALF, FINE_STEP, tables)
     except OutsideRamp as missed:
@@ -419,7 +443,7 @@ def main():
     # each DAC so that the slicer fires near the model's eye centre at its widest dly code,
     # because the offset moves with the input common mode.
     params = ModelParams.load(PARAMS_TT)
-    target = ideal_thresholds(params, widest_dly(params))
+    target = timed("model eye", lambda: ideal_thresholds(params, widest_dly(params)))
     tables = dac_tables(workdir, vdd, vddq)
     nominal = list(NOMINAL_VREF_CODE)
     at_nominal = np.array([tables[k][nominal[k]] for k in range(6)])
@@ -435,7 +459,7 @@ def main():
     # step 2: training on the model with the logic
     params.dac_v = tables.tolist()
     params.slicer_offset_v = offsets.tolist()
-    codes, dly = train_on_model(params, workdir)
+    codes, dly = timed("training on the model", train_on_model, params, workdir)
     for k in range(6):
         print(f"vref{k}_code = {codes[k]}")
     print(f"dly_code = {dly}")
@@ -444,14 +468,15 @@ def main():
     predicted = np.array([tables[k][codes[k]] + offsets[k] for k in range(6)])
     trained = locate(workdir, "trained", vdd, vddq, codes, predicted, tables)
 
-    ideals = ideal_thresholds(params, dly)
+    ideals = timed("model ideals", ideal_thresholds, params, dly)
     residual, worst = worst_residual(trained, ideals)
     for k in range(6):
         print(f"residual{k}_mv = {(trained[k] - ideals[k]) * 1e3:.3f}")
         print(f"model_residual{k}_mv = {(predicted[k] - ideals[k]) * 1e3:.3f}")
     print(f"worst_slicer = {worst}")
     print(f"residual_mv = {residual * 1e3:.3f}")
-    log(f"sample took {time.time() - started:.0f} s")
+    spice = sum(cpu for name, _, cpu in PROFILE if not name.startswith(("model", "training")))
+    log(f"sample took {time.time() - started:.0f} s, {spice:.0f} s of it ngspice CPU")
 
 
 if __name__ == "__main__":

@@ -48,8 +48,8 @@ def pwl(points):
     return "pwl(" + "\n+ ".join(rows) + ")"
 
 
-def source(name, node, points, reference="0"):
-    return f"v{name} {node} {reference} {pwl(points)}"
+def source(name, node, points):
+    return f"v{name} {node} 0 {pwl(points)}"
 
 
 def run(folder, circuit, control, echoes=()):
@@ -560,3 +560,50 @@ def test_zq_comp_offset_and_hysteresis(tmp_path, rise_above, fall_below):
 def test_zq_comp_offset_needs_a_decision(tmp_path):
     with pytest.raises(MeasureFailed):
         zq_offset(tmp_path, 1e-3, -1e-3, flips=False)
+
+
+# RX_VREF_DAC_DC DNL, SPAN AND CURRENT
+
+def dac_dc(folder, curves, currents):
+    """curves: DAC output at each of the 64 codes; currents: supply current against code, in A."""
+    circuit = ["vcount count 0 0"]
+    for name in ("high", "middle", "low"):
+        pairs = ", ".join(f"{code}, {level:.9f}" for code, level in enumerate(curves[name]))
+        circuit.append(f"b{name} vref_{name} 0 v = pwl(v(count), {pairs})")
+        circuit.append(f"vsupply_{name} vddq_{name} 0 1.8")
+        low, high = currents[name]
+        circuit.append(f"bload_{name} vddq_{name} 0 i = {low} + {(high - low) / 63} * v(count)")
+    return run(folder, circuit, between(control_section("rx_vref_dac_dc.sp"), "dc vcount"))
+
+
+def ideal_curve(fraction, nominal, errors=None):
+    lsb = 0.0075
+    curve = [fraction * 1.8 + (code - nominal) * lsb for code in range(64)]
+    for code, shift in (errors or {}).items():
+        curve[code] += shift * lsb
+    return curve
+
+
+def test_rx_vref_dac_dnl_span_and_current(tmp_path):
+    curves = {"high": ideal_curve(0.9, 40), "middle": ideal_curve(0.7, 32, {code: 0.3 for code in range(32, 64)}),
+              "low": ideal_curve(0.5, 32, {code: -0.2 for code in range(16, 64)})}
+    currents = {"high": (80e-6, 120e-6), "middle": (150e-6, 100e-6), "low": (90e-6, 95e-6)}
+    figures = dac_dc(tmp_path, curves, currents)
+    # a 0.3 LSB jump at the carry, spread over the curve's own LSB
+    lsb_middle = (curves["middle"][63] - curves["middle"][0]) / 63
+    assert figures["dnl_lsb_middle"] == pytest.approx((0.0075 + 0.3 * 0.0075) / lsb_middle - 1, abs=1e-4)
+    assert figures["dnl_lsb"] == pytest.approx(figures["dnl_lsb_middle"], abs=1e-9)
+    assert figures["monotonic"] == 1
+    assert figures["span_mv_high"] == pytest.approx(480, abs=0.01)
+    assert figures["supply_ua_middle"] == pytest.approx(150, abs=0.01)
+    assert figures["supply_ma_six"] == pytest.approx(2 * (0.120 + 0.150 + 0.095), abs=1e-4)
+    assert figures["nominal_error_lsb_high"] == pytest.approx(0, abs=1e-6)
+    assert figures["top_gap_lsb_high"] == pytest.approx(1, abs=1e-6)
+
+
+def test_rx_vref_dac_dc_finds_a_step_backwards(tmp_path):
+    curves = {"high": ideal_curve(0.9, 40), "middle": ideal_curve(0.7, 32),
+              "low": ideal_curve(0.5, 32, {code: -1.4 for code in range(32, 64)})}
+    figures = dac_dc(tmp_path, curves, {name: (1e-4, 1e-4) for name in curves})
+    assert figures["monotonic"] == 0
+    assert figures["dnl_lsb"] > 1.3

@@ -227,3 +227,46 @@ def test_bench_refuses_to_run_outside_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(SystemExit, match="SIGNOFF_DIR"):
         vref.main()
+
+
+# SEARCH ORDER
+
+def fake_ramps(monkeypatch, misses):
+    """thresholds_on_ramps stand-in that records each call and raises OutsideRamp for the names in misses."""
+    calls = []
+
+    def ramps(workdir, name, vdd, vddq, codes, centres, half, step, tables):
+        calls.append((name, half, step, list(centres)))
+        if name in misses:
+            raise vref.OutsideRamp(f"{name} missed")
+        return np.asarray(centres, dtype=float) + 1e-3
+
+    monkeypatch.setattr(vref, "thresholds_on_ramps", ramps)
+    return calls
+
+
+def test_locate_keeps_a_fine_staircase_that_holds_every_slicer(monkeypatch):
+    calls = fake_ramps(monkeypatch, set())
+    found = vref.locate(None, "trained", 1.8, 1.8, [32] * 6, [1.0] * 6, None)
+    assert found == pytest.approx([1.001] * 6)
+    assert [(name, half, step) for name, half, step, _ in calls] == [("trained", vref.FINE_HALF, vref.FINE_STEP)]
+
+
+def test_locate_searches_coarse_then_fine_about_the_coarse_result(monkeypatch):
+    calls = fake_ramps(monkeypatch, {"trained"})
+    found = vref.locate(None, "trained", 1.8, 1.8, [32] * 6, [1.0] * 6, None)
+    assert [(name, half, step) for name, half, step, _ in calls] == [
+        ("trained", vref.FINE_HALF, vref.FINE_STEP),
+        ("trained_coarse", vref.COARSE_HALF, vref.COARSE_STEP),
+        ("trained_fine", vref.FINE_HALF, vref.FINE_STEP)]
+    # the last staircase is centred on what the coarse one found
+    assert calls[2][3] == pytest.approx([1.001] * 6)
+    assert found == pytest.approx([1.002] * 6)
+
+
+def test_timed_records_the_step():
+    before = len(vref.PROFILE)
+    assert vref.timed("model check", sum, [1, 2, 3]) == 6
+    name, wall, cpu = vref.PROFILE[-1]
+    assert len(vref.PROFILE) == before + 1
+    assert name == "model check" and wall >= 0 and cpu >= 0
