@@ -1,0 +1,173 @@
+rx_vref_dac design review
+=========================
+
+The rebuilt DAC is a 6-bit R-2R of 18 kohm res_high_po units. NAND gates
+drive every 2R leg from rail to rail, so the ladder alone would give
+``code/64 x VDDQ`` behind one unit R. A series resistor pulls the ladder's
+output towards a tap of the DAC's own res_high_po divider (VDDQ for the high
+variant, 0.77 and 0.5 of VDDQ for the middle and low ones), which scales its
+swing to 0.2667 x VDDQ::
+
+   vref = 0.7333 x tap + 0.2667 x VDDQ x code / 64
+
+No code-dependent current flows through a reference tap, which is the reason
+for leaving the plan's ladder between two divider taps. The output resistance
+is one unit R in parallel with the series resistor and the tap, about
+4.8 kohm. A 5/10 um transmission gate connects the ladder to a 34 x 34 um
+MIM. When en falls the gate opens about 8 ns before the legs park at VDDQ and
+the divider's foot switch opens, so the MIM holds vref while the slice
+writes, and no current flows. When en rises the ladder settles for the same
+delay before the gate closes again.
+
+We read ``circuits/rx_vref_dac.sp`` and its four testbenches against the
+plan's rx_vref_dac row and the findings L2, C2, C4, R5 and R6, took the block
+figures from the datasheet, and worked the cases below by hand or with the
+runs named in the last column. All runs are schematic. No circuit was
+changed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 12 25 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - The span follows VDDQ (0.2667 x VDDQ), so it is 454 to 457 mV at
+       VDDQ 1.71 V and 502 to 505 mV at 1.89 V (``rx_vref_dac_dc`` at tt
+       with VDDQ 1.71 and 1.89 V, ss_hot with 1.89 V, ff_cold with 1.71 V,
+       and the datasheet's corners), while the specification asks for a DAC
+       spanning 0.48 V. The LSB is 7.1 mV at 1.71 V. The range about the
+       nominal code is still -228 to +221 mV for the middle and low slicers
+       and -285 to +164 mV for the high ones at 1.71 V, against slicer
+       offsets of -31 to +26 mV in the 20-sample vref run.
+     - open: wording of the specification
+     - None in the circuit. The datasheet should give the span as 0.2667 x
+       VDDQ, 0.48 V at 1.8 V, and the specification's reading at the supply
+       ends needs a decision.
+     - ``rx_vref_dac_dc`` at the runs listed
+   * - V2
+     - Mismatch DNL. The DC tables of the 20-sample vref run (tt, six DACs a
+       sample) give a worst DNL of 0.27 LSB, always at the 31 to 32 carry,
+       and every one of the 120 DACs is monotonic. ``rx_vref_dac_dc`` has
+       nominal devices only and reads 0.04 to 0.11 LSB.
+     - none
+     - None needed.
+     - vref bench DC tables, 20 samples; ``rx_vref_dac_dc``
+   * - V3
+     - The middle and low slicers' nominal code 32 sits on the MSB carry,
+       where the mismatch step ranges from 5.48 to 8.40 mV (the same 120
+       DACs). A threshold trained there can be 4.2 mV from its ideal by
+       quantisation, against the ±3.75 mV that the residual budget carries
+       (R5).
+     - degrades vref_residual by up to 0.45 mV
+     - None needed: the budget sums to under 11 mV of the 15 mV row, and the
+       20-sample residual is 12.5 mV at worst. Moving the carry off the
+       nominal code would need a circuit change.
+     - vref bench DC tables, 20 samples; vref row
+   * - V4
+     - The high variant near VDDQ: code 40 lands within 0.06 LSB of 0.9 x
+       VDDQ and code 63 sits 1.01 to 1.02 LSB below VDDQ in every
+       ``rx_vref_dac_dc`` run above, with the output gate's PMOS carrying the
+       top codes.
+     - none
+     - None needed.
+     - ``rx_vref_dac_dc``
+   * - V5
+     - Supply current of six DACs (L2): 0.90 mA at ss_hot with VDDQ 1.89 V
+       and 1.15 mA at ff_cold with 1.71 V, 0.81 to 1.27 mA at the three
+       corners, against 6 mA. While off, one DAC draws 0.09 to 0.62 µA from
+       VDDQ at 105 °C (R6).
+     - none
+     - None needed.
+     - ``rx_vref_dac_dc``, ``rx_vref_dac_tb``
+   * - V6
+     - Settling against the model (C3). The one-LSB time constant is 15.4 ns
+       at tt, 14.5 ns at tt and 105 °C, 21.3 ns at ss_hot and 10.6 ns at ff
+       with 105 °C; the committed tt model set uses 16.1 ns. A count window
+       opens after 8 blanked 10 ns cycles, 3.8 time constants at ss_hot, so a
+       two-code step leaves 0.05 LSB. The jump from the nominal code to the
+       first code of the sweep (up to 40 codes) leaves about 0.9 LSB in that
+       first window, where every decision is far from its threshold.
+     - none
+     - None needed.
+     - ``rx_vref_dac_tb``; worked by hand
+   * - V7
+     - Hold across a write at 105 °C (C2). Over the testbench's 400 ns off
+       time the held output drifts 0.41, 0.17 and 0.05 LSB (high, middle,
+       low) at ss_hot, 0.56, 0.35 and 0.36 LSB at tt and 105 °C, and 0.95,
+       1.21 and 2.29 LSB at ff, 1.89 V and 105 °C. It recovers to 0.5 LSB 0,
+       8.4 and 22 ns after en, and is within 0.014 LSB after 60 ns, so the
+       plan's rule holds for 400 ns. The drift grows with the write, and the
+       logic keeps the DAC off for the whole of a write (``vref_en =
+       !tx_busy``) without a limit on its length. Taken as linear, the drift
+       at ss_hot reaches the 8 LSB that 60 ns of settling can still remove
+       after about 8 µs of writing, and at tt and 105 °C after about 22 µs.
+       At ff and 105 °C even a drift to the rail settles in under 60 ns.
+     - degrades reads after writes longer than about 8 µs at ss_hot
+       (extrapolated)
+     - None in the circuit. The longest write the logic allows must be
+       stated, and the testbench's off time must cover it, or reads must wait
+       longer after long writes.
+     - ``rx_vref_dac_tb`` at ss_hot, tt with 105 °C and ff_cold with 105 °C
+   * - V8
+     - Other DACs' codes (C4): 0.14 to 0.20 LSB at the corners with 5 ohm of
+       shared VDDQ and VSS route a threshold group. The pull is the IR drop
+       of the aggressors' code-dependent current on those routes, so it
+       scales with their resistance and reaches the 0.25 LSB budget at about
+       6.3 ohm at ff_cold. No layout of the DACs exists yet.
+     - degrades vref_residual if the drawn routes exceed about 6 ohm
+     - None in the schematic. The layout must keep each group's routes at 5
+       ohm or less, or give each DAC its own.
+     - ``rx_vref_dac_aggressor`` (datasheet figures)
+   * - V9
+     - VDDQ noise through the scaling network. An AC run at tt (scratch deck,
+       the three variants at their nominal codes, 8 fF load) gives vref/VDDQ
+       of 0.900, 0.699 and 0.499 at 1 kHz, which tracks the pad's levels, but
+       the transfer falls to half power at 12.7, 11.9 and 10.4 MHz and to
+       0.113, 0.083 and 0.052 at 100 MHz. Above about 10 MHz the pad still
+       follows VDDQ through the 60 ohm ODT while vref does not, so 30 mV of
+       VDDQ ripple at 100 MHz moves the high threshold against the data by 24
+       to 30 mV. The read voltage budget has no VDDQ-noise entry.
+     - degrades read margin
+     - None in the DAC, since the MIM is what holds the kickback. The read
+       budget needs a VDDQ-noise entry and a stated limit on VDDQ ripple
+       above 10 MHz.
+     - AC run at tt (scratch deck outside signoff)
+   * - V10
+     - Enable sequence. On the way down the output gate opens at once and the
+       legs and the divider's foot follow one RC delay later (res_high_po
+       into a 10 x 10 um MIM, about 8 ns); on the way up the ladder runs for
+       that delay before the gate closes. Read in the circuit; the recovery
+       figures of V7 confirm it at three temperatures and process corners.
+     - none
+     - None needed.
+     - circuit read; ``rx_vref_dac_tb``
+   * - V11
+     - Kickback from the slicer through its balance resistor: 1.48 to 2.03 mV
+       at the corners against 3 mV.
+     - none
+     - None needed.
+     - ``rx_vref_dac_kick`` (datasheet figures)
+   * - V12
+     - The plan's rx_vref_dac row still describes an R-2R between two divider
+       taps.
+     - documentation
+     - The plan's row should describe the rail-driven ladder scaled onto one
+       tap, with V1 settled.
+     - this review
+
+The scratch runs used the signoff model files of each corner: ``signoff sim
+signoff/lovpod.toml rx_vref_dac_dc --corner tt --at vddq=1.71,1.89`` (and
+ss_hot at 1.89 V, ff_cold at 1.71 V), ``rx_vref_dac_tb`` at ss_hot, at tt
+with ``--at temp=105`` and at ff_cold with ``--at temp=105``, and one AC deck
+on the tt models. The DNL and carry figures come from the DC tables that the
+vref bench wrote for its 20 fixed-seed samples at tt. Not run here: the
+aggressor and kickback testbenches at crossed corners, and any mismatch run of
+the hold or settling testbench.
+
+Findings V3, V7, V8 and V9 need no change of the circuit, but V7 and V9 need
+a rule or a budget entry outside the block, and V1 needs a decision on the
+specification's wording.
