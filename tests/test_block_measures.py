@@ -607,3 +607,28 @@ def test_rx_vref_dac_dc_finds_a_step_backwards(tmp_path):
     figures = dac_dc(tmp_path, curves, {name: (1e-4, 1e-4) for name in curves})
     assert figures["monotonic"] == 0
     assert figures["dnl_lsb"] > 1.3
+
+
+def zq_clock_to_q(folder, delays):
+    """q flips after each clock edge from 101 ns on, by delays[k] after edge k + 1 (in s)."""
+    q = [(0.0, 1.8), (101.05e-9 + 300e-12, 1.8), (101.05e-9 + 320e-12, 0.0)]
+    level = 0.0
+    for k, delay in enumerate(delays):
+        level = 1.8 - level
+        moved = 201.05e-9 + k * 100e-9 + delay
+        q += [(moved - 10e-12, 1.8 - level), (moved + 10e-12, level)]
+    circuit = ["vsupply vdd 0 1.8", "vramp level_ramp 0 pwl(0 0.9 1 0.9)",
+               "vflip level level_ramp pulse(0 0 50n 100p 100p 99.9n 200n)", "rlevel level 0 1k",
+               "vclock clk 0 pulse(0 1.8 1n 100p 100p 4.9n 100n)", source("q", "q", q)]
+    lines = control_section("zq_comp_tb.sp")
+    control = ["let vcm_level = 0.9", "let vin_up = 1e-3", "let vin_down = -1e-3"] + between(lines, "* CLOCK TO Q")
+    return run(folder, circuit, control)
+
+
+@pytest.mark.parametrize("delays, worst", [
+    ([350e-12, 420e-12, 380e-12, 500e-12, 390e-12, 410e-12], 500e-12),
+    ([520e-12, 420e-12, 380e-12, 400e-12, 390e-12, 410e-12], 520e-12),
+])
+def test_zq_comp_clock_to_q_takes_the_slowest_flip(tmp_path, delays, worst):
+    figures = zq_clock_to_q(tmp_path, delays)
+    assert figures["clock_to_q_1mv_ps"] == pytest.approx(worst * 1e12, abs=1)

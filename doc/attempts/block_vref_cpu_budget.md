@@ -31,4 +31,14 @@ A threshold read eight steps into a staircase is not the one read twenty steps i
 
 ## Where this leaves the row
 
-The bench keeps the old staircases and decks, so its residuals are the old bench's, and it now prints the wall and CPU time of each ngspice run, the model and the training. A sample stays at roughly 150 to 270 s on this machine, against 90 s. Reaching 90 s needs a measurement with fewer clock cycles a threshold than a staircase, for example a successive-approximation search in the bench that moves the pad level by the slicer's last decision, and its residuals must then be shown against the staircase's on the same samples.
+The bench keeps the old staircases and decks, and now prints the wall and CPU time of each ngspice run, the model and the training. Run on samples 1 to 5 (`signoff sim signoff/lovpod.toml vref --corner tt --samples 5 -j 1`, schematic) it gave every slicer's residual exactly as the old bench did, in 180, 151, 138, 159 and 250 s:
+
+| Sample | Worst residual (mV) | Time (s) | ngspice CPU (s) |
+|---|---|---|---|
+| 1 | 9.013 | 180 | 170 |
+| 2 | 9.856 | 151 | 141 |
+| 3 | 8.881 | 138 | 130 |
+| 4 | 8.058 | 159 | 150 |
+| 5 | 10.392 | 250 | 241 |
+
+Sample 2's time split into 3 s for the model's eye, 6 s for the DC sweep, 29 s coarse, 50 s fine, 6 s training and 56 s at the trained codes. Sample 5 needed the fallback search (1.5810 to 1.6010 V missed), which added 97 s. A sample therefore stays at 140 to 250 s against 90 s. Reaching 90 s needs a measurement that spends fewer clock cycles a threshold than a staircase, for example a successive-approximation search in the bench that moves the pad level by the slicer's last decision, and its residuals must then be shown against the staircase's on the same samples.
