@@ -632,3 +632,61 @@ def zq_clock_to_q(folder, delays):
 def test_zq_comp_clock_to_q_takes_the_slowest_flip(tmp_path, delays, worst):
     figures = zq_clock_to_q(tmp_path, delays)
     assert figures["clock_to_q_1mv_ps"] == pytest.approx(worst * 1e12, abs=1)
+
+
+# RX_SLICER_TB THRESHOLD MEMORY
+
+PROBES = [f"_m{m}" for m in range(5, 0, -1)] + [f"_p{p}" for p in range(8)]
+MEMORY_EDGES = (9, 26, 35, 52)
+
+
+def memory_probe(cell, step, thresholds):
+    """A probe at its own offset from the reference that decides high wherever the offset
+    exceeds the slot's threshold (in mV)."""
+    offset = (-1 if step[1] == "m" else 1) * int(step[2:])
+    q = [(0.0, 0.0)]
+    for edge, threshold in zip(MEMORY_EDGES, thresholds):
+        moved = (1050 + edge * 1250 + 300) * 1e-12
+        level = 1.8 * (offset > threshold)
+        q += [(moved - 10e-12, q[-1][1]), (moved + 10e-12, level)]
+    q.append((84e-9, q[-1][1]))
+    return [source(f"q_{cell}{step}", f"q_{cell}{step}", q),
+            f"vinp_{cell}{step} inp_{cell}{step} 0 {1.0 + offset * 1e-3}",
+            f"vreference_{cell}{step} reference_{cell}{step} 0 1.0"]
+
+
+def threshold_memory(folder, slots, missing=()):
+    circuit = ["vsupply vdd 0 1.8"]
+    for cell, thresholds in slots.items():
+        for step in PROBES:
+            if (cell, step) not in missing:
+                circuit += memory_probe(cell, step, thresholds)
+    lines = control_section("rx_slicer_tb.sp")
+    control = ['set suffix = ""'] + between(lines, "tran", "let cq_high") + between(lines, "* THRESHOLD MEMORY",
+                                                                                     "* CLOCK LOAD")
+    return run(folder, circuit, control)
+
+
+@pytest.mark.parametrize("high, low, shift_high, shift_low", [
+    ((0.3, 2.6, 0.7, -0.4), (-1.2, -1.6, -0.8, 1.3), 2.0, 2.5),
+    ((0.3, -0.4, 0.7, 2.6), (-1.2, 1.3, -0.8, -1.6), 2.0, 2.5),
+])
+def test_rx_slicer_threshold_memory(tmp_path, high, low, shift_high, shift_low):
+    figures = threshold_memory(tmp_path, {"high": high, "low": low})
+    # each slot reads halfway between the 1 mV probes either side of its threshold
+    assert figures["threshold_mv_alternate_high"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["threshold_mv_alternate_low"] == pytest.approx(-1.0, abs=1e-6)
+    assert figures["threshold_mv_after_highs_high"] == pytest.approx(round(high[1] - 0.5) + 0.5, abs=1e-6)
+    assert figures["memory_threshold_mv_high"] == pytest.approx(shift_high, abs=1e-6)
+    assert figures["memory_threshold_mv_low"] == pytest.approx(shift_low, abs=1e-6)
+
+
+def test_rx_slicer_threshold_memory_outside_the_probes_reads_1000(tmp_path):
+    figures = threshold_memory(tmp_path, {"high": (0.3, 9.0, 0.7, -0.4), "low": (-1.2, -1.6, -0.8, 1.3)})
+    assert figures["memory_threshold_mv_high"] == 1000
+
+
+def test_rx_slicer_threshold_memory_with_a_missing_probe_fails(tmp_path):
+    slots = {"high": (0.3, 2.6, 0.7, -0.4), "low": (-1.2, -1.6, -0.8, 1.3)}
+    with pytest.raises(MeasureFailed, match="memory_threshold_mv_low = unread, 1 probes missing"):
+        threshold_memory(tmp_path, slots, missing={("low", "_p3")})
