@@ -6,7 +6,7 @@ The fine staircases cannot simply be shortened. The high slicers' offset moves w
 
 ## Attempt 1: KLU
 
-`option klu` was added to the transient options. On a 60-cycle coarse staircase of sample 3 it cut the CPU time from 29.1 to 25.6 s with the same decisions. In a full sample its operating point at reltol 2e-3 landed 0.169 mV away from the DC table on DAC 1 at code 33 (sample 1), so the bench's 50 uV consistency check stopped the sample. Replaying the same commands without KLU gave the table's value to 1 uV. It was not kept.
+`option klu` was added to the transient options. On a 60-cycle coarse staircase of sample 3 it cut the CPU time from 29.1 to 25.6 s with the same decisions. In a full sample (run in the session of attempt 2) its operating point at reltol 2e-3 landed 0.169 mV away from the DC table on DAC 1 at code 33 (sample 1), so the bench's 50 uV consistency check stopped the sample. Replaying the same commands without KLU gave the table's value to 1 uV. It was not kept.
 
 ## Attempt 2: one ngspice session and shorter staircases
 
@@ -14,7 +14,7 @@ All runs of a sample went to one ngspice session (`ngspice -p`, codes and pad le
 
 ## Attempt 3: one ngspice session with the old staircases
 
-The session was kept and the staircases went back to the old bench's. Sample 2's fine staircase (1.5812 to 1.6012 V) then missed a threshold that the old bench found in the same place, and the sample needed the fallback. In a session each transient's operating point starts from the previous run's state, so the slicers' latches start in other states than in a fresh deck, and the high slicers' history changes their threshold. It was not kept.
+The session was kept and the staircases went back to the old bench's. Sample 2's fine staircase (1.5812 to 1.6012 V) then missed a threshold that the old bench found in the same place, and the sample needed the fallback. The likely cause is that in a session each transient's operating point starts from the previous run's state, so the slicers' latches start in other states than in a fresh deck, and the high slicers' history moves their threshold. It was not kept.
 
 ## Attempt 4: shorter staircase at the trained codes
 
