@@ -1,8 +1,8 @@
 # Vref sample against the plan's 1.5 minutes
 
-A vref sample already runs all six slicers in one deck and takes the DAC tables from one DC sweep. Its time goes to three transients: a coarse staircase of 84 clock cycles at the nominal codes, a fine one of 132 cycles near where training will end, and a fine one of 132 cycles at the trained codes. With one ngspice thread on this machine a cycle costs 0.45 to 0.75 s of CPU, depending on the load from other jobs. The old bench's sample 2 (`signoff sim signoff/lovpod.toml vref --corner tt --samples 5 -j 1`, schematic) took 272 s: 10 s for the DC sweep, 54 s coarse, 98 s fine, 94 s at the trained codes and about 16 s for the model and the training. Sample 1 took 253 s.
+A vref sample already runs all six slicers in one deck and takes the DAC tables from one DC sweep. Its time goes to three transients: a coarse staircase of 84 clock cycles at the nominal codes, a fine one of 132 cycles near where training will end, and a fine one of 132 cycles at the trained codes. With one ngspice thread on this machine a cycle costs 0.35 to 0.75 s of CPU, depending on the load from other jobs. The old bench's sample 2 (`signoff sim signoff/lovpod.toml vref --corner tt --samples 5 -j 1`, schematic) took 272 s: 10 s for the DC sweep, 54 s coarse, 98 s fine, 94 s at the trained codes and about 16 s for the model and the training. Sample 1 took 253 s.
 
-The fine staircases cannot simply be shortened. The high slicers' offset moves with the input level, and their decisions depend on their own history (the memory listed under `block_rx_slicer_high_offset`). In sample 1 slicer 0 decided 1 on every step of a staircase from 1.5816 V up, and 0 on every step of another one up to 1.5916 V, at the same code. A narrow staircase then misses the threshold and the bench has to search again, which costs two more transients.
+The fine staircases cannot simply be shortened. The high slicers' offset moves with the input level, and their decisions depend on their own history (the memory listed under `block_rx_slicer_high_offset`). In sample 1, in the session of attempt 2, slicer 0 decided 1 on every step of a staircase from 1.5816 V up, and 0 on every step of another one up to 1.5916 V, at the same code. A narrow staircase then misses the threshold and the bench has to search again, which costs two more transients.
 
 ## Attempt 1: KLU
 
