@@ -19,11 +19,11 @@ the divider's foot switch opens, so the MIM holds vref while the slice
 writes, and no current flows. When en rises the ladder settles for the same
 delay before the gate closes again.
 
-We read ``circuits/rx_vref_dac.sp`` and its four testbenches against the
-plan's rx_vref_dac row and the findings L2, C2, C4, R5 and R6, took the block
-figures from the datasheet, and worked the cases below by hand or with the
-runs named in the last column. All runs are schematic. No circuit was
-changed.
+``circuits/rx_vref_dac.sp`` and its four testbenches were read against the
+plan's rx_vref_dac row and the findings L2, C2, C4, R5 and R6, the block
+figures were taken from the datasheet, and the cases below were worked by
+hand or with the runs named in the last column. All runs are schematic. No
+circuit was changed.
 
 .. list-table::
    :header-rows: 1
