@@ -176,34 +176,34 @@ xload6_a vdd pre_n vss sky130_fd_pr__res_high_po w=0.35 l=3.0 $ about 3.7 kohm, 
 xload6_b vdd pre_p vss sky130_fd_pr__res_high_po w=0.35 l=3.0
 
 * CKR OUTPUT
-xconv_tail_r conv_tail_r nbias vss vss sky130_fd_pr__nfet_01v8 w=24.0 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ twelve times the diode, about 180 uA
+xconv_tail_r conv_tail_r nbias vss vss sky130_fd_pr__nfet_01v8 w=64.0 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ 32 times the diode, about 480 uA, so conv_r's edge is steep and the gate's threshold moves its timing little with VDD
 xconv_a_r mirror_r pre_p conv_tail_r vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ mirror load gives the single-ended output
 xconv_b_r conv_r pre_n conv_tail_r vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmirror_a_r mirror_r mirror_r vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmirror_b_r conv_r mirror_r vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmirror_a_r mirror_r mirror_r vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_b_r conv_r mirror_r vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlate_n_r late_r conv_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, it only clocks the enable latch
 xlate_p_r late_r conv_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xgate_na_r gated_r conv_r stack_r vss sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ only the clock input loads conv_r
-xgate_nb_r stack_r enable_r vss vss sky130_fd_pr__nfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ static input, wide so the stack is as fast as one device
-xgate_pa_r gated_r conv_r vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xgate_na_r gated_r conv_r stack_r vss sky130_fd_pr__nfet_01v8 w=10.0 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ only the clock input loads conv_r
+xgate_nb_r stack_r enable_r vss vss sky130_fd_pr__nfet_01v8 w=18.0 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 $ static input, wide so the stack is as fast as one device
+xgate_pa_r gated_r conv_r vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xgate_pb_r gated_r enable_r vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xout_n_r ckr gated_r vss vss sky130_fd_pr__nfet_01v8 w=14.0 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 $ about 85 fF of slicers, demux and wire
-xout_p_r ckr gated_r vdd vdd sky130_fd_pr__pfet_01v8 w=28.0 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xout_n_r ckr gated_r vss vss sky130_fd_pr__nfet_01v8 w=21.0 l=0.15 ad=6.09 as=6.09 pd=42.58 ps=42.58 $ about 230 fF of slicer and rx_demux clock gates and wire
+xout_p_r ckr gated_r vdd vdd sky130_fd_pr__pfet_01v8 w=42.0 l=0.15 ad=12.18 as=12.18 pd=84.58 ps=84.58
 
 * CKF OUTPUT
-xconv_tail_f conv_tail_f nbias vss vss sky130_fd_pr__nfet_01v8 w=24.0 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xconv_tail_f conv_tail_f nbias vss vss sky130_fd_pr__nfet_01v8 w=64.0 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 xconv_a_f mirror_f pre_n conv_tail_f vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xconv_b_f conv_f pre_p conv_tail_f vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmirror_a_f mirror_f mirror_f vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xmirror_b_f conv_f mirror_f vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmirror_a_f mirror_f mirror_f vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmirror_b_f conv_f mirror_f vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xlate_n_f late_f conv_f vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xlate_p_f late_f conv_f vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xgate_na_f gated_f conv_f stack_f vss sky130_fd_pr__nfet_01v8 w=5.0 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xgate_nb_f stack_f enable_f vss vss sky130_fd_pr__nfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xgate_pa_f gated_f conv_f vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xgate_na_f gated_f conv_f stack_f vss sky130_fd_pr__nfet_01v8 w=10.0 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xgate_nb_f stack_f enable_f vss vss sky130_fd_pr__nfet_01v8 w=18.0 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xgate_pa_f gated_f conv_f vdd vdd sky130_fd_pr__pfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xgate_pb_f gated_f enable_f vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xout_n_f ckf gated_f vss vss sky130_fd_pr__nfet_01v8 w=14.0 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xout_p_f ckf gated_f vdd vdd sky130_fd_pr__pfet_01v8 w=28.0 l=0.15 ad=8.12 as=8.12 pd=56.58 ps=56.58
+xout_n_f ckf gated_f vss vss sky130_fd_pr__nfet_01v8 w=21.0 l=0.15 ad=6.09 as=6.09 pd=42.58 ps=42.58
+xout_p_f ckf gated_f vdd vdd sky130_fd_pr__pfet_01v8 w=42.0 l=0.15 ad=12.18 as=12.18 pd=84.58 ps=84.58
 
 * ENABLE LATCHES
 * enable_r sets while ckr's phase is low and enable_f sets only after it, while ckf's phase is low.
@@ -211,15 +211,15 @@ xout_p_f ckf gated_f vdd vdd sky130_fd_pr__pfet_01v8 w=28.0 l=0.15 ad=8.12 as=8.
 xclear_r hold_r ren vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ clears as soon as ren falls
 xset_a_r hold_r ren set_r vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stack overpowers the long keeper
 xset_b_r set_r late_r vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xenable_n_r enable_r hold_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xenable_p_r enable_r hold_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xenable_n_r enable_r hold_r vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the wide gate inputs within 1 ns of ren falling
+xenable_p_r enable_r hold_r vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xkeep_n_r hold_r enable_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long keeper so set and clear win
 xkeep_p_r hold_r enable_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xclear_f hold_f enable_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xset_a_f hold_f enable_r set_f vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xset_b_f set_f late_f vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xenable_n_f enable_f hold_f vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xenable_p_f enable_f hold_f vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xenable_n_f enable_f hold_f vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xenable_p_f enable_f hold_f vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xkeep_n_f hold_f enable_f vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkeep_p_f hold_f enable_f vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 

@@ -3,7 +3,6 @@ rx_strobe block testbench
 .param code=0 sweep=1 supply_step=0
 .param swing_low=0.9 swing_high={vddq}
 .param small_low=1.175 small_high=1.425
-.param load=85f
 .param window=5n first_window=5.5n
 
 * SUPPLIES
@@ -68,11 +67,37 @@ Rdly5 dly5_source dly5 500
 Xfull full_t full_c ren dly0 dly1 dly2 dly3 dly4 dly5 ckr ckf vdd 0 rx_strobe
 Xsmall small_t small_c ren dly0 dly1 dly2 dly3 dly4 dly5 small_ckr small_ckf vdd 0 rx_strobe
 
-* three slicer clocks, rx_demux and wire on every clock
-Cckr ckr 0 {load}
-Cckf ckf 0 {load}
-Csmall_ckr small_ckr 0 {load}
-Csmall_ckf small_ckf 0 {load}
+* SLICER AND DEMUX CLOCK LOAD
+* Each clock drives two rx_slicer, one rx_slicer_low, rx_demux's 56 flop clock gates and 15 fF of wire.
+* The load is a copy of those clock gates on the rails, with the dummy channels behind their resistors,
+* the rx_slicer_low clock inverter with its PMOS tail, and the demux gates widened by a fifth for the
+* coupling to their own switching nodes. It draws 222 fF of charge per edge at tt and 229 fF at
+* ss_hot against 222 and 228 fF for the real cells in a scratch deck.
+.subckt clock_load clock common vdd vss
+xtail vss clock vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=37.8 ps=37.8
+xreset vdd clock vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.15 ad=6.09 as=6.09 pd=42.6 ps=42.6
+xcancel_delay_a clock cancel_a vss sky130_fd_pr__res_high_po w=0.35 l=1.2
+xcancel_delay_b clock cancel_b vss sky130_fd_pr__res_high_po w=0.35 l=1.2
+xcancel_delay_c clock cancel_c vss sky130_fd_pr__res_high_po w=0.35 l=1.2
+xdummy_a cancel_a common cancel_a vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xdummy_b cancel_b common cancel_b vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xdummy_c cancel_c common cancel_c vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xinverter_n clock_b clock vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xinverter_p clock_b clock vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6
+xtail_low vdd clock_b vdd vdd sky130_fd_pr__pfet_01v8 w=36 l=0.15 ad=10.4 as=10.4 pd=72.6 ps=72.6
+xequalise vss clock_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmirror_gates vdd clock vdd vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=33.2 ps=33.2
+xdemux_n vss clock vss vss sky130_fd_pr__nfet_01v8 w=28.56 l=0.15 ad=8.28 as=8.28 pd=57.7 ps=57.7
+xdemux_p vdd clock vdd vdd sky130_fd_pr__pfet_01v8 w=28.56 l=0.15 ad=8.28 as=8.28 pd=57.7 ps=57.7
+cwire clock vss 15f
+.ends clock_load
+
+Vload vdd_load 0 {vdd+supply_step}
+Vcommon common 0 1.26
+Xload_ckr ckr common vdd_load 0 clock_load
+Xload_ckf ckf common vdd_load 0 clock_load
+Xload_small_ckr small_ckr common vdd_load 0 clock_load
+Xload_small_ckf small_ckf common vdd_load 0 clock_load
 
 .control
 set num_threads=1
