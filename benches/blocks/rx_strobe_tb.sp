@@ -71,8 +71,8 @@ Xsmall small_t small_c ren dly0 dly1 dly2 dly3 dly4 dly5 small_ckr small_ckf vdd
 * Each clock drives two rx_slicer, one rx_slicer_low, rx_demux's 56 flop clock gates and 15 fF of wire.
 * The load is a copy of those clock gates on the rails, with the dummy channels behind their resistors,
 * the rx_slicer_low clock inverter with its PMOS tail, and the demux gates widened by a fifth for the
-* coupling to their own switching nodes. It draws 222 fF of charge per edge at tt and 229 fF at
-* ss_hot against 222 and 228 fF for the real cells in a scratch deck.
+* coupling to their own switching nodes. It takes 222 fF of charge per edge at tt and 229 fF at
+* ss_hot, where the real cells took 222 to 226 fF and 228 to 233 fF in a scratch deck.
 .subckt clock_load clock common vdd vss
 xtail vss clock vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=37.8 ps=37.8
 xreset vdd clock vdd vdd sky130_fd_pr__pfet_01v8 w=21 l=0.15 ad=6.09 as=6.09 pd=42.6 ps=42.6
