@@ -188,6 +188,6 @@ xlast_mux_late_ndata last_mux_late_nstack last_late vss vss sky130_fd_pr__nfet_0
 cq_b q_b vss 1f
 
 * OUTPUT INVERTER
-xoutput_n q q_b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives the driver input and 15 fF
+xoutput_n q q_b vss vss sky130_fd_pr__nfet_01v8 w=2.17 l=0.15 ad=0.6293 as=0.6293 pd=4.92 ps=4.92 $ drives the driver input and 15 fF, width centres the duty error between ss at -40 and at 105 C
 xoutput_p q q_b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ rise matched to fall
 .ends tx_mux8
