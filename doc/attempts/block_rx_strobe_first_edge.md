@@ -23,7 +23,7 @@ The bit 3 cells were taken off the six line outputs and placed as one pair of ce
 
 ## Attempt 3: more current in the line stages
 
-The six line tails were widened from 14 to 20 um (1.43 times the current, same loads), so that the late stages switch fully in steady toggling. Scratch deck at ss_hot: code 63 173 ps late, code 60 140 ps late, with the steady code 63 delay down from 1085 to 990 ps. Not kept, because the edge is still late and the range loss would take code 63 at ff_cold (866.7 ps) below 843.75 ps. Attempts 2 and 3 together give 138 and 119 ps.
+The six line tails were widened from 14 to 20 um (1.43 times the current, same loads), so that the late stages switch fully in steady toggling. Scratch deck at ss_hot: code 63 173 ps late, code 60 140 ps late, with the steady code 63 delay down from 1074 to 990 ps. Not kept, because the edge is still late and the range loss would take code 63 at ff_cold (866.7 ps) below 843.75 ps. Attempts 2 and 3 together give 138 and 119 ps.
 
 ## Next step
 
