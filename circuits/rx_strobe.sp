@@ -211,7 +211,7 @@ xout_p_f ckf gated_f vdd vdd sky130_fd_pr__pfet_01v8 w=42.0 l=0.15 ad=12.18 as=1
 xclear_r hold_r ren vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ clears as soon as ren falls
 xset_a_r hold_r ren set_r vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ stack overpowers the long keeper
 xset_b_r set_r late_r vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xenable_n_r enable_r hold_r vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ clears the wide gate inputs within 1 ns of ren falling
+xenable_n_r enable_r hold_r vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the minimum, it drives the wide static inputs of the clock gate
 xenable_p_r enable_r hold_r vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 xkeep_n_r hold_r enable_r vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long keeper so set and clear win
 xkeep_p_r hold_r enable_r vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
