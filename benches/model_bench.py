@@ -103,23 +103,36 @@ def characterise(workdir, vdd, vddq, corner, temp, zq_codes=None, figures=None):
     figures["dac_tau_ns"] = params.dac_tau_s * 1e9
 
     # slicers
-    offsets, clock_to_q, missed = blocks.slicer_sweep(*sims, vdd, vddq, log=log)
+    offsets = blocks.slicer_offsets(*sims, vdd, vddq, log=log)
     params.slicer_offset_v = [float(o) for o in offsets]
     for k, offset in enumerate(offsets):
         figures[f"slicer{k}_offset_mv"] = offset * 1e3
-    for cm, delay in clock_to_q.items():
-        figures[f"slicer_clock_to_q_ps_cm{int(round(cm * 1000))}"] = delay * 1e12
-    for cm, count in missed.items():
-        figures[f"slicer_missed_decisions_cm{int(round(cm * 1000))}"] = count
-    figures["slicer_clock_to_q_ps"] = max(clock_to_q.values()) * 1e12
+    clock_to_q, missed = blocks.slicer_clock_to_q(*sims, vdd, vddq, offsets, log=log)
+    params.slicer_clock_to_q_s = [float("inf") if count else delay for delay, count in zip(clock_to_q, missed)]
+    common_modes = blocks.slicer_common_modes(vddq)
+    for j, cm in enumerate(common_modes[::-1]):
+        label = f"cm{int(round(cm * 1000))}"
+        figures[f"slicer_clock_to_q_ps_{label}"] = max(clock_to_q[j], clock_to_q[j + 3]) * 1e12
+        figures[f"slicer_missed_decisions_{label}"] = missed[j] + missed[j + 3]
+    figures["slicer_clock_to_q_ps"] = max(clock_to_q) * 1e12
+    thresholds = blocks.slicer_memory(*sims, vdd, vddq, log=log)
+    shifts = blocks.memory_shifts(thresholds)
+    params.slicer_memory_v = [[float(x) for x in shifts[k % 3]] for k in range(6)]
+    for j, name in enumerate(("high", "middle", "low")):
+        figures[f"slicer_memory_mv_{name}_after_lows"] = shifts[j][0] * 1e3
+        figures[f"slicer_memory_mv_{name}_after_highs"] = shifts[j][1] * 1e3
 
     # strobe receiver, read and write paths at the ZQ codes
-    # The delay sweep terminates the strobe pads with resistors to save time; one
-    # code with the real ODT sets the arrival and checks the sweep.
-    arrival, checked = blocks.strobe_codes(*sims, channel_path, vdd, vddq, zq_pu, zq_pd,
-                                           codes=[STROBE_CHECK_CODE], log=log)
-    _, delays = blocks.strobe_codes(*sims, channel_path, vdd, vddq, zq_pu, zq_pd, odt=False, log=log)
-    figures["strobe_termination_error_ps"] = (delays[STROBE_CHECK_CODE] - checked[0]) * 1e12
+    # One code alone places the sweep's code changes. The sweep ends by holding
+    # that code for two more windows, which shows how far a window after a code
+    # change is from settled.
+    arrival, alone = blocks.strobe_codes(*sims, channel_path, vdd, vddq, zq_pu, zq_pd,
+                                         codes=[STROBE_CHECK_CODE], log=log)
+    codes = list(range(DLY_CODES)) + [STROBE_CHECK_CODE] * 2
+    arrival, swept = blocks.strobe_sweep(*sims, channel_path, vdd, vddq, zq_pu, zq_pd, arrival, codes=codes, log=log)
+    delays = swept[:DLY_CODES]
+    figures["strobe_sweep_settling_ps"] = (delays[STROBE_CHECK_CODE] - swept[-1]) * 1e12
+    figures["strobe_sweep_against_alone_ps"] = (delays[STROBE_CHECK_CODE] - alone[0]) * 1e12
     params.read_strobe_s = arrival
     params.strobe_delay_s = [float(d) for d in delays]
     steps = np.diff(delays)

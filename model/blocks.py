@@ -203,23 +203,16 @@ def _code_lines(zq_pu, zq_pd, vdd):
     return static_bits("zq_pu", zq_pu, 5, vdd) + static_bits("zq_pd", zq_pd, 5, vdd)
 
 
-def _strobe_receive_side(vdd, dly_code, ren_points, odt=True):
-    """Strobe pads with ODT, rx_strobe at one delay code and its clock loads.
-
-    Without odt the pads are terminated by 60 ohm resistors, which runs about
-    four times faster because the two drivers' wide switches are left out.
-    """
-    if odt:
-        text = ("Xdrvt lo lo lo lo lo lo odt_en zq_pu0 zq_pu1 zq_pu2 zq_pu3 zq_pu4 zq_pd0 zq_pd1 zq_pd2 zq_pd3"
-                " zq_pd4 dqs_t vdd vddq 0 tx_driver\n"
-                "Xdrvc lo lo lo lo lo lo odt_en zq_pu0 zq_pu1 zq_pu2 zq_pu3 zq_pu4 zq_pd0 zq_pd1 zq_pd2 zq_pd3"
-                " zq_pd4 dqs_c vdd vddq 0 tx_driver\n")
-    else:
-        text = "Rodt_t dqs_t vddq 60\nRodt_c dqs_c vddq 60\n"
+def _strobe_receive_side(vdd, dly_code, ren_points, dly_lines=None):
+    """Strobe pads with ODT, rx_strobe at one delay code (or on dly_lines) and its clock loads."""
+    text = ("Xdrvt lo lo lo lo lo lo odt_en zq_pu0 zq_pu1 zq_pu2 zq_pu3 zq_pu4 zq_pd0 zq_pd1 zq_pd2 zq_pd3"
+            " zq_pd4 dqs_t vdd vddq 0 tx_driver\n"
+            "Xdrvc lo lo lo lo lo lo odt_en zq_pu0 zq_pu1 zq_pu2 zq_pu3 zq_pu4 zq_pd0 zq_pd1 zq_pd2 zq_pd3"
+            " zq_pd4 dqs_c vdd vddq 0 tx_driver\n")
     text += ("Xpad_dqs_t dqs_t rx_dqs_t vddq 0 pad_esd\nXpad_dqs_c dqs_c rx_dqs_c vddq 0 pad_esd\n"
              "Cw_rx_dqs_t rx_dqs_t 0 15f\nCw_rx_dqs_c rx_dqs_c 0 15f\n"
              "Xch_dqs_t dqs_t dqs_t_far 0 channel\nXch_dqs_c dqs_c dqs_c_far 0 channel\n")
-    text += static_bits("dly", dly_code, 6, vdd)
+    text += static_bits("dly", dly_code, 6, vdd) if dly_lines is None else dly_lines
     text += f"Vren ren_src 0 {pwl(ren_points)}\nRren ren_src ren {R_LOGIC}\n"
     text += "Xstrobe rx_dqs_t rx_dqs_c ren dly0 dly1 dly2 dly3 dly4 dly5 ckr ckf vdd 0 rx_strobe\n"
     # three slicers of the bank, the demultiplexer's flops and wire on each phase
@@ -301,7 +294,7 @@ def read_edges(workdir, header_path, netlist_path, channel_path, vdd, vddq, zq_p
 STROBE_CYCLES = 3
 
 
-def strobe_codes_deck(title, header_path, netlist_path, channel_path, vdd, vddq, zq_pu, zq_pd, odt):
+def strobe_codes_deck(title, header_path, netlist_path, channel_path, vdd, vddq, zq_pu, zq_pd):
     """The read strobe from the DRAM's drivers through the channels and our pads to rx_strobe."""
     text = header(title, header_path, netlist_path,
                   [channel_path, ROOT / "benches" / "dram_model.sp"])
@@ -311,14 +304,14 @@ def strobe_codes_deck(title, header_path, netlist_path, channel_path, vdd, vddq,
     true_points, complement_points, rises = strobe_sources(vddq, 1e-9, 2.5e-9, STROBE_CYCLES)
     text += f"Vsrc_dqs_t src_dqs_t 0 {pwl(true_points)}\nVsrc_dqs_c src_dqs_c 0 {pwl(complement_points)}\n"
     text += f"Vsrc_dq src_dq 0 {vddq}\n"
-    text += _strobe_receive_side(vdd, 0, [(0, 0), (0.5e-9, 0), (0.5e-9 + EDGE, vdd)], odt)
+    text += _strobe_receive_side(vdd, 0, [(0, 0), (0.5e-9, 0), (0.5e-9 + EDGE, vdd)])
     text += "Xdram dq_far dqs_t_far dqs_c_far src_dq src_dqs_t src_dqs_c vddq 0 dram_read\n"
     text += "Rdq_far dq_far vddq 60\n"
     return text, rises
 
 
 def strobe_codes(workdir, header_path, netlist_path, channel_path, vdd, vddq, zq_pu, zq_pd,
-                 codes=range(64), odt=True, log=print):
+                 codes=range(64), log=print):
     """Read strobe arrival at our pads and rx_strobe's delay for each code.
 
     Returns (arrival, delays): the source edge start to the pad crossing, and
@@ -326,9 +319,9 @@ def strobe_codes(workdir, header_path, netlist_path, channel_path, vdd, vddq, zq
     last two cycles.
     """
     codes = list(codes)
-    name = "strobe_codes" if odt else "strobe_codes_terminated"
+    name = "strobe_codes"
     deck, rises = strobe_codes_deck("rx_strobe delay per code", header_path, netlist_path, channel_path,
-                                    vdd, vddq, zq_pu, zq_pd, odt)
+                                    vdd, vddq, zq_pu, zq_pd)
     stop = rises[-1] + UI + 4e-9
     lines = []
     for code in codes:
@@ -357,6 +350,90 @@ def strobe_codes(workdir, header_path, netlist_path, channel_path, vdd, vddq, zq
             measured.append(_first_after(ckr, pad_rise, f"ckr at code {code}") - pad_rise)
             measured.append(_first_after(ckf, pad_fall, f"ckf at code {code}") - pad_fall)
         delays.append(float(np.mean(measured)))
+    return float(np.mean(arrivals)), np.array(delays)
+
+
+STROBE_WINDOW = 4              # strobe cycles at each code of the sweep; the last one is measured
+
+
+def strobe_sweep_deck(title, header_path, netlist_path, channel_path, vdd, vddq, zq_pu, zq_pd, codes, arrival):
+    """The read strobe deck with the ODT drivers, its delay code stepping once a window.
+
+    A code changes 0.1 ns before the pad rise of its window's second cycle,
+    so the edges still in the line from the window before (up to about 1.7 ns
+    of delay) and the settling of the trim switches fall on cycles that are
+    not measured. With three cycles a window, the code after a change of every
+    bit read 3 ps short of its settled delay at tt, and with four 0.3 ps. One
+    more cycle follows the last window, because an edge's delay depends on the
+    edge entering the line behind it.
+    Returns the deck and the source rise of each window's measured cycle.
+    """
+    text = header(title, header_path, netlist_path, [channel_path, ROOT / "benches" / "dram_model.sp"])
+    text += f"Vvdd vdd 0 {vdd}\nVvddq vddq 0 {vddq}\n"
+    text += f"Rlo lo 0 {R_STATIC}\nVodt odt_src 0 {vdd}\nRodt odt_src odt_en {R_STATIC}\n"
+    text += _code_lines(zq_pu, zq_pd, vdd)
+    first = 2.5e-9
+    true_points, complement_points, rises = strobe_sources(vddq, 1e-9, first, STROBE_WINDOW * len(codes) + 1)
+    text += f"Vsrc_dqs_t src_dqs_t 0 {pwl(true_points)}\nVsrc_dqs_c src_dqs_c 0 {pwl(complement_points)}\n"
+    text += f"Vsrc_dq src_dq 0 {vddq}\n"
+    text += _strobe_receive_side(vdd, codes[0], [(0, 0), (0.5e-9, 0), (0.5e-9 + EDGE, vdd)],
+                                 dly_lines=swept_code_lines("dly", codes, 6, vdd, [
+                                     rises[STROBE_WINDOW * w + 1] + arrival - 0.1e-9 - EDGE / 2
+                                     for w in range(len(codes))]))
+    text += "Xdram dq_far dqs_t_far dqs_c_far src_dq src_dqs_t src_dqs_c vddq 0 dram_read\n"
+    text += "Rdq_far dq_far vddq 60\n"
+    return text, [rises[STROBE_WINDOW * w + STROBE_WINDOW - 1] for w in range(len(codes))]
+
+
+def swept_code_lines(prefix, codes, bits, vdd, starts):
+    """Code lines behind the logic's source resistance that take codes[w] from starts[w] on."""
+    text = ""
+    for b in range(bits):
+        events = [(start, vdd * ((code >> b) & 1)) for start, code in zip(starts[1:], codes[1:])]
+        points = ramp_points(vdd * ((codes[0] >> b) & 1), events)
+        text += f"V{prefix}{b} {prefix}{b}_src 0 {pwl(points)}\nR{prefix}{b} {prefix}{b}_src {prefix}{b} {R_STATIC}\n"
+    return text
+
+
+def strobe_sweep(workdir, header_path, netlist_path, channel_path, vdd, vddq, zq_pu, zq_pd, arrival,
+                 codes=range(64), log=print):
+    """rx_strobe's delay at each code on the real ODT, every code in one transient.
+
+    arrival is the strobe's source edge to pad crossing time from strobe_codes,
+    which places the code changes. Returns (arrival, delays) as strobe_codes does,
+    the arrival averaged over the measured cycles.
+    """
+    codes = list(codes)
+    deck, measured = strobe_sweep_deck("rx_strobe delay swept over the codes", header_path, netlist_path,
+                                       channel_path, vdd, vddq, zq_pu, zq_pd, codes, arrival)
+    stop = measured[-1] + CYCLE + UI + 4e-9
+    deck += ".save v(dqs_t) v(dqs_c) v(ckr) v(ckf)\n"
+    deck += control([f"tran 2p {stop:.4e} 0 {2 * EDGE_DT:.3e}", "linearize v(dqs_t) v(dqs_c) v(ckr) v(ckf)",
+                     "write strobe_sweep.raw v(dqs_t) v(dqs_c) v(ckr) v(ckf)"])
+    plot = run(deck, "strobe_sweep", workdir, ["strobe_sweep.raw"], log)[0]
+    return sweep_delays(plot, codes, measured, arrival, vdd, vddq)
+
+
+def sweep_delays(plot, codes, measured, arrival, vdd, vddq):
+    """Arrival and delay of each code from the swept strobe's waves.
+
+    measured holds the source rise of each code's measured cycle. The line
+    holds more than a cycle, so each pad rise is looked for near the expected
+    arrival.
+    """
+    t = plot["time"]
+    rising, falling = settled_crossings(t, plot["v(dqs_t)"] - plot["v(dqs_c)"], 0.1 * vddq)
+    ckr = measure.crossings(t, plot["v(ckr)"], vdd / 2, "rise")
+    ckf = measure.crossings(t, plot["v(ckf)"], vdd / 2, "rise")
+    arrivals, delays = [], []
+    for code, source_rise in zip(codes, measured):
+        pad_rise = _first_after(rising, source_rise + arrival - UI, f"pad rise at code {code}")
+        pad_fall = _first_after(falling, pad_rise, f"pad fall at code {code}")
+        if abs(pad_rise - source_rise - arrival) > 0.5 * UI or pad_fall - pad_rise > CYCLE:
+            raise BlockSimulationError(f"strobe sweep at code {code}: a pad crossing is missing")
+        arrivals.append(pad_rise - source_rise)
+        delays.append(0.5 * (_first_after(ckr, pad_rise, f"ckr at code {code}") - pad_rise
+                             + _first_after(ckf, pad_fall, f"ckf at code {code}") - pad_fall))
     return float(np.mean(arrivals)), np.array(delays)
 
 
@@ -491,6 +568,7 @@ SLICER_DECISIONS = 8            # strobe cycles at each common mode for clock to
 SLICER_OVERDRIVE = 10e-3
 SLICER_START = 2.5e-9           # first ckr rise
 SLICER_SETTLE = 2               # decisions after a ramp's start step left out of the offset
+SLICER_FRACTIONS = (0.9, 0.7, 0.5)
 CYCLE = 2 * UI
 
 
@@ -515,55 +593,43 @@ def _slicer_bank(name, dq_points, vrefs, vddq):
                    + "".join(f" q{k}_{name}" for k in range(6)) + " vdd 0 rx_slicer_bank\n")
 
 
-def slicer_sweep(workdir, header_path, netlist_path, vdd, vddq, low_cm=0.74, log=print):
-    """Offsets at the three nominal thresholds and clock to q at +-10 mV over the common-mode range.
-
-    One bank sees DQ ramp slowly through each nominal threshold in turn. A
-    second has its low slicers at low_cm, its middle ones at 0.7 x VDDQ and its
-    high ones 10 mV under VDDQ, and DQ toggles +-10 mV about each in turn.
-    Returns the six offsets (volts, adding to the threshold), and at each common
-    mode the worst clock to q (seconds) and the count of decisions that never
-    came within a strobe cycle.
-    """
-    text = header("slicer offset and clock to q", header_path, netlist_path)
-    text += f"Vvdd vdd 0 {vdd}\nVvddq vddq 0 {vddq}\n"
+def _clock_sources(vdd, phases=("ckr", "ckf")):
     width = UI - EDGE
-    text += (f"Vckr ckr_src 0 PULSE(0 {vdd} {SLICER_START - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} {width:.4e} {CYCLE:.4e})\n"
-             f"Rckr ckr_src ckr {R_CLOCK}\n"
-             f"Vckf ckf_src 0 PULSE(0 {vdd} {SLICER_START + UI - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} {width:.4e} {CYCLE:.4e})\n"
-             f"Rckf ckf_src ckf {R_CLOCK}\n")
-    fractions = (0.9, 0.7, 0.5)
+    text = ""
+    for k, name in enumerate(phases):
+        start = SLICER_START + k * UI - EDGE / 2
+        text += (f"V{name} {name}_src 0 PULSE(0 {vdd} {start:.4e} {EDGE:.3e} {EDGE:.3e} {width:.4e} {CYCLE:.4e})\n"
+                 f"R{name} {name}_src {name} {R_CLOCK}\n")
+    return text
 
-    # offset ramps through each threshold in turn
+
+def _decided(t, q, clock, vdd):
+    """Each decision as q holds it just before the same clock's next edge."""
+    return np.interp(np.asarray(clock) + CYCLE - 0.05e-9, t, q) > vdd / 2
+
+
+def slicer_offsets(workdir, header_path, netlist_path, vdd, vddq, log=print):
+    """Offsets of the six slicers at their nominal thresholds (volts, adding to the threshold).
+
+    The bank sees DQ ramp slowly through each nominal threshold in turn.
+    """
+    text = header("slicer offsets", header_path, netlist_path)
+    text += f"Vvdd vdd 0 {vdd}\nVvddq vddq 0 {vddq}\n" + _clock_sources(vdd)
     ramp_length = SLICER_CYCLES * CYCLE
-    points = [(0, _pad_source(fractions[0] * vddq - SLICER_RAMP / 2, vddq))]
-    for k, fraction in enumerate(fractions):
+    points = [(0, _pad_source(SLICER_FRACTIONS[0] * vddq - SLICER_RAMP / 2, vddq))]
+    for k, fraction in enumerate(SLICER_FRACTIONS):
         start = SLICER_START - UI / 2 + k * ramp_length
         points += [(start + 1e-12, _pad_source(fraction * vddq - SLICER_RAMP / 2, vddq)),
                    (start + ramp_length, _pad_source(fraction * vddq + SLICER_RAMP / 2, vddq))]
-    text += _slicer_bank("ramp", points, [f * vddq for f in fractions * 2], vddq)
-    ramp_stop = SLICER_START + 3 * ramp_length
-
-    # +-10 mV decisions, every slicer flipping on each of its own edges
-    common_modes = (low_cm, 0.7 * vddq, vddq - 0.01)
-    events = []
-    for segment, centre in enumerate(common_modes):
-        for k in range(2 * SLICER_DECISIONS):
-            sign = 1 if (k // 2) % 2 == 0 else -1
-            start = SLICER_START - UI / 2 + (segment * 2 * SLICER_DECISIONS + k) * UI - EDGE / 2
-            events.append((start, _pad_source(centre + sign * SLICER_OVERDRIVE, vddq)))
-    points = ramp_points(_pad_source(common_modes[0] - SLICER_OVERDRIVE, vddq), events)
-    text += _slicer_bank("toggle", points, [common_modes[2], common_modes[1], common_modes[0]] * 2, vddq)
-
-    stop = ramp_stop + UI
-    saves = ["v(ckr)", "v(ckf)", "v(dq_ramp)"] + [f"v(q{k}_{n})" for n in ("ramp", "toggle") for k in range(6)]
+    text += _slicer_bank("ramp", points, [f * vddq for f in SLICER_FRACTIONS * 2], vddq)
+    stop = SLICER_START + 3 * ramp_length + UI
+    saves = ["v(ckr)", "v(ckf)", "v(dq_ramp)"] + [f"v(q{k}_ramp)" for k in range(6)]
     text += ".save " + " ".join(saves) + "\n"
     text += control([f"tran 2p {stop:.4e} 0 {2 * EDGE_DT:.3e}", "write slicers.raw " + " ".join(saves)])
     plot = run(text, "slicers", workdir, ["slicers.raw"], log)[0]
     t = plot["time"]
-    half = vdd / 2
-    edges = [measure.crossings(t, plot["v(ckr)"], half, "rise"),
-             measure.crossings(t, plot["v(ckf)"], half, "rise")]
+    edges = [measure.crossings(t, plot["v(ckr)"], vdd / 2, "rise"),
+             measure.crossings(t, plot["v(ckf)"], vdd / 2, "rise")]
 
     offsets = [0.0] * 6
     for k in range(6):
@@ -571,7 +637,7 @@ def slicer_sweep(workdir, header_path, netlist_path, vdd, vddq, low_cm=0.74, log
         begin = SLICER_START + segment * ramp_length - 0.1e-9
         clock = edges[k // 3]
         clock = clock[(clock > begin) & (clock < begin + ramp_length)]
-        decided = np.interp(clock + CYCLE - 0.05e-9, t, plot[f"v(q{k}_ramp)"]) > half
+        decided = _decided(t, plot[f"v(q{k}_ramp)"], clock, vdd)
 
         # The first decisions of a ramp follow a step of about 0.36 V at the
         # pad, so they carry the slicer's memory and are left out of the offset.
@@ -580,22 +646,189 @@ def slicer_sweep(workdir, header_path, netlist_path, vdd, vddq, low_cm=0.74, log
         if flip == 0 or flip == len(decided) or np.any(decided[SLICER_SETTLE:flip]):
             raise BlockSimulationError(f"slicer {k}: no clean flip on the offset ramp ({decided.astype(int)})")
         at = np.interp(clock[flip - 1:flip + 1], t, plot["v(dq_ramp)"])
-        offsets[k] = float(np.mean(at) - fractions[segment] * vddq)
+        offsets[k] = float(np.mean(at) - SLICER_FRACTIONS[segment] * vddq)
+    return offsets
 
-    clock_to_q, missed = {}, {}
+
+def slicer_common_modes(vddq, low_cm=0.74):
+    """Common modes of the clock-to-q decisions: the low, middle and high slicers' worst ends."""
+    return (low_cm, 0.7 * vddq, vddq - 0.01)
+
+
+def slicer_clock_to_q(workdir, header_path, netlist_path, vdd, vddq, offsets, low_cm=0.74, log=print):
+    """Clock to q of each slicer at +-10 mV about its own threshold, at its common mode.
+
+    The low slicers sit at low_cm, the middle ones at 0.7 x VDDQ and the high
+    ones 10 mV under VDDQ, and DQ toggles about each in turn. Each Vref is moved
+    by its slicer's offset, so the overdrive is 10 mV on either side. Returns for
+    each slicer its worst clock to q (seconds) and the count of decisions that
+    never came within a strobe cycle.
+    """
+    text = header("slicer clock to q", header_path, netlist_path)
+    text += f"Vvdd vdd 0 {vdd}\nVvddq vddq 0 {vddq}\n" + _clock_sources(vdd)
+    common_modes = slicer_common_modes(vddq, low_cm)
+    events = []
     for segment, centre in enumerate(common_modes):
+        for k in range(2 * SLICER_DECISIONS):
+            sign = 1 if (k // 2) % 2 == 0 else -1
+            start = SLICER_START - UI / 2 + (segment * 2 * SLICER_DECISIONS + k) * UI - EDGE / 2
+            events.append((start, _pad_source(centre + sign * SLICER_OVERDRIVE, vddq)))
+    points = ramp_points(_pad_source(common_modes[0] - SLICER_OVERDRIVE, vddq), events)
+    centres = [common_modes[2 - k % 3] for k in range(6)]
+    text += _slicer_bank("toggle", points, [c - o for c, o in zip(centres, offsets)], vddq)
+    stop = SLICER_START + 3 * SLICER_DECISIONS * CYCLE + UI
+    saves = ["v(ckr)", "v(ckf)"] + [f"v(q{k}_toggle)" for k in range(6)]
+    text += ".save " + " ".join(saves) + "\n"
+    text += control([f"tran 2p {stop:.4e} 0 {2 * EDGE_DT:.3e}", "write slicer_decisions.raw " + " ".join(saves)])
+    plot = run(text, "slicer_decisions", workdir, ["slicer_decisions.raw"], log)[0]
+    t = plot["time"]
+    edges = [measure.crossings(t, plot["v(ckr)"], vdd / 2, "rise"),
+             measure.crossings(t, plot["v(ckf)"], vdd / 2, "rise")]
+
+    worst, missed = [0.0] * 6, [0] * 6
+    for k in range(6):
+        segment = 2 - k % 3
         begin = SLICER_START + segment * SLICER_DECISIONS * CYCLE - 0.1e-9
-        worst, misses = 0.0, 0
-        for k in (2 - segment, 5 - segment):
-            clock = edges[k // 3]
-            clock = clock[(clock > begin) & (clock < begin + SLICER_DECISIONS * CYCLE)]
-            flips = measure.crossings(t, plot[f"v(q{k}_toggle)"], half, "both")
-            for edge in clock[1:]:
-                after = flips[(flips > edge) & (flips < edge + CYCLE)]
-                if after.size == 0:
-                    misses += 1
-                else:
-                    worst = max(worst, after[0] - edge)
-        clock_to_q[round(centre, 4)] = worst
-        missed[round(centre, 4)] = misses
-    return offsets, clock_to_q, missed
+        clock = edges[k // 3]
+        clock = clock[(clock > begin) & (clock < begin + SLICER_DECISIONS * CYCLE)]
+        flips = measure.crossings(t, plot[f"v(q{k}_toggle)"], vdd / 2, "both")
+        for edge in clock[1:]:
+            after = flips[(flips > edge) & (flips < edge + CYCLE)]
+            if after.size == 0:
+                missed[k] += 1
+            else:
+                worst[k] = max(worst[k], float(after[0] - edge))
+    return worst, missed
+
+
+# THRESHOLD MEMORY
+
+MEMORY_RUN = 16                 # equal decisions before the probe
+MEMORY_SPAN = 8e-3              # probes start within +-8 mV of the nominal threshold
+MEMORY_STEPS = 6                # halvings, to 0.25 mV
+MEMORY_HISTORIES = ("highs", "lows", "alternate_high", "alternate_low")
+
+
+def memory_levels(history, vddq):
+    """DQ before the probe for each of the run's decisions, oldest first.
+
+    Runs sit at the read levels' extremes, VDDQ (L0) and 0.4 x VDDQ (about L3).
+    The alternating histories end on the decision that names them.
+    """
+    high, low = vddq, 0.4 * vddq
+    if history == "highs":
+        return [high] * MEMORY_RUN
+    if history == "lows":
+        return [low] * MEMORY_RUN
+    last = {"alternate_high": high, "alternate_low": low}.get(history)
+    if last is None:
+        raise ValueError(f"no history {history}")
+    other = low if last == high else high
+    return [last if (MEMORY_RUN - 1 - k) % 2 == 0 else other for k in range(MEMORY_RUN)]
+
+
+def slicer_memory_deck(title, header_path, netlist_path, vdd, vddq, probes):
+    """One slicer cell of each threshold for each history, each probed once after its run.
+
+    probes[(j, history)] is the probe's distance from threshold j in volts.
+    The cells share ckr, and each has the pad feed and stiff Vref of _slicer_bank.
+    """
+    text = header(title, header_path, netlist_path)
+    text += f"Vvdd vdd 0 {vdd}\nVvddq vddq 0 {vddq}\n" + _clock_sources(vdd, ("ckr",))
+    for (j, history), probe in probes.items():
+        name = f"{j}_{history}"
+        threshold = SLICER_FRACTIONS[j] * vddq
+        levels = memory_levels(history, vddq) + [threshold + probe]
+        events = [(SLICER_START + k * CYCLE - UI / 2 - EDGE / 2, _pad_source(level, vddq))
+                  for k, level in enumerate(levels)]
+        points = ramp_points(events[0][1], events[1:])
+        cell = "rx_slicer_low" if j == 2 else "rx_slicer"
+        text += (f"Vsrc_{name} src_{name} 0 {pwl(points)}\nRsrc_{name} src_{name} pad_{name} 40\n"
+                 f"Rterm_{name} pad_{name} vddq 60\n"
+                 f"Xpad_{name} pad_{name} dq_{name} vddq 0 pad_esd\nCw_{name} dq_{name} 0 15f\n"
+                 f"Vref_{name} ref_{name}_src 0 {threshold:.5f}\nRref_{name} ref_{name}_src ref_{name} 100\n"
+                 f"Cref_{name} ref_{name} 0 2p\n"
+                 f"Xslicer_{name} dq_{name} ref_{name} ckr q_{name} qb_{name} vdd 0 {cell}\n")
+    return text
+
+
+def memory_decisions(plot, probes, vdd):
+    """The probe decision of each cell, after checking that its run was decided as sent."""
+    t = plot["time"]
+    clock = measure.crossings(t, plot["v(ckr)"], vdd / 2, "rise")
+    clock = clock[clock > SLICER_START - UI / 2]
+    if clock.size < MEMORY_RUN + 1:
+        raise BlockSimulationError(f"slicer memory: {clock.size} clock edges for {MEMORY_RUN + 1} decisions")
+    decisions = {}
+    for j, history in probes:
+        decided = _decided(t, plot[f"v(q_{j}_{history})"], clock[:MEMORY_RUN + 1], vdd)
+        sent = np.array(memory_levels(history, 1.0)) > 0.5
+        if np.any(decided[2:MEMORY_RUN] != sent[2:]):
+            raise BlockSimulationError(f"slicer memory {j} {history}: the run was decided as "
+                                       f"{decided.astype(int)}")
+        decisions[(j, history)] = bool(decided[MEMORY_RUN])
+    return decisions
+
+
+def bisect_thresholds(decide, centres, span=MEMORY_SPAN, steps=MEMORY_STEPS):
+    """Thresholds found by halving a bracket about each centre in `steps` rounds.
+
+    decide(probes) answers each probe with True where the slicer decided high.
+    Returns each key's bracket midpoint. A threshold left at a bracket edge is
+    outside the span and raises.
+    """
+    low = {key: centre - span for key, centre in centres.items()}
+    high = {key: centre + span for key, centre in centres.items()}
+    for _ in range(steps):
+        probes = {key: 0.5 * (low[key] + high[key]) for key in centres}
+        answers = decide(probes)
+        for key, probe in probes.items():
+            if answers[key]:
+                high[key] = probe
+            else:
+                low[key] = probe
+    outside = [key for key, centre in centres.items()
+               if low[key] == centre - span or high[key] == centre + span]
+    if outside:
+        raise BlockSimulationError(f"slicer memory: thresholds beyond +-{span * 1e3:.0f} mV of the offset "
+                                   f"for {outside}")
+    return {key: 0.5 * (low[key] + high[key]) for key in centres}
+
+
+def slicer_memory(workdir, header_path, netlist_path, vdd, vddq, log=print):
+    """Threshold of each slicer cell after each history, relative to its nominal threshold (volts).
+
+    A cell alone lacks the kickback of its bank's neighbours, so its threshold
+    is not the bank's offset (about 15 mV apart for the high slicers at tt),
+    and only its shifts from one history to another are used. Returns
+    {(j, history): threshold} for the thresholds j (high, middle, low), each
+    within a 0.25 mV bracket.
+    """
+    centres = {(j, history): 0.0 for j in range(3) for history in MEMORY_HISTORIES}
+    rounds = iter(range(MEMORY_STEPS))
+
+    def decide(probes):
+        name = f"slicer_memory{next(rounds)}"
+        deck = slicer_memory_deck("slicer threshold after each history", header_path, netlist_path,
+                                  vdd, vddq, probes)
+        saves = ["v(ckr)"] + [f"v(q_{j}_{history})" for j, history in probes]
+        stop = SLICER_START + (MEMORY_RUN + 1) * CYCLE
+        deck += ".save " + " ".join(saves) + "\n"
+        deck += control([f"tran 2p {stop:.4e} 0 {2 * EDGE_DT:.3e}", f"write {name}.raw " + " ".join(saves)])
+        plot = run(deck, name, workdir, [f"{name}.raw"], log)[0]
+        return memory_decisions(plot, probes, vdd)
+
+    return bisect_thresholds(decide, centres)
+
+
+def memory_shifts(thresholds):
+    """Shift of each threshold after equal highs and after equal lows from its alternating value.
+
+    The alternating value is the mean of the two alternating histories, as in
+    the slicer testbench. Returns 3 x 2 volts: (after lows, after highs).
+    """
+    shifts = []
+    for j in range(3):
+        alternate = 0.5 * (thresholds[(j, "alternate_high")] + thresholds[(j, "alternate_low")])
+        shifts.append([thresholds[(j, "lows")] - alternate, thresholds[(j, "highs")] - alternate])
+    return shifts

@@ -251,15 +251,25 @@ class Eye:
         lower = np.array([self.ceiling[j + 1:].max() for j in range(3)])
         return upper, lower
 
-    def openings(self, thresholds=None):
-        """Opening of each eye, or twice its smaller half about a threshold."""
+    def openings(self, thresholds=None, spread=None):
+        """Opening of each eye, or twice its smaller half about a threshold.
+
+        spread, if given, holds for each threshold how far below and above it
+        (two signed voltages) its slicer's threshold can move. The low side is
+        then measured from the lowest threshold and the high side from the highest.
+        """
         upper, lower = self.boundaries()
         if thresholds is None:
             return upper - lower
         thresholds = np.asarray(thresholds, dtype=float)
         if thresholds.shape != (3,) or not np.all(np.isfinite(thresholds)):
             raise EyeError("thresholds must be three finite voltages")
-        return 2 * np.minimum(upper - thresholds, thresholds - lower)
+        spread = np.zeros((3, 2)) if spread is None else np.asarray(spread, dtype=float)
+        if spread.shape != (3, 2) or not np.all(np.isfinite(spread)):
+            raise EyeError("spread must be three finite pairs of voltages")
+        lowest = thresholds + np.minimum(spread.min(axis=1), 0)
+        highest = thresholds + np.maximum(spread.max(axis=1), 0)
+        return 2 * np.minimum(upper - highest, lowest - lower)
 
 
 def jitter_grid(sigma):
@@ -378,17 +388,44 @@ def write_thresholds(params, write_codes):
     return np.array([params.write_vref_v[j][write_codes[j]] for j in range(3)])
 
 
+def read_spread(params):
+    """How far each slicer's threshold moves below and above its static offset: 6 x 2 volts."""
+    memory = np.asarray(params.slicer_memory_v, dtype=float)
+    if memory.shape != (6, 2) or not np.all(np.isfinite(memory)):
+        raise EyeError("slicer_memory_v must be six finite pairs of voltages")
+    return memory
+
+
+def resolved(params):
+    """Which of the six slicers decide within the half cycle at their common mode.
+
+    A decision is cut off when the slicer's clock falls half a cycle after the
+    edge that started it, so an eye whose slicer needs longer is closed.
+    """
+    delays = np.asarray(params.slicer_clock_to_q_s, dtype=float)
+    if delays.shape != (6,) or np.any(np.isnan(delays)) or np.any(delays < 0):
+        raise EyeError("slicer_clock_to_q_s must be six delays")
+    return delays <= params.ui_s
+
+
 def read_eye(params, dly_code, vref_codes, coded=True, target=TARGET, time_shift=0.0):
-    """Read eye openings at the target about each phase's trained thresholds: 2 phases x 3 eyes."""
+    """Read eye openings at the target about each phase's trained thresholds: 2 phases x 3 eyes.
+
+    Each threshold carries its slicer's memory as a spread, and an eye whose
+    slicer does not resolve within the half cycle is closed (zero).
+    """
     path = read_path(params)
     sample, behind = cursor_time(path, read_instant(params, dly_code) + time_shift)
     thresholds = read_thresholds(params, vref_codes)
+    spread = read_spread(params)
+    fast = resolved(params)
     openings = []
     for phase in range(2):
         parity = (behind + phase) % 2
         eye = statistical_eye(path, [parity, parity + 2], sample, params.noise_v_rms,
                               params.jitter_s_rms, coded, target)
-        openings.append(eye.openings(thresholds[3 * phase:3 * phase + 3]))
+        mine = slice(3 * phase, 3 * phase + 3)
+        openings.append(np.where(fast[mine], eye.openings(thresholds[mine], spread[mine]), 0.0))
     return np.array(openings)
 
 

@@ -48,6 +48,9 @@ class ModelParams:
     dac_v: List[List[float]] = field(default_factory=list)       # 6 x 64, settled output
     dac_tau_s: float = 20e-9           # first-order step response, slowest DAC
     slicer_offset_v: List[float] = field(default_factory=lambda: [0.0] * 6)   # adds to the threshold
+    # threshold shift after 16 equal lows and after 16 equal highs, adding to the offset
+    slicer_memory_v: List[List[float]] = field(default_factory=lambda: [[0.0, 0.0] for _ in range(6)])
+    slicer_clock_to_q_s: List[float] = field(default_factory=lambda: [0.0] * 6)   # 10 mV, own common mode
 
     # READ PATH: DRAM driver, channel, pad and ODT to the slicer input
     edge_dt_s: float = 5e-12

@@ -1,0 +1,158 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model import blocks, eye  # noqa: E402
+from model.interface import ModelParams  # noqa: E402
+
+UI = 625e-12
+LEVELS = [1.8, 1.44, 1.08, 0.72]
+CENTRES = np.array([1.62, 1.26, 0.90])
+
+
+def flat_params():
+    """An ideal read channel sampled mid-symbol, with nominal thresholds and no noise to speak of."""
+    params = ModelParams(corner="test", vdd=1.8, vddq=1.8, temp_c=27, noise_v_rms=1e-7, jitter_s_rms=0)
+    params.read_levels_v = LEVELS
+    params.read_step = [1.0] * 200
+    params.strobe_delay_s = [0.5 * UI] * 64
+    params.dac_v = [list(np.full(64, CENTRES[k % 3])) for k in range(6)]
+    return params
+
+
+# MEMORY IN THE EYE
+
+def test_spread_moves_each_side_of_the_eye_by_its_own_shift():
+    result = eye.Eye(np.array([1.8, 1.44, 1.08, 0.72]), np.array([1.8, 1.44, 1.08, 0.72]))
+    spread = np.array([[-1e-3, 3e-3], [0.0, 0.0], [2e-3, 5e-3]])
+    openings = result.openings(CENTRES, spread)
+    # the high eye loses 3 mV above, so twice that; a spread all above still loses its top side
+    assert openings == pytest.approx([0.36 - 6e-3, 0.36, 0.36 - 10e-3])
+    assert result.openings(CENTRES, -spread) == pytest.approx([0.36 - 6e-3, 0.36, 0.36 - 10e-3])
+    # a threshold already off centre loses on the side it leans to
+    low_threshold = CENTRES - [0, 0, 20e-3]
+    assert result.openings(low_threshold, spread)[2] == pytest.approx(0.36 - 40e-3)
+    assert result.openings(low_threshold, -spread)[2] == pytest.approx(0.36 - 40e-3 - 10e-3)
+
+
+def test_memory_widens_the_read_eye_by_twice_the_larger_shift():
+    params = flat_params()
+    plain = eye.read_eye(params, 0, [0] * 6)
+    assert plain == pytest.approx(np.full((2, 3), 0.36), abs=1e-3)
+    params.slicer_memory_v = [[-1e-3, 2.5e-3], [0, 0], [0, 0], [0, 0], [-4e-3, 0.5e-3], [0, 0]]
+    moved = eye.read_eye(params, 0, [0] * 6)
+    assert moved[0] == pytest.approx(plain[0] - [5e-3, 0, 0], abs=0.1e-3)
+    assert moved[1] == pytest.approx(plain[1] - [0, 8e-3, 0], abs=0.1e-3)
+
+
+def test_a_slicer_too_slow_for_the_half_cycle_closes_its_eye():
+    params = flat_params()
+    params.slicer_clock_to_q_s = [300e-12, 300e-12, 640e-12, 300e-12, 300e-12, 620e-12]
+    openings = eye.read_eye(params, 0, [0] * 6)
+    assert openings[0, 2] == 0
+    assert openings[1, 2] == pytest.approx(0.36, abs=1e-3)
+    params.slicer_clock_to_q_s[5] = float("inf")
+    assert eye.read_eye(params, 0, [0] * 6)[1, 2] == 0
+
+
+@pytest.mark.parametrize("name, value", [
+    ("slicer_memory_v", [[0, 0]] * 5),
+    ("slicer_memory_v", [[0, np.nan]] * 6),
+    ("slicer_clock_to_q_s", [300e-12] * 3),
+    ("slicer_clock_to_q_s", [300e-12] * 5 + [-1e-12]),
+])
+def test_garbled_slicer_figures_fail(name, value):
+    params = flat_params()
+    setattr(params, name, value)
+    with pytest.raises(eye.EyeError):
+        eye.read_eye(params, 0, [0] * 6)
+
+
+def test_slicer_figures_survive_a_saved_set(tmp_path):
+    params = flat_params()
+    params.slicer_memory_v = [[-1e-3, 2e-3]] * 6
+    params.slicer_clock_to_q_s = [250e-12] * 5 + [float("inf")]
+    params.save(tmp_path / "set.json", "test")
+    again = ModelParams.load(tmp_path / "set.json")
+    assert again.slicer_memory_v == params.slicer_memory_v
+    assert again.slicer_clock_to_q_s == params.slicer_clock_to_q_s
+
+
+# THRESHOLD SEARCH
+
+def known_slicers(thresholds):
+    calls = []
+
+    def decide(probes):
+        calls.append(dict(probes))
+        return {key: probe > thresholds[key] for key, probe in probes.items()}
+    return decide, calls
+
+
+def test_bisection_finds_known_thresholds_within_a_quarter_millivolt():
+    thresholds = {"a": 2.3e-3, "b": -6.1e-3, "c": 15.2e-3}
+    decide, calls = known_slicers(thresholds)
+    found = blocks.bisect_thresholds(decide, {"a": 0.0, "b": 0.0, "c": 12e-3})
+    assert len(calls) == blocks.MEMORY_STEPS
+    for key, value in thresholds.items():
+        assert found[key] == pytest.approx(value, abs=0.25e-3)
+
+
+def test_bisection_fails_beyond_its_span():
+    for value in (9e-3, -9e-3):
+        decide, _ = known_slicers({"a": value})
+        with pytest.raises(blocks.BlockSimulationError):
+            blocks.bisect_thresholds(decide, {"a": 0.0})
+
+
+def test_memory_shifts_are_taken_from_the_alternating_mean():
+    thresholds = {}
+    for j, (lows, highs, alternate_high, alternate_low) in enumerate(
+            [(1e-3, 4e-3, 2e-3, 1e-3), (-2e-3, 0.5e-3, 0, 0), (5e-3, 3e-3, 3e-3, 3e-3)]):
+        thresholds.update({(j, "lows"): lows, (j, "highs"): highs, (j, "alternate_high"): alternate_high,
+                           (j, "alternate_low"): alternate_low})
+    shifts = blocks.memory_shifts(thresholds)
+    assert np.array(shifts) == pytest.approx(np.array([[-0.5e-3, 2.5e-3], [-2e-3, 0.5e-3], [2e-3, 0]]))
+
+
+def test_memory_histories_end_as_named():
+    assert blocks.memory_levels("highs", 1.8) == [1.8] * blocks.MEMORY_RUN
+    assert blocks.memory_levels("lows", 1.8) == pytest.approx([0.72] * blocks.MEMORY_RUN)
+    alternate = blocks.memory_levels("alternate_high", 1.8)
+    assert alternate[-1] == 1.8 and alternate[-2] == pytest.approx(0.72) and len(set(alternate)) == 2
+    assert blocks.memory_levels("alternate_low", 1.8)[-2:] == pytest.approx([1.8, 0.72])
+    with pytest.raises(ValueError):
+        blocks.memory_levels("random", 1.8)
+
+
+def memory_plot(decisions):
+    """A clock and each cell's q, deciding as listed at each clock edge."""
+    t = np.arange(0, blocks.SLICER_START + (blocks.MEMORY_RUN + 2) * blocks.CYCLE, 5e-12)
+    edges = blocks.SLICER_START + np.arange(blocks.MEMORY_RUN + 1) * blocks.CYCLE
+    plot = {"time": t, "v(ckr)": np.where(((t - blocks.SLICER_START) % blocks.CYCLE) < UI, 1.8, 0.0)}
+    for name, decided in decisions.items():
+        q = np.zeros_like(t)
+        for edge, bit in zip(edges, decided):
+            q[t >= edge + 100e-12] = 1.8 * bit
+        plot[f"v(q_{name})"] = q
+    return plot
+
+
+def test_probe_decision_is_read_after_a_clean_run():
+    run = [1] * blocks.MEMORY_RUN
+    plot = memory_plot({"0_highs": run + [0], "1_highs": run + [1]})
+    decisions = blocks.memory_decisions(plot, {(0, "highs"): 0.0, (1, "highs"): 0.0}, 1.8)
+    assert decisions == {(0, "highs"): False, (1, "highs"): True}
+
+
+def test_a_run_decided_wrongly_fails():
+    run = [1] * blocks.MEMORY_RUN
+    run[8] = 0
+    plot = memory_plot({"0_highs": run + [1]})
+    with pytest.raises(blocks.BlockSimulationError):
+        blocks.memory_decisions(plot, {(0, "highs"): 0.0}, 1.8)
