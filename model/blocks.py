@@ -608,28 +608,55 @@ def _decided(t, q, clock, vdd):
     return np.interp(np.asarray(clock) + CYCLE - 0.05e-9, t, q) > vdd / 2
 
 
-def slicer_offsets(workdir, header_path, netlist_path, vdd, vddq, log=print):
-    """Offsets of the six slicers at their nominal thresholds (volts, adding to the threshold).
+def slicer_sweep(workdir, header_path, netlist_path, vdd, vddq, low_cm=0.74, log=print):
+    """Offsets at the three nominal thresholds and clock to q at +-10 mV over the common-mode range.
 
-    The bank sees DQ ramp slowly through each nominal threshold in turn.
+    One bank sees DQ ramp slowly through each nominal threshold in turn. A
+    second has its low slicers at low_cm, its middle ones at 0.7 x VDDQ and its
+    high ones 10 mV under VDDQ, and DQ toggles +-10 mV about each in turn.
+    Returns the six offsets (volts, adding to the threshold), and at each common
+    mode the worst clock to q (seconds) and the count of decisions that never
+    came within a strobe cycle.
     """
-    text = header("slicer offsets", header_path, netlist_path)
-    text += f"Vvdd vdd 0 {vdd}\nVvddq vddq 0 {vddq}\n" + _clock_sources(vdd)
+    text = header("slicer offset and clock to q", header_path, netlist_path)
+    text += f"Vvdd vdd 0 {vdd}\nVvddq vddq 0 {vddq}\n"
+    width = UI - EDGE
+    text += (f"Vckr ckr_src 0 PULSE(0 {vdd} {SLICER_START - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} {width:.4e} {CYCLE:.4e})\n"
+             f"Rckr ckr_src ckr {R_CLOCK}\n"
+             f"Vckf ckf_src 0 PULSE(0 {vdd} {SLICER_START + UI - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} {width:.4e} {CYCLE:.4e})\n"
+             f"Rckf ckf_src ckf {R_CLOCK}\n")
+    fractions = (0.9, 0.7, 0.5)
+
+    # offset ramps through each threshold in turn
     ramp_length = SLICER_CYCLES * CYCLE
-    points = [(0, _pad_source(SLICER_FRACTIONS[0] * vddq - SLICER_RAMP / 2, vddq))]
-    for k, fraction in enumerate(SLICER_FRACTIONS):
+    points = [(0, _pad_source(fractions[0] * vddq - SLICER_RAMP / 2, vddq))]
+    for k, fraction in enumerate(fractions):
         start = SLICER_START - UI / 2 + k * ramp_length
         points += [(start + 1e-12, _pad_source(fraction * vddq - SLICER_RAMP / 2, vddq)),
                    (start + ramp_length, _pad_source(fraction * vddq + SLICER_RAMP / 2, vddq))]
-    text += _slicer_bank("ramp", points, [f * vddq for f in SLICER_FRACTIONS * 2], vddq)
-    stop = SLICER_START + 3 * ramp_length + UI
-    saves = ["v(ckr)", "v(ckf)", "v(dq_ramp)"] + [f"v(q{k}_ramp)" for k in range(6)]
+    text += _slicer_bank("ramp", points, [f * vddq for f in fractions * 2], vddq)
+    ramp_stop = SLICER_START + 3 * ramp_length
+
+    # +-10 mV decisions, every slicer flipping on each of its own edges
+    common_modes = (low_cm, 0.7 * vddq, vddq - 0.01)
+    events = []
+    for segment, centre in enumerate(common_modes):
+        for k in range(2 * SLICER_DECISIONS):
+            sign = 1 if (k // 2) % 2 == 0 else -1
+            start = SLICER_START - UI / 2 + (segment * 2 * SLICER_DECISIONS + k) * UI - EDGE / 2
+            events.append((start, _pad_source(centre + sign * SLICER_OVERDRIVE, vddq)))
+    points = ramp_points(_pad_source(common_modes[0] - SLICER_OVERDRIVE, vddq), events)
+    text += _slicer_bank("toggle", points, [common_modes[2], common_modes[1], common_modes[0]] * 2, vddq)
+
+    stop = ramp_stop + UI
+    saves = ["v(ckr)", "v(ckf)", "v(dq_ramp)"] + [f"v(q{k}_{n})" for n in ("ramp", "toggle") for k in range(6)]
     text += ".save " + " ".join(saves) + "\n"
     text += control([f"tran 2p {stop:.4e} 0 {2 * EDGE_DT:.3e}", "write slicers.raw " + " ".join(saves)])
     plot = run(text, "slicers", workdir, ["slicers.raw"], log)[0]
     t = plot["time"]
-    edges = [measure.crossings(t, plot["v(ckr)"], vdd / 2, "rise"),
-             measure.crossings(t, plot["v(ckf)"], vdd / 2, "rise")]
+    half = vdd / 2
+    edges = [measure.crossings(t, plot["v(ckr)"], half, "rise"),
+             measure.crossings(t, plot["v(ckf)"], half, "rise")]
 
     offsets = [0.0] * 6
     for k in range(6):
@@ -637,7 +664,7 @@ def slicer_offsets(workdir, header_path, netlist_path, vdd, vddq, log=print):
         begin = SLICER_START + segment * ramp_length - 0.1e-9
         clock = edges[k // 3]
         clock = clock[(clock > begin) & (clock < begin + ramp_length)]
-        decided = _decided(t, plot[f"v(q{k}_ramp)"], clock, vdd)
+        decided = np.interp(clock + CYCLE - 0.05e-9, t, plot[f"v(q{k}_ramp)"]) > half
 
         # The first decisions of a ramp follow a step of about 0.36 V at the
         # pad, so they carry the slicer's memory and are left out of the offset.
@@ -646,8 +673,25 @@ def slicer_offsets(workdir, header_path, netlist_path, vdd, vddq, log=print):
         if flip == 0 or flip == len(decided) or np.any(decided[SLICER_SETTLE:flip]):
             raise BlockSimulationError(f"slicer {k}: no clean flip on the offset ramp ({decided.astype(int)})")
         at = np.interp(clock[flip - 1:flip + 1], t, plot["v(dq_ramp)"])
-        offsets[k] = float(np.mean(at) - SLICER_FRACTIONS[segment] * vddq)
-    return offsets
+        offsets[k] = float(np.mean(at) - fractions[segment] * vddq)
+
+    clock_to_q, missed = {}, {}
+    for segment, centre in enumerate(common_modes):
+        begin = SLICER_START + segment * SLICER_DECISIONS * CYCLE - 0.1e-9
+        worst, misses = 0.0, 0
+        for k in (2 - segment, 5 - segment):
+            clock = edges[k // 3]
+            clock = clock[(clock > begin) & (clock < begin + SLICER_DECISIONS * CYCLE)]
+            flips = measure.crossings(t, plot[f"v(q{k}_toggle)"], half, "both")
+            for edge in clock[1:]:
+                after = flips[(flips > edge) & (flips < edge + CYCLE)]
+                if after.size == 0:
+                    misses += 1
+                else:
+                    worst = max(worst, after[0] - edge)
+        clock_to_q[round(centre, 4)] = worst
+        missed[round(centre, 4)] = misses
+    return offsets, clock_to_q, missed
 
 
 def slicer_common_modes(vddq, low_cm=0.74):
@@ -658,11 +702,10 @@ def slicer_common_modes(vddq, low_cm=0.74):
 def slicer_clock_to_q(workdir, header_path, netlist_path, vdd, vddq, offsets, low_cm=0.74, log=print):
     """Clock to q of each slicer at +-10 mV about its own threshold, at its common mode.
 
-    The low slicers sit at low_cm, the middle ones at 0.7 x VDDQ and the high
-    ones 10 mV under VDDQ, and DQ toggles about each in turn. Each Vref is moved
-    by its slicer's offset, so the overdrive is 10 mV on either side. Returns for
-    each slicer its worst clock to q (seconds) and the count of decisions that
-    never came within a strobe cycle.
+    The toggle bank of slicer_sweep alone, with each Vref moved by its slicer's
+    offset so the overdrive is 10 mV on either side. Its clocks drive this one
+    bank, not two. Returns for each slicer its worst clock to q (seconds) and
+    the count of decisions that never came within a strobe cycle.
     """
     text = header("slicer clock to q", header_path, netlist_path)
     text += f"Vvdd vdd 0 {vdd}\nVvddq vddq 0 {vddq}\n" + _clock_sources(vdd)
