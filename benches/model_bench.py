@@ -103,23 +103,27 @@ def characterise(workdir, vdd, vddq, corner, temp, zq_codes=None, figures=None):
     figures["dac_tau_ns"] = params.dac_tau_s * 1e9
 
     # slicers
-    offsets, clock_to_q, missed = blocks.slicer_sweep(*sims, vdd, vddq, log=log)
+    offsets, swept, swept_missed = blocks.slicer_sweep(*sims, vdd, vddq, log=log)
     params.slicer_offset_v = [float(o) for o in offsets]
     for k, offset in enumerate(offsets):
         figures[f"slicer{k}_offset_mv"] = offset * 1e3
-    for cm, delay in clock_to_q.items():
-        figures[f"slicer_clock_to_q_ps_cm{int(round(cm * 1000))}"] = delay * 1e12
-    for cm, count in missed.items():
-        figures[f"slicer_missed_decisions_cm{int(round(cm * 1000))}"] = count
-    figures["slicer_clock_to_q_ps"] = max(clock_to_q.values()) * 1e12
+    common_modes = blocks.slicer_common_modes(vddq)
+    for j, cm in enumerate(common_modes[::-1]):
+        label = f"cm{int(round(cm * 1000))}"
+        figures[f"slicer_clock_to_q_ps_{label}"] = max(swept[j], swept[j + 3]) * 1e12
+        figures[f"slicer_missed_decisions_{label}"] = swept_missed[j] + swept_missed[j + 3]
+    figures["slicer_clock_to_q_ps"] = max(swept) * 1e12
 
-    # The sweep's Vrefs are nominal, so a slicer with a large offset can miss its
-    # +-10 mV decisions. The eye takes clock to q about each slicer's own threshold.
+    # The sweep's Vrefs are nominal, so a slicer with a large offset misses its
+    # +-10 mV decisions there; a second deck moves each Vref by its offset.
     own, own_missed = blocks.slicer_clock_to_q(*sims, vdd, vddq, offsets, log=log)
-    params.slicer_clock_to_q_s = [float("inf") if count else delay for delay, count in zip(own, own_missed)]
     for k, (delay, count) in enumerate(zip(own, own_missed)):
-        figures[f"slicer{k}_clock_to_q_ps"] = delay * 1e12
-        figures[f"slicer{k}_missed_decisions"] = count
+        figures[f"slicer{k}_clock_to_q_ps_own_threshold"] = delay * 1e12
+        figures[f"slicer{k}_missed_decisions_own_threshold"] = count
+    params.slicer_clock_to_q_s = blocks.eye_clock_to_q((swept, swept_missed), (own, own_missed))
+    for k, delay in enumerate(params.slicer_clock_to_q_s):
+        if not np.isfinite(delay):
+            log(f"slicer {k} missed decisions at both Vref placements, so its eye is closed")
 
     # threshold memory, added to each offset as a spread
     thresholds = blocks.slicer_memory(*sims, vdd, vddq, log=log)

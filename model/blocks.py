@@ -614,8 +614,8 @@ def slicer_sweep(workdir, header_path, netlist_path, vdd, vddq, low_cm=0.74, log
     One bank sees DQ ramp slowly through each nominal threshold in turn. A
     second has its low slicers at low_cm, its middle ones at 0.7 x VDDQ and its
     high ones 10 mV under VDDQ, and DQ toggles +-10 mV about each in turn.
-    Returns the six offsets (volts, adding to the threshold), and at each common
-    mode the worst clock to q (seconds) and the count of decisions that never
+    Returns the six offsets (volts, adding to the threshold), and for each
+    slicer its worst clock to q (seconds) and the count of decisions that never
     came within a strobe cycle.
     """
     text = header("slicer offset and clock to q", header_path, netlist_path)
@@ -675,23 +675,29 @@ def slicer_sweep(workdir, header_path, netlist_path, vdd, vddq, low_cm=0.74, log
         at = np.interp(clock[flip - 1:flip + 1], t, plot["v(dq_ramp)"])
         offsets[k] = float(np.mean(at) - fractions[segment] * vddq)
 
-    clock_to_q, missed = {}, {}
-    for segment, centre in enumerate(common_modes):
+    return offsets, *toggle_decisions(plot, edges, vdd)
+
+
+def toggle_decisions(plot, edges, vdd):
+    """Each toggle-bank slicer's worst clock to q and its count of decisions that never came.
+
+    The high slicers toggle in the last common-mode segment, the low ones in the first.
+    """
+    t = plot["time"]
+    worst, missed = [0.0] * 6, [0] * 6
+    for k in range(6):
+        segment = 2 - k % 3
         begin = SLICER_START + segment * SLICER_DECISIONS * CYCLE - 0.1e-9
-        worst, misses = 0.0, 0
-        for k in (2 - segment, 5 - segment):
-            clock = edges[k // 3]
-            clock = clock[(clock > begin) & (clock < begin + SLICER_DECISIONS * CYCLE)]
-            flips = measure.crossings(t, plot[f"v(q{k}_toggle)"], half, "both")
-            for edge in clock[1:]:
-                after = flips[(flips > edge) & (flips < edge + CYCLE)]
-                if after.size == 0:
-                    misses += 1
-                else:
-                    worst = max(worst, after[0] - edge)
-        clock_to_q[round(centre, 4)] = worst
-        missed[round(centre, 4)] = misses
-    return offsets, clock_to_q, missed
+        clock = edges[k // 3]
+        clock = clock[(clock > begin) & (clock < begin + SLICER_DECISIONS * CYCLE)]
+        flips = measure.crossings(t, plot[f"v(q{k}_toggle)"], vdd / 2, "both")
+        for edge in clock[1:]:
+            after = flips[(flips > edge) & (flips < edge + CYCLE)]
+            if after.size == 0:
+                missed[k] += 1
+            else:
+                worst[k] = max(worst[k], float(after[0] - edge))
+    return worst, missed
 
 
 def slicer_common_modes(vddq, low_cm=0.74):
@@ -727,21 +733,22 @@ def slicer_clock_to_q(workdir, header_path, netlist_path, vdd, vddq, offsets, lo
     t = plot["time"]
     edges = [measure.crossings(t, plot["v(ckr)"], vdd / 2, "rise"),
              measure.crossings(t, plot["v(ckf)"], vdd / 2, "rise")]
+    return toggle_decisions(plot, edges, vdd)
 
-    worst, missed = [0.0] * 6, [0] * 6
+
+def eye_clock_to_q(*decks):
+    """Each slicer's clock to q for the eye, from decks of (worst, missed) lists.
+
+    A miss can come from an offset that the deck's Vref placement did not
+    cover, or from a decision too slow for its half cycle, and the two look
+    alike. So each slicer takes its worst clock to q over the decks in which it
+    resolved every decision, and infinity if it missed in every deck.
+    """
+    times = []
     for k in range(6):
-        segment = 2 - k % 3
-        begin = SLICER_START + segment * SLICER_DECISIONS * CYCLE - 0.1e-9
-        clock = edges[k // 3]
-        clock = clock[(clock > begin) & (clock < begin + SLICER_DECISIONS * CYCLE)]
-        flips = measure.crossings(t, plot[f"v(q{k}_toggle)"], vdd / 2, "both")
-        for edge in clock[1:]:
-            after = flips[(flips > edge) & (flips < edge + CYCLE)]
-            if after.size == 0:
-                missed[k] += 1
-            else:
-                worst[k] = max(worst[k], float(after[0] - edge))
-    return worst, missed
+        clean = [worst[k] for worst, missed in decks if missed[k] == 0]
+        times.append(max(clean) if clean else float("inf"))
+    return times
 
 
 # THRESHOLD MEMORY

@@ -156,3 +156,13 @@ def test_a_run_decided_wrongly_fails():
     plot = memory_plot({"0_highs": run + [1]})
     with pytest.raises(blocks.BlockSimulationError):
         blocks.memory_decisions(plot, {(0, "highs"): 0.0}, 1.8)
+
+
+# CLOCK TO Q FOR THE EYE
+
+def test_eye_clock_to_q_takes_the_worst_deck_without_misses():
+    swept = ([200e-12] * 6, [0, 0, 0, 7, 0, 14])
+    own = ([250e-12, 260e-12, 170e-12, 280e-12, 290e-12, 300e-12], [0, 0, 0, 0, 3, 2])
+    expected = [250e-12, 260e-12, 200e-12, 280e-12, 200e-12, float("inf")]
+    assert blocks.eye_clock_to_q(swept, own) == expected
+    assert blocks.eye_clock_to_q(own, swept) == expected
