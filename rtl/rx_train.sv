@@ -5,7 +5,7 @@ module rx_train #(
   parameter int LATENCY_SPREAD = 3,        // uncertainty of that delay over rclk phase
   parameter int WRITE_WORDS    = 8,        // words a write-Vref burst sends and reads back
   parameter int READ_EXTRA     = 8,        // cycles of ren beyond the words of a read-back
-  parameter int CLIMB_ROUNDS   = 4         // further dly steps the re-centring may take one way
+  parameter int STRESS         = 2         // codes past each trained Vref edge in the re-centring scan
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -48,7 +48,10 @@ module rx_train #(
   output logic [15:0] trace_count
 );
 
-  localparam int CODE_CYCLES = 24;
+  localparam int CODE_CYCLES     = 24;
+  localparam int SCAN_CYCLES     = 12;     // a re-centring window that moves only dly
+  localparam int SCAN_CANDIDATES = 16;
+  localparam int RESCAN_CODES    = 4;      // Vref codes tried at each edge after the dly moves
   localparam logic [35:0] NOMINAL_VREF = {6'd32, 6'd32, 6'd40, 6'd32, 6'd32, 6'd40};
   localparam int          NOMINAL_WRITE_VREF = 8;
 
@@ -77,13 +80,28 @@ module rx_train #(
   logic       count_running;
   logic [5:0] last_index;
   logic       vref_pass_b;                 // second Vref sweep, on the codes beside each edge
+  logic       rescan;                      // re-centring's Vref edges at the new dly
   logic       count_enable;
   logic       close;                       // last cycle of a count window
+  logic       apply_end;
   logic       sweep_start;
 
-  assign count_enable = count_running && 8'(count_phase) >= settle_cycles
-                        && count_phase < 5'(CODE_CYCLES - LATENCY_SPREAD);
-  assign close = count_running && count_phase == 5'(CODE_CYCLES - 1);
+  // In the re-centring scan only the first window moves the Vrefs, so the
+  // windows after it skip the DAC settling and are half as long.
+  function automatic logic short_window(input logic [2:0] current, input logic again, input logic [5:0] index);
+    short_window = current == STEP_RECENTRE && !again && index != '0;
+  endfunction
+
+  logic count_short;
+
+  assign count_short  = short_window(step, rescan, count_index);
+  assign count_enable = count_running && (count_short || 8'(count_phase) >= settle_cycles)
+                        && count_phase < (count_short ? 5'(SCAN_CYCLES - LATENCY_SPREAD)
+                                                      : 5'(CODE_CYCLES - LATENCY_SPREAD));
+  assign close = count_running
+                 && count_phase == (count_short ? 5'(SCAN_CYCLES - 1) : 5'(CODE_CYCLES - 1));
+  assign apply_end = apply_phase == (short_window(step, rescan, apply_index) ? 5'(SCAN_CYCLES - 1)
+                                                                               : 5'(CODE_CYCLES - 1));
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -101,7 +119,7 @@ module rx_train #(
       lead          <= 5'(COUNT_DELAY);
       count_running <= 1'b0;
     end else if (state == SWEEP) begin
-      if (apply_phase == 5'(CODE_CYCLES - 1)) begin
+      if (apply_end) begin
         apply_phase <= '0;
         if (apply_index != last_index) apply_index <= apply_index + 6'd1;
       end else begin
@@ -167,38 +185,46 @@ module rx_train #(
   logic [2:0][4:0] write_best_length;
   logic [3:0]      write_code;
 
-  logic [5:0][3:0] recentre_up;            // passing steps above the trained code at this dly
-  logic [5:0][3:0] recentre_down;
-  logic [5:0]      recentre_up_open;
-  logic [5:0]      recentre_down_open;
-  logic [5:0]      recentre_base;          // dly at the start of re-centring
-  logic [2:0]      recentre_round;         // 0 tries both neighbours, later rounds one more step
-  logic            recentre_rising;
-  logic [5:0]      recentre_next;
-  logic [5:0][4:0] vref_half;              // half the Vref window of each slicer, in codes
-  logic [5:0][2:0] recentre_shift;         // centre of the winning candidate's eye against the trained code
   logic [5:0]      trained_dly;
+  logic [5:0]      scan_first;             // dly of the first re-centring candidate, even
+  logic [4:0]      scan_count;             // candidates, every second code from scan_first
+  logic [5:0]      recentre_dly;           // dly the scan kept
+  logic signed [5:0][9:0] trained_low;     // Vref window edges in quarter codes, from step 2
+  logic signed [5:0][9:0] trained_high;
+  logic signed [5:0][9:0] rescan_low;      // the same edges at the kept dly
+  logic signed [5:0][9:0] rescan_high;
+  logic [5:0]      rescan_low_found;
+  logic [5:0]      rescan_high_found;
 
   // CODES ON THE APPLY SIDE
   logic [5:0]  sweep_dly;
   logic [35:0] sweep_vref;
   logic [35:0] trained_vref;
-  logic [1:0]  recentre_choice;
-  logic [2:0]  recentre_test;
 
   function automatic logic [5:0] clamp_code(input int value);
     clamp_code = (value < 0) ? 6'd0 : (value > 63) ? 6'd63 : 6'(value);
   endfunction
 
-  function automatic int test_offset(input logic [4:0] half, input logic [2:0] test);
-    test_offset = int'(half) + 2 * int'(test[2:1]) - 2;
-    if (test_offset < 1) test_offset = 1;
+  // first failing code above and below a trained window
+  function automatic int code_above(input logic signed [9:0] high_edge);
+    code_above = (int'(high_edge) + 3) >>> 2;
+  endfunction
+
+  function automatic int code_below(input logic signed [9:0] low_edge);
+    code_below = int'(low_edge) >>> 2;
+  endfunction
+
+  // Rescan window k tries the codes from just inside the old upper edge
+  // upward, then from just inside the old lower edge downward.
+  function automatic int rescan_code(input logic signed [9:0] low_edge, input logic signed [9:0] high_edge,
+                                     input logic [5:0] index);
+    if (index < 6'(RESCAN_CODES))
+      rescan_code = code_above(high_edge) - 1 + int'(index);
+    else
+      rescan_code = code_below(low_edge) + 1 - (int'(index) - RESCAN_CODES);
   endfunction
 
   always_comb begin
-    recentre_choice = (recentre_round != '0) ? 2'd0 : (apply_index >= 6'd12) ? 2'd2
-                      : (apply_index >= 6'd6) ? 2'd1 : 2'd0;
-    recentre_test   = 3'(apply_index - 6'd6 * 6'(recentre_choice));
     sweep_dly  = trained_dly;
     sweep_vref = trained_vref;
 
@@ -219,20 +245,19 @@ module rx_train #(
         end
       end
 
-      // The first round tries base, base - 4 and base + 4, later rounds one
-      // candidate each. Each candidate sets every Vref 2 codes inside, at and
-      // 2 codes outside the edges of its trained window, above then below.
+      // The scan holds the ckr Vrefs STRESS codes above their trained window
+      // and the ckf Vrefs as far below it, and steps dly across the strobe
+      // window. Window 0 lets the DACs settle and is not scored.
       STEP_RECENTRE: begin
-        case (recentre_choice)
-          2'd1:    sweep_dly = clamp_code(int'(recentre_base) - 4);
-          2'd2:    sweep_dly = clamp_code(int'(recentre_base) + 4);
-          default: sweep_dly = (recentre_round != '0) ? recentre_next : recentre_base;
-        endcase
-        for (int s = 0; s < 6; s++) begin
-          if (recentre_test[0])
-            sweep_vref[6*s +: 6] = clamp_code(int'(trained_vref[6*s +: 6]) - test_offset(vref_half[s], recentre_test));
-          else
-            sweep_vref[6*s +: 6] = clamp_code(int'(trained_vref[6*s +: 6]) + test_offset(vref_half[s], recentre_test));
+        if (!rescan) begin
+          sweep_dly = 6'(scan_first + 6'd2 * ((apply_index == '0) ? 6'd0 : apply_index - 6'd1));
+          for (int s = 0; s < 6; s++)
+            sweep_vref[6*s +: 6] = (s < 3) ? clamp_code(code_above(trained_high[s]) + STRESS)
+                                           : clamp_code(code_below(trained_low[s]) - STRESS);
+        end else begin
+          sweep_dly = recentre_dly;
+          for (int s = 0; s < 6; s++)
+            sweep_vref[6*s +: 6] = clamp_code(rescan_code(trained_low[s], trained_high[s], apply_index));
         end
       end
 
@@ -254,6 +279,8 @@ module rx_train #(
   endfunction
 
   logic [5:0][5:0] vref_centre;
+  logic signed [5:0][9:0] vref_low_edge;
+  logic signed [5:0][9:0] vref_high_edge;
 
   always_comb begin
     int low_edge;
@@ -273,7 +300,9 @@ module rx_train #(
       else
         high_edge = 4 * (2 * (int'(vref_best_start[s]) + int'(vref_best_length[s])) - 1) - int'(vref_odd_high[s]);
 
-      vref_centre[s] = clamp_code((low_edge + high_edge + 4) / 8);
+      vref_centre[s]    = clamp_code((low_edge + high_edge + 4) / 8);
+      vref_low_edge[s]  = 10'(low_edge);
+      vref_high_edge[s] = 10'(high_edge);
     end
   end
 
@@ -281,18 +310,9 @@ module rx_train #(
   logic [3:0] widest_offset;
   logic [5:0] widest_length;
   logic [3:0] clean_offset;
-  logic [4:0] choice_margin;
-  logic       judge_candidate;             // the margins of a dly candidate are complete
-  logic [4:0] best_margin;
-  logic [5:0] recentre_pick;
-  logic [5:0] recentre_final;
-  logic [2:0] count_test;
-  logic [5:0] count_dly_last;
   logic [3:0] framing_pick;
   logic       framing_ok;
   logic [11:0] write_choice;
-  logic [5:0]  climb_next;
-  logic [5:0][2:0] final_shift;
 
   // A window cut by an end of the trim range is centred halfway between its
   // visible centre and that end, because the eye goes on past the end.
@@ -330,11 +350,6 @@ module rx_train #(
     clean_offset = offset;
     for (int o = 15; o >= 0; o--)
       if (offset_count[offset] != '0 && offset_count[o] == '0) clean_offset = 4'(o);
-
-    choice_margin = 5'd31;
-    for (int s = 0; s < 6; s++)
-      if (5'(recentre_up[s]) + 5'(recentre_down[s]) < choice_margin)
-        choice_margin = 5'(recentre_up[s]) + 5'(recentre_down[s]);
 
     // WRITE CENTRES
     // Early write sampling squeezes the swing about its middle. The middle eye
@@ -375,28 +390,89 @@ module rx_train #(
     end
   end
 
+  // RE-CENTRING SCORE
+  // A candidate scores the mismatches of all six slicers at their stressed
+  // Vrefs, and is judged on its own score twice plus each neighbour's, so
+  // that a dly just before the steep side of the eye loses to one with
+  // margin for strobe drift. Candidate m is judged when the window of m + 1
+  // closes, and the last one in FINISH, where a missing neighbour counts as
+  // the candidate itself. The middle of the longest run of equal best scores
+  // is kept.
+  logic [10:0] scan_raw;                   // score of the window now closing
+  logic [10:0] scan_last;                  // candidate before it
+  logic [10:0] scan_before;                // and the one before that
+  logic [12:0] scan_best;
+  logic [3:0]  scan_best_start;
+  logic [4:0]  scan_best_length;
+  logic [3:0]  scan_run_start;
+  logic [4:0]  scan_run_length;
+  logic        scan_run_open;              // the last candidate judged equals the best
+  logic        judge;
+  logic [3:0]  judge_index;
+  logic [12:0] judge_score;
+  logic [12:0] next_best;
+  logic [3:0]  next_best_start;
+  logic [4:0]  next_best_length;
+  logic [3:0]  next_run_start;
+  logic [4:0]  next_run_length;
+  logic        next_run_open;
+  logic [5:0]  scan_pick;
+
   always_comb begin
-    logic [1:0] choice;
-    choice     = (recentre_round != '0) ? 2'd0 : (count_index >= 6'd12) ? 2'd2
-                 : (count_index >= 6'd6) ? 2'd1 : 2'd0;
-    count_test = 3'(count_index - 6'd6 * 6'(choice));
-    judge_candidate = (state == SWEEP && step == STEP_RECENTRE && count_running && count_phase == '0
-                       && count_test == '0 && count_index != '0)
-                      || (state == FINISH && step == STEP_RECENTRE);
-    // the candidate whose tests have just closed
-    case ((state == FINISH) ? 2'd2 : choice - 2'd1)
-      2'd1:    count_dly_last = clamp_code(int'(recentre_base) - 4);
-      2'd2:    count_dly_last = clamp_code(int'(recentre_base) + 4);
-      default: count_dly_last = recentre_base;
-    endcase
-    if (recentre_round != '0) count_dly_last = recentre_next;
-    recentre_final = (choice_margin > best_margin) ? count_dly_last : recentre_pick;
+    scan_raw = '0;
     for (int s = 0; s < 6; s++)
-      final_shift[s] = (choice_margin > best_margin) ? 3'(recentre_up[s] - recentre_down[s]) : recentre_shift[s];
-    if (recentre_round == '0 ? recentre_final > recentre_base : recentre_rising)
-      climb_next = clamp_code(int'(recentre_final) + 4);
-    else
-      climb_next = clamp_code(int'(recentre_final) - 4);
+      scan_raw = scan_raw + 11'(slicer_count[s]);
+
+    judge       = 1'b0;
+    judge_index = '0;
+    judge_score = '0;
+    if (step == STEP_RECENTRE && !rescan) begin
+      if (state == SWEEP && close && count_index >= 6'd2) begin
+        judge       = 1'b1;
+        judge_index = 4'(count_index - 6'd2);
+        judge_score = 13'((count_index == 6'd2) ? scan_last : scan_before) + 13'(2 * scan_last) + 13'(scan_raw);
+      end else if (state == FINISH) begin
+        judge       = 1'b1;
+        judge_index = 4'(scan_count - 5'd1);
+        judge_score = 13'((scan_count == 5'd1) ? scan_last : scan_before) + 13'(3 * scan_last);
+      end
+    end
+
+    next_best        = scan_best;
+    next_best_start  = scan_best_start;
+    next_best_length = scan_best_length;
+    next_run_start   = scan_run_start;
+    next_run_length  = scan_run_length;
+    next_run_open    = 1'b0;
+    if (judge_index == '0 || judge_score < scan_best) begin
+      next_best        = judge_score;
+      next_best_start  = judge_index;
+      next_best_length = 5'd1;
+      next_run_start   = judge_index;
+      next_run_length  = 5'd1;
+      next_run_open    = 1'b1;
+    end else if (judge_score == scan_best) begin
+      next_run_open = 1'b1;
+      if (scan_run_open) begin
+        next_run_length = scan_run_length + 5'd1;
+      end else begin
+        next_run_start  = judge_index;
+        next_run_length = 5'd1;
+      end
+      if (next_run_length > scan_best_length) begin
+        next_best_start  = next_run_start;
+        next_best_length = next_run_length;
+      end
+    end
+
+    scan_pick = 6'(scan_first + 6'd2 * 6'(next_best_start + 4'((next_best_length - 5'd1) >> 1)));
+  end
+
+  logic [35:0] rescan_centre;
+
+  always_comb begin
+    for (int s = 0; s < 6; s++)
+      rescan_centre[6*s +: 6] = clamp_code((int'($signed(rescan_low[s])) + int'($signed(rescan_high[s])) + 4) / 8);
   end
 
   // CONTROL
@@ -428,13 +504,14 @@ module rx_train #(
       write_vref    <= {3{4'(NOMINAL_WRITE_VREF)}};
       trained_vref  <= NOMINAL_VREF;
       trained_dly   <= 6'd32;
-      recentre_base   <= 6'd32;
-      recentre_round  <= '0;
-      recentre_rising <= 1'b0;
-      recentre_next   <= 6'd32;
-      vref_half       <= {6{5'd8}};
+      scan_first    <= 6'd24;
+      scan_count    <= 5'd9;
+      recentre_dly  <= 6'd32;
+      trained_low   <= '0;
+      trained_high  <= '0;
       last_index    <= '0;
       vref_pass_b   <= 1'b0;
+      rescan        <= 1'b0;
       done          <= 1'b0;
       no_window     <= 1'b0;
       framing_error <= 1'b0;
@@ -463,6 +540,15 @@ module rx_train #(
               write_vref    <= initial_write_vref;
               trained_vref  <= initial_vref;
               trained_dly   <= initial_dly;
+              // Without steps 1 and 2, re-centring scans 8 codes either side
+              // of the given dly and assumes Vref windows of 10 codes a side.
+              scan_first    <= (initial_dly < 6'd8) ? 6'd0 : (initial_dly > 6'd55) ? 6'd46
+                               : {initial_dly[5:1] - 5'd4, 1'b0};
+              scan_count    <= 5'd9;
+              for (int s = 0; s < 6; s++) begin
+                trained_low[s]  <= 10'(4 * (int'(initial_vref[6*s +: 6]) - 10));
+                trained_high[s] <= 10'(4 * (int'(initial_vref[6*s +: 6]) + 10));
+              end
               no_window     <= 1'b0;
               framing_error <= 1'b0;
               fail          <= 1'b0;
@@ -474,8 +560,7 @@ module rx_train #(
           NEXT_STEP: begin
             vref_pass_b    <= 1'b0;
             write_code     <= '0;
-            recentre_base  <= trained_dly;
-            recentre_round <= '0;
+            rescan         <= 1'b0;
             if (fail || next_step_after(step, steps) == '0) begin
               step         <= '0;
               read_pattern <= 1'b0;
@@ -487,7 +572,7 @@ module rx_train #(
                 STEP_STROBE:   last_index <= 6'd31;
                 STEP_VREF:     last_index <= 6'd31;
                 STEP_FRAMING:  last_index <= 6'd1;
-                STEP_RECENTRE: last_index <= 6'd17;
+                STEP_RECENTRE: last_index <= 6'(scan_count);
                 default:       last_index <= '0;
               endcase
               if (next_step_after(step, steps) == STEP_WRITE) state <= WRITE_SEND;
@@ -526,6 +611,14 @@ module rx_train #(
                 dly         <= strobe_centre;
                 trained_dly <= strobe_centre;
                 vref        <= trained_vref;
+                if (widest_length > 6'(SCAN_CANDIDATES)) begin
+                  scan_first <= 6'(2 * (int'(offset_best_start[widest_offset])
+                                        + (int'(widest_length) - SCAN_CANDIDATES) / 2));
+                  scan_count <= 5'(SCAN_CANDIDATES);
+                end else begin
+                  scan_first <= 6'(2 * int'(offset_best_start[widest_offset]));
+                  scan_count <= 5'(widest_length);
+                end
                 if (widest_length == '0) begin
                   no_window <= 1'b1;
                   fail      <= 1'b1;
@@ -547,8 +640,8 @@ module rx_train #(
                 end else begin
                   vref         <= vref_centre;
                   trained_vref <= vref_centre;
-                  for (int s = 0; s < 6; s++)
-                    vref_half[s] <= (vref_best_length[s] > 6'd1) ? 5'(vref_best_length[s] - 6'd1) : 5'd1;
+                  trained_low  <= vref_low_edge;
+                  trained_high <= vref_high_edge;
                 end
               end
 
@@ -560,29 +653,22 @@ module rx_train #(
                 end
               end
 
-              // Keep stepping the same way while the new candidate wins.
+              // A moved dly sees its eye a little higher or lower, so the
+              // Vref edges are found again there before the dly is kept.
               STEP_RECENTRE: begin
-                if (recentre_final != (recentre_round == '0 ? recentre_base : recentre_pick)
-                    && recentre_round != 3'(CLIMB_ROUNDS) && climb_next != recentre_final) begin
-                  if (recentre_round == '0) recentre_rising <= recentre_final > recentre_base;
-                  recentre_next  <= climb_next;
-                  recentre_round <= recentre_round + 3'd1;
-                  last_index     <= 6'd5;
-                  ren            <= 1'b1;
-                  state          <= RESWEEP;
+                if (!rescan && scan_pick != trained_dly) begin
+                  rescan       <= 1'b1;
+                  recentre_dly <= scan_pick;
+                  last_index   <= 6'(2 * RESCAN_CODES - 1);
+                  ren          <= 1'b1;
+                  state        <= RESWEEP;
+                end else if (rescan) begin
+                  dly          <= recentre_dly;
+                  trained_dly  <= recentre_dly;
+                  vref         <= rescan_centre;
+                  trained_vref <= rescan_centre;
                 end else begin
-                  // A new dly sees its eye a little higher or lower, by half
-                  // the difference of the passing steps above and below.
-                  dly         <= recentre_final;
-                  trained_dly <= recentre_final;
-                  for (int s = 0; s < 6; s++) begin
-                    if (recentre_final != recentre_base) begin
-                      vref[6*s +: 6]         <= clamp_code(int'(trained_vref[6*s +: 6]) + int'($signed(final_shift[s])));
-                      trained_vref[6*s +: 6] <= clamp_code(int'(trained_vref[6*s +: 6]) + int'($signed(final_shift[s])));
-                    end else begin
-                      vref[6*s +: 6] <= trained_vref[6*s +: 6];
-                    end
-                  end
+                  vref <= trained_vref;
                 end
               end
 
@@ -687,13 +773,18 @@ module rx_train #(
       write_run_length   <= '0;
       write_best_start   <= '0;
       write_best_length  <= '0;
-      recentre_up        <= '0;
-      recentre_down      <= '0;
-      recentre_up_open   <= '1;
-      recentre_down_open <= '1;
-      recentre_pick      <= 6'd32;
-      recentre_shift     <= '0;
-      best_margin        <= '0;
+      scan_last          <= '0;
+      scan_before        <= '0;
+      scan_best          <= '0;
+      scan_best_start    <= '0;
+      scan_best_length   <= '0;
+      scan_run_start     <= '0;
+      scan_run_length    <= '0;
+      scan_run_open      <= 1'b0;
+      rescan_low         <= '0;
+      rescan_high        <= '0;
+      rescan_low_found   <= '0;
+      rescan_high_found  <= '0;
       framing_pick       <= '0;
       framing_ok         <= 1'b0;
     end else if (state == NEXT_STEP) begin
@@ -707,13 +798,8 @@ module rx_train #(
       end
       write_run_length   <= '0;
       write_best_length  <= '0;
-      recentre_up        <= '0;
-      recentre_down      <= '0;
-      recentre_up_open   <= '1;
-      recentre_down_open <= '1;
-      recentre_pick      <= trained_dly;
-      recentre_shift     <= '0;
-      best_margin        <= '0;
+      rescan_low_found   <= '0;
+      rescan_high_found  <= '0;
     end else if (state == SWEEP && close) begin
       case (step)
         STEP_STROBE: begin
@@ -780,32 +866,47 @@ module rx_train #(
         end
 
         STEP_RECENTRE: begin
-          for (int s = 0; s < 6; s++) begin
-            if (count_test[0]) begin
-              if (recentre_down_open[s] && slicer_count[s] == '0 && words_counted != '0)
-                recentre_down[s] <= recentre_down[s] + 4'd1;
-              else
-                recentre_down_open[s] <= 1'b0;
-            end else begin
-              if (recentre_up_open[s] && slicer_count[s] == '0 && words_counted != '0)
-                recentre_up[s] <= recentre_up[s] + 4'd1;
-              else
-                recentre_up_open[s] <= 1'b0;
+          if (!rescan) begin
+            if (judge) begin
+              scan_best        <= next_best;
+              scan_best_start  <= next_best_start;
+              scan_best_length <= next_best_length;
+              scan_run_start   <= next_run_start;
+              scan_run_length  <= next_run_length;
+              scan_run_open    <= next_run_open;
+            end
+            if (count_index != '0) begin
+              scan_before <= scan_last;
+              scan_last   <= scan_raw;
+            end
+          end else begin
+            // the first failing code from inside, then the fraction that failed there
+            for (int s = 0; s < 6; s++) begin
+              logic failing;
+              int   code;
+              failing = !(slicer_count[s] == '0 && words_counted != '0);
+              code    = rescan_code(trained_low[s], trained_high[s], count_index);
+              if (count_index < 6'(RESCAN_CODES)) begin
+                if (!rescan_high_found[s] && failing) begin
+                  rescan_high[s]       <= 10'(4 * int'(clamp_code(code)) - int'(quarters_of(slicer_count[s], above_count[s])));
+                  rescan_high_found[s] <= 1'b1;
+                end else if (!rescan_high_found[s] && count_index == 6'(RESCAN_CODES - 1)) begin
+                  rescan_high[s] <= (code >= 63) ? 10'(4 * 63 + 2) : 10'(4 * (code + 1));
+                end
+              end else begin
+                if (!rescan_low_found[s] && failing) begin
+                  rescan_low[s]       <= 10'(4 * int'(clamp_code(code)) + int'(quarters_of(slicer_count[s], below_count[s])));
+                  rescan_low_found[s] <= 1'b1;
+                end else if (!rescan_low_found[s] && count_index == 6'(2 * RESCAN_CODES - 1)) begin
+                  rescan_low[s] <= (code <= 0) ? -10'sd2 : 10'(4 * (code - 1));
+                end
+              end
             end
           end
         end
 
         default: ;
       endcase
-    end else if (judge_candidate) begin
-      // Judge the candidate whose tests have closed, then clear its margins.
-      recentre_pick      <= recentre_final;
-      recentre_shift     <= final_shift;
-      if (choice_margin > best_margin) best_margin <= choice_margin;
-      recentre_up        <= '0;
-      recentre_down      <= '0;
-      recentre_up_open   <= '1;
-      recentre_down_open <= '1;
     end else if (write_close) begin
       for (int j = 0; j < 3; j++) begin
         if (slicer_count[j] == '0 && slicer_count[j + 3] == '0 && words_counted == 8'(WRITE_WORDS)) begin
@@ -842,6 +943,8 @@ module rx_train #(
       if (state == SWEEP && close) begin
         trace_code <= (step == STEP_STROBE || (step == STEP_VREF && !vref_pass_b))
                       ? {count_index[4:0], 1'b0} : count_index;
+        if (step == STEP_RECENTRE && !rescan)
+          trace_code <= 6'(scan_first + 6'd2 * ((count_index == '0) ? 6'd0 : count_index - 6'd1));
         trace_count <= 16'(slicer_count[0]) + 16'(slicer_count[1]) + 16'(slicer_count[2])
                      + 16'(slicer_count[3]) + 16'(slicer_count[4]) + 16'(slicer_count[5]);
         if (step == STEP_STROBE || step == STEP_FRAMING) trace_count <= 16'(fewest_misses);
