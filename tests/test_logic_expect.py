@@ -105,3 +105,50 @@ def test_pattern_without_both_sides_raises():
 def test_write_pattern_without_both_sides_raises():
     with pytest.raises(ValueError, match="no symbols on one side"):
         expect.write_window_codes(ideal_params(), symbols=[3] * 64)
+
+
+def tailed_params():
+    """A delay, a fast edge to 80 % and a slow tail, so the eye opens slowly and closes steeply."""
+    params = ideal_params()
+    t = np.arange(600) - 100.0
+    params.read_step = list(np.where(t < 0, 0.0, np.where(t < 20, t / 25.0,
+                                                          0.8 + 0.2 * (1 - np.exp(-(t - 20) / 80.0)))))
+    return params
+
+
+@pytest.mark.parametrize("peak", [20, 40])
+def test_mirrored_read_reverses_the_edge_and_places_the_peak(peak):
+    params = tailed_params()
+    step = np.asarray(params.read_step)
+    mirrored = expect.mirrored_read(params, peak)
+    reversed_step = np.asarray(mirrored.read_step)
+    half = int(np.argmax(step >= 0.5))
+    assert reversed_step[half - 60] == pytest.approx(1 - step[half + 60])
+    assert reversed_step[-1] == pytest.approx(1.0)
+    best, height = expect.best_dly(mirrored, step=1)
+    assert abs(best - peak) <= 2                    # strobe moved in steps of 1/32 UI, 4 codes here
+    assert expect.eye_height(mirrored, best + 8) > expect.eye_height(mirrored, best - 8)
+
+
+def test_mirrored_read_without_an_edge_raises():
+    params = ideal_params()
+    params.read_step = [0.0] * 20
+    with pytest.raises(ValueError, match="never reaches half"):
+        expect.mirrored_read(params, 30)
+
+
+def test_strobe_window_is_the_longest_clean_run():
+    counts = {0: 9, 2: 0, 4: 0, 6: 3, 8: 0, 10: 0, 12: 0, 14: 5}
+    trace = [{"step": "zq_pu", "code": 16, "count": 0}]
+    trace += [{"step": "strobe", "code": code, "count": count} for code, count in counts.items()]
+    trace += [{"step": "vref", "code": 0, "count": 0}]
+    assert expect.strobe_window(trace) == (8, 12)
+    trace[4]["count"] = 0
+    assert expect.strobe_window(trace) == (2, 12)
+
+
+@pytest.mark.parametrize("trace, message", [([{"step": "vref", "code": 0, "count": 0}], "no strobe step"),
+                                            ([{"step": "strobe", "code": 0, "count": 4}], "clean")])
+def test_strobe_window_without_a_clean_run_raises(trace, message):
+    with pytest.raises(ValueError, match=message):
+        expect.strobe_window(trace)

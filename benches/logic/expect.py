@@ -116,3 +116,42 @@ def write_eye_at(params, centres, scale):
 
 def _without_noise(params):
     return dataclasses.replace(params, noise_v_rms=0.0, jitter_s_rms=0.0)
+
+
+def mirrored_read(params, peak_dly):
+    """The read edge reversed in time about its half-way point, so that the eye opens
+    steeply and closes slowly, with the strobe moved to put the tallest point near peak_dly.
+
+    The edge is cut at twice its half-way time, so the start of its slow part becomes a
+    small step that long before the transition.
+    """
+    step = np.asarray(params.read_step)
+    if not np.any(step >= 0.5):
+        raise ValueError("the read edge never reaches half of its swing")
+    half = int(np.argmax(step >= 0.5))
+    mirrored = dataclasses.replace(params, read_step=list(1.0 - step[min(2 * half, len(step) - 1)::-1]))
+    shifts = np.arange(-params.ui_s / 2, params.ui_s / 2, params.ui_s / 32)
+    moved = [dataclasses.replace(mirrored, read_strobe_s=params.read_strobe_s + shift) for shift in shifts]
+    heights = [eye_height(candidate, peak_dly) for candidate in moved]
+    if max(heights) <= 0:
+        raise ValueError("the mirrored read eye is closed at every strobe position")
+    return moved[int(np.argmax(heights))]
+
+
+def strobe_window(trace):
+    """First and last dly code of the longest run of clean windows in a training trace's strobe step."""
+    entries = [entry for entry in trace if entry["step"] == "strobe"]
+    if not entries:
+        raise ValueError("the trace has no strobe step")
+    best, start = None, None
+    for index, entry in enumerate(entries + [None]):
+        clean = entry is not None and entry["count"] == 0
+        if clean and start is None:
+            start = index
+        if not clean and start is not None:
+            if best is None or index - start > best[1] - best[0] + 1:
+                best = (start, index - 1)
+            start = None
+    if best is None:
+        raise ValueError("no dly code of the strobe step was clean")
+    return entries[best[0]]["code"], entries[best[1]]["code"]

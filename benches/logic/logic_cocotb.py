@@ -27,6 +27,8 @@ WRITE_MARGIN_V = 0.03          # write threshold inside the noise-free write eye
 TRAINING_LIMIT = 4000          # cycles, the specification's 40 us at 100 MHz
 NO_EYE_LIMIT = 600 + 1700      # the sequencer's ZQ and strobe-step time-outs
 SMALL_EYE_V = 0.12
+PEAK_EARLY_DLY = 24            # leaves the slowly closing side of a mirrored eye room in the trim range
+PEAK_OFFSET = 6                # dly codes between the tallest eye and the centre of the strobe window
 FRAMING_ONLY = 0b00100
 NOMINAL_VREF_BUS = sum(code << (6 * s) for s, code in enumerate([40, 32, 32, 40, 32, 32]))
 NEEDS_REFERENCE = ("framing", "rclk_sweep", "reset", "recal", "slow_dac", "fractional", "write_vref",
@@ -151,21 +153,36 @@ def slowed_read(params, height_v):
 
 
 async def case_small_eye(bench, check, params):
-    """A 120 mV read eye, where only the nominal-threshold start finds the high slicers' window.
-
-    The dly found is printed but judged only in bring-up: on the model's tt set,
-    whose strobe trim steps back at code 48, re-centring stops short of the
-    tallest eye here.
-    """
+    """A 120 mV read eye, where only the nominal-threshold start finds the high slicers' window."""
     small = slowed_read(params, SMALL_EYE_V)
     bench.use(small)
     bench.reseed()
     found = await bench.train(limit=TRAINING_LIMIT)
     check(found["trained"], f"small_eye: not trained, errors {found['errors']}")
-    code_checks(check, small, found, "small_eye", judge_dly=False)
+    code_checks(check, small, found, "small_eye")
     best, tallest = expect.best_dly(small)
     bench.result["small_eye"] = {"dly": found["dly"], "eye_mv": round(expect.eye_height(small, found["dly"]) * 1e3),
                                  "best_dly": best, "best_eye_mv": round(tallest * 1e3), "vref": found["vref"]}
+
+
+async def case_peak_offset(bench, check, params):
+    """Eyes whose tallest point lies well before the centre of the strobe step's window
+    (the read edge mirrored in time) and well after it (the set itself, on other noise)."""
+    for name, shifted, early in (("peak_early", expect.mirrored_read(params, PEAK_EARLY_DLY), True),
+                                 ("peak_late", params, False)):
+        bench.reseed()
+        bench.use(shifted)
+        found = await bench.train(limit=TRAINING_LIMIT)
+        check(found["trained"], f"{name}: not trained, errors {found['errors']}")
+        best, _ = expect.best_dly(shifted)
+        first, last = expect.strobe_window(found["trace"])
+        offset = best - (first + last) / 2
+        check((-offset if early else offset) >= PEAK_OFFSET,
+              f"{name}: tallest eye at dly {best} against a strobe window from {first} to {last}")
+        code_checks(check, shifted, found, name)
+        bench.result[name] = {"dly": found["dly"], "best_dly": best, "window": [first, last],
+                              "eye_mv": round(expect.eye_height(shifted, found["dly"]) * 1e3), "vref": found["vref"]}
+    bench.use(params)
 
 
 async def case_zq_range(bench, check, scale, name):
@@ -584,6 +601,7 @@ async def logic_bench(dut):
                 bench.use(params)
                 await bench.reset()
         for name, case, *args in (("small_eye", case_small_eye, params),
+                                  ("peak_offset", case_peak_offset, params),
                                   ("zq_high", case_zq_range, 3.0, "zq_high"),
                                   ("zq_low", case_zq_range, 0.3, "zq_low"),
                                   ("no_eye", case_no_eye),
