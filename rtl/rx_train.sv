@@ -187,7 +187,8 @@ module rx_train #(
 
   logic [5:0]      trained_dly;
   logic [5:0]      scan_first;             // dly of the first re-centring candidate, even
-  logic [4:0]      scan_count;             // candidates, every second code from scan_first
+  logic [4:0]      scan_count;
+  logic [5:0]      scan_step;              // 2, or 4 across a strobe window too wide for 16 candidates
   logic [5:0]      recentre_dly;           // dly the scan kept
   logic signed [5:0][9:0] trained_low;     // Vref window edges in quarter codes, from step 2
   logic signed [5:0][9:0] trained_high;
@@ -250,7 +251,7 @@ module rx_train #(
       // window. Window 0 lets the DACs settle and is not scored.
       STEP_RECENTRE: begin
         if (!rescan) begin
-          sweep_dly = 6'(scan_first + 6'd2 * ((apply_index == '0) ? 6'd0 : apply_index - 6'd1));
+          sweep_dly = 6'(scan_first + scan_step * ((apply_index == '0) ? 6'd0 : apply_index - 6'd1));
           for (int s = 0; s < 6; s++)
             sweep_vref[6*s +: 6] = (s < 3) ? clamp_code(code_above(trained_high[s]) + STRESS)
                                            : clamp_code(code_below(trained_low[s]) - STRESS);
@@ -465,7 +466,7 @@ module rx_train #(
       end
     end
 
-    scan_pick = 6'(scan_first + 6'd2 * 6'(next_best_start + 4'((next_best_length - 5'd1) >> 1)));
+    scan_pick = 6'(scan_first + scan_step * 6'(next_best_start + 4'((next_best_length - 5'd1) >> 1)));
   end
 
   logic [35:0] rescan_centre;
@@ -506,6 +507,7 @@ module rx_train #(
       trained_dly   <= 6'd32;
       scan_first    <= 6'd24;
       scan_count    <= 5'd9;
+      scan_step     <= 6'd2;
       recentre_dly  <= 6'd32;
       trained_low   <= '0;
       trained_high  <= '0;
@@ -545,6 +547,7 @@ module rx_train #(
               scan_first    <= (initial_dly < 6'd8) ? 6'd0 : (initial_dly > 6'd55) ? 6'd46
                                : {initial_dly[5:1] - 5'd4, 1'b0};
               scan_count    <= 5'd9;
+              scan_step     <= 6'd2;
               for (int s = 0; s < 6; s++) begin
                 trained_low[s]  <= 10'(4 * (int'(initial_vref[6*s +: 6]) - 10));
                 trained_high[s] <= 10'(4 * (int'(initial_vref[6*s +: 6]) + 10));
@@ -611,13 +614,13 @@ module rx_train #(
                 dly         <= strobe_centre;
                 trained_dly <= strobe_centre;
                 vref        <= trained_vref;
+                scan_first <= 6'(2 * int'(offset_best_start[widest_offset]));
                 if (widest_length > 6'(SCAN_CANDIDATES)) begin
-                  scan_first <= 6'(2 * (int'(offset_best_start[widest_offset])
-                                        + (int'(widest_length) - SCAN_CANDIDATES) / 2));
-                  scan_count <= 5'(SCAN_CANDIDATES);
+                  scan_count <= 5'((widest_length + 6'd1) >> 1);
+                  scan_step  <= 6'd4;
                 end else begin
-                  scan_first <= 6'(2 * int'(offset_best_start[widest_offset]));
                   scan_count <= 5'(widest_length);
+                  scan_step  <= 6'd2;
                 end
                 if (widest_length == '0) begin
                   no_window <= 1'b1;
@@ -944,7 +947,7 @@ module rx_train #(
         trace_code <= (step == STEP_STROBE || (step == STEP_VREF && !vref_pass_b))
                       ? {count_index[4:0], 1'b0} : count_index;
         if (step == STEP_RECENTRE && !rescan)
-          trace_code <= 6'(scan_first + 6'd2 * ((count_index == '0) ? 6'd0 : count_index - 6'd1));
+          trace_code <= 6'(scan_first + scan_step * ((count_index == '0) ? 6'd0 : count_index - 6'd1));
         trace_count <= 16'(slicer_count[0]) + 16'(slicer_count[1]) + 16'(slicer_count[2])
                      + 16'(slicer_count[3]) + 16'(slicer_count[4]) + 16'(slicer_count[5]);
         if (step == STEP_STROBE || step == STEP_FRAMING) trace_count <= 16'(fewest_misses);

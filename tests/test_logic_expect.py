@@ -152,3 +152,12 @@ def test_strobe_window_is_the_longest_clean_run():
 def test_strobe_window_without_a_clean_run_raises(trace, message):
     with pytest.raises(ValueError, match=message):
         expect.strobe_window(trace)
+
+
+def test_finer_strobe_scales_steps_about_the_middle_code():
+    params = ideal_params()
+    finer = expect.finer_strobe(params, 0.5)
+    assert finer.strobe_delay_s[32] == pytest.approx(params.strobe_delay_s[32])
+    assert finer.strobe_delay_s[40] - finer.strobe_delay_s[32] == pytest.approx(20e-12)
+    assert finer.strobe_delay_s[0] == pytest.approx(params.strobe_delay_s[32] - 80e-12)
+    assert params.strobe_delay_s[40] - params.strobe_delay_s[32] == pytest.approx(40e-12)

@@ -155,3 +155,10 @@ def strobe_window(trace):
     if best is None:
         raise ValueError("no dly code of the strobe step was clean")
     return entries[best[0]]["code"], entries[best[1]]["code"]
+
+
+def finer_strobe(params, factor):
+    """The strobe trim's steps scaled by factor about its middle code, so the same eye spans more codes."""
+    delays = np.asarray(params.strobe_delay_s)
+    middle = delays[len(delays) // 2]
+    return dataclasses.replace(params, strobe_delay_s=list(middle + factor * (delays - middle)))

@@ -27,8 +27,9 @@ WRITE_MARGIN_V = 0.03          # write threshold inside the noise-free write eye
 TRAINING_LIMIT = 4000          # cycles, the specification's 40 us at 100 MHz
 NO_EYE_LIMIT = 600 + 1700      # the sequencer's ZQ and strobe-step time-outs
 SMALL_EYE_V = 0.12
-PEAK_EARLY_DLY = 24            # leaves the slowly closing side of a mirrored eye room in the trim range
-PEAK_OFFSET = 6                # dly codes between the tallest eye and the centre of the strobe window
+FINER_STROBE = 0.7             # trim steps scaled, so one eye spans about 45 codes
+PEAK_EARLY_DLY = 16            # leaves the slowly closing side of a mirrored eye room in the trim range
+PEAK_OFFSET = 8                # dly codes between the tallest eye and the centre of the strobe window
 FRAMING_ONLY = 0b00100
 NOMINAL_VREF_BUS = sum(code << (6 * s) for s, code in enumerate([40, 32, 32, 40, 32, 32]))
 NEEDS_REFERENCE = ("framing", "rclk_sweep", "reset", "recal", "slow_dac", "fractional", "write_vref",
@@ -167,9 +168,10 @@ async def case_small_eye(bench, check, params):
 
 async def case_peak_offset(bench, check, params):
     """Eyes whose tallest point lies well before the centre of the strobe step's window
-    (the read edge mirrored in time) and well after it (the set itself, on other noise)."""
-    for name, shifted, early in (("peak_early", expect.mirrored_read(params, PEAK_EARLY_DLY), True),
-                                 ("peak_late", params, False)):
+    (the read edge mirrored in time) and well after it (the set's own edge), on finer trim steps."""
+    finer = expect.finer_strobe(params, FINER_STROBE)
+    for name, shifted, early in (("peak_early", expect.mirrored_read(finer, PEAK_EARLY_DLY), True),
+                                 ("peak_late", finer, False)):
         bench.reseed()
         bench.use(shifted)
         found = await bench.train(limit=TRAINING_LIMIT)
