@@ -483,6 +483,7 @@ module rx_train #(
   logic       fail;
 
   assign sweep_start = (state == WAIT_FIRST && rx_first) || state == RESWEEP;
+
   assign busy = state != IDLE;
 
   function automatic logic [2:0] next_step_after(input logic [2:0] current, input logic [4:0] enabled);
@@ -490,6 +491,11 @@ module rx_train #(
     for (int k = 5; k >= 1; k--)
       if (k > int'(current) && enabled[k - 1]) next_step_after = 3'(k);
   endfunction
+
+  // Framing and re-centring go on in the burst of the step before them.
+  logic chain;
+
+  assign chain = next_step_after(step, steps) == STEP_FRAMING || next_step_after(step, steps) == STEP_RECENTRE;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -564,7 +570,10 @@ module rx_train #(
             vref_pass_b    <= 1'b0;
             write_code     <= '0;
             rescan         <= 1'b0;
-            if (fail || next_step_after(step, steps) == '0) begin
+            if ((fail || next_step_after(step, steps) == '0) && ren) begin
+              ren   <= 1'b0;
+              state <= DRAIN;
+            end else if (fail || next_step_after(step, steps) == '0) begin
               step         <= '0;
               read_pattern <= 1'b0;
               done         <= 1'b1;
@@ -579,6 +588,7 @@ module rx_train #(
                 default:       last_index <= '0;
               endcase
               if (next_step_after(step, steps) == STEP_WRITE) state <= WRITE_SEND;
+              else if (ren)                                    state <= RESWEEP;
               else                                             state <= OPEN_BURST;
             end
           end
@@ -645,6 +655,10 @@ module rx_train #(
                   trained_vref <= vref_centre;
                   trained_low  <= vref_low_edge;
                   trained_high <= vref_high_edge;
+                  if (chain) begin
+                    ren   <= 1'b1;
+                    state <= NEXT_STEP;
+                  end
                 end
               end
 
@@ -653,6 +667,10 @@ module rx_train #(
                 if (!framing_ok) begin
                   framing_error <= 1'b1;
                   fail          <= 1'b1;
+                end
+                if (chain) begin
+                  ren   <= 1'b1;
+                  state <= NEXT_STEP;
                 end
               end
 

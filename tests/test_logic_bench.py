@@ -47,3 +47,14 @@ def test_bench_fails_without_its_parameters(tmp_path):
     assert result.returncode != 0
     assert "absent.json" in result.stderr
     assert "failures =" not in result.stdout
+
+
+def test_step_cycles_split_the_total():
+    starts = [(230, "strobe"), (1030, "vref"), (1890, "framing"), (1970, "recentre"), (2400, "write_vref")]
+    shares = lane_model.step_cycles(starts, 3150)
+    assert shares == {"zq": 230, "strobe": 800, "vref": 860, "framing": 80, "recentre": 430, "write_vref": 750}
+    assert sum(shares.values()) == 3150
+
+
+def test_step_cycles_without_training_steps_is_all_zq():
+    assert lane_model.step_cycles([], 412) == {"zq": 412}

@@ -41,6 +41,15 @@ def step_shift(params, dly):
     return int(round((params.read_strobe_s + params.strobe_delay_s[dly] - half) / params.ui_s))
 
 
+def step_cycles(starts, total):
+    """Cycles spent in each step, ZQ from reset release to the first training step; each
+    training step runs until the next begins, and the last until training ends."""
+    shares = {"zq": starts[0][0] if starts else total}
+    for (cycle, name), (after, _) in zip(starts, starts[1:] + [(total, None)]):
+        shares[name] = shares.get(name, 0) + after - cycle
+    return shares
+
+
 class Dacs:
     """Six Vref DACs, each a first-order step toward the model's settled output."""
 
@@ -98,6 +107,8 @@ class Bench:
         self.ren = 0
         self.rclk_running = False
         self.trace = []
+        self.step_starts = []              # (cycle, step) each time rx_train enters a step
+        self.step = 0
         self.events = []                   # (cycle, name, value) for the cases to inspect
         self.read_pattern = 0
         self.writing = False
@@ -207,6 +218,10 @@ class Bench:
                 self.dacs.update([(vref >> (6 * s)) & 63 for s in range(6)], t)
                 self.dly = value(dut.dly)
                 self.read_pattern = value(dut.read_pattern)
+                step = value(dut.training.step)
+                if step != self.step and step in STEP_NAMES:
+                    self.step_starts.append((self.cycle - self.reset_cycle, STEP_NAMES[step]))
+                self.step = step
                 if value(dut.training.trace_valid):
                     self.trace.append({"cycle": self.cycle - self.reset_cycle,
                                        "step": STEP_NAMES.get(value(dut.training.step), "none"),
@@ -377,6 +392,7 @@ class Bench:
     async def train(self, limit=6000):
         """Start the sequencer, wait for it to finish and read back what it found."""
         self.trace = []
+        self.step_starts = []
         await self.write(CONTROL, 1)
         await self.wait_for(lambda: value(self.dut.busy) == 1, 20, "sequencer start")
         await self.wait_for(lambda: value(self.dut.busy) == 0, limit, "end of training")
@@ -384,6 +400,7 @@ class Bench:
         result = await self.codes()
         result["cycles"] = self.done_cycle - self.reset_cycle
         result["sequencer_cycles"] = await self.read(TRAIN_CYCLES)
+        result["step_cycles"] = step_cycles(self.step_starts, result["cycles"])
         zq_trace = [{"cycle": int(round((t - self.reset_s) / (CLOCK_NS * 1e-9))),
                      "step": "zq_pd" if step else "zq_pu", "code": pd if step else pu, "count": high}
                     for t, step, pu, pd, high in self.comparator.visits]

@@ -128,7 +128,7 @@ async def case_bringup(bench, check, params, name):
     for errors, words in await traffic(bench, CLEAN_WORDS):
         check(errors == 0 and words == CLEAN_WORDS, f"{name}: PRBS15 read-back {errors} errors in {words} words")
     bench.result[name] = {key: found[key] for key in ("zq_pu", "zq_pd", "vref", "dly", "framing",
-                                                     "write_vref", "cycles")}
+                                                     "write_vref", "cycles", "step_cycles")}
     return found
 
 
