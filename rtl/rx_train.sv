@@ -188,7 +188,7 @@ module rx_train #(
   logic [5:0]      trained_dly;
   logic [5:0]      scan_first;             // dly of the first re-centring candidate, even
   logic [4:0]      scan_count;
-  logic [5:0]      scan_step;              // 2, or 4 across a strobe window too wide for 16 candidates
+  logic [5:0]      scan_step;              // 2, or 3 or 4 across a strobe window too wide for 16 candidates
   logic [5:0]      recentre_dly;           // dly the scan kept
   logic signed [5:0][9:0] trained_low;     // Vref window edges in quarter codes, from step 2
   logic signed [5:0][9:0] trained_high;
@@ -625,9 +625,12 @@ module rx_train #(
                 trained_dly <= strobe_centre;
                 vref        <= trained_vref;
                 scan_first <= 6'(2 * int'(offset_best_start[widest_offset]));
-                if (widest_length > 6'(SCAN_CANDIDATES)) begin
+                if (widest_length > 6'(3 * SCAN_CANDIDATES / 2 - 1)) begin
                   scan_count <= 5'((widest_length + 6'd1) >> 1);
                   scan_step  <= 6'd4;
+                end else if (widest_length > 6'(SCAN_CANDIDATES)) begin
+                  scan_count <= 5'((2 * int'(widest_length) - 2) / 3 + 1);
+                  scan_step  <= 6'd3;
                 end else begin
                   scan_count <= 5'(widest_length);
                   scan_step  <= 6'd2;
