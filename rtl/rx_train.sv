@@ -483,7 +483,6 @@ module rx_train #(
   logic       fail;
 
   assign sweep_start = (state == WAIT_FIRST && rx_first) || state == RESWEEP;
-
   assign busy = state != IDLE;
 
   function automatic logic [2:0] next_step_after(input logic [2:0] current, input logic [4:0] enabled);
@@ -692,6 +691,7 @@ module rx_train #(
                   vref         <= rescan_centre;
                   trained_vref <= rescan_centre;
                 end else begin
+                  dly  <= trained_dly;
                   vref <= trained_vref;
                 end
               end
