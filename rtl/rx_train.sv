@@ -469,11 +469,29 @@ module rx_train #(
     scan_pick = 6'(scan_first + scan_step * 6'(next_best_start + 4'((next_best_length - 5'd1) >> 1)));
   end
 
-  logic [35:0] rescan_centre;
+  // RESCAN EDGES
+  // An edge lies at the first failing code from inside, less the fraction
+  // that failed there as in step 2. Where no code tried fails, the edge is
+  // taken one code past the last, or at the end of the DAC span.
+  logic [5:0]             rescan_failing;
+  logic signed [5:0][9:0] rescan_edge;
+  logic signed [5:0][9:0] rescan_beyond;
+  logic [35:0]            rescan_centre;
 
   always_comb begin
-    for (int s = 0; s < 6; s++)
+    int code;
+    for (int s = 0; s < 6; s++) begin
+      code = rescan_code(trained_low[s], trained_high[s], count_index);
+      rescan_failing[s] = !(slicer_count[s] == '0 && words_counted != '0);
+      if (count_index < 6'(RESCAN_CODES)) begin
+        rescan_edge[s]   = 10'(4 * int'(clamp_code(code)) - int'(quarters_of(slicer_count[s], above_count[s])));
+        rescan_beyond[s] = (code >= 63) ? 10'(4 * 63 + 2) : 10'(4 * (code + 1));
+      end else begin
+        rescan_edge[s]   = 10'(4 * int'(clamp_code(code)) + int'(quarters_of(slicer_count[s], below_count[s])));
+        rescan_beyond[s] = (code <= 0) ? -10'sd2 : 10'(4 * (code - 1));
+      end
       rescan_centre[6*s +: 6] = clamp_code((int'($signed(rescan_low[s])) + int'($signed(rescan_high[s])) + 4) / 8);
+    end
   end
 
   // CONTROL
@@ -904,25 +922,20 @@ module rx_train #(
               scan_last   <= scan_raw;
             end
           end else begin
-            // the first failing code from inside, then the fraction that failed there
             for (int s = 0; s < 6; s++) begin
-              logic failing;
-              int   code;
-              failing = !(slicer_count[s] == '0 && words_counted != '0);
-              code    = rescan_code(trained_low[s], trained_high[s], count_index);
               if (count_index < 6'(RESCAN_CODES)) begin
-                if (!rescan_high_found[s] && failing) begin
-                  rescan_high[s]       <= 10'(4 * int'(clamp_code(code)) - int'(quarters_of(slicer_count[s], above_count[s])));
+                if (!rescan_high_found[s] && rescan_failing[s]) begin
+                  rescan_high[s]       <= rescan_edge[s];
                   rescan_high_found[s] <= 1'b1;
                 end else if (!rescan_high_found[s] && count_index == 6'(RESCAN_CODES - 1)) begin
-                  rescan_high[s] <= (code >= 63) ? 10'(4 * 63 + 2) : 10'(4 * (code + 1));
+                  rescan_high[s] <= rescan_beyond[s];
                 end
               end else begin
-                if (!rescan_low_found[s] && failing) begin
-                  rescan_low[s]       <= 10'(4 * int'(clamp_code(code)) + int'(quarters_of(slicer_count[s], below_count[s])));
+                if (!rescan_low_found[s] && rescan_failing[s]) begin
+                  rescan_low[s]       <= rescan_edge[s];
                   rescan_low_found[s] <= 1'b1;
                 end else if (!rescan_low_found[s] && count_index == 6'(2 * RESCAN_CODES - 1)) begin
-                  rescan_low[s] <= (code <= 0) ? -10'sd2 : 10'(4 * (code - 1));
+                  rescan_low[s] <= rescan_beyond[s];
                 end
               end
             end
