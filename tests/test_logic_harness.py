@@ -32,6 +32,13 @@ def test_training_fits_its_time(trained):
     assert 2000 < trained["cycles"] <= 3300
 
 
+def test_step_cycles_add_up_to_the_training_time(trained):
+    shares = trained["step_cycles"]
+    assert set(shares) == {"zq", "strobe", "vref", "framing", "recentre", "write_vref"}
+    assert sum(shares.values()) == trained["cycles"]
+    assert 150 < shares["zq"] < 300 and 700 < shares["strobe"] < 900
+
+
 def test_trace_covers_every_step(trained):
     steps = {entry["step"] for entry in trained["trace"]}
     assert steps == {"zq_pu", "zq_pd", "strobe", "vref", "framing", "recentre", "write_vref"}

@@ -18,8 +18,9 @@ def train(params, workdir, seed=1, overrides=None, framing=0):
 
     The result holds zq_pu, zq_pd, vref (6 codes, slicers high, middle, low on
     ckr then ckf), dly, framing, write_vref (high, middle, low), cycles (100 MHz
-    cycles from reset release to the end of training), trained, errors (a flag
-    each) and trace, a list of {cycle, step, code, count} with one entry per
+    cycles from reset release to the end of training), step_cycles (the share
+    of ZQ and of each training step in them), trained, errors (a flag each) and
+    trace, a list of {cycle, step, code, count} with one entry per
     comparator decision and per count window; the read sweeps also give each
     slicer's count under slicers. Raises SimulationError when the simulation
     cannot run or training does not end.
