@@ -1,9 +1,9 @@
 .subckt zq_replica zq_pu0 zq_pu1 zq_pu2 zq_pu3 zq_pu4 zq_pd0 zq_pd1 zq_pd2 zq_pd3 zq_pd4 en pd_step zq mid sense half vddq vss
 
-* Each replica leg is half a tx_driver segment leg: the same resistor widths at twice the length,
-* and switches of half the width, so every node sits at the segment's voltage at VDDQ/2.
-* A base is sixteen units, four in series of four in parallel, because one unit's 2.5 % mismatch
-* sigma in the kit would take most of the replica's 2 % budget. The array's is 0.6 %.
+* Each replica leg is half a tx_driver segment leg: each of the segment's resistors twice over in
+* series, and switches of half the width, so every node sits at the segment's voltage at VDDQ/2.
+* The weight-1 trim switch is one finger of half the segment's unit finger, and the other trim
+* switches keep the unit finger with half as many.
 
 * ENABLES
 xen_b_n en_b en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, static
@@ -49,94 +49,67 @@ xdown_enable4_n down_enable4 down_enable_b4 vss vss sky130_fd_pr__nfet_01v8 w=0.
 xdown_enable4_p down_enable4 down_enable_b4 vddq vddq sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, static
 
 * PULL-UP TO ZQ
-xzq_switch zq_rail en_b vddq vddq sky130_fd_pr__pfet_01v8 w=175 l=0.15 ad=50.75 as=50.75 pd=350.6 ps=350.6 $ half of the segment's pull-up switch
-xzq_base0_0 zq zq_base1 sky130_fd_pr__res_generic_po w=2 l=11.6 $ each unit 288 ohm, twice the segment's base, so the array is 288 ohm
-xzq_base0_1 zq zq_base1 sky130_fd_pr__res_generic_po w=2 l=11.6
-xzq_base0_2 zq zq_base1 sky130_fd_pr__res_generic_po w=2 l=11.6
-xzq_base0_3 zq zq_base1 sky130_fd_pr__res_generic_po w=2 l=11.6
-xzq_base1_0 zq_base1 zq_base2 sky130_fd_pr__res_generic_po w=2 l=11.6
-xzq_base1_1 zq_base1 zq_base2 sky130_fd_pr__res_generic_po w=2 l=11.6
-xzq_base1_2 zq_base1 zq_base2 sky130_fd_pr__res_generic_po w=2 l=11.6
-xzq_base1_3 zq_base1 zq_base2 sky130_fd_pr__res_generic_po w=2 l=11.6
-xzq_base2_0 zq_base2 zq_base3 sky130_fd_pr__res_generic_po w=2 l=11.6
-xzq_base2_1 zq_base2 zq_base3 sky130_fd_pr__res_generic_po w=2 l=11.6
-xzq_base2_2 zq_base2 zq_base3 sky130_fd_pr__res_generic_po w=2 l=11.6
-xzq_base2_3 zq_base2 zq_base3 sky130_fd_pr__res_generic_po w=2 l=11.6
-xzq_base3_0 zq_base3 zq_rail sky130_fd_pr__res_generic_po w=2 l=11.6
-xzq_base3_1 zq_base3 zq_rail sky130_fd_pr__res_generic_po w=2 l=11.6
-xzq_base3_2 zq_base3 zq_rail sky130_fd_pr__res_generic_po w=2 l=11.6
-xzq_base3_3 zq_base3 zq_rail sky130_fd_pr__res_generic_po w=2 l=11.6
-xzq_trim0 zq zq_trim0 sky130_fd_pr__res_generic_po w=1 l=208.16 $ weight 1
-xzq_trim_switch0 zq_trim0 up_enable_b0 zq_rail vddq sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ half of the segment's
-xzq_trim1 zq zq_trim1 sky130_fd_pr__res_generic_po w=1 l=104.08 $ weight 2
-xzq_trim_switch1 zq_trim1 up_enable_b1 zq_rail vddq sky130_fd_pr__pfet_01v8 w=3.55 l=0.15 ad=1.029 as=1.029 pd=7.68 ps=7.68 $ half of the segment's
-xzq_trim2 zq zq_trim2 sky130_fd_pr__res_generic_po w=1 l=52.04 $ weight 4
-xzq_trim_switch2 zq_trim2 up_enable_b2 zq_rail vddq sky130_fd_pr__pfet_01v8 w=7.1 l=0.15 ad=2.059 as=2.059 pd=14.78 ps=14.78 $ half of the segment's
-xzq_trim3 zq zq_trim3 sky130_fd_pr__res_generic_po w=2 l=53.58 $ weight 8
-xzq_trim_switch3 zq_trim3 up_enable_b3 zq_rail vddq sky130_fd_pr__pfet_01v8 w=14.2 l=0.15 ad=4.118 as=4.118 pd=28.98 ps=28.98 $ half of the segment's
-xzq_trim4 zq zq_trim4 sky130_fd_pr__res_generic_po w=2 l=26.8 $ weight 16
-xzq_trim_switch4 zq_trim4 up_enable_b4 zq_rail vddq sky130_fd_pr__pfet_01v8 w=28.45 l=0.15 ad=8.25 as=8.25 pd=57.48 ps=57.48 $ half of the segment's
+xzq_switch zq_rail en_b vddq vddq sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.38 $ half of the segment's switch, half as many fingers
+xzq_base_a zq zq_base vss sky130_fd_pr__res_high_po w=5.73 l=3.55 mult=2 m=2 $ the segment's base, twice in series
+xzq_base_b zq_base zq_rail vss sky130_fd_pr__res_high_po w=5.73 l=3.55 mult=2 m=2
+xzq_trim0_a zq zq_trim0_half vss sky130_fd_pr__res_high_po w=0.35 l=1.506 mult=1 m=1 $ weight 1, the segment's trim twice in series
+xzq_trim0_b zq_trim0_half zq_trim0 vss sky130_fd_pr__res_high_po w=0.35 l=1.506 mult=1 m=1
+xzq_trim_switch0 zq_trim0 up_enable_b0 zq_rail vddq sky130_fd_pr__pfet_01v8 w=0.72 l=0.15 ad=0.209 as=0.209 pd=2.02 ps=2.02 $ half the segment's unit finger
+xzq_trim1_a zq zq_trim1_half vss sky130_fd_pr__res_high_po w=0.35 l=1.506 mult=2 m=2 $ weight 2
+xzq_trim1_b zq_trim1_half zq_trim1 vss sky130_fd_pr__res_high_po w=0.35 l=1.506 mult=2 m=2
+xzq_trim_switch1 zq_trim1 up_enable_b1 zq_rail vddq sky130_fd_pr__pfet_01v8 w=1.44 l=0.15 ad=0.418 as=0.418 pd=3.46 ps=3.46 $ half of the segment's, unit fingers
+xzq_trim2_a zq zq_trim2_half vss sky130_fd_pr__res_high_po w=0.35 l=1.506 mult=4 m=4 $ weight 4
+xzq_trim2_b zq_trim2_half zq_trim2 vss sky130_fd_pr__res_high_po w=0.35 l=1.506 mult=4 m=4
+xzq_trim_switch2 zq_trim2 up_enable_b2 zq_rail vddq sky130_fd_pr__pfet_01v8 w=2.88 l=0.15 nf=2 ad=0.418 as=0.835 pd=3.46 ps=6.92
+xzq_trim3_a zq zq_trim3_half vss sky130_fd_pr__res_high_po w=0.35 l=1.506 mult=8 m=8 $ weight 8
+xzq_trim3_b zq_trim3_half zq_trim3 vss sky130_fd_pr__res_high_po w=0.35 l=1.506 mult=8 m=8
+xzq_trim_switch3 zq_trim3 up_enable_b3 zq_rail vddq sky130_fd_pr__pfet_01v8 w=5.76 l=0.15 nf=4 ad=0.835 as=1.253 pd=6.92 ps=10.38
+xzq_trim4_a zq zq_trim4_half vss sky130_fd_pr__res_high_po w=0.35 l=1.506 mult=16 m=16 $ weight 16
+xzq_trim4_b zq_trim4_half zq_trim4 vss sky130_fd_pr__res_high_po w=0.35 l=1.506 mult=16 m=16
+xzq_trim_switch4 zq_trim4 up_enable_b4 zq_rail vddq sky130_fd_pr__pfet_01v8 w=11.52 l=0.15 nf=8 ad=1.67 as=2.088 pd=13.84 ps=17.3
 czq_rail zq_rail vss 10f $ wire estimate
 
 * PULL-UP TO MID
 * A copy of the pull-up to zq, so the pull-down is matched against the pull-up the first step found.
-xmid_switch mid_rail en_b vddq vddq sky130_fd_pr__pfet_01v8 w=175 l=0.15 ad=50.75 as=50.75 pd=350.6 ps=350.6 $ same as xzq_switch
-xmid_base0_0 mid mid_base1 sky130_fd_pr__res_generic_po w=2 l=11.6 $ same as the zq base array
-xmid_base0_1 mid mid_base1 sky130_fd_pr__res_generic_po w=2 l=11.6
-xmid_base0_2 mid mid_base1 sky130_fd_pr__res_generic_po w=2 l=11.6
-xmid_base0_3 mid mid_base1 sky130_fd_pr__res_generic_po w=2 l=11.6
-xmid_base1_0 mid_base1 mid_base2 sky130_fd_pr__res_generic_po w=2 l=11.6
-xmid_base1_1 mid_base1 mid_base2 sky130_fd_pr__res_generic_po w=2 l=11.6
-xmid_base1_2 mid_base1 mid_base2 sky130_fd_pr__res_generic_po w=2 l=11.6
-xmid_base1_3 mid_base1 mid_base2 sky130_fd_pr__res_generic_po w=2 l=11.6
-xmid_base2_0 mid_base2 mid_base3 sky130_fd_pr__res_generic_po w=2 l=11.6
-xmid_base2_1 mid_base2 mid_base3 sky130_fd_pr__res_generic_po w=2 l=11.6
-xmid_base2_2 mid_base2 mid_base3 sky130_fd_pr__res_generic_po w=2 l=11.6
-xmid_base2_3 mid_base2 mid_base3 sky130_fd_pr__res_generic_po w=2 l=11.6
-xmid_base3_0 mid_base3 mid_rail sky130_fd_pr__res_generic_po w=2 l=11.6
-xmid_base3_1 mid_base3 mid_rail sky130_fd_pr__res_generic_po w=2 l=11.6
-xmid_base3_2 mid_base3 mid_rail sky130_fd_pr__res_generic_po w=2 l=11.6
-xmid_base3_3 mid_base3 mid_rail sky130_fd_pr__res_generic_po w=2 l=11.6
-xmid_trim0 mid mid_trim0 sky130_fd_pr__res_generic_po w=1 l=208.16 $ weight 1
-xmid_trim_switch0 mid_trim0 up_enable_b0 mid_rail vddq sky130_fd_pr__pfet_01v8 w=1.8 l=0.15 ad=0.522 as=0.522 pd=4.18 ps=4.18 $ same as xzq_trim_switch0
-xmid_trim1 mid mid_trim1 sky130_fd_pr__res_generic_po w=1 l=104.08 $ weight 2
-xmid_trim_switch1 mid_trim1 up_enable_b1 mid_rail vddq sky130_fd_pr__pfet_01v8 w=3.55 l=0.15 ad=1.029 as=1.029 pd=7.68 ps=7.68 $ same as xzq_trim_switch1
-xmid_trim2 mid mid_trim2 sky130_fd_pr__res_generic_po w=1 l=52.04 $ weight 4
-xmid_trim_switch2 mid_trim2 up_enable_b2 mid_rail vddq sky130_fd_pr__pfet_01v8 w=7.1 l=0.15 ad=2.059 as=2.059 pd=14.78 ps=14.78 $ same as xzq_trim_switch2
-xmid_trim3 mid mid_trim3 sky130_fd_pr__res_generic_po w=2 l=53.58 $ weight 8
-xmid_trim_switch3 mid_trim3 up_enable_b3 mid_rail vddq sky130_fd_pr__pfet_01v8 w=14.2 l=0.15 ad=4.118 as=4.118 pd=28.98 ps=28.98 $ same as xzq_trim_switch3
-xmid_trim4 mid mid_trim4 sky130_fd_pr__res_generic_po w=2 l=26.8 $ weight 16
-xmid_trim_switch4 mid_trim4 up_enable_b4 mid_rail vddq sky130_fd_pr__pfet_01v8 w=28.45 l=0.15 ad=8.25 as=8.25 pd=57.48 ps=57.48 $ same as xzq_trim_switch4
+xmid_switch mid_rail en_b vddq vddq sky130_fd_pr__pfet_01v8 w=120 l=0.15 nf=20 ad=17.4 as=19.14 pd=125.8 ps=138.38 $ same as xzq_switch
+xmid_base_a mid mid_base vss sky130_fd_pr__res_high_po w=5.73 l=3.55 mult=2 m=2 $ same as the zq base
+xmid_base_b mid_base mid_rail vss sky130_fd_pr__res_high_po w=5.73 l=3.55 mult=2 m=2
+xmid_trim0_a mid mid_trim0_half vss sky130_fd_pr__res_high_po w=0.35 l=1.506 mult=1 m=1 $ weight 1, the segment's trim twice in series
+xmid_trim0_b mid_trim0_half mid_trim0 vss sky130_fd_pr__res_high_po w=0.35 l=1.506 mult=1 m=1
+xmid_trim_switch0 mid_trim0 up_enable_b0 mid_rail vddq sky130_fd_pr__pfet_01v8 w=0.72 l=0.15 ad=0.209 as=0.209 pd=2.02 ps=2.02 $ half the segment's unit finger
+xmid_trim1_a mid mid_trim1_half vss sky130_fd_pr__res_high_po w=0.35 l=1.506 mult=2 m=2 $ weight 2
+xmid_trim1_b mid_trim1_half mid_trim1 vss sky130_fd_pr__res_high_po w=0.35 l=1.506 mult=2 m=2
+xmid_trim_switch1 mid_trim1 up_enable_b1 mid_rail vddq sky130_fd_pr__pfet_01v8 w=1.44 l=0.15 ad=0.418 as=0.418 pd=3.46 ps=3.46 $ half of the segment's, unit fingers
+xmid_trim2_a mid mid_trim2_half vss sky130_fd_pr__res_high_po w=0.35 l=1.506 mult=4 m=4 $ weight 4
+xmid_trim2_b mid_trim2_half mid_trim2 vss sky130_fd_pr__res_high_po w=0.35 l=1.506 mult=4 m=4
+xmid_trim_switch2 mid_trim2 up_enable_b2 mid_rail vddq sky130_fd_pr__pfet_01v8 w=2.88 l=0.15 nf=2 ad=0.418 as=0.835 pd=3.46 ps=6.92
+xmid_trim3_a mid mid_trim3_half vss sky130_fd_pr__res_high_po w=0.35 l=1.506 mult=8 m=8 $ weight 8
+xmid_trim3_b mid_trim3_half mid_trim3 vss sky130_fd_pr__res_high_po w=0.35 l=1.506 mult=8 m=8
+xmid_trim_switch3 mid_trim3 up_enable_b3 mid_rail vddq sky130_fd_pr__pfet_01v8 w=5.76 l=0.15 nf=4 ad=0.835 as=1.253 pd=6.92 ps=10.38
+xmid_trim4_a mid mid_trim4_half vss sky130_fd_pr__res_high_po w=0.35 l=1.506 mult=16 m=16 $ weight 16
+xmid_trim4_b mid_trim4_half mid_trim4 vss sky130_fd_pr__res_high_po w=0.35 l=1.506 mult=16 m=16
+xmid_trim_switch4 mid_trim4 up_enable_b4 mid_rail vddq sky130_fd_pr__pfet_01v8 w=11.52 l=0.15 nf=8 ad=1.67 as=2.088 pd=13.84 ps=17.3
 cmid_rail mid_rail vss 10f $ wire estimate
 
 * PULL-DOWN FROM MID
-xdown_switch down_rail en_on vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.15 ad=23.2 as=23.2 pd=160.6 ps=160.6 $ half of the segment's pull-down switch
-xdown_base0_0 mid down_base1 sky130_fd_pr__res_generic_po w=2 l=11.94 $ each unit 296 ohm, twice the segment's base, so the array is 296 ohm
-xdown_base0_1 mid down_base1 sky130_fd_pr__res_generic_po w=2 l=11.94
-xdown_base0_2 mid down_base1 sky130_fd_pr__res_generic_po w=2 l=11.94
-xdown_base0_3 mid down_base1 sky130_fd_pr__res_generic_po w=2 l=11.94
-xdown_base1_0 down_base1 down_base2 sky130_fd_pr__res_generic_po w=2 l=11.94
-xdown_base1_1 down_base1 down_base2 sky130_fd_pr__res_generic_po w=2 l=11.94
-xdown_base1_2 down_base1 down_base2 sky130_fd_pr__res_generic_po w=2 l=11.94
-xdown_base1_3 down_base1 down_base2 sky130_fd_pr__res_generic_po w=2 l=11.94
-xdown_base2_0 down_base2 down_base3 sky130_fd_pr__res_generic_po w=2 l=11.94
-xdown_base2_1 down_base2 down_base3 sky130_fd_pr__res_generic_po w=2 l=11.94
-xdown_base2_2 down_base2 down_base3 sky130_fd_pr__res_generic_po w=2 l=11.94
-xdown_base2_3 down_base2 down_base3 sky130_fd_pr__res_generic_po w=2 l=11.94
-xdown_base3_0 down_base3 down_rail sky130_fd_pr__res_generic_po w=2 l=11.94
-xdown_base3_1 down_base3 down_rail sky130_fd_pr__res_generic_po w=2 l=11.94
-xdown_base3_2 down_base3 down_rail sky130_fd_pr__res_generic_po w=2 l=11.94
-xdown_base3_3 down_base3 down_rail sky130_fd_pr__res_generic_po w=2 l=11.94
-xdown_trim0 mid down_trim0 sky130_fd_pr__res_generic_po w=1 l=254.16 $ weight 1
-xdown_trim_switch0 down_trim0 down_enable0 down_rail vss sky130_fd_pr__nfet_01v8 w=1.15 l=0.15 ad=0.3335 as=0.3335 pd=2.88 ps=2.88 $ half of the segment's
-xdown_trim1 mid down_trim1 sky130_fd_pr__res_generic_po w=1 l=127.08 $ weight 2
-xdown_trim_switch1 down_trim1 down_enable1 down_rail vss sky130_fd_pr__nfet_01v8 w=2.3 l=0.15 ad=0.667 as=0.667 pd=5.18 ps=5.18 $ half of the segment's
-xdown_trim2 mid down_trim2 sky130_fd_pr__res_generic_po w=1 l=63.54 $ weight 4
-xdown_trim_switch2 down_trim2 down_enable2 down_rail vss sky130_fd_pr__nfet_01v8 w=4.6 l=0.15 ad=1.334 as=1.334 pd=9.78 ps=9.78 $ half of the segment's
-xdown_trim3 mid down_trim3 sky130_fd_pr__res_generic_po w=2 l=65.42 $ weight 8
-xdown_trim_switch3 down_trim3 down_enable3 down_rail vss sky130_fd_pr__nfet_01v8 w=9.2 l=0.15 ad=2.668 as=2.668 pd=18.98 ps=18.98 $ half of the segment's
-xdown_trim4 mid down_trim4 sky130_fd_pr__res_generic_po w=2 l=32.72 $ weight 16
-xdown_trim_switch4 down_trim4 down_enable4 down_rail vss sky130_fd_pr__nfet_01v8 w=18.4 l=0.15 ad=5.336 as=5.336 pd=37.38 ps=37.38 $ half of the segment's
+xdown_switch down_rail en_on vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ half of the segment's switch, half as many fingers
+xdown_base_a mid down_base vss sky130_fd_pr__res_high_po w=5.73 l=1.196 mult=1 m=1 $ the segment's base, twice in series
+xdown_base_b down_base down_rail vss sky130_fd_pr__res_high_po w=5.73 l=1.196 mult=1 m=1
+xdown_trim0_a mid down_trim0_half vss sky130_fd_pr__res_high_po w=0.35 l=4.388 mult=1 m=1 $ weight 1, the segment's trim twice in series
+xdown_trim0_b down_trim0_half down_trim0 vss sky130_fd_pr__res_high_po w=0.35 l=4.388 mult=1 m=1
+xdown_trim_switch0 down_trim0 down_enable0 down_rail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half the segment's unit finger
+xdown_trim1_a mid down_trim1_half vss sky130_fd_pr__res_high_po w=0.35 l=4.388 mult=2 m=2 $ weight 2
+xdown_trim1_b down_trim1_half down_trim1 vss sky130_fd_pr__res_high_po w=0.35 l=4.388 mult=2 m=2
+xdown_trim_switch1 down_trim1 down_enable1 down_rail vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ half of the segment's, unit fingers
+xdown_trim2_a mid down_trim2_half vss sky130_fd_pr__res_high_po w=0.35 l=4.388 mult=4 m=4 $ weight 4
+xdown_trim2_b down_trim2_half down_trim2 vss sky130_fd_pr__res_high_po w=0.35 l=4.388 mult=4 m=4
+xdown_trim_switch2 down_trim2 down_enable2 down_rail vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.244 as=0.487 pd=2.26 ps=4.52
+xdown_trim3_a mid down_trim3_half vss sky130_fd_pr__res_high_po w=0.35 l=4.388 mult=8 m=8 $ weight 8
+xdown_trim3_b down_trim3_half down_trim3 vss sky130_fd_pr__res_high_po w=0.35 l=4.388 mult=8 m=8
+xdown_trim_switch3 down_trim3 down_enable3 down_rail vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=4 ad=0.487 as=0.731 pd=4.52 ps=6.78
+xdown_trim4_a mid down_trim4_half vss sky130_fd_pr__res_high_po w=0.35 l=4.388 mult=16 m=16 $ weight 16
+xdown_trim4_b down_trim4_half down_trim4 vss sky130_fd_pr__res_high_po w=0.35 l=4.388 mult=16 m=16
+xdown_trim_switch4 down_trim4 down_enable4 down_rail vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=8 ad=0.974 as=1.218 pd=9.04 ps=11.3
 cdown_rail down_rail vss 10f $ wire estimate
 cmid mid vss 20f $ wire estimate
 
