@@ -103,50 +103,50 @@ Xdown_a0_n down_a0 down_b0 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24
 Xdown_a0_p down_a0 down_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, first taper stage
 Xdown_c0_n down_c0 down_a0 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sized with the VDDQ stage it drives
 Xdown_c0_p down_c0 down_a0 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ short overlap of the clamp and the turn-on PMOS
-Xdown_gate0_n down_gate0 down_c0 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ weak tail below the clamp sets the rising pad edge
-Xdown_gate0_p down_gate0 down_c0 vddq vddq sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ turn-on sets the falling pad edge
+Xdown_gate0_n down_gate0 down_c0 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak tail below the clamp sets the rising pad edge
+Xdown_gate0_p down_gate0 down_c0 vddq vddq sky130_fd_pr__pfet_01v8 w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ turn-on sets the falling pad edge
 * The clamp pulls down_gate from VDDQ to about one PMOS threshold as soon as up_b falls, so the
 * turn-off does not spend time where the oversized switch is still fully on.
-Xdown_clamp0 down_gate0 up_b0 vss vddq sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ fast turn-off down to the switch threshold, matches the rise and fall delays
+Xdown_clamp0 down_gate0 up_b0 vss vddq sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ fast turn-off down to the switch threshold, matches the rise and fall delays
 Xup_a0_n up_a0 up_b0 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ drives the wide VDDQ stage
 Xup_a0_p up_a0 up_b0 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ drives the wide VDDQ stage
-Xup_gate0_n up_gate0 up_a0 vss vss sky130_fd_pr__nfet_01v8 w=6.9 l=0.15 ad=2.001 as=2.001 pd=14.38 ps=14.38 $ turns the pull-up on soon after the pull-down lets go, sets the full-step rising edge
-Xup_gate0_p up_gate0 up_a0 vddq vddq sky130_fd_pr__pfet_01v8 w=27.6 l=0.15 ad=8.004 as=8.004 pd=55.78 ps=55.78 $ strong, turns the pull-up off ahead of the pull-down
+Xup_gate0_n up_gate0 up_a0 vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=0.15 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ turns the pull-up on soon after the pull-down lets go, sets the full-step rising edge
+Xup_gate0_p up_gate0 up_a0 vddq vddq sky130_fd_pr__pfet_01v8 w=34.3 l=0.15 ad=9.947 as=9.947 pd=69.18 ps=69.18 $ strong, turns the pull-up off ahead of the pull-down
 Cdown_gate_wire0 down_gate0 vss 15f $ wire estimate
 Cup_gate_wire0 up_gate0 vss 15f $ wire estimate
 
 * SEGMENT 0 LEGS
 * Bases and trims are units of res_high_po. Their heads do not drift with temperature, so a leg
 * spreads less over corners than one of res_generic_po, and the trim range keeps room at both ends.
-* Each trim weight is built of equal units (resistors by m, switches one finger a unit), so the
-* weights stay binary at every corner. The kit's res_high_po model carries its own capacitance to the
+* Each trim weight is built of equal units (resistor and switch alike, by m), so the weights
+* stay binary at every corner. The kit's res_high_po model carries its own capacitance to the
 * substrate. The rail wire estimates follow the narrower switches.
-Xdown_switch0 down_rail0 down_gate0 vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ about 12 ohm, 8 % of the leg, so the NMOS spread stays small, 16 fingers of 4 um with the drains shared
-Xdown_base0 pad down_rail0 vss sky130_fd_pr__res_high_po w=0.35 l=2.84 mult=28 m=28 $ 135 ohm in 28 units, so the kit's mismatch averages to about 0.6 %
-Xdown_trim0_0 pad down_trim0_0 vss sky130_fd_pr__res_high_po w=0.35 l=4.234 mult=1 m=1 $ weight 1, units of about 6090 ohm with the switch
-Xdown_trim_switch0_0 down_trim0_0 down_enable0 down_rail0 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 15 % of the trim leg, one finger a unit
-Xdown_trim0_1 pad down_trim0_1 vss sky130_fd_pr__res_high_po w=0.35 l=4.234 mult=2 m=2 $ weight 2
-Xdown_trim_switch0_1 down_trim0_1 down_enable1 down_rail0 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.244 as=0.487 pd=2.26 ps=4.52
-Xdown_trim0_2 pad down_trim0_2 vss sky130_fd_pr__res_high_po w=0.35 l=4.234 mult=4 m=4 $ weight 4
-Xdown_trim_switch0_2 down_trim0_2 down_enable2 down_rail0 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=4 ad=0.487 as=0.731 pd=4.52 ps=6.78
-Xdown_trim0_3 pad down_trim0_3 vss sky130_fd_pr__res_high_po w=0.35 l=4.234 mult=8 m=8 $ weight 8
-Xdown_trim_switch0_3 down_trim0_3 down_enable3 down_rail0 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=8 ad=0.974 as=1.218 pd=9.04 ps=11.3
-Xdown_trim0_4 pad down_trim0_4 vss sky130_fd_pr__res_high_po w=0.35 l=4.234 mult=16 m=16 $ weight 16
-Xdown_trim_switch0_4 down_trim0_4 down_enable4 down_rail0 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=16 ad=1.949 as=2.192 pd=18.08 ps=20.34
-Xup_switch0 up_rail0 up_gate0 vddq vddq sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=40 ad=34.8 as=36.54 pd=251.6 ps=264.18 $ about 14 ohm, 9 % of the leg, narrower makes the first trim step too coarse, 40 fingers of 6 um with the drains shared
-Xup_base0 pad up_rail0 vss sky130_fd_pr__res_high_po w=0.35 l=2.809 mult=28 m=28 $ 134 ohm in 28 units, so the kit's mismatch averages to about 0.6 %
-Xup_trim0_0 pad up_trim0_0 vss sky130_fd_pr__res_high_po w=0.35 l=1.484 mult=1 m=1 $ weight 1, units of about 4880 ohm with the switch
-Xup_trim_switch0_0 up_trim0_0 up_enable_b0 up_rail0 vddq sky130_fd_pr__pfet_01v8 w=1.36 l=0.15 ad=0.394 as=0.394 pd=3.3 ps=3.3 $ 50 % of the trim leg, one finger a unit
-Xup_trim0_1 pad up_trim0_1 vss sky130_fd_pr__res_high_po w=0.35 l=1.484 mult=2 m=2 $ weight 2
-Xup_trim_switch0_1 up_trim0_1 up_enable_b1 up_rail0 vddq sky130_fd_pr__pfet_01v8 w=2.72 l=0.15 nf=2 ad=0.394 as=0.789 pd=3.3 ps=6.6
-Xup_trim0_2 pad up_trim0_2 vss sky130_fd_pr__res_high_po w=0.35 l=1.484 mult=4 m=4 $ weight 4
-Xup_trim_switch0_2 up_trim0_2 up_enable_b2 up_rail0 vddq sky130_fd_pr__pfet_01v8 w=5.44 l=0.15 nf=4 ad=0.789 as=1.183 pd=6.6 ps=9.9
-Xup_trim0_3 pad up_trim0_3 vss sky130_fd_pr__res_high_po w=0.35 l=1.484 mult=8 m=8 $ weight 8
-Xup_trim_switch0_3 up_trim0_3 up_enable_b3 up_rail0 vddq sky130_fd_pr__pfet_01v8 w=10.88 l=0.15 nf=8 ad=1.578 as=1.972 pd=13.2 ps=16.5
-Xup_trim0_4 pad up_trim0_4 vss sky130_fd_pr__res_high_po w=0.35 l=1.484 mult=16 m=16 $ weight 16
-Xup_trim_switch0_4 up_trim0_4 up_enable_b4 up_rail0 vddq sky130_fd_pr__pfet_01v8 w=21.76 l=0.15 nf=16 ad=3.155 as=3.55 pd=26.4 ps=29.7
-Cdown_rail_wire0 down_rail0 vss 10f $ wire estimate
-Cup_rail_wire0 up_rail0 vss 14f $ wire estimate
+Xdown_switch0 down_rail0 down_gate0 vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ about 7 ohm, 4 % of the leg, keeps the leg linear up to the L1 level and its spread small, 24 fingers of 5 um with the drains shared
+Xdown_base0 pad down_rail0 vss sky130_fd_pr__res_high_po w=0.35 l=3.011 mult=28 m=28 $ 141 ohm in 28 units, so the kit's mismatch averages to about 0.6 %
+Xdown_trim0_0 pad down_trim0_0 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=1 m=1 $ weight 1, units of about 7130 ohm with the switch
+Xdown_trim_switch0_0 down_trim0_0 down_enable0 down_rail0 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 mult=1 m=1 ad=0.267 as=0.267 pd=2.42 ps=2.42 $ 12 % of the trim leg
+Xdown_trim0_1 pad down_trim0_1 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=2 m=2 $ weight 2
+Xdown_trim_switch0_1 down_trim0_1 down_enable1 down_rail0 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 mult=2 m=2 ad=0.133 as=0.267 pd=1.21 ps=2.42
+Xdown_trim0_2 pad down_trim0_2 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=4 m=4 $ weight 4
+Xdown_trim_switch0_2 down_trim0_2 down_enable2 down_rail0 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 mult=4 m=4 ad=0.133 as=0.2 pd=1.21 ps=1.81
+Xdown_trim0_3 pad down_trim0_3 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=8 m=8 $ weight 8
+Xdown_trim_switch0_3 down_trim0_3 down_enable3 down_rail0 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 mult=8 m=8 ad=0.133 as=0.167 pd=1.21 ps=1.51
+Xdown_trim0_4 pad down_trim0_4 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=16 m=16 $ weight 16
+Xdown_trim_switch0_4 down_trim0_4 down_enable4 down_rail0 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 mult=16 m=16 ad=0.133 as=0.15 pd=1.21 ps=1.36
+Xup_switch0 up_rail0 up_gate0 vddq vddq sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=50 ad=43.5 as=45.24 pd=314.5 ps=327.08 $ about 11 ohm, 7 % of the leg, narrower bends the leg's I-V and coarsens the first trim step, 50 fingers of 6 um with the drains shared
+Xup_base0 pad up_rail0 vss sky130_fd_pr__res_high_po w=0.35 l=2.892 mult=28 m=28 $ 137 ohm in 28 units, so the kit's mismatch averages to about 0.6 %
+Xup_trim0_0 pad up_trim0_0 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=1 m=1 $ weight 1, units of about 6520 ohm with the switch
+Xup_trim_switch0_0 up_trim0_0 up_enable_b0 up_rail0 vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=1 m=1 ad=0.742 as=0.742 pd=5.7 ps=5.7 $ 20 % of the trim leg
+Xup_trim0_1 pad up_trim0_1 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=2 m=2 $ weight 2
+Xup_trim_switch0_1 up_trim0_1 up_enable_b1 up_rail0 vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=2 m=2 ad=0.371 as=0.742 pd=2.85 ps=5.7
+Xup_trim0_2 pad up_trim0_2 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=4 m=4 $ weight 4
+Xup_trim_switch0_2 up_trim0_2 up_enable_b2 up_rail0 vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=4 m=4 ad=0.371 as=0.557 pd=2.85 ps=4.28
+Xup_trim0_3 pad up_trim0_3 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=8 m=8 $ weight 8
+Xup_trim_switch0_3 up_trim0_3 up_enable_b3 up_rail0 vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=8 m=8 ad=0.371 as=0.464 pd=2.85 ps=3.56
+Xup_trim0_4 pad up_trim0_4 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=16 m=16 $ weight 16
+Xup_trim_switch0_4 up_trim0_4 up_enable_b4 up_rail0 vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=16 m=16 ad=0.371 as=0.418 pd=2.85 ps=3.21
+Cdown_rail_wire0 down_rail0 vss 15f $ wire estimate
+Cup_rail_wire0 up_rail0 vss 17f $ wire estimate
 
 * SEGMENT 1 PRE-DRIVER
 Xt_b1_n t1_b t1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the wider AOI input
@@ -167,43 +167,43 @@ Xdown_a1_n down_a1 down_b1 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24
 Xdown_a1_p down_a1 down_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, first taper stage
 Xdown_c1_n down_c1 down_a1 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sized with the VDDQ stage it drives
 Xdown_c1_p down_c1 down_a1 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ short overlap of the clamp and the turn-on PMOS
-Xdown_gate1_n down_gate1 down_c1 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ weak tail below the clamp sets the rising pad edge
-Xdown_gate1_p down_gate1 down_c1 vddq vddq sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ turn-on sets the falling pad edge
-Xdown_clamp1 down_gate1 up_b1 vss vddq sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ fast turn-off down to the switch threshold, matches the rise and fall delays
+Xdown_gate1_n down_gate1 down_c1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak tail below the clamp sets the rising pad edge
+Xdown_gate1_p down_gate1 down_c1 vddq vddq sky130_fd_pr__pfet_01v8 w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ turn-on sets the falling pad edge
+Xdown_clamp1 down_gate1 up_b1 vss vddq sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ fast turn-off down to the switch threshold, matches the rise and fall delays
 Xup_a1_n up_a1 up_b1 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ drives the wide VDDQ stage
 Xup_a1_p up_a1 up_b1 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ drives the wide VDDQ stage
-Xup_gate1_n up_gate1 up_a1 vss vss sky130_fd_pr__nfet_01v8 w=6.9 l=0.15 ad=2.001 as=2.001 pd=14.38 ps=14.38 $ turns the pull-up on soon after the pull-down lets go, sets the full-step rising edge
-Xup_gate1_p up_gate1 up_a1 vddq vddq sky130_fd_pr__pfet_01v8 w=27.6 l=0.15 ad=8.004 as=8.004 pd=55.78 ps=55.78 $ strong, turns the pull-up off ahead of the pull-down
+Xup_gate1_n up_gate1 up_a1 vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=0.15 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ turns the pull-up on soon after the pull-down lets go, sets the full-step rising edge
+Xup_gate1_p up_gate1 up_a1 vddq vddq sky130_fd_pr__pfet_01v8 w=34.3 l=0.15 ad=9.947 as=9.947 pd=69.18 ps=69.18 $ strong, turns the pull-up off ahead of the pull-down
 Cdown_gate_wire1 down_gate1 vss 15f $ wire estimate
 Cup_gate_wire1 up_gate1 vss 15f $ wire estimate
 
 * SEGMENT 1 LEGS
-Xdown_switch1 down_rail1 down_gate1 vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ about 12 ohm, 8 % of the leg, so the NMOS spread stays small, 16 fingers of 4 um with the drains shared
-Xdown_base1 pad down_rail1 vss sky130_fd_pr__res_high_po w=0.35 l=2.84 mult=28 m=28 $ 135 ohm in 28 units, so the kit's mismatch averages to about 0.6 %
-Xdown_trim1_0 pad down_trim1_0 vss sky130_fd_pr__res_high_po w=0.35 l=4.234 mult=1 m=1 $ weight 1, units of about 6090 ohm with the switch
-Xdown_trim_switch1_0 down_trim1_0 down_enable0 down_rail1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 15 % of the trim leg, one finger a unit
-Xdown_trim1_1 pad down_trim1_1 vss sky130_fd_pr__res_high_po w=0.35 l=4.234 mult=2 m=2 $ weight 2
-Xdown_trim_switch1_1 down_trim1_1 down_enable1 down_rail1 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.244 as=0.487 pd=2.26 ps=4.52
-Xdown_trim1_2 pad down_trim1_2 vss sky130_fd_pr__res_high_po w=0.35 l=4.234 mult=4 m=4 $ weight 4
-Xdown_trim_switch1_2 down_trim1_2 down_enable2 down_rail1 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=4 ad=0.487 as=0.731 pd=4.52 ps=6.78
-Xdown_trim1_3 pad down_trim1_3 vss sky130_fd_pr__res_high_po w=0.35 l=4.234 mult=8 m=8 $ weight 8
-Xdown_trim_switch1_3 down_trim1_3 down_enable3 down_rail1 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=8 ad=0.974 as=1.218 pd=9.04 ps=11.3
-Xdown_trim1_4 pad down_trim1_4 vss sky130_fd_pr__res_high_po w=0.35 l=4.234 mult=16 m=16 $ weight 16
-Xdown_trim_switch1_4 down_trim1_4 down_enable4 down_rail1 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=16 ad=1.949 as=2.192 pd=18.08 ps=20.34
-Xup_switch1 up_rail1 up_gate1 vddq vddq sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=40 ad=34.8 as=36.54 pd=251.6 ps=264.18 $ about 14 ohm, 9 % of the leg, narrower makes the first trim step too coarse, 40 fingers of 6 um with the drains shared
-Xup_base1 pad up_rail1 vss sky130_fd_pr__res_high_po w=0.35 l=2.809 mult=28 m=28 $ 134 ohm in 28 units, so the kit's mismatch averages to about 0.6 %
-Xup_trim1_0 pad up_trim1_0 vss sky130_fd_pr__res_high_po w=0.35 l=1.484 mult=1 m=1 $ weight 1, units of about 4880 ohm with the switch
-Xup_trim_switch1_0 up_trim1_0 up_enable_b0 up_rail1 vddq sky130_fd_pr__pfet_01v8 w=1.36 l=0.15 ad=0.394 as=0.394 pd=3.3 ps=3.3 $ 50 % of the trim leg, one finger a unit
-Xup_trim1_1 pad up_trim1_1 vss sky130_fd_pr__res_high_po w=0.35 l=1.484 mult=2 m=2 $ weight 2
-Xup_trim_switch1_1 up_trim1_1 up_enable_b1 up_rail1 vddq sky130_fd_pr__pfet_01v8 w=2.72 l=0.15 nf=2 ad=0.394 as=0.789 pd=3.3 ps=6.6
-Xup_trim1_2 pad up_trim1_2 vss sky130_fd_pr__res_high_po w=0.35 l=1.484 mult=4 m=4 $ weight 4
-Xup_trim_switch1_2 up_trim1_2 up_enable_b2 up_rail1 vddq sky130_fd_pr__pfet_01v8 w=5.44 l=0.15 nf=4 ad=0.789 as=1.183 pd=6.6 ps=9.9
-Xup_trim1_3 pad up_trim1_3 vss sky130_fd_pr__res_high_po w=0.35 l=1.484 mult=8 m=8 $ weight 8
-Xup_trim_switch1_3 up_trim1_3 up_enable_b3 up_rail1 vddq sky130_fd_pr__pfet_01v8 w=10.88 l=0.15 nf=8 ad=1.578 as=1.972 pd=13.2 ps=16.5
-Xup_trim1_4 pad up_trim1_4 vss sky130_fd_pr__res_high_po w=0.35 l=1.484 mult=16 m=16 $ weight 16
-Xup_trim_switch1_4 up_trim1_4 up_enable_b4 up_rail1 vddq sky130_fd_pr__pfet_01v8 w=21.76 l=0.15 nf=16 ad=3.155 as=3.55 pd=26.4 ps=29.7
-Cdown_rail_wire1 down_rail1 vss 10f $ wire estimate
-Cup_rail_wire1 up_rail1 vss 14f $ wire estimate
+Xdown_switch1 down_rail1 down_gate1 vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ about 7 ohm, 4 % of the leg, keeps the leg linear up to the L1 level and its spread small, 24 fingers of 5 um with the drains shared
+Xdown_base1 pad down_rail1 vss sky130_fd_pr__res_high_po w=0.35 l=3.011 mult=28 m=28 $ 141 ohm in 28 units, so the kit's mismatch averages to about 0.6 %
+Xdown_trim1_0 pad down_trim1_0 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=1 m=1 $ weight 1, units of about 7130 ohm with the switch
+Xdown_trim_switch1_0 down_trim1_0 down_enable0 down_rail1 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 mult=1 m=1 ad=0.267 as=0.267 pd=2.42 ps=2.42 $ 12 % of the trim leg
+Xdown_trim1_1 pad down_trim1_1 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=2 m=2 $ weight 2
+Xdown_trim_switch1_1 down_trim1_1 down_enable1 down_rail1 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 mult=2 m=2 ad=0.133 as=0.267 pd=1.21 ps=2.42
+Xdown_trim1_2 pad down_trim1_2 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=4 m=4 $ weight 4
+Xdown_trim_switch1_2 down_trim1_2 down_enable2 down_rail1 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 mult=4 m=4 ad=0.133 as=0.2 pd=1.21 ps=1.81
+Xdown_trim1_3 pad down_trim1_3 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=8 m=8 $ weight 8
+Xdown_trim_switch1_3 down_trim1_3 down_enable3 down_rail1 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 mult=8 m=8 ad=0.133 as=0.167 pd=1.21 ps=1.51
+Xdown_trim1_4 pad down_trim1_4 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=16 m=16 $ weight 16
+Xdown_trim_switch1_4 down_trim1_4 down_enable4 down_rail1 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 mult=16 m=16 ad=0.133 as=0.15 pd=1.21 ps=1.36
+Xup_switch1 up_rail1 up_gate1 vddq vddq sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=50 ad=43.5 as=45.24 pd=314.5 ps=327.08 $ about 11 ohm, 7 % of the leg, narrower bends the leg's I-V and coarsens the first trim step, 50 fingers of 6 um with the drains shared
+Xup_base1 pad up_rail1 vss sky130_fd_pr__res_high_po w=0.35 l=2.892 mult=28 m=28 $ 137 ohm in 28 units, so the kit's mismatch averages to about 0.6 %
+Xup_trim1_0 pad up_trim1_0 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=1 m=1 $ weight 1, units of about 6520 ohm with the switch
+Xup_trim_switch1_0 up_trim1_0 up_enable_b0 up_rail1 vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=1 m=1 ad=0.742 as=0.742 pd=5.7 ps=5.7 $ 20 % of the trim leg
+Xup_trim1_1 pad up_trim1_1 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=2 m=2 $ weight 2
+Xup_trim_switch1_1 up_trim1_1 up_enable_b1 up_rail1 vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=2 m=2 ad=0.371 as=0.742 pd=2.85 ps=5.7
+Xup_trim1_2 pad up_trim1_2 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=4 m=4 $ weight 4
+Xup_trim_switch1_2 up_trim1_2 up_enable_b2 up_rail1 vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=4 m=4 ad=0.371 as=0.557 pd=2.85 ps=4.28
+Xup_trim1_3 pad up_trim1_3 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=8 m=8 $ weight 8
+Xup_trim_switch1_3 up_trim1_3 up_enable_b3 up_rail1 vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=8 m=8 ad=0.371 as=0.464 pd=2.85 ps=3.56
+Xup_trim1_4 pad up_trim1_4 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=16 m=16 $ weight 16
+Xup_trim_switch1_4 up_trim1_4 up_enable_b4 up_rail1 vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=16 m=16 ad=0.371 as=0.418 pd=2.85 ps=3.21
+Cdown_rail_wire1 down_rail1 vss 15f $ wire estimate
+Cup_rail_wire1 up_rail1 vss 17f $ wire estimate
 
 * SEGMENT 2 PRE-DRIVER
 Xt_b2_n t2_b t2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the wider AOI input
@@ -224,43 +224,43 @@ Xdown_a2_n down_a2 down_b2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24
 Xdown_a2_p down_a2 down_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum, first taper stage
 Xdown_c2_n down_c2 down_a2 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ sized with the VDDQ stage it drives
 Xdown_c2_p down_c2 down_a2 vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ short overlap of the clamp and the turn-on PMOS
-Xdown_gate2_n down_gate2 down_c2 vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ weak tail below the clamp sets the rising pad edge
-Xdown_gate2_p down_gate2 down_c2 vddq vddq sky130_fd_pr__pfet_01v8 w=7.2 l=0.15 ad=2.088 as=2.088 pd=14.98 ps=14.98 $ turn-on sets the falling pad edge
-Xdown_clamp2 down_gate2 up_b2 vss vddq sky130_fd_pr__pfet_01v8 w=3.9 l=0.15 ad=1.131 as=1.131 pd=8.38 ps=8.38 $ fast turn-off down to the switch threshold, matches the rise and fall delays
+Xdown_gate2_n down_gate2 down_c2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ weak tail below the clamp sets the rising pad edge
+Xdown_gate2_p down_gate2 down_c2 vddq vddq sky130_fd_pr__pfet_01v8 w=13.5 l=0.15 ad=3.915 as=3.915 pd=27.58 ps=27.58 $ turn-on sets the falling pad edge
+Xdown_clamp2 down_gate2 up_b2 vss vddq sky130_fd_pr__pfet_01v8 w=9.6 l=0.15 ad=2.784 as=2.784 pd=19.78 ps=19.78 $ fast turn-off down to the switch threshold, matches the rise and fall delays
 Xup_a2_n up_a2 up_b2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ drives the wide VDDQ stage
 Xup_a2_p up_a2 up_b2 vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.6 ps=10.6 $ drives the wide VDDQ stage
-Xup_gate2_n up_gate2 up_a2 vss vss sky130_fd_pr__nfet_01v8 w=6.9 l=0.15 ad=2.001 as=2.001 pd=14.38 ps=14.38 $ turns the pull-up on soon after the pull-down lets go, sets the full-step rising edge
-Xup_gate2_p up_gate2 up_a2 vddq vddq sky130_fd_pr__pfet_01v8 w=27.6 l=0.15 ad=8.004 as=8.004 pd=55.78 ps=55.78 $ strong, turns the pull-up off ahead of the pull-down
+Xup_gate2_n up_gate2 up_a2 vss vss sky130_fd_pr__nfet_01v8 w=9.5 l=0.15 ad=2.755 as=2.755 pd=19.58 ps=19.58 $ turns the pull-up on soon after the pull-down lets go, sets the full-step rising edge
+Xup_gate2_p up_gate2 up_a2 vddq vddq sky130_fd_pr__pfet_01v8 w=34.3 l=0.15 ad=9.947 as=9.947 pd=69.18 ps=69.18 $ strong, turns the pull-up off ahead of the pull-down
 Cdown_gate_wire2 down_gate2 vss 15f $ wire estimate
 Cup_gate_wire2 up_gate2 vss 15f $ wire estimate
 
 * SEGMENT 2 LEGS
-Xdown_switch2 down_rail2 down_gate2 vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22 $ about 12 ohm, 8 % of the leg, so the NMOS spread stays small, 16 fingers of 4 um with the drains shared
-Xdown_base2 pad down_rail2 vss sky130_fd_pr__res_high_po w=0.35 l=2.84 mult=28 m=28 $ 135 ohm in 28 units, so the kit's mismatch averages to about 0.6 %
-Xdown_trim2_0 pad down_trim2_0 vss sky130_fd_pr__res_high_po w=0.35 l=4.234 mult=1 m=1 $ weight 1, units of about 6090 ohm with the switch
-Xdown_trim_switch2_0 down_trim2_0 down_enable0 down_rail2 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ 15 % of the trim leg, one finger a unit
-Xdown_trim2_1 pad down_trim2_1 vss sky130_fd_pr__res_high_po w=0.35 l=4.234 mult=2 m=2 $ weight 2
-Xdown_trim_switch2_1 down_trim2_1 down_enable1 down_rail2 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 nf=2 ad=0.244 as=0.487 pd=2.26 ps=4.52
-Xdown_trim2_2 pad down_trim2_2 vss sky130_fd_pr__res_high_po w=0.35 l=4.234 mult=4 m=4 $ weight 4
-Xdown_trim_switch2_2 down_trim2_2 down_enable2 down_rail2 vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 nf=4 ad=0.487 as=0.731 pd=4.52 ps=6.78
-Xdown_trim2_3 pad down_trim2_3 vss sky130_fd_pr__res_high_po w=0.35 l=4.234 mult=8 m=8 $ weight 8
-Xdown_trim_switch2_3 down_trim2_3 down_enable3 down_rail2 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 nf=8 ad=0.974 as=1.218 pd=9.04 ps=11.3
-Xdown_trim2_4 pad down_trim2_4 vss sky130_fd_pr__res_high_po w=0.35 l=4.234 mult=16 m=16 $ weight 16
-Xdown_trim_switch2_4 down_trim2_4 down_enable4 down_rail2 vss sky130_fd_pr__nfet_01v8 w=13.44 l=0.15 nf=16 ad=1.949 as=2.192 pd=18.08 ps=20.34
-Xup_switch2 up_rail2 up_gate2 vddq vddq sky130_fd_pr__pfet_01v8 w=240 l=0.15 nf=40 ad=34.8 as=36.54 pd=251.6 ps=264.18 $ about 14 ohm, 9 % of the leg, narrower makes the first trim step too coarse, 40 fingers of 6 um with the drains shared
-Xup_base2 pad up_rail2 vss sky130_fd_pr__res_high_po w=0.35 l=2.809 mult=28 m=28 $ 134 ohm in 28 units, so the kit's mismatch averages to about 0.6 %
-Xup_trim2_0 pad up_trim2_0 vss sky130_fd_pr__res_high_po w=0.35 l=1.484 mult=1 m=1 $ weight 1, units of about 4880 ohm with the switch
-Xup_trim_switch2_0 up_trim2_0 odt_up_enable_b0 up_rail2 vddq sky130_fd_pr__pfet_01v8 w=1.36 l=0.15 ad=0.394 as=0.394 pd=3.3 ps=3.3 $ 50 % of the trim leg, one finger a unit
-Xup_trim2_1 pad up_trim2_1 vss sky130_fd_pr__res_high_po w=0.35 l=1.484 mult=2 m=2 $ weight 2
-Xup_trim_switch2_1 up_trim2_1 odt_up_enable_b1 up_rail2 vddq sky130_fd_pr__pfet_01v8 w=2.72 l=0.15 nf=2 ad=0.394 as=0.789 pd=3.3 ps=6.6
-Xup_trim2_2 pad up_trim2_2 vss sky130_fd_pr__res_high_po w=0.35 l=1.484 mult=4 m=4 $ weight 4
-Xup_trim_switch2_2 up_trim2_2 odt_up_enable_b2 up_rail2 vddq sky130_fd_pr__pfet_01v8 w=5.44 l=0.15 nf=4 ad=0.789 as=1.183 pd=6.6 ps=9.9
-Xup_trim2_3 pad up_trim2_3 vss sky130_fd_pr__res_high_po w=0.35 l=1.484 mult=8 m=8 $ weight 8
-Xup_trim_switch2_3 up_trim2_3 odt_up_enable_b3 up_rail2 vddq sky130_fd_pr__pfet_01v8 w=10.88 l=0.15 nf=8 ad=1.578 as=1.972 pd=13.2 ps=16.5
-Xup_trim2_4 pad up_trim2_4 vss sky130_fd_pr__res_high_po w=0.35 l=1.484 mult=16 m=16 $ weight 16
-Xup_trim_switch2_4 up_trim2_4 odt_up_enable_b4 up_rail2 vddq sky130_fd_pr__pfet_01v8 w=21.76 l=0.15 nf=16 ad=3.155 as=3.55 pd=26.4 ps=29.7
-Cdown_rail_wire2 down_rail2 vss 10f $ wire estimate
-Cup_rail_wire2 up_rail2 vss 14f $ wire estimate
+Xdown_switch2 down_rail2 down_gate2 vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ about 7 ohm, 4 % of the leg, keeps the leg linear up to the L1 level and its spread small, 24 fingers of 5 um with the drains shared
+Xdown_base2 pad down_rail2 vss sky130_fd_pr__res_high_po w=0.35 l=3.011 mult=28 m=28 $ 141 ohm in 28 units, so the kit's mismatch averages to about 0.6 %
+Xdown_trim2_0 pad down_trim2_0 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=1 m=1 $ weight 1, units of about 7130 ohm with the switch
+Xdown_trim_switch2_0 down_trim2_0 down_enable0 down_rail2 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 mult=1 m=1 ad=0.267 as=0.267 pd=2.42 ps=2.42 $ 12 % of the trim leg
+Xdown_trim2_1 pad down_trim2_1 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=2 m=2 $ weight 2
+Xdown_trim_switch2_1 down_trim2_1 down_enable1 down_rail2 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 mult=2 m=2 ad=0.133 as=0.267 pd=1.21 ps=2.42
+Xdown_trim2_2 pad down_trim2_2 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=4 m=4 $ weight 4
+Xdown_trim_switch2_2 down_trim2_2 down_enable2 down_rail2 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 mult=4 m=4 ad=0.133 as=0.2 pd=1.21 ps=1.81
+Xdown_trim2_3 pad down_trim2_3 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=8 m=8 $ weight 8
+Xdown_trim_switch2_3 down_trim2_3 down_enable3 down_rail2 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 mult=8 m=8 ad=0.133 as=0.167 pd=1.21 ps=1.51
+Xdown_trim2_4 pad down_trim2_4 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=16 m=16 $ weight 16
+Xdown_trim_switch2_4 down_trim2_4 down_enable4 down_rail2 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 mult=16 m=16 ad=0.133 as=0.15 pd=1.21 ps=1.36
+Xup_switch2 up_rail2 up_gate2 vddq vddq sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=50 ad=43.5 as=45.24 pd=314.5 ps=327.08 $ about 11 ohm, 7 % of the leg, narrower bends the leg's I-V and coarsens the first trim step, 50 fingers of 6 um with the drains shared
+Xup_base2 pad up_rail2 vss sky130_fd_pr__res_high_po w=0.35 l=2.892 mult=28 m=28 $ 137 ohm in 28 units, so the kit's mismatch averages to about 0.6 %
+Xup_trim2_0 pad up_trim2_0 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=1 m=1 $ weight 1, units of about 6520 ohm with the switch
+Xup_trim_switch2_0 up_trim2_0 odt_up_enable_b0 up_rail2 vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=1 m=1 ad=0.742 as=0.742 pd=5.7 ps=5.7 $ 20 % of the trim leg
+Xup_trim2_1 pad up_trim2_1 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=2 m=2 $ weight 2
+Xup_trim_switch2_1 up_trim2_1 odt_up_enable_b1 up_rail2 vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=2 m=2 ad=0.371 as=0.742 pd=2.85 ps=5.7
+Xup_trim2_2 pad up_trim2_2 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=4 m=4 $ weight 4
+Xup_trim_switch2_2 up_trim2_2 odt_up_enable_b2 up_rail2 vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=4 m=4 ad=0.371 as=0.557 pd=2.85 ps=4.28
+Xup_trim2_3 pad up_trim2_3 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=8 m=8 $ weight 8
+Xup_trim_switch2_3 up_trim2_3 odt_up_enable_b3 up_rail2 vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=8 m=8 ad=0.371 as=0.464 pd=2.85 ps=3.56
+Xup_trim2_4 pad up_trim2_4 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=16 m=16 $ weight 16
+Xup_trim_switch2_4 up_trim2_4 odt_up_enable_b4 up_rail2 vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=16 m=16 ad=0.371 as=0.418 pd=2.85 ps=3.21
+Cdown_rail_wire2 down_rail2 vss 15f $ wire estimate
+Cup_rail_wire2 up_rail2 vss 17f $ wire estimate
 
 Cpad_wire pad vss 40f $ wire estimate
 .ends tx_driver
