@@ -122,29 +122,29 @@ Cup_gate_wire0 up_gate0 vss 15f $ wire estimate
 * stay binary at every corner. The kit's res_high_po model carries its own capacitance to the
 * substrate. The rail wire estimates follow the narrower switches.
 Xdown_switch0 down_rail0 down_gate0 vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ about 7 ohm, 4 % of the leg, keeps the leg linear up to the L1 level and its spread small, 24 fingers of 5 um with the drains shared
-Xdown_base0 pad down_rail0 vss sky130_fd_pr__res_high_po w=0.35 l=3.011 mult=28 m=28 $ 141 ohm in 28 units, so the kit's mismatch averages to about 0.6 %
-Xdown_trim0_0 pad down_trim0_0 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=1 m=1 $ weight 1, units of about 7130 ohm with the switch
-Xdown_trim_switch0_0 down_trim0_0 down_enable0 down_rail0 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 mult=1 m=1 ad=0.267 as=0.267 pd=2.42 ps=2.42 $ 12 % of the trim leg
-Xdown_trim0_1 pad down_trim0_1 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=2 m=2 $ weight 2
-Xdown_trim_switch0_1 down_trim0_1 down_enable1 down_rail0 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 mult=2 m=2 ad=0.133 as=0.267 pd=1.21 ps=2.42
-Xdown_trim0_2 pad down_trim0_2 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=4 m=4 $ weight 4
-Xdown_trim_switch0_2 down_trim0_2 down_enable2 down_rail0 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 mult=4 m=4 ad=0.133 as=0.2 pd=1.21 ps=1.81
-Xdown_trim0_3 pad down_trim0_3 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=8 m=8 $ weight 8
-Xdown_trim_switch0_3 down_trim0_3 down_enable3 down_rail0 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 mult=8 m=8 ad=0.133 as=0.167 pd=1.21 ps=1.51
-Xdown_trim0_4 pad down_trim0_4 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=16 m=16 $ weight 16
-Xdown_trim_switch0_4 down_trim0_4 down_enable4 down_rail0 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 mult=16 m=16 ad=0.133 as=0.15 pd=1.21 ps=1.36
+Xdown_base0 pad down_rail0 vss sky130_fd_pr__res_high_po w=0.35 l=3.056 mult=28 m=28 $ 143 ohm in 28 units, so the kit's mismatch averages to about 0.6 %
+Xdown_trim0_0 pad down_trim0_0 vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=1 m=1 $ weight 1, units of about 7190 ohm with the switch
+Xdown_trim_switch0_0 down_trim0_0 down_enable0 down_rail0 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 mult=1 m=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 12 % of the trim leg
+Xdown_trim0_1 pad down_trim0_1 vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=2 m=2 $ weight 2
+Xdown_trim_switch0_1 down_trim0_1 down_enable1 down_rail0 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 mult=2 m=2 ad=0.131 as=0.261 pd=1.19 ps=2.38
+Xdown_trim0_2 pad down_trim0_2 vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=4 m=4 $ weight 4
+Xdown_trim_switch0_2 down_trim0_2 down_enable2 down_rail0 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 mult=4 m=4 ad=0.131 as=0.196 pd=1.19 ps=1.78
+Xdown_trim0_3 pad down_trim0_3 vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=8 m=8 $ weight 8
+Xdown_trim_switch0_3 down_trim0_3 down_enable3 down_rail0 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 mult=8 m=8 ad=0.131 as=0.163 pd=1.19 ps=1.49
+Xdown_trim0_4 pad down_trim0_4 vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=16 m=16 $ weight 16
+Xdown_trim_switch0_4 down_trim0_4 down_enable4 down_rail0 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 mult=16 m=16 ad=0.131 as=0.147 pd=1.19 ps=1.34
 Xup_switch0 up_rail0 up_gate0 vddq vddq sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=50 ad=43.5 as=45.24 pd=314.5 ps=327.08 $ about 11 ohm, 7 % of the leg, narrower bends the leg's I-V and coarsens the first trim step, 50 fingers of 6 um with the drains shared
-Xup_base0 pad up_rail0 vss sky130_fd_pr__res_high_po w=0.35 l=2.892 mult=28 m=28 $ 137 ohm in 28 units, so the kit's mismatch averages to about 0.6 %
-Xup_trim0_0 pad up_trim0_0 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=1 m=1 $ weight 1, units of about 6520 ohm with the switch
-Xup_trim_switch0_0 up_trim0_0 up_enable_b0 up_rail0 vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=1 m=1 ad=0.742 as=0.742 pd=5.7 ps=5.7 $ 20 % of the trim leg
-Xup_trim0_1 pad up_trim0_1 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=2 m=2 $ weight 2
-Xup_trim_switch0_1 up_trim0_1 up_enable_b1 up_rail0 vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=2 m=2 ad=0.371 as=0.742 pd=2.85 ps=5.7
-Xup_trim0_2 pad up_trim0_2 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=4 m=4 $ weight 4
-Xup_trim_switch0_2 up_trim0_2 up_enable_b2 up_rail0 vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=4 m=4 ad=0.371 as=0.557 pd=2.85 ps=4.28
-Xup_trim0_3 pad up_trim0_3 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=8 m=8 $ weight 8
-Xup_trim_switch0_3 up_trim0_3 up_enable_b3 up_rail0 vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=8 m=8 ad=0.371 as=0.464 pd=2.85 ps=3.56
-Xup_trim0_4 pad up_trim0_4 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=16 m=16 $ weight 16
-Xup_trim_switch0_4 up_trim0_4 up_enable_b4 up_rail0 vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=16 m=16 ad=0.371 as=0.418 pd=2.85 ps=3.21
+Xup_base0 pad up_rail0 vss sky130_fd_pr__res_high_po w=0.35 l=2.92 mult=28 m=28 $ 138 ohm in 28 units, so the kit's mismatch averages to about 0.6 %
+Xup_trim0_0 pad up_trim0_0 vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=1 m=1 $ weight 1, units of about 6580 ohm with the switch
+Xup_trim_switch0_0 up_trim0_0 up_enable_b0 up_rail0 vddq sky130_fd_pr__pfet_01v8 w=2.54 l=0.15 mult=1 m=1 ad=0.737 as=0.737 pd=5.66 ps=5.66 $ 20 % of the trim leg
+Xup_trim0_1 pad up_trim0_1 vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=2 m=2 $ weight 2
+Xup_trim_switch0_1 up_trim0_1 up_enable_b1 up_rail0 vddq sky130_fd_pr__pfet_01v8 w=2.54 l=0.15 mult=2 m=2 ad=0.368 as=0.737 pd=2.83 ps=5.66
+Xup_trim0_2 pad up_trim0_2 vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=4 m=4 $ weight 4
+Xup_trim_switch0_2 up_trim0_2 up_enable_b2 up_rail0 vddq sky130_fd_pr__pfet_01v8 w=2.54 l=0.15 mult=4 m=4 ad=0.368 as=0.552 pd=2.83 ps=4.25
+Xup_trim0_3 pad up_trim0_3 vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=8 m=8 $ weight 8
+Xup_trim_switch0_3 up_trim0_3 up_enable_b3 up_rail0 vddq sky130_fd_pr__pfet_01v8 w=2.54 l=0.15 mult=8 m=8 ad=0.368 as=0.46 pd=2.83 ps=3.54
+Xup_trim0_4 pad up_trim0_4 vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=16 m=16 $ weight 16
+Xup_trim_switch0_4 up_trim0_4 up_enable_b4 up_rail0 vddq sky130_fd_pr__pfet_01v8 w=2.54 l=0.15 mult=16 m=16 ad=0.368 as=0.414 pd=2.83 ps=3.18
 Cdown_rail_wire0 down_rail0 vss 15f $ wire estimate
 Cup_rail_wire0 up_rail0 vss 17f $ wire estimate
 
@@ -179,29 +179,29 @@ Cup_gate_wire1 up_gate1 vss 15f $ wire estimate
 
 * SEGMENT 1 LEGS
 Xdown_switch1 down_rail1 down_gate1 vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ about 7 ohm, 4 % of the leg, keeps the leg linear up to the L1 level and its spread small, 24 fingers of 5 um with the drains shared
-Xdown_base1 pad down_rail1 vss sky130_fd_pr__res_high_po w=0.35 l=3.011 mult=28 m=28 $ 141 ohm in 28 units, so the kit's mismatch averages to about 0.6 %
-Xdown_trim1_0 pad down_trim1_0 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=1 m=1 $ weight 1, units of about 7130 ohm with the switch
-Xdown_trim_switch1_0 down_trim1_0 down_enable0 down_rail1 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 mult=1 m=1 ad=0.267 as=0.267 pd=2.42 ps=2.42 $ 12 % of the trim leg
-Xdown_trim1_1 pad down_trim1_1 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=2 m=2 $ weight 2
-Xdown_trim_switch1_1 down_trim1_1 down_enable1 down_rail1 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 mult=2 m=2 ad=0.133 as=0.267 pd=1.21 ps=2.42
-Xdown_trim1_2 pad down_trim1_2 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=4 m=4 $ weight 4
-Xdown_trim_switch1_2 down_trim1_2 down_enable2 down_rail1 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 mult=4 m=4 ad=0.133 as=0.2 pd=1.21 ps=1.81
-Xdown_trim1_3 pad down_trim1_3 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=8 m=8 $ weight 8
-Xdown_trim_switch1_3 down_trim1_3 down_enable3 down_rail1 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 mult=8 m=8 ad=0.133 as=0.167 pd=1.21 ps=1.51
-Xdown_trim1_4 pad down_trim1_4 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=16 m=16 $ weight 16
-Xdown_trim_switch1_4 down_trim1_4 down_enable4 down_rail1 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 mult=16 m=16 ad=0.133 as=0.15 pd=1.21 ps=1.36
+Xdown_base1 pad down_rail1 vss sky130_fd_pr__res_high_po w=0.35 l=3.056 mult=28 m=28 $ 143 ohm in 28 units, so the kit's mismatch averages to about 0.6 %
+Xdown_trim1_0 pad down_trim1_0 vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=1 m=1 $ weight 1, units of about 7190 ohm with the switch
+Xdown_trim_switch1_0 down_trim1_0 down_enable0 down_rail1 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 mult=1 m=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 12 % of the trim leg
+Xdown_trim1_1 pad down_trim1_1 vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=2 m=2 $ weight 2
+Xdown_trim_switch1_1 down_trim1_1 down_enable1 down_rail1 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 mult=2 m=2 ad=0.131 as=0.261 pd=1.19 ps=2.38
+Xdown_trim1_2 pad down_trim1_2 vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=4 m=4 $ weight 4
+Xdown_trim_switch1_2 down_trim1_2 down_enable2 down_rail1 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 mult=4 m=4 ad=0.131 as=0.196 pd=1.19 ps=1.78
+Xdown_trim1_3 pad down_trim1_3 vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=8 m=8 $ weight 8
+Xdown_trim_switch1_3 down_trim1_3 down_enable3 down_rail1 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 mult=8 m=8 ad=0.131 as=0.163 pd=1.19 ps=1.49
+Xdown_trim1_4 pad down_trim1_4 vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=16 m=16 $ weight 16
+Xdown_trim_switch1_4 down_trim1_4 down_enable4 down_rail1 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 mult=16 m=16 ad=0.131 as=0.147 pd=1.19 ps=1.34
 Xup_switch1 up_rail1 up_gate1 vddq vddq sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=50 ad=43.5 as=45.24 pd=314.5 ps=327.08 $ about 11 ohm, 7 % of the leg, narrower bends the leg's I-V and coarsens the first trim step, 50 fingers of 6 um with the drains shared
-Xup_base1 pad up_rail1 vss sky130_fd_pr__res_high_po w=0.35 l=2.892 mult=28 m=28 $ 137 ohm in 28 units, so the kit's mismatch averages to about 0.6 %
-Xup_trim1_0 pad up_trim1_0 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=1 m=1 $ weight 1, units of about 6520 ohm with the switch
-Xup_trim_switch1_0 up_trim1_0 up_enable_b0 up_rail1 vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=1 m=1 ad=0.742 as=0.742 pd=5.7 ps=5.7 $ 20 % of the trim leg
-Xup_trim1_1 pad up_trim1_1 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=2 m=2 $ weight 2
-Xup_trim_switch1_1 up_trim1_1 up_enable_b1 up_rail1 vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=2 m=2 ad=0.371 as=0.742 pd=2.85 ps=5.7
-Xup_trim1_2 pad up_trim1_2 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=4 m=4 $ weight 4
-Xup_trim_switch1_2 up_trim1_2 up_enable_b2 up_rail1 vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=4 m=4 ad=0.371 as=0.557 pd=2.85 ps=4.28
-Xup_trim1_3 pad up_trim1_3 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=8 m=8 $ weight 8
-Xup_trim_switch1_3 up_trim1_3 up_enable_b3 up_rail1 vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=8 m=8 ad=0.371 as=0.464 pd=2.85 ps=3.56
-Xup_trim1_4 pad up_trim1_4 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=16 m=16 $ weight 16
-Xup_trim_switch1_4 up_trim1_4 up_enable_b4 up_rail1 vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=16 m=16 ad=0.371 as=0.418 pd=2.85 ps=3.21
+Xup_base1 pad up_rail1 vss sky130_fd_pr__res_high_po w=0.35 l=2.92 mult=28 m=28 $ 138 ohm in 28 units, so the kit's mismatch averages to about 0.6 %
+Xup_trim1_0 pad up_trim1_0 vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=1 m=1 $ weight 1, units of about 6580 ohm with the switch
+Xup_trim_switch1_0 up_trim1_0 up_enable_b0 up_rail1 vddq sky130_fd_pr__pfet_01v8 w=2.54 l=0.15 mult=1 m=1 ad=0.737 as=0.737 pd=5.66 ps=5.66 $ 20 % of the trim leg
+Xup_trim1_1 pad up_trim1_1 vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=2 m=2 $ weight 2
+Xup_trim_switch1_1 up_trim1_1 up_enable_b1 up_rail1 vddq sky130_fd_pr__pfet_01v8 w=2.54 l=0.15 mult=2 m=2 ad=0.368 as=0.737 pd=2.83 ps=5.66
+Xup_trim1_2 pad up_trim1_2 vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=4 m=4 $ weight 4
+Xup_trim_switch1_2 up_trim1_2 up_enable_b2 up_rail1 vddq sky130_fd_pr__pfet_01v8 w=2.54 l=0.15 mult=4 m=4 ad=0.368 as=0.552 pd=2.83 ps=4.25
+Xup_trim1_3 pad up_trim1_3 vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=8 m=8 $ weight 8
+Xup_trim_switch1_3 up_trim1_3 up_enable_b3 up_rail1 vddq sky130_fd_pr__pfet_01v8 w=2.54 l=0.15 mult=8 m=8 ad=0.368 as=0.46 pd=2.83 ps=3.54
+Xup_trim1_4 pad up_trim1_4 vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=16 m=16 $ weight 16
+Xup_trim_switch1_4 up_trim1_4 up_enable_b4 up_rail1 vddq sky130_fd_pr__pfet_01v8 w=2.54 l=0.15 mult=16 m=16 ad=0.368 as=0.414 pd=2.83 ps=3.18
 Cdown_rail_wire1 down_rail1 vss 15f $ wire estimate
 Cup_rail_wire1 up_rail1 vss 17f $ wire estimate
 
@@ -236,29 +236,29 @@ Cup_gate_wire2 up_gate2 vss 15f $ wire estimate
 
 * SEGMENT 2 LEGS
 Xdown_switch2 down_rail2 down_gate2 vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ about 7 ohm, 4 % of the leg, keeps the leg linear up to the L1 level and its spread small, 24 fingers of 5 um with the drains shared
-Xdown_base2 pad down_rail2 vss sky130_fd_pr__res_high_po w=0.35 l=3.011 mult=28 m=28 $ 141 ohm in 28 units, so the kit's mismatch averages to about 0.6 %
-Xdown_trim2_0 pad down_trim2_0 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=1 m=1 $ weight 1, units of about 7130 ohm with the switch
-Xdown_trim_switch2_0 down_trim2_0 down_enable0 down_rail2 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 mult=1 m=1 ad=0.267 as=0.267 pd=2.42 ps=2.42 $ 12 % of the trim leg
-Xdown_trim2_1 pad down_trim2_1 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=2 m=2 $ weight 2
-Xdown_trim_switch2_1 down_trim2_1 down_enable1 down_rail2 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 mult=2 m=2 ad=0.133 as=0.267 pd=1.21 ps=2.42
-Xdown_trim2_2 pad down_trim2_2 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=4 m=4 $ weight 4
-Xdown_trim_switch2_2 down_trim2_2 down_enable2 down_rail2 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 mult=4 m=4 ad=0.133 as=0.2 pd=1.21 ps=1.81
-Xdown_trim2_3 pad down_trim2_3 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=8 m=8 $ weight 8
-Xdown_trim_switch2_3 down_trim2_3 down_enable3 down_rail2 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 mult=8 m=8 ad=0.133 as=0.167 pd=1.21 ps=1.51
-Xdown_trim2_4 pad down_trim2_4 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=16 m=16 $ weight 16
-Xdown_trim_switch2_4 down_trim2_4 down_enable4 down_rail2 vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 mult=16 m=16 ad=0.133 as=0.15 pd=1.21 ps=1.36
+Xdown_base2 pad down_rail2 vss sky130_fd_pr__res_high_po w=0.35 l=3.056 mult=28 m=28 $ 143 ohm in 28 units, so the kit's mismatch averages to about 0.6 %
+Xdown_trim2_0 pad down_trim2_0 vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=1 m=1 $ weight 1, units of about 7190 ohm with the switch
+Xdown_trim_switch2_0 down_trim2_0 down_enable0 down_rail2 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 mult=1 m=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 12 % of the trim leg
+Xdown_trim2_1 pad down_trim2_1 vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=2 m=2 $ weight 2
+Xdown_trim_switch2_1 down_trim2_1 down_enable1 down_rail2 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 mult=2 m=2 ad=0.131 as=0.261 pd=1.19 ps=2.38
+Xdown_trim2_2 pad down_trim2_2 vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=4 m=4 $ weight 4
+Xdown_trim_switch2_2 down_trim2_2 down_enable2 down_rail2 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 mult=4 m=4 ad=0.131 as=0.196 pd=1.19 ps=1.78
+Xdown_trim2_3 pad down_trim2_3 vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=8 m=8 $ weight 8
+Xdown_trim_switch2_3 down_trim2_3 down_enable3 down_rail2 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 mult=8 m=8 ad=0.131 as=0.163 pd=1.19 ps=1.49
+Xdown_trim2_4 pad down_trim2_4 vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=16 m=16 $ weight 16
+Xdown_trim_switch2_4 down_trim2_4 down_enable4 down_rail2 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 mult=16 m=16 ad=0.131 as=0.147 pd=1.19 ps=1.34
 Xup_switch2 up_rail2 up_gate2 vddq vddq sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=50 ad=43.5 as=45.24 pd=314.5 ps=327.08 $ about 11 ohm, 7 % of the leg, narrower bends the leg's I-V and coarsens the first trim step, 50 fingers of 6 um with the drains shared
-Xup_base2 pad up_rail2 vss sky130_fd_pr__res_high_po w=0.35 l=2.892 mult=28 m=28 $ 137 ohm in 28 units, so the kit's mismatch averages to about 0.6 %
-Xup_trim2_0 pad up_trim2_0 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=1 m=1 $ weight 1, units of about 6520 ohm with the switch
-Xup_trim_switch2_0 up_trim2_0 odt_up_enable_b0 up_rail2 vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=1 m=1 ad=0.742 as=0.742 pd=5.7 ps=5.7 $ 20 % of the trim leg
-Xup_trim2_1 pad up_trim2_1 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=2 m=2 $ weight 2
-Xup_trim_switch2_1 up_trim2_1 odt_up_enable_b1 up_rail2 vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=2 m=2 ad=0.371 as=0.742 pd=2.85 ps=5.7
-Xup_trim2_2 pad up_trim2_2 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=4 m=4 $ weight 4
-Xup_trim_switch2_2 up_trim2_2 odt_up_enable_b2 up_rail2 vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=4 m=4 ad=0.371 as=0.557 pd=2.85 ps=4.28
-Xup_trim2_3 pad up_trim2_3 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=8 m=8 $ weight 8
-Xup_trim_switch2_3 up_trim2_3 odt_up_enable_b3 up_rail2 vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=8 m=8 ad=0.371 as=0.464 pd=2.85 ps=3.56
-Xup_trim2_4 pad up_trim2_4 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=16 m=16 $ weight 16
-Xup_trim_switch2_4 up_trim2_4 odt_up_enable_b4 up_rail2 vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=16 m=16 ad=0.371 as=0.418 pd=2.85 ps=3.21
+Xup_base2 pad up_rail2 vss sky130_fd_pr__res_high_po w=0.35 l=2.92 mult=28 m=28 $ 138 ohm in 28 units, so the kit's mismatch averages to about 0.6 %
+Xup_trim2_0 pad up_trim2_0 vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=1 m=1 $ weight 1, units of about 6580 ohm with the switch
+Xup_trim_switch2_0 up_trim2_0 odt_up_enable_b0 up_rail2 vddq sky130_fd_pr__pfet_01v8 w=2.54 l=0.15 mult=1 m=1 ad=0.737 as=0.737 pd=5.66 ps=5.66 $ 20 % of the trim leg
+Xup_trim2_1 pad up_trim2_1 vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=2 m=2 $ weight 2
+Xup_trim_switch2_1 up_trim2_1 odt_up_enable_b1 up_rail2 vddq sky130_fd_pr__pfet_01v8 w=2.54 l=0.15 mult=2 m=2 ad=0.368 as=0.737 pd=2.83 ps=5.66
+Xup_trim2_2 pad up_trim2_2 vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=4 m=4 $ weight 4
+Xup_trim_switch2_2 up_trim2_2 odt_up_enable_b2 up_rail2 vddq sky130_fd_pr__pfet_01v8 w=2.54 l=0.15 mult=4 m=4 ad=0.368 as=0.552 pd=2.83 ps=4.25
+Xup_trim2_3 pad up_trim2_3 vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=8 m=8 $ weight 8
+Xup_trim_switch2_3 up_trim2_3 odt_up_enable_b3 up_rail2 vddq sky130_fd_pr__pfet_01v8 w=2.54 l=0.15 mult=8 m=8 ad=0.368 as=0.46 pd=2.83 ps=3.54
+Xup_trim2_4 pad up_trim2_4 vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=16 m=16 $ weight 16
+Xup_trim_switch2_4 up_trim2_4 odt_up_enable_b4 up_rail2 vddq sky130_fd_pr__pfet_01v8 w=2.54 l=0.15 mult=16 m=16 ad=0.368 as=0.414 pd=2.83 ps=3.18
 Cdown_rail_wire2 down_rail2 vss 15f $ wire estimate
 Cup_rail_wire2 up_rail2 vss 17f $ wire estimate
 

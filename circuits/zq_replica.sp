@@ -50,66 +50,66 @@ xdown_enable4_p down_enable4 down_enable_b4 vddq vddq sky130_fd_pr__pfet_01v8 w=
 
 * PULL-UP TO ZQ
 xzq_switch zq_rail en_b vddq vddq sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=25 ad=22.62 as=22.62 pd=163.54 ps=163.54 $ half of the segment's switch, half as many fingers
-xzq_base_a zq zq_base vss sky130_fd_pr__res_high_po w=0.35 l=2.892 mult=28 m=28 $ the segment's base, twice in series
-xzq_base_b zq_base zq_rail vss sky130_fd_pr__res_high_po w=0.35 l=2.892 mult=28 m=28
-xzq_trim0_a zq zq_trim0_half vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=1 m=1 $ weight 1, the segment's trim twice in series
-xzq_trim0_b zq_trim0_half zq_trim0 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=1 m=1
-xzq_trim_switch0 zq_trim0 up_enable_b0 zq_rail vddq sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 mult=1 m=1 ad=0.371 as=0.371 pd=3.14 ps=3.14 $ half the segment's unit width
-xzq_trim1_a zq zq_trim1_half vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=2 m=2 $ weight 2
-xzq_trim1_b zq_trim1_half zq_trim1 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=2 m=2
-xzq_trim_switch1 zq_trim1 up_enable_b1 zq_rail vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=1 m=1 ad=0.742 as=0.742 pd=5.7 ps=5.7 $ half of the segment's, in units
-xzq_trim2_a zq zq_trim2_half vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=4 m=4 $ weight 4
-xzq_trim2_b zq_trim2_half zq_trim2 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=4 m=4
-xzq_trim_switch2 zq_trim2 up_enable_b2 zq_rail vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=2 m=2 ad=0.371 as=0.742 pd=2.85 ps=5.7
-xzq_trim3_a zq zq_trim3_half vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=8 m=8 $ weight 8
-xzq_trim3_b zq_trim3_half zq_trim3 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=8 m=8
-xzq_trim_switch3 zq_trim3 up_enable_b3 zq_rail vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=4 m=4 ad=0.371 as=0.557 pd=2.85 ps=4.28
-xzq_trim4_a zq zq_trim4_half vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=16 m=16 $ weight 16
-xzq_trim4_b zq_trim4_half zq_trim4 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=16 m=16
-xzq_trim_switch4 zq_trim4 up_enable_b4 zq_rail vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=8 m=8 ad=0.371 as=0.464 pd=2.85 ps=3.56
+xzq_base_a zq zq_base vss sky130_fd_pr__res_high_po w=0.35 l=2.92 mult=28 m=28 $ the segment's base, twice in series
+xzq_base_b zq_base zq_rail vss sky130_fd_pr__res_high_po w=0.35 l=2.92 mult=28 m=28
+xzq_trim0_a zq zq_trim0_half vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=1 m=1 $ weight 1, the segment's trim twice in series
+xzq_trim0_b zq_trim0_half zq_trim0 vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=1 m=1
+xzq_trim_switch0 zq_trim0 up_enable_b0 zq_rail vddq sky130_fd_pr__pfet_01v8 w=1.27 l=0.15 mult=1 m=1 ad=0.368 as=0.368 pd=3.12 ps=3.12 $ half the segment's unit width
+xzq_trim1_a zq zq_trim1_half vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=2 m=2 $ weight 2
+xzq_trim1_b zq_trim1_half zq_trim1 vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=2 m=2
+xzq_trim_switch1 zq_trim1 up_enable_b1 zq_rail vddq sky130_fd_pr__pfet_01v8 w=2.54 l=0.15 mult=1 m=1 ad=0.737 as=0.737 pd=5.66 ps=5.66 $ half of the segment's, in units
+xzq_trim2_a zq zq_trim2_half vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=4 m=4 $ weight 4
+xzq_trim2_b zq_trim2_half zq_trim2 vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=4 m=4
+xzq_trim_switch2 zq_trim2 up_enable_b2 zq_rail vddq sky130_fd_pr__pfet_01v8 w=2.54 l=0.15 mult=2 m=2 ad=0.368 as=0.737 pd=2.83 ps=5.66
+xzq_trim3_a zq zq_trim3_half vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=8 m=8 $ weight 8
+xzq_trim3_b zq_trim3_half zq_trim3 vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=8 m=8
+xzq_trim_switch3 zq_trim3 up_enable_b3 zq_rail vddq sky130_fd_pr__pfet_01v8 w=2.54 l=0.15 mult=4 m=4 ad=0.368 as=0.552 pd=2.83 ps=4.25
+xzq_trim4_a zq zq_trim4_half vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=16 m=16 $ weight 16
+xzq_trim4_b zq_trim4_half zq_trim4 vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=16 m=16
+xzq_trim_switch4 zq_trim4 up_enable_b4 zq_rail vddq sky130_fd_pr__pfet_01v8 w=2.54 l=0.15 mult=8 m=8 ad=0.368 as=0.46 pd=2.83 ps=3.54
 czq_rail zq_rail vss 10f $ wire estimate
 
 * PULL-UP TO MID
 * A copy of the pull-up to zq, so the pull-down is matched against the pull-up the first step found.
 xmid_switch mid_rail en_b vddq vddq sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=25 ad=22.62 as=22.62 pd=163.54 ps=163.54 $ same as xzq_switch
-xmid_base_a mid mid_base vss sky130_fd_pr__res_high_po w=0.35 l=2.892 mult=28 m=28 $ same as the zq base
-xmid_base_b mid_base mid_rail vss sky130_fd_pr__res_high_po w=0.35 l=2.892 mult=28 m=28
-xmid_trim0_a mid mid_trim0_half vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=1 m=1 $ weight 1, the segment's trim twice in series
-xmid_trim0_b mid_trim0_half mid_trim0 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=1 m=1
-xmid_trim_switch0 mid_trim0 up_enable_b0 mid_rail vddq sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 mult=1 m=1 ad=0.371 as=0.371 pd=3.14 ps=3.14 $ half the segment's unit width
-xmid_trim1_a mid mid_trim1_half vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=2 m=2 $ weight 2
-xmid_trim1_b mid_trim1_half mid_trim1 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=2 m=2
-xmid_trim_switch1 mid_trim1 up_enable_b1 mid_rail vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=1 m=1 ad=0.742 as=0.742 pd=5.7 ps=5.7 $ half of the segment's, in units
-xmid_trim2_a mid mid_trim2_half vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=4 m=4 $ weight 4
-xmid_trim2_b mid_trim2_half mid_trim2 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=4 m=4
-xmid_trim_switch2 mid_trim2 up_enable_b2 mid_rail vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=2 m=2 ad=0.371 as=0.742 pd=2.85 ps=5.7
-xmid_trim3_a mid mid_trim3_half vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=8 m=8 $ weight 8
-xmid_trim3_b mid_trim3_half mid_trim3 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=8 m=8
-xmid_trim_switch3 mid_trim3 up_enable_b3 mid_rail vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=4 m=4 ad=0.371 as=0.557 pd=2.85 ps=4.28
-xmid_trim4_a mid mid_trim4_half vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=16 m=16 $ weight 16
-xmid_trim4_b mid_trim4_half mid_trim4 vss sky130_fd_pr__res_high_po w=0.35 l=4.276 mult=16 m=16
-xmid_trim_switch4 mid_trim4 up_enable_b4 mid_rail vddq sky130_fd_pr__pfet_01v8 w=2.56 l=0.15 mult=8 m=8 ad=0.371 as=0.464 pd=2.85 ps=3.56
+xmid_base_a mid mid_base vss sky130_fd_pr__res_high_po w=0.35 l=2.92 mult=28 m=28 $ same as the zq base
+xmid_base_b mid_base mid_rail vss sky130_fd_pr__res_high_po w=0.35 l=2.92 mult=28 m=28
+xmid_trim0_a mid mid_trim0_half vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=1 m=1 $ weight 1, the segment's trim twice in series
+xmid_trim0_b mid_trim0_half mid_trim0 vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=1 m=1
+xmid_trim_switch0 mid_trim0 up_enable_b0 mid_rail vddq sky130_fd_pr__pfet_01v8 w=1.27 l=0.15 mult=1 m=1 ad=0.368 as=0.368 pd=3.12 ps=3.12 $ half the segment's unit width
+xmid_trim1_a mid mid_trim1_half vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=2 m=2 $ weight 2
+xmid_trim1_b mid_trim1_half mid_trim1 vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=2 m=2
+xmid_trim_switch1 mid_trim1 up_enable_b1 mid_rail vddq sky130_fd_pr__pfet_01v8 w=2.54 l=0.15 mult=1 m=1 ad=0.737 as=0.737 pd=5.66 ps=5.66 $ half of the segment's, in units
+xmid_trim2_a mid mid_trim2_half vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=4 m=4 $ weight 4
+xmid_trim2_b mid_trim2_half mid_trim2 vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=4 m=4
+xmid_trim_switch2 mid_trim2 up_enable_b2 mid_rail vddq sky130_fd_pr__pfet_01v8 w=2.54 l=0.15 mult=2 m=2 ad=0.368 as=0.737 pd=2.83 ps=5.66
+xmid_trim3_a mid mid_trim3_half vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=8 m=8 $ weight 8
+xmid_trim3_b mid_trim3_half mid_trim3 vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=8 m=8
+xmid_trim_switch3 mid_trim3 up_enable_b3 mid_rail vddq sky130_fd_pr__pfet_01v8 w=2.54 l=0.15 mult=4 m=4 ad=0.368 as=0.552 pd=2.83 ps=4.25
+xmid_trim4_a mid mid_trim4_half vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=16 m=16 $ weight 16
+xmid_trim4_b mid_trim4_half mid_trim4 vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=16 m=16
+xmid_trim_switch4 mid_trim4 up_enable_b4 mid_rail vddq sky130_fd_pr__pfet_01v8 w=2.54 l=0.15 mult=8 m=8 ad=0.368 as=0.46 pd=2.83 ps=3.54
 cmid_rail mid_rail vss 10f $ wire estimate
 
 * PULL-DOWN FROM MID
 xdown_switch down_rail en_on vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ half of the segment's switch, half as many fingers
-xdown_base_a mid down_base vss sky130_fd_pr__res_high_po w=0.35 l=3.011 mult=28 m=28 $ the segment's base, twice in series
-xdown_base_b down_base down_rail vss sky130_fd_pr__res_high_po w=0.35 l=3.011 mult=28 m=28
-xdown_trim0_a mid down_trim0_half vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=1 m=1 $ weight 1, the segment's trim twice in series
-xdown_trim0_b down_trim0_half down_trim0 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=1 m=1
-xdown_trim_switch0 down_trim0 down_enable0 down_rail vss sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 mult=1 m=1 ad=0.133 as=0.133 pd=1.5 ps=1.5 $ half the segment's unit width
-xdown_trim1_a mid down_trim1_half vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=2 m=2 $ weight 2
-xdown_trim1_b down_trim1_half down_trim1 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=2 m=2
-xdown_trim_switch1 down_trim1 down_enable1 down_rail vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 mult=1 m=1 ad=0.267 as=0.267 pd=2.42 ps=2.42 $ half of the segment's, in units
-xdown_trim2_a mid down_trim2_half vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=4 m=4 $ weight 4
-xdown_trim2_b down_trim2_half down_trim2 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=4 m=4
-xdown_trim_switch2 down_trim2 down_enable2 down_rail vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 mult=2 m=2 ad=0.133 as=0.267 pd=1.21 ps=2.42
-xdown_trim3_a mid down_trim3_half vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=8 m=8 $ weight 8
-xdown_trim3_b down_trim3_half down_trim3 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=8 m=8
-xdown_trim_switch3 down_trim3 down_enable3 down_rail vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 mult=4 m=4 ad=0.133 as=0.2 pd=1.21 ps=1.81
-xdown_trim4_a mid down_trim4_half vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=16 m=16 $ weight 16
-xdown_trim4_b down_trim4_half down_trim4 vss sky130_fd_pr__res_high_po w=0.35 l=5.336 mult=16 m=16
-xdown_trim_switch4 down_trim4 down_enable4 down_rail vss sky130_fd_pr__nfet_01v8 w=0.92 l=0.15 mult=8 m=8 ad=0.133 as=0.167 pd=1.21 ps=1.51
+xdown_base_a mid down_base vss sky130_fd_pr__res_high_po w=0.35 l=3.056 mult=28 m=28 $ the segment's base, twice in series
+xdown_base_b down_base down_rail vss sky130_fd_pr__res_high_po w=0.35 l=3.056 mult=28 m=28
+xdown_trim0_a mid down_trim0_half vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=1 m=1 $ weight 1, the segment's trim twice in series
+xdown_trim0_b down_trim0_half down_trim0 vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=1 m=1
+xdown_trim_switch0 down_trim0 down_enable0 down_rail vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 mult=1 m=1 ad=0.131 as=0.131 pd=1.48 ps=1.48 $ half the segment's unit width
+xdown_trim1_a mid down_trim1_half vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=2 m=2 $ weight 2
+xdown_trim1_b down_trim1_half down_trim1 vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=2 m=2
+xdown_trim_switch1 down_trim1 down_enable1 down_rail vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 mult=1 m=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ half of the segment's, in units
+xdown_trim2_a mid down_trim2_half vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=4 m=4 $ weight 4
+xdown_trim2_b down_trim2_half down_trim2 vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=4 m=4
+xdown_trim_switch2 down_trim2 down_enable2 down_rail vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 mult=2 m=2 ad=0.131 as=0.261 pd=1.19 ps=2.38
+xdown_trim3_a mid down_trim3_half vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=8 m=8 $ weight 8
+xdown_trim3_b down_trim3_half down_trim3 vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=8 m=8
+xdown_trim_switch3 down_trim3 down_enable3 down_rail vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 mult=4 m=4 ad=0.131 as=0.196 pd=1.19 ps=1.78
+xdown_trim4_a mid down_trim4_half vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=16 m=16 $ weight 16
+xdown_trim4_b down_trim4_half down_trim4 vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=16 m=16
+xdown_trim_switch4 down_trim4 down_enable4 down_rail vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 mult=8 m=8 ad=0.131 as=0.163 pd=1.19 ps=1.49
 cdown_rail down_rail vss 10f $ wire estimate
 cmid mid vss 20f $ wire estimate
 
