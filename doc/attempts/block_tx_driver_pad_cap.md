@@ -12,6 +12,6 @@ Bases of 28 res_high_po units, trims of unit res_high_po resistors, pull-down sw
 
 Pull-down switch 100 um (5 %), NMOS trim switches 10 %, pull-up switch 240 um, PMOS trim switches 30 %, otherwise as attempt 1. The scratch AC deck (the `tx_driver_tb` ODT measurement at the codes nearest 120 ohm at VDDQ/2) gave 641 fF at ss_hot, and the eyes at ss_hot were 335.4, 345.9 and 346.1 mV. Not kept: still over the budget, and the top eye 6 mV short of the design before.
 
-## Attempt 3: kept (commit eb195a4)
+## Attempt 3: kept (commits eb195a4 and 2c85fb8)
 
-Pull-down switch 120 um (4 %), NMOS trim switches 12 %, pull-up switch 300 um (7 %), PMOS trim switches 20 %, trim switches as unit devices with m. `tx_driver_tb` on the schematic gives 642, 682 and 595 fF at tt, ss_hot and ff_cold, against 1212, 1249 and 1147 before. The eyes at ss_hot are 336.9, 344.7 and 345.3 mV, so the top eye is 4.4 mV (1.3 %) smaller than before, against a pad capacitance cut by 567 fF. The lane and model benches have not been rerun on it. The budget stays open at 682 fF. Meeting it would need the legs' I-V kept straight with less switch width, or a review of the budget against the top eye.
+Pull-down switch 120 um (4 %), NMOS trim switches 12 %, pull-up switch 300 um (7 %), PMOS trim switches 20 %, trim switches as unit devices with m. After the trim range was recentred, `tx_driver_tb` on the schematic gives 639, 679 and 593 fF at tt, ss_hot and ff_cold, against 1212, 1249 and 1147 before. The eyes at ss_hot are 336.2, 344.9 and 346.1 mV, so the top eye is 5.1 mV (1.5 %) smaller than before, against a pad capacitance cut by 570 fF. The lane and model benches have not been rerun on it. The budget stays open at 679 fF. Meeting it would need the legs' I-V kept straight with less switch width, or a review of the budget against the top eye.
