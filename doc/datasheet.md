@@ -16,17 +16,17 @@ From `signoff sim signoff/lovpod.toml lane --corner CORNER`, schematic. The lane
 
 | Figure | tt | ss_hot | ff_cold | Specification |
 |---|---|---|---|---|
-| Bit errors, write + read (896 bits) | 0 + 0 | 0 + 0 | 0 + 0 | 0 |
-| Read eye, high / middle / low opening (mV) | 217.5 / 181.6 / 206.4 | 216.6 / 183.4 / 207.2 | 244.9 / 208.8 / 243.8 | inner >= 120 at ss_hot |
-| Read eye width, smallest (UI) | 0.658 | 0.632 | 0.627 | >= 0.45 at ss_hot (stretch) |
-| Model inner read eye on the same symbols and instants (mV) | 179.3 | 184.7 | 219.0 | |
-| Model against transistor inner eye (%) | 1.3 | 0.7 | 4.8 | <= 20 |
-| Transient wall time, write a / b, read a / b (minutes) | 5.4 / 5.7 / 4.5 / 5.1 | 4.8 / 4.7 / 4.6 / 4.8 | 6.6 / 6.3 / 4.8 / 4.7 | |
-| Lane wall time, model step included (minutes) | 15.2 | 14.2 | 16.9 | |
-| zq_pu / zq_pd | 13 / 13 | 29 / 30 | 2 / 1 | |
-| Vref codes, slicers 0 to 5 | 32 32 36 34 32 38 | 34 32 37 34 32 37 | 36 32 38 35 33 38 | |
-| Strobe delay code | 32 | 30 | 51 | |
-| DRAM write-Vref codes, high / middle / low | 3 / 8 / 12 | 4 / 8 / 13 | 3 / 8 / 12 | |
+| Bit errors, write + read (896 bits) | TBD (0 + 0) | TBD (0 + 0) | TBD (0 + 0) | 0 |
+| Read eye, high / middle / low opening (mV) | TBD (217.5 / 181.6 / 206.4) | TBD (216.6 / 183.4 / 207.2) | TBD (244.9 / 208.8 / 243.8) | inner >= 120 at ss_hot |
+| Read eye width, smallest (UI) | TBD (0.658) | TBD (0.632) | TBD (0.627) | >= 0.45 at ss_hot (stretch) |
+| Model inner read eye on the same symbols and instants (mV) | TBD (179.3) | TBD (184.7) | TBD (219.0) | |
+| Model against transistor inner eye (%) | TBD (1.3) | TBD (0.7) | TBD (4.8) | <= 20 |
+| Transient wall time, write a / b, read a / b (minutes) | TBD (5.4 / 5.7 / 4.5 / 5.1) | TBD (4.8 / 4.7 / 4.6 / 4.8) | TBD (6.6 / 6.3 / 4.8 / 4.7) | |
+| Lane wall time, model step included (minutes) | TBD (15.2) | TBD (14.2) | TBD (16.9) | |
+| zq_pu / zq_pd | TBD (13 / 13) | TBD (29 / 30) | TBD (2 / 1) | |
+| Vref codes, slicers 0 to 5 | TBD (32 32 36 34 32 38) | TBD (34 32 37 34 32 37) | TBD (36 32 38 35 33 38) | |
+| Strobe delay code | TBD (32) | TBD (30) | TBD (51) | |
+| DRAM write-Vref codes, high / middle / low | TBD (3 / 8 / 12) | TBD (4 / 8 / 13) | TBD (3 / 8 / 12) | |
 
 The three corners ran at once, each with its two transients at once, on the committed design, beside a 20-sample vref run and the logic bench. A run of 896 bits proves no low error rate.
 
@@ -34,43 +34,56 @@ Energy per data bit (pJ), schematic, same runs:
 
 | Write | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Far-end termination | 12.38 | 10.76 | 13.91 |
-| DQ driver | 3.59 | 3.25 | 3.97 |
-| Strobe pair (drivers and serialisers) | 2.52 | 2.27 | 2.76 |
-| Clock and data inputs | 0.19 | 0.18 | 0.21 |
-| DQ serialisers | 0.14 | 0.13 | 0.15 |
-| Write energy (specification <= 22 at tt) | 18.82 | 16.59 | 21.00 |
-| Receiver idle, outside the figure | 0.97 | 0.91 | 1.02 |
+| Far-end termination | TBD (12.38) | TBD (10.76) | TBD (13.91) |
+| DQ driver | TBD (3.59) | TBD (3.25) | TBD (3.97) |
+| Strobe pair (drivers and serialisers) | TBD (2.52) | TBD (2.27) | TBD (2.76) |
+| Clock and data inputs | TBD (0.19) | TBD (0.18) | TBD (0.21) |
+| DQ serialisers | TBD (0.14) | TBD (0.13) | TBD (0.15) |
+| Write energy (specification <= 22 at tt) | TBD (18.82) | TBD (16.59) | TBD (21.00) |
+| Receiver idle, outside the figure | TBD (0.97) | TBD (0.91) | TBD (1.02) |
 
 | Read | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Strobe ODT | 11.42 | 10.35 | 12.62 |
-| DQ ODT | 6.16 | 5.58 | 6.81 |
-| Slicers and strobe receiver | 2.17 | 2.12 | 2.18 |
-| Vref DACs | 0.46 | 0.38 | 0.67 |
-| Demultiplexer | 0.18 | 0.17 | 0.18 |
-| Read energy (not judged) | 20.38 | 18.59 | 22.47 |
+| Strobe ODT | TBD (11.42) | TBD (10.35) | TBD (12.62) |
+| DQ ODT | TBD (6.16) | TBD (5.58) | TBD (6.81) |
+| Slicers and strobe receiver | TBD (2.17) | TBD (2.12) | TBD (2.18) |
+| Vref DACs | TBD (0.46) | TBD (0.38) | TBD (0.67) |
+| Demultiplexer | TBD (0.18) | TBD (0.17) | TBD (0.18) |
+| Read energy (not judged) | TBD (20.38) | TBD (18.59) | TBD (22.47) |
 
-The clock and data inputs are charged as CMOS buffers would drive them (VDD times the charge pushed into each pin). The strobe pair and its ODT are a large share of a single DQ's energy. In an eight-DQ byte that shares one strobe, the strobe's share would fall to an eighth, about 16.6 pJ per bit for writes and 10.4 pJ per bit for reads at tt. This is an estimate from the split above, not a simulated byte.
+The clock and data inputs are charged as CMOS buffers would drive them (VDD times the charge pushed into each pin). The strobe pair and its ODT are a large share of a single DQ's energy. In an eight-DQ byte that shares one strobe, the strobe's share would fall to an eighth, about TBD (16.6) pJ per bit for writes and TBD (10.4) pJ per bit for reads at tt. This is an estimate from the split above, not a simulated byte.
 
 ## Training on the model
 
-From `signoff sim signoff/lovpod.toml model --corner CORNER`; the tt column is from the final design, and the ss_hot and ff_cold columns from the run before the rx_slicer_low fold equaliser. The bench simulates the blocks on transistors (read and write edge responses, driver legs, ZQ replica and comparator, DAC transfer and settling, slicer offset and clock to q, strobe delay per code), builds the statistical eye of each direction over the whole MTA code set, and trains the controller RTL (Icarus under cocotb) on it.
+From `signoff sim signoff/lovpod.toml model --corner CORNER`. The bench simulates the blocks on transistors (read and write edge responses, driver legs, ZQ replica and comparator, DAC transfer and settling, slicer offset, memory and clock to q, strobe delay per code), builds the statistical eye of each direction over the whole MTA code set, and trains the controller RTL (Icarus under cocotb) on it.
 
 | Figure | tt | ss_hot | ff_cold | Specification |
 |---|---|---|---|---|
-| Initial ZQ and training time, RTL cycles at 100 MHz (us) | 31.8 | 33.4 | 33.6 | <= 40 |
-| Read eye at 1e-12, smallest of six (mV, model estimate) | 101.3 | 115.1 | 123.2 | |
-| Write eye at 1e-12, smallest of three (mV, model estimate) | 72.6 | 50.9 | 82.4 | |
-| zq_pu / zq_pd | 13 / 13 | 29 / 30 | 2 / 1 | |
-| Strobe delay code | 32 | 30 | 46 | |
-| Vref codes, slicers 0 to 5 | 32 32 36 34 32 38 | 34 32 37 34 32 37 | 36 32 37 36 33 38 | |
-| DRAM write-Vref codes, high / middle / low | 3 / 8 / 12 | 4 / 8 / 13 | 3 / 8 / 12 | |
-| Strobe delay, code 0 / 63 (ps, schematic) | 364 / 991 | 428 / 1088 | 302 / 873 | |
-| DAC one-LSB time constant (ns, schematic) | 16.1 | 22.4 | 11.0 | |
-| Slicer offsets 0 to 5, nominal devices (mV, schematic) | 15.4 4.7 3.4 14.6 3.9 2.7 | 17.1 3.6 4.5 17.9 2.8 5.3 | 8.3 3.2 4.8 7.6 2.4 4.0 | |
+| Initial ZQ and training time, RTL cycles at 100 MHz (us) | TBD (31.8) | TBD (33.4) | TBD (33.6) | <= 40 |
+| Read eye at 1e-12, smallest of six (mV, model estimate) | TBD (101.3) | TBD (115.1) | TBD (123.2) | |
+| Write eye at 1e-12, smallest of three (mV, model estimate) | TBD (72.6) | TBD (50.9) | TBD (82.4) | |
+| zq_pu / zq_pd | TBD (13 / 13) | TBD (29 / 30) | TBD (2 / 1) | |
+| Strobe delay code | TBD (32) | TBD (30) | TBD (46) | |
+| Vref codes, slicers 0 to 5 | TBD (32 32 36 34 32 38) | TBD (34 32 37 34 32 37) | TBD (36 32 37 36 33 38) | |
+| DRAM write-Vref codes, high / middle / low | TBD (3 / 8 / 12) | TBD (4 / 8 / 13) | TBD (3 / 8 / 12) | |
+| Strobe delay, code 0 / 63 (ps, schematic) | TBD (364 / 991) | TBD (428 / 1088) | TBD (302 / 873) | |
+| DAC one-LSB time constant (ns, schematic) | TBD (16.1) | TBD (22.4) | TBD (11.0) | |
+| Slicer offsets 0 to 5, nominal devices (mV, schematic) | TBD (15.4 4.7 3.4 14.6 3.9 2.7) | TBD (17.1 3.6 4.5 17.9 2.8 5.3) | TBD (8.3 3.2 4.8 7.6 2.4 4.0) | |
 
 The 1e-12 eyes are read about each slicer's trained effective threshold at the trained strobe delay, over the whole MTA code set with its inversion rule. The ss_hot write eye of 50.9 mV is below the 60 mV that the temperature-ramp row will ask of the worse direction.
+
+Each read eye carries its slicers' threshold memory as a fixed spread about the static offset, not as noise. The memory is the shift of a slicer's threshold after 16 high or 16 low decisions from its threshold after alternating ones, found by bisection to a 0.25 mV bracket in a deck of one slicer cell per threshold, with runs at VDDQ and at 0.4 x VDDQ. A lone cell does not show the bank's offset, so only these shifts are taken from that deck. The model's memory is smaller than the figure of `rx_slicer_tb` (0.125 against 1.52 mV for the low threshold at tt), because the testbench swings 0.3 V either side of 0.90 V. In the model bench runs made before the slicer bank's Vref resistors were added, the memory took 0.25 mV off the low eyes at tt and ff_cold, and 3.0 mV off the low eyes and 0.25 mV off the high ones at ss_hot.
+
+An eye is closed when its slicer's clock to q at 10 mV of overdrive, at its own common mode, exceeds the half cycle of 625 ps. Each slicer's clock to q is its worst over the slicer decks in which it resolved every decision (the sweep at nominal Vrefs and a deck with each Vref moved by the slicer's offset), because a missed decision there says nothing about speed.
+
+The strobe delay of all 64 codes is taken in one transient with the ODT drivers on the strobe pads. The code changes once every four-cycle window, only the last cycle of each window is measured (2.6 ns of settling), and one more strobe cycle follows the last window. The sweep ends by holding code 32 for two windows, and code 32 is also run alone.
+
+| Code 32 in the sweep, against (ps, model bench, schematic) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Code 32 held at the end of the sweep | -0.74 | -1.04 | -0.12 |
+| Code 32 run alone | -3.0 | -5.1 | -1.3 |
+
+The model bench takes 8.0 to 8.4 minutes a corner on one ngspice thread, of which the strobe sweep takes 214 to 241 s.
 
 The training trace at tt is in `doc/plots/training_trace_tt.png` (made by `make logic-trace` on the committed tt parameter set), and the read eye against strobe delay code at each corner in `doc/plots/margin_scan.png` (`make model-corners model-plot`).
 
@@ -80,8 +93,8 @@ From `signoff sim signoff/lovpod.toml vref --corner tt --samples 20`, schematic 
 
 | Figure | Value | Specification |
 |---|---|---|
-| Worst residual of the six slicers, over 20 samples (mV) | 12.5 (sample 13) | <= 15 |
-| Residual range over the samples (mV) | 6.0 to 12.5 | |
+| Worst residual of the six slicers, over 20 samples (mV) | TBD (12.5, sample 13) | <= 15 |
+| Residual range over the samples (mV) | TBD (6.0 to 12.5) | |
 
 ## Driver and ODT after ZQ calibration
 
@@ -89,79 +102,158 @@ From `signoff sim signoff/lovpod.toml zq --corner CORNER --at temp=T`, schematic
 
 | Point | zq_pu | zq_pd | Pull-up (ohm) | Pull-down (ohm) | ODT (ohm) |
 |---|---|---|---|---|---|
-| tt, -40 C | 10 | 9 | 40.17 | 40.18 | 60.26 |
-| tt, 105 C | 18 | 19 | 39.84 | 39.66 | 59.76 |
-| ss_hot, -40 C | 21 | 19 | 39.95 | 39.97 | 59.92 |
-| ss_hot, 105 C | 29 | 30 | 40.14 | 39.91 | 60.21 |
-| ff_cold, -40 C | 2 | 1 | 40.09 | 40.42 | 60.13 |
-| ff_cold, 105 C | 9 | 10 | 39.78 | 39.91 | 59.66 |
+| tt, -40 C | 12 | 11 | 40.05 | 39.84 | 60.07 |
+| tt, 105 C | 16 | 17 | 40.01 | 40.25 | 60.01 |
+| ss_hot, -40 C | 21 | 18 | 39.85 | 39.90 | 59.78 |
+| ss_hot, 105 C | 25 | 26 | 39.79 | 40.00 | 59.68 |
+| ff_cold, -40 C | 4 | 3 | 40.01 | 40.24 | 60.02 |
+| ff_cold, 105 C | 8 | 10 | 39.74 | 39.71 | 59.61 |
 | Specification | | | 36 to 44 | 36 to 44 | 54 to 66 |
 
-A search takes 10 comparisons and 202 cycles. The codes reach 1 and 30 of 0 to 31 at the corners, so the trim range has one code of margin at each end.
+A search takes 10 comparisons and 202 cycles. The codes reach 3 and 26 of 0 to 31, so the trim range keeps at least 3 codes in hand at the bottom and 5 at the top.
 
 ## Blocks
 
-Figures from the block testbenches in `benches/blocks`, each run with `signoff sim signoff/lovpod.toml BENCH --corner CORNER`. No row judges these figures, so `signoff run` and CI do not run them. Limits are the plan's block budgets. Budgets not met are listed on `signoff/pending`.
+Figures from the block testbenches in `benches/blocks`, each run with `signoff sim signoff/lovpod.toml BENCH --corner CORNER`, and with `--at temp=T` for the temperature ends. All are schematic. `make blocks-record` records every block testbench into `runs/blocks.csv` at the locked corners and into `runs/blocks_temps.csv` at -40 and 105 C. CI does not run it. Limits are the plan's block budgets, and budgets not met are listed on `signoff/pending`.
+
+The crossed corners are run by `make crossed`:
+
+| Crossed corner | Process | VDD and VDDQ | Junction | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 V | -40 C | high |
+| ff_hot_low | ff | 1.71 V | 105 C | low |
+| ss_low_rc | ss | 1.71 V | 105 C | low |
+| ff_high_rc | ff | 1.89 V | -40 C | high |
+
+ss_cold is the ss_hot corner at -40 C, so its figures are given once below.
 
 ### tx_mux8 (`tx_mux8_tb`, 184 bits)
+
+Three half-rate C2MOS 2:1 stages make the 8:1 serialiser. The inputs are retimed on ck200, and the last stage runs on ck800 and ck800_b into an output inverter. The last stage's output NMOS is 2.17 um wide, which centres the duty error between ss at -40 C and at 105 C.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | Bit errors | 0 | 0 | 0 | 0 |
-| ck800 to q, worst edge (ps) | 107 | 141 | 82 | <= 150 at ss |
-| Duty-cycle distortion (ps) | 7.1 | 7.5 | 10.9 | <= 15 |
-| Latency, capturing ck200 edge to centre of d0 (ps) | 2295 | 2329 | 2269 | |
+| ck800 to q, worst edge (ps) | 107.6 | 142.1 | 81.9 | <= 150 at ss |
+| Duty-cycle distortion (ps) | 1.9 | 14.99 | 7.0 | <= 15 |
+| Latency, capturing ck200 edge to centre of d0 (ps) | 2295 | 2330 | 2269 | |
 | VDD current on PRBS7 (uA) | 93 | 92 | 95 | |
+
+| Point | Duty-cycle distortion (ps) |
+|---|---|
+| tt, -40 C | 9.9 |
+| tt, 105 C | 12.1 |
+| ss_hot, -40 C (ss_cold) | 14.8 |
+| ff_cold, 105 C | 12.2 |
+| ff_hot_low | 12.0 |
+| ss_low_rc | 14.99 |
+| ff_high_rc | 7.0 |
 
 ### tx_driver (`tx_driver_dc`, `tx_driver_tb`)
 
-Three segments of 120 ohm pull-up and pull-down legs (res_generic_po in series with fingered switches), 5-bit trims of weights 1-2-4-8-16, ODT on segments 0 and 1.
+Three segments of 120 ohm pull-up and pull-down legs. Each leg is a res_high_po base of 28 parallel units (w=0.35 um) beside five binary trims with switches of their own, all in series with the leg's main switch. A trim of weight 2^k is built of 2^k equal res_high_po units and 2^k equal switches (by m), so the weights stay binary at every corner. The main switches are 120 um (NMOS) and 300 um (PMOS), about 4 and 7 % of their legs' resistance, and the trim switches take 12 and 20 % of their trims' resistance. ODT is segments 0 and 1 pulling up. With ODT on, the pull-down trims and segment 2's pull-up trims are held off, so their channels do not load the pad through the idle legs. The kit's res_high_po model carries its own capacitance to the substrate, so no separate poly estimate is added. The rail wire loads (15 fF on the pull-down rail, 17 fF on the pull-up rail) are estimates scaled with the switch widths.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Pad capacitance at 800 MHz, ODT on, poly estimate included (fF) | 1212 | 1249 | 1147 | <= 600 |
-| ODT at 800 MHz (ohm) | 56.8 | 55.6 | 58.2 | |
-| Largest trim step (% of leg conductance) | 2.1 | | | <= 2.2 |
+| Pad capacitance at 800 MHz, ODT on (fF) | 639 | 679 | 593 | <= 600 |
+| ODT at 800 MHz (ohm) | 59.7 | 59.6 | 59.8 | |
+| Largest trim step (% of leg conductance) | 1.85 | 1.83 | 1.94 | <= 2.2 |
+| Delay of a one-segment step, fall / rise (ps) | 327.4 / 322.2 | 418.9 / 380.5 | 256.9 / 275.8 | |
+| Fall-rise skew, L0 to L3 (ps) | 7.0 | 11.6 | 15.2 | |
 
-The poly-to-substrate estimate is 106 aF/um2 of leg area plus 55 aF/um of edge (poly over field). At tt, `tx_driver_dc` gives codes 14 and 13, 39.7 ohm pull-up, 40.1 ohm pull-down and 59.6 ohm ODT.
+The largest trim step stays within 1.83 to 1.94 % at the -40 and 105 C ends as well. Further figures at tt:
+
+| Figure at tt | Value |
+|---|---|
+| Leg at code 0 / 31, pull-up (ohm) | 149.5 / 97.0 |
+| Leg at code 0 / 31, pull-down (ohm) | 149.5 / 96.0 |
+| Codes from `tx_driver_dc`, pull-up / pull-down | 14 / 13 |
+| Pull-up / pull-down / ODT at those codes (ohm) | 40.09 / 39.83 / 60.13 |
+| Edges, L0 to L3 step, fall / rise (ps) | 67.7 / 56.9 |
+| Edges, one-segment step, fall / rise (ps) | 63.1 / 80.3 |
+| Levels L1 / L2 / L3 (V) | 1.4410 / 1.0783 / 0.7160 |
+| DQ current from VDDQ / VDD (mA) | 4.08 / 0.279 |
+| Strobe current from VDDQ / VDD (mA) | 1.16 / 0.210 |
 
 ### zq_replica and zq_comp (`zq_replica_dc`, `zq_comp_tb`)
 
-Half-segment replicas (240 ohm) of the driver's legs with 16-unit base arrays, a res_high_po divider whose tap sits a half step above VDDQ/2, and a StrongARM comparator with an SR latch.
+Half-segment replicas of the driver's legs. Each of a segment's resistors appears twice in series, and each switch at half width (the weight-1 trim switch is a half-width unit), so every node sits at the segment's voltage at VDDQ/2. A res_high_po divider puts its tap a half step above VDDQ/2, and a StrongARM comparator with an SR latch makes the decisions.
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Replica pull-up, code 0 / 31 (ohm) | 306.8 / 189.1 | 383.1 / 234.6 | 250.7 / 155.1 |
-| Replica pull-down, code 0 / 31 (ohm) | 305.6 / 186.9 | 384.5 / 236.5 | 246.7 / 148.8 |
-| Replica against two segment legs, worst (%) | 0.045 | 0.050 | 0.048 |
+| Replica pull-down against two segment legs, worst (%) | 0.04 | 0.06 | 0.04 |
 | Tap above VDDQ/2 (mV) | 3.60 | 3.52 | 3.59 |
 | Comparator offset (mV) | -0.77 | -1.28 | -0.51 |
 | Comparator clock to q at 1 mV (ps) | 803 | 1104 | 555 |
 | Energy per decision (pJ) | 0.28 | 0.25 | 0.31 |
 
+The pull-up replica is within 0.01 to 0.02 % of two segment legs at the three corners, and the worst of all temperature passes is 0.13 % (ff_cold at 105 C). At tt the replica gives 299.0 and 194.1 ohm pulling up at codes 0 and 31, and 299.0 and 192.1 ohm pulling down. zq_comp did not change. Its tt figures were rerun with the same result, and its ss_hot and ff_cold figures are from the earlier run.
+
+With mismatch (`zq_replica_dc`'s sample decks, seeds 1 to 10, run by hand outside signoff), the replica and a segment's legs differ by at most 1.21 % pulling up and 1.51 % pulling down at tt (medians 0.49 and 0.63 %), and 1.23 and 1.63 % at ff_cold (medians 0.50 and 0.68 %).
+
 ### pad_esd (`pad_esd_tb`)
+
+Each primary diode is eight fingers of 5 by 0.5 um, with 20 um2 of junction and 88 um of edge. An HBM discharge is carried along the edge, so the edge keeps the length of the earlier 1 um fingers while the junction area, which was most of the diodes' capacitance and all of its spread over corners, is halved. The pad metal is trimmed to 199 fF so that the ss corner reaches 250 fF. A 50 ohm CDM resistor leads to the core.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Pad capacitance at VDDQ/2, 100 MHz (fF) | 250 | 261 | 239 | 250 at tt |
+| Pad capacitance at VDDQ/2, 100 MHz (fF) | 244.0 | 249.9 | 237.8 | <= 250 |
 | CDM resistor (ohm) | 51 | 63 | 42 | |
 | Clamp voltage at 10 mA above VDDQ (V) | 0.93 | 0.75 | 1.07 | |
 | Clamp voltage at 10 mA below VSS (V) | 0.85 | 0.74 | 0.92 | |
 
+The clamp voltages are those of the earlier 1 um fingers. The narrow fingers move them by at most 0.02 V.
+
+| Point | Pad capacitance (fF) |
+|---|---|
+| tt, -40 C | 242.9 |
+| tt, 105 C | 244.9 |
+| ss_hot, -40 C (ss_cold) | 247.6 |
+| ff_cold, 105 C | 239.6 |
+| ff_hot_low | 240.3 |
+| ss_low_rc | 249.9 |
+| ff_high_rc | 237.8 |
+
 ### rx_slicer, rx_slicer_low and rx_slicer_bank (`rx_slicer_tb`, `rx_slicer_bank_tb`)
 
-rx_slicer serves the high and middle thresholds over 0.95 to 1.89 V of input common mode with a standard-Vt NMOS pair. rx_slicer_low adds a PMOS pair folded onto the same integrating nodes and serves the low threshold over 0.74 to 1.2 V. Both drive q through balanced push-pull stages with a weak keeper, and cancel the pair's channel-charge kickback with a dummy channel on each gate. `rx_slicer_tb` makes 10 mV decisions in runs of 1 to 7 at each common mode, with passes at -40 and 105 C, and finds each cell's threshold after alternating decisions and after 16 equal ones. The threshold-memory row is from the corner-temperature pass with the fold equaliser; the other rows are from the run before it.
+rx_slicer serves the high and middle thresholds over 0.95 to 1.89 V of input common mode with a standard-Vt NMOS pair. rx_slicer_low adds a PMOS pair folded onto the same integrating nodes and serves the low threshold over 0.74 to 1.2 V. Both drive q through balanced push-pull stages with a weak keeper, and cancel the pair's channel-charge kickback with a dummy channel on each gate. `rx_slicer_tb` makes 10 mV decisions in runs of 1 to 7 at each common mode, with passes at -40 and 105 C, and finds each cell's threshold after alternating decisions and after 16 equal ones.
+
+In the bank, about 260 ohm of res_generic_po (w=2 um, l=10.4 um) is placed in series with vref0 and vref3, between the port and each high slicer's inn. Near VDDQ the middle and low slicers on dq decide high by a wide margin, and their kick pulls dq down while the high slicer decides. The extra resistance puts a matching drop on the high slicer's inn. It sits behind the Vref MIM, so it adds nothing to clock to q or to the kickback on the Vref.
+
+The slicer cells did not change with the bank's resistors. The tt and ss_hot columns are from the latest runs. The ff_cold column is from earlier runs (its threshold memory with the fold equaliser, its other figures from before it), and the clock load row is from the earlier run at every corner.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Clock to q, rx_slicer / rx_slicer_low (ps) | 253 / 249 | 313 / 309 | 200 / 193 | <= 350 at ss |
-| Clock-to-q memory (ps) | 10 | 16 | 6 | <= 20 |
+| Clock to q, rx_slicer / rx_slicer_low (ps) | 253 / 256 | 313 / 317 | 200 / 193 | <= 350 at ss |
+| Clock-to-q memory (ps) | 10 | 13 | 6 | <= 20 |
 | Threshold memory after 16 equal decisions, rx_slicer / rx_slicer_low (mV) | 0.10 / 1.52 | 0.97 / 1.01 | 0.23 / 0.48 | |
-| Kickback on inn after 2 pF (mV) | 2.06 | 2.11 | 2.49 | <= 3 |
+| Kickback on inn after 2 pF (mV) | 2.07 | 2.10 | 2.49 | <= 3 |
 | Decision errors | 0 | 0 | 0 | 0 |
 | Clock load, rx_slicer / rx_slicer_low (fF) | 39 / 69 | 41 / 70 | 37 / 68 | |
 | Bank: errors of 111 decisions at 1.6 GBd | 0 | 0 | 0 | 0 |
-| Bank: threshold shift against the neighbours' decisions, high / middle / low (mV) | 3.10 / 0.06 / 0.03 | 2.26 / 0.08 / 0.46 | 3.31 / 1.01 / 0.03 | |
+| Bank: threshold shift against the neighbours' decisions, high / middle / low (mV) | 0.04 / 0.04 / 0.03 | 0.05 / 0.07 / 0.47 | 0.03 / 0.52 / 0.03 | <= 3 |
+
+| `rx_slicer_tb` pass | tt, -40 C | tt, 105 C | ss_hot, -40 C |
+|---|---|---|---|
+| Clock to q, rx_slicer / rx_slicer_low (ps) | 251 / 293 | 257 / 252 | 311 / 470 |
+| Clock-to-q memory (ps) | 12 | 8 | 72 |
+| Kickback on inn (mV) | 2.19 | 2.68 | 1.93 |
+| Threshold memory, rx_slicer / rx_slicer_low (mV) | 0.12 / 0.54 | 0.08 / 1.49 | 0.005 / outside the probed span |
+| Decision errors | 0 | 0 | 0 |
+
+At ss_hot and -40 C, rx_slicer_low takes 470 ps at 0.74 V and 465 ps at 0.90 V, and its threshold after 16 equal decisions moves outside the probed span of -5 to +7 mV, so the testbench prints 1000. The passes at ff_cold were not rerun. The earlier hot pass at ff_cold gave 3.40 mV of kickback.
+
+Offsets of the bank's slicers at tt, from a scratch deck outside signoff with nominal devices and the model bench's bank arrangement (100 ohm into 2 pF Vrefs, a ramp of 1 mV a cycle, 0.5 mV resolution). Each pair is ckr / ckf. The first figure is taken against the pad's undisturbed level, and the one in parentheses against dq at the clock crossing, as the model bench reads it.
+
+| Threshold | Without the Vref resistors (mV) | With them (mV) |
+|---|---|---|
+| 1.79 V, high | +15.5 / +16.0 (+23.3 / +23.8) | +4.5 / +4.0 (+11.0 / +10.6) |
+| 1.62 V, high | +10.5 / +11.0 (+17.8 / +18.3) | +0.5 / 0.0 (+7.1 / +6.6) |
+| 1.26 V, middle | -3.5 / -4.0 (+3.2 / +2.7) | -3.5 / -4.0 (+2.5 / +2.0) |
+| 0.90 V, low | -5.5 / -5.0 (+0.3 / +0.7) | -5.5 / -5.0 (-0.4 / +0.1) |
+| 0.74 V, low | not run | -2.5 / -2.0 (+1.7 / +2.2) |
+
+This deck was not run at ss_hot or ff_cold. A +-10 mV toggle at 1.79 V now has at least 5.5 mV of overdrive.
 
 Offset sigma from 20 fixed-seed mismatch samples at tt in a scratch deck (outside signoff): 6.9 mV for rx_slicer at 1.26 V and 11.1 mV for rx_slicer_low at 0.9 V, against 8 mV.
 
@@ -180,23 +272,56 @@ A 6-bit R-2R of 18 kohm res_high_po units whose legs swing between the rails, sc
 | Kickback peak, slicer at 800 MHz (mV) | 1.69 | 1.48 | 2.03 | <= 3 |
 | Other five DACs swept (LSB) | 0.166 | 0.141 | 0.197 | <= 0.25 |
 
+The span is 0.48 V only at the nominal VDDQ of 1.8 V. With VDDQ crossed against the corner (`rx_vref_dac_dc --at vddq=V`):
+
+| Run | Span (mV) | DNL (LSB) | Six DACs (mA) | Code 63 below VDDQ, high variant (LSB) |
+|---|---|---|---|---|
+| tt, VDDQ 1.71 V | 455.0 to 455.9 | 0.090 | 0.96 | 1.01 |
+| tt, VDDQ 1.89 V | 503.2 to 503.9 | 0.070 | 1.06 | 1.01 |
+| ss_hot, VDDQ 1.89 V | 502.0 to 503.2 | 0.092 | 0.90 | 1.01 |
+| ff_cold, VDDQ 1.71 V | 456.1 to 456.5 | 0.072 | 1.15 | 1.02 |
+
+Hold across a write, from `rx_vref_dac_tb` with 400 ns off:
+
+| Run | Drift while off, high / middle / low (LSB) | Back within 0.5 LSB after en (ns) | Error 60 ns after en (LSB) | One-LSB time constant (ns) |
+|---|---|---|---|---|
+| ss_hot | 0.41 / 0.17 / 0.05 | 0 | 0.003 | |
+| tt, 105 C | 0.56 / 0.35 / 0.36 | 8.4 | 0.009 | 14.5 |
+| ff_cold, 105 C | 0.95 / 1.21 / 2.29 | 22 | 0.014 | 10.6 |
+
+The drift grows with the length of a write, and the logic holds the DAC off for the whole write (`vref_en` is the inverse of `tx_busy`) with no limit on its length. Taken as linear, the drift at ss_hot would exceed what 60 ns of settling can remove after about 8 us of writing. This is an extrapolation, not a run.
+
+The held Vref does not follow fast VDDQ noise. An AC deck at tt (scratch, outside signoff, each variant at its nominal code) gives Vref/VDDQ of 0.900, 0.699 and 0.499 at low frequency, 3 dB down at 12.7, 11.9 and 10.4 MHz, and 0.113, 0.083 and 0.052 at 100 MHz, while the pad follows VDDQ fully through the ODT.
+
 ### rx_strobe (`rx_strobe_tb`, all 64 codes)
 
-A differential line of an input pair and five resistor-loaded stages biased from a beta multiplier, with unit trim cells (PMOS switch and NMOS gate capacitor) on both outputs of all six stages. Both clocks come from the one line.
+A differential line of an input pair and five resistor-loaded stages biased from a beta multiplier, with unit trim cells (PMOS switch and NMOS gate capacitor) on both outputs of all six stages. A preamp doubles the line swing into a converter with a 480 uA tail, and each clock leaves through a 10/6 um gate with an 18 um static stack and a 21/42 um output stage, sized for about 230 fF of clock load a phase. Both clocks come from the one line. The testbench loads each clock with a copy of the clock gates that it drives (two rx_slicer, one rx_slicer_low and the 56 flops of rx_demux) and 15 fF of wire, on a supply of its own.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Delay at code 0 (ps) | 354.0 | 414.3 | 294.6 | <= 437.5 at ss_hot |
-| Delay at code 63 (ps) | 978.8 | 1072.0 | 863.9 | >= 843.75 at ff_cold |
-| Largest / smallest step (ps) | 13.4 / 4.4 | 14.5 / 6.1 | 12.2 / 2.1 | <= 20 at ss, monotonic |
-| Duty error (ps) | 0.4 | 1.8 | 0.1 | <= 20 |
-| Shortest high time (ps) | 773 | 769 | 799 | |
-| VDD sensitivity, worst of codes 0, 32, 63 (ps/mV) | 0.144 | 0.190 | 0.185 | <= 0.25 |
+| Delay at code 0 (ps) | 341.6 | 410.3 | 283.4 | <= 437.5 at ss_hot |
+| Delay at code 63 (ps) | 980.3 | 1077.9 | 866.7 | >= 843.75 at ff_cold |
+| Largest / smallest step (ps) | 14.6 / 4.9 | 15.1 / 5.9 | 13.0 / 2.9 | <= 20 at ss, monotonic |
+| Duty error (ps) | 0.7 | 1.8 | 0.1 | <= 20 |
+| Shortest high time (ps) | 722 | 732 | 737 | |
+| VDD sensitivity, worst of codes 0, 32, 63 (ps/mV) | 0.126 | 0.201 | 0.162 | <= 0.25 |
 | Spurious edges at ren | 0 | 2 | 0 | 0 |
 | Codes losing the clock at +-250 mV | 0 | 0 | 0 | 0 |
-| Supply current (mA) | 1.87 | 1.84 | 1.76 | |
+| Supply current (mA) | 3.00 | 2.68 | 2.89 | |
 
-The two spurious edges at ss_hot are at code 63, where the line absorbs the first preamble edge after a park.
+| Point | Code 0 / 63 (ps) | Largest step (ps) | Duty error (ps) | VDD sensitivity (ps/mV) |
+|---|---|---|---|---|
+| tt, -40 C | 343.9 / 979.5 | 14.9 | 0.4 | 0.149 |
+| tt, 105 C | 349.0 / 991.8 | 14.2 | 0.7 | 0.126 |
+| ss_hot, -40 C (ss_cold) | 400.8 / 1055.6 | 15.8 | 2.2 | 0.212 |
+| ff_cold, 105 C | 298.4 / 890.0 | 13.7 | 0.3 | 0.086 |
+| ff_hot_low | 318.1 / 908.2 | 13.6 | | 0.132 |
+| ss_low_rc | 362.1 / 909.6 | 11.8 | | 0.223 |
+| ff_high_rc | 341.2 / 1042 | 16.8 | | 0.242 |
+
+None of these points gives a spurious edge, and no code loses the clock at the crossed corners. The duty error stays within 2.2 ps and the shortest high time above 709 ps over all of them.
+
+The two spurious edges at ss_hot are at code 63, where the line absorbs the first preamble edge after a park. In a scratch deck at ss_hot with the same clock load, code 60 gives that edge 189 ps late.
 
 ### rx_demux (`rx_demux_tb`)
 
@@ -217,7 +342,36 @@ rdata[4s+k] is slicer s's k-th decision of the word.
 
 ## Controller logic
 
-lovpod_ctrl runs at 100 MHz (clk), with ck200 from the same source and rclk from rx_demux. After reset and a start command it runs the ZQ search, then five training steps (strobe, Vref, framing, re-centring and write Vref), each with a time-out. The logic bench (`signoff sim signoff/lovpod.toml logic --corner tt`) runs it in Icarus under cocotb around the model on the committed tt parameter set and on that set scaled slow and fast.
+lovpod_ctrl runs at 100 MHz (clk), with ck200 from the same source and rclk from rx_demux. After reset and a start command it runs the ZQ search, then five training steps (strobe, Vref, framing, re-centring and write Vref), each with a time-out. The logic bench (`signoff sim signoff/lovpod.toml logic --corner tt`) runs it in Icarus under cocotb around the model on the committed tt parameter set, on that set scaled slow and fast, and on sets whose read eye is tallest well before or after the centre of the strobe window (case `peak_offset`, trim steps scaled by 0.7). On the committed design it passes 305 checks in 17 cases.
+
+The strobe step finds the centre of the eye's width, but on this channel the eye opens slowly and closes steeply, so its tallest point lies 8 to 11 codes later. Re-centring therefore holds each ckr Vref two codes above and each ckf Vref two codes below its trained window (parameter STRESS), steps dly across the strobe window, and keeps the candidate with the fewest mismatches weighted with its neighbours. Each Vref's upper and lower edges are then found again at that dly, with the fractional estimate of the Vref step, and the code nearest the new centre is kept.
+
+The candidates are every second code of a window of up to 16 even codes, every third code for 17 to 23 and every fourth beyond, at most 16 in all. Only dly moves, so each candidate is judged over 12 cycles. A candidate's score is the mismatch count of all six slicers, taken once for each neighbouring candidate and twice for itself, and a tie goes to the middle of the longest run of best scores. The Vref edges are searched 4 codes either side over 24-cycle windows, and only when the kept dly differs from the strobe step's centre.
+
+| Logic bench case | dly kept | Noise-free eye at dly kept (mV) | Tallest at an even code (mV) |
+|---|---|---|---|
+| bringup_tt | 40 | 186 | 192 at 42 |
+| bringup_slow | 20 | 189 | 189 at 20 |
+| bringup_fast | 62 | 172 | 172 at 62 |
+| small_eye | 40 | 112 | 120 at 42 |
+| peak_offset, early | 14 | 169 | 170 at 16 |
+| peak_offset, late | 50 | 182 | 194 at 48 |
+
+With the harness's seeds 1 to 6 on the tt, early, late and small-eye sets, the kept dly always gave at least 0.93 of the tallest even-code eye.
+
+Time of each step in bring-up (logic bench, us at 100 MHz):
+
+| Step | Plan share | tt | slow | fast |
+|---|---|---|---|---|
+| ZQ | 2.0 | 2.08 | 2.08 | 2.28 |
+| Strobe | 7.7 | 8.00 | 8.00 | 8.00 |
+| Vref | 8.6 | 8.54 | 8.54 | 8.54 |
+| Framing | 0.5 | 0.63 | 0.63 | 0.63 |
+| Re-centring | 4.3 | 3.85 | 3.85 | 4.09 |
+| Write Vref | 6.4 | 7.70 | 7.70 | 7.70 |
+| Total | 32 | 30.80 | 30.80 | 31.24 |
+
+Framing and re-centring run on in the Vref step's burst. The ZQ, strobe, framing and write-Vref steps take more than their plan shares, and the total stays under 32 us. Counted by its windows, the longest re-centring takes about 4.4 us, which would put the total near 31.6 us.
 
 | Port | Direction | Function |
 |---|---|---|
