@@ -120,6 +120,20 @@ ngspice vectors lost across ``op``
    Vectors made with ``let`` disappear when a new analysis switches plots.
    Results are copied into the ``const`` plot first.
 
+KLU operating point off the DC table
+   With ``option klu`` at reltol 2e-3 a vref sample's operating point landed
+   0.169 mV from the DC table (DAC 1 at code 33), and the bench's 50 uV
+   consistency check stopped the sample. Without KLU the same commands match
+   the table to 1 uV, so the vref bench does not use KLU.
+
+Vref staircases narrower than +-10 mV
+   A staircase of +-4 mV at the trained codes read one to three slicers a
+   sample 0.5 to 1 mV low, always low, because a threshold read eight steps
+   into a staircase is not the one read twenty steps in. Narrower fine
+   staircases, and staircases run in one ngspice session, also missed
+   thresholds and needed the fallback search. The fine staircases stay at
+   +-10 mV in separate decks.
+
 Logic
 -----
 
@@ -294,6 +308,103 @@ ZQ replica base mismatch
    of sixteen units, which brings the kit's mismatch from 2.5 to 0.6 % sigma.
    The driver's own bases are still single units (listed).
 
+Transmit, third cut
+-------------------
+
+tx_driver base mismatch
+   Each segment's base was one res_generic_po unit with about 3.5 % mismatch
+   sigma in the kit. In ``zq_replica_dc``'s sample decks (seeds 1 to 10, run
+   by hand outside signoff) the replica and a segment's legs differed by up
+   to 7.18 % pulling up and 7.86 % pulling down at ff_cold. Each base is now
+   28 parallel res_high_po units, whose heads also do not drift with
+   temperature, and the replica uses each segment resistor twice in series.
+   The same decks give 1.23 and 1.63 % at ff_cold.
+
+tx_driver legs bent by narrow switches
+   Switches of 64 um (pull-down) and 240 um (pull-up) met the 600 fF pad
+   budget (484, 569 and 427 fF in ``tx_driver_tb``), but the larger drop
+   across them bent the legs' I-V. At ss_hot the pull-down leg's resistance
+   rose 4.4 % from 0.9 to 1.45 V and the pull-up's fell 6 % from 0.9 to
+   0.3 V, so L1 moved up and the top eye into 60 ohm fell from 341.3 to
+   324.5 mV (static levels, scratch deck at ss_hot). The main switches were
+   widened back to 4 % (NMOS) and 7 % (PMOS) of their legs, and the trim
+   switches' shares were lowered to 12 and 20 %. The top eye at ss_hot is
+   5.1 mV smaller than before, and the pad is at 639 to 679 fF (listed).
+
+tx_driver trim switches in the wrong model bin
+   Trim switches drawn as nf = 2^k fingers of 0.84 um let ngspice pick the
+   model bin by total width, and every mismatch seed of the replica's sample
+   decks stopped at -40 C on a negative u0. Each trim weight is now built of
+   unit devices with m.
+
+tx_mux8 duty error over temperature
+   At ss the last stage's PMOS stack is 13 ps slower at -40 C than at 105 C,
+   so the duty error moves about 22 ps over temperature, and it reached
+   20.75 ps at ss_cold (``tx_mux8_tb``, ``make crossed``). Two series PMOS at
+   the output gave 28 ps at tt and broke the complement pattern at ss, 11 um
+   PMOS stacks left 26 ps of swing with 158 ps of ck800 to q, and a wider
+   early-data inverter changed nothing. The output NMOS went from 2 to
+   2.17 um instead, which centres the error between the two ends (14.8 ps at
+   ss and -40 C, 14.99 ps at ss_hot).
+
+pad_esd over 250 fF at ss
+   The diodes' junction area was most of their capacitance and all of its
+   spread over corners, so the pad reached 256 fF at ss_cold and 261 fF at
+   ss_hot (``pad_esd_tb``). Each diode is now eight fingers of 5 by 0.5 um,
+   which keeps the 88 um of edge that carries an HBM discharge and halves the
+   junction to 20 um2. With the pad metal trimmed to 199 fF the pad is 238 to
+   250 fF at every corner and crossed corner.
+
+Receive, third cut
+------------------
+
+rx_slicer_bank high slicers 10 to 16 mV high
+   A lone slicer cell is symmetric (offset under 1 mV from 0.95 to 1.79 V in
+   a scratch deck). In the bank at the high threshold, the middle and low
+   slicers on dq decide high by a wide margin and their kick pulls dq down
+   while the high slicer decides, but the high slicer's inn sees only its own
+   kick. With the slicers' clocks off at 1.79 V the high slicer alone read
+   -4.5 mV, the ckr neighbours added about 7 mV and the ckf neighbours about
+   6 mV. About 260 ohm of res_generic_po in series with each high slicer's
+   Vref inside the bank puts a matching drop on its inn. In a scratch bank
+   deck at tt with nominal devices the high offsets at 1.79 V fell from +15.5
+   and +16.0 mV to +4.5 and +4.0 mV against the pad level, and
+   ``rx_slicer_bank_tb``'s high shift against the neighbours fell from 2.26 to
+   3.31 mV to 0.05 mV or less at the three corners.
+
+Neutralising dummies in the slicer bank
+   Shorted NMOS dummies from each gate to the opposite integrating node were
+   tried before the Vref resistors. At 6/0.15 um they held the shift to
+   1.74 mV or less at tt and ss_hot (0.03 mV at ff_cold), but tt clock to q
+   rose from 253 to 312 ps and kickback from 2.07 to 3.79 mV, because the
+   dummies couple both integrating nodes' common-mode fall into every gate.
+   Smaller dummies cost less (3/0.3 um: 284 ps and 3.28 mV; 1.5/0.3 um:
+   269 ps and 2.17 mV), and all were dropped. Changing the resistor from clk
+   to the kickback dummies moved the kick at the clock crossing but not the
+   bank's offset against the pad level.
+
+rx_strobe clock load three times the testbench's
+   ``rx_strobe_tb`` loaded each clock with 85 fF, but the slicers and the
+   rx_demux flops present about 230 fF a phase (222 to 226 fF an edge at tt
+   and 228 to 233 fF at ss_hot in a scratch deck with the real cells).
+   Widening only the gate and output stages made code 0 at ss_hot worse
+   (445 ps), and a wider converter pair slowed the preamp by 26 ps. The
+   converter tail went from 180 to 480 uA with the pair unchanged, and the
+   mirror, clock gate and output stage were resized for the load. The
+   testbench now loads each clock with a copy of the clock gates it drives,
+   and code 0 at ss_hot is 410.3 ps.
+
+rx_strobe enable latch too weak for the clock gate
+   With a 24 um static stack in the clock gate, ckf kept running after
+   ``ren`` fell at code 63 (``rx_strobe_tb``). The stack is 18 um and the
+   enable inverters are doubled.
+
+rx_strobe VDD sensitivity at ff_high_rc
+   The sensitivity follows the edge of the converter output. It was
+   0.285 ps/mV at ff_high_rc (``make crossed``), 0.269 with a 12 um clock-gate
+   input, 0.255 with 10 um, and 0.242 with 10 um and the 480 uA converter
+   tail, against 0.25.
+
 Model
 -----
 
@@ -315,6 +426,35 @@ Model bench crashed under the ODT fault
    The leg sweep's range check stopped the bench before training under the
    planted ODT fault at ss_hot, and a crash is no catch. The sweep now keeps
    what the circuit gives, and training reports the failure.
+
+Slicer offset and the deck's clock load
+   Moving the offset ramp's bank into a deck of its own halved the load on
+   the 50 ohm clock, and the high slicers' offset moved past the +-12 mV
+   ramp, so at ff_cold the model bench stopped at "slicer 0: no clean flip".
+   The offset deck keeps both banks. The offset's dependence on the deck's
+   clock loading is listed.
+
+A lone slicer cell is not the bank
+   A lone rx_slicer at 0.9 x VDDQ has a threshold offset of -0.5 mV, and the
+   same cell in the bank +15 mV at tt (model bench decks, before the bank's
+   Vref resistors). The memory deck's lone cells therefore give only the
+   shifts between histories, and the offset still comes from the bank.
+
+Missed decisions closed the read eye
+   Closing an eye whenever its slicer missed a decision in one clock-to-q
+   deck closed the tt read eye to 0 mV, because a slicer whose offset puts
+   its Vref outside the +-10 mV decisions misses them at any speed. Each
+   slicer's clock to q is now its worst over the decks in which it resolved
+   every decision.
+
+Strobe sweep in one transient
+   With the real ODT on the strobe pads and the code changing in one
+   transient, windows of three cycles read 3 ps short, against 0.3 ps with
+   four, and the last window had no trailing edge to measure. The sweep uses
+   four-cycle windows, looks for the pad's rise near its expected arrival,
+   and adds one strobe cycle after the last window. Holding code 32 at the
+   end reads within 1.04 ps of its place in the sweep at every corner (model
+   bench).
 
 Logic
 -----
@@ -359,3 +499,28 @@ Write-Vref training left at the nominal codes
 Compare register reset to 1
    A doubled non-blocking assignment reset the compare register to 1. It was
    found by reading the code.
+
+Re-centring stopped short of the tallest point
+   The strobe step takes the centre of the passing window, which is the
+   centre of the eye's width. On this channel the eye opens slowly and closes
+   steeply, so its tallest point lies 8 to 11 codes later (tt set: centre 32,
+   tallest at 42 to 43). The old step tried the centre and 4 codes either
+   side, climbed in steps of 4 only while a candidate won, and scored each by
+   Vref tests two codes apart counted to the first fail. Codes 32 and 36 tied
+   and the climb stopped at 32, where the noise-free eye is 156 mV against
+   192 mV at 42 (logic bench, ``bringup_tt``). Re-centring now steps dly
+   across the whole strobe window with each ckr Vref held two codes above and
+   each ckf Vref two codes below its trained window, weights each
+   candidate's mismatches with its neighbours', and then finds the Vref edges
+   again at the kept dly. ``bringup_tt`` keeps 40 (186 mV) and the logic bench
+   has no failure.
+
+dly left on the last candidate
+   When the scan kept the strobe step's centre, dly stayed on the last
+   candidate scanned. It was found by reading the code, and dly now returns
+   to the kept code.
+
+Loop variables under the asynchronous reset
+   yosys-slang warned about loop variables declared in the asynchronously
+   reset block of rx_train. The rescan's edge estimates moved to a
+   combinational block, and synthesis gives no warning.
