@@ -42,38 +42,47 @@ First review
      - blocks read eye and ramp eye
      - Channel loss split stated (60 % skin, 40 % dielectric at 800 MHz), pulse
        checked against S21; height re-centring step in training.
-     - Channel fit and pulse check in ``make channel``; re-centring step 4 of
-       rx_train; the model bench prints the eye against delay code at every
-       corner (``margin_dlyNN_mv``); ``read_eye_height`` at ss_hot.
+     - Channel fit and pulse check in ``make channel``. Re-centring step 4 of
+       rx_train, judged by the logic bench cases ``bringup_tt``,
+       ``bringup_slow``, ``bringup_fast``, ``small_eye`` and ``peak_offset``
+       (eyes tallest before and after the window centre). The model bench's
+       margin scan prints the eye against delay code at every corner
+       (``margin_dlyNN_mv``); ``read_eye_height`` at ss_hot.
    * - R4
      - The high slicer's mid code lies 51 to 69 mV below its threshold, so the
        strobe sweep finds no window on a small eye.
      - blocks training at ss
      - Every Vref starts at its nominal-threshold code (40 high, 32 others).
-     - Logic bench cases ``bringup_*`` and ``small_eye`` (a 120 mV read eye);
-       model training at every corner.
+     - Logic bench cases ``bringup_*`` and ``small_eye`` (a 120 mV read eye,
+       whose kept dly is judged too); model training at every corner.
    * - R5
      - Window edges on a 7.5 mV grid, settling bias and uncoded training put the
        residual at 15.5 to 19 mV.
      - blocks vref_residual
      - 24 cycles a code, fractional edges, MTA-coded PRBS in training; DAC
        monotonic with DNL at most 0.5 LSB.
-     - Logic bench case ``fractional``; vref bench, 20 samples at tt, worst
-       residual 12.5 mV.
+     - Logic bench case ``fractional``; the re-centring rescan uses the same
+       fractional edge estimate. Vref bench, 20 samples at tt, worst residual
+       TBD (12.5 mV). DAC review V2 and V3: mismatch DNL 0.27 LSB at worst,
+       carry step at code 32 of 5.48 to 8.40 mV.
    * - R6
      - Write energy understated: MTA-coded PRBS averages 12.8 mA, idle strobe
        segments pulling up draw 21.6 mW, Vref strings draw current while writing.
      - write-energy margin
      - Strobe drivers pull down with one segment, DACs have an enable and are
        off while writing, one divider a DAC.
-     - Lane ``write_energy`` at tt with the per-block split printed.
+     - Lane ``write_energy`` at tt with the per-block split printed. DAC
+       review V5: 0.09 to 0.62 uA a DAC while off.
    * - R7
      - At 1.71 V the low slicer's search reaches 0.75 V and the high one's
        1.88 V, outside the planned input range.
      - vref residual and ss eye
      - rx_slicer is specified from 0.74 to 1.89 V of common mode.
-     - ``rx_slicer_tb`` prints clock-to-q over 0.74 to 1.89 V; the model bench
-       prints ``slicer_clock_to_q_ps_cm*`` at every corner.
+     - ``rx_slicer_tb`` prints clock-to-q over 0.74 to 1.89 V. The model bench
+       prints it at 0.74 V, 0.7 x VDDQ and 10 mV below VDDQ, and for each
+       slicer about its own threshold, at every corner, and closes an eye
+       whose slicer is slower than the half cycle
+       (``tests/test_model_slicer.py``).
    * - R8
      - A trim over 35 % gives 3.5 % steps; with the inherited pull-up error the
        pull-down reaches 10.8 to 12 % at ff_cold.
@@ -174,22 +183,29 @@ Review of the first lane
      - read energy
      - Rail-driven R-2R scaled onto one divider tap, one divider a DAC.
      - ``rx_vref_dac_dc`` (``supply_ma_six``) and ``rx_vref_dac_tb`` at every
-       corner; the lane prints ``read_energy_pj_per_bit``.
+       corner, and ``rx_vref_dac_dc`` with VDDQ crossed (0.90 to 1.15 mA for
+       six, DAC review V5); the lane prints ``read_energy_pj_per_bit``.
    * - L3
      - The strobe trim was not monotonic at code 16 and missed its range at
        ss_hot and ff_cold.
      - blocks training
      - Differential resistor-loaded line, PMOS-switched cells on both outputs
        of six stages, weights from measured steps.
-     - ``rx_strobe_tb`` sweeps all 64 codes at every corner.
+     - ``rx_strobe_tb`` sweeps all 64 codes at every corner, at -40 and 105 C
+       and at the crossed corners, with each clock loaded by a copy of the
+       slicer and rx_demux clock gates: no inversion at the locked corners,
+       steps of 2.9 to 16.8 ps, no lost code.
    * - L4
      - Slicer clock to q of 723 ps at 0.74 V at ss_hot, and memory of the last
        decision.
      - read margin at ss
      - Standard-Vt pair and balanced push-pull outputs; rx_slicer_low adds a
        folded PMOS pair for the low threshold.
-     - ``rx_slicer_tb`` at every corner with -40 and 105 C passes: 313 ps
-       worst at ss_hot, memory 16 ps. *Pending*: 457 ps at ss, -40 C.
+     - ``rx_slicer_tb`` at tt and ss_hot with -40 and 105 C passes: 317 ps
+       worst at ss_hot, memory 13 ps; ff_cold from the earlier run. The model
+       bench takes each slicer's memory and clock to q into its eye
+       (``tests/test_model_slicer.py``). *Pending*: 470 ps and 72 ps of
+       memory for rx_slicer_low at ss, -40 C.
    * - L5
      - rx_demux captured each slicer on the other phase, 625 ps after it fired.
      - blocks Vref training at ss
@@ -198,22 +214,29 @@ Review of the first lane
    * - L6
      - tx_driver added about 1.2 pF at the pad.
      - both eyes, write energy
-     - Fingered switches with shared drains, poly-to-substrate estimate added.
-     - ``tx_driver_tb`` prints the pad capacitance at 800 MHz with ODT on.
-       *Pending*: 1147 to 1249 fF, mostly the off switches' gate overlap.
+     - res_high_po legs, switches narrowed as far as the legs' I-V allows,
+       trims held off while ODT is on.
+     - ``tx_driver_tb`` prints the pad capacitance at 800 MHz with ODT on at
+       every corner. *Pending*: 639, 679 and 593 fF at tt, ss_hot and
+       ff_cold.
    * - L7
      - Three slicers on one phase kick DQ together, leaving a data-dependent
        offset.
      - vref residual
-     - The bank is judged through the real pad network with all six firing.
-     - ``rx_slicer_bank_tb`` prints each slicer's shift against its
-       neighbours' decisions (3.31 mV worst, *pending*); the vref bench fires
-       all six.
+     - The bank is judged through the real pad network with all six firing;
+       about 260 ohm in series with each high slicer's Vref in the bank.
+     - ``rx_slicer_bank_tb`` at tt, ss_hot and ff_cold prints each slicer's
+       shift against its neighbours' decisions (0.05 mV at worst for the high
+       slicers, 0.52 mV for the middle one at ff_cold); a scratch bank deck at
+       tt reads the offsets against the pad level (outside signoff); the vref
+       bench fires all six.
    * - L8
      - The strobe delay followed VDD at 0.57 ps/mV.
      - read timing margin
      - Beta-multiplier bias, delay set by R and C.
-     - ``rx_strobe_tb`` prints the VDD sensitivity at codes 0, 32 and 63.
+     - ``rx_strobe_tb`` prints the VDD sensitivity at codes 0, 32 and 63 at
+       every corner, at -40 and 105 C and at the crossed corners: 0.242 ps/mV
+       at worst (ff_high_rc).
 
 Review of the changed plan
 --------------------------
@@ -239,25 +262,56 @@ Review of the changed plan
      - blocks reads after writes
      - The output is held on the MIM while off; the lane writes first and
        reads back what was stored.
-     - ``rx_vref_dac_tb`` (``hold_error_lsb`` after 400 ns off) at every corner.
+     - ``rx_vref_dac_tb`` (``hold_error_lsb`` after 400 ns off) at every
+       corner and at 105 C; DAC review V7 and V10. *Pending*: no limit on
+       the length of a write.
    * - C3
      - Counted decisions 0 to 170 ns after a code change measure settling.
      - vref residual
      - Count windows start after settling plus the logic's own latency; the
        model's DAC has a first-order step response.
-     - Logic bench case ``slow_dac``; vref bench.
+     - Logic bench case ``slow_dac``; vref bench; DAC review V6.
    * - C4
      - Five DACs sharing a divider move a sixth by 1.25 LSB.
      - vref residual
      - No divider is shared.
-     - ``rx_vref_dac_aggressor``: the other five swept at every corner.
+     - ``rx_vref_dac_aggressor``: the other five swept at every corner; DAC
+       review V8. *Pending*: the drawn routes must stay within about 6 ohm.
    * - C5
      - A trim that loads only one transition moves the other edge with the
        code.
      - read margin at ss_hot
      - Trim cells on both outputs of every stage; both clocks from one line.
-     - ``rx_strobe_tb`` prints duty error and shortest high time at every code.
+     - ``rx_strobe_tb`` prints duty error and shortest high time at every
+       code, at every corner, at -40 and 105 C and at the crossed corners:
+       duty error 2.2 ps at worst, shortest high time 709 ps.
 
-The Vref DAC of the second cut departs from the plan's two-tap ladder (its
-ladder runs between the rails and is scaled onto one tap). That change has
-not been through a review of its own and is listed on ``signoff/pending``.
+Review of the rebuilt Vref DAC
+------------------------------
+
+The Vref DAC of the second cut departs from the plan's two-tap ladder: its
+ladder runs between the rails and is scaled onto one divider tap. It has a
+review of its own, *rx_vref_dac design review*, whose findings V1 to V12 rest
+on schematic runs and changed no circuit. V2 to V6, V10 and V11 need no
+change, because mismatch DNL stays at 0.27 LSB with every DAC monotonic, the
+top code sits a full LSB below VDDQ, six DACs draw 0.81 to 1.27 mA, settling
+fits the count windows, the enable sequence holds, and the kickback stays
+within 3 mV, while the carry at code 32 costs at most 0.45 mV of residual.
+Four findings stay open and are listed. The span follows VDDQ (454 to 457 mV
+at 1.71 V, 502 to 505 mV at 1.89 V) against the specification's 0.48 V (V1).
+The held Vref drifts with the length of a write, which nothing limits, so
+reads after about 8 us of writing at ss_hot would not settle in 60 ns
+(extrapolated, V7). The other DACs' pull reaches the 0.25 LSB budget at about
+6.3 ohm of shared route (V8). The Vref follows VDDQ only below 10 to 13 MHz
+while the pad follows it fully, and the read budget has no entry for VDDQ
+noise (V9). The plan's rx_vref_dac row still describes the two-tap ladder
+(V12).
+
+Re-centring in rx_train
+-----------------------
+
+Re-centring (step 4 of rx_train) now departs from the plan. It scans the
+whole strobe window with the Vrefs held two codes outside their trained
+windows, and then finds each Vref's edges again at the kept dly, where the
+plan tries the centre and 4 codes either side. This change has not had a
+review of its own and is listed on ``signoff/pending``.
