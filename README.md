@@ -19,13 +19,13 @@ Circuits are hand-written SPICE on the kit's devices, the logic is synthesisable
 | Block | File | Function |
 |---|---|---|
 | tx_mux8 | `circuits/tx_mux8.sp` | 8:1 C2MOS serialiser, d retimed on ck200, last stage on ck800/ck800_b |
-| tx_driver | `circuits/tx_driver.sp` | three 120 ohm push-pull segments, poly legs with 1-2-4-8-16 trims and fingered switches, ODT on segments 0 and 1 |
+| tx_driver | `circuits/tx_driver.sp` | three 120 ohm push-pull segments, res_high_po legs with 1-2-4-8-16 trims, ODT on segments 0 and 1 with the idle trims held off |
 | zq_replica | `circuits/zq_replica.sp` | half-segment replicas of the pull-up and pull-down legs, divider a half step above VDDQ/2 |
 | zq_comp | `circuits/zq_comp.sp` | clocked comparator for the ZQ search |
-| pad_esd | `circuits/pad_esd.sp` | kit ESD diodes, pad metal, 50 ohm CDM resistor, 250 fF at the pad |
+| pad_esd | `circuits/pad_esd.sp` | kit ESD diodes in narrow fingers, pad metal, 50 ohm CDM resistor, at most 250 fF at the pad |
 | rx_slicer | `circuits/rx_slicer.sp` | StrongARM latch with push-pull outputs, high and middle thresholds |
 | rx_slicer_low | `circuits/rx_slicer_low.sp` | the same latch with a folded PMOS pair added, low threshold |
-| rx_slicer_bank | `circuits/rx_slicer_bank.sp` | six slicers, high/middle/low on ckr and on ckf |
+| rx_slicer_bank | `circuits/rx_slicer_bank.sp` | six slicers, high/middle/low on ckr and on ckf, about 260 ohm in series with each high slicer's Vref |
 | rx_vref_dac | `circuits/rx_vref_dac.sp` | 6-bit rail-driven R-2R scaled onto a divider tap, 2 pF MIM, output held while writing |
 | rx_strobe | `circuits/rx_strobe.sp` | differential delay line on a beta-multiplier bias, 6-bit trim on both outputs of six stages, ren gating |
 | rx_demux | `circuits/rx_demux.sp` | 1:4 per slicer, each slicer on its own clock, rclk = ckr / 4 restarted by ren |
@@ -39,19 +39,19 @@ Lane figures are from transistor-level schematic simulation in ngspice (no layou
 
 | Figure | tt | ss_hot | ff_cold | Specification |
 |---|---|---|---|---|
-| Bit errors, write + read (896 bits, schematic) | 0 + 0 | 0 + 0 | 0 + 0 | 0 |
-| Inner read-eye height at the slicer input (mV, schematic) | 181.6 | 183.4 | 208.8 | >= 120 at ss_hot |
-| Inner read-eye width (UI, schematic) | 0.658 | 0.632 | 0.627 | >= 0.45 at ss_hot (stretch) |
-| Model against transistor inner read eye (%) | 1.3 | 0.7 | 4.8 | <= 20 |
-| Write energy, far-end termination and strobe pair included (pJ/bit, schematic) | 18.82 | 16.59 | 21.00 | <= 22 at tt |
-| Read energy, ODT and receiver (pJ/bit, schematic) | 20.38 | 18.59 | 22.47 | |
-| Initial ZQ and training time (us, RTL on the model) | 31.8 | 33.4 | 33.6 | <= 40 |
-| Read / write eye at 1e-12 (mV, model estimate) | 101.3 / 72.6 | 115.1 / 50.9 | 123.2 / 82.4 | |
-| Lane wall time, model step included (minutes) | 15.2 | 14.2 | 16.9 | |
+| Bit errors, write + read (896 bits, schematic) | TBD (0 + 0) | TBD (0 + 0) | TBD (0 + 0) | 0 |
+| Inner read-eye height at the slicer input (mV, schematic) | TBD (181.6) | TBD (183.4) | TBD (208.8) | >= 120 at ss_hot |
+| Inner read-eye width (UI, schematic) | TBD (0.658) | TBD (0.632) | TBD (0.627) | >= 0.45 at ss_hot (stretch) |
+| Model against transistor inner read eye (%) | TBD (1.3) | TBD (0.7) | TBD (4.8) | <= 20 |
+| Write energy, far-end termination and strobe pair included (pJ/bit, schematic) | TBD (18.82) | TBD (16.59) | TBD (21.00) | <= 22 at tt |
+| Read energy, ODT and receiver (pJ/bit, schematic) | TBD (20.38) | TBD (18.59) | TBD (22.47) | |
+| Initial ZQ and training time (us, RTL on the model) | TBD (31.8) | TBD (33.4) | TBD (33.6) | <= 40 |
+| Read / write eye at 1e-12 (mV, model estimate) | TBD (101.3 / 72.6) | TBD (115.1 / 50.9) | TBD (123.2 / 82.4) | |
+| Lane wall time, model step included (minutes) | TBD (15.2) | TBD (14.2) | TBD (16.9) | |
 
-The model estimates assume 4 mV rms noise and 6 ps rms random jitter. Driver pull-up and pull-down after ZQ calibration are 39.7 to 40.4 ohm and the ODT 59.7 to 60.3 ohm at every corner and at -40 and 105 C (zq bench, schematic). Vref training with mismatch (the vref bench, 20 fixed-seed samples at tt) leaves the six slicers' thresholds within 6.0 to 12.5 mV of their eye centres, slicer offset included (schematic, limit 15 mV).
+The model estimates assume 4 mV rms noise and 6 ps rms random jitter. Driver pull-up and pull-down after ZQ calibration are 39.7 to 40.3 ohm and the ODT 59.6 to 60.1 ohm at every corner and at -40 and 105 C (zq bench, schematic). Vref training with mismatch (the vref bench, 20 fixed-seed samples at tt) leaves the six slicers' thresholds within TBD (6.0 to 12.5) mV of their eye centres, slicer offset included (schematic, limit 15 mV).
 
-Write energy at tt, split by block (pJ per data bit): far-end termination 12.38, DQ driver 3.59, strobe pair 2.52, clock and data inputs 0.19, DQ serialisers 0.14. Block figures, codes and splits at every corner are in `doc/datasheet.md`, design failures met on the way in `doc/failures.rst`, and the review findings with the run that covers each in `doc/design_review.rst`.
+Write energy at tt, split by block (pJ per data bit): far-end termination TBD (12.38), DQ driver TBD (3.59), strobe pair TBD (2.52), clock and data inputs TBD (0.19), DQ serialisers TBD (0.14). Block figures, codes and splits at every corner are in `doc/datasheet.md`, design failures met on the way in `doc/failures.rst`, and the review findings with the run that covers each in `doc/design_review.rst`.
 
 ![read eye at tt](doc/plots/read_eye_tt.png)
 ![channel loss](doc/plots/channel_loss.png)
@@ -67,6 +67,6 @@ make lane     # the lane at tt: training on the model, then MTA-coded PRBS writt
 make test     # the tests of every measurement, the channel, the DRAM bench and the logic
 ```
 
-Other targets: `make plots` (the channel-loss plot, and the read-eye plot of the last `make lane`), `make rtl` (MTA table check and logic build), `make channel` (channel fit and its checks), `make model` and `make model-corners` (the model bench), `make logic` (the logic bench), `make zq` and `make zq-points` (ZQ calibration on the transistors), `make vref` (three mismatch samples of the vref bench), `make blocks`, `make vref-dac` and `make zq-blocks` (block testbenches), `make crossed` (block testbenches at crossed corners, outside CI), `make lane-corners`, `make signoff` (the whole sign-off, as CI runs it). CI runs `.ci/run`, which builds everything, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+Other targets: `make plots` (the channel-loss plot, and the read-eye plot of the last `make lane`), `make rtl` (MTA table check and logic build), `make channel` (channel fit and its checks), `make model` and `make model-corners` (the model bench), `make logic` (the logic bench), `make zq` and `make zq-points` (ZQ calibration on the transistors), `make vref` (three mismatch samples of the vref bench), `make blocks`, `make vref-dac` and `make zq-blocks` (block testbenches), `make crossed` (block testbenches at crossed corners, outside CI), `make blocks-record` (every block testbench at the locked corners and at -40 and 105 C into `runs/blocks.csv` and `runs/blocks_temps.csv`, outside CI), `make lane-corners`, `make signoff` (the whole sign-off, as CI runs it). CI runs `.ci/run`, which builds everything, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
 
 Only a run whose last line is SIGNOFF PASS is signed off. Everything not met yet, with its reason, is listed in `signoff/pending`.
