@@ -129,7 +129,7 @@ ss_cold is the ss_hot corner at -40 C, so its figures are given once below.
 
 ### tx_mux8 (`tx_mux8_tb`, 184 bits)
 
-Three half-rate C2MOS 2:1 stages make the 8:1 serialiser. The inputs are retimed on ck200, and the last stage runs on ck800 and ck800_b into an output inverter. The last stage's output NMOS is 2.17 um wide, which centres the duty error between ss at -40 C and at 105 C.
+Three half-rate C2MOS 2:1 stages make the 8:1 serialiser. The inputs are retimed on ck200, and the last stage runs on ck800 and ck800_b into an output inverter. The output inverter's NMOS is 2.17 um wide, which centres the duty error between ss at -40 C and at 105 C.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -342,7 +342,7 @@ rdata[4s+k] is slicer s's k-th decision of the word.
 
 ## Controller logic
 
-lovpod_ctrl runs at 100 MHz (clk), with ck200 from the same source and rclk from rx_demux. After reset and a start command it runs the ZQ search, then five training steps (strobe, Vref, framing, re-centring and write Vref), each with a time-out. The logic bench (`signoff sim signoff/lovpod.toml logic --corner tt`) runs it in Icarus under cocotb around the model on the committed tt parameter set, on that set scaled slow and fast, and on sets whose read eye is tallest well before or after the centre of the strobe window (case `peak_offset`, trim steps scaled by 0.7). On the committed design it passes 305 checks in 17 cases.
+lovpod_ctrl runs at 100 MHz (clk), with ck200 from the same source and rclk from rx_demux. After reset and a start command it runs the ZQ search, then five training steps (strobe, Vref, framing, re-centring and write Vref), each with a time-out. The logic bench (`signoff sim signoff/lovpod.toml logic --corner tt`) runs it in Icarus under cocotb around the model on the committed tt parameter set, on that set scaled slow and fast, and on sets whose read eye is tallest well before or after the centre of the strobe window (case `peak_offset`, trim steps scaled by 0.7). On the committed parameter sets it passes 305 checks in 17 cases with no failure.
 
 The strobe step finds the centre of the eye's width, but on this channel the eye opens slowly and closes steeply, so its tallest point lies 8 to 11 codes later. Re-centring therefore holds each ckr Vref two codes above and each ckf Vref two codes below its trained window (parameter STRESS), steps dly across the strobe window, and keeps the candidate with the fewest mismatches weighted with its neighbours. Each Vref's upper and lower edges are then found again at that dly, with the fractional estimate of the Vref step, and the code nearest the new centre is kept.
 
