@@ -349,8 +349,8 @@ tx_mux8 duty error over temperature
 
 pad_esd over 250 fF at ss
    The diodes' junction area was most of their capacitance and all of its
-   spread over corners, so the pad reached 256 fF at ss_cold and 261 fF at
-   ss_hot (``pad_esd_tb``). Each diode is now eight fingers of 5 by 0.5 um,
+   spread over corners, so the pad reached 261 fF at ss_hot (``pad_esd_tb``)
+   and 256 fF at ss_cold (``make crossed``). Each diode is now eight fingers of 5 by 0.5 um,
    which keeps the 88 um of edge that carries an HBM discharge and halves the
    junction to 20 um2. With the pad metal trimmed to 199 fF the pad is 238 to
    250 fF at every corner and crossed corner.
@@ -378,8 +378,8 @@ Neutralising dummies in the slicer bank
    1.74 mV or less at tt and ss_hot (0.03 mV at ff_cold), but tt clock to q
    rose from 253 to 312 ps and kickback from 2.07 to 3.79 mV, because the
    dummies couple both integrating nodes' common-mode fall into every gate.
-   Smaller dummies cost less (3/0.3 um: 284 ps and 3.28 mV; 1.5/0.3 um:
-   269 ps and 2.17 mV), and all were dropped. Changing the resistor from clk
+   Smaller dummies cost less (284 ps and 3.28 mV at 3/0.3 um, 269 ps and
+   2.17 mV at 1.5/0.3 um), and all were dropped. Changing the resistor from clk
    to the kickback dummies moved the kick at the clock crossing but not the
    bank's offset against the pad level.
 

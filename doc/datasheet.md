@@ -114,7 +114,7 @@ A search takes 10 comparisons and 202 cycles. The codes reach 3 and 26 of 0 to 3
 
 ## Blocks
 
-Figures from the block testbenches in `benches/blocks`, each run with `signoff sim signoff/lovpod.toml BENCH --corner CORNER`, and with `--at temp=T` for the temperature ends. All are schematic. `make blocks-record` records every block testbench into `runs/blocks.csv` at the locked corners and into `runs/blocks_temps.csv` at -40 and 105 C. CI does not run it. Limits are the plan's block budgets, and budgets not met are listed on `signoff/pending`.
+Figures from the block testbenches in `benches/blocks`, each run with `signoff sim signoff/lovpod.toml BENCH --corner CORNER`, and with `--at temp=T` for the temperature ends. `make blocks-record` records every block testbench into `runs/blocks.csv` at the locked corners and into `runs/blocks_temps.csv` at -40 and 105 C. CI does not run it. Limits are the plan's block budgets, and budgets not met are listed on `signoff/pending`.
 
 The crossed corners are run by `make crossed`:
 
@@ -127,7 +127,7 @@ The crossed corners are run by `make crossed`:
 
 ss_cold is the ss_hot corner at -40 C, so its figures are given once below.
 
-### tx_mux8 (`tx_mux8_tb`, 184 bits)
+### tx_mux8 (`tx_mux8_tb`, 184 bits, schematic)
 
 Three half-rate C2MOS 2:1 stages make the 8:1 serialiser. The inputs are retimed on ck200, and the last stage runs on ck800 and ck800_b into an output inverter. The output inverter's NMOS is 2.17 um wide, which centres the duty error between ss at -40 C and at 105 C.
 
@@ -149,7 +149,7 @@ Three half-rate C2MOS 2:1 stages make the 8:1 serialiser. The inputs are retimed
 | ss_low_rc | 14.99 |
 | ff_high_rc | 7.0 |
 
-### tx_driver (`tx_driver_dc`, `tx_driver_tb`)
+### tx_driver (`tx_driver_dc`, `tx_driver_tb`, schematic)
 
 Three segments of 120 ohm pull-up and pull-down legs. Each leg is a res_high_po base of 28 parallel units (w=0.35 um) beside five binary trims with switches of their own, all in series with the leg's main switch. A trim of weight 2^k is built of 2^k equal res_high_po units and 2^k equal switches (by m), so the weights stay binary at every corner. The main switches are 120 um (NMOS) and 300 um (PMOS), about 4 and 7 % of their legs' resistance, and the trim switches take 12 and 20 % of their trims' resistance. ODT is segments 0 and 1 pulling up. With ODT on, the pull-down trims and segment 2's pull-up trims are held off, so their channels do not load the pad through the idle legs. The kit's res_high_po model carries its own capacitance to the substrate, so no separate poly estimate is added. The rail wire loads (15 fF on the pull-down rail, 17 fF on the pull-up rail) are estimates scaled with the switch widths.
 
@@ -175,7 +175,7 @@ The largest trim step stays within 1.83 to 1.94 % at the -40 and 105 C ends as w
 | DQ current from VDDQ / VDD (mA) | 4.08 / 0.279 |
 | Strobe current from VDDQ / VDD (mA) | 1.16 / 0.210 |
 
-### zq_replica and zq_comp (`zq_replica_dc`, `zq_comp_tb`)
+### zq_replica and zq_comp (`zq_replica_dc`, `zq_comp_tb`, schematic)
 
 Half-segment replicas of the driver's legs. Each of a segment's resistors appears twice in series, and each switch at half width (the weight-1 trim switch is a half-width unit), so every node sits at the segment's voltage at VDDQ/2. A res_high_po divider puts its tap a half step above VDDQ/2, and a StrongARM comparator with an SR latch makes the decisions.
 
@@ -191,7 +191,7 @@ The pull-up replica is within 0.01 to 0.02 % of two segment legs at the three co
 
 With mismatch (`zq_replica_dc`'s sample decks, seeds 1 to 10, run by hand outside signoff), the replica and a segment's legs differ by at most 1.21 % pulling up and 1.51 % pulling down at tt (medians 0.49 and 0.63 %), and 1.23 and 1.63 % at ff_cold (medians 0.50 and 0.68 %).
 
-### pad_esd (`pad_esd_tb`)
+### pad_esd (`pad_esd_tb`, schematic)
 
 Each primary diode is eight fingers of 5 by 0.5 um, with 20 um2 of junction and 88 um of edge. An HBM discharge is carried along the edge, so the edge keeps the length of the earlier 1 um fingers while the junction area, which was most of the diodes' capacitance and all of its spread over corners, is halved. The pad metal is trimmed to 199 fF so that the ss corner reaches 250 fF. A 50 ohm CDM resistor leads to the core.
 
@@ -214,7 +214,7 @@ The clamp voltages are those of the earlier 1 um fingers. The narrow fingers mov
 | ss_low_rc | 249.9 |
 | ff_high_rc | 237.8 |
 
-### rx_slicer, rx_slicer_low and rx_slicer_bank (`rx_slicer_tb`, `rx_slicer_bank_tb`)
+### rx_slicer, rx_slicer_low and rx_slicer_bank (`rx_slicer_tb`, `rx_slicer_bank_tb`, schematic)
 
 rx_slicer serves the high and middle thresholds over 0.95 to 1.89 V of input common mode with a standard-Vt NMOS pair. rx_slicer_low adds a PMOS pair folded onto the same integrating nodes and serves the low threshold over 0.74 to 1.2 V. Both drive q through balanced push-pull stages with a weak keeper, and cancel the pair's channel-charge kickback with a dummy channel on each gate. `rx_slicer_tb` makes 10 mV decisions in runs of 1 to 7 at each common mode, with passes at -40 and 105 C, and finds each cell's threshold after alternating decisions and after 16 equal ones.
 
@@ -257,7 +257,7 @@ This deck was not run at ss_hot or ff_cold. A +-10 mV toggle at 1.79 V now has a
 
 Offset sigma from 20 fixed-seed mismatch samples at tt in a scratch deck (outside signoff): 6.9 mV for rx_slicer at 1.26 V and 11.1 mV for rx_slicer_low at 0.9 V, against 8 mV.
 
-### rx_vref_dac (`rx_vref_dac_dc`, `rx_vref_dac_tb`, `rx_vref_dac_kick`, `rx_vref_dac_aggressor`)
+### rx_vref_dac (`rx_vref_dac_dc`, `rx_vref_dac_tb`, `rx_vref_dac_kick`, `rx_vref_dac_aggressor`, schematic)
 
 A 6-bit R-2R of 18 kohm res_high_po units whose legs swing between the rails, scaled through a series resistor onto a tap of the DAC's own res_high_po divider (1.0, 0.77 and 0.5 of VDDQ for the high, middle and low variants), so the span is 0.2667 x VDDQ. The output passes a transmission gate to a 34 x 34 um MIM. When en falls the gate opens first and the ladder and divider are cut one RC delay later, so the output is held on the MIM while writing.
 
@@ -293,7 +293,7 @@ The drift grows with the length of a write, and the logic holds the DAC off for 
 
 The held Vref does not follow fast VDDQ noise. An AC deck at tt (scratch, outside signoff, each variant at its nominal code) gives Vref/VDDQ of 0.900, 0.699 and 0.499 at low frequency, 3 dB down at 12.7, 11.9 and 10.4 MHz, and 0.113, 0.083 and 0.052 at 100 MHz, while the pad follows VDDQ fully through the ODT.
 
-### rx_strobe (`rx_strobe_tb`, all 64 codes)
+### rx_strobe (`rx_strobe_tb`, all 64 codes, schematic)
 
 A differential line of an input pair and five resistor-loaded stages biased from a beta multiplier, with unit trim cells (PMOS switch and NMOS gate capacitor) on both outputs of all six stages. A preamp doubles the line swing into a converter with a 480 uA tail, and each clock leaves through a 10/6 um gate with an 18 um static stack and a 21/42 um output stage, sized for about 230 fF of clock load a phase. Both clocks come from the one line. The testbench loads each clock with a copy of the clock gates that it drives (two rx_slicer, one rx_slicer_low and the 56 flops of rx_demux) and 15 fF of wire, on a supply of its own.
 
@@ -323,7 +323,7 @@ None of these points gives a spurious edge, and no code loses the clock at the c
 
 The two spurious edges at ss_hot are at code 63, where the line absorbs the first preamble edge after a park. In a scratch deck at ss_hot with the same clock load, code 60 gives that edge 189 ps late.
 
-### rx_demux (`rx_demux_tb`)
+### rx_demux (`rx_demux_tb`, schematic)
 
 Each slicer shifts on the next edge of its own clock. Slicer outputs arrive 0.15 to 1.2 ns after their clock through 500 ohm, with a 16-cycle burst and an 8-cycle postamble.
 
