@@ -35,23 +35,23 @@ The controller (`rtl/lovpod_ctrl.sv`) holds the register block, zq_loop, rx_trai
 
 ## Results
 
-Lane figures are from transistor-level schematic simulation in ngspice (no layout is extracted yet), from `signoff sim signoff/lovpod.toml lane --corner CORNER` on the committed design, with the three corners run at once. The lane first trains the controller RTL on the statistical model at the corner, then writes 32 lead-in and 256 counted symbols of MTA-coded PRBS15 to the DRAM bench on the codes that the logic found and reads back what the DRAM sampled, so one run compares 896 data bits (448 each way). A run this short proves no low error rate.
+Lane figures are from transistor-level schematic simulation in ngspice (no layout is extracted yet), from `signoff sim signoff/lovpod.toml lane --corner CORNER` on the merged design (commit ba46610), with the three corners run at once. The lane first trains the controller RTL on the statistical model at the corner, then writes 32 lead-in and 256 counted symbols of MTA-coded PRBS15 to the DRAM bench on the codes that the logic found and reads back what the DRAM sampled, so one run compares 896 data bits (448 each way). A run this short proves no low error rate.
 
 | Figure | tt | ss_hot | ff_cold | Specification |
 |---|---|---|---|---|
-| Bit errors, write + read (896 bits, schematic) | TBD (0 + 0) | TBD (0 + 0) | TBD (0 + 0) | 0 |
-| Inner read-eye height at the slicer input (mV, schematic) | TBD (181.6) | TBD (183.4) | TBD (208.8) | >= 120 at ss_hot |
-| Inner read-eye width (UI, schematic) | TBD (0.658) | TBD (0.632) | TBD (0.627) | >= 0.45 at ss_hot (stretch) |
-| Model against transistor inner read eye (%) | TBD (1.3) | TBD (0.7) | TBD (4.8) | <= 20 |
-| Write energy, far-end termination and strobe pair included (pJ/bit, schematic) | TBD (18.82) | TBD (16.59) | TBD (21.00) | <= 22 at tt |
-| Read energy, ODT and receiver (pJ/bit, schematic) | TBD (20.38) | TBD (18.59) | TBD (22.47) | |
+| Bit errors, write + read (896 bits, schematic) | 0 + 0 | 0 + 0 | 0 + 0 | 0 |
+| Inner read-eye height at the slicer input (mV, schematic) | 205.9 | 194.5 | 218.0 | >= 120 at ss_hot |
+| Inner read-eye width (UI, schematic) | 0.665 | 0.666 | 0.654 | >= 0.45 at ss_hot (stretch) |
+| Model against transistor inner read eye (%) | 1.8 | 1.0 | 1.9 | <= 20 |
+| Write energy, far-end termination and strobe pair included (pJ/bit, schematic) | 18.49 | 16.03 | 20.61 | <= 22 at tt |
+| Read energy, ODT and receiver (pJ/bit, schematic) | 21.01 | 18.96 | 22.96 | |
 | Initial ZQ and training time (us, RTL on the model) | TBD (31.8) | TBD (33.4) | TBD (33.6) | <= 40 |
 | Read / write eye at 1e-12 (mV, model estimate) | TBD (101.3 / 72.6) | TBD (115.1 / 50.9) | TBD (123.2 / 82.4) | |
-| Lane wall time, model step included (minutes) | TBD (15.2) | TBD (14.2) | TBD (16.9) | |
+| Lane wall time, model step included (minutes) | 20.7 | 19.7 | 22.3 | |
 
 The model estimates assume 4 mV rms noise and 6 ps rms random jitter. Driver pull-up and pull-down after ZQ calibration are 39.7 to 40.3 ohm and the ODT 59.6 to 60.1 ohm at every corner and at -40 and 105 C (zq bench, schematic). Vref training with mismatch (the vref bench, 20 fixed-seed samples at tt) leaves the six slicers' thresholds within TBD (6.0 to 12.5) mV of their eye centres, slicer offset included (schematic, limit 15 mV).
 
-Write energy at tt, split by block (pJ per data bit): far-end termination TBD (12.38), DQ driver TBD (3.59), strobe pair TBD (2.52), clock and data inputs TBD (0.19), DQ serialisers TBD (0.14). Block figures, codes and splits at every corner are in `doc/datasheet.md`, design failures met on the way in `doc/failures.rst`, and the review findings with the run that covers each in `doc/design_review.rst`.
+Write energy at tt, split by block (pJ per data bit): far-end termination 12.45, DQ driver 3.49, strobe pair 2.22, clock and data inputs 0.19, DQ serialisers 0.14. Block figures, codes and splits at every corner are in `doc/datasheet.md`, design failures met on the way in `doc/failures.rst`, and the review findings with the run that covers each in `doc/design_review.rst`.
 
 ![read eye at tt](doc/plots/read_eye_tt.png)
 ![channel loss](doc/plots/channel_loss.png)

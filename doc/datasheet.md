@@ -16,42 +16,42 @@ From `signoff sim signoff/lovpod.toml lane --corner CORNER`, schematic. The lane
 
 | Figure | tt | ss_hot | ff_cold | Specification |
 |---|---|---|---|---|
-| Bit errors, write + read (896 bits) | TBD (0 + 0) | TBD (0 + 0) | TBD (0 + 0) | 0 |
-| Read eye, high / middle / low opening (mV) | TBD (217.5 / 181.6 / 206.4) | TBD (216.6 / 183.4 / 207.2) | TBD (244.9 / 208.8 / 243.8) | inner >= 120 at ss_hot |
-| Read eye width, smallest (UI) | TBD (0.658) | TBD (0.632) | TBD (0.627) | >= 0.45 at ss_hot (stretch) |
-| Model inner read eye on the same symbols and instants (mV) | TBD (179.3) | TBD (184.7) | TBD (219.0) | |
-| Model against transistor inner eye (%) | TBD (1.3) | TBD (0.7) | TBD (4.8) | <= 20 |
-| Transient wall time, write a / b, read a / b (minutes) | TBD (5.4 / 5.7 / 4.5 / 5.1) | TBD (4.8 / 4.7 / 4.6 / 4.8) | TBD (6.6 / 6.3 / 4.8 / 4.7) | |
-| Lane wall time, model step included (minutes) | TBD (15.2) | TBD (14.2) | TBD (16.9) | |
-| zq_pu / zq_pd | TBD (13 / 13) | TBD (29 / 30) | TBD (2 / 1) | |
-| Vref codes, slicers 0 to 5 | TBD (32 32 36 34 32 38) | TBD (34 32 37 34 32 37) | TBD (36 32 38 35 33 38) | |
-| Strobe delay code | TBD (32) | TBD (30) | TBD (51) | |
-| DRAM write-Vref codes, high / middle / low | TBD (3 / 8 / 12) | TBD (4 / 8 / 13) | TBD (3 / 8 / 12) | |
+| Bit errors, write + read (896 bits) | 0 + 0 | 0 + 0 | 0 + 0 | 0 |
+| Read eye, high / middle / low opening (mV) | 236.5 / 205.9 / 227.4 | 220.7 / 194.5 / 216.8 | 245.4 / 218.0 / 240.6 | inner >= 120 at ss_hot |
+| Read eye width, smallest (UI) | 0.665 | 0.666 | 0.654 | >= 0.45 at ss_hot (stretch) |
+| Model inner read eye on the same symbols and instants (mV) | 209.6 | 196.6 | 222.2 | |
+| Model against transistor inner eye (%) | 1.8 | 1.0 | 1.9 | <= 20 |
+| Transient wall time, write a / b, read a / b (minutes) | 5.2 / 5.2 / 4.9 / 5.1 | 4.7 / 4.7 / 4.9 / 4.8 | 5.9 / 5.8 / 4.9 / 4.6 | |
+| Lane wall time, model step included (minutes) | 20.7 | 19.7 | 22.3 | |
+| zq_pu / zq_pd | 14 / 14 | 25 / 26 | 4 / 3 | |
+| Vref codes, slicers 0 to 5 | 36 34 37 36 32 38 | 35 33 38 36 32 38 | 37 33 37 37 33 38 | |
+| Strobe delay code | 42 | 34 | 50 | |
+| DRAM write-Vref codes, high / middle / low | 3 / 8 / 12 | 4 / 9 / 13 | 3 / 8 / 12 | |
 
-The three corners ran at once, each with its two transients at once, on the committed design, beside a 20-sample vref run and the logic bench. A run of 896 bits proves no low error rate.
+The three corners ran at once, each with its two transients at once, on the merged design (commit ba46610), beside three model bench runs and a crossed-corner run. A run of 896 bits proves no low error rate.
 
 Energy per data bit (pJ), schematic, same runs:
 
 | Write | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Far-end termination | TBD (12.38) | TBD (10.76) | TBD (13.91) |
-| DQ driver | TBD (3.59) | TBD (3.25) | TBD (3.97) |
-| Strobe pair (drivers and serialisers) | TBD (2.52) | TBD (2.27) | TBD (2.76) |
-| Clock and data inputs | TBD (0.19) | TBD (0.18) | TBD (0.21) |
-| DQ serialisers | TBD (0.14) | TBD (0.13) | TBD (0.15) |
-| Write energy (specification <= 22 at tt) | TBD (18.82) | TBD (16.59) | TBD (21.00) |
-| Receiver idle, outside the figure | TBD (0.97) | TBD (0.91) | TBD (1.02) |
+| Far-end termination | 12.45 | 10.63 | 13.98 |
+| DQ driver | 3.49 | 3.11 | 3.84 |
+| Strobe pair (drivers and serialisers) | 2.22 | 1.99 | 2.43 |
+| Clock and data inputs | 0.19 | 0.18 | 0.21 |
+| DQ serialisers | 0.14 | 0.13 | 0.15 |
+| Write energy (specification <= 22 at tt) | 18.49 | 16.03 | 20.61 |
+| Receiver idle, outside the figure | 1.27 | 1.02 | 1.67 |
 
 | Read | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Strobe ODT | TBD (11.42) | TBD (10.35) | TBD (12.62) |
-| DQ ODT | TBD (6.16) | TBD (5.58) | TBD (6.81) |
-| Slicers and strobe receiver | TBD (2.17) | TBD (2.12) | TBD (2.18) |
-| Vref DACs | TBD (0.46) | TBD (0.38) | TBD (0.67) |
-| Demultiplexer | TBD (0.18) | TBD (0.17) | TBD (0.18) |
-| Read energy (not judged) | TBD (20.38) | TBD (18.59) | TBD (22.47) |
+| Strobe ODT | 11.50 | 10.40 | 12.64 |
+| DQ ODT | 6.21 | 5.61 | 6.82 |
+| Slicers and strobe receiver | 2.62 | 2.39 | 2.59 |
+| Vref DACs | 0.50 | 0.39 | 0.73 |
+| Demultiplexer | 0.17 | 0.17 | 0.18 |
+| Read energy (not judged) | 21.01 | 18.96 | 22.96 |
 
-The clock and data inputs are charged as CMOS buffers would drive them (VDD times the charge pushed into each pin). The strobe pair and its ODT are a large share of a single DQ's energy. In an eight-DQ byte that shares one strobe, the strobe's share would fall to an eighth, about TBD (16.6) pJ per bit for writes and TBD (10.4) pJ per bit for reads at tt. This is an estimate from the split above, not a simulated byte.
+The clock and data inputs are charged as CMOS buffers would drive them (VDD times the charge pushed into each pin). The strobe pair and its ODT are a large share of a single DQ's energy. In an eight-DQ byte that shares one strobe, the strobe's share would fall to an eighth, about 16.5 pJ per bit for writes and 10.9 pJ per bit for reads at tt. This is an estimate from the split above, not a simulated byte.
 
 ## Training on the model
 
