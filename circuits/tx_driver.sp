@@ -122,7 +122,7 @@ Cup_gate_wire0 up_gate0 vss 15f $ wire estimate
 * stay binary at every corner. The kit's res_high_po model carries its own capacitance to the
 * substrate. The rail wire estimates follow the narrower switches.
 Xdown_switch0 down_rail0 down_gate0 vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ about 7 ohm, 4 % of the leg, keeps the leg linear up to the L1 level and its spread small, 24 fingers of 5 um with the drains shared
-Xdown_base0 pad down_rail0 vss sky130_fd_pr__res_high_po w=0.35 l=3.056 mult=28 m=28 $ 143 ohm in 28 units, so the kit's mismatch averages to about 0.6 %
+Xdown_base0 pad down_rail0 vss sky130_fd_pr__res_high_po w=0.35 l=3.132 mult=28 m=28 $ about 146 ohm in 28 units; the length centres the trim range so the replica can move 20 % either way from tt, and the units average the kit's mismatch to about 0.6 %
 Xdown_trim0_0 pad down_trim0_0 vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=1 m=1 $ weight 1, units of about 7190 ohm with the switch
 Xdown_trim_switch0_0 down_trim0_0 down_enable0 down_rail0 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 mult=1 m=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 12 % of the trim leg
 Xdown_trim0_1 pad down_trim0_1 vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=2 m=2 $ weight 2
@@ -134,7 +134,7 @@ Xdown_trim_switch0_3 down_trim0_3 down_enable3 down_rail0 vss sky130_fd_pr__nfet
 Xdown_trim0_4 pad down_trim0_4 vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=16 m=16 $ weight 16
 Xdown_trim_switch0_4 down_trim0_4 down_enable4 down_rail0 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 mult=16 m=16 ad=0.131 as=0.147 pd=1.19 ps=1.34
 Xup_switch0 up_rail0 up_gate0 vddq vddq sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=50 ad=43.5 as=45.24 pd=314.5 ps=327.08 $ about 11 ohm, 7 % of the leg, narrower bends the leg's I-V and coarsens the first trim step, 50 fingers of 6 um with the drains shared
-Xup_base0 pad up_rail0 vss sky130_fd_pr__res_high_po w=0.35 l=2.92 mult=28 m=28 $ 138 ohm in 28 units, so the kit's mismatch averages to about 0.6 %
+Xup_base0 pad up_rail0 vss sky130_fd_pr__res_high_po w=0.35 l=2.993 mult=28 m=28 $ about 141 ohm in 28 units, length and count as the pull-down base
 Xup_trim0_0 pad up_trim0_0 vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=1 m=1 $ weight 1, units of about 6580 ohm with the switch
 Xup_trim_switch0_0 up_trim0_0 up_enable_b0 up_rail0 vddq sky130_fd_pr__pfet_01v8 w=2.54 l=0.15 mult=1 m=1 ad=0.737 as=0.737 pd=5.66 ps=5.66 $ 20 % of the trim leg
 Xup_trim0_1 pad up_trim0_1 vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=2 m=2 $ weight 2
@@ -179,7 +179,7 @@ Cup_gate_wire1 up_gate1 vss 15f $ wire estimate
 
 * SEGMENT 1 LEGS
 Xdown_switch1 down_rail1 down_gate1 vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ about 7 ohm, 4 % of the leg, keeps the leg linear up to the L1 level and its spread small, 24 fingers of 5 um with the drains shared
-Xdown_base1 pad down_rail1 vss sky130_fd_pr__res_high_po w=0.35 l=3.056 mult=28 m=28 $ 143 ohm in 28 units, so the kit's mismatch averages to about 0.6 %
+Xdown_base1 pad down_rail1 vss sky130_fd_pr__res_high_po w=0.35 l=3.132 mult=28 m=28 $ about 146 ohm in 28 units; the length centres the trim range so the replica can move 20 % either way from tt, and the units average the kit's mismatch to about 0.6 %
 Xdown_trim1_0 pad down_trim1_0 vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=1 m=1 $ weight 1, units of about 7190 ohm with the switch
 Xdown_trim_switch1_0 down_trim1_0 down_enable0 down_rail1 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 mult=1 m=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 12 % of the trim leg
 Xdown_trim1_1 pad down_trim1_1 vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=2 m=2 $ weight 2
@@ -191,7 +191,7 @@ Xdown_trim_switch1_3 down_trim1_3 down_enable3 down_rail1 vss sky130_fd_pr__nfet
 Xdown_trim1_4 pad down_trim1_4 vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=16 m=16 $ weight 16
 Xdown_trim_switch1_4 down_trim1_4 down_enable4 down_rail1 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 mult=16 m=16 ad=0.131 as=0.147 pd=1.19 ps=1.34
 Xup_switch1 up_rail1 up_gate1 vddq vddq sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=50 ad=43.5 as=45.24 pd=314.5 ps=327.08 $ about 11 ohm, 7 % of the leg, narrower bends the leg's I-V and coarsens the first trim step, 50 fingers of 6 um with the drains shared
-Xup_base1 pad up_rail1 vss sky130_fd_pr__res_high_po w=0.35 l=2.92 mult=28 m=28 $ 138 ohm in 28 units, so the kit's mismatch averages to about 0.6 %
+Xup_base1 pad up_rail1 vss sky130_fd_pr__res_high_po w=0.35 l=2.993 mult=28 m=28 $ about 141 ohm in 28 units, length and count as the pull-down base
 Xup_trim1_0 pad up_trim1_0 vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=1 m=1 $ weight 1, units of about 6580 ohm with the switch
 Xup_trim_switch1_0 up_trim1_0 up_enable_b0 up_rail1 vddq sky130_fd_pr__pfet_01v8 w=2.54 l=0.15 mult=1 m=1 ad=0.737 as=0.737 pd=5.66 ps=5.66 $ 20 % of the trim leg
 Xup_trim1_1 pad up_trim1_1 vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=2 m=2 $ weight 2
@@ -236,7 +236,7 @@ Cup_gate_wire2 up_gate2 vss 15f $ wire estimate
 
 * SEGMENT 2 LEGS
 Xdown_switch2 down_rail2 down_gate2 vss vss sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54 $ about 7 ohm, 4 % of the leg, keeps the leg linear up to the L1 level and its spread small, 24 fingers of 5 um with the drains shared
-Xdown_base2 pad down_rail2 vss sky130_fd_pr__res_high_po w=0.35 l=3.056 mult=28 m=28 $ 143 ohm in 28 units, so the kit's mismatch averages to about 0.6 %
+Xdown_base2 pad down_rail2 vss sky130_fd_pr__res_high_po w=0.35 l=3.132 mult=28 m=28 $ about 146 ohm in 28 units; the length centres the trim range so the replica can move 20 % either way from tt, and the units average the kit's mismatch to about 0.6 %
 Xdown_trim2_0 pad down_trim2_0 vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=1 m=1 $ weight 1, units of about 7190 ohm with the switch
 Xdown_trim_switch2_0 down_trim2_0 down_enable0 down_rail2 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 mult=1 m=1 ad=0.261 as=0.261 pd=2.38 ps=2.38 $ 12 % of the trim leg
 Xdown_trim2_1 pad down_trim2_1 vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=2 m=2 $ weight 2
@@ -248,7 +248,7 @@ Xdown_trim_switch2_3 down_trim2_3 down_enable3 down_rail2 vss sky130_fd_pr__nfet
 Xdown_trim2_4 pad down_trim2_4 vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=16 m=16 $ weight 16
 Xdown_trim_switch2_4 down_trim2_4 down_enable4 down_rail2 vss sky130_fd_pr__nfet_01v8 w=0.9 l=0.15 mult=16 m=16 ad=0.131 as=0.147 pd=1.19 ps=1.34
 Xup_switch2 up_rail2 up_gate2 vddq vddq sky130_fd_pr__pfet_01v8 w=300 l=0.15 nf=50 ad=43.5 as=45.24 pd=314.5 ps=327.08 $ about 11 ohm, 7 % of the leg, narrower bends the leg's I-V and coarsens the first trim step, 50 fingers of 6 um with the drains shared
-Xup_base2 pad up_rail2 vss sky130_fd_pr__res_high_po w=0.35 l=2.92 mult=28 m=28 $ 138 ohm in 28 units, so the kit's mismatch averages to about 0.6 %
+Xup_base2 pad up_rail2 vss sky130_fd_pr__res_high_po w=0.35 l=2.993 mult=28 m=28 $ about 141 ohm in 28 units, length and count as the pull-down base
 Xup_trim2_0 pad up_trim2_0 vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=1 m=1 $ weight 1, units of about 6580 ohm with the switch
 Xup_trim_switch2_0 up_trim2_0 odt_up_enable_b0 up_rail2 vddq sky130_fd_pr__pfet_01v8 w=2.54 l=0.15 mult=1 m=1 ad=0.737 as=0.737 pd=5.66 ps=5.66 $ 20 % of the trim leg
 Xup_trim2_1 pad up_trim2_1 vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=2 m=2 $ weight 2

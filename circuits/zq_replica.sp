@@ -50,8 +50,8 @@ xdown_enable4_p down_enable4 down_enable_b4 vddq vddq sky130_fd_pr__pfet_01v8 w=
 
 * PULL-UP TO ZQ
 xzq_switch zq_rail en_b vddq vddq sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=25 ad=22.62 as=22.62 pd=163.54 ps=163.54 $ half of the segment's switch, half as many fingers
-xzq_base_a zq zq_base vss sky130_fd_pr__res_high_po w=0.35 l=2.92 mult=28 m=28 $ the segment's base, twice in series
-xzq_base_b zq_base zq_rail vss sky130_fd_pr__res_high_po w=0.35 l=2.92 mult=28 m=28
+xzq_base_a zq zq_base vss sky130_fd_pr__res_high_po w=0.35 l=2.993 mult=28 m=28 $ the segment's base, twice in series
+xzq_base_b zq_base zq_rail vss sky130_fd_pr__res_high_po w=0.35 l=2.993 mult=28 m=28
 xzq_trim0_a zq zq_trim0_half vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=1 m=1 $ weight 1, the segment's trim twice in series
 xzq_trim0_b zq_trim0_half zq_trim0 vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=1 m=1
 xzq_trim_switch0 zq_trim0 up_enable_b0 zq_rail vddq sky130_fd_pr__pfet_01v8 w=1.27 l=0.15 mult=1 m=1 ad=0.368 as=0.368 pd=3.12 ps=3.12 $ half the segment's unit width
@@ -72,8 +72,8 @@ czq_rail zq_rail vss 10f $ wire estimate
 * PULL-UP TO MID
 * A copy of the pull-up to zq, so the pull-down is matched against the pull-up the first step found.
 xmid_switch mid_rail en_b vddq vddq sky130_fd_pr__pfet_01v8 w=150 l=0.15 nf=25 ad=22.62 as=22.62 pd=163.54 ps=163.54 $ same as xzq_switch
-xmid_base_a mid mid_base vss sky130_fd_pr__res_high_po w=0.35 l=2.92 mult=28 m=28 $ same as the zq base
-xmid_base_b mid_base mid_rail vss sky130_fd_pr__res_high_po w=0.35 l=2.92 mult=28 m=28
+xmid_base_a mid mid_base vss sky130_fd_pr__res_high_po w=0.35 l=2.993 mult=28 m=28 $ same as the zq base
+xmid_base_b mid_base mid_rail vss sky130_fd_pr__res_high_po w=0.35 l=2.993 mult=28 m=28
 xmid_trim0_a mid mid_trim0_half vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=1 m=1 $ weight 1, the segment's trim twice in series
 xmid_trim0_b mid_trim0_half mid_trim0 vss sky130_fd_pr__res_high_po w=0.35 l=4.324 mult=1 m=1
 xmid_trim_switch0 mid_trim0 up_enable_b0 mid_rail vddq sky130_fd_pr__pfet_01v8 w=1.27 l=0.15 mult=1 m=1 ad=0.368 as=0.368 pd=3.12 ps=3.12 $ half the segment's unit width
@@ -93,8 +93,8 @@ cmid_rail mid_rail vss 10f $ wire estimate
 
 * PULL-DOWN FROM MID
 xdown_switch down_rail en_on vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06 $ half of the segment's switch, half as many fingers
-xdown_base_a mid down_base vss sky130_fd_pr__res_high_po w=0.35 l=3.056 mult=28 m=28 $ the segment's base, twice in series
-xdown_base_b down_base down_rail vss sky130_fd_pr__res_high_po w=0.35 l=3.056 mult=28 m=28
+xdown_base_a mid down_base vss sky130_fd_pr__res_high_po w=0.35 l=3.132 mult=28 m=28 $ the segment's base, twice in series
+xdown_base_b down_base down_rail vss sky130_fd_pr__res_high_po w=0.35 l=3.132 mult=28 m=28
 xdown_trim0_a mid down_trim0_half vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=1 m=1 $ weight 1, the segment's trim twice in series
 xdown_trim0_b down_trim0_half down_trim0 vss sky130_fd_pr__res_high_po w=0.35 l=5.39 mult=1 m=1
 xdown_trim_switch0 down_trim0 down_enable0 down_rail vss sky130_fd_pr__nfet_01v8 w=0.45 l=0.15 mult=1 m=1 ad=0.131 as=0.131 pd=1.48 ps=1.48 $ half the segment's unit width

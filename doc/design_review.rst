@@ -63,7 +63,7 @@ First review
        monotonic with DNL at most 0.5 LSB.
      - Logic bench case ``fractional``; the re-centring rescan uses the same
        fractional edge estimate. Vref bench, 20 samples at tt, worst residual
-       TBD (12.5 mV). DAC review V2 and V3: mismatch DNL 0.27 LSB at worst,
+       13.5 mV. DAC review V2 and V3: mismatch DNL 0.27 LSB at worst,
        carry step at code 32 of 5.48 to 8.40 mV.
    * - R6
      - Write energy understated: MTA-coded PRBS averages 12.8 mA, idle strobe

@@ -75,7 +75,11 @@ def test_zq_pull_up_flips_where_the_replica_passes_the_reference(tt):
     decisions = [lane.zq_pullup_high(code) for code in range(32)]
     first = decisions.index(1)
     assert all(decisions[first:]) and not any(decisions[:first])
-    assert tt.replica_pu_ohm[first] < tt.zq_ref_ohm <= tt.replica_pu_ohm[first - 1]
+    # the comparator's offset and the divider's half step move the flip off the bare reference
+    half = tt.vddq / 2
+    threshold = tt.zq_ref_ohm * (half - tt.comp_offset_v) / (half + tt.comp_offset_v)
+    assert abs(threshold / tt.zq_ref_ohm - 1) < 0.02
+    assert tt.replica_pu_ohm[first] < threshold <= tt.replica_pu_ohm[first - 1]
 
 
 def test_lane_model_write_samples_match_the_eye_path(tt):

@@ -45,11 +45,11 @@ Lane figures are from transistor-level schematic simulation in ngspice (no layou
 | Model against transistor inner read eye (%) | 1.8 | 1.0 | 1.9 | <= 20 |
 | Write energy, far-end termination and strobe pair included (pJ/bit, schematic) | 18.49 | 16.03 | 20.61 | <= 22 at tt |
 | Read energy, ODT and receiver (pJ/bit, schematic) | 21.01 | 18.96 | 22.96 | |
-| Initial ZQ and training time (us, RTL on the model) | TBD (31.8) | TBD (33.4) | TBD (33.6) | <= 40 |
-| Read / write eye at 1e-12 (mV, model estimate) | TBD (101.3 / 72.6) | TBD (115.1 / 50.9) | TBD (123.2 / 82.4) | |
+| Initial ZQ and training time (us, RTL on the model) | 30.78 | 31.26 | 31.02 | <= 40 |
+| Read / write eye at 1e-12 (mV, model estimate) | 113.8 / 82.5 | 118.9 / 60.1 | 132.6 / 89.3 | |
 | Lane wall time, model step included (minutes) | 20.7 | 19.7 | 22.3 | |
 
-The model estimates assume 4 mV rms noise and 6 ps rms random jitter. Driver pull-up and pull-down after ZQ calibration are 39.7 to 40.3 ohm and the ODT 59.6 to 60.1 ohm at every corner and at -40 and 105 C (zq bench, schematic). Vref training with mismatch (the vref bench, 20 fixed-seed samples at tt) leaves the six slicers' thresholds within TBD (6.0 to 12.5) mV of their eye centres, slicer offset included (schematic, limit 15 mV).
+The model estimates assume 4 mV rms noise and 6 ps rms random jitter. Driver pull-up and pull-down after ZQ calibration are 39.8 to 40.3 ohm and the ODT 59.6 to 60.5 ohm at every corner and at -40 and 105 C (zq bench, schematic). Vref training with mismatch (the vref bench, 20 fixed-seed samples at tt) leaves the six slicers' thresholds within 4.7 to 13.5 mV of their eye centres, slicer offset included (schematic, limit 15 mV).
 
 Write energy at tt, split by block (pJ per data bit): far-end termination 12.45, DQ driver 3.49, strobe pair 2.22, clock and data inputs 0.19, DQ serialisers 0.14. Block figures, codes and splits at every corner are in `doc/datasheet.md`, design failures met on the way in `doc/failures.rst`, and the review findings with the run that covers each in `doc/design_review.rst`.
 

@@ -55,22 +55,22 @@ The clock and data inputs are charged as CMOS buffers would drive them (VDD time
 
 ## Training on the model
 
-From `signoff sim signoff/lovpod.toml model --corner CORNER`. The bench simulates the blocks on transistors (read and write edge responses, driver legs, ZQ replica and comparator, DAC transfer and settling, slicer offset, memory and clock to q, strobe delay per code), builds the statistical eye of each direction over the whole MTA code set, and trains the controller RTL (Icarus under cocotb) on it.
+From `signoff sim signoff/lovpod.toml model --corner CORNER` on the merged design (commit ba46610, schematic block runs). The bench simulates the blocks on transistors (read and write edge responses, driver legs, ZQ replica and comparator, DAC transfer and settling, slicer offset, memory and clock to q, strobe delay per code), builds the statistical eye of each direction over the whole MTA code set, and trains the controller RTL (Icarus under cocotb) on it.
 
 | Figure | tt | ss_hot | ff_cold | Specification |
 |---|---|---|---|---|
-| Initial ZQ and training time, RTL cycles at 100 MHz (us) | TBD (31.8) | TBD (33.4) | TBD (33.6) | <= 40 |
-| Read eye at 1e-12, smallest of six (mV, model estimate) | TBD (101.3) | TBD (115.1) | TBD (123.2) | |
-| Write eye at 1e-12, smallest of three (mV, model estimate) | TBD (72.6) | TBD (50.9) | TBD (82.4) | |
-| zq_pu / zq_pd | TBD (13 / 13) | TBD (29 / 30) | TBD (2 / 1) | |
-| Strobe delay code | TBD (32) | TBD (30) | TBD (46) | |
-| Vref codes, slicers 0 to 5 | TBD (32 32 36 34 32 38) | TBD (34 32 37 34 32 37) | TBD (36 32 37 36 33 38) | |
-| DRAM write-Vref codes, high / middle / low | TBD (3 / 8 / 12) | TBD (4 / 8 / 13) | TBD (3 / 8 / 12) | |
-| Strobe delay, code 0 / 63 (ps, schematic) | TBD (364 / 991) | TBD (428 / 1088) | TBD (302 / 873) | |
-| DAC one-LSB time constant (ns, schematic) | TBD (16.1) | TBD (22.4) | TBD (11.0) | |
-| Slicer offsets 0 to 5, nominal devices (mV, schematic) | TBD (15.4 4.7 3.4 14.6 3.9 2.7) | TBD (17.1 3.6 4.5 17.9 2.8 5.3) | TBD (8.3 3.2 4.8 7.6 2.4 4.0) | |
+| Initial ZQ and training time, RTL cycles at 100 MHz (us) | 30.78 | 31.26 | 31.02 | <= 40 |
+| Read eye at 1e-12, smallest of six (mV, model estimate) | 113.8 | 118.9 | 132.6 | |
+| Write eye at 1e-12, smallest of three (mV, model estimate) | 82.5 | 60.1 | 89.3 | |
+| zq_pu / zq_pd | 14 / 14 | 25 / 26 | 4 / 3 | |
+| Strobe delay code | 42 | 34 | 50 | |
+| Vref codes, slicers 0 to 5 | 36 34 37 36 32 38 | 35 33 38 36 32 38 | 37 33 37 37 33 38 | |
+| DRAM write-Vref codes, high / middle / low | 3 / 8 / 12 | 4 / 9 / 13 | 3 / 8 / 12 | |
+| Strobe delay, code 0 / 63 (ps, schematic) | 341 / 974 | 408 / 1071 | 280 / 863 | |
+| DAC one-LSB time constant (ns, schematic) | 16.1 | 22.4 | 11.0 | |
+| Slicer offsets 0 to 5, nominal devices (mV, schematic) | 4.9 4.6 3.3 4.2 3.8 2.6 | 8.3 3.6 3.0 7.5 4.4 3.7 | -3.7 3.0 2.9 -3.0 2.2 2.1 | |
 
-The 1e-12 eyes are read about each slicer's trained effective threshold at the trained strobe delay, over the whole MTA code set with its inversion rule. The ss_hot write eye of 50.9 mV is below the 60 mV that the temperature-ramp row will ask of the worse direction.
+The 1e-12 eyes are read about each slicer's trained effective threshold at the trained strobe delay, over the whole MTA code set with its inversion rule. The ss_hot write eye of 60.1 mV is the smallest of either direction, just above the 60 mV that the temperature-ramp row will ask of the worse direction; the ramp itself is not built yet.
 
 Each read eye carries its slicers' threshold memory as a fixed spread about the static offset, not as noise. The memory is the shift of a slicer's threshold after 16 high or 16 low decisions from its threshold after alternating ones, found by bisection to a 0.25 mV bracket in a deck of one slicer cell per threshold, with runs at VDDQ and at 0.4 x VDDQ. A lone cell does not show the bank's offset, so only these shifts are taken from that deck. The model's memory is smaller than the figure of `rx_slicer_tb` (0.125 against 1.52 mV for the low threshold at tt), because the testbench swings 0.3 V either side of 0.90 V. In the model bench runs made before the slicer bank's Vref resistors were added, the memory took 0.25 mV off the low eyes at tt and ff_cold, and 3.0 mV off the low eyes and 0.25 mV off the high ones at ss_hot.
 
@@ -80,21 +80,21 @@ The strobe delay of all 64 codes is taken in one transient with the ODT drivers 
 
 | Code 32 in the sweep, against (ps, model bench, schematic) | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Code 32 held at the end of the sweep | -0.74 | -1.04 | -0.12 |
-| Code 32 run alone | -3.0 | -5.1 | -1.3 |
+| Code 32 held at the end of the sweep | -1.47 | -0.70 | -0.28 |
+| Code 32 run alone | -6.3 | -5.3 | -1.8 |
 
-The model bench takes 8.0 to 8.4 minutes a corner on one ngspice thread, of which the strobe sweep takes 214 to 241 s.
+The model bench takes 8.0 to 8.4 minutes a corner on one ngspice thread on a lightly loaded machine, and 11.7 to 12.7 minutes with the three corners and three lanes at once, of which the strobe sweep takes 332 to 389 s.
 
 The training trace at tt is in `doc/plots/training_trace_tt.png` (made by `make logic-trace` on the committed tt parameter set), and the read eye against strobe delay code at each corner in `doc/plots/margin_scan.png` (`make model-corners model-plot`).
 
 ## Vref training with mismatch
 
-From `signoff sim signoff/lovpod.toml vref --corner tt --samples 20`, schematic with the kit's fixed-seed mismatch. For each sample the bench measures the six slicers' offsets and the six DACs on the transistors, trains the RTL on the tt model with them, and finds each slicer's threshold on the transistors at the trained code. The residual is the distance of that threshold from the centre of its eye at the trained strobe delay, slicer offset included, with no separate offset trim.
+From `signoff sim signoff/lovpod.toml vref --corner tt --samples 20` on the merged design (commit ba46610), schematic with the kit's fixed-seed mismatch. For each sample the bench measures the six slicers' offsets and the six DACs on the transistors, trains the RTL on the tt model with them, and finds each slicer's threshold on the transistors at the trained code. The residual is the distance of that threshold from the centre of its eye at the trained strobe delay, slicer offset included, with no separate offset trim.
 
 | Figure | Value | Specification |
 |---|---|---|
-| Worst residual of the six slicers, over 20 samples (mV) | TBD (12.5, sample 13) | <= 15 |
-| Residual range over the samples (mV) | TBD (6.0 to 12.5) | |
+| Worst residual of the six slicers, over 20 samples (mV) | 13.5 (sample 9) | <= 15 |
+| Residual range over the samples (mV) | 4.7 to 13.5 | |
 
 ## Driver and ODT after ZQ calibration
 
@@ -102,15 +102,15 @@ From `signoff sim signoff/lovpod.toml zq --corner CORNER --at temp=T`, schematic
 
 | Point | zq_pu | zq_pd | Pull-up (ohm) | Pull-down (ohm) | ODT (ohm) |
 |---|---|---|---|---|---|
-| tt, -40 C | 12 | 11 | 40.05 | 39.84 | 60.07 |
-| tt, 105 C | 16 | 17 | 40.01 | 40.25 | 60.01 |
-| ss_hot, -40 C | 21 | 18 | 39.85 | 39.90 | 59.78 |
-| ss_hot, 105 C | 25 | 26 | 39.79 | 40.00 | 59.68 |
-| ff_cold, -40 C | 4 | 3 | 40.01 | 40.24 | 60.02 |
-| ff_cold, 105 C | 8 | 10 | 39.74 | 39.71 | 59.61 |
+| tt, -40 C | 13 | 12 | 40.00 | 39.79 | 60.00 |
+| tt, 105 C | 17 | 18 | 39.97 | 40.25 | 59.95 |
+| ss_hot, -40 C | 22 | 19 | 39.83 | 39.87 | 59.75 |
+| ss_hot, 105 C | 26 | 27 | 39.76 | 40.01 | 59.64 |
+| ff_cold, -40 C | 5 | 4 | 39.95 | 40.18 | 59.92 |
+| ff_cold, 105 C | 8 | 10 | 40.33 | 40.30 | 60.48 |
 | Specification | | | 36 to 44 | 36 to 44 | 54 to 66 |
 
-A search takes 10 comparisons and 202 cycles. The codes reach 3 and 26 of 0 to 31, so the trim range keeps at least 3 codes in hand at the bottom and 5 at the top.
+These runs are on the final design, whose leg bases are 2.5 % longer than in the merged parts' runs, so that the logic bench's fast and slow parameter sets (replica resistance scaled by 0.8 and 1.2 from tt) stay inside the trim range. A search takes 10 comparisons and 202 cycles. The codes reach 4 and 27 of 0 to 31, so the trim range keeps 4 codes in hand at each end.
 
 ## Blocks
 
@@ -161,14 +161,14 @@ Three segments of 120 ohm pull-up and pull-down legs. Each leg is a res_high_po 
 | Delay of a one-segment step, fall / rise (ps) | 327.4 / 322.2 | 418.9 / 380.5 | 256.9 / 275.8 | |
 | Fall-rise skew, L0 to L3 (ps) | 7.0 | 11.6 | 15.2 | |
 
-The largest trim step stays within 1.83 to 1.94 % at the -40 and 105 C ends as well. Further figures at tt:
+The largest trim step stays within 1.83 to 1.94 % at the -40 and 105 C ends as well. The table above is from the merged parts; the leg bases were then made 2.5 % longer to centre the trim range, and the first four rows below (`tx_driver_dc` at tt) are from that final design, the others from the merged parts:
 
 | Figure at tt | Value |
 |---|---|
-| Leg at code 0 / 31, pull-up (ohm) | 149.5 / 97.0 |
-| Leg at code 0 / 31, pull-down (ohm) | 149.5 / 96.0 |
-| Codes from `tx_driver_dc`, pull-up / pull-down | 14 / 13 |
-| Pull-up / pull-down / ODT at those codes (ohm) | 40.09 / 39.83 / 60.13 |
+| Leg at code 0 / 31, pull-up (ohm) | 152.1 / 98.0 |
+| Leg at code 0 / 31, pull-down (ohm) | 152.2 / 97.0 |
+| Codes from `tx_driver_dc`, pull-up / pull-down | 15 / 14 |
+| Pull-up / pull-down / ODT at those codes (ohm) | 39.75 / 40.23 / 59.63 |
 | Edges, L0 to L3 step, fall / rise (ps) | 67.7 / 56.9 |
 | Edges, one-segment step, fall / rise (ps) | 63.1 / 80.3 |
 | Levels L1 / L2 / L3 (V) | 1.4410 / 1.0783 / 0.7160 |
@@ -187,7 +187,7 @@ Half-segment replicas of the driver's legs. Each of a segment's resistors appear
 | Comparator clock to q at 1 mV (ps) | 803 | 1104 | 555 |
 | Energy per decision (pJ) | 0.28 | 0.25 | 0.31 |
 
-The pull-up replica is within 0.01 to 0.02 % of two segment legs at the three corners, and the worst of all temperature passes is 0.13 % (ff_cold at 105 C). At tt the replica gives 299.0 and 194.1 ohm pulling up at codes 0 and 31, and 299.0 and 192.1 ohm pulling down. zq_comp did not change. Its tt figures were rerun with the same result, and its ss_hot and ff_cold figures are from the earlier run.
+The pull-up replica is within 0.01 to 0.02 % of two segment legs at the three corners, and the worst of all temperature passes is 0.13 % (ff_cold at 105 C). At tt the replica gives 304.1 and 196.0 ohm pulling up at codes 0 and 31, and 304.4 and 194.1 ohm pulling down (model bench at tt on the final design, whose leg bases are 2.5 % longer). zq_comp did not change. Its tt figures were rerun with the same result, and its ss_hot and ff_cold figures are from the earlier run.
 
 With mismatch (`zq_replica_dc`'s sample decks, seeds 1 to 10, run by hand outside signoff), the replica and a segment's legs differ by at most 1.21 % pulling up and 1.51 % pulling down at tt (medians 0.49 and 0.63 %), and 1.23 and 1.63 % at ff_cold (medians 0.50 and 0.68 %).
 
