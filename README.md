@@ -46,7 +46,7 @@ Lane figures are from transistor-level schematic simulation in ngspice (no layou
 | Write energy, far-end termination and strobe pair included (pJ/bit, schematic) | 18.49 | 16.03 | 20.61 | <= 22 at tt |
 | Read energy, ODT and receiver (pJ/bit, schematic) | 21.01 | 18.96 | 22.96 | |
 | Initial ZQ and training time (us, RTL on the model) | 30.78 | 31.26 | 31.02 | <= 40 |
-| Read / write eye at 1e-12 (mV, model estimate) | 113.8 / 82.5 | 118.9 / 60.1 | 132.6 / 89.3 | |
+| Read / write eye at 1e-12 (mV, model estimate) | 114.2 / 82.5 | 118.9 / 60.1 | 132.6 / 89.3 | |
 | Lane wall time, model step included (minutes) | 20.7 | 19.7 | 22.3 | |
 
 The model estimates assume 4 mV rms noise and 6 ps rms random jitter. Driver pull-up and pull-down after ZQ calibration are 39.8 to 40.3 ohm and the ODT 59.6 to 60.5 ohm at every corner and at -40 and 105 C (zq bench, schematic). Vref training with mismatch (the vref bench, 20 fixed-seed samples at tt) leaves the six slicers' thresholds within 4.7 to 13.5 mV of their eye centres, slicer offset included (schematic, limit 15 mV).

@@ -55,14 +55,14 @@ The clock and data inputs are charged as CMOS buffers would drive them (VDD time
 
 ## Training on the model
 
-From `signoff sim signoff/lovpod.toml model --corner CORNER` on the merged design (commit ba46610, schematic block runs). The bench simulates the blocks on transistors (read and write edge responses, driver legs, ZQ replica and comparator, DAC transfer and settling, slicer offset, memory and clock to q, strobe delay per code), builds the statistical eye of each direction over the whole MTA code set, and trains the controller RTL (Icarus under cocotb) on it.
+From `signoff sim signoff/lovpod.toml model --corner CORNER`, schematic block runs. The tt column is from the final design, and the ss_hot and ff_cold columns from the merged parts before the driver's leg bases were made 2.5 % longer (commit ba46610), which moves only the ZQ codes there. The bench simulates the blocks on transistors (read and write edge responses, driver legs, ZQ replica and comparator, DAC transfer and settling, slicer offset, memory and clock to q, strobe delay per code), builds the statistical eye of each direction over the whole MTA code set, and trains the controller RTL (Icarus under cocotb) on it.
 
 | Figure | tt | ss_hot | ff_cold | Specification |
 |---|---|---|---|---|
 | Initial ZQ and training time, RTL cycles at 100 MHz (us) | 30.78 | 31.26 | 31.02 | <= 40 |
-| Read eye at 1e-12, smallest of six (mV, model estimate) | 113.8 | 118.9 | 132.6 | |
+| Read eye at 1e-12, smallest of six (mV, model estimate) | 114.2 | 118.9 | 132.6 | |
 | Write eye at 1e-12, smallest of three (mV, model estimate) | 82.5 | 60.1 | 89.3 | |
-| zq_pu / zq_pd | 14 / 14 | 25 / 26 | 4 / 3 | |
+| zq_pu / zq_pd | 15 / 15 | 25 / 26 | 4 / 3 | |
 | Strobe delay code | 42 | 34 | 50 | |
 | Vref codes, slicers 0 to 5 | 36 34 37 36 32 38 | 35 33 38 36 32 38 | 37 33 37 37 33 38 | |
 | DRAM write-Vref codes, high / middle / low | 3 / 8 / 12 | 4 / 9 / 13 | 3 / 8 / 12 | |
@@ -85,7 +85,7 @@ The strobe delay of all 64 codes is taken in one transient with the ODT drivers 
 
 The model bench takes 8.0 to 8.4 minutes a corner on one ngspice thread on a lightly loaded machine, and 11.7 to 12.7 minutes with the three corners and three lanes at once, of which the strobe sweep takes 332 to 389 s.
 
-The training trace at tt is in `doc/plots/training_trace_tt.png` (made by `make logic-trace` on the committed tt parameter set), and the read eye against strobe delay code at each corner in `doc/plots/margin_scan.png` (`make model-corners model-plot`).
+The training trace at tt is in `doc/plots/training_trace_tt.png` (made by `make logic-trace` on the committed tt parameter set), and the read eye against strobe delay code at each corner in `doc/plots/margin_scan.png` (`make model-corners model-plot`), from the same three runs.
 
 ## Vref training with mismatch
 
