@@ -49,7 +49,7 @@ Lane figures are from transistor-level schematic simulation in ngspice (no layou
 | Read / write eye at 1e-12 (mV, model estimate) | 114.2 / 82.5 | 118.9 / 60.1 | 132.6 / 89.3 | |
 | Lane wall time, model step included (minutes) | 20.7 | 19.7 | 22.3 | |
 
-The model estimates assume 4 mV rms noise and 6 ps rms random jitter. Driver pull-up and pull-down after ZQ calibration are 39.8 to 40.3 ohm and the ODT 59.6 to 60.5 ohm at every corner and at -40 and 105 C (zq bench, schematic). Vref training with mismatch (the vref bench, 20 fixed-seed samples at tt) leaves the six slicers' thresholds within 4.7 to 13.5 mV of their eye centres, slicer offset included (schematic, limit 15 mV).
+The model estimates assume 4 mV rms noise and 6 ps rms random jitter. The model rows at tt are from the final design, whose driver leg bases are 2.5 % longer than in the merged design; ZQ calibration brings the driver to the same resistance, and CI reruns every row on the final design. Driver pull-up and pull-down after ZQ calibration are 39.8 to 40.3 ohm and the ODT 59.6 to 60.5 ohm at every corner and at -40 and 105 C (zq bench, schematic). Vref training with mismatch (the vref bench, 20 fixed-seed samples at tt) leaves the six slicers' thresholds within 4.7 to 13.5 mV of their eye centres, slicer offset included (schematic, limit 15 mV).
 
 Write energy at tt, split by block (pJ per data bit): far-end termination 12.45, DQ driver 3.49, strobe pair 2.22, clock and data inputs 0.19, DQ serialisers 0.14. Block figures, codes and splits at every corner are in `doc/datasheet.md`, design failures met on the way in `doc/failures.rst`, and the review findings with the run that covers each in `doc/design_review.rst`.
 
