@@ -337,6 +337,17 @@ tx_driver trim switches in the wrong model bin
    decks stopped at -40 C on a negative u0. Each trim weight is now built of
    unit devices with m.
 
+tx_driver trim range too narrow for the logic bench's scaled sets
+   The res_high_po legs spread less over corners, so their trim range was
+   centred on the corners alone (codes 3 to 26). The tt parameter set remade
+   from that design failed the logic bench's fast set, whose replica
+   resistance is 0.8 of tt: the replica's code 0 at tt was 299.0 ohm, which
+   scales to 239.2 ohm, below the 240 ohm reference, so ZQ ended at code 0
+   with its error flag and bring-up stopped (``logic`` bench, 9 failed
+   checks). Leg bases 2.5 % longer put code 0 at 304.1 ohm and code 31 at
+   196.0 ohm, so both scaled sets fall inside the range, and the zq bench
+   gives codes 4 to 27 over the three corners at -40 and 105 C.
+
 tx_mux8 duty error over temperature
    At ss the last stage's PMOS stack is 13 ps slower at -40 C than at 105 C,
    so the duty error moves about 22 ps over temperature, and it reached
@@ -407,6 +418,14 @@ rx_strobe VDD sensitivity at ff_high_rc
 
 Model
 -----
+
+Model bench past its time-out beside the lanes
+   With the strobe sweep on the real ODT, the model bench took more than
+   10 minutes at each corner when it ran beside three lanes, and signoff
+   stopped it, so training_time had no value. The sweep took 332 to 389 s
+   there against 214 to 241 s on a lightly loaded machine. The bench's
+   time-out is now 20 minutes and the lane's 40. The plan's CPU budget
+   stays listed.
 
 Wrong strobe edge in the model
    The channel delay of 2.11 ns is longer than a strobe cycle, so taking the
