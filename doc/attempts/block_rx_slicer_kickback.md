@@ -28,14 +28,16 @@ decision.
 |---|---|---|---|---|
 | ff, 1.89 V, 105 C | 2.37 mV | 1.94 mV | 1.69 mV | 1.38 mV |
 | ff, 1.89 V, -40 C | 1.63 mV | 1.19 mV | 1.41 mV | 2.04 mV |
+| tt, 1.8 V, -40 C | 1.14 mV | 1.27 mV | 2.00 mV | 2.54 mV |
 | tt, 1.8 V, 27 C | 1.43 mV | 1.02 mV | 1.41 mV | 2.09 mV |
+| tt, 1.8 V, 105 C | 1.71 mV | 1.38 mV | 1.04 mV | 1.50 mV |
 | ss, 1.71 V, 105 C | 1.29 mV | 0.93 mV | 1.47 mV | 2.13 mV |
 | ss, 1.71 V, -40 C | 1.19 mV | 2.05 mV | 2.31 mV | 2.61 mV |
 
 This meets 3 mV at every combination that was run. It was not committed, because rx_slicer_tb
 was not run on it at tt, ss_hot and ff_cold in this session (a corner's three passes take about
 30 minutes), and rx_slicer_bank_tb, whose neighbour shift also depends on the kick, was not rerun
-either. The tt passes at -40 and 105 C were not run in the reduced deck.
+either.
 
 ## Outcome
 

@@ -52,7 +52,8 @@ matching constant is 1.6 times that of nfet_01v8 at these lengths. Not kept.
 
 The diodes went to 2/0.4, the mirrors to 8/0.4 and the lvt latch NMOS from 1.5 to 3 um wide.
 Sigma fell to 6.0 mV (mean 4.6 mV). At ss, -40 C it took 487 and 491 ps with 94 ps of memory, slower than the committed
-cell on a row that is already open. Not kept.
+cell on a row that is already open. At ss, 1.71 V, 105 C the same reduced deck gave 317 and 307 ps
+with 7 ps of memory (316 and 317 ps with 11 ps on the committed cell). Not kept.
 
 ## Outcome
 
