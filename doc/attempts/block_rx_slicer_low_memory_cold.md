@@ -15,11 +15,12 @@ threshold is known to within 4 mV. On the committed cell the thresholds were:
 | after sixteen lows | 32.8 mV |
 
 The threshold follows the previous decision by about 16 mV, and a long run of lows adds about
-12 mV more, so the shift after equal decisions is 20 mV. The fold equaliser (nfet_01v8 1/0.15 on
-clk_b) does not clear the fold nodes within the low phase at this corner.
+12 mV more, so the shift after equal decisions is 20 mV. The attempts below show that the fold
+equaliser (nfet_01v8 1/0.15 on clk_b) is too weak at this corner to clear the fold nodes within
+the low phase.
 
-Note that even without memory the cell's threshold at this corner is about 8.5 mV above the Vref
-(attempts 1 and 2), which is above the testbench's highest probe of +7 mV. rx_slicer_tb's cold
+Note that even without memory the cell's threshold at this corner lies between 6.5 and 10.6 mV
+above the Vref (attempts 1 and 2), which is above the testbench's highest probe of +7 mV. rx_slicer_tb's cold
 pass will therefore print its out-of-span value for this cell at ss until the probes reach higher.
 
 ## Attempt 1: equaliser four times wider
