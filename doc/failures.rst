@@ -369,6 +369,17 @@ pad_esd over 250 fF at ss
 Receive, third cut
 ------------------
 
+rx_slicer_low attempts at ss and -40 C
+   Fold diodes and mirrors lengthened to 0.8 um cut the offset sigma from
+   8.3 to 6.0 mV at tt, but left no headroom at 0.74 V at ss and -40 C
+   (1148 ps and 5 wrong decisions, scratch copy of ``rx_slicer_tb``). The
+   low cell's kickback of 3.40 mV at ff and 105 C comes from its dummies,
+   which over-cancel because the PMOS pair already cancels part of the NMOS
+   pair's kick, and its 1/0.15 fold equaliser does not clear the fold nodes
+   within the low phase at ss and -40 C. Halved dummies and a wider
+   equaliser are candidates that have not been judged in the testbenches
+   yet, so the cell is unchanged (attempt records in ``doc/attempts``).
+
 rx_slicer_bank high slicers 10 to 16 mV high
    A lone slicer cell is symmetric (offset under 1 mV from 0.95 to 1.79 V in
    a scratch deck). In the bank at the high threshold, the middle and low
