@@ -114,7 +114,7 @@ These runs are on the final design, whose leg bases are 2.5 % longer than in the
 
 ## Blocks
 
-Figures from the block testbenches in `benches/blocks`, each run with `signoff sim signoff/lovpod.toml BENCH --corner CORNER`, and with `--at temp=T` for the temperature ends. `make blocks-record` records every block testbench into `runs/blocks.csv` at the locked corners and into `runs/blocks_temps.csv` at -40 and 105 C. CI does not run it. Limits are the plan's block budgets, and budgets not met are listed on `signoff/pending`.
+Figures from the block testbenches in `benches/blocks`, each run with `signoff sim signoff/lovpod.toml BENCH --corner CORNER`, and with `--at temp=T` for the temperature ends. `make blocks-record` records every block testbench into `runs/blocks.csv` at the locked corners and into `runs/blocks_temps.csv` at -40 and 105 C. CI does not run it. Its record in `runs/blocks.csv` was made on the final design for every block testbench except `rx_slicer_tb` (about 30 minutes a corner), and the record at -40 and 105 C was not made yet. Limits are the plan's block budgets, and budgets not met are listed on `signoff/pending`.
 
 The crossed corners are run by `make crossed`:
 
@@ -126,6 +126,8 @@ The crossed corners are run by `make crossed`:
 | ff_high_rc | ff | 1.89 V | -40 C | high |
 
 ss_cold is the ss_hot corner at -40 C, so its figures are given once below.
+
+At the crossed corners, `tx_driver_dc`, `zq_replica_dc`, `zq_comp_tb` and `rx_slicer_bank_tb` were run on the merged parts, before the leg bases were made 2.5 % longer. ZQ calibration held the driver at 39.75 to 40.22 ohm and the ODT at 59.64 to 60.32 ohm at all four, with the codes from 1 (ss_low_rc at -40 C) to 29 (ff_high_rc at 105 C). The replica tracked two segment legs within 0.17 %. The comparator's offset was -0.51 to -1.28 mV with 555 to 1138 ps of clock to q at 1 mV. The slicer bank made no error in 111 decisions, and its largest threshold shift with the neighbours was 1.99 mV (ss_low_rc). `rx_slicer_tb` was not run at the resistor and capacitor crossings.
 
 ### tx_mux8 (`tx_mux8_tb`, 184 bits, schematic)
 
