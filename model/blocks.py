@@ -608,6 +608,17 @@ def _decided(t, q, clock, vdd):
     return np.interp(np.asarray(clock) + CYCLE - 0.05e-9, t, q) > vdd / 2
 
 
+def _toggle_points(common_modes, vddq):
+    """DQ toggling +-10 mV about each common mode in turn, every slicer flipping on each of its own edges."""
+    events = []
+    for segment, centre in enumerate(common_modes):
+        for k in range(2 * SLICER_DECISIONS):
+            sign = 1 if (k // 2) % 2 == 0 else -1
+            start = SLICER_START - UI / 2 + (segment * 2 * SLICER_DECISIONS + k) * UI - EDGE / 2
+            events.append((start, _pad_source(centre + sign * SLICER_OVERDRIVE, vddq)))
+    return ramp_points(_pad_source(common_modes[0] - SLICER_OVERDRIVE, vddq), events)
+
+
 def slicer_sweep(workdir, header_path, netlist_path, vdd, vddq, low_cm=0.74, log=print):
     """Offsets at the three nominal thresholds and clock to q at +-10 mV over the common-mode range.
 
@@ -620,11 +631,7 @@ def slicer_sweep(workdir, header_path, netlist_path, vdd, vddq, low_cm=0.74, log
     """
     text = header("slicer offset and clock to q", header_path, netlist_path)
     text += f"Vvdd vdd 0 {vdd}\nVvddq vddq 0 {vddq}\n"
-    width = UI - EDGE
-    text += (f"Vckr ckr_src 0 PULSE(0 {vdd} {SLICER_START - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} {width:.4e} {CYCLE:.4e})\n"
-             f"Rckr ckr_src ckr {R_CLOCK}\n"
-             f"Vckf ckf_src 0 PULSE(0 {vdd} {SLICER_START + UI - EDGE / 2:.4e} {EDGE:.3e} {EDGE:.3e} {width:.4e} {CYCLE:.4e})\n"
-             f"Rckf ckf_src ckf {R_CLOCK}\n")
+    text += _clock_sources(vdd)
     fractions = (0.9, 0.7, 0.5)
 
     # offset ramps through each threshold in turn
@@ -638,14 +645,8 @@ def slicer_sweep(workdir, header_path, netlist_path, vdd, vddq, low_cm=0.74, log
     ramp_stop = SLICER_START + 3 * ramp_length
 
     # +-10 mV decisions, every slicer flipping on each of its own edges
-    common_modes = (low_cm, 0.7 * vddq, vddq - 0.01)
-    events = []
-    for segment, centre in enumerate(common_modes):
-        for k in range(2 * SLICER_DECISIONS):
-            sign = 1 if (k // 2) % 2 == 0 else -1
-            start = SLICER_START - UI / 2 + (segment * 2 * SLICER_DECISIONS + k) * UI - EDGE / 2
-            events.append((start, _pad_source(centre + sign * SLICER_OVERDRIVE, vddq)))
-    points = ramp_points(_pad_source(common_modes[0] - SLICER_OVERDRIVE, vddq), events)
+    common_modes = slicer_common_modes(vddq, low_cm)
+    points = _toggle_points(common_modes, vddq)
     text += _slicer_bank("toggle", points, [common_modes[2], common_modes[1], common_modes[0]] * 2, vddq)
 
     stop = ramp_stop + UI
@@ -716,13 +717,7 @@ def slicer_clock_to_q(workdir, header_path, netlist_path, vdd, vddq, offsets, lo
     text = header("slicer clock to q", header_path, netlist_path)
     text += f"Vvdd vdd 0 {vdd}\nVvddq vddq 0 {vddq}\n" + _clock_sources(vdd)
     common_modes = slicer_common_modes(vddq, low_cm)
-    events = []
-    for segment, centre in enumerate(common_modes):
-        for k in range(2 * SLICER_DECISIONS):
-            sign = 1 if (k // 2) % 2 == 0 else -1
-            start = SLICER_START - UI / 2 + (segment * 2 * SLICER_DECISIONS + k) * UI - EDGE / 2
-            events.append((start, _pad_source(centre + sign * SLICER_OVERDRIVE, vddq)))
-    points = ramp_points(_pad_source(common_modes[0] - SLICER_OVERDRIVE, vddq), events)
+    points = _toggle_points(common_modes, vddq)
     centres = [common_modes[2 - k % 3] for k in range(6)]
     text += _slicer_bank("toggle", points, [c - o for c, o in zip(centres, offsets)], vddq)
     stop = SLICER_START + 3 * SLICER_DECISIONS * CYCLE + UI
