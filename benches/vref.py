@@ -230,8 +230,7 @@ def run_ngspice(text, name, workdir):
     if failed:
         tail = "\n".join(output.splitlines()[-30:])
         raise SystemExit(f"vref: ngspice {name} failed\n{tail}")
-    PROFILE.append((name, time.time() - started, own_cpu() - cpu_before))
-    log(f"{name} took {PROFILE[-1][1]:.0f} s, {PROFILE[-1][2]:.0f} s of CPU")
+    record(name, started, cpu_before)
     return output
 
 
@@ -244,12 +243,16 @@ def own_cpu():
     return total
 
 
+def record(name, started, cpu_before):
+    PROFILE.append((name, time.time() - started, own_cpu() - cpu_before))
+    log(f"{name} took {PROFILE[-1][1]:.0f} s, {PROFILE[-1][2]:.0f} s of CPU")
+
+
 def timed(name, action, *args):
     started = time.time()
     cpu_before = own_cpu()
     result = action(*args)
-    PROFILE.append((name, time.time() - started, own_cpu() - cpu_before))
-    log(f"{name} took {PROFILE[-1][1]:.0f} s, {PROFILE[-1][2]:.0f} s of CPU")
+    record(name, started, cpu_before)
     return result
 
 
