@@ -511,6 +511,9 @@ module rx_train #(
 
   // Framing and re-centring go on in the burst of the step before them.
   logic chain;
+  logic last_step;
+
+  assign last_step = fail || next_step_after(step, steps) == '0;
 
   assign chain = next_step_after(step, steps) == STEP_FRAMING || next_step_after(step, steps) == STEP_RECENTRE;
 
@@ -587,10 +590,10 @@ module rx_train #(
             vref_pass_b    <= 1'b0;
             write_code     <= '0;
             rescan         <= 1'b0;
-            if ((fail || next_step_after(step, steps) == '0) && ren) begin
+            if (last_step && ren) begin
               ren   <= 1'b0;
               state <= DRAIN;
-            end else if (fail || next_step_after(step, steps) == '0) begin
+            end else if (last_step) begin
               step         <= '0;
               read_pattern <= 1'b0;
               done         <= 1'b1;
