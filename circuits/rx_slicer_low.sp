@@ -1,9 +1,11 @@
 .subckt rx_slicer_low inp inn clk q q_b vdd vss
 
 * INPUT PAIR AND TAIL
-xinput_p integrate_p inp tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ same pair as rx_slicer, carries the decision above about 1 V
-xinput_n integrate_n inn_gate tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.3 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ matched to xinput_p
-xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ same as rx_slicer
+* The pair is low Vt. A standard pair barely conducts at 0.74 V common mode at ss and -40 C, where
+* the latch then regenerated through the fold mirrors alone and took 466 ps from clock to q.
+xinput_p integrate_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ 12 um for speed at 0.74 V, 3.6 um2 keeps offset sigma near 6 mV
+xinput_n integrate_n inn_gate tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ matched to xinput_p
+xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.6 ps=36.6 $ small drop, the pair has little overdrive at 0.74 V
 ctail tail vss 1f
 
 * KICKBACK BALANCE
@@ -16,11 +18,10 @@ xbalance inn inn_gate sky130_fd_pr__res_generic_po w=2 l=3.1 $ about 75 ohm, the
 * moved inn by up to 7 mV at 1.89 V common mode. A dummy channel on each gate, driven by a delayed copy
 * of clk, takes and returns the same charge in antiphase. Its channel only forms while clk sits below
 * the common mode, so the cancelled charge follows the common mode as the pair's own does.
-* Here the dummies are half as wide as in rx_slicer, because 4 um dummies over-cancelled and left
-* 3.4 mV on inn at 0.74 V (ff, 105 C).
-xcancel_delay clk cancel vss sky130_fd_pr__res_high_po w=0.35 l=1.2 $ about 2 kohm, lines the dummy's edges up with the pair's
-xdummy_p cancel inp cancel vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half of rx_slicer's
-xdummy_n cancel inn_gate cancel vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xdummy_p
+* The dummies are low Vt like the pair, so both channels form at the same gate voltage at every corner.
+xcancel_delay clk cancel vss sky130_fd_pr__res_high_po w=0.35 l=0.6 $ about 1.6 kohm, as in rx_slicer
+xdummy_p cancel inp cancel vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ balances the pair between ss at -40 C and ff at 105 C
+xdummy_n cancel inn_gate cancel vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ matched to xdummy_p
 
 * REGENERATIVE LATCH
 xlatch_n_p out_p out_n integrate_p vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ lvt, so the integrating nodes need to fall less before the latch fires at ss
@@ -78,7 +79,9 @@ xmirror_n mirror_drain_p fold_n vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.2 ad=2.3
 * The diodes drain the fold nodes only slowly near Vt, and the PMOS tail empties into the side with the
 * lower gate after clk falls, so a run of one decision left the fold nodes unequal and moved the next
 * threshold by 3 to 5.5 mV. Shorting them through reset clears that history without pulling them to ground.
-xequalise_fold fold_p clk_b fold_n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on only while clk_b is high, settles well inside the low phase
+* The equaliser is low Vt because the fold nodes sit near 0.8 V at ss and -40 C, where a standard device
+* barely turned on and a run of lows moved the threshold by 23.7 mV.
+xequalise_fold fold_p clk_b fold_n vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ on only while clk_b is high, settles well inside the low phase
 
 
 * MIRROR GATES
