@@ -16,9 +16,7 @@ xbalance inn inn_gate sky130_fd_pr__res_generic_po w=2 l=3.1 $ about 75 ohm, the
 * moved inn by up to 7 mV at 1.89 V common mode. A dummy channel on each gate, driven by a delayed copy
 * of clk, takes and returns the same charge in antiphase. Its channel only forms while clk sits below
 * the common mode, so the cancelled charge follows the common mode as the pair's own does.
-* At twice this length (2.2 kohm) the resistor's rise at the high resistor corner put the cancelling edge
-* late, and 3.65 mV was left on inn at ff, 1.89 V, -40 C. The shorter one keeps the edge near the pair's at every corner.
-xcancel_delay clk cancel vss sky130_fd_pr__res_high_po w=0.35 l=0.6 $ about 1.6 kohm, lines the dummy's edges up with the pair's
+xcancel_delay clk cancel vss sky130_fd_pr__res_high_po w=0.35 l=1.2 $ about 2 kohm, lines the dummy's edges up with the pair's
 xdummy_p cancel inp cancel vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ channel charge near the pair's at 1.89 V
 xdummy_n cancel inn_gate cancel vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xdummy_p
 

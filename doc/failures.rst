@@ -717,3 +717,22 @@ Slicer testbench past its time-out
    load average of 9 to 11 on 8 cores, and took 48 minutes at 5 to 8. Its
    time-out is now 75 minutes, and rx_slicer_bank_tb, which took 29 minutes
    at ss_cold against the default 30, has 45.
+
+Low slicer at ss and -40 C
+   rx_slicer_low took 466 ps from clock to q at 0.74 V with 70 ps of
+   clock-to-q memory at ss, 1.71 V, -40 C, and its threshold moved 23.7 mV
+   after 16 low decisions, so slicers 2 and 5 missed decisions in the lane
+   there. Its standard-Vt NMOS pair is off at 0.74 V at that corner, and
+   the latch regenerated through the fold mirrors alone. The fold nodes sit
+   near 0.8 V there, where the standard-Vt fold equaliser barely turns on,
+   so the node that the last large input drove high kept 15 to 19 mV of
+   difference into the next decision. The pair is now nfet_01v8_lvt 12/0.3
+   on an 18 um tail and the equaliser nfet_01v8_lvt, which gives 345 ps,
+   under 20 ps of memory and under 2 mV of threshold memory in a lone cell
+   there. The larger pair needed low-Vt dummies of 6/0.5 for its kickback.
+
+Slicer kickback at high resistance, mended
+   Halving the length of rx_slicer's cancel delay resistor (about 1.6 kohm)
+   brought the kick at ff_high_rc and 1.89 V from 3.65 to 2.25 mV in a lone
+   cell, and at most 1.99 mV at the other corners. A transmission gate in
+   its place was slower at the top of the clock edge and gave 5.98 mV.

@@ -73,3 +73,69 @@ threshold) and 0.52 mV at ff_cold (middle threshold), against 3 mV (0.04, 0.12 a
 Attempt 3 is kept. rx_slicer_low's dummies are 2/0.5, and the kick on inn is at most 2.60 mV over
 every pass of rx_slicer_tb at tt, ss_hot and ff_cold, with no other slicer figure worse by more
 than one probe step and rx_slicer_bank_tb passing at the three corners.
+
+# rx_slicer kickback at high resistance
+
+## Cause
+
+rx_slicer's dummy channels take their clock through a res_high_po of w 0.35, l 1.2 (2.16 kohm at
+tt, 2.52 kohm at the high resistor corner). The pair's own timing does not follow the resistor, so
+at ff with high R and C, 1.89 V, -40 C the cancelling edge comes late, and rx_slicer_tb gave
+3.67 mV on inn at 1.89 V common mode there. A scratch deck with rx_slicer_tb's decision feeds at
+1.62 and 1.89 V (`signoff sim` with a scratch configuration under build/, schematic) gives 2.38
+and 3.65 mV on the committed cell at that corner.
+
+## Attempt 1: a transmission gate in place of the resistor
+
+A transmission gate of nfet_01v8 0.42/0.3 (gate on vdd) and pfet_01v8 0.84/0.15 (gate on vss)
+replaced the resistor, so that the delay would follow the transistor corner as the pair does. At
+ff with high R and C, -40 C the kick rose to 4.45 and 5.98 mV at 1.62 and 1.89 V. The dummy
+channel lets go only when its clock passes about 1.4 V at 1.89 V common mode, where the small
+PMOS carries the edge, so this gate was much slower than the resistor there. Not kept. Sizing
+such a gate for both edges was not tried in this session.
+
+## Attempt 2: a shorter resistor
+
+The same deck was run with the resistor at l 0.9 and l 0.6 (about 1.56 kohm at tt for l 0.6).
+
+| Resistor length | 1.62 V | 1.89 V |
+|---|---|---|
+| 1.2 um (committed) | 2.38 mV | 3.65 mV |
+| 0.9 um | 2.06 mV | 3.02 mV |
+| 0.6 um | 1.64 mV | 2.25 mV |
+
+With l 0.6 the deck was run with feeds at 0.95, 1.26, 1.62 and 1.89 V at the other corners. The
+worst kick on inn at each corner, with clock to q unchanged within 2 ps against the earlier records:
+
+| Models, supply, temperature | Worst kick | At common mode |
+|---|---|---|
+| tt, 1.8 V, 27 C | 1.66 mV | 1.26 V |
+| ss, high R and C, 1.71 V, 105 C | 1.75 mV | 1.26 V |
+| ss, high R and C, 1.71 V, -40 C | 1.99 mV | 1.89 V |
+| ff, low R and C, 1.89 V, -40 C | 1.60 mV | 0.95 V |
+| ff, low R and C, 1.89 V, 105 C | 1.98 mV | 1.26 V |
+| ff, high R and C, 1.89 V, -40 C | 2.25 mV | 1.89 V |
+
+The shorter resistor keeps its 32 % spread, but on a delay short enough that the late edge at the
+high corner no longer shows. rx_slicer keeps l 0.6, and rx_slicer_low takes the same resistor.
+
+# rx_slicer_low kickback after the low-Vt pair
+
+The low-Vt pair of twice the area (block_rx_slicer_slow_cold.md, attempt 4) takes about three
+times the old pair's channel charge, and standard dummies of 3/0.5 and 4/0.5 left 5.4 and 4.5 mV
+on inn at ss and -40 C. Standard-Vt dummies form no channel at 0.74 V there, where the low-Vt pair
+does. The scratch deck of the slow-cold record gave these worst kicks over its feeds (0.74 to
+1.20 V, or 0.74 and 1.20 V alone for the low-Vt dummies), each with the tail at 18/0.15 and the
+1.6 kohm delay unless noted.
+
+| Dummies | ss, 1.71 V, -40 C | ff, 1.89 V, 105 C |
+|---|---|---|
+| nfet_01v8 10/0.5, tail 12/0.15 | 2.58 mV | 4.32 mV |
+| nfet_01v8 10/0.5 | 2.53 mV | not run |
+| nfet_01v8_lvt 8/0.5 | 2.51 mV | 4.20 mV |
+| nfet_01v8_lvt 6/0.5 | 3.48 mV | 3.24 mV |
+
+At ff and 105 C the delay did not move the negative peak (4.16 to 4.34 mV for l 0.3 to 1.2 with
+10/0.5 standard dummies), and a wider reset of the integrating nodes (4/0.15) made the peak at
+1.20 V worse (5.34 mV). We took nfet_01v8_lvt 6/0.5, the smallest worst case found, and the kick
+is listed with its figure.

@@ -55,6 +55,34 @@ copy of rx_slicer_tb that runs only the -40 C pass, at ss_hot (schematic). The t
 decision was wrong. Not kept, because the cold clock to q, already open, grew by 15 ps. The
 testbench's tt and ff_cold passes and its 105 C pass at ss_hot were not run on this candidate.
 
+## Attempt 4: low-Vt fold equaliser
+
+We traced the fold nodes of a lone cell with the low-Vt pair of block_rx_slicer_slow_cold.md
+(attempt 4) and the 1/0.15 equaliser, fed by rx_slicer_tb's memory feed at 0.90 V and a +12 mV
+probe (ss, 1.71 V, -40 C, high R and C, schematic). Just before each probed clock edge the fold
+nodes sat at 0.75 to 0.80 V, and fold_p was 19 mV above fold_n after alternating decisions ending
+low and 15 mV below it after sixteen highs. The node that the last large input drove high decays
+only through its diode, which is near its threshold there. The equaliser's gate is 0.93 V above
+these nodes, while a standard device with its source at 0.77 V needs about that much to turn on,
+so it did not clear the difference. Its mirror then turned that difference into a current step at
+the next decision.
+
+The equaliser became nfet_01v8_lvt 1/0.15, the same size. The thresholds were read in the scratch
+deck of the slow-cold record, with memory probes at 0.74 and 0.90 V. The table gives the shift of
+the threshold after sixteen equal decisions from the mean after alternating ones, as rx_slicer_tb
+computes it.
+
+| Cell | Probe steps | 0.74 V | 0.90 V |
+|---|---|---|---|
+| committed | 3 to 6 mV | beyond the probes | 23.2 mV |
+| lvt pair 6/0.3, standard equaliser | 3 to 6 mV | 4.6 mV | 12.8 mV |
+| lvt pair 6/0.3, lvt equaliser | 3 to 6 mV | 3.1 mV (one step) | all four in one step |
+| lvt pair 12/0.3, lvt equaliser | 3 to 6 mV | all four in one step | all four in one step |
+| lvt pair 12/0.3, tail 12/0.15, lvt equaliser | 2 mV | all four in one step | all four in one step |
+
+So the memory of the taken cell is below 2 mV at both common modes in the scratch deck, and the
+equaliser change costs 4 ps at 0.74 V (394 against 390 ps with the 6/0.3 pair).
+
 ## Outcome
 
 The circuit keeps the 1/0.15 equaliser, and the row stays open at 23.7 mV (rx_slicer_tb cold pass

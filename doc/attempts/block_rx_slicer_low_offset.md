@@ -55,6 +55,23 @@ Sigma fell to 6.0 mV (mean 4.6 mV). At ss, -40 C it took 487 and 491 ps with 94 
 cell on a row that is already open. At ss, 1.71 V, 105 C the same reduced deck gave 317 and 307 ps
 with 7 ps of memory (316 and 317 ps with 11 ps on the committed cell). Not kept.
 
+## Attempt 4: low-Vt pair of twice the area
+
+The low-Vt pair taken for speed at ss and -40 C (block_rx_slicer_slow_cold.md, attempt 4) also
+carries more of the gain at tt, so the fold devices and the latch weigh less at the input. It was
+judged in a new scratch deck with 20 slicers at 0.90 V on one ramp each (tt with mismatch, 27 C,
+ngspice seed 1, 64 mV over 48 cycles, 1.3 mV steps). Because the draws differ from the earlier
+deck, the committed cell was run again in it.
+
+| Cell | Offset mean | Offset sigma |
+|---|---|---|
+| committed (nfet_01v8 6/0.3) | 4.7 mV | 10.4 mV |
+| nfet_01v8_lvt 6/0.3 | 4.2 mV | 9.2 mV |
+| nfet_01v8_lvt 12/0.3 | 5.1 mV | 5.6 mV |
+
+The 12/0.3 pair is the one taken. These runs had the earlier 6/0.15 tail and standard-Vt dummies,
+which change neither the pair nor the fold devices.
+
 ## Outcome
 
 The circuit is unchanged. Attempt 3 brings sigma under 8 mV but costs 17 to 26 ps at ss, -40 C,

@@ -40,6 +40,34 @@ The mirrors went from 8/0.2 to 12/0.2, so the PMOS pair's current reaches the in
 with a gain of six instead of four. This buys speed with 50 % more fold current. The reduced
 deck gave 396 ps at 0.74 V but 453 ps at 0.90 V, and the memory grew to 110 ps. Not kept.
 
+## Attempt 4: low-Vt NMOS pair
+
+The attempts above sped up the fold path, which was carrying the decision because the standard-Vt
+NMOS pair is off at 0.74 V at this corner. At ss and -40 C nfet_01v8 6/0.3 has a threshold of
+0.74 V and nfet_01v8_lvt 6/0.3 one of 0.64 V, and with 0.74 V on the gate and 50 mV on the source
+the lvt device carries 29 uA against 2.8 uA. So the pair became nfet_01v8_lvt, as the architecture
+allows for the slow corner.
+
+Each step was judged in a scratch deck built from rx_slicer_tb's decision feeds at 0.74, 0.90,
+1.05 and 1.20 V with its measures (`signoff sim` with a scratch configuration under build/, ss
+models, high R and C, 1.71 V, -40 C, schematic). On the committed cell this deck gives 466, 463,
+303 and 262 ps with up to 70 ps of clock-to-q memory, the same as rx_slicer_tb's cold pass.
+
+| Cell | 0.74 V | 0.90 V | 1.05 V | 1.20 V | Clock-to-q memory |
+|---|---|---|---|---|---|
+| committed (nfet_01v8 6/0.3, tail 6/0.15) | 466 ps | 463 ps | 303 ps | 262 ps | 70 ps |
+| lvt pair 6/0.3 | 390 ps | 320 ps | 261 ps | 249 ps | 27 ps |
+| lvt pair 12/0.3 | 369 ps | 282 ps | 246 ps | 243 ps | 16 ps |
+| lvt pair 12/0.25 | 362 ps | 252 ps | 226 ps | 222 ps | 18 ps |
+| lvt pair 12/0.3, tail 12/0.15 | 350 ps | 251 ps | 226 ps | 227 ps | 12 ps |
+| lvt pair 12/0.3, tail 18/0.15 | 345 ps | 245 ps | 223 ps | 224 ps | 16 ps |
+
+The shorter pair (12/0.25) was slower at 0.74 V, so L stays at 0.3 um. The 12/0.3 pair on an
+18/0.15 tail was taken, with the dummies and the fold equaliser changed as recorded in
+block_rx_slicer_kickback.md and block_rx_slicer_low_memory_cold.md. On the taken cell the same deck
+gives 345 ps at 0.74 V and 221 ps at 1.20 V, with 6 and 4 ps of clock-to-q memory. No decision was
+wrong in any of these runs.
+
 ## Outcome
 
 The circuit is unchanged, and the row stays open at 470 and 465 ps with 72 ps of memory
