@@ -3,7 +3,7 @@ export PYTHONPATH := $(CURDIR)
 export TMPDIR ?= /tmp
 CORNERS = tt ss_hot ff_cold
 
-.PHONY: all venv rtl mta-table channel test lane lane-corners blocks signoff plots clean
+.PHONY: all venv rtl mta-table channel test lane lane-corners blocks signoff plots clean flow
 
 all: rtl channel
 
@@ -80,6 +80,10 @@ logic-lint:
 
 logic-trace: venv
 	$(PYTHON) benches/logic/plot_trace.py --out doc/plots/training_trace_tt.png
+
+# FLOW
+flow: venv
+	signoff sim signoff/lovpod.toml flow --corner tt
 
 # ZQ
 .PHONY: zq zq-points zq-blocks

@@ -1,0 +1,7 @@
+###############################################################################
+# Created by write_sdc
+###############################################################################
+current_design lovpod_ctrl
+create_clock -name clk -period 10.0000 [get_ports {clk}]
+set_timing_derate -early 0.9500
+set_timing_derate -late 1.0500
