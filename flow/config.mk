@@ -20,8 +20,16 @@ export CORE_UTILIZATION = 50
 export PLACE_DENSITY    = 0.60
 
 # REPAIR
-export HOLD_SLACK_MARGIN  = 0.05
-export SETUP_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN    = 0.05
+export SETUP_SLACK_MARGIN   = 0.05
+export TNS_END_PERCENT      = 5
+export SKIP_LAST_GASP       = 1
+export PRE_CTS_TCL          = $(LOVPOD_ROOT)/flow/setup_repair_limit.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(LOVPOD_ROOT)/flow/setup_repair_limit.tcl
+
+# No IR drop analysis in the final report
+export PWR_NETS_VOLTAGES =
+export GND_NETS_VOLTAGES =
 
 # PER-CORNER REPORT
 export POST_FINAL_REPORT_TCL = $(LOVPOD_ROOT)/flow/corner_report.tcl
