@@ -717,3 +717,30 @@ Slicer testbench past its time-out
    load average of 9 to 11 on 8 cores, and took 48 minutes at 5 to 8. Its
    time-out is now 75 minutes, and rx_slicer_bank_tb, which took 29 minutes
    at ss_cold against the default 30, has 45.
+
+Logic flow
+----------
+
+Training arithmetic too deep for the core clock
+   In the stock OpenROAD flow on sky130hd the controller fails setup by
+   51.1 ns at the slow Liberty (ss, 100 C, 1.60 V) and by 9.0 ns at the
+   fast one after global routing. The worst path runs from rx_train's
+   per-offset run lengths through the search for the widest framing
+   window, its centre and the
+   re-centring setup into ``dly``, all in the one cycle of the FINISH
+   state, 155 cells deep. About 1,560 endpoints fail at the slow corner,
+   in training, the level counts, the PRBS checker, zq_loop, the MTA coder
+   and the FIFO. Not mended, since the training results must be registered
+   over several cycles in the RTL (listed).
+
+Setup repair that does not end
+   The flow's setup repair after the tree worked on the training paths for
+   600 iterations and about 4 minutes, for 5 ns on a 49 ns miss, and would
+   have gone on after global routing too. It is now cut to 100 iterations
+   there, and hold repair still runs to the end.
+
+Flow bench past its time-out
+   ``make flow`` stopped at the bench's 75 minutes in detailed routing.
+   Pin access took 21 minutes on two threads in global routing and the
+   detailed router starts with it again, after 53 minutes of synthesis,
+   placement, tree and global routing. Not mended (listed).
