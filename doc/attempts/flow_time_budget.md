@@ -17,6 +17,6 @@ The machine ran at a load average of about 8 on 8 cores from the other benches d
 
 ## Attempt 1: bounded setup repair, no IR drop analysis (kept)
 
-The stock setup repair after the tree ran for more than 7 minutes on the training paths without ending (it was stopped at 600 iterations), and would have run again after global routing. It is cut to 100 iterations (`flow/setup_repair_limit.tcl`), which took 58 s after the tree, and the final report skips the IR drop analysis, which no row reads. The tree stage then took 3.3 minutes.
+The stock setup repair after the tree ran for about 4 minutes and 600 iterations on the training paths without ending (it was stopped there), and would have run again after global routing. It is cut to 100 iterations (`flow/setup_repair_limit.tcl`), which took 66 s after the tree in `make flow`, and the final report skips the IR drop analysis, which no row reads. The tree stage then took 3.3 minutes.
 
 Kept, but the flow still runs past the bench's 75 minutes, against the plan's 15. Options not tried yet are global placement without timing-driven iterations (8.2 minutes now), a lower utilisation to ease pin access, the ABC area script, and handing the pin access of global routing to the detailed router so that it runs once. Pin access alone takes longer than the whole budget on two threads, so the budget cannot be met by these options alone.
