@@ -83,7 +83,7 @@ logic-trace: venv
 
 # FLOW
 flow: venv
-	signoff sim signoff/lovpod.toml flow --corner tt
+	signoff sim flow/lovpod_flow.toml flow --corner tt
 
 # ZQ
 .PHONY: zq zq-points zq-blocks

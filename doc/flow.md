@@ -50,3 +50,5 @@ The run shared the machine with other benches at a load average of about 8 on 8 
 ### Timing
 
 Both setup rows fail by far more than any flow option can repair. rx_train computes the strobe step's result (the widest of 16 framing windows, its centre and the re-centring setup) in the single cycle of its FINISH state, through 155 cells, and at the slow corner about 1,560 endpoints fail in training, the level counts, the PRBS checker, zq_loop, the MTA coder and the FIFO. Only the RTL can fix this, by registering the training results over several cycles. At the fast corner only the strobe step's 31 endpoints fail. Note that the slow Liberty sits 110 mV below the core supply's minimum, so the slow figures are pessimistic. The groups and the attempts are recorded under Flow setup slack in the attempts, and the run time under Flow run time.
+
+The flow bench has its own configuration, `flow/lovpod_flow.toml`, which `make flow` runs with a 120-minute limit. The whole CI run leaves it out while the flow takes longer than the rest of CI together, so the six flow rows show there as open, with no figure.
