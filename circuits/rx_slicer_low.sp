@@ -3,7 +3,7 @@
 * INPUT PAIR AND TAIL
 * The pair is low Vt. A standard pair barely conducts at 0.74 V common mode at ss and -40 C, where
 * the latch then regenerated through the fold mirrors alone and took 466 ps from clock to q.
-xinput_p integrate_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ 12 um for speed at 0.74 V, 3.6 um2 keeps offset sigma near 6 mV
+xinput_p integrate_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ 12 um for speed at 0.74 V, 3.6 um2 keeps offset sigma under 7 mV
 xinput_n integrate_n inn_gate tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ matched to xinput_p
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.6 ps=36.6 $ small drop, the pair has little overdrive at 0.74 V
 ctail tail vss 1f
@@ -19,7 +19,7 @@ xbalance inn inn_gate sky130_fd_pr__res_generic_po w=2 l=3.1 $ about 75 ohm, the
 * of clk, takes and returns the same charge in antiphase. Its channel only forms while clk sits below
 * the common mode, so the cancelled charge follows the common mode as the pair's own does.
 * The dummies are low Vt like the pair, so both channels form at the same gate voltage at every corner.
-xcancel_delay clk cancel vss sky130_fd_pr__res_high_po w=0.35 l=0.6 $ about 1.6 kohm, as in rx_slicer
+xcancel_delay clk cancel vss sky130_fd_pr__res_high_po w=0.35 l=0.6 $ about 1.6 kohm, half the length of rx_slicer's
 xdummy_p cancel inp cancel vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ balances the pair between ss at -40 C and ff at 105 C
 xdummy_n cancel inn_gate cancel vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ matched to xdummy_p
 

@@ -729,10 +729,19 @@ Low slicer at ss and -40 C
    difference into the next decision. The pair is now nfet_01v8_lvt 12/0.3
    on an 18 um tail and the equaliser nfet_01v8_lvt, which gives 345 ps,
    under 20 ps of memory and under 2 mV of threshold memory in a lone cell
-   there. The larger pair needed low-Vt dummies of 6/0.5 for its kickback.
+   there. The larger pair needed low-Vt dummies of 6/0.5 on a 1.6 kohm
+   delay for its kickback.
 
-Slicer kickback at high resistance, mended
-   Halving the length of rx_slicer's cancel delay resistor (about 1.6 kohm)
-   brought the kick at ff_high_rc and 1.89 V from 3.65 to 2.25 mV in a lone
-   cell, and at most 1.99 mV at the other corners. A transmission gate in
-   its place was slower at the top of the clock edge and gave 5.98 mV.
+Shorter cancel delay moves the slicer threshold
+   Halving the length of rx_slicer's cancel delay resistor brought the kick
+   at ff_high_rc and 1.89 V from 3.65 to 2.25 mV in a lone cell, but
+   rx_slicer's ramp offset at ss_hot rose from 6.26 to 9.21 mV, probably
+   because the cancelling charge came back while the pair integrated. The
+   resistor was put back before the slicer bank could judge it alone, and
+   the kick stays listed.
+
+Low slicer kick on the shared pad
+   rx_slicer_low's low-Vt pair of twice the area kicks dq on the same ckr
+   edge as the high and middle slicers. In the slicer bank at tt the high
+   threshold moved 4.10 mV between the neighbour cases, against 0.03 mV
+   before, and the middle one sat 10.2 mV up. Not mended (listed).

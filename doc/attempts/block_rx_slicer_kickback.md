@@ -117,7 +117,24 @@ worst kick on inn at each corner, with clock to q unchanged within 2 ps against 
 | ff, high R and C, 1.89 V, -40 C | 2.25 mV | 1.89 V |
 
 The shorter resistor keeps its 32 % spread, but on a delay short enough that the late edge at the
-high corner no longer shows. rx_slicer keeps l 0.6, and rx_slicer_low takes the same resistor.
+high corner no longer shows. It was committed (75dcb9a) with the changed rx_slicer_low. In
+rx_slicer_tb at ss_hot on that commit (schematic) the ramp offset of rx_slicer was 9.21 mV at
+105 C against 6.26 mV with the 2.2 kohm resistor, and 10.16 mV at -40 C against 7.72 mV. A likely
+reason, not checked on its own, is that the dummy's charge now comes back while the pair
+integrates, and the two gates take it through networks that are not alike. In rx_slicer_bank_tb
+at tt on the same commit the middle threshold sat 9.79 mV above its Vref against 1.54 mV, and the
+high one left the testbench's ramp of 8 mV.
+
+We put the resistor back (6bc68be) on the reading that it also caused the bank's shift. The bank
+run on 6bc68be then gave 10.21 mV for the middle threshold and a 4.10 mV shift of the high one
+between its neighbour cases, so that shift comes from the changed rx_slicer_low (see below), and
+the shorter resistor's effect in the bank is not known.
+
+## Outcome
+
+rx_slicer keeps its 2.2 kohm resistor, and the row stays open at 3.67 mV. The 1.6 kohm resistor
+is the candidate, to be judged in rx_slicer_bank_tb on its own, with its 3 mV of static offset
+left to training.
 
 # rx_slicer_low kickback after the low-Vt pair
 
@@ -125,8 +142,8 @@ The low-Vt pair of twice the area (block_rx_slicer_slow_cold.md, attempt 4) take
 times the old pair's channel charge, and standard dummies of 3/0.5 and 4/0.5 left 5.4 and 4.5 mV
 on inn at ss and -40 C. Standard-Vt dummies form no channel at 0.74 V there, where the low-Vt pair
 does. The scratch deck of the slow-cold record gave these worst kicks over its feeds (0.74 to
-1.20 V, or 0.74 and 1.20 V alone for the low-Vt dummies), each with the tail at 18/0.15 and the
-1.6 kohm delay unless noted.
+1.20 V, or 0.74 and 1.20 V alone for the low-Vt dummies), each with the tail at 18/0.15 and a
+1.6 kohm delay (l 0.6) unless noted.
 
 | Dummies | ss, 1.71 V, -40 C | ff, 1.89 V, 105 C |
 |---|---|---|
@@ -137,5 +154,13 @@ does. The scratch deck of the slow-cold record gave these worst kicks over its f
 
 At ff and 105 C the delay did not move the negative peak (4.16 to 4.34 mV for l 0.3 to 1.2 with
 10/0.5 standard dummies), and a wider reset of the integrating nodes (4/0.15) made the peak at
-1.20 V worse (5.34 mV). We took nfet_01v8_lvt 6/0.5, the smallest worst case found, and the kick
-is listed with its figure.
+1.20 V worse (5.34 mV). We took nfet_01v8_lvt 6/0.5, the smallest worst case found. rx_slicer_tb
+at ss_hot (commit 75dcb9a) then gave 2.96 mV at 105 C and 3.46 mV at -40 C, both at 1.20 V, and
+the kick is listed with its figure.
+
+The larger pair also kicks dq, which the bank's other slicers share. rx_slicer_bank_tb at tt
+(commit 6bc68be, schematic) made no error in 111 decisions, but the high threshold moved 4.10 mV
+between the cases where the neighbours decide high and low (13.72 and 9.62 mV above its Vref)
+against 3 mV, and the middle threshold sat 10.2 mV up in both cases. Before the change these were
+0.03 mV and 1.5 mV. The low slicer of the same phase fires on the same ckr edge as the target, so
+its net kick on the pad reaches the target while it integrates. This is listed as well.

@@ -85,6 +85,13 @@ equaliser change costs 4 ps at 0.74 V (394 against 390 ps with the 6/0.3 pair).
 
 ## Outcome
 
+The lvt equaliser is taken with the low-Vt pair. rx_slicer_tb's cold pass at ss_hot (commit
+75dcb9a, schematic) gives thresholds of 11.24 mV after alternating decisions, 10.72 mV after
+sixteen highs and 11.76 mV after sixteen lows, so the threshold memory is 0.52 mV, and the row is
+closed.
+
+## Earlier outcome
+
 The circuit keeps the 1/0.15 equaliser, and the row stays open at 23.7 mV (rx_slicer_tb cold pass
 at ss_hot). Doubling the equaliser brings the memory to 1.6 mV for 6 to 15 ps more clock to q at
 ss, -40 C, so this row should be taken up together with the cold clock-to-q row.

@@ -69,10 +69,16 @@ deck, the committed cell was run again in it.
 | nfet_01v8_lvt 6/0.3 | 4.2 mV | 9.2 mV |
 | nfet_01v8_lvt 12/0.3 | 5.1 mV | 5.6 mV |
 
-The 12/0.3 pair is the one taken. These runs had the earlier 6/0.15 tail and standard-Vt dummies,
-which change neither the pair nor the fold devices.
+The 12/0.3 pair is the one taken. These runs had the earlier 6/0.15 tail and standard-Vt dummies.
+The committed cell (lvt pair 12/0.3, tail 18/0.15, lvt dummies 6/0.5, lvt fold equaliser) gives a
+mean of 8.3 mV and a sigma of 6.8 mV in the same deck.
 
 ## Outcome
+
+The row is closed at 6.8 mV (20 fixed-seed samples at tt, 0.90 V, scratch deck). The vref bench,
+which judges the trained residual, was not run on the new cell in this session.
+
+## Earlier outcome
 
 The circuit is unchanged. Attempt 3 brings sigma under 8 mV but costs 17 to 26 ps at ss, -40 C,
 and it was not run in rx_slicer_tb at tt, ss_hot and ff_cold. Longer fold devices are what lowers

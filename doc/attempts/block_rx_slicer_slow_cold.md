@@ -68,10 +68,31 @@ block_rx_slicer_kickback.md and block_rx_slicer_low_memory_cold.md. On the taken
 gives 345 ps at 0.74 V and 221 ps at 1.20 V, with 6 and 4 ps of clock-to-q memory. No decision was
 wrong in any of these runs.
 
+## Record
+
+rx_slicer_tb was run at ss_hot on commit 75dcb9a (`python benches/blocks_record.py --benches
+rx_slicer_tb --corners ss_hot --record runs/blocks_rx_slicer.csv`, schematic). That commit holds
+the taken rx_slicer_low, and an rx_slicer whose cancel delay was later put back, so only the low
+cell's figures below stand for the present design. The record's first line names 6bc68be, the
+commit at the end of the run, but the run's netlists are those of 75dcb9a.
+
+| Figure of rx_slicer_low | ss_hot, 105 C | ss_hot, -40 C | Plan |
+|---|---|---|---|
+| Clock to q at 10 mV, worst over 0.74 to 1.20 V | 283 ps | 345 ps | <= 350 ps |
+| Clock-to-q memory, worst of every feed | 15 ps | 16 ps | <= 20 ps |
+| Threshold memory after 16 equal decisions | 0.50 mV | 0.52 mV | a few mV |
+| Kickback on inn, worst feed | 2.96 mV (1.20 V) | 3.46 mV (1.20 V) | <= 3 mV |
+| Offset on the ramp, nominal devices | 7.32 mV | 11.23 mV | trained out |
+| Clock load | 96.3 fF | 90.7 fF | |
+| Decision errors | 0 | 0 | 0 |
+
+The clock load was 61.2 fF on the previous cell. The wider tail and the larger dummies add about
+35 fF to each ckr or ckf phase, which rx_strobe's testbench, the lane and the model bench have not
+seen yet. rx_slicer_tb was not run at tt or ff_cold on this cell.
+
 ## Outcome
 
-The circuit is unchanged, and the row stays open at 470 and 465 ps with 72 ps of memory
-(rx_slicer_tb cold pass at ss_hot). None of the three changes moved the latch's regeneration by
-more than 15 %. Reaching 350 ps needs a larger difference current into the latch at 0.74 V,
-for example a PMOS pair with more headroom from its tail, and that has to be weighed against the
-read energy judged in the lane.
+Attempts 1 to 3 moved the latch's regeneration by at most 15 %. Attempt 4 puts the NMOS pair back
+in charge at 0.74 V, and rx_slicer_low meets 350 ps and 20 ps of memory at ss and -40 C in
+rx_slicer_tb's cold pass (345 and 16 ps), so the row is closed. Its kickback at -40 C (3.46 mV)
+is listed on its own.
