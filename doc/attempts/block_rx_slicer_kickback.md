@@ -156,7 +156,9 @@ At ff and 105 C the delay did not move the negative peak (4.16 to 4.34 mV for l 
 10/0.5 standard dummies), and a wider reset of the integrating nodes (4/0.15) made the peak at
 1.20 V worse (5.34 mV). We took nfet_01v8_lvt 6/0.5, the smallest worst case found. rx_slicer_tb
 at ss_hot (commit 75dcb9a) then gave 2.96 mV at 105 C and 3.46 mV at -40 C, both at 1.20 V, and
-the kick is listed with its figure.
+the kick is listed with its figure. The scratch deck with all four feeds gave the taken cell's
+worst kick as 2.87 mV at tt, 27 C, 2.77 mV at ff, low R and C, -40 C and 2.58 mV at ff, high R and
+C, -40 C (each at 1.20 V), with clock to q at 0.74 V of 224, 175 and 175 ps and no wrong decision.
 
 The larger pair also kicks dq, which the bank's other slicers share. rx_slicer_bank_tb at tt
 (commit 6bc68be, schematic) made no error in 111 decisions, but the high threshold moved 4.10 mV
