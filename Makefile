@@ -3,7 +3,7 @@ export PYTHONPATH := $(CURDIR)
 export TMPDIR ?= /tmp
 CORNERS = tt ss_hot ff_cold
 
-.PHONY: all venv rtl mta-table channel test lane lane-corners blocks signoff plots clean
+.PHONY: all venv rtl mta-table channel test lane lane-corners blocks signoff plots clean layout
 
 all: rtl channel
 
@@ -25,6 +25,9 @@ rtl: mta-table
 
 channel: venv
 	$(PYTHON) -m model.channel --out build/channel
+
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/rx_slicer_bank.tcl </dev/null
 
 test: venv
 	$(PYTHON) -m pytest -q tests
