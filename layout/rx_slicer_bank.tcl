@@ -8,7 +8,7 @@ file mkdir $out_dir/cells
 proc um {value} { return [format %.3fum [expr {$value * 0.005}]] }
 
 proc draw {layer x1 y1 x2 y2} {
-    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
     paint $layer
 }
 
@@ -89,7 +89,8 @@ proc contacts_of {def} {
 }
 
 # PLACEMENT AND TERMINALS
-# A device is placed with the lower left corner of its ring at (x, y). Its terminals are kept as
+# A device is placed with the upper left corner of its ring at (x, y), so every terminal of the row
+# sits just below the bus. Its terminals are kept as
 # {net x y} in the parent's coordinates, each a point where a via1 lands.
 
 set well_margin 53   ;# well beyond the ring, 0.265 um
@@ -122,8 +123,11 @@ proc place_device {cell x y row} {
     lassign [contacts_of $def] bbox rects
     load $cell
     lassign $bbox bx1 by1 bx2 by2
+    set height [expr {$by2 - $by1}]
+    select cell $name
+    move s [um $height]
     set dx [expr {$x - $bx1}]
-    set dy [expr {$y - $by1}]
+    set dy [expr {$y - $height - $by1}]
 
     # ring's left side is the leftmost contact
     set rects [lsort -integer -index 0 $rects]
@@ -189,52 +193,86 @@ proc place_device {cell x y row} {
 }
 
 # BUS
-# Each terminal rises on metal2 to its net's metal3 track above the row. Tracks of ports span the
-# whole cell, so the bank can land on them anywhere.
+# Each terminal rises on metal2 to its net's metal3 track above the row. A supply may have several
+# tracks, all across the cell and tied at its right end, which shield the differential pairs from
+# each other. Both nets of a pair get the same span, so they carry the same wire.
 
 set track_pitch 140   ;# 0.7 um
 set track_width 68
+set pairs {{out_p out_n} {integrate_p integrate_n} {set clear} {set_b clear_b} {q q_b} {inp inn_gate}
+    {fold_p fold_n} {mirror_drain_p mirror_drain_n}}
 
-proc draw_bus {cell y_bus width tracks ports} {
-    global terminals track_pitch track_width
+proc terminal_span {net} {
+    global terminals
+    set low 1e9
+    set high -1e9
+    foreach terminal $terminals {
+        lassign $terminal name x
+        if {$name eq $net} {
+            set low [expr {min($low, $x)}]
+            set high [expr {max($high, $x)}]
+        }
+    }
+    return [list $low $high]
+}
+
+proc draw_bus {cell y_bus width tracks} {
+    global terminals track_pitch track_width pairs
     load $cell
     set xs [lsort -integer -index 1 $terminals]
     for {set i 1} {$i < [llength $xs]} {incr i} {
         lassign [lindex $xs [expr {$i - 1}]] net_a xa
         lassign [lindex $xs $i] net_b xb
         if {$xb - $xa < 84 && $net_a ne $net_b} {
-            puts "ERROR $cell: $net_a and $net_b rise [expr {$xb - $xa}] units apart at x $xa"
-            exit 1
+            error "$cell: $net_a and $net_b rise [expr {$xb - $xa}] units apart at x $xa"
         }
     }
+
+    # spans
+    foreach net [lsort -unique $tracks] {
+        lassign [terminal_span $net] low high
+        if {$low > $high} { error "$cell: net $net has no terminal" }
+        set span($net) [list $low $high]
+    }
+    foreach pair $pairs {
+        lassign $pair net_p net_n
+        if {![info exists span($net_p)]} continue
+        lassign $span($net_p) low_p high_p
+        lassign $span($net_n) low_n high_n
+        set span($net_p) [list [expr {min($low_p, $low_n)}] [expr {max($high_p, $high_n)}]]
+        set span($net_n) $span($net_p)
+    }
+    set tie(vss) [expr {$width + 60}]
+    set tie(vdd) [expr {$width + 160}]
+
     set index 0
     foreach net $tracks {
         set y [expr {$y_bus + $index * $track_pitch}]
-        set low 1e9
-        set high -1e9
-        foreach terminal $terminals {
-            lassign $terminal name x
-            if {$name eq $net} {
-                set low [expr {min($low, $x)}]
-                set high [expr {max($high, $x)}]
-            }
+        lassign $span($net) low high
+        if {[info exists tie($net)]} {
+            set low 0
+            set high [expr {$tie($net) + 40}]
+            lappend occurrences($net) $y
         }
-        if {$low > $high} {
-            puts "ERROR $cell: net $net has no terminal"
-            exit 1
-        }
-        set low [expr {min($low - 40, ($low + $high) / 2 - 120)}]
-        set high [expr {max($high + 40, ($low + $high) / 2 + 120)}]
-        set track_y($net) [list $y $low $high]
+        set middle [expr {($low + $high) / 2}]
+        set low [expr {min($low - 40, $middle - 120)}]
+        set high [expr {max($high + 40, $middle + 120)}]
+        if {![info exists track_y($net)]} { set track_y($net) [list $y $low $high] }
         draw m3 $low [expr {$y - $track_width / 2}] $high [expr {$y + $track_width / 2}]
         incr index
     }
+
+    # supply ties
+    foreach net [array names occurrences] {
+        set x $tie($net)
+        set ys $occurrences($net)
+        draw m2 [expr {$x - 20}] [lindex $ys 0] [expr {$x + 20}] [lindex $ys end]
+        foreach y $ys { via2 $x $y }
+    }
+
     foreach terminal $terminals {
         lassign $terminal net x y
-        if {![info exists track_y($net)]} {
-            puts "ERROR $cell: net $net has no track"
-            exit 1
-        }
+        if {![info exists track_y($net)]} { error "$cell: net $net has no track" }
         via1 $x $y
         set track [lindex $track_y($net) 0]
         draw m2 [expr {$x - 20}] $y [expr {$x + 20}] $track
@@ -252,31 +290,25 @@ proc build_slicer {cell devices tracks} {
     set terminals {}
     load $cell
     set x $well_margin
-    set y $well_margin
-    set height 0
     set last_kind ""
     foreach row $devices {
         set kind [lindex $row 1]
         if {$last_kind ne "" && ($kind eq "pfet") != ($last_kind eq "pfet")} { incr x 200 }
-        set width [place_device $cell $x $y $row]
-        puts "PLACE [lindex $row 0] $x $width"
-        select cell [lindex $row 0]
-        set height [expr {max($height, [lindex [box values] 3])}]
-        incr x $width
+        incr x [place_device $cell $x 0 $row]
         set last_kind $kind
     }
     set width $x
-    set y_bus [expr {$height + 200}]
-    set ports {inp inn clk q q_b vdd vss}
-    set slicer_tracks($cell) [draw_bus $cell $y_bus $width $tracks $ports]
-    foreach net $ports {
+    set y_bus [expr {$well_margin + 100}]
+    set slicer_tracks($cell) [draw_bus $cell $y_bus $width $tracks]
+    foreach net {inp inn clk q q_b vdd vss} {
         lassign [dict get $slicer_tracks($cell) $net] y low
         box values [um $low] [um [expr {$y - 10}]] [um [expr {$low + 20}]] [um [expr {$y + 10}]]
         label $net c metal3
         port make
     }
     select top cell
-    set slicer_size($cell) [list $width [expr {[lindex [box values] 3] + 60}]]
+    lassign [box values] x1 y1 x2 y2
+    set slicer_size($cell) [list $width $y1 $y2]
 }
 
 # Resistors take their first net on the top contact and their second on the bottom one.
@@ -319,8 +351,11 @@ set rx_slicer_devices {
     {keep_q_b_p        pfet      0.42 0.15 1   q_b           q            vdd}
 }
 
-# tracks from the row upwards, the latch's own nodes nearest
-set rx_slicer_tracks {out_p out_n integrate_p integrate_n tail set clear set_b clear_b q q_b cancel inn_gate inp inn clk vss vdd}
+# TRACKS
+# From the row upwards. Each pair sits between two supply tracks, so both of its nets couple only
+# to each other and to a quiet supply, and the latch's own nodes are nearest the devices.
+set rx_slicer_tracks {vss out_p out_n vdd integrate_p integrate_n vss set clear vdd set_b clear_b vss q q_b vdd
+    tail clk cancel vss inp inn_gate vdd inn}
 
 #   name               kind      w    l    nf  drain         gate         source
 set rx_slicer_low_devices {
@@ -376,8 +411,8 @@ set rx_slicer_low_devices {
     {keep_q_p          pfet      0.42 0.15 1   q             q_b          vdd}
     {keep_q_b_p        pfet      0.42 0.15 1   q_b           q            vdd}
 }
-set rx_slicer_low_tracks {out_p out_n integrate_p integrate_n tail mirror_drain_p mirror_drain_n fold_p fold_n tail_low clk_b
-    set clear set_b clear_b q q_b cancel inn_gate inp inn clk vss vdd}
+set rx_slicer_low_tracks {vss out_p out_n vdd integrate_p integrate_n vss set clear vdd set_b clear_b vss q q_b vdd
+    fold_p fold_n vss mirror_drain_p mirror_drain_n vdd tail clk cancel clk_b tail_low vss inp inn_gate vdd inn}
 
 # A Tcl error leaves Magic's exit status at zero, so the build is caught here.
 if {[catch {
@@ -432,15 +467,17 @@ if {[catch {
     set trunk_x(ckr) [expr {$margin + ($low + $high) / 2 - 100}]
     set trunk_x(ckf) [expr {$margin + ($low + $high) / 2 + 100}]
     lassign [common_span vss] low high
-    set trunk_x(vss) [expr {$margin + ($low + $high) / 2}]
-    lassign [common_span vdd] low high
-    set trunk_x(vdd) [expr {$margin + ($low + $high) / 2}]
+    set trunk_x(vss) [expr {$margin + $high - 400}]
+    set trunk_x(vdd) [expr {$margin + $high - 600}]
 
     set bank_width [expr {$margin + max([lindex $slicer_size(rx_slicer) 0], [lindex $slicer_size(rx_slicer_low) 0]) + 200}]
     set y 0
     set index 0
     foreach slicer [lreverse $bank_slicers] {
         lassign $slicer instance cell clock vref balance
+        lassign $slicer_size($cell) width bottom top
+        set bottom_y $y
+        set y [expr {$bottom_y - $bottom}]
         set q q[string index $instance end]
         box values [um $margin] [um $y] [um $margin] [um $y]
         getcell $cell child 0 0 parent [um $margin] [um $y]
@@ -471,10 +508,10 @@ if {[catch {
         } else {
             set terminals {}
             lassign $balance_size w l
-            place_device rx_slicer_bank 200 [expr {$y + 100}] [list $balance res_po $w $l 1 $vref ${vref}_gate -]
+            place_device rx_slicer_bank 200 [expr {$y + $top - 100}] [list $balance res_po $w $l 1 $vref ${vref}_gate -]
             lassign [dict get $tracks vss] track_y
             set vss_y [expr {$y + $track_y}]
-            set top_y [expr {$y + [lindex $slicer_size($cell) 1] + 40}]
+            set top_y [expr {$y + $top + 40}]
             foreach terminal $terminals {
                 lassign $terminal net x y_terminal
                 if {$net eq "vss"} {
@@ -499,7 +536,7 @@ if {[catch {
                 }
             }
         }
-        set y [expr {$y + [lindex $slicer_size($cell) 1] + 160}]
+        set y [expr {$y + $top + 160}]
     }
     set bank_height $y
 
