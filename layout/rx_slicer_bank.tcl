@@ -270,12 +270,21 @@ proc draw_bus {cell y_bus width tracks} {
         foreach y $ys { via2 $x $y }
     }
 
+    # A net of a pair rises as far as its partner's track, so both carry the same metal2.
+    foreach pair $pairs {
+        lassign $pair net_p net_n
+        if {![info exists track_y($net_p)]} continue
+        set top [expr {max([lindex $track_y($net_p) 0], [lindex $track_y($net_n) 0])}]
+        set rise($net_p) $top
+        set rise($net_n) $top
+    }
     foreach terminal $terminals {
         lassign $terminal net x y
         if {![info exists track_y($net)]} { error "$cell: net $net has no track" }
         via1 $x $y
         set track [lindex $track_y($net) 0]
-        draw m2 [expr {$x - 20}] $y [expr {$x + 20}] $track
+        set end [expr {[info exists rise($net)] ? $rise($net) : $track}]
+        draw m2 [expr {$x - 20}] $y [expr {$x + 20}] $end
         via2 $x $track
     }
     return [array get track_y]
@@ -352,10 +361,11 @@ set rx_slicer_devices {
 }
 
 # TRACKS
-# From the row upwards. Each pair sits between two supply tracks, so both of its nets couple only
-# to each other and to a quiet supply, and the latch's own nodes are nearest the devices.
-set rx_slicer_tracks {vss out_p out_n vdd integrate_p integrate_n vss set clear vdd set_b clear_b vss q q_b vdd
-    tail clk cancel vss inp inn_gate vdd inn}
+# From the row upwards, the latch's own nodes nearest the devices. The two nets of a pair never run
+# side by side, since they swing apart while the latch regenerates and their coupling would count
+# twice. A supply track lies between them and on either side.
+set rx_slicer_tracks {vss out_p vdd out_n vss integrate_p vdd integrate_n vss set vdd clear vss set_b vdd clear_b
+    vss q vdd q_b vss tail clk cancel vdd inp vss inn_gate vdd inn}
 
 #   name               kind      w    l    nf  drain         gate         source
 set rx_slicer_low_devices {
@@ -411,8 +421,9 @@ set rx_slicer_low_devices {
     {keep_q_p          pfet      0.42 0.15 1   q             q_b          vdd}
     {keep_q_b_p        pfet      0.42 0.15 1   q_b           q            vdd}
 }
-set rx_slicer_low_tracks {vss out_p out_n vdd integrate_p integrate_n vss set clear vdd set_b clear_b vss q q_b vdd
-    fold_p fold_n vss mirror_drain_p mirror_drain_n vdd tail clk cancel clk_b tail_low vss inp inn_gate vdd inn}
+set rx_slicer_low_tracks {vss out_p vdd out_n vss integrate_p vdd integrate_n vss set vdd clear vss set_b vdd clear_b
+    vss q vdd q_b vss fold_p vdd fold_n vss mirror_drain_p vdd mirror_drain_n vss tail clk cancel clk_b tail_low
+    vdd inp vss inn_gate vdd inn}
 
 # A Tcl error leaves Magic's exit status at zero, so the build is caught here.
 if {[catch {
