@@ -475,8 +475,9 @@ if {[catch {
     lassign [common_span inp] low high
     set trunk_x(dq) [expr {$margin + ($low + $high) / 2}]
     lassign [common_span clk] low high
-    set trunk_x(ckr) [expr {$margin + ($low + $high) / 2 - 100}]
-    set trunk_x(ckf) [expr {$margin + ($low + $high) / 2 + 100}]
+    # the strobe phases run 8 um either side of dq, far enough apart that they barely couple
+    set trunk_x(ckr) [expr {max($trunk_x(dq) - 1600, $margin + $low + 100)}]
+    set trunk_x(ckf) [expr {min($trunk_x(dq) + 1600, $margin + $high - 100)}]
     lassign [common_span vss] low high
     set trunk_x(vss) [expr {$margin + $high - 400}]
     set trunk_x(vdd) [expr {$margin + $high - 600}]
