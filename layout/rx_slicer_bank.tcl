@@ -62,10 +62,14 @@ proc contacts_of {def} {
     set file [open $out_dir/cells/$def.mag]
     set section ""
     set rects {}
+    set bbox {1e9 1e9 -1e9 -1e9}
     foreach line [split [read $file] \n] {
         if {[string match "<< * >>" $line]} { set section [lindex $line 1]; continue }
-        if {$section eq "viali" && [lindex $line 0] eq "rect"} { lappend rects [lrange $line 1 4] }
-        if {[lindex $line 0] eq "string" && [lindex $line 1] eq "FIXED_BBOX"} { set bbox [lrange $line 2 5] }
+        if {[lindex $line 0] ne "rect" || $section eq "checkpaint"} continue
+        lassign [lrange $line 1 4] x1 y1 x2 y2
+        lassign $bbox bx1 by1 bx2 by2
+        set bbox [list [expr {min($bx1, $x1)}] [expr {min($by1, $y1)}] [expr {max($bx2, $x2)}] [expr {max($by2, $y2)}]]
+        if {$section eq "viali"} { lappend rects [list $x1 $y1 $x2 $y2] }
     }
     close $file
 
@@ -89,30 +93,31 @@ proc contacts_of {def} {
 }
 
 # PLACEMENT AND TERMINALS
-# A device is placed with the upper left corner of its ring at (x, y), so every terminal of the row
-# sits just below the bus. Its terminals are kept as
-# {net x y} in the parent's coordinates, each a point where a via1 lands.
+# Devices hang from y with their tops level, so every terminal of the row sits just below the bus.
+# Each is moved right until its first terminal clears the last one placed. Terminals are kept as
+# {net x y} in the parent's coordinates, each a point where a via1 lands. Only devices marked ring
+# get the generator's guard ring, and these serve as the row's substrate and well taps.
 
-set well_margin 53   ;# well beyond the ring, 0.265 um
+set last_terminal -1000000
+set last_edge -1000000
 
 proc place_device {cell x y row} {
-    global terminals well_margin
-    lassign $row name kind w l nf drain gate source
+    global terminals last_terminal last_edge
+    lassign $row name kind w l nf drain gate source ring
     switch $kind {
         nfet     { set generator sky130_fd_pr__nfet_01v8;        set body vss }
         nfet_lvt { set generator sky130_fd_pr__nfet_01v8_lvt;    set body vss }
         pfet     { set generator sky130_fd_pr__pfet_01v8;        set body vdd }
-        res_po   { set generator sky130_fd_pr__res_generic_po;   set body vss }
-        res_high { set generator sky130_fd_pr__res_high_po_0p35; set body vss }
+        res_po   { set generator sky130_fd_pr__res_generic_po;   set body vss; set ring ring }
+        res_high { set generator sky130_fd_pr__res_high_po_0p35; set body vss; set ring ring }
+        default  { error "$name: unknown kind $kind" }
     }
     set parameters [sky130::${generator}_defaults]
+    dict set parameters w $w
+    dict set parameters l $l
+    dict set parameters guard [expr {$ring eq "ring"}]
     dict set parameters viagl 100
-    if {[string match res* $kind]} {
-        dict set parameters w $w
-        dict set parameters l $l
-    } else {
-        dict set parameters w $w
-        dict set parameters l $l
+    if {![string match res* $kind]} {
         dict set parameters nf $nf
         dict set parameters botc 0
     }
@@ -123,17 +128,25 @@ proc place_device {cell x y row} {
     lassign [contacts_of $def] bbox rects
     load $cell
     lassign $bbox bx1 by1 bx2 by2
-    set height [expr {$by2 - $by1}]
+    set rects [lsort -integer -index 0 $rects]
+    lassign [lindex $rects 0] x1
+    set first [expr {($x1 + [lindex $rects 0 2]) / 2 - $bx1}]
+    set left [expr {max($x, $last_edge + 20, $last_terminal + 88 - $first)}]
+    set dx [expr {$left - $bx1}]
+    set dy [expr {$y - $by2}]
     select cell $name
-    move s [um $height]
-    set dx [expr {$x - $bx1}]
-    set dy [expr {$y - $height - $by1}]
+    lassign [box values] px1 py1 px2 py2
+    if {$px2 - $px1 != $bx2 - $bx1 || $py2 - $py1 != $by2 - $by1} { error "$name: probed size differs from the placed one" }
+    move e [um [expr {$left - $px1}]]
+    move n [um [expr {$y - $py2}]]
+    set last_edge [expr {$left + $bx2 - $bx1}]
 
     # ring's left side is the leftmost contact
-    set rects [lsort -integer -index 0 $rects]
-    lassign [lindex $rects 0] x1 y1 x2 y2
-    lappend terminals [list $body [expr {$dx + ($x1 + $x2) / 2}] [expr {$dy + $y2 - 36}]]
-    set rects [lrange $rects 1 end]
+    if {$ring eq "ring"} {
+        lassign [lindex $rects 0] x1 y1 x2 y2
+        lappend terminals [list $body [expr {$dx + ($x1 + $x2) / 2}] [expr {$dy + $y2 - 36}]]
+        set rects [lrange $rects 1 end]
+    }
 
     if {[string match res* $kind]} {
         # first net on the top contact, second on the bottom one, whose via sits beside the body
@@ -148,7 +161,8 @@ proc place_device {cell x y row} {
                 lappend terminals [list $gate $side [expr {$dy + $y1 + 23}]]
             }
         }
-        return [expr {$bx2 - $bx1 + 2 * $well_margin}]
+        set last_terminal [lindex [lsort -integer -index 1 $terminals] end 1]
+        return $last_edge
     }
 
     set stripes {}
@@ -189,7 +203,8 @@ proc place_device {cell x y row} {
         draw m1 [expr {$tap - 23}] [expr {$bottom - 23}] [expr {$tap + 23}] [expr {$top + 23}]
     }
     lappend terminals [list $gate $tap $top]
-    return [expr {$bx2 - $bx1 + 2 * $well_margin}]
+    set last_terminal $tap
+    return $last_edge
 }
 
 # BUS
@@ -295,19 +310,40 @@ proc draw_bus {cell y_bus width tracks} {
 # then the PMOS with their wells abutted. Widths are per finger.
 
 proc build_slicer {cell devices tracks} {
-    global terminals well_margin slicer_tracks slicer_size
+    global terminals slicer_tracks slicer_size last_terminal last_edge
     set terminals {}
+    set last_terminal -1000000
+    set last_edge -1000000
     load $cell
-    set x $well_margin
+    set x 60
     set last_kind ""
-    foreach row $devices {
+    set wells {}
+    foreach row [concat $devices {{- end}}] {
         set kind [lindex $row 1]
-        if {$last_kind ne "" && ($kind eq "pfet") != ($last_kind eq "pfet")} { incr x 200 }
-        incr x [place_device $cell $x 0 $row]
+
+        # one n-well over each run of PMOS
+        if {$last_kind eq "pfet" && $kind ne "pfet"} {
+            lassign $well x1 y1 x2 y2
+            draw nwell $x1 $y1 $x2 $y2
+        }
+        if {$kind eq "end"} break
+        if {$last_kind ne "" && ($kind eq "pfet") != ($last_kind eq "pfet")} {
+            set x [expr {$last_edge + 200}]
+            set last_edge $x
+        }
+        set x [place_device $cell $x 0 $row]
+        select cell [lindex $row 0]
+        lassign [box values] x1 y1 x2 y2
+        if {$kind eq "pfet" && $last_kind ne "pfet"} { set well [list $x1 $y1 $x2 $y2] }
+        if {$kind eq "pfet"} {
+            lassign $well a1 b1 a2 b2
+            set well [list [expr {min($a1, $x1)}] [expr {min($b1, $y1)}] [expr {max($a2, $x2)}] [expr {max($b2, $y2)}]]
+        }
         set last_kind $kind
     }
+    set x [expr {$last_edge + 60}]
     set width $x
-    set y_bus [expr {$well_margin + 100}]
+    set y_bus 150
     set slicer_tracks($cell) [draw_bus $cell $y_bus $width $tracks]
     foreach net {inp inn clk q q_b vdd vss} {
         lassign [dict get $slicer_tracks($cell) $net] y low
@@ -320,24 +356,28 @@ proc build_slicer {cell devices tracks} {
     set slicer_size($cell) [list $width $y1 $y2]
 }
 
-# Resistors take their first net on the top contact and their second on the bottom one.
-#   name               kind      w    l    nf  drain         gate         source
+# Resistors take their first net on the top contact and their second on the bottom one. The tap
+# rows are shorted dummies with a guard ring, which LVS drops.
+#   name               kind      w    l    nf  drain         gate         source      guard
 set rx_slicer_devices {
     {cancel_delay      res_high  0.35 1.2  1   clk           cancel       -}
     {balance           res_po    2    3.1  1   inn           inn_gate     -}
-    {edge_left         nfet      3    0.3  1   vss           vss          vss}
+    {edge_left         nfet      3    0.3  1   vss           vss          vss          ring}
     {dummy_p           nfet      2    0.5  2   cancel        inp          cancel}
     {input_p_a         nfet      3    0.3  1   integrate_p   inp          tail}
     {input_n_a         nfet      3    0.3  1   integrate_n   inn_gate     tail}
     {input_n_b         nfet      3    0.3  1   integrate_n   inn_gate     tail}
     {input_p_b         nfet      3    0.3  1   integrate_p   inp          tail}
     {dummy_n           nfet      2    0.5  2   cancel        inn_gate     cancel}
-    {edge_right        nfet      3    0.3  1   vss           vss          vss}
+    {edge_right        nfet      3    0.3  1   vss           vss          vss          ring}
     {tail              nfet      3    0.15 2   tail          clk          vss}
+    {tap_reset         pfet      0.42 0.15 1   vdd           vdd          vdd          ring}
     {reset_integrate_p pfet      2    0.15 1   integrate_p   clk          vdd}
     {reset_integrate_n pfet      2    0.15 1   integrate_n   clk          vdd}
+    {tap_latch_n       nfet      0.42 0.15 1   vss           vss          vss          ring}
     {latch_n_p         nfet_lvt  1.5  0.15 1   out_p         out_n        integrate_p}
     {latch_n_n         nfet_lvt  1.5  0.15 1   out_n         out_p        integrate_n}
+    {tap_latch         pfet      0.42 0.15 1   vdd           vdd          vdd          ring}
     {latch_p_p         pfet      1.5  0.15 1   out_p         out_n        vdd}
     {latch_p_n         pfet      1.5  0.15 1   out_n         out_p        vdd}
     {reset_out_p       pfet      1.5  0.15 1   out_p         clk          vdd}
@@ -346,12 +386,14 @@ set rx_slicer_devices {
     {clear_p           pfet      3    0.15 1   clear         out_n        vdd}
     {set_n             nfet      1    0.15 1   set           out_p        vss}
     {clear_n           nfet      1    0.15 1   clear         out_n        vss}
+    {tap_output        nfet      0.42 0.15 1   vss           vss          vss          ring}
     {set_b_n           nfet      2    0.15 1   set_b         set          vss}
     {clear_b_n         nfet      2    0.15 1   clear_b       clear        vss}
     {q_down            nfet      1.2  0.15 1   q             clear        vss}
     {q_b_down          nfet      1.2  0.15 1   q_b           set          vss}
     {keep_q_n          nfet      0.42 0.15 1   q             q_b          vss}
     {keep_q_b_n        nfet      0.42 0.15 1   q_b           q            vss}
+    {tap_output_p      pfet      0.42 0.15 1   vdd           vdd          vdd          ring}
     {set_b_p           pfet      2    0.15 2   set_b         set          vdd}
     {clear_b_p         pfet      2    0.15 2   clear_b       clear        vdd}
     {q_up              pfet      3    0.15 2   q             set_b        vdd}
@@ -367,59 +409,64 @@ set rx_slicer_devices {
 set rx_slicer_tracks {vss out_p vdd out_n vss integrate_p vdd integrate_n vss set vdd clear vss set_b vdd clear_b
     vss q vdd q_b vss tail clk cancel vdd inp vss inn_gate vdd inn}
 
-#   name               kind      w    l    nf  drain         gate         source
+#   name               kind      w    l    nf  drain          gate         source      guard
 set rx_slicer_low_devices {
-    {cancel_delay      res_high  0.35 1.2  1   clk           cancel       -}
-    {balance           res_po    2    3.1  1   inn           inn_gate     -}
-    {edge_left         nfet      3    0.3  1   vss           vss          vss}
-    {dummy_p           nfet      1    0.5  2   cancel        inp          cancel}
-    {input_p_a         nfet      3    0.3  1   integrate_p   inp          tail}
-    {input_n_a         nfet      3    0.3  1   integrate_n   inn_gate     tail}
-    {input_n_b         nfet      3    0.3  1   integrate_n   inn_gate     tail}
-    {input_p_b         nfet      3    0.3  1   integrate_p   inp          tail}
-    {dummy_n           nfet      1    0.5  2   cancel        inn_gate     cancel}
-    {edge_right        nfet      3    0.3  1   vss           vss          vss}
-    {tail              nfet      3    0.15 2   tail          clk          vss}
-    {gate_p            nfet      2    0.15 4   integrate_p   clk          mirror_drain_p}
-    {gate_n            nfet      2    0.15 4   integrate_n   clk          mirror_drain_n}
-    {mirror_p          nfet      2    0.2  4   mirror_drain_n fold_p      vss}
-    {mirror_n          nfet      2    0.2  4   mirror_drain_p fold_n      vss}
-    {diode_p           nfet      2    0.2  1   fold_p        fold_p       vss}
-    {diode_n           nfet      2    0.2  1   fold_n        fold_n       vss}
-    {equalise_fold     nfet      1    0.15 1   fold_p        clk_b        fold_n}
-    {clock_b_n         nfet      3    0.15 1   clk_b         clk          vss}
-    {clock_b_p         pfet      3    0.15 2   clk_b         clk          vdd}
-    {edge_low_left     pfet      3    0.15 1   vdd           vdd          vdd}
-    {input_low_p_a     pfet      3    0.15 4   fold_p        inp          tail_low}
-    {input_low_n_a     pfet      3    0.15 4   fold_n        inn_gate     tail_low}
-    {input_low_n_b     pfet      3    0.15 4   fold_n        inn_gate     tail_low}
-    {input_low_p_b     pfet      3    0.15 4   fold_p        inp          tail_low}
-    {edge_low_right    pfet      3    0.15 1   vdd           vdd          vdd}
-    {tail_low          pfet      3    0.15 12  tail_low      clk_b        vdd}
-    {reset_integrate_p pfet      2    0.15 1   integrate_p   clk          vdd}
-    {reset_integrate_n pfet      2    0.15 1   integrate_n   clk          vdd}
-    {latch_n_p         nfet_lvt  1.5  0.15 1   out_p         out_n        integrate_p}
-    {latch_n_n         nfet_lvt  1.5  0.15 1   out_n         out_p        integrate_n}
-    {latch_p_p         pfet      1.5  0.15 1   out_p         out_n        vdd}
-    {latch_p_n         pfet      1.5  0.15 1   out_n         out_p        vdd}
-    {reset_out_p       pfet      1.5  0.15 1   out_p         clk          vdd}
-    {reset_out_n       pfet      1.5  0.15 1   out_n         clk          vdd}
-    {set_p             pfet      3    0.15 1   set           out_p        vdd}
-    {clear_p           pfet      3    0.15 1   clear         out_n        vdd}
-    {set_n             nfet      1    0.15 1   set           out_p        vss}
-    {clear_n           nfet      1    0.15 1   clear         out_n        vss}
-    {set_b_n           nfet      2    0.15 1   set_b         set          vss}
-    {clear_b_n         nfet      2    0.15 1   clear_b       clear        vss}
-    {q_down            nfet      1.2  0.15 1   q             clear        vss}
-    {q_b_down          nfet      1.2  0.15 1   q_b           set          vss}
-    {keep_q_n          nfet      0.42 0.15 1   q             q_b          vss}
-    {keep_q_b_n        nfet      0.42 0.15 1   q_b           q            vss}
-    {set_b_p           pfet      2    0.15 2   set_b         set          vdd}
-    {clear_b_p         pfet      2    0.15 2   clear_b       clear        vdd}
-    {q_up              pfet      3    0.15 2   q             set_b        vdd}
-    {q_b_up            pfet      3    0.15 2   q_b           clear_b      vdd}
-    {keep_q_p          pfet      0.42 0.15 1   q             q_b          vdd}
-    {keep_q_b_p        pfet      0.42 0.15 1   q_b           q            vdd}
+    {cancel_delay      res_high  0.35 1.2  1   clk            cancel       -}
+    {balance           res_po    2    3.1  1   inn            inn_gate     -}
+    {edge_left         nfet      3    0.3  1   vss            vss          vss          ring}
+    {dummy_p           nfet      1    0.5  2   cancel         inp          cancel}
+    {input_p_a         nfet      3    0.3  1   integrate_p    inp          tail}
+    {input_n_a         nfet      3    0.3  1   integrate_n    inn_gate     tail}
+    {input_n_b         nfet      3    0.3  1   integrate_n    inn_gate     tail}
+    {input_p_b         nfet      3    0.3  1   integrate_p    inp          tail}
+    {dummy_n           nfet      1    0.5  2   cancel         inn_gate     cancel}
+    {edge_right        nfet      3    0.3  1   vss            vss          vss          ring}
+    {tail              nfet      3    0.15 2   tail           clk          vss}
+    {gate_p            nfet      2    0.15 4   integrate_p    clk          mirror_drain_p}
+    {gate_n            nfet      2    0.15 4   integrate_n    clk          mirror_drain_n}
+    {tap_fold          nfet      0.42 0.15 1   vss            vss          vss          ring}
+    {mirror_p          nfet      2    0.2  4   mirror_drain_n fold_p       vss}
+    {mirror_n          nfet      2    0.2  4   mirror_drain_p fold_n       vss}
+    {diode_p           nfet      2    0.2  1   fold_p         fold_p       vss}
+    {diode_n           nfet      2    0.2  1   fold_n         fold_n       vss}
+    {equalise_fold     nfet      1    0.15 1   fold_p         clk_b        fold_n}
+    {clock_b_n         nfet      3    0.15 1   clk_b          clk          vss}
+    {clock_b_p         pfet      3    0.15 2   clk_b          clk          vdd}
+    {edge_low_left     pfet      3    0.15 1   vdd            vdd          vdd          ring}
+    {input_low_p_a     pfet      3    0.15 4   fold_p         inp          tail_low}
+    {input_low_n_a     pfet      3    0.15 4   fold_n         inn_gate     tail_low}
+    {input_low_n_b     pfet      3    0.15 4   fold_n         inn_gate     tail_low}
+    {input_low_p_b     pfet      3    0.15 4   fold_p         inp          tail_low}
+    {edge_low_right    pfet      3    0.15 1   vdd            vdd          vdd          ring}
+    {tail_low          pfet      3    0.15 12  tail_low       clk_b        vdd}
+    {reset_integrate_p pfet      2    0.15 1   integrate_p    clk          vdd}
+    {reset_integrate_n pfet      2    0.15 1   integrate_n    clk          vdd}
+    {tap_latch_n       nfet      0.42 0.15 1   vss            vss          vss          ring}
+    {latch_n_p         nfet_lvt  1.5  0.15 1   out_p          out_n        integrate_p}
+    {latch_n_n         nfet_lvt  1.5  0.15 1   out_n          out_p        integrate_n}
+    {tap_latch         pfet      0.42 0.15 1   vdd            vdd          vdd          ring}
+    {latch_p_p         pfet      1.5  0.15 1   out_p          out_n        vdd}
+    {latch_p_n         pfet      1.5  0.15 1   out_n          out_p        vdd}
+    {reset_out_p       pfet      1.5  0.15 1   out_p          clk          vdd}
+    {reset_out_n       pfet      1.5  0.15 1   out_n          clk          vdd}
+    {set_p             pfet      3    0.15 1   set            out_p        vdd}
+    {clear_p           pfet      3    0.15 1   clear          out_n        vdd}
+    {set_n             nfet      1    0.15 1   set            out_p        vss}
+    {clear_n           nfet      1    0.15 1   clear          out_n        vss}
+    {tap_output        nfet      0.42 0.15 1   vss            vss          vss          ring}
+    {set_b_n           nfet      2    0.15 1   set_b          set          vss}
+    {clear_b_n         nfet      2    0.15 1   clear_b        clear        vss}
+    {q_down            nfet      1.2  0.15 1   q              clear        vss}
+    {q_b_down          nfet      1.2  0.15 1   q_b            set          vss}
+    {keep_q_n          nfet      0.42 0.15 1   q              q_b          vss}
+    {keep_q_b_n        nfet      0.42 0.15 1   q_b            q            vss}
+    {tap_output_p      pfet      0.42 0.15 1   vdd            vdd          vdd          ring}
+    {set_b_p           pfet      2    0.15 2   set_b          set          vdd}
+    {clear_b_p         pfet      2    0.15 2   clear_b        clear        vdd}
+    {q_up              pfet      3    0.15 2   q              set_b        vdd}
+    {q_b_up            pfet      3    0.15 2   q_b            clear_b      vdd}
+    {keep_q_p          pfet      0.42 0.15 1   q              q_b          vdd}
+    {keep_q_b_p        pfet      0.42 0.15 1   q_b            q            vdd}
 }
 set rx_slicer_low_tracks {vss out_p vdd out_n vss integrate_p vdd integrate_n vss set vdd clear vss set_b vdd clear_b
     vss q vdd q_b vss fold_p vdd fold_n vss mirror_drain_p vdd mirror_drain_n vss tail clk cancel clk_b tail_low
@@ -519,6 +566,8 @@ if {[catch {
             port make
         } else {
             set terminals {}
+            set last_terminal -1000000
+            set last_edge -1000000
             lassign $balance_size w l
             place_device rx_slicer_bank 200 [expr {$y + $top - 100}] [list $balance res_po $w $l 1 $vref ${vref}_gate -]
             lassign [dict get $tracks vss] track_y
