@@ -208,7 +208,8 @@ proc place_device {cell x y row} {
 }
 
 # BUS
-# Each terminal rises on metal2 to its net's metal3 track above the row. A supply may have several
+# Each terminal runs on metal2 to its net's metal3 track, in the bus above the row or in the one
+# below it, which metal2 reaches over the devices. A supply may have several
 # tracks, all across the cell and tied at its right end, which shield the differential pairs from
 # each other. Both nets of a pair get the same span, so they carry the same wire.
 
@@ -231,7 +232,7 @@ proc terminal_span {net} {
     return [list $low $high]
 }
 
-proc draw_bus {cell y_bus width tracks} {
+proc draw_bus {cell y_upper y_lower width upper lower} {
     global terminals track_pitch track_width pairs
     load $cell
     set xs [lsort -integer -index 1 $terminals]
@@ -244,6 +245,7 @@ proc draw_bus {cell y_bus width tracks} {
     }
 
     # spans
+    set tracks [concat $upper $lower]
     foreach net [lsort -unique $tracks] {
         lassign [terminal_span $net] low high
         if {$low > $high} { error "$cell: net $net has no terminal" }
@@ -262,7 +264,11 @@ proc draw_bus {cell y_bus width tracks} {
 
     set index 0
     foreach net $tracks {
-        set y [expr {$y_bus + $index * $track_pitch}]
+        if {$index < [llength $upper]} {
+            set y [expr {$y_upper + $index * $track_pitch}]
+        } else {
+            set y [expr {$y_lower - ($index - [llength $upper]) * $track_pitch}]
+        }
         lassign $span($net) low high
         if {[info exists tie($net)]} {
             set low 0
@@ -280,18 +286,20 @@ proc draw_bus {cell y_bus width tracks} {
     # supply ties
     foreach net [array names occurrences] {
         set x $tie($net)
-        set ys $occurrences($net)
+        set ys [lsort -integer $occurrences($net)]
         draw m2 [expr {$x - 20}] [lindex $ys 0] [expr {$x + 20}] [lindex $ys end]
         foreach y $ys { via2 $x $y }
     }
 
-    # A net of a pair rises as far as its partner's track, so both carry the same metal2.
+    # A net of a pair runs as far as its partner's track, so both carry the same metal2.
     foreach pair $pairs {
         lassign $pair net_p net_n
         if {![info exists track_y($net_p)]} continue
-        set top [expr {max([lindex $track_y($net_p) 0], [lindex $track_y($net_n) 0])}]
-        set rise($net_p) $top
-        set rise($net_n) $top
+        set y_p [lindex $track_y($net_p) 0]
+        set y_n [lindex $track_y($net_n) 0]
+        set far [expr {$y_p > $y_lower ? max($y_p, $y_n) : min($y_p, $y_n)}]
+        set rise($net_p) $far
+        set rise($net_n) $far
     }
     foreach terminal $terminals {
         lassign $terminal net x y
@@ -343,8 +351,9 @@ proc build_slicer {cell devices tracks} {
     }
     set x [expr {$last_edge + 60}]
     set width $x
-    set y_bus 150
-    set slicer_tracks($cell) [draw_bus $cell $y_bus $width $tracks]
+    select top cell
+    set y_lower [expr {[lindex [box values] 1] - 150}]
+    set slicer_tracks($cell) [draw_bus $cell 150 $y_lower $width [lindex $tracks 0] [lindex $tracks 1]]
     foreach net {inp inn clk q q_b vdd vss} {
         lassign [dict get $slicer_tracks($cell) $net] y low
         box values [um $low] [um [expr {$y - 10}]] [um [expr {$low + 20}]] [um [expr {$y + 10}]]
@@ -403,11 +412,16 @@ set rx_slicer_devices {
 }
 
 # TRACKS
-# From the row upwards, the latch's own nodes nearest the devices. The two nets of a pair never run
-# side by side, since they swing apart while the latch regenerates and their coupling would count
-# twice. A supply track lies between them and on either side.
-set rx_slicer_tracks {vss out_p vdd out_n vss integrate_p vdd integrate_n vss set vdd clear vss set_b vdd clear_b
-    vss q vdd q_b vss tail clk cancel vdd inp vss inn_gate vdd inn}
+# Above the row from the devices upwards, then below it from the devices downwards. The inputs take
+# the bus below, away from the clock's metal2, which kicked inn_gate 54 mV against dq's 40 mV when
+# both ran beside it and left every slicer deciding one way at 10 mV. The two nets of a pair never
+# run side by side where they swing apart, since their coupling would count twice, and a supply
+# track lies on either side of a pair.
+set rx_slicer_tracks {
+    {vss out_p vdd out_n vss integrate_p vdd integrate_n vss set clear vdd set_b clear_b vss q vdd q_b vss clk tail
+        cancel vdd}
+    {vss inp vdd inn_gate vss inn}
+}
 
 #   name               kind      w    l    nf  drain          gate         source      guard
 set rx_slicer_low_devices {
@@ -468,9 +482,11 @@ set rx_slicer_low_devices {
     {keep_q_p          pfet      0.42 0.15 1   q              q_b          vdd}
     {keep_q_b_p        pfet      0.42 0.15 1   q_b            q            vdd}
 }
-set rx_slicer_low_tracks {vss out_p vdd out_n vss integrate_p vdd integrate_n vss set vdd clear vss set_b vdd clear_b
-    vss q vdd q_b vss fold_p vdd fold_n vss mirror_drain_p vdd mirror_drain_n vss tail clk cancel clk_b tail_low
-    vdd inp vss inn_gate vdd inn}
+set rx_slicer_low_tracks {
+    {vss out_p vdd out_n vss integrate_p vdd integrate_n vss set clear vdd set_b clear_b vss q vdd q_b vss clk tail
+        cancel clk_b tail_low vdd}
+    {vss inp vdd inn_gate vss fold_p vdd fold_n vss mirror_drain_p vdd mirror_drain_n vss inn}
+}
 
 # A Tcl error leaves Magic's exit status at zero, so the build is caught here.
 if {[catch {
