@@ -717,3 +717,27 @@ Slicer testbench past its time-out
    load average of 9 to 11 on 8 cores, and took 48 minutes at 5 to 8. Its
    time-out is now 75 minutes, and rx_slicer_bank_tb, which took 29 minutes
    at ss_cold against the default 30, has 45.
+
+Slicer bank layout deciding one way at 10 mV
+   In the first drawn bank the nets of each latch pair ran on neighbouring
+   bus tracks, so out_n and integrate_n had different neighbours and longer
+   metal2 than their partners. The high and middle slicers then decided the
+   same way at +-10 mV on the extracted netlist. Each pair now has a supply
+   track on either side, the same span and the same metal2 length.
+
+Clock kick on inn_gate in the drawn bank
+   With dq and inn_gate on the bus above the row, the clock's metal2 ran
+   beside inn_gate's and kicked it 54 mV at the strobe edge against 40 mV on
+   dq, and every slicer decided one way at 10 mV. The inputs now use a
+   second bus below the row.
+
+Magic's second GDS write of a cell
+   Writing a slicer's GDS and then the bank's in the same Magic session left
+   the res_high_po cell without its implant layer (86/20) in the bank, so
+   the delay resistors were extracted as res_generic_po. Each Magic run now
+   writes only the bank's GDS.
+
+Magic exits with zero after a script error
+   A Tcl error in the layout script left Magic's exit status at zero, so
+   make layout passed with no new GDS. The script's body is wrapped in a
+   catch that exits with 1.

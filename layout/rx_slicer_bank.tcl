@@ -544,6 +544,7 @@ if {[catch {
     lassign [common_span vss] low high
     set trunk_x(vss) [expr {$margin + $high - 400}]
     set trunk_x(vdd) [expr {$margin + $high - 600}]
+    foreach trunk {dq ckr ckf vss vdd} { puts "TRUNK $trunk at x [magic::i2u $trunk_x($trunk)] um" }
 
     set bank_width [expr {$margin + max([lindex $slicer_size(rx_slicer) 0], [lindex $slicer_size(rx_slicer_low) 0]) + 200}]
     set y 0

@@ -1,0 +1,34 @@
+# Clock to q of the drawn slicer bank
+
+## Cause
+
+The plan gives the slicer 350 ps from clock to q at 10 mV at ss. The bank testbench
+(`rx_slicer_bank_cq`, each slicer 10 mV above and below its own threshold while the other five fire)
+gives 199 ps for rx_slicer and 268 ps for rx_slicer_low at tt on the schematic, which has 1 fF on
+each latch node. On the extracted bank every latch node carries 11 to 16 fF of wiring, and the
+output inverters and q carry 15 to 28 fF, so every stage is slower and clock to q roughly doubles.
+
+## Layouts tried
+
+All figures are the slowest slicer of each kind from
+`signoff sim signoff/rx_slicer_bank.toml rx_slicer_bank_cq --corner tt` on the extracted netlist,
+after `make layout` and `signoff extract signoff/rx_slicer_bank.toml rx_slicer_bank` at the commit
+named.
+
+| Commit | Layout | rx_slicer | rx_slicer_low | Wrong decisions |
+|---|---|---|---|---|
+| 3a4fa5c | one bus above the row, a guard ring on every device, the nets of a pair on neighbouring tracks | 499 ps | 522 ps | 0 (4 of 72 at ss_hot) |
+| 9317132 | a supply track between the nets of each pair, both nets with the same metal2 | 476 ps | 621 ps | 0 |
+| d353d7f | guard rings only on tap dummies, devices packed by their terminals | 474 ps | 538 ps | 0 |
+| 7b954bd | the inputs moved to a second bus below the row | 444 ps | 524 ps | 0 |
+
+The first layout was also the one whose high slicers decided one way at ss_hot, because the two
+nets of each pair had different neighbours. Removing the rings shortened the row from 144 to 118 um
+but left the bus, which is taller than the devices, and its metal2 rises as the main load.
+
+## Where it stands
+
+The best layout (7b954bd) takes 444, 612 and 326 ps for rx_slicer and 524, 640 and 434 ps for
+rx_slicer_low at tt, ss_hot and ff_cold. A layout that shares diffusion within each pair and routes
+the latch on metal1 would carry less wiring than this bus, and the slicer's latch and output
+inverters can be sized for the drawn load, which the bank testbench now gives.

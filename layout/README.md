@@ -1,0 +1,40 @@
+# Slicer bank layout
+
+The bank is drawn in Magic by `layout/rx_slicer_bank.tcl` (`make layout`), which places the kit's generated devices, wires them with explicit paths and writes `build/layout/rx_slicer_bank.gds`. Nothing it writes is committed. The schematic it is matched against is `circuits/rx_slicer_bank.sp` with its slicers, and `signoff/rx_slicer_bank.toml` checks DRC, LVS and extraction and runs the bank's own testbench on the extracted netlist.
+
+![slicer bank layout](../doc/plots/rx_slicer_bank_layout.png)
+
+## Floorplan
+
+Each slicer is one row of devices hung from a common top line, so every terminal lands just below the bus above the row. Terminals reach their metal3 tracks on metal2, in the bus above the row for the latch, the outputs and the clock, or in the bus below it for dq, Vref and the low cell's fold nodes. Each device's table row sits near the top of its cell's part of the script, so a resize changes one line and the wiring follows the generated geometry.
+
+The six slicers are stacked in one column, each ckr slicer directly above its ckf twin (high, middle, low). dq, ckr, ckf, vdd and vss run down the column on metal4 and drop onto each slicer's own track. The Vrefs enter on the left edge, the two high ones through their 260 ohm balance resistors beside the slicers, and q leaves on the right edge.
+
+## Matching
+
+- The input pair is split into halves in an ABBA row (common centroid along the row), closed on both sides by a dummy of the same size, with the kickback dummies at the outer ends. The pair keeps the schematic's gate area, so its offset sigma is the schematic's.
+- Guard rings are only on tap dummies (shorted devices that LVS drops), so the other devices sit at the pitch their terminals allow.
+- The two nets of every pair (out, integrate, set and clear, q, inp and inn_gate, fold, mirror drains) get the same track span and the same metal2 length, and each has a supply track on either side. Nets that swing apart never run side by side.
+- The inputs use the lower bus. With dq and inn_gate in the upper bus beside the clock's metal2, inn_gate was kicked 54 mV against dq's 40 mV and every slicer decided one way at 10 mV.
+- ckr and ckf run 8 um either side of dq over the whole column and each drops onto three slicers of the same three kinds, so both phases carry the same wire and the same load.
+
+The bank testbench (`benches/blocks/rx_slicer_bank_cq.sp`) sets each slicer 10 mV above and below its own threshold while the other five fire. All 72 decisions are right at every corner on the extracted netlist, so the layout's systematic offset stays below 10 mV against the 8 mV sigma budget of the random offset.
+
+## Results
+
+Extracted with `signoff extract signoff/rx_slicer_bank.toml rx_slicer_bank` at commit 7b954bd. Wiring capacitance from `layout/net_caps.py build/extracted/rx_slicer_bank.spice dq ckr ckf`, coupling counted as to ground. Clock to q from `signoff sim signoff/rx_slicer_bank.toml rx_slicer_bank_cq --corner CORNER`, at 10 mV.
+
+| Figure | Value |
+|---|---|
+| Size | 118.4 x 197.8 um |
+| Area (`rx_slicer_bank.area_um2`) | 23,400 um2 |
+| Wiring on dq | 106.9 fF |
+| Wiring on ckr | 112.0 fF |
+| Wiring on ckf | 112.4 fF |
+
+| Clock to q, slowest slicer | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Extracted (rx_slicer / rx_slicer_low) | 444 / 524 ps | 612 / 640 ps | 326 / 434 ps |
+| Schematic (rx_slicer / rx_slicer_low) | 199 / 268 ps | 263 / 326 ps | 152 / 210 ps |
+
+The drawn latch nodes carry 11 to 16 fF of wiring each, where the slicers were sized with 1 fF, so clock to q roughly doubles and misses the plan's 350 ps. The bank's wire-load estimates (12 fF on dq, 10 fF on each strobe phase) are also about ten times short. Both are listed in `signoff/pending`.
