@@ -3,7 +3,7 @@ export PYTHONPATH := $(CURDIR)
 export TMPDIR ?= /tmp
 CORNERS = tt ss_hot ff_cold
 
-.PHONY: all venv rtl mta-table channel test lane lane-corners blocks signoff plots clean layout
+.PHONY: all venv rtl mta-table channel test lane lane-corners blocks signoff plots clean layout layout-plot
 
 all: rtl channel
 
@@ -28,6 +28,10 @@ channel: venv
 
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/rx_slicer_bank.tcl </dev/null
+
+# klayout is in the EDA Python, not in .venv
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py
 
 test: venv
 	$(PYTHON) -m pytest -q tests

@@ -1,6 +1,3 @@
-# Run from the project's root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/rx_slicer_bank.tcl
-
 set out_dir build/layout
 file mkdir $out_dir/cells
 
@@ -42,7 +39,7 @@ proc drc_count {cell} {
     set count [drc listall count total]
     if {$count eq ""} { set count 0 }
     if {$count > 0} {
-        foreach {rule boxes} [drc listall why] { puts "DRC $cell: [llength $boxes] x $rule at [lrange $boxes 0 2]" }
+        foreach {rule boxes} [drc listall why] { puts "DRC $cell: $rule, first at [lindex $boxes 0]" }
     }
     load $cell
     cellname delete ${cell}_flat
@@ -314,8 +311,8 @@ proc draw_bus {cell y_upper y_lower width upper lower} {
 }
 
 # SLICER
-# Devices in one row, left to right: resistors, the input quad between its dummies, the other NMOS,
-# then the PMOS with their wells abutted. Widths are per finger.
+# Devices in one row in table order, 1 um between a run of NMOS and a run of PMOS. Widths are per
+# finger.
 
 proc build_slicer {cell devices tracks} {
     global terminals slicer_tracks slicer_size last_terminal last_edge
@@ -325,7 +322,6 @@ proc build_slicer {cell devices tracks} {
     load $cell
     set x 60
     set last_kind ""
-    set wells {}
     foreach row [concat $devices {{- end}}] {
         set kind [lindex $row 1]
 
@@ -363,6 +359,18 @@ proc build_slicer {cell devices tracks} {
     select top cell
     lassign [box values] x1 y1 x2 y2
     set slicer_size($cell) [list $width $y1 $y2]
+}
+
+proc common_span {net} {
+    global slicer_tracks
+    set low -1e9
+    set high 1e9
+    foreach cell {rx_slicer rx_slicer_low} {
+        lassign [dict get $slicer_tracks($cell) $net] y a b
+        set low [expr {max($low, $a)}]
+        set high [expr {min($high, $b)}]
+    }
+    return [list $low $high]
 }
 
 # Resistors take their first net on the top contact and their second on the bottom one. The tap
@@ -524,17 +532,6 @@ if {[catch {
     set terminals {}
 
     # trunk columns, inside the port tracks of both slicer kinds
-    proc common_span {net} {
-        global slicer_tracks
-        set low -1e9
-        set high 1e9
-        foreach cell {rx_slicer rx_slicer_low} {
-            lassign [dict get $slicer_tracks($cell) $net] y a b
-            set low [expr {max($low, $a)}]
-            set high [expr {min($high, $b)}]
-        }
-        return [list $low $high]
-    }
     lassign [common_span inp] low high
     set trunk_x(dq) [expr {$margin + ($low + $high) / 2}]
     lassign [common_span clk] low high
@@ -548,7 +545,6 @@ if {[catch {
 
     set bank_width [expr {$margin + max([lindex $slicer_size(rx_slicer) 0], [lindex $slicer_size(rx_slicer_low) 0]) + 200}]
     set y 0
-    set index 0
     foreach slicer [lreverse $bank_slicers] {
         lassign $slicer instance cell clock vref balance
         lassign $slicer_size($cell) width bottom top

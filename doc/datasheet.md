@@ -291,6 +291,20 @@ This deck was not run at ss_hot or ff_cold. A +-10 mV toggle at 1.79 V now has a
 
 Offset sigma from 20 fixed-seed mismatch samples at tt in a scratch deck (outside signoff): 6.9 mV for rx_slicer at 1.26 V and 8.3 mV for rx_slicer_low at 0.9 V, against 8 mV. Both were taken before rx_slicer_low's dummies were halved.
 
+#### Drawn bank (`rx_slicer_bank_cq`, extracted)
+
+The bank is drawn in Magic from the kit's device generators (`make layout`, notes in `layout/README.md`). It is 118.4 x 197.8 um (`rx_slicer_bank.area_um2` = 23,424 um2), DRC clean, and matches the schematic in `signoff extract` at commit 7b954bd. The sign-off's own LVS refuses the schematic's ideal capacitors until they are taken out. Extracted wiring is 106.9 fF on dq, 112.0 fF on ckr and 112.4 fF on ckf, against the schematic's estimates of 12 and 10 fF.
+
+`rx_slicer_bank_cq` sets each slicer 10 mV above and below its own threshold through the pad network while the other five fire (72 decisions a corner). Figures are from `signoff sim signoff/rx_slicer_bank.toml rx_slicer_bank_cq --corner CORNER` at commit 7b954bd.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Clock to q, rx_slicer / rx_slicer_low, extracted (ps) | 444 / 524 | 612 / 640 | 326 / 434 | <= 350 |
+| Clock to q, rx_slicer / rx_slicer_low, schematic (ps) | 199 / 268 | 263 / 326 | 152 / 210 | <= 350 |
+| Decision errors, extracted | 0 | 0 | 0 | 0 |
+
+![slicer bank layout](plots/rx_slicer_bank_layout.png)
+
 ### rx_vref_dac (`rx_vref_dac_dc`, `rx_vref_dac_tb`, `rx_vref_dac_kick`, `rx_vref_dac_aggressor`, `rx_vref_dac_ac`, schematic)
 
 A 6-bit R-2R of 18 kohm res_high_po units whose legs swing between the rails, scaled through a series resistor onto a tap of the DAC's own res_high_po divider, so the span is 0.2825 x VDDQ. That is at least 0.48 V down to VDDQ = 1.71 V (481 to 484 mV there, an LSB of 7.95 mV at 1.8 V). The high variant's span ends at VDDQ, so its code 40 sits about 1.35 LSB below 0.9 x VDDQ and code 41 is nearest. The high slicers still start at code 40, because the high eye's centre on the model lies 31 mV below 0.9 x VDDQ and training lands them at 36 to 38. Code 41 changed no figure of the logic bench or of the vref bench's samples 1 and 2 at tt (schematic), and took 8 mV from the strobe step's noise-free high-threshold margin on the model (88.9 against 80.9 mV on the tt set). The output passes a transmission gate to a hold MIM of 34 x 34 um in all, split between VDDQ and VSS in the threshold's own ratio, so Vref follows VDDQ ripple as the pad does at every frequency, whether the DAC is enabled or holding. When en falls the gate opens first and the ladder and divider are cut one RC delay later, so the output is held on the MIM while writing.

@@ -4,6 +4,8 @@ The bank is drawn in Magic by `layout/rx_slicer_bank.tcl` (`make layout`), which
 
 ![slicer bank layout](../doc/plots/rx_slicer_bank_layout.png)
 
+The plot is drawn from the GDS by `layout/plot_layout.py` (`make layout-plot`).
+
 ## Floorplan
 
 Each slicer is one row of devices hung from a common top line, so every terminal lands just below the bus above the row. Terminals reach their metal3 tracks on metal2, in the bus above the row for the latch, the outputs and the clock, or in the bus below it for dq, Vref and the low cell's fold nodes. Each device's table row sits near the top of its cell's part of the script, so a resize changes one line and the wiring follows the generated geometry.
@@ -12,9 +14,9 @@ The six slicers are stacked in one column, each ckr slicer directly above its ck
 
 ## Matching
 
-- The input pair is split into halves in an ABBA row (common centroid along the row), closed on both sides by a dummy of the same size, with the kickback dummies at the outer ends. The pair keeps the schematic's gate area, so its offset sigma is the schematic's.
+- The input pair is split into halves in an ABBA row (common centroid along the row), with a kickback dummy on either side and a dummy of the pair's size at each end. The pair keeps the schematic's gate area, so its offset sigma is the schematic's.
 - Guard rings are only on tap dummies (shorted devices that LVS drops), so the other devices sit at the pitch their terminals allow.
-- The two nets of every pair (out, integrate, set and clear, q, inp and inn_gate, fold, mirror drains) get the same track span and the same metal2 length, and each has a supply track on either side. Nets that swing apart never run side by side.
+- The two nets of every pair (out, integrate, set and clear, q, inp and inn_gate, fold, mirror drains) get the same track span and the same metal2 length. Nets that swing apart (out, integrate, q, inp and inn_gate, fold, mirror drains) have a supply track between them and on either side. set and clear, and set_b and clear_b, never swing apart, so each of these pairs shares two neighbouring tracks between supplies.
 - The inputs use the lower bus. With dq and inn_gate in the upper bus beside the clock's metal2, inn_gate was kicked 54 mV against dq's 40 mV and every slicer decided one way at 10 mV.
 - ckr and ckf run 8 um either side of dq over the whole column and each drops onto three slicers of the same three kinds, so both phases carry the same wire and the same load.
 
@@ -27,7 +29,7 @@ Extracted with `signoff extract signoff/rx_slicer_bank.toml rx_slicer_bank` at c
 | Figure | Value |
 |---|---|
 | Size | 118.4 x 197.8 um |
-| Area (`rx_slicer_bank.area_um2`) | 23,400 um2 |
+| Area (`rx_slicer_bank.area_um2`) | 23,424 um2 |
 | Wiring on dq | 106.9 fF |
 | Wiring on ckr | 112.0 fF |
 | Wiring on ckf | 112.4 fF |
