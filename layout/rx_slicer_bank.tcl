@@ -210,7 +210,7 @@ proc place_device {cell x y row} {
 # tracks, all across the cell and tied at its right end, which shield the differential pairs from
 # each other. Both nets of a pair get the same span, so they carry the same wire.
 
-set track_pitch 140   ;# 0.7 um
+set track_pitch 128   ;# 0.64 um
 set track_width 68
 set pairs {{out_p out_n} {integrate_p integrate_n} {set clear} {set_b clear_b} {q q_b} {inp inn_gate}
     {fold_p fold_n} {mirror_drain_p mirror_drain_n}}
@@ -304,7 +304,7 @@ proc draw_bus {cell y_upper y_lower width upper lower} {
         via1 $x $y
         set track [lindex $track_y($net) 0]
         set end [expr {[info exists rise($net)] ? $rise($net) : $track}]
-        draw m2 [expr {$x - 20}] $y [expr {$x + 20}] $end
+        draw m2 [expr {$x - 14}] $y [expr {$x + 14}] $end
         via2 $x $track
     }
     return [array get track_y]
@@ -625,7 +625,7 @@ if {[catch {
     puts "DRC rx_slicer_bank [drc_count rx_slicer_bank]"
     load rx_slicer_bank
     select top cell
-    puts "SIZE rx_slicer_bank [magic::i2u [box width]] x [magic::i2u [box height]] um"
+    puts [format "SIZE rx_slicer_bank %.2f x %.2f um" [magic::i2u [box width]] [magic::i2u [box height]]]
     gds write $out_dir/rx_slicer_bank.gds
 } message options]} {
     puts stderr "layout: $message"
