@@ -293,13 +293,13 @@ Offset sigma from 20 fixed-seed mismatch samples at tt in a scratch deck (outsid
 
 #### Drawn bank (`rx_slicer_bank_cq`, extracted)
 
-The bank is drawn in Magic from the kit's device generators (`make layout`, notes in `layout/README.md`). It is 118.4 x 197.8 um (`rx_slicer_bank.area_um2` = 23,424 um2), DRC clean, and matches the schematic in `signoff extract` at commit 7b954bd. The sign-off's own LVS refuses the schematic's ideal capacitors until they are taken out. Extracted wiring is 106.9 fF on dq, 112.0 fF on ckr and 112.4 fF on ckf, against the schematic's estimates of 12 and 10 fF.
+The bank is drawn in Magic from the kit's device generators (`make layout`, notes in `layout/README.md`). It is 118.4 x 186.9 um (22,131 um2), DRC clean, and matches the schematic in `signoff extract` at commit d675874. The sign-off's own LVS refuses the schematic's ideal capacitors until they are taken out. Extracted wiring is 105.8 fF on dq, 106.6 fF on ckr and 106.9 fF on ckf, against the schematic's estimates of 12 and 10 fF.
 
-`rx_slicer_bank_cq` sets each slicer 10 mV above and below its own threshold through the pad network while the other five fire (72 decisions a corner). Figures are from `signoff sim signoff/rx_slicer_bank.toml rx_slicer_bank_cq --corner CORNER` at commit 7b954bd.
+`rx_slicer_bank_cq` sets each slicer 10 mV above and below its own threshold through the pad network while the other five fire (72 decisions a corner). Figures are from `signoff sim signoff/rx_slicer_bank.toml rx_slicer_bank_cq --corner CORNER` at commit d675874 (extracted) and 7b954bd (schematic, which the layout does not change).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Clock to q, rx_slicer / rx_slicer_low, extracted (ps) | 444 / 524 | 612 / 640 | 326 / 434 | <= 350 |
+| Clock to q, rx_slicer / rx_slicer_low, extracted (ps) | 427 / 505 | 580 / 617 | 327 / 413 | <= 350 |
 | Clock to q, rx_slicer / rx_slicer_low, schematic (ps) | 199 / 268 | 263 / 326 | 152 / 210 | <= 350 |
 | Decision errors, extracted | 0 | 0 | 0 | 0 |
 

@@ -24,19 +24,19 @@ The bank testbench (`benches/blocks/rx_slicer_bank_cq.sp`) sets each slicer 10 m
 
 ## Results
 
-Extracted with `signoff extract signoff/rx_slicer_bank.toml rx_slicer_bank` at commit 7b954bd. Wiring capacitance from `layout/net_caps.py build/extracted/rx_slicer_bank.spice dq ckr ckf`, coupling counted as to ground. Clock to q from `signoff sim signoff/rx_slicer_bank.toml rx_slicer_bank_cq --corner CORNER`, at 10 mV.
+Extracted with `signoff extract signoff/rx_slicer_bank.toml rx_slicer_bank` at commit d675874. Wiring capacitance from `layout/net_caps.py build/extracted/rx_slicer_bank.spice dq ckr ckf`, coupling counted as to ground. Clock to q from `signoff sim signoff/rx_slicer_bank.toml rx_slicer_bank_cq --corner CORNER`, at 10 mV.
 
 | Figure | Value |
 |---|---|
-| Size | 118.4 x 197.8 um |
-| Area (`rx_slicer_bank.area_um2`) | 23,424 um2 |
-| Wiring on dq | 106.9 fF |
-| Wiring on ckr | 112.0 fF |
-| Wiring on ckf | 112.4 fF |
+| Size | 118.4 x 186.9 um |
+| Area (bounding box, as `rx_slicer_bank.area_um2`) | 22,131 um2 |
+| Wiring on dq | 105.8 fF |
+| Wiring on ckr | 106.6 fF |
+| Wiring on ckf | 106.9 fF |
 
 | Clock to q, slowest slicer | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Extracted (rx_slicer / rx_slicer_low) | 444 / 524 ps | 612 / 640 ps | 326 / 434 ps |
+| Extracted (rx_slicer / rx_slicer_low) | 427 / 505 ps | 580 / 617 ps | 327 / 413 ps |
 | Schematic (rx_slicer / rx_slicer_low) | 199 / 268 ps | 263 / 326 ps | 152 / 210 ps |
 
-The drawn latch nodes carry 11 to 16 fF of wiring each, where the slicers were sized with 1 fF, so clock to q roughly doubles and misses the plan's 350 ps. The bank's wire-load estimates (12 fF on dq, 10 fF on each strobe phase) are also about ten times short. Both are listed in `signoff/pending`.
+The drawn latch nodes carry 11 to 27 fF of wiring each and the output stages 14 to 25 fF, where the slicers were sized with 1 fF on the latch, so clock to q roughly doubles and misses the plan's 350 ps. The bank's wire-load estimates (12 fF on dq, 10 fF on each strobe phase) are also about ten times short. Both are listed in `signoff/pending`.

@@ -5,8 +5,8 @@
 The plan gives the slicer 350 ps from clock to q at 10 mV at ss. The bank testbench
 (`rx_slicer_bank_cq`, each slicer 10 mV above and below its own threshold while the other five fire)
 gives 199 ps for rx_slicer and 268 ps for rx_slicer_low at tt on the schematic, which has 1 fF on
-each latch node. On the extracted bank every latch node carries 11 to 16 fF of wiring, and the
-output inverters and q carry 15 to 28 fF, so every stage is slower and clock to q roughly doubles.
+each latch node. On the extracted bank every latch node carries 11 to 27 fF of wiring, and the
+output inverters and q carry 14 to 25 fF, so every stage is slower and clock to q roughly doubles.
 
 ## Layouts tried
 
@@ -21,6 +21,7 @@ named.
 | 9317132 | a supply track between the nets of each pair, both nets with the same metal2 | 476 ps | 621 ps | 0 |
 | d353d7f | guard rings only on tap dummies, devices packed by their terminals | 474 ps | 538 ps | 0 |
 | 7b954bd | the inputs moved to a second bus below the row | 444 ps | 524 ps | 0 |
+| d675874 | tracks at 0.64 um, metal2 rises at minimum width | 427 ps | 505 ps | 0 |
 
 The first layout was also the one whose high slicers decided one way at ss_hot, because the two
 nets of each pair had different neighbours. Removing the rings shortened the row from 144 to 118 um
@@ -28,7 +29,9 @@ but left the bus, which is taller than the devices, and its metal2 rises as the 
 
 ## Where it stands
 
-The best layout (7b954bd) takes 444, 612 and 326 ps for rx_slicer and 524, 640 and 434 ps for
-rx_slicer_low at tt, ss_hot and ff_cold. A layout that shares diffusion within each pair and routes
+The best layout (d675874) takes 427, 580 and 327 ps for rx_slicer and 505, 617 and 413 ps for
+rx_slicer_low at tt, ss_hot and ff_cold. At tt the middle slicer's latch nodes cross mid-supply
+161 ps after the strobe, set 114 ps later, set_b 58 ps after that and q 65 ps after set_b: set,
+set_b and q carry 14 to 25 fF of wiring where the inverters were sized for the next gate alone. A layout that shares diffusion within each pair and routes
 the latch on metal1 would carry less wiring than this bus, and the slicer's latch and output
 inverters can be sized for the drawn load, which the bank testbench now gives.
