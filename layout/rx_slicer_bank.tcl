@@ -190,13 +190,13 @@ proc place_device {cell x y row} {
     set tap [expr {$dx + ($x1 + $x2) / 2 + 88}]
     lassign [lindex $top_pads 0] x1 y1 x2 y2
     set top [expr {$dy + ($y1 + $y2) / 2}]
-    set left [expr {$dx + [lindex [lsort -integer -index 0 $top_pads] 0 0] - 12}]
-    draw m1 $left [expr {$top - 23}] [expr {$tap + 23}] [expr {$top + 23}]
+    set bar_left [expr {$dx + [lindex [lsort -integer -index 0 $top_pads] 0 0] - 12}]
+    draw m1 $bar_left [expr {$top - 23}] [expr {$tap + 23}] [expr {$top + 23}]
     if {[llength $bottom_pads] > 0} {
         lassign [lindex $bottom_pads 0] x1 y1 x2 y2
         set bottom [expr {$dy + ($y1 + $y2) / 2}]
-        set left [expr {$dx + [lindex [lsort -integer -index 0 $bottom_pads] 0 0] - 12}]
-        draw m1 $left [expr {$bottom - 23}] [expr {$tap + 23}] [expr {$bottom + 23}]
+        set bar_left [expr {$dx + [lindex [lsort -integer -index 0 $bottom_pads] 0 0] - 12}]
+        draw m1 $bar_left [expr {$bottom - 23}] [expr {$tap + 23}] [expr {$bottom + 23}]
         draw m1 [expr {$tap - 23}] [expr {$bottom - 23}] [expr {$tap + 23}] [expr {$top + 23}]
     }
     lappend terminals [list $gate $tap $top]
