@@ -377,7 +377,7 @@ proc common_span {net} {
 # rows are shorted dummies with a guard ring, which LVS drops.
 #   name               kind      w    l    nf  drain         gate         source      guard
 set rx_slicer_devices {
-    {cancel_delay      res_high  0.35 1.2  1   clk           cancel       -}
+    {cancel_delay      res_high  0.35 0.6  1   clk           cancel       -}
     {balance           res_po    2    3.1  1   inn           inn_gate     -}
     {edge_left         nfet      3    0.3  1   vss           vss          vss          ring}
     {dummy_p           nfet      2    0.5  2   cancel        inp          cancel}
@@ -433,17 +433,17 @@ set rx_slicer_tracks {
 
 #   name               kind      w    l    nf  drain          gate         source      guard
 set rx_slicer_low_devices {
-    {cancel_delay      res_high  0.35 1.2  1   clk            cancel       -}
+    {cancel_delay      res_high  0.35 0.6  1   clk            cancel       -}
     {balance           res_po    2    3.1  1   inn            inn_gate     -}
-    {edge_left         nfet      3    0.3  1   vss            vss          vss          ring}
-    {dummy_p           nfet      1    0.5  2   cancel         inp          cancel}
-    {input_p_a         nfet      3    0.3  1   integrate_p    inp          tail}
-    {input_n_a         nfet      3    0.3  1   integrate_n    inn_gate     tail}
-    {input_n_b         nfet      3    0.3  1   integrate_n    inn_gate     tail}
-    {input_p_b         nfet      3    0.3  1   integrate_p    inp          tail}
-    {dummy_n           nfet      1    0.5  2   cancel         inn_gate     cancel}
-    {edge_right        nfet      3    0.3  1   vss            vss          vss          ring}
-    {tail              nfet      3    0.15 2   tail           clk          vss}
+    {edge_left         nfet_lvt  3    0.3  2   vss            vss          vss          ring}
+    {dummy_p           nfet_lvt  3    0.5  2   cancel         inp          cancel}
+    {input_p_a         nfet_lvt  3    0.3  2   integrate_p    inp          tail}
+    {input_n_a         nfet_lvt  3    0.3  2   integrate_n    inn_gate     tail}
+    {input_n_b         nfet_lvt  3    0.3  2   integrate_n    inn_gate     tail}
+    {input_p_b         nfet_lvt  3    0.3  2   integrate_p    inp          tail}
+    {dummy_n           nfet_lvt  3    0.5  2   cancel         inn_gate     cancel}
+    {edge_right        nfet_lvt  3    0.3  2   vss            vss          vss          ring}
+    {tail              nfet      3    0.15 6   tail           clk          vss}
     {gate_p            nfet      2    0.15 4   integrate_p    clk          mirror_drain_p}
     {gate_n            nfet      2    0.15 4   integrate_n    clk          mirror_drain_n}
     {tap_fold          nfet      0.42 0.15 1   vss            vss          vss          ring}
@@ -451,7 +451,7 @@ set rx_slicer_low_devices {
     {mirror_n          nfet      2    0.2  4   mirror_drain_p fold_n       vss}
     {diode_p           nfet      2    0.2  1   fold_p         fold_p       vss}
     {diode_n           nfet      2    0.2  1   fold_n         fold_n       vss}
-    {equalise_fold     nfet      1    0.15 1   fold_p         clk_b        fold_n}
+    {equalise_fold     nfet_lvt  1    0.15 1   fold_p         clk_b        fold_n}
     {clock_b_n         nfet      3    0.15 1   clk_b          clk          vss}
     {clock_b_p         pfet      3    0.15 2   clk_b          clk          vdd}
     {edge_low_left     pfet      3    0.15 1   vdd            vdd          vdd          ring}
