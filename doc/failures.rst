@@ -741,3 +741,11 @@ Magic exits with zero after a script error
    A Tcl error in the layout script left Magic's exit status at zero, so
    make layout passed with no new GDS. The script's body is wrapped in a
    catch that exits with 1.
+
+Bank testbench at the nominal Vrefs after the slicer repair
+   With rx_slicer_low's low-Vt 12 um pair and 6 um dummies, the high
+   slicers' thresholds in the bank sit 31 to 33 mV above the nominal Vref
+   and the middle ones 9 mV above it at tt (schematic), so a +-10 mV toggle
+   about the nominal Vref decided one way. The bank testbench now moves
+   each Vref to its slicer's own threshold by bisection, as training does,
+   before it measures clock to q.

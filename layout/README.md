@@ -20,23 +20,26 @@ The six slicers are stacked in one column, each ckr slicer directly above its ck
 - The inputs use the lower bus. With dq and inn_gate in the upper bus beside the clock's metal2, inn_gate was kicked 54 mV against dq's 40 mV and every slicer decided one way at 10 mV.
 - ckr and ckf run 8 um either side of dq over the whole column and each drops onto three slicers of the same three kinds, so both phases carry the same wire and the same load.
 
-The bank testbench (`benches/blocks/rx_slicer_bank_cq.sp`) sets each slicer 10 mV above and below its own threshold while the other five fire. All 72 decisions are right at every corner on the extracted netlist, so the layout's systematic offset stays below 10 mV against the 8 mV sigma budget of the random offset.
+The bank testbench (`benches/blocks/rx_slicer_bank_cq.sp`) first moves each slicer's Vref to the slicer's own threshold by bisection, with the other five firing, as training does. It prints that shift, then sets dq 10 mV above and below the threshold and measures clock to q. The random offset keeps the schematic's sigma, since every pair keeps its gate area and the halves sit about a common centre. The layout's systematic part is the difference between the extracted and the schematic shifts, which is 2 to 8 mV at the three corners. It is static, so training takes it out with the rest of the bank's shift.
 
 ## Results
 
-Extracted with `signoff extract signoff/rx_slicer_bank.toml rx_slicer_bank` at commit d675874. Wiring capacitance from `layout/net_caps.py build/extracted/rx_slicer_bank.spice dq ckr ckf`, coupling counted as to ground. Clock to q from `signoff sim signoff/rx_slicer_bank.toml rx_slicer_bank_cq --corner CORNER`, at 10 mV.
+The bank is at commit a187c10 (the tables follow the mended rx_slicer_low). Extracted with `signoff extract signoff/rx_slicer_bank.toml rx_slicer_bank`, wiring capacitance from `layout/net_caps.py build/extracted/rx_slicer_bank.spice dq ckr ckf` with coupling counted as to ground, and the testbench run with `signoff sim signoff/rx_slicer_bank.toml rx_slicer_bank_cq --corner CORNER` (add `--schematic` for the schematic).
 
 | Figure | Value |
 |---|---|
-| Size | 118.4 x 186.9 um |
-| Area (bounding box, as `rx_slicer_bank.area_um2`) | 22,131 um2 |
-| Wiring on dq | 105.8 fF |
-| Wiring on ckr | 106.6 fF |
-| Wiring on ckf | 106.9 fF |
+| Size | 123.9 x 186.9 um |
+| Area (bounding box, as `rx_slicer_bank.area_um2`) | 23,152 um2 |
+| Wiring on dq | 110.3 fF |
+| Wiring on ckr | 109.1 fF |
+| Wiring on ckf | 109.6 fF |
 
-| Clock to q, slowest slicer | tt | ss_hot | ff_cold |
+| Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Extracted (rx_slicer / rx_slicer_low) | 427 / 505 ps | 580 / 617 ps | 327 / 413 ps |
-| Schematic (rx_slicer / rx_slicer_low) | 199 / 268 ps | 263 / 326 ps | 152 / 210 ps |
+| Clock to q, rx_slicer / rx_slicer_low, extracted | 417 / 411 ps | 559 / 529 ps | 317 / 312 ps |
+| Clock to q, rx_slicer / rx_slicer_low, schematic | 199 / 197 ps | 263 / 261 ps | 146 / 144 ps |
+| Threshold shift high / middle / low, extracted | +29 / +3 / +1 mV | +23 / +1 / +3 mV | +33 / +9 / +1 mV |
+| Threshold shift high / middle / low, schematic | +33 / +9 / -5 mV | +31 / +5 / -5 mV | +35 / +17 / -5 mV |
+| Wrong decisions of 72, extracted | 0 | 0 | 0 |
 
-The drawn latch nodes carry 11 to 27 fF of wiring each and the output stages 14 to 25 fF, where the slicers were sized with 1 fF on the latch, so clock to q roughly doubles and misses the plan's 350 ps. The bank's wire-load estimates (12 fF on dq, 10 fF on each strobe phase) are also about ten times short. Both are listed in `signoff/pending`.
+Shifts are the ckr slicer's, and the ckf twin is within 4 mV of it. The drawn latch nodes carry 11 to 32 fF of wiring each and the output stages 14 to 25 fF, where the slicers were sized with 1 fF on the latch, so clock to q roughly doubles and misses the plan's 350 ps at tt and ss_hot. The bank's wire-load estimates (12 fF on dq, 10 fF on each strobe phase) are also about ten times short. Both are listed in `signoff/pending`.

@@ -4,8 +4,9 @@
 
 The plan gives the slicer 350 ps from clock to q at 10 mV at ss. The bank testbench
 (`rx_slicer_bank_cq`, each slicer 10 mV above and below its own threshold while the other five fire)
-gives 199 ps for rx_slicer and 268 ps for rx_slicer_low at tt on the schematic, which has 1 fF on
-each latch node. On the extracted bank every latch node carries 11 to 27 fF of wiring, and the
+gave 199 ps for rx_slicer and 268 ps for rx_slicer_low at tt on the schematic before the low cell was
+mended (199 and 197 ps after), with 1 fF on
+each latch node. On the extracted bank every latch node carries 11 to 32 fF of wiring, and the
 output inverters and q carry 14 to 25 fF, so every stage is slower and clock to q roughly doubles.
 
 ## Layouts tried
@@ -27,11 +28,20 @@ The first layout was also the one whose high slicers decided one way at ss_hot, 
 nets of each pair had different neighbours. Removing the rings shortened the row from 144 to 118 um
 but left the bus, which is taller than the devices, and its metal2 rises as the main load.
 
+The first five rows were measured before rx_slicer_low was mended and before the testbench searched
+each Vref to its slicer's threshold, so each slicer was toggled about its nominal Vref.
+
 ## Where it stands
 
-The best layout (d675874) takes 427, 580 and 327 ps for rx_slicer and 505, 617 and 413 ps for
-rx_slicer_low at tt, ss_hot and ff_cold. At tt the middle slicer's latch nodes cross mid-supply
-161 ps after the strobe, set 114 ps later, set_b 58 ps after that and q 65 ps after set_b: set,
-set_b and q carry 14 to 25 fF of wiring where the inverters were sized for the next gate alone. A layout that shares diffusion within each pair and routes
-the latch on metal1 would carry less wiring than this bus, and the slicer's latch and output
-inverters can be sized for the drawn load, which the bank testbench now gives.
+After the mended rx_slicer_low was merged (its tables follow it at commit bafd801), the testbench
+moves each Vref to its slicer's own threshold before it toggles dq, because the new cell's kick put
+the high slicers' thresholds about 30 mV above the nominal Vref. At commit a187c10 the extracted
+bank takes 417, 559 and 317 ps for rx_slicer and 411, 529 and 312 ps for rx_slicer_low at tt, ss_hot
+and ff_cold, against 199, 263 and 146 ps and 197, 261 and 144 ps on the schematic. At tt, before the
+merge, the middle slicer's latch nodes crossed mid-supply 161 ps after the strobe, set 114 ps later,
+set_b 58 ps after that and q 65 ps after set_b. set, set_b and q carry 14 to 25 fF of wiring where
+the inverters were sized for the next gate alone.
+
+A layout that shares diffusion within each pair and routes the latch on metal1 would carry less
+wiring than this bus, and the slicer's latch and output inverters can be sized for the drawn load,
+which the bank testbench now gives.
