@@ -5,8 +5,7 @@
 The plan gives the slicer 350 ps from clock to q at 10 mV at ss. The bank testbench
 (`rx_slicer_bank_cq`, each slicer 10 mV above and below its own threshold while the other five fire)
 gave 199 ps for rx_slicer and 268 ps for rx_slicer_low at tt on the schematic before the low cell was
-mended (199 and 197 ps after), with 1 fF on
-each latch node. On the extracted bank every latch node carries 11 to 32 fF of wiring, and the
+mended (199 and 197 ps after), with 1 fF on each latch node. On the extracted bank every latch node carries 11 to 32 fF of wiring, and the
 output inverters and q carry 14 to 25 fF, so every stage is slower and clock to q roughly doubles.
 
 ## Layouts tried
