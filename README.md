@@ -31,6 +31,8 @@ Circuits are hand-written SPICE on the kit's devices, the logic is synthesisable
 | rx_demux | `circuits/rx_demux.sp` | 1:4 per slicer, each slicer on its own clock, rclk = ckr / 4 restarted by ren |
 | lovpod_slice | `circuits/lovpod_slice.sp` | wires the blocks; included by the benches |
 
+rx_slicer_bank is drawn in Magic from the kit's device generators by `layout/rx_slicer_bank.tcl` (`make layout`), and `signoff/rx_slicer_bank.toml` checks it. Its notes are in `layout/README.md`. The lane still runs on its schematic.
+
 The controller (`rtl/lovpod_ctrl.sv`) holds the register block, zq_loop, rx_train with rx_compare, rx_fifo, the sequencer, the PRBS generator and checker, the MTA encoder and decoder and tx_gear.
 
 ## Results
