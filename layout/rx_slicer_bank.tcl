@@ -377,7 +377,7 @@ proc common_span {net} {
 # rows are shorted dummies with a guard ring, which LVS drops.
 #   name               kind      w    l    nf  drain         gate         source      guard
 set rx_slicer_devices {
-    {cancel_delay      res_high  0.35 0.6  1   clk           cancel       -}
+    {cancel_delay      res_high  0.35 1.2  1   clk           cancel       -}
     {balance           res_po    2    3.1  1   inn           inn_gate     -}
     {edge_left         nfet      3    0.3  1   vss           vss          vss          ring}
     {dummy_p           nfet      2    0.5  2   cancel        inp          cancel}
