@@ -745,7 +745,8 @@ Magic exits with zero after a script error
 Bank testbench at the nominal Vrefs after the slicer repair
    With rx_slicer_low's low-Vt 12 um pair and 6 um dummies, the high
    slicers' thresholds in the bank sit 31 to 33 mV above the nominal Vref
-   and the middle ones 9 mV above it at tt (schematic), so a +-10 mV toggle
+   and the middle ones 9 mV above it at tt (schematic, commit a187c10, with
+   rx_slicer's 1.6 kohm cancel delay), so a +-10 mV toggle
    about the nominal Vref decided one way. The bank testbench now moves
    each Vref to its slicer's own threshold by bisection, as training does,
    before it measures clock to q.

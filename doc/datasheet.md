@@ -293,19 +293,19 @@ Offset sigma from 20 fixed-seed mismatch samples at tt in a scratch deck (outsid
 
 #### Drawn bank (`rx_slicer_bank_cq`, extracted)
 
-The bank is drawn in Magic from the kit's device generators (`make layout`, notes in `layout/README.md`). At commit a187c10, with the mended rx_slicer_low, it is 123.9 x 186.9 um (23,152 um2), DRC clean, and matches the schematic in `signoff extract`. The sign-off's own LVS refuses the schematic's ideal capacitors until they are taken out. Extracted wiring is 110.3 fF on dq, 109.1 fF on ckr and 109.6 fF on ckf, against the schematic's estimates of 12 and 10 fF.
+The bank is drawn in Magic from the kit's device generators (`make layout`, notes in `layout/README.md`). At commit 46dcfda, with the mended rx_slicer_low and rx_slicer's 2.2 kohm cancel delay, it is 123.9 x 186.9 um (23,152 um2), DRC clean, and matches the schematic in `signoff extract`. The sign-off's own LVS refuses the schematic's ideal capacitors until they are taken out. Extracted wiring is 110.3 fF on dq, 109.1 fF on ckr and 109.6 fF on ckf, against the schematic's estimates of 12 and 10 fF.
 
-`rx_slicer_bank_cq` moves each slicer's Vref to its own threshold by bisection (1 mV steps at the end) with the other five firing, then toggles dq 10 mV either side of it through the pad network (72 decisions a corner). Figures are from `signoff sim signoff/rx_slicer_bank.toml rx_slicer_bank_cq --corner CORNER` at commit a187c10, with `--schematic` for the schematic rows. Shifts are the ckr slicer's, and the ckf twin is within 4 mV of it.
+`rx_slicer_bank_cq` moves each slicer's Vref to its own threshold by bisection (1 mV steps at the end) with the other five firing, then toggles dq 10 mV either side of it through the pad network (72 decisions a corner). Figures are from `signoff sim signoff/rx_slicer_bank.toml rx_slicer_bank_cq --corner CORNER` at commit 46dcfda, with `--schematic` for the schematic rows. Shifts are the ckr slicer's, and the ckf twin is within 4 mV of it.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Clock to q, rx_slicer / rx_slicer_low, extracted (ps) | 417 / 411 | 559 / 529 | 317 / 312 | <= 350 |
-| Clock to q, rx_slicer / rx_slicer_low, schematic (ps) | 199 / 197 | 263 / 261 | 146 / 144 | <= 350 |
-| Threshold shift high / middle / low, extracted (mV) | +29 / +3 / +1 | +23 / +1 / +3 | +33 / +9 / +1 | |
-| Threshold shift high / middle / low, schematic (mV) | +33 / +9 / -5 | +31 / +5 / -5 | +35 / +17 / -5 | |
+| Clock to q, rx_slicer / rx_slicer_low, extracted (ps) | 416 / 407 | 559 / 531 | 316 / 313 | <= 350 |
+| Clock to q, rx_slicer / rx_slicer_low, schematic (ps) | 200 / 197 | 264 / 262 | 146 / 143 | <= 350 |
+| Threshold shift high / middle / low, extracted (mV) | +19 / +1 / +1 | +13 / -1 / +3 | +25 / +7 / +1 | |
+| Threshold shift high / middle / low, schematic (mV) | +23 / +11 / -7 | +19 / +5 / -5 | +27 / +19 / -5 | |
 | Decision errors, extracted | 0 | 0 | 0 | 0 |
 
-The high slicers' shift of about 30 mV came with the mended rx_slicer_low. Their 260 ohm Vref resistors were set against the previous cell's kick.
+The high slicers' shift of 19 to 27 mV on the schematic came with the mended rx_slicer_low. Their 260 ohm Vref resistors were set against the previous cell's kick.
 
 ![slicer bank layout](plots/rx_slicer_bank_layout.png)
 

@@ -20,11 +20,11 @@ The six slicers are stacked in one column, each ckr slicer directly above its ck
 - The inputs use the lower bus. With dq and inn_gate in the upper bus beside the clock's metal2, inn_gate was kicked 54 mV against dq's 40 mV and every slicer decided one way at 10 mV.
 - ckr and ckf run 8 um either side of dq over the whole column and each drops onto three slicers of the same three kinds, so both phases carry the same wire and the same load.
 
-The bank testbench (`benches/blocks/rx_slicer_bank_cq.sp`) first moves each slicer's Vref to the slicer's own threshold by bisection, with the other five firing, as training does. It prints that shift, then sets dq 10 mV above and below the threshold and measures clock to q. The random offset keeps the schematic's sigma, since every pair keeps its gate area and the halves sit about a common centre. The layout's systematic part is the difference between the extracted and the schematic shifts, which is 2 to 8 mV at the three corners. It is static, so training takes it out with the rest of the bank's shift.
+The bank testbench (`benches/blocks/rx_slicer_bank_cq.sp`) first moves each slicer's Vref to the slicer's own threshold by bisection, with the other five firing, as training does. It prints that shift, then sets dq 10 mV above and below the threshold and measures clock to q. The random offset keeps the schematic's sigma, since every pair keeps its gate area and the halves sit about a common centre. The layout's systematic part is the difference between the extracted and the schematic shifts, which is 2 to 12 mV at the three corners. It is static, so training takes it out with the rest of the bank's shift.
 
 ## Results
 
-The bank is at commit a187c10 (the tables follow the mended rx_slicer_low). Extracted with `signoff extract signoff/rx_slicer_bank.toml rx_slicer_bank`, wiring capacitance from `layout/net_caps.py build/extracted/rx_slicer_bank.spice dq ckr ckf` with coupling counted as to ground, and the testbench run with `signoff sim signoff/rx_slicer_bank.toml rx_slicer_bank_cq --corner CORNER` (add `--schematic` for the schematic).
+The bank is at commit 46dcfda (the tables follow the mended rx_slicer_low and rx_slicer's 2.2 kohm cancel delay). Extracted with `signoff extract signoff/rx_slicer_bank.toml rx_slicer_bank`, wiring capacitance from `layout/net_caps.py build/extracted/rx_slicer_bank.spice dq ckr ckf` with coupling counted as to ground, and the testbench run with `signoff sim signoff/rx_slicer_bank.toml rx_slicer_bank_cq --corner CORNER` (add `--schematic` for the schematic).
 
 | Figure | Value |
 |---|---|
@@ -36,10 +36,10 @@ The bank is at commit a187c10 (the tables follow the mended rx_slicer_low). Extr
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Clock to q, rx_slicer / rx_slicer_low, extracted | 417 / 411 ps | 559 / 529 ps | 317 / 312 ps |
-| Clock to q, rx_slicer / rx_slicer_low, schematic | 199 / 197 ps | 263 / 261 ps | 146 / 144 ps |
-| Threshold shift high / middle / low, extracted | +29 / +3 / +1 mV | +23 / +1 / +3 mV | +33 / +9 / +1 mV |
-| Threshold shift high / middle / low, schematic | +33 / +9 / -5 mV | +31 / +5 / -5 mV | +35 / +17 / -5 mV |
+| Clock to q, rx_slicer / rx_slicer_low, extracted | 416 / 407 ps | 559 / 531 ps | 316 / 313 ps |
+| Clock to q, rx_slicer / rx_slicer_low, schematic | 200 / 197 ps | 264 / 262 ps | 146 / 143 ps |
+| Threshold shift high / middle / low, extracted | +19 / +1 / +1 mV | +13 / -1 / +3 mV | +25 / +7 / +1 mV |
+| Threshold shift high / middle / low, schematic | +23 / +11 / -7 mV | +19 / +5 / -5 mV | +27 / +19 / -5 mV |
 | Wrong decisions of 72, extracted | 0 | 0 | 0 |
 
 Shifts are the ckr slicer's, and the ckf twin is within 4 mV of it. The drawn latch nodes carry 11 to 32 fF of wiring each and the output stages 14 to 25 fF, where the slicers were sized with 1 fF on the latch, so clock to q roughly doubles and misses the plan's 350 ps at tt and ss_hot. The bank's wire-load estimates (12 fF on dq, 10 fF on each strobe phase) are also about ten times short. Both are listed in `signoff/pending`.

@@ -34,9 +34,10 @@ each Vref to its slicer's threshold, so each slicer was toggled about its nomina
 
 After the mended rx_slicer_low was merged (its tables follow it at commit bafd801), the testbench
 moves each Vref to its slicer's own threshold before it toggles dq, because the new cell's kick put
-the high slicers' thresholds about 30 mV above the nominal Vref. At commit a187c10 the extracted
-bank takes 417, 559 and 317 ps for rx_slicer and 411, 529 and 312 ps for rx_slicer_low at tt, ss_hot
-and ff_cold, against 199, 263 and 146 ps and 197, 261 and 144 ps on the schematic. At tt, before the
+the high slicers' thresholds 23 to 35 mV above the nominal Vref. At commit 46dcfda (rx_slicer's
+cancel delay back at 2.2 kohm) the extracted bank takes 416, 559 and 316 ps for rx_slicer and 407,
+531 and 313 ps for rx_slicer_low at tt, ss_hot and ff_cold, against 200, 264 and 146 ps and 197, 262
+and 143 ps on the schematic. At tt, before the
 merge, the middle slicer's latch nodes crossed mid-supply 161 ps after the strobe, set 114 ps later,
 set_b 58 ps after that and q 65 ps after set_b. set, set_b and q carry 14 to 25 fF of wiring where
 the inverters were sized for the next gate alone.
