@@ -3,7 +3,7 @@ export PYTHONPATH := $(CURDIR)
 export TMPDIR ?= /tmp
 CORNERS = tt ss_hot ff_cold
 
-.PHONY: all venv rtl mta-table channel test lane lane-corners blocks signoff plots clean layout layout-plot
+.PHONY: all venv rtl mta-table channel test lane lane-corners blocks signoff plots clean flow layout layout-plot
 
 all: rtl channel
 
@@ -87,6 +87,10 @@ logic-lint:
 
 logic-trace: venv
 	$(PYTHON) benches/logic/plot_trace.py --out doc/plots/training_trace_tt.png
+
+# FLOW
+flow: venv
+	signoff sim flow/lovpod_flow.toml flow --corner tt
 
 # ZQ
 .PHONY: zq zq-points zq-blocks
