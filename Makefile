@@ -3,7 +3,7 @@ export PYTHONPATH := $(CURDIR)
 export TMPDIR ?= /tmp
 CORNERS = tt ss_hot ff_cold
 
-.PHONY: all venv rtl mta-table channel test lane lane-corners blocks signoff plots clean flow
+.PHONY: all venv rtl mta-table channel test lane lane-corners blocks signoff plots clean flow layout layout-plot
 
 all: rtl channel
 
@@ -25,6 +25,13 @@ rtl: mta-table
 
 channel: venv
 	$(PYTHON) -m model.channel --out build/channel
+
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/rx_slicer_bank.tcl </dev/null
+
+# klayout is in the EDA Python, not in .venv
+layout-plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py
 
 test: venv
 	$(PYTHON) -m pytest -q tests

@@ -718,6 +718,39 @@ Slicer testbench past its time-out
    time-out is now 75 minutes, and rx_slicer_bank_tb, which took 29 minutes
    at ss_cold against the default 30, has 45.
 
+Slicer bank layout deciding one way at 10 mV
+   In the first drawn bank the nets of each latch pair ran on neighbouring
+   bus tracks, so out_n and integrate_n had different neighbours and longer
+   metal2 than their partners. The high and middle slicers then decided the
+   same way at +-10 mV on the extracted netlist. Each pair now has a supply
+   track on either side, the same span and the same metal2 length.
+
+Clock kick on inn_gate in the drawn bank
+   With dq and inn_gate on the bus above the row, the clock's metal2 ran
+   beside inn_gate's and kicked it 54 mV at the strobe edge against 40 mV on
+   dq, and every slicer decided one way at 10 mV. The inputs now use a
+   second bus below the row.
+
+Magic's second GDS write of a cell
+   Writing a slicer's GDS and then the bank's in the same Magic session left
+   the res_high_po cell without its implant layer (86/20) in the bank, so
+   the delay resistors were extracted as res_generic_po. Each Magic run now
+   writes only the bank's GDS.
+
+Magic exits with zero after a script error
+   A Tcl error in the layout script left Magic's exit status at zero, so
+   make layout passed with no new GDS. The script's body is wrapped in a
+   catch that exits with 1.
+
+Bank testbench at the nominal Vrefs after the slicer repair
+   With rx_slicer_low's low-Vt 12 um pair and 6 um dummies, the high
+   slicers' thresholds in the bank sit 31 to 33 mV above the nominal Vref
+   and the middle ones 9 mV above it at tt (schematic, commit a187c10, with
+   rx_slicer's 1.6 kohm cancel delay), so a +-10 mV toggle
+   about the nominal Vref decided one way. The bank testbench now moves
+   each Vref to its slicer's own threshold by bisection, as training does,
+   before it measures clock to q.
+
 Low slicer at ss and -40 C
    rx_slicer_low took 466 ps from clock to q at 0.74 V with 70 ps of
    clock-to-q memory at ss, 1.71 V, -40 C, and its threshold moved 23.7 mV

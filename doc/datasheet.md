@@ -291,6 +291,24 @@ This deck was not run at ss_hot or ff_cold. A +-10 mV toggle at 1.79 V now has a
 
 Offset sigma from 20 fixed-seed mismatch samples at tt in a scratch deck (outside signoff): 6.9 mV for rx_slicer at 1.26 V and 8.3 mV for rx_slicer_low at 0.9 V, against 8 mV. Both were taken before rx_slicer_low's dummies were halved.
 
+#### Drawn bank (`rx_slicer_bank_cq`, extracted)
+
+The bank is drawn in Magic from the kit's device generators (`make layout`, notes in `layout/README.md`). At commit 46dcfda, with the mended rx_slicer_low and rx_slicer's 2.2 kohm cancel delay, it is 123.9 x 186.9 um (23,152 um2), DRC clean, and matches the schematic in `signoff extract`. The sign-off's own LVS refuses the schematic's ideal capacitors until they are taken out. Extracted wiring is 110.3 fF on dq, 109.1 fF on ckr and 109.6 fF on ckf, against the schematic's estimates of 12 and 10 fF.
+
+`rx_slicer_bank_cq` moves each slicer's Vref to its own threshold by bisection (1 mV steps at the end) with the other five firing, then toggles dq 10 mV either side of it through the pad network (72 decisions a corner). Figures are from `signoff sim signoff/rx_slicer_bank.toml rx_slicer_bank_cq --corner CORNER` at commit 46dcfda, with `--schematic` for the schematic rows. Shifts are the ckr slicer's, and the ckf twin is within 4 mV of it.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| Clock to q, rx_slicer / rx_slicer_low, extracted (ps) | 416 / 407 | 559 / 531 | 316 / 313 | <= 350 |
+| Clock to q, rx_slicer / rx_slicer_low, schematic (ps) | 200 / 197 | 264 / 262 | 146 / 143 | <= 350 |
+| Threshold shift high / middle / low, extracted (mV) | +19 / +1 / +1 | +13 / -1 / +3 | +25 / +7 / +1 | |
+| Threshold shift high / middle / low, schematic (mV) | +23 / +11 / -7 | +19 / +5 / -5 | +27 / +19 / -5 | |
+| Decision errors, extracted | 0 | 0 | 0 | 0 |
+
+The high slicers' shift of 19 to 27 mV on the schematic came with the mended rx_slicer_low. Their 260 ohm Vref resistors were set against the previous cell's kick.
+
+![slicer bank layout](plots/rx_slicer_bank_layout.png)
+
 ### rx_vref_dac (`rx_vref_dac_dc`, `rx_vref_dac_tb`, `rx_vref_dac_kick`, `rx_vref_dac_aggressor`, `rx_vref_dac_ac`, schematic)
 
 A 6-bit R-2R of 18 kohm res_high_po units whose legs swing between the rails, scaled through a series resistor onto a tap of the DAC's own res_high_po divider, so the span is 0.2825 x VDDQ. That is at least 0.48 V down to VDDQ = 1.71 V (481 to 484 mV there, an LSB of 7.95 mV at 1.8 V). The high variant's span ends at VDDQ, so its code 40 sits about 1.35 LSB below 0.9 x VDDQ and code 41 is nearest. The high slicers still start at code 40, because the high eye's centre on the model lies 31 mV below 0.9 x VDDQ and training lands them at 36 to 38. Code 41 changed no figure of the logic bench or of the vref bench's samples 1 and 2 at tt (schematic), and took 8 mV from the strobe step's noise-free high-threshold margin on the model (88.9 against 80.9 mV on the tt set). The output passes a transmission gate to a hold MIM of 34 x 34 um in all, split between VDDQ and VSS in the threshold's own ratio, so Vref follows VDDQ ripple as the pad does at every frequency, whether the DAC is enabled or holding. When en falls the gate opens first and the ladder and divider are cut one RC delay later, so the output is held on the MIM while writing.
