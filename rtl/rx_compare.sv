@@ -11,6 +11,7 @@ module rx_compare (
   input  logic [3:0]       offset,
   input  logic             clear,          // opens a new window
   input  logic             window,         // count the word now at the counters
+  input  logic             partial,        // count only its first PARTIAL_SYMBOLS symbols
   output logic             compared,       // a compared word is at the counters
   output logic [15:0][7:0] offset_count,   // symbols wrong at each framing offset
   output logic [5:0][7:0]  slicer_count,   // decisions wrong at the trained offset
@@ -50,12 +51,16 @@ module rx_compare (
   localparam logic [47:0] FIRST_BITS = 48'h249249249249;   // bit 0 of every symbol
   localparam logic [47:0] EVEN_BITS  = 48'h041041041041;   // bit 0 of even symbols
   localparam logic [47:0] ODD_BITS   = 48'h208208208208;
+  localparam int          PARTIAL_SYMBOLS = 12;   // 31 words and 12 symbols make the 508-symbol period
+  localparam logic [47:0] PARTIAL_BITS    = {{(48 - 3 * PARTIAL_SYMBOLS){1'b0}}, {(3 * PARTIAL_SYMBOLS){1'b1}}};
 
   logic [47:0]      wanted;                // expected decisions, 3 bits a symbol
   logic [15:0][4:0] offset_misses;         // symbols wrong at each framing offset
   logic [5:0][3:0]  slicer_misses;         // decisions wrong at the trained offset
+  logic [5:0][3:0]  slicer_part_misses;    // the same in the first PARTIAL_SYMBOLS symbols
   logic [15:0][4:0] offset_misses_reg;
   logic [5:0][3:0]  slicer_misses_reg;
+  logic [5:0][3:0]  slicer_part_misses_reg;
   logic [47:0]      trained_miss;
 
   always_comb begin
@@ -73,13 +78,20 @@ module rx_compare (
 
   // Symbols of each level on each strobe phase, for the edge fractions.
   logic [7:0][3:0] level_counts;           // phase p, level l at 4p + l
+  logic [7:0][3:0] level_part_counts;
   logic [7:0][3:0] level_counts_reg;
+  logic [7:0][3:0] level_part_counts_reg;
 
   always_comb begin
-    level_counts = '0;
-    for (int i = 0; i < 16; i++)
+    level_counts      = '0;
+    level_part_counts = '0;
+    for (int i = 0; i < 16; i++) begin
       level_counts[4 * ((i + int'(offset)) % 2) + int'(expected[i])]
         = level_counts[4 * ((i + int'(offset)) % 2) + int'(expected[i])] + 4'd1;
+      if (i < PARTIAL_SYMBOLS)
+        level_part_counts[4 * ((i + int'(offset)) % 2) + int'(expected[i])]
+          = level_part_counts[4 * ((i + int'(offset)) % 2) + int'(expected[i])] + 4'd1;
+    end
   end
 
   for (genvar j = 0; j < 3; j++) begin : slicer_compare
@@ -89,19 +101,25 @@ module rx_compare (
     assign odd  = trained_miss & (ODD_BITS << j);
     assign slicer_misses[j]     = 4'($countones(offset[0] ? odd : even));
     assign slicer_misses[j + 3] = 4'($countones(offset[0] ? even : odd));
+    assign slicer_part_misses[j]     = 4'($countones((offset[0] ? odd : even) & PARTIAL_BITS));
+    assign slicer_part_misses[j + 3] = 4'($countones((offset[0] ? even : odd) & PARTIAL_BITS));
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      offset_misses_reg <= '0;
-      slicer_misses_reg <= '0;
-      level_counts_reg  <= '0;
-      compared          <= 1'b0;
+      offset_misses_reg      <= '0;
+      slicer_misses_reg      <= '0;
+      slicer_part_misses_reg <= '0;
+      level_counts_reg       <= '0;
+      level_part_counts_reg  <= '0;
+      compared               <= 1'b0;
     end else begin
-      offset_misses_reg <= offset_misses;
-      slicer_misses_reg <= slicer_misses;
-      level_counts_reg  <= level_counts;
-      compared          <= expected_valid;
+      offset_misses_reg      <= offset_misses;
+      slicer_misses_reg      <= slicer_misses;
+      slicer_part_misses_reg <= slicer_part_misses;
+      level_counts_reg       <= level_counts;
+      level_part_counts_reg  <= level_part_counts;
+      compared               <= expected_valid;
     end
   end
 
@@ -110,9 +128,13 @@ module rx_compare (
     saturated = (total > 8'd239) ? 8'd255 : total + 8'(more);
   endfunction
 
-  logic counting;
+  logic            counting;
+  logic [5:0][3:0] slicer_adds;
+  logic [7:0][3:0] level_adds;
 
-  assign counting = window && compared;
+  assign counting    = window && compared;
+  assign slicer_adds = partial ? slicer_part_misses_reg : slicer_misses_reg;
+  assign level_adds  = partial ? level_part_counts_reg : level_counts_reg;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -129,13 +151,13 @@ module rx_compare (
       words_counted <= '0;
     end else if (counting) begin
       for (int s = 0; s < 6; s++) begin
-        above_count[s] <= saturated(above_count[s], level_counts_reg[4 * (s / 3) + s % 3]);
-        below_count[s] <= saturated(below_count[s], level_counts_reg[4 * (s / 3) + s % 3 + 1]);
+        above_count[s] <= saturated(above_count[s], level_adds[4 * (s / 3) + s % 3]);
+        below_count[s] <= saturated(below_count[s], level_adds[4 * (s / 3) + s % 3 + 1]);
       end
       for (int o = 0; o < 16; o++)
         offset_count[o] <= (offset_count[o] > 8'd223) ? 8'd255 : offset_count[o] + 8'(offset_misses_reg[o]);
       for (int s = 0; s < 6; s++)
-        slicer_count[s] <= (slicer_count[s] > 8'd239) ? 8'd255 : slicer_count[s] + 8'(slicer_misses_reg[s]);
+        slicer_count[s] <= (slicer_count[s] > 8'd239) ? 8'd255 : slicer_count[s] + 8'(slicer_adds[s]);
       words_counted <= words_counted + 8'd1;
     end
   end

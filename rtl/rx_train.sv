@@ -51,6 +51,8 @@ module rx_train #(
 );
 
   localparam int CODE_CYCLES     = 24;
+  localparam int COARSE_WORDS    = 5;      // words a coarse Vref window counts, pass or fail only
+  localparam int PERIOD_WORDS    = 32;     // words holding one 508-symbol period of the pattern
   localparam int SCAN_CYCLES     = 31;     // a re-centring window, nearly one period of the 508-symbol pattern
   localparam int STROBE_CYCLES   = 18;     // a strobe-step window, whose Vrefs stay at nominal
   localparam int STROBE_SETTLE   = 2;      // cycles of a new dly before its decisions count
@@ -80,18 +82,17 @@ module rx_train #(
   state_t state;
 
   // SWEEP SCHEDULE
-  // Codes change every CODE_CYCLES on the apply side. The count side runs the
-  // same schedule COUNT_DELAY cycles later, so each count window sees only
-  // decisions taken after its code had settled.
+  // Codes change at the end of each window on the apply side. The count side
+  // runs the same schedule COUNT_DELAY cycles later, so each count window sees
+  // only decisions taken after its code had settled.
   logic [5:0] apply_index;
-  logic [4:0] apply_phase;
+  logic [8:0] apply_phase;
   logic [5:0] count_index;
-  logic [4:0] count_phase;
+  logic [8:0] count_phase;
   logic [4:0] lead;
   logic       count_running;
   logic [5:0] last_index;
-  logic       vref_pass_b;                 // second Vref sweep, on the codes beside each edge
-  logic       rescan;                      // re-centring's Vref edges at the new dly
+  logic       rescan;                      // series of Vref edge windows, in step 2 or after dly moved
   logic       count_enable;
   logic       close;                       // last cycle of a count window
   logic       apply_end;
@@ -103,23 +104,39 @@ module rx_train #(
     short_window = current == STEP_RECENTRE && !again && index != '0;
   endfunction
 
-  // The strobe step moves only dly, so its windows skip the DAC settling too.
-  function automatic logic [4:0] window_length(input logic [2:0] current, input logic again, input logic [5:0] index);
-    if (current == STEP_STROBE)                 window_length = 5'(STROBE_CYCLES);
-    else if (short_window(current, again, index)) window_length = 5'(SCAN_CYCLES);
-    else                                          window_length = 5'(CODE_CYCLES);
+  // A window that places a Vref edge counts one whole period of the pattern,
+  // so that every symbol history is seen at the code tried.
+  function automatic logic whole_window(input logic [2:0] current, input logic again);
+    whole_window = again && (current == STEP_VREF || current == STEP_RECENTRE);
   endfunction
 
-  logic [4:0] count_length;
-  logic [7:0] count_settle;
+  // The strobe step moves only dly, so its windows skip the DAC settling too.
+  function automatic logic [8:0] window_length(input logic [2:0] current, input logic again, input logic [5:0] index,
+                                               input logic [7:0] settle);
+    if (current == STEP_STROBE)                   window_length = 9'(STROBE_CYCLES);
+    else if (short_window(current, again, index)) window_length = 9'(SCAN_CYCLES);
+    else if (whole_window(current, again))        window_length = 9'(settle) + 9'(PERIOD_WORDS + LATENCY_SPREAD);
+    else if (current == STEP_VREF)                window_length = 9'(settle) + 9'(COARSE_WORDS + LATENCY_SPREAD);
+    else                                          window_length = 9'(CODE_CYCLES);
+  endfunction
 
-  assign count_length = window_length(step, rescan, count_index);
+  logic [8:0] count_length;
+  logic [7:0] count_settle;
+  logic       whole;
+  logic [7:0] words_counted;
+  logic       period_full;                 // the whole period is counted
+  logic       period_last;                 // the word now counted ends the period inside it
+
+  assign whole        = whole_window(step, rescan);
+  assign period_full  = whole && words_counted == 8'(PERIOD_WORDS);
+  assign period_last  = whole && words_counted == 8'(PERIOD_WORDS - 1);
+  assign count_length = window_length(step, rescan, count_index, settle_cycles);
   assign count_settle = (step == STEP_STROBE) ? 8'(STROBE_SETTLE)
                         : short_window(step, rescan, count_index) ? 8'd0 : settle_cycles;
-  assign count_enable = count_running && 8'(count_phase) >= count_settle
-                        && count_phase < count_length - 5'(LATENCY_SPREAD);
-  assign close = count_running && count_phase == count_length - 5'd1;
-  assign apply_end = apply_phase == window_length(step, rescan, apply_index) - 5'd1;
+  assign count_enable = count_running && count_phase >= 9'(count_settle)
+                        && count_phase < count_length - 9'(LATENCY_SPREAD) && !period_full;
+  assign close = count_running && count_phase == count_length - 9'd1;
+  assign apply_end = apply_phase == window_length(step, rescan, apply_index, settle_cycles) - 9'd1;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -141,7 +158,7 @@ module rx_train #(
         apply_phase <= '0;
         if (apply_index != last_index) apply_index <= apply_index + 6'd1;
       end else begin
-        apply_phase <= apply_phase + 5'd1;
+        apply_phase <= apply_phase + 9'd1;
       end
 
       if (!count_running) begin
@@ -151,7 +168,7 @@ module rx_train #(
         count_phase <= '0;
         count_index <= count_index + 6'd1;
       end else begin
-        count_phase <= count_phase + 5'd1;
+        count_phase <= count_phase + 9'd1;
       end
     end
   end
@@ -164,7 +181,6 @@ module rx_train #(
   logic [5:0][7:0]  slicer_count;
   logic [5:0][7:0]  above_count;
   logic [5:0][7:0]  below_count;
-  logic [7:0]       words_counted;
 
   // The write bursts carry the 32 groups of the pattern that start at state
   // 99, because their write eyes match those of the whole pattern within half
@@ -173,7 +189,7 @@ module rx_train #(
   // edge and put the middle write Vref a code high.
   rx_compare compare (
     .clk, .rst_n, .restart(burst_restart), .seed((step == STEP_WRITE) ? WRITE_SEED : READ_SEED), .rx_valid, .rx_first, .rx_pair, .offset,
-    .clear(sweep_start || close || state == WRITE_SEND), .window, .compared,
+    .clear(sweep_start || close || state == WRITE_SEND), .window, .partial(period_last), .compared,
     .offset_count, .slicer_count, .above_count, .below_count, .words_counted
   );
 
@@ -182,8 +198,7 @@ module rx_train #(
 
   // PASSING RUNS
   // Each framing offset, slicer and write threshold keeps its longest run of
-  // passing codes, and each slicer keeps the failing fractions at the codes
-  // just outside that run for the edge estimate.
+  // passing codes.
   logic [15:0][5:0] offset_run_start;
   logic [15:0][5:0] offset_run_length;
   logic [15:0][5:0] offset_best_start;
@@ -191,16 +206,8 @@ module rx_train #(
 
   logic [5:0][5:0] vref_run_start;
   logic [5:0][5:0] vref_run_length;
-  logic [5:0][2:0] vref_run_below;
-  logic [5:0][5:0] vref_best_start;
+  logic [5:0][5:0] vref_best_start;        // in even codes, from the coarse sweep
   logic [5:0][5:0] vref_best_length;
-  logic [5:0][2:0] vref_below;             // failing fraction one even code below the best run
-  logic [5:0][2:0] vref_above;             // and one above it
-  logic [5:0][2:0] vref_history;           // failing fraction at the last code, toward lower codes
-  logic [5:0][2:0] vref_odd_low;           // failing fractions from the second sweep
-  logic [5:0][2:0] vref_odd_high;
-  logic [5:0]      vref_odd_low_pass;
-  logic [5:0]      vref_odd_high_pass;
 
   logic [1:0]      write_phase;
   logic [2:0]      write_found;            // a passing code is known
@@ -218,7 +225,7 @@ module rx_train #(
   logic [5:0]      recentre_dly;           // dly the scan kept
   logic signed [5:0][9:0] trained_low;     // Vref window edges in quarter codes, from step 2
   logic signed [5:0][9:0] trained_high;
-  logic signed [5:0][9:0] rescan_low;      // the same edges at the kept dly
+  logic signed [5:0][9:0] rescan_low;      // the same edges from the series of edge windows
   logic signed [5:0][9:0] rescan_high;
   logic [5:0]      rescan_low_found;
   logic [5:0]      rescan_high_found;
@@ -229,6 +236,9 @@ module rx_train #(
   logic [5:0]      rescan_low_turn;        // the old edge's code failed throughout, so walk inward next
   logic [5:0]      rescan_high_turn;
   localparam int  RESCAN_SERIES = 3;      // series at most, so an edge is found up to 9 codes in or 10 out
+  // Step 2's first series starts this far inside the coarse sweep's first
+  // failing codes, because a short window can pass codes past an edge.
+  localparam int  EDGE_INSET    = 3;
   logic [1:0]      rescan_series;
   logic            series_high;            // the series has windows on the upper edges
 
@@ -276,36 +286,31 @@ module rx_train #(
       end
 
       STEP_VREF: begin
-        for (int s = 0; s < 6; s++) begin
-          if (!vref_pass_b)
-            sweep_vref[6*s +: 6] = {apply_index[4:0], 1'b0};
-          else if (apply_index == '0)
-            sweep_vref[6*s +: 6] = clamp_code(2 * int'(vref_best_start[s]) - 1);
-          else
-            sweep_vref[6*s +: 6] = clamp_code(2 * (int'(vref_best_start[s]) + int'(vref_best_length[s])) - 1);
-        end
+        for (int s = 0; s < 6; s++)
+          sweep_vref[6*s +: 6] = {apply_index[4:0], 1'b0};
       end
 
       // The scan holds the ckr Vrefs STRESS codes above their trained window
       // and the ckf Vrefs as far below it, and steps dly across the strobe
       // window. Window 0 lets the DACs settle and is not scored.
       STEP_RECENTRE: begin
-        if (!rescan) begin
-          sweep_dly = 6'(scan_first + scan_step * ((apply_index == '0) ? 6'd0 : apply_index - 6'd1));
-          for (int s = 0; s < 6; s++)
-            sweep_vref[6*s +: 6] = (s < 3) ? clamp_code(code_above(trained_high[s]) + STRESS)
-                                           : clamp_code(code_below(trained_low[s]) - STRESS);
-        end else begin
-          sweep_dly = recentre_dly;
-          for (int s = 0; s < 6; s++)
-            sweep_vref[6*s +: 6] = rescan_low_side(series_high, apply_index)
-                                   ? clamp_code(rescan_code(rescan_low_start[s], rescan_low_inward[s], series_high, apply_index))
-                                   : clamp_code(rescan_code(rescan_high_start[s], !rescan_high_inward[s], series_high, apply_index));
-        end
+        sweep_dly = 6'(scan_first + scan_step * ((apply_index == '0) ? 6'd0 : apply_index - 6'd1));
+        for (int s = 0; s < 6; s++)
+          sweep_vref[6*s +: 6] = (s < 3) ? clamp_code(code_above(trained_high[s]) + STRESS)
+                                         : clamp_code(code_below(trained_low[s]) - STRESS);
       end
 
       default: ;
     endcase
+
+    // edge windows of step 2 and of re-centring
+    if (rescan) begin
+      sweep_dly = recentre_dly;
+      for (int s = 0; s < 6; s++)
+        sweep_vref[6*s +: 6] = rescan_low_side(series_high, apply_index)
+                               ? clamp_code(rescan_code(rescan_low_start[s], rescan_low_inward[s], series_high, apply_index))
+                               : clamp_code(rescan_code(rescan_high_start[s], !rescan_high_inward[s], series_high, apply_index));
+    end
   end
 
   // EDGE ESTIMATE
@@ -320,34 +325,6 @@ module rx_train #(
       if (16 * int'(misses) >= (2 * t - 1) * int'(population)) quarters_of = 3'(t);
     if (population == '0) quarters_of = 3'd2;
   endfunction
-
-  logic [5:0][5:0] vref_centre;
-  logic signed [5:0][9:0] vref_low_edge;
-  logic signed [5:0][9:0] vref_high_edge;
-
-  always_comb begin
-    int low_edge;
-    int high_edge;
-    for (int s = 0; s < 6; s++) begin
-      if (vref_best_start[s] == '0)
-        low_edge = -2;
-      else if (vref_odd_low_pass[s])
-        low_edge = 4 * (2 * int'(vref_best_start[s]) - 2) + int'(vref_below[s]);
-      else
-        low_edge = 4 * (2 * int'(vref_best_start[s]) - 1) + int'(vref_odd_low[s]);
-
-      if (int'(vref_best_start[s]) + int'(vref_best_length[s]) >= 32)
-        high_edge = 4 * 63 + 2;
-      else if (vref_odd_high_pass[s])
-        high_edge = 4 * 2 * (int'(vref_best_start[s]) + int'(vref_best_length[s])) - int'(vref_above[s]);
-      else
-        high_edge = 4 * (2 * (int'(vref_best_start[s]) + int'(vref_best_length[s])) - 1) - int'(vref_odd_high[s]);
-
-      vref_centre[s]    = clamp_code((low_edge + high_edge + 4) / 8);
-      vref_low_edge[s]  = 10'(low_edge);
-      vref_high_edge[s] = 10'(high_edge);
-    end
-  end
 
   // CHOICES
   logic [3:0] widest_offset;
@@ -563,7 +540,7 @@ module rx_train #(
   // A series ends early once the windows left in it have no open edge.
   logic rescan_settled;
 
-  assign rescan_settled = state == SWEEP && step == STEP_RECENTRE && rescan && count_running
+  assign rescan_settled = state == SWEEP && rescan && count_running
                           && count_phase == '0 && count_index != '0
                           && (&rescan_high_found || !series_high || count_index >= 6'(RESCAN_CODES))
                           && &rescan_low_found;
@@ -593,6 +570,17 @@ module rx_train #(
   end
 
   // CONTROL
+  logic       rescan_more;                 // another series for the edges still open
+  logic [5:0] rescan_last;
+  logic [5:0] vref_none;                   // no code of the coarse sweep passed
+
+  assign rescan_more = rescan_series != 2'(RESCAN_SERIES - 1) && !(&rescan_high_found && &rescan_low_found);
+  assign rescan_last = (&rescan_high_found || &rescan_low_found) ? 6'(RESCAN_CODES - 1) : 6'(2 * RESCAN_CODES - 1);
+
+  always_comb
+    for (int s = 0; s < 6; s++)
+      vref_none[s] = vref_best_length[s] == '0;
+
   logic [2:0] wait_count;
   logic [4:0] read_cycles;
   logic [3:0] drain_cycles;
@@ -638,7 +626,6 @@ module rx_train #(
       trained_low   <= '0;
       trained_high  <= '0;
       last_index    <= '0;
-      vref_pass_b   <= 1'b0;
       rescan        <= 1'b0;
       done          <= 1'b0;
       no_window     <= 1'b0;
@@ -686,7 +673,6 @@ module rx_train #(
           end
 
           NEXT_STEP: begin
-            vref_pass_b    <= 1'b0;
             rescan         <= 1'b0;
             if (last_step && ren) begin
               ren   <= 1'b0;
@@ -759,23 +745,32 @@ module rx_train #(
                 end
               end
 
-              // The second Vref sweep goes on in the same burst.
+              // The edge windows go on in the same burst as the coarse sweep.
               STEP_VREF: begin
-                if (!vref_pass_b) begin
-                  for (int s = 0; s < 6; s++)
-                    if (vref_best_length[s] == '0) begin
-                      no_window <= 1'b1;
-                      fail      <= 1'b1;
-                    end
-                  vref_pass_b <= 1'b1;
-                  last_index  <= 6'd1;
-                  ren         <= 1'b1;
-                  state       <= RESWEEP;
+                if (!rescan) begin
+                  if (|vref_none) begin
+                    no_window <= 1'b1;
+                    fail      <= 1'b1;
+                  end else begin
+                    rescan        <= 1'b1;
+                    recentre_dly  <= trained_dly;
+                    rescan_series <= '0;
+                    series_high   <= 1'b1;
+                    last_index    <= 6'(2 * RESCAN_CODES - 1);
+                    ren           <= 1'b1;
+                    state         <= RESWEEP;
+                  end
+                end else if (rescan_more) begin
+                  rescan_series <= rescan_series + 2'd1;
+                  series_high   <= !(&rescan_high_found);
+                  last_index    <= rescan_last;
+                  ren           <= 1'b1;
+                  state         <= RESWEEP;
                 end else begin
-                  vref         <= vref_centre;
-                  trained_vref <= vref_centre;
-                  trained_low  <= vref_low_edge;
-                  trained_high <= vref_high_edge;
+                  vref         <= rescan_centre;
+                  trained_vref <= rescan_centre;
+                  trained_low  <= rescan_low;
+                  trained_high <= rescan_high;
                   if (chain) begin
                     ren   <= 1'b1;
                     state <= NEXT_STEP;
@@ -806,12 +801,10 @@ module rx_train #(
                   last_index    <= 6'(2 * RESCAN_CODES - 1);
                   ren           <= 1'b1;
                   state         <= RESWEEP;
-                end else if (rescan && rescan_series != 2'(RESCAN_SERIES - 1)
-                             && !(&rescan_high_found && &rescan_low_found)) begin
+                end else if (rescan && rescan_more) begin
                   rescan_series <= rescan_series + 2'd1;
                   series_high   <= !(&rescan_high_found);
-                  last_index    <= (&rescan_high_found || &rescan_low_found) ? 6'(RESCAN_CODES - 1)
-                                                                             : 6'(2 * RESCAN_CODES - 1);
+                  last_index    <= rescan_last;
                   ren           <= 1'b1;
                   state         <= RESWEEP;
                 end else if (rescan) begin
@@ -908,16 +901,8 @@ module rx_train #(
       offset_best_length <= '0;
       vref_run_start     <= '0;
       vref_run_length    <= '0;
-      vref_run_below     <= '0;
       vref_best_start    <= '0;
       vref_best_length   <= '0;
-      vref_below         <= {6{3'd4}};
-      vref_above         <= {6{3'd4}};
-      vref_history       <= {6{3'd4}};
-      vref_odd_low       <= '0;
-      vref_odd_high      <= '0;
-      vref_odd_low_pass  <= '0;
-      vref_odd_high_pass <= '0;
       write_phase        <= WRITE_HUNT;
       write_found        <= '0;
       write_lost         <= 1'b0;
@@ -949,18 +934,45 @@ module rx_train #(
     end else if (state == NEXT_STEP) begin
       offset_run_length  <= '0;
       offset_best_length <= '0;
-      if (!vref_pass_b) begin
-        vref_run_length  <= '0;
-        vref_best_length <= '0;
-        vref_history     <= {6{3'd4}};
-        vref_above       <= {6{3'd4}};
-      end
+      vref_run_length    <= '0;
+      vref_best_length   <= '0;
       write_phase        <= WRITE_HUNT;
       write_found        <= '0;
       write_lost         <= 1'b0;
       hunt_index         <= '0;
       rescan_low_found   <= '0;
       rescan_high_found  <= '0;
+    end else if (state == SWEEP && close && rescan) begin
+      // Walking outward the first failing code gives the edge. Walking
+      // inward each failing code gives it until a code passes.
+      for (int s = 0; s < 6; s++) begin
+        if (!rescan_low_now && !rescan_high_found[s] && !rescan_high_turn[s]) begin
+          if (rescan_high_inward[s]) begin
+            if (rescan_failing[s]) rescan_high[s] <= rescan_edge[s];
+            if (!rescan_failing[s] || rescan_end[s]) rescan_high_found[s] <= 1'b1;
+          end else if (rescan_failing[s]) begin
+            rescan_high[s] <= rescan_edge[s];
+            if (rescan_first && rescan_full[s]) rescan_high_turn[s]  <= 1'b1;
+            else                                rescan_high_found[s] <= 1'b1;
+          end else if (rescan_end[s] || count_index == 6'(RESCAN_CODES - 1)) begin
+            rescan_high[s] <= rescan_beyond[s];
+            if (rescan_end[s]) rescan_high_found[s] <= 1'b1;
+          end
+        end
+        if (rescan_low_now && !rescan_low_found[s] && !rescan_low_turn[s]) begin
+          if (rescan_low_inward[s]) begin
+            if (rescan_failing[s]) rescan_low[s] <= rescan_edge[s];
+            if (!rescan_failing[s] || rescan_end[s]) rescan_low_found[s] <= 1'b1;
+          end else if (rescan_failing[s]) begin
+            rescan_low[s] <= rescan_edge[s];
+            if (rescan_first && rescan_full[s]) rescan_low_turn[s]  <= 1'b1;
+            else                                rescan_low_found[s] <= 1'b1;
+          end else if (rescan_end[s] || count_index == last_index) begin
+            rescan_low[s] <= rescan_beyond[s];
+            if (rescan_end[s]) rescan_low_found[s] <= 1'b1;
+          end
+        end
+      end
     end else if (state == SWEEP && close) begin
       case (step)
         STEP_STROBE: begin
@@ -984,37 +996,19 @@ module rx_train #(
 
         STEP_VREF: begin
           for (int s = 0; s < 6; s++) begin
-            if (vref_pass_b) begin
-              if (count_index == '0) begin
-                vref_odd_low[s]      <= quarters_of(slicer_count[s], below_count[s]);
-                vref_odd_low_pass[s] <= slicer_count[s] == '0 && words_counted != '0;
-              end else begin
-                vref_odd_high[s]      <= quarters_of(slicer_count[s], above_count[s]);
-                vref_odd_high_pass[s] <= slicer_count[s] == '0 && words_counted != '0;
+            if (slicer_count[s] == '0 && words_counted != '0) begin
+              if (vref_run_length[s] == '0) vref_run_start[s] <= count_index;
+              vref_run_length[s] <= vref_run_length[s] + 6'd1;
+              if (count_index == last_index && vref_run_length[s] + 6'd1 > vref_best_length[s]) begin
+                vref_best_start[s]  <= (vref_run_length[s] == '0) ? count_index : vref_run_start[s];
+                vref_best_length[s] <= vref_run_length[s] + 6'd1;
               end
             end else begin
-              if (slicer_count[s] == '0 && words_counted != '0) begin
-                if (vref_run_length[s] == '0) begin
-                  vref_run_start[s] <= count_index;
-                  vref_run_below[s] <= vref_history[s];
-                end
-                vref_run_length[s] <= vref_run_length[s] + 6'd1;
-                if (count_index == last_index && vref_run_length[s] + 6'd1 > vref_best_length[s]) begin
-                  vref_best_start[s]  <= (vref_run_length[s] == '0) ? count_index : vref_run_start[s];
-                  vref_best_length[s] <= vref_run_length[s] + 6'd1;
-                  vref_below[s]       <= (vref_run_length[s] == '0) ? vref_history[s] : vref_run_below[s];
-                  vref_above[s]       <= 3'd4;
-                end
-              end else begin
-                vref_run_length[s] <= '0;
-                if (vref_run_length[s] > vref_best_length[s]) begin
-                  vref_best_start[s]  <= vref_run_start[s];
-                  vref_best_length[s] <= vref_run_length[s];
-                  vref_below[s]       <= vref_run_below[s];
-                  vref_above[s]       <= quarters_of(slicer_count[s], above_count[s]);
-                end
+              vref_run_length[s] <= '0;
+              if (vref_run_length[s] > vref_best_length[s]) begin
+                vref_best_start[s]  <= vref_run_start[s];
+                vref_best_length[s] <= vref_run_length[s];
               end
-              vref_history[s] <= (words_counted == '0) ? 3'd4 : quarters_of(slicer_count[s], below_count[s]);
             end
           end
         end
@@ -1027,59 +1021,33 @@ module rx_train #(
         end
 
         STEP_RECENTRE: begin
-          if (!rescan) begin
-            if (judge) begin
-              scan_best        <= next_best;
-              scan_best_start  <= next_best_start;
-              scan_best_length <= next_best_length;
-              scan_run_start   <= next_run_start;
-              scan_run_length  <= next_run_length;
-              scan_run_open    <= next_run_open;
-            end
-            if (count_index != '0) begin
-              scan_before <= scan_last;
-              scan_last   <= scan_raw;
-            end
-          end else begin
-            // Walking outward the first failing code gives the edge. Walking
-            // inward each failing code gives it until a code passes.
-            for (int s = 0; s < 6; s++) begin
-              if (!rescan_low_now && !rescan_high_found[s] && !rescan_high_turn[s]) begin
-                if (rescan_high_inward[s]) begin
-                  if (rescan_failing[s]) rescan_high[s] <= rescan_edge[s];
-                  if (!rescan_failing[s] || rescan_end[s]) rescan_high_found[s] <= 1'b1;
-                end else if (rescan_failing[s]) begin
-                  rescan_high[s] <= rescan_edge[s];
-                  if (rescan_first && rescan_full[s]) rescan_high_turn[s]  <= 1'b1;
-                  else                                rescan_high_found[s] <= 1'b1;
-                end else if (rescan_end[s] || count_index == 6'(RESCAN_CODES - 1)) begin
-                  rescan_high[s] <= rescan_beyond[s];
-                  if (rescan_end[s]) rescan_high_found[s] <= 1'b1;
-                end
-              end
-              if (rescan_low_now && !rescan_low_found[s] && !rescan_low_turn[s]) begin
-                if (rescan_low_inward[s]) begin
-                  if (rescan_failing[s]) rescan_low[s] <= rescan_edge[s];
-                  if (!rescan_failing[s] || rescan_end[s]) rescan_low_found[s] <= 1'b1;
-                end else if (rescan_failing[s]) begin
-                  rescan_low[s] <= rescan_edge[s];
-                  if (rescan_first && rescan_full[s]) rescan_low_turn[s]  <= 1'b1;
-                  else                                rescan_low_found[s] <= 1'b1;
-                end else if (rescan_end[s] || count_index == last_index) begin
-                  rescan_low[s] <= rescan_beyond[s];
-                  if (rescan_end[s]) rescan_low_found[s] <= 1'b1;
-                end
-              end
-            end
+          if (judge) begin
+            scan_best        <= next_best;
+            scan_best_start  <= next_best_start;
+            scan_best_length <= next_best_length;
+            scan_run_start   <= next_run_start;
+            scan_run_length  <= next_run_length;
+            scan_run_open    <= next_run_open;
+          end
+          if (count_index != '0) begin
+            scan_before <= scan_last;
+            scan_last   <= scan_raw;
           end
         end
 
         default: ;
       endcase
-    end else if (state == FINISH && step == STEP_RECENTRE) begin
+    end else if (state == FINISH && (step == STEP_VREF || step == STEP_RECENTRE)) begin
       // Each open edge's next series starts where this one stopped.
       for (int s = 0; s < 6; s++) begin
-        if (!rescan) begin
+        if (!rescan && step == STEP_VREF) begin
+          rescan_high_start[s]  <= 8'(2 * (int'(vref_best_start[s]) + int'(vref_best_length[s])) - EDGE_INSET);
+          rescan_low_start[s]   <= 8'(2 * int'(vref_best_start[s]) - 2 + EDGE_INSET);
+          rescan_high_inward[s] <= 1'b0;
+          rescan_low_inward[s]  <= 1'b0;
+          rescan_high_turn[s]   <= 1'b0;
+          rescan_low_turn[s]    <= 1'b0;
+        end else if (!rescan) begin
           rescan_high_start[s]  <= 8'(code_above(trained_high[s]) - 1);
           rescan_low_start[s]   <= 8'(code_below(trained_low[s]) + 1);
           rescan_high_inward[s] <= 1'b0;
@@ -1173,7 +1141,7 @@ module rx_train #(
     end else begin
       trace_valid <= (state == SWEEP && close) || write_close;
       if (state == SWEEP && close) begin
-        trace_code <= (step == STEP_STROBE || (step == STEP_VREF && !vref_pass_b))
+        trace_code <= (step == STEP_STROBE || (step == STEP_VREF && !rescan))
                       ? {count_index[4:0], 1'b0} : count_index;
         if (step == STEP_RECENTRE && !rescan)
           trace_code <= 6'(scan_first + scan_step * ((count_index == '0) ? 6'd0 : count_index - 6'd1));

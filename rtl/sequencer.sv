@@ -36,7 +36,7 @@ module sequencer (
       3'd1:    limit_of = 12'd1700;
       3'd2:    limit_of = 12'd1900;
       3'd3:    limit_of = 12'd300;
-      3'd4:    limit_of = 12'd1400;
+      3'd4:    limit_of = 12'd2000;
       default: limit_of = 12'd1800;
     endcase
   endfunction

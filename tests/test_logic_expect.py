@@ -53,6 +53,57 @@ def test_best_vref_follows_the_slicer_offset_both_ways():
     assert up[1:5] == plain[1:5]
 
 
+@pytest.mark.parametrize("offset", [0.045, -0.045])
+def test_centre_codes_follow_the_offset_either_way(offset):
+    # DAC codes are 30 mV apart, so 45 mV moves a centre by one and a half codes.
+    plain = expect.centre_codes(ideal_params(), 20)
+    assert plain == pytest.approx([54, 42, 30, 54, 42, 30])
+    moved = expect.centre_codes(ideal_params((offset, 0, 0, 0, 0, -offset)), 20)
+    assert moved[0] == pytest.approx(54 - offset / 0.03)
+    assert moved[5] == pytest.approx(30 + offset / 0.03)
+    assert moved[1:5] == pytest.approx(plain[1:5])
+
+
+def test_phase_gaps_match_the_vref_bench_ideals_on_each_phase():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import lane_model
+    import vref
+    params = expect.noise_free(ModelParams.load(vref.PARAMS_TT))
+    gaps = expect.phase_gaps(params, 42, lead=lane_model.FIRST_SYMBOL_EDGE)
+    centres = [(tops[j] + bottoms[j]) / 2 for tops, bottoms in gaps for j in range(3)]
+    assert centres == pytest.approx(vref.ideal_thresholds(params, 42), abs=1e-6)
+    swapped = expect.phase_gaps(params, 42, lead=lane_model.FIRST_SYMBOL_EDGE + 1)
+    assert swapped[0][0] == pytest.approx(gaps[1][0]) and swapped[1][1] == pytest.approx(gaps[0][1])
+
+
+def test_centre_codes_on_a_falling_dac():
+    params = ideal_params()
+    params.dac_v = [[1.89 - 0.03 * code for code in range(64)] for _ in range(6)]
+    assert expect.centre_codes(params, 20) == pytest.approx([9, 21, 33, 9, 21, 33])
+
+
+@pytest.mark.parametrize("broken, message", [("flat", "not monotonic"), ("short", "outside its DAC span")])
+def test_centre_codes_reject_a_dac_that_cannot_reach(broken, message):
+    params = ideal_params()
+    if broken == "flat":
+        params.dac_v[4][10] = params.dac_v[4][9]
+    else:
+        params.dac_v[2] = [0.0 + code * 0.01 for code in range(64)]
+    with pytest.raises(ValueError, match=message):
+        expect.centre_codes(params, 20)
+
+
+def test_noise_free_set_drops_every_disturbance():
+    params = ideal_params((0.01,) * 6)
+    params.slicer_memory_v = [[0.002, -0.002]] * 6
+    params.slicer_clock_to_q_s = [30e-12] * 6
+    quiet = expect.noise_free(params)
+    assert quiet.noise_v_rms == 0 and quiet.jitter_s_rms == 0 and quiet.dac_tau_s < 1e-11
+    assert quiet.slicer_offset_v == [0.0] * 6 and quiet.slicer_clock_to_q_s == [0.0] * 6
+    assert quiet.slicer_memory_v == [[0.0, 0.0]] * 6
+    assert params.noise_v_rms > 0 and params.slicer_offset_v == [0.01] * 6
+
+
 def test_best_write_vref_centres_each_threshold():
     assert expect.best_write_vref(ideal_params()) == [8, 8, 8]
     params = ideal_params()

@@ -70,6 +70,53 @@ def best_vref(params, dly):
     return codes
 
 
+def phase_gaps(params, dly, lead=1):
+    """Noise-free read samples at a dly code on each strobe phase, as (tops, bottoms) of read_gaps
+    for the ckr edges and then the ckf edges of a burst whose pattern starts lead edges in.
+    The pattern's period is even, so each phase sees only its own half of its histories."""
+    symbols = training_symbols(2 * PATTERN_GROUPS)
+    stream = np.concatenate([np.zeros(lead, dtype=int), symbols])
+    model = LaneModel(params)
+    values = model.read_wave(stream, model.read_instants(len(stream), dly))
+    best = None
+    for shift in (0, 1, 2):
+        edges = np.arange(16, len(stream) - shift)
+        sampled = stream[edges + shift]
+        tops, bottoms = _gaps(values[edges], sampled)
+        if best is None or np.min(tops - bottoms) > best[0]:
+            best = (float(np.min(tops - bottoms)), edges, sampled)
+    _, edges, sampled = best
+    return [_gaps(values[edges[edges % 2 == phase]], sampled[edges % 2 == phase]) for phase in (0, 1)]
+
+
+def centre_codes(params, dly):
+    """Fractional DAC code of each slicer at which its threshold, offset included, sits on the
+    centre of the noise-free eye that its own strobe phase sees at a dly code."""
+    gaps = phase_gaps(params, dly)
+    codes = []
+    for slicer in range(6):
+        effective = np.asarray(params.dac_v[slicer]) + params.slicer_offset_v[slicer]
+        steps = np.diff(effective)
+        if not (np.all(steps > 0) or np.all(steps < 0)):
+            raise ValueError(f"the DAC of slicer {slicer} is not monotonic")
+        order = np.arange(len(effective))
+        if steps[0] < 0:
+            effective, order = effective[::-1], order[::-1]
+        tops, bottoms = gaps[slicer // 3]
+        centre = (tops[slicer % 3] + bottoms[slicer % 3]) / 2
+        if not effective[0] <= centre <= effective[-1]:
+            raise ValueError(f"the eye centre of slicer {slicer} lies outside its DAC span")
+        codes.append(float(np.interp(centre, effective, order)))
+    return codes
+
+
+def noise_free(params):
+    """The set without noise, jitter, DAC settling, slicer offsets, threshold memory and clock to q."""
+    return dataclasses.replace(params, noise_v_rms=0.0, jitter_s_rms=0.0, dac_tau_s=1e-12,
+                               slicer_offset_v=[0.0] * 6, slicer_memory_v=[[0.0, 0.0] for _ in range(6)],
+                               slicer_clock_to_q_s=[0.0] * 6)
+
+
 def write_gaps(params, symbols=None):
     """Noise-free write samples at the DRAM: lowest above and highest below each write threshold."""
     symbols = training_symbols() if symbols is None else np.asarray(symbols, dtype=int)

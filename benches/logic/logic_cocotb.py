@@ -22,6 +22,7 @@ from model.interface import LaneModel, ModelParams
 # TOLERANCES
 ZQ_CODE_TOLERANCE = 1          # the comparator's half step is not exactly half a code
 VREF_CODE_TOLERANCE = 2        # a window edge seen through 4 mV of noise in about 100 decisions
+VREF_BIAS_CODES = 1.0          # trained code from the noise-free eye centre, which a code's rounding alone moves 0.5
 DLY_HEIGHT_TOLERANCE = 0.15    # eye height at the trained dly against the best dly, as a fraction
 WRITE_MARGIN_V = 0.03          # write threshold inside the noise-free write eye, each side
 WRITE_CUT_TOLERANCE = 2        # codes from the visible centre of a cut eye, whose one edge noise draws in
@@ -507,6 +508,24 @@ async def case_fractional_edges(bench, check, params, reference):
               f"fractional: vref {slicer} {found['vref'][slicer]}, nearest code {wanted[slicer]}")
 
 
+async def case_vref_bias(bench, check, params):
+    """Steps 1 to 4 on the noise-free set, each Vref within one code of its eye centre at the kept dly."""
+    quiet = expect.noise_free(params)
+    bench.use(quiet)
+    await bench.write(STEPS, READ_STEPS)
+    bench.reseed()
+    found = await bench.train(limit=TRAINING_LIMIT)
+    bench.use(params)
+    await bench.write(STEPS, 0x1F)
+    check(found["trained"], f"vref_bias: not trained, errors {found['errors']}")
+    centres = expect.centre_codes(quiet, found["dly"])
+    for slicer in range(6):
+        check(abs(found["vref"][slicer] - centres[slicer]) <= VREF_BIAS_CODES,
+              f"vref_bias: vref {slicer} {found['vref'][slicer]}, noise-free centre {centres[slicer]:.2f}")
+    bench.result["vref_bias"] = {"dly": found["dly"], "vref": found["vref"],
+                                 "centres": [round(code, 2) for code in centres]}
+
+
 def write_code_checks(check, name, found, shifted):
     """Each threshold inside its noise-free write eye and on its centre, or on the centre
     of the visible part where an end of the code range cuts the eye."""
@@ -761,6 +780,7 @@ async def logic_bench(dut):
                                   ("peak_offset", case_peak_offset, params),
                                   ("zq_high", case_zq_range, 3.0, "zq_high"),
                                   ("zq_low", case_zq_range, 0.3, "zq_low"),
+                                  ("vref_bias", case_vref_bias, params),
                                   ("no_eye", case_no_eye),
                                   ("lost_strobe", case_lost_strobe)):
             if wanted(name):
