@@ -41,6 +41,7 @@ PHASES = ("ckr", "ckf")
 PATTERN_BITS = 7 * 600          # MTA-coded PRBS7 for the model's eye centres
 SKIP_EDGES = 16                 # the pattern's start, before the channel holds any history
 MAX_SHIFT = 12
+FIRST_SYMBOL_EDGE = 1           # the logic bench's lane model starts a burst's pattern this many strobe edges in
 CONSISTENT_V = 50e-6            # DC table against the operating point of each transient
 
 PROFILE = []                    # name, wall and CPU seconds of each step
@@ -385,8 +386,12 @@ def ideal_thresholds(params, dly):
     """Eye centres of the model's read wave at the sampling instants of a dly code.
 
     Strobe edge n samples DRAM symbol n + shift, where the shift counts the channel and
-    strobe delays in whole symbols; the shift that opens the eyes widest is taken. Even
-    edges are the ckr slicers' (0 to 2), odd edges the ckf slicers' (3 to 5).
+    strobe delays in whole symbols; the shift that opens the eyes widest is taken. Each
+    slicer's eye is taken on the pattern symbols it samples during training. The 508-symbol
+    pattern has an even period, so each strobe phase sees only its own half of the
+    pattern's histories. Training runs on the logic bench's lane model, which starts the
+    pattern FIRST_SYMBOL_EDGE edges into the burst and gives its even edges to the ckr
+    slicers (0 to 2), so edge n of this wave is a ckr edge when n + FIRST_SYMBOL_EDGE is even.
     """
     model = LaneModel(params, seed=1)
     symbols = np.array(mta.encode(mta.prbs(7, 0x7F, PATTERN_BITS)), dtype=int)
@@ -396,8 +401,8 @@ def ideal_thresholds(params, dly):
         edges = np.arange(SKIP_EDGES, len(symbols) - shift)
         sampled = symbols[edges + shift]
         try:
-            centres = [eye_centres(wave[edges[edges % 2 == phase]], sampled[edges % 2 == phase])
-                       for phase in range(2)]
+            phases = (edges + FIRST_SYMBOL_EDGE) % 2
+            centres = [eye_centres(wave[edges[phases == phase]], sampled[phases == phase]) for phase in range(2)]
         except ValueError:
             continue
         opening = min(eye_openings(wave[edges], sampled))

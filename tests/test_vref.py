@@ -208,6 +208,32 @@ def test_ideal_thresholds_of_a_clean_channel_are_the_level_midpoints():
     assert ideals == pytest.approx([1.62, 1.26, 0.90, 1.62, 1.26, 0.90], abs=1e-9)
 
 
+def test_ideal_thresholds_take_each_slicer_on_the_symbols_it_samples_in_training():
+    sys.path.insert(0, str(ROOT / "benches" / "logic"))
+    import expect
+    import lane_model
+    from model.interface import LaneModel
+    params = expect.noise_free(ModelParams.load(vref.PARAMS_TT))
+    dly, count = 42, 2048
+    assert vref.FIRST_SYMBOL_EDGE == lane_model.FIRST_SYMBOL_EDGE
+
+    # the lane model's own stream, edges and sampled symbols
+    stream = np.array([0] * lane_model.FIRST_SYMBOL_EDGE + list(lane_model.training_pattern()[:count + 64]))
+    model = LaneModel(params)
+    edges = np.arange(count)
+    wave = model.read_wave(stream[:count + 40], model.read_instants(count, dly))
+    sampled = stream[edges + lane_model.step_shift(params, dly)]
+    wanted = []
+    for phase in range(2):
+        chosen = (edges >= 64) & (edges % 2 == phase)
+        wanted += list(vref.eye_centres(wave[chosen], sampled[chosen]))
+
+    ideals = vref.ideal_thresholds(params, dly)
+    assert ideals == pytest.approx(wanted, abs=1e-6)
+    # the two phases' eyes differ by more than the tolerance, so a swap is caught
+    assert min(abs(ideals[j] - ideals[j + 3]) for j in (0, 2)) > 2e-3
+
+
 def test_worst_residual_picks_the_largest_either_way():
     ideals = np.array([1.62, 1.26, 0.90, 1.62, 1.26, 0.90])
     errors = np.array([1e-3, -7e-3, 2e-3, 4e-3, -3e-3, 5e-3])

@@ -15,6 +15,7 @@ TRAINING_SEED = 0x7F
 TRAINING_SYMBOLS = 32768
 CHUNK_EDGES = 64
 POSTAMBLE_SYMBOLS = 16         # 8 strobe cycles after the last symbol of a burst
+FIRST_SYMBOL_EDGE = 1          # strobe edges of a read burst ahead of its first symbol, at framing 0
 NOMINAL_VREF = [40, 32, 32, 40, 32, 32]
 
 # REGISTER MAP
@@ -292,7 +293,7 @@ class Bench:
     def burst_stream(self):
         """DRAM symbols of a read burst. Strobe edge k samples about symbol k + 1, so the
         burst's first symbol reaches the logic's stream at the case's framing offset."""
-        lead = self.framing + 1
+        lead = self.framing + FIRST_SYMBOL_EDGE
         if self.read_pattern:
             body = self.pattern
         else:
