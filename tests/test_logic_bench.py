@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import subprocess
@@ -12,6 +13,8 @@ sys.path.insert(0, str(ROOT / "benches" / "logic"))
 import lane_model  # noqa: E402
 from model.interface import NOMINAL_VREF_CODE, LaneModel, ModelParams  # noqa: E402
 from test_logic_expect import ideal_params  # noqa: E402
+
+PARAMS_TT = ROOT / "tests" / "cases" / "model_params_tt.json"
 
 
 def test_step_shift_counts_whole_symbols():
@@ -44,13 +47,76 @@ def test_bench_dacs_start_at_the_model_interface_codes():
     assert lane_model.NOMINAL_VREF == NOMINAL_VREF_CODE
 
 
+def run_bench(tmp_path, *arguments):
+    return subprocess.run([sys.executable, str(ROOT / "benches" / "logic" / "run.py"), *arguments],
+                          capture_output=True, text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path / "bench")})
+
+
+def test_bench_runs_a_parameter_file_outside_the_project(tmp_path):
+    outside = tmp_path / "copy of tt.json"
+    outside.write_text(PARAMS_TT.read_text())
+    result = run_bench(tmp_path, "--cases", "zq_high", "--params", str(outside))
+    assert result.returncode == 0, result.stderr
+    assert f"parameters {outside}" in result.stdout
+    assert "failures = 0" in result.stdout
+
+
 def test_bench_fails_without_its_parameters(tmp_path):
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "logic" / "run.py"), "--cases", "zq_high",
-                             "--params", str(tmp_path / "absent.json")],
-                            capture_output=True, text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)})
+    result = run_bench(tmp_path, "--cases", "zq_high", "--params", str(tmp_path / "absent.json"))
     assert result.returncode != 0
-    assert "absent.json" in result.stderr
+    assert result.stderr.strip().splitlines() == [result.stderr.strip()]
+    assert "absent.json" in result.stderr and "Traceback" not in result.stderr
     assert "failures =" not in result.stdout
+
+
+def test_bench_fails_on_a_garbled_parameter_file(tmp_path):
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text(PARAMS_TT.read_text()[:500])
+    result = run_bench(tmp_path, "--cases", "zq_high", "--params", str(garbled))
+    assert result.returncode != 0
+    assert result.stderr.strip().splitlines() == [result.stderr.strip()]
+    assert "garbled.json is not JSON" in result.stderr and "Traceback" not in result.stderr
+    assert "failures =" not in result.stdout
+
+
+def _garble(data, name):
+    if name == "dac_short":
+        data["dac_v"] = data["dac_v"][:5]
+    elif name == "dac_text":
+        data["dac_v"][2][7] = "0.5"
+    elif name == "missing":
+        del data["vddq"]
+    elif name == "no_step":
+        del data["read_step"]
+    elif name == "unknown":
+        data["read_stepp"] = data["read_step"]
+    elif name == "number_list":
+        data["vdd"] = [1.8]
+    elif name == "flag":
+        data["noise_v_rms"] = True
+    elif name == "list":
+        return [data]
+    return data
+
+
+@pytest.mark.parametrize("name, message", [
+    ("dac_short", "field dac_v has 5 entries, not 6"), ("dac_text", "field dac_v '0.5' is not a number"),
+    ("missing", "is incomplete"), ("no_step", "field read_step is empty"), ("unknown", "unknown fields read_stepp"),
+    ("number_list", "field vdd [1.8] is not a number"), ("flag", "field noise_v_rms True is not a number"),
+    ("list", "holds no parameter set")])
+def test_garbled_parameter_sets_raise_one_line(tmp_path, name, message):
+    import run
+    path = tmp_path / "params.json"
+    path.write_text(json.dumps(_garble(json.loads(PARAMS_TT.read_text()), name)))
+    with pytest.raises(run.ParamsError) as raised:
+        run.load_params(path)
+    assert message in str(raised.value) and "\n" not in str(raised.value)
+
+
+def test_committed_parameter_sets_load():
+    import run
+    for path in (PARAMS_TT, ROOT / "tests" / "cases" / "logic_params_dev.json"):
+        assert run.load_params(path).corner == "tt"
 
 
 def test_step_cycles_split_the_total():
@@ -58,6 +124,22 @@ def test_step_cycles_split_the_total():
     shares = lane_model.step_cycles(starts, 3150)
     assert shares == {"zq": 230, "strobe": 800, "vref": 860, "framing": 80, "recentre": 430, "write_vref": 750}
     assert sum(shares.values()) == 3150
+
+
+def test_training_split_prints_each_step_in_us():
+    import run
+    shares = {"zq": 198, "strobe": 608, "vref": 852, "framing": 39, "recentre": 804, "write_vref": 534}
+    line = run.training_split("bringup_tt", 3035, shares)
+    assert line == ("training_us bringup_tt = 30.35 (zq 1.98, strobe 6.08, vref 8.52, framing 0.39, "
+                    "recentre 8.04, write_vref 5.34)")
+
+
+@pytest.mark.parametrize("shares", [{"zq": 198, "strobe": 608}, {"zq": 199, "strobe": 608, "vref": 852, "framing": 39,
+                                                                  "recentre": 804, "write_vref": 534}])
+def test_training_split_rejects_shares_that_do_not_add_up(shares):
+    import run
+    with pytest.raises(ValueError, match="do not split"):
+        run.training_split("bringup_tt", 3035, shares)
 
 
 def test_step_cycles_without_training_steps_is_all_zq():
