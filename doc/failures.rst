@@ -717,3 +717,31 @@ Slicer testbench past its time-out
    load average of 9 to 11 on 8 cores, and took 48 minutes at 5 to 8. Its
    time-out is now 75 minutes, and rx_slicer_bank_tb, which took 29 minutes
    at ss_cold against the default 30, has 45.
+
+Vref windows too short, mended
+   Step 2 now sweeps with 16-cycle pass/fail windows, and every window that
+   places a Vref edge, in step 2 and in re-centring's rescan, counts one
+   whole period of the pattern (31 words and 12 symbols). On the noise-free
+   tt set slicers 0, 3 and 5 end at 38 against centres of 38.00, 37.66 and
+   37.68, where they ended at 39 before. Re-centring takes 1.7 to 3.2 us
+   longer.
+
+Vref bench ideals on the other strobe phase
+   The pattern's 508-symbol period is even, so each strobe phase sees its
+   own half of the pattern. The lane model on which the vref bench trains
+   starts a burst's pattern one strobe edge in, and the bench took its ckr
+   ideals on the other half, 2 to 3 mV off at dly 40 to 45 and up to 8 mV
+   at 48 on the noise-free tt set. The ideals now come from the symbols each
+   phase samples in the lane model, and a test compares the two.
+
+Vref ties rounded to the even code
+   Sending a Vref centre that lies exactly between two codes to the even
+   one lowered the lean of the 20 model draws but kept slicer 5 of the
+   logic bench's case fractional at code 32 against 33. Ties round up as
+   before.
+
+Logic bench parameters outside the project
+   run.py printed the parameter file's path relative to the project and
+   stopped with a traceback for any other file. It now prints other paths
+   as given, and checks the file first, so a missing, non-JSON or
+   misshapen one ends the bench with one line and exit code 2.

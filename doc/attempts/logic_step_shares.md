@@ -32,3 +32,19 @@ In a scratch copy the settle after a decision was halved (8 cycles) when the nex
 - Run: logic bench, the same six cases, no failures.
 - ZQ: 1.82 us (tt and slow), 1.93 us (fast).
 - Not kept. The comparator's divider tap still needs about 80 ns to recover from the previous decision whatever the step, and the ZQ bench cannot judge a loop whose clock comes at two different delays after a code change, so the change would ship unproven on the transistors.
+
+## After the whole-period Vref windows
+
+The training bias work (record of attempts on the training bias, attempt 2) changed steps 2 and 4. Step 2 now sweeps with 16-cycle pass/fail windows and then places its edges with windows of one whole pattern period (43 cycles with the default settling). Re-centring's rescan uses the same windows instead of 24-cycle ones, which lengthens the step. The logic bench (`signoff sim signoff/lovpod.toml logic --corner tt`, commit f7bed13, failures 0) prints each bring-up's split:
+
+| Step | Plan (us) | tt (us) | slow (us) | fast (us) |
+|---|---|---|---|---|
+| ZQ | 2.0 | 1.98 | 1.98 | 2.17 |
+| Strobe | 7.7 | 6.08 | 6.08 | 6.08 |
+| Vref | 8.6 | 8.52 | 8.52 | 8.52 |
+| Framing | 0.5 | 0.39 | 0.39 | 0.39 |
+| Re-centring | 4.3 | 8.04 | 9.76 | 8.59 |
+| Write Vref | 6.4 | 5.34 | 5.34 | 5.34 |
+| Total | 32 | 30.35 | 32.07 | 31.09 |
+
+Before the change the totals were 28.66, 28.90 and 29.78 us, with re-centring at 6.33, 6.57 and 7.26 us. The slow set's total is 0.07 us over the plan's 32 us and every set is within the specification's 40 us. Coarse windows of 4 words instead of 5 would save 0.32 us but were not tried, because the vref bench's 20 samples were already running on this RTL.
