@@ -9,15 +9,17 @@ failing code below them. dly then steps across the whole strobe window that
 step 1 found, at every even code for a window of up to 16 even codes, at
 every third code up to 23, and at every fourth beyond, so there are at most
 16 candidates. The first window (24 cycles) lets the DACs settle and is not
-scored. Each candidate then counts for 9 of 12 cycles, 72 decisions a slicer,
-and its score is the sum of the six slicers' mismatches.
+scored. Each candidate then counts for 28 of 31 cycles (after T2), and its
+score is the sum of the six slicers' mismatches.
 
 A candidate is judged on twice its own score plus each neighbour's. The
 middle of the longest run of equal best judged scores is kept. When the kept
 dly differs from the trained one, each slicer's Vref edges are found again
-there, in series of 24-cycle windows with DAC settling. The first series
-tries four codes from just inside each old edge outward, and each edge is
-placed at the first failing code less the failing fraction, as in step 2.
+there, in series of windows that each count one whole period of the
+pattern after the DAC's settling, the same series with which step 2 places
+its edges. The first series tries four codes from just inside each old edge
+outward, and each edge is placed at the first failing code less twice the
+failing fraction.
 An edge that the series did not reach is searched by up to two more series
 of four codes (T9). The new Vref is the midpoint of the two edges.
 
