@@ -745,3 +745,12 @@ Logic bench parameters outside the project
    stopped with a traceback for any other file. It now prints other paths
    as given, and checks the file first, so a missing, non-JSON or
    misshapen one ends the bench with one line and exit code 2.
+
+Retraining right after a traffic read
+   The first periodic retraining on the logic bench could start as soon as
+   a traffic read had taken its last word, while the read's postamble was
+   still leaving the FIFO. That retraining sent no write bursts and left
+   dly and the write Vrefs where they were, and every traffic read after it
+   failed (554 errors in 48 words), as if it had stopped early with the
+   Vrefs at a sweep code. The flags were not read back. The bus now counts
+   as idle only once the FIFO has drained, and the case passes.

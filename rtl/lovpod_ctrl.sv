@@ -61,11 +61,15 @@ module lovpod_ctrl (
   logic [3:0]  override_offset;
   logic [17:0] override_write_vref;
   logic [31:0] recal_interval;
+  logic [31:0] retrain_interval;
   logic [7:0]  zq_settle, vref_settle, burst_words;
   logic [1:0]  prbs_pattern;
   logic [15:0] vref_refresh;
 
   logic        sequencer_busy;
+  logic        retraining;
+  logic [15:0] retrains;
+  logic        zq_apply, zq_pending;
   logic [5:0]  errors;
   logic [5:0]  status_errors;
   logic [3:0]  framing;
@@ -86,9 +90,9 @@ module lovpod_ctrl (
     .clk, .rst_n, .addr(reg_addr), .wdata(reg_wdata), .we(reg_we), .rdata(reg_rdata),
     .start, .zq_now, .clear, .write_burst, .read_burst,
     .steps, .override_enable, .override_zq, .override_vref, .override_dly, .override_offset,
-    .override_write_vref, .recal_interval, .zq_settle, .vref_settle, .burst_words, .prbs_pattern,
+    .override_write_vref, .recal_interval, .retrain_interval, .zq_settle, .vref_settle, .burst_words, .prbs_pattern,
     .vref_refresh,
-    .busy(sequencer_busy), .trained, .errors(status_errors), .timeout_step, .train_step,
+    .busy(sequencer_busy), .retraining, .retrains, .trained, .errors(status_errors), .timeout_step, .train_step,
     .zq_busy, .zq_error, .zq_updates, .zq_pu, .zq_pd, .replica_pu, .replica_pd,
     .vref, .dly, .offset(framing), .write_vref, .prbs_errors, .prbs_words, .train_cycles
   );
@@ -106,16 +110,37 @@ module lovpod_ctrl (
   assign error   = |errors;
 
   // BUS ACTIVITY
+  // A burst asked for while training runs waits for its end, so reads and
+  // writes are held off during a retraining instead of being lost.
   logic tx_busy;
   logic train_ren, traffic_ren;
   logic train_busy;
   logic bus_idle;
   logic reading;
   logic [7:0] read_left;
+  logic write_wanted, read_wanted;         // a burst asked for and not started yet
+  logic traffic_hold;
+  logic write_go, read_go;
+  logic fifo_drained;
 
-  assign ren      = train_ren | traffic_ren;
-  assign odt_en   = ren;
-  assign bus_idle = !ren && !reading && !tx_busy && !train_busy && !write_burst && !read_burst;
+  assign ren          = train_ren | traffic_ren;
+  assign odt_en       = ren;
+  assign traffic_hold = train_busy || retraining;
+  assign bus_idle     = !ren && !reading && !tx_busy && !train_busy && !write_burst && !read_burst
+                        && !write_wanted && !read_wanted && fifo_drained;
+  assign write_go     = (write_burst || write_wanted) && !traffic_hold && !ren && !tx_busy;
+  assign read_go      = (read_burst || read_wanted) && !traffic_hold && !tx_busy && !reading && burst_words != '0
+                        && !write_go && !write_wanted;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      write_wanted <= 1'b0;
+      read_wanted  <= 1'b0;
+    end else begin
+      write_wanted <= (write_wanted || write_burst) && !write_go;
+      read_wanted  <= (read_wanted || (read_burst && burst_words != '0)) && !read_go;
+    end
+  end
 
   // ZQ
   logic zq_start_sequence;
@@ -124,10 +149,10 @@ module lovpod_ctrl (
   assign zq_start_any = zq_start_sequence | zq_now;
 
   zq_loop zq (
-    .clk, .rst_n, .start(zq_start_any), .settle_cycles(zq_settle), .recal_interval, .bus_idle,
+    .clk, .rst_n, .start(zq_start_any), .settle_cycles(zq_settle), .recal_interval, .bus_idle, .apply(zq_apply),
     .comp_q(zq_q), .comp_en(zq_en), .comp_clk(zq_clk), .pd_step(zq_pd_step),
     .replica_pu, .replica_pd, .zq_pu(loop_pu), .zq_pd(loop_pd),
-    .busy(zq_busy), .done(zq_done), .error(zq_error), .update_count(zq_updates)
+    .busy(zq_busy), .done(zq_done), .error(zq_error), .pending(zq_pending), .update_count(zq_updates)
   );
 
   // RECEIVE PATH
@@ -143,16 +168,23 @@ module lovpod_ctrl (
     .rst_n, .rclk, .rdata, .ren, .clk, .offset(framing), .clear_flags(fifo_clear | clear),
     .expect_more((train_ren && read_pattern) || (traffic_ren && read_left > (rx_valid ? 8'd1 : 8'd0))),
     .rx_valid, .rx_first, .rx_pair, .rx_word, .overflow(fifo_overflow), .underflow(fifo_underflow),
-    .burst_over
+    .burst_over, .drained(fifo_drained)
   );
 
   // TRAINING
+  // A retraining runs the Vref, re-centring and write-Vref steps from the codes in use.
+  localparam logic [4:0] RETRAIN_STEPS = 5'b11010;
+
   logic train_start, train_abort, train_done, no_window, framing_error, train_tx_start;
+  logic [4:0] train_steps;
+
+  assign train_steps = retraining ? (steps & RETRAIN_STEPS) : steps;
 
   rx_train #(.WRITE_WORDS(WRITE_WORDS), .READ_EXTRA(READ_EXTRA), .READ_SEED(READ_SEED), .WRITE_SEED(WRITE_SEED)) training (
-    .clk, .rst_n, .start(train_start), .abort(train_abort), .steps, .settle_cycles(vref_settle),
-    .initial_vref(override_vref), .initial_dly(override_dly), .initial_offset(override_offset),
-    .initial_write_vref(override_write_vref),
+    .clk, .rst_n, .start(train_start), .abort(train_abort), .steps(train_steps), .settle_cycles(vref_settle),
+    .initial_vref(retraining ? train_vref : override_vref), .initial_dly(retraining ? train_dly : override_dly),
+    .initial_offset(retraining ? train_offset : override_offset),
+    .initial_write_vref(retraining ? train_write_vref : override_write_vref),
     .rx_valid, .rx_first, .rx_pair, .burst_over,
     .ren(train_ren), .read_pattern, .tx_start(train_tx_start), .tx_busy,
     .vref(train_vref), .dly(train_dly), .offset(train_offset), .write_vref(train_write_vref),
@@ -160,12 +192,13 @@ module lovpod_ctrl (
     .trace_valid(), .trace_code(), .trace_count()
   );
 
+  // No retraining while a trained code is overridden, since its sweeps would not reach the slice.
   sequencer start_up (
-    .clk, .rst_n, .start, .clear,
-    .zq_start(zq_start_sequence), .zq_done, .zq_error,
+    .clk, .rst_n, .start, .clear, .retrain_interval((|override_enable[4:1]) ? '0 : retrain_interval), .bus_idle,
+    .zq_start(zq_start_sequence), .zq_done, .zq_error, .zq_busy, .zq_apply,
     .train_start, .train_abort, .train_done, .train_step, .no_window, .framing_error,
     .fifo_overflow, .fifo_underflow, .fifo_clear,
-    .busy(sequencer_busy), .trained, .errors, .timeout_step, .cycles(train_cycles)
+    .busy(sequencer_busy), .retraining, .retrains, .trained, .errors, .timeout_step, .cycles(train_cycles)
   );
 
   // TRANSMIT BURSTS
@@ -190,7 +223,7 @@ module lovpod_ctrl (
     end else begin
       tx_load  <= 1'b0;
       tx_begin <= 1'b0;
-      if (!tx_busy && (train_tx_start || (write_burst && !train_busy && !ren))) begin
+      if (!tx_busy && (train_tx_start || write_go)) begin
         tx_training <= train_tx_start;
         tx_left     <= train_tx_start ? 8'(WRITE_WORDS) : burst_words;
         tx_load     <= 1'b1;
@@ -276,7 +309,7 @@ module lovpod_ctrl (
       read_first  <= 1'b0;
     end else begin
       read_first <= 1'b0;
-      if (!reading && read_burst && !train_busy && !tx_busy && burst_words != '0) begin
+      if (read_go) begin
         traffic_ren <= 1'b1;
         ren_left    <= {1'b0, burst_words} + 9'(READ_EXTRA);
         read_left   <= burst_words;

@@ -23,7 +23,8 @@ module lovpod_regs (
   output logic [5:0]  override_dly,
   output logic [3:0]  override_offset,
   output logic [17:0] override_write_vref,
-  output logic [31:0] recal_interval,
+  output logic [31:0] recal_interval,      // cycles between periodic ZQ searches
+  output logic [31:0] retrain_interval,    // cycles between periodic retrainings
   output logic [7:0]  zq_settle,
   output logic [7:0]  vref_settle,
   output logic [7:0]  burst_words,
@@ -32,6 +33,8 @@ module lovpod_regs (
 
   // STATUS
   input  logic        busy,
+  input  logic        retraining,
+  input  logic [15:0] retrains,
   input  logic        trained,
   input  logic [5:0]  errors,
   input  logic [2:0]  timeout_step,
@@ -74,6 +77,11 @@ module lovpod_regs (
   localparam logic [5:0] VREF_REFRESH       = 6'h12;
   localparam logic [5:0] WRITE_VREF         = 6'h13;
   localparam logic [5:0] OVERRIDE_WRITE_VREF = 6'h14;
+  localparam logic [5:0] RETRAIN_INTERVAL   = 6'h15;
+  localparam logic [5:0] RETRAINS           = 6'h16;
+
+  localparam logic [31:0] ZQ_PERIOD      = 32'd12_800_000;    // 128 ms at 100 MHz
+  localparam logic [31:0] RETRAIN_PERIOD = 32'd102_400_000;   // 1.024 s
 
   function automatic logic [31:0] four_codes(input logic [23:0] codes);
     four_codes = {2'b0, codes[23:18], 2'b0, codes[17:12], 2'b0, codes[11:6], 2'b0, codes[5:0]};
@@ -98,7 +106,8 @@ module lovpod_regs (
       override_dly        <= 6'd32;
       override_offset     <= '0;
       override_write_vref <= {6'd32, 6'd32, 6'd32};
-      recal_interval      <= '0;
+      recal_interval      <= ZQ_PERIOD;
+      retrain_interval    <= RETRAIN_PERIOD;
       zq_settle           <= 8'd16;
       vref_settle         <= 8'd8;
       burst_words         <= 8'd16;
@@ -124,6 +133,7 @@ module lovpod_regs (
           end
           OVERRIDE_WRITE_VREF: override_write_vref <= {wdata[21:16], wdata[13:8], wdata[5:0]};
           RECAL_INTERVAL:     recal_interval <= wdata;
+          RETRAIN_INTERVAL:   retrain_interval <= wdata;
           SETTLE: begin
             zq_settle   <= wdata[7:0];
             vref_settle <= wdata[15:8];
@@ -145,7 +155,7 @@ module lovpod_regs (
       rdata <= '0;
     end else begin
       case (addr)
-        STATUS:             rdata <= {8'd0, zq_updates, zq_error, zq_busy, train_step, timeout_step,
+        STATUS:             rdata <= {7'd0, retraining, zq_updates, zq_error, zq_busy, train_step, timeout_step,
                                       errors, trained, busy};
         STEPS:              rdata <= {27'd0, steps};
         ZQ_CODES:           rdata <= {3'd0, replica_pd, 3'd0, replica_pu, 3'd0, zq_pd, 3'd0, zq_pu};
@@ -158,6 +168,8 @@ module lovpod_regs (
         OVERRIDE_VREF_HIGH: rdata <= four_codes({12'd0, override_vref[35:24]});
         OVERRIDE_TIMING:    rdata <= {20'd0, override_offset, 2'd0, override_dly};
         RECAL_INTERVAL:     rdata <= recal_interval;
+        RETRAIN_INTERVAL:   rdata <= retrain_interval;
+        RETRAINS:           rdata <= {16'd0, retrains};
         SETTLE:             rdata <= {16'd0, vref_settle, zq_settle};
         BURST:              rdata <= {22'd0, prbs_pattern, burst_words};
         PRBS_ERRORS:        rdata <= prbs_errors;

@@ -19,7 +19,8 @@ module rx_fifo (
   output logic [47:0] rx_word,             // 16 symbols from the framing offset
   output logic        overflow,
   output logic        underflow,
-  output logic        burst_over           // ren has been low long enough for the last entry to arrive
+  output logic        burst_over,          // ren has been low long enough for the last entry to arrive
+  output logic        drained              // and every entry of the last burst has left
 );
 
   localparam int DEPTH = 8;
@@ -175,6 +176,8 @@ module rx_fifo (
   logic [47:0] last_entry;
   logic        have_entry;                 // last_entry holds an entry of this burst
   logic        sent_first;
+
+  assign drained = burst_over && count == '0 && !have_entry;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin

@@ -1,15 +1,19 @@
-// Start-up sequencer, ZQ calibration then read and write training, with a time-out on every step.
+// Start-up sequencer, ZQ calibration then read and write training, and periodic retraining, with a time-out on every step.
 
 module sequencer (
   input  logic        clk,
   input  logic        rst_n,
   input  logic        start,
   input  logic        clear,
+  input  logic [31:0] retrain_interval,    // clk cycles from one training to the next retraining, 0 stops them
+  input  logic        bus_idle,            // no burst is running or waiting
 
   // ZQ
   output logic        zq_start,
   input  logic        zq_done,
   input  logic        zq_error,
+  input  logic        zq_busy,
+  output logic        zq_apply,            // held codes of a periodic search go to the driver
 
   // TRAINING
   output logic        train_start,
@@ -22,8 +26,10 @@ module sequencer (
   input  logic        fifo_underflow,
   output logic        fifo_clear,
 
-  output logic        busy,
-  output logic        trained,             // the last start ended without an error
+  output logic        busy,                // start-up
+  output logic        retraining,          // a periodic retraining holds the bus
+  output logic [15:0] retrains,            // periodic retrainings since the last start
+  output logic        trained,             // the last training ended without an error
   output logic [5:0]  errors,              // zq, no window, framing, overflow, underflow, time-out
   output logic [2:0]  timeout_step,        // 0 is ZQ
   output logic [31:0] cycles               // from start to the end of training
@@ -41,13 +47,28 @@ module sequencer (
     endcase
   endfunction
 
-  typedef enum logic [1:0] {IDLE, ZQ, TRAIN} state_t;
+  typedef enum logic [1:0] {IDLE, ZQ, TRAIN, APPLY} state_t;
 
-  state_t     state;
-  logic [2:0] step_seen;
+  state_t      state;
+  logic [2:0]  step_seen;
   logic [11:0] step_cycles;
+  logic        periodic;                   // the training now running is a periodic retraining
+  logic [31:0] retrain_count;
+  logic        retrain_due;
 
-  assign busy = state != IDLE;
+  assign busy        = state != IDLE && !periodic;
+  assign retraining  = state != IDLE && periodic;
+  assign retrain_due = trained && retrain_interval != '0 && retrain_count >= retrain_interval;
+
+  // RETRAINING TIMER
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      retrain_count <= '0;
+    else if (state != IDLE || !trained)
+      retrain_count <= '0;
+    else if (retrain_count < retrain_interval)
+      retrain_count <= retrain_count + 32'd1;
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -62,7 +83,11 @@ module sequencer (
       cycles       <= '0;
       step_seen    <= '0;
       step_cycles  <= '0;
+      periodic     <= 1'b0;
+      zq_apply     <= 1'b0;
+      retrains     <= '0;
     end else begin
+      zq_apply    <= 1'b0;
       zq_start    <= 1'b0;
       train_start <= 1'b0;
       train_abort <= 1'b0;
@@ -83,8 +108,24 @@ module sequencer (
             timeout_step <= '0;
             cycles       <= '0;
             step_cycles  <= '0;
+            periodic     <= 1'b0;
+            retrains     <= '0;
             state        <= ZQ;
+          end else if (retrain_due && bus_idle && !zq_busy) begin
+            zq_apply   <= 1'b1;
+            fifo_clear <= 1'b1;
+            periodic   <= 1'b1;
+            state      <= APPLY;
           end
+        end
+
+        // The driver and ODT take their new codes a cycle before the retraining starts.
+        APPLY: begin
+          train_start <= 1'b1;
+          step_seen   <= '0;
+          step_cycles <= '0;
+          retrains    <= retrains + 16'd1;
+          state       <= TRAIN;
         end
 
         ZQ: begin
@@ -108,7 +149,7 @@ module sequencer (
         end
 
         TRAIN: begin
-          cycles <= cycles + 32'd1;
+          if (!periodic) cycles <= cycles + 32'd1;
           if (train_step != step_seen) begin
             step_seen   <= train_step;
             step_cycles <= '0;

@@ -7,6 +7,7 @@ module zq_loop (
   input  logic [7:0]  settle_cycles,       // replica settling after a code change
   input  logic [31:0] recal_interval,      // clk cycles between searches, 0 stops them
   input  logic        bus_idle,            // driver codes may change in this cycle
+  input  logic        apply,               // a retraining starts, so held codes go to the driver now
   input  logic        comp_q,              // pull-up step: 1 while the replica is stronger than the reference
                                            // pull-down step: 1 while the replica pull-down is weaker
   output logic        comp_en,
@@ -19,6 +20,7 @@ module zq_loop (
   output logic        busy,
   output logic        done,                // one cycle when a search has ended, after any copy
   output logic        error,               // the last search ran out of the trim range
+  output logic        pending,             // a periodic search's codes wait for the next retraining
   output logic [7:0]  update_count         // searches copied to the driver
 );
 
@@ -38,6 +40,9 @@ module zq_loop (
   logic [31:0] recal_count;
   logic        calibrated;
   logic        recal_due;
+  logic        periodic;                   // the search now running was started by the timer
+  logic [4:0]  held_pu;
+  logic [4:0]  held_pd;
 
   // A hit keeps the trial bit. The pull-up keeps codes that are still too
   // weak and the pull-down search lands one above the last weak code, so the
@@ -80,12 +85,30 @@ module zq_loop (
       error        <= 1'b0;
       calibrated   <= 1'b0;
       update_count <= '0;
+      periodic     <= 1'b0;
+      pending      <= 1'b0;
+      held_pu      <= MID_CODE;
+      held_pd      <= MID_CODE;
     end else begin
       done <= 1'b0;
+
+      // A periodic search's codes reach the driver and ODT only as a
+      // retraining starts, because one code moves a write or read eye by
+      // about 8 mV until the Vrefs are trained again.
+      if (apply && pending) begin
+        zq_pu        <= held_pu;
+        zq_pd        <= held_pd;
+        pending      <= 1'b0;
+        update_count <= update_count + 8'd1;
+      end
+
+      // A search asked for while a periodic one runs takes over its result.
+      if (start && state != IDLE) periodic <= 1'b0;
 
       case (state)
         IDLE: begin
           if (start || recal_due) begin
+            periodic   <= !start;
             comp_en    <= 1'b1;
             pd_step    <= 1'b0;
             trial      <= MID_CODE;
@@ -139,6 +162,16 @@ module zq_loop (
             zero_check <= 1'b0;
             wait_count <= settle_cycles;
             state      <= SETTLE;
+          end else if (periodic) begin
+            comp_clk   <= 1'b0;
+            replica_pd <= found;
+            comp_en    <= 1'b0;
+            held_pu    <= replica_pu;
+            held_pd    <= found;
+            pending    <= 1'b1;
+            error      <= 1'b0;
+            done       <= 1'b1;
+            state      <= IDLE;
           end else begin
             comp_clk   <= 1'b0;
             replica_pd <= found;
@@ -154,6 +187,7 @@ module zq_loop (
             zq_pd        <= replica_pd;
             error        <= 1'b0;
             calibrated   <= 1'b1;
+            pending      <= 1'b0;
             update_count <= update_count + 8'd1;
             done         <= 1'b1;
             state        <= IDLE;

@@ -186,3 +186,28 @@ def test_merge_without_bringup_tt_compares_the_reference_runs(second, failures):
     merged = run.merge(shards, results)
     assert merged["cases"].get("bringup_tt", 0) == failures
     assert "bringup_tt" not in merged["codes"]
+
+
+def _register_addresses(text):
+    import re
+    found = {name: int(value, 16) for name, value in
+             re.findall(r"localparam logic \[5:0\] (\w+)\s*= 6'h([0-9a-f]+);", text)}
+    if not found:
+        raise ValueError("no register addresses in the text")
+    return found
+
+
+def test_bench_register_map_matches_the_rtl():
+    rtl = _register_addresses((ROOT / "rtl" / "lovpod_regs.sv").read_text())
+    names = ["CONTROL", "STATUS", "STEPS", "ZQ_CODES", "VREF_LOW", "VREF_HIGH", "TIMING", "OVERRIDE", "OVERRIDE_ZQ",
+             "OVERRIDE_VREF_LOW", "OVERRIDE_VREF_HIGH", "OVERRIDE_TIMING", "RECAL_INTERVAL", "SETTLE", "BURST",
+             "PRBS_ERRORS", "PRBS_WORDS", "TRAIN_CYCLES", "VREF_REFRESH", "WRITE_VREF", "OVERRIDE_WRITE_VREF",
+             "RETRAIN_INTERVAL", "RETRAINS"]
+    assert sorted(rtl) == sorted(names)
+    for name in names:
+        assert getattr(lane_model, name) == rtl[name], name
+
+
+def test_register_reader_fails_on_text_without_addresses():
+    with pytest.raises(ValueError, match="no register addresses"):
+        _register_addresses("module lovpod_regs; endmodule")

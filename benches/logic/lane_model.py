@@ -15,6 +15,7 @@ TRAINING_SEED = 0x7F
 TRAINING_SYMBOLS = 32768
 CHUNK_EDGES = 64
 POSTAMBLE_SYMBOLS = 16         # 8 strobe cycles after the last symbol of a burst
+TAIL_SYMBOLS = 64              # idle symbols after a burst's data in the bench's stream
 FIRST_SYMBOL_EDGE = 1          # strobe edges of a read burst ahead of its first symbol, at framing 0
 NOMINAL_VREF = [40, 32, 32, 40, 32, 32]
 
@@ -22,7 +23,7 @@ NOMINAL_VREF = [40, 32, 32, 40, 32, 32]
 CONTROL, STATUS, STEPS, ZQ_CODES, VREF_LOW, VREF_HIGH, TIMING, OVERRIDE = range(8)
 OVERRIDE_ZQ, OVERRIDE_VREF_LOW, OVERRIDE_VREF_HIGH, OVERRIDE_TIMING = range(8, 12)
 RECAL_INTERVAL, SETTLE, BURST, PRBS_ERRORS, PRBS_WORDS, TRAIN_CYCLES, VREF_REFRESH = range(12, 19)
-WRITE_VREF, OVERRIDE_WRITE_VREF = range(19, 21)
+WRITE_VREF, OVERRIDE_WRITE_VREF, RETRAIN_INTERVAL, RETRAINS = range(19, 23)
 
 ERROR_NAMES = ["zq_range", "no_window", "framing", "fifo_overflow", "fifo_underflow", "timeout"]
 STEP_NAMES = {1: "strobe", 2: "vref", 3: "framing", 4: "recentre", 5: "write_vref"}
@@ -104,6 +105,7 @@ class Bench:
                                        params.zq_settle_s, prefix="zq_", step="zq_pd_step")
         self.pattern = training_pattern()
         self.stored = []
+        self.training_stored = []          # the DRAM keeps training bursts apart from data
         self.inject = {}                   # stored symbol index to a wrong symbol, for PRBS checks
         self.write_bursts = []
         self.read_bursts = 0
@@ -278,41 +280,49 @@ class Bench:
             self.write_symbols = []
             self.write_codes = [(value(self.dut.write_vref) >> (6 * j)) & 63 for j in range(3)]
             self.write_vref_en = value(self.dut.vref_en)
+            self.write_training = value(self.dut.tx_training)
         self.write_symbols.extend(symbols)
 
     def finish_write(self):
         self.writing = False
         symbols = np.array(self.write_symbols, dtype=int)
         sampled = self.model.write_samples(symbols)
-        self.stored = list(self.model.dram_symbols(sampled, self.write_codes))
+        kept = list(self.model.dram_symbols(sampled, self.write_codes))
+        if self.write_training:
+            self.training_stored = kept
+        else:
+            self.stored = kept
         self.write_bursts.append({"symbols": len(symbols), "codes": self.write_codes,
-                                  "errors": int(np.sum(np.array(self.stored) != symbols)),
+                                  "errors": int(np.sum(np.array(kept) != symbols)),
                                   "vref_en": self.write_vref_en, "sent": list(symbols)})
 
     # READ BURST
-    def burst_stream(self):
+    def burst_stream(self, training=False):
         """DRAM symbols of a read burst. Strobe edge k samples about symbol k + 1, so the
-        burst's first symbol reaches the logic's stream at the case's framing offset."""
+        burst's first symbol reaches the logic's stream at the case's framing offset. A read
+        during training returns the last training burst written, any other the last data burst."""
         lead = self.framing + FIRST_SYMBOL_EDGE
         if self.read_pattern:
             body = self.pattern
+        elif training:
+            body = list(self.training_stored)
         else:
             body = list(self.stored)
             for index, symbol in self.inject.items():
                 if index < len(body):
                     body[index] = symbol
-        return np.array([0] * lead + list(body) + [0] * 64, dtype=int), lead
+        return np.array([0] * lead + list(body) + [0] * TAIL_SYMBOLS, dtype=int), lead
 
     async def receive(self, ren_rise_s):
         """rclk and rdata of one burst. The training pattern runs while ren is high; stored
         data stops after POSTAMBLE_SYMBOLS, as the DRAM's strobe does, even if ren stays high."""
         dut = self.dut
         self.read_bursts += 1
-        stream, lead = self.burst_stream()
+        stream, lead = self.burst_stream(training=bool(value(dut.train_busy)))
         if self.read_pattern:
             last_word = None
         else:
-            sampled = lead + len(self.stored) + POSTAMBLE_SYMBOLS - step_shift(self.p, self.dly)
+            sampled = len(stream) - TAIL_SYMBOLS + POSTAMBLE_SYMBOLS - step_shift(self.p, self.dly)
             last_word = 1 + sampled // 8
         span = int(math.ceil(len(self.p.read_step) * self.p.edge_dt_s / UI_S)) + 2
         await Timer(self.rclk_latency_ns + self.rclk_phase_ns, unit="ns")

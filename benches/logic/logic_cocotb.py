@@ -14,8 +14,8 @@ import expect
 from analog import value
 from lane_model import (BURST, CLOCK_NS, CONTROL, NOMINAL_VREF, OVERRIDE, OVERRIDE_TIMING, OVERRIDE_VREF_HIGH,
                         OVERRIDE_VREF_LOW, OVERRIDE_WRITE_VREF, OVERRIDE_ZQ, PRBS_ERRORS, PRBS_WORDS, RECAL_INTERVAL,
-                        SETTLE, STATUS, STEPS, TIMING, VREF_REFRESH, WRITE_VREF, ZQ_CODES, Bench, CheckTimeout,
-                        with_dram_write_vrefs)
+                        RETRAIN_INTERVAL, RETRAINS, SETTLE, STATUS, STEPS, TIMING, VREF_REFRESH, WRITE_VREF, ZQ_CODES,
+                        Bench, CheckTimeout, with_dram_write_vrefs)
 from model import mta
 from model.interface import LaneModel, ModelParams
 
@@ -35,7 +35,7 @@ PEAK_EARLY_DLY = 16            # leaves the slowly closing side of a mirrored ey
 PEAK_OFFSET = 8                # dly codes between the tallest eye and the centre of the strobe window
 FRAMING_ONLY = 0b00100
 NOMINAL_VREF_BUS = sum(code << (6 * s) for s, code in enumerate(NOMINAL_VREF))
-NEEDS_REFERENCE = ("framing", "rclk_sweep", "reset", "recal", "slow_dac", "fractional", "write_vref",
+NEEDS_REFERENCE = ("framing", "rclk_sweep", "reset", "recal", "retrain", "slow_dac", "fractional", "write_vref",
                    "registers", "vref_refresh")
 # Noise seed 6 once kept the last candidate of the tt scan, beside the steep side of the eye. In the deep
 # dip the Vref edges move 3 to 6 codes out between the strobe window's centre and the kept dly.
@@ -58,6 +58,13 @@ RETRAIN_DLY = 30
 RETRAIN_LEAN = (3, -3, 3, -3, 3, -3)   # given Vrefs off the model's best codes at RETRAIN_DLY
 REFRESH_DEFAULT = 200          # cycles, 2 us
 REFRESH_ON = 8                 # cycles, 80 ns, against 22 ns for the DAC to come within half an LSB
+ZQ_PERIOD = 12_800_000         # reset intervals in cycles, 128 ms and 1.024 s
+RETRAIN_PERIOD = 102_400_000
+RETRAIN_ZQ_INTERVAL = 600      # the intervals of case retrain, in cycles
+RETRAIN_EVERY = 1500
+RETRAIN_DRIFT = 1.06           # replica resistance after the drift
+RETRAIN_STROBE_S = 20e-12      # strobe delay added by the drift, the top of its -40 to 105 C move
+RETRAIN_ROUNDS = 40            # traffic rounds at most while waiting for two retrainings
 LONG_WRITE_WORDS = 255
 
 
@@ -306,10 +313,12 @@ async def case_reset_mid_training(bench, check, reference):
 
 
 async def case_recalibration(bench, check, params, reference):
-    """Replica drifts during traffic: the driver follows only at idle, after a good search."""
+    """Replica drifts during traffic: a requested search reaches the driver at idle, periodic ones
+    only wait for the next retraining, and a failed search leaves the waiting codes alone."""
     changes = []
     await set_codes(bench, reference)
     await bench.write(OVERRIDE, 0b11110)
+    await bench.write(RETRAIN_INTERVAL, 0)
     await bench.write(CONTROL, 1 << 1)
     await bench.wait_for(lambda: value(bench.dut.zq.done) == 1, 1000, "first ZQ search")
 
@@ -321,41 +330,160 @@ async def case_recalibration(bench, check, params, reference):
             codes = (value(bench.dut.zq_pu), value(bench.dut.zq_pd))
             if before is not None and codes != before:
                 changes.append({"codes": codes, "ren": value(bench.dut.ren), "wen": value(bench.dut.wen),
-                                "tx": value(bench.dut.tx_busy), "replica": (value(bench.dut.replica_pu),
-                                                                          value(bench.dut.replica_pd)),
-                                "error": value(bench.dut.zq.error)})
+                                "tx": value(bench.dut.tx_busy)})
             before = codes
 
     watcher = cocotb.start_soon(watch_driver())
-    drift = 1.06
-    bench.model.p.replica_pu_ohm = [r * drift for r in params.replica_pu_ohm]
-    bench.model.p.replica_pd_ohm = [r * drift for r in params.replica_pd_ohm]
+    settled = (value(bench.dut.zq_pu), value(bench.dut.zq_pd))
+    bench.model.p.replica_pu_ohm = [r * RETRAIN_DRIFT for r in params.replica_pu_ohm]
+    bench.model.p.replica_pd_ohm = [r * RETRAIN_DRIFT for r in params.replica_pd_ohm]
     await bench.write(RECAL_INTERVAL, 400)
     for _ in range(6):
         await traffic(bench, 48, reads=1)
-    check(len(changes) >= 1, "recal: the driver never took the drifted codes")
+    held = (value(bench.dut.zq.held_pu), value(bench.dut.zq.held_pd))
+    check(value(bench.dut.zq.pending) == 1, "recal: no periodic search is waiting for a retraining")
+    check(not changes and (value(bench.dut.zq_pu), value(bench.dut.zq_pd)) == settled,
+          f"recal: the driver took periodic codes without a retraining {changes}")
+    check(held != settled, f"recal: the periodic searches kept {held} after the drift")
+
+    # a requested search goes to the driver at the next idle cycle
+    await bench.write(RECAL_INTERVAL, 0)
+    await bench.wait_for(lambda: value(bench.dut.zq.busy) == 0, 1000, "the last periodic search")
+    updates = value(bench.dut.zq.update_count)
+    await bench.write(CONTROL, 1 << 1)
+    await traffic(bench, 48, reads=1)
+    await bench.wait_for(lambda: value(bench.dut.zq.busy) == 0, 1000, "requested ZQ search")
+    driver = (value(bench.dut.zq_pu), value(bench.dut.zq_pd))
+    check(value(bench.dut.zq.update_count) == updates + 1
+          and all(abs(a - b) <= ZQ_CODE_TOLERANCE for a, b in zip(driver, held)),
+          f"recal: the requested search gave {driver} in {value(bench.dut.zq.update_count) - updates} copies, "
+          f"the periodic ones {held}")
+    await bench.write(RECAL_INTERVAL, 400)
     for change in changes:
         check(not (change["ren"] or change["wen"] or change["tx"]),
               f"recal: driver codes changed during a burst {change}")
-        check(change["codes"] == change["replica"] and not change["error"],
-              f"recal: driver took {change['codes']} but the search found {change['replica']}")
 
-    # Failing searches leave the driver alone.
-    settled = (value(bench.dut.zq_pu), value(bench.dut.zq_pd))
+    # Failing searches leave the driver and the waiting codes alone.
+    await bench.wait_for(lambda: value(bench.dut.zq.pending) == 1, 2000, "a periodic search after the request")
     count = len(changes)
+    held = (value(bench.dut.zq.held_pu), value(bench.dut.zq.held_pd))
     bench.comparator.decide = bench.zq_decider(3.0)
     for _ in range(4):
         await traffic(bench, 48, reads=1)
     status = await bench.read(STATUS)
     check(status >> 15 & 1, f"recal: failed search raised no error (status {status:#x})")
-    check(len(changes) == count and (value(bench.dut.zq_pu), value(bench.dut.zq_pd)) == settled,
+    check(len(changes) == count and (value(bench.dut.zq_pu), value(bench.dut.zq_pd)) == driver,
           "recal: driver codes moved after a failed search")
-    await bench.write(RECAL_INTERVAL, 0)
-    await bench.write(OVERRIDE, 0)
+    check((value(bench.dut.zq.held_pu), value(bench.dut.zq.held_pd)) == held,
+          "recal: a failed search replaced the codes waiting for a retraining")
+    await bench.write(RECAL_INTERVAL, ZQ_PERIOD)
+    await bench.write(RETRAIN_INTERVAL, RETRAIN_PERIOD)
     bench.comparator.decide = bench.zq_decider(1.0)
     bench.model.p.replica_pu_ohm = list(params.replica_pu_ohm)
     bench.model.p.replica_pd_ohm = list(params.replica_pd_ohm)
     watcher.cancel()
+
+
+async def retrain_traffic(bench, words):
+    """One PRBS write burst and its read, either of which may wait for a retraining; (errors, words)."""
+    dut = bench.dut
+    await bench.write(BURST, words | 1 << 8)
+    await bench.write(CONTROL, 1 << 3)
+    await bench.wait_for(lambda: value(dut.wen) == 1 and value(dut.tx_training) == 0, 4000, "write burst")
+    await bench.wait_for(lambda: value(dut.tx_busy) == 0 and not bench.writing, words + 40, "end of write burst")
+    await bench.cycles(10)
+    await bench.write(CONTROL, 1 << 4)
+    await bench.wait_for(lambda: value(dut.traffic_ren) == 1, 4000, "read burst")
+    await bench.wait_for(lambda: value(dut.reading) == 0, words + 300, "end of read burst")
+    await bench.cycles(12)
+    return await bench.read(PRBS_ERRORS), await bench.read(PRBS_WORDS)
+
+
+async def case_retrain(bench, check, params, reference):
+    """Periodic ZQ searches and retrainings during traffic, with the intervals programmed short, after
+    the replica and the strobe drifted. Reads and writes wait for a retraining, and the driver takes
+    the periodic ZQ codes only as one starts."""
+    drifted = dataclasses.replace(params, replica_pu_ohm=[r * RETRAIN_DRIFT for r in params.replica_pu_ohm],
+                                  replica_pd_ohm=[r * RETRAIN_DRIFT for r in params.replica_pd_ohm],
+                                  strobe_delay_s=[d + RETRAIN_STROBE_S for d in params.strobe_delay_s])
+
+    # start-up from the reference codes, framing alone
+    await set_codes(bench, reference)
+    await bench.write(OVERRIDE, 0)
+    await bench.write(STEPS, FRAMING_ONLY)
+    start = await bench.train(limit=TRAINING_LIMIT)
+    await bench.write(STEPS, 0x1F)
+    check(start["trained"], f"retrain: start-up failed, errors {start['errors']}")
+
+    blocked = []
+    driver = []
+    applied = []
+
+    async def watch():
+        before = (value(bench.dut.zq_pu), value(bench.dut.zq_pd))
+        cycle = 0
+        while True:
+            await RisingEdge(bench.dut.clk)
+            await ReadOnly()
+            cycle += 1
+            if value(bench.dut.zq_apply):
+                applied.append(cycle)
+            retraining = value(bench.dut.retraining)
+            traffic_write = value(bench.dut.wen) and not value(bench.dut.tx_training)
+            if retraining and (value(bench.dut.traffic_ren) or traffic_write):
+                blocked.append(cycle)
+            codes = (value(bench.dut.zq_pu), value(bench.dut.zq_pd))
+            if codes != before:
+                driver.append({"cycle": cycle, "codes": codes, "retraining": retraining,
+                               "burst": value(bench.dut.ren) or value(bench.dut.tx_busy)})
+            before = codes
+
+    watcher = cocotb.start_soon(watch())
+    bench.use(drifted)
+    await bench.write(RECAL_INTERVAL, RETRAIN_ZQ_INTERVAL)
+    await bench.write(RETRAIN_INTERVAL, RETRAIN_EVERY)
+    rounds = 0
+    for _ in range(RETRAIN_ROUNDS):
+        rounds += 1
+        errors, words = await retrain_traffic(bench, 48)
+        check(errors == 0 and words == 48, f"retrain: round {rounds}, {errors} errors in {words} words")
+        if await bench.read(RETRAINS) >= 2:
+            break
+
+    # a read asked for during a retraining waits for its end
+    await bench.wait_for(lambda: value(bench.dut.retraining) == 1, RETRAIN_EVERY + 3000, "a retraining")
+    await bench.write(CONTROL, 1 << 4)
+    await bench.wait_for(lambda: value(bench.dut.traffic_ren) == 1, 4000, "the held read")
+    check(value(bench.dut.retraining) == 0, "retrain: the held read started during the retraining")
+    await bench.wait_for(lambda: value(bench.dut.reading) == 0, 400, "end of the held read")
+    await bench.cycles(12)
+    errors, words = await bench.read(PRBS_ERRORS), await bench.read(PRBS_WORDS)
+    check(errors == 0 and words == 48, f"retrain: held read {errors} errors in {words} words")
+
+    await bench.write(RETRAIN_INTERVAL, 0)
+    await bench.write(RECAL_INTERVAL, 0)
+    await bench.wait_for(lambda: value(bench.dut.retraining) == 0 and value(bench.dut.zq.busy) == 0, 4000,
+                         "end of the last retraining")
+    watcher.cancel()
+    found = await bench.codes()
+    retrains = await bench.read(RETRAINS)
+    check(retrains >= 2, f"retrain: {retrains} retrainings in {rounds} traffic rounds")
+    check(found["trained"] and not any(found["errors"].values()), f"retrain: status {found['status']:#x}")
+    check(not blocked, f"retrain: traffic ran during a retraining at cycles {blocked[:4]}")
+    check(driver, "retrain: the driver never took the drifted ZQ codes")
+    for change in driver:
+        check(change["cycle"] - 1 in applied and not change["burst"],
+              f"retrain: driver codes changed outside the start of a retraining {change}")
+    code_checks(check, drifted, found, "retrain", judge_dly=False)
+    before, after = expect.eye_height(drifted, reference["dly"]), expect.eye_height(drifted, found["dly"])
+    check(after >= before, f"retrain: eye {after * 1e3:.0f} mV at dly {found['dly']}, "
+                           f"{before * 1e3:.0f} mV at the start-up dly {reference['dly']}")
+    bench.result["retrain"] = {"retrains": retrains, "rounds": rounds, "dly": [reference["dly"], found["dly"]],
+                               "zq": [found["zq_pu"], found["zq_pd"]], "vref": found["vref"],
+                               "write_vref": found["write_vref"]}
+    bench.use(params)
+    await bench.write(RECAL_INTERVAL, ZQ_PERIOD)
+    await bench.write(RETRAIN_INTERVAL, RETRAIN_PERIOD)
 
 
 async def case_slow_dac(bench, check, params, reference):
@@ -373,7 +501,8 @@ async def case_slow_dac(bench, check, params, reference):
 async def case_registers(bench, check, found):
     # reset values
     await bench.reset()
-    expected = {STEPS: 0x1F, OVERRIDE: 0, RECAL_INTERVAL: 0, SETTLE: 0x0810, BURST: 0x110,
+    expected = {STEPS: 0x1F, OVERRIDE: 0, RECAL_INTERVAL: ZQ_PERIOD, RETRAIN_INTERVAL: RETRAIN_PERIOD,
+                SETTLE: 0x0810, BURST: 0x110,
                 OVERRIDE_TIMING: 0x20, OVERRIDE_WRITE_VREF: 0x202020, OVERRIDE_VREF_LOW: 0x28202028,
                 OVERRIDE_VREF_HIGH: 0x2020,
                 OVERRIDE_ZQ: 0x1010, VREF_REFRESH: REFRESH_DEFAULT}
@@ -382,7 +511,8 @@ async def case_registers(bench, check, found):
         check(got == wanted, f"registers: {address:#x} resets to {got:#x}, not {wanted:#x}")
 
     # write and read back, two patterns each way
-    writable = {STEPS: 0x1F, OVERRIDE: 0x1F, RECAL_INTERVAL: 0xFFFFFFFF, SETTLE: 0xFFFF, BURST: 0x3FF,
+    writable = {STEPS: 0x1F, OVERRIDE: 0x1F, RECAL_INTERVAL: 0xFFFFFFFF, RETRAIN_INTERVAL: 0xFFFFFFFF,
+                SETTLE: 0xFFFF, BURST: 0x3FF,
                 OVERRIDE_TIMING: 0x0F3F, OVERRIDE_WRITE_VREF: 0x3F3F3F, OVERRIDE_VREF_LOW: 0x3F3F3F3F,
                 OVERRIDE_VREF_HIGH: 0x3F3F,
                 OVERRIDE_ZQ: 0x1F1F, VREF_REFRESH: 0xFFFF}
@@ -789,6 +919,7 @@ async def logic_bench(dut):
                                   ("rclk_sweep", case_rclk_sweep),
                                   ("reset", case_reset_mid_training),
                                   ("recal", case_recalibration, params),
+                                  ("retrain", case_retrain, params),
                                   ("slow_dac", case_slow_dac, params),
                                   ("fractional", case_fractional_edges, params),
                                   ("write_vref", case_write_vref, params),

@@ -18,17 +18,17 @@ from model.interface import DLY_CODES, VREF_CODES, ZQ_CODES, ModelParams  # noqa
 
 PARAMS = sim.ROOT / "tests" / "cases" / "model_params_tt.json"
 CASES = ["bringup_tt", "bringup_slow", "bringup_fast", "small_eye", "recentre", "peak_offset", "zq_high", "zq_low",
-         "vref_bias", "no_eye", "lost_strobe", "framing", "rclk_sweep", "reset", "recal", "slow_dac", "fractional",
-         "write_vref", "registers", "vref_refresh"]
+         "vref_bias", "no_eye", "lost_strobe", "framing", "rclk_sweep", "reset", "recal", "retrain", "slow_dac",
+         "fractional", "write_vref", "registers", "vref_refresh"]
 # Four simulators at once, each its own Icarus and its own folder, balanced by the case seconds of a whole run
-# on a loaded machine (recentre 151 s, rclk_sweep 92, peak_offset 64, vref_refresh 53, each bring-up 21 to 38).
-# Every shard that needs the reference codes runs bringup_tt first from the same seed; the first shard's is the
-# one counted, the others must match it.
+# on a loaded machine (recentre 117 s, peak_offset 61, rclk_sweep 54, each bring-up 26 to 38, small_eye 35,
+# retrain 33, reset 31). Every shard that needs the reference codes runs bringup_tt first from the same seed;
+# the first shard's is the one counted, the others must match it.
 SHARDS = [["bringup_tt", "recentre", "framing"],
-          ["rclk_sweep", "peak_offset"],
-          ["bringup_fast", "bringup_slow", "vref_refresh", "vref_bias", "fractional", "zq_high", "zq_low", "no_eye",
+          ["rclk_sweep", "peak_offset", "fractional", "registers"],
+          ["bringup_fast", "bringup_slow", "vref_refresh", "vref_bias", "slow_dac", "zq_high", "zq_low", "no_eye",
            "lost_strobe"],
-          ["small_eye", "reset", "write_vref", "slow_dac", "recal", "registers"]]
+          ["small_eye", "reset", "write_vref", "recal", "retrain"]]
 assert sorted(sum(SHARDS, [])) == sorted(CASES)
 
 # expected lengths of the list fields, outermost first

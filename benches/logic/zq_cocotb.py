@@ -38,6 +38,7 @@ async def search(dut, request):
         getattr(dut, name).value = 0
     dut.settle_cycles.value = request["settle_cycles"]
     dut.recal_interval.value = 0
+    dut.apply.value = 0
 
     comparator = ZqComparator(dut, decide, request["settle_s"])
     cocotb.start_soon(comparator.watch_codes())
