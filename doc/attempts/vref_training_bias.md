@@ -112,4 +112,22 @@ since the vref bench's ideals come from the pattern too.
 
 ## Vref bench over the 20 samples
 
-Pending the run below.
+`signoff sim signoff/lovpod.toml vref --corner tt --samples 20 -j 2` on commit 933f295 (schematic of
+the slicers and DACs, training on the model through the logic) meets the row at 8.88 mV worst
+(sample 4, slicer 3), against the specification's 15 mV and the plan's 11 mV budget. The samples'
+worst residuals run from 2.23 to 8.88 mV, with a median of 5.13 mV.
+
+| Slicer | Mean residual (mV) | Sigma (mV) | Range (mV) |
+|---|---|---|---|
+| 0 | +1.74 | 2.31 | -3.04 to +6.90 |
+| 1 | +1.08 | 2.73 | -4.41 to +5.44 |
+| 2 | +0.58 | 2.44 | -4.41 to +4.39 |
+| 3 | -0.25 | 4.29 | -7.20 to +8.88 |
+| 4 | +1.03 | 3.19 | -5.05 to +5.85 |
+| 5 | +1.38 | 2.15 | -1.44 to +7.85 |
+
+Before these changes the row stood at 14.68 mV worst over the same 20 samples, on the old RTL and
+the old ideals. Taken against the old ideals (this run's thresholds, each sample's ideals worked out
+again at its dly), this run's worst is 10.69 mV and the means are +4.82, +3.65, -0.97, -3.33, -1.54
+and +2.93 mV, so most of the gain comes from the RTL. The lane at the three corners was not run on
+this RTL.
