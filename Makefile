@@ -32,6 +32,19 @@ test: venv
 lane: venv
 	signoff sim signoff/lovpod.toml lane --corner tt
 
+# LANE AT SS, 1.71 V, -40 C
+# The ramp reaches ss at -40 C, which no locked corner does. The run's figures go to a committed
+# record, failures too. Not run by CI.
+.PHONY: lane-ss-cold
+LANE_SS_COLD = signoff sim signoff/lovpod.toml lane --corner ss_hot --at temp=-40
+lane-ss-cold: venv
+	mkdir -p build/signoff
+	$(LANE_SS_COLD) --out build/signoff/lane_ss_cold > build/signoff/lane_ss_cold.out 2>&1; \
+	status=$$?; \
+	$(PYTHON) benches/lane.py --record build/signoff/lane_ss_cold runs/lane_ss_cold.csv \
+	    "make lane-ss-cold ($(LANE_SS_COLD))" $$status; \
+	exit $$status
+
 lane-corners: venv
 	for corner in $(CORNERS); do signoff sim signoff/lovpod.toml lane --corner $$corner || exit 1; done
 
@@ -61,9 +74,11 @@ model-corners: venv
 	for corner in $(CORNERS); do \
 	  signoff sim signoff/lovpod.toml model --corner $$corner --out build/signoff/model_$$corner || exit 1; done
 
+# MODEL_RUN names the runs in the plot's title
+MODEL_RUN ?= make model-corners at commit $(shell git rev-parse --short HEAD), schematic
 model-plot: venv
 	$(PYTHON) benches/plot_margin.py $(foreach corner,$(CORNERS),build/signoff/model_$(corner)/spec/model/$(corner)/command.log) \
-	    --out doc/plots/margin_scan.png
+	    --out doc/plots/margin_scan.png --run "$(MODEL_RUN)"
 
 # LOGIC
 .PHONY: logic logic-params logic-lint logic-trace

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 
+import csv
 import os
 import pathlib
+import re
 import subprocess
 import sys
 import time
@@ -15,7 +17,8 @@ sys.path.insert(1, str(ROOT / "benches"))
 
 import model_bench  # noqa: E402
 from model import channel, dram, measure, mta, rawfile, rtl  # noqa: E402
-from model.eye import read_path  # noqa: E402
+from model import eye as model_eye  # noqa: E402
+from model.eye import read_path, write_path  # noqa: E402
 
 # BURST SHAPE
 # Each direction runs as PIECES transients at once. Piece p starts at burst
@@ -124,6 +127,14 @@ def model_read_instant(params, dly, logic_offset):
     return 0.5 * UI + params.read_strobe_s + params.strobe_delay_s[dly] - shift * UI
 
 
+def instant_error(lane_instant, model_instant):
+    """Absolute difference of the lane's and the model's sampling instants."""
+    values = np.array([lane_instant, model_instant], dtype=float)
+    if not np.all(np.isfinite(values)):
+        raise ValueError(f"sampling instants {lane_instant} and {model_instant} must be finite")
+    return float(abs(values[0] - values[1]))
+
+
 def farthest_offset(reference, offsets):
     """The offset farthest from the reference, the first of equals."""
     if len(offsets) == 0:
@@ -137,6 +148,111 @@ def model_error(params, eye):
     v = read_path(params).wave(eye.symbols, when)
     _, height = measure.inner_eye(v, eye.symbols[eye.counted])
     return height, abs(height - eye.height) / eye.height * 100
+
+
+def model_eyes(params, codes):
+    """The model's 1e-12 read and write eyes at the lane's codes, and its slicers that do not resolve."""
+    read = model_eye.read_eye(params, codes.strobe_dly, list(codes.vref))
+    write = model_eye.write_eye(params, list(codes.write_vref))
+    unresolved = int(np.count_nonzero(~model_eye.resolved(params)))
+    return float(np.min(read)), float(np.min(write)), unresolved
+
+
+# WRITE AGREEMENT
+# The DRAM samples dq_far at its strobe crossings. The model counts time from
+# each data edge's start at the driver, which the lane's serialisers do not
+# give, so both are tied to the mid-swing crossings of the thermometer lines at
+# the driver input, the model's through write_input_delay_s.
+
+class WriteSamples(NamedTuple):
+    symbols: np.ndarray     # counted symbols of the piece
+    lane: np.ndarray        # V, dq_far at the DRAM's sampling instants
+    model: np.ndarray       # V, the model's dq_far at the same instants
+    instants: np.ndarray    # s, each sampling instant after its symbol's edge start in the model's time
+
+
+def line_changes(symbols):
+    """For each thermometer line, the symbol indices at which it changes (from the symbol before)."""
+    symbols = np.asarray(symbols, dtype=int)
+    changes = []
+    for line in range(3):
+        high = symbols > line
+        changes.append(np.nonzero(high[1:] != high[:-1])[0] + 1)
+    return changes
+
+
+def symbol_edges(crossings, symbols, nominal, ui=UI, search=4):
+    """Mid-swing crossing time of each symbol's edge at the driver input.
+
+    crossings holds each line's crossings, symbols what the lines carried,
+    and nominal a rough time for the edge of symbols[0]. The grid's phase is
+    the circular mean of every crossing, and its slot within `search` UIs of
+    nominal is the one whose line changes meet the most crossings. Fewer than
+    nine in ten changes met fails.
+    """
+    changes = line_changes(symbols)
+    expected = sum(len(c) for c in changes)
+    if len(crossings) != 3:
+        raise ValueError(f"crossings of {len(crossings)} lines for 3")
+    every = np.concatenate([np.asarray(c, dtype=float) for c in crossings])
+    every = every[(every > nominal - search * ui) & (every < nominal + (len(symbols) + search) * ui)]
+    if expected == 0 or every.size == 0:
+        raise ValueError("no line edges to place the symbols by")
+    phase = np.angle(np.mean(np.exp(2j * np.pi * every / ui))) / (2 * np.pi) * ui
+    base = phase + np.round((nominal - phase) / ui) * ui
+    best, best_met = None, -1
+    for slot in range(-search, search + 1):
+        first = base + slot * ui
+        met = 0
+        for line, indices in enumerate(changes):
+            times = np.asarray(crossings[line], dtype=float)
+            if times.size == 0:
+                continue
+            for k in indices:
+                if np.min(np.abs(times - (first + k * ui))) < ui / 4:
+                    met += 1
+        if met > best_met:
+            best, best_met = first, met
+    if best_met < 0.9 * expected:
+        raise ValueError(f"line crossings meet {best_met} of {expected} symbol edges")
+    return best + np.arange(len(symbols)) * ui
+
+
+def write_samples(params, wave, sent, dram_times, nominal, vdd, lead=8 * IDLE_LINES):
+    """The lane's and the model's dq_far at the DRAM's sampling instants of one write piece.
+
+    sent holds the piece's symbols (prefix first) and dram_times the DRAM's
+    sampling instant of each. lead idle L0 symbols go ahead of the piece on
+    the lines, and nominal is a rough time of the first lead symbol's edge.
+    """
+    sent = np.asarray(sent, dtype=int)
+    dram_times = np.asarray(dram_times, dtype=float)
+    if dram_times.shape != sent.shape:
+        raise ValueError(f"{dram_times.size} sampling instants for {sent.size} symbols")
+    carried = np.concatenate([np.zeros(lead, dtype=int), sent])
+    t = wave["time"]
+    crossings = [measure.crossings(t, wave[f"v(tx_t{line})"], vdd / 2, "both") for line in range(3)]
+    edges = symbol_edges(crossings, carried, nominal)[lead:]
+    instants = dram_times - (edges - params.write_input_delay_s)
+    model = write_path(params).wave(carried, (lead + np.arange(sent.size)) * UI + instants)
+    lane_v = measure.sample(t, wave["v(dq_far)"], dram_times)
+    counted = slice(PREFIX_SYMBOLS, None)
+    return WriteSamples(sent[counted], lane_v[counted], model[counted], instants[counted])
+
+
+def write_agreement(pieces):
+    """Transistor and model inner write eyes over every piece's counted symbols.
+
+    Returns (lane openings, lane height, model height, mean instant) in volts
+    and seconds.
+    """
+    if not pieces:
+        raise ValueError("no write pieces")
+    symbols = np.concatenate([p.symbols for p in pieces])
+    lane_eye = measure.inner_eye(np.concatenate([p.lane for p in pieces]), symbols)
+    modelled = measure.inner_eye(np.concatenate([p.model for p in pieces]), symbols)
+    instant = float(np.mean(np.concatenate([p.instants for p in pieces])))
+    return lane_eye.openings, lane_eye.smallest, modelled.smallest, instant
 
 
 # BURST PIECES
@@ -394,7 +510,7 @@ def write_deck(workdir, vdd, vddq, codes, lines, name):
     deck += (f"\nXdram dq_far dqs_t_far dqs_c_far wcmp_h wcmp_m wcmp_l wdqs vddq_dram 0 dram_write "
              f"wcode_h={high} wcode_m={middle} wcode_l={low}\n\n")
 
-    saves = ["v(wcmp_h)", "v(wcmp_m)", "v(wcmp_l)", "v(wdqs)", "v(dq_far)", "v(dq)"]
+    saves = ["v(wcmp_h)", "v(wcmp_m)", "v(wcmp_l)", "v(wdqs)", "v(dq_far)", "v(dq)", "v(tx_t0)", "v(tx_t1)", "v(tx_t2)"]
     saves += [f"i(vs_{node})" for node in SUPPLIES] + ["i(vs_vddq_dram)"]
     for node in CLOCKS + DATA_LINES:
         saves.append(f"i(v{node})")
@@ -442,14 +558,15 @@ def write_piece(wave, sent):
     The DRAM bench is a bench model without a write latency of its own, so
     its framing is found here from the prefix and is no figure of the IP.
     """
-    _, dram_symbols, bubbles = dram.write_samples(
+    times, dram_symbols, bubbles = dram.write_samples(
         wave["time"], wave["v(wcmp_h)"], wave["v(wcmp_m)"], wave["v(wcmp_l)"], wave["v(wdqs)"])
     search = len(dram_symbols) - len(sent)
     if search < 0:
         raise SystemExit(f"lane: the DRAM sampled {len(dram_symbols)} symbols, "
                          f"fewer than the {len(sent)} sent")
     offset, matched = measure.find_offset(sent, dram_symbols, search, PREFIX_SYMBOLS)
-    return np.array(dram_symbols[offset:offset + len(sent)], dtype=int), offset, matched, bubbles
+    return (np.array(dram_symbols[offset:offset + len(sent)], dtype=int), offset, matched, bubbles,
+            np.asarray(times[offset:offset + len(sent)], dtype=float))
 
 
 # READ
@@ -560,8 +677,8 @@ def read_piece(wave, vdd, sent, timing, offset):
 
 # FLOW
 
-def write_direction(workdir, vdd, vddq, codes, tx):
-    """Write pieces at once; returns the symbols the DRAM stored, the split and the minutes."""
+def write_direction(workdir, vdd, vddq, codes, tx, params):
+    """Write pieces at once; returns the symbols the DRAM stored, the split, the minutes and the write samples."""
     names = [chr(ord("a") + p) for p in range(PIECES)]
     jobs = []
     for name, start in zip(names, piece_starts()):
@@ -569,17 +686,18 @@ def write_direction(workdir, vdd, vddq, codes, tx):
         deck, saves, t_stop = write_deck(workdir, vdd, vddq, codes, lines, f"write_{name}")
         jobs.append(start_ngspice(deck, f"write_{name}", workdir, saves, t_stop))
 
-    pieces, split, minutes = [], {}, {}
+    pieces, split, minutes, samples = [], {}, {}, []
     sent = split_burst(np.array(tx["symbols"], dtype=int))
     for name, symbols, (wave, spent) in zip(names, sent, run_together(jobs)):
         minutes[f"write_{name}"] = spent
-        stored, offset, matched, bubbles = write_piece(wave, symbols)
+        stored, offset, matched, bubbles, instants = write_piece(wave, symbols)
         log(f"write {name}: framing offset {offset}, prefix {matched}/{PREFIX_SYMBOLS} symbols, {bubbles} bubbles")
         pieces.append(stored)
+        samples.append(write_samples(params, wave, symbols, instants, T0 + TX_LATENCY, vdd))
         _, energy = write_energy(wave, vdd, vddq, *write_window(COUNTED // PIECES), 1)
         for key, value in energy.items():
             split[key] = split.get(key, 0.0) + value
-    return join_pieces(pieces), split, minutes
+    return join_pieces(pieces), split, minutes, samples
 
 
 def read_direction(workdir, vdd, vddq, codes, stored):
@@ -649,7 +767,7 @@ def main():
         raise SystemExit("lane: tx_gear harness returned a burst of the wrong length")
 
     # write, then read back what the DRAM stored
-    stored, write_split, minutes = write_direction(workdir, vdd, vddq, codes, tx)
+    stored, write_split, minutes, write_pieces = write_direction(workdir, vdd, vddq, codes, tx, params)
     write_symbol_errors = int(np.sum(stored[PREFIX_SYMBOLS:] != sent_symbols[PREFIX_SYMBOLS:]))
     dram_bits, _ = rtl.run_rx(stored, workdir / "rtl_write")
     write_errors, write_count = measure.bit_compare(sent_bits[lead_bits:], dram_bits[lead_bits:])
@@ -662,6 +780,8 @@ def main():
 
     model_height, model_error_pct = model_error(params, eye)
     model_instant = model_read_instant(params, codes.strobe_dly, codes.read_framing)
+    write_openings, write_height, model_write_height, write_instant = write_agreement(write_pieces)
+    model_read_1e12, model_write_1e12, unresolved = model_eyes(params, codes)
 
     # FIGURES
     for name, value in codes._asdict().items():
@@ -677,12 +797,27 @@ def main():
     print(f"read_framing_found = {framing_found}")
     print(f"read_sampling_instant_ps = {np.mean(eye.instants) * 1e12:.0f}")
     print(f"model_read_sampling_instant_ps = {model_instant * 1e12:.0f}")
+    print(f"read_sampling_instant_error_ps = {instant_error(np.mean(eye.instants), model_instant) * 1e12:.1f}")
     for name, opening in zip(("high", "middle", "low"), eye.openings):
         print(f"read_eye_{name}_mv = {opening * 1e3:.1f}")
     print(f"read_eye_height_mv = {eye.height * 1e3:.1f}")
     print(f"read_eye_width_ui = {eye.width:.3f}")
     print(f"model_read_eye_height_mv = {model_height * 1e3:.1f}")
     print(f"model_error_pct = {model_error_pct:.1f}")
+    for name, opening in zip(("high", "middle", "low"), write_openings):
+        print(f"write_eye_{name}_mv = {opening * 1e3:.1f}")
+    print(f"write_eye_height_mv = {write_height * 1e3:.1f}")
+    print(f"model_write_eye_height_mv = {model_write_height * 1e3:.1f}")
+    print(f"model_write_difference_mv = {(model_write_height - write_height) * 1e3:.1f}")
+    if write_height > 0:
+        print(f"model_write_error_pct = {abs(model_write_height - write_height) / write_height * 100:.1f}")
+    else:
+        log("the transistors' write eye is closed, so the model's write error has no percentage")
+    print(f"write_sampling_instant_ps = {write_instant * 1e12:.0f}")
+    print(f"model_write_sampling_instant_ps = {params.write_sample_s * 1e12:.0f}")
+    print(f"model_eye_1e12_read_mv = {model_read_1e12 * 1e3:.1f}")
+    print(f"model_eye_1e12_write_mv = {model_write_1e12 * 1e3:.1f}")
+    print(f"model_slicers_unresolved = {unresolved}")
     for name, value in write_split.items():
         print(f"write_energy_{name}_pj_per_bit = {value / write_count * 1e12:.2f}")
     write_path = sum(value for key, value in write_split.items() if key != "receiver_idle")
@@ -695,9 +830,51 @@ def main():
     print(f"lane_minutes = {(time.time() - started) / 60:.1f}")
 
 
+# RUN RECORD
+
+FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
+
+
+def record(run_dir, out, run, status, tail=20):
+    """A lane run outside CI as a small committed CSV: its figures and notes, failures too.
+
+    run_dir is the run's --out folder, run names it and status is signoff's
+    exit status. Without a command log the record says so, and the run's own
+    output (run_dir.out) gives the tail of the failure.
+    """
+    run_dir = pathlib.Path(run_dir)
+    logs = sorted(run_dir.glob("spec/lane/*/command.log"))
+    rows = []
+    if len(logs) == 1:
+        for line in logs[0].read_text(errors="replace").splitlines():
+            match = FIGURE_LINE.match(line.strip())
+            if match:
+                rows.append(("figure", match.group(1), match.group(2)))
+            elif line.strip():
+                rows.append(("note", "", line.strip().lstrip("# ")))
+    else:
+        rows.append(("note", "", f"{len(logs)} command logs under {run_dir}"))
+    output = run_dir.with_suffix(".out")
+    if int(status) != 0 and output.exists():
+        for line in output.read_text(errors="replace").splitlines()[-tail:]:
+            rows.append(("signoff", "", line.strip()))
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
+                            cwd=ROOT).stdout.strip() or "unknown"
+    with open(out, "w", newline="") as handle:
+        handle.write(f"# written by benches/lane.py --record from {run} at commit {commit}, schematic; "
+                     f"signoff exit status {status}\n")
+        writer = csv.writer(handle)
+        writer.writerow(["kind", "figure", "value"])
+        writer.writerows(rows)
+    return rows
+
+
 if __name__ == "__main__":
     if sys.argv[1:] == ["--reuse"]:
         REUSE = True
+    elif sys.argv[1:2] == ["--record"] and len(sys.argv) == 6:
+        record(*sys.argv[2:6])
+        sys.exit(0)
     elif sys.argv[1:]:
-        raise SystemExit("usage: lane.py [--reuse]")
+        raise SystemExit("usage: lane.py [--reuse | --record RUN_DIR OUT RUN STATUS]")
     main()

@@ -22,6 +22,7 @@ LOGIC_CLOCK = 100e6
 TRAINING_LIMIT_CYCLES = 6000    # the harness stops waiting for the sequencer here
 WRITE_FRACTIONS = (0.9, 0.7, 0.5)
 MARGIN_STEP = 2                 # delay codes between margin-scan points
+WRITE_MARGIN_SHIFTS_PS = range(-120, 241, 20)     # write margin scan about the DRAM's sampling instant
 STROBE_CHECK_CODE = 32
 STROBE_SPLIT = 40               # last code of the sweep's first transient
 STROBE_LEAD = 19                # windows before the second transient's first measured code
@@ -168,6 +169,8 @@ def drive_side(sims, channel_path, vdd, vddq, params, figures, strobe_ready, zq_
     params.write_levels_v = write["levels"]
     params.write_rise_v = [[float(x) for x in wave] for wave in write["rise"]]
     params.write_fall_v = [[float(x) for x in wave] for wave in write["fall"]]
+    params.write_input_delay_s = write["input_delay"]
+    figures["write_input_delay_ps"] = write["input_delay"] * 1e12
     for s, level in enumerate(write["levels"]):
         figures[f"write_level{s}_v"] = level
     crossing, spread = blocks.write_strobe(*sims, channel_path, vdd, vddq, zq_pu, zq_pd, log=log)
@@ -220,6 +223,7 @@ def receive_side(sims, channel_path, vdd, vddq, params, figures, strobe_ready):
     for k, delay in enumerate(params.slicer_clock_to_q_s):
         if not np.isfinite(delay):
             log(f"slicer {k} missed decisions at both Vref placements, so its eye is closed")
+    figures.update(resolution_figures(params))
 
     # threshold memory, added to each offset as a spread
     thresholds = blocks.slicer_memory(*sims, vdd, vddq, log=log)
@@ -232,6 +236,14 @@ def receive_side(sims, channel_path, vdd, vddq, params, figures, strobe_ready):
     arrival, (zq_pu, zq_pd), _ = strobe_ready.result()
     return blocks.strobe_sweep(*sims, channel_path, vdd, vddq, zq_pu, zq_pd, arrival,
                                codes=sweep_halves()[1], name="strobe_sweep_second", log=log)
+
+
+def resolution_figures(params):
+    """Whether each slicer decides within the half cycle (1 or 0), and how many do not."""
+    fast = eye.resolved(params)
+    figures = {f"slicer{k}_resolved": int(ok) for k, ok in enumerate(fast)}
+    figures["slicers_unresolved"] = int(np.count_nonzero(~fast))
+    return figures
 
 
 def sweep_halves(split=STROBE_SPLIT, lead=STROBE_LEAD, check=STROBE_CHECK_CODE):
@@ -352,6 +364,17 @@ def model_eye_height(params, symbols, instants, thresholds=None):
     return eye.inner_height(eye.read_path(params), symbols, instants, thresholds)
 
 
+def write_margin_scan(params, write_codes, shifts_ps=WRITE_MARGIN_SHIFTS_PS):
+    """Worst write eye at 1e-12 for each shift of the DRAM's sampling instant, in ps: {shift: volts}."""
+    return {int(shift): float(np.min(eye.write_eye(params, write_codes, time_shift=shift * 1e-12)))
+            for shift in shifts_ps}
+
+
+def write_margin_name(shift_ps):
+    """Figure name of one write margin scan point, the shift signed by early or late."""
+    return f"write_margin_{'early' if shift_ps < 0 else 'late'}{abs(int(shift_ps)):03d}ps_mv"
+
+
 # FIGURES
 
 def print_figures(figures):
@@ -397,6 +420,10 @@ def main():
     for code in range(0, DLY_CODES, MARGIN_STEP):
         height = np.min(eye.read_eye(params, code, vref_codes))
         print(f"margin_dly{code:02d}_mv = {height * 1e3:.1f}")
+
+    # write margin scan: write eye against the DRAM's sampling instant, write Vrefs as trained
+    for shift, height in write_margin_scan(params, write_codes).items():
+        print(f"{write_margin_name(shift)} = {height * 1e3:.1f}")
 
     if not figures["training_finished"]:
         log(f"training did not finish, so training_time_us is the harness's limit of {TRAINING_LIMIT_CYCLES} cycles")

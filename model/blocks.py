@@ -1,3 +1,4 @@
+import itertools
 import pathlib
 import subprocess
 import time
@@ -214,7 +215,7 @@ def _code_lines(zq_pu, zq_pd, vdd):
     return static_bits("zq_pu", zq_pu, 5, vdd) + static_bits("zq_pd", zq_pd, 5, vdd)
 
 
-def _strobe_receive_side(vdd, dly_code, ren_points, dly_lines=None):
+def _strobe_receive_side(vdd, vddq, dly_code, ren_points, dly_lines=None):
     """Strobe pads with ODT, rx_strobe at one delay code (or on dly_lines) and its clock loads."""
     text = ("Xdrvt lo lo lo lo lo lo odt_en zq_pu0 zq_pu1 zq_pu2 zq_pu3 zq_pu4 zq_pd0 zq_pd1 zq_pd2 zq_pd3"
             " zq_pd4 dqs_t vdd vddq 0 tx_driver\n"
@@ -226,9 +227,32 @@ def _strobe_receive_side(vdd, dly_code, ren_points, dly_lines=None):
     text += static_bits("dly", dly_code, 6, vdd) if dly_lines is None else dly_lines
     text += f"Vren ren_src 0 {pwl(ren_points)}\nRren ren_src ren {R_LOGIC}\n"
     text += "Xstrobe rx_dqs_t rx_dqs_c ren dly0 dly1 dly2 dly3 dly4 dly5 ckr ckf vdd 0 rx_strobe\n"
-    # three slicers of the bank, the demultiplexer's flops and wire on each phase
-    text += "Cckr ckr 0 85f\nCckf ckf 0 85f\n"
-    return text
+    return text + strobe_clock_load(vddq)
+
+
+# Level of the load bank's dq against VDDQ, about L1, so that the high slicers
+# decide low and the others high.
+LOAD_DQ = 0.8
+
+
+def strobe_clock_load(vddq):
+    """rx_slicer_bank and rx_demux on ckr and ckf, as the slice has them, with their inputs held.
+
+    Only the clock load matters to the strobe delay, so dq and the Vrefs are
+    stiff DC levels and every slicer decides the same way each cycle.
+    """
+    text = "\n* SLICER BANK AND DEMULTIPLEXER ON THE STROBE PHASES\n"
+    text += f"Vload_dq load_dq 0 {LOAD_DQ * vddq:.4f}\n"
+    for k, fraction in enumerate(SLICER_FRACTIONS * 2):
+        text += f"Vload_vref{k} load_vref{k} 0 {fraction * vddq:.4f}\n"
+    outputs = " ".join(f"load_q{k}" for k in range(6))
+    words = " ".join(f"load_rdata{i}" for i in range(24))
+    text += ("Xload_bank load_dq " + " ".join(f"load_vref{k}" for k in range(6))
+             + f" ckr ckf {outputs} vdd 0 rx_slicer_bank\n")
+    text += f"Xload_demux {outputs} ckr ckf ren {words} load_rclk vdd 0 rx_demux\n"
+    for i in range(24):
+        text += f"Cload_rdata{i} load_rdata{i} 0 5f\n"
+    return text + "Cload_rclk load_rclk 0 5f\n"
 
 
 def strobe_sources(vddq, t_park, t_toggle, cycles):
@@ -315,7 +339,7 @@ def strobe_codes_deck(title, header_path, netlist_path, channel_path, vdd, vddq,
     true_points, complement_points, rises = strobe_sources(vddq, 1e-9, 2.5e-9, STROBE_CYCLES)
     text += f"Vsrc_dqs_t src_dqs_t 0 {pwl(true_points)}\nVsrc_dqs_c src_dqs_c 0 {pwl(complement_points)}\n"
     text += f"Vsrc_dq src_dq 0 {vddq}\n"
-    text += _strobe_receive_side(vdd, 0, [(0, 0), (0.5e-9, 0), (0.5e-9 + EDGE, vdd)])
+    text += _strobe_receive_side(vdd, vddq, 0, [(0, 0), (0.5e-9, 0), (0.5e-9 + EDGE, vdd)])
     text += "Xdram dq_far dqs_t_far dqs_c_far src_dq src_dqs_t src_dqs_c vddq 0 dram_read\n"
     text += "Rdq_far dq_far vddq 60\n"
     return text, rises
@@ -387,7 +411,7 @@ def strobe_sweep_deck(title, header_path, netlist_path, channel_path, vdd, vddq,
     true_points, complement_points, rises = strobe_sources(vddq, 1e-9, first, STROBE_WINDOW * len(codes) + 1)
     text += f"Vsrc_dqs_t src_dqs_t 0 {pwl(true_points)}\nVsrc_dqs_c src_dqs_c 0 {pwl(complement_points)}\n"
     text += f"Vsrc_dq src_dq 0 {vddq}\n"
-    text += _strobe_receive_side(vdd, codes[0], [(0, 0), (0.5e-9, 0), (0.5e-9 + EDGE, vdd)],
+    text += _strobe_receive_side(vdd, vddq, codes[0], [(0, 0), (0.5e-9, 0), (0.5e-9 + EDGE, vdd)],
                                  dly_lines=swept_code_lines("dly", codes, 6, vdd, [
                                      rises[STROBE_WINDOW * w + 1] + arrival - 0.1e-9 - EDGE / 2
                                      for w in range(len(codes))]))
@@ -508,10 +532,10 @@ def write_edges(workdir, header_path, netlist_path, channel_path, vdd, vddq, zq_
     """DRAM-pad levels and, for each line, its fall (starts pulling down) and rise responses."""
     deck = write_edges_deck("write path edges", header_path, netlist_path, channel_path, vdd, vddq, zq_pu, zq_pd)
     stop = WRITE_START + len(WRITE_SEQUENCE) * WRITE_PLATEAU
-    deck += ".save v(dq_far)\n"
+    deck += ".save v(dq_far) v(t0) v(t1) v(t2)\n"
     deck += control(["dc vsymbol 0 3 1", "write write_levels.raw v(dq_far)",
-                     f"tran 2p {stop:.4e} 0 {EDGE_DT:.3e}", "linearize v(dq_far)",
-                     "write write_edges.raw v(dq_far)"])
+                     f"tran 2p {stop:.4e} 0 {EDGE_DT:.3e}", "linearize v(dq_far) v(t0) v(t1) v(t2)",
+                     "write write_edges.raw v(dq_far) v(t0) v(t1) v(t2)"])
     plots = run(deck, "write_edges", workdir, ["write_levels.raw", "write_edges.raw"], log)
     levels = [float(x) for x in plots[0]["v(dq_far)"]]
     if len(levels) != 4 or not levels[0] > levels[1] > levels[2] > levels[3]:
@@ -533,7 +557,32 @@ def write_edges(workdir, header_path, netlist_path, channel_path, vdd, vddq, zq_
         else:
             rise[symbol] = response
         before = symbol
-    return {"levels": levels, "fall": fall, "rise": rise}
+    return {"levels": levels, "fall": fall, "rise": rise,
+            "input_delay": line_input_delay(t, [plots[1][f"v(t{line})"] for line in range(3)], vdd)}
+
+
+def line_input_delay(t, lines, vdd, sequence=WRITE_SEQUENCE, start=WRITE_START, plateau=WRITE_PLATEAU):
+    """Mean time from a thermometer line's source edge start to its mid-swing crossing at the driver.
+
+    The lane's serialisers give no edge start, so the lane finds its symbols'
+    edges at these crossings and this delay takes them to the model's time.
+    """
+    delays = []
+    before = 0
+    for k, symbol in enumerate(sequence):
+        edge = start + k * plateau
+        for line in range(3):
+            if (before > line) != (symbol > line):
+                crossed = measure.crossings(t, lines[line], vdd / 2, "both")
+                crossed = crossed[(crossed > edge) & (crossed < edge + plateau)]
+                if crossed.size != 1:
+                    raise BlockSimulationError(f"write edges: line {line} crossed {crossed.size} times "
+                                               f"after the step at {edge * 1e9:.1f} ns")
+                delays.append(crossed[0] - edge)
+        before = symbol
+    if len(delays) != 6:
+        raise BlockSimulationError(f"write edges: {len(delays)} line edges for 6")
+    return float(np.mean(delays))
 
 
 def write_strobe_deck(title, header_path, netlist_path, channel_path, vdd, vddq, zq_pu, zq_pd, starts):
@@ -799,6 +848,7 @@ def eye_clock_to_q(*decks):
 MEMORY_RUN = 16                 # equal decisions before the probe
 MEMORY_SPAN = 8e-3              # probes start within +-8 mV of the nominal threshold
 MEMORY_STEPS = 6                # halvings, to 0.25 mV
+MEMORY_REACH = 256e-3           # farthest threshold looked for, beyond half the level spacing
 MEMORY_HISTORIES = ("highs", "lows", "alternate_high", "alternate_low")
 
 
@@ -863,29 +913,51 @@ def memory_decisions(plot, probes, vdd):
     return decisions
 
 
-def bisect_thresholds(decide, centres, span=MEMORY_SPAN, steps=MEMORY_STEPS):
+def bisect_thresholds(decide, centres, span=MEMORY_SPAN, steps=MEMORY_STEPS, reach=MEMORY_REACH):
     """Thresholds found by halving a bracket about each centre in `steps` rounds.
 
     decide(probes) answers each probe with True where the slicer decided high.
-    Returns each key's bracket midpoint. A threshold left at a bracket edge is
-    outside the span and raises.
+    A threshold left at a bracket edge lies outside the span. It is then
+    probed further out, the distance from its centre doubling each round,
+    and its bracket halved again to the same resolution. Returns each key's
+    bracket midpoint. A threshold beyond reach raises.
     """
     low = {key: centre - span for key, centre in centres.items()}
     high = {key: centre + span for key, centre in centres.items()}
     for _ in range(steps):
         probes = {key: 0.5 * (low[key] + high[key]) for key in centres}
+        _narrow(decide(probes), probes, low, high)
+
+    # beyond the span
+    outside = {key: 1 if high[key] == centre + span else -1 for key, centre in centres.items()
+               if high[key] == centre + span or low[key] == centre - span}
+    distance = span
+    while outside:
+        distance *= 2
+        if distance > reach:
+            raise BlockSimulationError(f"slicer memory: thresholds beyond +-{reach * 1e3:.0f} mV of the offset "
+                                       f"for {sorted(outside)}")
+        probes = {key: centres[key] + sign * distance for key, sign in outside.items()}
         answers = decide(probes)
-        for key, probe in probes.items():
-            if answers[key]:
-                high[key] = probe
-            else:
-                low[key] = probe
-    outside = [key for key, centre in centres.items()
-               if low[key] == centre - span or high[key] == centre + span]
-    if outside:
-        raise BlockSimulationError(f"slicer memory: thresholds beyond +-{span * 1e3:.0f} mV of the offset "
-                                   f"for {outside}")
+        _narrow(answers, probes, low, high)
+        outside = {key: sign for key, sign in outside.items() if answers[key] != (sign > 0)}
+
+    resolution = 2 * span / 2 ** steps
+    while True:
+        wide = [key for key in centres if high[key] - low[key] > resolution * (1 + 1e-9)]
+        if not wide:
+            break
+        probes = {key: 0.5 * (low[key] + high[key]) for key in wide}
+        _narrow(decide(probes), probes, low, high)
     return {key: 0.5 * (low[key] + high[key]) for key in centres}
+
+
+def _narrow(answers, probes, low, high):
+    for key, probe in probes.items():
+        if answers[key]:
+            high[key] = probe
+        else:
+            low[key] = probe
 
 
 def slicer_memory(workdir, header_path, netlist_path, vdd, vddq, log=print):
@@ -898,7 +970,7 @@ def slicer_memory(workdir, header_path, netlist_path, vdd, vddq, log=print):
     within a 0.25 mV bracket.
     """
     centres = {(j, history): 0.0 for j in range(3) for history in MEMORY_HISTORIES}
-    rounds = iter(range(MEMORY_STEPS))
+    rounds = itertools.count()
 
     def decide(probes):
         name = f"slicer_memory{next(rounds)}"

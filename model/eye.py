@@ -429,10 +429,10 @@ def read_eye(params, dly_code, vref_codes, coded=True, target=TARGET, time_shift
     return np.array(openings)
 
 
-def write_eye(params, write_codes, coded=True, target=TARGET):
-    """Write eye openings at the DRAM about its three write Vrefs."""
+def write_eye(params, write_codes, coded=True, target=TARGET, time_shift=0.0):
+    """Write eye openings at the DRAM about its three write Vrefs, time_shift after its sampling instant."""
     path = write_path(params)
-    sample, _ = cursor_time(path, params.write_sample_s)
+    sample, _ = cursor_time(path, params.write_sample_s + time_shift)
     eye = statistical_eye(path, [0, 1, 2, 3], sample, params.noise_v_rms, params.jitter_s_rms, coded, target)
     return eye.openings(write_thresholds(params, write_codes))
 

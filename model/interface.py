@@ -63,6 +63,7 @@ class ModelParams:
     write_rise_v: List[List[float]] = field(default_factory=list)  # 3 lines, line k stops pulling down
     write_fall_v: List[List[float]] = field(default_factory=list)  # 3 lines, line k starts pulling down
     write_sample_s: float = 0.0        # data edge start at the driver to the DRAM's sampling instant
+    write_input_delay_s: float = 0.0   # data edge start to its driver input's mid-swing crossing
     write_vref_v: List[List[float]] = field(default_factory=list)  # 3 x 16, DRAM write Vrefs h, m, l
 
     @classmethod

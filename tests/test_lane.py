@@ -450,3 +450,147 @@ def test_strobe_receiver_alone_on_its_supply():
     bank = next(line for line in body.splitlines() if line.startswith("Xbank"))
     assert strobe.split()[-3] == "vdd_rx_dqs"
     assert bank.split()[-3] == "vdd_rx"
+
+
+# SAMPLING INSTANT
+
+def test_instant_error_known_answer_both_orders():
+    assert lane.instant_error(2602e-12, 2579e-12) == pytest.approx(23e-12)
+    assert lane.instant_error(2579e-12, 2602e-12) == pytest.approx(23e-12)
+    assert lane.instant_error(1e-9, 1e-9) == 0
+
+
+@pytest.mark.parametrize("value", [float("nan"), float("inf"), None])
+def test_instant_error_of_a_missing_instant_fails(value):
+    with pytest.raises((ValueError, TypeError)):
+        lane.instant_error(value, 2.5e-9)
+    with pytest.raises((ValueError, TypeError)):
+        lane.instant_error(2.5e-9, value)
+
+
+# WRITE AGREEMENT
+
+def test_line_changes_follow_the_thermometer():
+    changes = lane.line_changes([0, 1, 3, 3, 2, 0])
+    assert [list(c) for c in changes] == [[1, 5], [2, 5], [2, 4]]
+
+
+def planted_lines(symbols, first, ui=lane.UI, skew=(0.0, 0.0, 0.0)):
+    """Mid-swing crossings of each line at its changes, the edge of symbols[k] at first + k UI."""
+    return [first + np.asarray(indices) * ui + skew[line] for line, indices in enumerate(lane.line_changes(symbols))]
+
+
+def test_symbol_edges_known_answer():
+    symbols = np.random.default_rng(4).integers(0, 4, 120)
+    crossings = planted_lines(symbols, 9.1e-9, skew=(4e-12, -4e-12, 0.0))
+    for nominal in (9.1e-9, 9.1e-9 - 2.3 * lane.UI, 9.1e-9 + 3.4 * lane.UI):
+        edges = lane.symbol_edges(crossings, symbols, nominal)
+        assert edges[0] == pytest.approx(9.1e-9, abs=3e-12)
+        assert np.diff(edges) == pytest.approx(lane.UI)
+
+
+def test_symbol_edges_of_other_symbols_fail():
+    symbols = np.random.default_rng(4).integers(0, 4, 120)
+    crossings = planted_lines(symbols, 9.1e-9)
+    other = np.random.default_rng(5).integers(0, 4, 120)
+    with pytest.raises(ValueError, match="meet"):
+        lane.symbol_edges(crossings, other, 9.1e-9)
+    with pytest.raises(ValueError):
+        lane.symbol_edges(crossings[:2], symbols, 9.1e-9)
+
+
+def ideal_write_params(spacing=0.36, input_delay=40e-12):
+    from model.interface import ModelParams
+    ramp = list(np.clip(np.arange(30) * 5e-12 / 100e-12, 0, 1) * spacing)
+    return ModelParams("tt", 1.8, 1.8, 27, write_levels_v=[1.8 - spacing * k for k in range(4)],
+                       write_fall_v=[[-x for x in ramp]] * 3, write_rise_v=[ramp] * 3, edge_dt_s=5e-12,
+                       write_input_delay_s=input_delay)
+
+
+def write_wave(symbols, first_crossing, spacing, input_delay=40e-12, lead=8):
+    """Lines crossing at first_crossing + k UI and dq_far settling to its level 100 ps after each edge start."""
+    carried = np.concatenate([np.zeros(lead, dtype=int), symbols])
+    t = np.arange(0, first_crossing + (len(carried) + 4) * lane.UI, 2e-12)
+    wave = {"time": t}
+    for line in range(3):
+        high = carried > line
+        level = np.where(t < first_crossing, 0.0, 1.8 * high[np.clip(((t - first_crossing) // lane.UI).astype(int),
+                                                                      0, len(carried) - 1)])
+        wave[f"v(tx_t{line})"] = level
+    starts = first_crossing - input_delay + np.arange(len(carried)) * lane.UI
+    index = np.clip(((t - starts[0]) // lane.UI).astype(int), 0, len(carried) - 1)
+    levels = 1.8 - spacing * carried
+    before = levels[np.clip(index - 1, 0, None)]
+    fraction = np.clip((t - starts[index]) / 100e-12, 0, 1)
+    wave["v(dq_far)"] = np.where(t < starts[0], levels[0], before + (levels[index] - before) * fraction)
+    return wave, starts[lead:]
+
+
+def write_piece_samples(spacing_lane, spacing_model, after=350e-12):
+    symbols = np.random.default_rng(6).integers(0, 4, lane.PREFIX_SYMBOLS + 64)
+    wave, starts = write_wave(symbols, 8e-9, spacing_lane)
+    dram_times = starts + after
+    return lane.write_samples(ideal_write_params(spacing_model), wave, symbols, dram_times,
+                              8e-9 - 2 * lane.UI, 1.8)
+
+
+def test_write_samples_agree_on_one_channel():
+    samples = write_piece_samples(0.36, 0.36)
+    assert len(samples.symbols) == 64
+    assert samples.instants == pytest.approx(np.full(64, 350e-12), abs=2e-12)
+    assert samples.model == pytest.approx(samples.lane, abs=1e-3)
+    openings, height, model_height, instant = lane.write_agreement([samples, samples])
+    assert height == pytest.approx(0.36, abs=1e-3) and model_height == pytest.approx(0.36, abs=1e-3)
+    assert instant == pytest.approx(350e-12, abs=2e-12)
+
+
+def test_write_agreement_catches_a_factor_of_two_both_ways():
+    _, height, model_height, _ = lane.write_agreement([write_piece_samples(0.36, 0.18)])
+    assert model_height == pytest.approx(height / 2, abs=1e-3)
+    _, height, model_height, _ = lane.write_agreement([write_piece_samples(0.18, 0.36)])
+    assert model_height == pytest.approx(2 * height, abs=1e-3)
+
+
+def test_write_samples_on_the_edge_close_the_model_eye_too():
+    samples = write_piece_samples(0.36, 0.36, after=50e-12)
+    _, height, model_height, _ = lane.write_agreement([samples])
+    assert height < 0 and model_height == pytest.approx(height, abs=5e-3)
+
+
+def test_write_samples_need_an_instant_for_every_symbol():
+    symbols = np.random.default_rng(6).integers(0, 4, lane.PREFIX_SYMBOLS + 64)
+    wave, starts = write_wave(symbols, 8e-9, 0.36)
+    with pytest.raises(ValueError):
+        lane.write_samples(ideal_write_params(), wave, symbols, starts[:-1] + 350e-12, 8e-9, 1.8)
+    del wave["v(tx_t2)"]
+    with pytest.raises(KeyError):
+        lane.write_samples(ideal_write_params(), wave, symbols, starts + 350e-12, 8e-9, 1.8)
+
+
+def test_write_agreement_without_pieces_fails():
+    with pytest.raises(ValueError):
+        lane.write_agreement([])
+
+
+# RUN RECORD
+
+def test_record_keeps_figures_and_notes(tmp_path):
+    run_dir = tmp_path / "lane_ss_cold"
+    log = run_dir / "spec" / "lane" / "ss_hot" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("# corner ss_hot: vdd 1.71 V\nbit_errors = 0\nread_eye_height_mv = 187.0\nbroken line =\n")
+    rows = lane.record(run_dir, tmp_path / "out.csv", "test run", 0)
+    assert ("figure", "bit_errors", "0") in rows and ("figure", "read_eye_height_mv", "187.0") in rows
+    assert ("note", "", "corner ss_hot: vdd 1.71 V") in rows and ("note", "", "broken line =") in rows
+    text = (tmp_path / "out.csv").read_text()
+    assert text.startswith("# written by benches/lane.py --record from test run") and "exit status 0" in text
+
+
+def test_record_of_a_run_without_its_log_says_so(tmp_path):
+    run_dir = tmp_path / "lane_ss_cold"
+    run_dir.mkdir()
+    (tmp_path / "lane_ss_cold.out").write_text("lane: ngspice read_a run failed\nSIGNOFF FAIL\n")
+    rows = lane.record(run_dir, tmp_path / "out.csv", "test run", 1)
+    assert rows[0] == ("note", "", f"0 command logs under {run_dir}")
+    assert ("signoff", "", "SIGNOFF FAIL") in rows
+    assert not [row for row in rows if row[0] == "figure"]

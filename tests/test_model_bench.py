@@ -202,3 +202,118 @@ def test_sweep_split_outside_the_codes_fails():
     for split, lead, check in ((63, 19, 32), (32, 19, 40), (0, 19, 0), (40, 0, 32)):
         with pytest.raises(ValueError):
             bench().sweep_halves(split, lead, check)
+
+
+# WRITE MARGIN SCAN
+
+def ideal_write_params(sample_s=400e-12):
+    """Four write levels 0.36 V apart, each line a 100 ps linear ramp, write Vrefs midway."""
+    params = ModelParams(corner="test", vdd=1.8, vddq=1.8, temp_c=27, noise_v_rms=1e-7, jitter_s_rms=0)
+    params.write_levels_v = [1.8, 1.44, 1.08, 0.72]
+    ramp = list(np.clip(np.arange(40) * 5e-12 / 100e-12, 0, 1) * 0.36)
+    params.write_fall_v = [[-x for x in ramp]] * 3
+    params.write_rise_v = [ramp] * 3
+    params.write_sample_s = sample_s
+    params.write_vref_v = [[1.62] * 64, [1.26] * 64, [0.90] * 64]
+    return params
+
+
+def test_write_margin_scan_known_answer():
+    scan = bench().write_margin_scan(ideal_write_params(300e-12), [0, 0, 0], shifts_ps=[-250, -150, 0, 100])
+    assert list(scan) == [-250, -150, 0, 100]
+    # 150 to 400 ps after the edge start the levels have settled
+    assert scan[-150] == pytest.approx(0.36, abs=1e-3)
+    assert scan[0] == pytest.approx(0.36, abs=1e-3)
+    assert scan[100] == pytest.approx(0.36, abs=1e-3)
+    # 50 ps after the edge start each line is half way, which closes the eye
+    assert scan[-250] < 0
+
+
+def test_write_margin_shift_moves_the_sampling_instant_itself():
+    early = bench().write_margin_scan(ideal_write_params(300e-12), [0, 0, 0], shifts_ps=[-230])
+    moved = eye.write_eye(ideal_write_params(70e-12), [0, 0, 0])
+    assert early[-230] == pytest.approx(np.min(moved), abs=1e-5)
+    assert early[-230] < 0.3
+
+
+def test_write_margin_names_sign_the_shift():
+    name = bench().write_margin_name
+    assert name(-120) == "write_margin_early120ps_mv"
+    assert name(0) == "write_margin_late000ps_mv"
+    assert name(60) == "write_margin_late060ps_mv"
+
+
+def test_write_margin_scan_of_a_garbled_set_fails():
+    params = ideal_write_params()
+    params.write_levels_v = [1.8, 1.44, 1.08]
+    with pytest.raises(eye.EyeError):
+        bench().write_margin_scan(params, [0, 0, 0], shifts_ps=[0])
+
+
+def test_write_scan_is_read_back(tmp_path):
+    log = tmp_path / "command.log"
+    log.write_text("write_margin_early020ps_mv = 61.0\nwrite_margin_late000ps_mv = 64.1\n"
+                   "write_margin_late060ps_mv = 92.0\nmargin_dly00_mv = -8.0\n")
+    assert plot_module().write_scan(log) == {-20: 61.0, 0: 64.1, 60: 92.0}
+
+
+@pytest.mark.parametrize("text", ["write_margin_late060ps_mv = 92.0\n", "",
+                                  "write_margin_late000ps_mv = 64.1\nwrite_margin_late000ps_mv = 60.0\n"])
+def test_write_scan_without_its_sampling_instant_fails(tmp_path, text):
+    log = tmp_path / "command.log"
+    log.write_text(text)
+    with pytest.raises(SystemExit):
+        plot_module().write_scan(log)
+
+
+# WRITE INPUT DELAY
+
+def line_waves(delays, rise=40e-12):
+    """The write deck's three lines, each crossing mid-swing `delays[k]` after the k-th edge of the sequence."""
+    t = np.arange(0, blocks.WRITE_START + len(blocks.WRITE_SEQUENCE) * blocks.WRITE_PLATEAU, 1e-12)
+    lines = [np.zeros_like(t) for _ in range(3)]
+    before = 0
+    for k, symbol in enumerate(blocks.WRITE_SEQUENCE):
+        middle = blocks.WRITE_START + k * blocks.WRITE_PLATEAU + delays[k]
+        for line in range(3):
+            if (before > line) != (symbol > line):
+                level = 1.8 * (symbol > line)
+                ramp = np.clip((t - middle) / rise + 0.5, 0, 1)
+                lines[line] = np.where(t >= middle - rise / 2, (1.8 - level) + (2 * level - 1.8) * ramp,
+                                       lines[line])
+        before = symbol
+    return t, lines
+
+
+def test_line_input_delay_known_answer():
+    delays = [60e-12, 70e-12, 80e-12, 40e-12, 50e-12, 60e-12]
+    t, lines = line_waves(delays)
+    assert blocks.line_input_delay(t, lines, 1.8) == pytest.approx(np.mean(delays), abs=1e-12)
+    t, lines = line_waves(delays[::-1])
+    assert blocks.line_input_delay(t, lines, 1.8) == pytest.approx(np.mean(delays), abs=1e-12)
+
+
+def test_line_input_delay_without_an_edge_fails():
+    t, lines = line_waves([60e-12] * 6)
+    lines[1] = np.zeros_like(t)
+    with pytest.raises(blocks.BlockSimulationError):
+        blocks.line_input_delay(t, lines, 1.8)
+
+
+# SLICERS THAT DO NOT RESOLVE
+
+def test_resolution_figures_name_each_slow_slicer():
+    params = flat_params()
+    params.slicer_clock_to_q_s = [300e-12, 300e-12, float("inf"), 300e-12, 300e-12, 640e-12]
+    figures = bench().resolution_figures(params)
+    assert [figures[f"slicer{k}_resolved"] for k in range(6)] == [1, 1, 0, 1, 1, 0]
+    assert figures["slicers_unresolved"] == 2
+    params.slicer_clock_to_q_s = [640e-12] + [300e-12] * 5
+    assert bench().resolution_figures(params)["slicers_unresolved"] == 1
+
+
+def test_resolution_figures_of_garbled_delays_fail():
+    params = flat_params()
+    params.slicer_clock_to_q_s = [300e-12] * 5 + [float("nan")]
+    with pytest.raises(eye.EyeError):
+        bench().resolution_figures(params)

@@ -103,11 +103,27 @@ def test_bisection_finds_known_thresholds_within_a_quarter_millivolt():
         assert found[key] == pytest.approx(value, abs=0.25e-3)
 
 
-def test_bisection_fails_beyond_its_span():
-    for value in (9e-3, -9e-3):
+@pytest.mark.parametrize("value", [9e-3, -9e-3, 23.7e-3, -41.3e-3, 200e-3])
+def test_bisection_follows_a_threshold_beyond_its_span(value):
+    decide, calls = known_slicers({"a": value, "b": 1.1e-3})
+    found = blocks.bisect_thresholds(decide, {"a": 0.0, "b": 0.0})
+    assert found["a"] == pytest.approx(value, abs=0.25e-3)
+    assert found["b"] == pytest.approx(1.1e-3, abs=0.25e-3)
+    # the slicer inside the span is not probed again
+    assert all(set(call) == {"a"} for call in calls[blocks.MEMORY_STEPS:])
+    assert len(calls) <= blocks.MEMORY_STEPS + 5 + 10
+
+
+def test_bisection_fails_beyond_its_reach():
+    for value in (blocks.MEMORY_REACH + 1e-3, -blocks.MEMORY_REACH - 1e-3):
         decide, _ = known_slicers({"a": value})
-        with pytest.raises(blocks.BlockSimulationError):
+        with pytest.raises(blocks.BlockSimulationError, match="beyond"):
             blocks.bisect_thresholds(decide, {"a": 0.0})
+
+
+def test_bisection_of_a_slicer_stuck_high_fails():
+    with pytest.raises(blocks.BlockSimulationError):
+        blocks.bisect_thresholds(lambda probes: {key: True for key in probes}, {"a": 0.0})
 
 
 def test_memory_shifts_are_taken_from_the_alternating_mean():

@@ -81,3 +81,28 @@ def test_sweep_without_its_pad_edges_fails():
     plot["v(dqs_c)"] = -plot["v(dqs_t)"]
     with pytest.raises(blocks.BlockSimulationError):
         blocks.sweep_delays(plot, codes, measured, ARRIVAL, 1.8, 1.8)
+
+
+# CLOCK LOAD
+
+def test_strobe_decks_carry_the_bank_and_demultiplexer_on_both_phases():
+    codes_deck, _ = blocks.strobe_codes_deck("test", "header.spice", "cells.spice", "channel.sp", 1.8, 1.8, 13, 13)
+    deck, _ = sweep_deck([0, 63])
+    for text in (codes_deck, deck):
+        lines = text.splitlines()
+        bank = [line.split() for line in lines if line.split()[-1:] == ["rx_slicer_bank"]]
+        demux = [line.split() for line in lines if line.split()[-1:] == ["rx_demux"]]
+        assert len(bank) == 1 and len(demux) == 1
+        assert bank[0][8:10] == ["ckr", "ckf"] and bank[0][-3:-1] == ["vdd", "0"]
+        assert demux[0][7:10] == ["ckr", "ckf", "ren"] and demux[0][-3:-1] == ["vdd", "0"]
+        # no lumped load left on either phase
+        assert not [line for line in lines if line.startswith("C") and (" ckr " in line or " ckf " in line)]
+
+
+def test_load_bank_inputs_sit_between_thresholds():
+    text = blocks.strobe_clock_load(1.8)
+    levels = {line.split()[1]: float(line.split()[3]) for line in text.splitlines() if line.startswith("Vload")}
+    assert levels["load_dq"] == pytest.approx(1.44)
+    assert [levels[f"load_vref{k}"] for k in range(6)] == pytest.approx([1.62, 1.26, 0.9] * 2)
+    # the high slicers decide low and the others high, each by at least 0.1 x VDDQ
+    assert min(abs(levels["load_dq"] - levels[f"load_vref{k}"]) for k in range(6)) >= 0.18 - 1e-9
