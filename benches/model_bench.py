@@ -94,8 +94,8 @@ def characterise(workdir, vdd, vddq, corner, temp, zq_codes=None, figures=None):
         receiver = pool.submit(receive_side, (receive_dir, header, netlist), channel_path, vdd, vddq, params,
                                receive_figures, strobe_ready)
         try:
-            zq_pu, zq_pd, first = drive_side((drive_dir, header, netlist), channel_path, vdd, vddq, params,
-                                             drive_figures, strobe_ready, zq_codes)
+            zq_pu, zq_pd, first, load = drive_side((drive_dir, header, netlist), channel_path, vdd, vddq, params,
+                                                   drive_figures, strobe_ready, zq_codes)
         except BaseException as error:
             if not strobe_ready.done():
                 strobe_ready.set_exception(error)
@@ -103,10 +103,11 @@ def characterise(workdir, vdd, vddq, corner, temp, zq_codes=None, figures=None):
         second = receiver.result()
 
     arrival, _, alone = strobe_ready.result()
-    delays, checks = join_sweeps(first[1], second[1])
+    lumped, checks = join_sweeps(first[1], second[1])
     drive_figures["strobe_sweep_settling_ps"] = checks["settling"] * 1e12
-    drive_figures["strobe_sweep_against_alone_ps"] = (delays[STROBE_CHECK_CODE] - alone[0]) * 1e12
+    drive_figures["strobe_sweep_against_alone_ps"] = (lumped[STROBE_CHECK_CODE] - alone[0]) * 1e12
     drive_figures["strobe_sweep_halves_ps"] = checks["halves"] * 1e12
+    delays = blocks.corrected_delays(lumped, *load)
     params.read_strobe_s = float(np.mean([first[0], second[0]]))
     params.strobe_delay_s = [float(d) for d in delays]
     steps = np.diff(delays)
@@ -176,7 +177,12 @@ def drive_side(sims, channel_path, vdd, vddq, params, figures, strobe_ready, zq_
     crossing, spread = blocks.write_strobe(*sims, channel_path, vdd, vddq, zq_pu, zq_pd, log=log)
     params.write_sample_s = 0.5 * params.ui_s + crossing
     figures["write_strobe_crossing_spread_ps"] = spread * 1e12
-    return zq_pu, zq_pd, first
+
+    # the bank's and rx_demux's clock load against the sweep's lumped one
+    load = blocks.strobe_load_delta(*sims, channel_path, vdd, vddq, zq_pu, zq_pd, arrival, log=log)
+    for code, delta in zip(*load):
+        figures[f"strobe_load_delta_code{code:02d}_ps"] = delta * 1e12
+    return zq_pu, zq_pd, first, load
 
 
 def receive_side(sims, channel_path, vdd, vddq, params, figures, strobe_ready):

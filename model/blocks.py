@@ -100,14 +100,15 @@ def run(deck, name, workdir, raw_names, log=print):
     return [rawfile.read(workdir / raw) for raw in raw_names]
 
 
-def control(lines):
+def control(lines, options=None):
     lines = list(lines)
     first = next((k for k, line in enumerate(lines) if line.startswith("tran ")), None)
     if first is not None:
         if any(line.startswith("dc ") for line in lines[first:]):
             raise ValueError("a DC sweep after a transient would inherit the transient's start")
         lines.insert(first, TRANSIENT_START)
-    return "\n".join([".control", "set num_threads=1", SOLVER, *lines, ".endc", ".end", ""])
+    solver = SOLVER if options is None else f"{SOLVER} {options}"
+    return "\n".join([".control", "set num_threads=1", solver, *lines, ".endc", ".end", ""])
 
 
 # ZQ LEGS
@@ -215,8 +216,12 @@ def _code_lines(zq_pu, zq_pd, vdd):
     return static_bits("zq_pu", zq_pu, 5, vdd) + static_bits("zq_pd", zq_pd, 5, vdd)
 
 
-def _strobe_receive_side(vdd, vddq, dly_code, ren_points, dly_lines=None):
-    """Strobe pads with ODT, rx_strobe at one delay code (or on dly_lines) and its clock loads."""
+def _strobe_receive_side(vdd, vddq, dly_code, ren_points, dly_lines=None, real_load=False):
+    """Strobe pads with ODT, rx_strobe at one delay code (or on dly_lines) and its clock loads.
+
+    With real_load a second rx_strobe on the same pads and codes drives the
+    slice's own bank and rx_demux (ckr_real, ckf_real).
+    """
     text = ("Xdrvt lo lo lo lo lo lo odt_en zq_pu0 zq_pu1 zq_pu2 zq_pu3 zq_pu4 zq_pd0 zq_pd1 zq_pd2 zq_pd3"
             " zq_pd4 dqs_t vdd vddq 0 tx_driver\n"
             "Xdrvc lo lo lo lo lo lo odt_en zq_pu0 zq_pu1 zq_pu2 zq_pu3 zq_pu4 zq_pd0 zq_pd1 zq_pd2 zq_pd3"
@@ -227,15 +232,21 @@ def _strobe_receive_side(vdd, vddq, dly_code, ren_points, dly_lines=None):
     text += static_bits("dly", dly_code, 6, vdd) if dly_lines is None else dly_lines
     text += f"Vren ren_src 0 {pwl(ren_points)}\nRren ren_src ren {R_LOGIC}\n"
     text += "Xstrobe rx_dqs_t rx_dqs_c ren dly0 dly1 dly2 dly3 dly4 dly5 ckr ckf vdd 0 rx_strobe\n"
-    return text + strobe_clock_load(vddq)
+    # the bank's and demultiplexer's clock load as a lumped estimate, corrected by strobe_load_delta
+    text += f"Cckr ckr 0 {LUMPED_CLOCK_LOAD}\nCckf ckf 0 {LUMPED_CLOCK_LOAD}\n"
+    if real_load:
+        text += ("Xstrobe_real rx_dqs_t rx_dqs_c ren dly0 dly1 dly2 dly3 dly4 dly5 ckr_real ckf_real vdd 0 rx_strobe\n"
+                 + strobe_clock_load(vddq, "ckr_real", "ckf_real"))
+    return text
 
 
+LUMPED_CLOCK_LOAD = "85f"
 # Level of the load bank's dq against VDDQ, about L1, so that the high slicers
 # decide low and the others high.
 LOAD_DQ = 0.8
 
 
-def strobe_clock_load(vddq):
+def strobe_clock_load(vddq, ckr="ckr", ckf="ckf"):
     """rx_slicer_bank and rx_demux on ckr and ckf, as the slice has them, with their inputs held.
 
     Only the clock load matters to the strobe delay, so dq and the Vrefs are
@@ -248,8 +259,8 @@ def strobe_clock_load(vddq):
     outputs = " ".join(f"load_q{k}" for k in range(6))
     words = " ".join(f"load_rdata{i}" for i in range(24))
     text += ("Xload_bank load_dq " + " ".join(f"load_vref{k}" for k in range(6))
-             + f" ckr ckf {outputs} vdd 0 rx_slicer_bank\n")
-    text += f"Xload_demux {outputs} ckr ckf ren {words} load_rclk vdd 0 rx_demux\n"
+             + f" {ckr} {ckf} {outputs} vdd 0 rx_slicer_bank\n")
+    text += f"Xload_demux {outputs} {ckr} {ckf} ren {words} load_rclk vdd 0 rx_demux\n"
     for i in range(24):
         text += f"Cload_rdata{i} load_rdata{i} 0 5f\n"
     return text + "Cload_rclk load_rclk 0 5f\n"
@@ -366,7 +377,7 @@ def strobe_codes(workdir, header_path, netlist_path, channel_path, vdd, vddq, zq
                   "linearize v(dqs_t) v(dqs_c) v(ckr) v(ckf)",
                   f"write {name}_{code}.raw v(dqs_t) v(dqs_c) v(ckr) v(ckf)"]
     deck += ".save v(dqs_t) v(dqs_c) v(ckr) v(ckf)\n"
-    deck += control(lines)
+    deck += control(lines, options="klu")
     plots = run(deck, name, workdir, [f"{name}_{code}.raw" for code in codes], log)
 
     arrivals, delays = [], []
@@ -391,7 +402,8 @@ def strobe_codes(workdir, header_path, netlist_path, channel_path, vdd, vddq, zq
 STROBE_WINDOW = 4              # strobe cycles at each code of the sweep; the last one is measured
 
 
-def strobe_sweep_deck(title, header_path, netlist_path, channel_path, vdd, vddq, zq_pu, zq_pd, codes, arrival):
+def strobe_sweep_deck(title, header_path, netlist_path, channel_path, vdd, vddq, zq_pu, zq_pd, codes, arrival,
+                      real_load=False):
     """The read strobe deck with the ODT drivers, its delay code stepping once a window.
 
     A code changes 0.1 ns before the pad rise of its window's second cycle,
@@ -414,7 +426,7 @@ def strobe_sweep_deck(title, header_path, netlist_path, channel_path, vdd, vddq,
     text += _strobe_receive_side(vdd, vddq, codes[0], [(0, 0), (0.5e-9, 0), (0.5e-9 + EDGE, vdd)],
                                  dly_lines=swept_code_lines("dly", codes, 6, vdd, [
                                      rises[STROBE_WINDOW * w + 1] + arrival - 0.1e-9 - EDGE / 2
-                                     for w in range(len(codes))]))
+                                     for w in range(len(codes))]), real_load=real_load)
     text += "Xdram dq_far dqs_t_far dqs_c_far src_dq src_dqs_t src_dqs_c vddq 0 dram_read\n"
     text += "Rdq_far dq_far vddq 60\n"
     return text, [rises[STROBE_WINDOW * w + STROBE_WINDOW - 1] for w in range(len(codes))]
@@ -444,9 +456,58 @@ def strobe_sweep(workdir, header_path, netlist_path, channel_path, vdd, vddq, zq
     stop = measured[-1] + CYCLE + UI + 4e-9
     deck += ".save v(dqs_t) v(dqs_c) v(ckr) v(ckf)\n"
     deck += control([f"tran 2p {stop:.4e} 0 {2 * EDGE_DT:.3e}", "linearize v(dqs_t) v(dqs_c) v(ckr) v(ckf)",
-                     f"write {name}.raw v(dqs_t) v(dqs_c) v(ckr) v(ckf)"])
+                     f"write {name}.raw v(dqs_t) v(dqs_c) v(ckr) v(ckf)"], options="klu")
     plot = run(deck, name, workdir, [f"{name}.raw"], log)[0]
     return sweep_delays(plot, codes, measured, arrival, vdd, vddq)
+
+
+# The 64-code sweep with the bank and rx_demux on ckr and ckf took four times
+# as long as with the lumped load and ran past the model bench's 20 minutes at
+# tt. The load's extra delay is nearly the same at every code (10.2 +- 0.2 ps
+# over codes 0 to 4 at tt), so the sweep keeps the lumped load and this deck
+# measures the difference at a few codes, with a second rx_strobe on the same
+# pads driving the real load.
+LOAD_DELTA_CODES = (0, 32, 63)
+
+
+def strobe_load_delta(workdir, header_path, netlist_path, channel_path, vdd, vddq, zq_pu, zq_pd, arrival,
+                      codes=LOAD_DELTA_CODES, log=print):
+    """Delay with the slice's own bank and rx_demux less the delay with the lumped load, at a few codes.
+
+    Returns (codes, deltas) in seconds.
+    """
+    codes = list(codes)
+    deck, measured = strobe_sweep_deck("rx_strobe with its real clock load", header_path, netlist_path,
+                                       channel_path, vdd, vddq, zq_pu, zq_pd, codes, arrival, real_load=True)
+    stop = measured[-1] + CYCLE + UI + 4e-9
+    waves = "v(dqs_t) v(dqs_c) v(ckr) v(ckf) v(ckr_real) v(ckf_real)"
+    deck += f".save {waves}\n"
+    deck += control([f"tran 2p {stop:.4e} 0 {2 * EDGE_DT:.3e}", f"linearize {waves}",
+                     f"write strobe_load.raw {waves}"], options="klu")
+    plot = run(deck, "strobe_load", workdir, ["strobe_load.raw"], log)[0]
+    return codes, load_deltas(plot, codes, measured, arrival, vdd, vddq)
+
+
+def load_deltas(plot, codes, measured, arrival, vdd, vddq):
+    """The real-load copy's delay less the lumped copy's at each code, from one deck's waves."""
+    _, lumped = sweep_delays(plot, codes, measured, arrival, vdd, vddq)
+    real_plot = dict(plot)
+    real_plot["v(ckr)"], real_plot["v(ckf)"] = plot["v(ckr_real)"], plot["v(ckf_real)"]
+    _, real = sweep_delays(real_plot, codes, measured, arrival, vdd, vddq)
+    return real - lumped
+
+
+def corrected_delays(delays, codes, deltas):
+    """Each code's delay plus the load difference, interpolated linearly between the measured codes."""
+    delays = np.asarray(delays, dtype=float)
+    codes, deltas = np.asarray(codes, dtype=float), np.asarray(deltas, dtype=float)
+    if codes.size < 2 or codes.shape != deltas.shape or np.any(np.diff(codes) <= 0):
+        raise ValueError(f"load differences at codes {codes} do not rise in code")
+    if codes[0] != 0 or codes[-1] != delays.size - 1:
+        raise ValueError(f"load differences at codes {codes} do not span the {delays.size} codes")
+    if not np.all(np.isfinite(deltas)):
+        raise ValueError("load differences hold NaN or infinite values")
+    return delays + np.interp(np.arange(delays.size), codes, deltas)
 
 
 def sweep_delays(plot, codes, measured, arrival, vdd, vddq):

@@ -85,18 +85,34 @@ def test_sweep_without_its_pad_edges_fails():
 
 # CLOCK LOAD
 
-def test_strobe_decks_carry_the_bank_and_demultiplexer_on_both_phases():
+def load_lines(text):
+    lines = text.splitlines()
+    bank = [line.split() for line in lines if line.split()[-1:] == ["rx_slicer_bank"]]
+    demux = [line.split() for line in lines if line.split()[-1:] == ["rx_demux"]]
+    strobes = [line.split() for line in lines if line.split()[-1:] == ["rx_strobe"]]
+    return bank, demux, strobes
+
+
+def test_sweep_decks_carry_the_lumped_load_alone():
     codes_deck, _ = blocks.strobe_codes_deck("test", "header.spice", "cells.spice", "channel.sp", 1.8, 1.8, 13, 13)
     deck, _ = sweep_deck([0, 63])
     for text in (codes_deck, deck):
-        lines = text.splitlines()
-        bank = [line.split() for line in lines if line.split()[-1:] == ["rx_slicer_bank"]]
-        demux = [line.split() for line in lines if line.split()[-1:] == ["rx_demux"]]
-        assert len(bank) == 1 and len(demux) == 1
-        assert bank[0][8:10] == ["ckr", "ckf"] and bank[0][-3:-1] == ["vdd", "0"]
-        assert demux[0][7:10] == ["ckr", "ckf", "ren"] and demux[0][-3:-1] == ["vdd", "0"]
-        # no lumped load left on either phase
-        assert not [line for line in lines if line.startswith("C") and (" ckr " in line or " ckf " in line)]
+        bank, demux, strobes = load_lines(text)
+        assert not bank and not demux and len(strobes) == 1
+        assert f"Cckr ckr 0 {blocks.LUMPED_CLOCK_LOAD}" in text and f"Cckf ckf 0 {blocks.LUMPED_CLOCK_LOAD}" in text
+
+
+def test_load_deck_drives_the_bank_and_demultiplexer_from_a_second_receiver():
+    deck, _ = blocks.strobe_sweep_deck("test", "header.spice", "cells.spice", "channel.sp", 1.8, 1.8, 13, 13,
+                                       [0, 32, 63], ARRIVAL, real_load=True)
+    bank, demux, strobes = load_lines(deck)
+    assert len(bank) == 1 and len(demux) == 1 and len(strobes) == 2
+    lumped, real = strobes
+    assert lumped[1:10] == real[1:10]          # same pads, ren and code lines
+    assert lumped[10:12] == ["ckr", "ckf"] and real[10:12] == ["ckr_real", "ckf_real"]
+    assert bank[0][8:10] == ["ckr_real", "ckf_real"] and bank[0][-3:-1] == ["vdd", "0"]
+    assert demux[0][7:10] == ["ckr_real", "ckf_real", "ren"] and demux[0][-3:-1] == ["vdd", "0"]
+    assert not [line for line in deck.splitlines() if line.startswith("C") and "_real" in line]
 
 
 def test_load_bank_inputs_sit_between_thresholds():
@@ -106,3 +122,39 @@ def test_load_bank_inputs_sit_between_thresholds():
     assert [levels[f"load_vref{k}"] for k in range(6)] == pytest.approx([1.62, 1.26, 0.9] * 2)
     # the high slicers decide low and the others high, each by at least 0.1 x VDDQ
     assert min(abs(levels["load_dq"] - levels[f"load_vref{k}"]) for k in range(6)) >= 0.18 - 1e-9
+
+
+def test_load_deltas_known_answer_both_ways():
+    codes = [0, 32, 63]
+    _, measured = sweep_deck(codes)
+    lumped = [400e-12, 700e-12, 1000e-12]
+    for extra in ([10e-12, 12e-12, 14e-12], [14e-12, 12e-12, -3e-12]):
+        plot = sweep_plot(codes, measured, lumped)
+        real = sweep_plot(codes, measured, np.add(lumped, extra))
+        plot["v(ckr_real)"], plot["v(ckf_real)"] = real["v(ckr)"], real["v(ckf)"]
+        deltas = blocks.load_deltas(plot, codes, measured, ARRIVAL, 1.8, 1.8)
+        assert deltas == pytest.approx(extra, abs=1e-12)
+
+
+def test_load_deltas_without_the_real_copy_fail():
+    codes = [0, 63]
+    _, measured = sweep_deck(codes)
+    with pytest.raises(KeyError):
+        blocks.load_deltas(sweep_plot(codes, measured, [400e-12, 900e-12]), codes, measured, ARRIVAL, 1.8, 1.8)
+
+
+def test_corrected_delays_interpolate_the_load_between_codes():
+    delays = np.linspace(400e-12, 1000e-12, 64)
+    corrected = blocks.corrected_delays(delays, [0, 32, 63], [10e-12, 12e-12, 20e-12])
+    assert corrected[0] - delays[0] == pytest.approx(10e-12)
+    assert corrected[16] - delays[16] == pytest.approx(11e-12)
+    assert corrected[32] - delays[32] == pytest.approx(12e-12)
+    assert corrected[63] - delays[63] == pytest.approx(20e-12)
+
+
+@pytest.mark.parametrize("codes, deltas", [([0, 32], [1e-12, 2e-12]), ([32, 0, 63], [1e-12] * 3),
+                                           ([0, 63], [1e-12, float("nan")]), ([0, 63], [1e-12]),
+                                           ([0], [1e-12])])
+def test_garbled_load_differences_fail(codes, deltas):
+    with pytest.raises(ValueError):
+        blocks.corrected_delays(np.zeros(64), codes, deltas)
