@@ -68,7 +68,10 @@ MAX_STEP = 50e-12
 # gminsteps=0 leaves the operating point to source stepping. At ff_cold true
 # gmin stepping settled the high Vrefs at 0.94 V against 1.677 V and the strobe
 # receiver's bias off its own point, and both carried into the read piece.
-OPTIONS = "method=gear rshunt=1e9 vntol=1e-4 abstol=1e-10 bypass=1 reltol=2e-3 trtol=10 klu gminsteps=0"
+# Device bypass is left off. With it the model's strobe sweep deck at tt gave
+# ckr 19 ps early after 100 ns and 31 ps early after 35 ns with vntol=1e-4 as
+# well, the pad crossings unmoved, against 0.4 ps with these settings.
+OPTIONS = "method=gear rshunt=1e9 vntol=1e-4 abstol=1e-10 reltol=2e-3 trtol=10 klu gminsteps=0"
 
 NGSPICE = ["ngspice", "-b"]
 
