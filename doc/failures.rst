@@ -717,3 +717,22 @@ Slicer testbench past its time-out
    load average of 9 to 11 on 8 cores, and took 48 minutes at 5 to 8. Its
    time-out is now 75 minutes, and rx_slicer_bank_tb, which took 29 minutes
    at ss_cold against the default 30, has 45.
+
+Strobe sweep with the slice's own clock load
+   With rx_slicer_bank and rx_demux on ckr and ckf in place of 85 fF, a
+   30 ns stretch of the model's strobe sweep took 233 s against 59 s, and
+   the model bench ran past its 20 minutes at tt with its first half still
+   running. The bank and rx_demux add almost the same delay at every code
+   (10.1, 10.3 and 10.6 ps at codes 0, 32 and 63 at tt), so the sweep keeps
+   the lumped load and a short deck measures the difference at those three
+   codes with a second rx_strobe on the same pads. The difference is added
+   to every code by linear interpolation.
+
+Device bypass in the lane's transients
+   The lane's solver options included ``bypass=1``. On the model's strobe
+   sweep deck at tt it put ckr 19 ps early after 100 ns of strobe, and
+   31 ps early after 35 ns together with ``vntol=1e-4``, while the pad
+   crossings stayed within 0.3 ps. Without bypass ckr stays within 0.4 ps
+   of the model's settings for 30 % more run time. The lane's sampling
+   instants, and the eyes measured at them, carried this error. Bypass is
+   now off.
