@@ -63,7 +63,6 @@ def main():
         write_axis.plot(shifts, [writes[s] for s in shifts], marker=".", color=line.get_color(), label=label)
         write_axis.plot([0], [writes[0]], "o", color=line.get_color(), markersize=8, fillstyle="none")
 
-    read_axis.set_ylim(bottom=-150)
     read_axis.set_xlabel("strobe delay code")
     read_axis.set_ylabel("read eye at 1e-12 (mV)")
     read_axis.set_title("read, Vrefs as trained (circles: trained code)", fontsize=10)
@@ -71,6 +70,7 @@ def main():
     write_axis.set_ylabel("write eye at 1e-12 (mV)")
     write_axis.set_title("write, write Vrefs as trained (circles: forwarded strobe)", fontsize=10)
     for axis in (read_axis, write_axis):
+        axis.set_ylim(bottom=-150)
         axis.axhline(0, color="black", linewidth=0.8)
         axis.grid(alpha=0.3)
         axis.legend(fontsize=8)

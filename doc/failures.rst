@@ -733,6 +733,8 @@ Device bypass in the lane's transients
    sweep deck at tt it put ckr 19 ps early after 100 ns of strobe, and
    31 ps early after 35 ns together with ``vntol=1e-4``, while the pad
    crossings stayed within 0.3 ps. Without bypass ckr stays within 0.4 ps
-   of the model's settings for 30 % more run time. The lane's sampling
-   instants, and the eyes measured at them, carried this error. Bypass is
-   now off.
+   of the model's settings for 30 % more run time. In the tt lane the mean
+   read sampling instant moved from 2547 ps with bypass to 2589.6 ps
+   without it (first read piece), against the model's 2580.6 ps, so the
+   lane's sampling instants and the eyes measured at them carried the
+   error. Bypass is now off.
