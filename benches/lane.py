@@ -842,7 +842,7 @@ def record(run_dir, out, run, status, tail=20):
     """A lane run outside CI as a small committed CSV: its figures and notes, failures too.
 
     run_dir is the run's --out folder, run names it and status is signoff's
-    exit status. Without a command log the record says so, and the run's own
+    exit status. The commit named is the last one made before the run began. Without a command log the record says so, and the run's own
     output (run_dir.out) gives the tail of the failure.
     """
     run_dir = pathlib.Path(run_dir)
@@ -861,8 +861,10 @@ def record(run_dir, out, run, status, tail=20):
     if int(status) != 0 and output.exists():
         for line in output.read_text(errors="replace").splitlines()[-tail:]:
             rows.append(("signoff", "", line.strip()))
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
-                            cwd=ROOT).stdout.strip() or "unknown"
+    # the commit checked out when the run began, since commits can land while it runs
+    started = min((path.stat().st_mtime for path in run_dir.glob("spec/lane/*/cells.spice")), default=time.time())
+    commit = subprocess.run(["git", "rev-list", "-1", "--abbrev-commit", f"--before=@{int(started)}", "HEAD"],
+                            capture_output=True, text=True, cwd=ROOT).stdout.strip() or "unknown"
     with open(out, "w", newline="") as handle:
         handle.write(f"# written by benches/lane.py --record from {run} at commit {commit}, schematic; "
                      f"signoff exit status {status}\n")
