@@ -74,7 +74,7 @@ def main():
         axis.axhline(0, color="black", linewidth=0.8)
         axis.grid(alpha=0.3)
         axis.legend(fontsize=8)
-    figure.suptitle(f"margin scans, model with 4 mV rms noise and 6 ps rms jitter ({args.run})", fontsize=10)
+    figure.suptitle(f"margin scans, model with 4 mV rms noise and 6 ps rms jitter\n{args.run}", fontsize=10)
     figure.tight_layout()
     figure.savefig(args.out, metadata={"Software": None})
 
