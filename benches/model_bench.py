@@ -205,6 +205,17 @@ def receive_side(sims, channel_path, vdd, vddq, params, figures, strobe_ready):
     # count, where the read eye is 24 mV. The model keeps the offset against dq
     # at the clock crossing until the re-centring is fixed.
     quiet, swept, swept_missed, kicks = blocks.slicer_sweep(*sims, vdd, vddq, log=log)
+
+    # A slicer with no clean flip on its offset ramp has no offset to train
+    # against. It keeps a nominal threshold so the rest can be built, and its
+    # eye is closed below.
+    found = [bool(np.isfinite(q) and np.isfinite(kick)) for q, kick in zip(quiet, kicks)]
+    for k, ok in enumerate(found):
+        figures[f"slicer{k}_offset_found"] = int(ok)
+        if not ok:
+            log(f"slicer {k} has no clean flip on its offset ramp, so its eye is closed")
+    quiet = [q if ok else 0.0 for q, ok in zip(quiet, found)]
+    kicks = [kick if ok else 0.0 for kick, ok in zip(kicks, found)]
     offsets = [q + kick for q, kick in zip(quiet, kicks)]
     params.slicer_offset_v = [float(o) for o in offsets]
     for k, (offset, kick) in enumerate(zip(offsets, kicks)):
@@ -225,7 +236,8 @@ def receive_side(sims, channel_path, vdd, vddq, params, figures, strobe_ready):
     for k, (delay, count) in enumerate(zip(own, own_missed)):
         figures[f"slicer{k}_clock_to_q_ps_own_threshold"] = delay * 1e12
         figures[f"slicer{k}_missed_decisions_own_threshold"] = count
-    params.slicer_clock_to_q_s = blocks.eye_clock_to_q((swept, swept_missed), (own, own_missed))
+    params.slicer_clock_to_q_s = [delay if ok else float("inf") for delay, ok in
+                                  zip(blocks.eye_clock_to_q((swept, swept_missed), (own, own_missed)), found)]
     for k, delay in enumerate(params.slicer_clock_to_q_s):
         if not np.isfinite(delay):
             log(f"slicer {k} missed decisions at both Vref placements, so its eye is closed")

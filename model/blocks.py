@@ -813,7 +813,8 @@ def ramp_offsets(plot, vdd, vddq, fractions=SLICER_FRACTIONS):
     The offset is the quiet pad level (what the source sets) at the clock
     crossings of the last low and first high decisions, less the threshold,
     because the eye's waves carry no kick. The kick is dq less that level
-    at the same instants. Both in volts, six each.
+    at the same instants. Both in volts, six each, and NaN for a slicer with
+    no clean flip on its ramp (outside the ramp, or not deciding at all).
     """
     t = plot["time"]
     edges = _bank_edges(plot, "ramp", vdd)
@@ -831,7 +832,8 @@ def ramp_offsets(plot, vdd, vddq, fractions=SLICER_FRACTIONS):
         zeros = np.nonzero(~decided)[0]
         flip = zeros[-1] + 1 if zeros.size else 0
         if flip == 0 or flip == len(decided) or np.any(decided[SLICER_SETTLE:flip]):
-            raise BlockSimulationError(f"slicer {k}: no clean flip on the offset ramp ({decided.astype(int)})")
+            offsets[k] = kicks[k] = float("nan")
+            continue
         quiet = np.interp(clock[flip - 1:flip + 1], t, plot["v(dq_ramp_quiet)"])
         kicked = np.interp(clock[flip - 1:flip + 1], t, plot["v(dq_ramp)"])
         offsets[k] = float(np.mean(quiet) - fractions[segment] * vddq)

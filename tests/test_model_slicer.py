@@ -223,9 +223,11 @@ def test_ramp_offsets_are_read_against_the_quiet_pad():
     assert kicks == pytest.approx([-9e-3] * 6, abs=1e-6)
 
 
-def test_ramp_offset_outside_the_ramp_fails():
-    with pytest.raises(blocks.BlockSimulationError):
-        blocks.ramp_offsets(ramp_plot([0, 0, 20e-3, 0, 0, 0]), 1.8, 1.8)
+def test_ramp_offset_outside_the_ramp_is_not_a_number():
+    for thresholds in ([0, 0, 20e-3, 0, -4e-3, 0], [0, 0, -20e-3, 0, -4e-3, 0]):
+        offsets, kicks = blocks.ramp_offsets(ramp_plot(thresholds), 1.8, 1.8)
+        assert np.isnan(offsets[2]) and np.isnan(kicks[2])
+        assert offsets[4] == pytest.approx(-4e-3, abs=0.8e-3) and not np.isnan(offsets).sum() > 1
 
 
 def test_ramp_without_its_quiet_pad_fails():
