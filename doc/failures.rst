@@ -744,7 +744,7 @@ High slicers at ss and -40 C after the low slicer's mend
    pair and rx_slicer's shorter cancel delay merged, stopped in its model
    step. Slicers 0 and 3 never decided high on the offset ramp through
    0.9 x VDDQ and missed all 7 of their decisions at 10 mV about 1.70 V,
-   while the low slicers now resolved in 325 to 347 ps. The model raised
+   while the middle and low slicers resolved in 325 to 347 ps. The model raised
    on the first slicer without a flip. It now prints slicerK_offset_found
    = 0, keeps a nominal threshold for that slicer and closes its eye. The
    high slicers themselves are not mended.
