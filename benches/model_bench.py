@@ -22,6 +22,7 @@ LOGIC_CLOCK = 100e6
 TRAINING_LIMIT_CYCLES = 6000    # the harness stops waiting for the sequencer here
 WRITE_FRACTIONS = (0.9, 0.7, 0.5)
 MARGIN_STEP = 2                 # delay codes between margin-scan points
+WRITE_MARGIN_SHIFTS_PS = range(-120, 241, 20)     # write margin scan about the DRAM's sampling instant
 STROBE_CHECK_CODE = 32
 STROBE_SPLIT = 40               # last code of the sweep's first transient
 STROBE_LEAD = 19                # windows before the second transient's first measured code
@@ -93,8 +94,8 @@ def characterise(workdir, vdd, vddq, corner, temp, zq_codes=None, figures=None):
         receiver = pool.submit(receive_side, (receive_dir, header, netlist), channel_path, vdd, vddq, params,
                                receive_figures, strobe_ready)
         try:
-            zq_pu, zq_pd, first = drive_side((drive_dir, header, netlist), channel_path, vdd, vddq, params,
-                                             drive_figures, strobe_ready, zq_codes)
+            zq_pu, zq_pd, first, load = drive_side((drive_dir, header, netlist), channel_path, vdd, vddq, params,
+                                                   drive_figures, strobe_ready, zq_codes)
         except BaseException as error:
             if not strobe_ready.done():
                 strobe_ready.set_exception(error)
@@ -102,10 +103,11 @@ def characterise(workdir, vdd, vddq, corner, temp, zq_codes=None, figures=None):
         second = receiver.result()
 
     arrival, _, alone = strobe_ready.result()
-    delays, checks = join_sweeps(first[1], second[1])
+    lumped, checks = join_sweeps(first[1], second[1])
     drive_figures["strobe_sweep_settling_ps"] = checks["settling"] * 1e12
-    drive_figures["strobe_sweep_against_alone_ps"] = (delays[STROBE_CHECK_CODE] - alone[0]) * 1e12
+    drive_figures["strobe_sweep_against_alone_ps"] = (lumped[STROBE_CHECK_CODE] - alone[0]) * 1e12
     drive_figures["strobe_sweep_halves_ps"] = checks["halves"] * 1e12
+    delays = blocks.corrected_delays(lumped, *load)
     params.read_strobe_s = float(np.mean([first[0], second[0]]))
     params.strobe_delay_s = [float(d) for d in delays]
     steps = np.diff(delays)
@@ -168,12 +170,19 @@ def drive_side(sims, channel_path, vdd, vddq, params, figures, strobe_ready, zq_
     params.write_levels_v = write["levels"]
     params.write_rise_v = [[float(x) for x in wave] for wave in write["rise"]]
     params.write_fall_v = [[float(x) for x in wave] for wave in write["fall"]]
+    params.write_input_delay_s = write["input_delay"]
+    figures["write_input_delay_ps"] = write["input_delay"] * 1e12
     for s, level in enumerate(write["levels"]):
         figures[f"write_level{s}_v"] = level
     crossing, spread = blocks.write_strobe(*sims, channel_path, vdd, vddq, zq_pu, zq_pd, log=log)
     params.write_sample_s = 0.5 * params.ui_s + crossing
     figures["write_strobe_crossing_spread_ps"] = spread * 1e12
-    return zq_pu, zq_pd, first
+
+    # the bank's and rx_demux's clock load against the sweep's lumped one
+    load = blocks.strobe_load_delta(*sims, channel_path, vdd, vddq, zq_pu, zq_pd, arrival, log=log)
+    for code, delta in zip(*load):
+        figures[f"strobe_load_delta_code{code:02d}_ps"] = delta * 1e12
+    return zq_pu, zq_pd, first, load
 
 
 def receive_side(sims, channel_path, vdd, vddq, params, figures, strobe_ready):
@@ -196,6 +205,17 @@ def receive_side(sims, channel_path, vdd, vddq, params, figures, strobe_ready):
     # count, where the read eye is 24 mV. The model keeps the offset against dq
     # at the clock crossing until the re-centring is fixed.
     quiet, swept, swept_missed, kicks = blocks.slicer_sweep(*sims, vdd, vddq, log=log)
+
+    # A slicer with no clean flip on its offset ramp has no offset to train
+    # against. It keeps a nominal threshold so the rest can be built, and its
+    # eye is closed below.
+    found = [bool(np.isfinite(q) and np.isfinite(kick)) for q, kick in zip(quiet, kicks)]
+    for k, ok in enumerate(found):
+        figures[f"slicer{k}_offset_found"] = int(ok)
+        if not ok:
+            log(f"slicer {k} has no clean flip on its offset ramp, so its eye is closed")
+    quiet = [q if ok else 0.0 for q, ok in zip(quiet, found)]
+    kicks = [kick if ok else 0.0 for kick, ok in zip(kicks, found)]
     offsets = [q + kick for q, kick in zip(quiet, kicks)]
     params.slicer_offset_v = [float(o) for o in offsets]
     for k, (offset, kick) in enumerate(zip(offsets, kicks)):
@@ -216,10 +236,12 @@ def receive_side(sims, channel_path, vdd, vddq, params, figures, strobe_ready):
     for k, (delay, count) in enumerate(zip(own, own_missed)):
         figures[f"slicer{k}_clock_to_q_ps_own_threshold"] = delay * 1e12
         figures[f"slicer{k}_missed_decisions_own_threshold"] = count
-    params.slicer_clock_to_q_s = blocks.eye_clock_to_q((swept, swept_missed), (own, own_missed))
+    params.slicer_clock_to_q_s = [delay if ok else float("inf") for delay, ok in
+                                  zip(blocks.eye_clock_to_q((swept, swept_missed), (own, own_missed)), found)]
     for k, delay in enumerate(params.slicer_clock_to_q_s):
         if not np.isfinite(delay):
             log(f"slicer {k} missed decisions at both Vref placements, so its eye is closed")
+    figures.update(resolution_figures(params))
 
     # threshold memory, added to each offset as a spread
     thresholds = blocks.slicer_memory(*sims, vdd, vddq, log=log)
@@ -232,6 +254,14 @@ def receive_side(sims, channel_path, vdd, vddq, params, figures, strobe_ready):
     arrival, (zq_pu, zq_pd), _ = strobe_ready.result()
     return blocks.strobe_sweep(*sims, channel_path, vdd, vddq, zq_pu, zq_pd, arrival,
                                codes=sweep_halves()[1], name="strobe_sweep_second", log=log)
+
+
+def resolution_figures(params):
+    """Whether each slicer decides within the half cycle (1 or 0), and how many do not."""
+    fast = eye.resolved(params)
+    figures = {f"slicer{k}_resolved": int(ok) for k, ok in enumerate(fast)}
+    figures["slicers_unresolved"] = int(np.count_nonzero(~fast))
+    return figures
 
 
 def sweep_halves(split=STROBE_SPLIT, lead=STROBE_LEAD, check=STROBE_CHECK_CODE):
@@ -352,6 +382,17 @@ def model_eye_height(params, symbols, instants, thresholds=None):
     return eye.inner_height(eye.read_path(params), symbols, instants, thresholds)
 
 
+def write_margin_scan(params, write_codes, shifts_ps=WRITE_MARGIN_SHIFTS_PS):
+    """Worst write eye at 1e-12 for each shift of the DRAM's sampling instant, in ps: {shift: volts}."""
+    return {int(shift): float(np.min(eye.write_eye(params, write_codes, time_shift=shift * 1e-12)))
+            for shift in shifts_ps}
+
+
+def write_margin_name(shift_ps):
+    """Figure name of one write margin scan point, the shift signed by early or late."""
+    return f"write_margin_{'early' if shift_ps < 0 else 'late'}{abs(int(shift_ps)):03d}ps_mv"
+
+
 # FIGURES
 
 def print_figures(figures):
@@ -397,6 +438,10 @@ def main():
     for code in range(0, DLY_CODES, MARGIN_STEP):
         height = np.min(eye.read_eye(params, code, vref_codes))
         print(f"margin_dly{code:02d}_mv = {height * 1e3:.1f}")
+
+    # write margin scan: write eye against the DRAM's sampling instant, write Vrefs as trained
+    for shift, height in write_margin_scan(params, write_codes).items():
+        print(f"{write_margin_name(shift)} = {height * 1e3:.1f}")
 
     if not figures["training_finished"]:
         log(f"training did not finish, so training_time_us is the harness's limit of {TRAINING_LIMIT_CYCLES} cycles")

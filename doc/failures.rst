@@ -816,6 +816,37 @@ Retraining right after a traffic read
    Vrefs at a sweep code. The flags were not read back. The bus now counts
    as idle only once the FIFO has drained, and the case passes.
 
+Strobe sweep with the slice's own clock load
+   With rx_slicer_bank and rx_demux on ckr and ckf in place of 85 fF, a
+   30 ns stretch of the model's strobe sweep took 233 s against 59 s, and
+   the model bench ran past its 20 minutes at tt with its first half still
+   running. The bank and rx_demux add almost the same delay at every code
+   (10.1, 10.3 and 10.6 ps at codes 0, 32 and 63 at tt), so the sweep keeps
+   the lumped load and a short deck measures the difference at those three
+   codes with a second rx_strobe on the same pads. The difference is added
+   to every code by linear interpolation.
+
+Device bypass in the lane's transients
+   The lane's solver options included ``bypass=1``. On the model's strobe
+   sweep deck at tt it put ckr 19 ps early after 100 ns of strobe, and
+   31 ps early after 35 ns together with ``vntol=1e-4``, while the pad
+   crossings stayed within 0.3 ps. Without bypass ckr stays within 0.4 ps
+   of the model's settings for 30 % more run time. In the tt lane the mean
+   read sampling instant moved from 2547 ps with bypass to 2589.6 ps
+   without it (first read piece), against the model's 2580.6 ps, so the
+   lane's sampling instants and the eyes measured at them carried the
+   error. Bypass is now off.
+
+High slicers at ss and -40 C after the low slicer's mend
+   ``make lane-ss-cold`` at commit b07fd66, with rx_slicer_low's low-Vt
+   pair and rx_slicer's shorter cancel delay merged, stopped in its model
+   step. Slicers 0 and 3 never decided high on the offset ramp through
+   0.9 x VDDQ and missed all 7 of their decisions at 10 mV about 1.70 V,
+   while the middle and low slicers resolved in 325 to 347 ps. The model raised
+   on the first slicer without a flip. It now prints slicerK_offset_found
+   = 0, keeps a nominal threshold for that slicer and closes its eye. The
+   high slicers themselves are not mended.
+
 Logic flow
 ----------
 

@@ -1,3 +1,4 @@
+import itertools
 import pathlib
 import subprocess
 import time
@@ -99,14 +100,15 @@ def run(deck, name, workdir, raw_names, log=print):
     return [rawfile.read(workdir / raw) for raw in raw_names]
 
 
-def control(lines):
+def control(lines, options=None):
     lines = list(lines)
     first = next((k for k, line in enumerate(lines) if line.startswith("tran ")), None)
     if first is not None:
         if any(line.startswith("dc ") for line in lines[first:]):
             raise ValueError("a DC sweep after a transient would inherit the transient's start")
         lines.insert(first, TRANSIENT_START)
-    return "\n".join([".control", "set num_threads=1", SOLVER, *lines, ".endc", ".end", ""])
+    solver = SOLVER if options is None else f"{SOLVER} {options}"
+    return "\n".join([".control", "set num_threads=1", solver, *lines, ".endc", ".end", ""])
 
 
 # ZQ LEGS
@@ -214,8 +216,12 @@ def _code_lines(zq_pu, zq_pd, vdd):
     return static_bits("zq_pu", zq_pu, 5, vdd) + static_bits("zq_pd", zq_pd, 5, vdd)
 
 
-def _strobe_receive_side(vdd, dly_code, ren_points, dly_lines=None):
-    """Strobe pads with ODT, rx_strobe at one delay code (or on dly_lines) and its clock loads."""
+def _strobe_receive_side(vdd, vddq, dly_code, ren_points, dly_lines=None, real_load=False):
+    """Strobe pads with ODT, rx_strobe at one delay code (or on dly_lines) and its clock loads.
+
+    With real_load a second rx_strobe on the same pads and codes drives the
+    slice's own bank and rx_demux (ckr_real, ckf_real).
+    """
     text = ("Xdrvt lo lo lo lo lo lo odt_en zq_pu0 zq_pu1 zq_pu2 zq_pu3 zq_pu4 zq_pd0 zq_pd1 zq_pd2 zq_pd3"
             " zq_pd4 dqs_t vdd vddq 0 tx_driver\n"
             "Xdrvc lo lo lo lo lo lo odt_en zq_pu0 zq_pu1 zq_pu2 zq_pu3 zq_pu4 zq_pd0 zq_pd1 zq_pd2 zq_pd3"
@@ -226,9 +232,38 @@ def _strobe_receive_side(vdd, dly_code, ren_points, dly_lines=None):
     text += static_bits("dly", dly_code, 6, vdd) if dly_lines is None else dly_lines
     text += f"Vren ren_src 0 {pwl(ren_points)}\nRren ren_src ren {R_LOGIC}\n"
     text += "Xstrobe rx_dqs_t rx_dqs_c ren dly0 dly1 dly2 dly3 dly4 dly5 ckr ckf vdd 0 rx_strobe\n"
-    # three slicers of the bank, the demultiplexer's flops and wire on each phase
-    text += "Cckr ckr 0 85f\nCckf ckf 0 85f\n"
+    # the bank's and demultiplexer's clock load as a lumped estimate, corrected by strobe_load_delta
+    text += f"Cckr ckr 0 {LUMPED_CLOCK_LOAD}\nCckf ckf 0 {LUMPED_CLOCK_LOAD}\n"
+    if real_load:
+        text += ("Xstrobe_real rx_dqs_t rx_dqs_c ren dly0 dly1 dly2 dly3 dly4 dly5 ckr_real ckf_real vdd 0 rx_strobe\n"
+                 + strobe_clock_load(vddq, "ckr_real", "ckf_real"))
     return text
+
+
+LUMPED_CLOCK_LOAD = "85f"
+# Level of the load bank's dq against VDDQ, about L1, so that the high slicers
+# decide low and the others high.
+LOAD_DQ = 0.8
+
+
+def strobe_clock_load(vddq, ckr="ckr", ckf="ckf"):
+    """rx_slicer_bank and rx_demux on ckr and ckf, as the slice has them, with their inputs held.
+
+    Only the clock load matters to the strobe delay, so dq and the Vrefs are
+    stiff DC levels and every slicer decides the same way each cycle.
+    """
+    text = "\n* SLICER BANK AND DEMULTIPLEXER ON THE STROBE PHASES\n"
+    text += f"Vload_dq load_dq 0 {LOAD_DQ * vddq:.4f}\n"
+    for k, fraction in enumerate(SLICER_FRACTIONS * 2):
+        text += f"Vload_vref{k} load_vref{k} 0 {fraction * vddq:.4f}\n"
+    outputs = " ".join(f"load_q{k}" for k in range(6))
+    words = " ".join(f"load_rdata{i}" for i in range(24))
+    text += ("Xload_bank load_dq " + " ".join(f"load_vref{k}" for k in range(6))
+             + f" {ckr} {ckf} {outputs} vdd 0 rx_slicer_bank\n")
+    text += f"Xload_demux {outputs} {ckr} {ckf} ren {words} load_rclk vdd 0 rx_demux\n"
+    for i in range(24):
+        text += f"Cload_rdata{i} load_rdata{i} 0 5f\n"
+    return text + "Cload_rclk load_rclk 0 5f\n"
 
 
 def strobe_sources(vddq, t_park, t_toggle, cycles):
@@ -315,7 +350,7 @@ def strobe_codes_deck(title, header_path, netlist_path, channel_path, vdd, vddq,
     true_points, complement_points, rises = strobe_sources(vddq, 1e-9, 2.5e-9, STROBE_CYCLES)
     text += f"Vsrc_dqs_t src_dqs_t 0 {pwl(true_points)}\nVsrc_dqs_c src_dqs_c 0 {pwl(complement_points)}\n"
     text += f"Vsrc_dq src_dq 0 {vddq}\n"
-    text += _strobe_receive_side(vdd, 0, [(0, 0), (0.5e-9, 0), (0.5e-9 + EDGE, vdd)])
+    text += _strobe_receive_side(vdd, vddq, 0, [(0, 0), (0.5e-9, 0), (0.5e-9 + EDGE, vdd)])
     text += "Xdram dq_far dqs_t_far dqs_c_far src_dq src_dqs_t src_dqs_c vddq 0 dram_read\n"
     text += "Rdq_far dq_far vddq 60\n"
     return text, rises
@@ -342,7 +377,7 @@ def strobe_codes(workdir, header_path, netlist_path, channel_path, vdd, vddq, zq
                   "linearize v(dqs_t) v(dqs_c) v(ckr) v(ckf)",
                   f"write {name}_{code}.raw v(dqs_t) v(dqs_c) v(ckr) v(ckf)"]
     deck += ".save v(dqs_t) v(dqs_c) v(ckr) v(ckf)\n"
-    deck += control(lines)
+    deck += control(lines, options="klu")
     plots = run(deck, name, workdir, [f"{name}_{code}.raw" for code in codes], log)
 
     arrivals, delays = [], []
@@ -367,7 +402,8 @@ def strobe_codes(workdir, header_path, netlist_path, channel_path, vdd, vddq, zq
 STROBE_WINDOW = 4              # strobe cycles at each code of the sweep; the last one is measured
 
 
-def strobe_sweep_deck(title, header_path, netlist_path, channel_path, vdd, vddq, zq_pu, zq_pd, codes, arrival):
+def strobe_sweep_deck(title, header_path, netlist_path, channel_path, vdd, vddq, zq_pu, zq_pd, codes, arrival,
+                      real_load=False):
     """The read strobe deck with the ODT drivers, its delay code stepping once a window.
 
     A code changes 0.1 ns before the pad rise of its window's second cycle,
@@ -387,10 +423,10 @@ def strobe_sweep_deck(title, header_path, netlist_path, channel_path, vdd, vddq,
     true_points, complement_points, rises = strobe_sources(vddq, 1e-9, first, STROBE_WINDOW * len(codes) + 1)
     text += f"Vsrc_dqs_t src_dqs_t 0 {pwl(true_points)}\nVsrc_dqs_c src_dqs_c 0 {pwl(complement_points)}\n"
     text += f"Vsrc_dq src_dq 0 {vddq}\n"
-    text += _strobe_receive_side(vdd, codes[0], [(0, 0), (0.5e-9, 0), (0.5e-9 + EDGE, vdd)],
+    text += _strobe_receive_side(vdd, vddq, codes[0], [(0, 0), (0.5e-9, 0), (0.5e-9 + EDGE, vdd)],
                                  dly_lines=swept_code_lines("dly", codes, 6, vdd, [
                                      rises[STROBE_WINDOW * w + 1] + arrival - 0.1e-9 - EDGE / 2
-                                     for w in range(len(codes))]))
+                                     for w in range(len(codes))]), real_load=real_load)
     text += "Xdram dq_far dqs_t_far dqs_c_far src_dq src_dqs_t src_dqs_c vddq 0 dram_read\n"
     text += "Rdq_far dq_far vddq 60\n"
     return text, [rises[STROBE_WINDOW * w + STROBE_WINDOW - 1] for w in range(len(codes))]
@@ -420,9 +456,58 @@ def strobe_sweep(workdir, header_path, netlist_path, channel_path, vdd, vddq, zq
     stop = measured[-1] + CYCLE + UI + 4e-9
     deck += ".save v(dqs_t) v(dqs_c) v(ckr) v(ckf)\n"
     deck += control([f"tran 2p {stop:.4e} 0 {2 * EDGE_DT:.3e}", "linearize v(dqs_t) v(dqs_c) v(ckr) v(ckf)",
-                     f"write {name}.raw v(dqs_t) v(dqs_c) v(ckr) v(ckf)"])
+                     f"write {name}.raw v(dqs_t) v(dqs_c) v(ckr) v(ckf)"], options="klu")
     plot = run(deck, name, workdir, [f"{name}.raw"], log)[0]
     return sweep_delays(plot, codes, measured, arrival, vdd, vddq)
+
+
+# The 64-code sweep with the bank and rx_demux on ckr and ckf took four times
+# as long as with the lumped load and ran past the model bench's 20 minutes at
+# tt. The load's extra delay is nearly the same at every code (10.2 +- 0.2 ps
+# over codes 0 to 4 at tt), so the sweep keeps the lumped load and this deck
+# measures the difference at a few codes, with a second rx_strobe on the same
+# pads driving the real load.
+LOAD_DELTA_CODES = (0, 32, 63)
+
+
+def strobe_load_delta(workdir, header_path, netlist_path, channel_path, vdd, vddq, zq_pu, zq_pd, arrival,
+                      codes=LOAD_DELTA_CODES, log=print):
+    """Delay with the slice's own bank and rx_demux less the delay with the lumped load, at a few codes.
+
+    Returns (codes, deltas) in seconds.
+    """
+    codes = list(codes)
+    deck, measured = strobe_sweep_deck("rx_strobe with its real clock load", header_path, netlist_path,
+                                       channel_path, vdd, vddq, zq_pu, zq_pd, codes, arrival, real_load=True)
+    stop = measured[-1] + CYCLE + UI + 4e-9
+    waves = "v(dqs_t) v(dqs_c) v(ckr) v(ckf) v(ckr_real) v(ckf_real)"
+    deck += f".save {waves}\n"
+    deck += control([f"tran 2p {stop:.4e} 0 {2 * EDGE_DT:.3e}", f"linearize {waves}",
+                     f"write strobe_load.raw {waves}"], options="klu")
+    plot = run(deck, "strobe_load", workdir, ["strobe_load.raw"], log)[0]
+    return codes, load_deltas(plot, codes, measured, arrival, vdd, vddq)
+
+
+def load_deltas(plot, codes, measured, arrival, vdd, vddq):
+    """The real-load copy's delay less the lumped copy's at each code, from one deck's waves."""
+    _, lumped = sweep_delays(plot, codes, measured, arrival, vdd, vddq)
+    real_plot = dict(plot)
+    real_plot["v(ckr)"], real_plot["v(ckf)"] = plot["v(ckr_real)"], plot["v(ckf_real)"]
+    _, real = sweep_delays(real_plot, codes, measured, arrival, vdd, vddq)
+    return real - lumped
+
+
+def corrected_delays(delays, codes, deltas):
+    """Each code's delay plus the load difference, interpolated linearly between the measured codes."""
+    delays = np.asarray(delays, dtype=float)
+    codes, deltas = np.asarray(codes, dtype=float), np.asarray(deltas, dtype=float)
+    if codes.size < 2 or codes.shape != deltas.shape or np.any(np.diff(codes) <= 0):
+        raise ValueError(f"load differences at codes {codes} do not rise in code")
+    if codes[0] != 0 or codes[-1] != delays.size - 1:
+        raise ValueError(f"load differences at codes {codes} do not span the {delays.size} codes")
+    if not np.all(np.isfinite(deltas)):
+        raise ValueError("load differences hold NaN or infinite values")
+    return delays + np.interp(np.arange(delays.size), codes, deltas)
 
 
 def sweep_delays(plot, codes, measured, arrival, vdd, vddq):
@@ -508,10 +593,10 @@ def write_edges(workdir, header_path, netlist_path, channel_path, vdd, vddq, zq_
     """DRAM-pad levels and, for each line, its fall (starts pulling down) and rise responses."""
     deck = write_edges_deck("write path edges", header_path, netlist_path, channel_path, vdd, vddq, zq_pu, zq_pd)
     stop = WRITE_START + len(WRITE_SEQUENCE) * WRITE_PLATEAU
-    deck += ".save v(dq_far)\n"
+    deck += ".save v(dq_far) v(t0) v(t1) v(t2)\n"
     deck += control(["dc vsymbol 0 3 1", "write write_levels.raw v(dq_far)",
-                     f"tran 2p {stop:.4e} 0 {EDGE_DT:.3e}", "linearize v(dq_far)",
-                     "write write_edges.raw v(dq_far)"])
+                     f"tran 2p {stop:.4e} 0 {EDGE_DT:.3e}", "linearize v(dq_far) v(t0) v(t1) v(t2)",
+                     "write write_edges.raw v(dq_far) v(t0) v(t1) v(t2)"])
     plots = run(deck, "write_edges", workdir, ["write_levels.raw", "write_edges.raw"], log)
     levels = [float(x) for x in plots[0]["v(dq_far)"]]
     if len(levels) != 4 or not levels[0] > levels[1] > levels[2] > levels[3]:
@@ -533,7 +618,32 @@ def write_edges(workdir, header_path, netlist_path, channel_path, vdd, vddq, zq_
         else:
             rise[symbol] = response
         before = symbol
-    return {"levels": levels, "fall": fall, "rise": rise}
+    return {"levels": levels, "fall": fall, "rise": rise,
+            "input_delay": line_input_delay(t, [plots[1][f"v(t{line})"] for line in range(3)], vdd)}
+
+
+def line_input_delay(t, lines, vdd, sequence=WRITE_SEQUENCE, start=WRITE_START, plateau=WRITE_PLATEAU):
+    """Mean time from a thermometer line's source edge start to its mid-swing crossing at the driver.
+
+    The lane's serialisers give no edge start, so the lane finds its symbols'
+    edges at these crossings and this delay takes them to the model's time.
+    """
+    delays = []
+    before = 0
+    for k, symbol in enumerate(sequence):
+        edge = start + k * plateau
+        for line in range(3):
+            if (before > line) != (symbol > line):
+                crossed = measure.crossings(t, lines[line], vdd / 2, "both")
+                crossed = crossed[(crossed > edge) & (crossed < edge + plateau)]
+                if crossed.size != 1:
+                    raise BlockSimulationError(f"write edges: line {line} crossed {crossed.size} times "
+                                               f"after the step at {edge * 1e9:.1f} ns")
+                delays.append(crossed[0] - edge)
+        before = symbol
+    if len(delays) != 6:
+        raise BlockSimulationError(f"write edges: {len(delays)} line edges for 6")
+    return float(np.mean(delays))
 
 
 def write_strobe_deck(title, header_path, netlist_path, channel_path, vdd, vddq, zq_pu, zq_pd, starts):
@@ -703,7 +813,8 @@ def ramp_offsets(plot, vdd, vddq, fractions=SLICER_FRACTIONS):
     The offset is the quiet pad level (what the source sets) at the clock
     crossings of the last low and first high decisions, less the threshold,
     because the eye's waves carry no kick. The kick is dq less that level
-    at the same instants. Both in volts, six each.
+    at the same instants. Both in volts, six each, and NaN for a slicer with
+    no clean flip on its ramp (outside the ramp, or not deciding at all).
     """
     t = plot["time"]
     edges = _bank_edges(plot, "ramp", vdd)
@@ -721,7 +832,8 @@ def ramp_offsets(plot, vdd, vddq, fractions=SLICER_FRACTIONS):
         zeros = np.nonzero(~decided)[0]
         flip = zeros[-1] + 1 if zeros.size else 0
         if flip == 0 or flip == len(decided) or np.any(decided[SLICER_SETTLE:flip]):
-            raise BlockSimulationError(f"slicer {k}: no clean flip on the offset ramp ({decided.astype(int)})")
+            offsets[k] = kicks[k] = float("nan")
+            continue
         quiet = np.interp(clock[flip - 1:flip + 1], t, plot["v(dq_ramp_quiet)"])
         kicked = np.interp(clock[flip - 1:flip + 1], t, plot["v(dq_ramp)"])
         offsets[k] = float(np.mean(quiet) - fractions[segment] * vddq)
@@ -799,6 +911,7 @@ def eye_clock_to_q(*decks):
 MEMORY_RUN = 16                 # equal decisions before the probe
 MEMORY_SPAN = 8e-3              # probes start within +-8 mV of the nominal threshold
 MEMORY_STEPS = 6                # halvings, to 0.25 mV
+MEMORY_REACH = 256e-3           # farthest threshold looked for, beyond half the level spacing
 MEMORY_HISTORIES = ("highs", "lows", "alternate_high", "alternate_low")
 
 
@@ -863,29 +976,51 @@ def memory_decisions(plot, probes, vdd):
     return decisions
 
 
-def bisect_thresholds(decide, centres, span=MEMORY_SPAN, steps=MEMORY_STEPS):
+def bisect_thresholds(decide, centres, span=MEMORY_SPAN, steps=MEMORY_STEPS, reach=MEMORY_REACH):
     """Thresholds found by halving a bracket about each centre in `steps` rounds.
 
     decide(probes) answers each probe with True where the slicer decided high.
-    Returns each key's bracket midpoint. A threshold left at a bracket edge is
-    outside the span and raises.
+    A threshold left at a bracket edge lies outside the span. It is then
+    probed further out, the distance from its centre doubling each round,
+    and its bracket halved again to the same resolution. Returns each key's
+    bracket midpoint. A threshold beyond reach raises.
     """
     low = {key: centre - span for key, centre in centres.items()}
     high = {key: centre + span for key, centre in centres.items()}
     for _ in range(steps):
         probes = {key: 0.5 * (low[key] + high[key]) for key in centres}
+        _narrow(decide(probes), probes, low, high)
+
+    # beyond the span
+    outside = {key: 1 if high[key] == centre + span else -1 for key, centre in centres.items()
+               if high[key] == centre + span or low[key] == centre - span}
+    distance = span
+    while outside:
+        distance *= 2
+        if distance > reach:
+            raise BlockSimulationError(f"slicer memory: thresholds beyond +-{reach * 1e3:.0f} mV of the offset "
+                                       f"for {sorted(outside)}")
+        probes = {key: centres[key] + sign * distance for key, sign in outside.items()}
         answers = decide(probes)
-        for key, probe in probes.items():
-            if answers[key]:
-                high[key] = probe
-            else:
-                low[key] = probe
-    outside = [key for key, centre in centres.items()
-               if low[key] == centre - span or high[key] == centre + span]
-    if outside:
-        raise BlockSimulationError(f"slicer memory: thresholds beyond +-{span * 1e3:.0f} mV of the offset "
-                                   f"for {outside}")
+        _narrow(answers, probes, low, high)
+        outside = {key: sign for key, sign in outside.items() if answers[key] != (sign > 0)}
+
+    resolution = 2 * span / 2 ** steps
+    while True:
+        wide = [key for key in centres if high[key] - low[key] > resolution * (1 + 1e-9)]
+        if not wide:
+            break
+        probes = {key: 0.5 * (low[key] + high[key]) for key in wide}
+        _narrow(decide(probes), probes, low, high)
     return {key: 0.5 * (low[key] + high[key]) for key in centres}
+
+
+def _narrow(answers, probes, low, high):
+    for key, probe in probes.items():
+        if answers[key]:
+            high[key] = probe
+        else:
+            low[key] = probe
 
 
 def slicer_memory(workdir, header_path, netlist_path, vdd, vddq, log=print):
@@ -898,7 +1033,7 @@ def slicer_memory(workdir, header_path, netlist_path, vdd, vddq, log=print):
     within a 0.25 mV bracket.
     """
     centres = {(j, history): 0.0 for j in range(3) for history in MEMORY_HISTORIES}
-    rounds = iter(range(MEMORY_STEPS))
+    rounds = itertools.count()
 
     def decide(probes):
         name = f"slicer_memory{next(rounds)}"
