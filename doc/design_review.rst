@@ -319,3 +319,100 @@ whole strobe window with the Vrefs held two codes outside their trained
 windows, and then finds each Vref's edges again at the kept dly, where the
 plan tries the centre and 4 codes either side. This change has not had a
 review of its own and is listed on ``signoff/pending``.
+
+Review of the trained lane
+--------------------------
+
+The trained lane was reviewed as built, and the plan changed with it was then
+reviewed again on its own (P1 to P4). Figures in the last column are
+schematic unless they say model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - The model measured the strobe delay on a lumped 85 fF, and at ff_cold
+       the lane sampled 23 ps later than the model expected.
+     - degrades model_agreement and the trained dly once drawn
+     - The 64-code sweep keeps the lump, and a short deck adds the delay of
+       the slice's own rx_slicer_bank and rx_demux from the netlist that
+       signoff gives (so the extracted bank once it has its layout key) at
+       codes 0, 32 and 63, interpolated over the codes. The real load in
+       the whole sweep made it four times slower. The lane's transients no
+       longer use device bypass, which moved ckr 19 to 31 ps early.
+     - Lane figure ``read_sampling_instant_error_ps`` and the project row
+       ``read_sampling_instant`` (at most 10 ps, every corner). At tt the
+       two read pieces rerun without bypass gave 8.8 ps (scratch run,
+       commit fa78ad1).
+   * - T2
+     - Training sat 4.6 and 7.2 mV above the eye centre at slicers 0 and 5,
+       since a 24-cycle window counted 224 of the pattern's 508 symbols.
+     - blocks vref_residual once extracted
+     - Pass/fail windows of 16 cycles for the coarse sweep, a whole period
+       of the pattern only at the codes that place an edge. The vref bench
+       takes each slicer's ideal on the pattern symbols its strobe phase
+       samples in training, which it had taken on the other phase's half.
+     - Logic bench case ``vref_bias`` (fails the old RTL). Vref bench, 20
+       samples, worst 8.88 mV against the plan's 11 mV (commit 933f295, the
+       slicers before the T5 change). The whole CI run gives the figure on
+       the present slicers.
+   * - T3
+     - The write eye is the worse direction of the ramp row, and no figure
+       compared the write model with the transistors.
+     - degrades ramp_eye
+     - The lane prints the transistors' write eye at the DRAM's sampling
+       instants beside the model's for the same symbols and instants. The
+       model bench prints a write margin scan. The transmit strobe trim
+       stays planned after the specification.
+     - Lane write agreement (tt: 159.0 against 167.1 mV, 5.1 %, scratch run
+       of commit fa78ad1 without bypass), ``doc/plots/margin_scan.png``.
+   * - T4
+     - The sequencer ran only the initial training, and the strobe drifts
+       12 to 22 ps over the ramp.
+     - blocks ramp_eye at ss
+     - Periodic retraining in an idle gap (steps 2, 4 and 5), reads held off
+       and not counted by the PRBS checker.
+     - Logic bench case ``retrain``. The ramp itself is not built
+       (*pending*).
+   * - T5
+     - rx_slicer_low at ss and -40 C took 466 ps with a 23.7 mV threshold
+       memory, and the model stopped there.
+     - blocks ramp_eye at ss
+     - Low-Vt input pair 12/0.3 on an 18 um tail, low-Vt dummies and fold
+       equaliser. The model reports a slicer that does not resolve as a
+       closed eye and follows a memory beyond 8 mV.
+     - ``rx_slicer_tb`` cold pass at ss_hot: 345 ps, 16 ps and 0.52 mV of
+       memory (``runs/blocks_rx_slicer.csv``). ``make lane-ss-cold`` records
+       the lane at ss, 1.71 V, -40 C in ``runs/lane_ss_cold.csv``. Its one
+       run so far stopped in the model step with a shorter rx_slicer cancel
+       delay, since reverted (*pending*).
+   * - P1
+     - Whole-period windows at every Vref code take training to 34 to 36 us.
+     - blocks training_time with write timing
+     - Whole periods only at the edge codes.
+     - Logic bench bring-ups: 30.35, 32.07 and 31.09 us on the tt, slow and
+       fast sets (model).
+   * - P2
+     - The write-timing step costs about 12.4 us as first planned.
+     - blocks training_time with write timing
+     - Coarse then fine sweeps in the plan.
+     - Not built, since write timing comes after the specification.
+   * - P3
+     - A periodic ZQ code moves the middle write eye by 7.9 mV until the
+       write Vref is retrained.
+     - blocks ramp_eye at ss
+     - Periodic ZQ codes reach the driver and ODT only when a retraining
+       starts, which runs the write Vref step too.
+     - Logic bench cases ``retrain`` and ``recal``.
+   * - P4
+     - The ramp had no CPU budget.
+     - degrades the CI aim
+     - Ramp within 10 minutes a corner beside the lanes.
+     - Not built. The model step alone already takes 13.6 to 19.4 minutes
+       a corner on a loaded machine (*pending*, ``model_time_budget``).
