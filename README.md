@@ -24,7 +24,7 @@ Circuits are hand-written SPICE on the kit's devices, the logic is synthesisable
 | zq_comp | `circuits/zq_comp.sp` | clocked comparator for the ZQ search |
 | pad_esd | `circuits/pad_esd.sp` | kit ESD diodes in narrow fingers, pad metal, 50 ohm CDM resistor, at most 250 fF at the pad |
 | rx_slicer | `circuits/rx_slicer.sp` | StrongARM latch with push-pull outputs, high and middle thresholds |
-| rx_slicer_low | `circuits/rx_slicer_low.sp` | the same latch with a folded PMOS pair added, low threshold |
+| rx_slicer_low | `circuits/rx_slicer_low.sp` | the same latch on a low-Vt NMOS pair (12/0.3) with a folded PMOS pair added, low-Vt dummies and fold equaliser, low threshold |
 | rx_slicer_bank | `circuits/rx_slicer_bank.sp` | six slicers, high/middle/low on ckr and on ckf, about 260 ohm in series with each high slicer's Vref |
 | rx_vref_dac | `circuits/rx_vref_dac.sp` | 6-bit rail-driven R-2R scaled onto a divider tap (span 0.2825 x VDDQ), hold MIM split between VDDQ and VSS in the threshold's ratio, output held while writing |
 | rx_strobe | `circuits/rx_strobe.sp` | differential delay line on a beta-multiplier bias, 6-bit trim on both outputs of six stages, ren gating |
@@ -37,9 +37,11 @@ The controller (`rtl/lovpod_ctrl.sv`) holds the register block, zq_loop, rx_trai
 
 ## Results
 
-Lane figures are from transistor-level schematic simulation in ngspice (no layout is extracted yet), from the whole CI run on a clean clone of commit 7104a47 (`signoff sim signoff/lovpod.toml lane --corner CORNER`), with the three corners run at once. The lane first trains the controller RTL on the statistical model at the corner, then writes 32 prefix and 256 counted symbols of MTA-coded PRBS15 to the DRAM bench on the codes and read framing that the logic found, and reads back what the DRAM sampled, so one run compares 896 data bits (448 each way). A run this short proves no low error rate.
+CI-FIGURES: readme
 
-| Figure | tt | ss_hot | ff_cold | Specification |
+Until the whole CI run of the present design, the table below is that of the CI run on a clean clone of commit 7104a47 (`signoff sim signoff/lovpod.toml lane --corner CORNER`, three corners at once), before this design's training, slicer and model changes. Lane figures are from transistor-level schematic simulation in ngspice. The lane first trains the controller RTL on the statistical model at the corner, then writes 32 prefix and 256 counted symbols of MTA-coded PRBS15 to the DRAM bench on the codes and read framing that the logic found, and reads back what the DRAM sampled, so one run compares 896 data bits (448 each way). A run this short proves no low error rate.
+
+| Figure (CI run of commit 7104a47) | tt | ss_hot | ff_cold | Specification |
 |---|---|---|---|---|
 | Bit errors, write + read (896 bits, schematic) | 0 + 0 | 0 + 0 | 0 + 0 | 0 |
 | Inner read-eye height at the slicer input (mV, schematic) | 203.2 | 195.1 | 172.2 | >= 120 at ss_hot |
@@ -51,14 +53,21 @@ Lane figures are from transistor-level schematic simulation in ngspice (no layou
 | Read / write eye at 1e-12 (mV, model estimate) | 135.8 / 73.3 | 110.4 / 64.1 | 153.0 / 87.5 | |
 | Lane wall time, model step included (minutes) | 31.1 | 28.0 | 31.8 | |
 
-The model estimates assume 4 mV rms noise and 6 ps rms random jitter. The lane times are from a CI run that shared the machine with a second lane run at ff_cold for most of its length. The ff_cold eye fell from 187.8 mV (CI run of commit 3962d53) to 172.2 mV with the strobe receiver's new start-up sense transistor; a lane run at ff_cold with only that transistor reverted gives 187.8 mV again (schematic), and the cause was not found. Driver pull-up and pull-down after ZQ calibration are 39.8 to 40.3 ohm and the ODT 59.6 to 60.5 ohm at every corner and at -40 and 105 C (zq bench, schematic). Vref training with mismatch (the vref bench, 20 fixed-seed samples at tt, same CI run) leaves the six slicers' thresholds within 4.8 to 14.7 mV of their eye centres, slicer offset included (schematic, limit 15 mV).
+The model estimates assume 4 mV rms noise and 6 ps rms random jitter. Since that run:
+- Training uses a pass/fail coarse Vref sweep with whole-period edge windows, and it retrains periodically during traffic. The logic bench passes its 21 cases, and bring-up takes 30.35, 32.07 and 31.09 us on the tt, slow and fast sets (commit 816095a, model).
+- Vref training with mismatch (vref bench, 20 fixed-seed samples at tt, commit 933f295, schematic) leaves every slicer's threshold within 8.88 mV of its eye centre, slicer offset included, against 15 mV. That run predates rx_slicer_low's change.
+- rx_slicer_low has a low-Vt input pair and meets the plan's 350 ps at ss and -40 C (345 ps, rx_slicer_tb at ss_hot, schematic).
+- The model's strobe delay carries the slice's own clock load, and the lane runs without device bypass, which had moved its strobe edges by up to 31 ps. The lane compares its read sampling instant and its write eye with the model's.
+- The slicer bank is drawn and extracted (`make layout`).
 
-Write energy at tt, split by block (pJ per data bit): far-end termination 12.45, DQ driver 3.50, strobe pair 2.22, clock and data inputs 0.19, DQ serialisers 0.14. Block figures, codes and splits at every corner are in `doc/datasheet.md`, design failures met on the way in `doc/failures.rst`, and the review findings with the run that covers each in `doc/design_review.rst`.
+Driver pull-up and pull-down after ZQ calibration are 39.8 to 40.3 ohm and the ODT 59.6 to 60.5 ohm at every corner and at -40 and 105 C (zq bench, schematic).
+
+Write energy at tt in the same CI run, split by block (pJ per data bit): far-end termination 12.45, DQ driver 3.50, strobe pair 2.22, clock and data inputs 0.19, DQ serialisers 0.14. Block figures, codes and splits at every corner are in `doc/datasheet.md`, design failures met on the way in `doc/failures.rst`, and the review findings with the run that covers each in `doc/design_review.rst`.
 
 ![read eye at tt](doc/plots/read_eye_tt.png)
 ![channel loss](doc/plots/channel_loss.png)
 ![training trace at tt](doc/plots/training_trace_tt.png)
-![read eye against strobe delay code](doc/plots/margin_scan.png)
+![read and write margin scans](doc/plots/margin_scan.png)
 
 ## Running it
 
@@ -69,6 +78,17 @@ make lane     # the lane at tt: training on the model, then MTA-coded PRBS writt
 make test     # the tests of every measurement, the channel, the DRAM bench and the logic
 ```
 
-Other targets: `make plots` (the channel-loss plot, and the read-eye plot of the last `make lane`), `make rtl` (MTA table check and logic build), `make channel` (channel fit and its checks), `make model` and `make model-corners` (the model bench), `make logic` (the logic bench), `make zq` and `make zq-points` (ZQ calibration on the transistors), `make vref` (three mismatch samples of the vref bench), `make blocks`, `make vref-dac` and `make zq-blocks` (block testbenches), `make crossed` (block testbenches at crossed corners, outside CI), `make blocks-record` (every block testbench at the locked corners and at -40 and 105 C into `runs/blocks.csv` and `runs/blocks_temps.csv`, outside CI; the rx_vref_dac testbenches after their last change are in `runs/blocks_rx_vref_dac.csv` and `runs/blocks_rx_vref_dac_temps.csv`), `make lane-corners`, `make signoff` (the whole sign-off, as CI runs it). CI runs `.ci/run`, which builds everything, runs `make test`, then `signoff run` on each configuration in `signoff/`, and prints `signoff/pending`.
+Other targets:
+- `make plots` (the channel-loss plot, and the read-eye plot of the last `make lane`), `make rtl` (MTA table check and logic build), `make channel` (channel fit and its checks).
+- `make model` and `make model-corners` (the model bench), and `make model-plot`, which draws the read margin scan (read eye against strobe delay code) beside the write margin scan (write eye against a shift of the DRAM's sampling instant) at the three corners into `doc/plots/margin_scan.png`.
+- `make logic` (the logic bench) and `make logic-trace` (the training trace plot).
+- `make lane-corners`, and `make lane-ss-cold`, the lane at ss, 1.71 V, -40 C, whose figures go to `runs/lane_ss_cold.csv`, failures too (outside CI).
+- `make flow`, the controller through the OpenROAD flow on sky130hd with its own configuration `flow/lovpod_flow.toml` (outside the whole CI run, notes in `doc/flow.md`).
+- `make layout` (the slicer bank's GDS from Magic) and `make layout-plot` (its plot in `doc/plots/rx_slicer_bank_layout.png`).
+- `make zq` and `make zq-points` (ZQ calibration on the transistors), `make vref` (three mismatch samples of the vref bench), `make blocks`, `make vref-dac` and `make zq-blocks` (block testbenches), `make crossed` (block testbenches at crossed corners, outside CI).
+- `make blocks-record` (every block testbench at the locked corners and at -40 and 105 C into `runs/blocks.csv` and `runs/blocks_temps.csv`, outside CI). The later rx_vref_dac and slicer records are in `runs/blocks_rx_vref_dac*.csv` and `runs/blocks_rx_slicer*.csv`.
+- `make signoff` (the whole sign-off, as CI runs it).
+
+CI runs `.ci/run`, which builds everything (the slicer bank's layout too), runs `make test`, then `signoff run` on each configuration in `signoff/` (the flow's is in `flow/`, so it is left out), and prints `signoff/pending`.
 
 Only a run whose last line is SIGNOFF PASS is signed off. Everything not met yet, with its reason, is listed in `signoff/pending`.

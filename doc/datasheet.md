@@ -1,6 +1,6 @@
 # lovpod datasheet
 
-lovpod is a PAM4 pseudo-open-drain DQ slice at 1.6 GBd with a forwarded 800 MHz strobe, MTA-coded to 2.8 Gb/s of data. The controller logic calibrates the driver and ODT against a 240 ohm reference, then trains the strobe delay, the six receive Vrefs, the read framing and the DRAM's write Vrefs. Each figure below names its bench and corner and says where it comes from: *schematic* for a transistor-level ngspice run on the SKY130 models, *model* for the statistical model built from those runs. No layout is extracted yet. Model eye rates are estimates that assume 4 mV rms Gaussian noise and 6 ps rms random jitter.
+lovpod is a PAM4 pseudo-open-drain DQ slice at 1.6 GBd with a forwarded 800 MHz strobe, MTA-coded to 2.8 Gb/s of data. The controller logic calibrates the driver and ODT against a 240 ohm reference, then trains the strobe delay, the six receive Vrefs, the read framing and the DRAM's write Vrefs. Each figure below names its bench and corner and says where it comes from: *schematic* for a transistor-level ngspice run on the SKY130 models, *model* for the statistical model built from those runs, and *extracted* for the drawn slicer bank, the only block with a layout so far. The lane and the model run on schematics. Model eye rates are estimates that assume 4 mV rms Gaussian noise and 6 ps rms random jitter.
 
 ## Corners
 
@@ -12,7 +12,11 @@ lovpod is a PAM4 pseudo-open-drain DQ slice at 1.6 GBd with a forwarded 800 MHz 
 
 ## Lane
 
-From `signoff sim signoff/lovpod.toml lane --corner CORNER`, schematic. The lane first runs the model step (block simulations and training of the RTL on the model), then writes 32 prefix and 256 counted symbols of MTA-coded PRBS15 through the transistor serialisers, drivers, pads and channel, and reads back what the DRAM bench sampled on the codes that the logic found. Each direction runs as two transients at once, each with its own 32-symbol prefix. 896 data bits are compared, 448 each way.
+From `signoff sim signoff/lovpod.toml lane --corner CORNER`, schematic. The lane first runs the model step (block simulations and training of the RTL on the model), then writes 32 prefix and 256 counted symbols of MTA-coded PRBS15 through the transistor serialisers, drivers, pads and channel, and reads back what the DRAM bench sampled on the codes that the logic found. Each direction runs as two transients at once, each with its own 32-symbol prefix. 896 data bits are compared, 448 each way. The lane also prints its mean read sampling instant against the model's at the same codes (`read_sampling_instant_error_ps`, at most 10 ps at every corner), and the transistors' write eye at the DRAM's sampling instants beside the model's eye on the same symbols and instants.
+
+CI-FIGURES: lane
+
+The table below is from the whole CI run on a clean clone of commit 7104a47, before this design's training, slicer and model changes, and stays until the lane is run on them.
 
 | Figure | tt | ss_hot | ff_cold | Specification |
 |---|---|---|---|---|
@@ -30,9 +34,15 @@ From `signoff sim signoff/lovpod.toml lane --corner CORNER`, schematic. The lane
 | Strobe delay code | 42 | 34 | 55 | |
 | DRAM write-Vref codes, high / middle / low | 28 / 34 / 37 | 30 / 34 / 38 | 28 / 34 / 39 | |
 
-These figures are from the whole CI run on a clean clone of commit 7104a47, with the three corners run at once beside the zq, vref, model and logic benches, and with a second lane run at ff_cold on the machine for most of that time, so the wall times are long. A run of 896 bits proves no low error rate. The lane reads at the framing offset that rx_train found on the model (logic code 0, which is lane decision 3 after the four preamble edges), and its own prefix search is printed only as a check. The decks find their operating point by source stepping (`gminsteps=0`). At ff_cold the model's eye is 13.0 % above the transistors' and the transistors sample 23 ps later than the model expects. The ff_cold eye was 187.8 mV and 0.600 UI, with 14.7 % of model error, before the strobe receiver's start-up sense transistor was made 4/1 um; the same lane with the 1/0.15 um sense gives those figures again on the same codes (schematic, run outside CI), and the cause was not found. The strobe receiver's bias is not the cause, since it sits on its one operating point in the lane's and the model's decks alike. The model's strobe decks load ckr and ckf with a lumped 85 fF where the slice carries the bank and rx_demux, which was not examined. The gap stays inside the 20 % row.
+In that run the three corners ran at once beside the zq, vref, model and logic benches, with a second lane run at ff_cold on the machine for most of the time, so the wall times are long. A run of 896 bits proves no low error rate. The lane reads at the framing offset that rx_train found on the model (logic code 0, which is lane decision 3 after the four preamble edges), and its own prefix search is printed only as a check. The decks find their operating point by source stepping (`gminsteps=0`). The ff_cold eye of 172.2 mV had been 187.8 mV before the strobe receiver's start-up sense transistor was made 4/1 um, and a lane run with the 1/0.15 um sense gives 187.8 mV again (schematic, outside CI). The cause was not found.
 
-Energy per data bit (pJ), schematic, same runs:
+In that run the transistors' mean read sampling instant was 21 to 23 ps away from the model's at every corner (early at tt and ss_hot, late at ff_cold). Two changes since address it:
+- The model's strobe decks loaded ckr and ckf with a lumped 85 fF, where the slice carries the bank and rx_demux. The model now adds their measured delay (see Training on the model).
+- The lane's transients used device bypass (`bypass=1`). On the model's strobe sweep deck at tt it put ckr 19 ps early after 100 ns of strobe, and 31 ps early with `vntol=1e-4`, while the pad crossings stayed within 0.3 ps. Bypass is now off in the lane. Without it ckr stays within 0.4 ps of the model's settings for about 30 % more run time.
+
+Without bypass the tt lane's first read piece sampled at 2589.6 ps against 2547 ps with it, and the model expects 2580.6 ps. Scratch runs of the tt lane at commit fa78ad1 without bypass (schematic) gave a read sampling instant error of 8.8 ps over the two read pieces, and a write eye of 159.0 mV on the transistors against 167.1 mV on the model (5.1 %). The other corners and the whole lane on the present design have not been run yet.
+
+Energy per data bit (pJ), schematic, CI run of commit 7104a47:
 
 | Write | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -56,9 +66,13 @@ Energy per data bit (pJ), schematic, same runs:
 
 The clock and data inputs are charged as CMOS buffers would drive them (VDD times the charge pushed into each pin). The strobe pair, its ODT and the strobe receiver are a large share of a single DQ's energy. In an eight-DQ byte that shares one strobe, their share would fall to an eighth, about 16.5 pJ per bit for writes and 9.2 pJ per bit for reads at tt. This is an estimate from the split above, not a simulated byte.
 
+### Lane at ss, 1.71 V, -40 C
+
+`make lane-ss-cold` runs the lane on the ss_hot corner at -40 C (`signoff sim signoff/lovpod.toml lane --corner ss_hot --at temp=-40`), which no locked corner reaches, and writes its figures to `runs/lane_ss_cold.csv`, failures too. CI does not run it. Its one run, at commit b07fd66 with rx_slicer's shorter cancel delay (since put back), stopped in the model step. The high slicers 0 and 3 never decided high on the offset ramp through 0.9 x VDDQ, while the middle and low slicers resolved in 325 to 347 ps. The model now prints `slicerK_offset_found = 0` for a slicer without a clean flip, keeps a nominal threshold for it and closes its eye instead of stopping. The high slicers at that corner are not mended, and the run has not been repeated.
+
 ## Training on the model
 
-From `signoff sim signoff/lovpod.toml model --corner CORNER`, schematic block runs, in the whole CI run of commit 7104a47. The bench simulates the blocks on transistors (read and write edge responses, driver legs, ZQ replica and comparator, DAC transfer and settling, slicer offset, memory and clock to q, strobe delay per code), builds the statistical eye of each direction over the whole MTA code set, and trains the controller RTL (Icarus under cocotb) on it.
+From `signoff sim signoff/lovpod.toml model --corner CORNER`, schematic block runs. The table is from the whole CI run of commit 7104a47, before this design's training and slicer changes and before the strobe's clock load was added. The bench simulates the blocks on transistors (read and write edge responses, driver legs, ZQ replica and comparator, DAC transfer and settling, slicer offset, memory and clock to q, strobe delay per code), builds the statistical eye of each direction over the whole MTA code set, and trains the controller RTL (Icarus under cocotb) on it.
 
 | Figure | tt | ss_hot | ff_cold | Specification |
 |---|---|---|---|---|
@@ -77,9 +91,9 @@ The 1e-12 eyes are read about each slicer's trained effective threshold at the t
 
 The model takes each slicer's offset against dq at the clock crossing, which includes the bank's own kick (5.0 to 8.3 mV at tt and ss_hot), while its eye waves carry no kick. Taking the offsets against the quiet pad instead gave read eyes at 1e-12 of 131.3, 91.3 and 144.3 mV against 135.8, 110.4 and 153.0 at tt, ss_hot and ff_cold (model bench, schematic block runs), with ss_hot re-centring moving to strobe code 36, where the lane still gave 0 errors and a 191.6 mV inner eye. That choice was not taken; three attempts are recorded.
 
-Each read eye carries its slicers' threshold memory as a fixed spread about the static offset, not as noise. The memory is the shift of a slicer's threshold after 16 high or 16 low decisions from its threshold after alternating ones, found by bisection to a 0.25 mV bracket in a deck of one slicer cell per threshold, with runs at VDDQ and at 0.4 x VDDQ. A lone cell does not show the bank's offset, so only these shifts are taken from that deck. The model's memory is smaller than the figure of `rx_slicer_tb` (0.125 against 1.52 mV for the low threshold at tt), because the testbench swings 0.3 V either side of 0.90 V. In the model bench runs made before the slicer bank's Vref resistors were added, the memory took 0.25 mV off the low eyes at tt and ff_cold, and 3.0 mV off the low eyes and 0.25 mV off the high ones at ss_hot.
+Each read eye carries its slicers' threshold memory as a fixed spread about the static offset, not as noise. The memory is the shift of a slicer's threshold after 16 high or 16 low decisions from its threshold after alternating ones, found by bisection to a 0.25 mV bracket in a deck of one slicer cell per threshold, with runs at VDDQ and at 0.4 x VDDQ. A threshold outside the first 8 mV span is probed further out, the distance doubling each round up to 256 mV, and bracketed again. A lone cell does not show the bank's offset, so only these shifts are taken from that deck. The model's memory is smaller than the figure of `rx_slicer_tb` (0.125 against 1.52 mV for the low threshold at tt), because the testbench swings 0.3 V either side of 0.90 V. In the model bench runs made before the slicer bank's Vref resistors were added, the memory took 0.25 mV off the low eyes at tt and ff_cold, and 3.0 mV off the low eyes and 0.25 mV off the high ones at ss_hot.
 
-An eye is closed when its slicer's clock to q at 10 mV of overdrive, at its own common mode, exceeds the half cycle of 625 ps. Each slicer's clock to q is its worst over the slicer decks in which it resolved every decision (the sweep at nominal Vrefs and a deck with each Vref moved by the slicer's offset), because a missed decision there says nothing about speed.
+An eye is closed when its slicer's clock to q at 10 mV of overdrive, at its own common mode, exceeds the half cycle of 625 ps. Each slicer's clock to q is its worst over the slicer decks in which it resolved every decision (the sweep at nominal Vrefs and a deck with each Vref moved by the slicer's offset), because a missed decision there says nothing about speed. A slicer with no clean flip on its offset ramp is reported (`slicerK_offset_found = 0`), keeps a nominal threshold and has its eye closed, so the model step goes on and training sees the closed eye.
 
 The strobe delay of all 64 codes is taken in two transients run at once, with the ODT drivers on the strobe pads. The code changes once every four-cycle window and only the last cycle of each window is measured (2.6 ns of settling). The first transient steps from code 0 to 40 and then holds code 32 for two windows. The second holds code 63 for 19 windows, past the receiver's start-up drift of about 150 ns, and then steps down to code 40. The first transient's early codes still carry that drift, so code 0 reads a little long.
 
@@ -89,20 +103,45 @@ The strobe delay of all 64 codes is taken in two transients run at once, with th
 | Code 40 in the second transient against the first | -1.19 | -0.42 | -0.13 |
 | Code 32 run alone | -6.3 | -5.35 | -1.83 |
 
-The bench runs its block simulations two at a time, one ngspice thread each, so it peaks at two cores. It took 6.7 to 9.0 minutes a corner at a load average of 6 to 8 from other jobs, and its model step took 6.5 minutes inside the ff_cold lane.
+The sweep loads ckr and ckf with a lumped 85 fF. The slice's own rx_slicer_bank and rx_demux in the whole sweep made a 30 ns stretch take 233 s against 59 s, and the bench ran past its 20 minutes at tt. Their delay is almost the same at every code, so a short deck on the drive side measures it at codes 0, 32 and 63 with a second rx_strobe on the same pads, loaded by the real bank and rx_demux from the netlist that signoff gives (the extracted bank once the lane takes its layout). The difference is added to every code by linear interpolation.
 
-The training trace at tt is in `doc/plots/training_trace_tt.png` (made by `make logic-trace` on the committed tt parameter set), and the read eye against strobe delay code at each corner in `doc/plots/margin_scan.png` (`make model-corners model-plot`), from the same three runs.
+| Extra delay of the real clock load (ps, schematic) | Code 0 | Code 32 | Code 63 |
+|---|---|---|---|
+| tt (model bench, commit dcb42a8) | 10.1 | 10.3 | 10.6 |
+| ss_hot (model bench, commit d49d92f) | 11.4 | 11.7 | 12.0 |
+
+The load deck takes 124 to 138 s. The bench runs its block simulations two at a time, one ngspice thread each, so it peaks at two cores. In single-corner runs at a load average of 8 to 9 they took 848 s at tt (commit dcb42a8) and 992 s at ss_hot (commit d49d92f), and the lane's model step 13.6 minutes at tt (commit fa78ad1), against the plan's 10 minutes (listed).
+
+The training trace at tt is in `doc/plots/training_trace_tt.png` (`make logic-trace` on the committed tt parameter set, after the pass/fail coarse sweep). `doc/plots/margin_scan.png` holds two margin scans from the model runs at tt, ss_hot and ff_cold (commits dcb42a8, d49d92f and e278962, same model code, schematic block runs). The read scan gives the read eye at 1e-12 against the strobe delay code with the Vrefs as trained, and the write scan gives the write eye at 1e-12 against a shift of the DRAM's sampling instant from the forwarded strobe, with the write Vrefs as trained. At ss_hot the write eye peaks 80 to 100 ps after the forwarded strobe and closes near 160 ps (model estimate).
 
 ## Vref training with mismatch
 
-From `signoff sim signoff/lovpod.toml vref --corner tt --samples 20` in the whole CI run of commit 7104a47, schematic with the kit's fixed-seed mismatch. For each sample the bench measures the six slicers' offsets and the six DACs on the transistors, trains the RTL on the tt model with them, and finds each slicer's threshold on the transistors at the trained code. The residual is the distance of that threshold from the centre of its eye at the trained strobe delay, slicer offset included, with no separate offset trim.
+From `signoff sim signoff/lovpod.toml vref --corner tt --samples 20`, schematic slicers and DACs with the kit's fixed-seed mismatch. For each sample the bench measures the six slicers' offsets and the six DACs on the transistors, trains the RTL on the tt model with them, and finds each slicer's threshold on the transistors at the trained code. The residual is the distance of that threshold from the centre of its eye at the trained strobe delay, slicer offset included, with no separate offset trim.
 
-| Figure | Value | Specification |
+CI-FIGURES: vref
+
+| Figure (commit 933f295, `-j 2`) | Value | Specification |
 |---|---|---|
-| Worst residual of the six slicers, over 20 samples (mV) | 14.7 (sample 17) | <= 15 |
-| Residual range over the samples (mV) | 4.8 to 14.7 | |
+| Worst residual of the six slicers, over 20 samples (mV) | 8.88 (sample 4, slicer 3) | <= 15 (plan 11) |
+| Worst residual per sample, range and median (mV) | 2.23 to 8.88, median 5.13 | |
+| Mean residual, slicers 0 to 5 (mV) | +1.74, +1.08, +0.58, -0.25, +1.03, +1.38 | |
 
-The DAC's LSB grew from 7.5 to 7.95 mV with the wider span, which adds about 0.2 mV to the quantisation term. The worst sample is 0.3 mV inside the row. Training sits a few mV above the model's eye centre at slicers 0 and 5 on average (means of +4.6 and +7.2 mV over the 20 samples of the CI run of commit 3962d53), which takes most of that room. The rescan's upper edges come out 1.6 to 2.3 codes high, because a 24-cycle Vref window counts about 224 of the training pattern's 508 symbols. Windows of 31 cycles put every code within 0.7 of a code of the centres on the model (harness at tt, not yet run on the benches); the record of attempts on the training bias holds the figures.
+This run used the slicers as they were before rx_slicer_low's low-Vt pair (commit 75dcb9a), and the present slicers have not been run in this bench yet. The whole CI run of commit 7104a47, on the old RTL and the old ideals, gave 14.7 mV worst (sample 17).
+
+Training used to sit above the eye centre at the high slicers' upper edges, because a 24-cycle window counted about 224 of the pattern's 508 symbols and often missed the rare histories that set a cloud's outermost samples. The pass/fail coarse sweep and the whole-period edge windows (see Controller logic) removed that lean. On the committed tt set with zero offsets and with noise, jitter, DAC settling, clock to q and memory removed from the model, training ends at these codes against the centre of the eye that each slicer's strobe phase sees (harness at tt, seed 1, kept dly 42, model):
+
+| Slicer | Centre (code) | Before (code, mV) | After (code, mV) |
+|---|---|---|---|
+| 0 | 38.00 | 39, +7.9 | 38, 0.0 |
+| 1 | 33.50 | 33, -4.0 | 34, +3.9 |
+| 2 | 37.41 | 38, +4.7 | 38, +4.7 |
+| 3 | 37.66 | 39, +10.7 | 38, +2.7 |
+| 4 | 33.28 | 34, +5.7 | 34, +5.7 |
+| 5 | 37.68 | 39, +10.5 | 38, +2.5 |
+
+What is left is the rounding to a whole code. The logic bench's case `vref_bias` holds this run to one code of each centre.
+
+The bench's measure changed too. The pattern's period is even, so each strobe phase sees only its own half of the pattern. The bench used to take the ckr slicers' ideals on the other phase's half, which differs by 2 to 3.5 mV at dly 40 to 45 and up to 8.2 mV at 48 (noise-free tt set). The ideals are now taken on the symbols each strobe phase samples in training, and a test compares the two. Against the old ideals the same run of commit 933f295 gives 10.69 mV worst, so most of the gain comes from the RTL. The training pattern's eye still sits a few mV above the eye of random data (3.7, 5.3 and 2.0 mV at the high, middle and low eyes, model), which no row measures.
 
 ## Driver and ODT after ZQ calibration
 
@@ -135,7 +174,7 @@ The crossed corners are run by `make crossed`:
 
 ss_cold is the ss_hot corner at -40 C, so its figures are given once below.
 
-At the crossed corners, `tx_driver_dc`, `zq_replica_dc`, `zq_comp_tb` and `rx_slicer_bank_tb` were run on the merged parts, before the leg bases were made 2.5 % longer. ZQ calibration held the driver at 39.75 to 40.22 ohm and the ODT at 59.64 to 60.32 ohm at all four, with the codes from 1 (ss_low_rc at -40 C) to 29 (ff_high_rc at 105 C). The replica tracked two segment legs within 0.17 %. The comparator's offset was -0.51 to -1.28 mV with 555 to 1138 ps of clock to q at 1 mV. The slicer bank made no error in 111 decisions, and its largest threshold shift with the neighbours was 1.99 mV (ss_low_rc). `rx_slicer_tb` was not run at the resistor and capacitor crossings.
+At the crossed corners, `tx_driver_dc`, `zq_replica_dc`, `zq_comp_tb` and `rx_slicer_bank_tb` were run on the merged parts, before the leg bases were made 2.5 % longer. ZQ calibration held the driver at 39.75 to 40.22 ohm and the ODT at 59.64 to 60.32 ohm at all four, with the codes from 1 (ss_low_rc at -40 C) to 29 (ff_high_rc at 105 C). The replica tracked two segment legs within 0.17 %. The comparator's offset was -0.51 to -1.28 mV with 555 to 1138 ps of clock to q at 1 mV. The slicer bank, with the previous rx_slicer_low, made no error in 111 decisions, and its largest threshold shift with the neighbours was 1.99 mV (ss_low_rc). `rx_slicer_tb` was not run at the resistor and capacitor crossings.
 
 ### Crossed corners and temperature ends
 
@@ -153,12 +192,12 @@ Each block's shortest testbench was also run at four crossings of the specificat
 | rx_vref_dac_dc | span 480.5 to 534.3 mV, DNL <= 0.197 LSB, monotonic | >= 480 mV, 0.5 LSB |
 | rx_vref_dac_tb | back within 0.5 LSB 41.3 ns after a 2 us hold at worst; 1/8-LSB settling 96.2 ns at ss_cold (low DAC) | 60 ns; 80 ns |
 | rx_vref_dac_ac | worst threshold shift for 30 mV of VDDQ ripple 2.14 mV | |
-| rx_slicer_tb (own-temperature pass at ff_hot_low and ss_low_rc, both passes at ff_high_rc) | clock to q 199 to 313 ps, memory <= 9 ps, kick <= 2.85 mV except 3.67 mV at ff_high_rc, -40 C, 1.89 V common mode | 350 ps, 20 ps, 3 mV |
-| rx_slicer_bank_tb | 0 errors of 111 decisions, worst threshold shift 0.055 to 1.48 mV (ss_low_rc) | 3 mV |
+| rx_slicer_tb, previous rx_slicer_low (own-temperature pass at ff_hot_low and ss_low_rc, both passes at ff_high_rc) | clock to q 199 to 313 ps, memory <= 9 ps, kick <= 2.85 mV except 3.67 mV at ff_high_rc, -40 C, 1.89 V common mode | 350 ps, 20 ps, 3 mV |
+| rx_slicer_bank_tb, previous rx_slicer_low | 0 errors of 111 decisions, worst threshold shift 0.055 to 1.48 mV (ss_low_rc) | 3 mV |
 
 The pull-down code reaches 30 of 31 at ff_high_rc and 105 C, one code from the end of the trim. At ss_cold the low DAC's one-LSB time constant is 41.4 ns, because its output gate conducts weakly at mid-rail, and a code step takes 96.2 ns to settle to 1/8 LSB against the 80 ns that the logic blanks after each code change. A low-threshold NMOS and a PMOS in its own n-well tied to the ladder side bring it to 59.0 ns at every code, but that circuit moves the vref bench's mismatch draws and gave 15.9 mV of residual at one of its 20 samples, so it is not taken (listed in `signoff/pending`). At ff_high_rc, rx_slicer's kickback at 1.89 V common mode is 3.67 mV at -40 C against 3 mV, because the 2 kohm res_high_po that delays its dummy channels' clock is 32 % longer at high R and the cancelling edge comes late. This is listed in `signoff/pending`. At ss_low_rc the high slicer's threshold in the bank sits about 7 mV up, a static shift that training removes.
 
-`make blocks-record` keeps every block testbench's figures at the locked corners in runs/blocks.csv and at -40 and 105 C in runs/blocks_temps.csv, failures too. The rx_vref_dac testbenches after the span change are in runs/blocks_rx_vref_dac.csv and runs/blocks_rx_vref_dac_temps.csv. rx_slicer_tb and rx_slicer_bank_tb on the present design are in runs/blocks_rx_slicer.csv (rx_slicer_tb at tt whole in runs/blocks_rx_slicer_tt.csv, after its first run timed out in the third pass), and the bank at -40 and 105 C at tt and ff_cold in runs/blocks_rx_slicer_temps.csv, with no error and at most 0.55 mV of shift. Their figures equal the slicer tables below.
+`make blocks-record` keeps every block testbench's figures at the locked corners in runs/blocks.csv and at -40 and 105 C in runs/blocks_temps.csv, failures too. The rx_vref_dac testbenches after the span change are in runs/blocks_rx_vref_dac.csv and runs/blocks_rx_vref_dac_temps.csv. For the present slicers, runs/blocks_rx_slicer.csv holds rx_slicer_tb at ss_hot and runs/blocks_rx_slicer_bank.csv the bank at tt. The previous rx_slicer_low's records are runs/blocks_rx_slicer_tt.csv and runs/blocks_rx_slicer_temps.csv (the bank at -40 and 105 C at tt and ff_cold, no error and at most 0.55 mV of shift).
 
 ### tx_mux8 (`tx_mux8_tb`, 184 bits, schematic)
 
@@ -249,35 +288,46 @@ The clamp voltages are those of the earlier 1 um fingers. The narrow fingers mov
 
 ### rx_slicer, rx_slicer_low and rx_slicer_bank (`rx_slicer_tb`, `rx_slicer_bank_tb`, schematic)
 
-rx_slicer serves the high and middle thresholds over 0.95 to 1.89 V of input common mode with a standard-Vt NMOS pair. rx_slicer_low adds a PMOS pair folded onto the same integrating nodes and serves the low threshold over 0.74 to 1.2 V. Both drive q through balanced push-pull stages with a weak keeper, and cancel the pair's channel-charge kickback with a dummy channel on each gate. `rx_slicer_tb` makes 10 mV decisions in runs of 1 to 7 at each common mode, with passes at -40 and 105 C, and finds each cell's threshold after alternating decisions and after 16 equal ones.
+rx_slicer serves the high and middle thresholds over 0.95 to 1.89 V of input common mode with a standard-Vt NMOS pair. rx_slicer_low serves the low threshold over 0.74 to 1.2 V. Its NMOS pair is nfet_01v8_lvt 12/0.3 on an 18 um tail, and a PMOS pair is folded onto the same integrating nodes through mirrors, with an nfet_01v8_lvt 1/0.15 equaliser on the fold nodes. Both cells drive q through balanced push-pull stages with a weak keeper, and cancel the pair's channel-charge kickback with a dummy channel on each gate. rx_slicer's dummies are clocked through a 2.2 kohm res_high_po, and rx_slicer_low's are nfet_01v8_lvt 6/0.5 on a 1.6 kohm delay. `rx_slicer_tb` makes 10 mV decisions in runs of 1 to 7 at each common mode, with passes at -40 and 105 C, and finds each cell's threshold after alternating decisions and after 16 equal ones.
+
+rx_slicer_low's low-Vt pair was taken for ss at -40 C. There the previous standard-Vt pair was off at 0.74 V, and the latch regenerated through the fold mirrors alone (466 ps from clock to q, 70 ps of clock-to-q memory and 23.7 mV of threshold memory in rx_slicer_tb's cold pass). The standard-Vt equaliser barely turned on at the fold nodes' 0.8 V, which left the threshold memory. The larger pair needed the low-Vt dummies for its kickback.
 
 In the bank, about 260 ohm of res_generic_po (w=2 um, l=10.4 um) is placed in series with vref0 and vref3, between the port and each high slicer's inn. Near VDDQ the middle and low slicers on dq decide high by a wide margin, and their kick pulls dq down while the high slicer decides. The extra resistance puts a matching drop on the high slicer's inn. It sits behind the Vref MIM, so it adds nothing to clock to q or to the kickback on the Vref.
 
-rx_slicer_low's dummy channels are 2/0.5, half of rx_slicer's, because the full-size ones over-cancelled the pair's kick at 0.74 V (3.40 mV at ff and 105 C). Figures below are from `rx_slicer_tb` and `rx_slicer_bank_tb` on that cell, every pass.
+rx_slicer_low in `rx_slicer_tb` at ss_hot (`python benches/blocks_record.py --benches rx_slicer_tb --corners ss_hot --record runs/blocks_rx_slicer.csv`, netlists of commit 75dcb9a, schematic). The record's first line names 6bc68be, the commit at the end of the run. rx_slicer's figures in that run carry a shorter cancel delay, since put back, and are not given here.
 
-| Figure | tt | ss_hot | ff_cold | Limit |
+| rx_slicer_low | ss_hot, 105 C | ss_hot, -40 C | Limit |
+|---|---|---|---|
+| Clock to q at 10 mV, worst over 0.74 to 1.20 V (ps) | 283 | 345 | <= 350 at ss |
+| Clock-to-q memory, worst feed (ps) | 15 | 16 | <= 20 |
+| Threshold memory after 16 equal decisions (mV) | 0.50 | 0.52 | |
+| Kickback on inn, worst feed, at 1.20 V (mV) | 2.96 | 3.46 | <= 3 |
+| Offset on the ramp, nominal devices (mV) | 7.32 | 11.23 | |
+| Clock load (fF) | 96.3 | 90.7 | |
+| Decision errors | 0 | 0 | 0 |
+
+Offset sigma of rx_slicer_low is 6.8 mV (mean 8.3 mV) over 20 fixed-seed mismatch samples at tt and 0.90 V, in a scratch deck outside signoff, against 8 mV. rx_slicer's is 6.9 mV at 1.26 V in an earlier deck of the same kind. rx_slicer_tb was not run at tt or ff_cold on the new cell. A lone cell in a scratch deck with all four feeds gives a worst kickback of 2.87 mV at tt, 2.77 mV at ff with low R and C and 2.58 mV at ff with high R and C (both -40 C), with 224, 175 and 175 ps from clock to q at 0.74 V.
+
+The new cell falls short in three ways, each listed in `signoff/pending`:
+- Its kickback on inn is 3.46 mV at ss and -40 C (above) and 3.24 mV at 0.74 V at ff, 1.89 V, 105 C, low R and C (lone cell, scratch deck), against 3 mV.
+- Its pair of twice the area kicks dq on the same ckr edge as the high and middle slicers. In `rx_slicer_bank_tb` at tt (commit 6bc68be, `runs/blocks_rx_slicer_bank.csv`) the high threshold sits 13.72 mV above its Vref when the neighbours decide high and 9.62 mV when they decide low, a shift of 4.10 mV against 3 mV (0.03 mV before). The middle threshold sits 10.2 mV up in both cases and the low one 0.5 mV, with no error in 111 decisions.
+- Its clock load grew from 61.2 to 96.3 fF a phase, which rx_strobe's testbench, the model bench and the lane have not seen yet.
+
+Before commit 75dcb9a, with the previous rx_slicer_low (standard-Vt 6/0.3 pair, 2/0.5 dummies), `rx_slicer_tb` and `rx_slicer_bank_tb` gave the figures below (block records at commits 945cb5a and 1cace49). rx_slicer is the same cell now, so its figures stand.
+
+| Previous cell, every pass | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Clock to q, rx_slicer / rx_slicer_low (ps) | 253 / 255 | 313 / 313 | 200 / 198 | <= 350 at ss |
+| Clock to q, rx_slicer / previous rx_slicer_low (ps) | 253 / 255 | 313 / 313 | 200 / 198 | <= 350 at ss |
 | Clock-to-q memory (ps) | 7 | 13 | 6 | <= 20 |
-| Threshold memory after 16 equal decisions, rx_slicer / rx_slicer_low (mV) | 0.10 / 1.03 | 0.97 / 0.53 | 0.23 / 0.99 | |
+| Threshold memory after 16 equal decisions, rx_slicer / previous rx_slicer_low (mV) | 0.10 / 1.03 | 0.97 / 0.53 | 0.23 / 0.99 | |
 | Kickback on inn after 2 pF (mV) | 2.10 | 2.13 | 2.50 | <= 3 |
 | Decision errors | 0 | 0 | 0 | 0 |
-| Clock load, rx_slicer / rx_slicer_low (fF) | 39.1 / 60.5 | 41.0 / 61.2 | 37.2 / 60.2 | |
-| Offset on the low ramp (mV) | 4.26 | 4.01 | 2.12 | |
-| Bank: errors of 111 decisions at 1.6 GBd | 0 | 0 | 0 | 0 |
+| Clock load, rx_slicer / previous rx_slicer_low (fF) | 39.1 / 60.5 | 41.0 / 61.2 | 37.2 / 60.2 | |
 | Bank: worst threshold shift against the neighbours' decisions (mV) | 0.55 | 0.81 | 0.52 | <= 3 |
 
-| `rx_slicer_tb` pass | tt, -40 C | tt, 105 C | ss_hot, -40 C | ff_cold, 105 C |
-|---|---|---|---|---|
-| Clock to q, rx_slicer / rx_slicer_low (ps) | 251 / 291 | 257 / 251 | 311 / 466 | 220 / 207 |
-| Clock-to-q memory (ps) | 10 | 6 | 70 | 2 |
-| Kickback on inn (mV) | 2.52 | 1.92 | 2.60 | 2.36 |
-| Threshold memory, rx_slicer / rx_slicer_low (mV) | 0.12 / 0.05 | 0.08 / 0.50 | 0.005 / 23.7 | 0.05 / 0.51 |
-| Decision errors | 0 | 0 | 0 | 0 |
+rx_slicer's own temperature passes gave 251 and 257 ps from clock to q at tt and -40 and 105 C, 311 ps at ss_hot and -40 C and 220 ps at ff_cold and 105 C. At ss_hot and -40 C its threshold sat at about 7.2 mV, at the top of its probes. At the crossed corners ff_hot_low and ss_low_rc (own-temperature pass only) clock to q was 234 / 237 and 313 / 313 ps, memory 3 and 5 ps and kickback 1.80 and 2.26 mV, with no decision error.
 
-At ss_hot and -40 C, rx_slicer_low takes 466 ps at 0.74 V and 463 ps at 0.90 V, and its thresholds there are 9.1 mV after alternating decisions, 1.2 mV after 16 highs and 32.8 mV after 16 lows. rx_slicer's threshold there sits at about 7.2 mV, at the top of its probes. At the crossed corners ff_hot_low and ss_low_rc (own-temperature pass only) clock to q is 234 / 237 and 313 / 313 ps, memory 3 and 5 ps and kickback 1.80 and 2.26 mV, with no decision error.
-
-Offsets of the bank's slicers at tt, from a scratch deck outside signoff with nominal devices and the model bench's bank arrangement (100 ohm into 2 pF Vrefs, a ramp of 1 mV a cycle, 0.5 mV resolution). Each pair is ckr / ckf. The first figure is taken against the pad's undisturbed level, and the one in parentheses against dq at the clock crossing, as the model bench reads it.
+Offsets of the bank's slicers at tt with the previous rx_slicer_low, from a scratch deck outside signoff with nominal devices and the model bench's bank arrangement (100 ohm into 2 pF Vrefs, a ramp of 1 mV a cycle, 0.5 mV resolution). Each pair is ckr / ckf. The first figure is taken against the pad's undisturbed level, and the one in parentheses against dq at the clock crossing, as the model bench reads it. This deck was not run at ss_hot or ff_cold.
 
 | Threshold | Without the Vref resistors (mV) | With them (mV) |
 |---|---|---|
@@ -286,10 +336,6 @@ Offsets of the bank's slicers at tt, from a scratch deck outside signoff with no
 | 1.26 V, middle | -3.5 / -4.0 (+3.2 / +2.7) | -3.5 / -4.0 (+2.5 / +2.0) |
 | 0.90 V, low | -5.5 / -5.0 (+0.3 / +0.7) | -5.5 / -5.0 (-0.4 / +0.1) |
 | 0.74 V, low | not run | -2.5 / -2.0 (+1.7 / +2.2) |
-
-This deck was not run at ss_hot or ff_cold. A +-10 mV toggle at 1.79 V now has at least 5.5 mV of overdrive.
-
-Offset sigma from 20 fixed-seed mismatch samples at tt in a scratch deck (outside signoff): 6.9 mV for rx_slicer at 1.26 V and 8.3 mV for rx_slicer_low at 0.9 V, against 8 mV. Both were taken before rx_slicer_low's dummies were halved.
 
 #### Drawn bank (`rx_slicer_bank_cq`, extracted)
 
@@ -333,7 +379,7 @@ The ripple figure comes from `rx_vref_dac_ac`, with the ripple common to the DAC
 
 ### rx_strobe (`rx_strobe_tb`, all 64 codes, schematic)
 
-A differential line of an input pair and five resistor-loaded stages biased from a beta multiplier, with unit trim cells (PMOS switch and NMOS gate capacitor) on both outputs of all six stages. A preamp doubles the line swing into a converter with a 480 uA tail, and each clock leaves through a 10/6 um gate with an 18 um static stack and a 21/42 um output stage, sized for about 230 fF of clock load a phase. Both clocks come from the one line. The testbench loads each clock with a copy of the clock gates that it drives (two rx_slicer, one rx_slicer_low and the 56 flops of rx_demux) and 15 fF of wire, on a supply of its own.
+A differential line of an input pair and five resistor-loaded stages biased from a beta multiplier, with unit trim cells (PMOS switch and NMOS gate capacitor) on both outputs of all six stages. A preamp doubles the line swing into a converter with a 480 uA tail, and each clock leaves through a 10/6 um gate with an 18 um static stack and a 21/42 um output stage, sized for about 230 fF of clock load a phase. Both clocks come from the one line. The testbench loads each clock with a copy of the clock gates that it drives (two rx_slicer, one rx_slicer_low and the 56 flops of rx_demux) and 15 fF of wire, on a supply of its own. The figures below are with the previous rx_slicer_low, whose clock load was about 35 fF smaller a phase.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
@@ -399,29 +445,49 @@ rdata[4s+k] is slicer s's k-th decision of the word.
 
 ## Controller logic
 
-lovpod_ctrl runs at 100 MHz (clk), with ck200 from the same source and rclk from rx_demux. After reset and a start command it runs the ZQ search, then five training steps (strobe, Vref, framing, re-centring and write Vref), each with a time-out. The logic bench (`signoff sim signoff/lovpod.toml logic --corner tt`) runs it in Icarus under cocotb around the model on the committed tt parameter set, on that set scaled slow and fast, and on sets whose read eye is tallest well before or after the centre of the strobe window (case `peak_offset`, trim steps scaled by 0.7). On the committed tt set it passes all 19 cases (402 checks) with no failure, and no output is X or Z after reset. The cases run in four Icarus processes at once, each from the same seed, and the whole bench takes about a minute (51 s on this machine with the other cores idle).
+lovpod_ctrl runs at 100 MHz (clk), with ck200 from the same source and rclk from rx_demux. After reset and a start command it runs the ZQ search, then five training steps (strobe, Vref, framing, re-centring and write Vref), each with a time-out. Once trained, it repeats the ZQ search and retrains the receive and write Vrefs and the strobe delay during traffic.
 
-The strobe step finds the centre of the eye's width, but on this channel the eye opens slowly and closes steeply, so its tallest point lies 8 to 11 codes later. Re-centring therefore holds each ckr Vref two codes above and each ckf Vref two codes below its trained window (parameter STRESS), steps dly across the strobe window, and keeps the candidate with the fewest mismatches weighted with its neighbours. A candidate at either end of the scan counts its missing neighbour as closed. Each Vref's upper and lower edges are then found again at that dly, with the fractional estimate of the Vref step, and the code nearest the new centre is kept. An edge that the first four codes do not reach is searched by up to two more series of four codes, outward or inward, and a series ends once no edge is left open. The step has its own design review, with findings T1 to T10. T2 (counts that follow the training pattern) was mended by the 31-cycle windows and T9 (edges that moved past the rescan's reach) by the further series, while T8 (time) and T10 (the strobe step's window bounded by the low slicers' start code) stay open.
+The logic bench (`signoff sim signoff/lovpod.toml logic --corner tt`) runs the controller in Icarus under cocotb around the model, on the committed tt parameter set, on that set scaled slow and fast, and on sets shaped for single cases (a tall eye well before or after the centre of the strobe window, a small eye, drifted replicas). At commit 816095a it passes all 21 cases (457 checks) with no failure, and no output is X or Z after reset (model). The cases run in four Icarus processes at once, each from the same seed, and the bench took 165 s at a load average of 9.
 
-The candidates are every second code of a window of up to 16 even codes, every third code for 17 to 23 and every fourth beyond, at most 16 in all. Only dly moves, and each candidate is judged over 31 cycles, nearly one period of the 508-symbol training pattern, so every candidate sees about the same symbols. A candidate's score is the mismatch count of all six slicers, taken once for each neighbouring candidate and twice for itself, and a tie goes to the middle of the longest run of best scores.
+### Training steps
+
+The strobe step finds the centre of the eye's width with the Vrefs at their nominal codes. On this channel the eye opens slowly and closes steeply, so its tallest point lies 8 to 11 codes later, which re-centring finds.
+
+The Vref step sweeps the 32 even codes with short windows that only pass or fail (5 words after the DAC settling, 16 cycles a code). Each slicer's longest passing run gives the start of a series of edge windows, three codes inside the first failing even code on either side, because a short window can pass a code just past an edge. The series walk outward, or inward where their first code fails in 7/16 or more of the level's symbols, and each edge is placed at the first failing code less twice its failing fraction. Every window that places an edge waits for the DAC settling and then counts one whole period of the 508-symbol training pattern (31 words and 12 symbols), 43 cycles with the default settling, so every symbol history is seen at the code tried.
+
+Re-centring holds each ckr Vref two codes above and each ckf Vref two codes below its trained window (parameter STRESS), steps dly across the strobe window, and keeps the candidate with the fewest mismatches weighted with its neighbours. The candidates are every second code of a window of up to 16 even codes, every third code for 17 to 23 and every fourth beyond, at most 16 in all. The first candidate's window (24 cycles) also waits for the DACs to settle on the stressed codes. Only dly moves after it, so the other candidates count 31 cycles each with no settling, nearly one period of the pattern. A candidate's score is the mismatch count of all six slicers, taken once for each neighbouring candidate and twice for itself, and a tie goes to the middle of the longest run of best scores. A candidate at either end of the scan counts its missing neighbour as closed. Each Vref's upper and lower edges are then found again at the kept dly with whole-period windows, and the code nearest the new centre is kept. An edge that the first four codes do not reach is searched by up to two more series of four codes, outward or inward.
+
+The re-centring step has its own review (rx_train re-centring design review). T2 (counts that follow the training pattern) was mended by the whole-period edge windows and T9 (edges past the rescan's reach) by the further series. T8 (time) and T10 (the strobe step's window bounded by the low slicers' start code) stay open.
 
 Write-Vref training sets the DRAM bench's three write thresholds, each with 64 codes of 8 mV and code 32 at 0.9, 0.7 and 0.5 x VDDQ. All three hunt outward from code 32 on the same code (codes 8 apart, then the codes halfway between), then search their upper edges together and their lower edges together by halving, and each keeps the middle of its window. A search stops 42 codes short of its neighbour's passing code, so thresholds never cross. Write bursts carry the PRBS7 segment that starts at state 99, whose write eyes match those of the whole pattern.
 
-During a write the Vref DACs are held on their MIMs. No hold lasts longer than VREF_REFRESH cycles (200, 2 us): the DACs are then enabled for 8 cycles (80 ns) and held again. Gaps of fewer than 8 cycles between bursts do not count as a refresh.
+During a write the Vref DACs are held on their MIMs. No hold lasts longer than VREF_REFRESH cycles (200, 2 us). The DACs are then enabled for 8 cycles (80 ns) and held again. Gaps of fewer than 8 cycles between bursts do not count as a refresh.
 
-Time of each step in bring-up (logic bench on the remade tt set and its scaled sets, us at 100 MHz):
+Time of each step in bring-up (logic bench at commit 816095a, model, us at 100 MHz):
 
-| Step | Plan share | tt | slow | fast |
-|---|---|---|---|---|
-| ZQ | 2.0 | 1.98 | 1.98 | 2.17 |
-| Strobe | 7.7 | 6.08 | 6.08 | 6.08 |
-| Vref | 8.6 | 8.54 | 8.54 | 8.54 |
-| Framing | 0.5 | 0.39 | 0.39 | 0.39 |
-| Re-centring | 4.3 | 6.33 | 6.57 | 7.26 |
-| Write Vref | 6.4 | 5.34 | 5.34 | 5.34 |
-| Total | 32 | 28.66 | 28.90 | 29.78 |
+| Step | Plan share | tt | slow | fast | Time-out |
+|---|---|---|---|---|---|
+| ZQ | 2.0 | 1.98 | 1.98 | 2.17 | 6.0 |
+| Strobe | 7.7 | 6.08 | 6.08 | 6.08 | 17.0 |
+| Vref | 8.6 | 8.52 | 8.52 | 8.52 | 19.0 |
+| Framing | 0.5 | 0.39 | 0.39 | 0.39 | 3.0 |
+| Re-centring | 4.3 | 8.04 | 9.76 | 8.59 | 20.0 |
+| Write Vref | 6.4 | 5.34 | 5.34 | 5.34 | 18.0 |
+| Total | 32 | 30.35 | 32.07 | 31.09 | |
 
-A ZQ comparison reads the comparator in the last cycle of its clock pulse, 19 cycles a comparison with 16 of settling. On the fast set the search needs an eleventh comparison at the code-0 end, so ZQ stays over its plan share there. Re-centring is over its share at every set, since its windows cover the whole training pattern.
+Before the whole-period windows the totals were 28.66, 28.90 and 29.78 us. A ZQ comparison reads the comparator in the last cycle of its clock pulse, 19 cycles a comparison with 16 of settling. On the fast set the search needs an eleventh comparison at the code-0 end, so ZQ is over its plan share there. Re-centring is over its share on every set, because its candidates and its edge windows count nearly a whole pattern period each. Both are listed in `signoff/pending`, and every set is within the specification's 40 us.
+
+### Periodic ZQ and retraining
+
+Once the start-up has trained, the sequencer retrains every RETRAIN_INTERVAL cycles (1.024 s at reset). It waits for an idle gap of the bus, with no burst running or asked for, the receive FIFO drained and no ZQ search running. A retraining runs the Vref, re-centring and write-Vref steps (steps 2, 4 and 5) from the codes in use, with the same time-outs. STATUS bit 24 is set while it runs, busy stays low, and RETRAINS counts the retrainings since the last start. No retraining starts while a trained code is overridden, since its sweeps would not reach the slice.
+
+zq_loop searches every RECAL_INTERVAL cycles (128 ms at reset) in an idle gap. A periodic search's codes are held and reach the driver and ODT one cycle before the next retraining starts, because one code moves a write or read eye by about 8 mV until the Vrefs are trained again. A search asked for through CONTROL bit 1 still takes effect at the next idle cycle.
+
+A write or read burst asked for while training runs waits for its end, so traffic never overlaps a retraining. The PRBS checker counts only the words of traffic reads, so training bursts leave PRBS_ERRORS and PRBS_WORDS alone.
+
+The logic bench's case `retrain` runs retraining intervals of 600 and 1500 cycles with the replica and the strobe drifted. It checks that no traffic runs during a retraining, that a read asked for during one waits, that the driver takes the ZQ codes only as a retraining starts, and the codes after it. Case `recal` follows the same ZQ rules. The -40 to 105 C ramp with retraining is not built (listed).
+
+### Ports and registers
 
 | Port | Direction | Function |
 |---|---|---|
@@ -435,25 +501,41 @@ A ZQ comparison reads the comparator in the last cycle of its clock pulse, 19 cy
 | rclk, rdata[23:0] | in | from rx_demux, taken on the rclk fall |
 | wen, t0[7:0], t1[7:0], t2[7:0] | out | serialiser lines at ck200 |
 | write_vref[17:0], read_pattern | out | DRAM bench write Vrefs (high 5:0, middle 11:6, low 17:12) and training pattern |
-| busy, trained, error | out | status |
+| busy, trained, error | out | status (busy during the start-up only) |
 
 | Address | Register | Fields (reset) |
 |---|---|---|
 | 0x00 | CONTROL (write pulses) | 0 start, 1 ZQ now, 2 clear, 3 write burst, 4 read burst |
-| 0x01 | STATUS | 0 busy, 1 trained, 2 ZQ range, 3 no window, 4 framing, 5 overflow, 6 underflow, 7 time-out, 10:8 time-out step, 13:11 step, 14 ZQ busy, 15 last ZQ search failed, 23:16 ZQ updates |
+| 0x01 | STATUS | 0 busy, 1 trained, 2 ZQ range, 3 no window, 4 framing, 5 overflow, 6 underflow, 7 time-out, 10:8 time-out step, 13:11 step, 14 ZQ busy, 15 last ZQ search failed, 23:16 ZQ updates, 24 retraining |
 | 0x02 | STEPS | 4:0 step enables (0x1F) |
 | 0x03 | ZQ_CODES | pu 4:0, pd 12:8, replica pu 20:16, replica pd 28:24 |
 | 0x04, 0x05 | VREF_LOW, VREF_HIGH | 6-bit codes in bytes, slicers 0 to 3 and 4 to 5 |
 | 0x06 | TIMING | dly 5:0, framing 11:8 |
 | 0x07 | OVERRIDE | zq, vref, dly, framing, write Vref (0) |
 | 0x08 to 0x0B | OVERRIDE_ZQ, OVERRIDE_VREF_LOW, OVERRIDE_VREF_HIGH, OVERRIDE_TIMING | override codes and the codes for skipped steps (OVERRIDE_TIMING: dly 5:0, framing 11:8) |
-| 0x0C | RECAL_INTERVAL | cycles between ZQ recalibrations, 0 off (0) |
+| 0x0C | RECAL_INTERVAL | cycles between periodic ZQ searches, 0 off (12,800,000, 128 ms) |
 | 0x0D | SETTLE | ZQ 7:0 (16), Vref 15:8 (8) |
 | 0x0E | BURST | words 7:0 (16), PRBS 9:8 (1, PRBS15) |
-| 0x0F, 0x10 | PRBS_ERRORS, PRBS_WORDS | for the last read burst |
-| 0x11 | TRAIN_CYCLES | cycles from start to the end of training |
+| 0x0F, 0x10 | PRBS_ERRORS, PRBS_WORDS | for the last traffic read burst |
+| 0x11 | TRAIN_CYCLES | cycles from start to the end of the start-up training |
 | 0x12 | VREF_REFRESH | 15:0 longest DAC hold during a write, in cycles (200) |
 | 0x13 | WRITE_VREF | high 5:0, middle 13:8, low 21:16 |
 | 0x14 | OVERRIDE_WRITE_VREF | high 5:0, middle 13:8, low 21:16 (0x202020) |
+| 0x15 | RETRAIN_INTERVAL | cycles between periodic retrainings, 0 off (102,400,000, 1.024 s) |
+| 0x16 | RETRAINS | 15:0 periodic retrainings since the last start, read only |
 
 The ZQ settle count must be at least 16 cycles, because the comparator's divider tap needs about 80 ns to recover from each decision. A ZQ search takes 10 comparisons and 198 cycles at tt.
+
+## Logic flow
+
+The controller goes through the stock OpenROAD flow on sky130hd at the slow and fast Liberty with a 5 % derate (`make flow`, its own configuration `flow/lovpod_flow.toml`, outside the whole CI run). Its setup, constraints and results are in `doc/flow.md`. The one run so far (commit ddba89a) passed the bench's 75 minutes in detailed routing, so the figures below are from the flow's own reports after global routing, with global-route parasitics.
+
+| Figure | Value |
+|---|---|
+| Cells after global routing (flip-flops after synthesis) | 43,960 (3,142) |
+| Core area, utilisation | 0.525 mm2, 61.4 % |
+| Setup slack, slow / fast (ns) | -51.12 / -9.00 |
+| Hold slack, slow / fast (ns) | 0.331 / 0.091 |
+| Failing setup endpoints, slow / fast | 1,559 / 31 |
+
+Setup fails because rx_train computes the strobe step's result (the widest framing window, its centre and the re-centring setup) in one cycle through 155 cells. The RTL must register it over several cycles. The six flow rows and the flow's run time are listed in `signoff/pending`.
