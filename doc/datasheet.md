@@ -528,7 +528,7 @@ The ZQ settle count must be at least 16 cycles, because the comparator's divider
 
 ## Logic flow
 
-The controller goes through the stock OpenROAD flow on sky130hd at the slow and fast Liberty with a 5 % derate (`make flow`, its own configuration `flow/lovpod_flow.toml`, outside the whole CI run). Its setup, constraints and results are in `doc/flow.md`. The one run so far (commit ddba89a) passed the bench's 75 minutes in detailed routing, so the figures below are from the flow's own reports after global routing, with global-route parasitics.
+The controller goes through the stock OpenROAD flow on sky130hd at the slow and fast Liberty with a 5 % derate (`make flow`, its own configuration `flow/lovpod_flow.toml`, outside the whole CI run). Its setup, constraints and results are in the notes Controller logic through the OpenROAD flow (`doc/flow.md`). The one run so far (commit ddba89a) passed the bench's 75 minutes in detailed routing, so the figures below are from the flow's own reports after global routing, with global-route parasitics.
 
 | Figure | Value |
 |---|---|
