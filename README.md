@@ -37,37 +37,23 @@ The controller (`rtl/lovpod_ctrl.sv`) holds the register block, zq_loop, rx_trai
 
 ## Results
 
-CI-FIGURES: readme
+Lane figures are from transistor-level schematic simulation in ngspice, from the whole CI run on a clean clone of commit e90618e (`signoff sim signoff/lovpod.toml lane --corner CORNER`, the three corners at once beside the vref samples). The lane first trains the controller RTL on the statistical model at the corner, then writes 32 prefix and 256 counted symbols of MTA-coded PRBS15 to the DRAM bench on the codes and read framing that the logic found, and reads back what the DRAM sampled, so one run compares 896 data bits (448 each way). A run this short proves no low error rate. The slicer bank is still the schematic with its wire-load estimates.
 
-Until the whole CI run of the present design, the table below is that of the CI run on a clean clone of commit 7104a47 (`signoff sim signoff/lovpod.toml lane --corner CORNER`, three corners at once), before this design's training, slicer and model changes. Lane figures are from transistor-level schematic simulation in ngspice. The lane first trains the controller RTL on the statistical model at the corner, then writes 32 prefix and 256 counted symbols of MTA-coded PRBS15 to the DRAM bench on the codes and read framing that the logic found, and reads back what the DRAM sampled, so one run compares 896 data bits (448 each way). A run this short proves no low error rate.
-
-| Figure (CI run of commit 7104a47) | tt | ss_hot | ff_cold | Specification |
+| Figure (CI run of commit e90618e) | tt | ss_hot | ff_cold | Specification |
 |---|---|---|---|---|
 | Bit errors, write + read (896 bits, schematic) | 0 + 0 | 0 + 0 | 0 + 0 | 0 |
-| Inner read-eye height at the slicer input (mV, schematic) | 203.2 | 195.1 | 172.2 | >= 120 at ss_hot |
-| Inner read-eye width (UI, schematic) | 0.664 | 0.667 | 0.581 | >= 0.45 at ss_hot (stretch) |
-| Model against transistor inner read eye (%) | 3.0 | 1.0 | 13.0 | <= 20 |
+| Inner read-eye height at the slicer input (mV, schematic) | 204.9 | 184.9 | 212.4 | >= 120 at ss_hot |
+| Inner read-eye width (UI, schematic) | 0.638 | 0.619 | 0.656 | >= 0.45 at ss_hot (stretch) |
+| Model against transistor inner read eye (%) | 3.3 | 6.0 | 5.3 | <= 20 |
+| Read sampling instant, transistors against model (ps) | 5.8 | 7.0 | 4.7 | <= 10 (project row) |
+| Write eye at the DRAM's sampling instants, transistors / model (mV) | 158.1 / 165.9 | 129.7 / 143.4 | 173.2 / 178.1 | |
 | Write energy, far-end termination and strobe pair included (pJ/bit, schematic) | 18.49 | 16.02 | 20.63 | <= 22 at tt |
-| Read energy, ODT and receiver (pJ/bit, schematic) | 21.00 | 18.96 | 22.96 | |
-| Initial ZQ and training time (us, RTL on the model) | 28.64 | 29.88 | 28.33 | <= 40 |
-| Read / write eye at 1e-12 (mV, model estimate) | 135.8 / 73.3 | 110.4 / 64.1 | 153.0 / 87.5 | |
-| Lane wall time, model step included (minutes) | 31.1 | 28.0 | 31.8 | |
+| Read energy, ODT and receiver (pJ/bit, schematic) | 21.01 | 18.94 | 23.11 | |
+| Initial ZQ and training time (us, RTL on the model, model bench) | 31.30 | 31.88 | see datasheet | <= 40 |
+| Write eye at 1e-12 (mV, model estimate) | 73.3 | 64.1 | 87.5 | |
+| Lane wall time, model step included (minutes) | 50.3 | 45.7 | 58.7 | |
 
-The model estimates assume 4 mV rms noise and 6 ps rms random jitter. Since that run:
-- Training uses a pass/fail coarse Vref sweep with whole-period edge windows, and it retrains periodically during traffic. The logic bench passes its 21 cases, and bring-up takes 30.35, 32.07 and 31.09 us on the tt, slow and fast sets (commit 816095a, model).
-- Vref training with mismatch (vref bench, 20 fixed-seed samples at tt, commit 933f295, schematic) leaves every slicer's threshold within 8.88 mV of its eye centre, slicer offset included, against 15 mV. That run predates rx_slicer_low's change.
-- rx_slicer_low has a low-Vt input pair and meets the plan's 350 ps at ss and -40 C (345 ps, rx_slicer_tb at ss_hot, schematic).
-- The model's strobe delay carries the slice's own clock load, and the lane runs without device bypass, which had moved its strobe edges by up to 31 ps. The lane compares its read sampling instant and its write eye with the model's.
-- The slicer bank is drawn and extracted (`make layout`).
-
-Driver pull-up and pull-down after ZQ calibration are 39.8 to 40.3 ohm and the ODT 59.6 to 60.5 ohm at every corner and at -40 and 105 C (zq bench, schematic).
-
-Write energy at tt in the same CI run, split by block (pJ per data bit): far-end termination 12.45, DQ driver 3.50, strobe pair 2.22, clock and data inputs 0.19, DQ serialisers 0.14. Block figures, codes and splits at every corner are in `doc/datasheet.md`, design failures met on the way in `doc/failures.rst`, and the review findings with the run that covers each in `doc/design_review.rst`.
-
-![read eye at tt](doc/plots/read_eye_tt.png)
-![channel loss](doc/plots/channel_loss.png)
-![training trace at tt](doc/plots/training_trace_tt.png)
-![read and write margin scans](doc/plots/margin_scan.png)
+The model estimates assume 4 mV rms noise and 6 ps rms random jitter. The model's read eye at 1e-12 reads 0.0 mV at every corner in that run, because its slicer measure no longer finds the high slicers' thresholds, which sit about 20 mV up since rx_slicer_low's change, and closes their eyes (listed in `signoff/pending`). Vref training with mismatch (the vref bench, 20 fixed-seed samples at tt, same CI run, schematic) leaves the six slicers' thresholds within VREF_RANGE of their eye centres, slicer offset included, against the specification's 15 mV and the plan's 11 mV. Driver pull-up and pull-down after ZQ calibration are 39.8 to 40.3 ohm and the ODT 59.6 to 60.5 ohm at every corner and at -40 and 105 C (zq bench, schematic, CI run of commit 331020d).
 
 ## Running it
 
