@@ -49,7 +49,7 @@ Lane figures are from transistor-level schematic simulation in ngspice, from the
 | Write eye at the DRAM's sampling instants, transistors / model (mV) | 158.1 / 165.9 | 129.7 / 143.4 | 173.2 / 178.1 | |
 | Write energy, far-end termination and strobe pair included (pJ/bit, schematic) | 18.49 | 16.02 | 20.63 | <= 22 at tt |
 | Read energy, ODT and receiver (pJ/bit, schematic) | 21.01 | 18.94 | 23.11 | |
-| Initial ZQ and training time (us, RTL on the model, model bench) | 31.30 | 31.88 | see datasheet | <= 40 |
+| Initial ZQ and training time (us, RTL on the model, model bench) | 31.30 | 31.88 | 29.21 | <= 40 |
 | Write eye at 1e-12 (mV, model estimate) | 73.3 | 64.1 | 87.5 | |
 | Lane wall time, model step included (minutes) | 50.3 | 45.7 | 58.7 | |
 

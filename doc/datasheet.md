@@ -14,9 +14,30 @@ lovpod is a PAM4 pseudo-open-drain DQ slice at 1.6 GBd with a forwarded 800 MHz 
 
 From `signoff sim signoff/lovpod.toml lane --corner CORNER`, schematic. The lane first runs the model step (block simulations and training of the RTL on the model), then writes 32 prefix and 256 counted symbols of MTA-coded PRBS15 through the transistor serialisers, drivers, pads and channel, and reads back what the DRAM bench sampled on the codes that the logic found. Each direction runs as two transients at once, each with its own 32-symbol prefix. 896 data bits are compared, 448 each way. The lane also prints its mean read sampling instant against the model's at the same codes (`read_sampling_instant_error_ps`, at most 10 ps at every corner), and the transistors' write eye at the DRAM's sampling instants beside the model's eye on the same symbols and instants.
 
-CI-FIGURES: lane
+From the whole CI run on a clean clone of commit e90618e, with the three corners at once beside the vref samples (schematic, 896 bits a corner).
 
-The table below is from the whole CI run on a clean clone of commit 7104a47, before this design's training, slicer and model changes, and stays until the lane is run on them.
+| Figure | tt | ss_hot | ff_cold | Specification |
+|---|---|---|---|---|
+| Bit errors, write + read (896 bits) | 0 + 0 | 0 + 0 | 0 + 0 | 0 |
+| Read eye, high / middle / low opening (mV) | 236.0 / 204.9 / 230.1 | 215.0 / 184.9 / 220.9 | 250.0 / 212.4 / 241.1 | inner >= 120 at ss_hot |
+| Read eye width, smallest (UI) | 0.638 | 0.619 | 0.656 | >= 0.45 at ss_hot (stretch) |
+| Model inner read eye on the same symbols and instants (mV) | 211.6 | 196.0 | 223.6 | |
+| Model against transistor inner eye (%) | 3.3 | 6.0 | 5.3 | <= 20 |
+| Read sampling instant, transistors / model (ps, same reference) | 2589 / 2583 | 2600 / 2593 | 2575 / 2571 | within 10 (project row) |
+| Write eye at the DRAM's sampling instants, transistors / model (mV) | 158.1 / 165.9 | 129.7 / 143.4 | 173.2 / 178.1 | |
+| Write eye, model against transistors (%) | 4.9 | 10.6 | 2.8 | |
+| Write sampling instant, transistors / model (ps) | 2742 / 2743 | 2828 / 2824 | | |
+| Write / read energy (pJ/bit) | 18.49 / 21.01 | 16.02 / 18.94 | 20.63 / 23.11 | write <= 22 at tt |
+| Transient wall time, write a / b, read a / b (minutes) | 16.6 / 17.5 / 13.5 / 13.0 | 13.9 / 14.2 / 12.6 / 12.5 | 19.4 / 18.9 / 18.0 / 16.8 | |
+| Model step / whole lane wall time (minutes) | 19.0 / 50.3 | 18.8 / 45.7 | 21.1 / 58.7 | |
+| zq_pu / zq_pd | 15 / 15 | 26 / 27 | 5 / 4 | |
+| Vref codes, slicers 0 to 5 | 38 32 37 38 32 38 | 38 32 37 38 31 38 | 38 34 38 38 34 38 | |
+| Strobe delay code | 42 | 34 | 53 | |
+| DRAM write-Vref codes, high / middle / low | 28 / 34 / 37 | 30 / 34 / 38 | 28 / 34 / 39 | |
+
+The read framing came out at logic code 0 (lane decision 3) at every corner, and the lane's own prefix search found the same. The model's read eye at 1e-12 reads 0.0 mV at every corner in this run, because the model's slicer measure finds no flip for the high slicers (and at ff_cold for the middle ones too), whose thresholds sit about 20 mV up in the bank since rx_slicer_low's change, so it closes their eyes and trains them on their nominal thresholds (code 38 at every corner). The transistors still made no error. This is listed in `signoff/pending` as model_slicer_offset_range.
+
+The table below is from the CI run of commit 7104a47, before this design's training, slicer and model changes.
 
 | Figure | tt | ss_hot | ff_cold | Specification |
 |---|---|---|---|---|
@@ -72,7 +93,7 @@ The clock and data inputs are charged as CMOS buffers would drive them (VDD time
 
 ## Training on the model
 
-From `signoff sim signoff/lovpod.toml model --corner CORNER`, schematic block runs. The table is from the whole CI run of commit 7104a47, before this design's training and slicer changes and before the strobe's clock load was added. The bench simulates the blocks on transistors (read and write edge responses, driver legs, ZQ replica and comparator, DAC transfer and settling, slicer offset, memory and clock to q, strobe delay per code), builds the statistical eye of each direction over the whole MTA code set, and trains the controller RTL (Icarus under cocotb) on it.
+From `signoff sim signoff/lovpod.toml model --corner CORNER`, schematic block runs. In the whole CI run of commit e90618e the model bench gave 31.30, 31.88 and 29.21 us of initial ZQ and training at tt, ss_hot and ff_cold (limit 40), and write eyes at 1e-12 of 73.3, 64.1 and 87.5 mV (model estimate, 4 mV rms noise and 6 ps rms jitter), with block simulations of 1149, 994 and 1140 s. Its read eye at 1e-12 is 0.0 mV there for the reason given under Lane. The table is from the whole CI run of commit 7104a47, before this design's training and slicer changes and before the strobe's clock load was added. The bench simulates the blocks on transistors (read and write edge responses, driver legs, ZQ replica and comparator, DAC transfer and settling, slicer offset, memory and clock to q, strobe delay per code), builds the statistical eye of each direction over the whole MTA code set, and trains the controller RTL (Icarus under cocotb) on it.
 
 | Figure | tt | ss_hot | ff_cold | Specification |
 |---|---|---|---|---|
