@@ -53,7 +53,7 @@ Lane figures are from transistor-level schematic simulation in ngspice, from the
 | Write eye at 1e-12 (mV, model estimate) | 73.3 | 64.1 | 87.5 | |
 | Lane wall time, model step included (minutes) | 50.3 | 45.7 | 58.7 | |
 
-The model estimates assume 4 mV rms noise and 6 ps rms random jitter. The model's read eye at 1e-12 reads 0.0 mV at every corner in that run, because its slicer measure no longer finds the high slicers' thresholds, which sit about 20 mV up since rx_slicer_low's change, and closes their eyes (listed in `signoff/pending`). Vref training with mismatch (the vref bench, 20 fixed-seed samples at tt, same CI run, schematic) leaves the six slicers' thresholds within VREF_RANGE of their eye centres, slicer offset included, against the specification's 15 mV and the plan's 11 mV. Driver pull-up and pull-down after ZQ calibration are 39.8 to 40.3 ohm and the ODT 59.6 to 60.5 ohm at every corner and at -40 and 105 C (zq bench, schematic, CI run of commit 331020d).
+The model estimates assume 4 mV rms noise and 6 ps rms random jitter. The model's read eye at 1e-12 reads 0.0 mV at every corner in that run, because its slicer measure no longer finds the high slicers' thresholds, which sit about 20 mV up since rx_slicer_low's change, and closes their eyes (listed in `signoff/pending`). Vref training with mismatch (the vref bench at tt, same CI run, schematic) leaves the six slicers' thresholds within 10.16 mV of their eye centres, slicer offset included, in the 17 of 20 fixed-seed samples that finished, against the specification's 15 mV and the plan's 11 mV. The other three passed the bench's time-out, which is now longer. Driver pull-up and pull-down after ZQ calibration are 39.8 to 40.3 ohm and the ODT 59.6 to 60.5 ohm at every corner and at -40 and 105 C (zq bench, schematic, CI run of commit 331020d).
 
 ## Running it
 

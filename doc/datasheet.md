@@ -139,7 +139,7 @@ The training trace at tt is in `doc/plots/training_trace_tt.png` (`make logic-tr
 
 From `signoff sim signoff/lovpod.toml vref --corner tt --samples 20`, schematic slicers and DACs with the kit's fixed-seed mismatch. For each sample the bench measures the six slicers' offsets and the six DACs on the transistors, trains the RTL on the tt model with them, and finds each slicer's threshold on the transistors at the trained code. The residual is the distance of that threshold from the centre of its eye at the trained strobe delay, slicer offset included, with no separate offset trim.
 
-CI-FIGURES: vref
+In the whole CI run of commit e90618e, on the present slicers (schematic), 17 of the 20 samples finished and 3 (samples 11, 14 and 16) passed the bench's 20-minute time-out beside the lanes, so the row gave no figure there and the time-out is now 45 minutes. The 17 gave a worst residual of 10.16 mV (sample 3, slicer 0), against the plan's 11 mV and the specification's 15 mV, with per-sample worsts of 4.22 to 10.16 mV (median 8.35) and mean residuals of +4.63, +2.59, +1.09, +2.00, +4.30 and +1.66 mV at slicers 0 to 5. The high slicers' own offsets sit about 20 mV up in the bank there (means of 17.6 and 21.2 mV at slicers 0 and 3), which training takes out. The three seeds were run again by hand outside signoff on the same header and netlist and gave 5.21, 8.74 and 7.10 mV, but their offsets differ from the CI samples', so they are further draws and not those samples.
 
 | Figure (commit 933f295, `-j 2`) | Value | Specification |
 |---|---|---|
