@@ -77,21 +77,29 @@ module rx_compare (
   assign trained_miss = wanted ^ pair[3*offset +: 48];
 
   // Symbols of each level on each strobe phase, for the edge fractions.
-  logic [7:0][3:0] level_counts;           // phase p, level l at 4p + l
-  logic [7:0][3:0] level_part_counts;
-  logic [7:0][3:0] level_counts_reg;
-  logic [7:0][3:0] level_part_counts_reg;
+  // Symbol i falls on phase (i + offset) mod 2.
+  localparam logic [15:0] EVEN_SYMBOLS  = 16'h5555;
+  localparam logic [15:0] ODD_SYMBOLS   = 16'haaaa;
+  localparam logic [15:0] PART_SYMBOLS  = {{(16 - PARTIAL_SYMBOLS){1'b0}}, {PARTIAL_SYMBOLS{1'b1}}};
+
+  logic [7:0][3:0]  level_counts;          // phase p, level l at 4p + l
+  logic [7:0][3:0]  level_part_counts;
+  logic [7:0][3:0]  level_counts_reg;
+  logic [7:0][3:0]  level_part_counts_reg;
+  logic [63:0]      level_hits;            // symbol i is at level l in bit 16l + i
+  logic [1:0][15:0] phase_symbols;
 
   always_comb begin
-    level_counts      = '0;
-    level_part_counts = '0;
-    for (int i = 0; i < 16; i++) begin
-      level_counts[4 * ((i + int'(offset)) % 2) + int'(expected[i])]
-        = level_counts[4 * ((i + int'(offset)) % 2) + int'(expected[i])] + 4'd1;
-      if (i < PARTIAL_SYMBOLS)
-        level_part_counts[4 * ((i + int'(offset)) % 2) + int'(expected[i])]
-          = level_part_counts[4 * ((i + int'(offset)) % 2) + int'(expected[i])] + 4'd1;
-    end
+    for (int l = 0; l < 4; l++)
+      for (int i = 0; i < 16; i++)
+        level_hits[16 * l + i] = expected[i] == l[1:0];
+    phase_symbols[0] = offset[0] ? ODD_SYMBOLS : EVEN_SYMBOLS;
+    phase_symbols[1] = offset[0] ? EVEN_SYMBOLS : ODD_SYMBOLS;
+    for (int p = 0; p < 2; p++)
+      for (int l = 0; l < 4; l++) begin
+        level_counts[4 * p + l]      = 4'($countones(level_hits[16 * l +: 16] & phase_symbols[p]));
+        level_part_counts[4 * p + l] = 4'($countones(level_hits[16 * l +: 16] & phase_symbols[p] & PART_SYMBOLS));
+      end
   end
 
   for (genvar j = 0; j < 3; j++) begin : slicer_compare

@@ -75,7 +75,7 @@ module rx_train #(
   localparam logic [2:0] STEP_WRITE    = 3'd5;
 
   typedef enum logic [3:0] {
-    IDLE, NEXT_STEP, OPEN_BURST, WAIT_FIRST, RESWEEP, SWEEP, FINISH, DRAIN,
+    IDLE, NEXT_STEP, OPEN_BURST, WAIT_FIRST, RESWEEP, SWEEP, PICK, FINISH, DRAIN,
     WRITE_SEND, WRITE_WAIT, WRITE_GAP, WRITE_READ, WRITE_DRAIN, WRITE_END
   } state_t;
 
@@ -326,39 +326,69 @@ module rx_train #(
     if (population == '0) quarters_of = 3'd2;
   endfunction
 
+  // STROBE RESULT
+  // The widest framing window is searched one offset a cycle in PICK, and its
+  // edges and centre take a cycle each after that, because the search and
+  // the centre in one cycle made a path of several core cycles.
+  localparam logic [4:0] PICK_EDGES  = 5'd16;
+  localparam logic [4:0] PICK_CENTRE = 5'd17;
+
+  logic [4:0]        pick_index;
+  logic [3:0]        widest_offset;
+  logic [5:0]        widest_start;
+  logic [5:0]        widest_length;
+  logic [6:0]        window_first;         // dly codes of the window's edges
+  logic signed [7:0] window_last;
+  logic [5:0]        strobe_centre;
+
+  // A window cut by an end of the trim range is centred halfway between its
+  // visible centre and that end, because the eye goes on past the end.
+  function automatic logic [5:0] window_centre(input logic [6:0] first, input logic signed [7:0] last);
+    int centre;
+    centre = (int'(first) + int'(last)) / 2;
+    if (last >= 62 && first > 0)
+      centre = (centre + 63) / 2;
+    else if (first == 0 && last < 62)
+      centre = centre / 2;
+    window_centre = clamp_code(centre);
+  endfunction
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      pick_index    <= '0;
+      widest_offset <= '0;
+      widest_start  <= '0;
+      widest_length <= '0;
+      window_first  <= '0;
+      window_last   <= '0;
+      strobe_centre <= '0;
+    end else if (state != PICK) begin
+      pick_index <= '0;
+    end else begin
+      pick_index <= pick_index + 5'd1;
+      if (pick_index < PICK_EDGES) begin
+        if (pick_index == '0 || offset_best_length[pick_index[3:0]] > widest_length) begin
+          widest_offset <= pick_index[3:0];
+          widest_start  <= offset_best_start[pick_index[3:0]];
+          widest_length <= offset_best_length[pick_index[3:0]];
+        end
+      end else if (pick_index == PICK_EDGES) begin
+        window_first <= 7'(2 * int'(widest_start));
+        window_last  <= 8'(2 * int'(widest_start) + 2 * int'(widest_length) - 2);
+      end else begin
+        strobe_centre <= window_centre(window_first, window_last);
+      end
+    end
+  end
+
   // CHOICES
-  logic [3:0] widest_offset;
-  logic [5:0] widest_length;
   logic [3:0] clean_offset;
   logic [3:0] framing_pick;
   logic       framing_ok;
   logic [17:0] write_choice;
 
-  // A window cut by an end of the trim range is centred halfway between its
-  // visible centre and that end, because the eye goes on past the end.
-  logic [5:0] strobe_centre;
-
   always_comb begin
-    int first;
-    int last;
     int centre;
-    widest_offset = '0;
-    widest_length = '0;
-    for (int o = 0; o < 16; o++) begin
-      if (offset_best_length[o] > widest_length) begin
-        widest_offset = 4'(o);
-        widest_length = offset_best_length[o];
-      end
-    end
-
-    first  = 2 * int'(offset_best_start[widest_offset]);
-    last   = first + 2 * int'(widest_length) - 2;
-    centre = (first + last) / 2;
-    if (last >= 62 && first > 0)
-      centre = (centre + 63) / 2;
-    else if (first == 0 && last < 62)
-      centre = centre / 2;
-    strobe_centre = clamp_code(centre);
 
     // keep the offset from the strobe sweep while it is clean
     clean_offset = offset;
@@ -716,7 +746,16 @@ module rx_train #(
           SWEEP: begin
             dly  <= sweep_dly;
             vref <= sweep_vref;
-            if ((close && count_index == last_index) || rescan_settled) state <= FINISH;
+            if ((close && count_index == last_index) || rescan_settled) begin
+              if (step == STEP_STROBE) state <= PICK;
+              else                     state <= FINISH;
+            end
+          end
+
+          // The burst ends here already, as it would in FINISH.
+          PICK: begin
+            ren <= 1'b0;
+            if (pick_index == PICK_CENTRE) state <= FINISH;
           end
 
           FINISH: begin
@@ -728,7 +767,7 @@ module rx_train #(
                 dly         <= strobe_centre;
                 trained_dly <= strobe_centre;
                 vref        <= trained_vref;
-                scan_first <= 6'(2 * int'(offset_best_start[widest_offset]));
+                scan_first  <= 6'(window_first);
                 if (widest_length > 6'(3 * SCAN_CANDIDATES / 2 - 1)) begin
                   scan_count <= 5'((widest_length + 6'd1) >> 1);
                   scan_step  <= 6'd4;
