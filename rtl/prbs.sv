@@ -84,9 +84,7 @@ module prbs #(
       check_history_next = (check_history_next << 1) | 31'(check_data[WIDTH-1-i]);
     end
 
-    miss_total = '0;
-    for (int i = 0; i < WIDTH; i++)
-      miss_total = miss_total + check_miss[i];
+    miss_total = $bits(miss_total)'($countones(check_miss));
   end
 
   always_ff @(posedge clk or negedge rst_n) begin

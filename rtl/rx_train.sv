@@ -247,17 +247,21 @@ module rx_train #(
   logic [35:0] sweep_vref;
   logic [35:0] trained_vref;
 
-  function automatic logic [5:0] clamp_code(input int value);
-    clamp_code = (value < 0) ? 6'd0 : (value > 63) ? 6'd63 : 6'(value);
+  // Code arithmetic stays 12 bits wide, because 32-bit integers here became
+  // full-width adders and comparators that synthesis did not trim.
+  typedef logic signed [11:0] code_t;
+
+  function automatic logic [5:0] clamp_code(input code_t value);
+    clamp_code = (value < code_t'(0)) ? 6'd0 : (value > code_t'(63)) ? 6'd63 : 6'(value);
   endfunction
 
   // first failing code above and below a trained window
-  function automatic int code_above(input logic signed [9:0] high_edge);
-    code_above = (int'(high_edge) + 3) >>> 2;
+  function automatic code_t code_above(input logic signed [9:0] high_edge);
+    code_above = (code_t'(high_edge) + code_t'(3)) >>> 2;
   endfunction
 
-  function automatic int code_below(input logic signed [9:0] low_edge);
-    code_below = int'(low_edge) >>> 2;
+  function automatic code_t code_below(input logic signed [9:0] low_edge);
+    code_below = code_t'(low_edge) >>> 2;
   endfunction
 
   // A rescan series tries RESCAN_CODES codes at each upper edge still open
@@ -268,11 +272,11 @@ module rx_train #(
     rescan_low_side = !high_windows || index >= 6'(RESCAN_CODES);
   endfunction
 
-  function automatic int rescan_code(input logic signed [7:0] first, input logic upward, input logic high_windows,
-                                     input logic [5:0] index);
-    int distance;
-    distance = (high_windows && index >= 6'(RESCAN_CODES)) ? int'(index) - RESCAN_CODES : int'(index);
-    rescan_code = upward ? int'(first) + distance : int'(first) - distance;
+  function automatic code_t rescan_code(input logic signed [7:0] first, input logic upward, input logic high_windows,
+                                        input logic [5:0] index);
+    code_t distance;
+    distance = (high_windows && index >= 6'(RESCAN_CODES)) ? code_t'(index) - code_t'(RESCAN_CODES) : code_t'(index);
+    rescan_code = upward ? code_t'(first) + distance : code_t'(first) - distance;
   endfunction
 
   always_comb begin
@@ -322,7 +326,7 @@ module rx_train #(
   function automatic logic [2:0] quarters_of(input logic [7:0] misses, input logic [7:0] population);
     quarters_of = 3'd0;
     for (int t = 1; t <= 4; t++)
-      if (16 * int'(misses) >= (2 * t - 1) * int'(population)) quarters_of = 3'(t);
+      if ({misses, 4'd0} >= 12'(2 * t - 1) * 12'(population)) quarters_of = 3'(t);
     if (population == '0) quarters_of = 3'd2;
   endfunction
 
@@ -344,12 +348,12 @@ module rx_train #(
   // A window cut by an end of the trim range is centred halfway between its
   // visible centre and that end, because the eye goes on past the end.
   function automatic logic [5:0] window_centre(input logic [6:0] first, input logic signed [7:0] last);
-    int centre;
-    centre = (int'(first) + int'(last)) / 2;
-    if (last >= 62 && first > 0)
-      centre = (centre + 63) / 2;
-    else if (first == 0 && last < 62)
-      centre = centre / 2;
+    code_t centre;
+    centre = (code_t'(first) + code_t'(last)) / code_t'(2);
+    if (last >= 8'sd62 && first > 7'd0)
+      centre = (centre + code_t'(63)) / code_t'(2);
+    else if (first == 7'd0 && last < 8'sd62)
+      centre = centre / code_t'(2);
     window_centre = clamp_code(centre);
   endfunction
 
@@ -388,7 +392,7 @@ module rx_train #(
   logic [17:0] write_choice;
 
   always_comb begin
-    int centre;
+    code_t centre;
 
     // keep the offset from the strobe sweep while it is clean
     clean_offset = offset;
@@ -398,11 +402,12 @@ module rx_train #(
     // WRITE CENTRES
     // A half code is rounded toward the middle of the range.
     for (int j = 0; j < 3; j++) begin
-      centre = int'(pass_low[j]) + int'(pass_high[j]);
+      centre = code_t'(pass_low[j]) + code_t'(pass_high[j]);
       if (!write_found[j])
         write_choice[6*j +: 6] = 6'(NOMINAL_WRITE_VREF);
       else
-        write_choice[6*j +: 6] = 6'((centre + ((centre < 2 * NOMINAL_WRITE_VREF) ? 1 : 0)) / 2);
+        write_choice[6*j +: 6] = 6'((centre + ((centre < code_t'(2 * NOMINAL_WRITE_VREF)) ? code_t'(1) : code_t'(0)))
+                                    >>> 1);
     end
   end
 
@@ -441,7 +446,7 @@ module rx_train #(
 
   always_comb begin
     for (int j = 0; j < 3; j++) begin
-      write_upper[j] = int'(fail_above[j]) - int'(pass_high[j]) > 1;
+      write_upper[j] = code_t'(fail_above[j]) - code_t'(pass_high[j]) > code_t'(1);
       write_lower[j] = pass_low[j] > 6'(fail_below[j]);
       case (write_phase)
         WRITE_HUNT:  write_try[j] = hunt_code(hunt_index);
@@ -577,7 +582,7 @@ module rx_train #(
   assign rescan_first   = rescan_series == '0 && (count_index == '0 || count_index == 6'(RESCAN_CODES));
 
   always_comb begin
-    int code;
+    code_t code;
     logic [2:0] quarters;
     for (int s = 0; s < 6; s++) begin
       rescan_failing[s] = !(slicer_count[s] == '0 && words_counted != '0);
@@ -585,17 +590,18 @@ module rx_train #(
         code = rescan_code(rescan_high_start[s], !rescan_high_inward[s], series_high, count_index);
         quarters = quarters_of(slicer_count[s], above_count[s]);
         rescan_edge[s]   = 10'(4 * int'(clamp_code(code)) - int'(quarters));
-        rescan_beyond[s] = (code >= 63) ? 10'(4 * 63 + 2) : 10'(4 * (code + 1));
-        rescan_end[s]    = rescan_high_inward[s] ? code <= 0 : code >= 63;
+        rescan_beyond[s] = (code >= code_t'(63)) ? 10'(4 * 63 + 2) : 10'(4 * (code + code_t'(1)));
+        rescan_end[s]    = rescan_high_inward[s] ? code <= code_t'(0) : code >= code_t'(63);
       end else begin
         code = rescan_code(rescan_low_start[s], rescan_low_inward[s], series_high, count_index);
         quarters = quarters_of(slicer_count[s], below_count[s]);
         rescan_edge[s]   = 10'(4 * int'(clamp_code(code)) + int'(quarters));
-        rescan_beyond[s] = (code <= 0) ? -10'sd2 : 10'(4 * (code - 1));
-        rescan_end[s]    = rescan_low_inward[s] ? code >= 63 : code <= 0;
+        rescan_beyond[s] = (code <= code_t'(0)) ? -10'sd2 : 10'(4 * (code - code_t'(1)));
+        rescan_end[s]    = rescan_low_inward[s] ? code >= code_t'(63) : code <= code_t'(0);
       end
       rescan_full[s] = rescan_failing[s] && quarters == 3'd4;
-      rescan_centre[6*s +: 6] = clamp_code((int'($signed(rescan_low[s])) + int'($signed(rescan_high[s])) + 4) / 8);
+      rescan_centre[6*s +: 6] = clamp_code((code_t'($signed(rescan_low[s])) + code_t'($signed(rescan_high[s]))
+                                            + code_t'(4)) / code_t'(8));
     end
   end
 
@@ -772,7 +778,7 @@ module rx_train #(
                   scan_count <= 5'((widest_length + 6'd1) >> 1);
                   scan_step  <= 6'd4;
                 end else if (widest_length > 6'(SCAN_CANDIDATES)) begin
-                  scan_count <= 5'((2 * int'(widest_length) - 2) / 3 + 1);
+                  scan_count <= 5'((7'(2 * widest_length) - 7'd2) / 7'd3 + 7'd1);
                   scan_step  <= 6'd3;
                 end else begin
                   scan_count <= 5'(widest_length);
