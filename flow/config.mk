@@ -19,13 +19,16 @@ export FAST_LIB_FILES = $(SKY130_HD_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export CORE_UTILIZATION = 50
 export PLACE_DENSITY    = 0.60
 
+# The core is half empty, so global placement skips its routability passes.
+export GPL_ROUTABILITY_DRIVEN = 0
+
 # REPAIR
 export HOLD_SLACK_MARGIN    = 0.05
 export SETUP_SLACK_MARGIN   = 0.05
 export TNS_END_PERCENT      = 5
 export SKIP_LAST_GASP       = 1
 export PRE_CTS_TCL          = $(LOVPOD_ROOT)/flow/setup_repair_limit.tcl
-export PRE_GLOBAL_ROUTE_TCL = $(LOVPOD_ROOT)/flow/setup_repair_limit.tcl
+export PRE_GLOBAL_ROUTE_TCL = $(LOVPOD_ROOT)/flow/global_route.tcl
 
 # No IR drop analysis in the final report
 export PWR_NETS_VOLTAGES =
