@@ -71,7 +71,7 @@ async def answer_each(dut, runs, changes, clock_delay):
 
 async def search(dut, runs, request):
     Clock(dut.clk, 10, unit="ns").start()
-    for name in ("rst_n", "start", "bus_idle", "comp_q"):
+    for name in ("rst_n", "start", "bus_idle", "apply", "comp_q"):
         getattr(dut, name).value = 0
     dut.settle_cycles.value = request["settle_cycles"]
     dut.recal_interval.value = 0
