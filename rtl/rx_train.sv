@@ -368,6 +368,8 @@ module rx_train #(
       strobe_centre <= '0;
     end else if (state != PICK) begin
       pick_index <= '0;
+    end else if (step != STEP_STROBE) begin
+      pick_index <= pick_index + 5'd1;
     end else begin
       pick_index <= pick_index + 5'd1;
       if (pick_index < PICK_EDGES) begin
@@ -480,22 +482,32 @@ module rx_train #(
   // A candidate scores the mismatches of all six slicers at their stressed
   // Vrefs, and is judged on its own score twice plus each neighbour's, so
   // that a dly just before the steep side of the eye loses to one with
-  // margin for strobe drift. Candidate m is judged when the window of m + 1
-  // closes, and the last one in FINISH. A missing neighbour at either end of
-  // the scan counts as closed, because the strobe window ends there or the
-  // trim range does, and nothing is known of the eye beyond. The middle of
-  // the longest run of equal best scores is kept.
+  // margin for strobe drift. A missing neighbour at either end of the scan
+  // counts as closed, because the strobe window ends there or the trim range
+  // does, and nothing is known of the eye beyond. The middle of the longest
+  // run of equal best scores is kept.
+  //
+  // The score, its sum and the judgement take a cycle each. Candidate m is
+  // summed the cycle after the window of m + 1 closes and judged the cycle
+  // after that. The last candidates are summed and judged in PICK, and the
+  // pick is registered there for FINISH.
   localparam logic [10:0] SCAN_CLOSED = 11'd1530;    // six slicers' counts all at full scale
+  localparam logic [4:0]  JUDGE_LAST  = 5'd1;        // PICK cycle that sums the last candidate
+  localparam logic [4:0]  JUDGE_PICK  = 5'd3;        // and that registers the pick
 
   logic [10:0] scan_raw;                   // score of the window now closing
+  logic [10:0] scan_held;                  // scan_raw a cycle late, final at each close
   logic [10:0] scan_last;                  // candidate before it
   logic [10:0] scan_before;                // and the one before that
+  logic [10:0] scan_oldest;                // and the one before that
   logic [12:0] scan_best;
   logic [3:0]  scan_best_start;
   logic [4:0]  scan_best_length;
   logic [3:0]  scan_run_start;
   logic [4:0]  scan_run_length;
   logic        scan_run_open;              // the last candidate judged equals the best
+  logic        sum_due;                    // a window has closed with a candidate to sum
+  logic        sum_first;                  // that candidate is the first
   logic        judge;
   logic [3:0]  judge_index;
   logic [12:0] judge_score;
@@ -506,27 +518,64 @@ module rx_train #(
   logic [4:0]  next_run_length;
   logic        next_run_open;
   logic [5:0]  scan_pick;
+  logic        scan_sweep;                 // the re-centring scan runs, not an edge series
+  logic        sum_last;
+
+  assign scan_sweep = step == STEP_RECENTRE && !rescan;
+  assign sum_last   = scan_sweep && state == PICK && pick_index == JUDGE_LAST;
 
   always_comb begin
     scan_raw = '0;
     for (int s = 0; s < 6; s++)
       scan_raw = scan_raw + 11'(slicer_count[s]);
+  end
 
-    judge       = 1'b0;
-    judge_index = '0;
-    judge_score = '0;
-    if (step == STEP_RECENTRE && !rescan) begin
-      if (state == SWEEP && close && count_index >= 6'd2) begin
-        judge       = 1'b1;
-        judge_index = 4'(count_index - 6'd2);
-        judge_score = 13'((count_index == 6'd2) ? SCAN_CLOSED : scan_before) + 13'(2 * scan_last) + 13'(scan_raw);
-      end else if (state == FINISH) begin
-        judge       = 1'b1;
-        judge_index = 4'(scan_count - 5'd1);
-        judge_score = 13'((scan_count == 5'd1) ? SCAN_CLOSED : scan_before) + 13'(2 * scan_last) + 13'(SCAN_CLOSED);
+  // The counts stop LATENCY_SPREAD cycles before a window closes, so the
+  // sum held from the cycle before is already the window's own.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      scan_held        <= '0;
+      sum_due          <= 1'b0;
+      sum_first        <= 1'b0;
+      judge            <= 1'b0;
+      judge_index      <= '0;
+      judge_score      <= '0;
+      scan_best        <= '0;
+      scan_best_start  <= '0;
+      scan_best_length <= '0;
+      scan_run_start   <= '0;
+      scan_run_length  <= '0;
+      scan_run_open    <= 1'b0;
+      scan_pick        <= '0;
+    end else begin
+      scan_held <= scan_raw;
+
+      sum_due   <= scan_sweep && state == SWEEP && close && count_index >= 6'd2;
+      sum_first <= count_index == 6'd2;
+      judge     <= sum_due || sum_last;
+      if (sum_due) begin
+        judge_index <= 4'(count_index - 6'd3);
+        judge_score <= 13'(sum_first ? SCAN_CLOSED : scan_oldest) + 13'(2 * scan_before) + 13'(scan_last);
+      end else if (sum_last) begin
+        judge_index <= 4'(scan_count - 5'd1);
+        judge_score <= 13'((scan_count == 5'd1) ? SCAN_CLOSED : scan_before) + 13'(2 * scan_last) + 13'(SCAN_CLOSED);
       end
-    end
 
+      if (judge) begin
+        scan_best        <= next_best;
+        scan_best_start  <= next_best_start;
+        scan_best_length <= next_best_length;
+        scan_run_start   <= next_run_start;
+        scan_run_length  <= next_run_length;
+        scan_run_open    <= next_run_open;
+      end
+
+      if (scan_sweep && state == PICK && pick_index == JUDGE_PICK)
+        scan_pick <= 6'(scan_first + scan_step * 6'(scan_best_start + 4'((scan_best_length - 5'd1) >> 1)));
+    end
+  end
+
+  always_comb begin
     next_best        = scan_best;
     next_best_start  = scan_best_start;
     next_best_length = scan_best_length;
@@ -553,8 +602,6 @@ module rx_train #(
         next_best_length = next_run_length;
       end
     end
-
-    scan_pick = 6'(scan_first + scan_step * 6'(next_best_start + 4'((next_best_length - 5'd1) >> 1)));
   end
 
   // RESCAN EDGES
@@ -753,15 +800,17 @@ module rx_train #(
             dly  <= sweep_dly;
             vref <= sweep_vref;
             if ((close && count_index == last_index) || rescan_settled) begin
-              if (step == STEP_STROBE) state <= PICK;
-              else                     state <= FINISH;
+              if (step == STEP_STROBE || scan_sweep) state <= PICK;
+              else                                   state <= FINISH;
             end
           end
 
-          // The burst ends here already, as it would in FINISH.
+          // The strobe step's burst ends here already, as it would in FINISH.
+          // The re-centring scan's goes on, since an edge series may follow.
           PICK: begin
-            ren <= 1'b0;
-            if (pick_index == PICK_CENTRE) state <= FINISH;
+            if (step == STEP_STROBE) ren <= 1'b0;
+            if ((step == STEP_STROBE && pick_index == PICK_CENTRE) || (scan_sweep && pick_index == JUDGE_PICK))
+              state <= FINISH;
           end
 
           FINISH: begin
@@ -958,12 +1007,7 @@ module rx_train #(
       fail_below         <= '0;
       scan_last          <= '0;
       scan_before        <= '0;
-      scan_best          <= '0;
-      scan_best_start    <= '0;
-      scan_best_length   <= '0;
-      scan_run_start     <= '0;
-      scan_run_length    <= '0;
-      scan_run_open      <= 1'b0;
+      scan_oldest        <= '0;
       rescan_low         <= '0;
       rescan_high        <= '0;
       rescan_low_found   <= '0;
@@ -1066,17 +1110,10 @@ module rx_train #(
         end
 
         STEP_RECENTRE: begin
-          if (judge) begin
-            scan_best        <= next_best;
-            scan_best_start  <= next_best_start;
-            scan_best_length <= next_best_length;
-            scan_run_start   <= next_run_start;
-            scan_run_length  <= next_run_length;
-            scan_run_open    <= next_run_open;
-          end
           if (count_index != '0) begin
+            scan_oldest <= scan_before;
             scan_before <= scan_last;
-            scan_last   <= scan_raw;
+            scan_last   <= scan_held;
           end
         end
 
