@@ -873,3 +873,27 @@ Flow bench past its time-out
    Pin access took 21 minutes on two threads in global routing and the
    detailed router starts with it again, after 53 minutes of synthesis,
    placement, tree and global routing. Not mended (listed).
+
+Strobe-step result in one cycle
+   The widest framing window, its centre and the re-centring setup were
+   computed in the one cycle of rx_train's FINISH state, a path of about
+   155 cells. Mended by a PICK state that scans the 16 offsets one a cycle
+   and registers the window's edges and centre in two more cycles. The
+   strobe step takes 0.11 us longer.
+
+Re-centring judgement in one cycle
+   After the path above was split, the worst path at the slow Liberty ran
+   from the slicer counts through the candidate's score (a sum of six
+   counts and three neighbours), the comparison with the best score, the
+   dly of the kept candidate (a multiply) and its comparison with the
+   trained dly into ``vref``, ``dly`` and the state, 58 cells, missing by
+   21.7 ns on the global-route database of ``make flow`` (commit a3ddd60).
+   Mended by summing, judging and picking in separate cycles, the last
+   candidates in PICK (commit 8a89cfc, not yet through the flow).
+
+Pin access twice in the flow
+   The stock flow runs the detailed router's pin access before global
+   routing and again in detailed routing, after global-route repair has
+   moved cells, about 20 minutes each on two threads for this design.
+   Global routing now works from the pin shapes (``flow/global_route.tcl``),
+   so pin access runs once.

@@ -1,6 +1,6 @@
 ## Controller logic through the OpenROAD flow
 
-The controller (lovpod_ctrl with the register block, sequencer, zq_loop, rx_train, rx_compare, rx_fifo, PRBS generator and checker, MTA encoder and decoder and tx_gear) goes through the stock OpenROAD flow scripts under `$FLOW_HOME` on sky130hd. Our own files are the design configuration, the SDC and two hooks in `flow/`, and `flow/run_flow.sh` runs the flow with its work, results, logs and reports under `build/flow`, two threads for OpenROAD and Yosys. Yosys reads the RTL with `read_slang` and maps it with the flow's ABC speed script at the typical Liberty. Placement and repair see the slow and fast Liberty of sky130_fd_sc_hd together.
+The controller (lovpod_ctrl with the register block, sequencer, zq_loop, rx_train, rx_compare, rx_fifo, PRBS generator and checker, MTA encoder and decoder and tx_gear) goes through the stock OpenROAD flow scripts under `$FLOW_HOME` on sky130hd. Our own files are the design configuration, the SDC and three hooks in `flow/`, and `flow/run_flow.sh` runs the flow with its work, results, logs and reports under `build/flow`, two threads for OpenROAD and Yosys. Yosys reads the RTL with `read_slang` and maps it with the flow's ABC speed script at the typical Liberty. Placement and repair see the slow and fast Liberty of sky130_fd_sc_hd together.
 
 | Corner | Liberty | Note |
 |---|---|---|
@@ -19,36 +19,43 @@ The rx_fifo crossing carries Gray pointers through two-flop synchronisers, an ov
 
 Setup repair after the tree and after global routing is cut to 100 iterations on the worst 5 % of the failing endpoints, because the training logic fails by tens of ns and the stock repair spent many minutes on it. Hold repair runs to the end, with a 50 ps margin.
 
+Global routing skips the flow's pin access (`flow/global_route.tcl`) and routes from the pin shapes, because the detailed router runs pin access again on the placement that global-route repair has changed. Global placement skips its routability passes, since the core is about 60 % full.
+
 ### Results
 
-`make flow` (commit ddba89a, `signoff sim signoff/lovpod.toml flow --corner tt`) ran past the bench's 75 minutes in detailed routing, so the bench printed nothing and every flow row stays open. The figures below come from that run's own reports after global routing, and the slacks from the flow's corner report script (`flow/corner_report.tcl`) run afterwards on its global-route database with global-route parasitics. No routed, extracted figure exists yet.
+`make flow` of commit a3ddd60 (`signoff sim flow/lovpod_flow.toml flow --corner tt`) was stopped by hand 78 minutes in, 18 minutes into the first pass of detailed routing, because the routing could not have ended within the bench's 120 minutes. The bench printed nothing, so every flow row stays open. The cell figures below come from that run's own reports, and the slacks from `report_checks` at each corner on its global-route database with global-route parasitics, as `flow/corner_report.tcl` runs them on the final database (a scratch script). No routed, extracted figure exists yet.
 
 | Figure | Value |
 |---|---|
-| Cells after synthesis (flip-flops) | 30,846 (3,142) |
-| Cell area after synthesis | 0.263 mm2 |
-| Cells after global routing, taps and buffers included | 43,960 |
-| Cell area after global routing | 0.322 mm2 |
-| Core area, utilisation after global routing | 0.525 mm2, 61.4 % |
-| Setup slack, slow / fast (ns) | -51.12 / -9.00 |
-| Hold slack, slow / fast (ns) | 0.331 / 0.091 |
-| Derate on cells and nets, early and late | 5 % |
-| Failing setup endpoints, slow / fast | 1,559 / 31 |
-| Route violations | not reached |
+| Cells after synthesis (flip-flops) | 29,377 (3,207) |
+| Cell area after synthesis | 0.258 mm2 |
+| Cells after global routing, 6,757 taps and buffers included | 41,376 |
+| Cell area after global routing | 0.313 mm2 |
+| Core area, utilisation after global routing | 0.513 mm2, 60.9 % |
+| Setup slack, slow / fast (ns) | -21.73 / 0.223 |
+| Hold slack, slow / fast (ns) | 0.295 / 0.114 |
+| Derate on cells and nets, early and late (global-route SDC) | 5 % |
+| Failing setup endpoints, slow / fast | 1,991 / 0 |
+| Route violations | not reached (10,910 when the first pass was stopped at 60 %) |
 
 | Stage | Wall time (min) |
 |---|---|
-| Synthesis | 4.0 |
-| Floorplan, taps and power grid | 0.8 |
-| Placement | 12.3 |
-| Clock tree with repair | 3.3 |
-| Global routing (pin access 21.3) | 32.2 |
-| Detailed routing | stopped at 75 minutes in all |
+| Synthesis | 4.2 |
+| Floorplan, taps and power grid | 1.5 |
+| Placement (global 6.3) | 12.3 |
+| Clock tree with repair | 4.1 |
+| Global routing | 10.5 |
+| Detailed routing, pin access | 23.7 |
+| Detailed routing, first pass | stopped at 60 % after 18.4 |
 
-The run shared the machine with other benches at a load average of about 8 on 8 cores. The flow's own metrics give a worst hold slack of 0.061 ns over both corners at the same stage, 30 ps below the corner report's.
+The run shared the machine with other benches at a load average of 8.5 to 9 on 8 cores.
 
 ### Timing
 
-Both setup rows fail by far more than any flow option can repair. rx_train computes the strobe step's result (the widest of 16 framing windows, its centre and the re-centring setup) in the single cycle of its FINISH state, through 155 cells, and at the slow corner about 1,560 endpoints fail in training, the level counts, the PRBS checker, zq_loop, the MTA coder and the FIFO. Only the RTL can fix this, by registering the training results over several cycles. At the fast corner only the strobe step's 31 endpoints fail. Note that the slow Liberty sits 110 mV below the core supply's minimum, so the slow figures are pessimistic. The groups and the attempts are recorded under Flow setup slack in the attempts, and the run time under Flow run time.
+The fast corner meets setup and hold. At the slow corner the re-centring scan's judgement is the worst path, 58 cells from the slicer counts through the candidate's score, the comparison with the best score and the kept candidate's dly into `vref`, `dly` and the training state. About 2,000 endpoints fail there in all, in the re-centring score, the PRBS checker's error count, the rescan edges, the slicer miss counts, the sequencer's training time count, the MTA coder and the strobe step's runs, down to 1.5 ns in reset recovery and the FIFO crossing. The groups are listed under Flow setup slack in the attempts. Note that the slow Liberty sits 110 mV below the core supply's minimum, so the slow figures are pessimistic.
 
-The flow bench has its own configuration, `flow/lovpod_flow.toml`, which `make flow` runs with a 120-minute limit. The whole CI run leaves it out while the flow takes longer than the rest of CI together, so the six flow rows show there as open, with no figure.
+The re-centring judgement is now summed, judged and picked in separate cycles (commit 8a89cfc), which has not been through the whole flow yet.
+
+### Run time
+
+Pin access takes 37 CPU-minutes for about 41,000 instances, most of it in the access patterns of some 20,000 groups of abutting cells, and the first routing pass about 3 minutes for each tenth of the die. The flow therefore needs well over an hour on two threads against the plan's 15 minutes, and it stays in its own configuration, `flow/lovpod_flow.toml`, which `make flow` runs with a 120-minute limit. The whole CI run leaves it out, so the six flow rows show there as open, with no figure. The attempts are recorded under Flow run time.

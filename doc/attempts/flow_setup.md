@@ -41,3 +41,36 @@ Setup repair after the tree and after global routing is cut to 100 iterations on
 | Hold slack, fast (ns) | 0.091 |
 
 No third attempt was made in the flow, since the miss is in the RTL, which belongs to the training logic's own work.
+
+## Attempt 3: the strobe step's result over 18 cycles (kept)
+
+rx_train now finds the widest framing window in a PICK state that scans the 16 offsets one a cycle, then registers the window's edges and its centre, so FINISH only copies registered values into `dly`, `offset` and the scan setup (commit 0c02296). Two smaller changes went with it: rx_compare's level counts are popcounts instead of a chain of 16 indexed increments, and rx_train's code arithmetic is 12 bits wide instead of 32-bit integers (commit 38f0290). The logic bench passes all 21 cases, and the strobe step takes 6.19 us instead of 6.08.
+
+`make flow` of commit a3ddd60 was stopped in detailed routing (Flow run time, attempt 2). The slacks below come from `report_checks` at each corner on its global-route database with global-route parasitics, as `flow/corner_report.tcl` runs them on the final one (scratch script, two Liberty corners, propagated clocks).
+
+| Figure | Value |
+|---|---|
+| Setup slack, slow (ns) | -21.73 |
+| Setup slack, fast (ns) | 0.223 |
+| Hold slack, slow (ns) | 0.295 |
+| Hold slack, fast (ns) | 0.114 |
+| Failing setup endpoints, slow / fast | 1,991 / 0 |
+
+The fast corner now meets setup. At the slow corner the worst path is the re-centring scan's judgement. It runs from the slicer counts through the candidate's score (six counts summed, then the three neighbours weighted), the comparison with the best score, the kept candidate's dly (a multiply by the scan step) and its comparison with the trained dly into `vref`, `dly` and the state, 58 cells. The other groups at the slow corner are:
+
+| Logic | Endpoints | Worst slack, slow (ns) |
+|---|---|---|
+| rx_train re-centring result (`vref`, `trained_vref`, `dly`, `trained_dly`, state, rescan control) | 104 | -21.7 |
+| rx_train re-centring best score | 32 | -10.8 |
+| PRBS checker error count | 32 | -9.9 |
+| rx_train rescan edges and their flags | 144 | -8.0 |
+| rx_compare slicer miss counts | 42 | -6.2 |
+| sequencer training time count | 14 | -6.1 |
+| MTA encoder and decoder | 59 | -5.5 |
+| rx_train strobe-step runs of each offset | 409 | -4.5 |
+| rx_compare counts, Vref runs, write-Vref search and the rest of training | 712 | -3.6 |
+| reset recovery from `rst_n`, rx_fifo crossing and tx_gear | 443 | -1.5 |
+
+## Attempt 4: the re-centring judgement over three cycles
+
+The score of each candidate is summed one cycle after its neighbour's window closes and judged the cycle after that, from registered scores, and the last two candidates are summed and judged in PICK, where the kept dly is also registered before FINISH. The slicer counts stop three cycles before a window closes, so the score is taken from a register of the sum.
