@@ -56,6 +56,10 @@ The fast corner meets setup and hold. At the slow corner the re-centring scan's 
 
 The re-centring judgement is now summed, judged and picked in separate cycles (commit 8a89cfc), which has not been through the whole flow yet.
 
+### Cell count
+
+Most cells are training logic. Synthesised on their own at the typical Liberty (Yosys `synth` and ABC in a scratch script, RTL before this round of changes), rx_train with rx_compare maps to 21,552 cells, 6,917 of them in rx_compare, which compares and counts all 16 framing offsets in parallel. rx_fifo maps to 2,172 cells, the MTA decoder to 1,030, each PRBS generator and checker to 940, each MTA encoder to 871, the register block to 700, the sequencer to 680, zq_loop to 609 and tx_gear to 133. The one wide structure that no behaviour needed was rx_train's 32-bit integer arithmetic. With it narrowed to 12 bits, and rx_compare's level counts and the PRBS checker's miss total taken as popcounts, rx_train with rx_compare maps to 20,876 cells, and the whole controller to 29,377 in the flow (30,846 before). The 32-bit counters (retraining and ZQ intervals, training time, PRBS words and errors) are read through 32-bit registers of the register map, so they were left. The three-cycle re-centring judgement adds 277 cells (29,654 at commit 8a89cfc).
+
 ### Run time
 
 Pin access takes 37 CPU-minutes for about 41,000 instances, most of it in the access patterns of some 20,000 groups of abutting cells, and the first routing pass about 3 minutes for each tenth of the die. The flow therefore needs well over an hour on two threads against the plan's 15 minutes, and it stays in its own configuration, `flow/lovpod_flow.toml`, which `make flow` runs with a 120-minute limit. The whole CI run leaves it out, so the six flow rows show there as open, with no figure. The attempts are recorded under Flow run time.
