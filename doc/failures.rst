@@ -889,7 +889,8 @@ Re-centring judgement in one cycle
    trained dly into ``vref``, ``dly`` and the state, 58 cells, missing by
    21.7 ns on the global-route database of ``make flow`` (commit a3ddd60).
    Mended by summing, judging and picking in separate cycles, the last
-   candidates in PICK (commit 8a89cfc, not yet through the flow).
+   candidates in PICK (commit 8a89cfc). After placement the worst slow
+   setup slack moves from -25.99 to -7.19 ns.
 
 Pin access twice in the flow
    The stock flow runs the detailed router's pin access before global

@@ -74,3 +74,15 @@ The fast corner now meets setup. At the slow corner the worst path is the re-cen
 ## Attempt 4: the re-centring judgement over three cycles
 
 The score of each candidate is summed one cycle after its neighbour's window closes and judged the cycle after that, from registered scores, and the last two candidates are summed and judged in PICK, where the kept dly is also registered before FINISH. The slicer counts stop three cycles before a window closes, so the score is taken from a register of the sum.
+
+The flow was run again on commit 8a89cfc up to placement only (a scratch work folder, same configuration), and both placements were timed with `report_checks` at each corner with placement parasitics and ideal clocks (scratch script):
+
+| Figure after placement | Commit a3ddd60 | Commit 8a89cfc |
+|---|---|---|
+| Setup slack, slow (ns) | -25.99 | -7.19 |
+| Failing setup endpoints, slow | 1,928 | 2,038 |
+| Worst slow group | re-centring result | PRBS checker error count |
+| Setup slack of `vref`, slow (ns) | -25.99 | -5.69 |
+| Failing setup endpoints, fast | 77 | 0 |
+
+Kept. The re-centring judgement no longer leads, and what is left at the slow corner are the groups of the table above, from the PRBS checker's error count (-7.2 ns) down. Each needs its own register stage in the RTL. The routed figures still wait for a flow run that ends (Flow run time).
