@@ -54,7 +54,7 @@ The run shared the machine with other benches at a load average of 8.5 to 9 on 8
 
 The fast corner meets setup and hold. At the slow corner the re-centring scan's judgement is the worst path, 58 cells from the slicer counts through the candidate's score, the comparison with the best score and the kept candidate's dly into `vref`, `dly` and the training state. About 2,000 endpoints fail there in all, in the re-centring score, the PRBS checker's error count, the rescan edges, the slicer miss counts, the sequencer's training time count, the MTA coder and the strobe step's runs, down to 1.5 ns in reset recovery and the FIFO crossing. The groups are listed under Flow setup slack in the attempts. Note that the slow Liberty sits 110 mV below the core supply's minimum, so the slow figures are pessimistic.
 
-The re-centring judgement is now summed, judged and picked in separate cycles (commit 8a89cfc). That commit has been through the flow up to placement only. There the slow corner's worst setup slack moves from -25.99 to -7.19 ns (now the PRBS checker's error count), and the fast corner has no failing endpoint (`report_checks` at each corner with placement parasitics and ideal clocks, scratch script).
+The re-centring judgement is now summed, judged and picked in separate cycles (commit 8a89cfc). That commit has been through the flow up to placement only. There the slow corner's worst setup slack is -7.19 ns (now the PRBS checker's error count) against -25.99 ns for commit a3ddd60 at the same stage, and the fast corner has no failing endpoint (`report_checks` at each corner with placement parasitics and ideal clocks, scratch script).
 
 ### Cell count
 
