@@ -6,7 +6,6 @@
 xinput_p integrate_p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ 12 um for speed at 0.74 V, 3.6 um2 keeps offset sigma under 7 mV
 xinput_n integrate_n inn_gate tail vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.3 ad=3.48 as=3.48 pd=24.6 ps=24.6 $ matched to xinput_p
 xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.6 ps=36.6 $ small drop, the pair has little overdrive at 0.74 V
-ctail tail vss 1f
 
 * KICKBACK BALANCE
 * The tail couples its swing into both gates as it falls, and inp sees about 75 ohm of pad network
@@ -28,8 +27,6 @@ xlatch_n_p out_p out_n integrate_p vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 
 xlatch_n_n out_n out_p integrate_n vss sky130_fd_pr__nfet_01v8_lvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to xlatch_n_p
 xlatch_p_p out_p out_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ restores the losing side
 xlatch_p_n out_n out_p vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to xlatch_p_p
-cout_p out_p vss 1f
-cout_n out_n vss 1f
 
 * RESET
 * The integrating nodes are precharged to vdd as well, because at 1.89 V common mode a pair starting from vdd - Vt is already in triode and loses its gain.
@@ -44,19 +41,19 @@ xset_n set out_p vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2
 xset_p set out_p vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ high trip point, the winner crosses it early
 xclear_n clear out_n vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matched to xset_n
 xclear_p clear out_n vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to xset_p
-xset_b_n set_b set vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ fast, this stage is the extra one on the rising path
+xset_b_n set_b set vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ fast, this stage is the extra one on the rising path
 xset_b_p set_b set vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fast, this stage is the extra one on the rising path
-xclear_b_n clear_b clear vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matched to xset_b_n
+xclear_b_n clear_b clear vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matched to xset_b_n
 xclear_b_p clear_b clear vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to xset_b_p
 
 * OUTPUT DRIVERS
 * q is pulled up through two inverters and down through one. A NAND latch after the decision made q
 * fall a whole gate later than it rose, so clock to q followed the previous decision by 90 ps. The
 * push-pull drivers are sized so both edges take the same time, and a weak keeper holds q through reset.
-xq_up q set_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ strong, makes up for the extra inverter
-xq_down q clear vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ weak, equal rise and fall into 10 fF of demux input
-xq_b_up q_b clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.6 ps=12.6 $ mirror of the q side
-xq_b_down q_b set vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ mirror of the q side
+xq_up q set_b vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.6 ps=18.6 $ strong, makes up for the extra inverter
+xq_down q clear vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ weak, equal rise and fall into 10 fF of demux input
+xq_b_up q_b clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.6 ps=18.6 $ mirror of the q side
+xq_b_down q_b set vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ mirror of the q side
 xkeep_q_n q q_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum keeper
 xkeep_q_p q q_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum keeper
 xkeep_q_b_n q_b q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum keeper

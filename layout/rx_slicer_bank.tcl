@@ -244,6 +244,7 @@ proc draw_bus {cell y_upper y_lower width upper lower} {
     # spans
     set tracks [concat $upper $lower]
     foreach net [lsort -unique $tracks] {
+        if {$net eq "-"} continue
         lassign [terminal_span $net] low high
         if {$low > $high} { error "$cell: net $net has no terminal" }
         set span($net) [list $low $high]
@@ -261,6 +262,10 @@ proc draw_bus {cell y_upper y_lower width upper lower} {
 
     set index 0
     foreach net $tracks {
+        if {$net eq "-"} {
+            incr index
+            continue
+        }
         if {$index < [llength $upper]} {
             set y [expr {$y_upper + $index * $track_pitch}]
         } else {
@@ -276,6 +281,7 @@ proc draw_bus {cell y_upper y_lower width upper lower} {
         set low [expr {min($low - 40, $middle - 120)}]
         set high [expr {max($high + 40, $middle + 120)}]
         if {![info exists track_y($net)]} { set track_y($net) [list $y $low $high] }
+        puts "TRACK $cell $net [expr {($high - $low) * 0.005}] um at y [expr {$y * 0.005}]"
         draw m3 $low [expr {$y - $track_width / 2}] $high [expr {$y + $track_width / 2}]
         incr index
     }
@@ -373,22 +379,9 @@ proc common_span {net} {
     return [list $low $high]
 }
 
-# Resistors take their first net on the top contact and their second on the bottom one. The tap
-# rows are shorted dummies with a guard ring, which LVS drops.
+# LATCH AND OUTPUTS
 #   name               kind      w    l    nf  drain         gate         source      guard
-set rx_slicer_devices {
-    {cancel_delay      res_high  0.35 1.2  1   clk           cancel       -}
-    {balance           res_po    2    3.1  1   inn           inn_gate     -}
-    {edge_left         nfet      3    0.3  1   vss           vss          vss          ring}
-    {dummy_p           nfet      2    0.5  2   cancel        inp          cancel}
-    {input_p_a         nfet      3    0.3  1   integrate_p   inp          tail}
-    {input_n_a         nfet      3    0.3  1   integrate_n   inn_gate     tail}
-    {input_n_b         nfet      3    0.3  1   integrate_n   inn_gate     tail}
-    {input_p_b         nfet      3    0.3  1   integrate_p   inp          tail}
-    {dummy_n           nfet      2    0.5  2   cancel        inn_gate     cancel}
-    {edge_right        nfet      3    0.3  1   vss           vss          vss          ring}
-    {tail              nfet      3    0.15 2   tail          clk          vss}
-    {tap_reset         pfet      0.42 0.15 1   vdd           vdd          vdd          ring}
+set latch_devices {
     {reset_integrate_p pfet      2    0.15 1   integrate_p   clk          vdd}
     {reset_integrate_n pfet      2    0.15 1   integrate_n   clk          vdd}
     {tap_latch_n       nfet      0.42 0.15 1   vss           vss          vss          ring}
@@ -404,35 +397,51 @@ set rx_slicer_devices {
     {set_n             nfet      1    0.15 1   set           out_p        vss}
     {clear_n           nfet      1    0.15 1   clear         out_n        vss}
     {tap_output        nfet      0.42 0.15 1   vss           vss          vss          ring}
-    {set_b_n           nfet      2    0.15 1   set_b         set          vss}
-    {clear_b_n         nfet      2    0.15 1   clear_b       clear        vss}
-    {q_down            nfet      1.2  0.15 1   q             clear        vss}
-    {q_b_down          nfet      1.2  0.15 1   q_b           set          vss}
+    {set_b_n           nfet      3    0.15 1   set_b         set          vss}
+    {clear_b_n         nfet      3    0.15 1   clear_b       clear        vss}
+    {q_down            nfet      1.8  0.15 2   q             clear        vss}
+    {q_b_down          nfet      1.8  0.15 2   q_b           set          vss}
     {keep_q_n          nfet      0.42 0.15 1   q             q_b          vss}
     {keep_q_b_n        nfet      0.42 0.15 1   q_b           q            vss}
     {tap_output_p      pfet      0.42 0.15 1   vdd           vdd          vdd          ring}
     {set_b_p           pfet      2    0.15 2   set_b         set          vdd}
     {clear_b_p         pfet      2    0.15 2   clear_b       clear        vdd}
-    {q_up              pfet      3    0.15 2   q             set_b        vdd}
-    {q_b_up            pfet      3    0.15 2   q_b           clear_b      vdd}
+    {q_up              pfet      3    0.15 3   q             set_b        vdd}
+    {q_b_up            pfet      3    0.15 3   q_b           clear_b      vdd}
     {keep_q_p          pfet      0.42 0.15 1   q             q_b          vdd}
     {keep_q_b_p        pfet      0.42 0.15 1   q_b           q            vdd}
 }
 
+# Resistors take their first net on the top contact and their second on the bottom one. The tap
+# rows are shorted dummies with a guard ring, which LVS drops.
+#   name               kind      w    l    nf  drain         gate         source      guard
+set rx_slicer_devices [concat {
+    {cancel_delay      res_high  0.35 1.2  1   clk           cancel       -}
+    {balance           res_po    2    3.1  1   inn           inn_gate     -}
+    {edge_left         nfet      3    0.3  1   vss           vss          vss          ring}
+    {dummy_p           nfet      2    0.5  2   cancel        inp          cancel}
+    {input_p_a         nfet      3    0.3  1   integrate_p   inp          tail}
+    {input_n_a         nfet      3    0.3  1   integrate_n   inn_gate     tail}
+    {input_n_b         nfet      3    0.3  1   integrate_n   inn_gate     tail}
+    {input_p_b         nfet      3    0.3  1   integrate_p   inp          tail}
+    {dummy_n           nfet      2    0.5  2   cancel        inn_gate     cancel}
+    {edge_right        nfet      3    0.3  1   vss           vss          vss          ring}
+    {tail              nfet      3    0.15 2   tail          clk          vss}
+    {tap_reset         pfet      0.42 0.15 1   vdd           vdd          vdd          ring}
+} $latch_devices]
+
 # TRACKS
 # Above the row from the devices upwards, then below it from the devices downwards. The inputs take
 # the bus below, away from the clock's metal2, which kicked inn_gate 54 mV against dq's 40 mV when
-# both ran beside it and left every slicer deciding one way at 10 mV. The two nets of a pair never
-# run side by side where they swing apart, since their coupling would count twice, and a supply
-# track lies on either side of a pair.
-set rx_slicer_tracks {
-    {vss out_p vdd out_n vss integrate_p vdd integrate_n vss set clear vdd set_b clear_b vss q vdd q_b vss clk tail
-        cancel vdd}
-    {vss inp vdd inn_gate vss inn}
-}
+# both ran beside it and left every slicer deciding one way at 10 mV. The two nets of a pair that
+# swing apart have a free track between them, since their coupling would count twice, and each has
+# a supply on its other side. A dash is a free track.
+set latch_tracks {vss out_p - out_n vdd integrate_p - integrate_n vss set clear - set_b clear_b vdd q - q_b vss clk
+    tail cancel}
+set rx_slicer_tracks [list [concat $latch_tracks vdd] {vss inp - inn_gate vdd inn}]
 
 #   name               kind      w    l    nf  drain          gate         source      guard
-set rx_slicer_low_devices {
+set rx_slicer_low_devices [concat {
     {cancel_delay      res_high  0.35 0.6  1   clk            cancel       -}
     {balance           res_po    2    3.1  1   inn            inn_gate     -}
     {edge_left         nfet_lvt  3    0.3  2   vss            vss          vss          ring}
@@ -461,40 +470,9 @@ set rx_slicer_low_devices {
     {input_low_p_b     pfet      3    0.15 4   fold_p         inp          tail_low}
     {edge_low_right    pfet      3    0.15 1   vdd            vdd          vdd          ring}
     {tail_low          pfet      3    0.15 12  tail_low       clk_b        vdd}
-    {reset_integrate_p pfet      2    0.15 1   integrate_p    clk          vdd}
-    {reset_integrate_n pfet      2    0.15 1   integrate_n    clk          vdd}
-    {tap_latch_n       nfet      0.42 0.15 1   vss            vss          vss          ring}
-    {latch_n_p         nfet_lvt  1.5  0.15 1   out_p          out_n        integrate_p}
-    {latch_n_n         nfet_lvt  1.5  0.15 1   out_n          out_p        integrate_n}
-    {tap_latch         pfet      0.42 0.15 1   vdd            vdd          vdd          ring}
-    {latch_p_p         pfet      1.5  0.15 1   out_p          out_n        vdd}
-    {latch_p_n         pfet      1.5  0.15 1   out_n          out_p        vdd}
-    {reset_out_p       pfet      1.5  0.15 1   out_p          clk          vdd}
-    {reset_out_n       pfet      1.5  0.15 1   out_n          clk          vdd}
-    {set_p             pfet      3    0.15 1   set            out_p        vdd}
-    {clear_p           pfet      3    0.15 1   clear          out_n        vdd}
-    {set_n             nfet      1    0.15 1   set            out_p        vss}
-    {clear_n           nfet      1    0.15 1   clear          out_n        vss}
-    {tap_output        nfet      0.42 0.15 1   vss            vss          vss          ring}
-    {set_b_n           nfet      2    0.15 1   set_b          set          vss}
-    {clear_b_n         nfet      2    0.15 1   clear_b        clear        vss}
-    {q_down            nfet      1.2  0.15 1   q              clear        vss}
-    {q_b_down          nfet      1.2  0.15 1   q_b            set          vss}
-    {keep_q_n          nfet      0.42 0.15 1   q              q_b          vss}
-    {keep_q_b_n        nfet      0.42 0.15 1   q_b            q            vss}
-    {tap_output_p      pfet      0.42 0.15 1   vdd            vdd          vdd          ring}
-    {set_b_p           pfet      2    0.15 2   set_b          set          vdd}
-    {clear_b_p         pfet      2    0.15 2   clear_b        clear        vdd}
-    {q_up              pfet      3    0.15 2   q              set_b        vdd}
-    {q_b_up            pfet      3    0.15 2   q_b            clear_b      vdd}
-    {keep_q_p          pfet      0.42 0.15 1   q              q_b          vdd}
-    {keep_q_b_p        pfet      0.42 0.15 1   q_b            q            vdd}
-}
-set rx_slicer_low_tracks {
-    {vss out_p vdd out_n vss integrate_p vdd integrate_n vss set clear vdd set_b clear_b vss q vdd q_b vss clk tail
-        cancel clk_b tail_low vdd}
-    {vss inp vdd inn_gate vss fold_p vdd fold_n vss mirror_drain_p vdd mirror_drain_n vss inn}
-}
+} $latch_devices]
+set rx_slicer_low_tracks [list [concat $latch_tracks clk_b tail_low vdd] \
+    {vss inp - inn_gate vdd fold_p - fold_n vss mirror_drain_p - mirror_drain_n vdd inn}]
 
 # A Tcl error leaves Magic's exit status at zero, so the build is caught here.
 if {[catch {
