@@ -281,7 +281,6 @@ proc draw_bus {cell y_upper y_lower width upper lower} {
         set low [expr {min($low - 40, $middle - 120)}]
         set high [expr {max($high + 40, $middle + 120)}]
         if {![info exists track_y($net)]} { set track_y($net) [list $y $low $high] }
-        puts "TRACK $cell $net [expr {($high - $low) * 0.005}] um at y [expr {$y * 0.005}]"
         draw m3 $low [expr {$y - $track_width / 2}] $high [expr {$y + $track_width / 2}]
         incr index
     }
