@@ -49,9 +49,10 @@ xclear_b_p clear_b clear vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1
 * OUTPUT DRIVERS
 * q is pulled up through two inverters and down through one. A NAND latch after the decision made q
 * fall a whole gate later than it rose, so clock to q followed the previous decision by 90 ps. The
-* push-pull drivers are sized so both edges take the same time, and a weak keeper holds q through reset.
+* push-pull drivers are sized for the drawn bank, where q carries about 25 fF of wire besides the
+* demux input, and a weak keeper holds q through reset.
 xq_up q set_b vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.6 ps=18.6 $ strong, makes up for the extra inverter
-xq_down q clear vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ weak, equal rise and fall into 10 fF of demux input
+xq_down q clear vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ sized with xq_up for the drawn q wire
 xq_b_up q_b clear_b vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.6 ps=18.6 $ mirror of the q side
 xq_b_down q_b set vss vss sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ mirror of the q side
 xkeep_q_n q q_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum keeper
