@@ -873,3 +873,19 @@ Flow bench past its time-out
    Pin access took 21 minutes on two threads in global routing and the
    detailed router starts with it again, after 53 minutes of synthesis,
    placement, tree and global routing. Not mended (listed).
+
+Drawn slicer bank
+-----------------
+
+Wider latch deciding one way at ss_hot
+   With latch_n at 3 um (and at 4.5 um), set_p at 6 um and the output
+   drivers widened for the drawn wiring, the extracted bank took 373 ps
+   from clock to q at tt, but at ss_hot every slicer decided one way at
+   +-10 mV about its own threshold (10 and 12 wrong of 72). The cause was
+   not found. The latch and set inverters keep the schematic's sizes, and
+   only set_b_n, q_up and q_down were widened.
+
+Layout tables outside the script's catch
+   The device and track tables were set before the catch that turns a Tcl
+   error into exit status 1, so a malformed table left make layout passing
+   with the previous GDS in build/. The tables now sit inside the catch.

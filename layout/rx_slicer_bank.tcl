@@ -378,103 +378,103 @@ proc common_span {net} {
     return [list $low $high]
 }
 
-# LATCH AND OUTPUTS
-#   name               kind      w    l    nf  drain         gate         source      guard
-set latch_devices {
-    {reset_integrate_p pfet      2    0.15 1   integrate_p   clk          vdd}
-    {reset_integrate_n pfet      2    0.15 1   integrate_n   clk          vdd}
-    {tap_latch_n       nfet      0.42 0.15 1   vss           vss          vss          ring}
-    {latch_n_p         nfet_lvt  1.5  0.15 1   out_p         out_n        integrate_p}
-    {latch_n_n         nfet_lvt  1.5  0.15 1   out_n         out_p        integrate_n}
-    {tap_latch         pfet      0.42 0.15 1   vdd           vdd          vdd          ring}
-    {latch_p_p         pfet      1.5  0.15 1   out_p         out_n        vdd}
-    {latch_p_n         pfet      1.5  0.15 1   out_n         out_p        vdd}
-    {reset_out_p       pfet      1.5  0.15 1   out_p         clk          vdd}
-    {reset_out_n       pfet      1.5  0.15 1   out_n         clk          vdd}
-    {set_p             pfet      3    0.15 1   set           out_p        vdd}
-    {clear_p           pfet      3    0.15 1   clear         out_n        vdd}
-    {set_n             nfet      1    0.15 1   set           out_p        vss}
-    {clear_n           nfet      1    0.15 1   clear         out_n        vss}
-    {tap_output        nfet      0.42 0.15 1   vss           vss          vss          ring}
-    {set_b_n           nfet      3    0.15 1   set_b         set          vss}
-    {clear_b_n         nfet      3    0.15 1   clear_b       clear        vss}
-    {q_down            nfet      1.8  0.15 2   q             clear        vss}
-    {q_b_down          nfet      1.8  0.15 2   q_b           set          vss}
-    {keep_q_n          nfet      0.42 0.15 1   q             q_b          vss}
-    {keep_q_b_n        nfet      0.42 0.15 1   q_b           q            vss}
-    {tap_output_p      pfet      0.42 0.15 1   vdd           vdd          vdd          ring}
-    {set_b_p           pfet      2    0.15 2   set_b         set          vdd}
-    {clear_b_p         pfet      2    0.15 2   clear_b       clear        vdd}
-    {q_up              pfet      3    0.15 3   q             set_b        vdd}
-    {q_b_up            pfet      3    0.15 3   q_b           clear_b      vdd}
-    {keep_q_p          pfet      0.42 0.15 1   q             q_b          vdd}
-    {keep_q_b_p        pfet      0.42 0.15 1   q_b           q            vdd}
-}
-
-# Resistors take their first net on the top contact and their second on the bottom one. The tap
-# rows are shorted dummies with a guard ring, which LVS drops.
-#   name               kind      w    l    nf  drain         gate         source      guard
-set rx_slicer_devices [concat {
-    {cancel_delay      res_high  0.35 1.2  1   clk           cancel       -}
-    {balance           res_po    2    3.1  1   inn           inn_gate     -}
-    {edge_left         nfet      3    0.3  1   vss           vss          vss          ring}
-    {dummy_p           nfet      2    0.5  2   cancel        inp          cancel}
-    {input_p_a         nfet      3    0.3  1   integrate_p   inp          tail}
-    {input_n_a         nfet      3    0.3  1   integrate_n   inn_gate     tail}
-    {input_n_b         nfet      3    0.3  1   integrate_n   inn_gate     tail}
-    {input_p_b         nfet      3    0.3  1   integrate_p   inp          tail}
-    {dummy_n           nfet      2    0.5  2   cancel        inn_gate     cancel}
-    {edge_right        nfet      3    0.3  1   vss           vss          vss          ring}
-    {tail              nfet      3    0.15 2   tail          clk          vss}
-    {tap_reset         pfet      0.42 0.15 1   vdd           vdd          vdd          ring}
-} $latch_devices]
-
-# TRACKS
-# Above the row from the devices upwards, then below it from the devices downwards. The inputs take
-# the bus below, away from the clock's metal2, which kicked inn_gate 54 mV against dq's 40 mV when
-# both ran beside it and left every slicer deciding one way at 10 mV. The two nets of a pair that
-# swing apart have a free track between them, since their coupling would count twice, and each has
-# a supply on its other side. A dash is a free track.
-set latch_tracks {vss out_p - out_n vdd integrate_p - integrate_n vss set clear - set_b clear_b vdd q - q_b vss clk
-    tail cancel}
-set rx_slicer_tracks [list [concat $latch_tracks vdd] {vss inp - inn_gate vdd inn}]
-
-#   name               kind      w    l    nf  drain          gate         source      guard
-set rx_slicer_low_devices [concat {
-    {cancel_delay      res_high  0.35 0.6  1   clk            cancel       -}
-    {balance           res_po    2    3.1  1   inn            inn_gate     -}
-    {edge_left         nfet_lvt  3    0.3  2   vss            vss          vss          ring}
-    {dummy_p           nfet_lvt  3    0.5  2   cancel         inp          cancel}
-    {input_p_a         nfet_lvt  3    0.3  2   integrate_p    inp          tail}
-    {input_n_a         nfet_lvt  3    0.3  2   integrate_n    inn_gate     tail}
-    {input_n_b         nfet_lvt  3    0.3  2   integrate_n    inn_gate     tail}
-    {input_p_b         nfet_lvt  3    0.3  2   integrate_p    inp          tail}
-    {dummy_n           nfet_lvt  3    0.5  2   cancel         inn_gate     cancel}
-    {edge_right        nfet_lvt  3    0.3  2   vss            vss          vss          ring}
-    {tail              nfet      3    0.15 6   tail           clk          vss}
-    {gate_p            nfet      2    0.15 4   integrate_p    clk          mirror_drain_p}
-    {gate_n            nfet      2    0.15 4   integrate_n    clk          mirror_drain_n}
-    {tap_fold          nfet      0.42 0.15 1   vss            vss          vss          ring}
-    {mirror_p          nfet      2    0.2  4   mirror_drain_n fold_p       vss}
-    {mirror_n          nfet      2    0.2  4   mirror_drain_p fold_n       vss}
-    {diode_p           nfet      2    0.2  1   fold_p         fold_p       vss}
-    {diode_n           nfet      2    0.2  1   fold_n         fold_n       vss}
-    {equalise_fold     nfet_lvt  1    0.15 1   fold_p         clk_b        fold_n}
-    {clock_b_n         nfet      3    0.15 1   clk_b          clk          vss}
-    {clock_b_p         pfet      3    0.15 2   clk_b          clk          vdd}
-    {edge_low_left     pfet      3    0.15 1   vdd            vdd          vdd          ring}
-    {input_low_p_a     pfet      3    0.15 4   fold_p         inp          tail_low}
-    {input_low_n_a     pfet      3    0.15 4   fold_n         inn_gate     tail_low}
-    {input_low_n_b     pfet      3    0.15 4   fold_n         inn_gate     tail_low}
-    {input_low_p_b     pfet      3    0.15 4   fold_p         inp          tail_low}
-    {edge_low_right    pfet      3    0.15 1   vdd            vdd          vdd          ring}
-    {tail_low          pfet      3    0.15 12  tail_low       clk_b        vdd}
-} $latch_devices]
-set rx_slicer_low_tracks [list [concat $latch_tracks clk_b tail_low vdd] \
-    {vss inp - inn_gate vdd fold_p - fold_n vss mirror_drain_p - mirror_drain_n vdd inn}]
-
 # A Tcl error leaves Magic's exit status at zero, so the build is caught here.
 if {[catch {
+    # LATCH AND OUTPUTS
+    #   name               kind      w    l    nf  drain         gate         source      guard
+    set latch_devices {
+        {reset_integrate_p pfet      2    0.15 1   integrate_p   clk          vdd}
+        {reset_integrate_n pfet      2    0.15 1   integrate_n   clk          vdd}
+        {tap_latch_n       nfet      0.42 0.15 1   vss           vss          vss          ring}
+        {latch_n_p         nfet_lvt  1.5  0.15 1   out_p         out_n        integrate_p}
+        {latch_n_n         nfet_lvt  1.5  0.15 1   out_n         out_p        integrate_n}
+        {tap_latch         pfet      0.42 0.15 1   vdd           vdd          vdd          ring}
+        {latch_p_p         pfet      1.5  0.15 1   out_p         out_n        vdd}
+        {latch_p_n         pfet      1.5  0.15 1   out_n         out_p        vdd}
+        {reset_out_p       pfet      1.5  0.15 1   out_p         clk          vdd}
+        {reset_out_n       pfet      1.5  0.15 1   out_n         clk          vdd}
+        {set_p             pfet      3    0.15 1   set           out_p        vdd}
+        {clear_p           pfet      3    0.15 1   clear         out_n        vdd}
+        {set_n             nfet      1    0.15 1   set           out_p        vss}
+        {clear_n           nfet      1    0.15 1   clear         out_n        vss}
+        {tap_output        nfet      0.42 0.15 1   vss           vss          vss          ring}
+        {set_b_n           nfet      3    0.15 1   set_b         set          vss}
+        {clear_b_n         nfet      3    0.15 1   clear_b       clear        vss}
+        {q_down            nfet      1.8  0.15 2   q             clear        vss}
+        {q_b_down          nfet      1.8  0.15 2   q_b           set          vss}
+        {keep_q_n          nfet      0.42 0.15 1   q             q_b          vss}
+        {keep_q_b_n        nfet      0.42 0.15 1   q_b           q            vss}
+        {tap_output_p      pfet      0.42 0.15 1   vdd           vdd          vdd          ring}
+        {set_b_p           pfet      2    0.15 2   set_b         set          vdd}
+        {clear_b_p         pfet      2    0.15 2   clear_b       clear        vdd}
+        {q_up              pfet      3    0.15 3   q             set_b        vdd}
+        {q_b_up            pfet      3    0.15 3   q_b           clear_b      vdd}
+        {keep_q_p          pfet      0.42 0.15 1   q             q_b          vdd}
+        {keep_q_b_p        pfet      0.42 0.15 1   q_b           q            vdd}
+    }
+
+    # Resistors take their first net on the top contact and their second on the bottom one. The tap
+    # rows are shorted dummies with a guard ring, which LVS drops.
+    #   name               kind      w    l    nf  drain         gate         source      guard
+    set rx_slicer_devices [concat {
+        {cancel_delay      res_high  0.35 1.2  1   clk           cancel       -}
+        {balance           res_po    2    3.1  1   inn           inn_gate     -}
+        {edge_left         nfet      3    0.3  1   vss           vss          vss          ring}
+        {dummy_p           nfet      2    0.5  2   cancel        inp          cancel}
+        {input_p_a         nfet      3    0.3  1   integrate_p   inp          tail}
+        {input_n_a         nfet      3    0.3  1   integrate_n   inn_gate     tail}
+        {input_n_b         nfet      3    0.3  1   integrate_n   inn_gate     tail}
+        {input_p_b         nfet      3    0.3  1   integrate_p   inp          tail}
+        {dummy_n           nfet      2    0.5  2   cancel        inn_gate     cancel}
+        {edge_right        nfet      3    0.3  1   vss           vss          vss          ring}
+        {tail              nfet      3    0.15 2   tail          clk          vss}
+        {tap_reset         pfet      0.42 0.15 1   vdd           vdd          vdd          ring}
+    } $latch_devices]
+
+    # TRACKS
+    # Above the row from the devices upwards, then below it from the devices downwards. The inputs take
+    # the bus below, away from the clock's metal2, which kicked inn_gate 54 mV against dq's 40 mV when
+    # both ran beside it and left every slicer deciding one way at 10 mV. The two nets of a pair that
+    # swing apart have a free track between them, since their coupling would count twice, and each has
+    # a supply on its other side. A dash is a free track.
+    set latch_tracks {vss out_p - out_n vdd integrate_p - integrate_n vss set clear - set_b clear_b vdd q - q_b vss clk
+        tail cancel}
+    set rx_slicer_tracks [list [concat $latch_tracks vdd] {vss inp - inn_gate vdd inn}]
+
+    #   name               kind      w    l    nf  drain          gate         source      guard
+    set rx_slicer_low_devices [concat {
+        {cancel_delay      res_high  0.35 0.6  1   clk            cancel       -}
+        {balance           res_po    2    3.1  1   inn            inn_gate     -}
+        {edge_left         nfet_lvt  3    0.3  2   vss            vss          vss          ring}
+        {dummy_p           nfet_lvt  3    0.5  2   cancel         inp          cancel}
+        {input_p_a         nfet_lvt  3    0.3  2   integrate_p    inp          tail}
+        {input_n_a         nfet_lvt  3    0.3  2   integrate_n    inn_gate     tail}
+        {input_n_b         nfet_lvt  3    0.3  2   integrate_n    inn_gate     tail}
+        {input_p_b         nfet_lvt  3    0.3  2   integrate_p    inp          tail}
+        {dummy_n           nfet_lvt  3    0.5  2   cancel         inn_gate     cancel}
+        {edge_right        nfet_lvt  3    0.3  2   vss            vss          vss          ring}
+        {tail              nfet      3    0.15 6   tail           clk          vss}
+        {gate_p            nfet      2    0.15 4   integrate_p    clk          mirror_drain_p}
+        {gate_n            nfet      2    0.15 4   integrate_n    clk          mirror_drain_n}
+        {tap_fold          nfet      0.42 0.15 1   vss            vss          vss          ring}
+        {mirror_p          nfet      2    0.2  4   mirror_drain_n fold_p       vss}
+        {mirror_n          nfet      2    0.2  4   mirror_drain_p fold_n       vss}
+        {diode_p           nfet      2    0.2  1   fold_p         fold_p       vss}
+        {diode_n           nfet      2    0.2  1   fold_n         fold_n       vss}
+        {equalise_fold     nfet_lvt  1    0.15 1   fold_p         clk_b        fold_n}
+        {clock_b_n         nfet      3    0.15 1   clk_b          clk          vss}
+        {clock_b_p         pfet      3    0.15 2   clk_b          clk          vdd}
+        {edge_low_left     pfet      3    0.15 1   vdd            vdd          vdd          ring}
+        {input_low_p_a     pfet      3    0.15 4   fold_p         inp          tail_low}
+        {input_low_n_a     pfet      3    0.15 4   fold_n         inn_gate     tail_low}
+        {input_low_n_b     pfet      3    0.15 4   fold_n         inn_gate     tail_low}
+        {input_low_p_b     pfet      3    0.15 4   fold_p         inp          tail_low}
+        {edge_low_right    pfet      3    0.15 1   vdd            vdd          vdd          ring}
+        {tail_low          pfet      3    0.15 12  tail_low       clk_b        vdd}
+    } $latch_devices]
+    set rx_slicer_low_tracks [list [concat $latch_tracks clk_b tail_low vdd] \
+        {vss inp - inn_gate vdd fold_p - fold_n vss mirror_drain_p - mirror_drain_n vdd inn}]
+
     build_slicer rx_slicer $rx_slicer_devices $rx_slicer_tracks
     build_slicer rx_slicer_low $rx_slicer_low_devices $rx_slicer_low_tracks
     foreach cell {rx_slicer rx_slicer_low} {
