@@ -16,7 +16,8 @@ The six slicers are stacked in one column, each ckr slicer directly above its ck
 
 - The input pair is split into halves in an ABBA row (common centroid along the row), with a kickback dummy on either side and a dummy of the pair's size at each end. The pair keeps the schematic's gate area, so its offset sigma is the schematic's.
 - Guard rings are only on tap dummies (shorted devices that LVS drops), so the other devices sit at the pitch their terminals allow.
-- The two nets of every pair (out, integrate, set and clear, q, inp and inn_gate, fold, mirror drains) get the same track span and the same metal2 length. Nets that swing apart (out, integrate, q, inp and inn_gate, fold, mirror drains) have a supply track between them and on either side. set and clear, and set_b and clear_b, never swing apart, so each of these pairs shares two neighbouring tracks between supplies.
+- The two nets of every pair (out, integrate, set and clear, q, inp and inn_gate, fold, mirror drains) get the same track span and the same metal2 length. Nets that swing apart (out, integrate, q, inp and inn_gate, fold, mirror drains) have a free track between them and a supply track on their outer side. set and clear, and set_b and clear_b, never swing apart, so each of these pairs shares two neighbouring tracks between supplies.
+- Both slicer kinds share one table for the latch, reset, decision inverters and output drivers, so the two kinds are drawn alike from the latch on.
 - The inputs use the lower bus. With dq and inn_gate in the upper bus beside the clock's metal2, inn_gate was kicked 54 mV against dq's 40 mV and every slicer decided one way at 10 mV.
 - ckr and ckf run 8 um either side of dq over the whole column and each drops onto three slicers of the same three kinds, so both phases carry the same wire and the same load.
 
@@ -24,22 +25,25 @@ The bank testbench (`benches/blocks/rx_slicer_bank_cq.sp`) first moves each slic
 
 ## Results
 
-The bank is at commit 46dcfda (the tables follow the mended rx_slicer_low and rx_slicer's 2.2 kohm cancel delay). Extracted with `signoff extract signoff/rx_slicer_bank.toml rx_slicer_bank`, wiring capacitance from `layout/net_caps.py build/extracted/rx_slicer_bank.spice dq ckr ckf` with coupling counted as to ground, and the testbench run with `signoff sim signoff/rx_slicer_bank.toml rx_slicer_bank_cq --corner CORNER` (add `--schematic` for the schematic).
+The figures are from `signoff run signoff/rx_slicer_bank.toml` at commit eaa3c8d, which passes DRC and LVS and catches the layout fault `layout_via1_pads`. Wiring capacitance is from `layout/net_caps.py build/extracted/rx_slicer_bank.spice dq ckr ckf` after `signoff extract signoff/rx_slicer_bank.toml rx_slicer_bank`, with coupling counted as to ground.
 
 | Figure | Value |
 |---|---|
-| Size | 123.9 x 186.9 um |
-| Area (bounding box, as `rx_slicer_bank.area_um2`) | 23,152 um2 |
-| Wiring on dq | 110.3 fF |
-| Wiring on ckr | 109.1 fF |
-| Wiring on ckf | 109.6 fF |
+| Size | 125.9 x 186.9 um |
+| Area (bounding box, as `rx_slicer_bank.area_um2`) | 23,526 um2 |
+| Wiring on dq | 100.1 fF |
+| Wiring on ckr | 105.0 fF |
+| Wiring on ckf | 105.7 fF |
+| Wiring on each latch node (out_p, out_n) | 10.0 to 10.2 fF |
+| Wiring on each integrating node, rx_slicer / rx_slicer_low | 11.2 / 28.2 fF |
+| Wiring on set, clear, set_b, clear_b, q and q_b | 13.3 to 26.1 fF |
 
-| Figure | tt | ss_hot | ff_cold |
+Besides this wiring, each strobe phase drives the gates and junctions of two rx_slicer and one rx_slicer_low, which `rx_slicer_tb` puts at 39.1 and 94.5 fF a slicer at tt (schematic). That run was made before the output drivers were widened, which leaves the clock's devices as they were.
+
+| Figure, extracted | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Clock to q, rx_slicer / rx_slicer_low, extracted | 416 / 407 ps | 559 / 531 ps | 316 / 313 ps |
-| Clock to q, rx_slicer / rx_slicer_low, schematic | 200 / 197 ps | 264 / 262 ps | 146 / 143 ps |
-| Threshold shift high / middle / low, extracted | +19 / +1 / +1 mV | +13 / -1 / +3 mV | +25 / +7 / +1 mV |
-| Threshold shift high / middle / low, schematic | +23 / +11 / -7 mV | +19 / +5 / -5 mV | +27 / +19 / -5 mV |
-| Wrong decisions of 72, extracted | 0 | 0 | 0 |
+| Clock to q, rx_slicer / rx_slicer_low | 396 / 384 ps | 534 / 497 ps | 306 / 299 ps |
+| Threshold shift high / middle / low | +17 / +3 / +1 mV | +11 / -1 / +1 mV | +23 / +9 / +1 mV |
+| Wrong decisions of 72 | 0 | 0 | 0 |
 
-Shifts are the ckr slicer's, and the ckf twin is within 4 mV of it. The drawn latch nodes carry 11 to 32 fF of wiring each and the output stages 14 to 25 fF, where the slicers were sized with 1 fF on the latch, so clock to q roughly doubles and misses the plan's 350 ps at tt and ss_hot. The bank's wire-load estimates (12 fF on dq, 10 fF on each strobe phase) are also about ten times short. Both are listed in `signoff/pending`.
+Shifts are the ckr slicer's, and the ckf twin is within 2 mV of it. The drawn latch nodes and output stages carry 10 to 28 fF of wiring each, where the slicers were first sized with 1 fF on the latch. The output drivers were widened for it (`doc/attempts/rx_slicer_bank_clk_to_q.md`), but clock to q still misses the plan's 350 ps at tt and ss_hot, which is listed in `signoff/pending`. The schematic was not run with the widened drivers.

@@ -30,18 +30,40 @@ but left the bus, which is taller than the devices, and its metal2 rises as the 
 The first five rows were measured before rx_slicer_low was mended and before the testbench searched
 each Vref to its slicer's threshold, so each slicer was toggled about its nominal Vref.
 
+## Sizes tried for the drawn load
+
+The slicers' ideal capacitors (ctail, cout_p and cout_n) were taken out so that LVS matches, and
+the shield tracks between the nets of each pair were replaced by free tracks, which left each net
+with one supply neighbour. Then the latch and the output stages were sized for the drawn load, both
+slicer kinds alike. Each size was drawn, extracted and run in a scratch copy of `rx_slicer_bank_cq`
+that also dumps the middle ckr slicer's waveforms, on uncommitted states on top of commit c545425.
+Figures are the slowest of the six slicers.
+
+| Sizes (from the schematic's) | tt | ss_hot | Wrong decisions |
+|---|---|---|---|
+| none, free tracks in place of the inner shields | 411 ps | 547 ps | 0 |
+| q_down and q_b_down 3.6 um, set_p and clear_p 6 um | 412 ps | not run | 0 |
+| as above with the latch at 3 um (both sides), set_p back at 3 um, q_up 9 um | 432 ps | not run | 0 |
+| set_p 6 um, set_b_n 3 um, q_up 9 um, q_down 3.6 um | 389 ps | not run | 0 |
+| as above with latch_n at 3 um | 373 ps | 1139 ps | 10 of 72 at ss_hot |
+| as above with latch_n at 4.5 um, set_b_n 4 um, q_up 12 um | 366 ps | 1139 ps | 12 of 72 at ss_hot |
+| set_b_n 3 um, q_up 9 um, q_down 3.6 um (taken) | 396 ps | 534 ps | 0 |
+
+At tt, with the schematic's sizes, the middle slicer's latch node crossed mid-supply 153 ps after
+the strobe, set 123 ps later, set_b 57 ps after that and q 65 ps after set_b, while q fell 130 ps after
+clear through the 1.2 um q_down. The output drivers take only the last two stages. A wider latch or
+set inverter loads the latch node as much as it speeds it, and with latch_n at 3 um or more every
+slicer decided one way at 10 mV at ss_hot, so those sizes were not taken. Removing the inner shields
+alone took 10 fF off dq, 4 fF off each strobe phase and about 1 fF off each latch node.
+
 ## Where it stands
 
-After the mended rx_slicer_low was merged (its tables follow it at commit bafd801), the testbench
-moves each Vref to its slicer's own threshold before it toggles dq, because the new cell's kick put
-the high slicers' thresholds 23 to 35 mV above the nominal Vref. At commit 46dcfda (rx_slicer's
-cancel delay back at 2.2 kohm) the extracted bank takes 416, 559 and 316 ps for rx_slicer and 407,
-531 and 313 ps for rx_slicer_low at tt, ss_hot and ff_cold, against 200, 264 and 146 ps and 197, 262
-and 143 ps on the schematic. At tt, before the
-merge, the middle slicer's latch nodes crossed mid-supply 161 ps after the strobe, set 114 ps later,
-set_b 58 ps after that and q 65 ps after set_b. set, set_b and q carry 14 to 25 fF of wiring where
-the inverters were sized for the next gate alone.
+At commit eaa3c8d, with the free tracks and the widened output drivers, `signoff run
+signoff/rx_slicer_bank.toml` gives 396, 534 and 306 ps for rx_slicer and 384, 497 and 299 ps for
+rx_slicer_low at tt, ss_hot and ff_cold (extracted, 0 wrong of 72 decisions at each), against 416,
+559 and 316 ps and 407, 531 and 313 ps at commit 46dcfda. The schematic was not run with these sizes.
 
-A layout that shares diffusion within each pair and routes the latch on metal1 would carry less
-wiring than this bus, and the slicer's latch and output inverters can be sized for the drawn load,
-which the bank testbench now gives.
+The stages after the latch now take about 240 ps of the 396 at tt. The remaining wiring sits in the bus: each
+net's metal3 track runs the span of its terminals along the one-row slicer (17 um for out, 23 um for
+set and clear), and every terminal rises on metal2 to it. A slicer drawn in two dimensions, with the
+latch and the set and clear inverters sharing diffusion and wired on metal1, would remove most of it.
