@@ -360,19 +360,26 @@ Offsets of the bank's slicers at tt with the previous rx_slicer_low, from a scra
 
 #### Drawn bank (`rx_slicer_bank_cq`, extracted)
 
-The bank is drawn in Magic from the kit's device generators (`make layout`, notes in `layout/README.md`). At commit 46dcfda, with the mended rx_slicer_low and rx_slicer's 2.2 kohm cancel delay, it is 123.9 x 186.9 um (23,152 um2), DRC clean, and matches the schematic in `signoff extract`. The sign-off's own LVS refuses the schematic's ideal capacitors until they are taken out. Extracted wiring is 110.3 fF on dq, 109.1 fF on ckr and 109.6 fF on ckf, against the schematic's estimates of 12 and 10 fF.
+The bank is drawn in Magic from the kit's device generators (`make layout`, notes in `layout/README.md`). At commit eaa3c8d it is 125.9 x 186.9 um (23,526 um2) and passes DRC and LVS in `signoff run signoff/rx_slicer_bank.toml`, which also catches the layout fault. The lane, model and read-eye rows run on its extracted netlist (capacitance only), and the bank's schematic no longer carries wire-load estimates.
 
-`rx_slicer_bank_cq` moves each slicer's Vref to its own threshold by bisection (1 mV steps at the end) with the other five firing, then toggles dq 10 mV either side of it through the pad network (72 decisions a corner). Figures are from `signoff sim signoff/rx_slicer_bank.toml rx_slicer_bank_cq --corner CORNER` at commit 46dcfda, with `--schematic` for the schematic rows. Shifts are the ckr slicer's, and the ckf twin is within 4 mV of it.
+| Load of the bank (extracted wiring, coupling counted as to ground) | Value |
+|---|---|
+| dq | 100.1 fF |
+| ckr | 105.0 fF |
+| ckf | 105.7 fF |
+| Each Vref | 2.1 to 4.9 fF |
+
+Each strobe phase also drives the gates and junctions of two rx_slicer and one rx_slicer_low (39.1 and 94.5 fF a slicer in `rx_slicer_tb` at tt, schematic).
+
+`rx_slicer_bank_cq` moves each slicer's Vref to its own threshold by bisection (1 mV steps at the end) with the other five firing, then toggles dq 10 mV either side of it through the pad network (72 decisions a corner). The figures are from that signoff run. Shifts are the ckr slicer's, and the ckf twin is within 2 mV of it.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| Clock to q, rx_slicer / rx_slicer_low, extracted (ps) | 416 / 407 | 559 / 531 | 316 / 313 | <= 350 |
-| Clock to q, rx_slicer / rx_slicer_low, schematic (ps) | 200 / 197 | 264 / 262 | 146 / 143 | <= 350 |
-| Threshold shift high / middle / low, extracted (mV) | +19 / +1 / +1 | +13 / -1 / +3 | +25 / +7 / +1 | |
-| Threshold shift high / middle / low, schematic (mV) | +23 / +11 / -7 | +19 / +5 / -5 | +27 / +19 / -5 | |
+| Clock to q, rx_slicer / rx_slicer_low, extracted (ps) | 396 / 384 | 534 / 497 | 306 / 299 | <= 350 |
+| Threshold shift high / middle / low, extracted (mV) | +17 / +3 / +1 | +11 / -1 / +1 | +23 / +9 / +1 | |
 | Decision errors, extracted | 0 | 0 | 0 | 0 |
 
-The high slicers' shift of 19 to 27 mV on the schematic came with the mended rx_slicer_low. Their 260 ohm Vref resistors were set against the previous cell's kick.
+The output drivers were widened for the drawn q and set wiring (q_down 3.6 um, set_b_n 3 um, q_up 9 um), and the slicers' ideal capacitors were removed. The schematic was not rerun with these sizes. Before, at commit 46dcfda, the schematic gave 200 / 197, 264 / 262 and 146 / 143 ps. The high slicers' shift of 11 to 23 mV comes from rx_slicer_low's kick, against which their 260 ohm Vref resistors were not reset (`signoff/pending`).
 
 ![slicer bank layout](plots/rx_slicer_bank_layout.png)
 
