@@ -17,4 +17,16 @@ xslicer5 dq vref5 ckf q5 q5_b vdd vss rx_slicer_low
 * high slicers 10 to 16 mV high. The extra resistance puts a matching drop on their inn.
 xbalance0 vref0 vref0_gate sky130_fd_pr__res_generic_po w=2 l=10.4 $ about 260 ohm, offset nearest zero between 0.9 x VDDQ and VDDQ
 xbalance3 vref3 vref3_gate sky130_fd_pr__res_generic_po w=2 l=10.4 $ matched to xbalance0
+
+* WIRE LOADS
+* Six slicers in a row of about 60 um, with dq and both strobe phases running its length.
+cdq dq vss 12f
+cckr ckr vss 10f
+cckf ckf vss 10f
+cvref0 vref0 vss 3f
+cvref1 vref1 vss 3f
+cvref2 vref2 vss 3f
+cvref3 vref3 vss 3f
+cvref4 vref4 vss 3f
+cvref5 vref5 vss 3f
 .ends rx_slicer_bank

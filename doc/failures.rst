@@ -889,3 +889,12 @@ Layout tables outside the script's catch
    The device and track tables were set before the catch that turns a Tcl
    error into exit status 1, so a malformed table left make layout passing
    with the previous GDS in build/. The tables now sit inside the catch.
+
+Read errors on the extracted bank at ss_hot
+   With the bank's layout key in the lane's configuration and its wire-load
+   estimates out, the ss_hot lane made 11 read bit errors (4 of 256 read
+   symbols) with the read eye at 191.6 mV, and the model reported that the
+   high slicers missed decisions at both Vref placements. The bank testbench
+   made no wrong decision there at +-10 mV, with 534 ps from clock to q.
+   The cause was not found, so the bank is not joined and the schematic
+   keeps its wire-load estimates (listed).

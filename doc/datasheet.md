@@ -360,7 +360,7 @@ Offsets of the bank's slicers at tt with the previous rx_slicer_low, from a scra
 
 #### Drawn bank (`rx_slicer_bank_cq`, extracted)
 
-The bank is drawn in Magic from the kit's device generators (`make layout`, notes in `layout/README.md`). At commit eaa3c8d it is 125.9 x 186.9 um (23,526 um2) and passes DRC and LVS in `signoff run signoff/rx_slicer_bank.toml`, which also catches the layout fault. The lane, model and read-eye rows run on its extracted netlist (capacitance only), and the bank's schematic no longer carries wire-load estimates.
+The bank is drawn in Magic from the kit's device generators (`make layout`, notes in `layout/README.md`). It is 125.9 x 186.9 um (23,526 um2). At commit eaa3c8d, with the bank's wire-load estimates out of its schematic, it passed DRC and LVS in `signoff run signoff/rx_slicer_bank.toml`, which also caught the layout fault. The estimates are back in the schematic while the lane runs on it, so LVS refuses the match again (`signoff/pending`).
 
 | Load of the bank (extracted wiring, coupling counted as to ground) | Value |
 |---|---|
@@ -378,6 +378,22 @@ Each strobe phase also drives the gates and junctions of two rx_slicer and one r
 | Clock to q, rx_slicer / rx_slicer_low, extracted (ps) | 396 / 384 | 534 / 497 | 306 / 299 | <= 350 |
 | Threshold shift high / middle / low, extracted (mV) | +17 / +3 / +1 | +11 / -1 / +1 | +23 / +9 / +1 | |
 | Decision errors, extracted | 0 | 0 | 0 | 0 |
+
+One lane run was made on the extracted bank, with its layout key in `signoff/lovpod.toml` and the wire-load estimates out (commit e003ada, `signoff sim signoff/lovpod.toml lane --corner ss_hot`, 896 bits). The model found no flip for the high slicers and reported that they missed decisions at both Vref placements, so it closed their eyes and trained them on code 38 (model_slicer_offset_range).
+
+| Figure, ss_hot, extracted bank | Value |
+|---|---|
+| Bit errors, write + read (896 bits) | 0 + 11 (4 of 256 read symbols) |
+| Read eye, high / middle / low opening | 221.8 / 191.6 / 220.7 mV |
+| Read eye width, smallest | 0.639 UI |
+| Model inner read eye on the same symbols and instants, difference | 197.0 mV, 2.8 % |
+| Read sampling instant, transistors / model | 2593 / 2585 ps |
+| Write eye at the DRAM's sampling instants, transistors / model | 128.1 / 143.7 mV |
+| Write / read energy | 16.03 / 19.70 pJ/bit |
+| Vref codes, slicers 0 to 5 / strobe delay code | 38 33 37 38 32 37 / 32 |
+| Model step / whole lane wall time | 22.3 / 45.6 minutes |
+
+The read errors were not traced to a slicer, so the bank is not joined and the lane rows above stay on its schematic. tt and ff_cold were not run on the extracted bank.
 
 The output drivers were widened for the drawn q and set wiring (q_down 3.6 um, set_b_n 3 um, q_up 9 um), and the slicers' ideal capacitors were removed. The schematic was not rerun with these sizes. Before, at commit 46dcfda, the schematic gave 200 / 197, 264 / 262 and 146 / 143 ps. The high slicers' shift of 11 to 23 mV comes from rx_slicer_low's kick, against which their 260 ohm Vref resistors were not reset (`signoff/pending`).
 

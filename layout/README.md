@@ -25,7 +25,7 @@ The bank testbench (`benches/blocks/rx_slicer_bank_cq.sp`) first moves each slic
 
 ## Results
 
-The figures are from `signoff run signoff/rx_slicer_bank.toml` at commit eaa3c8d, which passes DRC and LVS and catches the layout fault `layout_via1_pads`. Wiring capacitance is from `layout/net_caps.py build/extracted/rx_slicer_bank.spice dq ckr ckf` after `signoff extract signoff/rx_slicer_bank.toml rx_slicer_bank`, with coupling counted as to ground.
+The figures are from `signoff run signoff/rx_slicer_bank.toml` at commit eaa3c8d, which passed DRC and LVS with the bank's wire-load estimates out of its schematic and caught the layout fault `layout_via1_pads`. The estimates are back while the lane runs on the schematic, so LVS refuses the match until the bank is joined. Wiring capacitance is from `layout/net_caps.py build/extracted/rx_slicer_bank.spice dq ckr ckf` after `signoff extract signoff/rx_slicer_bank.toml rx_slicer_bank`, with coupling counted as to ground.
 
 | Figure | Value |
 |---|---|
