@@ -896,5 +896,11 @@ Read errors on the extracted bank at ss_hot
    symbols) with the read eye at 191.6 mV, and the model reported that the
    high slicers missed decisions at both Vref placements. The bank testbench
    made no wrong decision there at +-10 mV, with 534 ps from clock to q.
-   The cause was not found, so the bank is not joined and the schematic
-   keeps its wire-load estimates (listed).
+   Every counted error is an isolated symbol between two symbols two
+   levels away, an L1 between L3s on the middle ckf slicer and an L3
+   between an L1 and an L0 on the low ckr slicer. 312 ps after the strobe
+   dq has already swung back past the threshold, while the extracted slicer
+   is still resolving, so the pair's input reverses under the latch. The
+   bank testbench holds dq through each decision and misses this. Not
+   mended: the bank is not joined and the schematic keeps its wire-load
+   estimates until its clock to q is shortened (listed).

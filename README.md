@@ -33,7 +33,7 @@ Circuits are hand-written SPICE on the kit's devices, the logic is synthesisable
 
 rx_slicer_bank is drawn in Magic from the kit's device generators by `layout/rx_slicer_bank.tcl` (`make layout`), and `signoff/rx_slicer_bank.toml` checks it. Its notes are in `layout/README.md`. It is 125.9 x 186.9 um (23,526 um2), and its extracted wiring is 100.1 fF on dq, 105.0 fF on ckr and 105.7 fF on ckf (commit eaa3c8d). The lane still runs on its schematic, with wire-load estimates of 12 fF on dq and 10 fF on each strobe phase.
 
-One lane run was made on the extracted bank, with its layout key in `signoff/lovpod.toml` and the estimates out (commit e003ada, `signoff sim signoff/lovpod.toml lane --corner ss_hot`). It made 11 read bit errors of 448 (0 on write), with the read eye at the slicer input at 191.6 mV and 0.639 UI (extracted bank, 896 bits). So the bank is not joined yet, and the cause is listed in `signoff/pending`.
+One lane run was made on the extracted bank, with its layout key in `signoff/lovpod.toml` and the estimates out (commit e003ada, `signoff sim signoff/lovpod.toml lane --corner ss_hot`). It made 11 read bit errors of 448 (0 on write), with the read eye at the slicer input at 191.6 mV and 0.639 UI (extracted bank, 896 bits). Each error is an isolated symbol between two symbols two levels away, which dq leaves before the extracted slicer has resolved, so the bank is not joined until its clock to q is shortened (`signoff/pending`).
 
 The controller (`rtl/lovpod_ctrl.sv`) holds the register block, zq_loop, rx_train with rx_compare, rx_fifo, the sequencer, the PRBS generator and checker, the MTA encoder and decoder and tx_gear.
 

@@ -393,7 +393,7 @@ One lane run was made on the extracted bank, with its layout key in `signoff/lov
 | Vref codes, slicers 0 to 5 / strobe delay code | 38 33 37 38 32 37 / 32 |
 | Model step / whole lane wall time | 22.3 / 45.6 minutes |
 
-The read errors were not traced to a slicer, so the bank is not joined and the lane rows above stay on its schematic. tt and ff_cold were not run on the extracted bank.
+Each counted read error is an isolated symbol between two symbols two levels away (an L1 between L3s on slicer 4, an L3 between an L1 and an L0 on slicer 2). dq has swung back past the threshold 312 ps after the strobe, before the extracted slicer has resolved, so the slow clock to q decides these symbols wrongly. The bank is therefore not joined, and the lane rows above stay on its schematic. tt and ff_cold were not run on the extracted bank.
 
 The output drivers were widened for the drawn q and set wiring (q_down 3.6 um, set_b_n 3 um, q_up 9 um), and the slicers' ideal capacitors were removed. The schematic was not rerun with these sizes. Before, at commit 46dcfda, the schematic gave 200 / 197, 264 / 262 and 146 / 143 ps. The high slicers' shift of 11 to 23 mV comes from rx_slicer_low's kick, against which their 260 ohm Vref resistors were not reset (`signoff/pending`).
 
