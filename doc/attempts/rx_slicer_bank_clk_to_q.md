@@ -67,3 +67,8 @@ The stages after the latch now take about 240 ps of the 396 at tt. The remaining
 net's metal3 track runs the span of its terminals along the one-row slicer (17 um for out, 23 um for
 set and clear), and every terminal rises on metal2 to it. A slicer drawn in two dimensions, with the
 latch and the set and clear inverters sharing diffusion and wired on metal1, would remove most of it.
+
+The budget matters in the lane. On the extracted bank at ss_hot (commit e003ada,
+`signoff sim signoff/lovpod.toml lane --corner ss_hot`) every counted read error was an isolated
+symbol between two symbols two levels away, which dq leaves 312 ps after the strobe while these
+slicers are still resolving. So the bank stays off the lane until its clock to q is shortened.
