@@ -898,3 +898,33 @@ Pin access twice in the flow
    moved cells, about 20 minutes each on two threads for this design.
    Global routing now works from the pin shapes (``flow/global_route.tcl``),
    so pin access runs once.
+Drawn slicer bank
+-----------------
+
+Wider latch deciding one way at ss_hot
+   With latch_n at 3 um (and at 4.5 um), set_p at 6 um and the output
+   drivers widened for the drawn wiring, the extracted bank took 373 ps
+   from clock to q at tt, but at ss_hot every slicer decided one way at
+   +-10 mV about its own threshold (10 and 12 wrong of 72). The cause was
+   not found. The latch and set inverters keep the schematic's sizes, and
+   only set_b_n, q_up and q_down were widened.
+
+Layout tables outside the script's catch
+   The device and track tables were set before the catch that turns a Tcl
+   error into exit status 1, so a malformed table left make layout passing
+   with the previous GDS in build/. The tables now sit inside the catch.
+
+Read errors on the extracted bank at ss_hot
+   With the bank's layout key in the lane's configuration and its wire-load
+   estimates out, the ss_hot lane made 11 read bit errors (4 of 256 read
+   symbols) with the read eye at 191.6 mV, and the model reported that the
+   high slicers missed decisions at both Vref placements. The bank testbench
+   made no wrong decision there at +-10 mV, with 534 ps from clock to q.
+   Every counted error is an isolated symbol between two symbols two
+   levels away, an L1 between L3s on the middle ckf slicer and an L3
+   between an L1 and an L0 on the low ckr slicer. 312 ps after the strobe
+   dq has already swung back past the threshold, while the extracted slicer
+   is still resolving, so the pair's input reverses under the latch. The
+   bank testbench holds dq through each decision and misses this. Not
+   mended: the bank is not joined and the schematic keeps its wire-load
+   estimates until its clock to q is shortened (listed).
