@@ -12,7 +12,9 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model import blocks, channel, eye, zq  # noqa: E402
+import json  # noqa: E402
+
+from model import blocks, channel, eye, ramp, zq  # noqa: E402
 from model.interface import (DLY_CODES, NOMINAL_WRITE_VREF_CODE, WRITE_VREF_CODES,  # noqa: E402
                              WRITE_VREF_STEP, LaneModel, ModelParams)
 
@@ -393,6 +395,170 @@ def write_margin_name(shift_ps):
     return f"write_margin_{'early' if shift_ps < 0 else 'late'}{abs(int(shift_ps)):03d}ps_mv"
 
 
+# RAMP
+
+RAMP_STROBE_REACH = 8           # delay codes measured either side of the trained code at another temperature
+RAMP_STROBE_STEP = 4
+
+
+class RampStop(Exception):
+    """Ends receive_side before its half of the strobe sweep, which the ramp does not use."""
+
+
+def temperature_header(workdir, temp):
+    """The corner's header with its temperature replaced; the last .temp line is the one ngspice keeps."""
+    path = pathlib.Path(workdir) / "header.spice"
+    path.write_text(f".include {env('SIGNOFF_HEADER')}\n.temp {temp:g}\n")
+    return path
+
+
+def ramp_strobe_codes(dly):
+    low, high = max(dly - RAMP_STROBE_REACH, 0), min(dly + RAMP_STROBE_REACH, DLY_CODES - 1)
+    return sorted(set(range(low, high + 1, RAMP_STROBE_STEP)) | {high})
+
+
+def temperature_blocks(workdir, vdd, vddq, corner, temp, base, dly):
+    """The model's block simulations at another temperature, reduced for the ramp. Returns ModelParams.
+
+    Process and supplies stay the corner's. Everything but the strobe delay is
+    simulated as at the corner temperature. The strobe runs one deck with its
+    real clock load at a few codes about the trained one, and each code's delay
+    is the corner's delay moved by the change at the nearest measured codes,
+    because retraining re-centres only a few codes either side of the trained one.
+    """
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    header, netlist = temperature_header(workdir, temp), env("SIGNOFF_NETLIST")
+    _, _, channel_path = channel.build(workdir / "channel")
+    params = ModelParams(corner=corner, vdd=vdd, vddq=vddq, temp_c=temp)
+    drive_dir, receive_dir = workdir / "drive", workdir / "receive"
+    drive_dir.mkdir(exist_ok=True)
+    receive_dir.mkdir(exist_ok=True)
+    sims = (drive_dir, header, netlist)
+    started = time.time()
+
+    # DACs and slicers as receive_side measures them, in a second thread
+    stop = concurrent.futures.Future()
+    stop.set_exception(RampStop())
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        receiver = pool.submit(receive_side, (receive_dir, header, netlist), channel_path, vdd, vddq, params,
+                               {}, stop)
+
+        # ZQ and the driver segment
+        for name, value in zq.measure_replica(drive_dir / "zq", vdd, vddq, header, netlist).items():
+            setattr(params, name, value)
+        leg_up, leg_down = blocks.zq_legs(*sims, vdd, vddq, log=log)
+        params.segment_pu_scale = float(np.mean(leg_up / (np.asarray(params.replica_pu_ohm) / 2)))
+        params.segment_pd_scale = float(np.mean(leg_down / (np.asarray(params.replica_pd_ohm) / 2)))
+        zq_pu, zq_pd = zq_search(params, drive_dir)
+
+        # strobe near the trained code
+        codes = ramp_strobe_codes(dly)
+        arrival, delays = strobe_real_load(sims, channel_path, vdd, vddq, zq_pu, zq_pd, codes, base.read_strobe_s)
+        shift = delays - np.asarray(base.strobe_delay_s)[codes]
+        params.strobe_delay_s = [float(d) for d in np.asarray(base.strobe_delay_s)
+                                 + np.interp(np.arange(DLY_CODES), codes, shift)]
+        params.read_strobe_s = arrival
+
+        # read and write edges
+        read = blocks.read_edges(*sims, channel_path, vdd, vddq, zq_pu, zq_pd, log=log)
+        params.edge_dt_s = blocks.EDGE_DT
+        params.read_levels_v = read["levels"]
+        params.read_step = [float(x) for x in read["step"]]
+        write = blocks.write_edges(*sims, channel_path, vdd, vddq, zq_pu, zq_pd, log=log)
+        params.write_levels_v = write["levels"]
+        params.write_rise_v = [[float(x) for x in wave] for wave in write["rise"]]
+        params.write_fall_v = [[float(x) for x in wave] for wave in write["fall"]]
+        params.write_input_delay_s = write["input_delay"]
+        crossing, _ = blocks.write_strobe(*sims, channel_path, vdd, vddq, zq_pu, zq_pd, log=log)
+        params.write_sample_s = 0.5 * params.ui_s + crossing
+
+        try:
+            receiver.result()
+            raise RuntimeError("receive_side ran on past its stop")
+        except RampStop:
+            pass
+
+    params.write_vref_v = [list(levels) for levels in base.write_vref_v]
+    log(f"ramp block simulations at {temp:g} C: {time.time() - started:.0f} s, ZQ codes {zq_pu}, {zq_pd}, "
+        f"strobe {np.mean(shift) * 1e12:+.1f} ps at codes {codes[0]} to {codes[-1]}")
+    return params
+
+
+def strobe_real_load(sims, channel_path, vdd, vddq, zq_pu, zq_pd, codes, arrival):
+    """Arrival and delay with the slice's own bank and rx_demux on ckr and ckf, at the given codes."""
+    workdir, header, netlist = sims
+    deck, measured = blocks.strobe_sweep_deck("rx_strobe at the ramp's codes with its real clock load", header,
+                                              netlist, channel_path, vdd, vddq, zq_pu, zq_pd, codes, arrival,
+                                              real_load=True)
+    stop = measured[-1] + blocks.CYCLE + blocks.UI + 4e-9
+    waves = "v(dqs_t) v(dqs_c) v(ckr_real) v(ckf_real)"
+    deck += f".save {waves}\n"
+    deck += blocks.control([f"tran 2p {stop:.4e} 0 {2 * blocks.EDGE_DT:.3e}", f"linearize {waves}",
+                            f"write strobe_ramp.raw {waves}"], options="klu")
+    plot = blocks.run(deck, "strobe_ramp", workdir, ["strobe_ramp.raw"], log)[0]
+    plot = dict(plot)
+    plot["v(ckr)"], plot["v(ckf)"] = plot["v(ckr_real)"], plot["v(ckf_real)"]
+    return blocks.sweep_delays(plot, codes, measured, arrival, vdd, vddq)
+
+
+def ramp_codes(codes):
+    """A training's codes as the eyes take them."""
+    return {"dly": int(codes["dly"]), "vref": [int(c) for c in codes["vref"]],
+            "write_vref": [int(c) for c in codes["write_vref"]]}
+
+
+def ramp_step(workdir, params, codes, corner, temp):
+    """The -40 to 105 C ramp with retraining, and MTA against uncoded PAM4. Returns the figures."""
+    workdir = pathlib.Path(workdir) / "ramp"
+    started = time.time()
+    sets = [params]
+    for other in ramp.temperatures_needed(temp):
+        sets.append(temperature_blocks(workdir / f"temp_{other:g}", params.vdd, params.vddq, corner, other,
+                                       params, codes["dly_code"]))
+    blocks_s = time.time() - started
+
+    plan = {"start_c": ramp.START_C, "stop_c": ramp.STOP_C, "rate": ramp.RATE_C_PER_S,
+            "zq_period_s": ramp.ZQ_PERIOD_S, "retrain_period_s": ramp.RETRAIN_PERIOD_S}
+    result = load_logic("harness").ramp(sets, workdir / "logic", plan, seed=1)
+    trainings = result["trainings"]
+    retrains = [t for t in trainings if t["kind"] == "retrain"]
+    figures = {"ramp_retrainings": len(retrains), "ramp_zq_searches": result["searches"],
+               "ramp_zq_search_errors": result["search_errors"], "ramp_logic_cycles": result.get("cycles", 0)}
+    logic_s = time.time() - started - blocks_s
+    if result.get("stopped"):
+        log(f"the ramp stopped: {result['stopped']}, so it has no eye")
+    else:
+        table = ramp.EyeTable(sets)
+        spans = ramp.intervals([{"temp_c": t["temp_c"], "codes": ramp_codes(t["codes"])} for t in trainings],
+                               plan["start_c"], plan["stop_c"])
+        rows = ramp.worst_eyes(table, spans)
+        read = min(rows, key=lambda row: row["read_v"])
+        write = min(rows, key=lambda row: row["write_v"])
+        figures["ramp_eye_1e12_read_mv"] = read["read_v"] * 1e3
+        figures["ramp_eye_1e12_write_mv"] = write["write_v"] * 1e3
+        figures["ramp_eye_1e12_mv"] = min(read["read_v"], write["write_v"]) * 1e3
+        figures["ramp_worst_read_temp_c"] = read["read_at_c"]
+        figures["ramp_worst_write_temp_c"] = write["write_at_c"]
+        save = {"corner": corner, "temps_simulated": [p.temp_c for p in sets], "grid_c": table.grid.tolist(),
+                "trainings": trainings, "spans": rows, "figures": figures}
+        (workdir / "ramp.json").write_text(json.dumps(save, indent=1) + "\n")
+    eyes_s = time.time() - started - blocks_s - logic_s
+
+    gain, details = ramp.mta_gain(params, codes["dly_code"])
+    for name, height in details["heights"].items():
+        for direction in ("read", "write"):
+            figures[f"mta_{name}_eye_1e12_{direction}_mv"] = height[direction] * 1e3
+    if np.isfinite(gain):
+        figures["mta_gain_pct"] = gain
+    else:
+        log("uncoded PAM4 has no inner eye here, so the gain has no figure")
+    log(f"ramp: block simulations {blocks_s:.0f} s, logic {logic_s:.0f} s ({result.get('wall_s', 0):.0f} s in the "
+        f"simulator), eyes {eyes_s:.0f} s")
+    figures["ramp_minutes"] = (time.time() - started) / 60
+    return figures
+
+
 # FIGURES
 
 def print_figures(figures):
@@ -446,7 +612,13 @@ def main():
     if not figures["training_finished"]:
         log(f"training did not finish, so training_time_us is the harness's limit of {TRAINING_LIMIT_CYCLES} cycles")
     print(f"training_time_us = {cycles / LOGIC_CLOCK * 1e6:.2f}")
-    print(f"model_cpu_minutes = {(time.time() - started) / 60:.1f}")
+    print(f"model_cpu_minutes = {(time.time() - started) / 60:.1f}", flush=True)
+
+    # ramp, only after a finished training
+    if not figures["training_finished"]:
+        log("training did not finish, so the ramp does not run")
+        return
+    print_figures(ramp_step(workdir, params, codes, corner, temp))
 
 
 if __name__ == "__main__":

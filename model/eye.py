@@ -458,3 +458,45 @@ def inner_height(path, symbols, instants, thresholds=None):
     highest = np.array([v[symbols == s].max() for s in range(4)])
     eye = Eye(lowest, highest)
     return float(np.min(eye.openings(thresholds)))
+
+
+# EYES IN TWO STEPS
+# The ramp judges many threshold codes and temperatures on few sampling
+# instants, so the statistical eye and the openings about thresholds are apart.
+
+def read_eye_bounds(params, dly_code, coded=True, target=TARGET):
+    """The statistical eye of each strobe phase at a delay code: two Eye."""
+    path = read_path(params)
+    sample, behind = cursor_time(path, read_instant(params, dly_code))
+    eyes = []
+    for phase in range(2):
+        parity = (behind + phase) % 2
+        eyes.append(statistical_eye(path, [parity, parity + 2], sample, params.noise_v_rms,
+                                    params.jitter_s_rms, coded, target))
+    return eyes
+
+
+def read_openings(params, eyes, vref_codes):
+    """Openings about the trained thresholds, as read_eye gives them, from read_eye_bounds' eyes."""
+    if len(eyes) != 2:
+        raise EyeError("read openings need the eyes of both strobe phases")
+    thresholds = read_thresholds(params, vref_codes)
+    spread = read_spread(params)
+    fast = resolved(params)
+    openings = []
+    for phase, found in enumerate(eyes):
+        mine = slice(3 * phase, 3 * phase + 3)
+        openings.append(np.where(fast[mine], found.openings(thresholds[mine], spread[mine]), 0.0))
+    return np.array(openings)
+
+
+def write_eye_bounds(params, coded=True, target=TARGET):
+    """The statistical eye at the DRAM's sampling instant."""
+    path = write_path(params)
+    sample, _ = cursor_time(path, params.write_sample_s)
+    return statistical_eye(path, [0, 1, 2, 3], sample, params.noise_v_rms, params.jitter_s_rms, coded, target)
+
+
+def write_openings(params, found, write_codes):
+    """Openings about the DRAM's write Vrefs, as write_eye gives them."""
+    return found.openings(write_thresholds(params, write_codes))

@@ -39,6 +39,31 @@ def train(params, workdir, seed=1, overrides=None, framing=0):
     return result
 
 
+def ramp(sets, workdir, schedule, seed=1):
+    """Start-up training, then the periodic ZQ searches and retrainings of a temperature ramp.
+
+    sets are ModelParams at the simulated temperatures, between which the
+    model is interpolated; schedule holds start_c, stop_c, rate (C/s),
+    zq_period_s and retrain_period_s. The result holds trainings (the start-up
+    one and each retraining: time_s, temp_c, codes, trained, errors, cycles),
+    searches, search_errors, retrains_counted (the sequencer's own count),
+    cycles, wall_s and, where the ramp ended early, stopped. Raises
+    SimulationError when the simulation cannot run or a step does not end.
+    """
+    workdir = Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    paths = []
+    for params in sets:
+        path = workdir / f"params_{params.corner}_{params.temp_c:g}C.json"
+        params.save(path, "benches/logic/harness.py, a copy of the parameters it was given")
+        paths.append(str(path))
+    request = {"sets": paths, "seed": seed, "schedule": dict(schedule)}
+    result = sim.run("lovpod_ctrl", sim.TOP_SOURCES, "ramp_cocotb", workdir, request)
+    if "timeout" in result:
+        raise sim.SimulationError(f"the ramp stopped: {result['timeout']}")
+    return result
+
+
 if __name__ == "__main__":
     import json
     sys.path.insert(0, str(sim.ROOT))
