@@ -72,7 +72,7 @@ clean:
 	rm -rf build
 
 # MODEL
-.PHONY: model model-corners model-plot
+.PHONY: model model-corners model-plot ramp-plot
 
 model: venv
 	signoff sim signoff/lovpod.toml model --corner tt
@@ -86,6 +86,12 @@ MODEL_RUN ?= make model-corners at commit $(shell git rev-parse --short HEAD), s
 model-plot: venv
 	$(PYTHON) benches/plot_margin.py $(foreach corner,$(CORNERS),build/signoff/model_$(corner)/spec/model/$(corner)/command.log) \
 	    --out doc/plots/margin_scan.png --run "$(MODEL_RUN)"
+
+# the ramp of the last make model
+RAMP_RUN ?= make model at commit $(shell git rev-parse --short HEAD), tt, schematic block runs
+ramp-plot: venv
+	$(PYTHON) benches/plot_ramp.py build/signoff/lovpod.sim.model/spec/model/tt/ramp/ramp.json \
+	    --out doc/plots/ramp_eye_tt.png --run "$(RAMP_RUN)"
 
 # LOGIC
 .PHONY: logic logic-params logic-lint logic-trace
