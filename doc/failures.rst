@@ -486,6 +486,17 @@ Strobe sweep in one transient
    end reads within 1.04 ps of its place in the sweep at every corner (model
    bench).
 
+Ramp write eye below 60 mV at the hot end
+   On the -40 to 105 C ramp at tt (model bench, commit 78221f1, model
+   estimate) the worst write eye at 1e-12 was
+   57.6 mV, after three retrainings at 101.3, 102.3 and 104.4 C that left
+   the middle write Vref on code 35. At 104 C codes 33 and 34 give 78.4
+   and 73.6 mV. The write-Vref step finds the eye by write and read-back
+   through the model's noise, and it leaves the middle threshold about one
+   code above the centre of the eye at 1e-12 over the whole ramp, where
+   each further code costs 16 mV. Not mended; the write step's centring or
+   the transmit strobe trim of the design review must give the margin.
+
 Logic
 -----
 

@@ -53,7 +53,7 @@ Lane figures are from transistor-level schematic simulation in ngspice, from the
 | Write eye at 1e-12 (mV, model estimate) | 73.3 | 64.1 | 87.5 | |
 | Lane wall time, model step included (minutes) | 50.3 | 45.7 | 58.7 | |
 
-The model estimates assume 4 mV rms noise and 6 ps rms random jitter. The model's read eye at 1e-12 reads 0.0 mV at every corner in that run, because its slicer measure no longer finds the high slicers' thresholds, which sit about 20 mV up since rx_slicer_low's change, and closes their eyes (listed in `signoff/pending`). Vref training with mismatch (the vref bench at tt, same CI run, schematic) leaves the six slicers' thresholds within 10.16 mV of their eye centres, slicer offset included, in the 17 of 20 fixed-seed samples that finished, against the specification's 15 mV and the plan's 11 mV. The other three passed the bench's time-out, which is now longer. Driver pull-up and pull-down after ZQ calibration are 39.8 to 40.3 ohm and the ODT 59.6 to 60.5 ohm at every corner and at -40 and 105 C (zq bench, schematic, CI run of commit 331020d).
+The model estimates assume 4 mV rms noise and 6 ps rms random jitter. The model's read eye at 1e-12 reads 0.0 mV at every corner in that run, because its slicer measure no longer finds the high slicers' thresholds, which sit about 20 mV up since rx_slicer_low's change, and closes their eyes (listed in `signoff/pending`). Along the -40 to 105 C ramp with 141 retrainings the model bench at tt (commit 78221f1) estimates the worst write eye at 1e-12 at 57.6 mV, at the hot end, and the read eye at 0.0 mV for the same reason, and MTA gives 0.71 % more inner eye than uncoded PAM4 (datasheet, Temperature ramp). Vref training with mismatch (the vref bench at tt, same CI run, schematic) leaves the six slicers' thresholds within 10.16 mV of their eye centres, slicer offset included, in the 17 of 20 fixed-seed samples that finished, against the specification's 15 mV and the plan's 11 mV. The other three passed the bench's time-out, which is now longer. Driver pull-up and pull-down after ZQ calibration are 39.8 to 40.3 ohm and the ODT 59.6 to 60.5 ohm at every corner and at -40 and 105 C (zq bench, schematic, CI run of commit 331020d).
 
 ## Running it
 
@@ -66,7 +66,7 @@ make test     # the tests of every measurement, the channel, the DRAM bench and 
 
 Other targets:
 - `make plots` (the channel-loss plot, and the read-eye plot of the last `make lane`), `make rtl` (MTA table check and logic build), `make channel` (channel fit and its checks).
-- `make model` and `make model-corners` (the model bench), and `make model-plot`, which draws the read margin scan (read eye against strobe delay code) beside the write margin scan (write eye against a shift of the DRAM's sampling instant) at the three corners into `doc/plots/margin_scan.png`.
+- `make model` and `make model-corners` (the model bench), and `make model-plot`, which draws the read margin scan (read eye against strobe delay code) beside the write margin scan (write eye against a shift of the DRAM's sampling instant) at the three corners into `doc/plots/margin_scan.png`. `make ramp-plot` draws the ramp of the last `make model` (worst eye of each span between retrainings against temperature) into `doc/plots/ramp_eye_tt.png`.
 - `make logic` (the logic bench) and `make logic-trace` (the training trace plot).
 - `make lane-corners`, and `make lane-ss-cold`, the lane at ss, 1.71 V, -40 C, whose figures go to `runs/lane_ss_cold.csv`, failures too (outside CI).
 - `make flow`, the controller through the OpenROAD flow on sky130hd with its own configuration `flow/lovpod_flow.toml` (outside the whole CI run, notes in `doc/flow.md`).

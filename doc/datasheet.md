@@ -108,7 +108,7 @@ From `signoff sim signoff/lovpod.toml model --corner CORNER`, schematic block ru
 | DAC one-LSB time constant (ns, schematic) | 16.9 | 23.5 | 11.5 | |
 | Slicer offsets 0 to 5 against dq at the clock crossing (mV, schematic) | 5.8 8.7 0.9 5.1 9.5 0.2 | 9.4 7.9 2.5 8.6 7.2 1.8 | -2.4 7.1 -0.1 -1.7 7.9 -0.9 | |
 
-The 1e-12 eyes are read about each slicer's trained effective threshold at the trained strobe delay, over the whole MTA code set with its inversion rule. The ss_hot write eye of 64.1 mV is the smallest of either direction, above the 60 mV that the temperature-ramp row will ask of the worse direction; the ramp itself is not built yet. At tt the middle write threshold trains one code above its statistical optimum (89.3 mV at code 33).
+The 1e-12 eyes are read about each slicer's trained effective threshold at the trained strobe delay, over the whole MTA code set with its inversion rule. The ss_hot write eye of 64.1 mV is the smallest of either direction at the fixed corners. The temperature ramp below asks 60 mV of the worse direction. At tt the middle write threshold trains one code above its statistical optimum (89.3 mV at code 33).
 
 The model takes each slicer's offset against dq at the clock crossing, which includes the bank's own kick (5.0 to 8.3 mV at tt and ss_hot), while its eye waves carry no kick. Taking the offsets against the quiet pad instead gave read eyes at 1e-12 of 131.3, 91.3 and 144.3 mV against 135.8, 110.4 and 153.0 at tt, ss_hot and ff_cold (model bench, schematic block runs), with ss_hot re-centring moving to strobe code 36, where the lane still gave 0 errors and a 191.6 mV inner eye. That choice was not taken; three attempts are recorded.
 
@@ -134,6 +134,36 @@ The sweep loads ckr and ckf with a lumped 85 fF. The slice's own rx_slicer_bank 
 The load deck takes 124 to 138 s. The bench runs its block simulations two at a time, one ngspice thread each, so it peaks at two cores. In single-corner runs at a load average of 8 to 9 they took 848 s at tt (commit dcb42a8) and 992 s at ss_hot (commit d49d92f), and the lane's model step 13.6 minutes at tt (commit fa78ad1), against the plan's 10 minutes (listed).
 
 The training trace at tt is in `doc/plots/training_trace_tt.png` (`make logic-trace` on the committed tt parameter set, after the pass/fail coarse sweep). `doc/plots/margin_scan.png` holds two margin scans from the model runs at tt, ss_hot and ff_cold (commits dcb42a8, d49d92f and e278962, same model code, schematic block runs). The read scan gives the read eye at 1e-12 against the strobe delay code with the Vrefs as trained, and the write scan gives the write eye at 1e-12 against a shift of the DRAM's sampling instant from the forwarded strobe, with the write Vrefs as trained. At ss_hot the write eye peaks 80 to 100 ps after the forwarded strobe and closes near 160 ps (model estimate).
+
+### Temperature ramp
+
+After the eyes at the trained codes, the model bench replays a ramp of the junction from -40 to 105 C at 1 C/s. It runs only when the initial training finished. The figures of one run at tt are below (`signoff sim signoff/lovpod.toml model --corner tt`, commit 78221f1, load average 8 to 10, schematic block runs, model estimate with 4 mV rms noise and 6 ps rms jitter).
+
+| Figure | tt | Specification |
+|---|---|---|
+| Worst inner eye at 1e-12 between retrainings, worse direction (mV) | 0.0 | >= 60 |
+| Worst read eye (mV) | 0.0 | |
+| Worst write eye (mV), at 101.3 C | 57.6 | |
+| Retrainings / periodic ZQ searches / searches out of range | 141 / 1132 / 0 | |
+| Logic cycles simulated, start-up training included | 483,991 | |
+| Inner eye at 1e-12 with MTA, read / write (mV) | 141.6 / 93.9 | |
+| Inner eye at 1e-12 uncoded PAM4, read / write (mV) | 142.2 / 93.2 | |
+| MTA gain on the inner eye (%) | 0.71 | >= 10 (stretch) |
+| Ramp wall time (minutes): block runs 20.1, logic 24.0, eyes 1.0 | 45.2 | |
+
+The read eye is 0.0 mV along the whole ramp because the model closes the high slicers' eyes at every temperature (four of six at -40 C), as at the fixed corners. The write eye is the figure that the ramp adds. It holds 73.3 to 90.9 mV except after three retrainings at 101.3, 102.3 and 104.4 C, which put the middle write Vref on code 35, where the model gives 57.6 mV. At 104 C code 33 would give 78.4 mV and code 34 73.6 mV. Of the 142 trainings the write-Vref step left the middle threshold on code 34 in 78, on 33 in 60, on 35 in 3 and on 32 in 1, so it sits about one code above the eye's centre at 1e-12. Once off the centre, every further code costs the middle write eye 16 mV, twice the 8 mV step.
+
+How the ramp runs:
+- The corner's own block runs serve its own temperature. The ramp's other end temperatures (-40 and 105 C at tt, -40 C at ss_hot, 105 C at ff_cold) get their own block runs with the corner's process and supplies, through a header that includes the corner's and sets `.temp` after it.
+- Those runs are reduced. The strobe receiver runs one deck with its real clock load at five codes within 8 of the trained code, and every code's delay is the corner's moved by the change at the nearest measured codes, because retraining re-centres only 4 codes either side. The corner's strobe arrival places the code changes in that deck. Everything else is simulated as at the corner temperature, ZQ search on the replica included, so each temperature's edges belong to its own ZQ codes. At tt the strobe moved -1.9 ps at -40 C and +16.7 ps at 105 C, and zq_loop found 13 / 12, 15 / 15 and 17 / 18 at -40, 27 and 105 C.
+- Between the simulated temperatures every model parameter is linear in temperature. A slicer that is closed at either end stays closed between them.
+- The controller RTL (Icarus under cocotb) first trains at -40 C on the model. Then the bench steps through the schedule of 1,132 ZQ searches (every 128 ms) and 141 retrainings (every 1.024 s), the search first where both fall together. Before each event the model moves to that event's temperature, and the event's interval register is set to 1 cycle until it starts, and 0 otherwise. So the logic runs only around its events, and a periodic search's codes reach the driver only at the next retraining, as in the RTL.
+- The codes of each training hold until the next. Each span is judged at both ends, with its training's codes and the parameters at each end's temperature, and the smallest read and write openings over all spans are the figures.
+- Each statistical eye (the floor and ceiling of every symbol at 1e-12) is worked out on interpolated parameters every 14.5 C and for each strobe code used, and moved linearly in between. Thresholds, slicer memory and clock to q come from the parameters at the temperature itself.
+
+The MTA gain compares the smallest clear opening of the read and write eyes with MTA and with every group of four symbols sent uncoded, both at the trained strobe code and the DRAM's own sampling instant, with each threshold in the middle of its eye. On this channel MTA gains 0.71 % in the write eye and loses 0.40 % in the read eye at tt, so it does not reach the stretch goal of 10 %.
+
+The ramp took 45.2 minutes at tt against the plan's 10 (listed), so the model bench's time-out is now 90 minutes. `doc/plots/ramp_eye_tt.png` (`make ramp-plot`) shows the worst eye of each span against temperature, with every retraining marked and the codes that each training left. Only tt has been run; ss_hot and ff_cold have not.
 
 ## Vref training with mismatch
 
@@ -506,7 +536,7 @@ zq_loop searches every RECAL_INTERVAL cycles (128 ms at reset) in an idle gap. A
 
 A write or read burst asked for while training runs waits for its end, so traffic never overlaps a retraining. The PRBS checker counts only the words of traffic reads, so training bursts leave PRBS_ERRORS and PRBS_WORDS alone.
 
-The logic bench's case `retrain` runs retraining intervals of 600 and 1500 cycles with the replica and the strobe drifted. It checks that no traffic runs during a retraining, that a read asked for during one waits, that the driver takes the ZQ codes only as a retraining starts, and the codes after it. Case `recal` follows the same ZQ rules. The -40 to 105 C ramp with retraining is not built (listed).
+The logic bench's case `retrain` runs retraining intervals of 600 and 1500 cycles with the replica and the strobe drifted. It checks that no traffic runs during a retraining, that a read asked for during one waits, that the driver takes the ZQ codes only as a retraining starts, and the codes after it. Case `recal` follows the same ZQ rules. The model bench runs the whole -40 to 105 C ramp with retraining on the model (Temperature ramp).
 
 ### Ports and registers
 
