@@ -72,7 +72,7 @@ clean:
 	rm -rf build
 
 # MODEL
-.PHONY: model model-corners model-plot ramp-plot
+.PHONY: model model-corners model-plot ramp ramp-plot
 
 model: venv
 	signoff sim signoff/lovpod.toml model --corner tt
@@ -87,11 +87,23 @@ model-plot: venv
 	$(PYTHON) benches/plot_margin.py $(foreach corner,$(CORNERS),build/signoff/model_$(corner)/spec/model/$(corner)/command.log) \
 	    --out doc/plots/margin_scan.png --run "$(MODEL_RUN)"
 
-# the ramp of the last make model
-RAMP_RUN ?= make model at commit $(shell git rev-parse --short HEAD), tt, schematic block runs
+# The model bench with its -40 to 105 C ramp, which the whole CI run leaves out. The run's figures
+# go to a committed record, failures too.
+RAMP_CORNER ?= tt
+RAMP = signoff sim signoff/lovpod.toml model --corner $(RAMP_CORNER) -D ramp=yes
+ramp: venv
+	mkdir -p build/signoff
+	$(RAMP) --out build/signoff/ramp_$(RAMP_CORNER) > build/signoff/ramp_$(RAMP_CORNER).out 2>&1; \
+	status=$$?; \
+	$(PYTHON) benches/lane.py --record build/signoff/ramp_$(RAMP_CORNER) runs/ramp_$(RAMP_CORNER).csv \
+	    "make ramp ($(RAMP))" $$status; \
+	exit $$status
+
+# the ramp of the last make ramp
+RAMP_RUN ?= make ramp at commit $(shell git rev-parse --short HEAD), $(RAMP_CORNER), schematic block runs
 ramp-plot: venv
-	$(PYTHON) benches/plot_ramp.py build/signoff/lovpod.sim.model/spec/model/tt/ramp/ramp.json \
-	    --out doc/plots/ramp_eye_tt.png --run "$(RAMP_RUN)"
+	$(PYTHON) benches/plot_ramp.py build/signoff/ramp_$(RAMP_CORNER)/spec/model/$(RAMP_CORNER)/ramp/ramp.json \
+	    --out doc/plots/ramp_eye_$(RAMP_CORNER).png --run "$(RAMP_RUN)"
 
 # LOGIC
 .PHONY: logic logic-params logic-lint logic-trace

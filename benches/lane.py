@@ -839,14 +839,14 @@ FIGURE_LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)$")
 
 
 def record(run_dir, out, run, status, tail=20):
-    """A lane run outside CI as a small committed CSV: its figures and notes, failures too.
+    """A lane or model run outside CI as a small committed CSV: its figures and notes, failures too.
 
     run_dir is the run's --out folder, run names it and status is signoff's
     exit status. The commit named is the last one made before the run began. Without a command log the record says so, and the run's own
     output (run_dir.out) gives the tail of the failure.
     """
     run_dir = pathlib.Path(run_dir)
-    logs = sorted(run_dir.glob("spec/lane/*/command.log"))
+    logs = sorted(run_dir.glob("spec/*/*/command.log"))
     rows = []
     if len(logs) == 1:
         for line in logs[0].read_text(errors="replace").splitlines():
@@ -862,7 +862,7 @@ def record(run_dir, out, run, status, tail=20):
         for line in output.read_text(errors="replace").splitlines()[-tail:]:
             rows.append(("signoff", "", line.strip()))
     # the commit checked out when the run began, since commits can land while it runs
-    started = min((path.stat().st_mtime for path in run_dir.glob("spec/lane/*/cells.spice")), default=time.time())
+    started = min((path.stat().st_mtime for path in run_dir.glob("spec/*/*/cells.spice")), default=time.time())
     commit = subprocess.run(["git", "rev-list", "-1", "--abbrev-commit", f"--before=@{int(started)}", "HEAD"],
                             capture_output=True, text=True, cwd=ROOT).stdout.strip() or "unknown"
     with open(out, "w", newline="") as handle:

@@ -566,7 +566,7 @@ def print_figures(figures):
         print(f"{name} = {value:.6g}")
 
 
-def main():
+def main(ramp=True):
     workdir = pathlib.Path(env("SIGNOFF_DIR")).resolve()
     vdd, vddq = float(env("SIGNOFF_VDD")), float(env("SIGNOFF_VDDQ"))
     corner, temp = env("SIGNOFF_CORNER"), float(env("SIGNOFF_TEMP"))
@@ -615,13 +615,21 @@ def main():
     print(f"model_cpu_minutes = {(time.time() - started) / 60:.1f}", flush=True)
 
     # ramp, only after a finished training
+    if not ramp:
+        log("the ramp is left out of this run (--ramp no)")
+        return
     if not figures["training_finished"]:
         log("training did not finish, so the ramp does not run")
         return
     print_figures(ramp_step(workdir, params, codes, corner, temp))
 
 
+def ramp_wanted(argv):
+    """The --ramp yes|no argument."""
+    if len(argv) != 2 or argv[0] != "--ramp" or argv[1] not in ("yes", "no"):
+        raise SystemExit("usage: model_bench.py --ramp yes|no (run through signoff)")
+    return argv[1] == "yes"
+
+
 if __name__ == "__main__":
-    if sys.argv[1:]:
-        raise SystemExit("usage: model_bench.py (run through signoff)")
-    main()
+    main(ramp_wanted(sys.argv[1:]))

@@ -594,3 +594,12 @@ def test_record_of_a_run_without_its_log_says_so(tmp_path):
     assert rows[0] == ("note", "", f"0 command logs under {run_dir}")
     assert ("signoff", "", "SIGNOFF FAIL") in rows
     assert not [row for row in rows if row[0] == "figure"]
+
+
+def test_record_of_a_model_run(tmp_path):
+    run_dir = tmp_path / "ramp_tt"
+    log = run_dir / "spec" / "model" / "tt" / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("ramp_eye_1e12_mv = 57.6\n")
+    rows = lane.record(run_dir, tmp_path / "out.csv", "make ramp", 0)
+    assert rows == [("figure", "ramp_eye_1e12_mv", "57.6")]

@@ -317,3 +317,12 @@ def test_resolution_figures_of_garbled_delays_fail():
     params.slicer_clock_to_q_s = [300e-12] * 5 + [float("nan")]
     with pytest.raises(eye.EyeError):
         bench().resolution_figures(params)
+
+
+def test_ramp_argument():
+    model_bench = bench()
+    assert model_bench.ramp_wanted(["--ramp", "yes"]) is True
+    assert model_bench.ramp_wanted(["--ramp", "no"]) is False
+    for argv in ([], ["--ramp"], ["--ramp", "maybe"], ["--ramp", "", "no"], ["yes", "--ramp"]):
+        with pytest.raises(SystemExit):
+            model_bench.ramp_wanted(argv)
