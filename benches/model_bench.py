@@ -204,16 +204,20 @@ def receive_side(sims, channel_path, vdd, vddq, params, figures, strobe_ready):
     # ss_hot the re-centring on the model then keeps strobe code 38 on a tied
     # count, where the read eye is 24 mV. The model keeps the offset against dq
     # at the clock crossing until the re-centring is fixed.
-    quiet, swept, swept_missed, kicks = blocks.slicer_sweep(*sims, vdd, vddq, log=log)
+    quiet, kicks, coarse = blocks.slicer_sweep(*sims, vdd, vddq, log=log)
 
-    # A slicer with no clean flip on its offset ramp has no offset to train
-    # against. It keeps a nominal threshold so the rest can be built, and its
-    # eye is closed below.
+    # A slicer with no clean flip on its ramps has no offset to train against.
+    # It keeps a nominal threshold so the rest can be built, and its eye is
+    # closed below.
     found = [bool(np.isfinite(q) and np.isfinite(kick)) for q, kick in zip(quiet, kicks)]
     for k, ok in enumerate(found):
         figures[f"slicer{k}_offset_found"] = int(ok)
+        if np.isfinite(coarse[k]):
+            figures[f"slicer{k}_offset_coarse_mv"] = coarse[k] * 1e3
+        else:
+            log(f"slicer {k} has no flip within half the level spacing of its threshold")
         if not ok:
-            log(f"slicer {k} has no clean flip on its offset ramp, so its eye is closed")
+            log(f"slicer {k} has no clean flip on its fine ramp, so its eye is closed")
     quiet = [q if ok else 0.0 for q, ok in zip(quiet, found)]
     kicks = [kick if ok else 0.0 for kick, ok in zip(kicks, found)]
     offsets = [q + kick for q, kick in zip(quiet, kicks)]
@@ -222,25 +226,24 @@ def receive_side(sims, channel_path, vdd, vddq, params, figures, strobe_ready):
         figures[f"slicer{k}_offset_mv"] = offset * 1e3
         figures[f"slicer{k}_offset_quiet_mv"] = quiet[k] * 1e3
         figures[f"slicer{k}_kick_at_clock_mv"] = kick * 1e3
+
+    # clock to q at +-10 mV about each slicer's own threshold, at the ends of
+    # the common-mode range
+    own, missed = blocks.slicer_clock_to_q(*sims, vdd, vddq, quiet, log=log)
+    for k, (delay, count) in enumerate(zip(own, missed)):
+        figures[f"slicer{k}_clock_to_q_ps_own_threshold"] = delay * 1e12
+        figures[f"slicer{k}_missed_decisions_own_threshold"] = count
     common_modes = blocks.slicer_common_modes(vddq)
     for j, cm in enumerate(common_modes[::-1]):
         label = f"cm{int(round(cm * 1000))}"
-        figures[f"slicer_clock_to_q_ps_{label}"] = max(swept[j], swept[j + 3]) * 1e12
-        figures[f"slicer_missed_decisions_{label}"] = swept_missed[j] + swept_missed[j + 3]
-    figures["slicer_clock_to_q_ps"] = max(swept) * 1e12
-
-    # The sweep's Vrefs are nominal, so a slicer with a large offset misses its
-    # +-10 mV decisions there; a second deck moves each Vref by its offset
-    # against the quiet pad, as its toggle is set at the source.
-    own, own_missed = blocks.slicer_clock_to_q(*sims, vdd, vddq, quiet, log=log)
-    for k, (delay, count) in enumerate(zip(own, own_missed)):
-        figures[f"slicer{k}_clock_to_q_ps_own_threshold"] = delay * 1e12
-        figures[f"slicer{k}_missed_decisions_own_threshold"] = count
+        figures[f"slicer_clock_to_q_ps_{label}"] = max(own[j], own[j + 3]) * 1e12
+        figures[f"slicer_missed_decisions_{label}"] = missed[j] + missed[j + 3]
+    figures["slicer_clock_to_q_ps"] = max(own) * 1e12
     params.slicer_clock_to_q_s = [delay if ok else float("inf") for delay, ok in
-                                  zip(blocks.eye_clock_to_q((swept, swept_missed), (own, own_missed)), found)]
+                                  zip(blocks.eye_clock_to_q((own, missed)), found)]
     for k, delay in enumerate(params.slicer_clock_to_q_s):
         if not np.isfinite(delay):
-            log(f"slicer {k} missed decisions at both Vref placements, so its eye is closed")
+            log(f"slicer {k} missed decisions about its own threshold or has no offset, so its eye is closed")
     figures.update(resolution_figures(params))
 
     # threshold memory, added to each offset as a spread

@@ -683,8 +683,10 @@ def write_strobe(workdir, header_path, netlist_path, channel_path, vdd, vddq, zq
 
 # SLICERS
 
-SLICER_CYCLES = 16              # strobe cycles of each offset ramp
-SLICER_RAMP = 24e-3             # ramp span, a decision every 1.5 mV on each phase
+SLICER_SEARCH_CYCLES = 20       # strobe cycles of each coarse ramp
+SLICER_SEARCH_SPAN = 0.2        # coarse span as a fraction of VDDQ, half the level spacing either side
+SLICER_CYCLES = 20              # strobe cycles of each fine ramp
+SLICER_RAMP = 32e-3             # fine span, a decision every 1.6 mV on each phase
 SLICER_DECISIONS = 8            # strobe cycles at each common mode for clock to q
 SLICER_OVERDRIVE = 10e-3
 SLICER_START = 2.5e-9           # first ckr rise
@@ -768,46 +770,82 @@ def _toggle_points(common_modes, vddq):
     return ramp_points(_pad_source(common_modes[0] - SLICER_OVERDRIVE, vddq), events)
 
 
-def slicer_sweep(workdir, header_path, netlist_path, vdd, vddq, low_cm=0.74, log=print):
-    """Offsets at the three nominal thresholds and clock to q at +-10 mV over the common-mode range.
+def search_segments(vddq):
+    """The coarse ramps, one about each nominal threshold: (centre, span, cycles), volts."""
+    return [(0.0, SLICER_SEARCH_SPAN * vddq, SLICER_SEARCH_CYCLES)] * 3
 
-    One bank sees DQ ramp slowly through each nominal threshold in turn. A
-    second has its low slicers at low_cm, its middle ones at 0.7 x VDDQ and its
-    high ones 10 mV under VDDQ, and DQ toggles +-10 mV about each in turn.
-    Returns the six offsets (volts, adding to the threshold), for each slicer
-    its worst clock to q (seconds) and the count of decisions that never came
-    within a strobe cycle, and the kick on dq at each offset (volts).
+
+def fine_segments(coarse):
+    """The fine ramps about the coarse flips, one about each threshold.
+
+    The ckr and ckf slicers of a threshold share dq, so their ramp is centred
+    between their flips and widened by the distance between them at the same
+    step. A threshold whose slicers both lack a flip keeps a ramp about its
+    nominal level.
     """
-    text = header("slicer offset and clock to q", header_path, netlist_path) + DEMUX_CLOCK_LOAD
+    segments = []
+    for j in range(3):
+        found = [float(c) for c in (coarse[j], coarse[j + 3]) if np.isfinite(c)]
+        if not found:
+            segments.append((0.0, SLICER_RAMP, SLICER_CYCLES))
+            continue
+        span = SLICER_RAMP + max(found) - min(found)
+        cycles = int(np.ceil(SLICER_CYCLES * span / SLICER_RAMP - 1e-6))
+        segments.append((float(np.mean(found)), span, cycles))
+    return segments
+
+
+def _segment_starts(segments):
+    """Start of each ramp at the source, and the end of the last."""
+    starts, start = [], SLICER_START - UI / 2
+    for _, _, cycles in segments:
+        starts.append(start)
+        start += cycles * CYCLE
+    return starts, start
+
+
+def _ramp_source(segments, vddq, fractions=SLICER_FRACTIONS):
+    starts, _ = _segment_starts(segments)
+    points = [(0, _pad_source(fractions[0] * vddq + segments[0][0] - segments[0][1] / 2, vddq))]
+    for start, fraction, (centre, span, cycles) in zip(starts, fractions, segments):
+        level = fraction * vddq + centre
+        points += [(start + 1e-12, _pad_source(level - span / 2, vddq)),
+                   (start + cycles * CYCLE, _pad_source(level + span / 2, vddq))]
+    return points
+
+
+def _ramp_deck(name, workdir, header_path, netlist_path, vdd, vddq, segments, log=print):
+    """One bank at nominal Vrefs whose DQ ramps through each threshold in turn; returns (offsets, kicks)."""
+    text = header("slicer offset ramps", header_path, netlist_path) + DEMUX_CLOCK_LOAD
     text += f"Vvdd vdd 0 {vdd}\nVvddq vddq 0 {vddq}\n"
-    fractions = SLICER_FRACTIONS
-
-    # offset ramps through each threshold in turn
-    ramp_length = SLICER_CYCLES * CYCLE
-    points = [(0, _pad_source(fractions[0] * vddq - SLICER_RAMP / 2, vddq))]
-    for k, fraction in enumerate(fractions):
-        start = SLICER_START - UI / 2 + k * ramp_length
-        points += [(start + 1e-12, _pad_source(fraction * vddq - SLICER_RAMP / 2, vddq)),
-                   (start + ramp_length, _pad_source(fraction * vddq + SLICER_RAMP / 2, vddq))]
-    text += _slicer_bank("ramp", points, [f * vddq for f in fractions * 2], vdd, vddq, quiet=True)
-    ramp_stop = SLICER_START + 3 * ramp_length
-
-    # +-10 mV decisions, every slicer flipping on each of its own edges
-    common_modes = slicer_common_modes(vddq, low_cm)
-    points = _toggle_points(common_modes, vddq)
-    text += _slicer_bank("toggle", points, [common_modes[2], common_modes[1], common_modes[0]] * 2, vdd, vddq)
-
-    stop = ramp_stop + UI
-    saves = (["v(ckr_ramp)", "v(ckf_ramp)", "v(ckr_toggle)", "v(ckf_toggle)", "v(dq_ramp)", "v(dq_ramp_quiet)"]
-             + [f"v(q{k}_{n})" for n in ("ramp", "toggle") for k in range(6)])
+    text += _slicer_bank("ramp", _ramp_source(segments, vddq), [f * vddq for f in SLICER_FRACTIONS * 2],
+                         vdd, vddq, quiet=True)
+    stop = _segment_starts(segments)[1] + 1.5 * UI
+    saves = (["v(ckr_ramp)", "v(ckf_ramp)", "v(dq_ramp)", "v(dq_ramp_quiet)"]
+             + [f"v(q{k}_ramp)" for k in range(6)])
     text += ".save " + " ".join(saves) + "\n"
-    text += control([f"tran 2p {stop:.4e} 0 {2 * EDGE_DT:.3e}", "write slicers.raw " + " ".join(saves)])
-    plot = run(text, "slicers", workdir, ["slicers.raw"], log)[0]
-    offsets, kicks = ramp_offsets(plot, vdd, vddq)
-    return offsets, *toggle_decisions(plot, _bank_edges(plot, "toggle", vdd), vdd), kicks
+    text += control([f"tran 2p {stop:.4e} 0 {2 * EDGE_DT:.3e}", f"write {name}.raw " + " ".join(saves)])
+    plot = run(text, name, workdir, [f"{name}.raw"], log)[0]
+    return ramp_offsets(plot, vdd, vddq, segments)
 
 
-def ramp_offsets(plot, vdd, vddq, fractions=SLICER_FRACTIONS):
+def slicer_sweep(workdir, header_path, netlist_path, vdd, vddq, log=print):
+    """Each slicer's offset, found by a coarse ramp and then a fine one about its flip.
+
+    The coarse ramps reach half the level spacing either side of each
+    nominal threshold, 18 mV a decision on each phase at 1.8 V. The fine
+    ramps about the flips they find take 1.6 mV a decision. Returns the
+    offsets, the bank's kick at each flip and the coarse offsets, six each
+    in volts, NaN where a slicer has no clean flip.
+    """
+    coarse, _ = _ramp_deck("slicer_search", workdir, header_path, netlist_path, vdd, vddq,
+                           search_segments(vddq), log)
+    offsets, kicks = _ramp_deck("slicers", workdir, header_path, netlist_path, vdd, vddq,
+                                fine_segments(coarse), log)
+    return offsets, kicks, coarse
+
+
+def ramp_offsets(plot, vdd, vddq, segments=None, fractions=SLICER_FRACTIONS):
     """Each ramp-bank slicer's offset, and the bank's kick on dq at its flip.
 
     The offset is the quiet pad level (what the source sets) at the clock
@@ -815,16 +853,20 @@ def ramp_offsets(plot, vdd, vddq, fractions=SLICER_FRACTIONS):
     because the eye's waves carry no kick. The kick is dq less that level
     at the same instants. Both in volts, six each, and NaN for a slicer with
     no clean flip on its ramp (outside the ramp, or not deciding at all).
+    segments are the ramps as (centre, span, cycles), by default the fine
+    ramp about each nominal threshold.
     """
+    if segments is None:
+        segments = [(0.0, SLICER_RAMP, SLICER_CYCLES)] * 3
     t = plot["time"]
     edges = _bank_edges(plot, "ramp", vdd)
-    ramp_length = SLICER_CYCLES * CYCLE
+    starts, _ = _segment_starts(segments)
     offsets, kicks = [0.0] * 6, [0.0] * 6
     for k in range(6):
         segment = k % 3
-        begin = SLICER_START + segment * ramp_length - 0.1e-9
+        begin = starts[segment] + UI / 2 - 0.1e-9
         clock = edges[k // 3]
-        clock = clock[(clock > begin) & (clock < begin + ramp_length)]
+        clock = clock[(clock > begin) & (clock < begin + segments[segment][2] * CYCLE)]
         decided = np.interp(clock + CYCLE - 0.05e-9, t, plot[f"v(q{k}_ramp)"]) > vdd / 2
 
         # The first decisions of a ramp follow a step of about 0.36 V at the
@@ -871,11 +913,11 @@ def slicer_common_modes(vddq, low_cm=0.74):
 def slicer_clock_to_q(workdir, header_path, netlist_path, vdd, vddq, offsets, low_cm=0.74, log=print):
     """Clock to q of each slicer at +-10 mV about its own threshold, at its common mode.
 
-    The toggle bank of slicer_sweep alone, on the same loaded clocks, with
-    each Vref moved by its slicer's offset against the quiet pad so the
-    overdrive is 10 mV on either side. Returns for each slicer its worst clock
-    to q (seconds) and the count of decisions that never came within a strobe
-    cycle.
+    DQ toggles about the low slicers' low_cm, then 0.7 x VDDQ, then 10 mV
+    under VDDQ for the high slicers, on loaded clocks, and each Vref is moved
+    by its slicer's offset against the quiet pad so the overdrive is 10 mV on
+    either side. Returns for each slicer its worst clock to q (seconds) and
+    the count of decisions that never came within a strobe cycle.
     """
     text = header("slicer clock to q", header_path, netlist_path) + DEMUX_CLOCK_LOAD
     text += f"Vvdd vdd 0 {vdd}\nVvddq vddq 0 {vddq}\n"
@@ -894,7 +936,7 @@ def slicer_clock_to_q(workdir, header_path, netlist_path, vdd, vddq, offsets, lo
 def eye_clock_to_q(*decks):
     """Each slicer's clock to q for the eye, from decks of (worst, missed) lists.
 
-    A miss can come from an offset that the deck's Vref placement did not
+    A miss can come from an offset that a deck's Vref placement did not
     cover, or from a decision too slow for its half cycle, and the two look
     alike. So each slicer takes its worst clock to q over the decks in which it
     resolved every decision, and infinity if it missed in every deck.
@@ -1027,10 +1069,11 @@ def slicer_memory(workdir, header_path, netlist_path, vdd, vddq, log=print):
     """Threshold of each slicer cell after each history, relative to its nominal threshold (volts).
 
     A cell alone lacks the kickback of its bank's neighbours, so its threshold
-    is not the bank's offset (about 15 mV apart for the high slicers at tt),
-    and only its shifts from one history to another are used. Returns
-    {(j, history): threshold} for the thresholds j (high, middle, low), each
-    within a 0.25 mV bracket.
+    is not the bank's offset, and only its shifts from one history to another
+    are used. Its bisection therefore starts about the nominal threshold, near
+    which a lone cell sits (within 1 mV at tt), where the bank's high slicers
+    sit about 20 mV up. Returns {(j, history): threshold} for the thresholds j
+    (high, middle, low), each within a 0.25 mV bracket.
     """
     centres = {(j, history): 0.0 for j in range(3) for history in MEMORY_HISTORIES}
     rounds = itertools.count()

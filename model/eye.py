@@ -381,7 +381,10 @@ def read_instant(params, dly_code):
 
 def read_thresholds(params, vref_codes):
     """Effective thresholds of the six slicers at their DAC codes."""
-    return np.array([params.dac_v[k][vref_codes[k]] + params.slicer_offset_v[k] for k in range(6)])
+    offsets = np.asarray(params.slicer_offset_v, dtype=float)
+    if offsets.shape != (6,) or not np.all(np.isfinite(offsets)):
+        raise EyeError("slicer_offset_v must be six finite voltages")
+    return np.array([params.dac_v[k][vref_codes[k]] + offsets[k] for k in range(6)])
 
 
 def write_thresholds(params, write_codes):

@@ -65,12 +65,22 @@ def test_a_slicer_too_slow_for_the_half_cycle_closes_its_eye():
     ("slicer_memory_v", [[0, np.nan]] * 6),
     ("slicer_clock_to_q_s", [300e-12] * 3),
     ("slicer_clock_to_q_s", [300e-12] * 5 + [-1e-12]),
+    ("slicer_offset_v", [0.0] * 5),
+    ("slicer_offset_v", [0.0] * 5 + [float("nan")]),
 ])
 def test_garbled_slicer_figures_fail(name, value):
     params = flat_params()
     setattr(params, name, value)
     with pytest.raises(eye.EyeError):
         eye.read_eye(params, 0, [0] * 6)
+
+
+def test_the_eye_follows_each_slicer_offset_in_both_directions():
+    params = flat_params()
+    params.slicer_offset_v = [20e-3, 0, 0, 0, 0, -30e-3]
+    openings = eye.read_eye(params, 0, [0] * 6)
+    assert openings[0] == pytest.approx([0.36 - 40e-3, 0.36, 0.36], abs=1e-3)
+    assert openings[1] == pytest.approx([0.36, 0.36, 0.36 - 60e-3], abs=1e-3)
 
 
 def test_slicer_figures_survive_a_saved_set(tmp_path):
@@ -245,3 +255,100 @@ def test_every_bank_has_its_own_loaded_clocks():
             assert f"Xdemux_{phase}_{name} {phase}_{name} vdd 0 demux_clock_load" in text
         assert f" ckr_{name} ckf_{name} " in text
     assert "dq_ramp_quiet" in text and "dq_toggle_quiet" not in text
+
+
+# OFFSET SEARCH
+
+def source_ramp(deck, vddq):
+    """The quiet pad level against time that the ramp bank's source sets in a deck."""
+    line = next(line for line in deck.splitlines() if line.startswith("Vsrc_ramp "))
+    values = [float(x) for x in line[line.index("PWL(") + 4:line.rindex(")")].split()]
+    return np.array(values[0::2]), 0.6 * np.array(values[1::2]) + 0.4 * vddq
+
+
+def searching_bank(thresholds, vddq=1.8, vdd=1.8, kick=4e-3, stuck=()):
+    """A stand-in for ngspice: slicers with known offsets (volts) deciding on the deck's own ramp.
+
+    A slicer in `stuck` never decides high. Returns the fake run and its decks.
+    """
+    decks = []
+
+    def run(deck, name, workdir, raw_names, log=print):
+        decks.append(deck)
+        stop = float(next(line for line in deck.splitlines() if line.startswith("tran ")).split()[2])
+        t = np.arange(0, stop, 2e-12)
+        times, levels = source_ramp(deck, vddq)
+        quiet = np.interp(t, times, levels)
+        plot = {"time": t, "v(dq_ramp_quiet)": quiet, "v(dq_ramp)": quiet + kick}
+        for phase, clock_name in enumerate(("ckr", "ckf")):
+            edges = np.arange(blocks.SLICER_START + phase * UI, stop, blocks.CYCLE)
+            plot[f"v({clock_name}_ramp)"] = np.where(
+                ((t - blocks.SLICER_START - phase * UI) % blocks.CYCLE < UI) & (t >= edges[0] - 1e-12), vdd, 0.0)
+            for j in range(3):
+                k = 3 * phase + j
+                level = blocks.SLICER_FRACTIONS[j] * vddq + thresholds[k]
+                q = np.zeros_like(t)
+                for edge in edges:
+                    high = k not in stuck and np.interp(edge, t, quiet) > level
+                    q[t >= edge + 200e-12] = vdd * high
+                plot[f"v(q{k}_ramp)"] = q
+        return [plot]
+    return run, decks
+
+
+@pytest.mark.parametrize("thresholds", [
+    [21e-3, 9e-3, -3e-3, 17e-3, 10e-3, -5e-3],
+    [-63e-3, -21e-3, 44e-3, -58e-3, -26e-3, 51e-3],
+])
+def test_search_finds_offsets_far_from_the_nominal_thresholds(monkeypatch, tmp_path, thresholds):
+    run, decks = searching_bank(thresholds)
+    monkeypatch.setattr(blocks, "run", run)
+    offsets, kicks, coarse = blocks.slicer_sweep(tmp_path, "h.spice", "n.spice", 1.8, 1.8)
+    assert len(decks) == 2
+    # the fine ramp takes 1.6 mV a decision on each phase, the coarse one 18 mV
+    assert offsets == pytest.approx(thresholds, abs=0.9e-3)
+    assert coarse == pytest.approx(thresholds, abs=9.1e-3)
+    assert kicks == pytest.approx([4e-3] * 6, abs=1e-6)
+
+
+def test_search_reaches_half_the_level_spacing_and_no_further(monkeypatch, tmp_path):
+    thresholds = [150e-3, -150e-3, 0, 0, 0, 200e-3]
+    run, _ = searching_bank(thresholds)
+    monkeypatch.setattr(blocks, "run", run)
+    offsets, kicks, coarse = blocks.slicer_sweep(tmp_path, "h.spice", "n.spice", 1.8, 1.8)
+    assert offsets[:5] == pytest.approx(thresholds[:5], abs=0.9e-3)
+    assert np.isnan(offsets[5]) and np.isnan(kicks[5]) and np.isnan(coarse[5])
+    run, _ = searching_bank([-200e-3] + thresholds[1:5] + [0])
+    monkeypatch.setattr(blocks, "run", run)
+    offsets, _, coarse = blocks.slicer_sweep(tmp_path, "h.spice", "n.spice", 1.8, 1.8)
+    assert np.isnan(offsets[0]) and np.isnan(coarse[0])
+    assert offsets[3] == pytest.approx(0, abs=0.9e-3)
+
+
+def test_a_slicer_that_never_decides_high_has_no_offset(monkeypatch, tmp_path):
+    run, _ = searching_bank([20e-3, 0, 0, 20e-3, 0, 0], stuck=(3,))
+    monkeypatch.setattr(blocks, "run", run)
+    offsets, kicks, coarse = blocks.slicer_sweep(tmp_path, "h.spice", "n.spice", 1.8, 1.8)
+    assert np.isnan(offsets[3]) and np.isnan(kicks[3]) and np.isnan(coarse[3])
+    assert offsets[0] == pytest.approx(20e-3, abs=0.9e-3)
+
+
+def test_search_ramps_cover_half_the_level_spacing_at_every_supply():
+    for vddq in (1.71, 1.8, 1.89):
+        for centre, span, cycles in blocks.search_segments(vddq):
+            assert centre == 0 and span == pytest.approx(0.2 * vddq) and cycles == blocks.SLICER_SEARCH_CYCLES
+
+
+def test_fine_ramps_sit_between_the_pair_and_widen_for_it():
+    coarse = [20e-3, 5e-3, float("nan"), 12e-3, 5e-3, float("nan")]
+    segments = blocks.fine_segments(coarse)
+    assert segments[0][0] == pytest.approx(16e-3)
+    assert segments[0][1] == pytest.approx(blocks.SLICER_RAMP + 8e-3)
+    assert segments[0][1] / segments[0][2] <= blocks.SLICER_RAMP / blocks.SLICER_CYCLES + 1e-9
+    assert segments[1] == (pytest.approx(5e-3), pytest.approx(blocks.SLICER_RAMP), blocks.SLICER_CYCLES)
+    assert segments[2] == (0.0, blocks.SLICER_RAMP, blocks.SLICER_CYCLES)
+    # either slicer alone places the ramp, in both orders
+    for pair in ([-30e-3, float("nan")], [float("nan"), -30e-3]):
+        segment = blocks.fine_segments([pair[0], 0, 0, pair[1], 0, 0])[0]
+        assert segment[0] == pytest.approx(-30e-3) and segment[1] == pytest.approx(blocks.SLICER_RAMP)
+    assert blocks.fine_segments([12e-3, 0, 0, 20e-3, 0, 0])[0] == blocks.fine_segments(coarse)[0]
