@@ -352,3 +352,21 @@ def test_fine_ramps_sit_between_the_pair_and_widen_for_it():
         segment = blocks.fine_segments([pair[0], 0, 0, pair[1], 0, 0])[0]
         assert segment[0] == pytest.approx(-30e-3) and segment[1] == pytest.approx(blocks.SLICER_RAMP)
     assert blocks.fine_segments([12e-3, 0, 0, 20e-3, 0, 0])[0] == blocks.fine_segments(coarse)[0]
+
+
+def test_toggles_sit_about_each_slicer_own_threshold(monkeypatch, tmp_path):
+    decks = []
+
+    def run(deck, name, workdir, raw_names, log=print):
+        decks.append(deck)
+        raise blocks.BlockSimulationError("deck only")
+    monkeypatch.setattr(blocks, "run", run)
+    offsets = [21e-3, 10e-3, -6e-3, -18e-3, 11e-3, 4e-3]
+    with pytest.raises(blocks.BlockSimulationError):
+        blocks.slicer_clock_to_q(tmp_path, "h.spice", "n.spice", 1.8, 1.8, offsets)
+    vrefs = {line.split()[0]: float(line.split()[3]) for line in decks[0].splitlines()
+             if line.startswith("Vref") and line.split()[0].endswith("_toggle")}
+    common_modes = blocks.slicer_common_modes(1.8)
+    for k, offset in enumerate(offsets):
+        # a slicer deciding high above Vref + offset needs Vref at the common mode less its offset
+        assert vrefs[f"Vref{k}_toggle"] == pytest.approx(common_modes[2 - k % 3] - offset, abs=1e-5)
