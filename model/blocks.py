@@ -1071,9 +1071,10 @@ def slicer_memory(workdir, header_path, netlist_path, vdd, vddq, log=print):
     A cell alone lacks the kickback of its bank's neighbours, so its threshold
     is not the bank's offset, and only its shifts from one history to another
     are used. Its bisection therefore starts about the nominal threshold, near
-    which a lone cell sits (within 1 mV at tt), where the bank's high slicers
-    sit about 20 mV up. Returns {(j, history): threshold} for the thresholds j
-    (high, middle, low), each within a 0.25 mV bracket.
+    which a lone cell sits (within 1 mV at tt and at ss, 1.71 V, -40 C), where
+    the bank's high slicers sit about 21 mV up. Returns {(j, history):
+    threshold} for the thresholds j (high, middle, low), each within a 0.25 mV
+    bracket.
     """
     centres = {(j, history): 0.0 for j in range(3) for history in MEMORY_HISTORIES}
     rounds = itertools.count()
