@@ -847,6 +847,23 @@ High slicers at ss and -40 C after the low slicer's mend
    = 0, keeps a nominal threshold for that slicer and closes its eye. The
    high slicers themselves are not mended.
 
+Model slicer ramps narrower than the bank's offsets
+   Since rx_slicer_low's low-Vt pair, the high slicers sit 22 to 30 mV
+   above their nominal Vref in the bank (offsets of 22.9 and 22.1 mV at tt
+   and 29.7 and 28.9 mV at ss, 1.71 V, -40 C, the kick at the clock
+   included, from the new measure below on the schematic). The model's offset ramp spanned only
+   +-12 mV about each nominal threshold and its clock-to-q toggles sat about
+   the nominal Vref, so in the whole CI run of commit e90618e it found no
+   flip for slicers 0 and 3 (and 1 and 4 at ff_cold), closed their eyes and
+   printed a read eye at 1e-12 of 0.0 mV at every corner. A coarse ramp now
+   runs half the level spacing either side of each nominal threshold (18 mV
+   a decision at 1.8 V), and a fine ramp of 32 mV (1.6 mV a decision) is
+   then placed about the flips that it found. The toggles sit only about
+   each slicer's own threshold. The three decks took 135 s in the model
+   bench at tt (commit f6b3e59) and 160 s in ``make lane-ss-cold`` (commit
+   9a0f2ab), both at a load average of 8 to 10. The memory deck's lone
+   cells sit within 1 mV of nominal at both, so its bisection stays there.
+
 Logic flow
 ----------
 
