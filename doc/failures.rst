@@ -486,6 +486,17 @@ Strobe sweep in one transient
    end reads within 1.04 ps of its place in the sweep at every corner (model
    bench).
 
+Ramp write eye below 60 mV at the hot end
+   On the -40 to 105 C ramp at tt (model bench, commit 78221f1, model
+   estimate) the worst write eye at 1e-12 was
+   57.6 mV, after three retrainings at 101.3, 102.3 and 104.4 C that left
+   the middle write Vref on code 35. At 104 C codes 33 and 34 give 78.4
+   and 73.6 mV. The write-Vref step finds the eye by write and read-back
+   through the model's noise, and it leaves the middle threshold about one
+   code above the centre of the eye at 1e-12 over the whole ramp, where
+   each further code costs 16 mV. Not mended; the write step's centring or
+   the transmit strobe trim of the design review must give the margin.
+
 Logic
 -----
 
@@ -847,6 +858,23 @@ High slicers at ss and -40 C after the low slicer's mend
    = 0, keeps a nominal threshold for that slicer and closes its eye. The
    high slicers themselves are not mended.
 
+Model slicer ramps narrower than the bank's offsets
+   Since rx_slicer_low's low-Vt pair, the high slicers sit 22 to 30 mV
+   above their nominal Vref in the bank (offsets of 22.9 and 22.1 mV at tt
+   and 29.7 and 28.9 mV at ss, 1.71 V, -40 C, the kick at the clock
+   included, from the new measure below on the schematic). The model's offset ramp spanned only
+   +-12 mV about each nominal threshold and its clock-to-q toggles sat about
+   the nominal Vref, so in the whole CI run of commit e90618e it found no
+   flip for slicers 0 and 3 (and 1 and 4 at ff_cold), closed their eyes and
+   printed a read eye at 1e-12 of 0.0 mV at every corner. A coarse ramp now
+   runs half the level spacing either side of each nominal threshold (18 mV
+   a decision at 1.8 V), and a fine ramp of 32 mV (1.6 mV a decision) is
+   then placed about the flips that it found. The toggles sit only about
+   each slicer's own threshold. The three decks took 135 s in the model
+   bench at tt (commit f6b3e59) and 160 s in ``make lane-ss-cold`` (commit
+   9a0f2ab), both at a load average of 8 to 10. The memory deck's lone
+   cells sit within 1 mV of nominal at both, so its bisection stays there.
+
 Logic flow
 ----------
 
@@ -898,6 +926,7 @@ Pin access twice in the flow
    moved cells, about 20 minutes each on two threads for this design.
    Global routing now works from the pin shapes (``flow/global_route.tcl``),
    so pin access runs once.
+
 Drawn slicer bank
 -----------------
 
