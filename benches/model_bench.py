@@ -4,6 +4,7 @@ import concurrent.futures
 import importlib.util
 import os
 import pathlib
+import queue
 import sys
 import time
 
@@ -82,9 +83,9 @@ def characterise(workdir, vdd, vddq, corner, temp, zq_codes=None, figures=None):
     started = time.time()
 
     # Two ngspice runs at once, one thread each: the driver side here and the
-    # receiver side in a second thread, each in its own folder. The receiver
-    # side waits for the ZQ codes and the strobe's arrival before it runs its
-    # half of the strobe sweep.
+    # receiver side in a second thread, each in its own folder. Once the ZQ
+    # codes and the strobe's pad record are known, both sides take the decks
+    # that are left from one queue, so neither waits long for the other.
     drive_dir, receive_dir = workdir / "drive", workdir / "receive"
     drive_dir.mkdir(exist_ok=True)
     receive_dir.mkdir(exist_ok=True)
@@ -94,15 +95,16 @@ def characterise(workdir, vdd, vddq, corner, temp, zq_codes=None, figures=None):
         receiver = pool.submit(receive_side, (receive_dir, header, netlist), channel_path, vdd, vddq, params,
                                receive_figures, strobe_ready)
         try:
-            zq_pu, zq_pd, first, load = drive_side((drive_dir, header, netlist), channel_path, vdd, vddq, params,
-                                                   drive_figures, strobe_ready, zq_codes)
+            zq_pu, zq_pd, results = drive_side((drive_dir, header, netlist), channel_path, vdd, vddq, params,
+                                               drive_figures, strobe_ready, zq_codes)
         except BaseException as error:
             if not strobe_ready.done():
                 strobe_ready.set_exception(error)
             raise
-        second = receiver.result()
+        receiver.result()
 
-    arrival, _, alone = strobe_ready.result()
+    _, alone, _ = strobe_ready.result()
+    first, second, load = results["strobe_sweep_first"], results["strobe_sweep_second"], results["strobe_load"]
     lumped, checks = join_sweeps(first[1], second[1])
     drive_figures["strobe_sweep_settling_ps"] = checks["settling"] * 1e12
     drive_figures["strobe_sweep_against_alone_ps"] = (lumped[STROBE_CHECK_CODE] - alone[0]) * 1e12
@@ -127,7 +129,7 @@ def characterise(workdir, vdd, vddq, corner, temp, zq_codes=None, figures=None):
 
 
 def drive_side(sims, channel_path, vdd, vddq, params, figures, strobe_ready, zq_codes=None):
-    """ZQ, the strobe's arrival, the first half of the strobe sweep and the read and write edges."""
+    """ZQ and the strobe's pad record, then a share of the decks left; returns the ZQ codes and the strobe results."""
     workdir, header, netlist = sims
 
     # ZQ replica and comparator, and a driver segment against its replica
@@ -146,47 +148,98 @@ def drive_side(sims, channel_path, vdd, vddq, params, figures, strobe_ready, zq_
             log(f"{name} is not finite: a segment leg does not conduct as its replica does")
 
     # strobe receiver at the ZQ codes
-    # One code alone places the sweep's code changes. The sweep is split in two
-    # transients, the first ending by holding the check code for two more
-    # windows, which shows how far a window after a code change is from settled.
-    # The delay drifts for about 150 ns after the strobe starts (5.7 ps in the
-    # first window at tt), so the second transient holds code 63 for its lead
-    # and then steps down, leaving its early windows to the codes that training
-    # uses least, as the first does.
-    arrival, alone = blocks.strobe_codes(*sims, channel_path, vdd, vddq, zq_pu, zq_pd,
-                                         codes=[STROBE_CHECK_CODE], log=log)
-    strobe_ready.set_result((arrival, (zq_pu, zq_pd), alone))
-    first = blocks.strobe_sweep(*sims, channel_path, vdd, vddq, zq_pu, zq_pd, arrival,
-                                codes=sweep_halves()[0], name="strobe_sweep_first", log=log)
+    # One code alone on the real ODT places the sweep's code changes and
+    # records the pads, which the sweeps replay without the drivers that took
+    # four fifths of their time.
+    arrival, alone, record = blocks.strobe_codes(*sims, channel_path, vdd, vddq, zq_pu, zq_pd,
+                                                 codes=[STROBE_CHECK_CODE], log=log)
+    results = {}
+    tasks = queue.SimpleQueue()
+    for task in edge_tasks(channel_path, vdd, vddq, params, figures, (zq_pu, zq_pd), (arrival, record), results):
+        tasks.put(task)
+    strobe_ready.set_result((arrival, alone, tasks))
+    run_tasks(tasks, sims)
+    return zq_pu, zq_pd, results
 
-    read = blocks.read_edges(*sims, channel_path, vdd, vddq, zq_pu, zq_pd, log=log)
-    params.edge_dt_s = blocks.EDGE_DT
-    params.read_levels_v = read["levels"]
-    params.read_step = [float(x) for x in read["step"]]
-    for s, level in enumerate(read["levels"]):
-        figures[f"read_level{s}_v"] = level
 
-    write = blocks.write_edges(*sims, channel_path, vdd, vddq, zq_pu, zq_pd, log=log)
-    params.write_levels_v = write["levels"]
-    params.write_rise_v = [[float(x) for x in wave] for wave in write["rise"]]
-    params.write_fall_v = [[float(x) for x in wave] for wave in write["fall"]]
-    params.write_input_delay_s = write["input_delay"]
-    figures["write_input_delay_ps"] = write["input_delay"] * 1e12
-    for s, level in enumerate(write["levels"]):
-        figures[f"write_level{s}_v"] = level
-    crossing, spread = blocks.write_strobe(*sims, channel_path, vdd, vddq, zq_pu, zq_pd, log=log)
-    params.write_sample_s = 0.5 * params.ui_s + crossing
-    figures["write_strobe_crossing_spread_ps"] = spread * 1e12
+def edge_tasks(channel_path, vdd, vddq, params, figures, zq_codes, strobe, results):
+    """The decks that need the ZQ codes and the strobe's pad record, longest first.
 
-    # the bank's and rx_demux's clock load against the sweep's lumped one
-    load = blocks.strobe_load_delta(*sims, channel_path, vdd, vddq, zq_pu, zq_pd, arrival, log=log)
-    for code, delta in zip(*load):
-        figures[f"strobe_load_delta_code{code:02d}_ps"] = delta * 1e12
-    return zq_pu, zq_pd, first, load
+    Each task takes the folder and netlists of the side that runs it. The
+    strobe sweep is split in two transients, the first ending by holding the
+    check code for two more windows, which shows how far a window after a code
+    change is from settled. The delay drifts for about 150 ns after the strobe
+    starts (5.7 ps in the first window at tt), so the second transient holds
+    code 63 for its lead and then steps down, leaving its early windows to the
+    codes that training uses least, as the first does.
+    """
+    zq_pu, zq_pd = zq_codes
+    arrival, record = strobe
+    halves = sweep_halves()
+
+    def strobe_load(sims):
+        # the bank's and rx_demux's clock load against the sweep's lumped one
+        results["strobe_load"] = blocks.strobe_load_delta(*sims, vdd, vddq, record, arrival, log=log)
+        for code, delta in zip(*results["strobe_load"]):
+            figures[f"strobe_load_delta_code{code:02d}_ps"] = delta * 1e12
+
+    def sweep(half, name):
+        def task(sims):
+            results[name] = blocks.strobe_sweep(*sims, vdd, vddq, record, arrival, codes=halves[half], name=name,
+                                                log=log)
+        return task
+
+    def write_edges(sims):
+        write = blocks.write_edges(*sims, channel_path, vdd, vddq, zq_pu, zq_pd, log=log)
+        params.write_levels_v = write["levels"]
+        params.write_rise_v = [[float(x) for x in wave] for wave in write["rise"]]
+        params.write_fall_v = [[float(x) for x in wave] for wave in write["fall"]]
+        params.write_input_delay_s = write["input_delay"]
+        figures["write_input_delay_ps"] = write["input_delay"] * 1e12
+        for s, level in enumerate(write["levels"]):
+            figures[f"write_level{s}_v"] = level
+
+    def write_strobe(sims):
+        crossing, spread = blocks.write_strobe(*sims, channel_path, vdd, vddq, zq_pu, zq_pd, log=log)
+        params.write_sample_s = 0.5 * params.ui_s + crossing
+        figures["write_strobe_crossing_spread_ps"] = spread * 1e12
+
+    def read_edges(sims):
+        read = blocks.read_edges(*sims, channel_path, vdd, vddq, zq_pu, zq_pd, log=log)
+        params.edge_dt_s = blocks.EDGE_DT
+        params.read_levels_v = read["levels"]
+        params.read_step = [float(x) for x in read["step"]]
+        for s, level in enumerate(read["levels"]):
+            figures[f"read_level{s}_v"] = level
+
+    return [strobe_load, sweep(0, "strobe_sweep_first"), sweep(1, "strobe_sweep_second"), write_edges,
+            write_strobe, read_edges]
+
+
+def run_tasks(tasks, sims):
+    """Run queued tasks on one side until the queue is empty.
+
+    A task that fails empties the queue first, so the other side stops after
+    its own task and the bench ends early.
+    """
+    while True:
+        try:
+            task = tasks.get_nowait()
+        except queue.Empty:
+            return
+        try:
+            task(sims)
+        except BaseException:
+            while True:
+                try:
+                    tasks.get_nowait()
+                except queue.Empty:
+                    break
+            raise
 
 
 def receive_side(sims, channel_path, vdd, vddq, params, figures, strobe_ready):
-    """Vref DACs, slicers and the second half of the strobe sweep."""
+    """Vref DACs and slicers, then a share of the decks left."""
 
     # Vref DACs
     curves = blocks.dac_transfer(*sims, vdd, vddq, log=log)
@@ -251,9 +304,8 @@ def receive_side(sims, channel_path, vdd, vddq, params, figures, strobe_ready):
         figures[f"slicer_memory_mv_{name}_after_lows"] = shifts[j][0] * 1e3
         figures[f"slicer_memory_mv_{name}_after_highs"] = shifts[j][1] * 1e3
 
-    arrival, (zq_pu, zq_pd), _ = strobe_ready.result()
-    return blocks.strobe_sweep(*sims, channel_path, vdd, vddq, zq_pu, zq_pd, arrival,
-                               codes=sweep_halves()[1], name="strobe_sweep_second", log=log)
+    _, _, tasks = strobe_ready.result()
+    run_tasks(tasks, sims)
 
 
 def resolution_figures(params):

@@ -1,4 +1,5 @@
 import itertools
+import os
 import pathlib
 import subprocess
 import time
@@ -85,18 +86,23 @@ def run(deck, name, workdir, raw_names, log=print):
     path = workdir / f"{name}.sp"
     path.write_text(deck)
     started = time.time()
-    result = subprocess.run(["ngspice", "-b", str(path)], cwd=workdir, capture_output=True, text=True)
-    output = result.stdout + result.stderr
-    (workdir / f"{name}.log").write_text(output)
+    log_path = workdir / f"{name}.log"
+    with open(log_path, "w") as output_file:
+        process = subprocess.Popen(["ngspice", "-b", str(path)], cwd=workdir, stdout=output_file,
+                                   stderr=subprocess.STDOUT, text=True)
+        # wait4 gives this run's own CPU time, where two runs share the process
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    output = log_path.read_text()
     missing = [raw for raw in raw_names if not (workdir / raw).exists()]
-    failed = result.returncode != 0 or bool(missing)
+    failed = process.returncode != 0 or bool(missing)
     for marker in ("simulation(s) aborted", "Error:", "error:", "doAnalyses:", "Timestep too small"):
         if marker in output:
             failed = True
     if failed:
         tail = "\n".join(output.splitlines()[-25:])
         raise BlockSimulationError(f"ngspice {name} failed\n{tail}")
-    log(f"{name}: {time.time() - started:.0f} s")
+    log(f"{name}: {time.time() - started:.0f} s, {usage.ru_utime + usage.ru_stime:.0f} CPU-s")
     return [rawfile.read(workdir / raw) for raw in raw_names]
 
 
@@ -216,19 +222,24 @@ def _code_lines(zq_pu, zq_pd, vdd):
     return static_bits("zq_pu", zq_pu, 5, vdd) + static_bits("zq_pd", zq_pd, 5, vdd)
 
 
-def _strobe_receive_side(vdd, vddq, dly_code, ren_points, dly_lines=None, real_load=False):
-    """Strobe pads with ODT, rx_strobe at one delay code (or on dly_lines) and its clock loads.
+def _strobe_receive_side(vdd, vddq, dly_code, ren_points, dly_lines=None, real_load=False, record=None):
+    """Strobe pads, rx_strobe at one delay code (or on dly_lines) and its clock loads.
 
-    With real_load a second rx_strobe on the same pads and codes drives the
-    slice's own bank and rx_demux (ckr_real, ckf_real).
+    The pads are driven through the channels against the ODT, or with a
+    record from strobe_codes replayed on them. With real_load a second
+    rx_strobe on the same pads and codes drives the slice's own bank and
+    rx_demux (ckr_real, ckf_real).
     """
-    text = ("Xdrvt lo lo lo lo lo lo odt_en zq_pu0 zq_pu1 zq_pu2 zq_pu3 zq_pu4 zq_pd0 zq_pd1 zq_pd2 zq_pd3"
-            " zq_pd4 dqs_t vdd vddq 0 tx_driver\n"
-            "Xdrvc lo lo lo lo lo lo odt_en zq_pu0 zq_pu1 zq_pu2 zq_pu3 zq_pu4 zq_pd0 zq_pd1 zq_pd2 zq_pd3"
-            " zq_pd4 dqs_c vdd vddq 0 tx_driver\n")
+    if record is None:
+        text = ("Xdrvt lo lo lo lo lo lo odt_en zq_pu0 zq_pu1 zq_pu2 zq_pu3 zq_pu4 zq_pd0 zq_pd1 zq_pd2 zq_pd3"
+                " zq_pd4 dqs_t vdd vddq 0 tx_driver\n"
+                "Xdrvc lo lo lo lo lo lo odt_en zq_pu0 zq_pu1 zq_pu2 zq_pu3 zq_pu4 zq_pd0 zq_pd1 zq_pd2 zq_pd3"
+                " zq_pd4 dqs_c vdd vddq 0 tx_driver\n"
+                "Xch_dqs_t dqs_t dqs_t_far 0 channel\nXch_dqs_c dqs_c dqs_c_far 0 channel\n")
+    else:
+        text = replay_sources(record)
     text += ("Xpad_dqs_t dqs_t rx_dqs_t vddq 0 pad_esd\nXpad_dqs_c dqs_c rx_dqs_c vddq 0 pad_esd\n"
-             "Cw_rx_dqs_t rx_dqs_t 0 15f\nCw_rx_dqs_c rx_dqs_c 0 15f\n"
-             "Xch_dqs_t dqs_t dqs_t_far 0 channel\nXch_dqs_c dqs_c dqs_c_far 0 channel\n")
+             "Cw_rx_dqs_t rx_dqs_t 0 15f\nCw_rx_dqs_c rx_dqs_c 0 15f\n")
     text += static_bits("dly", dly_code, 6, vdd) if dly_lines is None else dly_lines
     text += f"Vren ren_src 0 {pwl(ren_points)}\nRren ren_src ren {R_LOGIC}\n"
     text += "Xstrobe rx_dqs_t rx_dqs_c ren dly0 dly1 dly2 dly3 dly4 dly5 ckr ckf vdd 0 rx_strobe\n"
@@ -337,7 +348,14 @@ def read_edges(workdir, header_path, netlist_path, channel_path, vdd, vddq, zq_p
 
 # STROBE RECEIVER
 
-STROBE_CYCLES = 3
+STROBE_PARK = 1e-9
+STROBE_START = 2.5e-9           # first source rise after the park
+# The sweeps force the pads with the first REPLAY_LEAD cycles that strobe_codes
+# records on the real ODT and then repeat the last of them. The pads settle
+# within 0.1 ps by then, and two more cycles keep the end of the record clear
+# of the source stopping.
+REPLAY_LEAD = 12
+STROBE_CYCLES = REPLAY_LEAD + 2
 
 
 def strobe_codes_deck(title, header_path, netlist_path, channel_path, vdd, vddq, zq_pu, zq_pd):
@@ -347,7 +365,7 @@ def strobe_codes_deck(title, header_path, netlist_path, channel_path, vdd, vddq,
     text += f"Vvdd vdd 0 {vdd}\nVvddq vddq 0 {vddq}\n"
     text += f"Rlo lo 0 {R_STATIC}\nVodt odt_src 0 {vdd}\nRodt odt_src odt_en {R_STATIC}\n"
     text += _code_lines(zq_pu, zq_pd, vdd)
-    true_points, complement_points, rises = strobe_sources(vddq, 1e-9, 2.5e-9, STROBE_CYCLES)
+    true_points, complement_points, rises = strobe_sources(vddq, STROBE_PARK, STROBE_START, STROBE_CYCLES)
     text += f"Vsrc_dqs_t src_dqs_t 0 {pwl(true_points)}\nVsrc_dqs_c src_dqs_c 0 {pwl(complement_points)}\n"
     text += f"Vsrc_dq src_dq 0 {vddq}\n"
     text += _strobe_receive_side(vdd, vddq, 0, [(0, 0), (0.5e-9, 0), (0.5e-9 + EDGE, vdd)])
@@ -358,11 +376,12 @@ def strobe_codes_deck(title, header_path, netlist_path, channel_path, vdd, vddq,
 
 def strobe_codes(workdir, header_path, netlist_path, channel_path, vdd, vddq, zq_pu, zq_pd,
                  codes=range(64), log=print):
-    """Read strobe arrival at our pads and rx_strobe's delay for each code.
+    """Read strobe arrival at our pads and rx_strobe's delay for each code, on the real ODT.
 
-    Returns (arrival, delays): the source edge start to the pad crossing, and
-    for each code the pad crossing to the ckr and ckf rises, averaged over the
-    last two cycles.
+    Returns (arrival, delays, record): the source edge start to the pad
+    crossing; for each code the pad crossing to the ckr and ckf rises,
+    averaged over the last two cycles; and the pad waves of the first code
+    for the sweeps to replay.
     """
     codes = list(codes)
     name = "strobe_codes"
@@ -396,15 +415,57 @@ def strobe_codes(workdir, header_path, netlist_path, channel_path, vdd, vddq, zq
             measured.append(_first_after(ckr, pad_rise, f"ckr at code {code}") - pad_rise)
             measured.append(_first_after(ckf, pad_fall, f"ckf at code {code}") - pad_fall)
         delays.append(float(np.mean(measured)))
-    return float(np.mean(arrivals)), np.array(delays)
+    return float(np.mean(arrivals)), np.array(delays), pad_record(plots[0])
+
+
+def pad_record(plot, lead=REPLAY_LEAD, start=STROBE_START, step=EDGE_DT):
+    """The strobe pads' waves up to the lead's last source rise, on an even grid.
+
+    Returns (times, true, complement). A run that ends before it raises.
+    """
+    t = np.asarray(plot["time"], dtype=float)
+    count = int(round((start + lead * CYCLE) / step))
+    if t.size < 2 or t[-1] < count * step:
+        raise BlockSimulationError(f"pad record: the run ends before the {lead} cycles to replay")
+    times = np.arange(count + 1) * step
+    return times, np.interp(times, t, plot["v(dqs_t)"]), np.interp(times, t, plot["v(dqs_c)"])
+
+
+def _table(times, values, per_line=6):
+    pairs = [f"{t:.6e}, {v:.6g}" for t, v in zip(times, values)]
+    return ",\n+ ".join(", ".join(pairs[k:k + per_line]) for k in range(0, len(pairs), per_line))
+
+
+def replay_sources(record):
+    """Sources that force dqs_t and dqs_c to a pad record and then repeat its last cycle.
+
+    The table sits in a B source, because a PWL source puts a breakpoint at
+    every point and each one cuts the time step.
+    """
+    times, true, complement = (np.asarray(x, dtype=float) for x in record)
+    step = times[1] - times[0] if times.size > 1 else 0.0
+    per_cycle = int(round(CYCLE / step)) if step > 0 else 0
+    if (times.size <= per_cycle or per_cycle < 2 or true.shape != times.shape or complement.shape != times.shape
+            or np.any(np.abs(np.diff(times) - step) > 1e-3 * step) or abs(per_cycle * step - CYCLE) > 1e-3 * step
+            or not (np.all(np.isfinite(true)) and np.all(np.isfinite(complement)))):
+        raise ValueError("a pad record needs two finite waves on one even grid longer than a strobe cycle")
+    end = times[-1]
+    repeat = end - CYCLE
+    phase = f"time - {repeat:.6e} - {CYCLE:.6e} * floor((time - {repeat:.6e}) / {CYCLE:.6e})"
+    text = ""
+    for side, wave in (("t", true), ("c", complement)):
+        # the repeated cycle closes on its own first value, so it joins itself without a step
+        cycle = np.append(wave[-per_cycle - 1:-1], wave[-per_cycle - 1])
+        text += (f"Breplay_{side} dqs_{side} 0 V = time < {end:.6e}\n+ ? pwl(time, {_table(times, wave)})\n"
+                 f"+ : pwl({phase},\n+ {_table(times[:per_cycle + 1], cycle)})\n")
+    return text
 
 
 STROBE_WINDOW = 4              # strobe cycles at each code of the sweep; the last one is measured
 
 
-def strobe_sweep_deck(title, header_path, netlist_path, channel_path, vdd, vddq, zq_pu, zq_pd, codes, arrival,
-                      real_load=False):
-    """The read strobe deck with the ODT drivers, its delay code stepping once a window.
+def strobe_sweep_deck(title, header_path, netlist_path, vdd, vddq, codes, arrival, record, real_load=False):
+    """rx_strobe on the replayed pads, its delay code stepping once a window.
 
     A code changes 0.1 ns before the pad rise of its window's second cycle,
     so the edges still in the line from the window before (up to about 1.7 ns
@@ -415,20 +476,13 @@ def strobe_sweep_deck(title, header_path, netlist_path, channel_path, vdd, vddq,
     edge entering the line behind it.
     Returns the deck and the source rise of each window's measured cycle.
     """
-    text = header(title, header_path, netlist_path, [channel_path, ROOT / "benches" / "dram_model.sp"])
+    text = header(title, header_path, netlist_path)
     text += f"Vvdd vdd 0 {vdd}\nVvddq vddq 0 {vddq}\n"
-    text += f"Rlo lo 0 {R_STATIC}\nVodt odt_src 0 {vdd}\nRodt odt_src odt_en {R_STATIC}\n"
-    text += _code_lines(zq_pu, zq_pd, vdd)
-    first = 2.5e-9
-    true_points, complement_points, rises = strobe_sources(vddq, 1e-9, first, STROBE_WINDOW * len(codes) + 1)
-    text += f"Vsrc_dqs_t src_dqs_t 0 {pwl(true_points)}\nVsrc_dqs_c src_dqs_c 0 {pwl(complement_points)}\n"
-    text += f"Vsrc_dq src_dq 0 {vddq}\n"
+    _, _, rises = strobe_sources(vddq, STROBE_PARK, STROBE_START, STROBE_WINDOW * len(codes) + 1)
     text += _strobe_receive_side(vdd, vddq, codes[0], [(0, 0), (0.5e-9, 0), (0.5e-9 + EDGE, vdd)],
                                  dly_lines=swept_code_lines("dly", codes, 6, vdd, [
                                      rises[STROBE_WINDOW * w + 1] + arrival - 0.1e-9 - EDGE / 2
-                                     for w in range(len(codes))]), real_load=real_load)
-    text += "Xdram dq_far dqs_t_far dqs_c_far src_dq src_dqs_t src_dqs_c vddq 0 dram_read\n"
-    text += "Rdq_far dq_far vddq 60\n"
+                                     for w in range(len(codes))]), real_load=real_load, record=record)
     return text, [rises[STROBE_WINDOW * w + STROBE_WINDOW - 1] for w in range(len(codes))]
 
 
@@ -442,20 +496,22 @@ def swept_code_lines(prefix, codes, bits, vdd, starts):
     return text
 
 
-def strobe_sweep(workdir, header_path, netlist_path, channel_path, vdd, vddq, zq_pu, zq_pd, arrival,
+def strobe_sweep(workdir, header_path, netlist_path, vdd, vddq, record, arrival,
                  codes=range(64), name="strobe_sweep", log=print):
-    """rx_strobe's delay at each code on the real ODT, every code in one transient.
+    """rx_strobe's delay at each code on the replayed pads, every code in one transient.
 
-    arrival is the strobe's source edge to pad crossing time from strobe_codes,
-    which places the code changes. Returns (arrival, delays) as strobe_codes does,
-    the arrival averaged over the measured cycles.
+    record and arrival come from strobe_codes: the pads on the real ODT and the
+    strobe's source edge to pad crossing time, which places the code changes.
+    Returns (arrival, delays) as strobe_codes does, the arrival averaged over
+    the measured cycles.
     """
     codes = list(codes)
     deck, measured = strobe_sweep_deck("rx_strobe delay swept over the codes", header_path, netlist_path,
-                                       channel_path, vdd, vddq, zq_pu, zq_pd, codes, arrival)
+                                       vdd, vddq, codes, arrival, record)
     stop = measured[-1] + CYCLE + UI + 4e-9
     deck += ".save v(dqs_t) v(dqs_c) v(ckr) v(ckf)\n"
-    deck += control([f"tran 2p {stop:.4e} 0 {2 * EDGE_DT:.3e}", "linearize v(dqs_t) v(dqs_c) v(ckr) v(ckf)",
+    deck += control([f"tran 2p {stop:.4e} 0 {2 * EDGE_DT:.3e}",
+                     "linearize v(dqs_t) v(dqs_c) v(ckr) v(ckf)",
                      f"write {name}.raw v(dqs_t) v(dqs_c) v(ckr) v(ckf)"], options="klu")
     plot = run(deck, name, workdir, [f"{name}.raw"], log)[0]
     return sweep_delays(plot, codes, measured, arrival, vdd, vddq)
@@ -470,7 +526,7 @@ def strobe_sweep(workdir, header_path, netlist_path, channel_path, vdd, vddq, zq
 LOAD_DELTA_CODES = (0, 32, 63)
 
 
-def strobe_load_delta(workdir, header_path, netlist_path, channel_path, vdd, vddq, zq_pu, zq_pd, arrival,
+def strobe_load_delta(workdir, header_path, netlist_path, vdd, vddq, record, arrival,
                       codes=LOAD_DELTA_CODES, log=print):
     """Delay with the slice's own bank and rx_demux less the delay with the lumped load, at a few codes.
 
@@ -478,7 +534,7 @@ def strobe_load_delta(workdir, header_path, netlist_path, channel_path, vdd, vdd
     """
     codes = list(codes)
     deck, measured = strobe_sweep_deck("rx_strobe with its real clock load", header_path, netlist_path,
-                                       channel_path, vdd, vddq, zq_pu, zq_pd, codes, arrival, real_load=True)
+                                       vdd, vddq, codes, arrival, record, real_load=True)
     stop = measured[-1] + CYCLE + UI + 4e-9
     waves = "v(dqs_t) v(dqs_c) v(ckr) v(ckf) v(ckr_real) v(ckf_real)"
     deck += f".save {waves}\n"

@@ -204,6 +204,68 @@ def test_sweep_split_outside_the_codes_fails():
             bench().sweep_halves(split, lead, check)
 
 
+# DECKS SHARED BY BOTH SIDES
+
+def test_two_sides_run_every_queued_task_once():
+    import queue
+    import threading
+    module = bench()
+    tasks, ran, lock = queue.SimpleQueue(), [], threading.Lock()
+    for k in range(7):
+        def task(sims, k=k):
+            with lock:
+                ran.append((k, sims))
+        tasks.put(task)
+    other = threading.Thread(target=module.run_tasks, args=(tasks, "receive"))
+    other.start()
+    module.run_tasks(tasks, "drive")
+    other.join()
+    assert sorted(k for k, _ in ran) == list(range(7))
+    assert {sims for _, sims in ran} <= {"drive", "receive"}
+
+
+def test_a_failing_task_empties_the_queue_and_raises():
+    import queue
+    module = bench()
+    tasks, ran = queue.SimpleQueue(), []
+
+    def fails(sims):
+        raise RuntimeError("deck failed")
+
+    tasks.put(lambda sims: ran.append(1))
+    tasks.put(fails)
+    tasks.put(lambda sims: ran.append(3))
+    with pytest.raises(RuntimeError):
+        module.run_tasks(tasks, "drive")
+    assert ran == [1] and tasks.empty()
+
+
+def test_edge_tasks_start_with_the_longest_and_fill_the_results(monkeypatch):
+    module = bench()
+    calls = []
+
+    def strobe_sweep(*args, codes, name, log):
+        calls.append(name)
+        return 2.1e-9, np.full(len(codes), 500e-12)
+
+    def strobe_load_delta(*args, log):
+        calls.append("strobe_load")
+        return [0, 32, 63], np.array([10e-12, 11e-12, 12e-12])
+
+    monkeypatch.setattr(module.blocks, "strobe_sweep", strobe_sweep)
+    monkeypatch.setattr(module.blocks, "strobe_load_delta", strobe_load_delta)
+    results, figures = {}, {}
+    tasks = module.edge_tasks("channel.sp", 1.8, 1.8, ModelParams("tt", 1.8, 1.8, 27.0), figures, (13, 12), (2.1e-9, None), results)
+    for task in tasks[:3]:
+        task(("folder", "header", "netlist"))
+    assert calls == ["strobe_load", "strobe_sweep_first", "strobe_sweep_second"]
+    assert sorted(results) == ["strobe_load", "strobe_sweep_first", "strobe_sweep_second"]
+    assert len(results["strobe_sweep_first"][1]) == len(module.sweep_halves()[0])
+    assert len(results["strobe_sweep_second"][1]) == len(module.sweep_halves()[1])
+    assert figures["strobe_load_delta_code32_ps"] == pytest.approx(11.0)
+    assert len(tasks) == 6
+
+
 # WRITE MARGIN SCAN
 
 def ideal_write_params(sample_s=400e-12):

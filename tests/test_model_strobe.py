@@ -15,9 +15,16 @@ ARRIVAL = 2.1e-9
 LONGEST = 1.7e-9                # longest rx_strobe delay the windows allow
 
 
-def sweep_deck(codes, arrival=ARRIVAL):
-    return blocks.strobe_sweep_deck("test", "header.spice", "cells.spice", "channel.sp", 1.8, 1.8, 13, 13,
-                                    codes, arrival)
+def sine_record(lead=blocks.REPLAY_LEAD, step=blocks.EDGE_DT, period=blocks.CYCLE):
+    """A pad record of a sine of the strobe's period, the complement its negative."""
+    times = np.arange(int(round((blocks.STROBE_START + lead * blocks.CYCLE) / step)) + 1) * step
+    true = 0.9 + 0.3 * np.sin(2 * np.pi * times / period)
+    return times, true, 1.8 - true
+
+
+def sweep_deck(codes, arrival=ARRIVAL, real_load=False):
+    return blocks.strobe_sweep_deck("test", "header.spice", "cells.spice", 1.8, 1.8, codes, arrival, sine_record(),
+                                    real_load=real_load)
 
 
 def code_at(deck, time):
@@ -103,8 +110,7 @@ def test_sweep_decks_carry_the_lumped_load_alone():
 
 
 def test_load_deck_drives_the_bank_and_demultiplexer_from_a_second_receiver():
-    deck, _ = blocks.strobe_sweep_deck("test", "header.spice", "cells.spice", "channel.sp", 1.8, 1.8, 13, 13,
-                                       [0, 32, 63], ARRIVAL, real_load=True)
+    deck, _ = sweep_deck([0, 32, 63], real_load=True)
     bank, demux, strobes = load_lines(deck)
     assert len(bank) == 1 and len(demux) == 1 and len(strobes) == 2
     lumped, real = strobes
@@ -158,3 +164,93 @@ def test_corrected_delays_interpolate_the_load_between_codes():
 def test_garbled_load_differences_fail(codes, deltas):
     with pytest.raises(ValueError):
         blocks.corrected_delays(np.zeros(64), codes, deltas)
+
+
+# PAD RECORD AND REPLAY
+
+def test_pad_record_ends_on_the_lead_and_keeps_the_waves():
+    t = np.linspace(0, 30e-9, 3001)
+    plot = {"time": t, "v(dqs_t)": 1e8 * t, "v(dqs_c)": 2.0 - 1e8 * t}
+    times, true, complement = blocks.pad_record(plot)
+    end = blocks.STROBE_START + blocks.REPLAY_LEAD * blocks.CYCLE
+    assert times[-1] == pytest.approx(end) and np.diff(times) == pytest.approx(blocks.EDGE_DT)
+    assert true == pytest.approx(1e8 * times) and complement == pytest.approx(2.0 - 1e8 * times)
+
+
+def test_pad_record_of_a_run_that_ends_early_fails():
+    t = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(blocks.BlockSimulationError):
+        blocks.pad_record({"time": t, "v(dqs_t)": t, "v(dqs_c)": t})
+
+
+def replayed(record, stop, tmp_path):
+    """The replay sources alone in ngspice, sampled every 10 ps."""
+    deck = "replay test\n" + blocks.replay_sources(record) + "Rt dqs_t 0 1k\nRc dqs_c 0 1k\n"
+    deck += (f".control\ntran 1p {stop:.4e} 0 10p\nlinearize v(dqs_t) v(dqs_c)\n"
+             "write replay.raw v(dqs_t) v(dqs_c)\n.endc\n.end\n")
+    return blocks.run(deck, "replay", tmp_path, ["replay.raw"], log=lambda message: None)[0]
+
+
+def test_replay_follows_the_record_and_repeats_its_last_cycle(tmp_path):
+    record = sine_record()
+    end = record[0][-1]
+    plot = replayed(record, end + 6 * blocks.CYCLE, tmp_path)
+    t = plot["time"]
+    expected = 0.9 + 0.3 * np.sin(2 * np.pi * t / blocks.CYCLE)
+    assert np.max(np.abs(plot["v(dqs_t)"] - expected)) < 2e-3
+    assert np.max(np.abs(plot["v(dqs_c)"] - (1.8 - expected))) < 2e-3
+    assert t[-1] > end + 5 * blocks.CYCLE
+
+
+def test_replay_repeats_the_last_cycle_of_a_record_that_changes(tmp_path):
+    times, true, complement = sine_record()
+    growth = 1 + times / times[-1]
+    record = (times, 0.9 + (true - 0.9) * growth, 0.9 + (complement - 0.9) * growth)
+    plot = replayed(record, times[-1] + 4 * blocks.CYCLE, tmp_path)
+    t = plot["time"]
+    late = t > times[-1]
+    start = times[-1] - blocks.CYCLE
+    expected = np.interp(start + (t[late] - start) % blocks.CYCLE, times, record[1])
+    assert np.max(np.abs(plot["v(dqs_t)"][late] - expected)) < 2e-3
+    # the last cycle swings twice as far as the first
+    assert np.ptp(plot["v(dqs_t)"][late]) == pytest.approx(1.2, abs=0.05)
+
+
+@pytest.mark.parametrize("garble", ["short", "uneven", "nan", "lengths", "off_cycle"])
+def test_garbled_pad_records_fail(garble):
+    times, true, complement = sine_record()
+    if garble == "short":
+        times, true, complement = times[:100], true[:100], complement[:100]
+    elif garble == "uneven":
+        times = times.copy()
+        times[10] += 1e-12
+    elif garble == "nan":
+        true = true.copy()
+        true[5] = np.nan
+    elif garble == "lengths":
+        complement = complement[:-1]
+    else:
+        times = times * 1.0013
+    with pytest.raises(ValueError):
+        blocks.replay_sources((times, true, complement))
+
+
+def test_sweep_decks_replay_the_pads_without_drivers_or_channels():
+    for deck, _ in (sweep_deck([0, 63]), sweep_deck([0, 32, 63], real_load=True)):
+        lines = deck.splitlines()
+        assert not [line for line in lines if line.split()[-1:] in (["tx_driver"], ["channel"], ["dram_read"])]
+        assert [line.split()[:2] for line in lines if line.startswith("Breplay")] == [["Breplay_t", "dqs_t"],
+                                                                                      ["Breplay_c", "dqs_c"]]
+        pads = [line.split() for line in lines if line.split()[-1:] == ["pad_esd"]]
+        assert [pad[1:3] for pad in pads] == [["dqs_t", "rx_dqs_t"], ["dqs_c", "rx_dqs_c"]]
+
+
+def test_codes_deck_drives_the_pads_against_the_odt():
+    deck, rises = blocks.strobe_codes_deck("test", "header.spice", "cells.spice", "channel.sp", 1.8, 1.8, 13, 13)
+    drivers = [line.split() for line in deck.splitlines() if line.split()[-1:] == ["tx_driver"]]
+    assert [driver[7] for driver in drivers] == ["odt_en", "odt_en"]
+    assert [driver[18] for driver in drivers] == ["dqs_t", "dqs_c"]
+    assert "Breplay" not in deck
+    # the record's lead ends two cycles before the source stops
+    assert len(rises) == blocks.REPLAY_LEAD + 2
+    assert rises[blocks.REPLAY_LEAD] == pytest.approx(blocks.STROBE_START + blocks.REPLAY_LEAD * blocks.CYCLE)
