@@ -116,7 +116,7 @@ Each read eye carries its slicers' threshold memory as a fixed spread about the 
 
 An eye is closed when its slicer's clock to q at 10 mV of overdrive, at its own common mode, exceeds the half cycle of 625 ps. Each slicer's clock to q is its worst over the slicer decks in which it resolved every decision (the sweep at nominal Vrefs and a deck with each Vref moved by the slicer's offset), because a missed decision there says nothing about speed. A slicer with no clean flip on its offset ramp is reported (`slicerK_offset_found = 0`), keeps a nominal threshold and has its eye closed, so the model step goes on and training sees the closed eye.
 
-The strobe delay of all 64 codes is taken in two transients run at once, with the ODT drivers on the strobe pads. The code changes once every four-cycle window and only the last cycle of each window is measured (2.6 ns of settling). The first transient steps from code 0 to 40 and then holds code 32 for two windows. The second holds code 63 for 19 windows, past the receiver's start-up drift of about 150 ns, and then steps down to code 40. The first transient's early codes still carry that drift, so code 0 reads a little long.
+The strobe delay of all 64 codes is taken in two transients run at once. A short deck at code 32 drives the strobe pads from the DRAM bench through the channels against the ODT for 14 cycles and records the pads, and the two transients force the pads with that record and then repeat its last cycle, since the two ODT drivers took most of each deck's time. Against the driven pads, the replay moved the 64 delays by at most 0.50 ps at tt and 0.63 ps at ss_hot (`signoff sim signoff/lovpod.toml model` at commits c545425 and c16598b, schematic). The code changes once every four-cycle window and only the last cycle of each window is measured (2.6 ns of settling). The first transient steps from code 0 to 40 and then holds code 32 for two windows. The second holds code 63 for 19 windows, past the receiver's start-up drift of about 150 ns, and then steps down to code 40. The first transient's early codes still carry that drift, so code 0 reads a little long.
 
 | Check (ps, model bench before the parts were merged, schematic) | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -124,7 +124,7 @@ The strobe delay of all 64 codes is taken in two transients run at once, with th
 | Code 40 in the second transient against the first | -1.19 | -0.42 | -0.13 |
 | Code 32 run alone | -6.3 | -5.35 | -1.83 |
 
-The sweep loads ckr and ckf with a lumped 85 fF. The slice's own rx_slicer_bank and rx_demux in the whole sweep made a 30 ns stretch take 233 s against 59 s, and the bench ran past its 20 minutes at tt. Their delay is almost the same at every code, so a short deck on the drive side measures it at codes 0, 32 and 63 with a second rx_strobe on the same pads, loaded by the real bank and rx_demux from the netlist that signoff gives (the extracted bank once the lane takes its layout). The difference is added to every code by linear interpolation.
+The sweep loads ckr and ckf with a lumped 85 fF. The slice's own rx_slicer_bank and rx_demux in the whole sweep made a 30 ns stretch take 233 s against 59 s, and the bench ran past its 20 minutes at tt. Their delay is almost the same at every code, so a short deck measures it at codes 0, 32 and 63 with a second rx_strobe on the same replayed pads, loaded by the real bank and rx_demux from the netlist that signoff gives (the extracted bank once the lane takes its layout). The difference is added to every code by linear interpolation.
 
 | Extra delay of the real clock load (ps, schematic) | Code 0 | Code 32 | Code 63 |
 |---|---|---|---|

@@ -24,3 +24,35 @@ beside the other benches the lanes took 23.8, 22.2 and 25.5 minutes, with model 
 and 10.9 minutes. A second whole CI run, of commit 3962d53 with the same circuits and benches,
 gave 21.9, 20.5 and 24.3 minutes. Kept; the ff_cold lane meets the plan's 25 minutes in one of the
 two CI runs.
+
+## Attempt 3: cost per symbol and the integration method
+
+We ran one write piece and one read piece of the tt lane from a scratch script that calls the
+bench's own write and read steps, with 32 prefix and 32 counted symbols in one piece each, on the codes that the model bench found at tt (commit
+c545425: ZQ 15 and 15, dly 42, Vref codes 38, 32, 37, 38, 32 and 38, write Vrefs 28, 34 and 37),
+one ngspice thread each, load average 9 to 10. The lane's options were unchanged.
+
+| Piece (tt, 64 symbols, schematic) | Write | Read |
+|---|---|---|
+| Transient (ns) | 57.1 | 72.3 |
+| ngspice transient analysis time (s) | 311 | 258 |
+| Newton iterations | 16,919 | 15,917 |
+| Accepted / rejected time points | 3,487 / 718 | 3,774 / 495 |
+| Device load share of the analysis | 76 % | 75 % |
+| Matrix factor and solve share | 12 % | 11 % |
+| Symbol errors | 0 | 0 |
+
+So about three quarters of each piece goes into evaluating devices, at four to five Newton
+iterations a time point, and the matrix work is small. In the write piece the receiver (six Vref
+DACs, the slicer bank and rx_strobe, about 900 of the write deck's 2,400 device instances) sits idle but is
+evaluated at every iteration, as the ODT drivers are in the read piece. The short pieces took
+about 5.4 s (write) and 3.6 s (read) of analysis per ns of transient, where a lane piece of 160
+symbols runs for about 117 ns (write) and 132 ns (read).
+
+The same write piece with `method=trap` in place of gear took 229 s of analysis (-26 %),
+with 12,632 iterations and 2,651 accepted and 218 rejected time points. It moved the DRAM's
+sampling instants by up to 7.0 ps and dq_far at those instants by up to 1.50 mV over the 32
+counted symbols, against the 1 ps and 1 mV that a solver change may move the lane's figures, so
+it was not kept and the read piece was not run with it. Device bypass stays off, and a coarser
+largest step had already moved the model's strobe delays by 4.5 ps at 20 ps (model time budget,
+attempt 2), so it was not tried here. No change was kept.

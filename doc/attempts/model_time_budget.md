@@ -35,8 +35,8 @@ strobe_codes now runs its code 32 deck on the real ODT for 14 strobe cycles and 
 (dqs_t, dqs_c) on a 5 ps grid up to the source rise of cycle 12. The two sweep halves and the
 load deck force the pads with that record and then repeat its last cycle, and pad_esd, rx_strobe
 and the clock loads are simulated as before. The table sits in a B source, because a PWL source
-puts a breakpoint at each of its points. On the scratch deck the replay took 14 CPU-s and gave
-every window's delay within 0.05 ps of the full deck. The pad crossings settle to within 0.1 ps
+puts a breakpoint at each of its points. On the scratch deck the replay took 14 to 16 CPU-s and gave
+every window's delay within 0.06 ps of the full deck. The pad crossings settle to within 0.1 ps
 by cycle 10. A planted fault in the ODT still reaches the sweeps through the record.
 
 Once the ZQ codes and the record are known, the decks left (load deck, both sweep halves, write
