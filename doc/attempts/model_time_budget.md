@@ -96,7 +96,7 @@ The block simulations now take 537 to 716 s at a load average of 8 to 12, and th
 11.5 to 15.3 minutes, of which about 3.5 minutes go to the training on the model and the eyes and
 margin scans after it. In the tt lane, whose model step stops after the training, the model step
 took 6.2 minutes with 357 s of block simulations (`signoff sim signoff/lovpod.toml lane --corner
-tt`, commit 249cf36, load average 10 to 12). The ZQ replica's deck (104 to 214 s) runs before
+tt`, commit c16598b, load average 10 to 12). The ZQ replica's deck (104 to 214 s) runs before
 any drive-side deck can start, and the slicer decks (about 330 CPU-s) are left as they were.
 Kept. The model step meets the plan's 10 minutes in that tt lane, but it has not been timed at
 ss_hot and ff_cold in a lane or in a whole CI run.
