@@ -28,9 +28,10 @@ two CI runs.
 ## Attempt 3: cost per symbol and the integration method
 
 We ran one write piece and one read piece of the tt lane from a scratch script that calls the
-bench's own write and read steps, with 32 prefix and 32 counted symbols in one piece each, on the codes that the model bench found at tt (commit
-c545425: ZQ 15 and 15, dly 42, Vref codes 38, 32, 37, 38, 32 and 38, write Vrefs 28, 34 and 37),
-one ngspice thread each, load average 9 to 10. The lane's options were unchanged.
+bench's own write and read steps, with 32 prefix and 32 counted symbols in one piece each, on
+the codes that the model bench found at tt (commit c545425: ZQ 15 and 15, dly 42, Vref codes 38,
+32, 37, 38, 32 and 38, write Vrefs 28, 34 and 37), one ngspice thread each, load average 9 to
+10. The lane's options were unchanged.
 
 | Piece (tt, 64 symbols, schematic) | Write | Read |
 |---|---|---|
@@ -44,15 +45,30 @@ one ngspice thread each, load average 9 to 10. The lane's options were unchanged
 
 So about three quarters of each piece goes into evaluating devices, at four to five Newton
 iterations a time point, and the matrix work is small. In the write piece the receiver (six Vref
-DACs, the slicer bank and rx_strobe, about 900 of the write deck's 2,400 device instances) sits idle but is
-evaluated at every iteration, as the ODT drivers are in the read piece. The short pieces took
-about 5.4 s (write) and 3.6 s (read) of analysis per ns of transient, where a lane piece of 160
-symbols runs for about 117 ns (write) and 132 ns (read).
+DACs, the slicer bank and rx_strobe, about 900 of the write deck's 2,400 device instances) sits
+idle but is evaluated at every iteration, as the ODT drivers are in the read piece.
 
-The same write piece with `method=trap` in place of gear took 229 s of analysis (-26 %),
+The whole write pieces of the tt lane run that followed (160 symbols, 117.1 ns, `signoff sim
+signoff/lovpod.toml lane --corner tt` at commit c16598b, same codes) took 732 and 728 s of
+analysis, with 36,713 and 36,762 iterations. Against the short piece that puts a write piece at
+about 29 s plus 4.4 s a symbol, so the 32-symbol prefix of each piece costs about 140 s, a fifth
+of the piece. The read pieces (132.3 ns) took 452 and 469 s, which puts a read piece at about
+130 s plus 2.0 s a symbol.
+
+The same short write piece with `method=trap` in place of gear took 229 s of analysis (-26 %),
 with 12,632 iterations and 2,651 accepted and 218 rejected time points. It moved the DRAM's
 sampling instants by up to 7.0 ps and dq_far at those instants by up to 1.50 mV over the 32
 counted symbols, against the 1 ps and 1 mV that a solver change may move the lane's figures, so
 it was not kept and the read piece was not run with it. Device bypass stays off, and a coarser
-largest step had already moved the model's strobe delays by 4.5 ps at 20 ps (model time budget,
-attempt 2), so it was not tried here. No change was kept.
+largest step had already moved the model's strobe delays by 4.5 ps at 20 ps (Model step wall
+time, attempt 2), so it was not tried here. No solver or deck change of the lane was kept.
+
+The tt lane above, a single-corner run at a load average of 10 to 12, took 26.8 minutes
+(schematic): model step 6.2, write pieces 12.5 and 12.4, read pieces 7.8 and 8.1 minutes. Its
+model step is quicker because the model's strobe decks now replay their pads (Model step wall
+time, attempt 2). It made 0 errors in 896 bits, and its read eye (204.9 mV, 0.638 UI), model
+error (3.3 %), write eye (158.1 mV against the model's 165.9 mV) and energies (18.49 and 21.01
+pJ/bit) equal those of the whole CI run of commit e90618e at tt. The read sampling instant
+differs from the model's by 5.5 ps, against 5.8 ps there, since the model's pad arrival moved by
+0.3 ps. The lane still misses the plan's 25 minutes, and a whole CI run, where three lanes share
+the machine with the other benches, has not been timed since.
