@@ -89,7 +89,21 @@ The clock and data inputs are charged as CMOS buffers would drive them (VDD time
 
 ### Lane at ss, 1.71 V, -40 C
 
-`make lane-ss-cold` runs the lane on the ss_hot corner at -40 C (`signoff sim signoff/lovpod.toml lane --corner ss_hot --at temp=-40`), which no locked corner reaches, and writes its figures to `runs/lane_ss_cold.csv`, failures too. CI does not run it. Its one run, at commit b07fd66 with rx_slicer's shorter cancel delay (since put back), stopped in the model step. The high slicers 0 and 3 never decided high on the offset ramp through 0.9 x VDDQ, while the middle and low slicers resolved in 325 to 347 ps. The model now prints `slicerK_offset_found = 0` for a slicer without a clean flip, keeps a nominal threshold for it and closes its eye instead of stopping. The high slicers at that corner are not mended, and the run has not been repeated.
+`make lane-ss-cold` runs the lane on the ss_hot corner at -40 C (`signoff sim signoff/lovpod.toml lane --corner ss_hot --at temp=-40`), which no locked corner reaches, and writes its figures to `runs/lane_ss_cold.csv`, failures too. CI does not run it. Its run at commit 9a0f2ab (schematic, 896 bits) trained on the model with every slicer's offset found and none unresolved, and made no error.
+
+| Figure (make lane-ss-cold, commit 9a0f2ab, schematic) | Value |
+|---|---|
+| Bit errors, write + read (896 bits) | 0 + 0 |
+| Read eye height / width | 183.2 mV / 0.618 UI |
+| Model against transistor inner eye | 5.4 % |
+| Read sampling instant, transistors against model | 9.4 ps |
+| Write eye, transistors / model | 140.8 / 154.7 mV |
+| Model eye at 1e-12, read / write (estimate) | 110.8 / 65.3 mV |
+| Write / read energy | 16.51 / 18.81 pJ/bit |
+| zq_pu / zq_pd, Vref codes, strobe code | 24 / 25, 35 32 38 34 32 39, 36 |
+| Model step / whole lane (minutes) | 17.3 / 45.1 |
+
+The earlier run at commit b07fd66 stopped in the model step, because the model's slicer ramp spanned only 24 mV about each nominal threshold and missed the high slicers, which sit about 21 mV up in the bank. The ramp now searches half the level spacing either side before its fine pass.
 
 ## Training on the model
 
