@@ -68,7 +68,7 @@ make test     # the tests of every measurement, the channel, the DRAM bench and 
 
 Other targets:
 - `make plots` (the channel-loss plot, and the read-eye plot of the last `make lane`), `make rtl` (MTA table check and logic build), `make channel` (channel fit and its checks).
-- `make model` and `make model-corners` (the model bench), and `make model-plot`, which draws the read margin scan (read eye against strobe delay code) beside the write margin scan (write eye against a shift of the DRAM's sampling instant) at the three corners into `doc/plots/margin_scan.png`. `make ramp-plot` draws the ramp of the last `make model` (worst eye of each span between retrainings against temperature) into `doc/plots/ramp_eye_tt.png`.
+- `make model` and `make model-corners` (the model bench), and `make model-plot`, which draws the read margin scan (read eye against strobe delay code) beside the write margin scan (write eye against a shift of the DRAM's sampling instant) at the three corners into `doc/plots/margin_scan.png`. `make ramp RAMP_CORNER=CORNER` runs the model bench with its -40 to 105 C ramp, which the whole CI run leaves out, and records its figures in `runs/ramp_CORNER.csv`, and `make ramp-plot RAMP_CORNER=CORNER` draws that ramp (worst eye of each span between retrainings against temperature) into `doc/plots/ramp_eye_CORNER.png`.
 - `make logic` (the logic bench) and `make logic-trace` (the training trace plot).
 - `make lane-corners`, and `make lane-ss-cold`, the lane at ss, 1.71 V, -40 C, whose figures go to `runs/lane_ss_cold.csv`, failures too (outside CI).
 - `make flow`, the controller through the OpenROAD flow on sky130hd with its own configuration `flow/lovpod_flow.toml` (outside the whole CI run, notes in `doc/flow.md`).
