@@ -389,9 +389,11 @@ schematic unless they say model.
        closed eye and follows a memory beyond 8 mV.
      - ``rx_slicer_tb`` cold pass at ss_hot: 345 ps, 16 ps and 0.52 mV of
        memory (``runs/blocks_rx_slicer.csv``). ``make lane-ss-cold`` records
-       the lane at ss, 1.71 V, -40 C in ``runs/lane_ss_cold.csv``. Its one
-       run so far stopped in the model step with a shorter rx_slicer cancel
-       delay, since reverted (*pending*).
+       the lane at ss, 1.71 V, -40 C in ``runs/lane_ss_cold.csv``: at
+       commit 9a0f2ab it trained on the model with every slicer's offset
+       found and made 0 errors in 896 bits, with a 183.2 mV read eye. The
+       model's offset search now spans half the level spacing about each
+       nominal threshold, which the high slicers need in the bank.
    * - P1
      - Whole-period windows at every Vref code take training to 34 to 36 us.
      - blocks training_time with write timing
@@ -414,5 +416,8 @@ schematic unless they say model.
      - The ramp had no CPU budget.
      - degrades the CI aim
      - Ramp within 10 minutes a corner beside the lanes.
-     - Not built. The model step alone already takes 13.6 to 19.4 minutes
-       a corner on a loaded machine (*pending*, ``model_time_budget``).
+     - The ramp takes 31.4 minutes at tt and 25.1 at ss_hot (``make ramp``
+       at commit 8fae8dc), so the whole CI run leaves it out and ``make
+       ramp`` records it (*pending*, ``model_ramp_time_budget``). The model
+       step takes 6.2 minutes at tt since the strobe decks replay their pads
+       (``lane`` at commit c16598b).
