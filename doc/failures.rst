@@ -957,3 +957,28 @@ Read errors on the extracted bank at ss_hot
    bank testbench holds dq through each decision and misses this. Not
    mended: the bank is not joined and the schematic keeps its wire-load
    estimates until its clock to q is shortened (listed).
+
+Model ramp
+----------
+
+ZQ codes that jumped along the ss ramp
+   On the ss ramp (make ramp RAMP_CORNER=ss_hot, commit 8fae8dc, block runs
+   at -40 and 105 C, model) the codes applied at the retrainings were 24/25
+   up to 22.5 C, 15/8 from 23.5 to 36.8 C and 24/23 from 37.8 C on, with no
+   ZQ error. The logic bench's comparator treated every sample taken less
+   than zq_settle_s after a code change as a decision on the previous codes.
+   zq_settle_s is the time the replica's step from code 0 to 31 takes to
+   come within 0.5 mV of its end, 326 ns in the ss set at -40 C and still
+   above the loop's 170 ns up to about 37 C on the interpolated sets, so 8 or
+   9 of the 10 comparisons of each search decided on stale codes, and the
+   result depended on the codes the search started from. zq_loop is not at
+   fault. The zq bench found 22/19 at ss_hot, -40 C on the transistors with
+   the same 16 cycles of settling, which is what the model's settled
+   decisions give. The comparator now follows the node as a first-order
+   step, whose time constant puts that full step into the 0.5 mV band at
+   zq_settle_s, and decides on its level. With the two ss sets of that run
+   the harness ramp from 20 to 40 C applies 24/23 at all 19 retrainings
+   (23/22 from the start-up at 20 C) with no decision turned by settling,
+   where the old comparator gave 28/29 from 23.1 to 36.4 C. A search on bare
+   decisions (the model bench's own search before its block runs) has no
+   levels and keeps the old rule, which gives 24/25 at ss, -40 C (listed).

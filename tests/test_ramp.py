@@ -251,6 +251,27 @@ def test_short_ramp_retrains_in_a_third_of_the_start_up_time(short_ramp):
     assert all(800 < t["cycles"] < 0.8 * start["cycles"] for t in retrains)
 
 
+@pytest.fixture(scope="module")
+def slow_replica_ramp(tmp_path_factory):
+    """A replica that settles as slowly as the ss set's at -40 C, 326 ns against the loop's 170 ns."""
+    import harness
+    cold = dataclasses.replace(drifted(tt(), -40, ohm_scale=0.95), zq_settle_s=326e-9)
+    sets = [cold, dataclasses.replace(tt(), zq_settle_s=300e-9)]
+    return sets, harness.ramp(sets, tmp_path_factory.mktemp("slow_ramp"), SHORT)
+
+
+def test_slow_replica_ramp_applies_the_settled_search_codes(slow_replica_ramp, tmp_path):
+    import zq_search
+    sets, result = slow_replica_ramp
+    assert result["stale_zq_decisions"] == 0 and result["searches"] == 16
+    for training in result["trainings"]:
+        model = LaneModel(ramp.interpolate(sets, training["temp_c"]))
+        settled = zq_search.search([model.zq_pullup_high(pu) for pu in range(32)],
+                                   [[model.zq_pulldown_high(pu, pd) for pd in range(32)] for pu in range(32)],
+                                   tmp_path)
+        assert (training["codes"]["zq_pu"], training["codes"]["zq_pd"]) == (settled["zq_pu"], settled["zq_pd"])
+
+
 def test_ramp_with_no_eye_stops_after_its_start_up(tmp_path):
     import harness
     flat = dataclasses.replace(tt(), temp_c=-40, read_levels_v=[0.9] * 4)

@@ -47,6 +47,7 @@ def ramp(sets, workdir, schedule, seed=1):
     zq_period_s and retrain_period_s. The result holds trainings (the start-up
     one and each retraining: time_s, temp_c, codes, trained, errors, cycles),
     searches, search_errors, retrains_counted (the sequencer's own count),
+    stale_zq_decisions (comparisons that the replica's settling turned),
     cycles, wall_s and, where the ramp ended early, stopped. Raises
     SimulationError when the simulation cannot run or a step does not end.
     """

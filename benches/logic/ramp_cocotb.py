@@ -126,5 +126,6 @@ async def run_ramp(bench, sets, start_c, events):
             result["stopped"] = f"the retraining at {event.temp_c:.3f} C ended with status {found['status']:#x}"
             break
     result["retrains_counted"] = await bench.read(RETRAINS)
+    result["stale_zq_decisions"] = bench.comparator.stale_decisions
     result["cycles"] = bench.cycle
     return result

@@ -33,6 +33,14 @@ async def search(dut, request):
         row = pulldown[pu] if isinstance(pulldown[0], list) else pulldown
         return row[pd]
 
+    levels = request.get("levels")
+    if levels:
+        def margin(pd_step, pu, pd):
+            return levels["pulldown_v"][pu][pd] if pd_step else levels["pullup_v"][pu]
+
+        decide.margin = margin
+        decide.full_step_v = levels["full_step_v"]
+
     Clock(dut.clk, 10, unit="ns").start()
     for name in ("rst_n", "start", "bus_idle", "comp_q"):
         getattr(dut, name).value = 0
@@ -65,6 +73,7 @@ async def search(dut, request):
         "replica_pu": value(dut.replica_pu), "replica_pd": value(dut.replica_pd),
         "error": value(dut.error), "cycles": cycle + 1,
         "early_samples": comparator.early_samples,
+        "stale_decisions": comparator.stale_decisions,
         "visits": [{"step": "pd" if step else "pu", "pu": pu, "pd": pd, "high": high}
                    for _, step, pu, pd, high in comparator.visits],
     }

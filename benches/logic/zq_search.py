@@ -28,6 +28,23 @@ def search(pullup_high, pulldown_high, workdir, settle_cycles=SETTLE_CYCLES, set
     return sim.run("zq_loop", ["zq_loop.sv"], "zq_cocotb", workdir, request)
 
 
+def search_levels(pullup_v, pulldown_v, full_step_v, workdir, settle_cycles=SETTLE_CYCLES, settle_s=0.0):
+    """zq_loop on the comparator's input levels (V above its threshold) rather than bare decisions,
+    so that an unsettled node is worked out from the levels.
+
+    pulldown_v is a 32 x 32 list indexed [pu][pd]; full_step_v is the step that settle_s was measured on.
+    """
+    if len(pullup_v) != 32 or len(pulldown_v) != 32 or any(len(row) != 32 for row in pulldown_v):
+        raise ValueError("the levels need 32 pull-up values and 32 rows of 32 pull-down values")
+    request = {"pullup_high": [int(v > 0) for v in pullup_v],
+               "pulldown_high": [[int(v > 0) for v in row] for row in pulldown_v],
+               "levels": {"pullup_v": [float(v) for v in pullup_v],
+                          "pulldown_v": [[float(v) for v in row] for row in pulldown_v],
+                          "full_step_v": float(full_step_v)},
+               "settle_cycles": settle_cycles, "settle_s": settle_s}
+    return sim.run("zq_loop", ["zq_loop.sv"], "zq_cocotb", workdir, request)
+
+
 def main():
     parser = argparse.ArgumentParser(description="zq_loop search on comparator decisions from a file")
     parser.add_argument("decisions", help="JSON with pullup_high and pulldown_high")
