@@ -972,13 +972,18 @@ ZQ codes that jumped along the ss ramp
    above the loop's 170 ns up to about 37 C on the interpolated sets, so 8 or
    9 of the 10 comparisons of each search decided on stale codes, and the
    result depended on the codes the search started from. zq_loop is not at
-   fault. The zq bench found 22/19 at ss_hot, -40 C on the transistors with
-   the same 16 cycles of settling, which is what the model's settled
-   decisions give. The comparator now follows the node as a first-order
-   step, whose time constant puts that full step into the 0.5 mV band at
-   zq_settle_s, and decides on its level. With the two ss sets of that run
-   the harness ramp from 20 to 40 C applies 24/23 at all 19 retrainings
-   (23/22 from the start-up at 20 C) with no decision turned by settling,
-   where the old comparator gave 28/29 from 23.1 to 36.4 C. A search on bare
-   decisions (the model bench's own search before its block runs) has no
+   fault. On the transistors, with the same 16 cycles of settling, the zq
+   bench found 22/19 at ss_hot, -40 C (datasheet, Driver and ODT after ZQ
+   calibration, schematic), which is what the model's settled decisions
+   give. The comparator now follows the node as a first-order step, whose
+   time constant puts that full step into the 0.5 mV band at zq_settle_s,
+   and decides on its level. The harness ramp from 20 to 40 C on that run's
+   two ss sets (commit 855a17f, model, 156 searches) applies 24/23 at all 19
+   retrainings, and 23/22 from the start-up at 20 C. The old comparator
+   gave 28/29 from 23.1 to 36.4 C on the same ramp (commit bd35a91).
+   Settling still turns 19 comparisons of the new ramp. In its first 2.1 C
+   all of them (16) are on pull-up code 24, which sits 0.06 to 0.31 mV
+   above the threshold there, so the searches at 21.0 and 22.0 C end on
+   24/23 where settled decisions give 23/22. A search on bare decisions,
+   such as the model bench's own search before its block runs, has no
    levels and keeps the old rule, which gives 24/25 at ss, -40 C (listed).
