@@ -57,13 +57,25 @@ def load_logic(name):
     return module
 
 
+def zq_search_levels(params):
+    """The comparator's input above its threshold at every pull-up code, and at every code pair in the
+    pull-down step, with the full step that zq_settle_s was measured on."""
+    replica = load_logic("analog").ModelReplica(LaneModel(params))
+    pullup = [replica.margin(0, pu, 0) for pu in range(32)]
+    pulldown = [[replica.margin(1, pu, pd) for pd in range(32)] for pu in range(32)]
+    return pullup, pulldown, replica.full_step_v
+
+
 def zq_search(params, workdir):
-    """The codes zq_loop finds on the model's comparator decisions."""
-    lane = LaneModel(params)
-    pullup = [lane.zq_pullup_high(code) for code in range(32)]
-    pulldown = [[lane.zq_pulldown_high(pu, pd) for pd in range(32)] for pu in range(32)]
-    result = load_logic("zq_search").search(pullup, pulldown, pathlib.Path(workdir) / "zq_search",
-                                            settle_s=params.zq_settle_s)
+    """The codes zq_loop finds on the model's replica, its node settling as zq_settle_s says.
+
+    Bare decisions would make every sample within zq_settle_s of a code
+    change decide on the previous codes, which at ss and -40 C (326 ns
+    against the loop's 170 ns) moved the search off by two to six codes.
+    """
+    pullup, pulldown, full_step = zq_search_levels(params)
+    result = load_logic("zq_search").search_levels(pullup, pulldown, full_step, pathlib.Path(workdir) / "zq_search",
+                                                   settle_s=params.zq_settle_s)
     if result.get("error"):
         log(f"zq_loop ends out of range on the replica at {result['zq_pu']}, {result['zq_pd']}; "
             "the training will flag it")

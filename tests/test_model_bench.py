@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import blocks, eye  # noqa: E402
-from model.interface import ModelParams  # noqa: E402
+from model.interface import LaneModel, ModelParams  # noqa: E402
 
 TT = ROOT / "tests" / "cases" / "model_params_tt.json"
 
@@ -388,3 +388,13 @@ def test_ramp_argument():
     for argv in ([], ["--ramp"], ["--ramp", "maybe"], ["--ramp", "", "no"], ["yes", "--ramp"]):
         with pytest.raises(SystemExit):
             model_bench.ramp_wanted(argv)
+
+
+def test_zq_search_levels_decide_as_the_model():
+    params = ModelParams.load(TT)
+    pullup, pulldown, full_step = bench().zq_search_levels(params)
+    lane = LaneModel(params)
+    assert [int(v > 0) for v in pullup] == [int(lane.zq_pullup_high(code)) for code in range(32)]
+    for pu in (0, 15, 31):
+        assert [int(v > 0) for v in pulldown[pu]] == [int(lane.zq_pulldown_high(pu, pd)) for pd in range(32)]
+    assert 0.05 < full_step < params.vddq
