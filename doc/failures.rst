@@ -984,6 +984,9 @@ ZQ codes that jumped along the ss ramp
    Settling still turns 19 comparisons of the new ramp. In its first 2.1 C
    all of them (16) are on pull-up code 24, which sits 0.06 to 0.31 mV
    above the threshold there, so the searches at 21.0 and 22.0 C end on
-   24/23 where settled decisions give 23/22. A search on bare decisions,
-   such as the model bench's own search before its block runs, has no
-   levels and keeps the old rule, which gives 24/25 at ss, -40 C (listed).
+   24/23 where settled decisions give 23/22. The model bench's own search
+   before its block runs took bare decisions with the old rule too, and
+   gave 24/25 at ss, -40 C. It now hands zq_loop the same levels and finds
+   22/19 there, and the same codes as before at the three locked corners
+   (15/15, 26/27 and 5/4 on the model parameters of the whole CI run of
+   commit bd35a91), where zq_settle_s is 20 to 32 ns.

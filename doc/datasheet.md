@@ -167,7 +167,7 @@ The model bench can go on to replay a ramp of the junction from -40 to 105 C at 
 
 The ramp misses 60 mV in the write direction at both corners. At tt the write eye holds 73 to 91 mV except in the spans where the write-Vref step leaves the middle threshold a code above the eye's centre, and every such code costs the middle write eye about 16 mV. At ss_hot the write eye falls steadily above about 60 C, as it already does at the corner itself (64.1 mV at 105 C, trained codes), and the off-centre codes take it to 44.6 mV at 88 C. The repair that the design has planned for this is a transmit strobe trim, which moves the DRAM's sampling instant to the middle of the write eye (the write margin scan shows 80 to 100 ps of room at ss_hot). The read eye keeps at least 78.8 mV along both ramps. ff_cold has not run the ramp.
 
-At ss_hot the ZQ codes applied at the retrainings from 23.5 to 36.8 C were 15 / 8, against 24 / 25 below and 24 / 23 above, although the interpolated comparator model flips near code 24 at every temperature in that range. The write eye in those spans stays at 70 to 77 mV. The cause is not found yet (listed with the ramp row).
+At ss_hot the ZQ codes applied at the retrainings from 23.5 to 36.8 C were 15 / 8, against 24 / 25 below and 24 / 23 above, although the interpolated comparator model flips near code 24 at every temperature in that range. The write eye in those spans stays at 70 to 77 mV. The model's comparator took every sample within `zq_settle_s` of a code change as a decision on the previous codes, and `zq_settle_s` in the ss set is 326 ns at -40 C against the search's 170 ns of settling. It now follows the replica node as a first-order step (commit 855a17f), and a short ramp from 20 to 40 C on the same ss sets applies 23 / 22 to 24 / 23 throughout. The ss_hot ramp above has not been run again with it.
 
 How the ramp runs:
 - The corner's own block runs serve its own temperature. The ramp's other end temperatures (-40 and 105 C at tt, -40 C at ss_hot, 105 C at ff_cold) get their own block runs with the corner's process and supplies, through a header that includes the corner's and sets `.temp` after it.
