@@ -39,23 +39,24 @@ The controller (`rtl/lovpod_ctrl.sv`) holds the register block, zq_loop, rx_trai
 
 ## Results
 
-Lane figures are from transistor-level schematic simulation in ngspice, from the whole CI run on a clean clone of commit e90618e (`signoff sim signoff/lovpod.toml lane --corner CORNER`, the three corners at once beside the vref samples). The lane first trains the controller RTL on the statistical model at the corner, then writes 32 prefix and 256 counted symbols of MTA-coded PRBS15 to the DRAM bench on the codes and read framing that the logic found, and reads back what the DRAM sampled, so one run compares 896 data bits (448 each way). A run this short proves no low error rate. The slicer bank is still the schematic with its wire-load estimates.
+Lane figures are from transistor-level schematic simulation in ngspice, from the whole CI run on a clean clone of commit bd35a91 (`signoff sim signoff/lovpod.toml lane --corner CORNER`, the three corners at once beside the vref samples). The lane first trains the controller RTL on the statistical model at the corner, then writes 32 prefix and 256 counted symbols of MTA-coded PRBS15 to the DRAM bench on the codes and read framing that the logic found, and reads back what the DRAM sampled, so one run compares 896 data bits (448 each way). A run this short proves no low error rate. The slicer bank is the schematic with its wire-load estimates.
 
-| Figure (CI run of commit e90618e) | tt | ss_hot | ff_cold | Specification |
+| Figure (CI run of commit bd35a91) | tt | ss_hot | ff_cold | Specification |
 |---|---|---|---|---|
 | Bit errors, write + read (896 bits, schematic) | 0 + 0 | 0 + 0 | 0 + 0 | 0 |
-| Inner read-eye height at the slicer input (mV, schematic) | 204.9 | 184.9 | 212.4 | >= 120 at ss_hot |
-| Inner read-eye width (UI, schematic) | 0.638 | 0.619 | 0.656 | >= 0.45 at ss_hot (stretch) |
-| Model against transistor inner read eye (%) | 3.3 | 6.0 | 5.3 | <= 20 |
-| Read sampling instant, transistors against model (ps) | 5.8 | 7.0 | 4.7 | <= 10 (project row) |
-| Write eye at the DRAM's sampling instants, transistors / model (mV) | 158.1 / 165.9 | 129.7 / 143.4 | 173.2 / 178.1 | |
+| Inner read-eye height at the slicer input (mV, schematic) | 202.1 | 185.7 | 213.7 | >= 120 at ss_hot |
+| Inner read-eye width (UI, schematic) | 0.638 | 0.619 | 0.657 | >= 0.45 at ss_hot (stretch) |
+| Model against transistor inner read eye (%) | 4.7 | 5.6 | 4.6 | <= 20 |
+| Read sampling instant, transistors against model (ps) | 5.3 | 6.9 | 4.3 | <= 10 (project row) |
+| Write eye at the DRAM's sampling instants, transistors / model (mV) | 158.2 / 166.0 | 129.7 / 143.4 | 172.9 / 177.9 | |
 | Write energy, far-end termination and strobe pair included (pJ/bit, schematic) | 18.49 | 16.02 | 20.63 | <= 22 at tt |
-| Read energy, ODT and receiver (pJ/bit, schematic) | 21.01 | 18.94 | 23.11 | |
-| Initial ZQ and training time (us, RTL on the model, model bench) | 31.30 | 31.88 | 29.21 | <= 40 |
-| Write eye at 1e-12 (mV, model estimate) | 73.3 | 64.1 | 87.5 | |
-| Lane wall time, model step included (minutes) | 50.3 | 45.7 | 58.7 | |
+| Read energy, ODT and receiver (pJ/bit, schematic) | 21.10 | 18.99 | 23.14 | |
+| Initial ZQ and training time (us, RTL on the model, model bench) | 33.75 | 31.41 | 30.63 | <= 40 |
+| Read / write eye at 1e-12 at the trained codes (mV, model estimate) | 137.5 / 73.3 | 109.4 / 64.1 | 139.5 / 87.5 | |
+| Worst eye at 1e-12 along the -40 to 105 C ramp, read / write (mV, model estimate, make ramp) | 86.9 / 57.4 | 78.8 / 44.6 | not run | >= 60 (worse of the two) |
+| Lane wall time, model step included (minutes) | 35.1 | 30.8 | 38.5 | |
 
-The model estimates assume 4 mV rms noise and 6 ps rms random jitter. The model's read eye at 1e-12 reads 0.0 mV at every corner in that run, because its slicer measure no longer finds the high slicers' thresholds, which sit about 20 mV up since rx_slicer_low's change, and closes their eyes (listed in `signoff/pending`). Along the -40 to 105 C ramp with 141 retrainings the model bench at tt (commit 78221f1) estimates the worst write eye at 1e-12 at 57.6 mV, at the hot end, and the read eye at 0.0 mV for the same reason, and MTA gives 0.71 % more inner eye than uncoded PAM4 (datasheet, Temperature ramp). Vref training with mismatch (the vref bench at tt, same CI run, schematic) leaves the six slicers' thresholds within 10.16 mV of their eye centres, slicer offset included, in the 17 of 20 fixed-seed samples that finished, against the specification's 15 mV and the plan's 11 mV. The other three passed the bench's time-out, which is now longer. Driver pull-up and pull-down after ZQ calibration are 39.8 to 40.3 ohm and the ODT 59.6 to 60.5 ohm at every corner and at -40 and 105 C (zq bench, schematic, CI run of commit 331020d).
+The model estimates assume 4 mV rms noise and 6 ps rms random jitter. The ramp runs outside CI (`make ramp`, commit 8fae8dc, records in `runs/`), because it takes 25 to 31 minutes a corner. It misses 60 mV in the write direction, where the DRAM samples the write data early and the write-Vref step can leave the middle threshold a code high (datasheet, Temperature ramp). MTA changes the inner eye by less than 4 mV on this channel (0.71 % at tt, stretch goal 10 %). Vref training with mismatch (the vref bench at tt, same CI run, schematic) leaves the six slicers' thresholds within 9.27 mV of their eye centres over the 20 fixed-seed samples (sample 4), slicer offset included, against the specification's 15 mV and the plan's 11 mV. Driver pull-up and pull-down after ZQ calibration are 39.8 to 40.3 ohm and the ODT 59.6 to 60.5 ohm at every corner and at -40 and 105 C (zq bench, schematic, same CI run). The lane at ss, 1.71 V, -40 C (`make lane-ss-cold`, commit 9a0f2ab) trained and made no error in 896 bits, with a 183.2 mV read eye.
 
 ## Running it
 
