@@ -14,28 +14,29 @@ lovpod is a PAM4 pseudo-open-drain DQ slice at 1.6 GBd with a forwarded 800 MHz 
 
 From `signoff sim signoff/lovpod.toml lane --corner CORNER`, schematic. The lane first runs the model step (block simulations and training of the RTL on the model), then writes 32 prefix and 256 counted symbols of MTA-coded PRBS15 through the transistor serialisers, drivers, pads and channel, and reads back what the DRAM bench sampled on the codes that the logic found. Each direction runs as two transients at once, each with its own 32-symbol prefix. 896 data bits are compared, 448 each way. The lane also prints its mean read sampling instant against the model's at the same codes (`read_sampling_instant_error_ps`, at most 10 ps at every corner), and the transistors' write eye at the DRAM's sampling instants beside the model's eye on the same symbols and instants.
 
-From the whole CI run on a clean clone of commit e90618e, with the three corners at once beside the vref samples (schematic, 896 bits a corner).
+From the whole CI run on a clean clone of commit bd35a91, with the three corners at once beside the vref samples (schematic, 896 bits a corner).
 
 | Figure | tt | ss_hot | ff_cold | Specification |
 |---|---|---|---|---|
 | Bit errors, write + read (896 bits) | 0 + 0 | 0 + 0 | 0 + 0 | 0 |
-| Read eye, high / middle / low opening (mV) | 236.0 / 204.9 / 230.1 | 215.0 / 184.9 / 220.9 | 250.0 / 212.4 / 241.1 | inner >= 120 at ss_hot |
-| Read eye width, smallest (UI) | 0.638 | 0.619 | 0.656 | >= 0.45 at ss_hot (stretch) |
-| Model inner read eye on the same symbols and instants (mV) | 211.6 | 196.0 | 223.6 | |
-| Model against transistor inner eye (%) | 3.3 | 6.0 | 5.3 | <= 20 |
+| Read eye, high / middle / low opening (mV) | 233.1 / 202.1 / 233.1 | 217.9 / 185.7 / 220.9 | 251.1 / 213.7 / 241.3 | inner >= 120 at ss_hot |
+| Read eye width, smallest (UI) | 0.638 | 0.619 | 0.657 | >= 0.45 at ss_hot (stretch) |
+| Model inner read eye on the same symbols and instants (mV) | 211.6 | 196.0 | 223.5 | |
+| Model against transistor inner eye (%) | 4.7 | 5.6 | 4.6 | <= 20 |
 | Read sampling instant, transistors / model (ps, same reference) | 2589 / 2583 | 2600 / 2593 | 2575 / 2571 | within 10 (project row) |
-| Write eye at the DRAM's sampling instants, transistors / model (mV) | 158.1 / 165.9 | 129.7 / 143.4 | 173.2 / 178.1 | |
-| Write eye, model against transistors (%) | 4.9 | 10.6 | 2.8 | |
-| Write sampling instant, transistors / model (ps) | 2742 / 2743 | 2828 / 2824 | | |
-| Write / read energy (pJ/bit) | 18.49 / 21.01 | 16.02 / 18.94 | 20.63 / 23.11 | write <= 22 at tt |
-| Transient wall time, write a / b, read a / b (minutes) | 16.6 / 17.5 / 13.5 / 13.0 | 13.9 / 14.2 / 12.6 / 12.5 | 19.4 / 18.9 / 18.0 / 16.8 | |
-| Model step / whole lane wall time (minutes) | 19.0 / 50.3 | 18.8 / 45.7 | 21.1 / 58.7 | |
+| Write eye at the DRAM's sampling instants, transistors / model (mV) | 158.2 / 166.0 | 129.7 / 143.4 | 172.9 / 177.9 | |
+| Write eye, model against transistors (%) | 4.9 | 10.6 | 2.9 | |
+| Write sampling instant, transistors / model (ps) | 2742 / 2743 | 2828 / 2824 | 2677 / 2680 | |
+| Model eye at 1e-12 at the lane's codes, read / write (mV, estimate) | 137.5 / 73.3 | 109.4 / 64.1 | 139.5 / 87.5 | |
+| Write / read energy (pJ/bit) | 18.49 / 21.10 | 16.02 / 18.99 | 20.63 / 23.14 | write <= 22 at tt |
+| Transient wall time, write a / b, read a / b (minutes) | 14.2 / 14.2 / 9.5 / 10.4 | 11.3 / 11.2 / 9.5 / 9.8 | 14.6 / 14.9 / 12.1 / 12.0 | |
+| Model step / whole lane wall time (minutes) | 10.4 / 35.1 | 9.6 / 30.8 | 11.5 / 38.5 | |
 | zq_pu / zq_pd | 15 / 15 | 26 / 27 | 5 / 4 | |
-| Vref codes, slicers 0 to 5 | 38 32 37 38 32 38 | 38 32 37 38 31 38 | 38 34 38 38 34 38 | |
+| Vref codes, slicers 0 to 5 | 36 31 38 35 31 37 | 35 32 38 34 31 37 | 37 32 38 36 31 38 | |
 | Strobe delay code | 42 | 34 | 53 | |
 | DRAM write-Vref codes, high / middle / low | 28 / 34 / 37 | 30 / 34 / 38 | 28 / 34 / 39 | |
 
-The read framing came out at logic code 0 (lane decision 3) at every corner, and the lane's own prefix search found the same. The model's read eye at 1e-12 reads 0.0 mV at every corner in this run, because the model's slicer measure finds no flip for the high slicers (and at ff_cold for the middle ones too), whose thresholds sit about 20 mV up in the bank since rx_slicer_low's change, so it closes their eyes and trains them on their nominal thresholds (code 38 at every corner). The transistors still made no error. This is listed in `signoff/pending` as model_slicer_offset_range.
+The read framing came out at logic code 0 (lane decision 3) at every corner, and the lane's own prefix search found the same. Every slicer resolved in the model at every corner, and its offset search found each slicer's threshold, the high ones about 21 mV above their nominal Vref.
 
 The table below is from the CI run of commit 7104a47, before this design's training, slicer and model changes.
 
@@ -107,20 +108,21 @@ The earlier run at commit b07fd66 stopped in the model step, because the model's
 
 ## Training on the model
 
-From `signoff sim signoff/lovpod.toml model --corner CORNER`, schematic block runs. In the whole CI run of commit e90618e the model bench gave 31.30, 31.88 and 29.21 us of initial ZQ and training at tt, ss_hot and ff_cold (limit 40), and write eyes at 1e-12 of 73.3, 64.1 and 87.5 mV (model estimate, 4 mV rms noise and 6 ps rms jitter), with block simulations of 1149, 994 and 1140 s. Its read eye at 1e-12 is 0.0 mV there for the reason given under Lane. The table is from the whole CI run of commit 7104a47, before this design's training and slicer changes and before the strobe's clock load was added. The bench simulates the blocks on transistors (read and write edge responses, driver legs, ZQ replica and comparator, DAC transfer and settling, slicer offset, memory and clock to q, strobe delay per code), builds the statistical eye of each direction over the whole MTA code set, and trains the controller RTL (Icarus under cocotb) on it.
+From `signoff sim signoff/lovpod.toml model --corner CORNER`, schematic block runs. The table is from the whole CI run of commit bd35a91 (model estimates with 4 mV rms noise and 6 ps rms jitter). The bench simulates the blocks on transistors (read and write edge responses, driver legs, ZQ replica and comparator, DAC transfer and settling, slicer offset, memory and clock to q, strobe delay per code), builds the statistical eye of each direction over the whole MTA code set, and trains the controller RTL (Icarus under cocotb) on it.
 
 | Figure | tt | ss_hot | ff_cold | Specification |
 |---|---|---|---|---|
-| Initial ZQ and training time, RTL cycles at 100 MHz (us) | 28.64 | 29.88 | 28.33 | <= 40 |
-| Read eye at 1e-12, smallest of six (mV, model estimate) | 135.8 | 110.4 | 153.0 | |
+| Initial ZQ and training time, RTL cycles at 100 MHz (us) | 33.75 | 31.41 | 30.63 | <= 40 |
+| Read eye at 1e-12, smallest of six (mV, model estimate) | 137.5 | 109.4 | 139.5 | |
 | Write eye at 1e-12, high / middle / low (mV, model estimate) | 114.8 / 73.3 / 113.2 | 76.8 / 64.1 / 98.9 | 116.8 / 87.5 / 139.1 | |
 | zq_pu / zq_pd | 15 / 15 | 26 / 27 | 5 / 4 | |
-| Strobe delay code | 42 | 34 | 55 | |
-| Vref codes, slicers 0 to 5 | 36 32 37 38 32 38 | 37 33 38 37 32 38 | 37 32 37 38 32 37 | |
+| Strobe delay code | 42 | 34 | 53 | |
+| Vref codes, slicers 0 to 5 | 36 31 38 35 31 37 | 35 32 38 34 31 37 | 37 32 38 36 31 38 | |
 | DRAM write-Vref codes, high / middle / low | 28 / 34 / 37 | 30 / 34 / 38 | 28 / 34 / 39 | |
-| Strobe delay, code 0 / 63 (ps, schematic) | 341 / 976 | 408 / 1072 | 280 / 863 | |
+| Strobe delay, code 0 / 63 (ps, schematic) | 354 / 989 | 422 / 1087 | 291 / 875 | |
 | DAC one-LSB time constant (ns, schematic) | 16.9 | 23.5 | 11.5 | |
-| Slicer offsets 0 to 5 against dq at the clock crossing (mV, schematic) | 5.8 8.7 0.9 5.1 9.5 0.2 | 9.4 7.9 2.5 8.6 7.2 1.8 | -2.4 7.1 -0.1 -1.7 7.9 -0.9 | |
+| Slicer offsets 0 to 5 against dq at the clock crossing (mV, schematic) | 20.9 16.7 0.6 21.7 15.9 1.6 | 25.3 13.4 1.4 24.4 14.2 2.2 | 9.7 13.1 -0.6 8.9 13.9 -1.7 | |
+| Block simulations / whole bench (wall, beside the lanes) | 392 s / 8.6 min | 375 s / 7.7 min | 309 s / 6.8 min | |
 
 The 1e-12 eyes are read about each slicer's trained effective threshold at the trained strobe delay, over the whole MTA code set with its inversion rule. The ss_hot write eye of 64.1 mV is the smallest of either direction at the fixed corners. The temperature ramp below asks 60 mV of the worse direction. At tt the middle write threshold trains one code above its statistical optimum (89.3 mV at code 33).
 
@@ -128,7 +130,7 @@ The model takes each slicer's offset against dq at the clock crossing, which inc
 
 Each read eye carries its slicers' threshold memory as a fixed spread about the static offset, not as noise. The memory is the shift of a slicer's threshold after 16 high or 16 low decisions from its threshold after alternating ones, found by bisection to a 0.25 mV bracket in a deck of one slicer cell per threshold, with runs at VDDQ and at 0.4 x VDDQ. A threshold outside the first 8 mV span is probed further out, the distance doubling each round up to 256 mV, and bracketed again. A lone cell does not show the bank's offset, so only these shifts are taken from that deck. The model's memory is smaller than the figure of `rx_slicer_tb` (0.125 against 1.52 mV for the low threshold at tt), because the testbench swings 0.3 V either side of 0.90 V. In the model bench runs made before the slicer bank's Vref resistors were added, the memory took 0.25 mV off the low eyes at tt and ff_cold, and 3.0 mV off the low eyes and 0.25 mV off the high ones at ss_hot.
 
-An eye is closed when its slicer's clock to q at 10 mV of overdrive, at its own common mode, exceeds the half cycle of 625 ps. Each slicer's clock to q is its worst over the slicer decks in which it resolved every decision (the sweep at nominal Vrefs and a deck with each Vref moved by the slicer's offset), because a missed decision there says nothing about speed. A slicer with no clean flip on its offset ramp is reported (`slicerK_offset_found = 0`), keeps a nominal threshold and has its eye closed, so the model step goes on and training sees the closed eye.
+An eye is closed when its slicer's clock to q at 10 mV of overdrive, at its own common mode, exceeds the half cycle of 625 ps. Each slicer's offset is found in two passes: a coarse ramp over half the level spacing either side of its nominal threshold, then a fine ramp of 32 mV about the flip found. The clock-to-q toggles then sit 10 mV either side of each slicer's own threshold. A slicer with no clean flip is reported (`slicerK_offset_found = 0`), keeps a nominal threshold and has its eye closed, so the model step goes on and training sees the closed eye.
 
 The strobe delay of all 64 codes is taken in two transients run at once. A short deck at code 32 drives the strobe pads from the DRAM bench through the channels against the ODT for 14 cycles and records the pads, and the two transients force the pads with that record and then repeat its last cycle, since the two ODT drivers took most of each deck's time. Against the driven pads, the replay moved the 64 delays by at most 0.50 ps at tt and 0.63 ps at ss_hot (`signoff sim signoff/lovpod.toml model` at commits c545425 and c16598b, schematic). The code changes once every four-cycle window and only the last cycle of each window is measured (2.6 ns of settling). The first transient steps from code 0 to 40 and then holds code 32 for two windows. The second holds code 63 for 19 windows, past the receiver's start-up drift of about 150 ns, and then steps down to code 40. The first transient's early codes still carry that drift, so code 0 reads a little long.
 
@@ -145,7 +147,7 @@ The sweep loads ckr and ckf with a lumped 85 fF. The slice's own rx_slicer_bank 
 | tt (model bench, commit dcb42a8) | 10.1 | 10.3 | 10.6 |
 | ss_hot (model bench, commit d49d92f) | 11.4 | 11.7 | 12.0 |
 
-The load deck takes 124 to 138 s. The bench runs its block simulations two at a time, one ngspice thread each, so it peaks at two cores. In single-corner runs at a load average of 8 to 9 they took 848 s at tt (commit dcb42a8) and 992 s at ss_hot (commit d49d92f), and the lane's model step 13.6 minutes at tt (commit fa78ad1), against the plan's 10 minutes (listed).
+The bench runs its block simulations two at a time, one ngspice thread each, so it peaks at two cores. Once the ZQ codes and the strobe record exist, both threads take the remaining decks from one queue, longest first. In the whole CI run of commit bd35a91 the block simulations took 309 to 392 s and the lanes' model steps 9.6 to 11.5 minutes, beside the lanes and the vref samples, against the plan's 10 minutes (listed).
 
 The training trace at tt is in `doc/plots/training_trace_tt.png` (`make logic-trace` on the committed tt parameter set, after the pass/fail coarse sweep). `doc/plots/margin_scan.png` holds two margin scans from the model runs at tt, ss_hot and ff_cold (commits dcb42a8, d49d92f and e278962, same model code, schematic block runs). The read scan gives the read eye at 1e-12 against the strobe delay code with the Vrefs as trained, and the write scan gives the write eye at 1e-12 against a shift of the DRAM's sampling instant from the forwarded strobe, with the write Vrefs as trained. At ss_hot the write eye peaks 80 to 100 ps after the forwarded strobe and closes near 160 ps (model estimate).
 
@@ -185,7 +187,7 @@ The MTA gain compares the smallest clear opening of the read and write eyes with
 
 From `signoff sim signoff/lovpod.toml vref --corner tt --samples 20`, schematic slicers and DACs with the kit's fixed-seed mismatch. For each sample the bench measures the six slicers' offsets and the six DACs on the transistors, trains the RTL on the tt model with them, and finds each slicer's threshold on the transistors at the trained code. The residual is the distance of that threshold from the centre of its eye at the trained strobe delay, slicer offset included, with no separate offset trim.
 
-In the whole CI run of commit e90618e, on the present slicers (schematic), 17 of the 20 samples finished and 3 (samples 11, 14 and 16) passed the bench's 20-minute time-out beside the lanes, so the row gave no figure there and the time-out is now 45 minutes. The 17 gave a worst residual of 10.16 mV (sample 3, slicer 0), against the plan's 11 mV and the specification's 15 mV, with per-sample worsts of 4.22 to 10.16 mV (median 8.35) and mean residuals of +4.63, +2.59, +1.09, +2.00, +4.30 and +1.66 mV at slicers 0 to 5. The high slicers' own offsets sit about 20 mV up in the bank there (means of 17.6 and 21.2 mV at slicers 0 and 3), which training takes out. The three seeds were run again by hand outside signoff on the same header and netlist and gave 5.21, 8.74 and 7.10 mV, but their offsets differ from the CI samples', so they are further draws and not those samples.
+In the whole CI run of commit bd35a91 (schematic, present slicers) the 20 samples gave a worst residual of 9.27 mV (sample 4, slicer 3), against the plan's 11 mV and the specification's 15 mV, with per-sample worsts of 3.72 to 9.27 mV (median 5.99) and mean residuals of +3.40, +1.29, +1.91, +0.85, +1.77 and +2.72 mV at slicers 0 to 5. The high slicers' own offsets sit about 20 mV up in the bank, which training takes out. The whole CI run of commit e90618e had 3 samples past the bench's old 20-minute time-out, and 10.16 mV worst over the 17 that finished. The earlier run below used the slicers as they were before rx_slicer_low's low-Vt pair.
 
 | Figure (commit 933f295, `-j 2`) | Value | Specification |
 |---|---|---|
@@ -193,7 +195,7 @@ In the whole CI run of commit e90618e, on the present slicers (schematic), 17 of
 | Worst residual per sample, range and median (mV) | 2.23 to 8.88, median 5.13 | |
 | Mean residual, slicers 0 to 5 (mV) | +1.74, +1.08, +0.58, -0.25, +1.03, +1.38 | |
 
-This run used the slicers as they were before rx_slicer_low's low-Vt pair (commit 75dcb9a), and the present slicers have not been run in this bench yet. The whole CI run of commit 7104a47, on the old RTL and the old ideals, gave 14.7 mV worst (sample 17).
+That run used the slicers of commit 75dcb9a. The whole CI run of commit 7104a47, on the old RTL and the old ideals, gave 14.7 mV worst (sample 17).
 
 Training used to sit above the eye centre at the high slicers' upper edges, because a 24-cycle window counted about 224 of the pattern's 508 symbols and often missed the rare histories that set a cloud's outermost samples. The pass/fail coarse sweep and the whole-period edge windows (see Controller logic) removed that lean. On the committed tt set with zero offsets and with noise, jitter, DAC settling, clock to q and memory removed from the model, training ends at these codes against the centre of the eye that each slicer's strobe phase sees (harness at tt, seed 1, kept dly 42, model):
 
