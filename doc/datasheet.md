@@ -149,7 +149,7 @@ The sweep loads ckr and ckf with a lumped 85 fF. The slice's own rx_slicer_bank 
 
 The bench runs its block simulations two at a time, one ngspice thread each, so it peaks at two cores. Once the ZQ codes and the strobe record exist, both threads take the remaining decks from one queue, longest first. In the whole CI run of commit bd35a91 the block simulations took 309 to 392 s and the lanes' model steps 9.6 to 11.5 minutes, beside the lanes and the vref samples, against the plan's 10 minutes (listed).
 
-The training trace at tt is in `doc/plots/training_trace_tt.png` (`make logic-trace` on the committed tt parameter set, after the pass/fail coarse sweep). `doc/plots/margin_scan.png` holds two margin scans from the model runs at tt, ss_hot and ff_cold (commits dcb42a8, d49d92f and e278962, same model code, schematic block runs). The read scan gives the read eye at 1e-12 against the strobe delay code with the Vrefs as trained, and the write scan gives the write eye at 1e-12 against a shift of the DRAM's sampling instant from the forwarded strobe, with the write Vrefs as trained. At ss_hot the write eye peaks 80 to 100 ps after the forwarded strobe and closes near 160 ps (model estimate).
+The training trace at tt is in `doc/plots/training_trace_tt.png` (`make logic-trace` on the committed tt parameter set, after the pass/fail coarse sweep). `doc/plots/margin_scan.png` holds two margin scans from the model bench at tt, ss_hot and ff_cold in the whole CI run of commit bd35a91 (schematic block runs). The read scan gives the read eye at 1e-12 against the strobe delay code with the Vrefs as trained, and the write scan gives the write eye at 1e-12 against a shift of the DRAM's sampling instant from the forwarded strobe, with the write Vrefs as trained. At ss_hot the write eye peaks 80 to 100 ps after the forwarded strobe and closes near 160 ps, and the read eye at the trained strobe code sits two codes below the fall of the read scan (model estimate).
 
 ### Temperature ramp
 
