@@ -620,14 +620,14 @@ The ZQ settle count must be at least 16 cycles, because the comparator's divider
 
 ## Logic flow
 
-The controller goes through the stock OpenROAD flow on sky130hd at the slow and fast Liberty with a 5 % derate (`make flow`, its own configuration `flow/lovpod_flow.toml`, outside the whole CI run). Its setup, constraints and results are in the notes Controller logic through the OpenROAD flow (`doc/flow.md`). The one run so far (commit ddba89a) passed the bench's 75 minutes in detailed routing, so the figures below are from the flow's own reports after global routing, with global-route parasitics.
+The controller goes through the stock OpenROAD flow on sky130hd at the slow and fast Liberty with a 5 % derate (`make flow`, its own configuration `flow/lovpod_flow.toml`, outside the whole CI run). Its setup, constraints and results are in the notes Controller logic through the OpenROAD flow (`doc/flow.md`). The last run (commit a3ddd60) was stopped 78 minutes in, 60 % through detailed routing's first pass, so the figures below are from the flow's global-route database with global-route parasitics (report_checks at each corner).
 
 | Figure | Value |
 |---|---|
-| Cells after global routing (flip-flops after synthesis) | 43,960 (3,142) |
-| Core area, utilisation | 0.525 mm2, 61.4 % |
-| Setup slack, slow / fast (ns) | -51.12 / -9.00 |
-| Hold slack, slow / fast (ns) | 0.331 / 0.091 |
-| Failing setup endpoints, slow / fast | 1,559 / 31 |
+| Cells after global routing (after synthesis) | 41,376 (29,377, 3,207 flip-flops) |
+| Core area, utilisation | 0.513 mm2, 60.9 % |
+| Setup slack, slow / fast (ns) | -21.73 / +0.223 |
+| Hold slack, slow / fast (ns) | 0.295 / 0.114 |
+| Failing setup endpoints, slow / fast | 1,991 / 0 |
 
-Setup fails because rx_train computes the strobe step's result (the widest framing window, its centre and the re-centring setup) in one cycle through 155 cells. The RTL must register it over several cycles. The six flow rows and the flow's run time are listed in `signoff/pending`.
+rx_train's strobe-step result is now found over 18 cycles and its re-centring judgement over three, and with the second change (commit 8a89cfc) the worst slow setup slack after placement moves from -25.99 to -7.19 ns. The PRBS checker's error count, the rescan edges, the slicer miss counts, the sequencer's cycle count, the MTA coder and the strobe step's runs still need a register stage each. The six flow rows and the flow's run time are listed in `signoff/pending`.
