@@ -519,9 +519,11 @@ def temperature_blocks(workdir, vdd, vddq, corner, temp, base, dly):
         params.segment_pd_scale = float(np.mean(leg_down / (np.asarray(params.replica_pd_ohm) / 2)))
         zq_pu, zq_pd = zq_search(params, drive_dir)
 
-        # strobe near the trained code
+        # strobe near the trained code, on the pads recorded at this temperature
+        arrival, _, record = blocks.strobe_codes(*sims, channel_path, vdd, vddq, zq_pu, zq_pd,
+                                                 codes=[STROBE_CHECK_CODE], log=log)
         codes = ramp_strobe_codes(dly)
-        arrival, delays = strobe_real_load(sims, channel_path, vdd, vddq, zq_pu, zq_pd, codes, base.read_strobe_s)
+        arrival, delays = strobe_real_load(sims, vdd, vddq, record, arrival, codes)
         shift = delays - np.asarray(base.strobe_delay_s)[codes]
         params.strobe_delay_s = [float(d) for d in np.asarray(base.strobe_delay_s)
                                  + np.interp(np.arange(DLY_CODES), codes, shift)]
@@ -552,12 +554,12 @@ def temperature_blocks(workdir, vdd, vddq, corner, temp, base, dly):
     return params
 
 
-def strobe_real_load(sims, channel_path, vdd, vddq, zq_pu, zq_pd, codes, arrival):
-    """Arrival and delay with the slice's own bank and rx_demux on ckr and ckf, at the given codes."""
+def strobe_real_load(sims, vdd, vddq, record, arrival, codes):
+    """Arrival and delay with the slice's own bank and rx_demux on ckr and ckf, at the given codes,
+    on the replayed pads of strobe_codes."""
     workdir, header, netlist = sims
     deck, measured = blocks.strobe_sweep_deck("rx_strobe at the ramp's codes with its real clock load", header,
-                                              netlist, channel_path, vdd, vddq, zq_pu, zq_pd, codes, arrival,
-                                              real_load=True)
+                                              netlist, vdd, vddq, codes, arrival, record, real_load=True)
     stop = measured[-1] + blocks.CYCLE + blocks.UI + 4e-9
     waves = "v(dqs_t) v(dqs_c) v(ckr_real) v(ckf_real)"
     deck += f".save {waves}\n"
