@@ -860,7 +860,7 @@ Model slicer ramps narrower than the bank's offsets
    a decision at 1.8 V), and a fine ramp of 32 mV (1.6 mV a decision) is
    then placed about the flips that it found. The toggles sit only about
    each slicer's own threshold. The three decks took 135 s in the model
-   bench at tt (commit f6b3e59) and 160 s in ``make lane-ss-cold`` (commit
+   bench at tt (commit 84582d0) and 160 s in ``make lane-ss-cold`` (commit
    9a0f2ab), both at a load average of 8 to 10. The memory deck's lone
    cells sit within 1 mV of nominal at both, so its bisection stays there.
 
