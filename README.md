@@ -53,10 +53,10 @@ Lane figures are from transistor-level schematic simulation in ngspice, from the
 | Read energy, ODT and receiver (pJ/bit, schematic) | 21.10 | 18.99 | 23.14 | |
 | Initial ZQ and training time (us, RTL on the model, model bench) | 33.75 | 31.41 | 30.63 | <= 40 |
 | Read / write eye at 1e-12 at the trained codes (mV, model estimate) | 137.5 / 73.3 | 109.4 / 64.1 | 139.5 / 87.5 | |
-| Worst eye at 1e-12 along the -40 to 105 C ramp, read / write (mV, model estimate, make ramp) | 86.9 / 57.4 | 78.8 / 44.6 | not run | >= 60 (worse of the two) |
+| Worst eye at 1e-12 along the -40 to 105 C ramp, read / write (mV, model estimate, make ramp) | 86.9 / 57.4 | 78.4 / 35.2 | 87.6 / 69.0 | >= 60 (worse of the two) |
 | Lane wall time, model step included (minutes) | 35.1 | 30.8 | 38.5 | |
 
-The model estimates assume 4 mV rms noise and 6 ps rms random jitter. The ramp runs outside CI (`make ramp`, commit 8fae8dc, records in `runs/`), because it takes 25 to 31 minutes a corner. It misses 60 mV in the write direction, where the DRAM samples the write data early and the write-Vref step can leave the middle threshold a code high (datasheet, Temperature ramp). MTA changes the inner eye by less than 4 mV on this channel (0.71 % at tt, stretch goal 10 %). Vref training with mismatch (the vref bench at tt, same CI run, schematic) leaves the six slicers' thresholds within 9.27 mV of their eye centres over the 20 fixed-seed samples (sample 4), slicer offset included, against the specification's 15 mV and the plan's 11 mV. Driver pull-up and pull-down after ZQ calibration are 39.8 to 40.3 ohm and the ODT 59.6 to 60.5 ohm at every corner and at -40 and 105 C (zq bench, schematic, same CI run). The lane at ss, 1.71 V, -40 C (`make lane-ss-cold`, commit 9a0f2ab) trained and made no error in 896 bits, with a 183.2 mV read eye.
+The model estimates assume 4 mV rms noise and 6 ps rms random jitter. The ramp runs outside CI (`make ramp`, commits 8fae8dc and ab7f9ad, records in `runs/`), because it takes 18 to 31 minutes a corner. It misses 60 mV in the write direction at tt and ss_hot, where the DRAM samples the write data early and the write-Vref step can leave the middle threshold a code or two off centre (datasheet, Temperature ramp). MTA changes the inner eye by less than 4 mV on this channel (0.71 % at tt, stretch goal 10 %). Vref training with mismatch (the vref bench at tt, same CI run, schematic) leaves the six slicers' thresholds within 9.27 mV of their eye centres over the 20 fixed-seed samples (sample 4), slicer offset included, against the specification's 15 mV and the plan's 11 mV. Driver pull-up and pull-down after ZQ calibration are 39.8 to 40.3 ohm and the ODT 59.6 to 60.5 ohm at every corner and at -40 and 105 C (zq bench, schematic, same CI run). The lane at ss, 1.71 V, -40 C (`make lane-ss-cold`, commit 9a0f2ab) trained and made no error in 896 bits, with a 183.2 mV read eye.
 
 ## Running it
 

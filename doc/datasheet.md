@@ -153,35 +153,35 @@ The training trace at tt is in `doc/plots/training_trace_tt.png` (`make logic-tr
 
 ### Temperature ramp
 
-The model bench can go on to replay a ramp of the junction from -40 to 105 C at 1 C/s, after the eyes at the trained codes and only when the initial training finished. The ramp takes 25 to 31 minutes a corner, so the whole CI run leaves it out (`--ramp no` in `signoff/lovpod.toml`), and `make ramp RAMP_CORNER=CORNER` runs it and records its figures in `runs/ramp_CORNER.csv`, failures too. The figures below are from `make ramp` at commit 8fae8dc (schematic block runs, model estimate with 4 mV rms noise and 6 ps rms jitter, load average 4 to 9).
+The model bench can go on to replay a ramp of the junction from -40 to 105 C at 1 C/s, after the eyes at the trained codes and only when the initial training finished. The ramp takes 25 to 31 minutes a corner, so the whole CI run leaves it out (`--ramp no` in `signoff/lovpod.toml`), and `make ramp RAMP_CORNER=CORNER` runs it and records its figures in `runs/ramp_CORNER.csv`, failures too. The figures below are from `make ramp` at commit 8fae8dc (tt) and ab7f9ad (ss_hot and ff_cold), with schematic block runs, as model estimates with 4 mV rms noise and 6 ps rms jitter, at a load average of 4 to 9.
 
-| Figure | tt | ss_hot | Specification |
-|---|---|---|---|
-| Worst inner eye at 1e-12 between retrainings, worse direction (mV) | 57.4 | 44.6 | >= 60 |
-| Worst read eye (mV), at | 86.9, 29.6 C | 78.8, 37.8 C | |
-| Worst write eye (mV), at | 57.4, 48.1 C | 44.6, 88.0 C | |
-| Retrainings / periodic ZQ searches / searches out of range | 141 / 1132 / 0 | 141 / 1132 / 0 | |
-| Logic cycles simulated, start-up training included | 485,149 | 479,116 | |
-| Inner eye at 1e-12 with MTA, read / write (mV) | 141.6 / 93.9 | 123.9 / 69.8 | |
-| Inner eye at 1e-12 uncoded PAM4, read / write (mV) | 142.2 / 93.2 | 120.2 / 70.5 | |
-| MTA gain on the inner eye (%) | 0.71 | -1.02 | >= 10 at tt (stretch) |
-| Ramp wall time, block runs / logic / eyes (minutes) | 14.0 / 15.9 / 1.3 | 5.8 / 18.4 / 0.8 | |
+| Figure | tt | ss_hot | ff_cold | Specification |
+|---|---|---|---|---|
+| Worst inner eye at 1e-12 between retrainings, worse direction (mV) | 57.4 | 35.2 | 69.0 | >= 60 |
+| Worst read eye (mV), at | 86.9, 29.6 C | 78.4, 25.5 C | 87.6, 69.6 C | |
+| Worst write eye (mV), at | 57.4, 48.1 C | 35.2, 40.9 C | 69.0, 89.0 C | |
+| Retrainings / periodic ZQ searches / searches out of range | 141 / 1132 / 0 | 141 / 1132 / 0 | 141 / 1132 / 0 | |
+| Logic cycles simulated, start-up training included | 485,149 | 482,812 | 486,918 | |
+| Inner eye at 1e-12 with MTA, read / write (mV) | 141.6 / 93.9 | 123.5 / 69.8 | 150.8 / 104.7 | |
+| Inner eye at 1e-12 uncoded PAM4, read / write (mV) | 142.2 / 93.2 | 119.8 / 70.5 | 152.6 / 101.4 | |
+| MTA gain on the inner eye (%) | 0.71 | -1.02 | 3.22 | >= 10 at tt (stretch) |
+| Ramp wall time, block runs / logic / eyes (minutes) | 14.0 / 15.9 / 1.3 | 4.3 / 13.0 / 0.8 | 4.2 / 13.4 / 1.1 | |
 
-The ramp misses 60 mV in the write direction at both corners. At tt the write eye holds 73 to 91 mV except in the spans where the write-Vref step leaves the middle threshold a code above the eye's centre, and every such code costs the middle write eye about 16 mV. At ss_hot the write eye falls steadily above about 60 C, as it already does at the corner itself (64.1 mV at 105 C, trained codes), and the off-centre codes take it to 44.6 mV at 88 C. The repair that the design has planned for this is a transmit strobe trim, which moves the DRAM's sampling instant to the middle of the write eye (the write margin scan shows 80 to 100 ps of room at ss_hot). The read eye keeps at least 78.8 mV along both ramps. ff_cold has not run the ramp.
+The ramp misses 60 mV in the write direction at tt and ss_hot and meets it at ff_cold. The write eye drops in the spans where the write-Vref step leaves the middle threshold a code or two off the eye's centre, and every such code costs the middle write eye about 16 mV. At ss_hot the middle code alternates between 34 and 35 from one retraining to the next, so the write eye moves between about 50 and 65 mV, and one span at 40.9 C gives 35.2 mV. The forwarded strobe also samples the write data early (the write margin scan shows 80 to 100 ps of room at ss_hot). The repair that the design has planned is a transmit strobe trim, which moves the DRAM's sampling instant toward the middle of the write eye, and the write-Vref step's placement needs a look as well. The read eye keeps at least 78.4 mV along all three ramps.
 
-At ss_hot the ZQ codes applied at the retrainings from 23.5 to 36.8 C were 15 / 8, against 24 / 25 below and 24 / 23 above, although the interpolated comparator model flips near code 24 at every temperature in that range. The write eye in those spans stays at 70 to 77 mV. The model's comparator took every sample within `zq_settle_s` of a code change as a decision on the previous codes, and `zq_settle_s` in the ss set is 326 ns at -40 C against the search's 170 ns of settling. It now follows the replica node as a first-order step (commit 855a17f), and a short ramp from 20 to 40 C on the same ss sets applies 23 / 22 to 24 / 23 throughout. The ss_hot ramp above has not been run again with it.
+An earlier ss_hot run (commit 8fae8dc) gave 44.6 mV, but the ZQ codes applied at its retrainings from 23.5 to 36.8 C were 15 / 8, against 24 / 25 below and 24 / 23 above. The model's comparator took every sample within `zq_settle_s` of a code change as a decision on the previous codes, and `zq_settle_s` in the ss set is 326 ns at -40 C against the search's 170 ns of settling. It now follows the replica node as a first-order step (commit 855a17f), and the model bench's own search uses the same levels. In the run of commit ab7f9ad the codes rise smoothly from 22 / 19 at -40 C to 26 / 27 at 105 C.
 
 How the ramp runs:
 - The corner's own block runs serve its own temperature. The ramp's other end temperatures (-40 and 105 C at tt, -40 C at ss_hot, 105 C at ff_cold) get their own block runs with the corner's process and supplies, through a header that includes the corner's and sets `.temp` after it.
-- Those runs are reduced. The strobe receiver runs one deck with its real clock load at five codes within 8 of the trained code, and every code's delay is the corner's moved by the change at the nearest measured codes, because retraining re-centres only 4 codes either side. The corner's strobe arrival places the code changes in that deck. Everything else is simulated as at the corner temperature, ZQ search on the replica included, so each temperature's edges belong to its own ZQ codes. At tt the strobe moved -1.9 ps at -40 C and +16.7 ps at 105 C, and zq_loop found 13 / 12, 15 / 15 and 17 / 18 at -40, 27 and 105 C. At ss_hot the strobe moved -15.7 ps at -40 C.
+- Those runs are reduced. The strobe receiver runs one deck with its real clock load at five codes within 8 of the trained code, and every code's delay is the corner's moved by the change at the nearest measured codes, because retraining re-centres only 4 codes either side. The corner's strobe arrival places the code changes in that deck. Everything else is simulated as at the corner temperature, ZQ search on the replica included, so each temperature's edges belong to its own ZQ codes. At tt the strobe moved -1.9 ps at -40 C and +16.7 ps at 105 C, and zq_loop found 13 / 12, 15 / 15 and 17 / 18 at -40, 27 and 105 C. At ss_hot the strobe moved -16.0 ps at -40 C, and at ff_cold +28.6 ps at 105 C.
 - Between the simulated temperatures every model parameter is linear in temperature. A slicer that is closed at either end stays closed between them.
 - The controller RTL (Icarus under cocotb) first trains at -40 C on the model. Then the bench steps through the schedule of 1,132 ZQ searches (every 128 ms) and 141 retrainings (every 1.024 s), the search first where both fall together. Before each event the model moves to that event's temperature, and the event's interval register is set to 1 cycle until it starts, and 0 otherwise. So the logic runs only around its events, and a periodic search's codes reach the driver only at the next retraining, as in the RTL.
 - The codes of each training hold until the next. Each span is judged at both ends, with its training's codes and the parameters at each end's temperature, and the smallest read and write openings over all spans are the figures.
 - Each statistical eye (the floor and ceiling of every symbol at 1e-12) is worked out on interpolated parameters every 14.5 C and for each strobe code used, and moved linearly in between. Thresholds, slicer memory and clock to q come from the parameters at the temperature itself.
 
-The MTA gain compares the smallest clear opening of the read and write eyes with MTA and with every group of four symbols sent uncoded, both at the trained strobe code and the DRAM's own sampling instant, with each threshold in the middle of its eye. On this channel MTA changes the inner eye by less than 4 mV either way (0.71 % at tt), so it does not reach the stretch goal of 10 %.
+The MTA gain compares the smallest clear opening of the read and write eyes with MTA and with every group of four symbols sent uncoded, both at the trained strobe code and the DRAM's own sampling instant, with each threshold in the middle of its eye. On this channel MTA changes the inner eye by less than 4 mV either way (0.71 % at tt, -1.02 % at ss_hot, 3.22 % at ff_cold), so it does not reach the stretch goal of 10 %.
 
-`doc/plots/ramp_eye_tt.png` and `doc/plots/ramp_eye_ss_hot.png` (`make ramp-plot RAMP_CORNER=CORNER`) show the worst eye of each span against temperature, with every retraining marked and the codes that each training left.
+`doc/plots/ramp_eye_tt.png`, `doc/plots/ramp_eye_ss_hot.png` and `doc/plots/ramp_eye_ff_cold.png` (`make ramp-plot RAMP_CORNER=CORNER`) show the worst eye of each span against temperature, with every retraining marked and the codes that each training left.
 
 ## Vref training with mismatch
 
