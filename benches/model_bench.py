@@ -142,16 +142,38 @@ def characterise(workdir, vdd, vddq, corner, temp, zq_codes=None, figures=None):
     return params, (zq_pu, zq_pd)
 
 
-def drive_side(sims, channel_path, vdd, vddq, params, figures, strobe_ready, zq_codes=None):
-    """ZQ and the strobe's pad record, then a share of the decks left; returns the ZQ codes and the strobe results."""
+def measure_zq(sims, vdd, vddq, params):
+    """ZQ replica and comparator, and a driver segment against its replica, into params."""
     workdir, header, netlist = sims
-
-    # ZQ replica and comparator, and a driver segment against its replica
     for name, value in zq.measure_replica(workdir / "zq", vdd, vddq, header, netlist).items():
         setattr(params, name, value)
     leg_up, leg_down = blocks.zq_legs(*sims, vdd, vddq, log=log)
     params.segment_pu_scale = float(np.mean(leg_up / (np.asarray(params.replica_pu_ohm) / 2)))
     params.segment_pd_scale = float(np.mean(leg_down / (np.asarray(params.replica_pd_ohm) / 2)))
+
+
+def take_read_edges(params, read, figures):
+    params.edge_dt_s = blocks.EDGE_DT
+    params.read_levels_v = read["levels"]
+    params.read_step = [float(x) for x in read["step"]]
+    for s, level in enumerate(read["levels"]):
+        figures[f"read_level{s}_v"] = level
+
+
+def take_write_edges(params, write, figures):
+    params.write_levels_v = write["levels"]
+    params.write_rise_v = [[float(x) for x in wave] for wave in write["rise"]]
+    params.write_fall_v = [[float(x) for x in wave] for wave in write["fall"]]
+    params.write_input_delay_s = write["input_delay"]
+    figures["write_input_delay_ps"] = write["input_delay"] * 1e12
+    for s, level in enumerate(write["levels"]):
+        figures[f"write_level{s}_v"] = level
+
+
+def drive_side(sims, channel_path, vdd, vddq, params, figures, strobe_ready, zq_codes=None):
+    """ZQ and the strobe's pad record, then a share of the decks left; returns the ZQ codes and the strobe results."""
+    workdir = sims[0]
+    measure_zq(sims, vdd, vddq, params)
     zq_pu, zq_pd = zq_codes if zq_codes is not None else zq_search(params, workdir)
     figures["comp_offset_mv"] = params.comp_offset_v * 1e3
     figures["zq_settle_ns"] = params.zq_settle_s * 1e9
@@ -204,14 +226,7 @@ def edge_tasks(channel_path, vdd, vddq, params, figures, zq_codes, strobe, resul
         return task
 
     def write_edges(sims):
-        write = blocks.write_edges(*sims, channel_path, vdd, vddq, zq_pu, zq_pd, log=log)
-        params.write_levels_v = write["levels"]
-        params.write_rise_v = [[float(x) for x in wave] for wave in write["rise"]]
-        params.write_fall_v = [[float(x) for x in wave] for wave in write["fall"]]
-        params.write_input_delay_s = write["input_delay"]
-        figures["write_input_delay_ps"] = write["input_delay"] * 1e12
-        for s, level in enumerate(write["levels"]):
-            figures[f"write_level{s}_v"] = level
+        take_write_edges(params, blocks.write_edges(*sims, channel_path, vdd, vddq, zq_pu, zq_pd, log=log), figures)
 
     def write_strobe(sims):
         crossing, spread = blocks.write_strobe(*sims, channel_path, vdd, vddq, zq_pu, zq_pd, log=log)
@@ -219,12 +234,7 @@ def edge_tasks(channel_path, vdd, vddq, params, figures, zq_codes, strobe, resul
         figures["write_strobe_crossing_spread_ps"] = spread * 1e12
 
     def read_edges(sims):
-        read = blocks.read_edges(*sims, channel_path, vdd, vddq, zq_pu, zq_pd, log=log)
-        params.edge_dt_s = blocks.EDGE_DT
-        params.read_levels_v = read["levels"]
-        params.read_step = [float(x) for x in read["step"]]
-        for s, level in enumerate(read["levels"]):
-            figures[f"read_level{s}_v"] = level
+        take_read_edges(params, blocks.read_edges(*sims, channel_path, vdd, vddq, zq_pu, zq_pd, log=log), figures)
 
     return [strobe_load, sweep(0, "strobe_sweep_first"), sweep(1, "strobe_sweep_second"), write_edges,
             write_strobe, read_edges]
@@ -512,11 +522,7 @@ def temperature_blocks(workdir, vdd, vddq, corner, temp, base, dly):
                                {}, stop)
 
         # ZQ and the driver segment
-        for name, value in zq.measure_replica(drive_dir / "zq", vdd, vddq, header, netlist).items():
-            setattr(params, name, value)
-        leg_up, leg_down = blocks.zq_legs(*sims, vdd, vddq, log=log)
-        params.segment_pu_scale = float(np.mean(leg_up / (np.asarray(params.replica_pu_ohm) / 2)))
-        params.segment_pd_scale = float(np.mean(leg_down / (np.asarray(params.replica_pd_ohm) / 2)))
+        measure_zq(sims, vdd, vddq, params)
         zq_pu, zq_pd = zq_search(params, drive_dir)
 
         # strobe near the trained code, on the pads recorded at this temperature
@@ -530,15 +536,8 @@ def temperature_blocks(workdir, vdd, vddq, corner, temp, base, dly):
         params.read_strobe_s = arrival
 
         # read and write edges
-        read = blocks.read_edges(*sims, channel_path, vdd, vddq, zq_pu, zq_pd, log=log)
-        params.edge_dt_s = blocks.EDGE_DT
-        params.read_levels_v = read["levels"]
-        params.read_step = [float(x) for x in read["step"]]
-        write = blocks.write_edges(*sims, channel_path, vdd, vddq, zq_pu, zq_pd, log=log)
-        params.write_levels_v = write["levels"]
-        params.write_rise_v = [[float(x) for x in wave] for wave in write["rise"]]
-        params.write_fall_v = [[float(x) for x in wave] for wave in write["fall"]]
-        params.write_input_delay_s = write["input_delay"]
+        take_read_edges(params, blocks.read_edges(*sims, channel_path, vdd, vddq, zq_pu, zq_pd, log=log), {})
+        take_write_edges(params, blocks.write_edges(*sims, channel_path, vdd, vddq, zq_pu, zq_pd, log=log), {})
         crossing, _ = blocks.write_strobe(*sims, channel_path, vdd, vddq, zq_pu, zq_pd, log=log)
         params.write_sample_s = 0.5 * params.ui_s + crossing
 

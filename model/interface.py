@@ -108,20 +108,27 @@ class LaneModel:
 
     # ZQ
 
+    def zq_pullup_margin(self, pu_code, reference_ohm=None):
+        """Comparator input above its threshold in the pull-up step (V): the zq pad against VDDQ/2."""
+        reference = self.p.zq_ref_ohm if reference_ohm is None else reference_ohm
+        zq = self.p.vddq * reference / (reference + self.p.replica_pu_ohm[pu_code])
+        return zq - (self.p.vddq / 2 + self.p.comp_offset_v)
+
+    def zq_pulldown_margin(self, pu_code, pd_code):
+        """Comparator input above its threshold in the pull-down step (V): node mid against VDDQ/2."""
+        r_pu = self.p.replica_pu_ohm[pu_code]
+        r_pd = self.p.replica_pd_ohm[pd_code]
+        return self.p.vddq * r_pd / (r_pu + r_pd) - (self.p.vddq / 2 + self.p.comp_offset_v)
+
     def zq_pullup_high(self, pu_code):
         """Comparator output in the pull-up step: 1 while the replica pull-up is
         stronger than the reference, so the zq pad sits above VDDQ/2."""
-        r_pu = self.p.replica_pu_ohm[pu_code]
-        zq = self.p.vddq * self.p.zq_ref_ohm / (self.p.zq_ref_ohm + r_pu)
-        return int(zq > self.p.vddq / 2 + self.p.comp_offset_v)
+        return int(self.zq_pullup_margin(pu_code) > 0)
 
     def zq_pulldown_high(self, pu_code, pd_code):
         """Comparator output in the pull-down step: 1 while the replica pull-down
         is weaker than the matched pull-up, so node mid sits above VDDQ/2."""
-        r_pu = self.p.replica_pu_ohm[pu_code]
-        r_pd = self.p.replica_pd_ohm[pd_code]
-        mid = self.p.vddq * r_pd / (r_pu + r_pd)
-        return int(mid > self.p.vddq / 2 + self.p.comp_offset_v)
+        return int(self.zq_pulldown_margin(pu_code, pd_code) > 0)
 
     # RECEIVER
 

@@ -15,15 +15,7 @@ sys.path.insert(0, str(ROOT / "benches" / "logic"))
 
 from model import eye, ramp  # noqa: E402
 from model.interface import LaneModel, ModelParams  # noqa: E402
-
-TT = ROOT / "tests" / "cases" / "model_params_tt.json"
-
-
-def bench():
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model_bench.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from test_model_bench import TT, bench  # noqa: E402
 
 
 def tt():

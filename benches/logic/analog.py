@@ -128,20 +128,13 @@ class ModelReplica:
     def __init__(self, model, reference_scale=1.0):
         self.model = model
         self.reference_scale = reference_scale
-        p = model.p
-        self.full_step_v = abs(self.pad(p.replica_pu_ohm[-1], p.zq_ref_ohm) - self.pad(p.replica_pu_ohm[0], p.zq_ref_ohm))
-
-    def pad(self, pu_ohm, reference_ohm):
-        return self.model.p.vddq * reference_ohm / (reference_ohm + pu_ohm)
+        self.full_step_v = abs(model.zq_pullup_margin(-1) - model.zq_pullup_margin(0))
 
     def margin(self, pd_step, pu, pd):
         """Comparator input above its threshold (V): the zq pad in the pull-up step, node mid in the pull-down step."""
-        p = self.model.p
         if pd_step:
-            sense = p.vddq * p.replica_pd_ohm[pd] / (p.replica_pu_ohm[pu] + p.replica_pd_ohm[pd])
-        else:
-            sense = self.pad(p.replica_pu_ohm[pu], p.zq_ref_ohm * self.reference_scale)
-        return sense - (p.vddq / 2 + p.comp_offset_v)
+            return self.model.zq_pulldown_margin(pu, pd)
+        return self.model.zq_pullup_margin(pu, self.model.p.zq_ref_ohm * self.reference_scale)
 
     def __call__(self, pd_step, pu, pd):
         return int(self.margin(pd_step, pu, pd) > 0)
