@@ -494,7 +494,11 @@ Ramp write eye below 60 mV at the hot end
    and 73.6 mV. The write-Vref step finds the eye by write and read-back
    through the model's noise, and it leaves the middle threshold about one
    code above the centre of the eye at 1e-12 over the whole ramp, where
-   each further code costs 16 mV. Not mended; the write step's centring or
+   each further code costs 16 mV. With make ramp (commits 8fae8dc and
+   ab7f9ad, model) the worst write eye is 57.4 mV at tt, 35.2 mV at ss_hot
+   and 69.0 mV at ff_cold. At ss_hot the middle code alternates between 34
+   and 35 from one retraining to the next, and the write eye with it
+   between about 50 and 65 mV. Not mended; the write step's centring or
    the transmit strobe trim of the design review must give the margin.
 
 Logic

@@ -419,7 +419,7 @@ def strobe_codes(workdir, header_path, netlist_path, channel_path, vdd, vddq, zq
 
 
 def pad_record(plot, lead=REPLAY_LEAD, start=STROBE_START, step=EDGE_DT):
-    """The strobe pads' waves up to the lead's last source rise, on an even grid.
+    """The strobe pads' waves through the last source rise of the replayed lead-in cycles, on an even grid.
 
     Returns (times, true, complement). A run that ends before it raises.
     """
